@@ -1,0 +1,286 @@
+"""The main job: the default design from sizing to extracted re-simulation.
+
+    sizing -> Hdl21 netlists -> ngspice benches at the corners ->
+    KLayout layout -> kit DRC -> kit LVS + port order -> guard-ring check ->
+    klayout-pex extraction -> re-simulation of the extracted netlist
+
+It writes <out>/figures.json (every measured figure, what was built, the
+sign-off verdicts) and prints a short table of figures against the
+specification's limits. It exits non-zero when a sign-off gate fails or a
+figure cannot be decided; a row that is measured and unmet is printed, not
+a failure (the unmet list says what is missing).
+
+Run: build/venv/bin/python -m ifnano.flow --out build/flow
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import subprocess
+import sys
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import bench, kit, measure, ptat_core, sizing
+
+REPO = Path(__file__).resolve().parent.parent
+
+TEMPS = (-40.0, 27.0, 125.0)          # the specification's range and 27 C
+SUPPLIES = (2.0, 3.3, 3.6)            # the specification's range and 3.3 V
+NOM_T, NOM_V = 27.0, 3.3
+RATIO_VS_IDEAL = 0.02                 # simulated PTAT ratio vs 398.15/233.15
+IREF_VS_EQUATION = 0.10               # simulated Iref vs VT*fclk*C1*ln p
+
+
+@dataclass
+class FlowResult:
+    out: Path
+    figures: list = field(default_factory=list)
+    checks: dict = field(default_factory=dict)    # gate name -> {"pass": bool, ...}
+    built: list = field(default_factory=list)
+    errors: list = field(default_factory=list)
+
+    def gate(self, name: str, passed: bool, **info):
+        self.checks[name] = {"pass": bool(passed), **info}
+
+    @property
+    def ok(self) -> bool:
+        return not self.errors and all(c["pass"] for c in self.checks.values())
+
+
+def git_commit() -> str:
+    try:
+        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO,
+                             capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=REPO, capture_output=True, text=True).stdout.strip()
+        return out + ("+changes" if dirty else "")
+    except (subprocess.CalledProcessError, FileNotFoundError):
+        return "unknown"
+
+
+def write_views(prm, out: Path) -> dict:
+    out.mkdir(parents=True, exist_ok=True)
+    paths = {"sim": out / f"{ptat_core.CELL}.sp", "lvs": out / f"{ptat_core.CELL}.cdl",
+             "params": out / "params.json"}
+    with open(paths["sim"], "w") as f:
+        ptat_core.write_sim_netlist(prm, f)
+    with open(paths["lvs"], "w") as f:
+        ptat_core.write_lvs_netlist(prm, f)
+    paths["params"].write_text(json.dumps(ptat_core.params_dict(prm), indent=2) + "\n")
+    return paths
+
+
+def schematic_points():
+    return [bench.Point(c, t, v) for c in kit.CORNERS for t in TEMPS for v in SUPPLIES]
+
+
+def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
+    """Turn bench results into row figures; a failed point is an error."""
+    ok = {}
+    for pt, r in res.items():
+        if isinstance(r, Exception):
+            fr.errors.append(f"{view} {pt.tag}: {r}")
+        else:
+            ok[(pt.corner, pt.temp_c, pt.vdd)] = r
+
+    def fig(row, corner, value, temp=None, vdd=None, **extra):
+        fr.figures.append({"row": row, "view": view, "corner": corner.name,
+                           "temp_c": temp, "vdd": vdd, "value": value, **extra})
+
+    corners = sorted({k[0] for k in ok}, key=lambda c: kit.CORNERS.index(c)
+                     if c in kit.CORNERS else 99)
+    for c in corners:
+        r = ok.get((c, NOM_T, NOM_V))
+        if r:
+            fig("iref_27c_3v3", c, r.iref, NOM_T, NOM_V, meas=r.iref_meas)
+            fig("supply_current", c, r.idd, NOM_T, NOM_V,
+                note="core only: start-up and clock driver not built")
+            # Independent computation: the paper's equation (13) with the
+            # corner's C1 (cap corners scale the cmim terms by 0.9/1.1).
+            scale = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}[c.cap.removesuffix("_mismatch")]
+            eq = sizing.iref_equation(NOM_T, bench.BenchSettings().fclk,
+                                      prm.c1 * scale, prm.p)
+            dev = r.iref / eq - 1
+            fr.gate(f"iref_vs_equation {view} {c.name}", abs(dev) <= IREF_VS_EQUATION,
+                    sim=r.iref, equation=eq, deviation=dev, limit=IREF_VS_EQUATION)
+        for v in SUPPLIES:
+            hot, cold = ok.get((c, 125.0, v)), ok.get((c, -40.0, v))
+            if hot and cold:
+                rt = measure.ratio(hot.iref, cold.iref)
+                fig("ptat_ratio", c, rt, None, v, hot=hot.iref, cold=cold.iref)
+                ideal = measure.ideal_ptat_ratio()
+                fr.gate(f"ratio_vs_ideal_vt {view} {c.name} {v:g}V",
+                        abs(rt / ideal - 1) <= RATIO_VS_IDEAL,
+                        ratio=rt, ideal=ideal, limit=RATIO_VS_IDEAL)
+        for t in TEMPS:
+            lo, nom, hi = (ok.get((c, t, v)) for v in SUPPLIES)
+            if lo and nom and hi:
+                ls = measure.line_sensitivity(lo.iref, hi.iref, SUPPLIES[0], SUPPLIES[-1], nom.iref)
+                fig("line_sensitivity", c, ls, t, None)
+        for (cc, t, v), r in ok.items():
+            if cc == c:
+                fig("ripple", c, r.ripple, t, v)
+
+
+def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, jobs: int) -> Path | None:
+    """Layout, DRC, LVS (+ port order), ring check, extraction. Returns the
+    extracted netlist, or None when a step could not run (recorded)."""
+    from . import signoff, layout_ptat_core, extract
+
+    cell = ptat_core.CELL
+    gds = out / f"{cell}.gds"
+    try:
+        layout_ptat_core.build_layout(paths["params"], gds)
+    except Exception as e:  # a crash is a failed gate, never a skip
+        fr.gate("layout", False, detail=f"{type(e).__name__}: {e}")
+        return None
+    fr.gate("layout", gds.is_file() and gds.stat().st_size > 0, gds=str(gds))
+    try:
+        fr.figures.append({"row": "core_area", "view": "layout", "corner": None,
+                           "temp_c": None, "vdd": None,
+                           "value": signoff.cell_area_m2(gds, cell)})
+    except Exception as e:
+        fr.errors.append(f"core area: {e}")
+
+    def step(name, fn):
+        try:
+            r = fn()
+            fr.gate(name, r.passed, detail=r.summary)
+            return r
+        except Exception as e:
+            fr.gate(name, False, detail=f"{type(e).__name__}: {e}")
+            return None
+
+    with ThreadPoolExecutor(max_workers=3) as ex:
+        f_drc = ex.submit(step, "drc", lambda: signoff.run_drc(gds, cell, out / "drc"))
+        f_lvs = ex.submit(step, "lvs", lambda: signoff.run_lvs(gds, paths["lvs"], cell, out / "lvs"))
+        f_ring = ex.submit(step, "ring", lambda: signoff.check_ring(gds, cell))
+        f_drc.result(), f_lvs.result(), f_ring.result()
+    # Inventory items this cell's layout gives, only where its gate passed.
+    for gate, item in (("drc", "drc_clean"), ("lvs", "lvs_clean"), ("ring", "layout_guard_ring")):
+        if fr.checks.get(gate, {}).get("pass"):
+            fr.built.append(item)
+    try:
+        # Every device of the LVS netlist must come back (kpex can drop a
+        # cmim and still exit 0); labelled internal nets stay local nodes.
+        expect = extract.expected_from_lvs_netlist(paths["lvs"].read_text(), cell)
+        ext = extract.extract(gds, cell, out / "pex", ports=ptat_core.PORTS,
+                              expect_devices=expect, internal=ptat_core.LABELLED_NETS)
+        fr.gate("extraction", True, netlist=str(ext))
+        fr.built += ["extraction", "extractor_missing_fails"]
+        return ext
+    except Exception as e:
+        fr.gate("extraction", False, detail=f"{type(e).__name__}: {e}")
+        return None
+
+
+def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True) -> FlowResult:
+    out = Path(out)
+    prm = prm or ptat_core.PtatCoreParams()
+    fr = FlowResult(out)
+    print(sizing.report(), flush=True)
+    fr.built += ["sizing_script"]
+    paths = write_views(prm, out)
+    fr.built += ["ptat_core_small", "ca"]
+
+    sim_jobs = max(1, jobs - 1) if with_layout else jobs
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_sch = ex.submit(bench.run_points, paths["sim"], schematic_points(), out / "sch",
+                          bench.BenchSettings(), sim_jobs)
+        f_lay = ex.submit(layout_and_signoff, paths, out, fr, 1) if with_layout else None
+        res = f_sch.result()
+        ext = f_lay.result() if f_lay else None
+    figures_from_results(res, prm, "schematic", fr)
+    # The one bench of this block ran at the typical and both extreme
+    # corners, over 2.0/3.3/3.6 V and -40/27/125 C, with both cross-checks.
+    if not any(isinstance(r, Exception) for r in res.values()):
+        fr.built += ["corners_typ_extremes", "supplies", "temperatures",
+                     "meas_crosscheck", "ptat_ideal_vt_check"]
+
+    if with_layout and ext is not None:
+        # The same bench on the extracted netlist, at the same points.
+        res_x = bench.run_points(ext, schematic_points(), out / "ext", bench.BenchSettings(), jobs)
+        figures_from_results(res_x, prm, "extracted", fr)
+        if not any(isinstance(r, Exception) for r in res_x.values()):
+            fr.built.append("resim_extracted")
+    write_figures(fr)
+    return fr
+
+
+def write_figures(fr: FlowResult) -> Path:
+    path = fr.out / "figures.json"
+    doc = {"run": {"command": " ".join(sys.argv), "commit": git_commit()},
+           "figures": fr.figures, "built": sorted(set(fr.built)),
+           "checks": fr.checks, "errors": fr.errors}
+    path.write_text(json.dumps(doc, indent=1) + "\n")
+    return path
+
+
+def table(doc: dict, faults: dict | None = None) -> str:
+    """Figures against the specification's limits (worst per row and view),
+    the sign-off gates, the cross-checks and, when given, the faults."""
+    from . import spec
+    figs_all, checks = doc["figures"], doc["checks"]
+    lines = [f"Run: {doc['run']['command']} (commit {doc['run']['commit']})",
+             f"{'row':18s} {'view':10s} {'worst':>12s}  {'limit (the specification)':26s} "
+             f"{'at':30s} verdict"]
+    for row in spec.ROWS:
+        for view in ("schematic", "extracted", "layout"):
+            figs = [f for f in figs_all if f["row"] == row.key and f["view"] == view]
+            if not figs:
+                continue
+            w = spec.worst(row, [f["value"] for f in figs])
+            wf = next(f for f in figs if f["value"] == w)
+            at = " ".join(x for x in (wf["corner"] or "",
+                                      "" if wf["temp_c"] is None else f"{wf['temp_c']:g}C",
+                                      "" if wf["vdd"] is None else f"{wf['vdd']:g}V") if x)
+            ok = all(spec.judge(row, f["value"]) for f in figs)
+            lines.append(f"{row.key:18s} {view:10s} {spec.fmt(row, w):>12s}  "
+                         f"{spec.limit_text(row):26s} {at:30s} "
+                         f"{'pass' if ok else 'MISS'} ({len(figs)} figures)")
+    for name, c in checks.items():
+        if not name.startswith(("iref_vs", "ratio_vs")):
+            lines.append(f"gate {name:12s} {'pass' if c['pass'] else 'FAIL'}  "
+                         f"{c.get('detail', c.get('gds', c.get('netlist', '')))}"[:240])
+    cross = {n: c for n, c in checks.items() if n.startswith(("iref_vs", "ratio_vs"))}
+    bad = [n for n, c in cross.items() if not c["pass"]]
+    lines.append(f"cross-checks: {len(cross)} (Iref vs equation 13 within "
+                 f"{IREF_VS_EQUATION:.0%}, ratio vs 398.15/233.15 within {RATIO_VS_IDEAL:.0%}): "
+                 f"{'all pass' if cross and not bad else 'FAIL ' + ', '.join(bad) if bad else 'NONE RUN'}")
+    for key, fv in (faults or {}).items():
+        lines.append(f"fault {key:20s} {'caught' if fv['caught'] else 'NOT CAUGHT'} by "
+                     f"{fv['check']}: {fv.get('detail', '')}"[:240])
+    for e in doc["errors"]:
+        lines.append(f"ERROR {e}")
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="Ifnano main job on the default design")
+    ap.add_argument("--out", type=Path, default=REPO / "build" / "flow")
+    ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--table", type=Path, metavar="FIGURES_JSON",
+                    help="only print the table of an earlier run's figures.json")
+    ap.add_argument("--faults", type=Path, help="with --table: the faults.json to show")
+    a = ap.parse_args(argv)
+    if a.table:
+        doc = json.loads(a.table.read_text())     # a missing file fails loudly
+        faults = json.loads(a.faults.read_text()) if a.faults else None
+        print(table(doc, faults))
+        return 0 if not doc["errors"] and all(c["pass"] for c in doc["checks"].values()) else 1
+    try:
+        fr = run(a.out, a.jobs)
+    except Exception:
+        traceback.print_exc()
+        return 1
+    print(table(json.loads((a.out / "figures.json").read_text())))
+    print(f"figures: {a.out / 'figures.json'}  GDS: {a.out / (ptat_core.CELL + '.gds')}  "
+          f"LVS netlist: {a.out / (ptat_core.CELL + '.cdl')}")
+    return 0 if fr.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

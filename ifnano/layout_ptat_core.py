@@ -1,0 +1,101 @@
+"""Layout of the small PTAT core (`ptat_core`) in KLayout.
+
+    build_layout(params_json, out_gds) -> out_gds
+
+runs `klayout -zz -r ifnano/klayout_ptat_core.py` with KLAYOUT_PATH from
+kit.klayout_path() (so the SG13_dev PCells load). KLayout runs that script
+with its own Python, which cannot import this package, so this wrapper
+writes everything it needs into one JSON beside the GDS: the parameter object
+(params.json, the one shared by all views), the device table that the
+netlists are written from (ptat_core.devices), the kit's rule values, layer
+numbers and PCell names (from ifnano.kit).
+
+CLI:  python -m ifnano.layout_ptat_core --params-json P --gds OUT.gds
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import kit, ptat_core
+
+SCRIPT = Path(__file__).with_name("klayout_ptat_core.py")
+
+
+class LayoutError(RuntimeError):
+    """The KLayout run failed or wrote no layout."""
+
+
+def layout_config(params_json: Path, out_gds: Path) -> dict:
+    params = json.loads(Path(params_json).read_text())
+    prm = ptat_core.params_from_dict(params)       # validates the sizes
+    rules = json.loads(kit.tech_rules_json().read_text())["drc_rules"]
+    rules = {k: v for k, v in rules.items() if isinstance(v, (int, float))}
+    devices = [{"name": n, "kind": k, "nets": nets, "vals": vals}
+               for n, k, nets, vals in ptat_core.devices(prm)]
+    return {
+        "cell": params.get("cell", ptat_core.CELL),
+        "ports": list(params.get("ports", ptat_core.PORTS)),
+        "params": params,
+        "devices": devices,
+        "out_gds": str(Path(out_gds).resolve()),
+        "tech": kit.LAYOUT_TECH,
+        "pcell_lib": kit.PCELL_LIB,
+        "pcells": {"nmos": kit.PCELL_NMOS, "pmos": kit.PCELL_PMOS, "cmim": kit.PCELL_CMIM,
+                   "ptap": kit.PCELL_PTAP, "ntap": kit.PCELL_NTAP,
+                   "via_stack": kit.PCELL_VIA_STACK},
+        "nmos": kit.NMOS, "pmos": kit.PMOS, "cmim": kit.CMIM,
+        "layers": {k: list(v) for k, v in kit.DRAW_LAYERS.items()},
+        "label_layers": {k: list(v) for k, v in kit.LABEL_LAYERS.items()},
+        "rules": rules,
+    }
+
+
+def build_layout(params_json: Path, out_gds: Path, script: Path = SCRIPT,
+                 timeout: float = 300) -> Path:
+    """Write the GDS of ptat_core from the parameter object; returns out_gds."""
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    cfg_path = out_gds.with_suffix(".layout.json")
+    cfg_path.write_text(json.dumps(layout_config(Path(params_json), out_gds), indent=1))
+    exe = shutil.which(kit.KLAYOUT_EXE)
+    if not exe:
+        raise LayoutError(f"{kit.KLAYOUT_EXE} not on PATH")
+    if out_gds.exists():
+        out_gds.unlink()
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
+    cmd = [exe, "-zz", "-rd", f"cfg={cfg_path}", "-r", str(script)]
+    proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
+    log = out_gds.with_suffix(".layout.log")
+    log.write_text(f"$ {' '.join(cmd)}\n--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}")
+    # Judge by the output as well as the exit code: the script ends by
+    # printing "wrote <gds>", and KLayout reports a script exception as ERROR.
+    done = f"wrote {out_gds.resolve()}"
+    if proc.returncode != 0 or "ERROR:" in proc.stderr or done not in proc.stdout \
+            or not out_gds.is_file() or out_gds.stat().st_size == 0:
+        raise LayoutError(f"layout failed (exit {proc.returncode}), see {log}:\n"
+                          f"{proc.stdout[-2000:]}\n{proc.stderr[-2000:]}")
+    return out_gds
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--params-json", type=Path, required=True)
+    ap.add_argument("--gds", type=Path, required=True)
+    a = ap.parse_args(argv)
+    try:
+        out = build_layout(a.params_json, a.gds)
+    except LayoutError as e:
+        print(e, file=sys.stderr)
+        return 1
+    print(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,516 @@
+"""The unmet list: every binding or stretch row of the specification not
+met, then every inventory item not yet built (or fault not caught).
+
+    python -m ifnano.unmet --figures build/check/figures.json \
+        [--faults build/check/faults.json] [--registry met_rows.json]
+
+Exit status: 0 when it could judge (unmet rows do not fail CI; stretch rows
+gate nothing), 1 when --registry finds a problem (a registered row now
+missed or not measured, or a binding row met but not recorded), 2 when it
+cannot judge: a missing, empty or garbled file, an unknown row, item or
+fault key, or a malformed entry. Nothing it cannot read counts as a pass.
+
+figures.json (written by the flow; units as in ifnano.spec: SI, percentages
+as fractions):
+    {"run": {"command": str, "commit": str},
+     "figures": [{"row": <row key>, "view": "schematic"|"extracted"|"layout",
+                  "corner": "mos_tt/cap_typ" | null, "temp_c": number | null,
+                  "vdd": number | null, "value": number}, ...],
+     "built": [<inventory key>, ...]}
+An entry's corner, temp_c and vdd are null exactly where the row's coverage
+has no such axis (a figure that spans temperature, e.g. the PTAT ratio, has
+temp_c null; the core area has all three null). A temp_c or vdd outside the
+row's conditions is malformed. Further keys of an entry (a cross-check
+value, a note) are read past. Two further top-level sections may be
+present: "errors" (a list of strings, printed in the list as FLOW ERROR
+lines) and "checks" (an object, not read here). A 'built' entry that is not
+a buildable inventory item counts for nothing and is printed as IGNORED:
+an item is never counted as built by a name this module does not know.
+
+faults.json:
+    {"<fault key>": {"caught": true|false, "check": "spec"|"lvs"|"drc"|"ring",
+                     "detail": str}, ...}
+A fault that is absent, not caught, or caught by a check the statement of
+work does not name for it, is unmet. Without --faults every fault is listed
+as not run.
+
+met_rows.json: a JSON list of binding row keys recorded as met. A row once
+met fails CI when missed (statement of work, the paragraph on CI).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, spec
+
+FIGURE_KEYS = ("row", "view", "corner", "temp_c", "vdd", "value")
+OPTIONAL_SECTIONS = ("checks", "errors")
+FAULT_KEYS = ("caught", "check", "detail")
+EXIT_OK, EXIT_REGISTRY, EXIT_INPUT = 0, 1, 2
+
+
+class InputError(ValueError):
+    """The input cannot be judged."""
+
+
+@dataclass(frozen=True)
+class Figure:
+    row: str
+    view: str
+    corner: str | None
+    temp_c: float | None
+    vdd: float | None
+    value: float
+
+    @property
+    def point(self) -> spec.Point:
+        return spec.Point(self.view, self.corner, self.temp_c, self.vdd)
+
+
+@dataclass(frozen=True)
+class Figures:
+    command: str
+    commit: str
+    figures: tuple
+    built: frozenset     # inventory keys built (unknown keys left out)
+    source: str = ""
+    errors: tuple = ()   # the flow's own error lines, printed as they are
+    ignored: tuple = ()  # 'built' entries that count for nothing, and why
+
+
+# ------------------------------------------------------------------ reading
+def _reject_constant(name):
+    raise InputError(f"non-finite number {name} in JSON")
+
+
+def _no_dup_keys(pairs):
+    out = {}
+    for k, v in pairs:
+        if k in out:
+            raise InputError(f"duplicate key {k!r} in a JSON object")
+        out[k] = v
+    return out
+
+
+def _read_json(path) -> object:
+    p = Path(path)
+    if not p.is_file():
+        raise InputError(f"{p}: file missing")
+    text = p.read_text(encoding="utf-8")
+    if not text.strip():
+        raise InputError(f"{p}: file empty")
+    try:
+        return json.loads(text, parse_constant=_reject_constant,
+                          object_pairs_hook=_no_dup_keys)
+    except json.JSONDecodeError as e:
+        raise InputError(f"{p}: not JSON ({e})") from None
+    except InputError as e:
+        raise InputError(f"{p}: {e}") from None
+
+
+def _number(v, what):
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise InputError(f"{what}: {v!r} is not a number")
+    f = float(v)
+    if not math.isfinite(f):
+        raise InputError(f"{what}: {v!r} is not finite")
+    return f
+
+
+def _axis(v, allowed, rng, what, row):
+    """A figure's temp_c or vdd: null exactly when the row has no points
+    on that axis, else a number inside the row's range."""
+    if allowed is None:
+        if v is not None:
+            raise InputError(f"{what}: must be null for row {row.key} (its "
+                             "figure spans this axis)")
+        return None
+    if v is None:
+        raise InputError(f"{what}: null, but row {row.key} is taken at points")
+    f = _number(v, what)
+    if not (rng[0] <= f <= rng[1]):
+        raise InputError(f"{what}: {f:g} is outside row {row.key}'s "
+                         f"conditions {rng[0]:g}..{rng[1]:g}")
+    return f
+
+
+def _figure(i, e) -> Figure:
+    what = f"figures[{i}]"
+    if not isinstance(e, dict):
+        raise InputError(f"{what}: not an object")
+    missing = [k for k in FIGURE_KEYS if k not in e]
+    if missing:
+        raise InputError(f"{what}: missing {', '.join(missing)}")
+    key = e["row"]
+    if not isinstance(key, str) or key not in spec.ROWS_BY_KEY:
+        raise InputError(f"{what}: unknown row key {key!r}")
+    row = spec.ROWS_BY_KEY[key]
+    view = e["view"]
+    if view not in row.views:
+        raise InputError(f"{what}: view {view!r} is not one of row {key}'s "
+                         f"views {row.views}")
+    corner = e["corner"]
+    if not row.conditions.corners:
+        if corner is not None:
+            raise InputError(f"{what}: corner must be null for row {key}")
+    else:
+        if not isinstance(corner, str) or corner.count("/") != 1:
+            raise InputError(f"{what}: corner {corner!r} is not 'mos/cap'")
+        try:
+            corner = kit.Corner(*corner.split("/")).name
+        except ValueError as err:
+            raise InputError(f"{what}: {err}") from None
+    c = row.conditions
+    temp = _axis(e["temp_c"], c.temps_c, c.temp_range_c, what + ".temp_c", row)
+    vdd = _axis(e["vdd"], c.vdds_v, c.vdd_range_v, what + ".vdd", row)
+    value = _number(e["value"], what + ".value")
+    if row.nonneg and value < 0:
+        raise InputError(f"{what}.value: {value!r} is negative, but row "
+                         f"{key}'s figure is a magnitude")
+    return Figure(key, view, corner, temp, vdd, value)
+
+
+def parse_figures(obj, source: str = "") -> Figures:
+    where = source or "figures"
+    if not isinstance(obj, dict):
+        raise InputError(f"{where}: top level is not an object")
+    for k in ("run", "figures", "built"):
+        if k not in obj:
+            raise InputError(f"{where}: no {k!r} section")
+    extra = sorted(set(obj) - {"run", "figures", "built"} - set(OPTIONAL_SECTIONS))
+    if extra:
+        raise InputError(f"{where}: unknown section(s) {', '.join(extra)}")
+    errors = obj.get("errors", [])
+    if not isinstance(errors, list) or not all(isinstance(x, str) for x in errors):
+        raise InputError(f"{where}: 'errors' is not a list of strings")
+    if not isinstance(obj.get("checks", {}), dict):
+        raise InputError(f"{where}: 'checks' is not an object")
+    run = obj["run"]
+    if not (isinstance(run, dict) and isinstance(run.get("command"), str)
+            and isinstance(run.get("commit"), str)):
+        raise InputError(f"{where}: 'run' needs string 'command' and 'commit'")
+    if not isinstance(obj["figures"], list):
+        raise InputError(f"{where}: 'figures' is not a list")
+    try:
+        figs = tuple(_figure(i, e) for i, e in enumerate(obj["figures"]))
+    except InputError as e:
+        raise InputError(f"{where}: {e}") from None
+    built = obj["built"]
+    if not isinstance(built, list) or not all(isinstance(b, str) for b in built):
+        raise InputError(f"{where}: 'built' is not a list of strings")
+    ignored = []
+    for b in dict.fromkeys(built):
+        item = spec.INVENTORY_BY_KEY.get(b)
+        if item is None:
+            ignored.append(f"{b}: not an item of the inventory")
+        elif item.kind == "fault":
+            ignored.append(f"{b}: a fault; faults count only from the faults "
+                           "file")
+    known = frozenset(b for b in built if b in spec.INVENTORY_BY_KEY
+                      and spec.INVENTORY_BY_KEY[b].kind != "fault")
+    return Figures(run["command"], run["commit"], figs, known, where,
+                   tuple(errors), tuple(ignored))
+
+
+def load_figures(path) -> Figures:
+    return parse_figures(_read_json(path), str(path))
+
+
+def parse_faults(obj, source: str = "faults") -> dict:
+    if not isinstance(obj, dict):
+        raise InputError(f"{source}: top level is not an object")
+    out = {}
+    for key, e in obj.items():
+        item = spec.INVENTORY_BY_KEY.get(key)
+        if item is None or item.kind != "fault":
+            raise InputError(f"{source}: unknown fault key {key!r}")
+        if not isinstance(e, dict) or set(e) != set(FAULT_KEYS):
+            raise InputError(f"{source}: {key}: needs exactly the keys "
+                             f"{', '.join(FAULT_KEYS)}")
+        if not isinstance(e["caught"], bool):
+            raise InputError(f"{source}: {key}: 'caught' is not true/false")
+        if e["check"] not in spec.FAULT_CHECKS:
+            raise InputError(f"{source}: {key}: unknown check {e['check']!r}")
+        if not isinstance(e["detail"], str):
+            raise InputError(f"{source}: {key}: 'detail' is not a string")
+        out[key] = dict(e)
+    return out
+
+
+def load_faults(path) -> dict:
+    return parse_faults(_read_json(path), str(path))
+
+
+def load_registry(path) -> list:
+    obj = _read_json(path)
+    if not isinstance(obj, list) or not all(isinstance(k, str) for k in obj):
+        raise InputError(f"{path}: registry is not a JSON list of row keys")
+    return obj
+
+
+# ----------------------------------------------------------------- judging
+@dataclass(frozen=True)
+class RowStatus:
+    row: spec.Row
+    figures: tuple
+    failing: tuple       # figures that miss the limit
+    missing: tuple       # coverage points without a figure
+    not_built: tuple     # required inventory keys not built
+    worst: Figure | None
+    best: Figure | None
+
+    @property
+    def met(self) -> bool:
+        return bool(self.figures) and not (self.failing or self.missing
+                                           or self.not_built)
+
+
+@dataclass(frozen=True)
+class ItemStatus:
+    item: spec.Item
+    done: bool
+    why: str
+
+
+def worst_figure(row: spec.Row, figures):
+    """The figure with the least margin (see spec.margin); None if none."""
+    figs = list(figures)
+    if not figs:
+        return None
+    w = spec.worst(row, [f.value for f in figs])
+    return next(f for f in figs if f.value == w)
+
+
+def best_figure(row: spec.Row, figures):
+    figs = list(figures)
+    return max(figs, key=lambda f: spec.margin(row, f.value)) if figs else None
+
+
+def assess_row(row: spec.Row, figures: Figures) -> RowStatus:
+    figs = tuple(f for f in figures.figures if f.row == row.key)
+    have = {f.point for f in figs}
+    missing = tuple(p for p in row.coverage if p not in have)
+    failing = tuple(f for f in figs if not spec.judge(row, f.value))
+    not_built = tuple(k for k in row.requires if k not in figures.built)
+    return RowStatus(row, figs, failing, missing, not_built,
+                     worst_figure(row, figs), best_figure(row, figs))
+
+
+def assess_items(figures: Figures, faults: dict | None) -> list:
+    out = []
+    for item in spec.INVENTORY:
+        if item.kind != "fault":
+            done = item.key in figures.built
+            out.append(ItemStatus(item, done, "" if done else "not built"))
+            continue
+        if faults is None:
+            out.append(ItemStatus(item, False, "not run: no faults file given"))
+            continue
+        e = faults.get(item.key)
+        if e is None:
+            out.append(ItemStatus(item, False, "not in the faults file"))
+        elif not e["caught"]:
+            out.append(ItemStatus(item, False, f"not caught by {e['check']}: "
+                                  f"{e['detail']}"))
+        elif e["check"] not in item.checks:
+            out.append(ItemStatus(item, False, f"caught by {e['check']}, but "
+                                  "the statement of work asks for "
+                                  f"{' or '.join(item.checks)}"))
+        else:
+            out.append(ItemStatus(item, True, ""))
+    return out
+
+
+# ---------------------------------------------------------------- printing
+def fmt_value(row: spec.Row, v: float) -> str:
+    """A figure in the statement's unit; a figure that prints like a limit
+    without being it also shows its exact SI value."""
+    s = f"{v / row.scale:.4g} {row.doc_unit}".rstrip()
+    limits = [l for l in (row.lo, row.hi) if l is not None]
+    if any(s == f"{l / row.scale:.4g} {row.doc_unit}".rstrip() and v != l
+           for l in limits):
+        s += f" ({v!r} {row.unit})"
+    return s
+
+
+def fmt_point(row: spec.Row, p) -> str:
+    """Where a figure is: view, corner, temperature, supply (or the span
+    that one figure covers)."""
+    c = row.conditions
+    parts = [p.view]
+    if p.corner is not None:
+        parts.append(p.corner)
+    if p.temp_c is not None:
+        parts.append(f"{p.temp_c:g} °C")
+    elif c.corners:
+        parts.append(f"over {c.temp_range_c[0]:g}..{c.temp_range_c[1]:g} °C")
+    if p.vdd is not None:
+        parts.append(f"{p.vdd:.1f} V" if p.vdd == int(p.vdd) else f"{p.vdd:g} V")
+    elif c.corners:
+        parts.append(f"over {c.vdd_range_v[0]:g}..{c.vdd_range_v[1]:g} V")
+    return " ".join(parts)
+
+
+def fmt_limit(row: spec.Row) -> str:
+    return f"the specification's limit: {row.phrase}"
+
+
+def _n(k: int, word: str) -> str:
+    return f"{k} {word}" + ("" if k == 1 else "s")
+
+
+def _list(items, n=8):
+    items = list(items)
+    s = "; ".join(items[:n])
+    if len(items) > n:
+        s += f"; and {len(items) - n} more"
+    return s
+
+
+def row_lines(st: RowStatus) -> list:
+    r = st.row
+    head = f"UNMET {r.kind} {r.key}: {r.text}"
+    lines = [head]
+    if not st.figures:
+        lines.append("    not measured: no figure for this row")
+    else:
+        w, b = st.worst, st.best
+        lines.append(f"    worst {fmt_value(r, w.value)} at {fmt_point(r, w.point)}"
+                     f"; best {fmt_value(r, b.value)} at {fmt_point(r, b.point)}"
+                     f" ({_n(len(st.figures), 'figure')})")
+    if st.failing:
+        fails = sorted(st.failing, key=lambda f: spec.margin(r, f.value))
+        lines.append(f"    fails ({fmt_limit(r)}) at {len(fails)} of "
+                     f"{len(st.figures)} figures: " + _list(
+                         f"{fmt_value(r, f.value)} at {fmt_point(r, f.point)}"
+                         for f in fails))
+    if st.missing and st.figures:
+        for view in r.views:
+            need = [p for p in r.coverage if p.view == view]
+            miss = [p for p in st.missing if p.view == view]
+            if not miss:
+                continue
+            if len(miss) == len(need):
+                lines.append(f"    coverage missing: no {view} figures "
+                             f"({len(need)} points needed)")
+            else:
+                lines.append(f"    coverage missing: {len(miss)} of {len(need)} "
+                             f"{view} points: " + _list(
+                                 fmt_point(r, p) for p in miss))
+    elif st.missing:
+        lines.append(f"    coverage needed: {_n(len(st.missing), 'point')} "
+                     f"({', '.join(r.views)})")
+    if st.not_built:
+        lines.append("    requires, not built: " + ", ".join(st.not_built))
+    return lines
+
+
+def render(figures: Figures, rows: list, items: list) -> str:
+    out = []
+    b_met = sum(s.met for s in rows if s.row.kind == "binding")
+    s_met = sum(s.met for s in rows if s.row.kind == "stretch")
+    done = sum(i.done for i in items)
+    out.append(f"Unmet list: the rows of {spec.SOW_TITLE!r} (sections "
+               "'Binding rows for blocks 1 to 3' and 'Stretch rows'), then "
+               "the items it names that are not built or not caught")
+    out.append(f"figures: {figures.source} (run: {figures.command!r} at "
+               f"commit {figures.commit!r})")
+    out.append(f"binding rows met {b_met} of {len(spec.BINDING)}; stretch "
+               f"rows met {s_met} of {len(spec.STRETCH)} (stretch gates "
+               f"nothing); items done {done} of {len(items)}")
+    for st in rows:
+        if not st.met:
+            out.extend(row_lines(st))
+    for e in figures.errors:
+        out.append(f"FLOW ERROR {e}")
+    for x in figures.ignored:
+        out.append(f"IGNORED built entry {x}")
+    for it in items:
+        if not it.done:
+            tag = "NOT CAUGHT" if it.item.kind == "fault" else "NOT BUILT"
+            out.append(f"{tag} {it.item.kind} {it.item.key}: {it.item.what} "
+                       f"({it.item.section}){'' if it.why == 'not built' else ' - ' + it.why}")
+    met = [s.row.key for s in rows if s.met]
+    out.append("met: " + (", ".join(met) if met else "none"))
+    return "\n".join(out)
+
+
+# ----------------------------------------------------------------- registry
+def registry_check(figures, registry) -> list:
+    """Problems between the registry of met binding rows and the figures.
+
+    A registered row that is now missed or not measured is a problem (CI
+    fails). A binding row met now but not registered is also a problem:
+    record it. Unknown, stretch or repeated keys in the registry are
+    problems too.
+    """
+    if not isinstance(figures, Figures):
+        figures = parse_figures(figures)
+    if not isinstance(registry, list) or not all(isinstance(k, str)
+                                                 for k in registry):
+        raise InputError("registry is not a list of row keys")
+    problems = []
+    seen = set()
+    for key in registry:
+        if key in seen:
+            problems.append(f"registry: {key} is listed twice")
+            continue
+        seen.add(key)
+        row = spec.ROWS_BY_KEY.get(key)
+        if row is None:
+            problems.append(f"registry: {key!r} is not a row of the "
+                            "specification")
+            continue
+        if row.kind != "binding":
+            problems.append(f"registry: {key} is a stretch row; the registry "
+                            "holds binding rows only")
+            continue
+        st = assess_row(row, figures)
+        if not st.met:
+            why = "; ".join(x.strip() for x in row_lines(st)[1:])
+            state = "not measured" if not st.figures else "missed"
+            problems.append(f"registry: {key} was met and is now {state}: {why}")
+    for row in spec.BINDING:
+        if row.key not in seen and assess_row(row, figures).met:
+            problems.append(f"registry: {row.key} is met now but not in the "
+                            "registry: record it")
+    return problems
+
+
+# ---------------------------------------------------------------------- CLI
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m ifnano.unmet",
+                                 description=__doc__.split("\n\n")[0])
+    ap.add_argument("--figures", default="build/check/figures.json")
+    ap.add_argument("--faults")
+    ap.add_argument("--registry")
+    a = ap.parse_args(argv)
+    try:
+        figures = load_figures(a.figures)
+        faults = load_faults(a.faults) if a.faults else None
+        registry = load_registry(a.registry) if a.registry else None
+        rows = [assess_row(r, figures) for r in spec.ROWS]
+        items = assess_items(figures, faults)
+        text = render(figures, rows, items)
+        problems = registry_check(figures, registry) if registry is not None else []
+    except (InputError, ValueError) as e:
+        print(f"unmet: cannot judge: {e}", file=sys.stderr)
+        return EXIT_INPUT
+    print(text)
+    if registry is not None:
+        for p in problems:
+            print(p)
+        print(f"registry {a.registry}: {len(registry)} rows recorded, "
+              f"{len(problems)} problems")
+        if problems:
+            return EXIT_REGISTRY
+    return EXIT_OK
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+"""Shared fixtures: one run of the main flow into build/check, and copies of
+the repository for fault patches."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+CHECK = REPO / "build" / "check"
+
+
+def jobs() -> int:
+    return max(1, min(8, os.cpu_count() or 1))
+
+
+@pytest.fixture(scope="session")
+def flow_result():
+    """The main job on the default design, run once for the whole session."""
+    from ifnano import flow
+    if CHECK.exists():
+        shutil.rmtree(CHECK)
+    return flow.run(CHECK, jobs=jobs())
+
+
+def patched_copy(patch: Path, dest: Path) -> Path:
+    """Copy the product sources to dest and apply one fault patch there.
+    The patch must apply cleanly: a stale patch fails its test."""
+    dest.mkdir(parents=True, exist_ok=True)
+    shutil.copytree(REPO / "ifnano", dest / "ifnano",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    head = patch.read_text().splitlines()[:3]
+    assert any("deliberate test bug" in line.lower() for line in head), \
+        f"{patch.name}: first lines must say it is a deliberate test bug"
+    subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)],
+                   cwd=dest, check=True, capture_output=True, text=True)
+    return dest
+
+
+def record_fault(key: str, caught: bool, check: str, detail: str = "") -> None:
+    """Write one fault's outcome to build/check/faults.json (read by the
+    unmet list). A fault absent from the file counts as not caught."""
+    import json
+    CHECK.mkdir(parents=True, exist_ok=True)
+    path = CHECK / "faults.json"
+    doc = json.loads(path.read_text()) if path.is_file() else {}
+    doc[key] = {"caught": bool(caught), "check": check, "detail": detail}
+    path.write_text(json.dumps(doc, indent=1) + "\n")

@@ -1,0 +1,426 @@
+"""Tests of ifnano.extract: kpex extraction, the netlist gate, the wrapper.
+
+The layout is made here from tests/cases/pex_tiny_layout.py (KLayout with
+IHP's SG13_dev PCells: nmosHV 4u/4u, cmim 10u x 10u) and extracted with
+the real kpex; the gate's failure cases are netlists written for the tests in
+tests/cases/kpex/ and stand-in kpex scripts written by the tests.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import stat
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+import pytest
+
+from ifnano import extract as ex
+from ifnano import kit
+
+CASES = Path(__file__).parent / "cases"
+KPEX_CASES = CASES / "kpex"
+LAYOUT_SCRIPT = CASES / "pex_tiny_layout.py"
+CELL = "pex_tiny"
+PORTS = ("vss", "d", "g", "top", "bot")
+TINY_DEVICES = {kit.NMOS: 1, kit.CMIM: 1}
+
+
+def make_layout(out: Path, **opts) -> Path:
+    """Run the layout script in KLayout; any failure fails the test."""
+    exe = shutil.which("klayout")
+    assert exe, "klayout not on PATH"
+    cmd = [exe, "-zz", "-rd", f"out={out}"]
+    for k, v in opts.items():
+        cmd += ["-rd", f"{k}={v}"]
+    cmd += ["-r", str(LAYOUT_SCRIPT)]
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
+    proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=300)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert out.is_file() and out.stat().st_size > 0, f"no GDS written: {out}"
+    return out
+
+
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    """The tiny layout extracted once (kpex about 13 s)."""
+    d = tmp_path_factory.mktemp("pex_tiny")
+    gds = make_layout(d / "tiny.gds")
+    res = ex.run_extraction(gds, CELL, d / "run", PORTS, expect_devices=TINY_DEVICES)
+    return res
+
+
+# ---------------------------------------------------------------- real kpex
+
+def test_tiny_extraction(tiny):
+    s = tiny.summary
+    assert s.devices == TINY_DEVICES
+    assert s.n_caps > 0 and s.c_total > 0
+    # the MIM plates couple by a fraction of a fF, the plate to substrate by fF
+    assert 1e-15 < s.c_total < 100e-15
+    assert s.rewrites == []
+    text = tiny.wrapper.read_text()
+    assert f".subckt {CELL} {' '.join(PORTS)}" in text
+    # the extracted ports g vss d bot top sub!, mapped by name, sub! -> vss
+    assert f"Xext g vss d bot top vss {CELL}{ex.INNER_SUFFIX}" in text
+    assert (tiny.wrapper.parent / f"{CELL}_ext.json").is_file()
+
+
+def test_tiny_wrapper_runs_in_ngspice(tiny, tmp_path):
+    cur = ex.op_check(tiny.wrapper, CELL, PORTS, tmp_path, dc={"d": 1.0, "g": 1.0, "top": 1.0})
+    # an nmosHV 4u/4u at vgs = vds = 1 V conducts microamps, drain to vss
+    assert 1e-6 < cur["d"] < 50e-6
+    assert cur["vss"] == pytest.approx(-cur["d"], rel=1e-6)
+    assert abs(cur["g"]) < 1e-12 and abs(cur["top"]) < 1e-12
+
+
+def test_tiny_mim_value_in_ngspice(tiny, tmp_path):
+    """The cap_cmim w/l reach the model: top-plate C at 1 MHz ~ kit formula."""
+    kit.prepare_run_dir(tmp_path)
+    deck = tmp_path / "ac.sp"
+    deck.write_text("\n".join([
+        "* top-plate capacitance of the extracted cell",
+        kit.lib_lines(kit.TYPICAL).rstrip(),
+        f".include '{tiny.wrapper}'",
+        f"Xdut {' '.join(PORTS)} {CELL}",
+        "vs vss 0 0", "vd d 0 0", "vg g 0 0", "vb bot 0 0", "vt top 0 dc 0 ac 1",
+        ".control", "ac lin 1 1meg 1meg", "let c = -imag(i(vt))/(2*pi*1e6)",
+        "print c", "quit", ".endc", ".end"]) + "\n")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=kit.sim_env(1),
+                          capture_output=True, text=True, timeout=120)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    line = [l for l in proc.stdout.splitlines() if l.strip().startswith("c =")]
+    assert line, proc.stdout
+    c = float(line[0].split("=")[1])
+    c_mim = kit.cmim_capacitance(10, 10)
+    # MIM plus the top plate's parasitics (a few fF)
+    assert c_mim < c < c_mim + 10e-15
+
+
+def test_tiny_expected_count_mismatch_fails(tiny):
+    text = tiny.netlist.read_text()
+    with pytest.raises(ex.ExtractError, match="expected"):
+        ex.check_netlist(text, CELL, {kit.NMOS: 2, kit.CMIM: 1})
+    with pytest.raises(ex.ExtractError, match="expected"):
+        ex.check_netlist(text, CELL, 3)
+
+
+@pytest.mark.parametrize("cut", [0.3, 0.6, 0.9])
+def test_tiny_truncated_output_fails(tiny, cut):
+    text = tiny.netlist.read_text()
+    with pytest.raises(ex.ExtractError):
+        ex.check_netlist(text[:int(len(text) * cut)], CELL)
+
+
+def test_taps_and_pmos_layout(tmp_path):
+    """ptap1/ntap1 come out as X lines with models only cornerRES.lib defines:
+    they are rewritten to R lines with the kit's default R; the PMOS bulk is
+    the NWell, an unlabelled internal net tied to vdd through the ntap1."""
+    gds = make_layout(tmp_path / "tiny_full.gds", tap=1, pmos=1)
+    ports = PORTS + ("vdd", "dp", "gp")
+    res = ex.run_extraction(gds, CELL, tmp_path / "run", ports,
+                            expect_devices={**TINY_DEVICES, kit.PMOS: 1,
+                                            kit.PCELL_PTAP: 1, kit.PCELL_NTAP: 1})
+    assert len(res.summary.rewrites) == 2
+    assert any("ptap1" in r for r in res.summary.rewrites)
+    assert any("ntap1" in r for r in res.summary.rewrites)
+    text = res.wrapper.read_text()
+    body = [l for l in text.splitlines() if l and not l.startswith("*")]
+    assert not any(l.split()[-1] in kit.TAP_MODELS for l in body)
+    r_kit = kit.model_subckt(kit.PCELL_PTAP).params["r"]
+    assert sum(l.startswith("R$") and l.endswith(" " + r_kit) for l in body) == 2
+    cur = ex.op_check(res.wrapper, CELL, ports, tmp_path / "op",
+                      dc={"vdd": 3.3, "d": 1.0, "g": 1.0, "gp": 2.3, "dp": 2.0})
+    assert 1e-6 < cur["d"] < 50e-6
+    # pmosHV 4u/4u at vsg = 1 V, vsd = 1.3 V: microamps from vdd into dp
+    assert 0.1e-6 < cur["vdd"] < 20e-6
+    assert cur["dp"] == pytest.approx(-cur["vdd"], rel=1e-3)
+
+
+def test_two_fingers_come_out_as_two_devices(tiny, tmp_path):
+    """kpex writes each gate finger as its own X line (w per finger, no ng):
+    an expected count is the sum of ng*m over the LVS netlist."""
+    gds = make_layout(tmp_path / "tiny_ng2.gds", ng=2)
+    res = ex.run_extraction(gds, CELL, tmp_path / "run", PORTS,
+                            expect_devices={kit.NMOS: 2, kit.CMIM: 1})
+    subckts, _ = ex.check_netlist(res.netlist.read_text(), CELL)
+    mos = [d for d in subckts[CELL].devices if d.model == kit.NMOS]
+    assert [d.params["w"] for d in mos] == [pytest.approx(2e-6)] * 2
+    assert all("ng" not in d.params for d in mos)
+    cur2 = ex.op_check(res.wrapper, CELL, PORTS, tmp_path / "op", dc={"d": 1.0, "g": 1.0})
+    cur1 = ex.op_check(tiny.wrapper, CELL, PORTS, tmp_path / "op1", dc={"d": 1.0, "g": 1.0})
+    assert cur2["d"] == pytest.approx(cur1["d"], rel=0.05)
+
+
+def test_unlabelled_port_fails(tmp_path):
+    """The drain label left out: the port d is missing from the extraction."""
+    gds = make_layout(tmp_path / "tiny_skip.gds", skip="d")
+    with pytest.raises(ex.ExtractError, match=r"\['d'\].*not ports"):
+        ex.run_extraction(gds, CELL, tmp_path / "run", PORTS)
+
+
+# ------------------------------------------------------- kpex missing/broken
+
+def test_missing_kpex_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv(ex.KPEX_ENV, str(tmp_path / "no" / "kpex"))
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"\0" * 16)
+    with pytest.raises(ex.ExtractError, match="kpex not found"):
+        ex.extract(gds, CELL, tmp_path / "run", PORTS)
+
+
+def test_missing_kpex_cli_fails(tmp_path):
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"\0" * 16)
+    env = dict(os.environ, **{ex.KPEX_ENV: str(tmp_path / "no" / "kpex")})
+    proc = subprocess.run([sys.executable, "-m", "ifnano.extract", "--gds", str(gds),
+                           "--cell", CELL, "--ports", " ".join(PORTS),
+                           "--run-dir", str(tmp_path / "run")],
+                          env=env, capture_output=True, text=True, timeout=60,
+                          cwd=Path(__file__).parents[1])
+    assert proc.returncode != 0
+    assert "kpex not found" in proc.stderr
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(ex.ExtractError, match="GDS missing"):
+        ex.extract(tmp_path / "none.gds", CELL, tmp_path / "run", PORTS)
+
+
+def _stand_in_kpex(tmp_path: Path, body: str) -> Path:
+    """An executable that behaves like a broken kpex run."""
+    script = tmp_path / "kpex"
+    script.write_text(f"#!{sys.executable}\n" + textwrap.dedent(body))
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    return script
+
+
+STAND_IN_COPY = """
+import shutil, sys
+from pathlib import Path
+a = sys.argv
+out = Path(a[a.index("--out-dir") + 1]); cell = a[a.index("--cell") + 1]
+d = out / ("x__" + cell); d.mkdir(parents=True)
+shutil.copyfile({src!r}, d / (cell + "_k25d_pex_netlist.spice"))
+"""
+
+
+@pytest.mark.parametrize("case", ["empty", "truncated", "garbled"])
+def test_broken_kpex_output_fails(tmp_path, monkeypatch, case):
+    src = KPEX_CASES / f"{case}.spice"
+    monkeypatch.setenv(ex.KPEX_ENV, str(_stand_in_kpex(tmp_path, STAND_IN_COPY.format(src=str(src)))))
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"\0" * 16)
+    with pytest.raises(ex.ExtractError):
+        ex.extract(gds, CELL, tmp_path / "run", PORTS)
+    assert not (tmp_path / "run" / f"{CELL}_ext.sp").exists()
+
+
+def test_stand_in_kpex_good_output_passes(tmp_path, monkeypatch):
+    """Control for the test above: the same route with an intact netlist."""
+    src = KPEX_CASES / "good.spice"
+    monkeypatch.setenv(ex.KPEX_ENV, str(_stand_in_kpex(tmp_path, STAND_IN_COPY.format(src=str(src)))))
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"\0" * 16)
+    out = ex.extract(gds, CELL, tmp_path / "run", PORTS)
+    assert out.is_file()
+
+
+def test_kpex_without_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv(ex.KPEX_ENV, str(_stand_in_kpex(tmp_path, "print('done')\n")))
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"\0" * 16)
+    with pytest.raises(ex.ExtractError, match="found 0"):
+        ex.extract(gds, CELL, tmp_path / "run", PORTS)
+
+
+def test_kpex_crash_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv(ex.KPEX_ENV, str(_stand_in_kpex(tmp_path, "raise SystemExit(3)\n")))
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"\0" * 16)
+    with pytest.raises(ex.ExtractError, match="exited 3"):
+        ex.extract(gds, CELL, tmp_path / "run", PORTS)
+
+
+def test_kpex_timeout_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv(ex.KPEX_ENV, str(_stand_in_kpex(tmp_path, "import time; time.sleep(30)\n")))
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"\0" * 16)
+    with pytest.raises(ex.ExtractError, match="timed out"):
+        ex.run_extraction(gds, CELL, tmp_path / "run", PORTS, timeout=1)
+
+
+# ------------------------------------------------------------ netlist gate
+
+def test_good_case_passes():
+    subckts, s = ex.check_netlist((KPEX_CASES / "good.spice").read_text(), CELL,
+                                  {kit.NMOS: 1, kit.CMIM: 1, kit.PCELL_PTAP: 1})
+    assert s.n_caps == 7
+    assert s.c_total == pytest.approx(3.88e-15)
+    assert s.ports == ["g", "vss", "d", "bot", "top", "sub!"]
+
+
+@pytest.mark.parametrize("case, match", [
+    ("empty", "empty"),
+    ("truncated", "not closed"),
+    ("garbled", "not understood"),
+    ("nocaps", "no parasitic"),
+    ("badparam", r"\['nf'\]"),
+    ("badmodel", "nmosHV"),
+    ("badvalue", "not a SPICE number"),
+    ("nowidth", "positive w"),
+    ("recursive", "instantiates itself"),
+])
+def test_bad_cases_fail(case, match):
+    with pytest.raises(ex.ExtractError, match=match):
+        ex.check_netlist((KPEX_CASES / f"{case}.spice").read_text(), CELL)
+
+
+def test_wrong_cell_fails():
+    with pytest.raises(ex.ExtractError, match="no .SUBCKT ptat_core"):
+        ex.check_netlist((KPEX_CASES / "good.spice").read_text(), "ptat_core")
+
+
+def test_spice_numbers():
+    assert ex.spice_number("0.0322614f") == pytest.approx(3.22614e-17)
+    assert ex.spice_number("1e-05") == 1e-05
+    assert ex.spice_number("2meg") == 2e6
+    for bad in ("", "f", "1..2", "0.0x3f", "nan"):
+        with pytest.raises(ValueError):
+            ex.spice_number(bad)
+
+
+# --------------------------------------------------------------- port map
+
+EXTRACTED = ["g", "VSS", "d", "bot", "top", "sub!"]
+
+
+def test_port_map_by_name():
+    assert ex.port_map(EXTRACTED, ["vss", "D", "g", "top", "bot"]) == \
+        ["g", "vss", "D", "bot", "top", "vss"]
+
+
+@pytest.mark.parametrize("ports, match", [
+    (["vss", "d", "g", "top"], "extra port"),                 # bot not given
+    (["vss", "d", "g", "top", "bot", "iref"], r"\['iref'\]"),  # iref not extracted
+    (["vss", "d", "g", "top", "bot", "D"], "twice"),
+    (["vss", "d", "g", "top", "bot", "sub!"], "tied inside"),
+])
+def test_port_map_fails(ports, match):
+    with pytest.raises(ex.ExtractError, match=match):
+        ex.port_map(EXTRACTED, ports)
+
+
+def test_port_map_no_substrate_target_fails():
+    """sub! is tied to vss; a cell whose ground port has another name fails."""
+    with pytest.raises(ex.ExtractError, match="substrate"):
+        ex.port_map(["g", "gnd", "d", "sub!"], ["gnd", "d", "g"])
+    assert ex.port_map(["g", "gnd", "d", "sub!"], ["gnd", "d", "g"], substrate_to="gnd") == \
+        ["g", "gnd", "d", "gnd"]
+
+
+def test_port_map_internal_net():
+    """kpex makes a labelled internal net (here vc) a port: only when it is
+    named as internal does it stay a local node of the wrapper."""
+    extracted = ["vdd", "iref", "vc", "vss"]
+    with pytest.raises(ex.ExtractError, match="extra port"):
+        ex.port_map(extracted, ["vdd", "vss", "iref"])
+    assert ex.port_map(extracted, ["vdd", "vss", "iref"], internal=["VC"]) == \
+        ["vdd", "iref", "VC", "vss"]
+    with pytest.raises(ex.ExtractError, match="not labelled"):
+        ex.port_map(extracted, ["vdd", "vss", "iref"], internal=["vc", "vr"])
+    with pytest.raises(ex.ExtractError, match="also as a port"):
+        ex.port_map(extracted, ["vdd", "vss", "iref", "vc"], internal=["vc"])
+
+
+def test_wrapper_missing_port_fails(tmp_path):
+    subckts, _ = ex.check_netlist((KPEX_CASES / "good.spice").read_text(), CELL)
+    with pytest.raises(ex.ExtractError, match="not ports"):
+        ex.write_wrapper(subckts, CELL, list(PORTS) + ["iref"], tmp_path / "w.sp",
+                         KPEX_CASES / "good.spice")
+    assert not (tmp_path / "w.sp").exists()
+
+
+# ---------------------------------------------------------------- the kit
+
+def test_kit_model_params():
+    nmos = kit.model_subckt(kit.NMOS)
+    assert nmos.pins == ("d", "g", "s", "b")
+    assert {"w", "l", "ng", "m", "as", "ad", "ps", "pd"} <= set(nmos.params)
+    cmim = kit.model_subckt(kit.CMIM)
+    assert {"w", "l"} <= set(cmim.params) and "m" not in cmim.params
+
+
+def test_wrong_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.KitMissing):
+        kit.model_subckt(kit.NMOS)
+    with pytest.raises(kit.KitMissing):
+        ex.check_netlist((KPEX_CASES / "good.spice").read_text(), CELL)
+
+
+# ------------------------------------------------------------ ngspice .op
+
+WRAP_CASES = CASES / "wrapper"
+
+
+def test_op_check_good_case(tmp_path):
+    cur = ex.op_check(WRAP_CASES / "good.sp", "flt", ["a", "b"], tmp_path, dc={"a": 1.0})
+    assert abs(cur["a"]) < 1e-12      # a drives only a gate and a cap
+
+
+def test_op_check_floating_node_fails(tmp_path):
+    with pytest.raises(ex.ExtractError, match="singular matrix"):
+        ex.op_check(WRAP_CASES / "floating.sp", "flt", ["a", "b"], tmp_path, dc={"a": 1.0})
+
+
+def test_op_check_garbled_wrapper_fails(tmp_path):
+    with pytest.raises(ex.ExtractError):
+        ex.op_check(WRAP_CASES / "garbled.sp", "flt", ["a", "b"], tmp_path)
+
+
+def test_op_check_missing_wrapper_fails(tmp_path):
+    with pytest.raises(ex.ExtractError, match="missing"):
+        ex.op_check(tmp_path / "none.sp", "flt", ["a", "b"], tmp_path)
+
+
+def test_op_check_unknown_dc_port_fails(tmp_path):
+    with pytest.raises(ex.ExtractError, match="unknown ports"):
+        ex.op_check(WRAP_CASES / "good.sp", "flt", ["a", "b"], tmp_path, dc={"c": 1.0})
+
+
+# ---------------------------------------------- expected count from LVS netlist
+
+def test_expected_from_lvs_netlist():
+    text = (KPEX_CASES / "lvs_small.cdl").read_text()
+    assert ex.expected_from_lvs_netlist(text, "small") == \
+        {kit.NMOS: 1 + 8, kit.PMOS: 2 * 3, kit.CMIM: 5 + 1}
+
+
+@pytest.mark.parametrize("case, cell, match", [
+    ("lvs_xline.cdl", "small", "not an M or C line"),
+    ("lvs_small.cdl", "missing_cell", "no .SUBCKT"),
+    ("empty.spice", "small", "no .SUBCKT"),
+    ("garbled.spice", "pex_tiny", "not an M or C line"),
+])
+def test_expected_from_lvs_netlist_fails(case, cell, match):
+    with pytest.raises(ex.ExtractError, match=match):
+        ex.expected_from_lvs_netlist((KPEX_CASES / case).read_text(), cell)
+
+
+def test_dropped_mim_is_caught(tmp_path):
+    """A Metal5 plate drawn over the cmim's own bottom plate: kpex 0.6.12
+    exits 0 but writes no cap_cmim; the expected count must catch it."""
+    gds = make_layout(tmp_path / "tiny_m5.gds", m5plate=1)
+    with pytest.raises(ex.ExtractError, match="expected devices"):
+        ex.run_extraction(gds, CELL, tmp_path / "run", PORTS, expect_devices=TINY_DEVICES)
+    nets = (tmp_path / "run" / "kpex").glob(f"*/{CELL}{ex.KPEX_NETLIST_SUFFIX}")
+    text = next(nets).read_text()
+    assert "sg13_hv_nmos" in text and "cap_cmim" not in text
+    # the MIM comes out as a plain parasitic capacitor between its plates
+    # (no cap_cmim model: no cap corners, mismatch or temperature terms)
+    sub = ex.parse_netlist(text)[CELL]
+    c = sum(v for _, a, b, v in sub.caps if {a, b} == {"top", "bot"})
+    assert c == pytest.approx(kit.cmim_capacitance(10, 10), rel=0.05)

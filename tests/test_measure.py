@@ -1,0 +1,150 @@
+"""Measurement code on synthetic waveforms: each gate fails just past its
+limit, passes just inside, and fails on missing or garbled input."""
+import math
+
+import numpy as np
+import pytest
+
+from ifnano import measure
+from ifnano.measure import MeasureError, NotSettled
+
+T = 10e-6
+
+
+def square(n_periods=40, lo=4e-9, hi=6e-9, pts=200, drift=0.0):
+    """A square wave of period T: hi for the first half of each period."""
+    t = np.linspace(0, n_periods * T, n_periods * pts + 1)
+    y = np.where((t % T) < T / 2, hi, lo) * (1 + drift * t / t[-1])
+    return t, y
+
+
+def test_average_square_wave_exact():
+    t, y = square()
+    t0, t1 = measure.period_window(t, T, 10)
+    assert t1 == pytest.approx(40 * T) and t0 == pytest.approx(30 * T)
+    assert measure.average(t, y, t0, t1) == pytest.approx(5e-9, rel=2e-3)
+
+
+def test_average_interpolates_window_ends():
+    t = np.linspace(0, 1, 101)
+    assert measure.average(t, t, 0.105, 0.905) == pytest.approx(0.505, rel=1e-12)
+
+
+def test_window_outside_waveform_fails():
+    t, _ = square(n_periods=5)
+    with pytest.raises(MeasureError):
+        measure.period_window(t, T, 6)
+
+
+def test_too_few_samples_fail():
+    t = np.linspace(0, T, 5)
+    with pytest.raises(MeasureError):
+        measure.average(t, t, 0, T)
+
+
+def test_ripple_pp_known():
+    t, y = square()
+    assert measure.ripple_pp(t, y, 30 * T, 31 * T) == pytest.approx(2e-9 / 5e-9, rel=3e-3)
+
+
+@pytest.mark.parametrize("drift,ok", [(0.0, True), (8.0e-3, True), (8.12e-3, False)])
+def test_settled_average_limit(drift, ok):
+    # y = 1 + d t/t_end over 40 periods: the last 10-period window and the one
+    # before differ by (d/4)/(1 + 0.875 d), which is 1.986e-3 for d = 8.0e-3
+    # (inside the 2e-3 limit) and 2.016e-3 for d = 8.12e-3 (just past it).
+    t = np.linspace(0, 40 * T, 40 * 200 + 1)
+    y = 5e-9 * (1 + drift * t / t[-1])
+    if ok:
+        s = measure.settled_average(t, y, T, 10, 2e-3)
+        assert s.drift <= 2e-3
+    else:
+        with pytest.raises(NotSettled) as e:
+            measure.settled_average(t, y, T, 10, 2e-3)
+        assert e.value.value > 5e-9
+
+
+def test_settled_gap_must_not_overlap():
+    t, y = square()
+    with pytest.raises(MeasureError):
+        measure.settled_average(t, y, T, 10, 2e-3, gap_periods=5)
+
+
+@pytest.mark.parametrize("a,b,ok", [(1.0, 1.0049, True), (1.0, 1.0051, False),
+                                    (1.0051, 1.0, False), (1.0049, 1.0, True),
+                                    (1.0, 2.0, False), (1.0, float("nan"), False)])
+def test_agree_both_orders(a, b, ok):
+    if ok:
+        measure.agree(a, b, 5e-3, "x")
+    else:
+        with pytest.raises(MeasureError):
+            measure.agree(a, b, 5e-3, "x")
+
+
+def test_ratio_order_matters():
+    assert measure.ratio(hot=7e-9, cold=4e-9) == pytest.approx(1.75)
+    assert measure.ratio(hot=4e-9, cold=7e-9) == pytest.approx(4 / 7)
+    with pytest.raises(MeasureError):
+        measure.ratio(1e-9, 0.0)
+
+
+def test_line_sensitivity_symmetric_and_scaled():
+    a = measure.line_sensitivity(4.9e-9, 5.1e-9, 2.0, 3.6, 5e-9)
+    b = measure.line_sensitivity(5.1e-9, 4.9e-9, 2.0, 3.6, 5e-9)
+    assert a == b == pytest.approx(0.2e-9 / 5e-9 / 1.6)
+    with pytest.raises(MeasureError):
+        measure.line_sensitivity(1, 1, 3.6, 2.0, 1)
+
+
+def test_thermal_voltage_and_ideal_ratio():
+    # Independent constants: k = 8.617333e-5 eV/K.
+    assert measure.vt(27) == pytest.approx(8.617333262e-5 * 300.15, rel=1e-9)
+    assert measure.ideal_ptat_ratio() == pytest.approx(398.15 / 233.15, rel=1e-12)
+
+
+# ---- file readers: missing, empty, garbled inputs fail ----------------------
+GOOD = " time  i(viref)  i(vdd)\n" + "".join(
+    f" {k * 1e-7:.6e} {5e-9:.6e} {-15e-9:.6e}\n" for k in range(10))
+
+
+def write(tmp_path, text, name="wave.txt"):
+    p = tmp_path / name
+    p.write_text(text)
+    return p
+
+
+def test_read_wrdata_good(tmp_path):
+    w = measure.read_wrdata(write(tmp_path, GOOD), ["i(viref)", "i(vdd)"])
+    assert len(w["time"]) == 10 and w["i(vdd)"][0] == pytest.approx(-15e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "",                                             # empty
+    GOOD.splitlines(True)[0],                       # header only
+    GOOD.replace("i(vdd)", "v(vdd)", 1),            # wrong vector
+    GOOD + " 1.0e-6 5e-9\n",                        # short line
+    GOOD + " 1.1e-6 5e-9 abc\n",                    # unparsed value
+    GOOD + " 1.0e-7 5e-9 1e-9\n",                   # time goes back
+    GOOD.replace("5.000000e-09", "nan", 1),         # not finite
+])
+def test_read_wrdata_garbled_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(write(tmp_path, text), ["i(viref)", "i(vdd)"])
+
+
+def test_read_wrdata_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", ["i(viref)"])
+
+
+LOG = "q_iref              =  1.04792e-12 from=  2.80000e-03 to=  3.00000e-03\nq_iref = 1.047916e-12\n"
+
+
+def test_read_meas():
+    assert measure.read_meas(LOG, "q_iref") == pytest.approx(1.047916e-12)
+
+
+@pytest.mark.parametrize("log", ["", "q_iref = \n", "q_iref = 1e-12\nq_iref = 2e-12\n",
+                                 "q_iref = inf\n", "q_vdd = 1e-12\n"])
+def test_read_meas_missing_or_garbled_fails(log):
+    with pytest.raises(MeasureError):
+        measure.read_meas(log, "q_iref")

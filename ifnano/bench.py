@@ -106,7 +106,8 @@ def deck_text(dut_netlist: Path, point: Point, s: BenchSettings) -> str:
         f"tran {T / s.maxstep_per_period:.6g} {s.tstop:.9g} 0 {T / s.maxstep_per_period:.6g}",
         f"meas tran q_iref integ i(viref) from={t0:.9g} to={t1:.9g}",
         f"meas tran q_vdd integ i(vdd) from={t0:.9g} to={t1:.9g}",
-        "print q_iref q_vdd",
+        f"meas tran i_pp pp i(viref) from={t1 - T:.9g} to={t1:.9g}",
+        "print q_iref q_vdd i_pp",
         "wrdata wave.txt i(viref) i(vdd)",
         "quit",
         ".endc",
@@ -169,6 +170,9 @@ def measure_run(run_dir: Path, point: Point, log: str, s: BenchSettings) -> Resu
     idd_meas = -measure.read_meas(log, "q_vdd") / (t1 - t0)
     measure.agree(idd, idd_meas, s.meas_agree_idd, f"{point.tag} IDD (python vs .meas)")
     ripple = measure.ripple_pp(t, iref, t1 - T, t1)
+    # ngspice's own peak-to-peak over the same period, over the Python mean.
+    ripple_meas = measure.read_meas(log, "i_pp") / st.value
+    measure.agree(ripple, ripple_meas, s.meas_agree, f"{point.tag} ripple (python vs .meas)")
     return Result(point, run_dir, st.value, iref_meas, idd, ripple, st.drift)
 
 

@@ -32,6 +32,8 @@ SUPPLIES = (2.0, 3.3, 3.6)            # the specification's range and 3.3 V
 NOM_T, NOM_V = 27.0, 3.3
 RATIO_VS_IDEAL = 0.02                 # simulated PTAT ratio vs 398.15/233.15
 IREF_VS_EQUATION = 0.10               # simulated Iref vs VT*fclk*C1*ln p
+IDD_BRANCHES = (2.7, 3.3)             # core supply current over Iref (3 branches)
+CROSS = ("iref_vs", "ratio_vs", "idd_vs")
 
 
 @dataclass
@@ -41,6 +43,7 @@ class FlowResult:
     checks: dict = field(default_factory=dict)    # gate name -> {"pass": bool, ...}
     built: list = field(default_factory=list)
     errors: list = field(default_factory=list)
+    command: str = "python -m ifnano.flow"
 
     def gate(self, name: str, passed: bool, **info):
         self.checks[name] = {"pass": bool(passed), **info}
@@ -106,6 +109,11 @@ def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
             dev = r.iref / eq - 1
             fr.gate(f"iref_vs_equation {view} {c.name}", abs(dev) <= IREF_VS_EQUATION,
                     sim=r.iref, equation=eq, deviation=dev, limit=IREF_VS_EQUATION)
+            # Independent of the supply measurement: the core has three
+            # branches (M3, M4, M5) that each carry Iref.
+            k = r.idd / r.iref
+            fr.gate(f"idd_vs_branches {view} {c.name}", IDD_BRANCHES[0] <= k <= IDD_BRANCHES[1],
+                    idd=r.idd, iref=r.iref, ratio=k, limits=IDD_BRANCHES)
         for v in SUPPLIES:
             hot, cold = ok.get((c, 125.0, v)), ok.get((c, -40.0, v))
             if hot and cold:
@@ -125,6 +133,20 @@ def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
                 fig("ripple", c, r.ripple, t, v)
 
 
+def cell_area_m2(gds: Path, cell: str) -> float:
+    """Bounding-box area of the cell in m^2 (klayout.db)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise ValueError(f"{gds}: no cell {cell}")
+    box = top.dbbox()
+    if box.empty() or box.area() <= 0:
+        raise ValueError(f"{gds}: cell {cell} is empty")
+    return box.area() * 1e-12
+
+
 def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, jobs: int) -> Path | None:
     """Layout, DRC, LVS (+ port order), ring check, extraction. Returns the
     extracted netlist, or None when a step could not run (recorded)."""
@@ -139,24 +161,25 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, jobs: int) -> Pat
         return None
     fr.gate("layout", gds.is_file() and gds.stat().st_size > 0, gds=str(gds))
     try:
+        area = cell_area_m2(gds, cell)
         fr.figures.append({"row": "core_area", "view": "layout", "corner": None,
-                           "temp_c": None, "vdd": None,
-                           "value": signoff.cell_area_m2(gds, cell)})
+                           "temp_c": None, "vdd": None, "value": area,
+                           "note": "small core only (no error amplifier, start-up, clock driver)"})
     except Exception as e:
         fr.errors.append(f"core area: {e}")
 
     def step(name, fn):
         try:
             r = fn()
-            fr.gate(name, r.passed, detail=r.summary)
+            fr.gate(name, r.ok, detail="; ".join(r.reasons) or "ok")
             return r
         except Exception as e:
             fr.gate(name, False, detail=f"{type(e).__name__}: {e}")
             return None
 
     with ThreadPoolExecutor(max_workers=3) as ex:
-        f_drc = ex.submit(step, "drc", lambda: signoff.run_drc(gds, cell, out / "drc"))
-        f_lvs = ex.submit(step, "lvs", lambda: signoff.run_lvs(gds, paths["lvs"], cell, out / "lvs"))
+        f_drc = ex.submit(step, "drc", lambda: signoff.run_drc(gds, out / "drc", cell))
+        f_lvs = ex.submit(step, "lvs", lambda: signoff.run_lvs(gds, paths["lvs"], out / "lvs", cell))
         f_ring = ex.submit(step, "ring", lambda: signoff.check_ring(gds, cell))
         f_drc.result(), f_lvs.result(), f_ring.result()
     # Inventory items this cell's layout gives, only where its gate passed.
@@ -177,10 +200,11 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, jobs: int) -> Pat
         return None
 
 
-def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True) -> FlowResult:
+def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
+        command: str | None = None) -> FlowResult:
     out = Path(out)
     prm = prm or ptat_core.PtatCoreParams()
-    fr = FlowResult(out)
+    fr = FlowResult(out, command=command or f"python -m ifnano.flow --out {out} --jobs {jobs}")
     print(sizing.report(), flush=True)
     fr.built += ["sizing_script"]
     paths = write_views(prm, out)
@@ -212,7 +236,7 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True) -> FlowRes
 
 def write_figures(fr: FlowResult) -> Path:
     path = fr.out / "figures.json"
-    doc = {"run": {"command": " ".join(sys.argv), "commit": git_commit()},
+    doc = {"run": {"command": fr.command, "commit": git_commit()},
            "figures": fr.figures, "built": sorted(set(fr.built)),
            "checks": fr.checks, "errors": fr.errors}
     path.write_text(json.dumps(doc, indent=1) + "\n")
@@ -242,13 +266,14 @@ def table(doc: dict, faults: dict | None = None) -> str:
                          f"{spec.limit_text(row):26s} {at:30s} "
                          f"{'pass' if ok else 'MISS'} ({len(figs)} figures)")
     for name, c in checks.items():
-        if not name.startswith(("iref_vs", "ratio_vs")):
+        if not name.startswith(CROSS):
             lines.append(f"gate {name:12s} {'pass' if c['pass'] else 'FAIL'}  "
                          f"{c.get('detail', c.get('gds', c.get('netlist', '')))}"[:240])
-    cross = {n: c for n, c in checks.items() if n.startswith(("iref_vs", "ratio_vs"))}
+    cross = {n: c for n, c in checks.items() if n.startswith(CROSS)}
     bad = [n for n, c in cross.items() if not c["pass"]]
     lines.append(f"cross-checks: {len(cross)} (Iref vs equation 13 within "
-                 f"{IREF_VS_EQUATION:.0%}, ratio vs 398.15/233.15 within {RATIO_VS_IDEAL:.0%}): "
+                 f"{IREF_VS_EQUATION:.0%}, ratio vs 398.15/233.15 within {RATIO_VS_IDEAL:.0%}, "
+                 f"IDD/Iref in {IDD_BRANCHES}): "
                  f"{'all pass' if cross and not bad else 'FAIL ' + ', '.join(bad) if bad else 'NONE RUN'}")
     for key, fv in (faults or {}).items():
         lines.append(f"fault {key:20s} {'caught' if fv['caught'] else 'NOT CAUGHT'} by "
@@ -272,7 +297,7 @@ def main(argv=None) -> int:
         print(table(doc, faults))
         return 0 if not doc["errors"] and all(c["pass"] for c in doc["checks"].values()) else 1
     try:
-        fr = run(a.out, a.jobs)
+        fr = run(a.out, a.jobs, command="python -m ifnano.flow " + " ".join(argv or sys.argv[1:]))
     except Exception:
         traceback.print_exc()
         return 1

@@ -15,13 +15,18 @@ Every device size comes from `devices`; every spacing/width/enclosure from
 
 Floorplan (y up):
   cap array (2 rows): C1 bottom-left, the CA units in the other places,
-      bottom plates (Metal5, vss) abutting, CA top plates (TopMetal1, vr)
-      strapped together;
+      bottom plates (Metal5, vss) joined by Metal5 straps in the gaps
+      between the MIMs, CA top plates (TopMetal1, vr) strapped together;
   below C1, inside one closed p+ guard ring (vss): the four switches
       M8 M6 | M7 M9 and the vc landing (TopMetal1 -> Metal1);
   right of the ring, below the CA units: the vr landing, the NMOS row
       M1 M2, a p+ tap strip, the PMOS row M3 M4 M5 in one NWell, the vdd
       bus on an n+ tap strip.
+PCells: nmosHV, pmosHV, cmim. The substrate and NWell ties (guard ring,
+tap strips) are drawn here as plain Activ/pSD/Cont/Metal1: the kit's
+ptap1/ntap1 PCells carry the "sub!"/"well" recognition texts, and the LVS
+deck extracts those as ptap1/ntap1 devices that the netlist does not have.
+The MOS PCells draw no gate contact and no bulk tie; all wiring is here.
 """
 import json
 import math
@@ -81,7 +86,13 @@ def rect(name, x1, y1, x2, y2, cell=None):
     return (x1, y1, x2, y2)
 
 
+LABELLED = set()
+
+
 def label(layer_name, text, x, y):
+    """Net name text on the layer's datatype-25 label layer, placed on
+    metal of that net (the only text the kit's LVS deck and kpex read)."""
+    LABELLED.add(text)
     l, d = LABELS[layer_name]
     top.shapes(ly.layer(l, d)).insert(pya.DText(text, pya.DTrans(pya.DVector(sn(x), sn(y)))))
 
@@ -281,10 +292,19 @@ for nm, (c, r) in zip(names, slots):
 for nm in names:
     v = c1 if nm == "C1" else ca
     caps[nm] = cmim(v["w"], v["l"], *cap_pos[nm])
-# one Metal5 sheet under the whole array joins all bottom plates (vss)
+# Metal5 straps (vss) in the gaps between the MIMs join the bottom plates.
+# They stay off every MIM area: kpex's deck (deep mode) takes Metal5 AND MIM
+# as a cap_cmim's bottom terminal and drops the device when it finds two
+# such shapes (the PCell's plate and a parent-cell Metal5 over the MIM).
 e = R["Mim_c"]
-rect("Metal5", -e, -e, max(c["x"] + c["w"] for c in caps.values()) + e,
-     max(c["y"] + c["l"] for c in caps.values()) + e)
+nrow = -(-n_caps // ncol)
+arr_x2 = max(c["x"] + c["w"] for c in caps.values())
+arr_y2 = max(c["y"] + c["l"] for c in caps.values())
+rect("Metal5", -e, -e, 0, arr_y2 + e)    # left edge, joins column 0
+for c in range(1, ncol):                  # between columns, full height
+    rect("Metal5", c * PITCH - GAP_MIM, -e, c * PITCH, arr_y2 + e)
+for r in range(1, nrow):                  # between rows, full width
+    rect("Metal5", -e, r * PITCH - GAP_MIM, arr_x2 + e, r * PITCH)
 
 # straps between the CA top plates (right and upper neighbours)
 slot_of = {slot: nm for nm, slot in zip(names, slots)}
@@ -307,7 +327,7 @@ for (c, r), nm in slot_of.items():
 
 plate_bot = -R["Mim_c"]                  # bottom edge of the Metal5 plates
 c1tm = caps["C1"]["tm"]
-label("TopMetal1", "vc", c1tm.center().x, c1tm.center().y)
+label("TopMetal1", DEV["C1"]["nets"]["p"], c1tm.center().x, c1tm.center().y)
 
 # landing of a top plate: TopMetal1 tongue -> TopVia1 -> Metal5 island,
 # then Via4..Via1 down to Metal1, all centred on (x, y_land)
@@ -433,6 +453,7 @@ for name, m in SWITCH_GATES.items():
 ca1 = caps[slot_of[(1, 0)]]
 x_vrl = sn(ca1["tm"].left + land_hw)
 landing(ca1["tm"], x_vrl)
+label("TopMetal1", DEV["CA"]["nets"]["p"], ca1["tm"].center().x, ca1["tm"].center().y)
 rect("Metal3", x_vrc - BUS / 2, y_land - BUS / 2, x_vrl, y_land + BUS / 2)   # vr route
 x_vdd = sn((ring_x2 + x_vrl - low_hw) / 2)     # vdd Metal3 column
 x_r0 = sn(x_vrl - low_hw)                      # left edge of the rows
@@ -454,6 +475,7 @@ rect("Metal2", M2.sx(1) - via_hw, y_nmid - BUS / 2, M2.sx(len(M2.strips) - 2) + 
 nb1, nb2 = M1.gate_contacts(-1, INSET)
 M2.gate_contacts(-1, INSET)
 rect("Metal1", M1.fingers[0][0] + INSET - R["M1_c1"], nb1, M2.fingers[-1][1] - INSET + R["M1_c1"], nb2)
+label("Metal1", DEV["M1"]["nets"]["g"], sn((M2.fingers[0][0] + M2.fingers[-1][1]) / 2), sn((nb1 + nb2) / 2))
 M1.strip_to(1, nb1)
 poly_bot_n = nb1 + R["M1_c1"] - R["Cnt_d"]
 tgo_n = rect("ThickGateOx", M1.bbox.left, poly_bot_n - TGO_E, M2.bbox.right, max(M1.bbox.top, M2.bbox.top))
@@ -475,6 +497,7 @@ M5 = place("M5", M4.act.right + ROW_GAP, y_p1)
 for m in (M3, M4, M5):
     pb1, pb2 = m.gate_contacts(+1, INSET)
 rect("Metal1", M3.fingers[0][0] + INSET - R["M1_c1"], pb1, M5.fingers[-1][1] - INSET + R["M1_c1"], pb2)
+label("Metal1", DEV["M4"]["nets"]["g"], sn(M4.sx(0)), sn((pb1 + pb2) / 2))
 M4.strip_to(1, pb2)                       # M4 diode: drain to the pg bar
 tgo_p = rect("ThickGateOx", M3.bbox.left, min(M3.bbox.bottom, M5.bbox.bottom), M5.bbox.right,
              pb2 - R["M1_c1"] + R["Cnt_d"] + TGO_E)
@@ -515,5 +538,8 @@ x_end = max(c["x"] + c["w"] for c in caps.values()) + R["Mim_c"]
 rect("Metal2", M5.sx(1) - via_hw, y_pmid - BUS / 2, x_end, y_pmid + BUS / 2)
 label("Metal2", DEV["M5"]["nets"]["d"], x_end - BUS, y_pmid)
 
+missing = [n for n in list(CFG["ports"]) + list(CFG["labelled_nets"]) if n not in LABELLED]
+if missing:
+    raise ValueError(f"nets without a label: {missing}")
 ly.write(CFG["out_gds"])
 print("wrote", CFG["out_gds"], "bbox", top.dbbox())

@@ -7,8 +7,9 @@ kit.klayout_path() (so the SG13_dev PCells load). KLayout runs that script
 with its own Python, which cannot import this package, so this wrapper
 writes everything it needs into one JSON beside the GDS: the parameter object
 (params.json, the one shared by all views), the device table that the
-netlists are written from (ptat_core.devices), the kit's rule values, layer
-numbers and PCell names (from ifnano.kit).
+netlists are written from (ptat_core.devices), the internal nets to label
+(ptat_core.LABELLED_NETS), the kit's rule values, layer numbers and PCell
+names (from ifnano.kit).
 
 CLI:  python -m ifnano.layout_ptat_core --params-json P --gds OUT.gds
 """
@@ -20,6 +21,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from . import kit, ptat_core
@@ -41,6 +43,7 @@ def layout_config(params_json: Path, out_gds: Path) -> dict:
     return {
         "cell": params.get("cell", ptat_core.CELL),
         "ports": list(params.get("ports", ptat_core.PORTS)),
+        "labelled_nets": list(ptat_core.LABELLED_NETS),
         "params": params,
         "devices": devices,
         "out_gds": str(Path(out_gds).resolve()),
@@ -68,9 +71,12 @@ def build_layout(params_json: Path, out_gds: Path, script: Path = SCRIPT,
         raise LayoutError(f"{kit.KLAYOUT_EXE} not on PATH")
     if out_gds.exists():
         out_gds.unlink()
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
     cmd = [exe, "-zz", "-rd", f"cfg={cfg_path}", "-r", str(script)]
-    proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
+    # The kit's PCell library writes preprocessed modules to the temp folder
+    # under fixed names: a private TMPDIR keeps parallel runs apart.
+    with tempfile.TemporaryDirectory(prefix="klayout_") as tmp:
+        env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=tmp)
+        proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
     log = out_gds.with_suffix(".layout.log")
     log.write_text(f"$ {' '.join(cmd)}\n--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}")
     # Judge by the output as well as the exit code: the script ends by

@@ -261,7 +261,7 @@ def check_ring(gds: Path, cell: str = ptat_core.CELL, vc: str = SWITCHED_NET) ->
 
     activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
     cont, m1 = region("Cont"), region("Metal1")
-    gatpoly, mim, tm1 = region("GatPoly"), region("MIM"), region("TopMetal1")
+    gatpoly, mim = region("GatPoly"), region("MIM")
     # p+ substrate tap: Activ in pSD, outside NWell, not under poly
     ptap = ((activ & psd) - nwell - gatpoly).merged()
     reasons: list[str] = []
@@ -288,8 +288,7 @@ def check_ring(gds: Path, cell: str = ptat_core.CELL, vc: str = SWITCHED_NET) ->
     # transistor gates: gate poly over Activ
     gates = (gatpoly & activ).merged()
 
-    # candidate rings: merged p+ tap polygons that have a hole, backed by
-    # Metal1 and contacted (a tap, not just Activ)
+    # candidate rings: merged p+ tap polygons that have a hole
     rings = []
     for poly in ptap.each():
         if poly.holes() == 0:

@@ -23,7 +23,7 @@ def flow_result():
     from ifnano import flow
     if CHECK.exists():
         shutil.rmtree(CHECK)
-    return flow.run(CHECK, jobs=jobs())
+    return flow.run(CHECK, jobs=jobs(), command="make check (tests/conftest.py: flow.run into build/check)")
 
 
 def patched_copy(patch: Path, dest: Path) -> Path:

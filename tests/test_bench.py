@@ -62,14 +62,17 @@ def test_initial_conditions_track_temperature(tmp_path):
 
 
 # ---- the run judge on synthetic output ----------------------------------------
-def fake_run(tmp_path, iref=5e-9, stop=None, meas_scale=1.0, drift=0.0):
+def fake_run(tmp_path, iref=5e-9, stop=None, meas_scale=1.0, drift=0.0, pp_scale=1.0):
     t = np.linspace(0, S.tstop if stop is None else stop, 30001)
-    i = iref * (1 + drift * t / S.tstop)
+    # a 1 % p-p ripple at the clock frequency on top of the average
+    i = iref * (1 + drift * t / S.tstop) * (1 + 0.005 * np.sin(2 * np.pi * t / S.period))
     lines = [" time i(viref) i(vdd)"] + [f" {a:.12e} {b:.12e} {-3 * b:.12e}" for a, b in zip(t, i)]
     (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
     win = S.n_avg * S.period
     q = measure.average(t, i, S.tstop - win, S.tstop) * win if stop is None else 0
-    log = f"q_iref = {q * meas_scale:.9e}\nq_vdd = {-3 * q:.9e}\n"
+    last = t >= S.tstop - S.period
+    pp = (i[last].max() - i[last].min()) if stop is None else 0
+    log = f"q_iref = {q * meas_scale:.9e}\nq_vdd = {-3 * q:.9e}\ni_pp = {pp * pp_scale:.9e}\n"
     return log
 
 
@@ -91,6 +94,17 @@ def test_meas_cross_check(tmp_path, scale, ok):
         bench.measure_run(tmp_path, PT, log, S)
     else:
         with pytest.raises(measure.MeasureError, match="disagree"):
+            bench.measure_run(tmp_path, PT, log, S)
+
+
+@pytest.mark.parametrize("scale,ok", [(1.004, True), (0.996, True), (1.006, False), (0.994, False)])
+def test_ripple_cross_check(tmp_path, scale, ok):
+    log = fake_run(tmp_path, pp_scale=scale)
+    if ok:
+        r = bench.measure_run(tmp_path, PT, log, S)
+        assert r.ripple == pytest.approx(0.01, rel=2e-3)
+    else:
+        with pytest.raises(measure.MeasureError, match="ripple"):
             bench.measure_run(tmp_path, PT, log, S)
 
 

@@ -9,7 +9,7 @@ import json
 import pytest
 
 from conftest import REPO
-from ifnano import kit, measure, spec, unmet
+from ifnano import flow, kit, measure, spec, unmet
 
 
 def figs(fr, row, view):
@@ -28,9 +28,9 @@ def test_signoff_gate_passes(flow_result, gate):
 
 
 def test_cross_checks_ran_and_pass(flow_result):
-    cross = {n: c for n, c in flow_result.checks.items() if n.startswith(("iref_vs", "ratio_vs"))}
-    # 3 corners x 2 views for Iref; 3 corners x 3 supplies x 2 views for the ratio.
-    assert len(cross) == 3 * 2 + 9 * 2
+    cross = {n: c for n, c in flow_result.checks.items() if n.startswith(flow.CROSS)}
+    # Iref and IDD: 3 corners x 2 views; the ratio: 3 corners x 3 supplies x 2 views.
+    assert len(cross) == 3 * 2 * 2 + 9 * 2
     assert all(c["pass"] for c in cross.values()), {n: c for n, c in cross.items() if not c["pass"]}
 
 

@@ -2,7 +2,9 @@
 faults that each gate must catch.
 
 The clean layout must pass DRC (the kit's full deck, --no_density), LVS
-(+ port order) and the guard-ring check. Fault patches (tests/faults/
+(+ port order) and the guard-ring check, and kpex (klayout-pex, through
+ifnano.extract) must give back every device, each on the nets the device
+table names (every net is labelled, so the extracted names can be compared). Fault patches (tests/faults/
 layout_*.patch) are applied to a copy of the sources, whose layout is then
 built and checked:
   c1_short       C1 plates shorted               -> LVS fails
@@ -27,11 +29,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from collections import Counter
+
 import klayout.db as db
 import pytest
 
 from conftest import REPO, patched_copy, record_fault
-from ifnano import kit, ptat_core, signoff
+from ifnano import extract, kit, ptat_core, signoff
 from ifnano.layout_ptat_core import build_layout
 
 FAULTS = REPO / "tests" / "faults"
@@ -98,6 +102,17 @@ def runs():
             tag = name if netlist == "netlist" else f"{name}_{netlist}"
             return signoff.run_lvs(gds[name], nets[netlist], root / tag / "lvs")
 
+        def pex(name):
+            # an extraction that cannot run or loses a device is a result
+            # (an ExtractError) that the test reports, not a fixture crash
+            try:
+                expect = extract.expected_from_lvs_netlist(cdl.read_text(), ptat_core.CELL)
+                return extract.run_extraction(gds[name], ptat_core.CELL, root / name / "pex",
+                                              ptat_core.PORTS, expect_devices=expect,
+                                              internal=ptat_core.LABELLED_NETS)
+            except extract.ExtractError as exc:
+                return exc
+
         futs = {
             "drc_clean": pool.submit(drc, "clean"),
             "drc_cmim_spacing": pool.submit(drc, "cmim_spacing"),
@@ -109,6 +124,7 @@ def runs():
             "lvs_w_past": pool.submit(lvs, "clean", "w_past"),
             "lvs_w_inside": pool.submit(lvs, "clean", "w_inside"),
             "lvs_ports_swapped": pool.submit(lvs, "clean", "ports_swapped"),
+            "pex_clean": pool.submit(pex, "clean"),
         }
         out = {k: f.result() for k, f in futs.items()}
     for name in ("clean", "ring_broken"):
@@ -149,11 +165,57 @@ def test_clean_labels_and_area(runs):
         for sh in top.shapes(li).each():           # top-cell labels
             if sh.is_text():
                 found.setdefault(sh.text_string, []).append(name)
-    for port in ptat_core.PORTS + ("vc",):
-        assert port in found, f"no label for {port}"
+    for net in ptat_core.PORTS + ptat_core.LABELLED_NETS:
+        assert net in found, f"no label for {net}"
     assert found["vc"] == ["TopMetal1"]
     box = top.dbbox()
     assert box.width() * box.height() <= 0.03e6      # um^2; the stretch row
+
+
+def test_clean_mim_bottom_plate_alone(runs):
+    """No Metal5 but the cmim PCell's own plate lies over a MIM: kpex's deck
+    (deep mode) drops a cap_cmim whose MIM has a second Metal5 shape."""
+    ly = db.Layout()
+    ly.read(str(runs["gds"]["clean"]))
+    top = ly.cell(ptat_core.CELL)
+    m5, mim = ly.find_layer(*kit.DRAW_LAYERS["Metal5"]), ly.find_layer(*kit.DRAW_LAYERS["MIM"])
+    assert m5 is not None and mim is not None
+    mims = db.Region(top.begin_shapes_rec(mim))
+    assert not mims.is_empty()
+    for inst in top.each_inst():
+        if inst.cell.shapes(mim).is_empty():
+            continue
+        inst_mim = db.Region(inst.cell.begin_shapes_rec(mim)).transformed(inst.cplx_trans)
+        own = db.Region(inst.cell.begin_shapes_rec(m5)).transformed(inst.cplx_trans)
+        others = db.Region(top.begin_shapes_rec(m5)) - own
+        assert (others & inst_mim).is_empty(), f"extra Metal5 over the MIM of {inst}"
+
+
+def test_clean_extraction_keeps_devices(runs):
+    res = runs["pex_clean"]
+    assert not isinstance(res, Exception), str(res)
+    cdl = runs["nets"]["netlist"].read_text()
+    assert res.summary.devices == extract.expected_from_lvs_netlist(cdl, ptat_core.CELL)
+    # every net carries a label, so each extracted device must sit on the
+    # nets the device table names (kpex writes one line per finger/copy)
+    want: Counter = Counter()
+    for _, kind, nets, vals in ptat_core.devices(ptat_core.PtatCoreParams()):
+        n = int(vals.get("ng", 1)) * int(vals.get("m", 1))
+        if "g" in nets:
+            key = (kind, frozenset((nets["d"], nets["s"])), nets["g"], nets["b"])
+        else:
+            key = (kind, nets["p"], nets["n"])
+        want[key] += n
+    sub = extract.parse_netlist(res.netlist.read_text())[ptat_core.CELL.lower()]
+    got: Counter = Counter()
+    for dev in sub.devices:
+        nodes = [x.lower() for x in dev.nodes]
+        if dev.model in (kit.NMOS, kit.PMOS):
+            d, g, s, b = nodes
+            got[(dev.model, frozenset((d, s)), g, "vss" if b == "sub!" else b)] += 1
+        elif dev.model == kit.CMIM:
+            got[(dev.model, *nodes)] += 1
+    assert got == want
 
 
 # ---------------------------------------------------------------- layout faults

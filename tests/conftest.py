@@ -17,12 +17,18 @@ def jobs() -> int:
     return max(1, min(8, os.cpu_count() or 1))
 
 
+def pytest_sessionstart(session):
+    """Start every session from an empty build/check, so that no figure or
+    fault outcome of an earlier run is read as this run's."""
+    if CHECK.exists():
+        shutil.rmtree(CHECK)
+    CHECK.mkdir(parents=True)
+
+
 @pytest.fixture(scope="session")
 def flow_result():
     """The main job on the default design, run once for the whole session."""
     from ifnano import flow
-    if CHECK.exists():
-        shutil.rmtree(CHECK)
     return flow.run(CHECK, jobs=jobs(), command="make check (tests/conftest.py: flow.run into build/check)")
 
 

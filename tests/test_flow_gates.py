@@ -110,3 +110,20 @@ def test_line_sensitivity_figure_value():
     f = [x for x in fr.figures if x["row"] == "line_sensitivity"
          and x["corner"] == kit.TYPICAL.name and x["temp_c"] == 27.0]
     assert len(f) == 1 and f[0]["value"] == pytest.approx(0.2e-9 / 5e-9 / 1.6)
+
+
+def test_flow_grid_is_the_specifications():
+    """The corners, supplies and temperatures the flow runs are the
+    specification's (statement of work: binding rows' general condition,
+    the 27 °C / 3.3 V point, and the Proof's typical and extreme corners)."""
+    from ifnano import spec
+    assert flow.TEMPS == spec.TEMPS_C == (-40.0, 27.0, 125.0)
+    assert flow.SUPPLIES == spec.SUPPLIES_V == (2.0, 3.3, 3.6)
+    assert (flow.NOM_T, flow.NOM_V) == (spec.NOMINAL_TEMP_C, spec.NOMINAL_VDD_V) == (27.0, 3.3)
+    assert tuple(c.name for c in kit.CORNERS) == spec.CORNERS == (
+        "mos_tt/cap_typ", "mos_ss/cap_wcs", "mos_ff/cap_bcs")
+    assert {p.corner.name for p in flow.schematic_points()} == set(spec.CORNERS)
+    assert len(flow.schematic_points()) == 27
+    # Extraction corners: klayout-pex runs at the kit's one RC setting; the
+    # statement names no extraction corners, and the same 27 points are run
+    # on the extracted netlist (tests/test_flow.py counts them).

@@ -168,10 +168,19 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, jobs: int) -> Pat
     except Exception as e:
         fr.errors.append(f"core area: {e}")
 
+    passed = {
+        "drc": lambda r: f"{r.details.get('markers')} errors (kit's full deck with its extra "
+                         f"rules, density off on a cell)",
+        "lvs": lambda r: "netlists match (kit deck, deep mode, strict ports); "
+                         ".subckt port order matches the declared pins",
+        "ring": lambda r: f"one closed p+ ring around the switched node vc, "
+                          f"{r.details.get('gates_inside')} gates inside",
+    }
+
     def step(name, fn):
         try:
             r = fn()
-            fr.gate(name, r.ok, detail="; ".join(r.reasons) or "ok")
+            fr.gate(name, r.ok, detail=passed[name](r) if r.ok else "; ".join(r.reasons))
             return r
         except Exception as e:
             fr.gate(name, False, detail=f"{type(e).__name__}: {e}")
@@ -192,7 +201,11 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, jobs: int) -> Pat
         expect = extract.expected_from_lvs_netlist(paths["lvs"].read_text(), cell)
         ext = extract.extract(gds, cell, out / "pex", ports=ptat_core.PORTS,
                               expect_devices=expect, internal=ptat_core.LABELLED_NETS)
-        fr.gate("extraction", True, netlist=str(ext))
+        sm = json.loads((out / "pex" / f"{cell}_ext.json").read_text())
+        devs = ", ".join(f"{k} x{v}" for k, v in sorted(sm["devices"].items()))
+        fr.gate("extraction", True, netlist=str(ext),
+                detail=f"klayout-pex 2.5D: {devs}; {sm['n_caps']} parasitic caps, "
+                       f"{sm['c_total_F'] * 1e15:.1f} fF in all")
         fr.built += ["extraction", "extractor_missing_fails"]
         return ext
     except Exception as e:
@@ -262,13 +275,22 @@ def table(doc: dict, faults: dict | None = None) -> str:
                                       "" if wf["temp_c"] is None else f"{wf['temp_c']:g}C",
                                       "" if wf["vdd"] is None else f"{wf['vdd']:g}V") if x)
             ok = all(spec.judge(row, f["value"]) for f in figs)
+            notes = sorted({f["note"] for f in figs if f.get("note")})
             lines.append(f"{row.key:18s} {view:10s} {spec.fmt(row, w):>12s}  "
                          f"{spec.limit_text(row):26s} {at:30s} "
-                         f"{'pass' if ok else 'MISS'} ({len(figs)} figures)")
+                         f"{'pass' if ok else 'MISS'} ({len(figs)} figures)"
+                         + "".join(f"; {n}" for n in notes))
     for name, c in checks.items():
         if not name.startswith(CROSS):
             lines.append(f"gate {name:12s} {'pass' if c['pass'] else 'FAIL'}  "
                          f"{c.get('detail', c.get('gds', c.get('netlist', '')))}"[:240])
+    nominal = {(f["view"], f["corner"]): f["value"] for f in figs_all
+               if f["row"] == "iref_27c_3v3"}
+    for c in kit.CORNERS:
+        if ("extracted", c.name) in nominal:
+            lines.append(f"extracted Iref at {c.name} 27C 3.3V: "
+                         f"{nominal[('extracted', c.name)] * 1e9:.3f} nA (schematic "
+                         f"{nominal.get(('schematic', c.name), float('nan')) * 1e9:.3f} nA)")
     cross = {n: c for n, c in checks.items() if n.startswith(CROSS)}
     bad = [n for n, c in cross.items() if not c["pass"]]
     lines.append(f"cross-checks: {len(cross)} (Iref vs equation 13 within "

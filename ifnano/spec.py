@@ -455,7 +455,8 @@ INVENTORY: tuple[Item, ...] = (
          _W + ", item 1", "an RC filter removes ripple"),
     # work items 2 to 5
     Item("startup", "block", "start-up with zero static current (pull-up, "
-         "sensing device, CS), sized from its RC time constant",
+         "sensing device, CS), sized from its RC time constant; until it is "
+         "built, the benches start the core from .ic values",
          _W + ", item 2", "Start-up with zero static current (pull-up "
          "device, sensing device and CS)"),
     Item("clock_driver", "block", "two-phase non-overlapping clock driver on "

@@ -50,6 +50,11 @@ def record_fault(key: str, caught: bool, check: str, detail: str = "") -> None:
     """Write one fault's outcome to build/check/faults.json (read by the
     unmet list). A fault absent from the file counts as not caught."""
     import json
+    from ifnano import spec
+    # Only the inventory's faults and checks: a misnamed record would make
+    # the unmet list unable to judge, far from the test that wrote it.
+    assert key in {i.key for i in spec.FAULTS}, f"{key} is not a fault of the inventory"
+    assert check in spec.INVENTORY_BY_KEY[key].checks, f"{key}: check {check!r} cannot catch it"
     CHECK.mkdir(parents=True, exist_ok=True)
     path = CHECK / "faults.json"
     doc = json.loads(path.read_text()) if path.is_file() else {}

@@ -35,5 +35,5 @@ def test_m2m1_set_to_one_is_caught(tmp_path):
     i = iref_of(net, REPO / "build" / "check" / "fault_m2m1_one")
     row = spec.row("iref_27c_3v3")
     caught = i < 4e-9 and not spec.judge(row, i)
-    record_fault("fault_ratio_1", caught, "iref_27c_3v3", f"Iref {i * 1e9:.3f} nA with M2:M1 = 1")
+    record_fault("fault_ratio_1", caught, "spec", f"iref_27c_3v3 row: Iref {i * 1e9:.3f} nA with M2:M1 = 1")
     assert caught, f"Iref {i:.3e} A with M2:M1 = 1 was not caught"

@@ -301,6 +301,10 @@ def assess_row(row: spec.Row, figures: Figures) -> RowStatus:
                      worst_figure(row, figs), best_figure(row, figs))
 
 
+# Faults planted in a block that the statement of work adds later.
+FAULT_NEEDS = {"fault_no_pullup": ("startup",), "fault_no_ripple_cap": ("ripple_filter",)}
+
+
 def assess_items(figures: Figures, faults: dict | None) -> list:
     out = []
     for item in spec.INVENTORY:
@@ -313,7 +317,11 @@ def assess_items(figures: Figures, faults: dict | None) -> list:
             continue
         e = faults.get(item.key)
         if e is None:
-            out.append(ItemStatus(item, False, "not in the faults file"))
+            # A fault on a block not built yet cannot be planted: say which.
+            needs = [k for k in FAULT_NEEDS.get(item.key, ()) if k not in figures.built]
+            why = (f"not run: needs {', '.join(needs)} (not built)" if needs
+                   else "not in the faults file")
+            out.append(ItemStatus(item, False, why))
         elif not e["caught"]:
             out.append(ItemStatus(item, False, f"not caught by {e['check']}: "
                                   f"{e['detail']}"))

@@ -538,3 +538,13 @@ def test_registry_check_refuses_garbled_arguments():
 def test_registry_fails_when_figures_cannot_be_read():
     p = cli("--figures", CASES / "garbled.json", "--registry", ROOT / "met_rows.json")
     assert p.returncode == 2
+
+
+def test_fault_on_unbuilt_block_says_what_it_needs():
+    def why(built):
+        figs = unmet.parse_figures({"run": {"command": "x", "commit": "y"}, "figures": [],
+                                    "built": built}, "case")
+        st = {s.item.key: s for s in unmet.assess_items(figs, {})}
+        return st["fault_no_pullup"].why, st["fault_no_pullup"].done
+    assert why([]) == ("not run: needs startup (not built)", False)
+    assert why(["startup"]) == ("not in the faults file", False)

@@ -72,7 +72,65 @@ near its operating point, because the start-up block is not built.
 
 ## Figures
 
-FIGURES_PLACEHOLDER
+Made by `make check` on a fresh clone of commit f38bd6a
+(`git clone` into a new folder, then `HOME=$(mktemp -d) CI=true bash .ci/run`;
+606 tests passed, sign-off and faults as listed below). `make` on the same
+sources (`python -m ifnano.flow --out build/flow`) printed the same figures.
+
+Sizing (`python -m ifnano.sizing`): the paper's published point gives
+VT fclk C1 ln p = 0.839 nA at 27 °C, 16.1 % below the 1 nA the paper
+claims; for 5 nA: p = 8, C1 = 0.9296 pF, drawn as one 24.84 µm square
+cap_cmim (0.9295 pF at cap_typ).
+
+Per corner (Iref at 27 °C, 3.3 V; the ratio I(125 °C)/I(-40 °C) at 2.0,
+3.3 and 3.6 V; line sensitivity over 2.0..3.6 V at -40, 27 and 125 °C, the
+greatest shown; ripple p-p of Iref over the last clock period at all nine
+temperature/supply points; the core's supply current at 27 °C, 3.3 V):
+
+| corner | view | Iref (nA) | ratio | line (%/V, max) | ripple (% p-p) | core IDD (nA) |
+|---|---|---|---|---|---|---|
+| mos_tt/cap_typ | schematic | 5.238 | 1.703-1.708 | 2.18 | 13.8-15.0 | 15.68 |
+| mos_tt/cap_typ | extracted | 5.305 | 1.702-1.706 | 2.23 | 13.1-14.5 | 15.87 |
+| mos_ss/cap_wcs | schematic | 5.755 | 1.701-1.707 | 2.12 | 14.8-16.3 | 17.22 |
+| mos_ss/cap_wcs | extracted | 5.822 | 1.699-1.706 | 2.17 | 13.9-15.5 | 17.42 |
+| mos_ff/cap_bcs | schematic | 4.722 | 1.712-1.721 | 2.59 | 12.8-13.8 | 14.13 |
+| mos_ff/cap_bcs | extracted | 4.787 | 1.710-1.719 | 2.62 | 12.2-13.4 | 14.33 |
+
+Limits (the specification's): Iref 4.0 to 6.0 nA; ratio 1.55 to 1.85; line
+at most 3 %/V; ripple at most 2 % p-p; supply current at most 80 nA with
+start-up and clock driver included. Ripple misses (no ripple filter yet);
+the supply current is the core's alone. No binding row counts as met yet:
+each needs the blocks not built (error amplifier, ripple filter, start-up,
+clock driver) and the layout of blocks 1 to 3; the unmet list prints them.
+
+Sign-off of `ptat_core` in that run: kit DRC 0 errors (full deck with its
+extra rules, density off on a cell); kit LVS "Netlists match" (deep mode,
+strict ports) and the `.subckt` port order matches; guard ring one closed
+ring around the switched node; klayout-pex 2.5D kept all 22 devices
+(6 cap_cmim, 11 nmos fingers, 5 pmos) and added 47 parasitic capacitors,
+63.9 fF in all. Bounding box 78.60 x 69.35 µm = 0.00545 mm².
+
+Cross-checks in that run (each a gate): Iref from Python's period average
+against the `.meas` integral (within 0.5 %), ripple against ngspice's own
+peak-to-peak (0.5 %), supply current against its `.meas` integral (1 %),
+Iref against equation 13 with the corner's C1 (within 10 %; the simulated
+Iref is 4.7 % to 6.4 % above it), the PTAT ratio against the ideal-VT ratio
+398.15/233.15 = 1.7077 (within 2 %), and the core's supply current against
+three branches of Iref (2.7 to 3.3 times Iref). The line sensitivity is
+computed from Iref values already cross-checked; it has no independent
+computation of its own yet.
+
+Faults caught in that run, each a patch in `tests/faults/` applied to a
+copy: M2:M1 set to 1 (Iref 0.171 nA, the Iref row fails); C1's plates
+shorted in layout (LVS fails); a cap_cmim spacing cut one grid under the
+minimum (DRC fails: MIM.b); guard ring broken (ring check fails, DRC and
+LVS do not see it); a net opened in layout (LVS fails); one device's W
+just past the LVS tolerance, in the netlist (4.000012 µm fails, 4.0000012
+µm passes) and one drawing grid wider in the layout (LVS fails); two ports
+swapped on the `.subckt` line (the port-order check fails; the kit deck
+alone still matches). Not run, because their blocks are not built:
+start-up pull-up removed, ripple capacitor removed (the unmet list says
+which block each needs).
 
 ## Where the repository goes from here
 

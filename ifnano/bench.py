@@ -14,7 +14,7 @@ from __future__ import annotations
 
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit, measure
@@ -188,6 +188,3 @@ def run_points(dut_netlist: Path, points, root: Path, s: BenchSettings = BenchSe
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         return dict(ex.map(one, points))
 
-
-__all__ = ["Point", "BenchSettings", "Result", "run_point", "run_points", "deck_text",
-           "measure_run", "replace"]

@@ -147,7 +147,7 @@ def cell_area_m2(gds: Path, cell: str) -> float:
     return box.area() * 1e-12
 
 
-def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, jobs: int) -> Path | None:
+def layout_and_signoff(paths: dict, out: Path, fr: FlowResult) -> Path | None:
     """Layout, DRC, LVS (+ port order), ring check, extraction. Returns the
     extracted netlist, or None when a step could not run (recorded)."""
     from . import signoff, layout_ptat_core, extract
@@ -227,7 +227,7 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_sch = ex.submit(bench.run_points, paths["sim"], schematic_points(), out / "sch",
                           bench.BenchSettings(), sim_jobs)
-        f_lay = ex.submit(layout_and_signoff, paths, out, fr, 1) if with_layout else None
+        f_lay = ex.submit(layout_and_signoff, paths, out, fr) if with_layout else None
         res = f_sch.result()
         ext = f_lay.result() if f_lay else None
     figures_from_results(res, prm, "schematic", fr)

@@ -65,11 +65,10 @@ class PtatCoreParams:
             v = getattr(self, f)
             if not (0.15 <= v <= 1000.0):
                 raise ValueError(f"{f}={v!r} µm is out of range (0.15..1000 µm)")
-        for f in ("ln", "lp", "lsn", "lsp"):
-            if getattr(self, f) < 0.45 and f in ("ln", "lsn"):
-                raise ValueError(f"{f}: hv nmos length below 0.45 µm")
-            if getattr(self, f) < 0.4:
-                raise ValueError(f"{f}: hv length below 0.4 µm")
+        # Shortest lengths this project draws: 0.45 µm hv nmos, 0.4 µm hv pmos.
+        for f, lmin in (("ln", 0.45), ("lsn", 0.45), ("lp", 0.4), ("lsp", 0.4)):
+            if getattr(self, f) < lmin:
+                raise ValueError(f"{f}={getattr(self, f)!r} µm is below the hv minimum {lmin} µm")
         for f in ("c1_side", "ca_side"):
             v = getattr(self, f)
             if not (5.0 <= v <= 200.0):

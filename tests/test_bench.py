@@ -1,5 +1,6 @@
 """The bench deck and the run judge: clocks that never overlap, the kit's
 .lib sections, and runs that cannot give a decided figure failing."""
+import dataclasses
 import re
 import shutil
 from pathlib import Path
@@ -130,7 +131,7 @@ def test_ngspice_error_fails(tmp_path):
     bad = tmp_path / "dut.sp"
     bad.write_text(".subckt ptat_core vdd vss iref phi1 phi1b phi2 phi2b\nR1 vdd\n.ends\n")
     with pytest.raises(measure.MeasureError):
-        bench.run_point(bad, PT, tmp_path / "run", bench.replace(S, n_periods=5, n_avg=1, settle_gap=2))
+        bench.run_point(bad, PT, tmp_path / "run", dataclasses.replace(S, n_periods=5, n_avg=1, settle_gap=2))
 
 
 def test_wrong_kit_fails(monkeypatch, tmp_path):

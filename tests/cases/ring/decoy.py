@@ -1,0 +1,55 @@
+"""Deliberate damage case for a test (tests/test_ring.py), not a product switch.
+
+The decoy of issue item 10. A new closed p+ tap ring (Activ, pSD, contacts,
+Metal1) is drawn around the CA array and the M1/M2 row: its left side is the
+old ring's right side carried up past the array, its bottom side the NMOS
+tap strip carried left to the old ring and right past the array. The old
+ring's top side is removed, leaving it open as a U beside the switches, and
+the vc label is moved onto a CA unit. A check that trusts the label finds a
+closed ring around 'vc', a MIM under it and more than four gates inside. By
+connectivity the switched node is still C1 and the switches, and no closed
+ring holds them: the check must fail on ring_open.
+"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ringcase as rc  # noqa: E402
+import klayout.db as db  # noqa: E402
+
+EXPECT_OK = False
+EXPECT_FAILED = {"ring_open"}
+
+
+def damage(src, dst):
+    c = rc.open_clean(src)
+    w, e = c.w, c.psd_e
+
+    def reg(name):
+        return db.Region(c.top.begin_shapes_rec(rc.layer(c.ly, name))).merged()
+
+    tap = ((reg("Activ") & reg("pSD")) - reg("NWell") - reg("GatPoly")).merged()
+    strips = [p.bbox() for p in tap.each() if p.holes() == 0 and p.bbox().left > c.ring.right]
+    strip = min(strips, key=lambda b: b.left)          # the NMOS tap strip
+    cell = c.top.bbox()
+    xr = cell.right + rc.um(1.0)                        # new right side
+    yt = cell.top + rc.um(1.0)                          # new top side
+    x0 = c.ring.right - w                               # old right side, carried up
+    rc.tap_band(c, db.Box(x0, strip.bottom, strip.left, strip.top))          # link to the strip
+    rc.tap_band(c, db.Box(x0, strip.bottom, c.ring.right, c.ring.bottom + w))
+    rc.tap_band(c, db.Box(strip.right, strip.bottom, xr + w, strip.top))      # strip, right
+    rc.tap_band(c, db.Box(xr, strip.bottom, xr + w, yt + w))                 # right side
+    rc.tap_band(c, db.Box(x0, yt, xr + w, yt + w))                           # top side
+    rc.tap_band(c, db.Box(x0, c.ring.top - w, c.ring.right, yt))             # left side
+    # open the old ring: its top side goes, up to the old right side
+    rc.cut(c, db.Box(c.ring.left - e - rc.um(0.2), c.ring.top - w - e, x0, c.ring.top + e))
+    # the vc label onto the CA unit farthest from C1
+    cas = [i for i in rc.insts(c, "cmim") if not rc.in_hole(c, i)]
+    ca = max(cas, key=lambda i: (i.bbox().center().x + i.bbox().center().y))
+    for li, sh in rc.texts(c, "vc"):
+        sh.text = db.Text("vc", db.Trans(ca.bbox().center() - db.Point(0, 0)))
+    return rc.write(c, dst)
+
+
+if __name__ == "__main__":
+    damage(Path(sys.argv[1]), Path(sys.argv[2]))

@@ -146,7 +146,7 @@ def check(gds: Path, cell: str = ptat_core.CELL,
 
     sigs = table_signatures(params or ptat_core.PtatCoreParams())
     want = sigs.get(SWITCHED_NET)
-    if want is None or sum(1 for s in sigs.values() if s == want) != 1:
+    if want is None or sum(1 for s in sigs.values() if +s == +want) != 1:
         return _undecided(f"the device table gives no terminal count unique to {SWITCHED_NET}")
 
     # --- connectivity (LayoutToNetlist) and flat copies for the geometry
@@ -273,7 +273,10 @@ def check(gds: Path, cell: str = ptat_core.CELL,
         reasons.append(f"the switched net leaves the ring's hole on {', '.join(rest)}")
 
     ring_net = net_of("sd", ring_poly)
-    if ring_net != vss:
+    if vss is None:
+        terms.append("ring_vss")
+        reasons.append("C1 has no bottom plate (no Metal5 under its MIM): no vss net to tie the ring to")
+    elif ring_net != vss:
         terms.append("ring_vss")
         got = layout_sigs.get(ring_net, Counter())
         what = ("the switched node" if ring_net == vc else

@@ -1,7 +1,7 @@
 """Deliberate damage case for a test (tests/test_ring.py), not a product switch.
 
-The decoy of issue item 10. A new closed p+ tap ring (Activ, pSD, contacts,
-Metal1) is drawn around the CA array and the M1/M2 row: its left side is the
+The decoy described in item 10 of the issue "Gate repairs". A new closed p+
+tap ring (Activ, pSD, contacts, Metal1) is drawn around the CA array and the M1/M2 row: its left side is the
 old ring's right side carried up past the array, its bottom side the NMOS
 tap strip carried left to the old ring and right past the array. The old
 ring's top side is removed, leaving it open as a U beside the switches, and

@@ -1,10 +1,11 @@
 """Deliberate damage case for a test (tests/test_ring.py), not a product switch.
 
-The decoy described in item 10 of the issue "Gate repairs". A new closed p+
-tap ring (Activ, pSD, contacts, Metal1) is drawn around the CA array and the M1/M2 row: its left side is the
-old ring's right side carried up past the array, its bottom side the NMOS
-tap strip carried left to the old ring and right past the array. The old
-ring's top side is removed, leaving it open as a U beside the switches, and
+The decoy described in item 10 of the issue "Gate repairs". A new closed
+p+ tap ring (Activ, pSD, contacts, Metal1) is drawn around the CA array and
+the M1/M2 row: its left side is the old ring's right side carried up past
+the array, its bottom side the NMOS tap strip carried left to the old ring
+and right past the array. The old ring's top side is removed, leaving it
+open as a U beside the switches, and
 the vc label is moved onto a CA unit. A check that trusts the label finds a
 closed ring around 'vc', a MIM under it and more than four gates inside. By
 connectivity the switched node is still C1 and the switches, and no closed

@@ -10,7 +10,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ringcase as rc  # noqa: E402
-import klayout.db as db  # noqa: E402
 
 EXPECT_OK = False
 EXPECT_FAILED = {"ring_vss"}

@@ -11,13 +11,16 @@ BUILD   ?= build
 VENV    := $(BUILD)/venv
 VENVPEX := $(BUILD)/venv-pex
 PY      := $(VENV)/bin/python
-# klayout-pex needs Python 3.12: pyenv's, else one on PATH.
+# klayout-pex needs Python 3.12: pyenv's, else one on PATH (.ci/run checks
+# that it runs and passes the one it found).
 PY312   ?= $(firstword $(wildcard $(shell pyenv root 2>/dev/null)/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
 JOBS    ?= $(shell nproc)
 
-# Pinned so that the two venvs install the same way on every machine.
+# The packages the project names, pinned to the versions the project's venv
+# ran with (numpy, scipy and pytest included). Their own dependencies are
+# not pinned: pip resolves them within these packages' bounds.
 PY311_PKGS := hdl21==7.0.0 ihp-hdl21==7.0.0 vlsirtools==7.0.0 vlsir==7.0.0 \
-              numpy scipy pytest klayout==0.30.8
+              numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.8
 PEX_PKGS   := klayout-pex==0.6.12
 
 .PHONY: all check venv drc lvs ring unmet clean
@@ -29,27 +32,43 @@ all: venv
 # faults), then the figures table and the unmet list, printed whatever
 # pytest said. The first failure's exit code is the target's; an unmet row
 # alone does not fail, a list that cannot be made does.
+# The unmet list gets the faults and the evidence the tests recorded, and
+# the seconds since .ci/run started (IFNANO_CI_START_S, whole seconds since
+# the epoch). Without that variable it gets no --elapsed-s and lists the
+# time as not measured; a value that is not a whole number is passed on as
+# it is, so that the list cannot judge it and the target fails.
 CHECK := $(BUILD)/check
 check: venv
 	@rc=0; $(PY) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
 	echo "==== figures against the specification ($(CHECK)/figures.json)"; \
 	$(PY) -m ifnano.flow --table $(CHECK)/figures.json --faults $(CHECK)/faults.json || rc=$$((rc ? rc : 1)); \
 	echo "==== unmet list"; \
+	elapsed=(); \
+	if [ -n "$${IFNANO_CI_START_S+set}" ]; then \
+	  case "$$IFNANO_CI_START_S" in \
+	    ""|*[!0-9]*) elapsed=(--elapsed-s "$$IFNANO_CI_START_S") ;; \
+	    *) elapsed=(--elapsed-s "$$(( $$(date +%s) - 10#$$IFNANO_CI_START_S ))") ;; \
+	  esac; \
+	fi; \
 	$(PY) -m ifnano.unmet --figures $(CHECK)/figures.json --faults $(CHECK)/faults.json \
+	    --evidence $(CHECK)/evidence.json "$${elapsed[@]}" \
 	    --registry met_rows.json || rc=$$((rc ? rc : 1)); \
 	exit $$rc
 
 venv: $(VENV)/.done $(VENVPEX)/.done
 
 $(VENV)/.done:
-	python3 -c 'import sys; assert sys.version_info[:2] == (3, 11), sys.version'
+	python3 -c 'import sys, venv, ensurepip; assert sys.version_info[:2] == (3, 11), sys.version' \
+	  || { echo "python3 must be a Python 3.11 with its venv module (.ci/run says what is missing)"; exit 1; }
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q $(PY311_PKGS)
 	touch $@
 
 $(VENVPEX)/.done:
-	test -x "$(PY312)" || { echo "no Python 3.12 for klayout-pex"; exit 1; }
+	test -x "$(PY312)" || { echo "no Python 3.12 for klayout-pex (pyenv's 3.12.x or python3.12 on PATH)"; exit 1; }
+	"$(PY312)" -c 'import sys, venv, ensurepip; assert sys.version_info[:2] == (3, 12), sys.version' \
+	  || { echo "$(PY312) is not a Python 3.12 with its venv module"; exit 1; }
 	"$(PY312)" -m venv $(VENVPEX)
 	$(VENVPEX)/bin/pip install -q --upgrade pip
 	$(VENVPEX)/bin/pip install -q $(PEX_PKGS)

@@ -77,6 +77,11 @@ SKEWED_CORNERS = (kit.Corner("mos_sf", "cap_typ").name,
 MC_RUNS = 30
 # External clock input of work item 3 ("fed by an external 100 kHz input").
 CLOCK_HZ = 100e3
+# The paragraph on CI: the check "ends within 60 minutes". Judged on the
+# elapsed time from the start of the CI script to the unmet list (the last
+# step of make check); 60 minutes passes, a second more does not.
+CI_BOUND_MIN = 60
+CI_BOUND_S = CI_BOUND_MIN * 60.0
 
 VIEWS = ("schematic", "extracted", "layout")
 KINDS = ("binding", "stretch")
@@ -87,6 +92,20 @@ KINDS = ("binding", "stretch")
 BLOCKS_1_3 = ("sizing_script", "ptat_core_small", "ca", "error_amplifier",
               "ripple_filter", "startup", "clock_driver")
 LAYOUT_1_3 = ("layout_blocks_1_3", "extraction", "resim_extracted")
+
+
+def indep(row_key: str) -> str:
+    """The inventory key of the independent check of a row's figure (the
+    paragraph on CI: "Each reported figure ... is compared with an
+    independent simulation"). A row that needs one cannot be met before it
+    is built."""
+    return "indep_" + row_key
+
+
+# Rows whose figure the project reports today or will first: each needs its
+# independent check (inventory keys indep_<row>).
+INDEPENDENT_ROWS = ("iref_27c_3v3", "ptat_ratio", "line_sensitivity", "ripple",
+                    "supply_current", "core_area")
 
 
 @dataclass(frozen=True)
@@ -186,7 +205,7 @@ ROWS: tuple[Row, ...] = (
             corners=CORNERS, temps_c=(27.0,), vdds_v=(3.3,),
             temp_range_c=(27.0, 27.0), vdd_range_v=(3.3, 3.3),
             stated={"temp_c": 27.0, "vdd_v": 3.3}, general=True),
-        views=_BIND_VIEWS, requires=_req(*_BIND_REQ)),
+        views=_BIND_VIEWS, requires=_req(indep("iref_27c_3v3"), *_BIND_REQ)),
     Row(key="ptat_ratio", kind="binding",
         text="I(125 °C)/I(-40 °C): 1.55 to 1.85.",
         phrase="1.55 to 1.85",
@@ -198,7 +217,7 @@ ROWS: tuple[Row, ...] = (
             corners=CORNERS, temps_c=None, vdds_v=SUPPLIES_V,
             temp_range_c=(-40.0, 125.0), vdd_range_v=SUPPLY_RANGE_V,
             stated={"temp_num_c": 125.0, "temp_den_c": -40.0}, general=True),
-        views=_BIND_VIEWS, requires=_req(*_BIND_REQ)),
+        views=_BIND_VIEWS, requires=_req(indep("ptat_ratio"), *_BIND_REQ)),
     Row(key="line_sensitivity", kind="binding",
         text="Line sensitivity from 2.0 to 3.6 V: at most 3 %/V.",
         phrase="at most 3 %/V",
@@ -210,7 +229,8 @@ ROWS: tuple[Row, ...] = (
             corners=CORNERS, temps_c=TEMPS_C, vdds_v=None,
             temp_range_c=TEMP_RANGE_C, vdd_range_v=(2.0, 3.6),
             stated={"vdd_lo_v": 2.0, "vdd_hi_v": 3.6}, general=True),
-        views=_BIND_VIEWS, requires=_req(*_BIND_REQ)),
+        views=_BIND_VIEWS,
+        requires=_req(indep("line_sensitivity"), *_BIND_REQ)),
     Row(key="ripple", kind="binding",
         text="Output ripple: at most 2 % peak-to-peak.",
         phrase="at most 2 %",
@@ -219,7 +239,8 @@ ROWS: tuple[Row, ...] = (
         unit="1", doc_unit="%", scale=1e-2,
         lo=None, hi=2e-2, lo_strict=False, hi_strict=False, nonneg=True,
         conditions=Conditions(**_GRID, stated={}, general=True),
-        views=_BIND_VIEWS, requires=_req("ripple_filter", *_BIND_REQ)),
+        views=_BIND_VIEWS,
+        requires=_req("ripple_filter", indep("ripple"), *_BIND_REQ)),
     Row(key="settling", kind="binding",
         text="Settling to within 1 % after a 10 µs supply ramp: at most 2 ms.",
         phrase="at most 2 ms",
@@ -247,7 +268,8 @@ ROWS: tuple[Row, ...] = (
                     "includes": ("start-up", "clock driver")},
             general=True),
         views=_BIND_VIEWS,
-        requires=_req("startup", "clock_driver", *_BIND_REQ)),
+        requires=_req("startup", "clock_driver", indep("supply_current"),
+                      *_BIND_REQ)),
     # ---------------------------------------------------------- stretch
     Row(key="iref_mismatch", kind="stretch",
         text="Iref mismatch σ/μ at most 3 %.",
@@ -325,7 +347,8 @@ ROWS: tuple[Row, ...] = (
         conditions=Conditions(
             corners=(), temps_c=None, vdds_v=None,
             temp_range_c=TEMP_RANGE_C, vdd_range_v=SUPPLY_RANGE_V, stated={}),
-        views=("layout",), requires=_req("layout_blocks_1_3"),
+        views=("layout",),
+        requires=_req("layout_blocks_1_3", indep("core_area")),
         reading="'Core' is read as the laid-out cell of blocks 1 to 3 (work "
                 "item 6), the only layout the statement asks for."),
 )
@@ -414,9 +437,20 @@ def limit_text(row: Row) -> str:
 class Item:
     """One thing the statement of work names as work or proof.
 
-    quote    words of the statement that name it, copied exactly
-    section  the statement's section (its paragraph heading)
-    checks   for a fault: the checks that may count as catching it
+    quote     words of the statement that name it, copied exactly
+    section   the statement's section (its paragraph heading)
+    checks    for a fault: the checks that may count as catching it
+    source    where the unmet list takes the item's state from:
+              "figures"  the figures file's 'built' list (the flow's claim)
+              "faults"   the faults file (every fault)
+              "evidence" only the evidence file, written by the test that
+                         shows it (a 'built' claim in the figures file is
+                         ignored)
+              "elapsed"  only the CI's elapsed time (--elapsed-s)
+    needs     items that must be built before a claim of this one counts:
+              a claim whose needs are not all built is listed as not built,
+              with `needs_why`
+    needs_why why such a claim does not count (default: a generic line)
     """
     key: str
     kind: str
@@ -424,15 +458,38 @@ class Item:
     section: str
     quote: str
     checks: tuple = ()
+    source: str = "figures"
+    needs: tuple = ()
+    needs_why: str = ""
 
 
 _W = "Work, in build order"
 _P = "Proof"
 _B = "Binding rows for blocks 1 to 3"
 _CI = "the paragraph on CI"
+_NR = "Next release"
 ITEM_KINDS = ("script", "block", "bench", "layout", "check", "view",
-              "corner_set", "monte_carlo", "fault")
+              "corner_set", "monte_carlo", "fault", "next_release")
+ITEM_SOURCES = ("figures", "faults", "evidence", "elapsed")
 FAULT_CHECKS = ("spec", "lvs", "drc", "ring")
+
+# Work item 6 lays out blocks 1 to 3 as one cell. A layout check that passes
+# on a cell holding less (the small core) is not that item.
+SMALL_CORE_ONLY = "passes on the small core only; blocks 1 to 3 not laid out"
+_LAYOUT = dict(needs=("layout_blocks_1_3",), needs_why=SMALL_CORE_ONLY)
+# The short form of every test bench (the paragraph on CI: "ngspice runs the
+# short form of every test bench"): one item per bench the work items call
+# for. The top-level bench of work item 5 is the last of them.
+_BENCH_QUOTE = "ngspice runs the short form of every test bench"
+BENCHES = ("bench_steady_state", "bench_startup", "bench_supply_step",
+           "bench_clock_driver", "bench_monte_carlo", "bench_vref",
+           "bench_log_filter", "top_bench")
+_FIVE_BLOCKS = ("ptat_core_small", "error_amplifier", "ca", "ripple_filter",
+                "startup", "clock_driver", "vref", "log_filter")
+_INDEP_HOW = ("simulation at the typical corner and both extremes",) * 5 + (
+    "computation of the laid-out cell's area",)
+_INDEP_QUOTE = ("Each reported figure and Liberty entry type is compared with "
+                "an independent simulation")
 
 INVENTORY: tuple[Item, ...] = (
     # work item 1
@@ -470,29 +527,55 @@ INVENTORY: tuple[Item, ...] = (
          "low-pass filter, biased by the reference, as the load",
          _W + ", item 5", "Four-transistor translinear log-domain low-pass "
          "filter"),
+    # the short form of every bench (CI); the top-level bench is work item 5
+    Item("bench_steady_state", "bench", "steady-state bench: the core over "
+         "whole clock periods after settling (Iref, PTAT ratio, line "
+         "sensitivity, ripple, supply current)", _CI, _BENCH_QUOTE,
+         needs=("ptat_core_small",)),
+    Item("bench_startup", "bench", "start-up bench: from zero state through "
+         "the 10 µs supply ramp of the settling row", _CI, _BENCH_QUOTE,
+         needs=("startup",)),
+    Item("bench_supply_step", "bench", "supply-step bench: recovery after "
+         "steps of the supply within 2.0 to 3.6 V", _CI, _BENCH_QUOTE,
+         needs=("ptat_core_small",)),
+    Item("bench_clock_driver", "bench", "clock-driver bench: the two "
+         "non-overlapping phases from the external 100 kHz input", _CI,
+         _BENCH_QUOTE, needs=("clock_driver",)),
+    Item("bench_monte_carlo", "bench", "Monte Carlo bench: fixed-seed "
+         "local-mismatch runs, one ngspice process per sample", _CI,
+         _BENCH_QUOTE, needs=("ptat_core_small",)),
+    Item("bench_vref", "bench", "vref bench: Vref level, TC and line "
+         "regulation", _CI, _BENCH_QUOTE, needs=("vref",)),
+    Item("bench_log_filter", "bench", "log filter bench: the filter's cutoff "
+         "over temperature", _CI, _BENCH_QUOTE, needs=("log_filter",)),
     Item("top_bench", "bench", "top-level bench running all five blocks from "
          "a supply ramp", _W + ", item 5",
-         "A top-level bench runs all five blocks from a supply ramp"),
+         "A top-level bench runs all five blocks from a supply ramp",
+         needs=_FIVE_BLOCKS),
     # work item 6
     Item("layout_blocks_1_3", "layout", "layout of blocks 1 to 3 as one cell",
-         _W + ", item 6", "Layout of blocks 1 to 3 as one cell"),
+         _W + ", item 6", "Layout of blocks 1 to 3 as one cell",
+         needs=BLOCKS_1_3, needs_why="blocks 1 to 3 are not all built"),
     Item("layout_common_centroid", "layout", "common-centroid M1/M2 with "
-         "dummies", _W + ", item 6", "common-centroid M1/M2 with dummies"),
+         "dummies", _W + ", item 6", "common-centroid M1/M2 with dummies",
+         **_LAYOUT),
     Item("layout_unit_caps", "layout", "unit cap_cmim arrays for C1 and CA",
-         _W + ", item 6", "unit cap_cmim arrays for C1 and CA"),
+         _W + ", item 6", "unit cap_cmim arrays for C1 and CA", **_LAYOUT),
     Item("layout_guard_ring", "layout", "guard ring around the switched node",
-         _W + ", item 6", "a guard ring around the switched node"),
+         _W + ", item 6", "a guard ring around the switched node", **_LAYOUT),
     Item("drc_clean", "check", "zero errors on the kit's full DRC deck",
-         _CI, "zero errors on the kit's full DRC deck"),
+         _CI, "zero errors on the kit's full DRC deck", **_LAYOUT),
     Item("lvs_clean", "check", "LVS match with pins and device sizes", _CI,
-         "matches its schematic in LVS with pins and device sizes"),
+         "matches its schematic in LVS with pins and device sizes", **_LAYOUT),
     Item("extraction", "check", "R/C extraction (klayout-pex, else Magic)",
          _W + ", item 6", "R/C extraction (klayout-pex if it installs, else "
-         "Magic on the kit's tech file)"),
+         "Magic on the kit's tech file)", **_LAYOUT),
     Item("resim_extracted", "check", "re-simulation of the extracted netlist",
-         _W + ", item 6", "and re-simulation"),
+         _W + ", item 6", "and re-simulation", **_LAYOUT),
     Item("extractor_missing_fails", "check", "a missing extractor fails the "
-         "run", _P, "A missing extractor fails the run"),
+         "run: shown only by a test that removes the extractor and sees the "
+         "run fail (the evidence file), never by an extraction that ran",
+         _P, "A missing extractor fails the run", source="evidence"),
     # work item 7
     Item("symbol", "view", "symbol", _W + ", item 7", "Hand-over: symbol"),
     Item("lef", "view", "LEF", _W + ", item 7", "LEF"),
@@ -510,10 +593,17 @@ INVENTORY: tuple[Item, ...] = (
     Item("ptat_ideal_vt_check", "check", "PTAT ratio checked against an "
          "ideal-VT computation", _P, "The PTAT ratio is also checked against "
          "an ideal-VT computation"),
+    # the independent check of each reported figure (CI)
+    *(Item(indep(k), "check", f"the {k} figure compared with an "
+           f"independent {how}, tightly enough to catch a factor of 2, a "
+           "swapped sense, or min for max", _CI, _INDEP_QUOTE)
+      for k, how in zip(INDEPENDENT_ROWS, _INDEP_HOW)),
     # corner sets, supplies, temperatures, Monte Carlo
     Item("corners_typ_extremes", "corner_set", "every bench at the typical "
          "corner and the two extremes: " + ", ".join(CORNERS), _P,
-         "at the typical corner and the extreme corners"),
+         "at the typical corner and the extreme corners", needs=BENCHES,
+         needs_why="every bench at typical and extremes: not until every "
+         "bench of the inventory is built"),
     Item("corners_skewed", "corner_set", "the skewed MOS corners of 'all "
          "corners': " + ", ".join(SKEWED_CORNERS), _B,
          "They hold over all corners"),
@@ -522,38 +612,62 @@ INVENTORY: tuple[Item, ...] = (
     Item("temperatures", "corner_set", "temperatures -40, 27 and 125 °C", _B,
          "-40 to 125 °C"),
     Item("mc_30", "monte_carlo", f"{MC_RUNS}-run fixed-seed Monte Carlo", _P,
-         "a 30-run fixed-seed Monte Carlo"),
+         "a 30-run fixed-seed Monte Carlo", needs=("bench_monte_carlo",)),
+    # CI's own bound
+    Item("ci_within_60_min", "check", f"CI ends within {CI_BOUND_MIN} "
+         "minutes: the elapsed time from the start of the CI script to the "
+         "unmet list", _CI, "ends within 60 minutes", source="elapsed"),
+    # next release: listed, gating nothing
+    Item("trim_4bit_c1", "next_release", "a 4-bit cap_cmim trim on C1", _NR,
+         "a 4-bit cap_cmim trim on C1"),
+    Item("relaxation_clock", "next_release", "an on-chip relaxation clock "
+         "biased from the reference", _NR,
+         "an on-chip relaxation clock biased from the reference"),
+    Item("variant_1v2", "next_release", "a 1.2 V sg13_lv variant", _NR,
+         "a 1.2 V sg13_lv variant"),
+    Item("make_mc", "next_release", "300-run Monte Carlo by make mc", _NR,
+         "300-run Monte Carlo by make mc"),
     # faults (section "Proof"), each must be caught
     Item("fault_ratio_1", "fault", "M2:M1 set to 1; Iref must fall below "
-         "4 nA", _P, "M2:M1 set to 1: Iref must fall below 4 nA.", ("spec",)),
+         "4 nA", _P, "M2:M1 set to 1: Iref must fall below 4 nA.", ("spec",),
+         source="faults"),
     Item("fault_no_pullup", "fault", "start-up pull-up removed, run from zero "
          "state; the settling row must fail", _P,
          "Start-up pull-up removed, run from zero state: the settling row "
-         "must fail.", ("spec",)),
+         "must fail.", ("spec",), source="faults", needs=("startup",)),
     Item("fault_no_ripple_cap", "fault", "ripple capacitor removed; ripple "
          "must exceed 2 %", _P,
-         "Ripple capacitor removed: ripple must exceed 2 %.", ("spec",)),
+         "Ripple capacitor removed: ripple must exceed 2 %.", ("spec",),
+         source="faults", needs=("ripple_filter",)),
     Item("fault_c1_short", "fault", "C1 plates shorted in layout; LVS must "
-         "fail", _P, "C1 plates shorted in layout: LVS must fail.", ("lvs",)),
+         "fail", _P, "C1 plates shorted in layout: LVS must fail.", ("lvs",),
+         source="faults"),
     Item("fault_cmim_spacing", "fault", "a cap_cmim spacing cut; DRC must "
-         "fail", _P, "A cap_cmim spacing cut: DRC must fail.", ("drc",)),
+         "fail", _P, "A cap_cmim spacing cut: DRC must fail.", ("drc",),
+         source="faults"),
     Item("fault_guard_ring", "fault", "guard ring broken; a layout check "
          "(not R/C extraction) must fail", _P,
          "Guard ring broken: a layout check must fail, since R/C extraction "
-         "cannot see it.", ("ring", "drc", "lvs")),
+         "cannot see it.", ("ring", "drc", "lvs"), source="faults"),
     Item("fault_net_open", "fault", "a net opened in the layout; LVS must "
-         "fail", _CI, "a net shorted or opened in the layout", ("lvs",)),
+         "fail", _CI, "a net shorted or opened in the layout", ("lvs",),
+         source="faults"),
     Item("lvs_damage_wl", "fault", "one device's W or L just past the setup's "
          "tolerance; LVS alone must fail", _CI,
-         "one device's W or L just past the setup's tolerance", ("lvs",)),
+         "one device's W or L just past the setup's tolerance", ("lvs",),
+         source="faults"),
     Item("lvs_damage_ports", "fault", "two ports swapped in the subcircuit "
          "line; LVS alone must fail", _CI,
-         "two ports swapped in the subcircuit line", ("lvs",)),
+         "two ports swapped in the subcircuit line", ("lvs",),
+         source="faults"),
 )
 
 INVENTORY_BY_KEY = {i.key: i for i in INVENTORY}
 FAULTS = tuple(i for i in INVENTORY if i.kind == "fault")
 BUILDABLE = tuple(i for i in INVENTORY if i.kind != "fault")
+NEXT_RELEASE = tuple(i for i in INVENTORY if i.kind == "next_release")
+EVIDENCE_ITEMS = tuple(i for i in INVENTORY if i.source == "evidence")
+ELAPSED_ITEMS = tuple(i for i in INVENTORY if i.source == "elapsed")
 
 
 def _self_check() -> None:
@@ -567,11 +681,37 @@ def _self_check() -> None:
         assert r.phrase in r.text, r.key
         assert set(r.views) <= set(VIEWS), r.key
         for k in r.requires:
-            assert k in INVENTORY_BY_KEY and INVENTORY_BY_KEY[k].kind != "fault", (r.key, k)
+            # A row is judged from the figures file alone: what it requires
+            # is an item that file can claim.
+            assert k in INVENTORY_BY_KEY, (r.key, k)
+            assert INVENTORY_BY_KEY[k].source == "figures", (r.key, k)
+            assert INVENTORY_BY_KEY[k].kind != "next_release", (r.key, k)
+    for k in INDEPENDENT_ROWS:
+        assert indep(k) in ROWS_BY_KEY[k].requires, k
+    for k in BENCHES:
+        assert INVENTORY_BY_KEY[k].kind == "bench", k
+    assert {i.key for i in INVENTORY if i.kind == "bench"} == set(BENCHES)
     for i in INVENTORY:
         assert i.kind in ITEM_KINDS, i.key
-        assert (i.kind == "fault") == bool(i.checks), i.key
+        assert i.source in ITEM_SOURCES, i.key
+        assert (i.kind == "fault") == bool(i.checks) == (i.source == "faults"), i.key
         assert set(i.checks) <= set(FAULT_CHECKS), i.key
+        for n in i.needs:
+            assert n in INVENTORY_BY_KEY and n != i.key, (i.key, n)
+            assert INVENTORY_BY_KEY[n].source == "figures", (i.key, n)
+    # needs form no cycle
+    state: dict = {}
+
+    def visit(k):
+        if state.get(k) == "done":
+            return
+        assert state.get(k) != "open", f"inventory needs form a cycle at {k}"
+        state[k] = "open"
+        for n in INVENTORY_BY_KEY[k].needs:
+            visit(n)
+        state[k] = "done"
+    for k in ikeys:
+        visit(k)
 
 
 _self_check()

@@ -1,14 +1,20 @@
 """The unmet list: every binding or stretch row of the specification not
-met, then every inventory item not yet built (or fault not caught).
+met, then every inventory item not yet built (or fault not caught), the
+CI's elapsed time against the statement's 60 minutes, and the next-release
+items (listed, gating nothing).
 
     python -m ifnano.unmet --figures build/check/figures.json \
-        [--faults build/check/faults.json] [--registry met_rows.json]
+        [--faults build/check/faults.json] [--evidence build/check/evidence.json] \
+        [--elapsed-s SECONDS] [--registry met_rows.json]
 
-Exit status: 0 when it could judge (unmet rows do not fail CI; stretch rows
-gate nothing), 1 when --registry finds a problem (a registered row now
-missed or not measured, or a binding row met but not recorded), 2 when it
-cannot judge: a missing, empty or garbled file, an unknown row, item or
-fault key, or a malformed entry. Nothing it cannot read counts as a pass.
+Exit status: 0 when it could judge (unmet rows, items not built, faults not
+caught and a CI over 60 minutes are listed misses: they do not fail CI;
+stretch rows gate nothing), 1 when --registry finds a problem (a registered
+row now missed or not measured, or a binding row met but not recorded), 2
+when it cannot judge: a missing, empty or garbled file, an unknown row,
+item, fault or evidence key, a malformed entry, or an --elapsed-s that is
+not a finite number of seconds >= 0. Nothing it cannot read counts as a
+pass.
 
 figures.json (written by the flow; units as in ifnano.spec: SI, percentages
 as fractions):
@@ -23,9 +29,18 @@ temp_c null; the core area has all three null). A temp_c or vdd outside the
 row's conditions is malformed. Further keys of an entry (a cross-check
 value, a note) are read past. Two further top-level sections may be
 present: "errors" (a list of strings, printed in the list as FLOW ERROR
-lines) and "checks" (an object, not read here). A 'built' entry that is not
-a buildable inventory item counts for nothing and is printed as IGNORED:
-an item is never counted as built by a name this module does not know.
+lines) and "checks" (an object, not read here).
+
+What counts as built. A 'built' entry is the flow's claim. It counts for
+nothing, and is printed as IGNORED, when it is not an inventory item, when
+it is a fault (faults count only from the faults file), or when the item is
+shown only by other evidence: the evidence file (e.g. "a missing extractor
+fails the run": a test removes the extractor and sees the run fail) or the
+CI's elapsed time. A claim of an item whose prerequisites (spec.Item.needs)
+are not all built is listed as not built, with the reason: a layout check
+that passed on the small core is not the layout of blocks 1 to 3; "every
+bench at the typical and extreme corners" is not built before every bench
+of the inventory is. A row's required items are judged the same way.
 
 faults.json:
     {"<fault key>": {"caught": true|false, "check": "spec"|"lvs"|"drc"|"ring",
@@ -33,6 +48,16 @@ faults.json:
 A fault that is absent, not caught, or caught by a check the statement of
 work does not name for it, is unmet. Without --faults every fault is listed
 as not run.
+
+evidence.json (written by tests through tests/conftest.py record_evidence):
+    {"<evidence item key>": {"done": true|false, "detail": str}, ...}
+Only the items whose source is "evidence" may appear. Without --evidence
+each such item is listed as not shown.
+
+--elapsed-s: seconds from the start of the CI script (.ci/run records it)
+to this list; make check passes it. Up to 60 minutes (3600 s) is within the
+statement's bound, anything more is a listed miss; without it the list says
+the time was not measured, a listed miss as well.
 
 met_rows.json: a JSON list of binding row keys recorded as met. A row once
 met fails CI when missed (statement of work, the paragraph on CI).
@@ -51,6 +76,7 @@ from . import kit, spec
 FIGURE_KEYS = ("row", "view", "corner", "temp_c", "vdd", "value")
 OPTIONAL_SECTIONS = ("checks", "errors")
 FAULT_KEYS = ("caught", "check", "detail")
+EVIDENCE_KEYS = ("done", "detail")
 EXIT_OK, EXIT_REGISTRY, EXIT_INPUT = 0, 1, 2
 
 
@@ -77,10 +103,21 @@ class Figures:
     command: str
     commit: str
     figures: tuple
-    built: frozenset     # inventory keys built (unknown keys left out)
+    built: frozenset     # items the figures file claims built (figures-source
+                         # items only; see built_items for what counts)
     source: str = ""
     errors: tuple = ()   # the flow's own error lines, printed as they are
     ignored: tuple = ()  # 'built' entries that count for nothing, and why
+
+
+# Why a 'built' claim of an item shown by other evidence counts for nothing.
+IGNORED_WHY = {
+    "faults": "a fault; faults count only from the faults file",
+    "evidence": "shown only by the evidence file (a test that plants the "
+                "condition and sees the run fail), never by the figures file",
+    "elapsed": "shown only by the CI's elapsed time (--elapsed-s), never by "
+               "the figures file",
+}
 
 
 # ------------------------------------------------------------------ reading
@@ -208,11 +245,10 @@ def parse_figures(obj, source: str = "") -> Figures:
         item = spec.INVENTORY_BY_KEY.get(b)
         if item is None:
             ignored.append(f"{b}: not an item of the inventory")
-        elif item.kind == "fault":
-            ignored.append(f"{b}: a fault; faults count only from the faults "
-                           "file")
+        elif item.source != "figures":
+            ignored.append(f"{b}: {IGNORED_WHY[item.source]}")
     known = frozenset(b for b in built if b in spec.INVENTORY_BY_KEY
-                      and spec.INVENTORY_BY_KEY[b].kind != "fault")
+                      and spec.INVENTORY_BY_KEY[b].source == "figures")
     return Figures(run["command"], run["commit"], figs, known, where,
                    tuple(errors), tuple(ignored))
 
@@ -244,6 +280,50 @@ def parse_faults(obj, source: str = "faults") -> dict:
 
 def load_faults(path) -> dict:
     return parse_faults(_read_json(path), str(path))
+
+
+def parse_evidence(obj, source: str = "evidence") -> dict:
+    if not isinstance(obj, dict):
+        raise InputError(f"{source}: top level is not an object")
+    out = {}
+    for key, e in obj.items():
+        item = spec.INVENTORY_BY_KEY.get(key)
+        if item is None or item.source != "evidence":
+            raise InputError(f"{source}: {key!r} is not an item shown by "
+                             "evidence (" + ", ".join(
+                                 i.key for i in spec.EVIDENCE_ITEMS) + ")")
+        if not isinstance(e, dict) or set(e) != set(EVIDENCE_KEYS):
+            raise InputError(f"{source}: {key}: needs exactly the keys "
+                             f"{', '.join(EVIDENCE_KEYS)}")
+        if not isinstance(e["done"], bool):
+            raise InputError(f"{source}: {key}: 'done' is not true/false")
+        if not isinstance(e["detail"], str) or not e["detail"].strip():
+            raise InputError(f"{source}: {key}: 'detail' is not a non-empty "
+                             "string (what was run and what it showed)")
+        out[key] = dict(e)
+    return out
+
+
+def load_evidence(path) -> dict:
+    return parse_evidence(_read_json(path), str(path))
+
+
+def parse_elapsed(text) -> float:
+    """--elapsed-s: a finite number of seconds >= 0, else InputError."""
+    if isinstance(text, bool):
+        raise InputError(f"--elapsed-s {text!r} is not a number of seconds")
+    if isinstance(text, (int, float)):
+        v = float(text)
+    else:
+        try:
+            v = float(str(text).strip())
+        except ValueError:
+            raise InputError(f"--elapsed-s {text!r} is not a number of "
+                             "seconds") from None
+    if not math.isfinite(v) or v < 0:
+        raise InputError(f"--elapsed-s {text!r} is not a finite number of "
+                         "seconds >= 0")
+    return v
 
 
 def load_registry(path) -> list:
@@ -291,47 +371,97 @@ def best_figure(row: spec.Row, figures):
     return max(figs, key=lambda f: spec.margin(row, f.value)) if figs else None
 
 
-def assess_row(row: spec.Row, figures: Figures) -> RowStatus:
+def built_items(figures: Figures) -> frozenset:
+    """The items that count as built from the figures file alone: claimed,
+    and every prerequisite built (spec.Item.needs, followed through)."""
+    return frozenset(s.item.key for s in assess_items(figures, None) if s.done)
+
+
+def assess_row(row: spec.Row, figures: Figures, built=None) -> RowStatus:
+    """A row against the figures. `built` is the set of items that count as
+    built (default: built_items(figures))."""
+    built = built_items(figures) if built is None else built
     figs = tuple(f for f in figures.figures if f.row == row.key)
     have = {f.point for f in figs}
     missing = tuple(p for p in row.coverage if p not in have)
     failing = tuple(f for f in figs if not spec.judge(row, f.value))
-    not_built = tuple(k for k in row.requires if k not in figures.built)
+    not_built = tuple(k for k in row.requires if k not in built)
     return RowStatus(row, figs, failing, missing, not_built,
                      worst_figure(row, figs), best_figure(row, figs))
 
 
-# Faults planted in a block that the statement of work adds later.
-FAULT_NEEDS = {"fault_no_pullup": ("startup",), "fault_no_ripple_cap": ("ripple_filter",)}
+def fmt_minutes(seconds: float) -> str:
+    """Elapsed time in minutes, with the exact seconds (a time just past
+    the bound would print as 60.00 min otherwise)."""
+    return f"{seconds / 60:.2f} min ({seconds!r} s)"
 
 
-def assess_items(figures: Figures, faults: dict | None) -> list:
-    out = []
-    for item in spec.INVENTORY:
-        if item.kind != "fault":
-            done = item.key in figures.built
-            out.append(ItemStatus(item, done, "" if done else "not built"))
-            continue
-        if faults is None:
-            out.append(ItemStatus(item, False, "not run: no faults file given"))
-            continue
-        e = faults.get(item.key)
-        if e is None:
-            # A fault on a block not built yet cannot be planted: say which.
-            needs = [k for k in FAULT_NEEDS.get(item.key, ()) if k not in figures.built]
-            why = (f"not run: needs {', '.join(needs)} (not built)" if needs
-                   else "not in the faults file")
-            out.append(ItemStatus(item, False, why))
-        elif not e["caught"]:
-            out.append(ItemStatus(item, False, f"not caught by {e['check']}: "
-                                  f"{e['detail']}"))
-        elif e["check"] not in item.checks:
-            out.append(ItemStatus(item, False, f"caught by {e['check']}, but "
-                                  "the statement of work asks for "
-                                  f"{' or '.join(item.checks)}"))
+def assess_items(figures: Figures, faults: dict | None, evidence: dict | None = None,
+                 elapsed_s: float | None = None) -> list:
+    """Every inventory item's state, in inventory order.
+
+    faults / evidence None: the file was not given (each such item is
+    listed as not run / not shown); elapsed_s None: not measured.
+    """
+    st: dict = {}
+
+    def one(item) -> ItemStatus:
+        if item.key in st:
+            return st[item.key]
+        missing = [n for n in item.needs if not one(spec.INVENTORY_BY_KEY[n]).done]
+        if item.source == "faults":
+            r = _fault_status(item, faults, missing)
+        elif item.source == "evidence":
+            if evidence is None:
+                r = ItemStatus(item, False, "not shown: no evidence file given")
+            elif item.key not in evidence:
+                r = ItemStatus(item, False, "not in the evidence file (the test "
+                               "that shows it did not record it)")
+            elif not evidence[item.key]["done"]:
+                r = ItemStatus(item, False, "the test that shows it failed: "
+                               + evidence[item.key]["detail"])
+            else:
+                r = ItemStatus(item, True, "")
+        elif item.source == "elapsed":
+            if elapsed_s is None:
+                r = ItemStatus(item, False, "not measured: the elapsed time was "
+                               "not given (--elapsed-s; make check passes it "
+                               "from the start time that .ci/run records)")
+            elif elapsed_s > spec.CI_BOUND_S:
+                r = ItemStatus(item, False, f"elapsed {fmt_minutes(elapsed_s)}, "
+                               f"over the statement's {spec.CI_BOUND_MIN} minutes")
+            else:
+                r = ItemStatus(item, True, "")
+        elif item.key not in figures.built:
+            r = ItemStatus(item, False, "not built (next release; gates nothing)"
+                           if item.kind == "next_release" else "not built")
+        elif missing:
+            why = item.needs_why or "claimed built, but what it needs is not built"
+            r = ItemStatus(item, False, f"{why} (needs, not built: "
+                           f"{', '.join(missing)})")
         else:
-            out.append(ItemStatus(item, True, ""))
-    return out
+            r = ItemStatus(item, True, "")
+        st[item.key] = r
+        return r
+
+    return [one(i) for i in spec.INVENTORY]
+
+
+def _fault_status(item, faults, missing) -> ItemStatus:
+    if faults is None:
+        return ItemStatus(item, False, "not run: no faults file given")
+    e = faults.get(item.key)
+    if e is None:
+        # A fault on a block not built yet cannot be planted: say which.
+        return ItemStatus(item, False, f"not run: needs {', '.join(missing)} (not "
+                          "built)" if missing else "not in the faults file")
+    if not e["caught"]:
+        return ItemStatus(item, False, f"not caught by {e['check']}: {e['detail']}")
+    if e["check"] not in item.checks:
+        return ItemStatus(item, False, f"caught by {e['check']}, but the "
+                          "statement of work asks for "
+                          f"{' or '.join(item.checks)}")
+    return ItemStatus(item, True, "")
 
 
 # ---------------------------------------------------------------- printing
@@ -418,11 +548,33 @@ def row_lines(st: RowStatus) -> list:
     return lines
 
 
-def render(figures: Figures, rows: list, items: list) -> str:
+def item_tag(item: spec.Item) -> str:
+    if item.kind == "fault":
+        return "NOT CAUGHT"
+    if item.kind == "next_release":
+        return "NEXT RELEASE"
+    if item.source == "elapsed":
+        return "NOT MET"
+    return "NOT BUILT"
+
+
+def elapsed_line(elapsed_s: float | None) -> str:
+    bound = (f"the statement's bound, the paragraph on CI: ends within "
+             f"{spec.CI_BOUND_MIN} minutes")
+    if elapsed_s is None:
+        return f"CI elapsed: not measured ({bound}): a listed miss"
+    verdict = "within" if elapsed_s <= spec.CI_BOUND_S else "OVER: a listed miss"
+    return f"CI elapsed: {fmt_minutes(elapsed_s)} ({bound}): {verdict}"
+
+
+def render(figures: Figures, rows: list, items: list,
+           elapsed_s: float | None = None) -> str:
     out = []
     b_met = sum(s.met for s in rows if s.row.kind == "binding")
     s_met = sum(s.met for s in rows if s.row.kind == "stretch")
-    done = sum(i.done for i in items)
+    gating = [i for i in items if i.item.kind != "next_release"]
+    done = sum(i.done for i in gating)
+    nxt = len(items) - len(gating)
     out.append(f"Unmet list: the rows of {spec.SOW_TITLE!r} (sections "
                "'Binding rows for blocks 1 to 3' and 'Stretch rows'), then "
                "the items it names that are not built or not caught")
@@ -430,7 +582,9 @@ def render(figures: Figures, rows: list, items: list) -> str:
                f"commit {figures.commit!r})")
     out.append(f"binding rows met {b_met} of {len(spec.BINDING)}; stretch "
                f"rows met {s_met} of {len(spec.STRETCH)} (stretch gates "
-               f"nothing); items done {done} of {len(items)}")
+               f"nothing); items done {done} of {len(gating)}; next release: "
+               f"{nxt} items listed, gating nothing")
+    out.append(elapsed_line(elapsed_s))
     for st in rows:
         if not st.met:
             out.extend(row_lines(st))
@@ -440,9 +594,9 @@ def render(figures: Figures, rows: list, items: list) -> str:
         out.append(f"IGNORED built entry {x}")
     for it in items:
         if not it.done:
-            tag = "NOT CAUGHT" if it.item.kind == "fault" else "NOT BUILT"
-            out.append(f"{tag} {it.item.kind} {it.item.key}: {it.item.what} "
-                       f"({it.item.section}){'' if it.why == 'not built' else ' - ' + it.why}")
+            out.append(f"{item_tag(it.item)} {it.item.kind} {it.item.key}: "
+                       f"{it.item.what} ({it.item.section})"
+                       f"{'' if it.why == 'not built' else ' - ' + it.why}")
     met = [s.row.key for s in rows if s.met]
     out.append("met: " + (", ".join(met) if met else "none"))
     return "\n".join(out)
@@ -496,15 +650,20 @@ def main(argv=None) -> int:
                                  description=__doc__.split("\n\n")[0])
     ap.add_argument("--figures", default="build/check/figures.json")
     ap.add_argument("--faults")
+    ap.add_argument("--evidence")
+    ap.add_argument("--elapsed-s", help="seconds since the CI script started")
     ap.add_argument("--registry")
     a = ap.parse_args(argv)
     try:
         figures = load_figures(a.figures)
-        faults = load_faults(a.faults) if a.faults else None
-        registry = load_registry(a.registry) if a.registry else None
-        rows = [assess_row(r, figures) for r in spec.ROWS]
-        items = assess_items(figures, faults)
-        text = render(figures, rows, items)
+        faults = load_faults(a.faults) if a.faults is not None else None
+        evidence = load_evidence(a.evidence) if a.evidence is not None else None
+        elapsed = parse_elapsed(a.elapsed_s) if a.elapsed_s is not None else None
+        registry = load_registry(a.registry) if a.registry is not None else None
+        built = built_items(figures)
+        rows = [assess_row(r, figures, built) for r in spec.ROWS]
+        items = assess_items(figures, faults, evidence, elapsed)
+        text = render(figures, rows, items, elapsed)
         problems = registry_check(figures, registry) if registry is not None else []
     except (InputError, ValueError) as e:
         print(f"unmet: cannot judge: {e}", file=sys.stderr)

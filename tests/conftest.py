@@ -1,5 +1,6 @@
-"""Shared fixtures: one run of the main flow into build/check, and copies of
-the repository for fault patches."""
+"""Shared fixtures: one run of the main flow into build/check, copies of
+the repository for fault patches, and the records the unmet list reads
+(build/check/faults.json, build/check/evidence.json)."""
 from __future__ import annotations
 
 import os
@@ -59,4 +60,22 @@ def record_fault(key: str, caught: bool, check: str, detail: str = "") -> None:
     path = CHECK / "faults.json"
     doc = json.loads(path.read_text()) if path.is_file() else {}
     doc[key] = {"caught": bool(caught), "check": check, "detail": detail}
+    path.write_text(json.dumps(doc, indent=1) + "\n")
+
+
+def record_evidence(key: str, done: bool, detail: str) -> None:
+    """Write what a test showed for an item that only evidence can show
+    (e.g. "a missing extractor fails the run") to build/check/evidence.json,
+    read by the unmet list (--evidence). A figures-file claim of such an
+    item counts for nothing; an item absent from this file is not shown.
+    `detail` says what was run and what it showed."""
+    import json
+    from ifnano import spec
+    assert key in {i.key for i in spec.EVIDENCE_ITEMS}, \
+        f"{key} is not an item of the inventory shown by evidence"
+    assert isinstance(done, bool) and detail.strip(), (done, detail)
+    CHECK.mkdir(parents=True, exist_ok=True)
+    path = CHECK / "evidence.json"
+    doc = json.loads(path.read_text()) if path.is_file() else {}
+    doc[key] = {"done": done, "detail": detail}
     path.write_text(json.dumps(doc, indent=1) + "\n")

@@ -288,6 +288,31 @@ def compare(text: str) -> list:
     if not m or float(f"{m[1]}e3") != spec.CLOCK_HZ:
         probs.append("clock frequency differs")
 
+    # next release: the items listed, in the document's order
+    m = re.search(r"^Next release: (.+)\.$", text, flags=re.M)
+    if not m:
+        probs.append("next release line not found")
+    else:
+        parts = [x.strip() for x in re.split(r", and |, | and ", m[1])]
+        mine = [i.quote for i in spec.NEXT_RELEASE]
+        if parts != mine:
+            probs.append(f"next release: document {parts} vs inventory {mine}")
+
+    # CI: the time bound, the short form of every bench, the independent check
+    m = re.search(r"ends within (\d+) minutes", flat)
+    if not m or int(m[1]) != spec.CI_BOUND_MIN or int(m[1]) * 60.0 != spec.CI_BOUND_S:
+        probs.append(f"CI bound: document {m[1] if m else None} minutes, spec "
+                     f"{spec.CI_BOUND_MIN} minutes / {spec.CI_BOUND_S} s")
+    if "ngspice runs the short form of every test bench" not in flat:
+        probs.append("CI: the short form of every test bench is not named")
+    elif not spec.BENCHES:
+        probs.append("CI names every test bench; the inventory has no bench")
+    if "is compared with an independent simulation" not in flat:
+        probs.append("CI: the independent simulation of each figure is not named")
+    for k in spec.INDEPENDENT_ROWS:
+        if spec.indep(k) not in spec.row(k).requires:
+            probs.append(f"{k}: does not require its independent check")
+
     # inventory: every quote is the document's words; every work item named
     for i in spec.INVENTORY:
         if " ".join(i.quote.split()) not in flat:
@@ -364,6 +389,9 @@ GARBLED = {
     "condition_changed.md": "iref_27c_3v3",
     "opening_range_changed.md": "opening temperature range",
     "fault_threshold_changed.md": "M2:M1 set to 1",
+    "next_release_item_removed.md": "next release: document",
+    "ci_bound_changed.md": "CI bound: document 90 minutes",
+    "bench_sentence_changed.md": "short form of every test bench",
 }
 
 
@@ -516,7 +544,15 @@ def test_inventory_covers_the_brief():
             "layout_guard_ring", "extraction", "resim_extracted", "symbol",
             "lef", "veriloga_model", "veriloga_check", "datasheet",
             "corners_typ_extremes", "corners_skewed", "supplies",
-            "temperatures", "mc_30"} <= keys
+            "temperatures", "mc_30", "bench_steady_state", "bench_startup",
+            "bench_supply_step", "bench_clock_driver", "bench_monte_carlo",
+            "bench_vref", "bench_log_filter", "indep_iref_27c_3v3",
+            "indep_ptat_ratio", "indep_line_sensitivity", "indep_ripple",
+            "indep_supply_current", "indep_core_area", "trim_4bit_c1",
+            "relaxation_clock", "variant_1v2", "make_mc",
+            "ci_within_60_min", "extractor_missing_fails"} <= keys
+    assert spec.INVENTORY_BY_KEY["extractor_missing_fails"].source == "evidence"
+    assert spec.INVENTORY_BY_KEY["ci_within_60_min"].source == "elapsed"
     faults = {i.key for i in spec.FAULTS}
     assert {"fault_ratio_1", "fault_no_pullup", "fault_no_ripple_cap",
             "fault_c1_short", "fault_cmim_spacing", "fault_guard_ring",
@@ -615,3 +651,26 @@ def test_fmt_and_limit_text():
     assert spec.fmt(spec.row("ptat_ratio"), 1.7) == "1.7"
     assert spec.fmt(spec.row("line_sensitivity"), 0.025) == "2.5 %/V"
     assert spec.limit_text(spec.row("supply_current")) == "at most 80 nA"
+
+
+# Bugs planted in a copy of the inventory and CI constants: each must be
+# caught against the real document.
+@pytest.mark.parametrize("what", ["ci_bound_min", "ci_bound_s", "next_release_dropped",
+                                  "next_release_reordered", "no_benches",
+                                  "indep_not_required"])
+def test_planted_inventory_bug_detected(monkeypatch, sow_text, what):
+    assert compare(sow_text) == []
+    if what == "ci_bound_min":
+        monkeypatch.setattr(spec, "CI_BOUND_MIN", 61)
+    elif what == "ci_bound_s":
+        monkeypatch.setattr(spec, "CI_BOUND_S", math.nextafter(3600.0, math.inf))
+    elif what == "next_release_dropped":
+        monkeypatch.setattr(spec, "NEXT_RELEASE", spec.NEXT_RELEASE[:-1])
+    elif what == "next_release_reordered":
+        monkeypatch.setattr(spec, "NEXT_RELEASE", spec.NEXT_RELEASE[::-1])
+    elif what == "no_benches":
+        monkeypatch.setattr(spec, "BENCHES", ())
+    else:
+        _plant(monkeypatch, "ripple", requires=tuple(
+            k for k in spec.row("ripple").requires if k != "indep_ripple"))
+    assert compare(sow_text) != []

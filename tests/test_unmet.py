@@ -11,6 +11,7 @@ import copy
 import dataclasses
 import json
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -69,13 +70,26 @@ def test_all_met_case_meets_every_row():
         assert len(st.figures) == len(r.coverage)
 
 
+ALL_DONE = ("--figures", CASES / "all_met.json", "--faults",
+            CASES / "faults_all_caught.json", "--evidence",
+            CASES / "evidence_done.json", "--elapsed-s=3600")
+GATING = [i for i in spec.INVENTORY if i.kind != "next_release"]
+
+
 def test_all_met_cli_prints_no_row(tmp_path):
-    p = cli("--figures", CASES / "all_met.json", "--faults",
-            CASES / "faults_all_caught.json")
+    p = cli(*ALL_DONE)
     assert p.returncode == 0, p.stderr
-    assert "UNMET" not in p.stdout and "NOT " not in p.stdout
+    for tag in ("UNMET", "NOT BUILT", "NOT CAUGHT", "NOT MET", "IGNORED", "FLOW ERROR"):
+        assert tag not in p.stdout, tag
     assert "binding rows met 6 of 6" in p.stdout
+    assert f"items done {len(GATING)} of {len(GATING)}; next release: 4 items" in p.stdout
+    assert "CI elapsed: 60.00 min (3600.0 s)" in p.stdout
     assert "met: " + ", ".join(r.key for r in spec.ROWS) in p.stdout
+    # the next-release items are listed, not built, and gate nothing
+    for key in ("trim_4bit_c1", "relaxation_clock", "variant_1v2", "make_mc"):
+        assert (f"NEXT RELEASE next_release {key}: " in p.stdout
+                and "not built (next release; gates nothing)" in p.stdout), key
+    assert p.stdout.count("NEXT RELEASE") == 4
 
 
 def test_without_faults_file_every_fault_is_listed():
@@ -93,7 +107,12 @@ def test_nothing_measured_lists_everything():
         assert f"UNMET {r.kind} {r.key}: {r.text}" in p.stdout
     assert p.stdout.count("not measured: no figure for this row") == len(spec.ROWS)
     for i in spec.BUILDABLE:
-        assert f"NOT BUILT {i.kind} {i.key}:" in p.stdout
+        tag = {"next_release": "NEXT RELEASE", "elapsed": "NOT MET"}.get(
+            i.kind if i.kind == "next_release" else i.source, "NOT BUILT")
+        assert f"{tag} {i.kind} {i.key}:" in p.stdout, i.key
+    assert "CI elapsed: not measured" in p.stdout
+    assert "extractor_missing_fails: " in p.stdout and \
+        "not shown: no evidence file given" in p.stdout
     assert "met: none" in p.stdout
 
 
@@ -108,7 +127,7 @@ def test_example_output():
             "at schematic mos_ss/cap_wcs 27 °C 3.3 V") in out
     assert "coverage missing: no extracted figures (3 points needed)" in out
     assert "coverage missing: 2 of 3 schematic points" in out
-    assert "requires, not built: error_amplifier" in out
+    assert "requires, not built: indep_iref_27c_3v3, error_amplifier" in out
     assert "NOT BUILT block startup:" in out
     assert "NOT BUILT script sizing_script" not in out
 
@@ -227,18 +246,44 @@ def test_not_measured(key):
             assert unmet.assess_row(r, figs).met
 
 
+def needing(key):
+    """Every item that needs `key`, directly or through another item."""
+    out, grow = set(), True
+    while grow:
+        grow = False
+        for i in spec.INVENTORY:
+            if i.key not in out and ({key} | out) & set(i.needs):
+                out.add(i.key)
+                grow = True
+    return out
+
+
+def items_not_done(figs):
+    """Items not done among those the figures file decides (faults,
+    evidence, elapsed and next-release items aside)."""
+    return {i.item.key for i in unmet.assess_items(figs, None)
+            if not i.done and i.item.source == "figures"
+            and i.item.kind != "next_release"}
+
+
+def test_all_met_case_builds_every_item_it_can():
+    figs = unmet.parse_figures(ALL_MET)
+    assert items_not_done(figs) == set()
+    assert figs.ignored == ()
+
+
 @pytest.mark.parametrize("item", sorted({k for r in spec.ROWS for k in r.requires}))
 def test_required_item_not_built(item):
     o = copy.deepcopy(ALL_MET)
     o["built"].remove(item)
     figs = unmet.parse_figures(o)
+    gone = {item} | {k for k in needing(item)
+                     if spec.INVENTORY_BY_KEY[k].source == "figures"}
     for r in spec.ROWS:
         st = unmet.assess_row(r, figs)
-        assert st.met == (item not in r.requires), r.key
-        if item in r.requires:
-            assert st.not_built == (item,)
-    items = unmet.assess_items(figs, None)
-    assert [i.item.key for i in items if not i.done and i.item.kind != "fault"] == [item]
+        assert st.met == (not gone & set(r.requires)), r.key
+        assert set(st.not_built) == gone & set(r.requires), r.key
+    assert items_not_done(figs) == gone
 
 
 def test_every_requirement_named_by_brief_is_a_term():
@@ -319,7 +364,9 @@ def test_worst_reported_through_assess(order):
 def test_all_faults_caught():
     figs = unmet.parse_figures(ALL_MET)
     faults = unmet.load_faults(CASES / "faults_all_caught.json")
-    assert all(i.done for i in unmet.assess_items(figs, faults))
+    items = unmet.assess_items(figs, faults)
+    assert all(i.done for i in items if i.item.kind == "fault")
+    assert len([i for i in items if i.item.kind == "fault"]) == len(spec.FAULTS)
 
 
 @pytest.mark.parametrize("name,key,why", [
@@ -330,7 +377,7 @@ def test_all_faults_caught():
 def test_one_fault_not_caught(name, key, why):
     figs = unmet.parse_figures(ALL_MET)
     items = unmet.assess_items(figs, unmet.load_faults(CASES / name))
-    bad = [i for i in items if not i.done]
+    bad = [i for i in items if not i.done and i.item.kind == "fault"]
     assert [i.item.key for i in bad] == [key]
     assert why in bad[0].why
     p = cli("--figures", CASES / "all_met.json", "--faults", CASES / name)
@@ -548,3 +595,404 @@ def test_fault_on_unbuilt_block_says_what_it_needs():
         return st["fault_no_pullup"].why, st["fault_no_pullup"].done
     assert why([]) == ("not run: needs startup (not built)", False)
     assert why(["startup"]) == ("not in the faults file", False)
+
+
+# ------------------------------------------- CI's elapsed time (60 minutes)
+ELAPSED = json.loads((CASES / "elapsed_values.json").read_text(encoding="utf-8"))
+
+
+def test_elapsed_cases_cover_both_sides():
+    kinds = {c["expect"] for c in ELAPSED}
+    assert kinds == {"within", "over", "cannot judge"}
+    args = {c["arg"]: c["expect"] for c in ELAPSED}
+    assert args["3600"] == "within" and args["3600.6"] == "over"   # 60.0 / 60.01 min
+    assert spec.CI_BOUND_S == 3600.0 and spec.CI_BOUND_MIN == 60
+    assert float("3600.0000000000005") == math.nextafter(3600.0, math.inf)
+
+
+@pytest.mark.parametrize("case", ELAPSED, ids=[repr(c["arg"]) for c in ELAPSED])
+def test_elapsed_value(case):
+    args = [a for a in ALL_DONE if not str(a).startswith("--elapsed-s")]
+    p = cli(*args, f"--elapsed-s={case['arg']}")
+    if case["expect"] == "cannot judge":
+        assert p.returncode == 2, (p.stdout, p.stderr)
+        assert "cannot judge" in p.stderr and "--elapsed-s" in p.stderr
+        assert p.stdout == ""
+        return
+    assert p.returncode == 0, p.stderr
+    s = float(case["arg"])
+    line = next(l for l in p.stdout.splitlines() if l.startswith("CI elapsed: "))
+    assert f"{s / 60:.2f} min ({s!r} s)" in line
+    if case["expect"] == "within":
+        assert line.endswith(": within") and "NOT MET" not in p.stdout
+        assert f"items done {len(GATING)} of {len(GATING)}" in p.stdout
+    else:
+        assert line.endswith("OVER: a listed miss")
+        assert (f"NOT MET check ci_within_60_min: " in p.stdout
+                and "over the statement's 60 minutes" in p.stdout)
+        assert f"items done {len(GATING) - 1} of {len(GATING)}" in p.stdout
+        assert p.stdout.count("NOT ") == 1          # the only item not done
+
+
+def test_elapsed_not_given_is_a_listed_miss():
+    args = [a for a in ALL_DONE if not str(a).startswith("--elapsed-s")]
+    p = cli(*args)
+    assert p.returncode == 0, p.stderr
+    assert "CI elapsed: not measured" in p.stdout
+    assert "NOT MET check ci_within_60_min: " in p.stdout and "not measured" in p.stdout
+    assert f"items done {len(GATING) - 1} of {len(GATING)}" in p.stdout
+
+
+@pytest.mark.parametrize("seconds,done", [
+    (3600.0, True), (math.nextafter(3600.0, math.inf), False), (3600.6, False),
+    (0.0, True), (None, False)])
+def test_elapsed_in_process(seconds, done):
+    figs = unmet.parse_figures(ALL_MET)
+    st = {i.item.key: i for i in unmet.assess_items(figs, None, None, seconds)}
+    assert st["ci_within_60_min"].done is done
+    if seconds is not None and not done:
+        assert f"({seconds!r} s)" in st["ci_within_60_min"].why
+
+
+@pytest.mark.parametrize("bad", ["", "x", "-1", "nan", "inf", "-inf", True, float("nan"), -0.5])
+def test_parse_elapsed_refuses(bad):
+    with pytest.raises(unmet.InputError):
+        unmet.parse_elapsed(bad)
+
+
+def test_elapsed_item_claimed_in_figures_is_ignored():
+    p = cli("--figures", CASES / "elapsed_item_in_built.json")
+    assert p.returncode == 0, p.stderr
+    assert "IGNORED built entry ci_within_60_min: shown only by the CI's elapsed time" in p.stdout
+    assert "NOT MET check ci_within_60_min: " in p.stdout
+    figs = unmet.load_figures(CASES / "elapsed_item_in_built.json")
+    assert "ci_within_60_min" not in figs.built
+
+
+# ------------------------------------------------------ the evidence file
+def _evidence_state(name):
+    figs = unmet.parse_figures(ALL_MET)
+    ev = unmet.load_evidence(CASES / name) if name else None
+    return {i.item.key: i for i in unmet.assess_items(figs, None, ev)}["extractor_missing_fails"]
+
+
+@pytest.mark.parametrize("name,done,why", [
+    ("evidence_done.json", True, ""),
+    ("evidence_not_done.json", False, "the test that shows it failed: synthetic case: "
+                                      "the run without an extractor exited 0"),
+    ("evidence_none_recorded.json", False, "not in the evidence file"),
+    (None, False, "not shown: no evidence file given"),
+])
+def test_evidence_item(name, done, why):
+    st = _evidence_state(name)
+    assert st.done is done
+    assert st.why.startswith(why)
+
+
+@pytest.mark.parametrize("name", ["evidence_garbled.json", "evidence_empty.json",
+                                  "evidence_unknown_key.json", "evidence_misspelt_key.json",
+                                  "evidence_bad_done.json", "evidence_extra_key.json",
+                                  "evidence_no_detail.json", "evidence_blank_detail.json",
+                                  "evidence_not_object.json", "evidence_duplicate_key.json",
+                                  "no_such_evidence.json"])
+def test_bad_evidence_file_cannot_judge(name):
+    assert (CASES / name).is_file() == (name != "no_such_evidence.json")
+    p = cli("--figures", CASES / "all_met.json", "--evidence", CASES / name)
+    assert p.returncode == 2, (p.stdout, p.stderr)
+    assert "cannot judge" in p.stderr and p.stdout == ""
+
+
+@pytest.mark.parametrize("evidence,done", [(None, False), ("evidence_not_done.json", False),
+                                           ("evidence_done.json", True)])
+def test_evidence_item_claimed_in_figures_is_ignored(evidence, done):
+    """The flow once claimed "a missing extractor fails the run" whenever an
+    extraction succeeded: that claim counts for nothing; only the evidence
+    of a test that removed the extractor does."""
+    args = ["--figures", CASES / "evidence_item_in_built.json"]
+    if evidence:
+        args += ["--evidence", CASES / evidence]
+    p = cli(*args)
+    assert p.returncode == 0, p.stderr
+    assert ("IGNORED built entry extractor_missing_fails: shown only by the "
+            "evidence file") in p.stdout
+    assert ("NOT BUILT check extractor_missing_fails: " in p.stdout) is not done
+    figs = unmet.load_figures(CASES / "evidence_item_in_built.json")
+    assert "extractor_missing_fails" not in figs.built
+    assert "extractor_missing_fails" not in unmet.built_items(figs)
+
+
+# -------------------------------------- claims on weak evidence: the needs
+def test_small_core_claims():
+    """What a flow run on the small core claims: the layout checks passed on
+    a cell that is not blocks 1 to 3, and the corner set ran on one bench."""
+    p = cli("--figures", CASES / "small_core.json")
+    assert p.returncode == 0, p.stderr
+    out = p.stdout
+    for key in ("drc_clean", "lvs_clean", "layout_guard_ring", "extraction",
+                "resim_extracted"):
+        line = next(l for l in out.splitlines() if f" {key}: " in l)
+        assert line.startswith("NOT BUILT "), line
+        assert line.endswith(" - passes on the small core only; blocks 1 to 3 not laid "
+                             "out (needs, not built: layout_blocks_1_3)"), line
+    line = next(l for l in out.splitlines() if " corners_typ_extremes: " in l)
+    assert line.startswith("NOT BUILT corner_set corners_typ_extremes: ")
+    assert ("every bench at typical and extremes: not until every bench of the "
+            "inventory is built (needs, not built: bench_startup, bench_supply_step, "
+            "bench_clock_driver, bench_monte_carlo, bench_vref, bench_log_filter, "
+            "top_bench)") in line
+    assert "IGNORED built entry extractor_missing_fails" in out
+    assert "NOT BUILT bench bench_steady_state" not in out
+    figs = unmet.load_figures(CASES / "small_core.json")
+    assert unmet.built_items(figs) == {
+        "sizing_script", "ptat_core_small", "ca", "bench_steady_state", "supplies",
+        "temperatures", "meas_crosscheck", "ptat_ideal_vt_check"}
+
+
+@pytest.mark.parametrize("bench", spec.BENCHES)
+def test_one_bench_missing_leaves_corner_set_unbuilt(bench):
+    o = copy.deepcopy(ALL_MET)
+    o["built"].remove(bench)
+    st = {i.item.key: i for i in unmet.assess_items(unmet.parse_figures(o), None)}
+    assert not st[bench].done and st[bench].why == "not built"
+    c = st["corners_typ_extremes"]
+    assert not c.done and c.why.endswith(f"(needs, not built: {bench})")
+    assert all(st[b].done for b in spec.BENCHES if b != bench)
+
+
+def test_every_bench_of_the_brief_is_an_item():
+    assert spec.BENCHES == ("bench_steady_state", "bench_startup", "bench_supply_step",
+                            "bench_clock_driver", "bench_monte_carlo", "bench_vref",
+                            "bench_log_filter", "top_bench")
+    assert spec.INVENTORY_BY_KEY["corners_typ_extremes"].needs == spec.BENCHES
+
+
+@pytest.mark.parametrize("block,bench", [("startup", "bench_startup"),
+                                         ("clock_driver", "bench_clock_driver"),
+                                         ("vref", "bench_vref"),
+                                         ("log_filter", "bench_log_filter"),
+                                         ("vref", "top_bench")])
+def test_bench_claim_without_its_block(block, bench):
+    o = copy.deepcopy(ALL_MET)
+    o["built"].remove(block)
+    st = {i.item.key: i for i in unmet.assess_items(unmet.parse_figures(o), None)}
+    assert not st[bench].done
+    assert block in st[bench].why and "claimed built" in st[bench].why
+
+
+def test_layout_claims_without_blocks_1_3_layout():
+    o = copy.deepcopy(ALL_MET)
+    o["built"].remove("layout_blocks_1_3")
+    figs = unmet.parse_figures(o)
+    st = {i.item.key: i for i in unmet.assess_items(figs, None)}
+    for key in ("layout_common_centroid", "layout_unit_caps", "layout_guard_ring",
+                "drc_clean", "lvs_clean", "extraction", "resim_extracted"):
+        assert not st[key].done, key
+        assert st[key].why.startswith(spec.SMALL_CORE_ONLY), key
+    # a binding row is not met on layout checks of the small core
+    rs = unmet.assess_row(spec.row("iref_27c_3v3"), figs)
+    assert not rs.met
+    assert set(rs.not_built) == {"layout_blocks_1_3", "extraction", "resim_extracted"}
+
+
+def test_layout_of_blocks_needs_every_block():
+    for block in spec.BLOCKS_1_3:
+        o = copy.deepcopy(ALL_MET)
+        o["built"].remove(block)
+        st = {i.item.key: i for i in unmet.assess_items(unmet.parse_figures(o), None)}
+        assert not st["layout_blocks_1_3"].done, block
+        assert st["layout_blocks_1_3"].why == ("blocks 1 to 3 are not all built "
+                                               f"(needs, not built: {block})"), block
+
+
+# ------------------------------------------------ independent checks, next release
+INDEP = ("indep_iref_27c_3v3", "indep_ptat_ratio", "indep_line_sensitivity",
+         "indep_ripple", "indep_supply_current", "indep_core_area")
+
+
+def test_independent_check_items():
+    got = tuple(i.key for i in spec.INVENTORY if i.key.startswith("indep_"))
+    assert got == INDEP
+    for key in INDEP:
+        row = key.removeprefix("indep_")
+        assert key in spec.row(row).requires, row
+        assert spec.INVENTORY_BY_KEY[key].source == "figures"
+
+
+@pytest.mark.parametrize("key", INDEP)
+def test_row_unmet_without_its_independent_check(key):
+    o = copy.deepcopy(ALL_MET)
+    o["built"].remove(key)
+    figs = unmet.parse_figures(o)
+    for r in spec.ROWS:
+        st = unmet.assess_row(r, figs)
+        assert st.met == (r.key != key.removeprefix("indep_")), r.key
+    st = unmet.assess_row(spec.row(key.removeprefix("indep_")), figs)
+    assert "requires, not built: " + key in "\n".join(unmet.row_lines(st))
+
+
+def test_next_release_items_gate_nothing():
+    keys = [i.key for i in spec.NEXT_RELEASE]
+    assert keys == ["trim_4bit_c1", "relaxation_clock", "variant_1v2", "make_mc"]
+    for r in spec.ROWS:
+        assert not set(keys) & set(r.requires)
+    p = cli("--figures", CASES / "next_release_built.json")
+    assert p.returncode == 0, p.stderr
+    assert "NEXT RELEASE next_release trim_4bit_c1" not in p.stdout   # claimed: built
+    assert p.stdout.count("NEXT RELEASE next_release ") == 3
+    assert "items done 0 of" in p.stdout     # next release is not counted
+
+
+# ------------------------------------ make check and .ci/run: elapsed time
+def _stub(path: Path, body: str) -> Path:
+    path.write_text("#!/usr/bin/env bash\n" + body)
+    path.chmod(0o755)
+    return path
+
+
+def _make_check(tmp_path, env_start):
+    """make check with a stand-in Python that records its arguments (the
+    tests, the table and the unmet list are not run)."""
+    log = tmp_path / "calls"
+    py = _stub(tmp_path / "py", f'for a in "$@"; do printf "%s\\t" "$a"; done >> "{log}"; '
+               f'echo >> "{log}"\n')
+    env = {k: v for k, v in os.environ.items()
+           if k not in ("IFNANO_CI_START_S", "MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    if env_start is not None:
+        env["IFNANO_CI_START_S"] = env_start
+    p = subprocess.run(["make", "--no-print-directory", "check", f"PY={py}"], cwd=ROOT,
+                       env=env, capture_output=True, text=True, timeout=120)
+    calls = log.read_text().splitlines() if log.is_file() else []
+    return p, [c.split("\t")[:-1] for c in calls if c.startswith("-m\tifnano.unmet")]
+
+
+def test_make_check_passes_elapsed_evidence(tmp_path):
+    import time
+    start = int(time.time()) - 125
+    p, calls = _make_check(tmp_path, str(start))
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert len(calls) == 1, calls
+    tok = calls[0]
+    assert tok[tok.index("--evidence") + 1] == "build/check/evidence.json"
+    assert tok[tok.index("--faults") + 1] == "build/check/faults.json"
+    el = int(tok[tok.index("--elapsed-s") + 1])
+    assert 125 <= el < 125 + 60, el
+
+
+def test_make_check_without_start_time_passes_no_elapsed(tmp_path):
+    p, calls = _make_check(tmp_path, None)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert len(calls) == 1 and "--elapsed-s" not in calls[0], calls
+    assert "--evidence" in calls[0]
+
+
+@pytest.mark.parametrize("start", ["", "12x", "-5", "abc"])
+def test_make_check_passes_a_garbled_start_on(tmp_path, start):
+    """A start time that is not a whole number reaches the unmet list as it
+    is, where it cannot be judged (exit 2; make check then fails)."""
+    p, calls = _make_check(tmp_path, start)
+    assert len(calls) == 1, (calls, p.stderr)
+    tok = calls[0]
+    assert tok[tok.index("--elapsed-s") + 1] == start, tok
+    with pytest.raises(unmet.InputError):
+        unmet.parse_elapsed(start)
+
+
+def _ci_env(tmp_path, stubs: dict, drop_pyenv=False):
+    """Environment for .ci/run with stand-ins first on PATH: make (records
+    its arguments and the start time), apt-get and apt-cache (no network;
+    apt-cache offers nothing), and any given in `stubs`."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir(exist_ok=True)
+    log = tmp_path / "make.log"
+    _stub(bindir / "make", f'echo "args=$* start=${{IFNANO_CI_START_S:-unset}}" >> "{log}"\n')
+    _stub(bindir / "apt-get", f'echo "apt-get $*" >> "{tmp_path / "apt.log"}"\n')
+    _stub(bindir / "apt-cache", 'for p in "${@:2}"; do echo "$p:"; '
+          'echo "  Installed: (none)"; echo "  Candidate: (none)"; done\n')
+    for name, body in stubs.items():
+        _stub(bindir / name, body)
+    path = os.environ["PATH"].split(os.pathsep)
+    if drop_pyenv:
+        path = [d for d in path if not (Path(d, "pyenv").exists() or Path(d, "python3.12").exists())]
+    env = {k: v for k, v in os.environ.items() if k not in ("IFNANO_CI_START_S", "MAKEFLAGS",
+                                                              "MAKELEVEL", "MFLAGS")}
+    env["PATH"] = os.pathsep.join([str(bindir)] + path)
+    return env, log
+
+
+def _ci(env):
+    return subprocess.run(["bash", str(ROOT / ".ci" / "run")], env=env, capture_output=True,
+                          text=True, timeout=120)
+
+
+def _base_python():
+    """The Python 3.11 that the project's venv was made from."""
+    exe = Path(sys.base_prefix) / "bin" / f"python{sys.version_info[0]}.{sys.version_info[1]}"
+    assert exe.is_file() and sys.version_info[:2] == (3, 11), exe
+    return exe
+
+
+def test_ci_run_records_start_and_runs_make_check(tmp_path):
+    import time
+    env, log = _ci_env(tmp_path, {})
+    t0 = int(time.time())
+    p = _ci(env)
+    assert p.returncode == 0, p.stdout + p.stderr
+    line = log.read_text().strip()
+    args, start = line.split(" start=")
+    assert args.startswith("args=check PY312=")
+    py312 = args.split("PY312=", 1)[1]
+    out = subprocess.run([py312, "-c", "import sys, venv, ensurepip; print(sys.version_info[:2])"],
+                         capture_output=True, text=True, timeout=60)
+    assert out.stdout.strip() == "(3, 12)", out
+    assert t0 - 1 <= int(start) <= int(time.time())
+    assert not (tmp_path / "apt.log").exists()        # nothing was missing
+
+
+def test_ci_run_fails_on_python3_not_3_11(tmp_path):
+    py313 = Path("/usr/bin/python3")
+    body = ('echo "3.13"; exit 0\n' if not py313.is_file() else f'exec {py313} "$@"\n')
+    env, log = _ci_env(tmp_path, {"python3": body})
+    p = _ci(env)
+    assert p.returncode != 0
+    assert "the main venv needs Python 3.11" in p.stderr and "python3 is Python 3." in p.stderr
+    assert not log.exists()
+
+
+def test_ci_run_fails_without_venv_module(tmp_path):
+    real = _base_python()
+    body = ('case "$*" in *ensurepip*) echo "No module named ensurepip" >&2; exit 1;; esac\n'
+            f'exec {real} "$@"\n')
+    env, log = _ci_env(tmp_path, {"python3": body})
+    p = _ci(env)
+    assert p.returncode != 0
+    assert "Python 3.11 (python3, the main venv) has no venv module" in p.stderr, p.stderr
+    assert "is not Debian's python3.11, so no Debian package adds the module" in p.stderr
+    assert not log.exists()
+
+
+def test_ci_run_fails_without_python_3_12(tmp_path):
+    """No pyenv with a 3.12, no python3.12 on PATH, Debian offering none."""
+    empty = tmp_path / "pyenv_root"
+    (empty / "versions").mkdir(parents=True)
+    env, log = _ci_env(tmp_path, {"python3": f'exec {_base_python()} "$@"\n',
+                                  "pyenv": f'[ "$1" = root ] && echo {empty}\n'},
+                       drop_pyenv=True)
+    p = _ci(env)
+    assert p.returncode != 0
+    assert "no Python 3.12 for klayout-pex" in p.stderr, p.stderr
+    assert f"pyenv (root {empty}) has no 3.12.x version" in p.stderr
+    assert "Debian offers no python3.12 package" in p.stderr
+    assert "apt-get update" in (tmp_path / "apt.log").read_text()
+    assert "install" not in (tmp_path / "apt.log").read_text()
+    assert not log.exists()
+
+
+def test_ci_run_fails_when_python_3_12_is_a_broken_shim(tmp_path):
+    """A python3.12 on PATH that does not run as 3.12 (a pyenv shim of a
+    version not selected) is not taken."""
+    env, log = _ci_env(tmp_path, {"python3": f'exec {_base_python()} "$@"\n',
+                                  "python3.12": 'echo "python3.12: command not found" >&2; exit 127\n'},
+                       drop_pyenv=True)
+    p = _ci(env)
+    assert p.returncode != 0
+    assert "no Python 3.12 for klayout-pex: pyenv is not on PATH" in p.stderr, p.stderr

@@ -5,9 +5,13 @@ What is run:
     kpex extract --pdk ihp-sg13g2 --gds X.gds --cell T --2.5D \
         --blackbox true --threads 2 --out-dir <run_dir>/kpex
 
-kpex (klayout-pex 0.6.12) lives in its own Python 3.12 venv; it is taken
-from $IFNANO_KPEX when that is set, else from build/venv-pex/bin/kpex
-beside this package. Neither present: ExtractError, never a fall-back.
+kpex (klayout-pex 0.6.12) lives in its own Python 3.12 venv, which `make
+venv` builds: it is taken only from build/venv-pex/bin/kpex beside this
+package (KPEX_DEFAULT). A kpex elsewhere on PATH is not used (it could be
+another version), and no environment variable points elsewhere. Absent or
+not executable: ExtractError, never a fall-back. Tests that need a broken
+or missing extractor patch KPEX_DEFAULT in their own process, or run a copy
+of the package that has no build/venv-pex.
 
 kpex's 2.5D engine writes <run_dir>/kpex/<gds stem>__<cell>/
 <cell>_k25d_pex_netlist.spice: one `.SUBCKT <cell> <ports> sub!` holding
@@ -68,7 +72,6 @@ from . import kit
 
 REPO = Path(__file__).resolve().parents[1]
 KPEX_DEFAULT = REPO / "build" / "venv-pex" / "bin" / "kpex"
-KPEX_ENV = "IFNANO_KPEX"
 KPEX_THREADS = 2
 KPEX_SUBSTRATE = "sub!"          # kpex's substrate port on the .SUBCKT line
 KPEX_NETLIST_SUFFIX = "_k25d_pex_netlist.spice"
@@ -476,11 +479,11 @@ def write_wrapper(subckts: dict, cell: str, ports: Sequence[str] | None, out: Pa
 # Running kpex
 
 def find_kpex() -> Path:
-    env = os.environ.get(KPEX_ENV)
-    path = Path(env) if env else KPEX_DEFAULT
-    where = f"${KPEX_ENV}={env}" if env else "build/venv-pex/bin/kpex"
+    """The project's kpex: build/venv-pex/bin/kpex beside this package, and
+    nothing else (see the module docstring)."""
+    path = Path(KPEX_DEFAULT)
     if not path.is_file():
-        raise ExtractError(f"kpex not found ({where}): install klayout-pex (make venv)")
+        raise ExtractError(f"kpex not found ({path}): install klayout-pex (make venv)")
     if not os.access(path, os.X_OK):
         raise ExtractError(f"kpex not executable: {path}")
     return path

@@ -3,7 +3,10 @@
 The layout is made here from tests/cases/pex_tiny_layout.py (KLayout with
 IHP's SG13_dev PCells: nmosHV 4u/4u, cmim 10u x 10u) and extracted with
 the real kpex; the gate's failure cases are netlists written for the tests in
-tests/cases/kpex/ and stand-in kpex scripts written by the tests.
+tests/cases/kpex/ and stand-in kpex scripts written by the tests. A
+stand-in is planted by patching ifnano.extract.KPEX_DEFAULT in the test's
+own process; the run without an extractor uses a copy of the package that
+has no build/venv-pex. The product has no switch for either.
 """
 from __future__ import annotations
 
@@ -17,8 +20,9 @@ from pathlib import Path
 
 import pytest
 
+from conftest import REPO, record_evidence
 from ifnano import extract as ex
-from ifnano import kit
+from ifnano import kit, signoff
 
 CASES = Path(__file__).parent / "cases"
 KPEX_CASES = CASES / "kpex"
@@ -163,25 +167,87 @@ def test_unlabelled_port_fails(tmp_path):
 
 # ------------------------------------------------------- kpex missing/broken
 
+def _stand_in_gds(tmp_path: Path) -> Path:
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"\0" * 16)
+    return gds
+
+
 def test_missing_kpex_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv(ex.KPEX_ENV, str(tmp_path / "no" / "kpex"))
-    gds = tmp_path / "x.gds"
-    gds.write_bytes(b"\0" * 16)
+    """The extractor removed (in this process): the real layout, which the
+    real kpex extracts (test_tiny_extraction), now fails for that reason
+    alone, and nothing is left behind."""
+    gds = make_layout(tmp_path / "tiny.gds")
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", tmp_path / "no" / "kpex")
     with pytest.raises(ex.ExtractError, match="kpex not found"):
-        ex.extract(gds, CELL, tmp_path / "run", PORTS)
+        ex.run_extraction(gds, CELL, tmp_path / "run", PORTS, expect_devices=TINY_DEVICES)
+    assert not (tmp_path / "run" / f"{CELL}_ext.sp").exists()
 
 
-def test_missing_kpex_cli_fails(tmp_path):
-    gds = tmp_path / "x.gds"
-    gds.write_bytes(b"\0" * 16)
-    env = dict(os.environ, **{ex.KPEX_ENV: str(tmp_path / "no" / "kpex")})
-    proc = subprocess.run([sys.executable, "-m", "ifnano.extract", "--gds", str(gds),
-                           "--cell", CELL, "--ports", " ".join(PORTS),
-                           "--run-dir", str(tmp_path / "run")],
-                          env=env, capture_output=True, text=True, timeout=60,
-                          cwd=Path(__file__).parents[1])
-    assert proc.returncode != 0
-    assert "kpex not found" in proc.stderr
+def test_kpex_not_executable_fails(tmp_path, monkeypatch):
+    script = _stand_in_kpex(tmp_path, "print('done')\n")
+    script.chmod(0o644)
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", script)
+    with pytest.raises(ex.ExtractError, match="not executable"):
+        ex.extract(_stand_in_gds(tmp_path), CELL, tmp_path / "run", PORTS)
+
+
+def test_kpex_on_path_is_not_used(tmp_path, monkeypatch):
+    """Only build/venv-pex/bin/kpex is the project's extractor: a kpex
+    first on PATH (here one that would write a good netlist) is not taken."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    _stand_in_kpex(bindir, STAND_IN_COPY.format(src=str(KPEX_CASES / "good.spice")))
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    assert shutil.which("kpex") == str(bindir / "kpex")
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", tmp_path / "no" / "kpex")
+    with pytest.raises(ex.ExtractError, match="kpex not found"):
+        ex.extract(_stand_in_gds(tmp_path), CELL, tmp_path / "run", PORTS)
+
+
+def _cli_in_copy(copy: Path, gds: Path, run_dir: Path):
+    """python -m ifnano.extract run from a copy of the package (its REPO,
+    and so its build/venv-pex, is the copy's)."""
+    return subprocess.run(
+        [sys.executable, "-m", "ifnano.extract", "--gds", str(gds), "--cell", CELL,
+         "--ports", " ".join(PORTS), "--run-dir", str(run_dir),
+         "--expect", f"{kit.NMOS}=1,{kit.CMIM}=1", "--dc", "d=1 g=1"],
+        cwd=copy, capture_output=True, text=True, timeout=600,
+        env={k: v for k, v in os.environ.items() if k != "PYTHONPATH"})
+
+
+def test_missing_extractor_fails_the_run(tmp_path):
+    """Statement of work, section "Proof": "A missing extractor fails the
+    run." The extraction run (python -m ifnano.extract) on the tiny layout,
+    from a copy of the package whose build/venv-pex is absent, must exit
+    non-zero saying kpex is not found, and write no extracted netlist. The
+    same copy with the project's build/venv-pex linked in is the control:
+    it extracts. The outcome is recorded for the unmet list (evidence)."""
+    gds = make_layout(tmp_path / "tiny.gds")
+    copy = tmp_path / "copy"
+    shutil.copytree(REPO / "ifnano", copy / "ifnano",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    assert not (copy / "build").exists()
+    gone = _cli_in_copy(copy, gds, tmp_path / "run_missing")
+    wrote = (tmp_path / "run_missing" / f"{CELL}_ext.sp").exists()
+    caught = (gone.returncode != 0 and "kpex not found" in gone.stderr
+              and str(copy.resolve() / "build" / "venv-pex" / "bin" / "kpex") in gone.stderr
+              and not wrote)
+    real = REPO / "build" / "venv-pex"
+    assert (real / "bin" / "kpex").is_file(), f"the project's extractor is missing: {real}"
+    (copy / "build").mkdir()
+    (copy / "build" / "venv-pex").symlink_to(real, target_is_directory=True)
+    ctrl = _cli_in_copy(copy, gds, tmp_path / "run_control")
+    control_ok = ctrl.returncode == 0 and (tmp_path / "run_control" / f"{CELL}_ext.sp").is_file()
+    record_evidence(
+        "extractor_missing_fails", caught and control_ok,
+        "python -m ifnano.extract on the tiny test layout, run from a copy of the "
+        f"package without build/venv-pex: exit {gone.returncode}, "
+        f"{'kpex not found' if 'kpex not found' in gone.stderr else 'no kpex-not-found message'}, "
+        f"{'an extracted netlist written' if wrote else 'no extracted netlist'}; the same "
+        f"copy with the project's build/venv-pex: exit {ctrl.returncode} (control)")
+    assert caught, (gone.returncode, gone.stdout, gone.stderr)
+    assert control_ok, (ctrl.returncode, ctrl.stdout, ctrl.stderr)
 
 
 def test_missing_gds_fails(tmp_path):
@@ -190,7 +256,7 @@ def test_missing_gds_fails(tmp_path):
 
 
 def _stand_in_kpex(tmp_path: Path, body: str) -> Path:
-    """An executable that behaves like a broken kpex run."""
+    """An executable stand-in for kpex that runs `body` (a Python script)."""
     script = tmp_path / "kpex"
     script.write_text(f"#!{sys.executable}\n" + textwrap.dedent(body))
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
@@ -210,9 +276,8 @@ shutil.copyfile({src!r}, d / (cell + "_k25d_pex_netlist.spice"))
 @pytest.mark.parametrize("case", ["empty", "truncated", "garbled"])
 def test_broken_kpex_output_fails(tmp_path, monkeypatch, case):
     src = KPEX_CASES / f"{case}.spice"
-    monkeypatch.setenv(ex.KPEX_ENV, str(_stand_in_kpex(tmp_path, STAND_IN_COPY.format(src=str(src)))))
-    gds = tmp_path / "x.gds"
-    gds.write_bytes(b"\0" * 16)
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(tmp_path, STAND_IN_COPY.format(src=str(src))))
+    gds = _stand_in_gds(tmp_path)
     with pytest.raises(ex.ExtractError):
         ex.extract(gds, CELL, tmp_path / "run", PORTS)
     assert not (tmp_path / "run" / f"{CELL}_ext.sp").exists()
@@ -221,33 +286,29 @@ def test_broken_kpex_output_fails(tmp_path, monkeypatch, case):
 def test_stand_in_kpex_good_output_passes(tmp_path, monkeypatch):
     """Control for the test above: the same route with an intact netlist."""
     src = KPEX_CASES / "good.spice"
-    monkeypatch.setenv(ex.KPEX_ENV, str(_stand_in_kpex(tmp_path, STAND_IN_COPY.format(src=str(src)))))
-    gds = tmp_path / "x.gds"
-    gds.write_bytes(b"\0" * 16)
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(tmp_path, STAND_IN_COPY.format(src=str(src))))
+    gds = _stand_in_gds(tmp_path)
     out = ex.extract(gds, CELL, tmp_path / "run", PORTS)
     assert out.is_file()
 
 
 def test_kpex_without_output_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv(ex.KPEX_ENV, str(_stand_in_kpex(tmp_path, "print('done')\n")))
-    gds = tmp_path / "x.gds"
-    gds.write_bytes(b"\0" * 16)
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(tmp_path, "print('done')\n"))
+    gds = _stand_in_gds(tmp_path)
     with pytest.raises(ex.ExtractError, match="found 0"):
         ex.extract(gds, CELL, tmp_path / "run", PORTS)
 
 
 def test_kpex_crash_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv(ex.KPEX_ENV, str(_stand_in_kpex(tmp_path, "raise SystemExit(3)\n")))
-    gds = tmp_path / "x.gds"
-    gds.write_bytes(b"\0" * 16)
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(tmp_path, "raise SystemExit(3)\n"))
+    gds = _stand_in_gds(tmp_path)
     with pytest.raises(ex.ExtractError, match="exited 3"):
         ex.extract(gds, CELL, tmp_path / "run", PORTS)
 
 
 def test_kpex_timeout_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv(ex.KPEX_ENV, str(_stand_in_kpex(tmp_path, "import time; time.sleep(30)\n")))
-    gds = tmp_path / "x.gds"
-    gds.write_bytes(b"\0" * 16)
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(tmp_path, "import time; time.sleep(30)\n"))
+    gds = _stand_in_gds(tmp_path)
     with pytest.raises(ex.ExtractError, match="timed out"):
         ex.run_extraction(gds, CELL, tmp_path / "run", PORTS, timeout=1)
 
@@ -424,3 +485,28 @@ def test_dropped_mim_is_caught(tmp_path):
     sub = ex.parse_netlist(text)[CELL]
     c = sum(v for _, a, b, v in sub.caps if {a, b} == {"top", "bot"})
     assert c == pytest.approx(kit.cmim_capacitance(10, 10), rel=0.05)
+
+
+def _kit_lvs(gds: Path, netlist: Path, run_dir: Path):
+    """The kit's LVS deck, run as the project's LVS gate runs it
+    (signoff.lvs_command: deep mode, strict ports) and judged by its log
+    (signoff.parse_lvs_log). The gate's port-order check is for ptat_core's
+    pins and does not apply to this test cell."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = signoff.lvs_command(gds, netlist, CELL, run_dir)
+    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
+    logs = "\n".join(p.read_text(errors="replace") for p in sorted(run_dir.glob("*.log")))
+    ok, reasons = signoff.parse_lvs_log(logs)
+    return proc.returncode, ok, reasons, logs
+
+
+def test_m5plate_layout_matches_in_kit_lvs(tmp_path):
+    """The layout with a second Metal5 plate over the cmim's bottom plate
+    (the one kpex extracts without its cap_cmim, test_dropped_mim_is_caught)
+    matches its LVS netlist in the kit's LVS deck; the same layout against a
+    netlist whose cmim is 9u x 9u does not (the deck compares the cmim)."""
+    gds = make_layout(tmp_path / "tiny_m5.gds", m5plate=1)
+    rc, ok, reasons, log = _kit_lvs(gds, KPEX_CASES / "pex_tiny.cdl", tmp_path / "lvs")
+    assert rc == 0 and ok, (rc, reasons, log[-2000:])
+    rc, ok, reasons, log = _kit_lvs(gds, KPEX_CASES / "pex_tiny_c9.cdl", tmp_path / "lvs_c9")
+    assert not ok and any("don't match" in r for r in reasons), (rc, reasons, log[-2000:])

@@ -100,8 +100,11 @@ label(M5, "bot", cx - 400, 5000)
 
 if M5PLATE:
     # A Metal5 plate in the top cell over the cmim's own Metal5 (a bottom
-    # plate drawn twice). The kit's LVS accepts it; kpex 0.6.12's deck then
-    # counts two bottom-plate shapes and extracts no cap_cmim.
+    # plate drawn twice). The kit's LVS deck says this layout matches
+    # tests/cases/kpex/pex_tiny.cdl (tests/test_extract.py,
+    # test_m5plate_layout_matches_in_kit_lvs); kpex 0.6.12 extracts it with
+    # no cap_cmim, a plain capacitor between the plates instead
+    # (test_dropped_mim_is_caught).
     box(M5, 0, cx - 1000, -1000, cx + 11000, 11000)
 
 if PMOS:

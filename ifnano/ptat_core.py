@@ -40,6 +40,30 @@ PORTS = ("vdd", "vss", "iref", "phi1", "phi1b", "phi2", "phi2b")
 LABELLED_NETS = ("vc", "ng", "pg", "vr")
 
 
+# Bounds of the parameters, inclusive, in µm. MOS: the kit's PCell minimum
+# width (nmosHV_minW = pmosHV_minW = 0.30 µm) and minimum length (nmosHV_minL
+# 0.45 µm, pmosHV_minL 0.40 µm; tests/test_ptat_core.py compares them with the
+# kit's PCell parameters); 1000 µm is this project's upper bound, a guard
+# against a value in the wrong unit, not a kit limit. cmim side: 5 to 200 µm,
+# this project's range (inside the kit PCell's 1.14 µm .. 1 mm).
+HV_MIN_W = 0.30
+HV_MIN_L = {"nmos": 0.45, "pmos": 0.40}
+MOS_MAX_UM = 1000.0
+CMIM_SIDE_UM = (5.0, 200.0)
+BOUNDS = {
+    "wn": (HV_MIN_W, MOS_MAX_UM), "ln": (HV_MIN_L["nmos"], MOS_MAX_UM),
+    "wp": (HV_MIN_W, MOS_MAX_UM), "lp": (HV_MIN_L["pmos"], MOS_MAX_UM),
+    "wsn": (HV_MIN_W, MOS_MAX_UM), "lsn": (HV_MIN_L["nmos"], MOS_MAX_UM),
+    "wsp": (HV_MIN_W, MOS_MAX_UM), "lsp": (HV_MIN_L["pmos"], MOS_MAX_UM),
+    "c1_side": CMIM_SIDE_UM, "ca_side": CMIM_SIDE_UM,
+}
+# Whole-number parameters: (least, greatest or None). p >= 2 (M2:M1 = 1 gives
+# no PTAT voltage); M2 is drawn with ng = p, and the kit's PCell takes at most
+# nmosHV_maxNG = 100 gates. CA has at least one unit; no upper bound is set.
+HV_MAX_NG = 100
+COUNT_BOUNDS = {"p": (2, HV_MAX_NG), "ca_units": (1, None)}
+
+
 @dataclass(frozen=True)
 class PtatCoreParams:
     """Sizes of the small core. Lengths in micrometres (µm)."""
@@ -57,24 +81,23 @@ class PtatCoreParams:
     ca_units: int = 5          # CA: number of units in parallel
 
     def __post_init__(self):
-        # Validate loudly: a size outside the kit's ranges is an error, and a
-        # value in metres (the units trap) is caught here.
-        if not (isinstance(self.p, int) and self.p >= 2):
-            raise ValueError(f"p must be a whole number >= 2, got {self.p!r}")
-        for f in ("wn", "ln", "wp", "lp", "wsn", "lsn", "wsp", "lsp"):
+        # Validate loudly: a size outside the ranges below is an error, and a
+        # value in metres (the units trap: 4e-6 where 4 is meant) is caught
+        # here. See BOUNDS for where each bound comes from.
+        for f in ("p", "ca_units"):
             v = getattr(self, f)
-            if not (0.15 <= v <= 1000.0):
-                raise ValueError(f"{f}={v!r} µm is out of range (0.15..1000 µm)")
-        # Shortest lengths this project draws: 0.45 µm hv nmos, 0.4 µm hv pmos.
-        for f, lmin in (("ln", 0.45), ("lsn", 0.45), ("lp", 0.4), ("lsp", 0.4)):
-            if getattr(self, f) < lmin:
-                raise ValueError(f"{f}={getattr(self, f)!r} µm is below the hv minimum {lmin} µm")
-        for f in ("c1_side", "ca_side"):
+            lo, hi = COUNT_BOUNDS[f]
+            if isinstance(v, bool) or not isinstance(v, int):
+                raise ValueError(f"{f} must be a whole number, got {v!r}")
+            if v < lo or (hi is not None and v > hi):
+                raise ValueError(f"{f}={v!r} is out of range ({lo}.."
+                                 f"{hi if hi is not None else ''})")
+        for f, (lo, hi) in BOUNDS.items():
             v = getattr(self, f)
-            if not (5.0 <= v <= 200.0):
-                raise ValueError(f"{f}={v!r} µm is out of the cmim range")
-        if not (isinstance(self.ca_units, int) and self.ca_units >= 1):
-            raise ValueError("ca_units must be a whole number >= 1")
+            if isinstance(v, bool) or not isinstance(v, (int, float)):
+                raise ValueError(f"{f}={v!r} is not a number of µm")
+            if not (lo <= v <= hi):     # NaN fails here too
+                raise ValueError(f"{f}={v!r} µm is out of range ({lo:g}..{hi:g} µm)")
 
     @property
     def c1(self) -> float:

@@ -57,10 +57,12 @@ class Sizing:
 
 def size(target: float = TARGET_IREF, temp_c: float = TARGET_TEMP_C,
          fclk: float = FCLK, p: int = 8) -> Sizing:
-    """p = 8: M1 and the eight units of M2 fill a 3 x 3 array with M1 at its
-    centre (a common centroid), and VR = VT ln 8 = 54 mV at 27 °C keeps the
-    switch charge injection and the M1/M2 offset small against VR. C1 then
-    follows from equation (13)."""
+    """p = 8: M2 is eight units of M1 (one device of eight gate fingers of
+    M1's width). The layout draws M1 and M2 side by side; the common-centroid
+    M1/M2 array with dummies of work item 6 is not drawn yet (the unmet list
+    holds it). p = 8 gives VR = VT ln 8 = 54 mV at 27 °C, against which
+    switch charge injection and the M1/M2 offset are meant to be small;
+    neither is measured here. C1 then follows from equation (13)."""
     c1 = target / (vt(temp_c) * fclk * math.log(p))
     side = cmim_side_for(c1)
     drawn = kit.cmim_capacitance(side, side)

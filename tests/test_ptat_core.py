@@ -1,5 +1,7 @@
-"""The generator's two netlist forms agree with each other and with the kit."""
+"""The generator's two netlist forms agree with each other and with the kit,
+and its parameters are refused outside their bounds."""
 import io
+import math
 import re
 
 import pytest
@@ -86,3 +88,87 @@ def test_parameter_names_exist_on_kit_subckts(netlists):
     for name, (model, _, p) in sim_devices(netlists[0]).items():
         allowed = kit_subckt_params(model) | {"m"}
         assert set(p) <= allowed, (name, set(p) - allowed)
+
+
+# ------------------------------------------------------ parameter validation
+# Every bound of every parameter: the bound itself (just inside) passes, the
+# next double past it fails. Bounds written out here from the kit's PCell
+# parameters and the project's ranges, not taken from ptat_core.
+MOS_W = ("wn", "wp", "wsn", "wsp")
+BOUNDS = {"wn": (0.30, 1000.0), "wp": (0.30, 1000.0), "wsn": (0.30, 1000.0),
+          "wsp": (0.30, 1000.0), "ln": (0.45, 1000.0), "lsn": (0.45, 1000.0),
+          "lp": (0.40, 1000.0), "lsp": (0.40, 1000.0),
+          "c1_side": (5.0, 200.0), "ca_side": (5.0, 200.0)}
+EDGES = [(f, side) for f in BOUNDS for side in ("lo", "hi")]
+
+
+def test_bounds_cover_every_parameter():
+    from dataclasses import fields
+    names = {f.name for f in fields(ptat_core.PtatCoreParams)}
+    assert set(BOUNDS) | {"p", "ca_units"} == names
+    assert ptat_core.BOUNDS == BOUNDS
+
+
+@pytest.mark.parametrize("name,side", EDGES, ids=[f"{f}-{s}" for f, s in EDGES])
+def test_each_bound_inside_passes_past_fails(name, side):
+    lo, hi = BOUNDS[name]
+    edge = lo if side == "lo" else hi
+    past = math.nextafter(edge, -math.inf if side == "lo" else math.inf)
+    assert getattr(ptat_core.PtatCoreParams(**{name: edge}), name) == edge
+    with pytest.raises(ValueError, match=name):
+        ptat_core.PtatCoreParams(**{name: past})
+
+
+@pytest.mark.parametrize("name", ["ln", "lsn", "lp", "lsp"])
+def test_just_under_each_minimum_length(name):
+    lmin = BOUNDS[name][0]
+    for v in (lmin - 0.005, lmin - 1e-9):        # one drawing grid, and less
+        with pytest.raises(ValueError, match=name):
+            ptat_core.PtatCoreParams(**{name: v})
+    ptat_core.PtatCoreParams(**{name: lmin})
+
+
+@pytest.mark.parametrize("name,lo,hi", [("p", 2, 100), ("ca_units", 1, None)])
+def test_whole_number_bounds(name, lo, hi):
+    assert getattr(ptat_core.PtatCoreParams(**{name: lo}), name) == lo
+    with pytest.raises(ValueError, match=name):
+        ptat_core.PtatCoreParams(**{name: lo - 1})
+    if hi is not None:
+        ptat_core.PtatCoreParams(**{name: hi})
+        with pytest.raises(ValueError, match=name):
+            ptat_core.PtatCoreParams(**{name: hi + 1})
+    else:
+        assert ptat_core.COUNT_BOUNDS[name] == (lo, None)
+
+
+@pytest.mark.parametrize("name", sorted(BOUNDS) + ["p", "ca_units"])
+@pytest.mark.parametrize("bad", [True, "4", None, float("nan"), float("inf")])
+def test_non_numbers_fail(name, bad):
+    with pytest.raises(ValueError, match=name):
+        ptat_core.PtatCoreParams(**{name: bad})
+
+
+@pytest.mark.parametrize("name", ["p", "ca_units"])
+def test_whole_numbers_refuse_floats(name):
+    with pytest.raises(ValueError, match=name):
+        ptat_core.PtatCoreParams(**{name: 5.0})
+
+
+def _kit_pcell_param(name):
+    """A parameter of the kit's KLayout PCell library (its technology
+    parameter file), in µm or as a count."""
+    path = kit.klayout_path() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
+    hits = re.findall(rf'"{name}"\s*:\s*"([^"]*)"', path.read_text())
+    assert len(hits) == 1, (name, hits)
+    m = re.fullmatch(r"([0-9.]+)(u?)", hits[0])
+    assert m, hits[0]
+    return float(m.group(1))
+
+
+def test_bounds_are_the_kits_pcell_minimums():
+    assert _kit_pcell_param("nmosHV_minW") == BOUNDS["wn"][0] == BOUNDS["wsn"][0]
+    assert _kit_pcell_param("pmosHV_minW") == BOUNDS["wp"][0] == BOUNDS["wsp"][0]
+    assert _kit_pcell_param("nmosHV_minL") == BOUNDS["ln"][0] == BOUNDS["lsn"][0]
+    assert _kit_pcell_param("pmosHV_minL") == BOUNDS["lp"][0] == BOUNDS["lsp"][0]
+    assert _kit_pcell_param("nmosHV_maxNG") == 100
+    assert _kit_pcell_param("cmim_minLW") <= BOUNDS["c1_side"][0]

@@ -3,9 +3,9 @@
 The statement of work ("Statement of work: Ifnano, a nanoamp bias and
 reference subsystem on IHP SG13G2 3.3 V devices.") is found by scanning the
 shared documents for the file whose first line starts with its title; its
-binding and stretch lists, general condition, operating range, proof faults
-and Monte Carlo size are parsed here, independently of spec.py, and every
-difference fails. A missing document fails (it is never a skip). Garbled
+binding and stretch lists, general condition, operating range, proof faults,
+Monte Carlo size, next-release list and CI's time bound are parsed here,
+independently of spec.py, and every difference fails. A missing document fails (it is never a skip). Garbled
 copies in tests/cases/sow/ (a limit changed, a row removed or added, a range
 changed ...) must each be detected.
 """

@@ -920,8 +920,9 @@ def _ci_env(tmp_path, stubs: dict, drop_pyenv=False):
 
 
 def _ci(env):
-    return subprocess.run(["bash", str(ROOT / ".ci" / "run")], env=env, capture_output=True,
-                          text=True, timeout=120)
+    import shutil
+    return subprocess.run([shutil.which("bash"), str(ROOT / ".ci" / "run")], env=env,
+                          capture_output=True, text=True, timeout=120)
 
 
 def _base_python():

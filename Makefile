@@ -56,18 +56,27 @@ $(VENVPEX)/.done:
 	touch $@
 
 # Sign-off steps on a layout given from outside (a damaged copy, say).
-# Each exits non-zero on a miss.
+# Each exits non-zero on a miss. Every gate first requires the file to hold
+# one top cell, the design's (CELL=<name>, default ptat_core), with the
+# devices of NETLIST (drc and ring: optional; default the default design's).
+# Each DRC/LVS run gets a fresh folder of its own under $(BUILD)/signoff_cli
+# (printed), so that two runs at once never read each other's reports.
 drc: venv
-	test -n "$(GDS)" || { echo "usage: make drc GDS=<file>"; exit 2; }
-	$(PY) -m ifnano.signoff drc --gds "$(GDS)" --run-dir $(BUILD)/drc_cli
+	test -n "$(GDS)" || { echo "usage: make drc GDS=<file> [NETLIST=<file>] [CELL=<name>]"; exit 2; }
+	mkdir -p $(BUILD)/signoff_cli
+	run=$$(mktemp -d $(BUILD)/signoff_cli/drc_XXXXXX); \
+	$(PY) -m ifnano.signoff drc --gds "$(GDS)" $(if $(CELL),--cell "$(CELL)") --run-dir "$$run" \
+	    $(if $(NETLIST),--netlist "$(NETLIST)")
 
 lvs: venv
-	test -n "$(GDS)" -a -n "$(NETLIST)" || { echo "usage: make lvs GDS=<file> NETLIST=<file>"; exit 2; }
-	$(PY) -m ifnano.signoff lvs --gds "$(GDS)" --netlist "$(NETLIST)" --run-dir $(BUILD)/lvs_cli
+	test -n "$(GDS)" -a -n "$(NETLIST)" || { echo "usage: make lvs GDS=<file> NETLIST=<file> [CELL=<name>]"; exit 2; }
+	mkdir -p $(BUILD)/signoff_cli
+	run=$$(mktemp -d $(BUILD)/signoff_cli/lvs_XXXXXX); \
+	$(PY) -m ifnano.signoff lvs --gds "$(GDS)" --netlist "$(NETLIST)" $(if $(CELL),--cell "$(CELL)") --run-dir "$$run"
 
 ring: venv
-	test -n "$(GDS)" || { echo "usage: make ring GDS=<file>"; exit 2; }
-	$(PY) -m ifnano.signoff ring --gds "$(GDS)"
+	test -n "$(GDS)" || { echo "usage: make ring GDS=<file> [NETLIST=<file>] [CELL=<name>]"; exit 2; }
+	$(PY) -m ifnano.signoff ring --gds "$(GDS)" $(if $(CELL),--cell "$(CELL)") $(if $(NETLIST),--netlist "$(NETLIST)")
 
 clean:
 	rm -rf $(BUILD)

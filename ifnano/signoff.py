@@ -25,7 +25,9 @@ shapes as m per cap_cmim). Without a netlist (drc, ring) the default
 design's device table (ptat_core.devices) is the reference. A file that
 fails the first three terms is refused without running the kit's deck: the
 deck looks at the named cell only, so its verdict would not be about the
-file. A refusal is a decided failure (complete True).
+file; a file whose devices differ in number from the netlist's is refused
+the same way ("device_count"). A refusal is a decided failure (complete
+True); `lvs` still runs its own netlist, port-order and finger checks.
 
 DRC: the kit's full deck (main + the extra "maximal" rules; density off on
 a cell: --no_density; never --disable_extra_rules). Decided only if the
@@ -107,7 +109,8 @@ CLI_RUNS = Path("build") / "signoff_cli"
 
 # Terms after which the kit's deck is not run: the deck would look at the
 # named cell only, not at the file.
-REFUSED = ("no_layout", "top_cell", "second_top_cell", "no_devices")
+REFUSED = ("no_layout", "top_cell", "second_top_cell", "no_devices", "device_count", "no_subckt",
+           "no_netlist")
 
 
 def _python_exe() -> str:
@@ -818,10 +821,11 @@ def run_lvs(gds: Path, netlist: Path, run_dir: Path, cell: str = ptat_core.CELL,
     ports = check_ports(netlist, cell)
     base["ports_ok"] = ports.ok
     design = check_design(gds, cell, netlist)
-    if any(t in REFUSED for t in design.failed) or not design.complete:
-        return _merge("lvs", [_refused("lvs", design, {}), nl, ports],
-                      {**base, "design": design.details})
     fingers = check_fingers(gds, netlist, cell)
+    base["fingers_ok"] = fingers.ok
+    if any(t in REFUSED for t in design.failed) or not design.complete:
+        return _merge("lvs", [_refused("lvs", design, {}), nl, ports, fingers],
+                      {**base, "design": design.details})
     run_dir = Path(run_dir)
     try:
         with _run_folder(run_dir, ("*.log", "*.lvsdb", "*.cir", "signoff_lvs.out")):
@@ -838,8 +842,8 @@ def run_lvs(gds: Path, netlist: Path, run_dir: Path, cell: str = ptat_core.CELL,
             deck = judge_lvs(log, out, rc, stale)
     except RunFolderBusy as e:
         return Result("lvs", False, [str(e)], base, complete=False)
-    details = {**base, "deck_match": deck.details["deck_match"], "fingers_ok": fingers.ok,
-               "command": cmd, "design": design.details}
+    details = {**base, "deck_match": deck.details["deck_match"], "command": cmd,
+               "design": design.details}
     return _merge("lvs", [design, nl, ports, fingers, deck], details)
 
 

@@ -329,8 +329,8 @@ def _device(tok: list[str], no: int, problems: list) -> Device | None:
         if letter == "D" or spice_number(more[0]) is None:
             model = more[0]
             more = more[1:]
-        if more and spice_number(more[0]) is None:
-            problems.append(("netlist_syntax", f"line {no}: {tok[0]}: {more[0]!r} is not a value"))
+        if len(more) > 1 or (more and spice_number(more[0]) is None):
+            problems.append(("netlist_syntax", f"line {no}: {tok[0]}: {' '.join(more)!r} is not one value"))
             return None
     elif letter == "Q":
         # c b e [s] model [area]

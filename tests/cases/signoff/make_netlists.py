@@ -1,0 +1,108 @@
+"""Writes the damaged copies of the default design's LVS netlist kept in this
+folder (netlist_*.cdl), each from the netlist that `python -m ifnano.ptat_core
+--lvs` writes. Each copy says in its first line whether it is a deliberate
+test bug (the gates must fail it) or a change they must pass. tests/test_layout_faults.py checks that every file here equals what this
+script writes today, so a change of the design shows up as a stale case.
+
+    build/venv/bin/python tests/cases/signoff/make_netlists.py   # rewrite them
+"""
+from __future__ import annotations
+
+import io
+import re
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[2]))
+
+from ifnano import ptat_core  # noqa: E402
+
+W0 = ptat_core.PtatCoreParams().wn          # M1's w in um
+
+
+def clean() -> str:
+    buf = io.StringIO()
+    ptat_core.write_lvs_netlist(ptat_core.PtatCoreParams(), buf)
+    return buf.getvalue()
+
+
+def _device(text: str, name: str, edit) -> str:
+    out = []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].upper() == name:
+            line = " ".join(edit(t) for t in tok)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def _param(key: str, value: str):
+    return lambda t: f"{t.split('=')[0]}={value}" if t.lower().startswith(key + "=") else t
+
+
+def _swap_ports(text: str, a: str, b: str) -> str:
+    out = []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            low = [t.lower() for t in tok]
+            i, j = low.index(a), low.index(b)
+            tok[i], tok[j] = tok[j], tok[i]
+            line = " ".join(tok)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# name: (what the damage is, the edit of the clean netlist's text)
+CASES = {
+    "no_ends": ("the .ENDS line removed",
+                lambda t: "".join(ln for ln in t.splitlines(True) if ln.strip().lower() != ".ends")),
+    "trailing_line": ("a last line that is not SPICE (KLayout's reader skips it with a warning)",
+                      lambda t: t + "@@@ not a SPICE line\n"),
+    "upper": ("the whole netlist upper-cased (equivalent SPICE)", lambda t: t.upper()),
+    "ports_swapped": ("ports phi1 and phi1b swapped on the .subckt line",
+                      lambda t: _swap_ports(t, "phi1", "phi1b")),
+    "upper_ports_swapped": ("upper-cased, and ports PHI1 and PHI1B swapped on the .SUBCKT line",
+                            lambda t: _swap_ports(t.upper(), "phi1", "phi1b")),
+    "m2_ng7": ("M2 ng=7 (one finger less than the layout's 8), w kept",
+               lambda t: _device(t, "M2", _param("ng", "7"))),
+    "m2_ng9": ("M2 ng=9 (one finger more than the layout's 8), w kept",
+               lambda t: _device(t, "M2", _param("ng", "9"))),
+    "m2_ng4_m2": ("M2 as ng=4 m=2 of w=16u: the same eight 4 um fingers",
+                  lambda t: _device(_device(_device(t, "M2", _param("ng", "4")), "M2", _param("m", "2")),
+                                    "M2", _param("w", "16u"))),
+    "m2_finger_w_past": ("M2 w=32.008u: each of its 8 fingers 1 nm (one database unit) wider",
+                         lambda t: _device(t, "M2", _param("w", "32.008u"))),
+    "m2_finger_w_inside": ("M2 w=32.0032u: each finger 0.4 nm wider, under half a database unit",
+                           lambda t: _device(t, "M2", _param("w", "32.0032u"))),
+    "w_past": ("M1 w 3e-6 relative wider: past KLayout's default LVS tolerance (1e-6)",
+               lambda t: _device(t, "M1", _param("w", f"{W0 * (1 + 3e-6):.10g}u"))),
+    "w_inside": ("M1 w 0.3e-6 relative wider: inside KLayout's default LVS tolerance (1e-6)",
+                 lambda t: _device(t, "M1", _param("w", f"{W0 * (1 + 0.3e-6):.10g}u"))),
+}
+
+
+# the copies that the gates must pass (the same circuit, or a change inside
+# the limit); every other copy is a deliberate test bug that they must fail
+PASSING = ("upper", "m2_ng4_m2", "m2_finger_w_inside", "w_inside")
+
+
+def make(name: str) -> str:
+    what, edit = CASES[name]
+    text = edit(clean())
+    assert text != clean(), name
+    head = ("Test case, the gates must pass it: a changed copy of the LVS netlist"
+            if name in PASSING else
+            "Deliberate test bug, the gates must fail it: a damaged copy of the LVS netlist")
+    return f"* {head}: {what}.\n" + text
+
+
+def path(name: str) -> Path:
+    return HERE / f"netlist_{name}.cdl"
+
+
+if __name__ == "__main__":
+    for name in CASES:
+        path(name).write_text(make(name))
+        print(path(name))

@@ -1,0 +1,15 @@
+* Test case, the gates must pass it: a changed copy of the LVS netlist: the whole netlist upper-cased (equivalent SPICE).
+* PTAT_CORE: LVS NETLIST WRITTEN BY IFNANO.PTAT_CORE
+.SUBCKT PTAT_CORE VDD VSS IREF PHI1 PHI1B PHI2 PHI2B
+M1 NG NG VSS VSS SG13_HV_NMOS W=4U L=4U NG=1 M=1
+M2 PG NG VR VSS SG13_HV_NMOS W=32U L=4U NG=8 M=1
+M3 NG PG VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
+M4 PG PG VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
+M5 IREF PG VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
+M6 VR PHI1 VC VSS SG13_HV_NMOS W=0.5U L=0.5U NG=1 M=1
+M7 VR PHI1B VC VDD SG13_HV_PMOS W=1U L=0.5U NG=1 M=1
+M8 VC PHI2 VSS VSS SG13_HV_NMOS W=0.5U L=0.5U NG=1 M=1
+M9 VC PHI2B VSS VDD SG13_HV_PMOS W=1U L=0.5U NG=1 M=1
+C1 VC VSS CAP_CMIM W=24.84U L=24.84U M=1
+CA VR VSS CAP_CMIM W=24.84U L=24.84U M=5
+.ENDS

@@ -2,23 +2,37 @@
 faults that each gate must catch.
 
 The clean layout must pass DRC (the kit's full deck, --no_density), LVS
-(+ port order) and the guard-ring check, and kpex (klayout-pex, through
-ifnano.extract) must give back every device, each on the nets the device
-table names (every net is labelled, so the extracted names can be compared). Fault patches (tests/faults/
-layout_*.patch) are applied to a copy of the sources, whose layout is then
-built and checked:
-  c1_short       C1 plates shorted               -> LVS fails
-  cmim_spacing   two cmim units too close (MIM.b) -> DRC fails
-  ring_broken    guard ring opened (a C shape)   -> ring check fails
-                 (and LVS, blind to it, still passes)
-  w_one_grid     M1 drawn 5 nm wider             -> LVS fails
-  net_open       the vr route left out           -> LVS fails
-Damaged copies of the LVS netlist: one device's w just past KLayout's
-default relative tolerance (1e-6) fails, just inside passes; two ports
-swapped in the .subckt line fails `lvs` (through the port-order check).
+(+ netlist reader, port order, fingers) and the guard-ring check, and kpex
+(klayout-pex, through ifnano.extract) must give back every device, each on
+the nets the device table names (every net is labelled, so the extracted
+names can be compared).
 
-All builds and runs happen once, in parallel, in a module fixture, under
-build/check/layout_signoff/ (kept for inspection).
+A fault is caught only when the check it names ran to its end and failed
+for the fault's reason (gate.Result.caught_by); a crash, a time-out, a
+truncated or contradictory log is not a catch, and fails the test.
+
+Fault patches (tests/faults/layout_*.patch) are applied to a copy of the
+sources, whose layout is then built and checked:
+  c1_short       C1 plates shorted               -> LVS: deck_mismatch
+  cmim_spacing   two cmim units too close         -> DRC: drc_rule:MIM.b
+  ring_broken    guard ring opened (a C shape)    -> ring check: ring_open
+                 (DRC and LVS run on the same copy and pass: blind to it)
+  w_one_grid     M1 drawn 5 nm wider              -> LVS: deck_mismatch
+  net_open       the vr route left out            -> LVS: deck_mismatch
+Damaged copies of the clean layout, written by the scripts in
+tests/cases/signoff_gds/, must be refused by all three gates (drc, lvs,
+ring) with the term named in GDS_CASES; a wrapper top cell that takes the
+design's name passes the design check, and DRC finds its sliver.
+Damaged copies of the LVS netlist (tests/cases/signoff/netlist_*.cdl): one
+device's w just past KLayout's default relative tolerance (1e-6) fails,
+just inside passes; two ports swapped fails on the port order while the
+kit's deck alone says match; the netlist upper-cased passes; a netlist
+without .ENDS and one with a trailing line that is not SPICE fail (the
+deck says match on both); M2's finger count one less or one more fails
+(fingers; the kit's deck drops ng).
+
+All builds and runs happen once, in parallel (at most 4 at a time), in a
+module fixture, under build/check/layout_signoff/ (kept for inspection).
 """
 from __future__ import annotations
 
@@ -26,39 +40,45 @@ import os
 import shutil
 import subprocess
 import sys
+import traceback
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-from collections import Counter
 
 import klayout.db as db
 import pytest
 
 from conftest import REPO, patched_copy, record_fault
-from ifnano import extract, kit, ptat_core, signoff
+from ifnano import extract, gate, kit, ptat_core, signoff
 from ifnano.layout_ptat_core import build_layout
+from test_signoff import DESIGN_FINGERS, nm
 
 FAULTS = REPO / "tests" / "faults"
+CASES = REPO / "tests" / "cases" / "signoff"
+GDS_SCRIPTS = REPO / "tests" / "cases" / "signoff_gds"
 RUNS = REPO / "build" / "check" / "layout_signoff"     # copies, GDS, DRC/LVS runs
 LAYOUT_FAULTS = ("c1_short", "cmim_spacing", "ring_broken", "w_one_grid", "net_open")
-W0 = ptat_core.PtatCoreParams().wn          # M1's w in um (4u)
-W_PAST = W0 * (1 + 3e-6)                    # past the 1e-6 relative tolerance
-W_INSIDE = W0 * (1 + 0.3e-6)                # inside it
+NETLIST_CASES = ("w_past", "w_inside", "ports_swapped", "upper", "no_ends", "trailing_line",
+                 "m2_ng7", "m2_ng9")
+# damaged copies of the clean layout: (script, arguments, term every gate must fail on)
+GDS_CASES = {
+    "wrapper_sliver": ("wrapper_sliver.py", [], "top_cell"),
+    "wrapper_sliver_inside": ("wrapper_sliver.py", ["inside=1"], "top_cell"),
+    "second_top_short": ("second_top_short.py", [], "second_top_cell"),
+    "emptied": ("emptied.py", [], "no_devices"),
+    "renamed_upper": ("renamed.py", [], "top_cell"),
+    "no_cells": ("no_cells.py", [], "top_cell"),
+    "extra_gate": ("device_count.py", ["change=extra_gate"], "device_count"),
+    "missing_mim": ("device_count.py", ["change=missing_mim"], "device_count"),
+}
+WORKERS = max(1, min(4, os.cpu_count() or 1))
+
+sys.path.insert(0, str(CASES))
+import make_netlists  # noqa: E402  (tests/cases/signoff/make_netlists.py)
 
 
-def damaged_netlist(src: Path, out: Path, w_um: float | None = None,
-                    swap: tuple[str, str] | None = None) -> Path:
-    lines = src.read_text().splitlines()
-    for i, line in enumerate(lines):
-        tok = line.split()
-        if w_um is not None and tok and tok[0] == "M1":
-            lines[i] = " ".join(f"w={w_um:.10g}u" if t.startswith("w=") else t for t in tok)
-        if swap and tok and tok[0].lower() == ".subckt":
-            a, b = tok.index(swap[0]), tok.index(swap[1])
-            tok[a], tok[b] = tok[b], tok[a]
-            lines[i] = " ".join(tok)
-    out.write_text("\n".join(lines) + "\n")
-    return out
+def netlist_case(name: str) -> Path:
+    return make_netlists.path(name)
 
 
 def build_in(copy: Path, params: Path, gds: Path) -> Path:
@@ -68,6 +88,39 @@ def build_in(copy: Path, params: Path, gds: Path) -> Path:
                           cwd=copy, capture_output=True, text=True, timeout=600)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     return gds
+
+
+def damage(script: str, args: list[str], clean: Path, out: Path) -> Path:
+    """Write a damaged copy of the clean layout with a case script."""
+    proc = subprocess.run([sys.executable, str(GDS_SCRIPTS / script), str(clean), str(out), *args],
+                          cwd=GDS_SCRIPTS, capture_output=True, text=True, timeout=120)
+    assert proc.returncode == 0 and out.is_file(), proc.stdout + proc.stderr
+    return out
+
+
+class Crash:
+    """A job that raised: kept as the job's outcome, so that its test fails
+    with the traceback (never a catch), while the other jobs still run."""
+
+    def __init__(self, exc: BaseException):
+        self.text = "".join(traceback.format_exception(exc))
+
+    def __str__(self):
+        return f"crashed:\n{self.text}"
+
+
+def guarded(fn, *a, **k):
+    try:
+        return fn(*a, **k)
+    except Exception as exc:   # recorded as the job's outcome: its test fails on it
+        return Crash(exc)
+
+
+def decided(res) -> gate.Result:
+    """The job's Result, failing the test on a crash or an undecided run."""
+    assert isinstance(res, gate.Result), str(res)
+    assert res.complete, f"not run to its end: {res}"
+    return res
 
 
 @pytest.fixture(scope="module")
@@ -81,26 +134,24 @@ def runs():
     cdl = root / "ptat_core.cdl"
     subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--lvs", str(cdl),
                     "--params-json", str(params)], cwd=REPO, check=True)
-    nets = {
-        "netlist": cdl,
-        "w_past": damaged_netlist(cdl, root / "w_past.cdl", w_um=W_PAST),
-        "w_inside": damaged_netlist(cdl, root / "w_inside.cdl", w_um=W_INSIDE),
-        "ports_swapped": damaged_netlist(cdl, root / "ports_swapped.cdl", swap=("phi1", "phi1b")),
-    }
-    workers = max(2, min(6, os.cpu_count() or 2))
-    with ThreadPoolExecutor(workers) as pool:
+    nets = {"netlist": cdl, **{n: netlist_case(n) for n in NETLIST_CASES}}
+    with ThreadPoolExecutor(WORKERS) as pool:
         jobs = {"clean": pool.submit(build_layout, params, root / "clean" / "ptat_core.gds")}
         for f in LAYOUT_FAULTS:
             copy = patched_copy(FAULTS / f"layout_{f}.patch", root / f"copy_{f}")
             jobs[f] = pool.submit(build_in, copy, params, root / f / "ptat_core.gds")
         gds = {k: j.result() for k, j in jobs.items()}
+        for name, (script, args, _) in GDS_CASES.items():
+            gds[name] = damage(script, args, gds["clean"], root / "gds_cases" / f"{name}.gds")
+        gds["wrapper_named_design"] = damage("wrapper_named_design.py", [], gds["clean"],
+                                             root / "gds_cases" / "wrapper_named_design.gds")
 
         def drc(name):
-            return signoff.run_drc(gds[name], root / name / "drc")
+            return guarded(signoff.run_drc, gds[name], root / name / "drc")
 
         def lvs(name, netlist="netlist"):
             tag = name if netlist == "netlist" else f"{name}_{netlist}"
-            return signoff.run_lvs(gds[name], nets[netlist], root / tag / "lvs")
+            return guarded(signoff.run_lvs, gds[name], nets[netlist], root / tag / "lvs")
 
         def pex(name):
             # an extraction that cannot run or loses a device is a result
@@ -113,43 +164,74 @@ def runs():
             except extract.ExtractError as exc:
                 return exc
 
-        futs = {
-            "drc_clean": pool.submit(drc, "clean"),
-            "drc_cmim_spacing": pool.submit(drc, "cmim_spacing"),
-            "lvs_clean": pool.submit(lvs, "clean"),
-            "lvs_c1_short": pool.submit(lvs, "c1_short"),
-            "lvs_w_one_grid": pool.submit(lvs, "w_one_grid"),
-            "lvs_net_open": pool.submit(lvs, "net_open"),
-            "lvs_ring_broken": pool.submit(lvs, "ring_broken"),
-            "lvs_w_past": pool.submit(lvs, "clean", "w_past"),
-            "lvs_w_inside": pool.submit(lvs, "clean", "w_inside"),
-            "lvs_ports_swapped": pool.submit(lvs, "clean", "ports_swapped"),
-            "pex_clean": pool.submit(pex, "clean"),
-        }
+        # the DRC runs first (the longest); clean and cmim_spacing run at the
+        # same time, each in its own folder (their verdicts must be their own)
+        futs = {f"drc_{n}": pool.submit(drc, n)
+                for n in ("clean", "cmim_spacing", "ring_broken", "wrapper_named_design")}
+        futs.update({f"lvs_{n}": pool.submit(lvs, n)
+                     for n in ("clean", "c1_short", "w_one_grid", "net_open", "ring_broken")})
+        futs.update({f"lvs_{n}": pool.submit(lvs, "clean", n) for n in NETLIST_CASES})
+        futs["pex_clean"] = pool.submit(pex, "clean")
+        # the refused copies: no deck runs, so these are quick
+        for name in GDS_CASES:
+            futs[f"drc_{name}"] = pool.submit(drc, name)
+            futs[f"lvs_{name}"] = pool.submit(lvs, name)
         out = {k: f.result() for k, f in futs.items()}
-    for name in ("clean", "ring_broken"):
-        out[f"ring_{name}"] = signoff.check_ring(gds[name])
+    for name in ("clean", "ring_broken", "wrapper_named_design", *GDS_CASES):
+        out[f"ring_{name}"] = guarded(signoff.check_ring, gds[name])
     out["gds"] = gds
     out["nets"] = nets
     return out
 
 
+# ---------------------------------------------------------------- cases
+@pytest.mark.parametrize("name", sorted(make_netlists.CASES))
+def test_netlist_case_is_current(name):
+    """Each damaged netlist kept as a case is today's netlist with its one
+    damage (tests/cases/signoff/make_netlists.py rewrites them)."""
+    assert netlist_case(name).read_text() == make_netlists.make(name), \
+        f"stale case {netlist_case(name).name}: run tests/cases/signoff/make_netlists.py"
+
+
+def test_damage_scripts_say_they_are_test_bugs():
+    for script in sorted(GDS_SCRIPTS.glob("*.py")):
+        if script.name.startswith("_"):
+            continue
+        head = script.read_text().splitlines()[:2]
+        assert any("deliberate test bug" in ln.lower() for ln in head), script.name
+
+
 # ---------------------------------------------------------------- clean
 def test_clean_drc(runs):
-    res = runs["drc_clean"]
+    res = decided(runs["drc_clean"])
     assert res.ok, str(res)
     assert res.details["markers"] == 0
 
 
 def test_clean_lvs(runs):
-    res = runs["lvs_clean"]
+    res = decided(runs["lvs_clean"])
     assert res.ok, str(res)
+    assert res.details["deck_match"] is True and res.details["ports_ok"] and res.details["fingers_ok"]
 
 
 def test_clean_ring(runs):
-    res = runs["ring_clean"]
+    res = decided(runs["ring_clean"])
     assert res.ok, str(res)
     assert res.details["gates_inside"] == 4
+
+
+def test_clean_design_check(runs):
+    res = signoff.check_design(runs["gds"]["clean"], netlist=runs["nets"]["netlist"])
+    assert res.ok and res.details["top_cells"] == [ptat_core.CELL], str(res)
+    assert signoff.check_design(runs["gds"]["clean"]).ok          # the default design's table
+
+
+def test_clean_layout_fingers_are_the_design(runs):
+    """The layout's gates and MIMs, read from its geometry, against the
+    design's devices written out in test_signoff.DESIGN_FINGERS."""
+    ly = db.Layout()
+    ly.read(str(runs["gds"]["clean"]))
+    assert signoff.layout_fingers(ly, ly.cell(ptat_core.CELL)) == nm(DESIGN_FINGERS)
 
 
 def test_clean_labels_and_area(runs):
@@ -193,7 +275,7 @@ def test_clean_mim_bottom_plate_alone(runs):
 
 def test_clean_extraction_keeps_devices(runs):
     res = runs["pex_clean"]
-    assert not isinstance(res, Exception), str(res)
+    assert not isinstance(res, (Exception, Crash)), str(res)
     cdl = runs["nets"]["netlist"].read_text()
     assert res.summary.devices == extract.expected_from_lvs_netlist(cdl, ptat_core.CELL)
     # every net carries a label, so each extracted device must sit on the
@@ -220,53 +302,132 @@ def test_clean_extraction_keeps_devices(runs):
 
 # ---------------------------------------------------------------- layout faults
 def test_fault_c1_short_fails_lvs(runs):
-    res = runs["lvs_c1_short"]
-    caught = not res.ok and not res.details.get("deck_match", True)
+    res = decided(runs["lvs_c1_short"])
+    caught = res.caught_by("deck_mismatch")
     record_fault("fault_c1_short", caught, "lvs", "; ".join(res.reasons))
     assert caught, str(res)
 
 
 def test_fault_cmim_spacing_fails_drc(runs):
-    res = runs["drc_cmim_spacing"]
-    caught = not res.ok and res.details["per_rule"].get("MIM.b", 0) > 0
+    res = decided(runs["drc_cmim_spacing"])
+    caught = res.caught_by("drc_rule:MIM.b") and res.details["per_rule"]["MIM.b"] > 0
     record_fault("fault_cmim_spacing", caught, "drc", "; ".join(res.reasons))
     assert caught, str(res)
 
 
 def test_fault_ring_broken_fails_ring_check(runs):
-    res = runs["ring_ring_broken"]
-    blind = runs["lvs_ring_broken"]
-    caught = not res.ok
+    res = decided(runs["ring_ring_broken"])
+    caught = res.caught_by("ring_open")
     record_fault("fault_guard_ring", caught, "ring", "; ".join(res.reasons))
     assert caught, str(res)
-    assert blind.ok, f"LVS is expected to be blind to the ring: {blind}"
+
+
+def test_fault_ring_broken_drc_and_lvs_are_blind(runs):
+    """DRC and LVS ran on the ring_broken copy to their ends and passed it:
+    the broken ring is seen by the ring check alone."""
+    drc, lvs = decided(runs["drc_ring_broken"]), decided(runs["lvs_ring_broken"])
+    assert drc.ok and drc.details["markers"] == 0, f"DRC on the broken ring: {drc}"
+    assert lvs.ok and lvs.details["deck_match"] is True, f"LVS on the broken ring: {lvs}"
 
 
 def test_fault_w_one_grid_fails_lvs(runs):
-    res = runs["lvs_w_one_grid"]
-    assert not res.ok and not res.details.get("deck_match", True), str(res)
+    res = decided(runs["lvs_w_one_grid"])
+    assert res.caught_by("deck_mismatch"), str(res)
+    # one grid wider is also one finger of another width for the finger check
+    assert res.caught_by("fingers"), str(res)
 
 
 def test_fault_net_open_fails_lvs(runs):
-    res = runs["lvs_net_open"]
-    caught = not res.ok and not res.details.get("deck_match", True)
+    res = decided(runs["lvs_net_open"])
+    caught = res.caught_by("deck_mismatch")
     record_fault("fault_net_open", caught, "lvs", "; ".join(res.reasons))
     assert caught, str(res)
 
 
+def test_two_drc_runs_at_once_keep_their_own_verdicts(runs):
+    """drc_clean and drc_cmim_spacing ran at the same time in folders of
+    their own: each report holds its own layout's verdict."""
+    clean, bad = decided(runs["drc_clean"]), decided(runs["drc_cmim_spacing"])
+    assert clean.ok and bad.caught_by("drc_rule:MIM.b")
+    assert Path(clean.details["report"]).parent != Path(bad.details["report"]).parent
+
+
 # ---------------------------------------------------------------- damaged netlists
 def test_netlist_w_tolerance(runs):
-    past, inside, grid = runs["lvs_w_past"], runs["lvs_w_inside"], runs["lvs_w_one_grid"]
-    caught = (not past.ok) and inside.ok and (not grid.ok)
+    past, inside, grid = (decided(runs[k]) for k in ("lvs_w_past", "lvs_w_inside", "lvs_w_one_grid"))
+    caught = past.caught_by("deck_mismatch") and inside.ok and grid.caught_by("deck_mismatch")
     record_fault("lvs_damage_wl", caught, "lvs",
-                 f"M1 w={W_PAST:.10g}u: {'fail' if not past.ok else 'PASS'}; "
-                 f"w={W_INSIDE:.10g}u: {'pass' if inside.ok else 'FAIL'}")
-    assert not past.ok, f"w={W_PAST}u should be past the tolerance: {past}"
-    assert inside.ok, f"w={W_INSIDE}u should be inside the tolerance: {inside}"
+                 f"M1 w just past the tolerance: {'fail' if not past.ok else 'PASS'}; "
+                 f"just inside: {'pass' if inside.ok else 'FAIL'}")
+    assert past.caught_by("deck_mismatch"), f"w past the tolerance should fail: {past}"
+    assert inside.ok, f"w inside the tolerance should pass: {inside}"
 
 
 def test_netlist_ports_swapped_fails_lvs(runs):
-    res = runs["lvs_ports_swapped"]
-    caught = not res.ok and not res.details["ports_ok"]
+    """Two ports swapped: the kit's deck alone says match; the gate fails
+    on the port order."""
+    res = decided(runs["lvs_ports_swapped"])
+    caught = res.caught_by("ports_order")
     record_fault("lvs_damage_ports", caught, "lvs", "; ".join(res.reasons))
     assert caught, str(res)
+    assert res.details["deck_match"] is True and res.details["ports_ok"] is False, str(res)
+    assert res.failed == ["ports_order"], str(res)
+
+
+def test_netlist_upper_case_passes(runs):
+    """B9: the whole netlist upper-cased is the same SPICE: LVS passes."""
+    res = decided(runs["lvs_upper"])
+    assert res.ok and res.details["deck_match"] is True, str(res)
+
+
+@pytest.mark.parametrize("name, term", [("no_ends", "netlist_unclosed"),
+                                        ("trailing_line", "netlist_syntax"),
+                                        ("trailing_line", "netlist_warning")])
+def test_netlist_not_closed_or_not_spice_fails_lvs(runs, name, term):
+    """B7: the kit's deck says match on both; the gate fails them."""
+    res = decided(runs[f"lvs_{name}"])
+    assert res.caught_by(term), str(res)
+    assert res.details["deck_match"] is True, str(res)
+
+
+@pytest.mark.parametrize("name", ["m2_ng7", "m2_ng9"])
+def test_netlist_finger_count_fails_lvs(runs, name):
+    """B8: M2's finger count one less and one more (w kept) fails LVS on the
+    finger check, and the file is refused before the deck (device count)."""
+    res = decided(runs[f"lvs_{name}"])
+    assert res.caught_by("fingers") and res.caught_by("device_count"), str(res)
+    assert res.details["fingers_ok"] is False and res.details["deck_match"] is None
+
+
+# ---------------------------------------------------------------- damaged layouts
+@pytest.mark.parametrize("gate_name", ["drc", "lvs", "ring"])
+@pytest.mark.parametrize("name", sorted(GDS_CASES))
+def test_damaged_layout_refused_by_every_gate(runs, name, gate_name):
+    """B6: each gate refuses a file that is not the design, on its term,
+    without the kit's deck (it would look at the named cell only)."""
+    term = GDS_CASES[name][2]
+    res = decided(runs[f"{gate_name}_{name}"])
+    assert res.caught_by(term), str(res)
+    if gate_name == "drc":
+        assert res.details["markers"] is None and "command" not in res.details
+    if gate_name == "lvs":
+        assert res.details["deck_match"] is None and "command" not in res.details
+
+
+def test_damaged_layout_cli_and_make(runs):
+    """The same refusals through `make drc|lvs|ring` on one of them."""
+    gds = runs["gds"]["wrapper_sliver"]
+    for target, extra in (("drc", []), ("ring", []), ("lvs", [f"NETLIST={runs['nets']['netlist']}"])):
+        proc = subprocess.run(["make", "-s", target, f"GDS={gds}", *extra], cwd=REPO,
+                              capture_output=True, text=True, timeout=300)
+        assert proc.returncode != 0 and "top_cell" in proc.stdout, (target, proc.stdout + proc.stderr)
+
+
+def test_wrapper_named_as_design_is_judged_whole(runs):
+    """The other side of the top-cell check: one top cell with the design's
+    name, holding the design and a 0.1 um Metal1 sliver: the design check
+    passes, and the kit's DRC, run on that whole cell, finds the sliver."""
+    assert signoff.check_design(runs["gds"]["wrapper_named_design"]).ok
+    res = decided(runs["drc_wrapper_named_design"])
+    assert res.caught_by("drc_rule:M1.a"), str(res)
+    assert decided(runs["ring_wrapper_named_design"]).ok

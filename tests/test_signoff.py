@@ -527,6 +527,14 @@ def test_design_check_structure(gds_dir):
     ly.create_cell("other")
     ly.write(str(gds_dir / "two.gds"))
     assert signoff.check_design(gds_dir / "two.gds").caught_by("second_top_cell")
+    # a wrapper: the design is in the file, but under another top cell
+    ly = db.Layout()
+    ly.read(str(good))
+    wrap = ly.create_cell("wrapper")
+    wrap.insert(db.CellInstArray(ly.cell(ptat_core.CELL).cell_index(), db.Trans()))
+    ly.write(str(gds_dir / "wrap.gds"))
+    res = signoff.check_design(gds_dir / "wrap.gds")
+    assert res.caught_by("top_cell") and res.failed == ["top_cell"], str(res)
     # no devices: a cell with shapes but no gate and no MIM
     ly = db.Layout()
     top = ly.create_cell(ptat_core.CELL)

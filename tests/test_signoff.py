@@ -178,6 +178,13 @@ def test_judge_drc_stale_report_is_undecided(tmp_path):
     assert not res.ok and not res.complete and "older than this run" in str(res)
     fresh = signoff.judge_drc(text(fixture("drc_pass.out")), report, 0, not_before=old)
     assert fresh.ok
+    # the slack for coarse file times, just past and just inside
+    mtime = report.stat().st_mtime
+    slack = signoff.STALE_SLACK_S
+    assert not signoff.judge_drc(text(fixture("drc_pass.out")), report, 0,
+                                 not_before=mtime + slack + 0.2).complete
+    assert signoff.judge_drc(text(fixture("drc_pass.out")), report, 0,
+                             not_before=mtime + slack - 0.2).ok
 
 
 def test_find_full_report(tmp_path):
@@ -620,6 +627,20 @@ def test_missing_inputs_fail_without_running(tmp_path, cdl):
     res = signoff.run_lvs(tmp_path / "nope.gds", tmp_path / "nope.cdl", tmp_path / "l")
     assert not res.ok and not res.complete and "no_netlist" in res.failed
     assert not (tmp_path / "d").exists() and not (tmp_path / "l").exists()
+
+
+def test_garbled_inputs_fail_every_gate(gds_dir, cdl):
+    """Each gate on a garbled layout, and lvs on a garbled netlist."""
+    bad = gds_dir / "garbled.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02garbage")
+    for res in (signoff.run_drc(bad, gds_dir / "d"), signoff.run_lvs(bad, cdl, gds_dir / "l"),
+                signoff.check_ring(bad)):
+        assert not res.ok and not res.complete and "no_layout" in res.failed, str(res)
+    garbled = gds_dir / "garbled.cdl"
+    garbled.write_bytes(b"\x00\xff\xfe.SUB\x9cCKT ptat_core\n\x01\x02")
+    res = signoff.run_lvs(design_like(gds_dir / "ok.gds"), garbled, gds_dir / "l2")
+    assert not res.ok and "netlist_syntax" in res.failed and "no_subckt" in res.failed, str(res)
+    assert not (gds_dir / "l2").exists()          # refused before any deck
 
 
 @pytest.fixture

@@ -57,11 +57,14 @@ is "deck_mismatch"). What the kit deck does not check, `lvs` adds:
     netlist's devices expanded to ng*m fingers of w/ng (m MIMs per
     cap_cmim), all rounded to the layout's database unit: "fingers".
 
-Ring: the p+ substrate-tap guard ring (Activ & pSD, with Cont and Metal1)
-must contain ONE closed ring -- a merged polygon with a hole -- whose hole
-holds the switched node: the `vc` label, the C1 MIM shape under it, and the
-switch transistors' gates. A broken ring (a C shape) fails on "ring_open".
-When ifnano/ring.py exists, its check(gds, cell) is the geometry part.
+Ring: the design check, then the ring's geometry: ifnano.ring.check (by
+connectivity; its terms are in that module) when ifnano/ring.py exists; a
+ring module that exists but cannot be imported fails the gate, undecided
+("ring_module"). Without that file, ring_geometry_builtin: the p+
+substrate-tap ring (Activ & pSD, with Cont and Metal1) must contain ONE
+closed ring -- a merged polygon with a hole -- whose hole holds the `vc`
+label, the C1 MIM shape under it and four transistor gates; a broken ring
+(a C shape) fails on "ring_open".
 """
 from __future__ import annotations
 
@@ -345,11 +348,12 @@ def _device(tok: list[str], no: int, problems: list) -> Device | None:
     return Device(tok[0], nodes, model.lower(), params, no)
 
 
-def default_netlist_text() -> str:
-    """The default design's LVS netlist (its device table), as written by
-    `python -m ifnano.ptat_core --lvs`."""
+def default_netlist_text(params: ptat_core.PtatCoreParams | None = None) -> str:
+    """The LVS netlist (the device table) of the design with `params`
+    (default: the default design), as `python -m ifnano.ptat_core --lvs`
+    writes it."""
     buf = io.StringIO()
-    ptat_core.write_lvs_netlist(ptat_core.PtatCoreParams(), buf)
+    ptat_core.write_lvs_netlist(params or ptat_core.PtatCoreParams(), buf)
     return buf.getvalue()
 
 
@@ -463,11 +467,14 @@ def _read_layout(gds: Path):
     return ly, None
 
 
-def _reference(netlist: Path | None, cell: str) -> tuple[Subckt | None, str, Result | None]:
-    """The netlist's cell (or the default design's), its source, or a
-    failed Result when the netlist cannot give it."""
+def _reference(netlist: Path | None, cell: str, params=None) -> tuple[Subckt | None, str, Result | None]:
+    """The netlist's cell (else the device table of `params`, else the
+    default design's), its source, or a failed Result when the netlist
+    cannot give it."""
     if netlist is None:
-        text, src = default_netlist_text(), "the default design's device table (ptat_core.devices)"
+        text = default_netlist_text(params)
+        src = ("the device table (ptat_core.devices) of the "
+               + ("default design" if params is None else f"parameters {params}"))
     else:
         path = Path(netlist)
         if not path.is_file() or path.stat().st_size == 0:
@@ -480,9 +487,11 @@ def _reference(netlist: Path | None, cell: str) -> tuple[Subckt | None, str, Res
     return sub, src, None
 
 
-def check_design(gds: Path, cell: str = ptat_core.CELL, netlist: Path | None = None) -> Result:
+def check_design(gds: Path, cell: str = ptat_core.CELL, netlist: Path | None = None,
+                 params: ptat_core.PtatCoreParams | None = None) -> Result:
     """The file is the design: exactly one top cell, named `cell` (exact),
-    holding the netlist's devices in number (see the module doc)."""
+    holding the netlist's devices in number (see the module doc). Without a
+    netlist, the device table of `params` (default: the default design)."""
     ly, why = _read_layout(gds)
     if ly is None:
         return Result("design", False, [why], {"top_cells": None}, ["no_layout"], complete=False)
@@ -505,7 +514,7 @@ def check_design(gds: Path, cell: str = ptat_core.CELL, netlist: Path | None = N
         failed.append("no_devices")
         reasons.append(f"cell {cell} holds no transistor gate and no MIM")
         return Result("design", False, reasons, det, failed)
-    sub, src, bad = _reference(netlist, cell)
+    sub, src, bad = _reference(netlist, cell, params)
     det["device_source"] = src
     if bad is not None:
         return _merge("design", [Result("design", False, reasons, det, failed), bad], det)
@@ -665,11 +674,13 @@ def _refused(name: str, design: Result, details: dict) -> Result:
 
 
 def run_drc(gds: Path, run_dir: Path, cell: str = ptat_core.CELL, timeout: float = 1800,
-            netlist: Path | None = None) -> Result:
-    """The design check, then the kit's full DRC deck in run_dir (a folder
-    that no other run holds)."""
+            netlist: Path | None = None,
+            params: ptat_core.PtatCoreParams | None = None) -> Result:
+    """The design check (against `netlist`, else the device table of
+    `params`, else the default design's), then the kit's full DRC deck in
+    run_dir (a folder that no other run holds)."""
     base = {"markers": None, "per_rule": {}}
-    design = check_design(gds, cell, netlist)
+    design = check_design(gds, cell, netlist, params)
     if any(t in REFUSED for t in design.failed) or not design.complete:
         return _refused("drc", design, base)
     run_dir = Path(run_dir)
@@ -851,7 +862,7 @@ def run_lvs(gds: Path, netlist: Path, run_dir: Path, cell: str = ptat_core.CELL,
 RING_MODULE = Path(__file__).with_name("ring.py")
 
 
-def _ring_geometry(gds: Path, cell: str, vc: str = SWITCHED_NET) -> Result:
+def _ring_geometry(gds: Path, cell: str, vc: str = SWITCHED_NET, params=None) -> Result:
     """The ring's geometry: ifnano.ring.check when ifnano/ring.py exists
     (a module that exists but cannot be imported, or has no check, fails),
     else the check written here."""
@@ -864,17 +875,20 @@ def _ring_geometry(gds: Path, cell: str, vc: str = SWITCHED_NET) -> Result:
             return Result("ring", False, [f"{RING_MODULE.name} exists but cannot be used: "
                                           f"{type(e).__name__}: {e}"], failed=["ring_module"],
                           complete=False)
-        return check(Path(gds), cell)
+        return check(Path(gds), cell) if params is None else check(Path(gds), cell, params=params)
     return ring_geometry_builtin(gds, cell, vc)
 
 
 def check_ring(gds: Path, cell: str = ptat_core.CELL, vc: str = SWITCHED_NET,
-               netlist: Path | None = None) -> Result:
-    """The design check, then the guard ring's geometry."""
-    design = check_design(gds, cell, netlist)
+               netlist: Path | None = None,
+               params: ptat_core.PtatCoreParams | None = None) -> Result:
+    """The design check (against `netlist`, else the device table of
+    `params`, else the default design's), then the guard ring's geometry
+    (ifnano.ring.check, given `params` when they are given)."""
+    design = check_design(gds, cell, netlist, params)
     if any(t in REFUSED for t in design.failed) or not design.complete:
         return _refused("ring", design, {"gates_inside": None})
-    geo = _ring_geometry(gds, cell, vc)
+    geo = _ring_geometry(gds, cell, vc, params)
     return _merge("ring", [design, geo], {**geo.details, "design": design.details})
 
 

@@ -569,6 +569,17 @@ def test_design_check_against_a_netlist(gds_dir, cdl):
     assert signoff.check_design(good, netlist=gds_dir / "other.cdl").caught_by("no_subckt")
 
 
+def test_design_check_against_other_parameters(gds_dir):
+    """Without a netlist, the device table of the parameters given: a layout
+    of the p = 4 design (M2 of four fingers) passes against p = 4 and is
+    refused against the default design (p = 8)."""
+    p4 = with_change((kit.NMOS, 4.0, 4.0), -4)
+    gds = design_like(gds_dir / "p4.gds", p4)
+    assert signoff.check_design(gds, params=ptat_core.PtatCoreParams(p=4)).ok
+    assert signoff.check_design(gds).caught_by("device_count")
+    assert signoff.check_ring(gds).caught_by("device_count")
+
+
 # ---------------------------------------------------------------- fingers
 @pytest.mark.parametrize("name, ok", [("m2_ng7", False), ("m2_ng9", False), ("m2_ng4_m2", True),
                                       ("m2_finger_w_past", False), ("m2_finger_w_inside", True),
@@ -902,6 +913,13 @@ def test_ring_module_used_when_present(gds_dir, monkeypatch):
     monkeypatch.setitem(sys.modules, "ifnano.ring", types.SimpleNamespace(check=check))
     res = signoff._ring_geometry(gds_dir / "x.gds", ptat_core.CELL)
     assert calls and res.caught_by("ring_open")
+    # through the gate: the design check first, then the ring module
+    calls.clear()
+    res = signoff.check_ring(design_like(gds_dir / "d.gds"))
+    assert calls == [(gds_dir / "d.gds", ptat_core.CELL)] and res.caught_by("ring_open"), str(res)
+    calls.clear()
+    assert signoff.check_ring(design_like(gds_dir / "o.gds", cell="other")).caught_by("top_cell")
+    assert calls == []
     monkeypatch.setitem(sys.modules, "ifnano.ring", None)         # import fails
     res = signoff._ring_geometry(gds_dir / "x.gds", ptat_core.CELL)
     assert not res.ok and not res.complete and "ring_module" in res.failed

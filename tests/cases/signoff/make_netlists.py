@@ -9,7 +9,6 @@ script writes today, so a change of the design shows up as a stale case.
 from __future__ import annotations
 
 import io
-import re
 import sys
 from pathlib import Path
 

@@ -57,14 +57,10 @@ is "deck_mismatch"). What the kit deck does not check, `lvs` adds:
     netlist's devices expanded to ng*m fingers of w/ng (m MIMs per
     cap_cmim), all rounded to the layout's database unit: "fingers".
 
-Ring: the design check, then the ring's geometry: ifnano.ring.check (by
-connectivity; its terms are in that module) when ifnano/ring.py exists; a
-ring module that exists but cannot be imported fails the gate, undecided
-("ring_module"). Without that file, ring_geometry_builtin: the p+
-substrate-tap ring (Activ & pSD, with Cont and Metal1) must contain ONE
-closed ring -- a merged polygon with a hole -- whose hole holds the `vc`
-label, the C1 MIM shape under it and four transistor gates; a broken ring
-(a C shape) fails on "ring_open".
+Ring: the design check, then the ring's geometry: ifnano.ring.check (the
+switched node found by connectivity, the innermost closed p+ tap ring
+around C1 and the switches, tied to vss, of the kit's minimum width all
+round; its terms are in that module).
 """
 from __future__ import annotations
 
@@ -859,24 +855,10 @@ def run_lvs(gds: Path, netlist: Path, run_dir: Path, cell: str = ptat_core.CELL,
 
 
 # ---------------------------------------------------------------- ring
-RING_MODULE = Path(__file__).with_name("ring.py")
-
-
-def _ring_geometry(gds: Path, cell: str, vc: str = SWITCHED_NET, params=None) -> Result:
-    """The ring's geometry: ifnano.ring.check when ifnano/ring.py exists
-    (a module that exists but cannot be imported, or has no check, fails),
-    else the check written here."""
-    if RING_MODULE.is_file():
-        import importlib
-        try:
-            mod = importlib.import_module(f"{__package__}.ring")
-            check = mod.check
-        except Exception as e:   # a broken ring module is a failed gate, never a fallback
-            return Result("ring", False, [f"{RING_MODULE.name} exists but cannot be used: "
-                                          f"{type(e).__name__}: {e}"], failed=["ring_module"],
-                          complete=False)
-        return check(Path(gds), cell) if params is None else check(Path(gds), cell, params=params)
-    return ring_geometry_builtin(gds, cell, vc)
+def _ring_geometry(gds: Path, cell: str, params=None) -> Result:
+    """The ring's geometry: ifnano.ring.check (by connectivity)."""
+    from . import ring
+    return ring.check(Path(gds), cell) if params is None else ring.check(Path(gds), cell, params=params)
 
 
 def check_ring(gds: Path, cell: str = ptat_core.CELL, vc: str = SWITCHED_NET,
@@ -888,99 +870,8 @@ def check_ring(gds: Path, cell: str = ptat_core.CELL, vc: str = SWITCHED_NET,
     design = check_design(gds, cell, netlist, params)
     if any(t in REFUSED for t in design.failed) or not design.complete:
         return _refused("ring", design, {"gates_inside": None})
-    geo = _ring_geometry(gds, cell, vc, params)
+    geo = _ring_geometry(gds, cell, params)
     return _merge("ring", [design, geo], {**geo.details, "design": design.details})
-
-
-def ring_geometry_builtin(gds: Path, cell: str = ptat_core.CELL, vc: str = SWITCHED_NET) -> Result:
-    """The guard ring check (klayout.db): one closed p+ tap ring around the
-    switched node (the `vc` label) and the switch gates."""
-    import klayout.db as db
-
-    L = kit.DRAW_LAYERS
-    ly, why = _read_layout(gds)
-    if ly is None:
-        return Result("ring", False, [why], failed=["no_layout"], complete=False)
-    top = ly.cell(cell) if ly.has_cell(cell) else None
-    if top is None:
-        return Result("ring", False, [f"no cell {cell} in {gds}"], failed=["top_cell"])
-
-    def region(name):
-        li = ly.find_layer(*L[name])
-        return db.Region() if li is None else db.Region(top.begin_shapes_rec(li)).merged()
-
-    activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
-    cont, m1 = region("Cont"), region("Metal1")
-    gatpoly, mim = region("GatPoly"), region("MIM")
-    # p+ substrate tap: Activ in pSD, outside NWell, not under poly
-    ptap = ((activ & psd) - nwell - gatpoly).merged()
-    reasons: list[str] = []
-    failed: list[str] = []
-
-    def fail(term, why):
-        failed.append(term)
-        reasons.append(why)
-
-    # the vc label on the TopMetal1 label layer, and the C1 MIM under it
-    lab = kit.LABEL_LAYERS["TopMetal1"]
-    li = ly.find_layer(*lab)
-    vc_pts = []
-    if li is not None:
-        it = top.begin_shapes_rec(li)
-        while not it.at_end():
-            sh = it.shape()
-            if sh.is_text() and sh.text_string == vc:
-                vc_pts.append(it.trans() * sh.text_pos)
-            it.next()
-    if len(vc_pts) != 1:
-        return Result("ring", False, [f"expected one '{vc}' label on TopMetal1 {lab}, found {len(vc_pts)}"],
-                      failed=["vc_label"])
-    vc_pt = vc_pts[0]
-    vc_box = db.Box(vc_pt, vc_pt).enlarged(1, 1)
-    c1 = [p for p in mim.each() if p.inside(vc_pt)]
-    if not c1:
-        return Result("ring", False, [f"no MIM shape under the '{vc}' label"], failed=["vc_label"])
-    c1 = c1[0]
-    # transistor gates: gate poly over Activ
-    gates = (gatpoly & activ).merged()
-
-    # candidate rings: merged p+ tap polygons that have a hole
-    rings = []
-    for poly in ptap.each():
-        if poly.holes() == 0:
-            continue
-        hull = db.Region(db.Polygon(list(poly.each_point_hull())))
-        hole_reg = hull - db.Region(poly)
-        rings.append((poly, hole_reg))
-    if not rings:
-        return Result("ring", False, ["no closed p+ tap ring (no tap polygon with a hole): "
-                                      "the ring is broken or missing"], {"gates_inside": 0},
-                      failed=["ring_open"])
-    # the ring that holds the vc label
-    holding = [(p, h) for p, h in rings if not (h & db.Region(vc_box)).is_empty()]
-    if len(holding) != 1:
-        return Result("ring", False, [f"{len(holding)} closed tap ring(s) hold the '{vc}' label "
-                                      f"(need exactly one); rings found: {len(rings)}"],
-                      {"gates_inside": 0}, failed=["ring_open" if not holding else "ring_count"])
-    poly, hole = holding[0]
-    if not (db.Region(c1) - hole).is_empty():
-        fail("c1_outside", "the C1 MIM shape under the vc label is not inside the ring's hole")
-    # the switch gates: every gate inside the hole, and their count
-    n_in = gates.inside(hole).count()
-    if n_in < len(SWITCHES):
-        fail("switch_outside", f"only {n_in} transistor gate(s) inside the ring "
-                               f"(need the {len(SWITCHES)} switches)")
-    # the ring is a tap: contacted and covered by Metal1 all round
-    ring_reg = db.Region(poly)
-    if (ring_reg & cont).is_empty():
-        fail("ring_contacts", "the ring has no contacts")
-    if not (ring_reg - m1).is_empty():
-        fail("ring_metal", "the ring Activ is not fully covered by Metal1")
-    m1_ring = [q for q in (m1 & ring_reg).merged().each() if q.holes() > 0]
-    if not m1_ring:
-        fail("ring_metal", "the ring's Metal1 is not a closed loop")
-    det = {"rings": len(rings), "gates_inside": n_in, "ring_bbox_um": str(poly.bbox().to_dtype(ly.dbu))}
-    return Result("ring", not failed, reasons, det, list(dict.fromkeys(failed)))
 
 
 # ---------------------------------------------------------------- CLI

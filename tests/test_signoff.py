@@ -852,44 +852,6 @@ def synthetic(path: Path, ring: str = "closed", vc_inside: bool = True,
     return path
 
 
-ring_geometry = signoff.ring_geometry_builtin
-
-
-def test_ring_closed_passes(gds_dir):
-    res = ring_geometry(synthetic(gds_dir / "ok.gds"))
-    assert res.ok, str(res)
-    assert res.details["gates_inside"] == 4
-
-
-def test_ring_broken_fails(gds_dir):
-    res = ring_geometry(synthetic(gds_dir / "broken.gds", ring="broken"))
-    assert res.caught_by("ring_open"), str(res)
-
-
-def test_ring_not_around_vc_fails(gds_dir):
-    assert ring_geometry(synthetic(gds_dir / "elsewhere.gds", ring="elsewhere")).caught_by("ring_open")
-    assert ring_geometry(synthetic(gds_dir / "vc_out.gds", vc_inside=False)).caught_by("ring_open")
-
-
-def test_ring_gate_outside_fails(gds_dir):
-    res = ring_geometry(synthetic(gds_dir / "gates.gds", gates_inside=3))
-    assert res.caught_by("switch_outside"), str(res)
-
-
-def test_ring_without_contacts_fails(gds_dir):
-    assert ring_geometry(synthetic(gds_dir / "nocont.gds", contacts=False)).caught_by("ring_contacts")
-
-
-def test_ring_missing_or_wrong_input(gds_dir):
-    assert not ring_geometry(gds_dir / "nope.gds").ok
-    (gds_dir / "empty.gds").write_bytes(b"")
-    assert not ring_geometry(gds_dir / "empty.gds").ok
-    (gds_dir / "garbled.gds").write_bytes(b"\x00\x06\x00\x02garbage")
-    assert not ring_geometry(gds_dir / "garbled.gds").ok
-    assert not ring_geometry(synthetic(gds_dir / "ok.gds"), cell="other").ok
-    assert ring_geometry(synthetic(gds_dir / "none.gds", ring="none")).caught_by("ring_open")
-
-
 def test_check_ring_refuses_what_is_not_the_design(gds_dir):
     """The ring gate runs the design check first: the synthetic ring layout
     holds four gates and one MIM, not the design's devices."""
@@ -898,33 +860,18 @@ def test_check_ring_refuses_what_is_not_the_design(gds_dir):
     assert signoff.main(["ring", "--gds", str(gds_dir / "ok.gds")]) == 1
 
 
-def test_ring_module_used_when_present(gds_dir, monkeypatch):
-    """When ifnano/ring.py exists its check() is the geometry part; a module
-    that exists but cannot be imported fails the gate (no fallback)."""
-    fake_file = gds_dir / "ring.py"
-    fake_file.write_text("# stand-in\n")
-    monkeypatch.setattr(signoff, "RING_MODULE", fake_file)
+def test_ring_gate_calls_the_ring_module_after_the_design_check(gds_dir, monkeypatch):
+    """check_ring runs the design check first, then ifnano.ring.check."""
+    from ifnano import ring
     calls = []
 
-    def check(gds, cell):
+    def check(gds, cell, params=None):
         calls.append((gds, cell))
         return gate.Result("ring", False, ["stand-in"], {"gates_inside": 0}, ["ring_open"])
 
-    monkeypatch.setitem(sys.modules, "ifnano.ring", types.SimpleNamespace(check=check))
-    res = signoff._ring_geometry(gds_dir / "x.gds", ptat_core.CELL)
-    assert calls and res.caught_by("ring_open")
-    # through the gate: the design check first, then the ring module
-    calls.clear()
+    monkeypatch.setattr(ring, "check", check)
     res = signoff.check_ring(design_like(gds_dir / "d.gds"))
     assert calls == [(gds_dir / "d.gds", ptat_core.CELL)] and res.caught_by("ring_open"), str(res)
     calls.clear()
     assert signoff.check_ring(design_like(gds_dir / "o.gds", cell="other")).caught_by("top_cell")
     assert calls == []
-    monkeypatch.setitem(sys.modules, "ifnano.ring", None)         # import fails
-    res = signoff._ring_geometry(gds_dir / "x.gds", ptat_core.CELL)
-    assert not res.ok and not res.complete and "ring_module" in res.failed
-    monkeypatch.setitem(sys.modules, "ifnano.ring", types.SimpleNamespace())   # no check()
-    res = signoff._ring_geometry(gds_dir / "x.gds", ptat_core.CELL)
-    assert not res.ok and not res.complete
-    monkeypatch.setattr(signoff, "RING_MODULE", gds_dir / "absent.py")
-    assert signoff._ring_geometry(synthetic(gds_dir / "ok.gds"), ptat_core.CELL).ok

@@ -12,6 +12,9 @@ whole-period window; a disagreement fails the run.
 """
 from __future__ import annotations
 
+import os
+import re
+import signal
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -128,44 +131,108 @@ class Result:
     extra: dict = field(default_factory=dict)
 
 
-def run_point(dut_netlist: Path, point: Point, run_dir: Path,
-              s: BenchSettings = BenchSettings()) -> Result:
-    """Run one transient and measure it. Raises on any undecided result."""
+# What ngspice 45 prints for a run that gave no usable result (matched
+# case-insensitively). It exits 0 after most of these, so the log is read:
+#   "Warning: singular matrix:  check node x", "Warning: source stepping
+#   failed" (a failed initial operating point leaves the run on an
+#   arbitrary state), "doAnalyses: TRAN:  Timestep too small; time = ...",
+#   "tran simulation(s) aborted" (or "run simulation(s) aborted"),
+#   "Error: unknown subckt: ...", "Simulation interrupted due to error!",
+#   "no simulations run!".
+FAILURE_PATTERNS = (
+    ("stepping failed", r"stepping failed"),
+    ("timestep too small", r"timestep too small"),
+    ("singular matrix", r"singular matrix"),
+    ("simulation(s) aborted", r"simulation\(s\) aborted"),
+    ("simulation interrupted", r"simulation interrupted"),
+    ("no simulations run", r"no simulations run"),
+    ("error", r"\berror\b"),
+)
+
+
+def failure_in(log: str) -> str | None:
+    """The first failure string of FAILURE_PATTERNS found in an ngspice log."""
+    low = log.lower()
+    for name, pat in FAILURE_PATTERNS:
+        if re.search(pat, low):
+            return name
+    return None
+
+
+def simulate(deck: str, run_dir: Path, what: str, timeout_s: float) -> str:
+    """Run one ngspice deck in run_dir (beside the kit's .spiceinit) and
+    return its log. Raises MeasureError on a missing simulator, a time-out,
+    a non-zero exit or any failure string in the log."""
     run_dir = kit.prepare_run_dir(Path(run_dir))
     for stale in ("wave.txt", "ngspice.log"):
         (run_dir / stale).unlink(missing_ok=True)
-    (run_dir / "deck.sp").write_text(deck_text(dut_netlist, point, s))
+    (run_dir / "deck.sp").write_text(deck)
     try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=kit.sim_env(1),
-                              capture_output=True, text=True, timeout=s.timeout_s)
+        # Its own process group, so that a time-out ends the simulator and
+        # anything it started, and no child holds the output pipes open.
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=kit.sim_env(1),
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                start_new_session=True)
     except FileNotFoundError:
         raise measure.MeasureError("ngspice is not on PATH") from None
+    try:
+        out, err = proc.communicate(timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise measure.MeasureError(f"{point.tag}: ngspice timed out") from None
-    log = proc.stdout + proc.stderr
+        os.killpg(proc.pid, signal.SIGKILL)
+        proc.communicate()
+        (run_dir / "ngspice.log").write_text(f"timed out after {timeout_s:g} s\n")
+        raise measure.MeasureError(f"{what}: ngspice timed out after {timeout_s:g} s") from None
+    log = out + err
     (run_dir / "ngspice.log").write_text(log)
     if proc.returncode != 0:
-        raise measure.MeasureError(f"{point.tag}: ngspice exit {proc.returncode}")
-    # A failed initial operating point leaves the run on an arbitrary state.
-    for bad in ("stepping failed", "timestep too small", "singular matrix"):
-        if bad in log.lower():
-            raise measure.MeasureError(f"{point.tag}: ngspice reported '{bad}'")
-    return measure_run(run_dir, point, log, s)
+        raise measure.MeasureError(f"{what}: ngspice exit {proc.returncode}")
+    bad = failure_in(log)
+    if bad:
+        raise measure.MeasureError(f"{what}: ngspice reported '{bad}'")
+    return log
+
+
+def run_point(dut_netlist: Path, point: Point, run_dir: Path,
+              s: BenchSettings = BenchSettings()) -> Result:
+    """Run one transient and measure it. Raises on any undecided result."""
+    log = simulate(deck_text(dut_netlist, point, s), run_dir, point.tag, s.timeout_s)
+    return measure_run(Path(run_dir), point, log, s)
+
+
+def run_iref(dut_netlist: Path, point: Point, run_dir: Path,
+             s: BenchSettings = BenchSettings()) -> measure.Settled:
+    """Run one transient and decide its Iref alone (settled, and agreeing
+    with the .meas integral); the other figures are not measured."""
+    log = simulate(deck_text(dut_netlist, point, s), run_dir, point.tag, s.timeout_s)
+    return measure_iref(Path(run_dir), point, log, s)[0]
+
+
+def read_wave(run_dir: Path, point: Point, s: BenchSettings):
+    w = measure.read_wrdata(run_dir / "wave.txt", ["i(viref)", "i(vdd)"])
+    if w["time"][-1] < s.tstop * (1 - 1e-9):
+        raise measure.MeasureError(
+            f"{point.tag}: run stopped at {w['time'][-1]:.4e} s before {s.tstop:.4e} s")
+    return w
+
+
+def measure_iref(run_dir: Path, point: Point, log: str, s: BenchSettings):
+    """Iref: the settled average over the last n_avg periods, cross-checked
+    with the .meas integral over the same window. Returns (Settled, the
+    .meas value, the waveform)."""
+    w = read_wave(run_dir, point, s)
+    t, iref = w["time"], w["i(viref)"]
+    st = measure.settled_average(t, iref, s.period, s.n_avg, s.max_drift, s.settle_gap)
+    t0, t1 = measure.period_window(t, s.period, s.n_avg, end=s.tstop)
+    iref_meas = measure.read_meas(log, "q_iref") / (t1 - t0)
+    measure.agree(st.value, iref_meas, s.meas_agree, f"{point.tag} Iref (python vs .meas)")
+    return st, iref_meas, w
 
 
 def measure_run(run_dir: Path, point: Point, log: str, s: BenchSettings) -> Result:
-    w = measure.read_wrdata(run_dir / "wave.txt", ["i(viref)", "i(vdd)"])
-    t = w["time"]
-    if t[-1] < s.tstop * (1 - 1e-9):
-        raise measure.MeasureError(
-            f"{point.tag}: run stopped at {t[-1]:.4e} s before {s.tstop:.4e} s")
+    st, iref_meas, w = measure_iref(run_dir, point, log, s)
+    t, iref = w["time"], w["i(viref)"]
     T = s.period
-    iref = w["i(viref)"]
-    st = measure.settled_average(t, iref, T, s.n_avg, s.max_drift, s.settle_gap)
     t0, t1 = measure.period_window(t, T, s.n_avg, end=s.tstop)
-    q = measure.read_meas(log, "q_iref")
-    iref_meas = q / (t1 - t0)
-    measure.agree(st.value, iref_meas, s.meas_agree, f"{point.tag} Iref (python vs .meas)")
     idd = -measure.average(t, w["i(vdd)"], t0, t1)
     idd_meas = -measure.read_meas(log, "q_vdd") / (t1 - t0)
     measure.agree(idd, idd_meas, s.meas_agree_idd, f"{point.tag} IDD (python vs .meas)")

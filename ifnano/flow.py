@@ -1,6 +1,7 @@
 """The main job: the default design from sizing to extracted re-simulation.
 
     sizing -> Hdl21 netlists -> ngspice benches at the corners ->
+    independent runs of the same points (ifnano.crosscheck) ->
     KLayout layout -> kit DRC -> kit LVS + port order -> guard-ring check ->
     klayout-pex extraction -> re-simulation of the extracted netlist
 
@@ -23,7 +24,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, kit, measure, ptat_core, sizing
+from . import bench, crosscheck, kit, measure, ptat_core, sizing
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -34,6 +35,8 @@ RATIO_VS_IDEAL = 0.02                 # simulated PTAT ratio vs 398.15/233.15
 IREF_VS_EQUATION = 0.10               # simulated Iref vs VT*fclk*C1*ln p
 IDD_BRANCHES = (2.7, 3.3)             # core supply current over Iref (3 branches)
 CROSS = ("iref_vs", "ratio_vs", "idd_vs")
+INDEP = "indep_"                      # gates of ifnano.crosscheck
+INDEP_UNITS = {"indep_iref": "A", "indep_supply_current": "A", "indep_line_sensitivity": "/V"}
 
 
 @dataclass
@@ -133,6 +136,38 @@ def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
                 fig("ripple", c, r.ripple, t, v)
 
 
+def indep_gates(ind: dict, view: str, fr: FlowResult) -> None:
+    """Hold the view's figures against the independent runs
+    (ifnano.crosscheck): one gate per row and corner. A row's inventory key
+    is built only when its gates ran and passed at every corner."""
+    for pt, r in ind.items():
+        if isinstance(r, Exception):
+            fr.errors.append(f"{view} {pt.tag} (independent run): {r}")
+    verdicts = crosscheck.compare(fr.figures, crosscheck.figures(ind), view)
+    for v in verdicts:
+        fr.gate(v.name, v.ok, **v.info)
+    for row, key in crosscheck.BUILT_KEYS.items():
+        mine = [v for v in verdicts if v.row == row]
+        if mine and len(mine) == len(kit.CORNERS) and all(v.ok for v in mine):
+            fr.built.append(key)
+
+
+def core_area_gate(fr: FlowResult, gds: Path, cell: str, area: float) -> None:
+    """The core area a second way: the box around every shape of the cell,
+    shape by shape, against the flow's Cell.dbbox() area, within one
+    drawing grid per edge."""
+    try:
+        grid = float(json.loads(kit.tech_rules_json().read_text())["drc_rules"]["grid"])
+        box = crosscheck.shapes_box_um(gds, cell)
+        ok, info = crosscheck.compare_area(area, box, grid)
+    except Exception as e:  # a crash is a failed gate, never a skip
+        fr.gate(crosscheck.AREA_GATE, False, detail=f"{type(e).__name__}: {e}")
+        return
+    fr.gate(crosscheck.AREA_GATE, ok, **info)
+    if ok:
+        fr.built.append(crosscheck.AREA_KEY)
+
+
 def cell_area_m2(gds: Path, cell: str) -> float:
     """Bounding-box area of the cell in m^2 (klayout.db)."""
     import klayout.db as kdb
@@ -167,6 +202,8 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult) -> Path | None:
                            "note": "small core only (no error amplifier, start-up, clock driver)"})
     except Exception as e:
         fr.errors.append(f"core area: {e}")
+    else:
+        core_area_gate(fr, gds, cell, area)
 
     passed = {
         "drc": lambda r: f"{r.details.get('markers')} errors (kit's full deck with its extra "
@@ -206,7 +243,9 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult) -> Path | None:
         fr.gate("extraction", True, netlist=str(ext),
                 detail=f"klayout-pex 2.5D: {devs}; {sm['n_caps']} parasitic caps, "
                        f"{sm['c_total_F'] * 1e15:.1f} fF in all")
-        fr.built += ["extraction", "extractor_missing_fails"]
+        # "extractor_missing_fails" is recorded by the test that removes the
+        # extractor, not here: an extraction that ran says nothing of it.
+        fr.built.append("extraction")
         return ext
     except Exception as e:
         fr.gate("extraction", False, detail=f"{type(e).__name__}: {e}")
@@ -224,13 +263,22 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
     fr.built += ["ptat_core_small", "ca"]
 
     sim_jobs = max(1, jobs - 1) if with_layout else jobs
+
+    def schematic():
+        # The bench, then the independent runs of the same points.
+        res = bench.run_points(paths["sim"], schematic_points(), out / "sch",
+                               bench.BenchSettings(), sim_jobs)
+        ind = crosscheck.run_points(paths["sim"], schematic_points(), out / "indep",
+                                    crosscheck.Settings(), sim_jobs)
+        return res, ind
+
     with ThreadPoolExecutor(max_workers=2) as ex:
-        f_sch = ex.submit(bench.run_points, paths["sim"], schematic_points(), out / "sch",
-                          bench.BenchSettings(), sim_jobs)
+        f_sch = ex.submit(schematic)
         f_lay = ex.submit(layout_and_signoff, paths, out, fr) if with_layout else None
-        res = f_sch.result()
+        res, ind = f_sch.result()
         ext = f_lay.result() if f_lay else None
     figures_from_results(res, prm, "schematic", fr)
+    indep_gates(ind, "schematic", fr)
     # The one bench of this block ran at the typical and both extreme
     # corners, over 2.0/3.3/3.6 V and -40/27/125 C, with both cross-checks.
     if not any(isinstance(r, Exception) for r in res.values()):
@@ -261,7 +309,7 @@ def table(doc: dict, faults: dict | None = None) -> str:
     the sign-off gates, the cross-checks and, when given, the faults."""
     from . import spec
     figs_all, checks = doc["figures"], doc["checks"]
-    lines = [f"Run: {doc['run']['command']} (commit {doc['run']['commit']})",
+    lines = [f"Run: {doc['run'].get('command')} (commit {doc['run'].get('commit')})",
              f"{'row':18s} {'view':10s} {'worst':>12s}  {'limit (the specification)':26s} "
              f"{'at':30s} verdict"]
     for row in spec.ROWS:
@@ -280,8 +328,9 @@ def table(doc: dict, faults: dict | None = None) -> str:
                          f"{spec.limit_text(row):26s} {at:30s} "
                          f"{'pass' if ok else 'MISS'} ({len(figs)} figures)"
                          + "".join(f"; {n}" for n in notes))
+    lines += range_table(figs_all)
     for name, c in checks.items():
-        if not name.startswith(CROSS):
+        if not name.startswith(CROSS) and not name.startswith(INDEP) or name == crosscheck.AREA_GATE:
             lines.append(f"gate {name:12s} {'pass' if c['pass'] else 'FAIL'}  "
                          f"{c.get('detail', c.get('gds', c.get('netlist', '')))}"[:240])
     nominal = {(f["view"], f["corner"]): f["value"] for f in figs_all
@@ -297,12 +346,103 @@ def table(doc: dict, faults: dict | None = None) -> str:
                  f"{IREF_VS_EQUATION:.0%}, ratio vs 398.15/233.15 within {RATIO_VS_IDEAL:.0%}, "
                  f"IDD/Iref in {IDD_BRANCHES}): "
                  f"{'all pass' if cross and not bad else 'FAIL ' + ', '.join(bad) if bad else 'NONE RUN'}")
+    indep = {n: c for n, c in checks.items() if n.startswith(INDEP) and n != crosscheck.AREA_GATE}
+    bad = [n for n, c in indep.items() if not c["pass"]]
+    lines.append(f"independent runs (gear, maxstep T/100, reltol 1e-4, figures by .meas): "
+                 f"{len(indep)} gates: "
+                 f"{'all pass' if indep and not bad else 'FAIL ' + ', '.join(bad) if bad else 'NONE RUN'}")
+    for n, c in indep.items():
+        keys = ("max_rel_difference", "max_abs_difference", "worst_flow", "worst_independent")
+        if c["pass"] and all(k in c for k in keys):
+            lines.append(f"  {n:48s} pass  largest difference {c['max_rel_difference']:.3%} "
+                         f"({c['max_abs_difference']:.3g} {INDEP_UNITS.get(n.split()[0], '')}), "
+                         f"worst {c['worst_flow']:.5g} vs {c['worst_independent']:.5g}")
+        else:
+            lines.append(f"  {n:48s} {'pass' if c['pass'] else 'FAIL'}  {c.get('detail', '')}"[:240])
     for key, fv in (faults or {}).items():
         lines.append(f"fault {key:20s} {'caught' if fv['caught'] else 'NOT CAUGHT'} by "
                      f"{fv['check']}: {fv.get('detail', '')}"[:240])
     for e in doc["errors"]:
         lines.append(f"ERROR {e}")
     return "\n".join(lines)
+
+
+# The per-corner table: each row's least and greatest figure over the grid,
+# per view and corner (column title, row key, scale of the printed unit).
+RANGE_COLUMNS = (("Iref (nA)", "iref_27c_3v3", 1e-9), ("ratio", "ptat_ratio", 1.0),
+                 ("line (%/V)", "line_sensitivity", 1e-2), ("ripple (% p-p)", "ripple", 1e-2),
+                 ("core IDD (nA)", "supply_current", 1e-9))
+
+
+def ranges(figs) -> dict:
+    """{(row, view, corner): (least, greatest, count)} over the figures."""
+    out = {}
+    for f in figs:
+        k = (f["row"], f["view"], f["corner"])
+        v = f["value"]
+        lo, hi, n = out.get(k, (v, v, 0))
+        out[k] = (min(lo, v), max(hi, v), n + 1)
+    return out
+
+
+def range_table(figs) -> list:
+    """Lines of the per-corner table: least-greatest of each row's figures
+    over the grid (one value where there is one figure or both are equal)."""
+    rg = ranges(figs)
+    names = [c.name for c in kit.CORNERS]
+    views = ["schematic", "extracted"]
+    keys = sorted({(k[1], k[2]) for k in rg if k[2] is not None},
+                  key=lambda vc: (names.index(vc[1]) if vc[1] in names else len(names),
+                                  views.index(vc[0]) if vc[0] in views else len(views),
+                                  vc))
+    if not keys:
+        return []
+    out = ["per corner, least-greatest over the grid: | corner | view | "
+           + " | ".join(c[0] for c in RANGE_COLUMNS) + " |"]
+    for view, corner in keys:
+        cells = []
+        for _, row, scale in RANGE_COLUMNS:
+            r = rg.get((row, view, corner))
+            if r is None:
+                cells.append("-")
+                continue
+            lo, hi = f"{r[0] / scale:.4g}", f"{r[1] / scale:.4g}"
+            cells.append(lo if lo == hi else f"{lo}-{hi}")
+        out.append(f"| {corner} | {view} | " + " | ".join(cells) + " |")
+    return out
+
+
+SECTIONS = (("run", dict), ("figures", list), ("checks", dict), ("errors", list))
+
+
+def section_problems(doc) -> list:
+    """A figures.json that lacks a section, or holds one of another type."""
+    if not isinstance(doc, dict):
+        return ["not a JSON object"]
+    probs = []
+    for key, kind in SECTIONS:
+        if key not in doc:
+            probs.append(f"no {key!r} section")
+        elif not isinstance(doc[key], kind):
+            probs.append(f"{key!r} is not a {kind.__name__}")
+    return probs
+
+
+def table_problems(doc) -> list:
+    """Why an earlier run's figures.json is not a passing run: a missing or
+    empty section, an error line, a failed gate. An empty list: it passes."""
+    probs = section_problems(doc)
+    if probs:
+        return probs
+    if not doc["figures"]:
+        probs.append("no figures")
+    if not doc["checks"]:
+        probs.append("no gates ran ('checks' is empty)")
+    probs += [f"error: {e}" for e in doc["errors"]]
+    for name, c in doc["checks"].items():
+        if not (isinstance(c, dict) and c.get("pass") is True):
+            probs.append(f"gate {name} failed")
+    return probs
 
 
 def main(argv=None) -> int:
@@ -316,8 +456,12 @@ def main(argv=None) -> int:
     if a.table:
         doc = json.loads(a.table.read_text())     # a missing file fails loudly
         faults = json.loads(a.faults.read_text()) if a.faults else None
-        print(table(doc, faults))
-        return 0 if not doc["errors"] and all(c["pass"] for c in doc["checks"].values()) else 1
+        probs = table_problems(doc)
+        if not section_problems(doc):
+            print(table(doc, faults))
+        for p in probs:
+            print(f"NOT A PASSING RUN: {p}")
+        return 1 if probs else 0
     try:
         fr = run(a.out, a.jobs, command="python -m ifnano.flow " + " ".join(argv or sys.argv[1:]))
     except Exception:

@@ -1,0 +1,375 @@
+"""Independent simulation of every figure the flow reports for the PTAT core.
+
+The statement of work (the paragraph on CI) asks that each reported figure
+be compared with an independent simulation tightly enough to catch a factor
+of 2, a swapped edge or sense, and min for max. Here each needed point is
+run a second time:
+
+  * another integration method and step: gear, maxstep T/100, reltol 1e-4
+    (the bench in ifnano.bench uses ngspice's default trapezoidal rule,
+    maxstep T/20, reltol 1e-3);
+  * a deck written here, not by ifnano.bench (only the kit's .lib lines,
+    the cell's ports and the bench's starting state, its .ic values, are
+    shared: the same circuit is started from the same state);
+  * figures from ngspice's own .meas (avg and pp of i(viref), avg of
+    i(vdd)), with no waveform read in Python;
+  * the row formulas (the PTAT ratio, line sensitivity, ripple) written
+    again here, not taken from ifnano.measure.
+
+compare() holds the flow's figures against these, point by point, and the
+worst figure per row and corner over the grid by both paths. The
+tolerances (TOL) and why each is what it is are stated beside them.
+"""
+from __future__ import annotations
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import bench, kit, measure
+from .ptat_core import CELL, PORTS
+
+# The grid of the flow (the specification's): temperatures, supplies, and
+# the points each row is taken at. Written out again here on purpose.
+T_COLD, T_NOM, T_HOT = -40.0, 27.0, 125.0
+V_LO, V_NOM, V_HI = 2.0, 3.3, 3.6
+TEMPS = (T_COLD, T_NOM, T_HOT)
+SUPPLIES = (V_LO, V_NOM, V_HI)
+
+ROWS = ("iref_27c_3v3", "ptat_ratio", "line_sensitivity", "ripple", "supply_current")
+# The inventory key each row's gate builds when every corner passed.
+BUILT_KEYS = {
+    "iref_27c_3v3": "indep_iref_27c_3v3",
+    "ptat_ratio": "indep_ptat_ratio",
+    "line_sensitivity": "indep_line_sensitivity",
+    "ripple": "indep_ripple",
+    "supply_current": "indep_supply_current",
+}
+GATE_NAMES = {
+    "iref_27c_3v3": "indep_iref",
+    "ptat_ratio": "indep_ptat_ratio",
+    "line_sensitivity": "indep_line_sensitivity",
+    "ripple": "indep_ripple",
+    "supply_current": "indep_supply_current",
+}
+AREA_GATE = "indep_core_area"
+AREA_KEY = "indep_core_area"
+
+# Tolerances: (relative, absolute). A figure agrees when
+# |flow - independent| <= rel * |independent| + abs.
+# Largest differences measured between the two paths on the default design
+# (schematic view, 27 points at the three corners, December 2026): Iref
+# 0.04 %, PTAT ratio 0.12 %, line sensitivity 0.047 %/V (2.2 % of the
+# figure), ripple 0.32 %, supply current 0.11 %. Each tolerance sits
+# several times above that and far below a factor of 2. Where one row's
+# figures at one corner spread more than the tolerance over the grid
+# (ripple 8-10 %, line sensitivity 0.17-0.47 %/V), a min taken for a max
+# fails too; where they spread less (the PTAT ratio: 0.25-0.5 % over the
+# supplies; ripple or ratio between 2.0 and 3.6 V at one temperature),
+# no comparison can tell the points apart, and the tests plant such swaps
+# on synthetic figures instead.
+TOL = {
+    # A period average of a settled current: 1 %, 25 times the difference
+    # measured; the corners' Iref differ by 10 %.
+    "iref_27c_3v3": (0.01, 0.0),
+    # A quotient of two averages: 0.5 %, 4 times the difference measured;
+    # hot and cold swapped gives about 1/1.7 of the figure.
+    "ptat_ratio": (0.005, 0.0),
+    # A difference of two averages 1.6 V apart, divided by a third: its
+    # error is set by the averages' error, not by the figure's size, so the
+    # tolerance is absolute: 0.1 %/V (1e-3 per volt), twice the largest
+    # difference measured (0.047 %/V with the 1.5 ms independent runs).
+    "line_sensitivity": (0.0, 1e-3),
+    # The peak-to-peak over one period depends on where the time steps land
+    # on the clock edges: 2 %, 6 times the difference measured.
+    "ripple": (0.02, 0.0),
+    # The supply current's clock-edge spikes are sampled differently by the
+    # two steps: 1 %, 9 times the difference measured.
+    "supply_current": (0.01, 0.0),
+}
+LIMITS = {   # the specification's limits of each row, for the worst figure
+    "iref_27c_3v3": (4.0e-9, 6.0e-9),
+    "ptat_ratio": (1.55, 1.85),
+    "line_sensitivity": (None, 3e-2),
+    "ripple": (None, 2e-2),
+    "supply_current": (None, 80e-9),
+}
+
+
+@dataclass(frozen=True)
+class Settings:
+    method: str = "gear"
+    steps_per_period: int = 100     # maxstep T/100
+    reltol: float = 1e-4
+    # 1.5 ms: from the bench's starting state the core's period average is
+    # within 0.05 % of its final value after 0.5 ms at all 27 points (the
+    # bench's own 3 ms runs), and the settling check below decides it.
+    n_periods: int = 150            # run length in clock periods (1.5 ms)
+    n_avg: int = 20                 # periods averaged at the end
+    settle_gap: int = 50            # earlier window for the settling check
+    max_drift: float = 2e-3         # the two windows agree within this
+    timeout_s: float = 900.0
+
+
+@dataclass
+class PointResult:
+    point: bench.Point
+    iref: float        # A, .meas avg of i(viref) over the last n_avg periods
+    iref_prev: float   # A, the same over the window settle_gap periods earlier
+    pp: float          # A, .meas pp of i(viref) over the last period
+    idd: float         # A, -(.meas avg of i(vdd)) over the last n_avg periods
+    t_end: float       # s, the last time point ngspice reached
+
+
+def deck_text(dut_netlist: Path, pt: bench.Point, s: Settings = Settings(),
+              b: bench.BenchSettings = bench.BenchSettings()) -> str:
+    """A bench deck written independently of bench.deck_text: the same
+    circuit, clocks and starting state, another integrator and step, and
+    figures from .meas only."""
+    per = 1.0 / b.fclk
+    vdd = pt.vdd
+    high = per / 2 - b.t_gap - b.t_edge
+    tstop = s.n_periods * per
+    end0 = tstop - s.n_avg * per
+    prev1 = tstop - s.settle_gap * per
+    prev0 = prev1 - s.n_avg * per
+    step = per / s.steps_per_period
+
+    def clk(name, delay, inverted):
+        lo, hi = (vdd, 0) if inverted else (0, vdd)
+        return (f"v{name} {name} 0 PULSE({lo} {hi} {delay:.6g} {b.t_edge:.6g} "
+                f"{b.t_edge:.6g} {high:.6g} {per:.6g})")
+
+    ic = []
+    for net, v27, slope, vdd_rel in b.ic:
+        v = v27 + slope * (pt.temp_c - 27.0) + (vdd if vdd_rel else 0.0)
+        ic.append(f"v({b.dut_prefix}.{net})={v:.4g}")
+    return "\n".join([
+        f"* independent check of {CELL}: {pt.corner.name} {pt.temp_c:g} C {vdd:g} V",
+        kit.lib_lines(pt.corner).rstrip(),
+        f".include '{Path(dut_netlist).resolve()}'",
+        f".temp {pt.temp_c:g}",
+        f".options method={s.method} reltol={s.reltol:g}",
+        f"vdd vdd 0 {vdd:g}",
+        "vss vss 0 0",
+        f"viref iref 0 {b.viref:g}",
+        clk("phi1", b.t_gap, False),
+        clk("phi1b", b.t_gap, True),
+        clk("phi2", per / 2 + b.t_gap, False),
+        clk("phi2b", per / 2 + b.t_gap, True),
+        f"{b.dut_prefix} {' '.join(PORTS)} {CELL}",
+        ".ic " + " ".join(ic),
+        ".control",
+        "set num_threads=1",
+        "option numdgt=12",
+        f"tran {step:.6g} {tstop:.9g} 0 {step:.6g}",
+        f"meas tran x_iref avg i(viref) from={end0:.9g} to={tstop:.9g}",
+        f"meas tran x_prev avg i(viref) from={prev0:.9g} to={prev1:.9g}",
+        f"meas tran x_pp pp i(viref) from={tstop - per:.9g} to={tstop:.9g}",
+        f"meas tran x_vdd avg i(vdd) from={end0:.9g} to={tstop:.9g}",
+        "let x_tend = time[length(time) - 1]",
+        "print x_iref x_prev x_pp x_vdd x_tend",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_point(pt: bench.Point, log: str, s: Settings = Settings(),
+               b: bench.BenchSettings = bench.BenchSettings()) -> PointResult:
+    """The point's figures from the log; raises MeasureError when the run
+    did not reach its stop time or has not settled."""
+    get = lambda n: measure.read_meas(log, n)
+    r = PointResult(pt, get("x_iref"), get("x_prev"), get("x_pp"), -get("x_vdd"),
+                    get("x_tend"))
+    tstop = s.n_periods / b.fclk
+    # .meas clips a window to the data it has: a short run must fail here.
+    if not r.t_end >= tstop * (1 - 1e-9):
+        raise measure.MeasureError(f"{pt.tag} (independent): run stopped at "
+                                   f"{r.t_end:.4e} s before {tstop:.4e} s")
+    if not r.iref > 0:
+        raise measure.MeasureError(f"{pt.tag} (independent): Iref {r.iref:.3e} A is not positive")
+    drift = abs(r.iref - r.iref_prev) / r.iref
+    if not drift <= s.max_drift:
+        raise measure.NotSettled(f"{pt.tag} (independent): last window and the one "
+                                 f"{s.settle_gap} periods before differ by {drift:.2%}",
+                                 r.iref)
+    return r
+
+
+def run_point(dut_netlist: Path, pt: bench.Point, run_dir: Path, s: Settings = Settings(),
+              b: bench.BenchSettings = bench.BenchSettings()) -> PointResult:
+    log = bench.simulate(deck_text(dut_netlist, pt, s, b), Path(run_dir),
+                         f"{pt.tag} (independent)", s.timeout_s)
+    return read_point(pt, log, s, b)
+
+
+def run_points(dut_netlist: Path, points, root: Path, s: Settings = Settings(),
+               jobs: int = 1) -> dict:
+    """{point: PointResult or the MeasureError it raised}."""
+    def one(pt):
+        try:
+            return pt, run_point(dut_netlist, pt, Path(root) / pt.tag, s)
+        except measure.MeasureError as e:
+            return pt, e
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        return dict(ex.map(one, points))
+
+
+# ---------------------------------------------------------------- figures
+def figures(res: dict) -> dict:
+    """{row: {(corner name, temp_c, vdd): value}} from the independent runs,
+    by formulas written here. A point that failed leaves its figures out
+    (compare() then finds them missing)."""
+    got = {(p.corner.name, p.temp_c, p.vdd): r for p, r in res.items()
+           if isinstance(r, PointResult)}
+    corners = sorted({k[0] for k in got})
+    out = {row: {} for row in ROWS}
+    for c in corners:
+        nom = got.get((c, T_NOM, V_NOM))
+        if nom is not None:
+            out["iref_27c_3v3"][(c, T_NOM, V_NOM)] = nom.iref
+            out["supply_current"][(c, T_NOM, V_NOM)] = nom.idd
+        for v in SUPPLIES:
+            hot, cold = got.get((c, T_HOT, v)), got.get((c, T_COLD, v))
+            if hot is not None and cold is not None:
+                # I(125 °C) over I(-40 °C)
+                out["ptat_ratio"][(c, None, v)] = hot.iref / cold.iref
+        for t in TEMPS:
+            lo, mid, hi = (got.get((c, t, v)) for v in SUPPLIES)
+            if lo is not None and mid is not None and hi is not None:
+                slope = (hi.iref - lo.iref) / (V_HI - V_LO)    # A per volt
+                out["line_sensitivity"][(c, t, None)] = abs(slope) / mid.iref
+        for (cc, t, v), r in got.items():
+            if cc == c:
+                out["ripple"][(c, t, v)] = r.pp / r.iref
+    return out
+
+
+def worst(row: str, values) -> float:
+    """The worst figure of a row: the largest for a row with only an upper
+    limit; for a row with both limits, the one nearest a limit (or furthest
+    past one)."""
+    vals = list(values)
+    if not vals:
+        raise ValueError(f"{row}: no figure")
+    lo, hi = LIMITS[row]
+    if lo is None:
+        return max(vals)
+
+    def room(v):
+        return min(v - lo, hi - v)
+    best = vals[0]
+    for v in vals[1:]:
+        if room(v) < room(best):
+            best = v
+    return best
+
+
+def _agree(row: str, a: float, b: float) -> bool:
+    rel, ab = TOL[row]
+    if not (math.isfinite(a) and math.isfinite(b)):
+        return False
+    return abs(a - b) <= rel * abs(b) + ab
+
+
+@dataclass
+class Verdict:
+    name: str
+    row: str
+    corner: str
+    ok: bool
+    info: dict
+
+
+def compare(flow_figures: list, indep: dict, view: str = "schematic",
+            corners=tuple(c.name for c in kit.CORNERS), worst_of=None) -> list[Verdict]:
+    """One verdict per row and corner: every point of the flow's figures
+    agrees with the independent one within TOL, the same points are there
+    in both, and the worst figure of the row at that corner agrees too.
+    `worst_of(row, values)` is the flow's worst (default: ifnano.spec's)."""
+    if worst_of is None:
+        from . import spec
+        worst_of = lambda row, vals: spec.worst(spec.row(row), vals)
+    out = []
+    for row in ROWS:
+        rel, ab = TOL[row]
+        for c in corners:
+            mine = {k: v for k, v in indep.get(row, {}).items() if k[0] == c}
+            theirs = {(f["corner"], f["temp_c"], f["vdd"]): f["value"]
+                      for f in flow_figures if f["row"] == row and f["view"] == view
+                      and f["corner"] == c}
+            name = f"{GATE_NAMES[row]} {view} {c}"
+            info = {"tolerance_rel": rel, "tolerance_abs": ab, "points": len(theirs)}
+            problems = []
+            if not theirs:
+                problems.append("no figure of the flow")
+            if not mine:
+                problems.append("no independent figure")
+            for k in sorted(set(theirs) | set(mine), key=str):
+                if k not in theirs:
+                    problems.append(f"{k}: the flow has no figure")
+                elif k not in mine:
+                    problems.append(f"{k}: no independent figure")
+                elif not _agree(row, theirs[k], mine[k]):
+                    problems.append(f"{k}: flow {theirs[k]:.6g} vs independent {mine[k]:.6g}")
+            both = [k for k in theirs if k in mine]
+            if both:
+                rels = [abs(theirs[k] / mine[k] - 1) for k in both if mine[k] != 0]
+                wf, wi = worst_of(row, theirs.values()), worst(row, mine.values())
+                info.update(worst_flow=wf, worst_independent=wi,
+                            max_rel_difference=max(rels) if rels else float("inf"),
+                            max_abs_difference=max(abs(theirs[k] - mine[k]) for k in both))
+                if not _agree(row, wf, wi):
+                    problems.append(f"worst: flow {wf:.6g} vs independent {wi:.6g}")
+            info["detail"] = "; ".join(problems[:6]) if problems else (
+                f"{len(theirs)} points agree within {rel:.0%}"
+                + (f" + {ab:g}" if ab else "") + f"; worst {info['worst_flow']:.6g} "
+                f"vs {info['worst_independent']:.6g}")
+            out.append(Verdict(name, row, c, not problems, info))
+    return out
+
+
+# ---------------------------------------------------------------- core area
+def shapes_box_um(gds: Path, cell: str):
+    """The box around every shape of the cell and its subcells (a second
+    way to the cell's extent, shape by shape, not Cell.dbbox()): (left,
+    bottom, right, top) in µm."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise ValueError(f"{gds}: no cell {cell}")
+    xs, ys = [], []
+    for li in ly.layer_indexes():
+        it = kdb.RecursiveShapeIterator(ly, top, li)
+        while not it.at_end():
+            sh = it.shape()
+            if not sh.is_text():
+                b = sh.bbox().transformed(it.trans())
+                xs += [b.left, b.right]
+                ys += [b.bottom, b.top]
+            it.next()
+    if not xs:
+        raise ValueError(f"{gds}: cell {cell} holds no shape")
+    dbu = ly.dbu
+    return (min(xs) * dbu, min(ys) * dbu, max(xs) * dbu, max(ys) * dbu)
+
+
+def compare_area(area_m2: float, box_um, grid_um: float) -> tuple[bool, dict]:
+    """The flow's core area against the shape-by-shape box: equal within
+    one drawing grid on each edge, i.e. |dA| <= grid * (w + h) + grid**2."""
+    x0, y0, x1, y1 = box_um
+    w, h = x1 - x0, y1 - y0
+    a = w * h * 1e-12
+    tol = (grid_um * (w + h) + grid_um ** 2) * 1e-12
+    ok = math.isfinite(area_m2) and w > 0 and h > 0 and abs(area_m2 - a) <= tol
+    return ok, {"flow_m2": area_m2, "shapes_m2": a, "tolerance_m2": tol,
+                "box_um": [x0, y0, x1, y1],
+                "detail": f"cell box {area_m2 * 1e12:.1f} um2 vs shapes' box "
+                          f"{a * 1e12:.1f} um2 ({w:.3f} x {h:.3f} um), within one "
+                          f"{grid_um * 1e3:g} nm grid per edge" if ok else
+                          f"cell box {area_m2 * 1e12:.3f} um2 vs shapes' box {a * 1e12:.3f} um2 "
+                          f"differ by more than one {grid_um * 1e3:g} nm grid per edge"}

@@ -1,6 +1,7 @@
 """The bench deck and the run judge: clocks that never overlap, the kit's
 .lib sections, and runs that cannot give a decided figure failing."""
 import dataclasses
+import os
 import re
 import shutil
 from pathlib import Path
@@ -149,3 +150,120 @@ def test_unknown_corner_section_fails():
         kit.Corner("tt", "cap_typ")       # ihp-hdl21's name, not the kit's
     with pytest.raises(ValueError):
         kit.Corner("mos_tt", "nokit_typ")
+
+
+# ---- the run judge on the committed cases (tests/cases/bench) -----------------
+CASES = Path(__file__).resolve().parent / "cases" / "bench"
+CASE_S = dataclasses.replace(S, n_periods=10, n_avg=2, settle_gap=2)
+
+
+def case_run(tmp_path, log_name):
+    d = tmp_path / "run"
+    d.mkdir(exist_ok=True)
+    shutil.copyfile(CASES / "wave_ok.txt", d / "wave.txt")
+    return bench.measure_run(d, PT, (CASES / log_name).read_text(), CASE_S)
+
+
+def test_case_good_figures(tmp_path):
+    r = case_run(tmp_path, "log_ok.txt")
+    assert r.iref == pytest.approx(5e-9, rel=1e-12)
+    assert r.idd == pytest.approx(15e-9, rel=1e-12)
+    assert r.ripple == pytest.approx(0.01, rel=1e-9)
+
+
+@pytest.mark.parametrize("log,ok", [
+    ("log_idd_hi_inside.txt", True),    # .meas 1.0100 x Python: 0.990 % apart
+    ("log_idd_hi_past.txt", False),     # 1.0102 x: 1.0097 % apart
+    ("log_idd_lo_inside.txt", True),    # 0.9901 x: 0.990 % apart
+    ("log_idd_lo_past.txt", False),     # 0.9899 x: 1.010 % apart
+])
+def test_idd_python_vs_meas_each_side(tmp_path, log, ok):
+    """IDD from Python's trapezoid against the .meas integral, within 1 %."""
+    if ok:
+        assert case_run(tmp_path, log).idd == pytest.approx(15e-9, rel=1e-12)
+    else:
+        with pytest.raises(measure.MeasureError, match="IDD"):
+            case_run(tmp_path, log)
+
+
+# ---- a stand-in ngspice, first on PATH, for the run's failure branches --------
+def stand_in(tmp_path, monkeypatch, body: str):
+    """Put a script named ngspice first on PATH; it runs in the run folder."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir(exist_ok=True)
+    exe = bin_dir / "ngspice"
+    exe.write_text("#!/bin/sh\n" + body + "\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setenv("CASES", str(CASES))
+
+
+def copy_case(log: str, rc: int = 0) -> str:
+    return f'cp "$CASES/wave_ok.txt" wave.txt\ncat "$CASES/{log}"\nexit {rc}'
+
+
+def test_stand_in_good_run_passes(tmp_path, monkeypatch):
+    """The control: the stand-in with a clean log gives the figures, so the
+    failures below come from what each one plants."""
+    stand_in(tmp_path, monkeypatch, copy_case("log_ok.txt"))
+    r = bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", CASE_S)
+    assert r.iref == pytest.approx(5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("log,what", [
+    ("log_timestep.txt", "timestep too small"),
+    ("log_aborted.txt", "simulation(s) aborted"),
+    ("log_singular.txt", "singular matrix"),
+    ("log_stepping.txt", "stepping failed"),
+    ("log_error.txt", "error"),
+    ("log_interrupted.txt", "simulation interrupted"),
+    ("log_nosim.txt", "no simulations run"),
+])
+def test_failure_string_with_exit_0_fails(tmp_path, monkeypatch, log, what):
+    """ngspice exits 0 after these; the good figures below them are not read."""
+    stand_in(tmp_path, monkeypatch, copy_case(log))
+    with pytest.raises(measure.MeasureError, match=re.escape(f"'{what}'")):
+        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", CASE_S)
+
+
+def test_clean_logs_hold_no_failure_string():
+    assert bench.failure_in((CASES / "log_ok.txt").read_text()) is None
+    # a real good run's log (the bench's, as ngspice 45 prints it) has none
+    assert bench.failure_in("Note: No compatibility mode selected!\nInitial Transient "
+                            "Solution\nReference value :  2.65138e-04\nq_iref = 1e-13\n") is None
+
+
+def test_nonzero_exit_fails(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, copy_case("log_ok.txt", rc=1))
+    with pytest.raises(measure.MeasureError, match="exit 1"):
+        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", CASE_S)
+
+
+@pytest.mark.parametrize("body", ["sleep 30", "exec sleep 30"])
+def test_time_out_fails(tmp_path, monkeypatch, body):
+    """A run past BenchSettings.timeout_s fails, with the stand-in and any
+    child it started ended (the shell's sleep would hold the pipes open)."""
+    stand_in(tmp_path, monkeypatch, copy_case("log_ok.txt").replace("exit 0", body + "\nexit 0"))
+    s = dataclasses.replace(CASE_S, timeout_s=0.5)
+    with pytest.raises(measure.MeasureError, match="timed out"):
+        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", s)
+
+
+def test_one_point_of_several_failing_idd(tmp_path, monkeypatch):
+    """Three corners; the stand-in gives one of them an IDD integral 1.0102 x
+    Python's: that point alone fails, and the flow records it as an error."""
+    from ifnano import flow, ptat_core
+    bad = bench.Point(kit.SLOW_HIGH_C, 27.0, 3.3)
+    stand_in(tmp_path, monkeypatch,
+             f'cp "$CASES/wave_ok.txt" wave.txt\n'
+             f'if grep -q "{bad.tag}" deck.sp; then cat "$CASES/log_idd_hi_past.txt"; '
+             f'else cat "$CASES/log_ok.txt"; fi')
+    pts = [bench.Point(c, 27.0, 3.3) for c in kit.CORNERS]
+    res = bench.run_points(tmp_path / "dut.sp", pts, tmp_path / "runs", CASE_S, jobs=1)
+    failed = [p for p, r in res.items() if isinstance(r, Exception)]
+    assert failed == [bad] and "IDD" in str(res[bad])
+    fr = flow.FlowResult(tmp_path)
+    flow.figures_from_results(res, ptat_core.PtatCoreParams(), "schematic", fr)
+    assert len(fr.errors) == 1 and bad.tag in fr.errors[0] and not fr.ok
+    idd = [f for f in fr.figures if f["row"] == "supply_current"]
+    assert sorted(f["corner"] for f in idd) == sorted(c.name for c in kit.CORNERS if c != bad.corner)

@@ -63,6 +63,39 @@ def test_settled_average_limit(drift, ok):
         assert e.value.value > 5e-9
 
 
+@pytest.mark.parametrize("drift,ok", [(7.90e-3, True), (7.96e-3, False)])
+def test_settled_average_limit_falling(drift, ok):
+    # y = 1 - d t/t_end: the last window's mean is 1 - 0.875 d, the one
+    # before 1 - 0.625 d, so they differ by (d/4)/(1 - 0.875 d): 1.9887e-3
+    # for d = 7.90e-3 (inside the 2e-3 limit) and 2.0040e-3 for d = 7.96e-3
+    # (just past it). A falling average is judged as a rising one is.
+    t = np.linspace(0, 40 * T, 40 * 200 + 1)
+    y = 5e-9 * (1 - drift * t / t[-1])
+    if ok:
+        s = measure.settled_average(t, y, T, 10, 2e-3)
+        assert 1.98e-3 < s.drift <= 2e-3 and s.value < s.previous
+    else:
+        with pytest.raises(NotSettled) as e:
+            measure.settled_average(t, y, T, 10, 2e-3)
+        assert e.value.value < 5e-9
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_average_with_gap_each_direction(sign):
+    """With the earlier window 100 periods back (the bench's setting): a
+    0.15 % move over those 100 periods passes, 0.25 % fails, rising or
+    falling."""
+    n = 140
+    t = np.linspace(0, n * T, n * 50 + 1)
+    for per100, ok in ((1.5e-3, True), (2.5e-3, False)):
+        y = 5e-9 * (1 + sign * per100 * t / (100 * T))
+        if ok:
+            measure.settled_average(t, y, T, 20, 2e-3, gap_periods=100)
+        else:
+            with pytest.raises(NotSettled):
+                measure.settled_average(t, y, T, 20, 2e-3, gap_periods=100)
+
+
 def test_settled_gap_must_not_overlap():
     t, y = square()
     with pytest.raises(MeasureError):

@@ -1,0 +1,63 @@
+"""Writes the bench cases in this folder (run from the repository root:
+build/venv/bin/python tests/cases/bench/make_cases.py). Self-written inputs
+for ifnano.bench.measure_run and the stand-in ngspice of tests/test_bench.py.
+
+The bench settings they fit: BenchSettings(n_periods=10, n_avg=2,
+settle_gap=2), i.e. a 100 us run at 100 kHz, the last 2 periods averaged.
+
+wave_ok.txt: wrdata output, 20 samples per period. i(viref) is a triangle
+of 1 % peak-to-peak around 5 nA, its corners on the samples, so that the
+trapezoid rule gives exactly 5 nA over whole periods; i(vdd) is -15 nA.
+The logs print what ngspice's .meas would give over the last 2 periods
+(20 us): q_iref = 5 nA * 20 us = 1e-13 C, q_vdd = -15 nA * 20 us = -3e-13 C
+times a factor, i_pp = 0.05 nA.
+"""
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+PER, N, SPP = 10e-6, 10, 20
+
+
+def tri(k):                      # 0 at k = 0, +1 at 5, 0 at 10, -1 at 15
+    k %= SPP
+    return k / 5 if k <= 5 else (10 - k) / 5 if k <= 15 else (k - 20) / 5
+
+
+def main():
+    lines = [" time                    i(viref)                i(vdd)"]
+    for k in range(N * SPP + 1):
+        t = k * PER / SPP
+        lines.append(f" {t:.12e} {5e-9 + 2.5e-11 * tri(k):.12e} {-15e-9:.12e}")
+    (HERE / "wave_ok.txt").write_text("\n".join(lines) + "\n")
+
+    def log(q_vdd_factor=1.0, extra=""):
+        return (f"Circuit: * stand-in\n{extra}"
+                f"q_iref = 1.000000000000e-13\n"
+                f"q_vdd = {-3e-13 * q_vdd_factor:.12e}\n"
+                f"i_pp = 5.000000000000e-11\n")
+
+    # IDD: the two integrals agree within 1 % of the larger one.
+    cases = {
+        "log_ok.txt": log(),
+        "log_idd_hi_inside.txt": log(1.0100),   # 0.990 % apart
+        "log_idd_hi_past.txt": log(1.0102),     # 1.0097 % apart
+        "log_idd_lo_inside.txt": log(0.9901),   # 0.990 % apart
+        "log_idd_lo_past.txt": log(0.9899),     # 1.010 % apart
+        # What ngspice 45 printed for runs that gave no usable result
+        # (seen on this machine); the figures below them are good ones.
+        "log_timestep.txt": log(extra="doAnalyses: TRAN:  Timestep too small; time = 1e-09, "
+                                      "timestep = 1.25e-24: trouble with node \"x\"\n"
+                                      "tran simulation(s) aborted\n"),
+        "log_aborted.txt": log(extra="run simulation(s) aborted\n"),
+        "log_singular.txt": log(extra="Warning: singular matrix:  check node d\n"),
+        "log_stepping.txt": log(extra="Warning: source stepping failed\n"),
+        "log_error.txt": log(extra="Error: unknown subckt: xq a b nosuch\n"),
+        "log_interrupted.txt": log(extra="    Simulation interrupted due to error!\n"),
+        "log_nosim.txt": log(extra="no simulations run!\n"),
+    }
+    for name, text in cases.items():
+        (HERE / name).write_text(text)
+
+
+if __name__ == "__main__":
+    main()

@@ -358,18 +358,27 @@ def shapes_box_um(gds: Path, cell: str):
     return (min(xs) * dbu, min(ys) * dbu, max(xs) * dbu, max(ys) * dbu)
 
 
-def compare_area(area_m2: float, box_um, grid_um: float) -> tuple[bool, dict]:
-    """The flow's core area against the shape-by-shape box: equal within
-    one drawing grid on each edge, i.e. |dA| <= grid * (w + h) + grid**2."""
-    x0, y0, x1, y1 = box_um
+def compare_area(area_m2: float, cell_box_um, shapes_box_um, grid_um: float) -> tuple[bool, dict]:
+    """The flow's core area (from Cell.dbbox(), with that box) against the
+    box around every shape: each edge of the two boxes within one drawing
+    grid, and the flow's area the area of its own box (to 1e-9)."""
+    x0, y0, x1, y1 = shapes_box_um
     w, h = x1 - x0, y1 - y0
     a = w * h * 1e-12
-    tol = (grid_um * (w + h) + grid_um ** 2) * 1e-12
-    ok = math.isfinite(area_m2) and w > 0 and h > 0 and abs(area_m2 - a) <= tol
-    return ok, {"flow_m2": area_m2, "shapes_m2": a, "tolerance_m2": tol,
-                "box_um": [x0, y0, x1, y1],
-                "detail": f"cell box {area_m2 * 1e12:.1f} um2 vs shapes' box "
-                          f"{a * 1e12:.1f} um2 ({w:.3f} x {h:.3f} um), within one "
-                          f"{grid_um * 1e3:g} nm grid per edge" if ok else
-                          f"cell box {area_m2 * 1e12:.3f} um2 vs shapes' box {a * 1e12:.3f} um2 "
-                          f"differ by more than one {grid_um * 1e3:g} nm grid per edge"}
+    edges = [abs(p - q) for p, q in zip(cell_box_um, shapes_box_um)]
+    cw, ch = cell_box_um[2] - cell_box_um[0], cell_box_um[3] - cell_box_um[1]
+    own = cw * ch * 1e-12
+    ok = (math.isfinite(area_m2) and w > 0 and h > 0
+          and max(edges) <= grid_um * (1 + 1e-6)
+          and abs(area_m2 - own) <= 1e-9 * own)
+    info = {"flow_m2": area_m2, "shapes_m2": a, "box_um": list(shapes_box_um),
+            "cell_box_um": list(cell_box_um), "max_edge_difference_um": max(edges)}
+    if ok:
+        info["detail"] = (f"cell box {area_m2 * 1e12:.1f} um2 vs the box around every shape "
+                          f"{a * 1e12:.1f} um2 ({w:.3f} x {h:.3f} um); edges within "
+                          f"{max(edges) * 1e3:g} nm (one grid {grid_um * 1e3:g} nm)")
+    else:
+        info["detail"] = (f"cell area {area_m2 * 1e12:.3f} um2 (its box {own * 1e12:.3f} um2) vs "
+                          f"the box around every shape {a * 1e12:.3f} um2: edges differ by up "
+                          f"to {max(edges) * 1e3:g} nm (one grid {grid_um * 1e3:g} nm)")
+    return ok, info

@@ -53,7 +53,10 @@ class FlowResult:
 
     @property
     def ok(self) -> bool:
-        return not self.errors and all(c["pass"] for c in self.checks.values())
+        """No error, at least one gate and one figure, and every gate passed
+        (the same verdict as `--table` on the written figures.json)."""
+        return not table_problems({"run": {}, "figures": self.figures,
+                                   "checks": self.checks, "errors": self.errors})
 
 
 def git_commit() -> str:
@@ -152,14 +155,13 @@ def indep_gates(ind: dict, view: str, fr: FlowResult) -> None:
             fr.built.append(key)
 
 
-def core_area_gate(fr: FlowResult, gds: Path, cell: str, area: float) -> None:
+def core_area_gate(fr: FlowResult, gds: Path, cell: str, area: float, box) -> None:
     """The core area a second way: the box around every shape of the cell,
     shape by shape, against the flow's Cell.dbbox() area, within one
     drawing grid per edge."""
     try:
         grid = float(json.loads(kit.tech_rules_json().read_text())["drc_rules"]["grid"])
-        box = crosscheck.shapes_box_um(gds, cell)
-        ok, info = crosscheck.compare_area(area, box, grid)
+        ok, info = crosscheck.compare_area(area, box, crosscheck.shapes_box_um(gds, cell), grid)
     except Exception as e:  # a crash is a failed gate, never a skip
         fr.gate(crosscheck.AREA_GATE, False, detail=f"{type(e).__name__}: {e}")
         return
@@ -170,6 +172,12 @@ def core_area_gate(fr: FlowResult, gds: Path, cell: str, area: float) -> None:
 
 def cell_area_m2(gds: Path, cell: str) -> float:
     """Bounding-box area of the cell in m^2 (klayout.db)."""
+    x0, y0, x1, y1 = cell_box_um(gds, cell)
+    return (x1 - x0) * (y1 - y0) * 1e-12
+
+
+def cell_box_um(gds: Path, cell: str) -> tuple:
+    """The cell's bounding box (Cell.dbbox()) in µm: left, bottom, right, top."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -179,7 +187,7 @@ def cell_area_m2(gds: Path, cell: str) -> float:
     box = top.dbbox()
     if box.empty() or box.area() <= 0:
         raise ValueError(f"{gds}: cell {cell} is empty")
-    return box.area() * 1e-12
+    return (box.left, box.bottom, box.right, box.top)
 
 
 def layout_and_signoff(paths: dict, out: Path, fr: FlowResult) -> Path | None:
@@ -196,14 +204,15 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult) -> Path | None:
         return None
     fr.gate("layout", gds.is_file() and gds.stat().st_size > 0, gds=str(gds))
     try:
-        area = cell_area_m2(gds, cell)
+        box = cell_box_um(gds, cell)
+        area = (box[2] - box[0]) * (box[3] - box[1]) * 1e-12
         fr.figures.append({"row": "core_area", "view": "layout", "corner": None,
-                           "temp_c": None, "vdd": None, "value": area,
+                           "temp_c": None, "vdd": None, "value": area, "box_um": list(box),
                            "note": "small core only (no error amplifier, start-up, clock driver)"})
     except Exception as e:
         fr.errors.append(f"core area: {e}")
     else:
-        core_area_gate(fr, gds, cell, area)
+        core_area_gate(fr, gds, cell, area, box)
 
     passed = {
         "drc": lambda r: f"{r.details.get('markers')} errors (kit's full deck with its extra "
@@ -304,6 +313,11 @@ def write_figures(fr: FlowResult) -> Path:
     return path
 
 
+def passed(check) -> bool:
+    """A gate's record passes only with "pass": true."""
+    return isinstance(check, dict) and check.get("pass") is True
+
+
 def table(doc: dict, faults: dict | None = None) -> str:
     """Figures against the specification's limits (worst per row and view),
     the sign-off gates, the cross-checks and, when given, the faults."""
@@ -331,8 +345,8 @@ def table(doc: dict, faults: dict | None = None) -> str:
     lines += range_table(figs_all)
     for name, c in checks.items():
         if not name.startswith(CROSS) and not name.startswith(INDEP) or name == crosscheck.AREA_GATE:
-            lines.append(f"gate {name:12s} {'pass' if c['pass'] else 'FAIL'}  "
-                         f"{c.get('detail', c.get('gds', c.get('netlist', '')))}"[:240])
+            lines.append(f"gate {name:12s} {'pass' if passed(c) else 'FAIL'}  "
+                         f"{c.get('detail', c.get('gds', c.get('netlist', ''))) if isinstance(c, dict) else c}"[:240])
     nominal = {(f["view"], f["corner"]): f["value"] for f in figs_all
                if f["row"] == "iref_27c_3v3"}
     for c in kit.CORNERS:
@@ -341,24 +355,25 @@ def table(doc: dict, faults: dict | None = None) -> str:
                          f"{nominal[('extracted', c.name)] * 1e9:.3f} nA (schematic "
                          f"{nominal.get(('schematic', c.name), float('nan')) * 1e9:.3f} nA)")
     cross = {n: c for n, c in checks.items() if n.startswith(CROSS)}
-    bad = [n for n, c in cross.items() if not c["pass"]]
+    bad = [n for n, c in cross.items() if not passed(c)]
     lines.append(f"cross-checks: {len(cross)} (Iref vs equation 13 within "
                  f"{IREF_VS_EQUATION:.0%}, ratio vs 398.15/233.15 within {RATIO_VS_IDEAL:.0%}, "
                  f"IDD/Iref in {IDD_BRANCHES}): "
                  f"{'all pass' if cross and not bad else 'FAIL ' + ', '.join(bad) if bad else 'NONE RUN'}")
     indep = {n: c for n, c in checks.items() if n.startswith(INDEP) and n != crosscheck.AREA_GATE}
-    bad = [n for n, c in indep.items() if not c["pass"]]
+    bad = [n for n, c in indep.items() if not passed(c)]
     lines.append(f"independent runs (gear, maxstep T/100, reltol 1e-4, figures by .meas): "
                  f"{len(indep)} gates: "
                  f"{'all pass' if indep and not bad else 'FAIL ' + ', '.join(bad) if bad else 'NONE RUN'}")
     for n, c in indep.items():
         keys = ("max_rel_difference", "max_abs_difference", "worst_flow", "worst_independent")
-        if c["pass"] and all(k in c for k in keys):
+        if passed(c) and all(k in c for k in keys):
             lines.append(f"  {n:48s} pass  largest difference {c['max_rel_difference']:.3%} "
                          f"({c['max_abs_difference']:.3g} {INDEP_UNITS.get(n.split()[0], '')}), "
                          f"worst {c['worst_flow']:.5g} vs {c['worst_independent']:.5g}")
         else:
-            lines.append(f"  {n:48s} {'pass' if c['pass'] else 'FAIL'}  {c.get('detail', '')}"[:240])
+            lines.append(f"  {n:48s} {'pass' if passed(c) else 'FAIL'}  "
+                         f"{c.get('detail', '') if isinstance(c, dict) else c}"[:240])
     for key, fv in (faults or {}).items():
         lines.append(f"fault {key:20s} {'caught' if fv['caught'] else 'NOT CAUGHT'} by "
                      f"{fv['check']}: {fv.get('detail', '')}"[:240])
@@ -440,7 +455,7 @@ def table_problems(doc) -> list:
         probs.append("no gates ran ('checks' is empty)")
     probs += [f"error: {e}" for e in doc["errors"]]
     for name, c in doc["checks"].items():
-        if not (isinstance(c, dict) and c.get("pass") is True):
+        if not passed(c):
             probs.append(f"gate {name} failed")
     return probs
 

@@ -2,14 +2,14 @@
 
 The session fixture `flow_result` runs ifnano.flow once into build/check
 (schematic benches at the typical and both extreme corners over 2.0/3.3/3.6 V
-and -40/27/125 C, layout, DRC, LVS, ring check, extraction, and the same
-benches on the extracted netlist)."""
+and -40/27/125 C, the independent runs of the same points, layout, DRC, LVS,
+ring check, extraction, and the same benches on the extracted netlist)."""
 import json
 
 import pytest
 
 from conftest import REPO
-from ifnano import flow, kit, measure, spec, unmet
+from ifnano import crosscheck, flow, kit, measure, spec, unmet
 
 
 def figs(fr, row, view):
@@ -63,10 +63,58 @@ def test_extracted_iref_close_to_schematic(flow_result):
 
 
 def test_figures_file_is_readable_by_unmet_list(flow_result):
+    """figures.json read back by the unmet list's reader holds the run's
+    figures, in order, each with the same row, view, corner, temperature,
+    supply and value; and the same gates, built items and errors."""
     doc = json.loads((flow_result.out / "figures.json").read_text())
     parsed = unmet.parse_figures(doc, "figures.json")
-    assert parsed is not None
-    assert len(doc["figures"]) == len(flow_result.figures)
+    key = lambda f: (f["row"], f["view"], f["corner"], f["temp_c"], f["vdd"], f["value"])
+    assert [(f.row, f.view, f.corner, f.temp_c, f.vdd, f.value) for f in parsed.figures] == \
+        [key(f) for f in flow_result.figures]
+    assert doc["checks"] == json.loads(json.dumps(flow_result.checks))
+    assert doc["built"] == sorted(set(flow_result.built))
+    assert doc["errors"] == flow_result.errors == list(parsed.errors)
+    # every built item that the inventory knows is counted by the reader
+    assert parsed.built == {b for b in flow_result.built if b in spec.INVENTORY_BY_KEY}
+
+
+def test_both_views_at_the_same_27_points(flow_result):
+    """The benches ran at 3 corners x 3 temperatures x 3 supplies on the
+    schematic netlist, and the extracted netlist was re-simulated at the
+    same 27 points: one ripple figure per point and view."""
+    grid = {(p.corner.name, p.temp_c, p.vdd) for p in flow.schematic_points()}
+    assert len(grid) == 27
+    for view in ("schematic", "extracted"):
+        f = figs(flow_result, "ripple", view)
+        assert len(f) == 27, view
+        assert {(x["corner"], x["temp_c"], x["vdd"]) for x in f} == grid, view
+    runs = {view: sorted(d.name for d in (flow_result.out / sub).iterdir() if d.is_dir())
+            for view, sub in (("schematic", "sch"), ("extracted", "ext"))}
+    assert runs["schematic"] == runs["extracted"] == sorted(p.tag for p in flow.schematic_points())
+    assert "resim_extracted" in flow_result.built
+
+
+def test_independent_runs_ran_and_agree(flow_result):
+    """Every reported figure of the schematic view against the independent
+    runs (ifnano.crosscheck), one gate per row and corner, and the core
+    area a second way; each built key only with its gates passed."""
+    indep = {n: c for n, c in flow_result.checks.items() if n.startswith("indep_")}
+    names = {f"{crosscheck.GATE_NAMES[r]} schematic {c.name}"
+             for r in crosscheck.ROWS for c in kit.CORNERS} | {crosscheck.AREA_GATE}
+    assert set(indep) == names
+    assert all(c["pass"] for c in indep.values()), {n: c for n, c in indep.items() if not c["pass"]}
+    assert set(crosscheck.BUILT_KEYS.values()) | {crosscheck.AREA_KEY} <= set(flow_result.built)
+    assert len(list((flow_result.out / "indep").iterdir())) == 27
+    assert "extractor_missing_fails" not in flow_result.built
+
+
+def test_table_of_the_run_passes_and_prints_ranges(flow_result, capsys):
+    rc = flow.main(["--table", str(flow_result.out / "figures.json")])
+    out = capsys.readouterr().out
+    assert rc == 0, out
+    for c in kit.CORNERS:
+        for view in ("schematic", "extracted"):
+            assert f"| {c.name} | {view} |" in out
 
 
 def test_registry_of_met_binding_rows(flow_result):

@@ -87,24 +87,27 @@ def test_m2m1_set_to_one_is_caught(tmp_path):
     good = sim_netlist_from(REPO, tmp_path / "good.sp")
     res = run_all({"patched": net, "good": good})
     row = spec.row("iref_27c_3v3")
-    parts, caught = [], True
+    parts, caught, controls = [], True, True
     for c in kit.CORNERS:
         f, g = res[("patched", c.name)], res[("good", c.name)]
         # The same settings on the good design must give a decided, passing
         # Iref, else the difference is not the patch's alone.
         control_ok = g.error is None and spec.judge(row, g.iref)
-        ok = caught_at(f) and control_ok
-        caught &= ok
+        caught &= caught_at(f) and control_ok
+        controls &= control_ok
         if f.error:
             parts.append(f"{c.name}: undecided ({f.error})")
         else:
-            parts.append(f"{c.name}: Iref {f.iref * 1e9:.3f} nA (settled, drift "
-                         f"{f.drift:.3%}; every sample of the last 1 ms below "
-                         f"{f.peak * 1e9:.3f} nA)"
-                         + ("" if control_ok else f"; the good design's control run "
-                            f"failed: {g.error or f'{g.iref * 1e9:.3f} nA'}"))
+            parts.append(f"{c.name}: {f.iref * 1e9:.3f} nA (drift {f.drift:.3%}, peak "
+                         f"{f.peak * 1e9:.3f} nA)")
+        if not control_ok:
+            parts.append(f"{c.name}: the good design's run at the same settings "
+                         f"{'failed: ' + g.error if g.error else f'gave {g.iref * 1e9:.3f} nA'}")
     record_fault("fault_ratio_1", caught, "spec",
-                 "iref_27c_3v3 row with M2:M1 = 1, 10 ms runs from the bench's .ic: "
+                 "iref_27c_3v3 row with M2:M1 = 1 on 10 ms bench runs from the bench's .ic: "
+                 "Iref settled (last 20 periods within 0.2 % of the 20 periods 100 before; "
+                  ".meas within 0.5 %) and every sample of the last 1 ms below 4 nA; "
+                 + ("the good design passes the row at the same settings: " if controls else "")
                  + "; ".join(parts))
     assert caught, parts
 

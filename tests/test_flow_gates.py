@@ -580,3 +580,15 @@ def test_flow_result_without_gates_or_figures_is_not_ok():
     assert fr.ok
     fr.gate("lvs", False)
     assert not fr.ok
+
+
+def test_indep_grid_and_limits_are_the_specifications():
+    """crosscheck writes the grid and the rows' limits out again (its worst
+    is its own); both must be the specification's."""
+    assert crosscheck.TEMPS == spec.TEMPS_C and crosscheck.SUPPLIES == spec.SUPPLIES_V
+    for row in crosscheck.ROWS:
+        r = spec.row(row)
+        assert crosscheck.LIMITS[row] == (r.lo, r.hi), row
+        assert not r.lo_strict and not r.hi_strict, row
+    assert set(crosscheck.ROWS) == set(crosscheck.TOL) == set(crosscheck.GATE_NAMES) \
+        == set(crosscheck.BUILT_KEYS)

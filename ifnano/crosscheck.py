@@ -68,7 +68,9 @@ AREA_KEY = "indep_core_area"
 # fails too; where they spread less (the PTAT ratio: 0.25-0.5 % over the
 # supplies; ripple or ratio between 2.0 and 3.6 V at one temperature),
 # no comparison can tell the points apart, and the tests plant such swaps
-# on synthetic figures instead.
+# on synthetic figures instead. Likewise a line sensitivity taken relative
+# to I(2.0 V) instead of I(3.3 V) moves the figure by about 2.6 % (0.05 %/V),
+# inside its tolerance: these runs do not catch that.
 TOL = {
     # A period average of a settled current: 1 %, 25 times the difference
     # measured; the corners' Iref differ by 10 %.

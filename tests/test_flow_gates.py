@@ -592,3 +592,19 @@ def test_indep_grid_and_limits_are_the_specifications():
         assert not r.lo_strict and not r.hi_strict, row
     assert set(crosscheck.ROWS) == set(crosscheck.TOL) == set(crosscheck.GATE_NAMES) \
         == set(crosscheck.BUILT_KEYS)
+
+
+@pytest.mark.parametrize("name,mutant,row", [
+    ("ratio", lambda hot, cold: cold / hot, "ptat_ratio"),
+    ("ratio", lambda hot, cold: 2 * hot / cold, "ptat_ratio"),
+    ("line_sensitivity", lambda lo, hi, vlo, vhi, nom: 2 * abs(hi - lo) / nom / (vhi - vlo),
+     "line_sensitivity"),
+    ("line_sensitivity", lambda lo, hi, vlo, vhi, nom: 1.1 * abs(hi - lo) / nom / (vhi - vlo),
+     "line_sensitivity"),
+])
+def test_indep_catches_a_mutant_of_the_flows_formula(monkeypatch, name, mutant, row):
+    """A wrong formula in ifnano.measure changes the flow's figures but not
+    the independent ones (their formulas are crosscheck's own)."""
+    monkeypatch.setattr(measure, name, mutant)
+    bad = failing_v(verdicts())
+    assert bad == sorted(gate_name(row, c) for c in CORNER_NAMES)

@@ -190,7 +190,7 @@ def cell_box_um(gds: Path, cell: str) -> tuple:
     return (box.left, box.bottom, box.right, box.top)
 
 
-def layout_and_signoff(paths: dict, out: Path, fr: FlowResult) -> Path | None:
+def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path | None:
     """Layout, DRC, LVS (+ port order), ring check, extraction. Returns the
     extracted netlist, or None when a step could not run (recorded)."""
     from . import signoff, layout_ptat_core, extract
@@ -226,16 +226,24 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult) -> Path | None:
     def step(name, fn):
         try:
             r = fn()
-            fr.gate(name, r.ok, detail=passed[name](r) if r.ok else "; ".join(r.reasons))
+            # A gate that did not run to its end is undecided: a failure,
+            # recorded as such, never a pass.
+            fr.gate(name, r.ok, detail=passed[name](r) if r.ok else
+                    ("UNDECIDED: " if not r.complete else "") + "; ".join(r.reasons),
+                    failed=list(r.failed), complete=bool(r.complete))
             return r
         except Exception as e:
             fr.gate(name, False, detail=f"{type(e).__name__}: {e}")
             return None
 
     with ThreadPoolExecutor(max_workers=3) as ex:
-        f_drc = ex.submit(step, "drc", lambda: signoff.run_drc(gds, out / "drc", cell))
+        # Every gate first checks that the file holds this design: one top
+        # cell, named as the design, with the devices of its LVS netlist.
+        f_drc = ex.submit(step, "drc", lambda: signoff.run_drc(gds, out / "drc", cell,
+                                                               netlist=paths["lvs"]))
         f_lvs = ex.submit(step, "lvs", lambda: signoff.run_lvs(gds, paths["lvs"], out / "lvs", cell))
-        f_ring = ex.submit(step, "ring", lambda: signoff.check_ring(gds, cell))
+        f_ring = ex.submit(step, "ring", lambda: signoff.check_ring(gds, cell, netlist=paths["lvs"],
+                                                                    params=prm))
         f_drc.result(), f_lvs.result(), f_ring.result()
     # Inventory items this cell's layout gives, only where its gate passed.
     for gate, item in (("drc", "drc_clean"), ("lvs", "lvs_clean"), ("ring", "layout_guard_ring")):
@@ -283,7 +291,7 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
 
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_sch = ex.submit(schematic)
-        f_lay = ex.submit(layout_and_signoff, paths, out, fr) if with_layout else None
+        f_lay = ex.submit(layout_and_signoff, paths, out, fr, prm) if with_layout else None
         res, ind = f_sch.result()
         ext = f_lay.result() if f_lay else None
     figures_from_results(res, prm, "schematic", fr)
@@ -291,7 +299,7 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
     # The one bench of this block ran at the typical and both extreme
     # corners, over 2.0/3.3/3.6 V and -40/27/125 C, with both cross-checks.
     if not any(isinstance(r, Exception) for r in res.values()):
-        fr.built += ["corners_typ_extremes", "supplies", "temperatures",
+        fr.built += ["bench_steady_state", "corners_typ_extremes", "supplies", "temperatures",
                      "meas_crosscheck", "ptat_ideal_vt_check"]
 
     if with_layout and ext is not None:

@@ -96,10 +96,6 @@ LVS_MISMATCH = "Netlists don't match"
 # logging level column ("| WARNING |").
 WARNING_LINE = re.compile(r"^\s*Warning:|\|\s*WARNING\s*\|", re.MULTILINE)
 
-# Guard-ring check inputs.
-SWITCHES = ("M6", "M7", "M8", "M9")
-SWITCHED_NET = "vc"
-
 # A report written more than this many seconds before its run started is
 # another run's (file times are coarser than the clock).
 STALE_SLACK_S = 1.0
@@ -861,7 +857,7 @@ def _ring_geometry(gds: Path, cell: str, params=None) -> Result:
     return ring.check(Path(gds), cell) if params is None else ring.check(Path(gds), cell, params=params)
 
 
-def check_ring(gds: Path, cell: str = ptat_core.CELL, vc: str = SWITCHED_NET,
+def check_ring(gds: Path, cell: str = ptat_core.CELL,
                netlist: Path | None = None,
                params: ptat_core.PtatCoreParams | None = None) -> Result:
     """The design check (against `netlist`, else the device table of

@@ -15,7 +15,7 @@ CHECK = REPO / "build" / "check"
 
 
 def jobs() -> int:
-    return max(1, min(8, os.cpu_count() or 1))
+    return max(1, min(8, len(os.sched_getaffinity(0))))
 
 
 def pytest_sessionstart(session):
@@ -42,7 +42,7 @@ def patched_copy(patch: Path, dest: Path) -> Path:
     head = patch.read_text().splitlines()[:3]
     assert any("deliberate test bug" in line.lower() for line in head), \
         f"{patch.name}: first lines must say it is a deliberate test bug"
-    subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)],
+    subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(Path(patch).resolve())],
                    cwd=dest, check=True, capture_output=True, text=True)
     return dest
 

@@ -244,12 +244,15 @@ def measure_run(run_dir: Path, point: Point, log: str, s: BenchSettings) -> Resu
 
 
 def run_points(dut_netlist: Path, points, root: Path, s: BenchSettings = BenchSettings(),
-               jobs: int = 1) -> dict:
+               jobs: int = 1, run=None) -> dict:
     """Run several points, each in its own folder named after it. Returns
-    {point: Result or the exception it raised}: a failure stays visible."""
+    {point: Result or the exception it raised}: a failure stays visible.
+    `run` (default run_point) is the function that runs one point."""
+    run = run or run_point
+
     def one(pt):
         try:
-            return pt, run_point(dut_netlist, pt, Path(root) / pt.tag, s)
+            return pt, run(dut_netlist, pt, Path(root) / pt.tag, s)
         except measure.MeasureError as e:
             return pt, e
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:

@@ -23,7 +23,6 @@ tolerances (TOL) and why each is what it is are stated beside them.
 from __future__ import annotations
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -210,13 +209,7 @@ def run_point(dut_netlist: Path, pt: bench.Point, run_dir: Path, s: Settings = S
 def run_points(dut_netlist: Path, points, root: Path, s: Settings = Settings(),
                jobs: int = 1) -> dict:
     """{point: PointResult or the MeasureError it raised}."""
-    def one(pt):
-        try:
-            return pt, run_point(dut_netlist, pt, Path(root) / pt.tag, s)
-        except measure.MeasureError as e:
-            return pt, e
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        return dict(ex.map(one, points))
+    return bench.run_points(dut_netlist, points, root, s, jobs, run=run_point)
 
 
 # ---------------------------------------------------------------- figures

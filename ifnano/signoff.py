@@ -665,6 +665,22 @@ def _refused(name: str, design: Result, details: dict) -> Result:
                   {**details, "design": design.details}, design.failed, design.complete)
 
 
+def _run_runner(cmd: list[str], timeout: float) -> tuple[str, int | None]:
+    """Run a kit runner: (console output, exit code); a time-out gives no
+    exit code (rc None), which is never a pass."""
+    try:
+        proc = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
+        return proc.stdout + proc.stderr, proc.returncode
+    except subprocess.TimeoutExpired as e:
+        out = e.stdout or ""
+        err = e.stderr or ""
+        if isinstance(out, bytes):
+            out = out.decode(errors="replace")
+        if isinstance(err, bytes):
+            err = err.decode(errors="replace")
+        return f"{out}{err}\n(time-out after {timeout} s)", None
+
+
 def run_drc(gds: Path, run_dir: Path, cell: str = ptat_core.CELL, timeout: float = 1800,
             netlist: Path | None = None,
             params: ptat_core.PtatCoreParams | None = None) -> Result:
@@ -680,12 +696,7 @@ def run_drc(gds: Path, run_dir: Path, cell: str = ptat_core.CELL, timeout: float
         with _run_folder(run_dir, ("*.lyrdb", "*.log", "signoff_drc.out")):
             cmd = drc_command(gds, cell, run_dir)
             start = time.time()
-            try:
-                proc = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
-                out, rc = proc.stdout + proc.stderr, proc.returncode
-            except subprocess.TimeoutExpired as e:
-                out = f"{e.stdout or ''}{e.stderr or ''}\n(time-out after {timeout} s)"
-                rc = None
+            out, rc = _run_runner(cmd, timeout)
             (run_dir / "signoff_drc.out").write_text(f"$ {' '.join(cmd)}\n{out}")
             deck = judge_drc(out, find_full_report(run_dir, gds, cell), rc, not_before=start)
     except RunFolderBusy as e:
@@ -834,12 +845,7 @@ def run_lvs(gds: Path, netlist: Path, run_dir: Path, cell: str = ptat_core.CELL,
         with _run_folder(run_dir, ("*.log", "*.lvsdb", "*.cir", "signoff_lvs.out")):
             cmd = lvs_command(gds, netlist, cell, run_dir)
             start = time.time()
-            try:
-                proc = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
-                out, rc = proc.stdout + proc.stderr, proc.returncode
-            except subprocess.TimeoutExpired as e:
-                out = f"{e.stdout or ''}{e.stderr or ''}\n(time-out after {timeout} s)"
-                rc = None
+            out, rc = _run_runner(cmd, timeout)
             (run_dir / "signoff_lvs.out").write_text(f"$ {' '.join(cmd)}\n{out}")
             log, stale = _lvs_logs(run_dir, start)
             deck = judge_lvs(log, out, rc, stale)

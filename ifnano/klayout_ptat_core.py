@@ -25,7 +25,8 @@ Floorplan (y up):
       gaps between the MIMs and one strap along the bottom edge;
   below C1, inside one closed p+ guard ring (vss) that runs in the MIM gaps
       around C1: the vc landing (TopMetal1 -> Metal1) and the four switches
-      M8 M6 | M7 M9 with the NWell tie of M7/M9 between M7 and M9;
+      M8 M6 | M7 M9 with the NWell tie of M7/M9 right of M9; the vss strips
+      of M8 and M9 run down into the ring's bottom side;
   right of the ring, below the CA units: the vr landing, the NMOS row
       M1 M2 (gates joined by one poly bar below, sources and drains routed
       above), a p+ tap strip (vss), the PMOS row M3 M4 M5 in one NWell
@@ -324,12 +325,12 @@ class Mos:
         return stack_half(0, 1, 1, n)
 
 
-def gate_row(devs, side, keep_out=()):
+def gate_row(devs, side, keep_out=(), clear=SP):
     """One gate net: a poly bar beyond the actives' edge on `side` (-1 below,
     +1 above) joining every finger of devs, contacts on the fingers' part of
     it, Metal1 over the contacts. keep_out: x intervals of Metal1 that passes
-    the row (contacts and the Metal1 stay SP away). Returns the Metal1 box
-    (x1, y1, x2, y2) and the poly bar box."""
+    the row (contacts and the Metal1 stay `clear` away). Returns the Metal1
+    box (x1, y1, x2, y2) and the poly bar box."""
     fingers = sorted(f for d in devs for f in d.fingers)
     if side < 0:
         edge = min(d.y0 for d in devs)
@@ -349,7 +350,7 @@ def gate_row(devs, side, keep_out=()):
                 rect("GatPoly", f1, d.poly_y[1] - R["Gat_c"] / 2, f2, p2)
     poly = rect("GatPoly", fingers[0][0], p1, fingers[-1][1], p2)
     cuts = []
-    clear = SP + R["M1_c1"]
+    clear = clear + R["M1_c1"]
     for f1, f2 in fingers:
         x1, x2 = f1 + R["Cnt_d"], f2 - R["Cnt_d"]
         for k1, k2 in keep_out:
@@ -407,6 +408,10 @@ M1, M2, M3, M4, M5 = (MOS[n] for n in ("M1", "M2", "M3", "M4", "M5"))
 M6, M7, M8, M9 = (MOS[n] for n in ("M6", "M7", "M8", "M9"))
 c1v, cav = DEV["C1"]["vals"], DEV["CA"]["vals"]
 n_ca = int(cav["m"])
+for _nm, _v in (("C1", c1v), ("CA", cav)):
+    need(_v["w"] * _v["l"] <= R["Mim_g"] and min(_v["w"], _v["l"]) >= R["Mim_a"]
+         and _v["w"] * _v["l"] >= R["Mim_f"],
+         f"{_nm}: one cmim of {_v['w']} x {_v['l']} um is outside MIM.a/MIM.f/MIM.g")
 C1S = cmim_cell(c1v["w"], c1v["l"])
 CAS = cmim_cell(cav["w"], cav["l"])
 # MIM gap: bottom plates meet (MIM.c on each side), MIM.b, and TopMetal1
@@ -430,8 +435,9 @@ y_a = sn(y_land - low_hh - SP - BUS / 2)       # level of the switch links
 y_top_sw = sn(y_a - BUS / 2 - SP)              # tops of the switch actives
 
 # ---------------------------------------------------------------- switch block
-# M8 M6 | M7 tie M9, placed from the ring's inner left edge, then moved right
-# until the vc landing fits left of the vr riser under C1's top plate.
+# M8 M6 | M7 M9 tie, placed from the ring's inner left edge, then moved right
+# until the vc landing fits left of the vr riser under C1's top plate. The
+# vss strips (M8's left, M9's right) run down into the ring's bottom side.
 ring_x1 = sn(-GAP_MIM / 2 - RING_W / 2)
 ring_in_l = ring_x1 + RING_W
 
@@ -441,8 +447,8 @@ def switch_xs(x0):
     a8 = x0 + M8.left_margin
     a6 = a8 + M8.act_w + ACT_GAP
     a7 = a6 + M6.act_w + NW_SP + NW_IN
-    t1 = a7 + M7.act_w + ACT_GAP
-    a9 = t1 + TIE_W + ACT_GAP
+    a9 = a7 + M7.act_w + ACT_GAP
+    t1 = a9 + M9.act_w + M9.right_margin + TAP_CLR     # outside the thick oxide
     return a8, a6, a7, a9, (t1, t1 + TIE_W)
 
 
@@ -545,40 +551,45 @@ ring_in_r = ring_x2 - RING_W
 landing(c1tm, x_vc)                      # vc landing, under C1
 
 # S/D nets by strip: M8 [vss, vc]  M6 [vc, vr]  M7 [vr, vc]  M9 [vc, vss]
-for m in SWITCHES:
-    for i in (0, 1):
-        m.strip_to(i, y_a + BUS / 2)
+for m, i in ((M8, 1), (M6, 0), (M6, 1), (M7, 0), (M7, 1), (M9, 0)):
+    m.strip_to(i, y_a + BUS / 2)
 vc_l = rect("Metal1", M8.strips[1][0], y_a - BUS / 2, M6.strips[0][1], y_a + BUS / 2)
 vr_l = rect("Metal1", M6.strips[1][0], y_a - BUS / 2, M7.strips[0][1], y_a + BUS / 2)
 vc_r = rect("Metal1", M7.strips[1][0], y_a - BUS / 2, M9.strips[0][1], y_a + BUS / 2)
-# vss strips sideways to the ring
-rect("Metal1", ring_in_l - RING_W / 2, y_a - BUS / 2, M8.strips[0][1], y_a + BUS / 2)
-rect("Metal1", M9.strips[1][0], y_a - BUS / 2, ring_in_r + RING_W / 2, y_a + BUS / 2)
-# vc: Via1 on both vc links, Metal2 between them and up to the vc landing
+# vc: Via1 on both vc links, Metal2 over the switches and up to the vc landing
 x_vcl, x_vcr = sn((vc_l[0] + vc_l[2]) / 2), sn((vc_r[0] + vc_r[2]) / 2)
 for x in (x_vcl, x_vcr):
     stack(0, 1, x, y_a, 1, 1)
-rect("Metal2", min(x_vc - low_hw, x_vcl - via_hw), y_a - BUS / 2, x_vcr + via_hw, y_a + BUS / 2)
+rect("Metal2", min(x_vc - low_hw, x_vcl - via_hw, M8.act.left), y_a - BUS / 2, x_vcr + via_hw, y_a + BUS / 2)
 rect("Metal2", x_vc - low_hw, y_a - BUS / 2, x_vc + low_hw, y_land)
 # vr: Metal1 riser from the vr link up to y_land, Via1/Via2 to Metal3
 rect("Metal1", x_vrc - BUS / 2, y_a, x_vrc + BUS / 2, y_land)
 stack(0, 2, x_vrc, y_land, 1, 2)
 
-# NWell tie of M7/M9 between them, its vdd up to Metal3
-tie_y2 = M7.y1
-tie_y1 = min(M7.y0, tie_y2 - 2 * TIE_W)
+# NWell tie of M7/M9 right of M9, its vdd up to Metal3
+tie_y2 = M9.y1
+tie_y1 = min(M9.y0, tie_y2 - 2 * TIE_W)
+need(tie_x1 - M7.act.left <= R["LU_a"] - 2 * NW_IN, "switch PMOS too long for one NWell tie (LU.a)")
 tap_strip(tie_x1, tie_y1, tie_x2, tie_y2, False)
 x_tie, y_tie = sn((tie_x1 + tie_x2) / 2), sn((tie_y1 + tie_y2) / 2)
 stack(0, 2, x_tie, y_tie, 1, 1)
 
-# gates: contacts below each switch, a Metal1 column down to a Via1
-grows = {m.name: gate_row([m], -1) for m in SWITCHES}
+# gates: contacts below each switch, a Metal1 column down to a Via1; on M8
+# and M9 both keep clear of the vss strip that runs down beside them
+M1_SP = max(R["M1_b"], R["M1_e"])
+VSS_STRIP = {"M8": 0, "M9": 1}
+grows = {m.name: gate_row([m], -1, keep_out=[m.strips[VSS_STRIP[m.name]]] if m.name in VSS_STRIP else (),
+                          clear=M1_SP) for m in SWITCHES}
 gbars = {n: g[0] for n, g in grows.items()}
 y_gvia = sn(min(b[1] for b in gbars.values()) - via_hh)
 gate_x = {}
 for m in SWITCHES:
     b = gbars[m.name]
-    xc = sn((b[0] + b[2]) / 2)
+    xc = (b[0] + b[2]) / 2
+    if m.name in VSS_STRIP:
+        v1, v2 = m.strips[VSS_STRIP[m.name]]
+        xc = up(max(xc, v2 + M1_SP + via_hw)) if v2 < xc else dn(min(xc, v1 - M1_SP - via_hw))
+    xc = sn(xc)
     gate_x[m.name] = xc
     rect("Metal1", min(b[0], xc - via_hw), y_gvia, max(b[2], xc + via_hw), b[3])
     stack(0, 1, xc, y_gvia, 1, 1)
@@ -609,6 +620,8 @@ def ring(x1, y1, x2, y2, w):
 
 ring(ring_x1, ring_y1, ring_x2, ring_y2, RING_W)
 label("Metal1", "vss", ring_x1 + RING_W / 2, (ring_y1 + ring_y2) / 2)
+for m, i in VSS_STRIP.items():
+    MOS[m].strip_to(i, ring_y1 + RING_W / 2)
 
 # bottom plates (Metal5, vss) down to the ring's right side, in the gap
 # between C1's column and the next (the column strap is there)

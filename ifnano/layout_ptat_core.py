@@ -59,6 +59,13 @@ def layout_config(params_json: Path, out_gds: Path) -> dict:
     }
 
 
+def _text(out) -> str:
+    """Captured output of a timed-out run (bytes, text or None)."""
+    if out is None:
+        return ""
+    return out.decode(errors="replace") if isinstance(out, bytes) else out
+
+
 def build_layout(params_json: Path, out_gds: Path, script: Path = SCRIPT,
                  timeout: float = 300) -> Path:
     """Write the GDS of ptat_core from the parameter object; returns out_gds."""
@@ -74,19 +81,44 @@ def build_layout(params_json: Path, out_gds: Path, script: Path = SCRIPT,
     cmd = [exe, "-zz", "-rd", f"cfg={cfg_path}", "-r", str(script)]
     # The kit's PCell library writes preprocessed modules to the temp folder
     # under fixed names: a private TMPDIR keeps parallel runs apart.
+    log = out_gds.with_suffix(".layout.log")
     with tempfile.TemporaryDirectory(prefix="klayout_") as tmp:
         env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), TMPDIR=tmp)
-        proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
-    log = out_gds.with_suffix(".layout.log")
+        try:
+            proc = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as exc:
+            log.write_text(f"$ {' '.join(cmd)}\n--- timed out after {timeout:g} s\n"
+                           f"--- stdout\n{_text(exc.stdout)}\n--- stderr\n{_text(exc.stderr)}")
+            raise LayoutError(f"layout timed out after {timeout:g} s, see {log}") from None
+        except OSError as exc:
+            raise LayoutError(f"{exe} could not start: {exc}") from None
     log.write_text(f"$ {' '.join(cmd)}\n--- stdout\n{proc.stdout}\n--- stderr\n{proc.stderr}")
-    # Judge by the output as well as the exit code: the script ends by
-    # printing "wrote <gds>", and KLayout reports a script exception as ERROR.
-    done = f"wrote {out_gds.resolve()}"
-    if proc.returncode != 0 or "ERROR:" in proc.stderr or done not in proc.stdout \
-            or not out_gds.is_file() or out_gds.stat().st_size == 0:
-        raise LayoutError(f"layout failed (exit {proc.returncode}), see {log}:\n"
+    reasons = judge_run(proc.returncode, proc.stdout, proc.stderr, out_gds)
+    if reasons:
+        raise LayoutError(f"layout failed: {'; '.join(reasons)}; see {log}:\n"
                           f"{proc.stdout[-2000:]}\n{proc.stderr[-2000:]}")
     return out_gds
+
+
+def judge_run(returncode, stdout: str, stderr: str, out_gds: Path) -> list[str]:
+    """Why a KLayout run did not write the layout ([] when it did).
+
+    Judged by the output as well as the exit code: the script ends by
+    printing the line "wrote <gds> ...", KLayout reports a script exception
+    as ERROR, and the GDS must exist and not be empty."""
+    reasons = []
+    if returncode != 0:
+        reasons.append(f"exit code {returncode}")
+    if "ERROR:" in (stderr or ""):
+        reasons.append("ERROR: in stderr")
+    done = f"wrote {Path(out_gds).resolve()}"
+    if not any(line == done or line.startswith(done + " ") for line in (stdout or "").splitlines()):
+        reasons.append(f"no line '{done}' in stdout")
+    if not Path(out_gds).is_file():
+        reasons.append(f"no GDS at {out_gds}")
+    elif Path(out_gds).stat().st_size == 0:
+        reasons.append(f"empty GDS at {out_gds}")
+    return reasons
 
 
 def main(argv=None) -> int:

@@ -1,0 +1,306 @@
+"""The layout generator at sizes other than the default (issue 5, item 18).
+
+Each case in tests/cases/params/*.json is a parameter file for
+`python -m ifnano.ptat_core --params` (keys of PtatCoreParams), plus:
+  about     what the set exercises
+  extract   true: kpex (ifnano.extract) runs on it as well
+  refused   the generator must refuse the set: build_layout raises
+            LayoutError whose text names this kit rule (a size that no
+            layout of this cell can draw clean)
+For every other set the layout is built from the parameter object, and the
+LVS netlist is written from the same object; the cell must then pass the
+kit's DRC deck with zero markers, match in LVS (and the port order), and
+pass the guard-ring checks (signoff.check_ring and the connectivity check
+ifnano.ring.check). Where extraction runs, it must keep every device on the
+nets the device table names and give only positive capacitances (the
+parser refuses a non-positive one).
+
+The case list itself is checked: it must hold the default, the issue's set,
+smaller and larger devices, the kit's minimum lengths (found from the
+validator: the value passes and one grid less is refused), other values of
+p, of the CA unit count and of C1 against CA.
+
+All sets run in parallel in a module fixture (at most 4 workers), each in
+its own folder under build/check/layout_params/<case>/; a table of the
+results and cell areas is written to build/check/layout_params/summary.json.
+"""
+from __future__ import annotations
+
+import dataclasses
+import json
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from conftest import REPO, jobs
+from ifnano import extract, kit, ptat_core, ring, signoff
+from ifnano.layout_ptat_core import LayoutError, build_layout
+
+CASES = REPO / "tests" / "cases" / "params"
+RUNS = REPO / "build" / "check" / "layout_params"
+META = {"about", "extract", "refused"}
+FIELDS = {f.name for f in dataclasses.fields(ptat_core.PtatCoreParams)}
+ALL = {p.stem: json.loads(p.read_text()) for p in sorted(CASES.glob("*.json"))}
+BUILT = sorted(n for n, c in ALL.items() if "refused" not in c)
+REFUSED = sorted(n for n, c in ALL.items() if "refused" in c)
+EXTRACTED = sorted(n for n in BUILT if ALL[n].get("extract"))
+GRID = json.loads(kit.tech_rules_json().read_text())["drc_rules"]["grid"]    # um
+# Issue 5, item 18: "p = 4, M1 3/6 um, PMOS 4/12 um, C1 one 30 um cmim, CA 3 x 20 um".
+ISSUE_SET = dict(p=4, wn=3.0, ln=6.0, wp=4.0, lp=12.0, c1_side=30.0, ca_side=20.0, ca_units=3)
+DEVICE_SIZES = ("wn", "ln", "wp", "lp", "wsn", "lsn", "wsp", "lsp")
+LENGTHS = ("ln", "lsn", "lp", "lsp")
+
+
+def params_of(name: str) -> ptat_core.PtatCoreParams:
+    return ptat_core.params_from_dict({k: v for k, v in ALL[name].items() if k not in META})
+
+
+def shapes_of(gds: Path):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly
+
+
+def cell_area(gds: Path) -> float:
+    box = shapes_of(gds).top_cell().dbbox()
+    return box.width() * box.height()
+
+
+def one_set(name: str) -> dict:
+    """Build one set and run every check on it; a failed step is a result."""
+    d = RUNS / name
+    d.mkdir(parents=True)
+    out: dict = {"name": name}
+    params, cdl = d / "params.json", d / "ptat_core.cdl"
+    proc = subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--params", str(CASES / f"{name}.json"),
+                           "--lvs", str(cdl), "--params-json", str(params)],
+                          cwd=REPO, capture_output=True, text=True, timeout=300)
+    if proc.returncode != 0:
+        out["build"] = f"ptat_core exited {proc.returncode}: {proc.stderr[-2000:]}"
+        return out
+    try:
+        gds = build_layout(params, d / "ptat_core.gds")
+    except LayoutError as exc:
+        out["build"] = exc
+        return out
+    if "refused" in ALL[name]:
+        out["build"] = "built, but the set should have been refused"
+        return out
+    out.update(gds=gds, cdl=cdl, area_um2=cell_area(gds))
+    out["drc"] = signoff.run_drc(gds, d / "drc")
+    out["lvs"] = signoff.run_lvs(gds, cdl, d / "lvs")
+    out["ring"] = signoff.check_ring(gds)
+    out["ring_conn"] = ring.check(gds)
+    if ALL[name].get("extract"):
+        try:
+            expect = extract.expected_from_lvs_netlist(cdl.read_text(), ptat_core.CELL)
+            out["pex"] = extract.run_extraction(gds, ptat_core.CELL, d / "pex", ptat_core.PORTS,
+                                                expect_devices=expect,
+                                                internal=ptat_core.LABELLED_NETS)
+        except extract.ExtractError as exc:
+            out["pex"] = exc
+    return out
+
+
+def refused_set(name: str) -> dict:
+    d = RUNS / name
+    d.mkdir(parents=True)
+    params = d / "params.json"
+    subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--params", str(CASES / f"{name}.json"),
+                    "--params-json", str(params)], cwd=REPO, check=True, timeout=300)
+    try:
+        gds = build_layout(params, d / "ptat_core.gds")
+    except LayoutError as exc:
+        return {"name": name, "build": exc}
+    return {"name": name, "gds": gds}
+
+
+def summary_row(r: dict) -> dict:
+    row = {"case": r["name"], "area_um2": round(r.get("area_um2", 0.0), 1)}
+    if "build" in r:
+        row["build"] = str(r["build"]).splitlines()[0]
+    for key in ("drc", "lvs", "ring", "ring_conn"):
+        if key in r:
+            row[key] = "pass" if r[key].ok else "FAIL: " + "; ".join(r[key].reasons)
+    if "drc" in r:
+        row["drc_markers"] = r["drc"].details.get("markers")
+    if "pex" in r:
+        pex = r["pex"]
+        row["extraction"] = (f"FAIL: {pex}" if isinstance(pex, Exception) else
+                             f"{sum(pex.summary.devices.values())} devices, {pex.summary.n_caps} caps")
+    return row
+
+
+@pytest.fixture(scope="module")
+def runs():
+    if RUNS.exists():
+        shutil.rmtree(RUNS)
+    RUNS.mkdir(parents=True)
+    with ThreadPoolExecutor(max(1, min(4, jobs()))) as pool:
+        futs = {n: pool.submit(one_set, n) for n in BUILT}
+        futs.update({n: pool.submit(refused_set, n) for n in REFUSED})
+        res = {n: f.result() for n, f in futs.items()}
+    (RUNS / "summary.json").write_text(json.dumps([summary_row(res[n]) for n in sorted(res)], indent=1) + "\n")
+    return res
+
+
+def built(runs, name):
+    r = runs[name]
+    assert "build" not in r, f"{name}: layout not built: {r['build']}"
+    return r
+
+
+# ---------------------------------------------------------------- the case list
+@pytest.mark.parametrize("name", sorted(ALL))
+def test_case_names_only_known_keys(name):
+    """A misspelt key would be dropped by params_from_dict and the set would
+    silently be the default design."""
+    unknown = set(ALL[name]) - FIELDS - META
+    assert not unknown, f"{name}: unknown keys {sorted(unknown)}"
+    assert ALL[name].get("about"), f"{name}: says nothing about what it exercises"
+    prm = params_of(name)
+    if name != "default":
+        assert prm != ptat_core.PtatCoreParams(), f"{name}: equals the default design"
+
+
+def test_cases_hold_the_default_and_the_issue_set():
+    assert params_of("default") == ptat_core.PtatCoreParams()
+    issue = [n for n in BUILT if params_of(n) == ptat_core.PtatCoreParams(**ISSUE_SET)]
+    assert issue, "no case holds the set of issue 5, item 18"
+    assert all(ALL[n].get("extract") for n in issue), "extraction must run on the issue's set"
+
+
+def test_cases_span_smaller_and_larger_devices():
+    base = ptat_core.PtatCoreParams()
+    sets = [params_of(n) for n in BUILT]
+    smaller = [s for s in sets if all(getattr(s, f) < getattr(base, f) for f in DEVICE_SIZES)]
+    larger = [s for s in sets if all(getattr(s, f) > getattr(base, f) for f in DEVICE_SIZES)]
+    assert smaller, "no set with every device smaller than the default"
+    assert larger, "no set with larger devices than the default"
+
+
+def test_cases_hold_the_kits_minimum_lengths():
+    """Some set draws every length at the shortest value the validator
+    accepts: the value passes, one grid less is refused."""
+    base = ptat_core.PtatCoreParams()
+    at_min = [n for n in BUILT if all(_is_minimum(base, f, getattr(params_of(n), f)) for f in LENGTHS)]
+    assert at_min, "no set draws every length at the kit's minimum"
+
+
+def _accepted(base, field, value) -> bool:
+    try:
+        dataclasses.replace(base, **{field: value})
+    except ValueError:
+        return False
+    return True
+
+
+def _is_minimum(base, field, value) -> bool:
+    return _accepted(base, field, value) and not _accepted(base, field, round(value - GRID, 6))
+
+
+def test_cases_vary_p_caps_and_units():
+    sets = [params_of(n) for n in BUILT]
+    assert len({s.p for s in sets}) >= 4, "fewer than four values of p"
+    assert len({s.ca_units for s in sets}) >= 4, "fewer than four CA unit counts"
+    assert any(s.ca_units == 1 for s in sets), "no set with one CA unit (one row of caps)"
+    assert any(s.c1_side > s.ca_side for s in sets), "no set with C1 larger than a CA unit"
+    assert any(s.c1_side < s.ca_side for s in sets), "no set with C1 smaller than a CA unit"
+
+
+# ---------------------------------------------------------------- each built set
+@pytest.mark.parametrize("name", BUILT)
+def test_layout_is_one_cell_with_the_devices_and_labels(runs, name):
+    r = built(runs, name)
+    ly = shapes_of(r["gds"])
+    tops = ly.top_cells()
+    assert [c.name for c in tops] == [ptat_core.CELL]
+    top = tops[0]
+    prm = params_of(name)
+    pcells = Counter(inst.cell.name.split("$")[0] for inst in top.each_inst())
+    assert pcells == {kit.PCELL_NMOS: 5, kit.PCELL_PMOS: 4, kit.PCELL_CMIM: 1 + prm.ca_units}, pcells
+    found: dict[str, list] = {}
+    for layer_name, (layer, dt) in kit.LABEL_LAYERS.items():
+        li = ly.find_layer(layer, dt)
+        if li is None:
+            continue
+        for sh in top.shapes(li).each():
+            if sh.is_text():
+                found.setdefault(sh.text_string, []).append(layer_name)
+    for net in ptat_core.PORTS + ptat_core.LABELLED_NETS:
+        assert net in found, f"no label for {net}"
+    assert found["vc"] == ["TopMetal1"]
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_drc_clean(runs, name):
+    res = built(runs, name)["drc"]
+    assert res.ok, str(res)
+    assert res.details["markers"] == 0
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_lvs_match(runs, name):
+    res = built(runs, name)["lvs"]
+    assert res.ok and res.details["deck_match"] and res.details["ports_ok"], str(res)
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_guard_ring(runs, name):
+    r = built(runs, name)
+    assert r["ring"].ok, str(r["ring"])
+    conn = r["ring_conn"]
+    assert conn.ok and conn.complete and not conn.failed, str(conn)
+    assert conn.details["gates_inside"] == 4
+
+
+@pytest.mark.parametrize("name", EXTRACTED)
+def test_extraction_keeps_devices_and_positive_caps(runs, name):
+    r = built(runs, name)
+    res = r["pex"]
+    assert not isinstance(res, Exception), str(res)
+    assert res.summary.devices == extract.expected_from_lvs_netlist(r["cdl"].read_text(), ptat_core.CELL)
+    subckts = extract.parse_netlist(res.netlist.read_text())
+    caps = [c[3] for s in subckts.values() for c in s.caps]
+    assert caps and min(caps) > 0
+    # every net carries a label, so each extracted device must sit on the
+    # nets the device table names (kpex writes one line per finger/copy)
+    want: Counter = Counter()
+    for _, kind, nets, vals in ptat_core.devices(params_of(name)):
+        n = int(vals.get("ng", 1)) * int(vals.get("m", 1))
+        if "g" in nets:
+            key = (kind, frozenset((nets["d"], nets["s"])), nets["g"], nets["b"])
+        else:
+            key = (kind, nets["p"], nets["n"])
+        want[key] += n
+    got: Counter = Counter()
+    for dev in subckts[ptat_core.CELL.lower()].devices:
+        nodes = [x.lower() for x in dev.nodes]
+        if dev.model in (kit.NMOS, kit.PMOS):
+            d, g, s, b = nodes
+            got[(dev.model, frozenset((d, s)), g, "vss" if b == extract.KPEX_SUBSTRATE else b)] += 1
+        elif dev.model == kit.CMIM:
+            got[(dev.model, *nodes)] += 1
+    assert got == want
+
+
+@pytest.mark.parametrize("name", REFUSED)
+def test_refused_sets_name_the_rule(runs, name):
+    r = runs[name]
+    assert "build" in r and isinstance(r["build"], LayoutError), \
+        f"{name}: the generator drew a layout it should have refused"
+    assert ALL[name]["refused"] in str(r["build"]), str(r["build"])
+
+
+def test_summary_lists_every_set(runs):
+    rows = json.loads((RUNS / "summary.json").read_text())
+    assert sorted(row["case"] for row in rows) == sorted(ALL)
+    for row in rows:
+        if row["case"] in BUILT:
+            assert row["area_um2"] > 0 and row["drc_markers"] == 0, row

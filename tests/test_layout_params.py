@@ -68,7 +68,8 @@ def shapes_of(gds: Path):
 
 
 def cell_area(gds: Path) -> float:
-    box = shapes_of(gds).top_cell().dbbox()
+    ly = shapes_of(gds)
+    box = ly.top_cell().dbbox()
     return box.width() * box.height()
 
 
@@ -224,7 +225,12 @@ def test_layout_is_one_cell_with_the_devices_and_labels(runs, name):
     top = tops[0]
     prm = params_of(name)
     pcells = Counter(inst.cell.name.split("$")[0] for inst in top.each_inst())
-    assert pcells == {kit.PCELL_NMOS: 5, kit.PCELL_PMOS: 4, kit.PCELL_CMIM: 1 + prm.ca_units}, pcells
+    pcell_of = {kit.NMOS: kit.PCELL_NMOS, kit.PMOS: kit.PCELL_PMOS, kit.CMIM: kit.PCELL_CMIM}
+    want: Counter = Counter()
+    for _, kind, _, vals in ptat_core.devices(prm):
+        # one PCell per MOS (fingers inside it), one cmim per unit
+        want[pcell_of[kind]] += int(vals["m"])
+    assert pcells == want, pcells
     found: dict[str, list] = {}
     for layer_name, (layer, dt) in kit.LABEL_LAYERS.items():
         li = ly.find_layer(layer, dt)

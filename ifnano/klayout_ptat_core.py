@@ -673,22 +673,31 @@ M1.strip_to(1, nb[1])
 tgo_n = rect("ThickGateOx", min(M1.bbox.left, M2.bbox.left), min(M1.bbox.bottom, M2.bbox.bottom, npoly[1] - R["TGO_c"]),
              max(M1.bbox.right, M2.bbox.right), max(M1.bbox.top, M2.bbox.top))
 
-# PMOS row: M3 M4 M5, placed so that M3's drain (ng) can land on the NMOS
-# gate bar clear of M1's source strip
-x_ng0 = M3._m1[1].left - M3._act.left + (M3._m1[1].width()) / 2   # M3 drain x from its active left
-p_left = x_core + M3.left_margin
-p_left = up(max(p_left, M1.strips[0][1] + SP + via2_hw - x_ng0))
-
 # p+ tap strip (vss) below the NMOS row, linked to the ring by Metal1
 pt_y2 = dn(min(tgo_n[1] - TAP_CLR, nb[1] - SP))
 pt_y1 = sn(pt_y2 - TAP_W)
 nw_top = dn(pt_y1 - NW_SP)
-# PMOS actives: the gate row above them, the n+ tap strip below; a second n+
-# tap strip above the gate row when the row is too tall for LU.a
-h_p = max(M3.act_h, M4.act_h, M5.act_h)
-tgo_top_ext = max(M3.top_margin, M4.top_margin, M5.top_margin, GC_P1 + R["TGO_c"])
-tgo_bot_ext = max(M3.bottom_margin, M4.bottom_margin, M5.bottom_margin)
-top_tap = h_p + tgo_bot_ext + TAP_CLR > R["LU_a"] - 2 * NW_IN
+# PMOS row M3 M4 M5: the gate row above the actives, the n+ tap strip (vdd)
+# below. The latch-up rule LU.a bounds the distance from the P+ active to an
+# NWell tie: a row too tall for the strip below gets a second strip above
+# the gate row; one too tall for both gets n+ tie columns beside each device.
+PM = (M3, M4, M5)
+h_p = max(m.act_h for m in PM)
+tgo_top_ext = max(max(m.top_margin for m in PM), GC_P1 + R["TGO_c"])
+tgo_bot_ext = max(m.bottom_margin for m in PM)
+LU = R["LU_a"] - 2 * NW_IN               # LU.a with a margin
+top_tap = h_p + tgo_bot_ext + TAP_CLR > LU
+span_v = h_p + max(TAP_CLR + tgo_top_ext, SP + GC_M1) + tgo_bot_ext + TAP_CLR   # between two strips
+cols = top_tap and span_v / 2 > LU
+if cols:
+    need(max(m.act_w for m in PM) / 2 + ACT_GAP <= LU, "PMOS too large for n+ tie columns (LU.a)")
+gap_p = sn(2 * ACT_GAP + TAP_W) if cols else ROW_GAP
+col_room = ACT_GAP + TAP_W + max(R["TGO_a"], NW_TIE) if cols else 0.0
+# M3 placed so that its drain (ng) can land on the NMOS gate bar clear of
+# M1's source strip
+x_ng0 = M3._m1[1].left - M3._act.left + (M3._m1[1].width()) / 2   # M3 drain x from its active left
+p_left = x_core + max(M3.left_margin, col_room)
+p_left = up(max(p_left, M1.strips[0][1] + SP + via2_hw - x_ng0))
 if top_tap:
     tt_y2 = dn(nw_top - NW_TIE)
     tt_y1 = sn(tt_y2 - TAP_W)
@@ -698,34 +707,44 @@ else:
 y_p1 = dn(min(limit_tap - TAP_CLR - tgo_top_ext, limit_tap - SP - GC_M1,
               nw_top - max(NW_IN, GC_P1 + GRID)))
 M3.place(p_left, y_p1)
-M4.place(M3.act.right + ROW_GAP, y_p1)
-M5.place(M4.act.right + ROW_GAP, y_p1)
-PM = (M3, M4, M5)
+M4.place(M3.act.right + gap_p, y_p1)
+M5.place(M4.act.right + gap_p, y_p1)
 pb, ppoly = gate_row(list(PM), +1)
 pb_y = sn((pb[1] + pb[3]) / 2)
 M4.strip_to(1, pb[3])                     # M4 diode: drain to the pg bar
-tgo_p = rect("ThickGateOx", min(m.bbox.left for m in PM), min(m.bbox.bottom for m in PM),
-             max(m.bbox.right for m in PM), max(max(m.bbox.top for m in PM), ppoly[3] + R["TGO_c"]))
+# n+ tie columns (if any): left of M3, between the devices, right of M5
+col_x = []
+if cols:
+    col_x = [(M3.act.left - ACT_GAP - TAP_W, M3.act.left - ACT_GAP)]
+    col_x += [(m.act.right + ACT_GAP, m.act.right + ACT_GAP + TAP_W) for m in PM]
+tgo_p = rect("ThickGateOx", min([m.bbox.left for m in PM] + [c[0] - R["TGO_a"] for c in col_x]),
+             min(m.bbox.bottom for m in PM),
+             max([m.bbox.right for m in PM] + [c[1] + R["TGO_a"] for c in col_x]),
+             max(max(m.bbox.top for m in PM), ppoly[3] + R["TGO_c"]))
 need(tgo_p[3] <= limit_tap - TAP_CLR + 1e-9, "PMOS row meets the tap above it")
-# n+ tap strip (vdd) below the row; sources down to it
 nt_y2 = dn(tgo_p[1] - TAP_CLR)
 nt_y1 = sn(nt_y2 - TAP_W)
 row_x2 = max(M5.bbox.right, M2.bbox.right)
-x_link = sn(M5.bbox.right + SP)           # vdd link between the n+ taps (if two)
+# vdd link between the two n+ strips (if two): the right column, or a Metal1
+# bar right of M5
+x_link = col_x[-1][0] if cols else sn(M5.bbox.right + SP)
+nt_x1 = col_x[0][0] if cols else M3.act.left
 nt_x2 = x_link + TAP_W if top_tap else M5.act.right
-tap_strip(M3.act.left, nt_y1, nt_x2, nt_y2, False)
+tap_strip(nt_x1, nt_y1, nt_x2, nt_y2, False)
 rect("Metal1", x_vdd - vdd_hw, nt_y1, nt_x2, nt_y2)
 for m in PM:
     m.strip_to(0, nt_y1 + TAP_W / 2)
-nw_y2 = nw_top
+for c1x, c2x in col_x:
+    tap_strip(c1x, M3.y0, c2x, M3.y1, False)
+    rect("Metal1", c1x, nt_y1, c2x, M3.y1)
 if top_tap:
-    tap_strip(M3.act.left, tt_y1, nt_x2, tt_y2, False)
+    tap_strip(nt_x1, tt_y1, nt_x2, tt_y2, False)
     rect("Metal1", x_link, nt_y1, x_link + TAP_W, tt_y2)
-    need((tt_y1 - nt_y2) / 2 <= R["LU_a"] - 2 * NW_IN,
-         "PMOS row too tall for two n+ tap strips (LU.a)")
-rect("NWell", M3.bbox.left, nt_y1 - NW_TIE, max(M5.bbox.right, nt_x2 + NW_TIE), nw_y2)
-need(M3.bbox.left >= ring_x2 + NW_SP - 1e-9, "NWell of the PMOS row meets the ring")
-label("Metal1", "vdd", (M3.act.left + nt_x2) / 2, (nt_y1 + nt_y2) / 2)
+    need(cols or (tt_y1 - nt_y2) / 2 <= LU, "PMOS row too tall for two n+ tap strips (LU.a)")
+nw_x1 = min(M3.bbox.left, nt_x1 - NW_TIE)
+rect("NWell", nw_x1, nt_y1 - NW_TIE, max(M5.bbox.right, nt_x2 + NW_TIE), nw_top)
+need(nw_x1 >= ring_x2 + NW_SP - 1e-9, "NWell of the PMOS row meets the ring")
+label("Metal1", "vdd", (nt_x1 + nt_x2) / 2, (nt_y1 + nt_y2) / 2)
 
 # p+ tap strip: spans both rows; Metal1 link to the ring's right side
 pt_x2 = max(M2.act.right, M5.act.right)

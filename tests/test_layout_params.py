@@ -90,9 +90,6 @@ def one_set(name: str) -> dict:
     except LayoutError as exc:
         out["build"] = exc
         return out
-    if "refused" in ALL[name]:
-        out["build"] = "built, but the set should have been refused"
-        return out
     out.update(gds=gds, cdl=cdl, area_um2=cell_area(gds))
     out["drc"] = signoff.run_drc(gds, d / "drc")
     out["lvs"] = signoff.run_lvs(gds, cdl, d / "lvs")
@@ -125,7 +122,8 @@ def refused_set(name: str) -> dict:
 def summary_row(r: dict) -> dict:
     row = {"case": r["name"], "area_um2": round(r.get("area_um2", 0.0), 1)}
     if "build" in r:
-        row["build"] = str(r["build"]).splitlines()[0]
+        lines = str(r["build"]).splitlines()
+        row["build"] = next((ln.strip() for ln in lines if "cannot be drawn" in ln), lines[0])
     for key in ("drc", "lvs", "ring", "ring_conn"):
         if key in r:
             row[key] = "pass" if r[key].ok else "FAIL: " + "; ".join(r[key].reasons)
@@ -301,7 +299,9 @@ def test_refused_sets_name_the_rule(runs, name):
     r = runs[name]
     assert "build" in r and isinstance(r["build"], LayoutError), \
         f"{name}: the generator drew a layout it should have refused"
-    assert ALL[name]["refused"] in str(r["build"]), str(r["build"])
+    # the generator's own refusal (not a crash elsewhere), naming the rule
+    reason = [ln for ln in str(r["build"]).splitlines() if "layout cannot be drawn for these sizes" in ln]
+    assert reason and ALL[name]["refused"] in reason[0], str(r["build"])
 
 
 def test_summary_lists_every_set(runs):

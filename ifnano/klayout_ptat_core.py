@@ -38,8 +38,10 @@ tap strips) are drawn here as plain Activ/pSD/Cont/Metal1: the kit's
 ptap1/ntap1 PCells carry the "sub!"/"well" recognition texts, and the LVS
 deck extracts those as ptap1/ntap1 devices that the netlist does not have.
 The MOS PCells draw no gate contact and no bulk tie; all wiring is here.
-A size for which a derived placement cannot be drawn raises ValueError
-(the wrapper reports it as a failed layout), never a silent bad layout.
+Where a derived placement cannot be drawn within the rules it checks (MIM
+area, LU.a tie distance, room for a landing, a riser or a gate contact), the
+script raises ValueError "layout cannot be drawn for these sizes: ..." and
+the wrapper reports a failed layout. The sign-off gates judge the rest.
 """
 import json
 import math

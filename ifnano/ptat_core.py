@@ -44,12 +44,15 @@ LABELLED_NETS = ("vc", "ng", "pg", "vr")
 # width (nmosHV_minW = pmosHV_minW = 0.30 µm) and minimum length (nmosHV_minL
 # 0.45 µm, pmosHV_minL 0.40 µm; tests/test_ptat_core.py compares them with the
 # kit's PCell parameters); 1000 µm is this project's upper bound, a guard
-# against a value in the wrong unit, not a kit limit. cmim side: 5 to 200 µm,
-# this project's range (inside the kit PCell's 1.14 µm .. 1 mm).
+# against a value in the wrong unit, not a kit limit. cmim side: 5 µm (this
+# project's least) to 75 µm: C1 and each CA unit are one square cmim, and the
+# kit's rule MIM.g allows at most 5625 µm² per MIM device (tests compare
+# 75² with the kit's Mim_g).
 HV_MIN_W = 0.30
 HV_MIN_L = {"nmos": 0.45, "pmos": 0.40}
 MOS_MAX_UM = 1000.0
-CMIM_SIDE_UM = (5.0, 200.0)
+CMIM_SIDE_UM = (5.0, 75.0)
+CMIM_SIDES = ("c1_side", "ca_side")
 BOUNDS = {
     "wn": (HV_MIN_W, MOS_MAX_UM), "ln": (HV_MIN_L["nmos"], MOS_MAX_UM),
     "wp": (HV_MIN_W, MOS_MAX_UM), "lp": (HV_MIN_L["pmos"], MOS_MAX_UM),
@@ -97,7 +100,8 @@ class PtatCoreParams:
             if isinstance(v, bool) or not isinstance(v, (int, float)):
                 raise ValueError(f"{f}={v!r} is not a number of µm")
             if not (lo <= v <= hi):     # NaN fails here too
-                raise ValueError(f"{f}={v!r} µm is out of range ({lo:g}..{hi:g} µm)")
+                why = " (the kit's MIM.g: one cmim at most 5625 µm²)" if f in CMIM_SIDES else ""
+                raise ValueError(f"{f}={v!r} µm is out of range ({lo:g}..{hi:g} µm){why}")
 
     @property
     def c1(self) -> float:

@@ -110,8 +110,12 @@ def refused_set(name: str) -> dict:
     d = RUNS / name
     d.mkdir(parents=True)
     params = d / "params.json"
-    subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--params", str(CASES / f"{name}.json"),
-                    "--params-json", str(params)], cwd=REPO, check=True, timeout=300)
+    proc = subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--params",
+                           str(CASES / f"{name}.json"), "--params-json", str(params)],
+                          cwd=REPO, capture_output=True, text=True, timeout=300)
+    if proc.returncode != 0:
+        # refused before the layout, by the parameter validator
+        return {"name": name, "validator": proc.stderr}
     try:
         gds = build_layout(params, d / "ptat_core.gds")
     except LayoutError as exc:
@@ -121,6 +125,9 @@ def refused_set(name: str) -> dict:
 
 def summary_row(r: dict) -> dict:
     row = {"case": r["name"], "area_um2": round(r.get("area_um2", 0.0), 1)}
+    if "validator" in r:
+        row["build"] = "refused by the parameter validator: " + \
+            [ln for ln in r["validator"].splitlines() if ln.strip()][-1]
     if "build" in r:
         lines = str(r["build"]).splitlines()
         row["build"] = next((ln.strip() for ln in lines if "cannot be drawn" in ln), lines[0])
@@ -297,6 +304,11 @@ def test_extraction_keeps_devices_and_positive_caps(runs, name):
 @pytest.mark.parametrize("name", REFUSED)
 def test_refused_sets_name_the_rule(runs, name):
     r = runs[name]
+    if "validator" in r:
+        # the parameter validator refused the set first, naming the rule
+        last = [ln for ln in r["validator"].splitlines() if ln.strip()][-1]
+        assert last.startswith("ValueError:") and ALL[name]["refused"] in last, r["validator"]
+        return
     assert "build" in r and isinstance(r["build"], LayoutError), \
         f"{name}: the generator drew a layout it should have refused"
     # the generator's own refusal (not a crash elsewhere), naming the rule

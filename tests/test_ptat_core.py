@@ -98,7 +98,7 @@ MOS_W = ("wn", "wp", "wsn", "wsp")
 BOUNDS = {"wn": (0.30, 1000.0), "wp": (0.30, 1000.0), "wsn": (0.30, 1000.0),
           "wsp": (0.30, 1000.0), "ln": (0.45, 1000.0), "lsn": (0.45, 1000.0),
           "lp": (0.40, 1000.0), "lsp": (0.40, 1000.0),
-          "c1_side": (5.0, 200.0), "ca_side": (5.0, 200.0)}
+          "c1_side": (5.0, 75.0), "ca_side": (5.0, 75.0)}
 EDGES = [(f, side) for f in BOUNDS for side in ("lo", "hi")]
 
 
@@ -117,6 +117,14 @@ def test_each_bound_inside_passes_past_fails(name, side):
     assert getattr(ptat_core.PtatCoreParams(**{name: edge}), name) == edge
     with pytest.raises(ValueError, match=name):
         ptat_core.PtatCoreParams(**{name: past})
+
+
+def test_cmim_side_bound_is_the_kits_mim_area_rule():
+    """One square cmim of the greatest side has the kit's MIM.g area."""
+    import json
+    from ifnano import kit
+    rules = json.loads(kit.tech_rules_json().read_text())["drc_rules"]
+    assert BOUNDS["c1_side"][1] ** 2 == rules["Mim_g"]
 
 
 @pytest.mark.parametrize("name", ["ln", "lsn", "lp", "lsp"])

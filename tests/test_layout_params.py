@@ -91,10 +91,12 @@ def one_set(name: str) -> dict:
         out["build"] = exc
         return out
     out.update(gds=gds, cdl=cdl, area_um2=cell_area(gds))
-    out["drc"] = signoff.run_drc(gds, d / "drc")
+    # every gate checks the file against this set's own netlist and table
+    prm = params_of(name)
+    out["drc"] = signoff.run_drc(gds, d / "drc", netlist=cdl)
     out["lvs"] = signoff.run_lvs(gds, cdl, d / "lvs")
-    out["ring"] = signoff.check_ring(gds)
-    out["ring_conn"] = ring.check(gds)
+    out["ring"] = signoff.check_ring(gds, netlist=cdl, params=prm)
+    out["ring_conn"] = ring.check(gds, params=prm)
     if ALL[name].get("extract"):
         try:
             expect = extract.expected_from_lvs_netlist(cdl.read_text(), ptat_core.CELL)
@@ -170,7 +172,12 @@ def test_case_names_only_known_keys(name):
     unknown = set(ALL[name]) - FIELDS - META
     assert not unknown, f"{name}: unknown keys {sorted(unknown)}"
     assert ALL[name].get("about"), f"{name}: says nothing about what it exercises"
-    prm = params_of(name)
+    try:
+        prm = params_of(name)
+    except ValueError as exc:
+        # only a set the validator is to refuse, and for the rule it names
+        assert name in REFUSED and ALL[name]["refused"] in str(exc), f"{name}: {exc}"
+        return
     if name != "default":
         assert prm != ptat_core.PtatCoreParams(), f"{name}: equals the default design"
 

@@ -67,8 +67,15 @@ def test_tiny_extraction(tiny):
     assert s.rewrites == []
     text = tiny.wrapper.read_text()
     assert f".subckt {CELL} {' '.join(PORTS)}" in text
-    # the extracted ports g vss d bot top sub!, mapped by name, sub! -> vss
-    assert f"Xext g vss d bot top vss {CELL}{ex.INNER_SUFFIX}" in text
+    # the extracted ports (g vss d bot top sub!, in an order kpex does not
+    # keep fixed from run to run) mapped by name, sub! -> vss
+    inner = [ln.split()[2:] for ln in text.splitlines()
+             if ln.lower().startswith(f".subckt {CELL}{ex.INNER_SUFFIX}".lower())]
+    assert len(inner) == 1, text
+    assert sorted(p.lower() for p in inner[0]) == sorted(["g", "vss", "d", "bot", "top",
+                                                          ex.KPEX_SUBSTRATE])
+    mapped = ["vss" if p.lower() == ex.KPEX_SUBSTRATE else p for p in inner[0]]
+    assert f"Xext {' '.join(mapped)} {CELL}{ex.INNER_SUFFIX}" in text
     assert (tiny.wrapper.parent / f"{CELL}_ext.json").is_file()
 
 

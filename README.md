@@ -14,11 +14,17 @@ generator to the re-simulation of the extracted layout.
 
 Both install what they need on first use: a Python 3.11 venv
 (`build/venv`: hdl21, ihp-hdl21, vlsirtools, vlsir, numpy, scipy, pytest,
-klayout) and a Python 3.12 venv (`build/venv-pex`: klayout-pex).
+klayout, each pinned in the Makefile; their own dependencies are not
+pinned) and a Python 3.12 venv (`build/venv-pex`: klayout-pex).
 ngspice 45, KLayout, the IHP kit under `$PDK_ROOT` and `$PYTHON_EXE` (the
 Python with the klayout module that runs the kit's DRC and LVS scripts) come
-with the machine. `.ci/run` checks for them, installs `make`, `patch` and
-`git` if absent, and calls `make check`.
+with the machine. `.ci/run` checks for them, checks that `python3` is a
+Python 3.11 with its venv module and finds a Python 3.12 with its venv
+module (pyenv's, else one on PATH, else Debian's if apt offers it), failing
+with a message that names what is missing; it installs `make`, `patch` and
+`git` if absent, records its start time and calls `make check`. The unmet
+list prints the minutes since that start against the statement's bound of
+60 minutes (over 60 is a listed miss).
 
 `make` runs `python -m ifnano.flow --out build/flow`: sizing, Hdl21
 netlists, ngspice benches at three corners x three temperatures x three
@@ -47,11 +53,41 @@ Cell `ptat_core`, pins in this order: `vdd vss iref phi1 phi1b phi2 phi2b`.
 is committed.
 
 Sign-off steps on a layout given from outside (a damaged copy, say); each
-exits non-zero on a miss:
+exits non-zero on a miss or on a run that did not reach its end, and each
+runs in a fresh folder under `build/signoff_cli/` (printed), so that two
+runs at once never read each other's reports:
 
-    make drc  GDS=<file>                  # the kit's full DRC deck, density off on a cell
-    make lvs  GDS=<file> NETLIST=<file>   # the kit's LVS deck (deep, strict ports) + .subckt port order
-    make ring GDS=<file>                  # the guard ring is one closed ring around the switched node
+    make drc  GDS=<file> [NETLIST=<file>] [CELL=<cell>]   # the kit's full DRC deck, density off on a cell
+    make lvs  GDS=<file> NETLIST=<file> [CELL=<cell>]     # the kit's LVS deck + the project's netlist checks
+    make ring GDS=<file> [NETLIST=<file>] [CELL=<cell>]   # the guard ring around the switched node
+
+What each gate judges (`ifnano/signoff.py`, `ifnano/ring.py`):
+
+- Every gate first checks that the file is the design: exactly one top
+  cell, named as the design's cell, holding the devices of its netlist
+  (transistor fingers and MIMs counted; without NETLIST, the default
+  design's device table). A wrapper cell, a second top cell or an emptied
+  cell is refused before the kit's deck runs.
+- DRC: decided only when the runner exited 0 or 1, its output holds one
+  verdict, and this run's `*_full.lyrdb` report parses; a pass needs all
+  three to say so. A missing exit code (a time-out) is never a pass.
+- LVS: the kit's deck in deep mode with strict ports (it exits 0 on a
+  mismatch, so its log is read); the project's strict netlist reader
+  (every line understood, every `.subckt` closed by `.ends`) and any reader
+  warning in the runner's output; the `.subckt` port order against the
+  declared pins, names compared case-insensitively as SPICE does; and a
+  finger check, layout against netlist, because the kit's deck drops `ng`.
+- Ring: the switched node is found by connectivity (the one net that holds
+  C1's top plate and the switches' source/drain terminals, as counted from
+  the device table), never by its label; the innermost closed p+ tap ring
+  whose hole holds C1 and every switch is judged: it must be tied to vss,
+  contacted, and at least the kit's Act_a (Activ) and M1_a (Metal1) wide
+  all round. An outer ring beside it is allowed.
+
+A fault counts as caught only when its named check ran to its end and
+failed for the named reason (for example LVS's deck finished and said the
+netlists do not match; DRC's report holds MIM.b markers); a crash, a
+truncated report or an unsettled simulation is never a catch.
 
 ## The small core
 
@@ -63,6 +99,18 @@ M5 giving Iref. Iref = VT fclk C1 ln p ("Low Power Fast Settling Switched
 Capacitor PTAT Current Reference Circuit for Low Frequency Applications",
 section 2, equation 13). `python -m ifnano.sizing` rebuilds the paper's
 published point and sizes p = 8 and C1 for 5 nA at 27 °C.
+
+The layout generator (`ifnano/klayout_ptat_core.py`, run by
+`ifnano/layout_ptat_core.py`) places and routes from the geometry of the
+PCells it has placed and from the kit's rule values, not from the default
+sizes. `tests/test_layout_params.py` builds the cell at the default and at
+four other parameter sets (`tests/cases/params/`: the set of the gate-repairs
+issue, p = 4 with M1 3/6 µm, PMOS 4/12 µm, C1 30 µm, CA 3 x 20 µm; the kit's
+minimum lengths with p = 2; a large set with p = 12; C1 smaller than CA with
+75 µm CA units) and requires DRC 0, LVS match and the ring check on each, and
+kpex extraction without a non-positive capacitance on two of them; two more
+sets must be refused with the rule named (a cmim one grid past MIM.g, by the
+parameter validator; a PMOS past LU.a, by the generator).
 
 Not built yet (the unmet list names each): error amplifier, ripple filter,
 start-up, clock driver, the sub-1 V reference, the log-domain filter, the

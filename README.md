@@ -120,10 +120,12 @@ near its operating point, because the start-up block is not built.
 
 ## Figures
 
-Made by `make check` on a fresh clone of commit f38bd6a
+Made by `make check` on a fresh clone of commit b208c6e
 (`git clone` into a new folder, then `HOME=$(mktemp -d) CI=true bash .ci/run`;
-606 tests passed, sign-off and faults as listed below). `make` on the same
-sources (`python -m ifnano.flow --out build/flow`) printed the same figures.
+1210 tests passed, in 6.87 minutes as the unmet list printed). The
+per-corner table below is the one `python -m ifnano.flow --table
+build/check/figures.json` printed at the end of that run (least-greatest
+over the grid).
 
 Sizing (`python -m ifnano.sizing`): the paper's published point gives
 VT fclk C1 ln p = 0.839 nA at 27 °C, 16.1 % below the 1 nA the paper
@@ -131,18 +133,18 @@ claims; for 5 nA: p = 8, C1 = 0.9296 pF, drawn as one 24.84 µm square
 cap_cmim (0.9295 pF at cap_typ).
 
 Per corner (Iref at 27 °C, 3.3 V; the ratio I(125 °C)/I(-40 °C) at 2.0,
-3.3 and 3.6 V; line sensitivity over 2.0..3.6 V at -40, 27 and 125 °C, the
-greatest shown; ripple p-p of Iref over the last clock period at all nine
+3.3 and 3.6 V; line sensitivity over 2.0..3.6 V at -40, 27 and 125 °C;
+ripple p-p of Iref over the last clock period at all nine
 temperature/supply points; the core's supply current at 27 °C, 3.3 V):
 
-| corner | view | Iref (nA) | ratio | line (%/V, max) | ripple (% p-p) | core IDD (nA) |
+| corner | view | Iref (nA) | ratio | line (%/V) | ripple (% p-p) | core IDD (nA) |
 |---|---|---|---|---|---|---|
-| mos_tt/cap_typ | schematic | 5.238 | 1.703-1.708 | 2.18 | 13.8-15.0 | 15.68 |
-| mos_tt/cap_typ | extracted | 5.305 | 1.702-1.706 | 2.23 | 13.1-14.5 | 15.87 |
-| mos_ss/cap_wcs | schematic | 5.755 | 1.701-1.707 | 2.12 | 14.8-16.3 | 17.22 |
-| mos_ss/cap_wcs | extracted | 5.822 | 1.699-1.706 | 2.17 | 13.9-15.5 | 17.42 |
-| mos_ff/cap_bcs | schematic | 4.722 | 1.712-1.721 | 2.59 | 12.8-13.8 | 14.13 |
-| mos_ff/cap_bcs | extracted | 4.787 | 1.710-1.719 | 2.62 | 12.2-13.4 | 14.33 |
+| mos_tt/cap_typ | schematic | 5.238 | 1.703-1.708 | 2.011-2.185 | 13.84-15.03 | 15.68 |
+| mos_tt/cap_typ | extracted | 5.289 | 1.704-1.708 | 1.999-2.178 | 13.1-14.55 | 15.83 |
+| mos_ss/cap_wcs | schematic | 5.755 | 1.701-1.707 | 1.919-2.118 | 14.82-16.34 | 17.22 |
+| mos_ss/cap_wcs | extracted | 5.805 | 1.701-1.707 | 1.905-2.107 | 13.88-15.56 | 17.37 |
+| mos_ff/cap_bcs | schematic | 4.722 | 1.712-1.721 | 2.126-2.586 | 12.79-13.8 | 14.13 |
+| mos_ff/cap_bcs | extracted | 4.773 | 1.712-1.721 | 2.117-2.568 | 12.27-13.51 | 14.29 |
 
 Limits (the specification's): Iref 4.0 to 6.0 nA; ratio 1.55 to 1.85; line
 at most 3 %/V; ripple at most 2 % p-p; supply current at most 80 nA with
@@ -151,34 +153,60 @@ the supply current is the core's alone. No binding row counts as met yet:
 each needs the blocks not built (error amplifier, ripple filter, start-up,
 clock driver) and the layout of blocks 1 to 3; the unmet list prints them.
 
-Sign-off of `ptat_core` in that run: kit DRC 0 errors (full deck with its
-extra rules, density off on a cell); kit LVS "Netlists match" (deep mode,
-strict ports) and the `.subckt` port order matches; guard ring one closed
-ring around the switched node; klayout-pex 2.5D kept all 22 devices
-(6 cap_cmim, 11 nmos fingers, 5 pmos) and added 47 parasitic capacitors,
-63.9 fF in all. Bounding box 78.60 x 69.35 µm = 0.00545 mm².
+Sign-off of `ptat_core` in that run: the design check (one top cell,
+`ptat_core`, holding the netlist's devices); kit DRC 0 errors (full deck
+with its extra rules, density off on a cell); kit LVS "Netlists match"
+(deep mode, strict ports) with the netlist reader, port-order and finger
+checks passing; the guard ring closed around C1 and the four switches,
+tied to vss, at least the minimum width all round; klayout-pex 2.5D kept
+all 22 devices (6 cap_cmim, 11 nmos fingers, 5 pmos) and added 48
+parasitic capacitors, 65.5 fF in all. Bounding box 79.42 x 70.085 µm =
+0.00557 mm² (the same box from every shape, the independent area check).
 
 Cross-checks in that run (each a gate): Iref from Python's period average
 against the `.meas` integral (within 0.5 %), ripple against ngspice's own
 peak-to-peak (0.5 %), supply current against its `.meas` integral (1 %),
-Iref against equation 13 with the corner's C1 (within 10 %; the simulated
-Iref is 4.7 % to 6.4 % above it), the PTAT ratio against the ideal-VT ratio
-398.15/233.15 = 1.7077 (within 2 %), and the core's supply current against
-three branches of Iref (2.7 to 3.3 times Iref). The line sensitivity is
-computed from Iref values already cross-checked; it has no independent
-computation of its own yet.
+Iref against equation 13 with the corner's C1 (within 10 %), the PTAT
+ratio against the ideal-VT ratio 398.15/233.15 = 1.7077 (within 2 %), and
+the core's supply current against three branches of Iref (2.7 to 3.3 times
+Iref).
+
+Independent runs (`ifnano/crosscheck.py`): each of the 27 schematic points
+run again with its own deck (gear integration, maxstep T/100, reltol 1e-4,
+1.5 ms), each figure computed only from ngspice's own `.meas` values (avg
+and pp) with its formula written again, and compared point by point and
+worst by worst with the reported figures at the typical corner and both
+extremes. Largest differences in that run against the tolerances used:
+Iref 0.040 % (1 %), PTAT ratio 0.118 % (0.5 %), line sensitivity
+0.047 %/V, 2.2 % of the figure (0.1 %/V absolute), ripple 0.32 % (2 %),
+supply current 0.11 % (1 %). Written down in the code as out of reach of
+these comparisons: a hi/lo supply swap of the ratio or ripple at one
+temperature (their values differ by less than 0.3 %), min for max on the
+ratio (its spread is 0.25-0.5 %), and a line figure taken relative to
+I(2.0 V) instead of I(3.3 V) (about 2.6 %, inside the tolerance). The
+extracted view has no independent run.
 
 Faults caught in that run, each a patch in `tests/faults/` applied to a
-copy: M2:M1 set to 1 (Iref 0.171 nA, the Iref row fails); C1's plates
-shorted in layout (LVS fails); a cap_cmim spacing cut one grid under the
-minimum (DRC fails: MIM.b); guard ring broken (ring check fails, DRC and
-LVS do not see it); a net opened in layout (LVS fails); one device's W
-just past the LVS tolerance, in the netlist (4.000012 µm fails, 4.0000012
-µm passes) and one drawing grid wider in the layout (LVS fails); two ports
-swapped on the `.subckt` line (the port-order check fails; the kit deck
-alone still matches). Not run, because their blocks are not built:
-start-up pull-up removed, ripple capacitor removed (the unmet list says
-which block each needs).
+copy, each by its named check run to its end:
+- M2:M1 set to 1: on 10 ms runs from the bench's `.ic`, Iref settled (the
+  bench's settling rule and its `.meas` agreement) at 0.172 nA (mos_tt/
+  cap_typ), 0.179 nA (mos_ss/cap_wcs) and 0.198 nA (mos_ff/cap_bcs), and
+  every sample of the last 1 ms below 4 nA: the Iref row fails at all
+  three corners. At the flow's 3 ms it is still rising, so 10 ms is run.
+- C1's plates shorted in layout: the LVS deck finished and said the
+  netlists do not match.
+- A cap_cmim spacing cut one grid under the minimum: DRC's report holds
+  MIM.b markers (1) and TM1.b markers (2).
+- Guard ring broken: the ring check fails on ring_open; DRC (0 markers)
+  and LVS (match) were run on the same copy and do not see it.
+- A net opened in layout: the LVS deck says the netlists do not match.
+- One device's W just past the LVS tolerance, in the netlist (fails) and
+  one drawing grid wider in the layout (fails); just inside passes.
+- Two ports swapped on the `.subckt` line: the port-order check fails
+  while the kit deck alone still says match (both asserted).
+
+Not run, because their blocks are not built: start-up pull-up removed,
+ripple capacitor removed (the unmet list says which block each needs).
 
 ## Where the repository goes from here
 
@@ -188,4 +216,16 @@ which block each needs).
   of work and fails when a limit, range or row differs.
 - `ifnano/unmet.py` prints the unmet list; `met_rows.json` is the registry
   of binding rows once met (a registered row that is missed fails CI).
-- Faults are patches in `tests/faults/`, applied by the tests to a copy.
+- `ifnano/gate.py` is the verdict every gate returns: a pass, a decided
+  failure naming the terms that failed, or a run that did not reach its end
+  (never a pass, never a catch).
+- `ifnano/signoff.py` runs the design check, DRC and LVS; `ifnano/ring.py`
+  the guard-ring check; `ifnano/crosscheck.py` the independent runs.
+- Faults are patches in `tests/faults/`, applied by the tests to a copy;
+  the tests record each fault's outcome in `build/check/faults.json` and
+  evidence that needs a planted condition (a missing extractor fails the
+  extraction run) in `build/check/evidence.json`; the unmet list reads both.
+- Damaged inputs are kept as cases: `tests/cases/signoff_gds/` and
+  `tests/cases/ring/` (scripts that write a damaged copy of the clean GDS),
+  `tests/cases/signoff/` (netlists), `tests/cases/params/` (parameter
+  sets); files the kit's tools wrote are in `tests/fixtures/`.

@@ -181,3 +181,91 @@ def test_read_meas():
 def test_read_meas_missing_or_garbled_fails(log):
     with pytest.raises(MeasureError):
         measure.read_meas(log, "q_iref")
+
+
+# ---- edges the tests above did not reach (mutation review) --------------------
+def test_average_counts_samples_strictly_inside():
+    """Eight samples strictly inside the window are needed; the two on its
+    ends are interpolated, not counted."""
+    t = np.linspace(0.0, 8.0, 9)            # 7 inside (0, 8), 2 on the ends
+    with pytest.raises(MeasureError, match="only 7 samples"):
+        measure.average(t, t, 0.0, 8.0)
+    t = np.linspace(0.0, 9.0, 10)           # 8 inside (0, 9)
+    assert measure.average(t, t, 0.0, 9.0) == pytest.approx(4.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ripple_pp_is_a_magnitude_for_either_sign(sign):
+    """A current of either sign gives the same positive fraction."""
+    t, y = square()
+    assert measure.ripple_pp(t, sign * y, 30 * T, 31 * T) == pytest.approx(0.4, rel=3e-3)
+
+
+def test_ripple_pp_of_a_zero_mean_fails():
+    t = np.linspace(0, 2 * T, 401)
+    with pytest.raises(MeasureError, match="zero mean"):
+        measure.ripple_pp(t, np.zeros_like(t), 0.0, T)
+
+
+def test_settled_drift_equal_to_the_limit_passes():
+    """The limit is inclusive: a drift equal to max_drift passes, the next
+    float below it as the limit does not."""
+    t = np.linspace(0, 40 * T, 40 * 200 + 1)
+    y = 5e-9 * (1 + 8.0e-3 * t / t[-1])
+    d = measure.settled_average(t, y, T, 10, 1.0).drift
+    s = measure.settled_average(t, y, T, 10, d)
+    assert s.drift == d == abs(s.value - s.previous) / abs(s.value)
+    with pytest.raises(NotSettled):
+        measure.settled_average(t, y, T, 10, math.nextafter(d, 0.0))
+
+
+def test_settled_average_of_zero_fails():
+    t = np.linspace(0, 40 * T, 40 * 200 + 1)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.settled_average(t, np.zeros_like(t), T, 10, 2e-3)
+
+
+@pytest.mark.parametrize("a,b", [(2.0, 1.0), (1.0, 2.0)])
+def test_agree_at_the_tolerance_passes_both_orders(a, b):
+    """|a - b| / max(|a|, |b|) equal to rel (0.5 exactly here) passes; the
+    scale is the larger of the two, whichever comes first."""
+    measure.agree(a, b, 0.5, "x")
+    with pytest.raises(MeasureError):
+        measure.agree(a, b, math.nextafter(0.5, 0.0), "x")
+
+
+@pytest.mark.parametrize("args", [
+    (4.9e-9, 5.1e-9, 2.0, 2.0, 5e-9),      # no supply span
+    (4.9e-9, 5.1e-9, 2.0, 3.6, 0.0),       # zero nominal current
+    (4.9e-9, 5.1e-9, 2.0, 3.6, -5e-9),     # negative nominal current
+])
+def test_line_sensitivity_refuses_degenerate_inputs(args):
+    with pytest.raises(MeasureError, match="line-sensitivity"):
+        measure.line_sensitivity(*args)
+
+
+def test_read_wrdata_repeated_time_fails(tmp_path):
+    text = GOOD + f" {9e-7:.6e} {5e-9:.6e} {-15e-9:.6e}\n"    # 9e-7 again
+    with pytest.raises(MeasureError, match="time does not increase"):
+        measure.read_wrdata(write(tmp_path, text), ["i(viref)", "i(vdd)"])
+
+
+def test_period_window_end_on_a_boundary_despite_rounding():
+    """0.3 / 0.1 is 2.9999999999999996 in floating point: the last whole
+    period still ends at 0.3, not one period earlier."""
+    t = np.linspace(0.0, 0.3, 301)
+    t0, t1 = measure.period_window(t, 0.1, 1)
+    assert t0 == pytest.approx(0.2, abs=1e-12) and t1 == pytest.approx(0.3, abs=1e-12)
+
+
+def test_period_window_past_the_waveform_fails():
+    t, _ = square(n_periods=10)
+    assert measure.period_window(t, T, 2, end=10 * T) == pytest.approx((8 * T, 10 * T))
+    with pytest.raises(MeasureError, match="outside"):
+        measure.period_window(t, T, 2, end=11 * T)
+
+
+def test_read_meas_overflow_is_not_finite():
+    """1e999 parses to inf: not a figure."""
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.read_meas("q_iref = 1e999\n", "q_iref")

@@ -83,9 +83,12 @@ def test_measure_run_good(tmp_path):
     assert r.iref == pytest.approx(5e-9) and r.idd == pytest.approx(15e-9)
 
 
-def test_run_stopped_early_fails(tmp_path):
-    log = fake_run(tmp_path, stop=S.tstop * 0.9)
-    with pytest.raises(measure.MeasureError, match="stopped|outside"):
+@pytest.mark.parametrize("frac", [0.9, 0.999])
+def test_run_stopped_early_fails(tmp_path, frac):
+    """Refused by the stop-time check itself, for that reason (the window
+    check behind it would also refuse a run stopped a period short)."""
+    log = fake_run(tmp_path, stop=S.tstop * frac)
+    with pytest.raises(measure.MeasureError, match="run stopped at"):
         bench.measure_run(tmp_path, PT, log, S)
 
 
@@ -267,3 +270,29 @@ def test_one_point_of_several_failing_idd(tmp_path, monkeypatch):
     assert len(fr.errors) == 1 and bad.tag in fr.errors[0] and not fr.ok
     idd = [f for f in fr.figures if f["row"] == "supply_current"]
     assert sorted(f["corner"] for f in idd) == sorted(c.name for c in kit.CORNERS if c != bad.corner)
+
+
+def test_simulator_ended_by_a_signal_fails(tmp_path, monkeypatch):
+    """A crash has a negative exit status (here SIGSEGV, after the good
+    output was written): not a pass."""
+    stand_in(tmp_path, monkeypatch, copy_case("log_ok.txt").replace("exit 0", "kill -SEGV $$"))
+    with pytest.raises(measure.MeasureError, match="exit -11"):
+        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", CASE_S)
+
+
+# ---- ngspice on a stand-in core whose figures are known in closed form ---------
+def test_real_run_on_a_known_stand_in(tmp_path):
+    """ngspice runs the bench's own deck on tests/cases/bench/dut_doublet.sp
+    (ideal sources: 5 nA into iref with a 0.1 nA p-p sine at the clock
+    frequency, a zero-area pulse pair in every even period, 15 nA from the
+    supply), 10 periods, the last 2 averaged. Known figures: Iref 5 nA by
+    Python and by .meas, IDD 15 nA, ripple 2 % over the last period (an odd
+    one, without the pulses). A .meas window off by one period, or a
+    peak-to-peak over two periods on either path, makes the two paths
+    disagree and the run fail."""
+    r = bench.run_point(CASES / "dut_doublet.sp", PT, tmp_path / "run", CASE_S)
+    assert r.iref == pytest.approx(5e-9, rel=1e-4)
+    assert r.iref_meas == pytest.approx(5e-9, rel=1e-4)
+    assert r.idd == pytest.approx(15e-9, rel=1e-6)
+    assert r.ripple == pytest.approx(0.02, rel=5e-3)
+    assert r.drift < 1e-4

@@ -1,5 +1,6 @@
 """The flow's cross-check gates on synthetic bench results: each side of each
 limit, just inside and just past, with one corner failing among passing ones."""
+import math
 import re
 from pathlib import Path
 
@@ -608,3 +609,124 @@ def test_indep_catches_a_mutant_of_the_flows_formula(monkeypatch, name, mutant, 
     monkeypatch.setattr(measure, name, mutant)
     bad = failing_v(verdicts())
     assert bad == sorted(gate_name(row, c) for c in CORNER_NAMES)
+
+
+# ---- edges the tests above did not reach (mutation review) --------------------
+@pytest.mark.parametrize("k", [2.7, 3.3])
+def test_idd_vs_branches_limits_are_inclusive(k):
+    """IDD/Iref equal to either limit passes (Iref a power of two, so that
+    the quotient is the limit exactly); the next float past it fails."""
+    for kk, ok in ((k, True), (math.nextafter(k, 2 * k - 3.0), False)):
+        def edit(pt, r):
+            if pt.corner == kit.TYPICAL and (pt.temp_c, pt.vdd) == NOM:
+                r.iref = 2.0 ** -28
+                r.idd = kk * r.iref
+        c = gates(results(edit)).checks["idd_vs_branches schematic mos_tt/cap_typ"]
+        assert c["ratio"] == kk and c["pass"] == ok
+
+
+def test_supply_current_figure_is_the_measured_idd():
+    """The figure is the bench's IDD, not a multiple of Iref."""
+    def edit(pt, r):
+        r.idd = (2.9 + 0.1 * kit.CORNERS.index(pt.corner)) * r.iref
+    res = results(edit)
+    fr = gates(res)
+    got = {f["corner"]: f["value"] for f in fr.figures if f["row"] == "supply_current"}
+    assert got == {c.name: res[bench.Point(c, 27.0, 3.3)].idd for c in kit.CORNERS}
+
+
+def test_each_corner_has_its_own_ripple_figures():
+    """Nine ripple figures per corner, each the result of its own point."""
+    def edit(pt, r):
+        r.ripple = 0.01 + 1e-3 * kit.CORNERS.index(pt.corner) + 1e-5 * pt.temp_c + 1e-4 * pt.vdd
+    res = results(edit)
+    fr = gates(res)
+    rip = [f for f in fr.figures if f["row"] == "ripple"]
+    assert len(rip) == 27
+    corners = {c.name: c for c in kit.CORNERS}
+    for f in rip:
+        assert f["value"] == res[bench.Point(corners[f["corner"]], f["temp_c"], f["vdd"])].ripple
+
+
+def test_indep_compare_reads_only_its_view():
+    """Extracted figures beside the schematic ones: each view is held against
+    the independent runs on its own (here the extracted ones are 2 x)."""
+    fr = gates(flow_results())
+    ext = [dict(f, view="extracted", value=2 * f["value"]) for f in fr.figures]
+    ind = crosscheck.figures(indep_results())
+    assert failing_v(crosscheck.compare(fr.figures + ext, ind, "schematic")) == []
+    assert failing_v(crosscheck.compare(ext + fr.figures, ind, "schematic")) == []
+    bad = failing_v(crosscheck.compare(fr.figures + ext, ind, "extracted"))
+    assert len(bad) == len(crosscheck.ROWS) * len(kit.CORNERS)
+
+
+@pytest.mark.parametrize("flow_side,indep_side", [(False, False), (True, False), (False, True)])
+def test_indep_compare_with_nothing_on_a_side_fails(flow_side, indep_side):
+    """No figures on one side, or on both, is no agreement."""
+    figs = gates(flow_results()).figures if flow_side else []
+    ind = crosscheck.figures(indep_results()) if indep_side else {}
+    vs = crosscheck.compare(figs, ind, "schematic")
+    assert len(vs) == len(crosscheck.ROWS) * len(kit.CORNERS) and all(not v.ok for v in vs)
+
+
+def table_doc(figs, checks=None):
+    return {"run": {"command": "test", "commit": "none"}, "figures": figs,
+            "checks": checks or {}, "errors": []}
+
+
+def table_line(out, row, view="schematic"):
+    return next(x for x in out.splitlines() if x.startswith(f"{row} ") and f" {view} " in x)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_row_shows_the_worst_where_it_is_and_a_miss(order):
+    """Unequal figures in both orders: the row's line shows the worst figure
+    and its own point, and MISS when one figure fails among passing ones."""
+    figs = [fig("ripple", 0.013, temp=-40.0, vdd=2.0), fig("ripple", 0.021, temp=125.0, vdd=3.6),
+            fig("ripple", 0.015)][::order]
+    figs += [fig("iref_27c_3v3", 4.2e-9, corner=kit.FAST_LOW_C.name),
+             fig("iref_27c_3v3", 5.0e-9), fig("iref_27c_3v3", 5.85e-9,
+                                              corner=kit.SLOW_HIGH_C.name)][::order]
+    out = flow.table(table_doc(figs))
+    line = table_line(out, "ripple")
+    assert " 2.1 %" in line and "mos_tt/cap_typ 125C 3.6V" in line and "MISS (3 figures)" in line
+    line = table_line(out, "iref_27c_3v3")
+    assert " 5.85 nA" in line and "mos_ss/cap_wcs 27C 3.3V" in line and "pass (3 figures)" in line
+    figs = [f for f in figs if f["value"] != 0.021]
+    line = table_line(flow.table(table_doc(figs)), "ripple")
+    assert " 1.5 %" in line and "pass (2 figures)" in line
+
+
+def test_table_names_each_failed_cross_check_and_the_area_gate():
+    checks = {"iref_vs_equation schematic mos_tt/cap_typ": {"pass": True},
+              "idd_vs_branches schematic mos_ss/cap_wcs": {"pass": False},
+              "indep_iref schematic mos_tt/cap_typ": {"pass": True},
+              "indep_ripple schematic mos_ff/cap_bcs": {"pass": False, "detail": "planted"},
+              crosscheck.AREA_GATE: {"pass": False, "detail": "planted area miss"}}
+    out = flow.table(table_doc([fig("iref_27c_3v3", 5e-9)], checks))
+    assert "): FAIL idd_vs_branches schematic mos_ss/cap_wcs" in out
+    assert "2 gates: FAIL indep_ripple schematic mos_ff/cap_bcs" in out
+    assert re.search(r"^gate indep_core_area\s+FAIL\s+planted area miss", out, re.M)
+    good = {n: dict(c, **{"pass": True}) for n, c in checks.items()}
+    out = flow.table(table_doc([fig("iref_27c_3v3", 5e-9)], good))
+    assert "IDD/Iref in (2.7, 3.3)): all pass" in out and "2 gates: all pass" in out
+    assert re.search(r"^gate indep_core_area\s+pass", out, re.M)
+
+
+@pytest.mark.parametrize("fail", [False, True])
+def test_flow_claims_the_bench_only_when_every_point_decided(tmp_path, monkeypatch, fail):
+    """flow.run without the layout, the bench and the independent runs
+    replaced by synthetic results: one undecided point and the flow claims
+    neither the bench nor its corner sets, and the run is not a pass."""
+    res = flow_results()
+    bad = bench.Point(kit.SLOW_HIGH_C, 125.0, 2.0)
+    if fail:
+        res[bad] = measure.NotSettled("planted: not settled", 1e-9)
+    monkeypatch.setattr(bench, "run_points", lambda *a, **k: res)
+    monkeypatch.setattr(crosscheck, "run_points", lambda *a, **k: indep_results())
+    fr = flow.run(tmp_path, jobs=1, with_layout=False)
+    claims = {"bench_steady_state", "corners_typ_extremes", "supplies", "temperatures",
+              "meas_crosscheck", "ptat_ideal_vt_check"}
+    assert (claims & set(fr.built)) == (set() if fail else claims)
+    if fail:
+        assert any(bad.tag in e for e in fr.errors) and not fr.ok

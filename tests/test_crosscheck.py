@@ -1,0 +1,62 @@
+"""The independent runs of ifnano.crosscheck on ngspice, with a stand-in core
+whose figures are known in closed form, and the edges of its reader and
+tolerance test that the synthetic figures of tests/test_flow_gates.py do
+not reach."""
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from ifnano import bench, crosscheck, kit, measure
+
+CASES = Path(__file__).resolve().parent / "cases" / "bench"
+PT = bench.Point(kit.TYPICAL, 27.0, 3.3)
+B = bench.BenchSettings()
+SHORT = dataclasses.replace(crosscheck.Settings(), n_periods=10, n_avg=2, settle_gap=2)
+
+
+def test_real_run_on_a_known_stand_in(tmp_path):
+    """ngspice runs crosscheck's own deck on tests/cases/bench/dut_pulse.sp:
+    5 nA with a 0.1 nA p-p sine at the clock frequency, a 0.5 nA pulse
+    2.2 us wide (at half height) in every even period, 15 nA from the
+    supply; 10 periods, the last 2 averaged. Known figures: Iref 5.055 nA
+    over the last two periods (one even, one odd), the same over the two
+    before, 0.1 nA p-p over the last period (odd: no pulse), IDD 15 nA. A
+    window off by one period gives 5.037 nA (three periods, one pulse) or
+    a peak-to-peak near 0.6 nA (the pulse inside)."""
+    r = crosscheck.run_point(CASES / "dut_pulse.sp", PT, tmp_path / "run", SHORT, B)
+    assert r.iref == pytest.approx(5.055e-9, rel=1e-4)
+    assert r.iref_prev == pytest.approx(5.055e-9, rel=1e-4)
+    assert r.pp == pytest.approx(0.1e-9, rel=5e-3)
+    assert r.idd == pytest.approx(15e-9, rel=1e-6)
+    assert r.t_end == pytest.approx(10 / B.fclk, rel=1e-9)
+
+
+def log(iref, prev):
+    return (f"x_iref = {iref!r}\nx_prev = {prev!r}\nx_pp = {0.1 * iref!r}\n"
+            f"x_vdd = -1.5e-08\nx_tend = {SHORT.n_periods / B.fclk!r}\n")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_read_point_drift_equal_to_the_limit_passes(sign):
+    """Powers of two, so that the drift is 2**-9 exactly: equal to the limit
+    it passes (the limit is inclusive), one float past it it does not."""
+    iref = 2.0 ** -28
+    prev = iref * (1 + sign * 2.0 ** -9)
+    s = dataclasses.replace(SHORT, max_drift=2.0 ** -9)
+    crosscheck.read_point(PT, log(iref, prev), s, B)
+    s = dataclasses.replace(SHORT, max_drift=math.nextafter(2.0 ** -9, 0.0))
+    with pytest.raises(measure.NotSettled):
+        crosscheck.read_point(PT, log(iref, prev), s, B)
+
+
+@pytest.mark.parametrize("a,b", [(1e-3, 0.0), (0.0, 1e-3), (-1e-3, 0.0)])
+def test_absolute_tolerance_is_inclusive_both_orders(a, b):
+    """Line sensitivity's tolerance is 1e-3 per volt, absolute: a difference
+    equal to it agrees, one float more does not."""
+    assert crosscheck.TOL["line_sensitivity"] == (0.0, 1e-3)
+    assert crosscheck._agree("line_sensitivity", a, b)
+    a2 = math.nextafter(a, math.copysign(1.0, a - b)) if a != 0 else a
+    b2 = b if a != 0 else math.nextafter(b, 1.0)
+    assert not crosscheck._agree("line_sensitivity", a2, b2)

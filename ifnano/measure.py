@@ -74,7 +74,11 @@ def read_meas(log_text: str, name: str) -> float:
     for line in log_text.splitlines():
         m = _MEAS.match(line)
         if m and m.group(1).lower() == name.lower():
-            found.append(float(m.group(2)))
+            try:
+                found.append(float(m.group(2)))
+            except ValueError:
+                # e.g. "1.0.0e-12": the pattern's characters, not a number
+                raise MeasureError(f"measure {name!r}: unparsed line {line!r}") from None
     if len(found) != 1:
         raise MeasureError(f"measure {name!r}: found {len(found)} values in log")
     if not math.isfinite(found[0]):

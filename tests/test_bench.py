@@ -296,3 +296,18 @@ def test_real_run_on_a_known_stand_in(tmp_path):
     assert r.idd == pytest.approx(15e-9, rel=1e-6)
     assert r.ripple == pytest.approx(0.02, rel=5e-3)
     assert r.drift < 1e-4
+
+
+def test_garbled_meas_number_fails_that_point_only(tmp_path, monkeypatch):
+    """A .meas print line whose number is garbled (tests/cases/bench/
+    log_garbled_meas.txt) is an undecided point, recorded as that point's
+    error; the other points of the run keep their figures."""
+    bad = bench.Point(kit.FAST_LOW_C, 27.0, 3.3)
+    stand_in(tmp_path, monkeypatch,
+             f'cp "$CASES/wave_ok.txt" wave.txt\n'
+             f'if grep -q "{bad.tag}" deck.sp; then cat "$CASES/log_garbled_meas.txt"; '
+             f'else cat "$CASES/log_ok.txt"; fi')
+    pts = [bench.Point(c, 27.0, 3.3) for c in kit.CORNERS]
+    res = bench.run_points(tmp_path / "dut.sp", pts, tmp_path / "runs", CASE_S, jobs=1)
+    assert [p for p, r in res.items() if isinstance(r, Exception)] == [bad]
+    assert isinstance(res[bad], measure.MeasureError) and "q_iref" in str(res[bad])

@@ -60,3 +60,11 @@ def test_absolute_tolerance_is_inclusive_both_orders(a, b):
     a2 = math.nextafter(a, math.copysign(1.0, a - b)) if a != 0 else a
     b2 = b if a != 0 else math.nextafter(b, 1.0)
     assert not crosscheck._agree("line_sensitivity", a2, b2)
+
+
+def test_read_point_garbled_number_is_undecided():
+    """A garbled number on a .meas print line is a MeasureError (the flow
+    records the point as an error), never a crash of the whole run."""
+    text = log(2.0 ** -28, 2.0 ** -28).replace("x_vdd = -1.5e-08", "x_vdd = -1.5.0e-08")
+    with pytest.raises(measure.MeasureError, match="x_vdd"):
+        crosscheck.read_point(PT, text, SHORT, B)

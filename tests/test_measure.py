@@ -177,7 +177,10 @@ def test_read_meas():
 
 
 @pytest.mark.parametrize("log", ["", "q_iref = \n", "q_iref = 1e-12\nq_iref = 2e-12\n",
-                                 "q_iref = inf\n", "q_vdd = 1e-12\n"])
+                                 "q_iref = inf\n", "q_vdd = 1e-12\n",
+                                 # garbled numbers: MeasureError, not a crash
+                                 "q_iref = 1.0.0e-12\n", "q_iref = 1e-12e5\n",
+                                 "q_iref = .\n", "q_iref = -\n"])
 def test_read_meas_missing_or_garbled_fails(log):
     with pytest.raises(MeasureError):
         measure.read_meas(log, "q_iref")

@@ -30,9 +30,9 @@ def main():
         lines.append(f" {t:.12e} {5e-9 + 2.5e-11 * tri(k):.12e} {-15e-9:.12e}")
     (HERE / "wave_ok.txt").write_text("\n".join(lines) + "\n")
 
-    def log(q_vdd_factor=1.0, extra=""):
+    def log(q_vdd_factor=1.0, extra="", q_iref="1.000000000000e-13"):
         return (f"Circuit: * stand-in\n{extra}"
-                f"q_iref = 1.000000000000e-13\n"
+                f"q_iref = {q_iref}\n"
                 f"q_vdd = {-3e-13 * q_vdd_factor:.12e}\n"
                 f"i_pp = 5.000000000000e-11\n")
 
@@ -54,6 +54,9 @@ def main():
         "log_error.txt": log(extra="Error: unknown subckt: xq a b nosuch\n"),
         "log_interrupted.txt": log(extra="    Simulation interrupted due to error!\n"),
         "log_nosim.txt": log(extra="no simulations run!\n"),
+        # A garbled number on a .meas print line (two decimal points): the
+        # line matches the reader's pattern but is not a number.
+        "log_garbled_meas.txt": log(q_iref="1.000.000000000e-13"),
     }
     for name, text in cases.items():
         (HERE / name).write_text(text)

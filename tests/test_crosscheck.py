@@ -68,3 +68,19 @@ def test_read_point_garbled_number_is_undecided():
     text = log(2.0 ** -28, 2.0 ** -28).replace("x_vdd = -1.5e-08", "x_vdd = -1.5.0e-08")
     with pytest.raises(measure.MeasureError, match="x_vdd"):
         crosscheck.read_point(PT, text, SHORT, B)
+
+
+def test_real_run_windows_at_the_default_settings(tmp_path):
+    """crosscheck's default run (150 periods, the last 20 averaged, the
+    settling window 50 periods earlier) on tests/cases/bench/dut_ramp.sp,
+    whose current ramps 0.02 nA over 1.5 ms: each window has its own
+    average, so the last window (1.3-1.5 ms, middle 1.4 ms) and the earlier
+    one (0.8-1.0 ms, middle 0.9 ms) are told apart from a window off by a
+    period or one with the averaged length and the gap swapped. The two
+    windows differ by 0.13 %, inside the settling limit (0.2 %)."""
+    s = crosscheck.Settings()
+    assert (s.n_periods, s.n_avg, s.settle_gap, s.max_drift) == (150, 20, 50, 2e-3)
+    r = crosscheck.run_point(CASES / "dut_ramp.sp", PT, tmp_path / "run", s, B)
+    assert r.iref == pytest.approx(5e-9 + 0.02e-9 * 1.4 / 1.5, rel=1e-6)
+    assert r.iref_prev == pytest.approx(5e-9 + 0.02e-9 * 0.9 / 1.5, rel=1e-6)
+    assert r.idd == pytest.approx(15e-9, rel=1e-6)

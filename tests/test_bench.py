@@ -4,6 +4,8 @@ import dataclasses
 import os
 import re
 import shutil
+import signal
+import time
 from pathlib import Path
 
 import numpy as np
@@ -311,3 +313,41 @@ def test_garbled_meas_number_fails_that_point_only(tmp_path, monkeypatch):
     res = bench.run_points(tmp_path / "dut.sp", pts, tmp_path / "runs", CASE_S, jobs=1)
     assert [p for p, r in res.items() if isinstance(r, Exception)] == [bad]
     assert isinstance(res[bad], measure.MeasureError) and "q_iref" in str(res[bad])
+
+
+def test_time_out_ends_the_simulators_children(tmp_path, monkeypatch):
+    """On a time-out the simulator's whole process group is ended: a child
+    the stand-in started in the background, detached from the output
+    pipes, does not outlive the run. (Checked up to 400 times, 5 ms apart,
+    for the kernel to finish ending it.)"""
+    stand_in(tmp_path, monkeypatch,
+             "sleep 600 >/dev/null 2>&1 </dev/null &\necho $! > child.pid\nwait")
+    s = dataclasses.replace(CASE_S, timeout_s=0.5)
+    with pytest.raises(measure.MeasureError, match="timed out"):
+        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", s)
+    pid = int((tmp_path / "run" / "child.pid").read_text())
+
+    def ended():
+        try:
+            stat = Path(f"/proc/{pid}/stat").read_text()
+        except FileNotFoundError:
+            return True
+        return stat.rsplit(")", 1)[1].split()[0] in ("Z", "X")
+    for _ in range(400):
+        if ended():
+            break
+        time.sleep(0.005)
+    else:
+        os.kill(pid, signal.SIGKILL)        # the child this test started
+        pytest.fail(f"the stand-in's child {pid} outlived the time-out")
+
+
+def test_stale_waveform_is_not_read(tmp_path, monkeypatch):
+    """A wave.txt left in the run folder by an earlier run is removed first:
+    a simulator that writes none (with a clean log) gives no figure."""
+    run = tmp_path / "run"
+    run.mkdir()
+    shutil.copyfile(CASES / "wave_ok.txt", run / "wave.txt")
+    stand_in(tmp_path, monkeypatch, 'cat "$CASES/log_ok.txt"')
+    with pytest.raises(measure.MeasureError, match="no waveform file"):
+        bench.run_point(tmp_path / "dut.sp", PT, run, CASE_S)

@@ -53,15 +53,18 @@ def test_ideal_core_passes_every_cross_check():
 NOM = (27.0, 3.3)
 
 
+@pytest.mark.parametrize("corner", kit.CORNERS, ids=lambda c: c.name)
 @pytest.mark.parametrize("factor,ok", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
-def test_iref_vs_equation_limit_one_corner(factor, ok):
+def test_iref_vs_equation_limit_one_corner(factor, ok, corner):
+    """Each corner against the equation with its own C1 (the cap corner's
+    scale): one corner moved just inside or just past, the others pass."""
     def edit(pt, r):
-        if pt.corner == kit.SLOW_HIGH_C and (pt.temp_c, pt.vdd) == NOM:
+        if pt.corner == corner and (pt.temp_c, pt.vdd) == NOM:
             r.iref *= factor
             r.idd *= factor
     fr = gates(results(edit))
     bad = [n for n in failing(fr) if n.startswith("iref_vs")]
-    assert bad == ([] if ok else ["iref_vs_equation schematic mos_ss/cap_wcs"])
+    assert bad == ([] if ok else [f"iref_vs_equation schematic {corner.name}"])
 
 
 @pytest.mark.parametrize("factor,ok", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
@@ -730,3 +733,29 @@ def test_flow_claims_the_bench_only_when_every_point_decided(tmp_path, monkeypat
     assert (claims & set(fr.built)) == (set() if fail else claims)
     if fail:
         assert any(bad.tag in e for e in fr.errors) and not fr.ok
+
+
+def test_gate_verdict_is_a_plain_bool():
+    """A verdict computed with numpy (np.bool_) is stored as True/False, so
+    that passed() and the JSON writer read it."""
+    import json
+    import numpy as np
+    fr = flow.FlowResult(Path("."))
+    fr.gate("a", np.float64(1.0) <= 2.0)
+    fr.gate("b", np.float64(3.0) <= 2.0)
+    assert fr.checks["a"]["pass"] is True and fr.checks["b"]["pass"] is False
+    assert flow.passed(fr.checks["a"]) and not flow.passed(fr.checks["b"])
+    json.dumps(fr.checks)
+
+
+def test_failed_nominal_supply_point_leaves_that_line_figure_out():
+    """The 3.3 V point at 125 C fails: no line-sensitivity figure at that
+    corner and temperature (it needs I(3.3 V)), the error recorded, the
+    other figures made."""
+    res = results()
+    pt = bench.Point(kit.FAST_LOW_C, 125.0, 3.3)
+    res[pt] = measure.MeasureError("planted: timed out")
+    fr = gates(res)
+    assert any(pt.tag in e for e in fr.errors) and not fr.ok
+    line = {(f["corner"], f["temp_c"]) for f in fr.figures if f["row"] == "line_sensitivity"}
+    assert len(line) == 8 and (kit.FAST_LOW_C.name, 125.0) not in line

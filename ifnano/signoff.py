@@ -44,7 +44,10 @@ judged: decided only with exit code 0 and a log that says exactly one of
 is "deck_mismatch"). What the kit deck does not check, `lvs` adds:
   - the netlist is read by the project's own strict reader (every line a
     comment, blank, .subckt/.ends/.end/.param/.global, an M/C/R/X/D/Q device
-    line of its shape or a '+' continuation; every .subckt closed by .ends):
+    line of its shape or a '+' continuation; every .subckt closed by .ends;
+    no continuation after a comment or blank line, no parameters on a
+    .subckt line, no device outside a .subckt, no instance name twice in a
+    .subckt, no parameter twice on a line: see read_netlist):
     "netlist_syntax", "netlist_unclosed"; a warning of KLayout's netlist
     reader in the run's output (it skips a line it cannot read and still
     says match) is "netlist_warning";
@@ -223,19 +226,36 @@ def read_netlist(text: str) -> NetlistRead:
     .subckt/.ends/.end/.param/.global, or an M/C/R/X/D/Q device line of its
     shape (instance name, its nodes, model/value, key=value parameters).
     Every .subckt is closed by .ends; nothing follows .end. Problems are
-    ("netlist_syntax" | "netlist_unclosed", reason)."""
+    ("netlist_syntax" | "netlist_unclosed", reason).
+
+    Also refused, because readers differ on them or drop them: a '+'
+    continuation after a comment or blank line (in the kit's LVS run here
+    KLayout's reader did not join a device line across a comment line: it
+    read M1 with L = 100 um, its default, while this reader would join it); parameters on a .subckt
+    line (on `params: x=1` and on `x=1` there, the kit's LVS run here
+    stopped with exit code 1: "Can't find a schematic counterpart for the
+    top cell"); a device line outside any .subckt (it belongs to no
+    cell, and no check would look at it); an instance name used twice in a
+    .subckt, and a parameter given twice on one line (names compared
+    case-insensitively)."""
     problems: list[tuple[str, str]] = []
     logical: list[tuple[int, str]] = []
+    gap = 0                        # line number of a comment/blank line since the last logical line
     for no, raw in enumerate(text.splitlines(), 1):
         line = raw.rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
+            gap = gap or no
             continue
         if line.lstrip().startswith("+"):
             if not logical:
                 problems.append(("netlist_syntax", f"line {no}: continuation with nothing to continue"))
                 continue
+            if gap:
+                problems.append(("netlist_syntax", f"line {no}: '+' continuation after the comment or "
+                                                   f"blank line {gap}: readers differ on what it continues"))
             logical[-1] = (logical[-1][0], logical[-1][1] + " " + line.lstrip()[1:])
             continue
+        gap = 0
         logical.append((no, line.strip()))
 
     subckts: dict[str, Subckt] = {}
@@ -258,9 +278,9 @@ def read_netlist(text: str) -> NetlistRead:
             ports, rest = [], tok[2:]
             for i, t in enumerate(rest):
                 if t.lower() == "params:" or "=" in t:
-                    bad = [x for x in rest[i:] if x.lower() != "params:" and not ASSIGN.match(x)]
-                    if bad:
-                        problems.append(("netlist_syntax", f"line {no}: bad .subckt parameter {bad[0]!r}"))
+                    problems.append(("netlist_syntax", f"line {no}: parameters on the .subckt line "
+                                                       f"({' '.join(rest[i:])[:60]!r}): the kit's LVS "
+                                                       f"run finds no schematic cell for them"))
                     break
                 ports.append(t)
             cur = Subckt(tok[1], ports, line=no)
@@ -287,7 +307,12 @@ def read_netlist(text: str) -> NetlistRead:
                 problems.append(("netlist_syntax", f"line {no}: .global needs node names: {line!r}"))
         elif head[0].upper() in DEVICE_SHAPE and NAME.match(tok[0]):
             dev = _device(tok, no, problems)
-            if dev is not None and cur is not None:
+            if cur is None:
+                problems.append(("netlist_syntax", f"line {no}: device {tok[0]} outside any .subckt"))
+            elif dev is not None:
+                if any(d.name.lower() == dev.name.lower() for d in cur.devices):
+                    problems.append(("netlist_syntax", f"line {no}: device name {dev.name} used twice "
+                                                       f"in .subckt {cur.name}"))
                 cur.devices.append(dev)
         else:
             problems.append(("netlist_syntax", f"line {no}: not a SPICE line of this netlist's form: "
@@ -307,6 +332,11 @@ def _device(tok: list[str], no: int, problems: list) -> Device | None:
             if bad:
                 problems.append(("netlist_syntax", f"line {no}: {tok[0]}: bad parameter {bad[0]!r}"))
                 return None
+            keys = [x.partition("=")[0].lower() for x in rest]
+            twice = sorted({k for k in keys if keys.count(k) > 1})
+            if twice:      # refused; the device is kept with the last value (as KLayout reads it)
+                problems.append(("netlist_syntax", f"line {no}: {tok[0]}: parameter "
+                                                   f"{', '.join(twice)} given twice"))
             params = {k.lower(): v for k, _, v in (x.partition("=") for x in rest)}
             break
         pos.append(t)

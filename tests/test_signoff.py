@@ -278,10 +278,24 @@ def test_reader_generated_netlist_is_clean():
 
 
 @pytest.mark.parametrize("name, term", [("no_ends", "netlist_unclosed"),
-                                        ("trailing_line", "netlist_syntax")])
+                                        ("trailing_line", "netlist_syntax"),
+                                        ("comment_in_continuation", "netlist_syntax"),
+                                        ("device_after_ends", "netlist_syntax"),
+                                        ("dup_instance", "netlist_syntax"),
+                                        ("dup_param", "netlist_syntax"),
+                                        ("subckt_params", "netlist_syntax")])
 def test_reader_refuses_case(name, term):
     res = signoff.check_netlist(case(f"netlist_{name}.cdl"))
     assert res.caught_by(term), str(res)
+
+
+def test_reader_continuation_without_a_gap_is_joined():
+    """The forms the refusals above must not catch: a '+' line straight
+    after its line (also indented), a comment line before a new line."""
+    body = (".subckt x a\nM1 a a a a m w=1u\n  + l=1u\n* c\nM2 a a a a m w=1u\n+ l=2u\n.ends\n")
+    read = signoff.read_netlist(body)
+    assert read.problems == [], read.problems
+    assert [d.params for d in read.cell("x").devices] == [{"w": "1u", "l": "1u"}, {"w": "1u", "l": "2u"}]
 
 
 def test_reader_upper_case_is_clean():
@@ -331,6 +345,8 @@ BAD = {
     "nested_subckt": (".subckt inner a", "netlist_unclosed"),
     "ends_other_name": (".ends other", "netlist_syntax"),
     "inline_dollar": ("M1 a b c c sg13_hv_nmos w=1u $ comment", "netlist_syntax"),
+    "instance_name_twice": ("m0 a c b b sg13_hv_nmos w=1u l=1u", "netlist_syntax"),
+    "parameter_twice": ("M1 a b c c sg13_hv_nmos w=1u l=1u W=2u", "netlist_syntax"),
 }
 
 
@@ -349,6 +365,14 @@ def test_reader_refuses_bad_line(name):
     (".subckt x a\n.ends\n.subckt x b\n.ends\n", "netlist_syntax"),    # defined twice
     (".subckt x a\n.end\n", "netlist_unclosed"),
     (".subckt x a\nM1 a a a a m\n", "netlist_unclosed"),
+    (".subckt x a\n.ends\n.subckt X b\n.ends\n", "netlist_syntax"),  # defined twice, names' case apart
+    (".subckt x a\n.ends x y\n", "netlist_syntax"),                  # .ends with a second name
+    ("M1 a a a a m\n.subckt x a\n.ends\n", "netlist_syntax"),        # device before any .subckt
+    (".subckt x a\n.ends\nM1 a a a a m\n", "netlist_syntax"),        # device after .ends
+    (".subckt x a\nM1 a a a a m w=1u\n* c\n+ l=1u\n.ends\n", "netlist_syntax"),  # '+' after a comment
+    (".subckt x a\nM1 a a a a m w=1u\n\n+ l=1u\n.ends\n", "netlist_syntax"),     # '+' after a blank line
+    (".subckt x a params: p=1\n.ends\n", "netlist_syntax"),          # parameters on the .subckt line
+    (".subckt x a p=1\n.ends\n", "netlist_syntax"),
 ])
 def test_reader_refuses_structure(body, term):
     assert term in [t for t, _ in signoff.read_netlist(body).problems]
@@ -610,6 +634,114 @@ def test_fingers_netlist_device_it_cannot_see(gds_dir, cdl):
     assert res.caught_by("fingers") and any("ng=two" in r for r in res.reasons)
 
 
+def test_fingers_netlist_device_without_w_fails(gds_dir):
+    """A tenth MOS in the netlist with no w=: the finger multiset cannot
+    hold it, so the layout's fingers alone would match; the netlist's
+    problem must still fail the check."""
+    res = signoff.check_fingers(design_like(gds_dir / "d.gds"), case("netlist_extra_device_no_w.cdl"))
+    assert res.caught_by("fingers") and any("M10: no w=" in r for r in res.reasons), str(res)
+
+
+def test_fingers_finger_count_not_whole_fails(gds_dir, cdl):
+    (gds_dir / "half.cdl").write_text(cdl.read_text().replace("ng=8", "ng=8.5"))
+    res = signoff.check_fingers(design_like(gds_dir / "d.gds"), gds_dir / "half.cdl")
+    assert res.caught_by("fingers") and any("ng=8.5 is not a whole" in r for r in res.reasons), str(res)
+
+
+def test_netlist_fingers_round_to_the_grid():
+    """0.35 um and 0.7 um are not exact in binary: a length is rounded to
+    the database unit, not cut (0.35e-6 * 1e6 / 0.001 is 349.99...)."""
+    body = (".subckt ptat_core a b\nM1 a b a a sg13_hv_nmos w=0.7u l=0.35u ng=2\n"
+            "C1 a b cap_cmim w=0.35u l=0.7u\n.ends\n")
+    got, problems = signoff.netlist_fingers(signoff.read_netlist(body).cell("ptat_core"), 0.001)
+    assert problems == [] and got == Counter({(kit.NMOS, 350, 350): 2, (kit.CMIM, 350, 700): 1}), got
+
+
+@pytest.mark.parametrize("nw, nl", [(20, 30), (30, 20)])
+@pytest.mark.parametrize("w, l", [(20.0, 30.0), (30.0, 20.0)])
+def test_fingers_cmim_not_square_either_way_round(gds_dir, cdl, w, l, nw, nl):
+    """A cmim's sides are compared as a pair, not as (x, y): the netlist's
+    C1 w=20u l=30u (or w=30u l=20u) matches a 20 x 30 and a 30 x 20 MIM,
+    and not one a micron longer."""
+    body = cdl.read_text().replace("C1 vc vss cap_cmim w=24.84u l=24.84u",
+                                   f"C1 vc vss cap_cmim w={nw}u l={nl}u")
+    (gds_dir / "c1.cdl").write_text(body)
+    fingers = with_change((kit.CMIM, 24.84, 24.84), -1)
+    fingers[(kit.CMIM, w, l)] = 1
+    assert signoff.check_fingers(design_like(gds_dir / "ok.gds", fingers), gds_dir / "c1.cdl").ok
+    fingers.pop((kit.CMIM, w, l))
+    fingers[(kit.CMIM, w, l + 1.0)] = 1
+    assert signoff.check_fingers(design_like(gds_dir / "bad.gds", fingers),
+                                 gds_dir / "c1.cdl").caught_by("fingers")
+
+
+def one_gate(path: Path, nwell: str = "none", psd: str = "none", tgo: str = "full",
+             sd: bool = True, mim: str = "") -> Counter:
+    """layout_fingers of a layout with one 1 x 0.5 um gate (GatPoly across
+    an Activ strip; sd False: GatPoly covers the whole Activ) whose NWell,
+    pSD and ThickGateOx cover it fully, half or not at all; mim: "box" or
+    "L" adds a MIM (a 24.84 um square, or an L of the same bounding box)."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(ptat_core.CELL)
+    L = {k: ly.layer(*v) for k, v in kit.DRAW_LAYERS.items()}
+
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(L[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    box("Activ", 0, 0, 1.5 if sd else 0.5, 1.0)
+    box("GatPoly", 0.5 if sd else -0.2, -0.3, 1.0 if sd else 0.7, 1.3)
+    for layer, how in (("NWell", nwell), ("pSD", psd), ("ThickGateOx", tgo)):
+        if how == "full":
+            box(layer, -1, -1, 2.5, 2)
+        elif how == "half":
+            box(layer, -1, -1, 0.75, 2)     # up to the middle of the gate
+    if mim == "box":
+        box("MIM", 10, 0, 34.84, 24.84)
+    elif mim == "L":
+        top.shapes(L["MIM"]).insert(db.DPolygon([db.DPoint(10, 0), db.DPoint(34.84, 0), db.DPoint(34.84, 5),
+                                                 db.DPoint(15, 5), db.DPoint(15, 24.84), db.DPoint(10, 24.84)]))
+    ly.write(str(path))
+    ly = db.Layout()
+    ly.read(str(path))
+    return signoff.layout_fingers(ly, ly.cell(ptat_core.CELL))
+
+
+@pytest.mark.parametrize("nwell, psd, tgo, kind", [
+    ("none", "none", "full", kit.NMOS),
+    ("full", "full", "full", kit.PMOS),
+    ("none", "full", "full", "gate partly in NWell/pSD"),   # p+ source/drain outside NWell
+    ("full", "none", "full", "gate partly in NWell/pSD"),   # n+ source/drain in NWell
+    ("none", "half", "full", "gate partly in NWell/pSD"),
+    ("half", "full", "full", "gate partly in NWell/pSD"),
+    ("none", "none", "half", "nmos without ThickGateOx"),   # thick oxide over half the gate
+    ("full", "full", "half", "pmos without ThickGateOx"),
+    ("none", "none", "none", "nmos without ThickGateOx"),
+])
+def test_layout_finger_kind_needs_every_layer_whole(gds_dir, nwell, psd, tgo, kind):
+    got = one_gate(gds_dir / "g.gds", nwell, psd, tgo)
+    assert list(got) == [(kind, 1000, 500)], got
+
+
+def test_layout_gate_without_source_drain_and_mim_not_a_box(gds_dir):
+    """A GatPoly that covers its whole Activ island is no transistor (and no
+    division by a zero width); an L-shaped MIM is not a cmim even when its
+    bounding box is one."""
+    assert one_gate(gds_dir / "nosd.gds", sd=False) == Counter({("gate without source/drain", 0, 0): 1})
+    assert one_gate(gds_dir / "box.gds", mim="box")[(kit.CMIM, 24840, 24840)] == 1
+    got = one_gate(gds_dir / "l.gds", mim="L")
+    assert (kit.CMIM, 24840, 24840) not in got and [k for k in got if k[0] == "MIM not a rectangle"], got
+
+
+def test_design_check_one_device_type_for_another_fails(gds_dir):
+    """One NMOS switch finger drawn as a PMOS one: the total number of
+    devices is the design's, the numbers per type are not."""
+    fingers = with_change((kit.NMOS, 0.5, 0.5), -1)
+    fingers[(kit.PMOS, 1.0, 0.5)] += 1
+    res = signoff.check_design(design_like(gds_dir / "d.gds", fingers))
+    assert res.caught_by("device_count"), str(res)
+
+
 # ---------------------------------------------------------------- runners
 def test_runners_need_python_exe(monkeypatch, gds_dir, cdl):
     monkeypatch.delenv(kit.PYTHON_EXE_ENV, raising=False)
@@ -785,6 +917,27 @@ def test_stub_lvs_netlist_and_ports_terms(stub, gds_dir):
         res = signoff.run_lvs(gds, case(f"netlist_{name}.cdl"), gds_dir / name)
         assert res.caught_by(term) and res.details["deck_match"] is True, (name, str(res))
     assert signoff.run_lvs(gds, case("netlist_upper.cdl"), gds_dir / "upper").ok
+
+
+def test_stub_lvs_fingers_term_reaches_the_verdict(stub, gds_dir):
+    """M2's fingers each 1 nm wider with the deck saying match (the stand-in):
+    the gate fails on its own finger check."""
+    res = signoff.run_lvs(design_like(gds_dir / "d.gds"), case("netlist_m2_finger_w_past.cdl"), gds_dir / "r")
+    assert res.caught_by("fingers") and res.details["deck_match"] is True, str(res)
+    assert res.failed == ["fingers"], str(res)
+
+
+@pytest.mark.parametrize("name", ["device_after_ends", "dup_instance", "dup_param", "comment_in_continuation",
+                                  "subckt_params"])
+def test_stub_lvs_refuses_netlists_the_deck_reads_otherwise(stub, gds_dir, name):
+    """Netlists that the kit's deck matched in a run here (a device after
+    .ENDS, a device name twice, a parameter twice), read otherwise than this
+    reader would (a '+' line after a comment: it read M1's L as 100 um) or
+    could not read (parameters on the .subckt line): the project's reader
+    refuses each, and the gate fails on it even when the deck (here the
+    stand-in) says match."""
+    res = signoff.run_lvs(design_like(gds_dir / "d.gds"), case(f"netlist_{name}.cdl"), gds_dir / name)
+    assert res.caught_by("netlist_syntax") and res.details["deck_match"] is True, str(res)
 
 
 def test_stub_lvs_refused_layout_runs_no_deck(stub, gds_dir, cdl):

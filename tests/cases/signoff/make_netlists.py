@@ -1,7 +1,8 @@
 """Writes the damaged copies of the default design's LVS netlist kept in this
 folder (netlist_*.cdl), each from the netlist that `python -m ifnano.ptat_core
 --lvs` writes. Each copy says in its first line whether it is a deliberate
-test bug (the gates must fail it) or a change they must pass. tests/test_layout_faults.py checks that every file here equals what this
+test bug (the gates must fail it) or a change they must pass.
+tests/test_layout_faults.py checks that every file here equals what this
 script writes today, so a change of the design shows up as a stale case.
 
     build/venv/bin/python tests/cases/signoff/make_netlists.py   # rewrite them
@@ -79,7 +80,50 @@ CASES = {
                lambda t: _device(t, "M1", _param("w", f"{W0 * (1 + 3e-6):.10g}u"))),
     "w_inside": ("M1 w 0.3e-6 relative wider: inside KLayout's default LVS tolerance (1e-6)",
                  lambda t: _device(t, "M1", _param("w", f"{W0 * (1 + 0.3e-6):.10g}u"))),
+    "comment_in_continuation": (
+        "M1's l=, ng= and m= on a '+' line after a comment line (the kit's LVS run read M1 "
+        "with L = 100 um, its default: it does not join the line across the comment)",
+        lambda t: _split_after(t, "M1", "w=", "* a comment line between a line and its continuation")),
+    "device_after_ends": ("a tenth MOS device written after .ENDS, outside the cell",
+                          lambda t: t + "M10 vdd vss vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n"),
+    "dup_instance": ("M2 renamed M1: two devices of one name in the cell",
+                     lambda t: _rename(t, "M2", "M1")),
+    "dup_param": ("M1 given w twice (w=8u, then its own w): which one counts is the reader's choice",
+                  lambda t: _device(t, "M1", lambda x: "w=8u " + x if x.lower().startswith("w=") else x)),
+    "subckt_params": ("a parameter on the .SUBCKT line (params: x=1)",
+                      lambda t: _subckt_line(t, lambda ln: ln + " params: x=1")),
+    "extra_device_no_w": ("a tenth MOS device in the cell with no w= (a reader that skips it sees "
+                          "the layout's devices)",
+                          lambda t: t.replace(".ENDS", "M10 vdd vss vss vss sg13_hv_nmos l=1u ng=1 m=1\n.ENDS")),
 }
+
+
+def _split_after(text: str, name: str, key: str, between: str) -> str:
+    """Split device `name`'s line after its `key` parameter, with the line
+    `between` before the '+' continuation."""
+    out = []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].upper() == name:
+            i = next(k for k, t in enumerate(tok) if t.lower().startswith(key)) + 1
+            line = " ".join(tok[:i]) + "\n" + between + "\n+ " + " ".join(tok[i:])
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def _rename(text: str, old: str, new: str) -> str:
+    out = []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].upper() == old:
+            line = " ".join([new] + tok[1:])
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def _subckt_line(text: str, edit) -> str:
+    return "\n".join(edit(ln) if ln.lower().startswith(".subckt") else ln
+                     for ln in text.splitlines()) + "\n"
 
 
 # the copies that the gates must pass (the same circuit, or a change inside

@@ -48,7 +48,11 @@ Terms of the verdict (Result.failed):
 A file that cannot be read, a missing cell or a missing rules file gives an
 undecided result (complete False, term "input"): never a pass.
 
-details: rings (closed tap rings in the cell), gates_inside (switch gates
+Nets are found on a flattened copy of the cell (one circuit, so that a net
+is known by its cluster id alone).
+
+details: switched_nets (nets with vc's terminal count), rings (closed tap
+rings in the cell), gates_inside (switch gates
 inside the judged ring's hole), switches (fingers found on the switched
 net), ring_contacts, ring_bbox_um, widths_um (the two minima used).
 """
@@ -136,6 +140,10 @@ def check(gds: Path, cell: str = ptat_core.CELL,
     if not ly.has_cell(cell):
         return _undecided(f"no cell {cell} in {path}")
     top = ly.cell(cell)
+    # One circuit: nets are keyed by cluster id below, and cluster ids are
+    # numbered per circuit (a sub-cell's own net and a net of the cell may
+    # share one). The copy read here is flattened, the file is not touched.
+    top.flatten(True)
     try:
         rules = json.loads(kit.tech_rules_json().read_text())["drc_rules"]
         mins = {r: float(rules[r]) for r in WIDTH_RULES}
@@ -213,7 +221,8 @@ def check(gds: Path, cell: str = ptat_core.CELL,
         for i in range(poly.holes()):
             hole = db.Polygon(list(poly.each_point_hole(i)))
             rings.append((poly, db.Region(hole), hole.area()))
-    det = {"rings": len(rings), "gates_inside": 0, "switches": 0, "widths_um": dict(mins),
+    det = {"rings": len(rings), "switched_nets": None, "gates_inside": 0, "switches": 0,
+           "widths_um": dict(mins),
            "c1_mim_um": None, "ring_bbox_um": None, "ring_contacts": None,
            "width_errors_um": [], "metal1_errors_um": []}
 
@@ -222,6 +231,7 @@ def check(gds: Path, cell: str = ptat_core.CELL,
 
     # --- the switched node by its terminal count
     matches = [n for n, s in layout_sigs.items() if +s == +want]
+    det["switched_nets"] = len(matches)
     if len(matches) != 1:
         return fail(["switched_node"], [
             f"{len(matches)} net(s) of the layout have the switched node's terminal count "

@@ -66,7 +66,7 @@ def test_clean_layout_passes(clean):
     assert res.ok and res.complete and not res.failed, str(res)
     assert res.name == "ring"
     d = res.details
-    assert d["rings"] == 1 and d["switches"] == 4 and d["gates_inside"] == 4
+    assert d["rings"] == 1 and d["switches"] == 4 and d["gates_inside"] == 4 and d["switched_nets"] == 1
     assert d["ring_contacts"] > 0
     assert d["widths_um"] == {k: json.loads(kit.tech_rules_json().read_text())["drc_rules"][k]
                               for k in ("Act_a", "M1_a")}
@@ -146,6 +146,15 @@ def test_innermost_ring_is_judged(damaged, clean):
     assert res.caught_by("ring_vss") and res.details["ring_bbox_um"] == inner
     res = ring.check(damaged("outer_tied_inner_open"))          # outer alone around the node
     assert res.ok and res.details["rings"] == 1 and res.details["ring_bbox_um"] != inner
+
+
+def test_two_designs_give_two_switched_nets(damaged):
+    """Nets are told apart across cells: with a copy of the design placed
+    inside it, both vc nets are found (cluster ids are per cell, so a net
+    known by its id alone would merge with another cell's net)."""
+    res = ring.check(damaged("two_designs"))
+    assert res.caught_by("switched_node") and res.details["switched_nets"] == 2, str(res)
+    assert res.reasons[0].startswith("2 net(s)"), str(res)
 
 
 def test_gates_inside_counts_the_switch_left_out(damaged):

@@ -29,7 +29,10 @@ just inside passes; two ports swapped fails on the port order while the
 kit's deck alone says match; the netlist upper-cased passes; a netlist
 without .ENDS and one with a trailing line that is not SPICE fail (the
 deck says match on both); M2's finger count one less or one more fails
-(fingers; the kit's deck drops ng).
+(fingers; the kit's deck drops ng). The netlist cases added by the gate
+review (a device after .ENDS, an instance name twice, a parameter twice, a
+comment inside a continuation, parameters on the .subckt line, a device
+without w) are judged in tests/test_signoff.py.
 
 All builds and runs happen once, in parallel (at most 4 at a time), in a
 module fixture, under build/check/layout_signoff/ (kept for inspection).

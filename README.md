@@ -120,9 +120,9 @@ near its operating point, because the start-up block is not built.
 
 ## Figures
 
-Made by `make check` on a fresh clone of commit b208c6e
+Made by `make check` on a fresh clone of commit 6852221
 (`git clone` into a new folder, then `HOME=$(mktemp -d) CI=true bash .ci/run`;
-1210 tests passed, in 6.87 minutes as the unmet list printed). The
+1319 tests passed, in 6.18 minutes as the unmet list printed). The
 per-corner table below is the one `python -m ifnano.flow --table
 build/check/figures.json` printed at the end of that run (least-greatest
 over the grid).

@@ -31,7 +31,8 @@ MOS_PARAMS = ("w", "l", "ng", "m")
 CMIM_PARAMS = ("w", "l", "m")
 
 # cap_cmim model (capacitors_mod.lib, cmim_core): area and fringe terms at
-# cap_typ. The cap corners scale both by 0.9 (cap_bcs) and 1.1 (cap_wcs).
+# cap_typ. The cap corners scale both; cap_corner_factor() reads the factor
+# of each section from the kit's cornerCAP library.
 CMIM_F_PER_UM2 = 1.5e-15
 CMIM_F_PER_UM = 40e-18
 
@@ -71,6 +72,10 @@ TYPICAL = Corner("mos_tt", "cap_typ")
 SLOW_HIGH_C = Corner("mos_ss", "cap_wcs")
 FAST_LOW_C = Corner("mos_ff", "cap_bcs")
 CORNERS = (TYPICAL, SLOW_HIGH_C, FAST_LOW_C)
+# Every MOS/cap pair of the kit's corner libraries: five MOS corners x three
+# cap corners (the binding rows' "all corners"), the CI corners first.
+ALL_PAIRS = CORNERS + tuple(Corner(m, c) for m in MOS_SECTIONS for c in CAP_SECTIONS
+                            if Corner(m, c) not in CORNERS)
 
 
 class KitMissing(RuntimeError):
@@ -135,6 +140,47 @@ def lib_lines(corner: Corner) -> str:
     models = ngspice_models()
     return (f".lib '{models / MOS_LIB}' {corner.mos}\n"
             f".lib '{models / CAP_LIB}' {corner.cap}\n")
+
+
+def lib_sections(lib: str) -> tuple[str, ...]:
+    """The .LIB section names of one of the kit's corner libraries, read
+    from the file (in file order)."""
+    import re
+    text = _must(ngspice_models() / lib).read_text(errors="replace")
+    return tuple(m.group(1) for m in re.finditer(r"^\s*\.lib\s+(\S+)\s*$", text, re.M | re.I))
+
+
+def plain_sections(lib: str) -> tuple[str, ...]:
+    """The corner sections of a library without the _mismatch/_stat forms."""
+    return tuple(s for s in lib_sections(lib) if not s.endswith(("_mismatch", "_stat")))
+
+
+def cap_corner_factor(section: str) -> float:
+    """The factor a cap section applies to cap_cmim's area term, read from
+    the kit's cornerCAP library (`.param cap_carea = 0.9*1.5E-15` in
+    cap_bcs): the section's cap_carea over cap_typ's. Its fringe factor
+    (cap_cpara) must be the same, or this raises."""
+    import re
+    text = _must(ngspice_models() / CAP_LIB).read_text(errors="replace")
+
+    def params(name):
+        m = re.search(rf"^\s*\.lib\s+{re.escape(name)}\s*$(.*?)^\s*\.endl", text, re.M | re.I | re.S)
+        if not m:
+            raise KitMissing(f"section {name} not in {CAP_LIB}")
+        out = {}
+        for k, v in re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", m.group(1), re.M | re.I):
+            prod = 1.0
+            for f in v.split("*"):
+                prod *= float(f)
+            out[k.lower()] = prod
+        return out
+
+    sec, typ = params(section), params("cap_typ")
+    area = sec["cap_carea"] / typ["cap_carea"]
+    para = sec["cap_cpara"] / typ["cap_cpara"]
+    if abs(area - para) > 1e-12:
+        raise KitMissing(f"{section}: area factor {area} differs from fringe factor {para}")
+    return area
 
 
 def cmim_capacitance(w_um: float, l_um: float, scale: float = 1.0) -> float:

@@ -22,8 +22,11 @@ Each Row also keeps the unit the statement prints (doc_unit) and its scale
 
 Conditions. The statement's general condition for binding rows is "all
 corners, 2.0 to 3.6 V and -40 to 125 °C unless a row states otherwise".
-"All corners" is judged at the corners that the section "Proof" names:
-the typical corner and the two extremes, kit.CORNERS. The operating grid
+"All corners" is every MOS/cap pair of the kit's corner libraries (five MOS
+corners x three cap corners, kit.ALL_PAIRS) on the schematic view; the
+extracted view is judged in CI at the corners that the section "Proof"
+names, the typical corner and the two extremes (kit.CORNERS), and at every
+pair by `make pvt`. The operating grid
 is the two ends and the nominal point of each range: 2.0, 3.3 and 3.6 V,
 and -40, 27 and 125 °C. The stretch rows state no conditions; they are
 taken over the range the statement's opening paragraph gives for the whole
@@ -65,13 +68,14 @@ GENERAL_CONDITION = ("They hold over all corners, 2.0 to 3.6 V and -40 to "
                      "125 °C unless a row states otherwise")
 
 # Process corners judged: the typical corner and the two extremes (section
-# "Proof": "every bench at the typical corner and the extreme corners").
+# "Proof": "every bench at the typical corner and the extreme corners"), and
+# every MOS/cap pair of the kit (the binding rows' "all corners").
 CORNERS = tuple(c.name for c in kit.CORNERS)
+ALL_CORNERS = tuple(c.name for c in kit.ALL_PAIRS)
 TYPICAL = kit.TYPICAL.name
-# The skewed MOS corners (kit sections mos_sf, mos_fs) at the typical cap
-# corner: part of "all corners", listed in the inventory as a corner set.
-SKEWED_CORNERS = (kit.Corner("mos_sf", "cap_typ").name,
-                  kit.Corner("mos_fs", "cap_typ").name)
+# The pairs of "all corners" beyond the typical corner and the two extremes:
+# the skewed MOS corners (mos_sf, mos_fs) and the other cap corners.
+SKEWED_CORNERS = tuple(c for c in ALL_CORNERS if c not in CORNERS)
 
 # Monte Carlo of section "Proof": "a 30-run fixed-seed Monte Carlo".
 MC_RUNS = 30
@@ -126,6 +130,9 @@ class Conditions:
                   supply span), band (settling band, fraction), ramp_s
                   (supply ramp time), includes (blocks the figure includes)
     general       True when the binding rows' general condition applies
+    view_corners  corners of one view where they differ from `corners`
+                  (a binding row: every pair on the schematic, the typical
+                  corner and both extremes on the extracted view)
     """
     corners: tuple
     temps_c: tuple | None
@@ -134,6 +141,10 @@ class Conditions:
     vdd_range_v: tuple
     stated: dict = field(default_factory=dict)
     general: bool = False
+    view_corners: dict = field(default_factory=dict)
+
+    def corners_of(self, view: str) -> tuple:
+        return self.view_corners.get(view, self.corners)
 
 
 @dataclass(frozen=True)
@@ -168,11 +179,10 @@ class Row:
     @property
     def coverage(self) -> tuple:
         c = self.conditions
-        corners = c.corners or (None,)
         temps = c.temps_c if c.temps_c is not None else (None,)
         vdds = c.vdds_v if c.vdds_v is not None else (None,)
-        return tuple(Point(v, k, t, s)
-                     for v, k, t, s in product(self.views, corners, temps, vdds))
+        return tuple(Point(v, k, t, s) for v in self.views
+                     for k, t, s in product(c.corners_of(v) or (None,), temps, vdds))
 
 
 def _req(*keys):
@@ -185,6 +195,9 @@ def _req(*keys):
 
 _GRID = dict(corners=CORNERS, temps_c=TEMPS_C, vdds_v=SUPPLIES_V,
              temp_range_c=TEMP_RANGE_C, vdd_range_v=SUPPLY_RANGE_V)
+# Binding rows: every pair on the schematic, the CI corners extracted.
+_BIND_CORNERS = dict(corners=ALL_CORNERS, view_corners={"extracted": CORNERS})
+_BIND_GRID = dict(_GRID, **_BIND_CORNERS)
 _BIND_VIEWS = ("schematic", "extracted")
 _BIND_REQ = BLOCKS_1_3 + LAYOUT_1_3
 _OPEN_STRETCH = ("Stretch rows state no conditions: judged over the "
@@ -202,7 +215,7 @@ ROWS: tuple[Row, ...] = (
         unit="A", doc_unit="nA", scale=1e-9,
         lo=4.0e-9, hi=6.0e-9, lo_strict=False, hi_strict=False, nonneg=False,
         conditions=Conditions(
-            corners=CORNERS, temps_c=(27.0,), vdds_v=(3.3,),
+            **_BIND_CORNERS, temps_c=(27.0,), vdds_v=(3.3,),
             temp_range_c=(27.0, 27.0), vdd_range_v=(3.3, 3.3),
             stated={"temp_c": 27.0, "vdd_v": 3.3}, general=True),
         views=_BIND_VIEWS, requires=_req(indep("iref_27c_3v3"), *_BIND_REQ)),
@@ -214,7 +227,7 @@ ROWS: tuple[Row, ...] = (
         unit="1", doc_unit="", scale=1.0,
         lo=1.55, hi=1.85, lo_strict=False, hi_strict=False, nonneg=False,
         conditions=Conditions(
-            corners=CORNERS, temps_c=None, vdds_v=SUPPLIES_V,
+            **_BIND_CORNERS, temps_c=None, vdds_v=SUPPLIES_V,
             temp_range_c=(-40.0, 125.0), vdd_range_v=SUPPLY_RANGE_V,
             stated={"temp_num_c": 125.0, "temp_den_c": -40.0}, general=True),
         views=_BIND_VIEWS, requires=_req(indep("ptat_ratio"), *_BIND_REQ)),
@@ -226,7 +239,7 @@ ROWS: tuple[Row, ...] = (
         unit="1/V", doc_unit="%/V", scale=1e-2,
         lo=None, hi=3e-2, lo_strict=False, hi_strict=False, nonneg=True,
         conditions=Conditions(
-            corners=CORNERS, temps_c=TEMPS_C, vdds_v=None,
+            **_BIND_CORNERS, temps_c=TEMPS_C, vdds_v=None,
             temp_range_c=TEMP_RANGE_C, vdd_range_v=(2.0, 3.6),
             stated={"vdd_lo_v": 2.0, "vdd_hi_v": 3.6}, general=True),
         views=_BIND_VIEWS,
@@ -238,7 +251,7 @@ ROWS: tuple[Row, ...] = (
                  "periods after settling, divided by its average",
         unit="1", doc_unit="%", scale=1e-2,
         lo=None, hi=2e-2, lo_strict=False, hi_strict=False, nonneg=True,
-        conditions=Conditions(**_GRID, stated={}, general=True),
+        conditions=Conditions(**_BIND_GRID, stated={}, general=True),
         views=_BIND_VIEWS,
         requires=_req("ripple_filter", indep("ripple"), *_BIND_REQ)),
     Row(key="settling", kind="binding",
@@ -248,7 +261,7 @@ ROWS: tuple[Row, ...] = (
                  "within 1 % of its final value",
         unit="s", doc_unit="ms", scale=1e-3,
         lo=None, hi=2e-3, lo_strict=False, hi_strict=False, nonneg=True,
-        conditions=Conditions(**_GRID, stated={"band": 0.01, "ramp_s": 10e-6},
+        conditions=Conditions(**_BIND_GRID, stated={"band": 0.01, "ramp_s": 10e-6},
                               general=True),
         views=_BIND_VIEWS, requires=_req("startup", *_BIND_REQ),
         reading="Time counted from the start of the ramp."),
@@ -262,7 +275,7 @@ ROWS: tuple[Row, ...] = (
         unit="A", doc_unit="nA", scale=1e-9,
         lo=None, hi=80e-9, lo_strict=False, hi_strict=False, nonneg=True,
         conditions=Conditions(
-            corners=CORNERS, temps_c=(27.0,), vdds_v=(3.3,),
+            **_BIND_CORNERS, temps_c=(27.0,), vdds_v=(3.3,),
             temp_range_c=(27.0, 27.0), vdd_range_v=(3.3, 3.3),
             stated={"vdd_v": 3.3, "temp_c": 27.0,
                     "includes": ("start-up", "clock driver")},
@@ -512,8 +525,7 @@ INVENTORY: tuple[Item, ...] = (
          _W + ", item 1", "an RC filter removes ripple"),
     # work items 2 to 5
     Item("startup", "block", "start-up with zero static current (pull-up, "
-         "sensing device, CS), sized from its RC time constant; until it is "
-         "built, the benches start the core from .ic values",
+         "sensing device, CS), sized from its RC time constant",
          _W + ", item 2", "Start-up with zero static current (pull-up "
          "device, sensing device and CS)"),
     Item("clock_driver", "block", "two-phase non-overlapping clock driver on "
@@ -604,8 +616,9 @@ INVENTORY: tuple[Item, ...] = (
          "at the typical corner and the extreme corners", needs=BENCHES,
          needs_why="every bench at typical and extremes: not until every "
          "bench of the inventory is built"),
-    Item("corners_skewed", "corner_set", "the skewed MOS corners of 'all "
-         "corners': " + ", ".join(SKEWED_CORNERS), _B,
+    Item("corners_skewed", "corner_set", "every other MOS/cap pair of 'all "
+         "corners' (the skewed MOS corners and the other cap corners) on the "
+         "schematic view: " + ", ".join(SKEWED_CORNERS), _B,
          "They hold over all corners"),
     Item("supplies", "corner_set", "supplies 2.0, 3.3 and 3.6 V", _B,
          "2.0 to 3.6 V"),

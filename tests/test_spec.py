@@ -411,21 +411,85 @@ def test_garbled_copy_detected(name, sow_text):
     assert any(GARBLED[name] in p for p in probs), probs
 
 
+def kit_lib_file(name: str) -> Path:
+    """One of the kit's ngspice corner libraries, found from $PDK_ROOT here
+    (not through kit.py, whose reading is under test)."""
+    import os
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set: the kit's corner libraries cannot be read"
+    hits = sorted(Path(root).glob(f"*/libs.tech/ngspice/models/{name}"))
+    assert len(hits) == 1, f"{name}: found {hits}"
+    return hits[0]
+
+
+def kit_sections(name: str) -> list[str]:
+    """Plain corner sections of a kit library: `.LIB x` lines, without the
+    _mismatch and _stat forms, read from the file."""
+    out = []
+    for line in kit_lib_file(name).read_text(errors="replace").splitlines():
+        tok = line.split()
+        if len(tok) == 2 and tok[0].lower() == ".lib" and not tok[1].endswith(("_mismatch", "_stat")):
+            out.append(tok[1])
+    assert out, f"{name}: no .LIB sections"
+    return out
+
+
+def kit_cap_factors() -> dict:
+    """cap_carea of each plain cornerCAP section over cap_typ's, from the file."""
+    area, sec = {}, None
+    for line in kit_lib_file("cornerCAP.lib").read_text(errors="replace").splitlines():
+        tok = line.replace("=", " = ").split()
+        if len(tok) == 2 and tok[0].lower() == ".lib":
+            sec = tok[1]
+        elif tok[:1] and tok[0].lower() == ".endl":
+            sec = None
+        elif sec and len(tok) >= 4 and tok[0].lower() == ".param" and tok[1].lower() == "cap_carea":
+            v = 1.0
+            for f in tok[3].split("*"):
+                v *= float(f)
+            area[sec] = v
+    return {k: v / area["cap_typ"] for k, v in area.items() if not k.endswith(("_mismatch", "_stat"))}
+
+
 def test_corners_match_kit():
+    """The project's corners against the kit's own library files: every
+    MOS x cap pair of 'all corners' on the schematic, the typical corner and
+    the two extremes on the extracted view (the section "Proof")."""
+    mos, cap = kit_sections("cornerMOShv.lib"), kit_sections("cornerCAP.lib")
+    assert tuple(mos) == kit.MOS_SECTIONS and tuple(cap) == kit.CAP_SECTIONS
+    pairs = {f"{m}/{c}" for m in mos for c in cap}
+    assert len(pairs) == 15
+    assert set(spec.ALL_CORNERS) == pairs and len(spec.ALL_CORNERS) == 15
     names = tuple(c.name for c in kit.CORNERS)
     assert names[0] == CLAIMED_TYPICAL == kit.TYPICAL.name == spec.TYPICAL
     assert set(names[1:]) == CLAIMED_EXTREMES and len(names) == 3
-    assert spec.CORNERS == names
+    assert spec.CORNERS == names and set(names) <= pairs
+    assert set(spec.SKEWED_CORNERS) == pairs - set(names)
     for r in spec.ROWS:
+        c = r.conditions
         if r.key == "iref_mismatch":
-            assert r.conditions.corners == (CLAIMED_TYPICAL,)
+            assert c.corners == (CLAIMED_TYPICAL,)
         elif r.key == "core_area":
-            assert r.conditions.corners == ()
+            assert c.corners == ()
+        elif r.kind == "binding":
+            assert set(c.corners_of("schematic")) == pairs, r.key
+            assert c.corners_of("extracted") == names, r.key
         else:
-            assert r.conditions.corners == names, r.key
-    for c in spec.SKEWED_CORNERS:
-        assert c.split("/")[0] in ("mos_sf", "mos_fs")
-        assert c.split("/")[0] in kit.MOS_SECTIONS
+            assert c.corners == names, r.key
+
+
+def test_cap_corner_factors_from_kit():
+    """The cap corners' factors (cap_bcs, cap_wcs) as the kit's cornerCAP
+    library writes them, against kit.cap_corner_factor; and the extreme
+    corners are the slow-MOS/high-cap and fast-MOS/low-cap pairs."""
+    fac = kit_cap_factors()
+    assert set(fac) == set(kit.CAP_SECTIONS)
+    for sec, f in fac.items():
+        assert kit.cap_corner_factor(sec) == pytest.approx(f, rel=1e-12), sec
+    assert fac["cap_typ"] == 1.0
+    assert fac["cap_wcs"] > 1.0 > fac["cap_bcs"]
+    assert kit.SLOW_HIGH_C.cap == max(fac, key=fac.get)
+    assert kit.FAST_LOW_C.cap == min(fac, key=fac.get)
 
 
 def test_binding_rows_take_the_general_condition():

@@ -126,7 +126,7 @@ def test_example_output():
             "figures: 6.4 nA at schematic mos_ff/cap_bcs 27 °C 3.3 V; 3.7 nA "
             "at schematic mos_ss/cap_wcs 27 °C 3.3 V") in out
     assert "coverage missing: no extracted figures (3 points needed)" in out
-    assert "coverage missing: 2 of 3 schematic points" in out
+    assert "coverage missing: 12 of 15 schematic points" in out   # every MOS/cap pair
     assert "requires, not built: indep_iref_27c_3v3, error_amplifier" in out
     assert "NOT BUILT block startup:" in out
     assert "NOT BUILT script sizing_script" not in out
@@ -189,7 +189,7 @@ def test_one_corner_fails_file():
     p = cli("--figures", CASES / "one_corner_fails.json")
     assert p.returncode == 0, p.stderr
     assert "UNMET binding iref_27c_3v3" in p.stdout
-    assert ("at 1 of 6 figures: 3.9 nA at extracted mos_ss/cap_wcs 27 °C "
+    assert ("at 1 of 18 figures: 3.9 nA at extracted mos_ss/cap_wcs 27 °C "
             "3.3 V") in p.stdout
     assert p.stdout.count("UNMET") == 1
 

@@ -8,16 +8,25 @@
 2. Sizes the sg13_hv version for 5 nA at 27 °C: p in whole units of M1 and
    C1 as one square cap_cmim, from the same equation and the kit's cap_cmim
    area and fringe terms.
+3. Block 2 (start-up) from its RC time constant: the paper's section 2,
+   equation (14) (M11's on resistance in the linear region) and (15)
+   (tau = CS * R_on), the time the paper reads from it (CS charged to 30 %
+   of its final value: about 0.4 tau), and, because here the error
+   amplifier's loop and not the start-up sets the settling, the loop's
+   unity-gain frequency and the settling to 1 % it predicts. `--figures F`
+   prints the start-up bench's simulated settling beside them.
 
 Run: build/venv/bin/python -m ifnano.sizing
 """
 from __future__ import annotations
 
+import json
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
-from . import kit
+from . import kit, ptat_ref
 from .measure import vt
 
 PAPER_FCLK = 100e3
@@ -70,7 +79,62 @@ def size(target: float = TARGET_IREF, temp_c: float = TARGET_TEMP_C,
                   vt(temp_c) * math.log(p))
 
 
-def report() -> str:
+# sg13_hv_nmos in its linear region at 27 °C, mos_tt (for equation 14):
+# Id = KP * W/L * (VGS - VTH) * VDS, fitted to a DC sweep of a 4/4 µm device
+# at VDS = 50 mV over VGS 1.5..2.5 V (tests/test_sizing.py runs the sweep
+# again on the kit's model and compares).
+KP_HV_N = 131.5e-6          # A/V²
+VTH_HV_N = 0.512            # V
+# Weak-inversion slope factors (kit-and-tool facts: hv nmos 1.29-1.44, pmos
+# 1.48-1.66 over -40..125 °C), for the loop estimate only.
+N_NMOS, N_PMOS = 1.35, 1.5
+
+
+@dataclass(frozen=True)
+class Startup:
+    vdd: float
+    vgs11: float          # M11's gate drive while M10 pulls the gates up
+    r_on: float           # equation (14)
+    tau: float            # equation (15)
+    t_release: float      # CS to 30 % of its final value: tau * ln(1/0.7)
+    i_tail: float         # error amplifier tail current at Iref
+    f_unity: float        # loop unity-gain frequency estimate
+    t_settle: float       # ln(100) / (2 pi f_unity)
+
+
+def startup_estimate(prm: ptat_ref.PtatRefParams | None = None, vdd: float = 3.3,
+                     iref: float = TARGET_IREF, temp_c: float = TARGET_TEMP_C) -> Startup:
+    """Equations (14) and (15) for M11 and CS, with M11's gate pulled to
+    VDD - VTH by M10 (the paper: M10 "pulls up the gates of M1,2 to VDD");
+    and the loop: the error amplifier's output current charges CG, so the
+    loop is an integrator with gain gm(MI1) * k / (s CG), k = ln p / (1 + ln p)
+    * nP/nN (the core's drain-current difference per volt of ng over M3's
+    diode), gm(MI1) = (I_tail / 2) / (nN VT), I_tail = Iref * (Wt/Lt)/(Wn/Ln)."""
+    prm = prm or ptat_ref.PtatRefParams()
+    st, core, amp = prm.startup, prm.core, prm.amp
+    vgs11 = vdd - VTH_HV_N
+    r_on = 1.0 / (KP_HV_N * st.w11 / st.l11 * (vgs11 - VTH_HV_N))
+    tau = st.cs * r_on
+    t_rel = tau * math.log(1 / 0.7)
+    i_tail = iref * (amp.wt / amp.lt) / (core.wn / core.ln)
+    gm = (i_tail / 2) / (N_NMOS * vt(temp_c))
+    k = math.log(core.p) / (1 + math.log(core.p)) * N_PMOS / N_NMOS
+    fu = k * gm / (2 * math.pi * amp.cg)
+    return Startup(vdd, vgs11, r_on, tau, t_rel, i_tail, fu, math.log(100) / (2 * math.pi * fu))
+
+
+def simulated_settling(figures_json: Path) -> float | None:
+    """The start-up bench's settling time at the typical corner, 27 °C and
+    3.3 V on the schematic view, from a flow's figures.json."""
+    doc = json.loads(Path(figures_json).read_text())
+    for f in doc.get("figures", []):
+        if (f.get("row"), f.get("view"), f.get("corner"), f.get("temp_c"), f.get("vdd")) == \
+                ("settling", "schematic", kit.TYPICAL.name, 27.0, 3.3):
+            return float(f["value"])
+    return None
+
+
+def report(figures_json: Path | None = None) -> str:
     paper = iref_equation(27.0, PAPER_FCLK, PAPER_C1, PAPER_P)
     s = size()
     out = [
@@ -83,11 +147,32 @@ def report() -> str:
         f" = {s.c1_drawn * 1e12:.4f} pF at cap_typ",
         f"  Iref by equation (13) with the drawn C1: {s.iref_drawn * 1e9:.3f} nA",
     ]
+    u = startup_estimate()
+    st = ptat_ref.PtatRefParams().startup
+    out += [
+        f"Start-up (block 2) at {u.vdd:g} V, 27 C: CS {st.cs * 1e12:.3f} pF, M11 {st.w11:g}/{st.l11:g} um,"
+        f" KP {KP_HV_N * 1e6:.1f} uA/V2, VTH {VTH_HV_N:.3f} V",
+        f"  equation (14): R_on(M11) at VGS {u.vgs11:.2f} V = {u.r_on / 1e3:.2f} kOhm",
+        f"  equation (15): tau = CS * R_on = {u.tau * 1e9:.3f} ns;"
+        f" CS to 30 % (M10 released) after {u.t_release * 1e9:.3f} ns",
+        f"  by equation (15) the start-up releases long before the 10 us ramp ends; the settling"
+        f" is then set by the loop:",
+        f"  error amplifier tail {u.i_tail * 1e9:.3f} nA, loop unity gain about {u.f_unity:.0f} Hz,"
+        f" predicted settling to 1 % ln(100)/(2 pi fu) = {u.t_settle * 1e3:.3f} ms",
+    ]
+    if figures_json is not None:
+        sim = simulated_settling(figures_json)
+        out.append(f"  simulated settling (start-up bench, {kit.TYPICAL.name}, 27 C, 3.3 V, schematic): "
+                   + (f"{sim * 1e3:.3f} ms" if sim is not None else f"not in {figures_json}"))
     return "\n".join(out)
 
 
-def main() -> int:
-    print(report())
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--figures", type=Path, help="a flow's figures.json: print its simulated settling")
+    a = ap.parse_args(argv)
+    print(report(a.figures))
     return 0
 
 

@@ -42,3 +42,49 @@ def test_params_validate_units():
         ptat_core.PtatCoreParams(p=1)
     with pytest.raises(ValueError):
         ptat_core.PtatCoreParams(c1_side=24.84e-6)
+
+
+def test_linear_region_constants_against_the_kit_model(tmp_path):
+    """KP and VTH of equation (14) fitted again from a DC sweep of the kit's
+    sg13_hv_nmos (4/4 µm, VDS 50 mV, mos_tt, 27 °C) in ngspice: a factor of
+    two, or a VTH off by 50 mV, fails."""
+    import subprocess
+    import numpy as np
+    kit.prepare_run_dir(tmp_path)
+    (tmp_path / "kp.sp").write_text(
+        "* linear-region fit\n" + kit.lib_lines(kit.TYPICAL).split("\n")[0] + "\n"
+        ".temp 27\nvd d 0 0.05\nvg g 0 0\n"
+        f"X1 d g 0 0 {kit.NMOS} w=4u l=4u ng=1 m=1\n"
+        ".control\nset num_threads=1\ndc vg 0 3.3 0.01\nset wr_singlescale\n"
+        "wrdata id.txt i(vd)\nquit\n.endc\n.end\n")
+    r = subprocess.run(["ngspice", "-b", "kp.sp"], cwd=tmp_path, env=kit.sim_env(1),
+                       capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stdout + r.stderr
+    d = np.loadtxt(tmp_path / "id.txt")
+    vg, i = d[:, 0], -d[:, 1]
+    assert len(vg) > 300 and i[-1] > 0
+    m = (vg >= 1.5) & (vg <= 2.5)
+    k, b = np.polyfit(vg[m], i[m] / 0.05, 1)
+    assert k == pytest.approx(sizing.KP_HV_N, rel=0.03)
+    assert -b / k == pytest.approx(sizing.VTH_HV_N, abs=0.01)
+
+
+def test_startup_estimate_by_hand():
+    """Equations (14), (15) and the loop estimate, recomputed here."""
+    from ifnano import ptat_ref
+    prm = ptat_ref.PtatRefParams()
+    u = sizing.startup_estimate(prm, vdd=3.3)
+    cs = kit.cmim_capacitance(prm.startup.cs_side, prm.startup.cs_side)
+    r_on = 1 / (131.5e-6 * (4 / 4) * (3.3 - 2 * 0.512))
+    assert u.r_on == pytest.approx(r_on, rel=1e-9)
+    assert u.tau == pytest.approx(cs * r_on, rel=1e-9)
+    assert u.t_release == pytest.approx(cs * r_on * math.log(1 / 0.7), rel=1e-9)
+    vt = 1.380649e-23 * 300.15 / 1.602176634e-19
+    gm = 5e-9 * (1 / 4) / (4 / 4) / 2 / (1.35 * vt)
+    fu = math.log(8) / (1 + math.log(8)) * 1.5 / 1.35 * gm / (2 * math.pi * prm.amp.cg)
+    assert u.f_unity == pytest.approx(fu, rel=1e-9)
+    assert u.t_settle == pytest.approx(math.log(100) / (2 * math.pi * fu), rel=1e-9)
+    # a larger CG gives a lower unity-gain frequency and a longer settling
+    import dataclasses
+    big = dataclasses.replace(prm, amp=dataclasses.replace(prm.amp, cg_side=50.0))
+    assert sizing.startup_estimate(big).f_unity < u.f_unity

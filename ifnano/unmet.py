@@ -74,7 +74,11 @@ from pathlib import Path
 from . import kit, spec
 
 FIGURE_KEYS = ("row", "view", "corner", "temp_c", "vdd", "value")
-OPTIONAL_SECTIONS = ("checks", "errors")
+OPTIONAL_SECTIONS = ("checks", "errors", "reported")
+# A reported figure that no row of the specification holds (the loop's
+# unity-gain frequency, the start-up branch's current, the recovery after a
+# supply step): printed, never judged against a limit here.
+REPORTED_KEYS = ("name", "unit", "view", "corner", "temp_c", "vdd", "value")
 FAULT_KEYS = ("caught", "check", "detail")
 EVIDENCE_KEYS = ("done", "detail")
 EXIT_OK, EXIT_REGISTRY, EXIT_INPUT = 0, 1, 2
@@ -227,6 +231,15 @@ def parse_figures(obj, source: str = "") -> Figures:
         raise InputError(f"{where}: 'errors' is not a list of strings")
     if not isinstance(obj.get("checks", {}), dict):
         raise InputError(f"{where}: 'checks' is not an object")
+    rep = obj.get("reported", [])
+    if not isinstance(rep, list):
+        raise InputError(f"{where}: 'reported' is not a list")
+    for i, e in enumerate(rep):
+        if not isinstance(e, dict) or sorted(k for k in e if k in REPORTED_KEYS) != sorted(REPORTED_KEYS):
+            raise InputError(f"{where}: reported[{i}] needs {', '.join(REPORTED_KEYS)}")
+        if not isinstance(e["name"], str) or not isinstance(e["unit"], str):
+            raise InputError(f"{where}: reported[{i}]: name and unit must be strings")
+        _number(e["value"], f"{where}: reported[{i}].value")
     run = obj["run"]
     if not (isinstance(run, dict) and isinstance(run.get("command"), str)
             and isinstance(run.get("commit"), str)):

@@ -997,3 +997,29 @@ def test_ci_run_fails_when_python_3_12_is_a_broken_shim(tmp_path):
     p = _ci(env)
     assert p.returncode != 0
     assert "no Python 3.12 for klayout-pex: pyenv is not on PATH" in p.stderr, p.stderr
+
+
+# ------------------------------------------------- the 'reported' section
+REPORTED_OK = {"name": "loop_unity_gain", "unit": "Hz", "view": "schematic",
+               "corner": "mos_tt/cap_typ", "temp_c": 27.0, "vdd": 3.3, "value": 2360.0}
+
+
+def test_reported_section_read():
+    o = copy.deepcopy(ALL_MET)
+    o["reported"] = [REPORTED_OK]
+    unmet.parse_figures(o)          # read, judged against nothing
+
+
+@pytest.mark.parametrize("bad", [
+    "not a list",
+    [dict(REPORTED_OK, value=float("nan"))],
+    [dict(REPORTED_OK, value="2360")],
+    [{k: v for k, v in REPORTED_OK.items() if k != "unit"}],
+    [dict(REPORTED_OK, name=3)],
+    ["loop_unity_gain"],
+])
+def test_reported_section_garbled_is_refused(bad):
+    o = copy.deepcopy(ALL_MET)
+    o["reported"] = bad
+    with pytest.raises(unmet.InputError):
+        unmet.parse_figures(o)

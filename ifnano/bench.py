@@ -1,11 +1,20 @@
-"""Transient bench of the PTAT core: one ngspice run per (corner, T, VDD).
+"""Transient bench of the PTAT reference: one ngspice run per (corner, T, VDD).
 
 Ideal sources (supply, clocks, the output's voltage) live here only, never
-in a block. The same bench runs on every netlist view (the Hdl21 schematic
-netlist or the extracted one): both define `.subckt ptat_core` with the
-declared ports, and the view is picked by the netlist file handed in.
+in a block. A bench runs the cell it is handed, as a View: the netlist
+file, the cell's name and ports, and where the cell's internal nets and
+devices sit below the bench's instance (the hierarchical Hdl21 schematic
+netlist puts a block's net at x<block>.<net>, a flat or extracted netlist
+at the top or below its wrapper's instance). schematic_view() and
+extracted_view() build the two; every bench (this one, bench_startup,
+bench_steps, bench_ac) and ifnano.crosscheck take a View.
 
-Iref is the period average of the current the core pushes into its iref
+This bench is the steady state: it starts the reference near its operating
+point from .ic values on the internal nets (ng, vp, nd2, pf, vr, vc, su;
+su at 0 V holds the start-up off) and measures whole clock periods at the
+end of the run.
+
+Iref is the period average of the current the cell pushes into its iref
 port, held at VIREF by an ideal source: computed in Python from `wrdata`
 output and cross-checked with an ngspice `.meas ... integ` over the same
 whole-period window; a disagreement fails the run.
@@ -19,9 +28,208 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Mapping
 
 from . import kit, measure
-from .ptat_core import CELL, PORTS
+
+MAX_JOBS = 4      # ngspice processes at once, one thread each (the machine is shared)
+
+
+# ------------------------------------------------------------------ views
+@dataclass(frozen=True)
+class View:
+    """The cell a bench runs. `nets` maps an internal net's name (as the
+    blocks name it: "ng", "vc", "su") to its path below the bench's
+    instance ("ng", "xcore.vc", "xstartup.su"); None means the identity (a
+    flat netlist). `devices` maps a device name of the cell's device table
+    ("M10") to (instance path below the bench's instance, kit model, sign:
+    +1, or -1 where the netlist names drain and source the other way), for
+    reading a device's current; a device absent from it cannot be read.
+    `ties` connects a port to another bench net (an extracted netlist's
+    substrate port to vss); every other port meets the bench net of its
+    own name."""
+    netlist: Path
+    cell: str
+    ports: tuple
+    name: str = "schematic"
+    nets: Mapping | None = None
+    devices: Mapping = field(default_factory=dict)
+    ties: Mapping = field(default_factory=dict)
+
+    def path(self, net: str) -> str:
+        if self.nets is None:
+            return net
+        try:
+            return self.nets[net]
+        except KeyError:
+            raise measure.MeasureError(f"view {self.name}: no net {net!r}") from None
+
+    def node(self, net: str, dut: str = "xdut") -> str:
+        """The node's full name in a bench deck: xdut.xcore.vc for an
+        internal net, the bench's own net for a port."""
+        if net in self.ports:
+            return self.ties.get(net, net)
+        return f"{dut}.{self.path(net)}"
+
+    def instance(self, dut: str = "xdut") -> str:
+        return f"{dut} {' '.join(self.ties.get(p, p) for p in self.ports)} {self.cell}"
+
+    def device_current(self, name: str, dut: str = "xdut") -> tuple[str, int]:
+        """(vector, sign): the ngspice vector of a kit MOS's drain current
+        (the PSP model's `ids`, drain to source as the device table names
+        them once multiplied by sign) inside the kit's subcircuit, which
+        holds one OSDI instance named N<model>: M10 of the schematic is
+        @n.xdut.xstartup.xm10.nsg13_hv_nmos[ids] (tried in ngspice 45)."""
+        if name not in self.devices:
+            raise measure.MeasureError(f"view {self.name}: device {name} is not mapped "
+                                       f"(its current cannot be read)")
+        inst, model, sign = self.devices[name]
+        if not re.fullmatch(r"[\w.]+", inst):
+            raise measure.MeasureError(f"view {self.name}: device {name} at {inst!r}: "
+                                       f"a name ngspice's control language cannot quote")
+        return f"@n.{dut}.{inst}.n{model}[ids]".lower(), sign
+
+
+def schematic_view(netlist: Path, prm=None) -> View:
+    """The hierarchical simulation netlist of ptat_ref (python -m
+    ifnano.ptat_ref --sim): nets by ptat_ref.sim_path, devices at
+    x<block>.x<name>."""
+    from . import ptat_ref
+    prm = prm or ptat_ref.PtatRefParams()
+    nets = {n: ptat_ref.sim_path(n, prm) for n in set(ptat_ref.LABELLED_NETS) | set(ptat_ref.PORTS)}
+    for key, mod, _, conn in ptat_ref.BLOCKS:
+        for _, _, c, _ in mod.devices(getattr(prm, key)):
+            for n in c.values():
+                if n not in conn and n not in nets:
+                    nets[n] = ptat_ref.sim_path(n, prm)
+    devs = {}
+    for key, mod, _, _ in ptat_ref.BLOCKS:
+        for name, kind, _, _ in mod.devices(getattr(prm, key)):
+            devs[name] = (f"x{key}.x{name.lower()}", kind, 1)
+    return View(Path(netlist), ptat_ref.CELL, tuple(ptat_ref.PORTS), "schematic", nets, devs)
+
+
+def _logical_lines(text: str) -> list[str]:
+    out = []
+    for raw in text.splitlines():
+        ln = raw.strip()
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:]
+        elif ln and not ln.startswith("*"):
+            out.append(ln)
+    return out
+
+
+def _subckt_bodies(text: str) -> dict:
+    """{subckt name (lower case): [X line tokens]}."""
+    body, cur = {}, None
+    for ln in _logical_lines(text):
+        tok = ln.split()
+        if tok[0].lower() == ".subckt":
+            cur = tok[1].lower()
+            body[cur] = []
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur is not None and tok[0][0].lower() == "x":
+            body[cur].append(tok)
+    return body
+
+
+def _inner_instance(body: dict, cell: str, inner: str | None) -> str | None:
+    if not inner:
+        return None
+    hits = [t[0].lower() for t in body.get(cell.lower(), []) if t[-1].lower() == inner.lower()]
+    return hits[0] if len(hits) == 1 else None
+
+
+def extracted_devices(text: str, cell: str, table, inner: str | None = None) -> dict:
+    """Map the cell's MOS devices (a device table such as ptat_ref.devices)
+    onto an extracted netlist's X lines by model and terminals (drain,
+    gate, source by net name: the layout labels the nets a bench reads).
+    A device that matches no line, or several (a device split into
+    fingers), is left out: its current is then not readable, and a bench
+    that needs it is undecided. Returns {name: (path, model)}."""
+    body = _subckt_bodies(text)
+    where = (inner or cell).lower()
+    inst = _inner_instance(body, cell, inner)
+    pre = f"{inst}." if inst else ""
+    out = {}
+    for name, kind, conns, _ in table:
+        if kind not in (kit.NMOS, kit.PMOS):
+            continue
+        want = [conns["d"].lower(), conns["g"].lower(), conns["s"].lower()]
+        hits = []
+        for t in body.get(where, []):
+            if len(t) < 6 or t[5].lower() != kind:
+                continue
+            got = [x.lower() for x in t[1:4]]
+            if got == want:
+                hits.append((t[0], 1))
+            elif got == want[::-1]:          # drain and source read the other way
+                hits.append((t[0], -1))
+        if len(hits) == 1:
+            out[name] = (pre + hits[0][0].lower(), kind, hits[0][1])
+    return out
+
+
+def _dollar_free(text: str) -> tuple[str, dict]:
+    """The netlist with every instance name that holds '$' (klayout-pex
+    writes X$1, X$2, ...) renamed ('$' -> '_S_'): ngspice's control
+    language reads '$' as a variable, so @n.xdut.xext.x$3... cannot be
+    named. Nets keep their names. Returns (text, {old: new})."""
+    out, renamed, seen = [], {}, set()
+    for raw in text.splitlines():
+        tok = raw.split(maxsplit=1)
+        if tok:
+            seen.add(tok[0].lower())
+    for raw in text.splitlines():
+        tok = raw.split(maxsplit=1)
+        if tok and tok[0][0] in "xXmMcCrR" and "$" in tok[0]:
+            new = tok[0].replace("$", "_S_")
+            if new.lower() in seen:
+                raise measure.MeasureError(f"renaming {tok[0]} to {new} would clash")
+            renamed[tok[0]] = new
+            raw = raw.replace(tok[0], new, 1)
+        out.append(raw)
+    return "\n".join(out) + "\n", renamed
+
+
+def extracted_view(netlist: Path, cell: str, ports, prm=None, inner_suffix: str | None = "_kpex",
+                   ties: Mapping | None = None) -> View:
+    """An extracted netlist: flat, every net named at the top of its body.
+    With the wrapper ifnano.extract writes (.subckt <cell> <ports> holding
+    one instance of <cell><inner_suffix>), the body's nets sit below that
+    instance (xext.ng); inner_suffix=None for a plain flat .subckt <cell>.
+    Devices are found by terminals (extracted_devices). Instance names
+    holding '$' (klayout-pex's X$n) cannot be named in ngspice's control
+    language: the view then points at a copy written beside the netlist
+    (<stem>_bench.sp) with those instances renamed ('$' -> '_S_'), the
+    circuit unchanged."""
+    from . import ptat_ref
+    prm = prm or ptat_ref.PtatRefParams()
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise measure.MeasureError(f"no extracted netlist {netlist}")
+    text, renamed = _dollar_free(netlist.read_text())
+    if renamed:
+        copy = netlist.with_name(netlist.stem + "_bench.sp")
+        copy.write_text(text)
+        netlist = copy
+    inner = f"{cell}{inner_suffix}" if inner_suffix else None
+    inst = _inner_instance(_subckt_bodies(text), cell, inner)
+    if inner and not inst:
+        raise measure.MeasureError(f"{netlist}: no single instance of {inner} in .subckt {cell}")
+    nets = {n: (f"{inst}.{n}" if inst and n not in ports else n)
+            for n in set(ptat_ref.LABELLED_NETS) | set(ports)}
+    devs = extracted_devices(text, cell, ptat_ref.devices(prm), inner)
+    return View(netlist, cell, tuple(ports), "extracted", nets, devs, dict(ties or {}))
+
+
+def flat_view(netlist: Path, cell: str, ports, devices: Mapping | None = None,
+              name: str = "flat", ties: Mapping | None = None) -> View:
+    """A flat netlist whose nets are named at the top of .subckt <cell>
+    (identity map); devices by name -> (instance, model)."""
+    return View(Path(netlist), cell, tuple(ports), name, None, dict(devices or {}), dict(ties or {}))
 
 
 @dataclass(frozen=True)
@@ -53,14 +261,19 @@ class BenchSettings:
     maxstep_per_period: int = 20  # maxstep T/20 (kit-and-tool facts, ngspice)
     reltol: float = 1e-3
     timeout_s: float = 900.0     # a hung simulator fails; no figure depends on it
-    # Start near the operating point (the start-up block is not built yet):
-    # internal net, its .ic at 27 C, the temperature slope (V/K) and whether
-    # it is VDD-relative. The gate-source voltages of the weak-inversion
-    # devices fall about 1.8 mV/K; VR = VT ln p is PTAT.
-    # vc (C1's top plate) starts empty: with both switches open at t = 0 it
-    # would float, and the initial operating point does not converge.
-    ic: tuple = (("ng", 0.45, -1.8e-3, False), ("pg", -0.59, 1.8e-3, True),
-                 ("vr", 0.056, 0.056 / 300.15, False), ("vc", 0.0, 0.0, False))
+    # Start near the operating point: internal net, its .ic at 27 C, the
+    # temperature slope (V/K) and whether it is VDD-relative. Values from
+    # the averaged circuit's op (ifnano.bench_ac's variant, mos_tt/cap_typ,
+    # 3.3 V) at -40/27/125 C, a straight line through them. su at 0 V holds
+    # the start-up off (M10's gate at vss). vc (C1's top plate) starts
+    # empty: with both switches open at t = 0 it would float, and the
+    # initial operating point does not converge.
+    # (op at -40/27/125 C: ng 0.523/0.442/0.302 V, vp = nd2 = pf VDD -
+    # 0.672/0.584/0.432 V, vr 42.2/54.3/72.0 mV.)
+    ic: tuple = (("ng", 0.442, -1.34e-3, False), ("vp", -0.584, 1.45e-3, True),
+                 ("nd2", -0.584, 1.45e-3, True), ("pf", -0.584, 1.45e-3, True),
+                 ("vr", 0.0543, 0.0543 / 300.15, False), ("su", 0.0, 0.0, False),
+                 ("vc", 0.0, 0.0, False))
     dut_prefix: str = "xdut"
 
     @property
@@ -71,8 +284,19 @@ class BenchSettings:
     def tstop(self) -> float:
         return self.n_periods * self.period
 
+    def ic_value(self, net: str, point: "Point") -> float:
+        """The starting value of one internal net at the point's
+        temperature and supply."""
+        for n, val, slope, rel in self.ic:
+            if n == net:
+                return (point.vdd if rel else 0.0) + val + slope * (point.temp_c - 27.0)
+        raise KeyError(net)
 
-def deck_text(dut_netlist: Path, point: Point, s: BenchSettings) -> str:
+
+def deck_text(view: View, point: Point, s: BenchSettings) -> str:
+    if not isinstance(view, View):
+        raise TypeError("a bench takes a bench.View (schematic_view(), extracted_view()), "
+                        f"not {type(view).__name__}")
     T = s.period
     pw = T / 2 - s.t_gap - s.t_edge   # each phase's flat top
     v = point.vdd
@@ -84,22 +308,20 @@ def deck_text(dut_netlist: Path, point: Point, s: BenchSettings) -> str:
     }
     t1 = s.tstop
     t0 = t1 - s.n_avg * T
-    dt = point.temp_c - 27.0
-    ics = " ".join(
-        f"v({s.dut_prefix}.{net})={(v if rel else 0.0) + val + slope * dt:.4g}"
-        for net, val, slope, rel in s.ic)
+    ics = " ".join(f"v({view.node(net, s.dut_prefix)})={s.ic_value(net, point):.4g}"
+                   for net, *_ in s.ic)
     lines = [
-        f"* {CELL} bench {point.tag}: corner {point.corner.name}, "
+        f"* {view.cell} ({view.name}) bench {point.tag}: corner {point.corner.name}, "
         f"{point.temp_c} C, VDD {point.vdd} V",
         kit.lib_lines(point.corner).rstrip(),
-        f".include '{Path(dut_netlist).resolve()}'",
+        f".include '{Path(view.netlist).resolve()}'",
         f".temp {point.temp_c}",
         f".options reltol={s.reltol}",
         f"vdd vdd 0 {v}",
         "vss vss 0 0",
         f"viref iref 0 {s.viref}",
         *[f"v{n} {n} 0 {src}" for n, src in clocks.items()],
-        f"{s.dut_prefix} {' '.join(PORTS)} {CELL}",
+        view.instance(s.dut_prefix),
         f".ic {ics}",
         ".control",
         "set num_threads=1",
@@ -192,18 +414,18 @@ def simulate(deck: str, run_dir: Path, what: str, timeout_s: float) -> str:
     return log
 
 
-def run_point(dut_netlist: Path, point: Point, run_dir: Path,
+def run_point(view: View, point: Point, run_dir: Path,
               s: BenchSettings = BenchSettings()) -> Result:
     """Run one transient and measure it. Raises on any undecided result."""
-    log = simulate(deck_text(dut_netlist, point, s), run_dir, point.tag, s.timeout_s)
+    log = simulate(deck_text(view, point, s), run_dir, point.tag, s.timeout_s)
     return measure_run(Path(run_dir), point, log, s)
 
 
-def run_iref(dut_netlist: Path, point: Point, run_dir: Path,
+def run_iref(view: View, point: Point, run_dir: Path,
              s: BenchSettings = BenchSettings()) -> measure.Settled:
     """Run one transient and decide its Iref alone (settled, and agreeing
     with the .meas integral); the other figures are not measured."""
-    log = simulate(deck_text(dut_netlist, point, s), run_dir, point.tag, s.timeout_s)
+    log = simulate(deck_text(view, point, s), run_dir, point.tag, s.timeout_s)
     return measure_iref(Path(run_dir), point, log, s)[0]
 
 
@@ -243,7 +465,7 @@ def measure_run(run_dir: Path, point: Point, log: str, s: BenchSettings) -> Resu
     return Result(point, run_dir, st.value, iref_meas, idd, ripple, st.drift)
 
 
-def run_points(dut_netlist: Path, points, root: Path, s: BenchSettings = BenchSettings(),
+def run_points(view: View, points, root: Path, s: BenchSettings = BenchSettings(),
                jobs: int = 1, run=None) -> dict:
     """Run several points, each in its own folder named after it. Returns
     {point: Result or the exception it raised}: a failure stays visible.
@@ -252,9 +474,26 @@ def run_points(dut_netlist: Path, points, root: Path, s: BenchSettings = BenchSe
 
     def one(pt):
         try:
-            return pt, run(dut_netlist, pt, Path(root) / pt.tag, s)
+            return pt, run(view, pt, Path(root) / pt.tag, s)
         except measure.MeasureError as e:
             return pt, e
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, min(MAX_JOBS, jobs))) as ex:
         return dict(ex.map(one, points))
 
+
+
+def scaled_clock_lines(fclk: float, t_gap: float, t_edge: float) -> list[str]:
+    """Clocks that follow the supply (the start-up and supply-step benches):
+    unit pulses scaled by v(vdd) in B sources, ideal sources of the bench
+    only. phi1 and phi2 never overlap (t_gap each side); phi1b, phi2b are
+    their complements to VDD."""
+    T = 1.0 / fclk
+    pw = T / 2 - t_gap - t_edge
+    return [
+        f"vphi1u phi1u 0 PULSE(0 1 {t_gap:.6g} {t_edge:.6g} {t_edge:.6g} {pw:.6g} {T:.6g})",
+        f"vphi2u phi2u 0 PULSE(0 1 {T / 2 + t_gap:.6g} {t_edge:.6g} {t_edge:.6g} {pw:.6g} {T:.6g})",
+        "bphi1 phi1 0 v=v(vdd)*v(phi1u)",
+        "bphi1b phi1b 0 v=v(vdd)*(1-v(phi1u))",
+        "bphi2 phi2 0 v=v(vdd)*v(phi2u)",
+        "bphi2b phi2b 0 v=v(vdd)*(1-v(phi2u))",
+    ]

@@ -1,4 +1,4 @@
-"""Independent simulation of every figure the flow reports for the PTAT core.
+"""Independent simulation of every figure the flow reports for the PTAT reference.
 
 The statement of work (the paragraph on CI) asks that each reported figure
 be compared with an independent simulation tightly enough to catch a factor
@@ -9,8 +9,9 @@ run a second time:
     (the bench in ifnano.bench uses ngspice's default trapezoidal rule,
     maxstep T/20, reltol 1e-3);
   * a deck written here, not by ifnano.bench (only the kit's .lib lines,
-    the cell's ports and the bench's starting state, its .ic values, are
-    shared: the same circuit is started from the same state);
+    the cell's View (netlist, cell, ports, where its internal nets sit)
+    and the bench's starting state, its .ic values, are shared: the same
+    circuit is started from the same state);
   * figures from ngspice's own .meas (avg and pp of i(viref), avg of
     i(vdd)), with no waveform read in Python;
   * the row formulas (the PTAT ratio, line sensitivity, ripple) written
@@ -27,7 +28,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import bench, kit, measure
-from .ptat_core import CELL, PORTS
 
 # The grid of the flow (the specification's): temperatures, supplies, and
 # the points each row is taken at. Written out again here on purpose.
@@ -123,7 +123,7 @@ class PointResult:
     t_end: float       # s, the last time point ngspice reached
 
 
-def deck_text(dut_netlist: Path, pt: bench.Point, s: Settings = Settings(),
+def deck_text(view: bench.View, pt: bench.Point, s: Settings = Settings(),
               b: bench.BenchSettings = bench.BenchSettings()) -> str:
     """A bench deck written independently of bench.deck_text: the same
     circuit, clocks and starting state, another integrator and step, and
@@ -142,14 +142,16 @@ def deck_text(dut_netlist: Path, pt: bench.Point, s: Settings = Settings(),
         return (f"v{name} {name} 0 PULSE({lo} {hi} {delay:.6g} {b.t_edge:.6g} "
                 f"{b.t_edge:.6g} {high:.6g} {per:.6g})")
 
+    if not isinstance(view, bench.View):
+        raise TypeError(f"crosscheck takes a bench.View, not {type(view).__name__}")
     ic = []
     for net, v27, slope, vdd_rel in b.ic:
         v = v27 + slope * (pt.temp_c - 27.0) + (vdd if vdd_rel else 0.0)
-        ic.append(f"v({b.dut_prefix}.{net})={v:.4g}")
+        ic.append(f"v({view.node(net, b.dut_prefix)})={v:.4g}")
     return "\n".join([
-        f"* independent check of {CELL}: {pt.corner.name} {pt.temp_c:g} C {vdd:g} V",
+        f"* independent check of {view.cell} ({view.name}): {pt.corner.name} {pt.temp_c:g} C {vdd:g} V",
         kit.lib_lines(pt.corner).rstrip(),
-        f".include '{Path(dut_netlist).resolve()}'",
+        f".include '{Path(view.netlist).resolve()}'",
         f".temp {pt.temp_c:g}",
         f".options method={s.method} reltol={s.reltol:g}",
         f"vdd vdd 0 {vdd:g}",
@@ -159,7 +161,7 @@ def deck_text(dut_netlist: Path, pt: bench.Point, s: Settings = Settings(),
         clk("phi1b", b.t_gap, True),
         clk("phi2", per / 2 + b.t_gap, False),
         clk("phi2b", per / 2 + b.t_gap, True),
-        f"{b.dut_prefix} {' '.join(PORTS)} {CELL}",
+        view.instance(b.dut_prefix),
         ".ic " + " ".join(ic),
         ".control",
         "set num_threads=1",
@@ -199,17 +201,17 @@ def read_point(pt: bench.Point, log: str, s: Settings = Settings(),
     return r
 
 
-def run_point(dut_netlist: Path, pt: bench.Point, run_dir: Path, s: Settings = Settings(),
+def run_point(view: bench.View, pt: bench.Point, run_dir: Path, s: Settings = Settings(),
               b: bench.BenchSettings = bench.BenchSettings()) -> PointResult:
-    log = bench.simulate(deck_text(dut_netlist, pt, s, b), Path(run_dir),
+    log = bench.simulate(deck_text(view, pt, s, b), Path(run_dir),
                          f"{pt.tag} (independent)", s.timeout_s)
     return read_point(pt, log, s, b)
 
 
-def run_points(dut_netlist: Path, points, root: Path, s: Settings = Settings(),
+def run_points(view: bench.View, points, root: Path, s: Settings = Settings(),
                jobs: int = 1) -> dict:
     """{point: PointResult or the MeasureError it raised}."""
-    return bench.run_points(dut_netlist, points, root, s, jobs, run=run_point)
+    return bench.run_points(view, points, root, s, jobs, run=run_point)
 
 
 # ---------------------------------------------------------------- figures

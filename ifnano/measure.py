@@ -187,3 +187,92 @@ def vt(temp_c: float) -> float:
 def ideal_ptat_ratio(t_hot_c: float = 125.0, t_cold_c: float = -40.0) -> float:
     """The ideal-VT ratio, (273.15+125)/(273.15-40) = 398.15/233.15."""
     return (t_hot_c + 273.15) / (t_cold_c + 273.15)
+
+
+# ---------------------------------------------------------------- events
+# Start-up and supply steps: figures in whole clock periods (counts), never
+# in wall-clock time of the simulator.
+def period_averages(t, y, period: float, k0: int, k1: int) -> np.ndarray:
+    """Averages of y over the clock periods k0 .. k1-1 (period k is
+    [k T, (k+1) T])."""
+    if not (0 <= k0 < k1):
+        raise MeasureError(f"bad period range {k0}..{k1}")
+    # ngspice's first point after a `uic` start is its first step (1 ns),
+    # not 0: a start up to 1/1000 period late is accepted (the average then
+    # holds the first value over it).
+    if k1 * period > t[-1] * (1 + 1e-9) or k0 * period < t[0] - 1e-3 * period:
+        raise MeasureError(f"periods {k0}..{k1} are outside the waveform (ends {t[-1]:.4e} s)")
+    return np.array([average(t, y, k * period, (k + 1) * period) for k in range(k0, k1)])
+
+
+def window_settled(t, y, period: float, k_end: int, n_avg: int, gap: int,
+                   max_drift: float) -> Settled:
+    """The average over the n_avg periods ending at period boundary k_end,
+    and the same-length window ending `gap` periods earlier: they must agree
+    within max_drift (relative), else NotSettled (undecided)."""
+    if gap < n_avg:
+        raise MeasureError("the earlier window must not overlap the last one")
+    if k_end - gap - n_avg < 0:
+        raise MeasureError("the earlier window starts before the waveform")
+    value = average(t, y, (k_end - n_avg) * period, k_end * period)
+    prev = average(t, y, (k_end - gap - n_avg) * period, (k_end - gap) * period)
+    if value == 0:
+        raise MeasureError("average is zero")
+    drift = abs(value - prev) / abs(value)
+    if not drift <= max_drift:
+        raise NotSettled(f"not settled: the window ending at period {k_end} ({value:.4e}) and "
+                         f"the one {gap} periods before differ by {drift:.2%} "
+                         f"(limit {max_drift:.2%})", value)
+    return Settled(value, prev, drift)
+
+
+def periods_to_settle(avgs: np.ndarray, final: float, band: float) -> int:
+    """How many periods from the first of `avgs` until every later period
+    average lies within band (relative) of final: the index of the last
+    period outside, plus one; 0 when none is outside."""
+    if final == 0 or not math.isfinite(final):
+        raise MeasureError(f"settled value {final!r} cannot define a band")
+    outside = np.nonzero(np.abs(np.asarray(avgs) / final - 1.0) > band)[0]
+    return int(outside[-1]) + 1 if len(outside) else 0
+
+
+@dataclass(frozen=True)
+class StartupFigure:
+    started: bool
+    periods: int | None    # periods from the start of the ramp; None when not started
+    final: float           # A, the final window's average (Iref)
+    drift: float           # the settling check's relative difference (nan if not started)
+
+    def time(self, period: float) -> float:
+        """Settling time in seconds: infinity when the reference never started."""
+        return math.inf if not self.started else self.periods * period
+
+
+def startup_settling(t, y, period: float, n_periods: int, n_avg: int, gap: int,
+                     max_drift: float, band: float, limit_periods: int,
+                     floor: float) -> StartupFigure:
+    """Settling of a start-up run from the start of the supply ramp (t = 0):
+
+    * not started (a decided, failing figure): every period average from
+      period `limit_periods` (the row's limit, in periods) to the end lies
+      below `floor`;
+    * else the final n_avg periods must be settled (window_settled, else
+      NotSettled: undecided), and the figure is the number of periods until
+      every period average stays within `band` of that final value."""
+    if not (0 < limit_periods < n_periods):
+        raise MeasureError("the limit must lie inside the run")
+    late = period_averages(t, y, period, limit_periods, n_periods)
+    if np.all(late < floor):
+        return StartupFigure(False, None, float(late[-n_avg:].mean()), math.nan)
+    st = window_settled(t, y, period, n_periods, n_avg, gap, max_drift)
+    avgs = period_averages(t, y, period, 0, n_periods)
+    return StartupFigure(True, periods_to_settle(avgs, st.value, band), st.value, st.drift)
+
+
+def agree_abs(a: float, b: float, rel: float, ab: float, what: str) -> None:
+    """Like agree(), with an absolute floor for figures near zero (leakage)."""
+    if not (math.isfinite(a) and math.isfinite(b)):
+        raise MeasureError(f"{what}: non-finite values {a}, {b}")
+    if abs(a - b) > rel * max(abs(a), abs(b)) + ab:
+        raise MeasureError(f"{what}: {a:.6e} and {b:.6e} disagree by more than "
+                           f"{rel:.2%} + {ab:g}")

@@ -15,6 +15,16 @@ from ifnano import bench, kit, measure
 
 PT = bench.Point(kit.TYPICAL, 27.0, 3.3)
 S = bench.BenchSettings()
+PORTS7 = ("vdd", "vss", "iref", "phi1", "phi1b", "phi2", "phi2b")
+
+
+def standin(netlist) -> bench.View:
+    """The stand-in cores of tests/cases/bench (.subckt ptat_core, flat)."""
+    return bench.flat_view(Path(netlist), "ptat_core", PORTS7, name="stand-in")
+
+
+def sch(path) -> bench.View:
+    return bench.schematic_view(Path(path))
 
 
 def pulse(spec: str, t: np.ndarray) -> np.ndarray:
@@ -36,16 +46,35 @@ def clocks(deck: str) -> dict:
 
 
 def test_deck_uses_kit_sections_and_declared_ports(tmp_path):
-    d = bench.deck_text(tmp_path / "dut.sp", PT, S)
+    d = bench.deck_text(sch(tmp_path / "dut.sp"), PT, S)
     assert re.search(r"^\.lib '.*cornerMOShv\.lib' mos_tt$", d, re.M)
     assert re.search(r"^\.lib '.*cornerCAP\.lib' cap_typ$", d, re.M)
-    assert "xdut vdd vss iref phi1 phi1b phi2 phi2b ptat_core" in d
+    assert "xdut vdd vss iref phi1 phi1b phi2 phi2b ptat_ref" in d
     assert ".temp 27.0" in d and "vdd vdd 0 3.3" in d
+
+
+def test_deck_ic_on_the_schematic_paths(tmp_path):
+    """.ic on every internal net at its place in the hierarchy; su at 0 V
+    (start-up off), vc empty, VDD-relative nets below VDD."""
+    d = bench.deck_text(sch(tmp_path / "dut.sp"), PT, S)
+    ic = dict(re.findall(r"v\(([\w.]+)\)=([-\d.e]+)", re.search(r"^\.ic (.*)$", d, re.M).group(1)))
+    assert set(ic) == {"xdut.ng", "xdut.vp", "xdut.nd2", "xdut.pf", "xdut.vr",
+                       "xdut.xstartup.su", "xdut.xcore.vc"}
+    assert float(ic["xdut.xstartup.su"]) == 0 and float(ic["xdut.xcore.vc"]) == 0
+    assert 2.6 < float(ic["xdut.vp"]) < 2.8 and float(ic["xdut.vp"]) == float(ic["xdut.nd2"])
+    # a flat view names the same nets at the top of the cell
+    f = bench.deck_text(bench.flat_view(tmp_path / "x.sp", "ptat_ref", PORTS7), PT, S)
+    assert "v(xdut.su)=0" in f and "v(xdut.vc)=0" in f and "xdut.xstartup" not in f
+
+
+def test_bench_refuses_a_bare_netlist_path(tmp_path):
+    with pytest.raises(TypeError, match="View"):
+        bench.deck_text(tmp_path / "dut.sp", PT, S)
 
 
 @pytest.mark.parametrize("vdd", [2.0, 3.6])
 def test_clock_phases_never_overlap_and_are_complementary(tmp_path, vdd):
-    d = bench.deck_text(tmp_path / "dut.sp", bench.Point(kit.TYPICAL, 27.0, vdd), S)
+    d = bench.deck_text(sch(tmp_path / "dut.sp"), bench.Point(kit.TYPICAL, 27.0, vdd), S)
     c = clocks(d)
     assert set(c) == {"phi1", "phi1b", "phi2", "phi2b"}
     t = np.linspace(0, 3 * S.period, 300001)
@@ -59,8 +88,8 @@ def test_clock_phases_never_overlap_and_are_complementary(tmp_path, vdd):
 
 
 def test_initial_conditions_track_temperature(tmp_path):
-    cold = bench.deck_text(tmp_path / "d", bench.Point(kit.TYPICAL, -40.0, 3.3), S)
-    hot = bench.deck_text(tmp_path / "d", bench.Point(kit.TYPICAL, 125.0, 3.3), S)
+    cold = bench.deck_text(sch(tmp_path / "d"), bench.Point(kit.TYPICAL, -40.0, 3.3), S)
+    hot = bench.deck_text(sch(tmp_path / "d"), bench.Point(kit.TYPICAL, 125.0, 3.3), S)
     ng = lambda d: float(re.search(r"v\(xdut\.ng\)=([\d.e-]+)", d).group(1))
     assert ng(cold) > ng(hot)
 
@@ -129,7 +158,7 @@ def test_missing_meas_fails(tmp_path):
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(measure.MeasureError, match="ngspice"):
-        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", S)
+        bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", S)
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -137,7 +166,7 @@ def test_ngspice_error_fails(tmp_path):
     bad = tmp_path / "dut.sp"
     bad.write_text(".subckt ptat_core vdd vss iref phi1 phi1b phi2 phi2b\nR1 vdd\n.ends\n")
     with pytest.raises(measure.MeasureError):
-        bench.run_point(bad, PT, tmp_path / "run", dataclasses.replace(S, n_periods=5, n_avg=1, settle_gap=2))
+        bench.run_point(standin(bad), PT, tmp_path / "run", dataclasses.replace(S, n_periods=5, n_avg=1, settle_gap=2))
 
 
 def test_wrong_kit_fails(monkeypatch, tmp_path):
@@ -211,7 +240,7 @@ def test_stand_in_good_run_passes(tmp_path, monkeypatch):
     """The control: the stand-in with a clean log gives the figures, so the
     failures below come from what each one plants."""
     stand_in(tmp_path, monkeypatch, copy_case("log_ok.txt"))
-    r = bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", CASE_S)
+    r = bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
     assert r.iref == pytest.approx(5e-9, rel=1e-12)
 
 
@@ -228,7 +257,7 @@ def test_failure_string_with_exit_0_fails(tmp_path, monkeypatch, log, what):
     """ngspice exits 0 after these; the good figures below them are not read."""
     stand_in(tmp_path, monkeypatch, copy_case(log))
     with pytest.raises(measure.MeasureError, match=re.escape(f"'{what}'")):
-        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", CASE_S)
+        bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
 
 
 def test_clean_logs_hold_no_failure_string():
@@ -241,7 +270,7 @@ def test_clean_logs_hold_no_failure_string():
 def test_nonzero_exit_fails(tmp_path, monkeypatch):
     stand_in(tmp_path, monkeypatch, copy_case("log_ok.txt", rc=1))
     with pytest.raises(measure.MeasureError, match="exit 1"):
-        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", CASE_S)
+        bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
 
 
 @pytest.mark.parametrize("body", ["sleep 30", "exec sleep 30"])
@@ -251,7 +280,7 @@ def test_time_out_fails(tmp_path, monkeypatch, body):
     stand_in(tmp_path, monkeypatch, copy_case("log_ok.txt").replace("exit 0", body + "\nexit 0"))
     s = dataclasses.replace(CASE_S, timeout_s=0.5)
     with pytest.raises(measure.MeasureError, match="timed out"):
-        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", s)
+        bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", s)
 
 
 def test_one_point_of_several_failing_idd(tmp_path, monkeypatch):
@@ -264,7 +293,7 @@ def test_one_point_of_several_failing_idd(tmp_path, monkeypatch):
              f'if grep -q "{bad.tag}" deck.sp; then cat "$CASES/log_idd_hi_past.txt"; '
              f'else cat "$CASES/log_ok.txt"; fi')
     pts = [bench.Point(c, 27.0, 3.3) for c in kit.CORNERS]
-    res = bench.run_points(tmp_path / "dut.sp", pts, tmp_path / "runs", CASE_S, jobs=1)
+    res = bench.run_points(standin(tmp_path / "dut.sp"), pts, tmp_path / "runs", CASE_S, jobs=1)
     failed = [p for p, r in res.items() if isinstance(r, Exception)]
     assert failed == [bad] and "IDD" in str(res[bad])
     fr = flow.FlowResult(tmp_path)
@@ -279,7 +308,7 @@ def test_simulator_ended_by_a_signal_fails(tmp_path, monkeypatch):
     output was written): not a pass."""
     stand_in(tmp_path, monkeypatch, copy_case("log_ok.txt").replace("exit 0", "kill -SEGV $$"))
     with pytest.raises(measure.MeasureError, match="exit -11"):
-        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", CASE_S)
+        bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
 
 
 # ---- ngspice on a stand-in core whose figures are known in closed form ---------
@@ -292,7 +321,7 @@ def test_real_run_on_a_known_stand_in(tmp_path):
     one, without the pulses). A .meas window off by one period, or a
     peak-to-peak over two periods on either path, makes the two paths
     disagree and the run fail."""
-    r = bench.run_point(CASES / "dut_doublet.sp", PT, tmp_path / "run", CASE_S)
+    r = bench.run_point(standin(CASES / "dut_doublet.sp"), PT, tmp_path / "run", CASE_S)
     assert r.iref == pytest.approx(5e-9, rel=1e-4)
     assert r.iref_meas == pytest.approx(5e-9, rel=1e-4)
     assert r.idd == pytest.approx(15e-9, rel=1e-6)
@@ -310,7 +339,7 @@ def test_garbled_meas_number_fails_that_point_only(tmp_path, monkeypatch):
              f'if grep -q "{bad.tag}" deck.sp; then cat "$CASES/log_garbled_meas.txt"; '
              f'else cat "$CASES/log_ok.txt"; fi')
     pts = [bench.Point(c, 27.0, 3.3) for c in kit.CORNERS]
-    res = bench.run_points(tmp_path / "dut.sp", pts, tmp_path / "runs", CASE_S, jobs=1)
+    res = bench.run_points(standin(tmp_path / "dut.sp"), pts, tmp_path / "runs", CASE_S, jobs=1)
     assert [p for p, r in res.items() if isinstance(r, Exception)] == [bad]
     assert isinstance(res[bad], measure.MeasureError) and "q_iref" in str(res[bad])
 
@@ -324,7 +353,7 @@ def test_time_out_ends_the_simulators_children(tmp_path, monkeypatch):
              "sleep 600 >/dev/null 2>&1 </dev/null &\necho $! > child.pid\nwait")
     s = dataclasses.replace(CASE_S, timeout_s=0.5)
     with pytest.raises(measure.MeasureError, match="timed out"):
-        bench.run_point(tmp_path / "dut.sp", PT, tmp_path / "run", s)
+        bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", s)
     pid = int((tmp_path / "run" / "child.pid").read_text())
 
     def ended():
@@ -350,4 +379,90 @@ def test_stale_waveform_is_not_read(tmp_path, monkeypatch):
     shutil.copyfile(CASES / "wave_ok.txt", run / "wave.txt")
     stand_in(tmp_path, monkeypatch, 'cat "$CASES/log_ok.txt"')
     with pytest.raises(measure.MeasureError, match="no waveform file"):
-        bench.run_point(tmp_path / "dut.sp", PT, run, CASE_S)
+        bench.run_point(standin(tmp_path / "dut.sp"), PT, run, CASE_S)
+
+
+# ---- views: where a cell's nets and devices sit below the bench's instance ---
+def test_schematic_view_paths(tmp_path):
+    v = sch(tmp_path / "ref.sp")
+    assert (v.cell, v.ports) == ("ptat_ref", PORTS7)
+    assert v.node("ng") == "xdut.ng" and v.node("vc") == "xdut.xcore.vc"
+    assert v.node("su") == "xdut.xstartup.su" and v.node("tail") == "xdut.xamp.tail"
+    assert v.node("vdd") == "vdd"           # a port is the bench's own net
+    assert v.device_current("M10") == ("@n.xdut.xstartup.xm10.nsg13_hv_nmos[ids]", 1)
+    assert v.device_current("M11") == ("@n.xdut.xstartup.xm11.nsg13_hv_nmos[ids]", 1)
+    assert v.device_current("M5")[0] == "@n.xdut.xcore.xm5.nsg13_hv_pmos[ids]"
+    with pytest.raises(measure.MeasureError):
+        v.node("nosuchnet")
+    with pytest.raises(measure.MeasureError):
+        v.device_current("M99")
+
+
+def test_flat_view_is_the_identity(tmp_path):
+    v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", PORTS7 + ("sub!",), ties={"sub!": "vss"})
+    assert v.node("vc") == "xdut.vc" and v.node("ng") == "xdut.ng"
+    assert v.instance() == "xdut vdd vss iref phi1 phi1b phi2 phi2b vss ptat_ref"
+    with pytest.raises(measure.MeasureError, match="not mapped"):
+        v.device_current("M10")
+
+
+def ext_copy(tmp_path) -> Path:
+    dst = tmp_path / "ptat_ref_ext.sp"
+    shutil.copyfile(CASES / "ext_wrapper.sp", dst)
+    return dst
+
+
+def test_extracted_view_maps_nets_and_devices_by_terminals(tmp_path):
+    """tests/cases/bench/ext_wrapper.sp (self-written, in kpex's form):
+    nets sit below the wrapper's Xext; M10 and M11 are found by model and
+    terminals; M2, eight finger lines, is left out (not one device); the
+    X$<n> names are renamed in a copy ngspice's control language can name."""
+    v = bench.extracted_view(ext_copy(tmp_path), "ptat_ref", PORTS7)
+    assert v.netlist.name == "ptat_ref_ext_bench.sp" and "X$" not in v.netlist.read_text()
+    assert v.node("ng") == "xdut.xext.ng" and v.node("su") == "xdut.xext.su"
+    assert v.node("iref") == "iref"
+    vec, sign = v.device_current("M10")
+    assert re.fullmatch(r"@n\.xdut\.xext\.x_s_\d+\.nsg13_hv_nmos\[ids\]", vec) and sign == 1
+    assert "M2" not in v.devices and "M11" in v.devices
+    text = v.netlist.read_text()
+    inst = vec.split(".")[3]
+    line = next(ln for ln in text.splitlines() if ln.lower().startswith(inst + " "))
+    assert line.split()[1:4] == ["vdd", "su", "ng"]
+
+
+def test_extracted_view_drain_source_swapped_gives_sign(tmp_path):
+    p = ext_copy(tmp_path)
+    text = p.read_text()
+    m10 = next(ln for ln in text.splitlines() if " vdd su ng " in ln)
+    p.write_text(text.replace(m10, m10.replace(" vdd su ng ", " ng su vdd ")))
+    v = bench.extracted_view(p, "ptat_ref", PORTS7)
+    assert v.device_current("M10")[1] == -1
+
+
+@pytest.mark.parametrize("garble", ["missing", "no_inner"])
+def test_extracted_view_bad_input_fails(tmp_path, garble):
+    p = ext_copy(tmp_path)
+    if garble == "missing":
+        p.unlink()
+    else:
+        p.write_text(p.read_text().replace("ptat_ref_kpex\n.ends ptat_ref", "other\n.ends ptat_ref"))
+    with pytest.raises(measure.MeasureError):
+        bench.extracted_view(p, "ptat_ref", PORTS7)
+
+
+def test_view_refuses_a_device_path_ngspice_cannot_name(tmp_path):
+    v = bench.flat_view(tmp_path / "x.sp", "c", PORTS7, devices={"M10": ("x$3", kit.NMOS, 1)})
+    with pytest.raises(measure.MeasureError, match="cannot quote"):
+        v.device_current("M10")
+
+
+def test_scaled_clocks_follow_the_supply_and_never_overlap():
+    lines = bench.scaled_clock_lines(S.fclk, S.t_gap, S.t_edge)
+    src = {ln.split()[0][1:]: re.search(r"PULSE\((.*)\)", ln).group(1) for ln in lines if "PULSE" in ln}
+    t = np.linspace(0, 3 * S.period, 300001)
+    p1, p2 = pulse(src["phi1u"], t), pulse(src["phi2u"], t)
+    assert not np.any((p1 > 0.1) & (p2 > 0.1))
+    assert (p1 > 0.5).mean() > 0.45 and (p2 > 0.5).mean() > 0.45
+    assert "bphi1 phi1 0 v=v(vdd)*v(phi1u)" in lines
+    assert "bphi1b phi1b 0 v=v(vdd)*(1-v(phi1u))" in lines
+    assert "bphi2b phi2b 0 v=v(vdd)*(1-v(phi2u))" in lines

@@ -12,6 +12,11 @@ from ifnano import bench, crosscheck, kit, measure
 
 CASES = Path(__file__).resolve().parent / "cases" / "bench"
 PT = bench.Point(kit.TYPICAL, 27.0, 3.3)
+PORTS7 = ("vdd", "vss", "iref", "phi1", "phi1b", "phi2", "phi2b")
+
+
+def standin(name) -> bench.View:
+    return bench.flat_view(CASES / name, "ptat_core", PORTS7, name="stand-in")
 B = bench.BenchSettings()
 SHORT = dataclasses.replace(crosscheck.Settings(), n_periods=10, n_avg=2, settle_gap=2)
 
@@ -25,7 +30,7 @@ def test_real_run_on_a_known_stand_in(tmp_path):
     before, 0.1 nA p-p over the last period (odd: no pulse), IDD 15 nA. A
     window off by one period gives 5.037 nA (three periods, one pulse) or
     a peak-to-peak near 0.6 nA (the pulse inside)."""
-    r = crosscheck.run_point(CASES / "dut_pulse.sp", PT, tmp_path / "run", SHORT, B)
+    r = crosscheck.run_point(standin("dut_pulse.sp"), PT, tmp_path / "run", SHORT, B)
     assert r.iref == pytest.approx(5.055e-9, rel=1e-4)
     assert r.iref_prev == pytest.approx(5.055e-9, rel=1e-4)
     assert r.pp == pytest.approx(0.1e-9, rel=5e-3)
@@ -80,7 +85,19 @@ def test_real_run_windows_at_the_default_settings(tmp_path):
     windows differ by 0.13 %, inside the settling limit (0.2 %)."""
     s = crosscheck.Settings()
     assert (s.n_periods, s.n_avg, s.settle_gap, s.max_drift) == (150, 20, 50, 2e-3)
-    r = crosscheck.run_point(CASES / "dut_ramp.sp", PT, tmp_path / "run", s, B)
+    r = crosscheck.run_point(standin("dut_ramp.sp"), PT, tmp_path / "run", s, B)
     assert r.iref == pytest.approx(5e-9 + 0.02e-9 * 1.4 / 1.5, rel=1e-6)
     assert r.iref_prev == pytest.approx(5e-9 + 0.02e-9 * 0.9 / 1.5, rel=1e-6)
     assert r.idd == pytest.approx(15e-9, rel=1e-6)
+
+
+def test_deck_takes_the_view_it_is_handed(tmp_path):
+    """The schematic view: the cell ptat_ref, .ic on the nets at their
+    place in the hierarchy (su and vc inside their blocks); a bare path is
+    refused."""
+    v = bench.schematic_view(tmp_path / "ref.sp")
+    d = crosscheck.deck_text(v, PT)
+    assert "xdut vdd vss iref phi1 phi1b phi2 phi2b ptat_ref" in d
+    assert "v(xdut.xstartup.su)=0" in d and "v(xdut.xcore.vc)=0" in d and "v(xdut.ng)=" in d
+    with pytest.raises(TypeError):
+        crosscheck.deck_text(tmp_path / "ref.sp", PT)

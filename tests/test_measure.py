@@ -272,3 +272,144 @@ def test_read_meas_overflow_is_not_finite():
     """1e999 parses to inf: not a figure."""
     with pytest.raises(MeasureError, match="not finite"):
         measure.read_meas("q_iref = 1e999\n", "q_iref")
+
+
+# ---- events: period averages, settling in periods, start-up ----------------
+def stepwise(avgs, per=T, inner=12):
+    """A waveform whose average over period k is avgs[k]: constant inside
+    each period, with a jump 1e-6 T wide at each boundary (its share of any
+    period's average is below 1e-6 of the jump)."""
+    t, y = [], []
+    d = 1e-6 * per
+    for k, a in enumerate(avgs):
+        prev = avgs[k - 1] if k else a
+        t.append(k * per)
+        y.append(0.5 * (prev + a))
+        for x in np.linspace(d, per - d, inner):
+            t.append(k * per + x)
+            y.append(a)
+    t.append(len(avgs) * per)
+    y.append(avgs[-1])
+    return np.array(t), np.array(y)
+
+
+def test_period_averages_recover_the_planted_values():
+    avgs = [1.0, 2.0, 5.0, 3.0]
+    t, y = stepwise(avgs)
+    got = measure.period_averages(t, y, T, 0, 4)
+    assert np.allclose(got, avgs, rtol=1e-5)
+
+
+def test_period_averages_outside_the_waveform_fail():
+    t, y = stepwise([1.0] * 5)
+    with pytest.raises(MeasureError):
+        measure.period_averages(t, y, T, 0, 6)
+    with pytest.raises(MeasureError):
+        measure.period_averages(t, y, T, 3, 3)
+
+
+@pytest.mark.parametrize("val,n", [(1.0098, 3), (1.0102, 4), (0.9902, 3), (0.9898, 4)])
+def test_periods_to_settle_each_side_of_the_band(val, n):
+    """Period 3 holds val: inside the 1 % band it does not count, just past
+    it (above or below) it does."""
+    avgs = [0.0, 0.5, 0.9, val, 1.0, 1.0]
+    assert measure.periods_to_settle(np.array(avgs), 1.0, 0.01) == n
+
+
+def test_periods_to_settle_none_outside_and_bad_final():
+    assert measure.periods_to_settle(np.ones(5), 1.0, 0.01) == 0
+    with pytest.raises(MeasureError):
+        measure.periods_to_settle(np.ones(5), 0.0, 0.01)
+
+
+@pytest.mark.parametrize("drift,ok", [(0.0019, True), (0.0021, False), (-0.0019, True), (-0.0021, False)])
+def test_window_settled_each_side(drift, ok):
+    """The window 30 periods before the last differs by `drift`."""
+    avgs = [1.0 + drift] * 70 + [1.0] * 30
+    t, y = stepwise(avgs)
+    if ok:
+        st = measure.window_settled(t, y, T, 100, 20, 30, 2e-3)
+        assert st.value == pytest.approx(1.0, rel=1e-5)
+    else:
+        with pytest.raises(NotSettled):
+            measure.window_settled(t, y, T, 100, 20, 30, 2e-3)
+
+
+def test_window_settled_refuses_overlap_and_early_start():
+    t, y = stepwise([1.0] * 50)
+    with pytest.raises(MeasureError):
+        measure.window_settled(t, y, T, 50, 20, 10, 2e-3)
+    with pytest.raises(MeasureError):
+        measure.window_settled(t, y, T, 30, 20, 20, 2e-3)
+
+
+def su_avgs(n=300, final=5e-9, k_in=29, late=None):
+    """Start-up period averages: rising, within the band from period k_in."""
+    a = [final * (1 - 0.5 * (1 - k / k_in)) if k < k_in - 1 else final for k in range(n)]
+    a[k_in - 1] = final * 0.985       # the last period outside the band
+    if late is not None:
+        a[200:] = [late] * (n - 200)
+    return a
+
+
+SU = dict(n_periods=300, n_avg=20, gap=50, max_drift=2e-3, band=0.01, limit_periods=200,
+          floor=40e-12)
+
+
+def test_startup_settling_counts_periods():
+    t, y = stepwise(su_avgs())
+    f = measure.startup_settling(t, y, T, **SU)
+    assert f.started and f.periods == 29 and f.time(T) == pytest.approx(29 * T)
+    assert f.final == pytest.approx(5e-9, rel=1e-5)
+
+
+@pytest.mark.parametrize("late,started", [(39.9e-12, False), (40.1e-12, True)])
+def test_startup_floor_each_side(late, started):
+    """Every period from the limit on at `late`: just below the floor the
+    reference has not started (decided, settling infinite); just above it
+    it is a settled (tiny) current."""
+    avgs = [0.0] * 200 + [late] * 100
+    t, y = stepwise(avgs)
+    f = measure.startup_settling(t, y, T, **SU)
+    assert f.started is started
+    if not started:
+        assert f.time(T) == math.inf and f.periods is None
+    else:
+        assert f.periods == 200
+
+
+def test_startup_one_late_period_above_the_floor_is_not_a_no_start():
+    """One period after the limit (240, inside the earlier settling window)
+    above the floor: not "not started"; the final window then differs from
+    the earlier one, so the figure is undecided."""
+    avgs = [1e-13] * 300
+    avgs[240] = 41e-12
+    t, y = stepwise(avgs)
+    with pytest.raises(NotSettled):
+        measure.startup_settling(t, y, T, **SU)
+
+
+def test_startup_still_moving_is_undecided():
+    avgs = [1e-9 * (1 + k / 100) for k in range(300)]
+    t, y = stepwise(avgs)
+    with pytest.raises(NotSettled):
+        measure.startup_settling(t, y, T, **SU)
+
+
+def test_startup_limit_outside_the_run_fails():
+    t, y = stepwise(su_avgs())
+    with pytest.raises(MeasureError):
+        measure.startup_settling(t, y, T, **dict(SU, limit_periods=300))
+
+
+@pytest.mark.parametrize("a,b,ok", [(1.0e-15, 0.0, True), (0.0, 1.0e-15, True),
+                                    (2.1e-15, 0.0, False), (0.0, 2.1e-15, False),
+                                    (1.0e-9, 1.0099e-9, True), (1.0e-9, 1.0102e-9, False)])
+def test_agree_abs_both_orders(a, b, ok):
+    if ok:
+        measure.agree_abs(a, b, 1e-2, 2e-15, "x")
+        measure.agree_abs(b, a, 1e-2, 2e-15, "x")
+    else:
+        for x, y in ((a, b), (b, a)):
+            with pytest.raises(MeasureError):
+                measure.agree_abs(x, y, 1e-2, 2e-15, "x")

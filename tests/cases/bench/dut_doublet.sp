@@ -1,6 +1,7 @@
 * Self-written stand-in for the core: a test input, not a block (ideal
 * sources only), so that the bench's figures are known in closed form.
-* Ports as ifnano.ptat_core.PORTS; the nets the bench's .ic names exist.
+* Ports: the cell's seven (flat view, tests/test_bench.py standin()); the
+* nets the bench's .ic names exist.
 .subckt ptat_core vdd vss iref phi1 phi1b phi2 phi2b
 * 5 nA pushed into iref, with a sine of 0.1 nA peak-to-peak at the 100 kHz
 * clock frequency: ripple 2 % p-p in every period
@@ -17,6 +18,10 @@ rng ng vss 1g
 rpg pg vss 1g
 rvr vr vss 1g
 rvc vc vss 1g
+rvp vp vss 1g
+rnd2 nd2 vss 1g
+rpf pf vss 1g
+rsu su vss 1g
 r1 phi1 vss 1g
 r2 phi1b vss 1g
 r3 phi2 vss 1g

@@ -1,6 +1,6 @@
 * Self-written stand-in for the core: a test input, not a block (ideal
 * sources only), so that the independent run's figures are known in closed
-* form. Ports as ifnano.ptat_core.PORTS; the nets the bench's .ic names exist.
+* form. Ports: the cell's seven (a flat view); the nets the bench's .ic names exist.
 .subckt ptat_core vdd vss iref phi1 phi1b phi2 phi2b
 * 5 nA pushed into iref plus a ramp from 0 at t = 0 to 0.02 nA at 1.5 ms:
 * the average over a window is 5 nA + 0.02 nA x (its middle / 1.5 ms), so
@@ -13,6 +13,10 @@ rng ng vss 1g
 rpg pg vss 1g
 rvr vr vss 1g
 rvc vc vss 1g
+rvp vp vss 1g
+rnd2 nd2 vss 1g
+rpf pf vss 1g
+rsu su vss 1g
 r1 phi1 vss 1g
 r2 phi1b vss 1g
 r3 phi2 vss 1g

@@ -1,0 +1,248 @@
+"""Start-up bench of the PTAT reference: from all-zero state, a 10 µs
+supply ramp, 3 ms of clocks (one ngspice run per corner, temperature and
+supply).
+
+Every node starts at 0 V (`uic`, no .ic: with the supply at 0 V at t = 0
+that is a consistent zero state), the supply rises 0 -> VDD in t_ramp and
+the clocks rise with it (bench.scaled_clock_lines). Figures:
+
+  * settling: the number of whole clock periods from the start of the ramp
+    until every later period average of Iref lies within 1 % of the
+    settled value, that value being the average over the run's final
+    n_avg periods, which must itself be settled (measure.startup_settling;
+    an unsettled final window is undecided). A reference that never starts
+    gives a DECIDED failing figure: every period average from the row's
+    limit (2 ms, as periods) to the end below 1 % of the least Iref limit
+    (4.0 nA -> 40 pA): "not started", settling time infinite.
+  * the settled Iref and supply current over the final window;
+  * the start-up branch in steady state: M10's drain current (from vdd)
+    and M11's, averaged over the final window, read as the kit PSP
+    instances' `ids` (bench.View.device_current). On an extracted view the
+    devices are found by terminals (bench.extracted_devices); where they
+    are not found the bench is undecided unless branch_currents=False.
+
+Cross-checks in the same run, by ngspice's own .meas in .control: the
+final-window average (meas avg), and the last time the instantaneous Iref
+leaves the ±1 % band around it (`meas tran ... when dev=band cross=LAST`
+on dev = |i(viref)/final - 1|), which must agree with the Python figure
+within CROSS_TOL_PERIODS = 2 clock periods: the Python figure ends on a
+period boundary (the end of the last period whose average lies outside),
+the .meas one is an instant inside or next to that period (an average over
+a period crosses the band up to one period away from the instantaneous
+current, and the 0.05 % ripple is far inside the band), so they differ by
+up to about one period; a swapped band edge, a window off by tens of
+periods or a settling taken from the wrong end differ by far more. For
+"not started", ngspice's average over [limit, end] must lie below the same
+floor.
+"""
+from __future__ import annotations
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import bench, kit, measure
+
+CROSS_TOL_PERIODS = 2
+BRANCH = ("M10", "M11")
+
+
+def _spec_limits():
+    """(settling limit in s, least Iref limit in A) from the specification."""
+    from . import spec
+    return spec.row("settling").hi, spec.row("iref_27c_3v3").lo
+
+
+@dataclass(frozen=True)
+class StartupSettings:
+    fclk: float = 100e3
+    t_edge: float = 10e-9
+    t_gap: float = 100e-9
+    t_ramp: float = 10e-6          # the row's 10 µs supply ramp
+    n_periods: int = 300           # 3 ms
+    n_avg: int = 20                # final window
+    settle_gap: int = 50           # the earlier window for the settled check
+    max_drift: float = 2e-3
+    band: float = 0.01             # the row's 1 %
+    limit_periods: int = 200       # the row's 2 ms at 100 kHz, in periods
+    floor: float = 40e-12          # 1 % of the least Iref limit (4.0 nA)
+    viref: float = 0.6
+    maxstep_per_period: int = 20
+    reltol: float = 1e-3
+    meas_agree: float = 5e-3
+    branch_currents: bool = True
+    timeout_s: float = 900.0
+    dut_prefix: str = "xdut"
+
+    @property
+    def period(self) -> float:
+        return 1.0 / self.fclk
+
+    @property
+    def tstop(self) -> float:
+        return self.n_periods * self.period
+
+
+def default_settings() -> StartupSettings:
+    """The settings with the limit and floor taken from the specification
+    (and checked against the defaults written above)."""
+    lim, least = _spec_limits()
+    s = StartupSettings()
+    k = round(lim * s.fclk)
+    if abs(k - lim * s.fclk) > 1e-9 or k != s.limit_periods or not math.isclose(0.01 * least, s.floor):
+        raise ValueError(f"settling limit {lim} s / Iref {least} A do not give "
+                         f"{s.limit_periods} periods / {s.floor} A")
+    return s
+
+
+def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSettings()) -> str:
+    T = s.period
+    t1 = s.tstop
+    t0 = t1 - s.n_avg * T
+    p1 = t1 - s.settle_gap * T
+    step = T / s.maxstep_per_period
+    saves = ["i(viref)", "i(vdd)"]
+    lets, names = [], []
+    if s.branch_currents:
+        for d in BRANCH:
+            vec, sign = view.device_current(d, s.dut_prefix)
+            saves.append(vec)
+            lets.append(f"let i_{d.lower()} = {sign} * {vec}")
+            names.append(f"i_{d.lower()}")
+    lines = [
+        f"* start-up of {view.cell} ({view.name}) {pt.tag}: corner {pt.corner.name}, "
+        f"{pt.temp_c} C, VDD 0 -> {pt.vdd} V in {s.t_ramp:g} s",
+        kit.lib_lines(pt.corner).rstrip(),
+        f".include '{Path(view.netlist).resolve()}'",
+        f".temp {pt.temp_c}",
+        f".options reltol={s.reltol}",
+        f"vdd vdd 0 PWL(0 0 {s.t_ramp:.6g} {pt.vdd})",
+        "vss vss 0 0",
+        # the output's voltage rises with the supply (held at viref/VDD of
+        # it during the ramp): a fixed 0.6 V at VDD = 0 would forward-bias
+        # M5's drain junction
+        f"viref iref 0 PWL(0 0 {s.t_ramp:.6g} {s.viref})",
+        *bench.scaled_clock_lines(s.fclk, s.t_gap, s.t_edge),
+        view.instance(s.dut_prefix),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "save " + " ".join(saves),
+        f"tran {step:.6g} {t1:.9g} 0 {step:.6g} uic",
+        *lets,
+        f"meas tran m_fin avg i(viref) from={t0:.9g} to={t1:.9g}",
+        f"meas tran m_prev avg i(viref) from={p1 - s.n_avg * T:.9g} to={p1:.9g}",
+        f"meas tran m_late avg i(viref) from={s.limit_periods * T:.9g} to={t1:.9g}",
+        f"meas tran m_vdd avg i(vdd) from={t0:.9g} to={t1:.9g}",
+        *[f"meas tran m_{n} avg {n} from={t0:.9g} to={t1:.9g}" for n in names],
+        "let p_fin = m_fin",
+        "let p_prev = m_prev",
+        "let p_late = m_late",
+        "let p_vdd = m_vdd",
+        *[f"let p_{n} = m_{n}" for n in names],
+        "let p_tend = time[length(time) - 1]",
+        "print p_fin p_prev p_late p_vdd p_tend " + " ".join(f"p_{n}" for n in names),
+        f"if abs(m_fin) > {s.floor:g}",
+        "  let dev = abs(i(viref) / m_fin - 1)",
+        f"  meas tran m_tset when dev={s.band:g} cross=LAST",
+        "  let p_tset = m_tset",
+        "  print p_tset",
+        "end",
+        "wrdata wave.txt i(viref) i(vdd) " + " ".join(names),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class StartupResult:
+    point: bench.Point
+    run_dir: Path
+    started: bool
+    periods: int | None        # settling, in clock periods from the start of the ramp
+    settling_s: float          # periods x T; infinity when not started
+    settling_meas_s: float     # ngspice's last band crossing (nan when not started)
+    iref: float                # A, final window
+    idd: float                 # A, final window
+    i_m10: float | None        # A, M10's drain current from vdd, final window
+    i_m11: float | None        # A, M11's drain current, final window
+    extra: dict = field(default_factory=dict)
+
+
+def measure_run(run_dir: Path, pt: bench.Point, log: str,
+                s: StartupSettings = StartupSettings()) -> StartupResult:
+    names = [f"i_{d.lower()}" for d in BRANCH] if s.branch_currents else []
+    w = measure.read_wrdata(Path(run_dir) / "wave.txt", ["i(viref)", "i(vdd)", *names])
+    t_end = measure.read_meas(log, "p_tend")
+    if w["time"][-1] < s.tstop * (1 - 1e-9) or t_end < s.tstop * (1 - 1e-9):
+        raise measure.MeasureError(f"{pt.tag}: run stopped at {min(w['time'][-1], t_end):.4e} s "
+                                   f"before {s.tstop:.4e} s")
+    T = s.period
+    t, iref = w["time"], w["i(viref)"]
+    fig = measure.startup_settling(t, iref, T, s.n_periods, s.n_avg, s.settle_gap, s.max_drift,
+                                   s.band, s.limit_periods, s.floor)
+    t0, t1 = (s.n_periods - s.n_avg) * T, s.n_periods * T
+    idd = -measure.average(t, w["i(vdd)"], t0, t1)
+    m_late = measure.read_meas(log, "p_late")
+    if not fig.started:
+        # ngspice's own average over [limit, end] must say the same
+        if not m_late < s.floor:
+            raise measure.MeasureError(f"{pt.tag}: Python finds no start, but ngspice's average "
+                                       f"after the limit is {m_late:.3e} A (floor {s.floor:.0e})")
+        return StartupResult(pt, Path(run_dir), False, None, math.inf, math.nan, fig.final, idd,
+                             None, None, {"late_avg_meas": m_late})
+    m_fin = measure.read_meas(log, "p_fin")
+    measure.agree(fig.final, m_fin, s.meas_agree, f"{pt.tag} final Iref (python vs .meas)")
+    m_prev = measure.read_meas(log, "p_prev")
+    if not abs(m_fin - m_prev) <= s.max_drift * abs(m_fin):
+        raise measure.NotSettled(f"{pt.tag}: ngspice's final and earlier windows differ by "
+                                 f"{abs(m_fin - m_prev) / abs(m_fin):.2%}", m_fin)
+    measure.agree(idd, -measure.read_meas(log, "p_vdd"), 1e-2, f"{pt.tag} IDD (python vs .meas)")
+    t_meas = measure.read_meas(log, "p_tset")
+    t_py = fig.time(T)
+    if not abs(t_meas - t_py) <= CROSS_TOL_PERIODS * T * (1 + 1e-9):
+        raise measure.MeasureError(f"{pt.tag}: settling {t_py:.4e} s (Python, period averages) vs "
+                                   f"{t_meas:.4e} s (ngspice, last band crossing): more than "
+                                   f"{CROSS_TOL_PERIODS} periods apart")
+    branch = {}
+    for n in names:
+        v = measure.average(t, w[n], t0, t1)
+        measure.agree_abs(v, measure.read_meas(log, f"p_{n}"), 1e-2, 1e-15,
+                          f"{pt.tag} {n} (python vs .meas)")
+        branch[n] = v
+    return StartupResult(pt, Path(run_dir), True, fig.periods, t_py, t_meas, fig.final, idd,
+                         branch.get("i_m10"), branch.get("i_m11"),
+                         {"drift": fig.drift, "late_avg_meas": m_late})
+
+
+def run_point(view: bench.View, pt: bench.Point, run_dir: Path,
+              s: StartupSettings = StartupSettings()) -> StartupResult:
+    log = bench.simulate(deck_text(view, pt, s), Path(run_dir), f"{pt.tag} start-up", s.timeout_s)
+    return measure_run(Path(run_dir), pt, log, s)
+
+
+def run_points(view: bench.View, points, root: Path, s: StartupSettings = StartupSettings(),
+               jobs: int = 1) -> dict:
+    """{point: StartupResult or the MeasureError it raised}."""
+    def one(pt):
+        try:
+            return pt, run_point(view, pt, Path(root) / pt.tag.replace("tran_", "su_"), s)
+        except measure.MeasureError as e:
+            return pt, e
+    with ThreadPoolExecutor(max_workers=max(1, min(4, jobs))) as ex:
+        return dict(ex.map(one, points))
+
+
+def worst(results: dict) -> tuple:
+    """The longest settling (infinity for a reference that never started)
+    over the points that gave a figure, and its point."""
+    ok = [(p, r) for p, r in results.items() if isinstance(r, StartupResult)]
+    if not ok:
+        raise measure.MeasureError("no start-up point gave a figure")
+    p, r = max(ok, key=lambda pr: pr[1].settling_s)
+    return r.settling_s, p

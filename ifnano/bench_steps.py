@@ -1,0 +1,210 @@
+"""Supply-step bench of the PTAT reference: 3.3 V -> 2.0 V -> 3.6 V with
+10 µs edges, one ngspice run per corner and temperature. Reported, no row
+of the specification (the statement's settling row is the start-up's).
+
+The run starts from the steady-state bench's .ic values at the first
+level (bench.BenchSettings.ic: su at 0 V, the start-up off) and holds each
+level for `plateau` clock periods (1 ms); the clocks follow the supply
+(bench.scaled_clock_lines). For each plateau the settled value is the
+average over its final n_avg periods, which must be settled (the window
+settle_gap periods earlier agrees within max_drift, else undecided); after
+each step the figure is the number of whole periods from the start of the
+step's edge until every later period average of Iref on that plateau lies
+within 1 % of the plateau's settled value (measure.periods_to_settle).
+
+Cross-check in the same run (ngspice .meas in .control): each plateau's
+final-window average, and, where the deviation dev = |i(viref)/final - 1|
+leaves the band after the step, the last band crossing on the plateau
+(`meas tran ... when dev=band cross=LAST from= to=`), within
+CROSS_TOL_PERIODS = 2 periods of the Python figure (the reasoning of
+ifnano.bench_startup: period-boundary figure vs instantaneous crossing).
+Where ngspice's max of dev on the plateau stays inside the band the
+Python figure must be 0.
+"""
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import bench, kit, measure
+
+CROSS_TOL_PERIODS = 2
+
+
+@dataclass(frozen=True)
+class StepSettings:
+    fclk: float = 100e3
+    t_edge: float = 10e-9
+    t_gap: float = 100e-9
+    levels: tuple = (3.3, 2.0, 3.6)   # V: the first is the starting level
+    t_step: float = 10e-6             # each supply edge
+    plateau: int = 100                # periods per level (1 ms)
+    n_avg: int = 20
+    settle_gap: int = 30
+    max_drift: float = 2e-3
+    band: float = 0.01
+    viref: float = 0.6
+    maxstep_per_period: int = 20
+    reltol: float = 1e-3
+    meas_agree: float = 5e-3
+    timeout_s: float = 900.0
+    dut_prefix: str = "xdut"
+
+    @property
+    def period(self) -> float:
+        return 1.0 / self.fclk
+
+    @property
+    def n_periods(self) -> int:
+        return self.plateau * len(self.levels)
+
+    @property
+    def tstop(self) -> float:
+        return self.n_periods * self.period
+
+
+def supply_pwl(s: StepSettings) -> str:
+    T = s.period
+    pts = [(0.0, s.levels[0])]
+    for k, v in enumerate(s.levels[1:], start=1):
+        t0 = k * s.plateau * T
+        pts += [(t0, s.levels[k - 1]), (t0 + s.t_step, v)]
+    pts.append((s.tstop, s.levels[-1]))
+    return "PWL(" + " ".join(f"{t:.9g} {v:g}" for t, v in pts) + ")"
+
+
+def deck_text(view: bench.View, pt: bench.Point, s: StepSettings = StepSettings(),
+              b: bench.BenchSettings = bench.BenchSettings()) -> str:
+    if abs(pt.vdd - s.levels[0]) > 1e-12:
+        raise ValueError(f"the point's VDD {pt.vdd} is not the first level {s.levels[0]}")
+    T = s.period
+    step = T / s.maxstep_per_period
+    ics = " ".join(f"v({view.node(n, s.dut_prefix)})={b.ic_value(n, pt):.4g}" for n, *_ in b.ic)
+    ctl = []
+    for k in range(len(s.levels)):
+        k_end = (k + 1) * s.plateau
+        t1, t0 = k_end * T, (k_end - s.n_avg) * T
+        p1 = (k_end - s.settle_gap) * T
+        ctl += [f"meas tran m_fin{k} avg i(viref) from={t0:.9g} to={t1:.9g}",
+                f"meas tran m_prev{k} avg i(viref) from={p1 - s.n_avg * T:.9g} to={p1:.9g}",
+                f"let p_fin{k} = m_fin{k}", f"let p_prev{k} = m_prev{k}",
+                f"print p_fin{k} p_prev{k}"]
+        if k > 0:
+            ts = k * s.plateau * T
+            ctl += [f"let dev{k} = abs(i(viref) / m_fin{k} - 1)",
+                    f"meas tran m_max{k} max dev{k} from={ts:.9g} to={t1:.9g}",
+                    f"let p_max{k} = m_max{k}",
+                    f"print p_max{k}",
+                    f"if m_max{k} > {s.band:g}",
+                    f"  meas tran m_rec{k} when dev{k}={s.band:g} cross=LAST from={ts:.9g} to={t1:.9g}",
+                    f"  let p_rec{k} = m_rec{k}",
+                    f"  print p_rec{k}",
+                    "end"]
+    lines = [
+        f"* supply steps of {view.cell} ({view.name}) {pt.tag}: corner {pt.corner.name}, "
+        f"{pt.temp_c} C, VDD {' -> '.join(f'{v:g}' for v in s.levels)} V",
+        kit.lib_lines(pt.corner).rstrip(),
+        f".include '{Path(view.netlist).resolve()}'",
+        f".temp {pt.temp_c}",
+        f".options reltol={s.reltol}",
+        f"vdd vdd 0 {supply_pwl(s)}",
+        "vss vss 0 0",
+        f"viref iref 0 {s.viref}",
+        *bench.scaled_clock_lines(s.fclk, s.t_gap, s.t_edge),
+        view.instance(s.dut_prefix),
+        f".ic {ics}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "save i(viref) i(vdd)",
+        f"tran {step:.6g} {s.tstop:.9g} 0 {step:.6g}",
+        "let p_tend = time[length(time) - 1]",
+        "print p_tend",
+        *ctl,
+        "wrdata wave.txt i(viref) i(vdd)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Plateau:
+    vdd: float
+    iref: float                 # A, settled value (final window)
+    drift: float
+    periods: int | None         # recovery after the step onto this level; None for the first
+    recovery_s: float | None
+    recovery_meas_s: float | None   # ngspice's last band crossing (None: never left the band)
+
+
+@dataclass
+class StepResult:
+    point: bench.Point
+    run_dir: Path
+    plateaus: list
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def worst_recovery_s(self) -> float:
+        return max(p.recovery_s for p in self.plateaus[1:])
+
+
+def measure_run(run_dir: Path, pt: bench.Point, log: str, s: StepSettings = StepSettings()) -> StepResult:
+    w = measure.read_wrdata(Path(run_dir) / "wave.txt", ["i(viref)", "i(vdd)"])
+    t_end = measure.read_meas(log, "p_tend")
+    if w["time"][-1] < s.tstop * (1 - 1e-9) or t_end < s.tstop * (1 - 1e-9):
+        raise measure.MeasureError(f"{pt.tag}: run stopped at {min(w['time'][-1], t_end):.4e} s "
+                                   f"before {s.tstop:.4e} s")
+    T = s.period
+    t, y = w["time"], w["i(viref)"]
+    out = []
+    for k, v in enumerate(s.levels):
+        k0, k_end = k * s.plateau, (k + 1) * s.plateau
+        st = measure.window_settled(t, y, T, k_end, s.n_avg, s.settle_gap, s.max_drift)
+        m_fin = measure.read_meas(log, f"p_fin{k}")
+        measure.agree(st.value, m_fin, s.meas_agree, f"{pt.tag} plateau {k} (python vs .meas)")
+        m_prev = measure.read_meas(log, f"p_prev{k}")
+        if not abs(m_fin - m_prev) <= s.max_drift * abs(m_fin):
+            raise measure.NotSettled(f"{pt.tag} plateau {k}: ngspice's windows differ by "
+                                     f"{abs(m_fin - m_prev) / abs(m_fin):.2%}", m_fin)
+        if k == 0:
+            out.append(Plateau(v, st.value, st.drift, None, None, None))
+            continue
+        avgs = measure.period_averages(t, y, T, k0, k_end)
+        n = measure.periods_to_settle(avgs, st.value, s.band)
+        m_max = measure.read_meas(log, f"p_max{k}")
+        if m_max > s.band:
+            t_meas = measure.read_meas(log, f"p_rec{k}") - k0 * T
+            if not abs(t_meas - n * T) <= CROSS_TOL_PERIODS * T * (1 + 1e-9):
+                raise measure.MeasureError(f"{pt.tag} step {k}: recovery {n} periods (Python) vs "
+                                           f"{t_meas:.4e} s (ngspice): more than "
+                                           f"{CROSS_TOL_PERIODS} periods apart")
+        else:
+            t_meas = None
+            if n != 0:
+                raise measure.MeasureError(f"{pt.tag} step {k}: ngspice finds Iref inside the band "
+                                           f"all along, Python {n} periods outside")
+        out.append(Plateau(v, st.value, st.drift, n, n * T, t_meas))
+    return StepResult(pt, Path(run_dir), out)
+
+
+def run_point(view: bench.View, pt: bench.Point, run_dir: Path,
+              s: StepSettings = StepSettings()) -> StepResult:
+    log = bench.simulate(deck_text(view, pt, s), Path(run_dir), f"{pt.tag} steps", s.timeout_s)
+    return measure_run(Path(run_dir), pt, log, s)
+
+
+def run_points(view: bench.View, points, root: Path, s: StepSettings = StepSettings(),
+               jobs: int = 1) -> dict:
+    def one(pt):
+        try:
+            return pt, run_point(view, pt, Path(root) / pt.tag.replace("tran_", "step_"), s)
+        except measure.MeasureError as e:
+            return pt, e
+    with ThreadPoolExecutor(max_workers=max(1, min(4, jobs))) as ex:
+        return dict(ex.map(one, points))

@@ -1,0 +1,45 @@
+"""Writes ext_wrapper.sp in this folder (run from the repository root:
+build/venv/bin/python tests/cases/bench/make_ext_case.py). A self-written
+input in the form of an extracted view, NOT extraction output: ptat_ref's
+device table (default parameters) written as klayout-pex 0.6.12 writes a
+netlist (devices X$<n>, widths in metres, one line per gate finger and per
+cap_cmim multiplier copy, the NMOS bulk on the substrate port sub!, no
+parasitics), wrapped the way ifnano.extract's wrapper does (.subckt
+ptat_ref <ports> holding Xext ... ptat_ref_kpex, sub! tied to vss). The
+circuit is the schematic's: M2's eight fingers are eight parallel lines,
+CA's five units five lines.
+"""
+from pathlib import Path
+
+from ifnano import kit, ptat_ref
+
+HERE = Path(__file__).resolve().parent
+
+
+def main():
+    ports = list(ptat_ref.PORTS)
+    lines = ["* Self-written test input in the form of an extracted view (see",
+             "* tests/cases/bench/make_ext_case.py): not extraction output.",
+             f".SUBCKT ptat_ref_kpex {' '.join(ports)} sub!"]
+    k = 0
+    for name, kind, c, v in ptat_ref.devices(ptat_ref.PtatRefParams()):
+        if kind in (kit.NMOS, kit.PMOS):
+            b = "sub!" if kind == kit.NMOS else c["b"]
+            for _ in range(v["ng"]):
+                k += 1
+                lines.append(f"X${k} {c['d']} {c['g']} {c['s']} {b} {kind} "
+                             f"w={v['w'] / v['ng'] * 1e-6:.6g} l={v['l'] * 1e-6:.6g}")
+        else:
+            for _ in range(v["m"]):
+                k += 1
+                lines.append(f"X${k} {c['p']} {c['n']} {kind} w={v['w'] * 1e-6:.6g} "
+                             f"l={v['l'] * 1e-6:.6g} m=1")
+    lines += [".ENDS ptat_ref_kpex", "",
+              f".subckt ptat_ref {' '.join(ports)}",
+              f"Xext {' '.join(ports)} vss ptat_ref_kpex",
+              ".ends ptat_ref"]
+    (HERE / "ext_wrapper.sp").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()

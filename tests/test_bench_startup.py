@@ -1,0 +1,202 @@
+"""The start-up bench: its deck, its judge on the self-written cases of
+tests/cases/bench/startup (short settings, CASE_S), and one real ngspice
+run of the schematic at mos_tt/cap_typ/27 C/3.3 V."""
+import dataclasses
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ifnano import bench, bench_startup, kit, measure, ptat_ref
+
+CASES = Path(__file__).resolve().parent / "cases" / "bench" / "startup"
+PT = bench.Point(kit.TYPICAL, 27.0, 3.3)
+CASE_S = dataclasses.replace(bench_startup.StartupSettings(), n_periods=30, n_avg=4,
+                             settle_gap=6, limit_periods=20)
+T = CASE_S.period
+
+
+def run_dir(tmp_path, wave="good"):
+    d = tmp_path / "run"
+    d.mkdir(exist_ok=True)
+    shutil.copyfile(CASES / f"wave_{wave}.txt", d / "wave.txt")
+    return d
+
+
+def log(name="good", **repl):
+    text = (CASES / f"log_{name}.txt").read_text()
+    for k, v in repl.items():
+        text = re.sub(rf"^{k} = .*$", f"{k} = {v!r}", text, flags=re.M)
+    return text
+
+
+def test_defaults_come_from_the_specification():
+    s = bench_startup.default_settings()
+    assert s.limit_periods == 200 and s.floor == pytest.approx(40e-12)
+    assert s.n_periods == 300 and s.tstop == pytest.approx(3e-3)
+
+
+def test_deck_starts_from_zero_with_a_ramp(tmp_path):
+    d = bench_startup.deck_text(bench.schematic_view(tmp_path / "ref.sp"), PT)
+    assert ".ic" not in d and re.search(r"^tran .* uic$", d, re.M)
+    assert "vdd vdd 0 PWL(0 0 1e-05 3.3)" in d and "viref iref 0 PWL(0 0 1e-05 0.6)" in d
+    assert "bphi1 phi1 0 v=v(vdd)*v(phi1u)" in d
+    assert "@n.xdut.xstartup.xm10.nsg13_hv_nmos[ids]" in d
+    assert "meas tran m_tset when dev=0.01 cross=LAST" in d
+    # the final window is the last 20 periods, the earlier one 50 before
+    assert "m_fin avg i(viref) from=0.0028 to=0.003" in d
+    assert "m_prev avg i(viref) from=0.0023 to=0.0025" in d
+    assert "m_late avg i(viref) from=0.002 to=0.003" in d
+
+
+def test_deck_without_the_device_map_is_refused(tmp_path):
+    v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", ptat_ref.PORTS)
+    with pytest.raises(measure.MeasureError, match="M10"):
+        bench_startup.deck_text(v, PT)
+    d = bench_startup.deck_text(v, PT, dataclasses.replace(CASE_S, branch_currents=False))
+    assert "[ids]" not in d
+
+
+def test_good_case(tmp_path):
+    r = bench_startup.measure_run(run_dir(tmp_path), PT, log(), CASE_S)
+    assert r.started and r.periods == 6 and r.settling_s == pytest.approx(6 * T)
+    assert r.iref == pytest.approx(5e-9, rel=1e-5) and r.idd == pytest.approx(17e-9, rel=1e-5)
+    assert r.i_m10 == pytest.approx(5e-22) and r.i_m11 == pytest.approx(6.5e-14)
+
+
+@pytest.mark.parametrize("t_meas,ok", [(4e-5, True), (3.99e-5, False), (8e-5, True), (8.01e-5, False)])
+def test_meas_crossing_within_two_periods_each_side(tmp_path, t_meas, ok):
+    """Python: 6 periods (60 us); ngspice's crossing must lie within 2
+    periods: 40 and 80 us pass, 39.9 and 80.1 us fail."""
+    lg = log(p_tset=t_meas)
+    if ok:
+        bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+    else:
+        with pytest.raises(measure.MeasureError, match="periods apart"):
+            bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+
+
+@pytest.mark.parametrize("fin,ok", [(5.024e-9, True), (5.026e-9, False), (4.976e-9, True), (4.974e-9, False)])
+def test_final_value_python_vs_meas_each_side(tmp_path, fin, ok):
+    lg = log(p_fin=fin, p_prev=fin)
+    if ok:
+        bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+    else:
+        with pytest.raises(measure.MeasureError, match="final Iref"):
+            bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+
+
+@pytest.mark.parametrize("m11,ok", [(6.66e-14, True), (6.67e-14, False), (6.34e-14, True), (6.33e-14, False)])
+def test_branch_current_python_vs_meas_each_side(tmp_path, m11, ok):
+    """1 % of the larger + 1 fA: 6.5e-14 planted; 1.6 fA apart agrees on
+    either side, 1.7 fA does not."""
+    lg = log(p_i_m11=m11)
+    if ok:
+        bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+    else:
+        with pytest.raises(measure.MeasureError, match="i_m11"):
+            bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+
+
+def test_ngspice_windows_unsettled_is_undecided(tmp_path):
+    with pytest.raises(measure.NotSettled):
+        bench_startup.measure_run(run_dir(tmp_path), PT, log(p_prev=5.02e-9), CASE_S)
+
+
+def test_not_started_is_a_decided_failing_figure(tmp_path):
+    r = bench_startup.measure_run(run_dir(tmp_path, "nostart"), PT, log("nostart"), CASE_S)
+    assert not r.started and r.settling_s == math.inf and r.periods is None
+    assert r.i_m10 is None
+
+
+def test_not_started_but_ngspice_disagrees_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no start"):
+        bench_startup.measure_run(run_dir(tmp_path, "nostart"), PT,
+                                  log("nostart", p_late=4.1e-11), CASE_S)
+
+
+def test_still_moving_is_undecided(tmp_path):
+    with pytest.raises(measure.NotSettled):
+        bench_startup.measure_run(run_dir(tmp_path, "moving"), PT, log(), CASE_S)
+
+
+@pytest.mark.parametrize("garble", ["missing", "truncated", "unparsed", "header", "stopped", "tend",
+                                    "no_tset", "no_fin"])
+def test_missing_or_garbled_input_fails(tmp_path, garble):
+    d = run_dir(tmp_path)
+    w = d / "wave.txt"
+    lg = log()
+    lines = w.read_text().splitlines()
+    if garble == "missing":
+        w.unlink()
+    elif garble == "truncated":
+        w.write_text("\n".join(lines[:2]) + "\n")
+    elif garble == "unparsed":
+        lines[100] = lines[100] + " 1.0.0"
+        w.write_text("\n".join(lines) + "\n")
+    elif garble == "header":
+        w.write_text("\n".join([lines[0].replace("i_m10", "i_m1")] + lines[1:]) + "\n")
+    elif garble == "stopped":
+        w.write_text("\n".join(lines[:-30]) + "\n")
+    elif garble == "tend":
+        lg = log(p_tend=2.9e-4)
+    elif garble == "no_tset":
+        lg = re.sub(r"^p_tset = .*\n", "", lg, flags=re.M)
+    elif garble == "no_fin":
+        lg = re.sub(r"^p_fin = .*\n", "", lg, flags=re.M)
+    with pytest.raises(measure.MeasureError):
+        bench_startup.measure_run(d, PT, lg, CASE_S)
+
+
+def fake(settling, started=True):
+    return bench_startup.StartupResult(PT, Path("."), started, None, settling, math.nan,
+                                       5e-9, 17e-9, None, None)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_is_the_longest_in_either_order(order):
+    a, b = bench.Point(kit.TYPICAL, -40.0, 2.0), bench.Point(kit.TYPICAL, 125.0, 3.6)
+    items = [(a, fake(2.9e-4)), (b, fake(3.4e-4))]
+    res = dict(items if order == 0 else items[::-1])
+    assert bench_startup.worst(res) == (3.4e-4, b)
+    res[a] = fake(math.inf, started=False)
+    assert bench_startup.worst(res) == (math.inf, a)
+    with pytest.raises(measure.MeasureError):
+        bench_startup.worst({a: measure.MeasureError("x")})
+
+
+def test_real_start_up_of_the_schematic(tmp_path):
+    """One real run (about 6 s): ptat_ref's schematic netlist from all-zero
+    state at mos_tt/cap_typ/27 C/3.3 V. Figures as the bench measured them
+    in December 2026: settles in 29 periods (0.29 ms), Iref 5.067 nA, IDD
+    17.28 nA, M10 off (below 1 fA), M11 about 65 fA. Checked against the
+    equation of the paper: VT*fclk*C1*ln p is 4.5 % below the simulated
+    Iref on the probe deck; here within 10 %."""
+    net = tmp_path / "ptat_ref.sp"
+    with open(net, "w") as f:
+        ptat_ref.write_sim_netlist(ptat_ref.PtatRefParams(), f)
+    r = bench_startup.run_point(bench.schematic_view(net), PT, tmp_path / "run")
+    assert r.started and 20 <= r.periods <= 40
+    assert r.iref == pytest.approx(5.067e-9, rel=5e-3)
+    ideal = measure.vt(27.0) * 100e3 * ptat_ref.PtatRefParams().core.c1 * math.log(8)
+    assert 1.0 < r.iref / ideal < 1.1
+    assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12
+    assert r.idd == pytest.approx(17.28e-9, rel=2e-2)
+
+
+def test_real_start_up_of_an_extracted_form_view(tmp_path):
+    """The same run on tests/cases/bench/ext_wrapper.sp (self-written in
+    klayout-pex's form, the schematic's circuit: X$<n> devices, M2 as eight
+    finger lines, nets below the wrapper's Xext): the view finds M10 and
+    M11 by terminals and reads their currents through its renamed copy.
+    The figures match the schematic's (same circuit; the finger lines' own
+    junction areas move M11's leakage: 78 vs 65 fA)."""
+    src = tmp_path / "ptat_ref_ext.sp"
+    shutil.copyfile(Path(__file__).resolve().parent / "cases" / "bench" / "ext_wrapper.sp", src)
+    v = bench.extracted_view(src, "ptat_ref", ptat_ref.PORTS)
+    r = bench_startup.run_point(v, PT, tmp_path / "run")
+    assert r.started and 20 <= r.periods <= 40
+    assert r.iref == pytest.approx(5.067e-9, rel=5e-3)
+    assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12

@@ -196,8 +196,9 @@ def test_measure_point_python_vs_meas_ugf_each_side(tmp_path, key, scale, ok, mo
 
 
 @pytest.mark.parametrize("key,delta,ok", [("p_ph", 0.49, True), ("p_ph", 0.51, False),
-                                          ("p_ph", -0.51, False), ("p_dcg", 0.099, True),
-                                          ("p_dcg", -0.101, False)])
+                                          ("p_ph", -0.49, True), ("p_ph", -0.51, False),
+                                          ("p_dcg", 0.099, True), ("p_dcg", 0.101, False),
+                                          ("p_dcg", -0.099, True), ("p_dcg", -0.101, False)])
 def test_measure_point_phase_and_gain_vs_meas(tmp_path, key, delta, ok, monkeypatch):
     monkeypatch.setattr(bench_ac, "estimate_ugf", lambda *a: 1.0)
     monkeypatch.setattr(bench_ac, "check_estimate", lambda *a, **k: None)

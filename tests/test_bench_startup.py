@@ -200,3 +200,15 @@ def test_real_start_up_of_an_extracted_form_view(tmp_path):
     assert r.started and 20 <= r.periods <= 40
     assert r.iref == pytest.approx(5.067e-9, rel=5e-3)
     assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12
+
+
+@pytest.mark.parametrize("vdd_meas,ok", [(-17.17e-9, True), (-17.18e-9, False),
+                                         (-16.84e-9, True), (-16.82e-9, False)])
+def test_idd_python_vs_meas_each_side(tmp_path, vdd_meas, ok):
+    """IDD 17 nA planted; the .meas average within 1 % of the larger."""
+    lg = log(p_vdd=vdd_meas)
+    if ok:
+        bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+    else:
+        with pytest.raises(measure.MeasureError, match="IDD"):
+            bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)

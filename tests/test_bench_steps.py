@@ -123,3 +123,25 @@ def test_missing_or_garbled_input_fails(tmp_path, garble):
         lg = log(p_fin1=4.98e-9, p_prev1=4.98e-9)
     with pytest.raises(measure.MeasureError):
         bench_steps.measure_run(d, PT, lg, CASE_S)
+
+
+@pytest.mark.parametrize("fin,ok", [(4.974e-9, True), (4.976e-9, False), (4.926e-9, True), (4.924e-9, False)])
+def test_plateau_python_vs_meas_each_side(tmp_path, fin, ok):
+    """Level 1 settles at 4.95 nA; ngspice's average agrees within 0.5 %."""
+    lg = log(p_fin1=fin, p_prev1=fin)
+    if ok:
+        bench_steps.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+    else:
+        with pytest.raises(measure.MeasureError, match="plateau 1"):
+            bench_steps.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+
+
+@pytest.mark.parametrize("prev,ok", [(4.95e-9 * 1.0019, True), (4.95e-9 * 1.0021, False),
+                                     (4.95e-9 * 0.9981, True), (4.95e-9 * 0.9979, False)])
+def test_plateau_ngspice_windows_each_side(tmp_path, prev, ok):
+    lg = log(p_prev1=prev)
+    if ok:
+        bench_steps.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+    else:
+        with pytest.raises(measure.NotSettled):
+            bench_steps.measure_run(run_dir(tmp_path), PT, lg, CASE_S)

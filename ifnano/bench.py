@@ -32,7 +32,7 @@ from typing import Mapping
 
 from . import kit, measure
 
-MAX_JOBS = 4      # ngspice processes at once, one thread each (the machine is shared)
+MAX_JOBS = 8      # ngspice processes at once, one thread each (callers pass their share)
 
 
 # ------------------------------------------------------------------ views

@@ -73,26 +73,9 @@ OP_NETS = ("ng", "vp", "nd2", "pf", "vr", "su")
 
 
 def cap_corner_factor(section: str) -> float:
-    """cap_cpara of one section of the kit's cornerCAP.lib (1.0 at cap_typ),
-    checked against the section's cap_carea (which must be that factor times
-    the typical 1.5e-15 F/um2). A bench-side reading of the kit file: kept
-    here, not in kit.py, which this work does not edit."""
-    text = (kit.ngspice_models() / kit.CAP_LIB).read_text(errors="replace")
-    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.I | re.M | re.S)
-    if not m:
-        raise kit.KitMissing(f"{kit.CAP_LIB}: no section {section}")
-    body = m.group(1)
-    cp = re.search(r"^\.param\s+cap_cpara\s*=\s*([0-9.eE+-]+)\s*$", body, re.I | re.M)
-    ca = re.search(r"^\.param\s+cap_carea\s*=\s*(?:([0-9.eE+-]+)\s*\*\s*)?([0-9.eE+-]+)\s*$",
-                   body, re.I | re.M)
-    if not cp or not ca:
-        raise kit.KitMissing(f"{kit.CAP_LIB} {section}: cap_cpara/cap_carea not found")
-    f = float(cp.group(1))
-    area = float(ca.group(1) or 1.0) * float(ca.group(2))
-    if not math.isclose(area, f * kit.CMIM_F_PER_UM2, rel_tol=1e-9):
-        raise kit.KitMissing(f"{kit.CAP_LIB} {section}: cap_carea {area:g} is not "
-                             f"cap_cpara {f:g} x {kit.CMIM_F_PER_UM2:g}")
-    return f
+    """The cap corner's factor, read from the kit's cornerCAP library by
+    kit.cap_corner_factor (one reading of the kit file in the project)."""
+    return kit.cap_corner_factor(section)
 
 
 @dataclass(frozen=True)

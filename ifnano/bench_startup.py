@@ -6,11 +6,15 @@ Every node starts at 0 V (`uic`, no .ic: with the supply at 0 V at t = 0
 that is a consistent zero state), the supply rises 0 -> VDD in t_ramp and
 the clocks rise with it (bench.scaled_clock_lines). Figures:
 
-  * settling: the number of whole clock periods from the start of the ramp
-    until every later period average of Iref lies within 1 % of the
-    settled value, that value being the average over the run's final
-    n_avg periods, which must itself be settled (measure.startup_settling;
-    an unsettled final window is undecided). A reference that never starts
+  * settling: the time from the start of the ramp after which the
+    instantaneous Iref stays within 1 % of the settled value
+    (measure.last_band_exit), that value being the average over the run's
+    final n_avg periods, which must itself be settled
+    (measure.startup_settling; an unsettled final window is undecided).
+    The number of whole periods until every later period average lies in
+    the band is kept beside it (`periods`); the instantaneous figure is the
+    stricter one: an overshoot that peaks just past the band inside a
+    period can leave the period average inside. A reference that never starts
     gives a DECIDED failing figure: every period average from the row's
     limit (2 ms, as periods) to the end below 1 % of the least Iref limit
     (4.0 nA -> 40 pA): "not started", settling time infinite.
@@ -25,13 +29,10 @@ Cross-checks in the same run, by ngspice's own .meas in .control: the
 final-window average (meas avg), and the last time the instantaneous Iref
 leaves the ±1 % band around it (`meas tran ... when dev=band cross=LAST`
 on dev = |i(viref)/final - 1|), which must agree with the Python figure
-within CROSS_TOL_PERIODS = 2 clock periods: the Python figure ends on a
-period boundary (the end of the last period whose average lies outside),
-the .meas one is an instant inside or next to that period (an average over
-a period crosses the band up to one period away from the instantaneous
-current, and the 0.05 % ripple is far inside the band), so they differ by
-up to about one period; a swapped band edge, a window off by tens of
-periods or a settling taken from the wrong end differ by far more. For
+within CROSS_TOL_PERIODS = 0.1 clock period (1 µs, two of the run's
+largest time steps): both interpolate the same samples to the band edge,
+one in Python and one in ngspice; a swapped band edge, a window off by a
+period or a settling taken from the wrong end differ by far more. For
 "not started", ngspice's average over [limit, end] must lie below the same
 floor.
 """
@@ -44,7 +45,7 @@ from pathlib import Path
 
 from . import bench, kit, measure
 
-CROSS_TOL_PERIODS = 2
+CROSS_TOL_PERIODS = 0.1
 BRANCH = ("M10", "M11")
 
 
@@ -204,7 +205,7 @@ def measure_run(run_dir: Path, pt: bench.Point, log: str,
                                  f"{abs(m_fin - m_prev) / abs(m_fin):.2%}", m_fin)
     measure.agree(idd, -measure.read_meas(log, "p_vdd"), 1e-2, f"{pt.tag} IDD (python vs .meas)")
     t_meas = measure.read_meas(log, "p_tset")
-    t_py = fig.time(T)
+    t_py = measure.last_band_exit(t, iref, fig.final, s.band)
     if not abs(t_meas - t_py) <= CROSS_TOL_PERIODS * T * (1 + 1e-9):
         raise measure.MeasureError(f"{pt.tag}: settling {t_py:.4e} s (Python, period averages) vs "
                                    f"{t_meas:.4e} s (ngspice, last band crossing): more than "
@@ -234,7 +235,7 @@ def run_points(view: bench.View, points, root: Path, s: StartupSettings = Startu
             return pt, run_point(view, pt, Path(root) / pt.tag.replace("tran_", "su_"), s)
         except measure.MeasureError as e:
             return pt, e
-    with ThreadPoolExecutor(max_workers=max(1, min(4, jobs))) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, min(bench.MAX_JOBS, jobs))) as ex:
         return dict(ex.map(one, points))
 
 

@@ -8,16 +8,18 @@ level for `plateau` clock periods (1 ms); the clocks follow the supply
 (bench.scaled_clock_lines). For each plateau the settled value is the
 average over its final n_avg periods, which must be settled (the window
 settle_gap periods earlier agrees within max_drift, else undecided); after
-each step the figure is the number of whole periods from the start of the
-step's edge until every later period average of Iref on that plateau lies
-within 1 % of the plateau's settled value (measure.periods_to_settle).
+each step the figure is the time from the start of the step's edge after
+which the instantaneous Iref on that plateau stays within 1 % of the
+plateau's settled value (measure.last_band_exit); the number of whole
+periods until every later period average lies in the band is kept beside
+it (measure.periods_to_settle).
 
 Cross-check in the same run (ngspice .meas in .control): each plateau's
 final-window average, and, where the deviation dev = |i(viref)/final - 1|
 leaves the band after the step, the last band crossing on the plateau
 (`meas tran ... when dev=band cross=LAST from= to=`), within
-CROSS_TOL_PERIODS = 2 periods of the Python figure (the reasoning of
-ifnano.bench_startup: period-boundary figure vs instantaneous crossing).
+CROSS_TOL_PERIODS = 0.1 period of the Python figure (the reasoning of
+ifnano.bench_startup: the same samples interpolated to the band edge twice).
 Where ngspice's max of dev on the plateau stays inside the band the
 Python figure must be 0.
 """
@@ -29,7 +31,7 @@ from pathlib import Path
 
 from . import bench, kit, measure
 
-CROSS_TOL_PERIODS = 2
+CROSS_TOL_PERIODS = 0.1
 
 
 @dataclass(frozen=True)
@@ -177,19 +179,20 @@ def measure_run(run_dir: Path, pt: bench.Point, log: str, s: StepSettings = Step
             continue
         avgs = measure.period_averages(t, y, T, k0, k_end)
         n = measure.periods_to_settle(avgs, st.value, s.band)
+        t_py = measure.last_band_exit(t, y, st.value, s.band, k0 * T, k_end * T) - k0 * T
         m_max = measure.read_meas(log, f"p_max{k}")
         if m_max > s.band:
             t_meas = measure.read_meas(log, f"p_rec{k}") - k0 * T
-            if not abs(t_meas - n * T) <= CROSS_TOL_PERIODS * T * (1 + 1e-9):
-                raise measure.MeasureError(f"{pt.tag} step {k}: recovery {n} periods (Python) vs "
+            if not abs(t_meas - t_py) <= CROSS_TOL_PERIODS * T * (1 + 1e-9):
+                raise measure.MeasureError(f"{pt.tag} step {k}: recovery {t_py:.4e} s (Python) vs "
                                            f"{t_meas:.4e} s (ngspice): more than "
                                            f"{CROSS_TOL_PERIODS} periods apart")
         else:
             t_meas = None
-            if n != 0:
+            if t_py != 0 or n != 0:
                 raise measure.MeasureError(f"{pt.tag} step {k}: ngspice finds Iref inside the band "
-                                           f"all along, Python {n} periods outside")
-        out.append(Plateau(v, st.value, st.drift, n, n * T, t_meas))
+                                           f"all along, Python {t_py:.4e} s ({n} periods) outside")
+        out.append(Plateau(v, st.value, st.drift, n, t_py, t_meas))
     return StepResult(pt, Path(run_dir), out)
 
 
@@ -206,5 +209,5 @@ def run_points(view: bench.View, points, root: Path, s: StepSettings = StepSetti
             return pt, run_point(view, pt, Path(root) / pt.tag.replace("tran_", "step_"), s)
         except measure.MeasureError as e:
             return pt, e
-    with ThreadPoolExecutor(max_workers=max(1, min(4, jobs))) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, min(bench.MAX_JOBS, jobs))) as ex:
         return dict(ex.map(one, points))

@@ -1,9 +1,14 @@
 """The main job: the default design from sizing to extracted re-simulation.
 
-    sizing -> Hdl21 netlists -> ngspice benches at the corners ->
-    independent runs of the same points (ifnano.crosscheck) ->
+    sizing -> Hdl21 netlists of ptat_ref (blocks 1 and 2) ->
+    ngspice benches on the schematic at every MOS/cap pair x -40/27/125 C x
+    2.0/3.3/3.6 V: steady state, start-up from zero state, supply steps;
+    the loop's AC bench at the typical corner and both extremes ->
+    independent runs of the steady-state points at those three corners
+    (ifnano.crosscheck) ->
     KLayout layout -> kit DRC -> kit LVS + port order -> guard-ring check ->
-    klayout-pex extraction -> re-simulation of the extracted netlist
+    klayout-pex extraction -> steady-state and start-up benches on the
+    extracted netlist at the three corners (every pair with --pvt)
 
 It writes <out>/figures.json (every measured figure, what was built, the
 sign-off verdicts) and prints a short table of figures against the
@@ -24,7 +29,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, crosscheck, kit, measure, ptat_core, sizing
+from . import (bench, bench_ac, bench_startup, bench_steps, crosscheck, kit, measure,
+               ptat_ref, sizing, targets)
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -33,7 +39,7 @@ SUPPLIES = (2.0, 3.3, 3.6)            # the specification's range and 3.3 V
 NOM_T, NOM_V = 27.0, 3.3
 RATIO_VS_IDEAL = 0.02                 # simulated PTAT ratio vs 398.15/233.15
 IREF_VS_EQUATION = 0.10               # simulated Iref vs VT*fclk*C1*ln p
-IDD_BRANCHES = (2.7, 3.3)             # core supply current over Iref (3 branches)
+IDD_VS_BRANCHES = 0.10                # supply current vs the sum of the branches
 CROSS = ("iref_vs", "ratio_vs", "idd_vs")
 INDEP = "indep_"                      # gates of ifnano.crosscheck
 INDEP_UNITS = {"indep_iref": "A", "indep_supply_current": "A", "indep_line_sensitivity": "/V"}
@@ -46,7 +52,14 @@ class FlowResult:
     checks: dict = field(default_factory=dict)    # gate name -> {"pass": bool, ...}
     built: list = field(default_factory=list)
     errors: list = field(default_factory=list)
+    reported: list = field(default_factory=list)  # figures no row holds
     command: str = "python -m ifnano.flow"
+
+    def report(self, name: str, unit: str, view: str, pt, value: float, **extra):
+        self.reported.append({"name": name, "unit": unit, "view": view,
+                              "corner": pt.corner.name if pt else None,
+                              "temp_c": pt.temp_c if pt else None,
+                              "vdd": pt.vdd if pt else None, "value": value, **extra})
 
     def gate(self, name: str, passed: bool, **info):
         self.checks[name] = {"pass": bool(passed), **info}
@@ -72,18 +85,44 @@ def git_commit() -> str:
 
 def write_views(prm, out: Path) -> dict:
     out.mkdir(parents=True, exist_ok=True)
-    paths = {"sim": out / f"{ptat_core.CELL}.sp", "lvs": out / f"{ptat_core.CELL}.cdl",
-             "params": out / "params.json"}
+    cell = ptat_ref.CELL
+    paths = {"sim": out / f"{cell}.sp", "lvs": out / f"{cell}.cdl", "params": out / "params.json"}
     with open(paths["sim"], "w") as f:
-        ptat_core.write_sim_netlist(prm, f)
+        ptat_ref.write_sim_netlist(prm, f)
     with open(paths["lvs"], "w") as f:
-        ptat_core.write_lvs_netlist(prm, f)
-    paths["params"].write_text(json.dumps(ptat_core.params_dict(prm), indent=2) + "\n")
+        ptat_ref.write_lvs_netlist(prm, f)
+    paths["params"].write_text(json.dumps(ptat_ref.params_dict(prm), indent=2) + "\n")
     return paths
 
 
+def grid(corners) -> list:
+    return [bench.Point(c, t, v) for c in corners for t in TEMPS for v in SUPPLIES]
+
+
 def schematic_points():
-    return [bench.Point(c, t, v) for c in kit.CORNERS for t in TEMPS for v in SUPPLIES]
+    """Every MOS/cap pair of the kit at every temperature and supply."""
+    return grid(kit.ALL_PAIRS)
+
+
+def ci_points():
+    """The typical corner and both extremes at every temperature and supply."""
+    return grid(kit.CORNERS)
+
+
+def step_points(corners):
+    """The supply-step bench runs 3.3 -> 2.0 -> 3.6 V at each corner and
+    temperature: its point carries the starting supply."""
+    return [bench.Point(c, t, NOM_V) for c in corners for t in TEMPS]
+
+
+def idd_branches(prm) -> float:
+    """The supply current over Iref from the branches, computed from the
+    sizes: M3, M4, M5 each carry Iref; the error amplifier's tail (MT, a
+    copy of M1 scaled by (Wt/Lt)/(Wn/Ln)) is drawn twice from the supply,
+    once through ML1/ML2 and once through the copies ML3/ML4; the start-up
+    draws leakage only."""
+    tail = (prm.amp.wt / prm.amp.lt) / (prm.core.wn / prm.core.ln)
+    return 3.0 + 2.0 * tail
 
 
 def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
@@ -99,27 +138,27 @@ def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
         fr.figures.append({"row": row, "view": view, "corner": corner.name,
                            "temp_c": temp, "vdd": vdd, "value": value, **extra})
 
-    corners = sorted({k[0] for k in ok}, key=lambda c: kit.CORNERS.index(c)
-                     if c in kit.CORNERS else 99)
+    corners = sorted({k[0] for k in ok}, key=lambda c: kit.ALL_PAIRS.index(c)
+                     if c in kit.ALL_PAIRS else 99)
     for c in corners:
         r = ok.get((c, NOM_T, NOM_V))
         if r:
             fig("iref_27c_3v3", c, r.iref, NOM_T, NOM_V, meas=r.iref_meas)
             fig("supply_current", c, r.idd, NOM_T, NOM_V,
-                note="core only: start-up and clock driver not built")
+                note="blocks 1 and 2 (start-up included); the clock driver is not built")
             # Independent computation: the paper's equation (13) with the
-            # corner's C1 (cap corners scale the cmim terms by 0.9/1.1).
-            scale = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}[c.cap.removesuffix("_mismatch")]
+            # corner's C1 (the kit's cornerCAP factor of the cap corner).
+            scale = kit.cap_corner_factor(c.cap.removesuffix("_mismatch"))
             eq = sizing.iref_equation(NOM_T, bench.BenchSettings().fclk,
-                                      prm.c1 * scale, prm.p)
+                                      prm.core.c1 * scale, prm.core.p)
             dev = r.iref / eq - 1
             fr.gate(f"iref_vs_equation {view} {c.name}", abs(dev) <= IREF_VS_EQUATION,
                     sim=r.iref, equation=eq, deviation=dev, limit=IREF_VS_EQUATION)
-            # Independent of the supply measurement: the core has three
-            # branches (M3, M4, M5) that each carry Iref.
-            k = r.idd / r.iref
-            fr.gate(f"idd_vs_branches {view} {c.name}", IDD_BRANCHES[0] <= k <= IDD_BRANCHES[1],
-                    idd=r.idd, iref=r.iref, ratio=k, limits=IDD_BRANCHES)
+            # Independent of the supply measurement: the branches, from the
+            # sizes (idd_branches), each a multiple of Iref.
+            k, kb = r.idd / r.iref, idd_branches(prm)
+            fr.gate(f"idd_vs_branches {view} {c.name}", abs(k / kb - 1) <= IDD_VS_BRANCHES,
+                    idd=r.idd, iref=r.iref, ratio=k, branches=kb, limit=IDD_VS_BRANCHES)
         for v in SUPPLIES:
             hot, cold = ok.get((c, 125.0, v)), ok.get((c, -40.0, v))
             if hot and cold:
@@ -137,6 +176,57 @@ def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
         for (cc, t, v), r in ok.items():
             if cc == c:
                 fig("ripple", c, r.ripple, t, v)
+
+
+def startup_figures(res: dict, view: str, fr: FlowResult) -> None:
+    """The settling row from the start-up bench (from zero state, 10 µs
+    ramp), and the start-up branch's steady-state currents as reported
+    figures. A point that did not give a decided figure is an error; a
+    reference that never started is a decided figure that fails the row,
+    written as an error line too (the row's figure must be finite)."""
+    for pt, r in res.items():
+        if isinstance(r, Exception):
+            fr.errors.append(f"{view} start-up {pt.tag}: {r}")
+            continue
+        if not r.started:
+            fr.errors.append(f"{view} start-up {pt.tag}: the reference did not start "
+                             f"(every period after {bench_startup.StartupSettings().limit_periods} "
+                             f"periods below the floor): the settling row fails")
+            continue
+        fr.figures.append({"row": "settling", "view": view, "corner": pt.corner.name,
+                           "temp_c": pt.temp_c, "vdd": pt.vdd, "value": r.settling_s,
+                           "meas": r.settling_meas_s, "periods": r.periods})
+        for name, v in (("startup_branch_m10", r.i_m10), ("startup_branch_m11", r.i_m11)):
+            if v is None:
+                fr.errors.append(f"{view} start-up {pt.tag}: {name} not measured")
+            else:
+                fr.report(name, "A", view, pt, v)
+
+
+def steps_figures(res: dict, view: str, fr: FlowResult) -> None:
+    """The recovery after each supply step (reported; no row holds it)."""
+    for pt, r in res.items():
+        if isinstance(r, Exception):
+            fr.errors.append(f"{view} supply steps {pt.tag}: {r}")
+            continue
+        prev = r.plateaus[0].vdd
+        for pl in r.plateaus[1:]:
+            fr.report(f"step_recovery_{prev:g}_to_{pl.vdd:g}V", "s", view, pt, pl.recovery_s,
+                      meas=pl.recovery_meas_s, settled_iref=pl.iref)
+            prev = pl.vdd
+
+
+def ac_figures(res: dict, fr: FlowResult) -> None:
+    """The loop's unity-gain frequency, phase margin and DC gain (reported;
+    the bench itself compares the unity-gain frequency with the estimate
+    from the operating point and fails a point that disagrees)."""
+    for pt, r in res.items():
+        if isinstance(r, Exception):
+            fr.errors.append(f"schematic AC {pt.tag}: {r}")
+            continue
+        fr.report("loop_unity_gain", "Hz", "schematic", pt, r.ugf, estimate=r.ugf_est)
+        fr.report("loop_phase_margin", "deg", "schematic", pt, r.phase_margin)
+        fr.report("loop_dc_gain", "dB", "schematic", pt, r.dc_gain_db)
 
 
 def indep_gates(ind: dict, view: str, fr: FlowResult) -> None:
@@ -270,44 +360,70 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
 
 
 def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
-        command: str | None = None) -> FlowResult:
+        command: str | None = None, pvt: bool = False) -> FlowResult:
+    """The main job. pvt=True also runs the extracted view at every MOS/cap
+    pair (make pvt); CI runs it at the typical corner and both extremes."""
     out = Path(out)
-    prm = prm or ptat_core.PtatCoreParams()
-    fr = FlowResult(out, command=command or f"python -m ifnano.flow --out {out} --jobs {jobs}")
+    prm = prm or ptat_ref.PtatRefParams()
+    fr = FlowResult(out, command=command or f"python -m ifnano.flow --out {out} --jobs {jobs}"
+                    + (" --pvt" if pvt else ""))
     print(sizing.report(), flush=True)
     fr.built += ["sizing_script"]
     paths = write_views(prm, out)
-    fr.built += ["ptat_core_small", "ca"]
+    # The blocks of work items 1 and 2, each a generator of its own file,
+    # joined in ptat_ref; the benches below run them whole.
+    fr.built += ["ptat_core_small", "ca", "error_amplifier", "ripple_filter", "startup"]
+    sch = bench.schematic_view(paths["sim"], prm)
 
     sim_jobs = max(1, jobs - 1) if with_layout else jobs
 
     def schematic():
-        # The bench, then the independent runs of the same points.
-        res = bench.run_points(paths["sim"], schematic_points(), out / "sch",
-                               bench.BenchSettings(), sim_jobs)
-        ind = crosscheck.run_points(paths["sim"], schematic_points(), out / "indep",
-                                    crosscheck.Settings(), sim_jobs)
-        return res, ind
+        res = bench.run_points(sch, schematic_points(), out / "sch", bench.BenchSettings(), sim_jobs)
+        su = bench_startup.run_points(sch, schematic_points(), out / "sch_startup",
+                                      bench_startup.default_settings(), sim_jobs)
+        st = bench_steps.run_points(sch, step_points(kit.ALL_PAIRS), out / "sch_steps",
+                                    bench_steps.StepSettings(), sim_jobs)
+        ac = bench_ac.run_points(prm, bench_ac.grid(kit.CORNERS), out / "sch_ac",
+                                 bench_ac.AcSettings(), sim_jobs)
+        ind = crosscheck.run_points(sch, ci_points(), out / "indep", crosscheck.Settings(), sim_jobs)
+        return res, su, st, ac, ind
 
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_sch = ex.submit(schematic)
         f_lay = ex.submit(layout_and_signoff, paths, out, fr, prm) if with_layout else None
-        res, ind = f_sch.result()
+        res, su, st, ac, ind = f_sch.result()
         ext = f_lay.result() if f_lay else None
     figures_from_results(res, prm, "schematic", fr)
+    startup_figures(su, "schematic", fr)
+    steps_figures(st, "schematic", fr)
+    ac_figures(ac, fr)
     indep_gates(ind, "schematic", fr)
-    # The one bench of this block ran at the typical and both extreme
-    # corners, over 2.0/3.3/3.6 V and -40/27/125 C, with both cross-checks.
-    if not any(isinstance(r, Exception) for r in res.values()):
-        fr.built += ["bench_steady_state", "corners_typ_extremes", "supplies", "temperatures",
-                     "meas_crosscheck", "ptat_ideal_vt_check"]
+    ok = lambda d: d and not any(isinstance(r, Exception) for r in d.values())
+    if ok(res):
+        fr.built += ["bench_steady_state", "meas_crosscheck", "ptat_ideal_vt_check"]
+    if ok(su) and all(r.started for r in su.values()):
+        fr.built.append("bench_startup")
+    if ok(st):
+        fr.built.append("bench_supply_step")
+    # Every bench that is built ran at every MOS/cap pair, both ends and the
+    # middle of the supply and temperature ranges.
+    if ok(res) and ok(su) and ok(st):
+        fr.built += ["corners_typ_extremes", "corners_skewed", "supplies", "temperatures"]
 
     if with_layout and ext is not None:
-        # The same bench on the extracted netlist, at the same points.
-        res_x = bench.run_points(ext, schematic_points(), out / "ext", bench.BenchSettings(), jobs)
-        figures_from_results(res_x, prm, "extracted", fr)
-        if not any(isinstance(r, Exception) for r in res_x.values()):
-            fr.built.append("resim_extracted")
+        try:
+            xv = bench.extracted_view(ext, ptat_ref.CELL, ptat_ref.PORTS, prm)
+        except measure.MeasureError as e:
+            fr.errors.append(f"extracted view: {e}")
+        else:
+            pts = schematic_points() if pvt else ci_points()
+            res_x = bench.run_points(xv, pts, out / "ext", bench.BenchSettings(), jobs)
+            su_x = bench_startup.run_points(xv, pts, out / "ext_startup",
+                                            bench_startup.default_settings(), jobs)
+            figures_from_results(res_x, prm, "extracted", fr)
+            startup_figures(su_x, "extracted", fr)
+            if ok(res_x) and ok(su_x):
+                fr.built.append("resim_extracted")
     write_figures(fr)
     return fr
 
@@ -316,7 +432,7 @@ def write_figures(fr: FlowResult) -> Path:
     path = fr.out / "figures.json"
     doc = {"run": {"command": fr.command, "commit": git_commit()},
            "figures": fr.figures, "built": sorted(set(fr.built)),
-           "checks": fr.checks, "errors": fr.errors}
+           "checks": fr.checks, "errors": fr.errors, "reported": fr.reported}
     path.write_text(json.dumps(doc, indent=1) + "\n")
     return path
 
@@ -333,7 +449,7 @@ def table(doc: dict, faults: dict | None = None) -> str:
     figs_all, checks = doc["figures"], doc["checks"]
     lines = [f"Run: {doc['run'].get('command')} (commit {doc['run'].get('commit')})",
              f"{'row':18s} {'view':10s} {'worst':>12s}  {'limit (the specification)':26s} "
-             f"{'at':30s} verdict"]
+             f"{'at':30s} verdict; design target (ours, gates nothing)"]
     for row in spec.ROWS:
         for view in ("schematic", "extracted", "layout"):
             figs = [f for f in figs_all if f["row"] == row.key and f["view"] == view]
@@ -346,18 +462,25 @@ def table(doc: dict, faults: dict | None = None) -> str:
                                       "" if wf["vdd"] is None else f"{wf['vdd']:g}V") if x)
             ok = all(spec.judge(row, f["value"]) for f in figs)
             notes = sorted({f["note"] for f in figs if f.get("note")})
+            tg = targets.TARGETS_BY_KEY.get(row.key)
+            tgt = ""
+            if tg:
+                miss = [f for f in figs if not targets.meets(tg, f["value"])]
+                tgt = (f"; target {tg.text}: " + ("met" if not miss else
+                       f"missed at {len(miss)} of {len(figs)}"))
             lines.append(f"{row.key:18s} {view:10s} {spec.fmt(row, w):>12s}  "
                          f"{spec.limit_text(row):26s} {at:30s} "
-                         f"{'pass' if ok else 'MISS'} ({len(figs)} figures)"
+                         f"{'pass' if ok else 'MISS'} ({len(figs)} figures)" + tgt
                          + "".join(f"; {n}" for n in notes))
     lines += range_table(figs_all)
+    lines += reported_lines(doc.get("reported", []), figs_all)
     for name, c in checks.items():
         if not name.startswith(CROSS) and not name.startswith(INDEP) or name == crosscheck.AREA_GATE:
             lines.append(f"gate {name:12s} {'pass' if passed(c) else 'FAIL'}  "
                          f"{c.get('detail', c.get('gds', c.get('netlist', ''))) if isinstance(c, dict) else c}"[:240])
     nominal = {(f["view"], f["corner"]): f["value"] for f in figs_all
                if f["row"] == "iref_27c_3v3"}
-    for c in kit.CORNERS:
+    for c in kit.ALL_PAIRS:
         if ("extracted", c.name) in nominal:
             lines.append(f"extracted Iref at {c.name} 27C 3.3V: "
                          f"{nominal[('extracted', c.name)] * 1e9:.3f} nA (schematic "
@@ -366,7 +489,7 @@ def table(doc: dict, faults: dict | None = None) -> str:
     bad = [n for n, c in cross.items() if not passed(c)]
     lines.append(f"cross-checks: {len(cross)} (Iref vs equation 13 within "
                  f"{IREF_VS_EQUATION:.0%}, ratio vs 398.15/233.15 within {RATIO_VS_IDEAL:.0%}, "
-                 f"IDD/Iref in {IDD_BRANCHES}): "
+                 f"IDD/Iref vs the branches within {IDD_VS_BRANCHES:.0%}): "
                  f"{'all pass' if cross and not bad else 'FAIL ' + ', '.join(bad) if bad else 'NONE RUN'}")
     indep = {n: c for n, c in checks.items() if n.startswith(INDEP) and n != crosscheck.AREA_GATE}
     bad = [n for n, c in indep.items() if not passed(c)]
@@ -394,7 +517,37 @@ def table(doc: dict, faults: dict | None = None) -> str:
 # per view and corner (column title, row key, scale of the printed unit).
 RANGE_COLUMNS = (("Iref (nA)", "iref_27c_3v3", 1e-9), ("ratio", "ptat_ratio", 1.0),
                  ("line (%/V)", "line_sensitivity", 1e-2), ("ripple (% p-p)", "ripple", 1e-2),
-                 ("core IDD (nA)", "supply_current", 1e-9))
+                 ("settling (ms)", "settling", 1e-3), ("IDD blocks 1-2 (nA)", "supply_current", 1e-9))
+
+
+def reported_lines(rep: list, figs: list) -> list:
+    """Figures no row holds: least and greatest of each over its points,
+    and the targets that name them."""
+    out = []
+    by = {}
+    for r in rep:
+        by.setdefault((r["name"], r["view"]), []).append(r)
+    for (name, view), rs in sorted(by.items()):
+        lo = min(rs, key=lambda r: r["value"])
+        hi = max(rs, key=lambda r: r["value"])
+        at = lambda r: " ".join(x for x in (r["corner"] or "", "" if r["temp_c"] is None
+                                else f"{r['temp_c']:g}C", "" if r["vdd"] is None else f"{r['vdd']:g}V") if x)
+        out.append(f"reported {name:26s} {view:10s} least {lo['value']:.4g} {lo['unit']} at {at(lo)}; "
+                   f"greatest {hi['value']:.4g} {hi['unit']} at {at(hi)} ({len(rs)} points)")
+    br = [r for r in rep if r["name"] in ("startup_branch_m10", "startup_branch_m11")]
+    if br:
+        tg = targets.TARGETS_BY_KEY["startup_branch_current"]
+        worst = max(br, key=lambda r: abs(r["value"]))
+        out.append(f"target {tg.text}: greatest magnitude {abs(worst['value']) * 1e12:.3g} pA "
+                   f"({worst['name']}, {worst['view']} {worst['corner']} {worst['temp_c']:g}C "
+                   f"{worst['vdd']:g}V): {'met' if targets.meets(tg, abs(worst['value'])) else 'missed'}")
+    idd = [f for f in figs if f["row"] == "supply_current"]
+    if idd:
+        tg = targets.TARGETS_BY_KEY["supply_current_blocks_1_2"]
+        w = max(idd, key=lambda f: f["value"])
+        out.append(f"target {tg.text}: greatest {w['value'] * 1e9:.3f} nA ({w['view']} {w['corner']}): "
+                   f"{'met' if targets.meets(tg, w['value']) else 'missed'}")
+    return out
 
 
 def ranges(figs) -> dict:
@@ -412,7 +565,7 @@ def range_table(figs) -> list:
     """Lines of the per-corner table: least-greatest of each row's figures
     over the grid (one value where there is one figure or both are equal)."""
     rg = ranges(figs)
-    names = [c.name for c in kit.CORNERS]
+    names = [c.name for c in kit.ALL_PAIRS]
     views = ["schematic", "extracted"]
     keys = sorted({(k[1], k[2]) for k in rg if k[2] is not None},
                   key=lambda vc: (names.index(vc[1]) if vc[1] in names else len(names),
@@ -475,6 +628,8 @@ def main(argv=None) -> int:
     ap.add_argument("--table", type=Path, metavar="FIGURES_JSON",
                     help="only print the table of an earlier run's figures.json")
     ap.add_argument("--faults", type=Path, help="with --table: the faults.json to show")
+    ap.add_argument("--pvt", action="store_true",
+                    help="also run the extracted view at every MOS/cap pair (make pvt)")
     a = ap.parse_args(argv)
     if a.table:
         doc = json.loads(a.table.read_text())     # a missing file fails loudly
@@ -486,13 +641,14 @@ def main(argv=None) -> int:
             print(f"NOT A PASSING RUN: {p}")
         return 1 if probs else 0
     try:
-        fr = run(a.out, a.jobs, command="python -m ifnano.flow " + " ".join(argv or sys.argv[1:]))
+        fr = run(a.out, a.jobs, command="python -m ifnano.flow " + " ".join(argv or sys.argv[1:]),
+                 pvt=a.pvt)
     except Exception:
         traceback.print_exc()
         return 1
     print(table(json.loads((a.out / "figures.json").read_text())))
-    print(f"figures: {a.out / 'figures.json'}  GDS: {a.out / (ptat_core.CELL + '.gds')}  "
-          f"LVS netlist: {a.out / (ptat_core.CELL + '.cdl')}")
+    print(f"figures: {a.out / 'figures.json'}  GDS: {a.out / (ptat_ref.CELL + '.gds')}  "
+          f"LVS netlist: {a.out / (ptat_ref.CELL + '.cdl')}")
     return 0 if fr.ok else 1
 
 

@@ -236,6 +236,31 @@ def periods_to_settle(avgs: np.ndarray, final: float, band: float) -> int:
     return int(outside[-1]) + 1 if len(outside) else 0
 
 
+def last_band_exit(t, y, final: float, band: float, t_from: float = 0.0,
+                   t_to: float | None = None) -> float:
+    """The last time in [t_from, t_to) at which the instantaneous y is
+    outside the band (relative) around final, interpolated linearly to the
+    band edge between the samples on either side: the time from which y
+    stays within the band. t_from when y never leaves the band in the span.
+    Raises when y is outside the band at the span's end (it never settles)."""
+    if final == 0 or not math.isfinite(final):
+        raise MeasureError(f"settled value {final!r} cannot define a band")
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    m = (t >= t_from) & (t < (np.inf if t_to is None else t_to))
+    t, y = t[m], y[m]
+    if len(t) < 2:
+        raise MeasureError("fewer than two samples after the step")
+    dev = np.abs(y / final - 1.0)
+    out = np.nonzero(dev > band)[0]
+    if not len(out):
+        return float(t_from)
+    k = int(out[-1])
+    if k == len(t) - 1:
+        raise MeasureError("the waveform ends outside the band")
+    d0, d1 = dev[k], dev[k + 1]
+    return float(t[k] + (t[k + 1] - t[k]) * (d0 - band) / (d0 - d1))
+
+
 @dataclass(frozen=True)
 class StartupFigure:
     started: bool

@@ -62,14 +62,20 @@ def test_deck_without_the_device_map_is_refused(tmp_path):
 def test_good_case(tmp_path):
     r = bench_startup.measure_run(run_dir(tmp_path), PT, log(), CASE_S)
     assert r.started and r.periods == 6 and r.settling_s == pytest.approx(6 * T)
+    assert r.settling_s == pytest.approx(T_PY, abs=1e-15)
     assert r.iref == pytest.approx(5e-9, rel=1e-5) and r.idd == pytest.approx(17e-9, rel=1e-5)
     assert r.i_m10 == pytest.approx(5e-22) and r.i_m11 == pytest.approx(6.5e-14)
 
 
-@pytest.mark.parametrize("t_meas,ok", [(4e-5, True), (3.99e-5, False), (8e-5, True), (8.01e-5, False)])
-def test_meas_crossing_within_two_periods_each_side(tmp_path, t_meas, ok):
-    """Python: 6 periods (60 us); ngspice's crossing must lie within 2
-    periods: 40 and 80 us pass, 39.9 and 80.1 us fail."""
+T_PY = 6 * T - 1e-6 * T / 3     # the case's last exit (make_event_cases.py)
+
+
+@pytest.mark.parametrize("t_meas,ok", [(T_PY - 0.999e-6, True), (T_PY - 1.001e-6, False),
+                                       (T_PY + 0.999e-6, True), (T_PY + 1.001e-6, False)])
+def test_meas_crossing_within_a_tenth_of_a_period_each_side(tmp_path, t_meas, ok):
+    """Python: the instantaneous last exit from the band at 60 us (6
+    periods, less d/3 on the jump); ngspice's crossing must lie within 0.1
+    period (1 us) of it: just inside passes, just past fails, each side."""
     lg = log(p_tset=t_meas)
     if ok:
         bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)

@@ -67,10 +67,15 @@ def test_worst_recovery_is_the_longer_in_either_order(order):
     assert bench_steps.StepResult(PT, Path("."), pl).worst_recovery_s == 7e-5
 
 
-@pytest.mark.parametrize("rec,ok", [(2.2e-4, True), (2.19e-4, False), (2.6e-4, True), (2.61e-4, False)])
-def test_meas_recovery_within_two_periods_each_side(tmp_path, rec, ok):
-    """Step 1 at 200 us; Python 4 periods (240 us): ngspice's crossing
-    between 220 and 260 us agrees, past either end it does not."""
+R_PY = 24 * T - 1e-6 * T / 3     # the case's last exit after step 1 (make_event_cases.py)
+
+
+@pytest.mark.parametrize("rec,ok", [(R_PY - 0.999e-6, True), (R_PY - 1.001e-6, False),
+                                    (R_PY + 0.999e-6, True), (R_PY + 1.001e-6, False)])
+def test_meas_recovery_within_a_tenth_of_a_period_each_side(tmp_path, rec, ok):
+    """Step 1 at 200 us; Python's instantaneous last exit from the band at
+    240 us (4 periods after the step): ngspice's crossing within 0.1 period
+    (1 us) agrees, just past either end it does not."""
     if ok:
         bench_steps.measure_run(run_dir(tmp_path), PT, log(p_rec1=rec), CASE_S)
     else:

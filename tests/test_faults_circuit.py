@@ -1,20 +1,28 @@
 """Circuit faults from the statement of work's Proof list, as patches
-applied to a copy of the sources (tests/faults/*.patch).
+applied to a copy of the sources (tests/faults/*.patch), each run from the
+state its row names, at the typical corner and both extremes, and judged on
+decided figures. The good design runs with the same settings at the same
+points as the control: it must give decided figures that pass the row, so
+that only the patch differs. A crashed, timed-out or unsettled run is not a
+catch: the fault is then recorded as not caught.
 
-M2:M1 set to 1 ("Iref must fall below 4 nA"). With M2 equal to M1 the core
-has no PTAT voltage (VR = VT ln 1 = 0); from the bench's starting state its
-output decays to leakage. At the flow's 3 ms it is still creeping up
-(0.171 nA at 3 ms, 0.172 nA at 10 ms at the typical corner), so the flow's
-run length gives no decided figure. The fault is therefore run for 10 ms
-(1000 clock periods) on the same bench deck, from the same .ic, and its
-Iref is decided by the bench's own rule: the average over the last 20
-periods agrees within 0.2 % with the 20-period average 100 periods earlier,
-and with the .meas integral over the same window within 0.5 %. On top of
-that, every sample of i(viref) over the last 100 periods (1 ms) must lie
-below 4 nA. The good design is run with the same settings at the same
-corners and must pass the Iref row there, so that only the patch differs.
-It runs at the typical corner and both extremes. A crashed, timed-out or
-unsettled run is not a catch: the fault is then recorded as not caught.
+- M2:M1 set to 1 ("Iref must fall below 4 nA"): the steady-state bench from
+  its .ic near the operating point, run for 10 ms (1000 clock periods) so
+  that the patched reference's decay is over; Iref decided by the bench's
+  rule (the last 20 periods within 0.2 % of the 20 periods 100 before, and
+  the .meas integral within 0.5 %), and every sample of the last 1 ms below
+  4 nA.
+- Start-up pull-up removed ("run from zero state: the settling row must
+  fail"): the start-up bench from all nodes at 0 V with the 10 µs ramp, at
+  27 °C and 3.3 V. Caught when the bench decides "not started": every
+  period average from the row's 2 ms to the end of the 3 ms run below 1 % of
+  the Iref row's least limit (40 pA), ngspice's own average over the same
+  span agreeing. (At 125 °C the patched reference creeps up on junction
+  leakage and its figure is undecided at 3 ms; the row's state names no
+  temperature, so the fault is run at the nominal 27 °C.)
+- Ripple capacitor removed ("ripple must exceed 2 %"): the steady-state
+  bench at every temperature and supply of the three corners; caught when a
+  decided ripple figure exceeds 2 %.
 """
 import dataclasses
 import subprocess
@@ -26,21 +34,28 @@ import numpy as np
 import pytest
 
 from conftest import CHECK, REPO, jobs, patched_copy, record_fault
-from ifnano import bench, kit, measure, spec
+from ifnano import bench, bench_startup, kit, measure, spec, targets
 
 FAULTS = REPO / "tests" / "faults"
 # The bench deck of the flow, run longer: 1000 periods (10 ms).
 LONG = dataclasses.replace(bench.BenchSettings(), n_periods=1000)
 BOUND_PERIODS = 100          # every sample of the last 1 ms below the bound
 BOUND = 4e-9                 # the statement's "below 4 nA"
+TEMPS, SUPPLIES = (-40.0, 27.0, 125.0), (2.0, 3.3, 3.6)
 
 
 def sim_netlist_from(copy: Path, out: Path) -> Path:
-    subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--sim", str(out)],
+    subprocess.run([sys.executable, "-m", "ifnano.ptat_ref", "--sim", str(out)],
                    cwd=copy, check=True, capture_output=True, text=True)
     return out
 
 
+def pmap(fn, tasks):
+    with ThreadPoolExecutor(max_workers=max(1, min(len(tasks), jobs()))) as ex:
+        return list(ex.map(fn, tasks))
+
+
+# ------------------------------------------------------------ M2:M1 = 1
 @dataclasses.dataclass
 class Decided:
     corner: str
@@ -54,22 +69,14 @@ def decide_iref(netlist: Path, corner: kit.Corner, run_dir: Path) -> Decided:
     """Iref of one run, decided by the bench's rule, or why it is not."""
     pt = bench.Point(corner, 27.0, 3.3)
     try:
-        log = bench.simulate(bench.deck_text(netlist, pt, LONG), run_dir, pt.tag, LONG.timeout_s)
+        view = bench.schematic_view(netlist)
+        log = bench.simulate(bench.deck_text(view, pt, LONG), run_dir, pt.tag, LONG.timeout_s)
         st, _, w = bench.measure_iref(run_dir, pt, log, LONG)
     except measure.MeasureError as e:      # NotSettled included: undecided
         return Decided(corner.name, error=f"{type(e).__name__}: {e}")
     t, i = w["time"], w["i(viref)"]
     last = t >= LONG.tstop - BOUND_PERIODS * LONG.period
     return Decided(corner.name, st.value, float(np.max(i[last])), st.drift)
-
-
-def run_all(netlists: dict) -> dict:
-    """{(label, corner name): Decided} for every netlist at every corner."""
-    tasks = [(label, net, c) for label, net in netlists.items() for c in kit.CORNERS]
-    with ThreadPoolExecutor(max_workers=max(1, min(len(tasks), jobs()))) as ex:
-        out = ex.map(lambda a: decide_iref(a[1], a[2], CHECK / f"fault_m2m1_one_{a[0]}" / a[2].tag),
-                     tasks)
-        return {(label, c.name): d for (label, _, c), d in zip(tasks, out)}
 
 
 def caught_at(d: Decided) -> bool:
@@ -85,28 +92,28 @@ def test_m2m1_set_to_one_is_caught(tmp_path):
     net = sim_netlist_from(copy, tmp_path / "dut.sp")
     assert "w='4u' l='4u' ng='1'" in net.read_text().split("xm2")[1].split("xm3")[0]
     good = sim_netlist_from(REPO, tmp_path / "good.sp")
-    res = run_all({"patched": net, "good": good})
+    tasks = [(label, n, c) for label, n in (("patched", net), ("good", good)) for c in kit.CORNERS]
+    out = pmap(lambda a: decide_iref(a[1], a[2], CHECK / f"fault_m2m1_one_{a[0]}" / a[2].tag), tasks)
+    res = {(label, c.name): d for (label, _, c), d in zip(tasks, out)}
     row = spec.row("iref_27c_3v3")
     parts, caught, controls = [], True, True
     for c in kit.CORNERS:
         f, g = res[("patched", c.name)], res[("good", c.name)]
-        # The same settings on the good design must give a decided, passing
-        # Iref, else the difference is not the patch's alone.
         control_ok = g.error is None and spec.judge(row, g.iref)
         caught &= caught_at(f) and control_ok
         controls &= control_ok
         if f.error:
             parts.append(f"{c.name}: undecided ({f.error})")
         else:
-            parts.append(f"{c.name}: {f.iref * 1e9:.3f} nA (drift {f.drift:.3%}, peak "
-                         f"{f.peak * 1e9:.3f} nA)")
+            parts.append(f"{c.name}: {f.iref * 1e9:.4g} nA (drift {f.drift:.3%}, peak "
+                         f"{f.peak * 1e9:.4g} nA)")
         if not control_ok:
             parts.append(f"{c.name}: the good design's run at the same settings "
                          f"{'failed: ' + g.error if g.error else f'gave {g.iref * 1e9:.3f} nA'}")
     record_fault("fault_ratio_1", caught, "spec",
-                 "iref_27c_3v3 row with M2:M1 = 1 on 10 ms bench runs from the bench's .ic: "
-                 "Iref settled (last 20 periods within 0.2 % of the 20 periods 100 before; "
-                  ".meas within 0.5 %) and every sample of the last 1 ms below 4 nA; "
+                 "iref_27c_3v3 row with M2:M1 = 1 on 10 ms steady-state bench runs from the "
+                 "bench's .ic: Iref settled (last 20 periods within 0.2 % of the 20 periods 100 "
+                 "before; .meas within 0.5 %) and every sample of the last 1 ms below 4 nA; "
                  + ("the good design passes the row at the same settings: " if controls else "")
                  + "; ".join(parts))
     assert caught, parts
@@ -124,12 +131,122 @@ def test_decided_requires_every_term():
     assert not caught_at(Decided("x", 4.0e-9, 4.0e-9, 1e-4))       # the row's 4.0 passes
 
 
-def test_unsettled_fault_run_is_undecided(tmp_path):
-    """The flow's 3 ms on a waveform still creeping up by 1.4 % per 100
-    periods (as the patched core does at 3 ms) is not settled: decided only
-    by the longer run."""
-    t = np.linspace(0, LONG.period * 300, 300 * 40 + 1)
-    y = 0.17e-9 * (1 + 0.014 * t / (LONG.period * 100))
-    s = bench.BenchSettings()
-    with pytest.raises(measure.NotSettled):
-        measure.settled_average(t, y, s.period, s.n_avg, s.max_drift, s.settle_gap)
+# ------------------------------------------------------ pull-up removed
+def startup_outcome(netlist: Path, corner: kit.Corner, run_dir: Path, branch: bool):
+    pt = bench.Point(corner, 27.0, 3.3)
+    s = dataclasses.replace(bench_startup.default_settings(), branch_currents=branch)
+    try:
+        return bench_startup.run_point(bench.schematic_view(netlist), pt, run_dir, s)
+    except measure.MeasureError as e:
+        return e
+
+
+def settling_row_fails(r) -> bool:
+    """A decided start-up figure that fails the settling row: the bench
+    decided "not started" (settling infinite), or a settling time past the
+    row's limit. An error is undecided, never a catch."""
+    if isinstance(r, Exception):
+        return False
+    return (not r.started) or not spec.judge(spec.row("settling"), r.settling_s)
+
+
+def test_startup_pullup_removed_is_caught(tmp_path):
+    copy = patched_copy(FAULTS / "no_pullup.patch", tmp_path / "copy")
+    net = sim_netlist_from(copy, tmp_path / "dut.sp")
+    assert "xm10" not in net.read_text().lower()
+    good = sim_netlist_from(REPO, tmp_path / "good.sp")
+    tasks = [(label, n, c) for label, n in (("patched", net), ("good", good)) for c in kit.CORNERS]
+    out = pmap(lambda a: startup_outcome(a[1], a[2], CHECK / f"fault_no_pullup_{a[0]}" / a[2].tag,
+                                         a[0] == "good"), tasks)
+    res = {(label, c.name): r for (label, _, c), r in zip(tasks, out)}
+    parts, caught = [], True
+    for c in kit.CORNERS:
+        f, g = res[("patched", c.name)], res[("good", c.name)]
+        control_ok = not isinstance(g, Exception) and g.started and not settling_row_fails(g)
+        caught &= settling_row_fails(f) and control_ok
+        if isinstance(f, Exception):
+            parts.append(f"{c.name}: undecided ({type(f).__name__}: {f})")
+        elif not f.started:
+            parts.append(f"{c.name}: not started (Iref {f.iref * 1e12:.3g} pA at 3 ms; ngspice's "
+                         f"average after 2 ms {f.extra['late_avg_meas'] * 1e12:.3g} pA)")
+        else:
+            parts.append(f"{c.name}: settled in {f.settling_s * 1e3:.3f} ms")
+        parts.append(f"good design {c.name}: " + (f"{type(g).__name__}: {g}" if isinstance(g, Exception)
+                     else f"settled in {g.settling_s * 1e3:.3f} ms at {g.iref * 1e9:.4g} nA"))
+    record_fault("fault_no_pullup", caught, "spec",
+                 "settling row, start-up bench from zero state (10 us ramp, 3 ms, 27 C, 3.3 V) "
+                 "with M10 removed: " + "; ".join(parts))
+    assert caught, parts
+
+
+def test_settling_verdict_terms():
+    """settling_row_fails on synthetic outcomes, each side of the row's
+    2 ms and each way of being undecided."""
+    mk = lambda started, ts: bench_startup.StartupResult(
+        None, Path("."), started, None, ts, float("nan"), 0.0, 0.0, None, None, {})
+    assert settling_row_fails(mk(False, float("inf")))
+    assert settling_row_fails(mk(True, 2.01e-3))
+    assert not settling_row_fails(mk(True, 2.0e-3))          # the row's 2 ms passes
+    assert not settling_row_fails(mk(True, 0.3e-3))
+    assert not settling_row_fails(measure.NotSettled("creeping", 70e-12))
+    assert not settling_row_fails(measure.MeasureError("ngspice timed out"))
+
+
+# ----------------------------------------------------- ripple cap removed
+def ripple_outcome(netlist: Path, pt: bench.Point, run_dir: Path):
+    try:
+        return bench.run_point(bench.schematic_view(netlist), pt, run_dir, bench.BenchSettings())
+    except measure.MeasureError as e:
+        return e
+
+
+def ripple_row_fails(results) -> bool:
+    """The ripple row fails on a decided figure: some point's ripple over
+    2 %. Points that gave no figure are undecided and count for nothing."""
+    row = spec.row("ripple")
+    return any(not isinstance(r, Exception) and not spec.judge(row, r.ripple) for r in results)
+
+
+def test_ripple_cap_removed(tmp_path):
+    """Recorded as caught only when a decided ripple exceeds 2 %. The test
+    itself requires only that every run gave a decided figure and that the
+    good design passes the row at the same points: a fault this design does
+    not show (its loop already holds the ripple low) is a listed miss in
+    the unmet list, not a CI failure."""
+    copy = patched_copy(FAULTS / "no_ripple_cap.patch", tmp_path / "copy")
+    net = sim_netlist_from(copy, tmp_path / "dut.sp")
+    assert "xcf" not in net.read_text().lower()
+    good = sim_netlist_from(REPO, tmp_path / "good.sp")
+    pts = [bench.Point(c, t, v) for c in kit.CORNERS for t in TEMPS for v in SUPPLIES]
+    tasks = [(label, n, p) for label, n in (("patched", net), ("good", good)) for p in pts]
+    out = pmap(lambda a: ripple_outcome(a[1], a[2], CHECK / f"fault_no_ripple_cap_{a[0]}" / a[2].tag),
+               tasks)
+    res = {(label, p): r for (label, _, p), r in zip(tasks, out)}
+    patched = [res[("patched", p)] for p in pts]
+    goods = [res[("good", p)] for p in pts]
+    undecided = [f"{p.tag}: {r}" for p, r in zip(pts, patched + goods) if isinstance(r, Exception)]
+    assert not undecided, undecided
+    assert not ripple_row_fails(goods)
+    caught = ripple_row_fails(patched)
+    w = max(zip(pts, patched), key=lambda pr: pr[1].ripple)
+    g = max(zip(pts, goods), key=lambda pr: pr[1].ripple)
+    tg = targets.TARGETS_BY_KEY["ripple"]
+    record_fault("fault_no_ripple_cap", caught, "spec",
+                 f"ripple row, steady-state bench at the 27 points of the three corners with CF "
+                 f"removed: greatest ripple {w[1].ripple:.3%} p-p at {w[0].tag} "
+                 f"(good design: greatest {g[1].ripple:.3%} at {g[0].tag}); "
+                 + ("over 2 %: caught" if caught else
+                    "every point under the specification's 2 %: not caught; the error amplifier's "
+                    "loop holds the ripple below 2 % without the filter capacitor")
+                 + (f"; the filter capacitor is what keeps the ripple within this project's "
+                    f"{tg.text} target" if g[1].ripple <= tg.hi < w[1].ripple else ""))
+
+
+def test_ripple_verdict_terms():
+    """ripple_row_fails: one point just over 2 % among passing ones fails
+    the row (in either order); exactly 2 % passes; errors count nothing."""
+    mk = lambda r: bench.Result(None, Path("."), 5e-9, 5e-9, 17e-9, r, 0.0)
+    assert ripple_row_fails([mk(0.001), mk(0.0201)])
+    assert ripple_row_fails([mk(0.0201), mk(0.001)])
+    assert not ripple_row_fails([mk(0.02), mk(0.001)])
+    assert not ripple_row_fails([measure.MeasureError("x"), mk(0.001)])

@@ -413,3 +413,28 @@ def test_agree_abs_both_orders(a, b, ok):
         for x, y in ((a, b), (b, a)):
             with pytest.raises(MeasureError):
                 measure.agree_abs(x, y, 1e-2, 2e-15, "x")
+
+
+# ---------------------------------------------------- last_band_exit
+def test_last_band_exit_interpolates_to_the_band_edge():
+    """A ramp 0.95 -> 1.00 over 0..10 us crosses the 1 % band (0.99) at
+    8 us; an overshoot to 1.02 later (15..16 us, back at 1.0 by 17 us)
+    moves the exit to where it comes back through 1.01."""
+    t = np.array([0, 10e-6, 20e-6])
+    y = np.array([0.95, 1.0, 1.0])
+    assert measure.last_band_exit(t, y, 1.0, 0.01) == pytest.approx(8e-6, rel=1e-9)
+    t2 = np.array([0, 10e-6, 15e-6, 16e-6, 17e-6, 30e-6])
+    y2 = np.array([0.95, 1.0, 1.0, 1.02, 1.0, 1.0])
+    assert measure.last_band_exit(t2, y2, 1.0, 0.01) == pytest.approx(16.5e-6, rel=1e-9)
+
+
+def test_last_band_exit_edges():
+    t = np.array([0, 10e-6, 20e-6])
+    assert measure.last_band_exit(t, np.array([1.0, 1.005, 1.0]), 1.0, 0.01, 0.0) == 0.0
+    with pytest.raises(measure.MeasureError, match="ends outside"):
+        measure.last_band_exit(t, np.array([1.0, 1.0, 1.02]), 1.0, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.last_band_exit(t, np.array([1.0, 1.0, 1.0]), 0.0, 0.01)
+    # the span's end is excluded: a step edge at t_to is not on this plateau
+    assert measure.last_band_exit(t, np.array([0.9, 1.0, 1.5]), 1.0, 0.01, 0.0, 20e-6) == \
+        pytest.approx(9e-6, rel=1e-9)

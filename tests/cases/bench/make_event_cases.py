@@ -53,13 +53,16 @@ def startup():
         write_wave(HERE / "startup" / f"wave_{name}.txt", [t, y, idd, m10, m11],
                    ["i(viref)", "i(vdd)", "i_m10", "i_m11"])
     # ngspice's figures for the good case: final and earlier windows 5 nA,
-    # the average after the limit 5 nA, IDD 17 nA, the last band crossing
-    # half-way through period 5 (5.5 periods), branch currents as planted.
+    # the average after the limit 5 nA, IDD 17 nA, branch currents as
+    # planted, and the last band crossing where linear interpolation puts
+    # it: on the jump from 0.985 F to F at the end of period 5, whose
+    # samples are 0.985 F at 6 periods - d and 0.9925 F at 6 periods, so
+    # the band edge (deviation 0.01) is crossed at 6 periods - d/3.
     log = ("Note: a self-written log\n"
            "p_fin = 5.000000000000e-09\np_prev = 5.000000000000e-09\n"
            "p_late = 5.000000000000e-09\np_vdd = -1.700000000000e-08\n"
            "p_tend = 3.000000000000e-04\np_i_m10 = 5.000000000000e-22\n"
-           "p_i_m11 = 6.500000000000e-14\np_tset = 5.500000000000e-05\n")
+           f"p_i_m11 = 6.500000000000e-14\np_tset = {6 * PER - 1e-6 * PER / 3:.12e}\n")
     (HERE / "startup" / "log_good.txt").write_text(log)
     (HERE / "startup" / "log_nostart.txt").write_text(
         "p_fin = 1.000000000000e-13\np_prev = 1.000000000000e-13\n"
@@ -74,12 +77,16 @@ def steps():
             + [1.2 * c, 1.1 * c, 1.015 * c] + [c] * 17)
     t, y = stepwise(avgs)
     write_wave(HERE / "steps" / "wave_good.txt", [t, y, [-3.4 * v for v in y]], ["i(viref)", "i(vdd)"])
+    # the last band crossings where linear interpolation puts them: on the
+    # jump onto the settled value at 24 and 43 periods, d/3 before it (see
+    # startup()).
+    d3 = 1e-6 * PER / 3
     log = ("p_tend = 6.000000000000e-04\n"
            "p_fin0 = 5.000000000000e-09\np_prev0 = 5.000000000000e-09\n"
            "p_fin1 = 4.950000000000e-09\np_prev1 = 4.950000000000e-09\n"
-           "p_max1 = 2.000000000000e-01\np_rec1 = 2.350000000000e-04\n"
+           f"p_max1 = 2.000000000000e-01\np_rec1 = {24 * PER - d3:.12e}\n"
            "p_fin2 = 5.100000000000e-09\np_prev2 = 5.100000000000e-09\n"
-           "p_max2 = 2.000000000000e-01\np_rec2 = 4.250000000000e-04\n")
+           f"p_max2 = 2.000000000000e-01\np_rec2 = {43 * PER - d3:.12e}\n")
     (HERE / "steps" / "log_good.txt").write_text(log)
 
 

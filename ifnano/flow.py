@@ -193,12 +193,12 @@ def cell_box_um(gds: Path, cell: str) -> tuple:
 def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path | None:
     """Layout, DRC, LVS (+ port order), ring check, extraction. Returns the
     extracted netlist, or None when a step could not run (recorded)."""
-    from . import signoff, layout_ptat_core, extract
+    from . import signoff, layout_ptat_ref, extract, ptat_ref
 
-    cell = ptat_core.CELL
+    cell = ptat_ref.CELL
     gds = out / f"{cell}.gds"
     try:
-        layout_ptat_core.build_layout(paths["params"], gds)
+        layout_ptat_ref.build_layout(paths["params"], gds)
     except Exception as e:  # a crash is a failed gate, never a skip
         fr.gate("layout", False, detail=f"{type(e).__name__}: {e}")
         return None
@@ -208,7 +208,8 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
         area = (box[2] - box[0]) * (box[3] - box[1]) * 1e-12
         fr.figures.append({"row": "core_area", "view": "layout", "corner": None,
                            "temp_c": None, "vdd": None, "value": area, "box_um": list(box),
-                           "note": "small core only (no error amplifier, start-up, clock driver)"})
+                           "note": "ptat_ref: core, CA, error amplifier, ripple filter, start-up "
+                                   "(no clock driver)"})
     except Exception as e:
         fr.errors.append(f"core area: {e}")
     else:
@@ -253,8 +254,8 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
         # Every device of the LVS netlist must come back (kpex can drop a
         # cmim and still exit 0); labelled internal nets stay local nodes.
         expect = extract.expected_from_lvs_netlist(paths["lvs"].read_text(), cell)
-        ext = extract.extract(gds, cell, out / "pex", ports=ptat_core.PORTS,
-                              expect_devices=expect, internal=ptat_core.LABELLED_NETS)
+        ext = extract.extract(gds, cell, out / "pex", ports=ptat_ref.PORTS,
+                              expect_devices=expect, internal=ptat_ref.LABELLED_NETS)
         sm = json.loads((out / "pex" / f"{cell}_ext.json").read_text())
         devs = ", ".join(f"{k} x{v}" for k, v in sorted(sm["devices"].items()))
         fr.gate("extraction", True, netlist=str(ext),

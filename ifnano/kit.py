@@ -219,7 +219,7 @@ def model_subckt(name: str) -> ModelSubckt:
     raise KitMissing(f".subckt {name} not found in {path}")
 
 
-# Layout and sign-off (ifnano.layout_ptat_core, ifnano.signoff).
+# Layout and sign-off (ifnano.layout_ptat_ref, ifnano.signoff).
 PCELL_VIA_STACK = "via_stack"
 KLAYOUT_EXE = "klayout"
 PYTHON_EXE_ENV = "PYTHON_EXE"   # the Python that runs the kit's DRC/LVS runners

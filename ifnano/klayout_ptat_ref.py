@@ -1,12 +1,13 @@
-"""KLayout side of the ptat_core layout (run by ifnano.layout_ptat_core).
+"""KLayout side of the ptat_ref layout (run by ifnano.layout_ptat_ref).
 
-Run as  klayout -zz -rd cfg=<config.json> -r klayout_ptat_core.py
+Run as  klayout -zz -rd cfg=<config.json> -r klayout_ptat_ref.py
 with KLAYOUT_PATH pointing at the kit's libs.tech/klayout (SG13_dev PCells).
 
 This file cannot import the ifnano package (KLayout runs it with its own
 Python); everything it needs comes in the config JSON written by the wrapper:
-  params      the parameter object (params.json of ptat_core)
-  devices     ptat_core.devices(params): name, kind, nets, sizes (um)
+  params      the parameter object (params.json of ptat_ref, nested)
+  devices     ptat_ref.devices(params): the flat device table of the cell:
+              name, kind, nets, sizes (um)
   rules       the kit's DRC rule values (sg13g2_tech_mod.json "drc_rules")
   layers      GDS layer/datatype of each drawn layer, label_layers the
               datatype-25 text layers, pcells the PCell names, out_gds ...
@@ -16,23 +17,37 @@ and measured; every placement and every route is then computed from the
 measured geometry (strip and finger positions, active and bounding boxes,
 top-plate insets), so no size of the default design is assumed anywhere.
 
-Floorplan (y up):
-  cap array (one or two rows of slots, slot = the largest cap side, or wider
-      when the switch block needs it): C1 in the bottom-left slot, the CA
-      units in row 0 left to right, then row 1 right to left (each CA unit
-      then touches another CA unit, so their top plates can be strapped);
-      the bottom plates (Metal5, vss) are joined by Metal5 straps in the
-      gaps between the MIMs and one strap along the bottom edge;
+One flat cell. Floorplan (y up):
+  cap array (one or two rows of slots, slot = the largest of C1 and the CA
+      unit, or wider when the switch block needs it): C1 in the bottom-left
+      slot, the CA units in row 0 left to right, then row 1 right to left
+      (each CA unit then touches another CA unit, so their top plates can be
+      strapped); the bottom plates (Metal5, vss) are joined by Metal5 straps
+      in the gaps between the MIMs and one strap along the bottom edge;
+  further caps (every other cap_cmim of the table, one cmim each) in row 0
+      right of the array: those with the bottom plate on vss first, joined
+      to the array's bottom strap; then, a wide-metal space apart, those with
+      the bottom plate on vdd, each with its own Metal5 tab down to Metal4;
   below C1, inside one closed p+ guard ring (vss) that runs in the MIM gaps
       around C1: the vc landing (TopMetal1 -> Metal1) and the four switches
       M8 M6 | M7 M9 with the NWell tie of M7/M9 right of M9; the vss strips
-      of M8 and M9 run down into the ring's bottom side;
-  right of the ring, below the CA units: the vr landing, the NMOS row
-      M1 M2 (gates joined by one poly bar below, sources and drains routed
-      above), a p+ tap strip (vss), the PMOS row M3 M4 M5 in one NWell
-      (gates joined by one poly bar above), the vdd bus on an n+ tap strip
-      (and a second n+ tap strip above the row when the row is too tall for
-      the latch-up distance rule LU.a).
+      of M8 and M9 run down into the ring's bottom side; the phi lines leave
+      the ring downwards on Metal2;
+  a landing band below the caps: each top plate that leaves the array
+      (CA's, vr; every further cap's) goes TopMetal1 -> TopVia1 -> a Metal5
+      island -> Via4 -> Metal4;
+  below the ring, a channel: one horizontal Metal3 track per net; each
+      connection reaches its net's track on a vertical of its own with a
+      via only there: Metal2 from a terminal below, Metal4 from a landing,
+      a tab or the ring above (vss from the ring's corner, vdd from the
+      switch NWell tie, brought left out of the ring on Metal3);
+  below the channel, one line of devices (every MOS but the switches): the
+      NMOS group (gates joined below each active to a Via1 beside it, a p+
+      tap strip on vss below), then the PMOS group in one NWell with n+ tap
+      strips below and above (vdd) and, beside a device that the strips
+      leave too far away for the latch-up rule LU.a, n+ tie columns. Every
+      source/drain strip has a Via1 at its top end and a Metal2 vertical up
+      to its net's track; every gate and tap strip has a vertical of its own.
 PCells: nmosHV, pmosHV, cmim. The substrate and NWell ties (guard ring,
 tap strips) are drawn here as plain Activ/pSD/Cont/Metal1: the kit's
 ptap1/ntap1 PCells carry the "sub!"/"well" recognition texts, and the LVS
@@ -56,26 +71,45 @@ PCELLS = CFG["pcells"]
 DEV = {d["name"]: d for d in CFG["devices"]}
 GRID = R["grid"]
 
-# The wiring below is drawn for this topology (ptat_core.devices); a change
-# of the generator's connections must show up here, not as an LVS puzzle.
-TOPOLOGY = {
-    "M1": ({"ng", "vss"}, "ng"), "M2": ({"pg", "vr"}, "ng"),
-    "M3": ({"ng", "vdd"}, "pg"), "M4": ({"pg", "vdd"}, "pg"),
-    "M5": ({"iref", "vdd"}, "pg"),
+# The switch block, C1 and CA are drawn for these connections; a change of
+# the generator's connections must show up here, not as an LVS puzzle. Every
+# other device is placed and routed from its table entry alone.
+SWITCH_TOPOLOGY = {
     "M6": ({"vr", "vc"}, "phi1"), "M7": ({"vr", "vc"}, "phi1b"),
     "M8": ({"vc", "vss"}, "phi2"), "M9": ({"vc", "vss"}, "phi2b"),
 }
-for _n, (_sd, _g) in TOPOLOGY.items():
+for _n, (_sd, _g) in SWITCH_TOPOLOGY.items():
+    if _n not in DEV:
+        raise ValueError(f"{_n}: not in the device table")
     _nets = DEV[_n]["nets"]
     if {_nets["d"], _nets["s"]} != _sd or _nets["g"] != _g:
         raise ValueError(f"{_n}: connections {_nets} differ from the drawn wiring")
-if (DEV["C1"]["nets"]["p"], DEV["CA"]["nets"]["p"]) != ("vc", "vr"):
-    raise ValueError("cap connections differ from the drawn wiring")
-for _n in ("M1", "M3", "M4", "M5", "M6", "M7", "M8", "M9"):
     if int(DEV[_n]["vals"]["ng"]) != 1 or int(DEV[_n]["vals"]["m"]) != 1:
         raise ValueError(f"{_n}: the layout draws one finger (ng=1, m=1)")
-if int(DEV["M2"]["vals"]["m"]) != 1 or int(DEV["C1"]["vals"]["m"]) != 1:
-    raise ValueError("M2 and C1 are drawn as one device (m=1)")
+for _n, _p in (("C1", "vc"), ("CA", "vr")):
+    if _n not in DEV or (DEV[_n]["nets"]["p"], DEV[_n]["nets"]["n"]) != (_p, "vss"):
+        raise ValueError(f"{_n}: cap connections differ from the drawn wiring")
+if int(DEV["C1"]["vals"]["m"]) != 1:
+    raise ValueError("C1 is drawn as one cmim (m=1)")
+SWITCH_NETS = {"vc", "phi1", "phi1b", "phi2", "phi2b"}
+ROW_DEVS = [d["name"] for d in CFG["devices"]
+            if d["kind"] in (CFG["nmos"], CFG["pmos"]) and d["name"] not in SWITCH_TOPOLOGY]
+EXTRA_CAPS = [d["name"] for d in CFG["devices"]
+              if d["kind"] == CFG["cmim"] and d["name"] not in ("C1", "CA")]
+for _n in ROW_DEVS:
+    _d = DEV[_n]
+    _bulk = "vss" if _d["kind"] == CFG["nmos"] else "vdd"
+    if _d["nets"]["b"] != _bulk:
+        raise ValueError(f"{_n}: bulk {_d['nets']['b']} (the layout ties {_d['kind']} bulks to {_bulk})")
+    if int(_d["vals"]["m"]) != 1:
+        raise ValueError(f"{_n}: the layout draws m=1 (fingers as ng)")
+    if SWITCH_NETS & {_d["nets"][t] for t in ("d", "g", "s")}:
+        raise ValueError(f"{_n}: touches a net of the switch block ({_d['nets']})")
+for _n in EXTRA_CAPS:
+    _d = DEV[_n]
+    if int(_d["vals"]["m"]) != 1 or _d["nets"]["n"] not in ("vss", "vdd") or _d["nets"]["p"] in SWITCH_NETS:
+        raise ValueError(f"{_n}: the layout draws a further cap as one cmim with its "
+                         f"bottom plate on vss or vdd ({_d['nets']}, m={_d['vals']['m']})")
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -403,23 +437,24 @@ def cmim(spec, x, y):
     return {"x": x, "y": y, "w": spec["mim"].width(), "l": spec["mim"].height(),
             "tm": spec["tm"].moved(dx, dy)}
 
-
 # ---------------------------------------------------------------- make and measure
-MOS = {n: Mos(n) for n in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9")}
-M1, M2, M3, M4, M5 = (MOS[n] for n in ("M1", "M2", "M3", "M4", "M5"))
+MOS = {n: Mos(n) for n in list(SWITCH_TOPOLOGY) + ROW_DEVS}
 M6, M7, M8, M9 = (MOS[n] for n in ("M6", "M7", "M8", "M9"))
 c1v, cav = DEV["C1"]["vals"], DEV["CA"]["vals"]
 n_ca = int(cav["m"])
-for _nm, _v in (("C1", c1v), ("CA", cav)):
+for _nm in ["C1", "CA"] + EXTRA_CAPS:
+    _v = DEV[_nm]["vals"]
     need(_v["w"] * _v["l"] <= R["Mim_g"] and min(_v["w"], _v["l"]) >= R["Mim_a"]
          and _v["w"] * _v["l"] >= R["Mim_f"],
          f"{_nm}: one cmim of {_v['w']} x {_v['l']} um is outside MIM.a/MIM.f/MIM.g")
 C1S = cmim_cell(c1v["w"], c1v["l"])
 CAS = cmim_cell(cav["w"], cav["l"])
+XS = {n: cmim_cell(DEV[n]["vals"]["w"], DEV[n]["vals"]["l"]) for n in EXTRA_CAPS}
 # MIM gap: bottom plates meet (MIM.c on each side), MIM.b, and TopMetal1
 # space (TM1.b) between the top plates, which sit inset in the MIM.
 # Rounded up to two grids, so that the ring's centre line is on grid.
-GAP_MIM = max(2 * R["Mim_c"], R["Mim_b"], R["TM1_b"] - 2 * min(C1S["inset"], CAS["inset"]))
+GAP_MIM = max(2 * R["Mim_c"], R["Mim_b"],
+              R["TM1_b"] - 2 * min([C1S["inset"], CAS["inset"]] + [x["inset"] for x in XS.values()]))
 GAP_MIM = sn(math.ceil(GAP_MIM / (2 * GRID) - 1e-6) * 2 * GRID)
 need(RING_W + 2 * GRID <= GAP_MIM, "guard ring wider than the MIM gap")
 
@@ -509,6 +544,28 @@ for c in range(1, ncol):                                # between columns
     rect("Metal5", c * PITCH_X - GAP_MIM, -e, c * PITCH_X, arr_y2 + e)
 for r in range(1, nrow):                                # between rows
     rect("Metal5", -e, r * PITCH_Y - GAP_MIM, arr_x2 + e, r * PITCH_Y)
+
+# further caps, row 0, right of the array: vss bottom plates first (joined
+# to the array by a strap in the gap and the bottom strap), then, a wide-
+# metal space (Mn.f) away from every vss plate, the vdd bottom plates (a
+# strap in the gap between two of them; each gets its own tab below)
+XS_VSS = [n for n in EXTRA_CAPS if DEV[n]["nets"]["n"] == "vss"]
+XS_VDD = [n for n in EXTRA_CAPS if DEV[n]["nets"]["n"] == "vdd"]
+SEP = sn(math.ceil(max(GAP_MIM, 2 * e + R["Mn_f"] + R["Mn_b"]) / (2 * GRID) - 1e-6) * 2 * GRID)
+xcaps = {}
+prev_r, prev_t, bot_r = arr_x2, arr_y2, arr_x2
+for i, nm in enumerate(XS_VSS + XS_VDD):
+    first_vdd = bool(XS_VDD) and nm == XS_VDD[0]
+    x = prev_r + (SEP if first_vdd else GAP_MIM)
+    xcaps[nm] = cmim(XS[nm], x, 0)
+    cap_t = xcaps[nm]["y"] + xcaps[nm]["l"]
+    if not first_vdd:
+        rect("Metal5", prev_r, -e, xcaps[nm]["x"], max(prev_t, cap_t) + e)
+    if nm in XS_VSS:
+        bot_r = xcaps[nm]["x"] + xcaps[nm]["w"]
+    prev_r, prev_t = xcaps[nm]["x"] + xcaps[nm]["w"], cap_t
+if bot_r > arr_x2:
+    rect("Metal5", arr_x2, -e, bot_r + e, 0)              # the bottom strap, on
 
 # straps between the CA top plates (right and upper neighbours)
 for (c, r), nm in slot_of.items():
@@ -638,6 +695,25 @@ for m in SWITCHES:
     label("Metal2", net, xc, y_lab)
 
 # ---------------------------------------------------------------- right region
+
+# ---------------------------------------------------------------- landing band
+DROPS = []        # (net, x, y, h): Metal4 verticals from above down to the net's track
+                  # (h: half width of the Metal4 pad at the top)
+p4_hw = stack_half(2, 3, 1, 1)[0]               # Metal3/Metal4 pads of one Via3
+m4_land = stack_half(3, 4, 2, 2)[0]             # Metal4 pad of a landing or tab
+m5_hw = max(isl_half, _level_halves(3, 2, 2)[1][0], _level_halves(4, 2, 2)[0][0])
+
+
+def landing_m4(tm_box, x):
+    """A top plate down to Metal4 at (x, y_land): TopMetal1 tongue, TopVia1,
+    Metal5 island, Via4."""
+    rect("TopMetal1", x - land_hw, y_land - land_hh, x + land_hw, tm_box.bottom + land_hw)
+    stack(4, 5, x, y_land, 2, 2)
+    stack(3, 4, x, y_land, 2, 2)
+
+
+# vr: the CA unit right of C1 lands on Metal1..Metal4; the switches' vr
+# riser joins it on Metal3 at y_land; a drop takes it to its track
 ca1 = caps[slot_of[(1, 0)]]
 x_vrl = sn(ca1["tm"].left + land_hw)
 need(x_vrl - low_hw >= ring_x2 + SP and x_vrl <= ca1["tm"].right - land_hw,
@@ -645,145 +721,193 @@ need(x_vrl - low_hw >= ring_x2 + SP and x_vrl <= ca1["tm"].right - land_hw,
 landing(ca1["tm"], x_vrl)
 label("TopMetal1", DEV["CA"]["nets"]["p"], ca1["tm"].center().x, ca1["tm"].center().y)
 rect("Metal3", x_vrc - BUS / 2, y_land - BUS / 2, x_vrl, y_land + BUS / 2)   # vr route
+DROPS.append((DEV["CA"]["nets"]["p"], x_vrl, y_land, max(low_hw, m4_land)))
+# the further caps: each top plate lands at its left, each vdd bottom plate
+# has a Metal5 tab at its right, both down to Metal4 at y_land
+for nm, c in xcaps.items():
+    tm = c["tm"]
+    x = sn(tm.left + land_hw)
+    need(x <= tm.right - land_hw, f"{nm}: top plate narrower than its landing")
+    landing_m4(tm, x)
+    label("TopMetal1", DEV[nm]["nets"]["p"], tm.center().x, tm.center().y)
+    DROPS.append((DEV[nm]["nets"]["p"], x, y_land, m4_land))
+    if nm in XS_VDD:
+        xt = dn(c["x"] + c["w"] + e - m5_hw)
+        need(xt - m5_hw >= x + m5_hw + M5_GAP and xt - m4_land >= x + m4_land + SP,
+             f"{nm}: no room for its bottom-plate tab beside its landing")
+        stack(3, 4, xt, y_land, 2, 2)
+        rect("Metal5", xt - m5_hw, y_land, xt + m5_hw, -e)
+        DROPS.append((DEV[nm]["nets"]["n"], xt, y_land, m4_land))
 
-x_vdd = sn(ring_x2 + SP + vdd_hw)                # vdd Metal3 column
-x_core = up(max(ring_x2 + RING_CLR, x_vdd + vdd_hw + SP))   # left box edge of the rows
+# vss from the ring's lower left corner; vdd from the switch NWell tie, on
+# Metal3 left out of the ring, then down left of the vss drop
+x_rv, y_rv = sn(ring_x1 + RING_W / 2), sn(ring_y1 + RING_W / 2)
+stack(0, 3, x_rv, y_rv, 1, 1)
+DROPS.append(("vss", x_rv, y_rv, p4_hw))
+x_vdl = dn(x_rv - 2 * p4_hw - SP)
+rect("Metal3", x_vdl - p4_hw, y_tie - BUS / 2, x_tie, y_tie + BUS / 2)
+stack(2, 3, x_vdl, y_tie, 1, 1)
+DROPS.append(("vdd", x_vdl, y_tie, p4_hw))
+_dx = sorted(DROPS, key=lambda t: t[1])
+for (n1, x1, _, h1), (n2, x2, _, h2) in zip(_dx, _dx[1:]):
+    need(n1 == n2 or x2 - x1 >= h1 + h2 + SP - 1e-9, f"Metal4 drops of {n1} and {n2} too close")
 
-# NMOS row: M1 (diode) and M2 (p fingers); sources/drains routed above,
-# gates joined by a poly bar below
-h_d = sn(y_land - max(low_hh, BUS / 2) - SP - BUS / 2)   # pg Metal2 bus (M2 drains)
-y_n1 = sn(h_d - max(via_hh, BUS / 2) - SP)               # top of the NMOS actives
-M1.place(x_core + M1.left_margin, y_n1)
-M2.place(M1.act.right + ROW_GAP, y_n1)
-# vr bus (Metal1) at y_land over the row, M2's sources up to it
-vr_x1 = min(x_vrl - low_hw, M1.act.left)
-vr_x2 = max(M2.strips[-1][1], x_vrl + low_hw)
-rect("Metal1", vr_x1, y_land - BUS / 2, vr_x2, y_land + BUS / 2)
-for i in range(0, len(M2.strips), 2):
-    M2.strip_to(i, y_land)
-# drains of M2 (pg): up to a Via1 each on the Metal2 bus at h_d
-for i in range(1, len(M2.strips), 2):
-    M2.strip_to(i, h_d)
-    stack(0, 1, M2.sx(i), h_d, 1, 1)
-# gates (ng): the bar keeps clear of M1's source strip, which runs down to
-# the p+ tap; M1's drain strip joins the bar (diode)
-nb, npoly = gate_row([M1, M2], -1, keep_out=[M1.strips[0]])
-nb_x1 = min(nb[0], M1.strips[1][0])
-need(nb_x1 >= M1.strips[0][1] + SP - 1e-9, "M1's gate bar meets its source strip")
-nb_y = sn((nb[1] + nb[3]) / 2)
-M1.strip_to(1, nb[1])
-tgo_n = rect("ThickGateOx", min(M1.bbox.left, M2.bbox.left), min(M1.bbox.bottom, M2.bbox.bottom, npoly[1] - R["TGO_c"]),
-             max(M1.bbox.right, M2.bbox.right), max(M1.bbox.top, M2.bbox.top))
+# ---------------------------------------------------------------- channel
+NMOS_ROW = [MOS[n] for n in ROW_DEVS if DEV[n]["kind"] == CFG["nmos"]]
+PMOS_ROW = [MOS[n] for n in ROW_DEVS if DEV[n]["kind"] == CFG["pmos"]]
+NETS = ["vss", "vdd"]
+for _n in ROW_DEVS:
+    for _t in ("s", "g", "d"):
+        NETS.append(DEV[_n]["nets"][_t])
+NETS += [d[0] for d in DROPS]
+NETS = list(dict.fromkeys(NETS))
+p2_hw = stack_half(1, 2, 1, 1)[0]               # Metal2/Metal3 pads of one Via2
+T_HW = max(p2_hw, p4_hw, BUS / 2)               # track half width
+T_PITCH = 2 * T_HW + SP
+RW = up(max(R["Mn_a"], R["V1_a"] + 2 * R["V1_c1"]))   # riser width (Metal2)
+y_ch_top = dn(min(y_lab - BUS / 2, ring_y1, y_rv - p4_hw) - SP)
+TRACK = {n: sn(y_ch_top - T_HW - k * T_PITCH) for k, n in enumerate(NETS)}
+y_ch_bot = min(TRACK.values()) - T_HW
+RISERS = []       # (net, x, y): Metal2 verticals from below up to the net's track
 
-# p+ tap strip (vss) below the NMOS row, linked to the ring by Metal1
-pt_y2 = dn(min(tgo_n[1] - TAP_CLR, nb[1] - SP))
-pt_y1 = sn(pt_y2 - TAP_W)
-nw_top = dn(pt_y1 - NW_SP)
-# PMOS row M3 M4 M5: the gate row above the actives, the n+ tap strip (vdd)
-# below. The latch-up rule LU.a bounds the distance from the P+ active to an
-# NWell tie: a row too tall for the strip below gets a second strip above
-# the gate row; one too tall for both gets n+ tie columns beside each device.
-PM = (M3, M4, M5)
-h_p = max(m.act_h for m in PM)
-tgo_top_ext = max(max(m.top_margin for m in PM), GC_P1 + R["TGO_c"])
-tgo_bot_ext = max(m.bottom_margin for m in PM)
-LU = R["LU_a"] - 2 * NW_IN               # LU.a with a margin
-top_tap = h_p + tgo_bot_ext + TAP_CLR > LU
-span_v = h_p + max(TAP_CLR + tgo_top_ext, SP + GC_M1) + tgo_bot_ext + TAP_CLR   # between two strips
-cols = top_tap and span_v / 2 > LU
-if cols:
-    need(max(m.act_w for m in PM) / 2 + ACT_GAP <= LU, "PMOS too large for n+ tie columns (LU.a)")
-gap_p = sn(2 * ACT_GAP + TAP_W) if cols else ROW_GAP
-col_room = ACT_GAP + TAP_W + max(R["TGO_a"], NW_TIE) if cols else 0.0
-# M3 placed so that its drain (ng) can land on the NMOS gate bar clear of
-# M1's source strip
-x_ng0 = M3._m1[1].left - M3._act.left + (M3._m1[1].width()) / 2   # M3 drain x from its active left
-p_left = x_core + max(M3.left_margin, col_room)
-p_left = up(max(p_left, M1.strips[0][1] + SP + via2_hw - x_ng0))
-if top_tap:
-    tt_y2 = dn(nw_top - NW_TIE)
-    tt_y1 = sn(tt_y2 - TAP_W)
-    limit_tap = tt_y1
-else:
-    limit_tap = pt_y1
-y_p1 = dn(min(limit_tap - TAP_CLR - tgo_top_ext, limit_tap - SP - GC_M1,
-              nw_top - max(NW_IN, GC_P1 + GRID)))
-M3.place(p_left, y_p1)
-M4.place(M3.act.right + gap_p, y_p1)
-M5.place(M4.act.right + gap_p, y_p1)
-pb, ppoly = gate_row(list(PM), +1)
-pb_y = sn((pb[1] + pb[3]) / 2)
-M4.strip_to(1, pb[3])                     # M4 diode: drain to the pg bar
-# n+ tie columns (if any): left of M3, between the devices, right of M5
-col_x = []
-if cols:
-    col_x = [(M3.act.left - ACT_GAP - TAP_W, M3.act.left - ACT_GAP)]
-    col_x += [(m.act.right + ACT_GAP, m.act.right + ACT_GAP + TAP_W) for m in PM]
-tgo_p = rect("ThickGateOx", min([m.bbox.left for m in PM] + [c[0] - R["TGO_a"] for c in col_x]),
-             min(m.bbox.bottom for m in PM),
-             max([m.bbox.right for m in PM] + [c[1] + R["TGO_a"] for c in col_x]),
-             max(max(m.bbox.top for m in PM), ppoly[3] + R["TGO_c"]))
-need(tgo_p[3] <= limit_tap - TAP_CLR + 1e-9, "PMOS row meets the tap above it")
-nt_y2 = dn(tgo_p[1] - TAP_CLR)
-nt_y1 = sn(nt_y2 - TAP_W)
-row_x2 = max(M5.bbox.right, M2.bbox.right)
-# vdd link between the two n+ strips (if two): the right column, or a Metal1
-# bar right of M5
-x_link = col_x[-1][0] if cols else sn(M5.bbox.right + SP)
-nt_x1 = col_x[0][0] if cols else M3.act.left
-nt_x2 = x_link + TAP_W if top_tap else M5.act.right
-tap_strip(nt_x1, nt_y1, nt_x2, nt_y2, False)
-rect("Metal1", x_vdd - vdd_hw, nt_y1, nt_x2, nt_y2)
-for m in PM:
-    m.strip_to(0, nt_y1 + TAP_W / 2)
-for c1x, c2x in col_x:
-    tap_strip(c1x, M3.y0, c2x, M3.y1, False)
-    rect("Metal1", c1x, nt_y1, c2x, M3.y1)
-if top_tap:
-    tap_strip(nt_x1, tt_y1, nt_x2, tt_y2, False)
-    rect("Metal1", x_link, nt_y1, x_link + TAP_W, tt_y2)
-    need(cols or (tt_y1 - nt_y2) / 2 <= LU, "PMOS row too tall for two n+ tap strips (LU.a)")
-nw_x1 = min(M3.bbox.left, nt_x1 - NW_TIE)
-rect("NWell", nw_x1, nt_y1 - NW_TIE, max(M5.bbox.right, nt_x2 + NW_TIE), nw_top)
-need(nw_x1 >= ring_x2 + NW_SP - 1e-9, "NWell of the PMOS row meets the ring")
-label("Metal1", "vdd", (nt_x1 + nt_x2) / 2, (nt_y1 + nt_y2) / 2)
+# ---------------------------------------------------------------- device line
+# Every active's top at Y_TOP; below each active its gate bar; below the
+# group its far tap strip; the PMOS group also has an n+ strip above.
+cs_y2 = dn(y_ch_bot - SP)
+cs_y1 = sn(cs_y2 - TAP_W)
+Y_TOP = dn(cs_y1 - TAP_CLR - max([m.top_margin for m in PMOS_ROW] + [0.0]))
+for m in NMOS_ROW + PMOS_ROW:
+    need(m.act_h >= 0, m.name)
+GC_BAR = (GC_M0 + GC_M1) / 2                   # gate bar centre below the active
 
-# p+ tap strip: spans both rows; Metal1 link to the ring's right side
-pt_x2 = max(M2.act.right, M5.act.right)
-tap_strip(M1.act.left, pt_y1, pt_x2, pt_y2, True)
-M1.strip_to(0, pt_y1 + TAP_W / 2)
-if pt_y1 < ring_y1 + RING_W:
-    rect("Metal1", ring_in_r, pt_y1, ring_x2, ring_y1 + RING_W)
-rect("Metal1", ring_in_r, pt_y1, M1.act.left, pt_y2)
 
-# vdd of the switch NWell: tie -> Metal3 -> column down to the vdd bus
-y_vdd = sn((nt_y1 + nt_y2) / 2)
-rect("Metal3", x_tie - BUS / 2, y_tie - BUS / 2, x_vdd + BUS / 2, y_tie + BUS / 2)
-rect("Metal3", x_vdd - BUS / 2, min(y_vdd, y_tie), x_vdd + BUS / 2, max(y_vdd, y_tie) + BUS / 2)
-stack(0, 2, x_vdd, y_vdd, 1, 1)
+def far_strip_top(devs):
+    """Top of the tap strip below a group: TAP_CLR below its thick oxide
+    (the devices' and the gate bars'), SP below its gate Metal1."""
+    lows = []
+    for m in devs:
+        y0 = Y_TOP - m.act_h
+        tgo_bot = min(y0 - m.bottom_margin, y0 - GC_P1 - R["TGO_c"])
+        lows += [tgo_bot - TAP_CLR, y0 - GC_BAR - via_hh - SP, y0 - GC_M1 - SP]
+    return dn(min(lows))
 
-# ng: M3's drain (mid height) up to the NMOS gate bar, Metal2
-y_pmid = sn((M3.y0 + M3.y1) / 2)
-x_ng = sn(M3.sx(1))
-M3.strip_via(1, y_pmid)
-rect("Metal2", x_ng - BUS / 2, y_pmid, x_ng + BUS / 2, nb_y)
-stack(0, 1, x_ng, nb_y, 2, 1)
-rect("Metal1", nb_x1, nb[1], max(nb[2], x_ng + via2_hw), nb[3])   # the ng bar, grown to the landing
-label("Metal1", DEV["M1"]["nets"]["g"], sn((nb_x1 + max(nb[2], x_ng + via2_hw)) / 2), nb_y)
-# pg: the M2 drain bus (Metal2) down to the PMOS gate bar, clear of the ng riser
-x_pg = sn(max(x_ng + via2_hw + BUS / 2 + SP, pb[0] + via2_hw))
-need(x_pg <= pb[2] - via2_hw + 1e-9, "no room for the pg riser on the PMOS gate bar")
-drains = list(range(1, len(M2.strips), 2))
-rect("Metal2", min(M2.sx(drains[0]), x_pg) - via_hw, h_d - BUS / 2,
-     max(M2.sx(drains[-1]), x_pg) + via_hw, h_d + BUS / 2)
-rect("Metal2", x_pg - BUS / 2, pb_y, x_pg + BUS / 2, h_d)
-stack(0, 1, x_pg, pb_y, 2, 1)
-label("Metal1", DEV["M4"]["nets"]["g"], sn((pb[0] + pb[2]) / 2), pb_y)
-# iref: M5's drain to the right edge of the cell
-M5.strip_via(1, y_pmid)
-x_end = sn(max(arr_x2 + e, row_x2, x_link + TAP_W if top_tap else row_x2) + SP + BUS)
-rect("Metal2", M5.sx(1) - via_hw, y_pmid - BUS / 2, x_end, y_pmid + BUS / 2)
-label("Metal2", DEV["M5"]["nets"]["d"], x_end - BUS / 2, y_pmid)
+
+LU_A = R["LU_a"] - 2 * NW_IN                   # latch-up distances, with a margin
+LU_B = R["LU_b"] - 2 * NW_IN
+
+
+def lu_worst(y0, y1, lo, hi):
+    """Farthest distance of a point of [y0, y1] from the nearer of two
+    strips whose facing edges are at lo (below) and hi (above)."""
+    mid = (lo + hi) / 2
+    if y0 <= mid <= y1:
+        return (hi - lo) / 2
+    return max(min(hi - y, y - lo) for y in (y0, y1))
+
+
+def place_group(devs, x0, pmos):
+    """Place a group left to right from x0 (its tap strips' left edge):
+    a riser column for the strips, then per device [tie column] gate riser,
+    the device, [tie column]. Returns (right edge, strip columns, columns)."""
+    fs_y2 = far_strip_top(devs)
+    fs_y1 = sn(fs_y2 - TAP_W)
+    cols_of = {}
+    for m in devs:
+        y0 = Y_TOP - m.act_h
+        if pmos:
+            if lu_worst(y0, Y_TOP, fs_y2, cs_y1) > LU_A:
+                need(m.act_w / 2 + ACT_GAP <= LU_A,
+                     f"{m.name} too large for n+ tie strips and columns (LU.a)")
+                cols_of[m.name] = True
+        else:
+            need(Y_TOP - fs_y2 <= LU_B, f"{m.name}: NMOS too tall for its p+ tap strip (LU.b)")
+    x_t = sn(x0 + via_hw)
+    cur_m = x_t + via_hw
+    prev_a = None
+    cols = []
+    for m in devs:
+        nets = DEV[m.name]["nets"]
+        if cols_of.get(m.name):
+            c1 = up(max(cur_m + SP, prev_a + ACT_GAP if prev_a is not None else cur_m))
+            cols.append((c1, c1 + TIE_W, m))
+            cur_m = prev_a = c1 + TIE_W
+            gap_a = ACT_GAP
+        else:
+            gap_a = ROW_GAP
+        x_g = up(cur_m + SP + via_hw)
+        s0 = (m._m1[0].left + m._m1[0].right) / 2 - m._act.left
+        a = max(x_g + 2 * via_hw + SP - s0, x_g + via_hw + SP)
+        if prev_a is not None:
+            a = max(a, prev_a + gap_a)
+        m.place(up(a), Y_TOP)
+        pitch = min(m.sx(i + 1) - m.sx(i) for i in range(len(m.strips) - 1))
+        need(pitch >= 2 * via_hw + R["Mn_b"], f"{m.name}: source/drain strips too close for their risers")
+        gbox, _ = gate_row([m], -1)
+        yb = sn((gbox[1] + gbox[3]) / 2)
+        rect("Metal1", x_g - via_hw, gbox[1], gbox[2], gbox[3])
+        stack(0, 1, x_g, yb, 1, 1)
+        RISERS.append((nets["g"], x_g, yb))
+        y_sd = sn(Y_TOP - via_hh) if m.act_h >= 2 * via_hh else sn((m.y0 + m.y1) / 2)
+        for i in range(len(m.strips)):
+            stack(0, 1, m.sx(i), y_sd, 1, 1)
+            RISERS.append((nets["s"] if i % 2 == 0 else nets["d"], m.sx(i), y_sd))
+        cur_m = max(m.sx(len(m.strips) - 1) + via_hw, gbox[2], m.strips[-1][1])
+        prev_a = m.act.right
+        if cols_of.get(m.name):
+            c1 = up(max(cur_m + SP, prev_a + ACT_GAP))
+            cols.append((c1, c1 + TIE_W, m))
+            cur_m = prev_a = c1 + TIE_W
+    x_r = up(max(cur_m, prev_a if prev_a is not None else cur_m))
+    # thick oxide over the group (devices, gate bars, tie columns)
+    tgo_x1 = min([m.bbox.left for m in devs] + [c[0] - R["TGO_a"] for c in cols])
+    tgo_x2 = max([m.bbox.right for m in devs] + [c[1] + R["TGO_a"] for c in cols])
+    tgo_y1 = min(min(m.bbox.bottom, m.y0 - GC_P1 - R["TGO_c"]) for m in devs)
+    tgo_y2 = max(m.bbox.top for m in devs)
+    rect("ThickGateOx", tgo_x1, tgo_y1, tgo_x2, tgo_y2)
+    need(tgo_y1 >= fs_y2 + TAP_CLR - 1e-9, "thick oxide meets the tap strip below the row")
+    bulk = "vdd" if pmos else "vss"
+    tap_strip(x0, fs_y1, x_r, fs_y2, not pmos)
+    stack(0, 1, x_t, sn((fs_y1 + fs_y2) / 2), 1, 1)
+    RISERS.append((bulk, x_t, sn((fs_y1 + fs_y2) / 2)))
+    if pmos:
+        need(tgo_y2 <= cs_y1 - TAP_CLR + 1e-9, "thick oxide meets the n+ strip above the row")
+        tap_strip(x0, cs_y1, x_r, cs_y2, False)
+        stack(0, 1, x_t, sn((cs_y1 + cs_y2) / 2), 1, 1)
+        for c1, c2, m in cols:
+            tap_strip(c1, m.y0, c2, m.y1, False)
+            rect("Metal1", c1, fs_y1, c2, cs_y2)
+        rect("NWell", x0 - NW_TIE, fs_y1 - NW_TIE, x_r + NW_TIE, cs_y2 + NW_TIE)
+    return x_r
+
+
+x_line = sn(min(ring_x1, x_vdl - p4_hw))
+x_n2 = place_group(NMOS_ROW, x_line, False) if NMOS_ROW else x_line
+x_p0 = up(x_n2 + R["pSD_c"] + NW_SP + NW_TIE) if NMOS_ROW else x_line
+x_p2 = place_group(PMOS_ROW, x_p0, True) if PMOS_ROW else x_p0
+
+# ---------------------------------------------------------------- wiring
+reach = {n: [] for n in NETS}
+for net, x, y in RISERS:
+    ty = TRACK[net]
+    rect("Metal2", x - RW / 2, y, x + RW / 2, ty)
+    stack(1, 2, x, ty, 1, 1)
+    reach[net].append(x)
+for net, x, y, _ in DROPS:
+    ty = TRACK[net]
+    rect("Metal4", x - p4_hw, ty, x + p4_hw, y)
+    stack(2, 3, x, ty, 1, 1)
+    reach[net].append(x)
+_rx = sorted(RISERS, key=lambda t: t[1])
+for (n1, x1, y1), (n2, x2, y2) in zip(_rx, _rx[1:]):
+    need(n1 == n2 and abs(x1 - x2) < 1e-9 or x2 - x1 >= 2 * via_hw + R["Mn_b"] - 1e-9,
+         f"Metal2 risers of {n1} and {n2} too close at x = {x1:.3f}, {x2:.3f}")
+for net in NETS:
+    xs = reach[net]
+    need(len(xs) >= 1, f"net {net} has a track but no connection")
+    ty = TRACK[net]
+    x1, x2 = min(xs) - T_HW, max(xs) + T_HW
+    rect("Metal3", x1, ty - T_HW, x2, ty + T_HW)
+    label("Metal3", net, sn((x1 + x2) / 2), ty)
 
 missing = [n for n in list(CFG["ports"]) + list(CFG["labelled_nets"]) if n not in LABELLED]
 if missing:

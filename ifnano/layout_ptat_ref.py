@@ -1,17 +1,17 @@
-"""Layout of the small PTAT core (`ptat_core`) in KLayout.
+"""Layout of the cell `ptat_ref` (blocks 1 and 2, one flat cell) in KLayout.
 
     build_layout(params_json, out_gds) -> out_gds
 
-runs `klayout -zz -r ifnano/klayout_ptat_core.py` with KLAYOUT_PATH from
+runs `klayout -zz -r ifnano/klayout_ptat_ref.py` with KLAYOUT_PATH from
 kit.klayout_path() (so the SG13_dev PCells load). KLayout runs that script
 with its own Python, which cannot import this package, so this wrapper
 writes everything it needs into one JSON beside the GDS: the parameter object
-(params.json, the one shared by all views), the device table that the
-netlists are written from (ptat_core.devices), the internal nets to label
-(ptat_core.LABELLED_NETS), the kit's rule values, layer numbers and PCell
-names (from ifnano.kit).
+(params.json of ptat_ref, the one shared by all views), the flat device
+table that the LVS netlist is written from (ptat_ref.devices), the internal
+nets to label (ptat_ref.LABELLED_NETS), the kit's rule values, layer numbers
+and PCell names (from ifnano.kit).
 
-CLI:  python -m ifnano.layout_ptat_core --params-json P --gds OUT.gds
+CLI:  python -m ifnano.layout_ptat_ref --params-json P --gds OUT.gds
 """
 from __future__ import annotations
 
@@ -24,9 +24,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import kit, ptat_core
+from . import kit, ptat_ref
 
-SCRIPT = Path(__file__).with_name("klayout_ptat_core.py")
+SCRIPT = Path(__file__).with_name("klayout_ptat_ref.py")
 
 
 class LayoutError(RuntimeError):
@@ -35,15 +35,15 @@ class LayoutError(RuntimeError):
 
 def layout_config(params_json: Path, out_gds: Path) -> dict:
     params = json.loads(Path(params_json).read_text())
-    prm = ptat_core.params_from_dict(params)       # validates the sizes
+    prm = ptat_ref.params_from_dict(params)        # validates the sizes
     rules = json.loads(kit.tech_rules_json().read_text())["drc_rules"]
     rules = {k: v for k, v in rules.items() if isinstance(v, (int, float))}
     devices = [{"name": n, "kind": k, "nets": nets, "vals": vals}
-               for n, k, nets, vals in ptat_core.devices(prm)]
+               for n, k, nets, vals in ptat_ref.devices(prm)]
     return {
-        "cell": params.get("cell", ptat_core.CELL),
-        "ports": list(params.get("ports", ptat_core.PORTS)),
-        "labelled_nets": list(ptat_core.LABELLED_NETS),
+        "cell": params.get("cell", ptat_ref.CELL),
+        "ports": list(params.get("ports", ptat_ref.PORTS)),
+        "labelled_nets": list(ptat_ref.LABELLED_NETS),
         "params": params,
         "devices": devices,
         "out_gds": str(Path(out_gds).resolve()),
@@ -68,7 +68,7 @@ def _text(out) -> str:
 
 def build_layout(params_json: Path, out_gds: Path, script: Path = SCRIPT,
                  timeout: float = 300) -> Path:
-    """Write the GDS of ptat_core from the parameter object; returns out_gds."""
+    """Write the GDS of ptat_ref from the parameter object; returns out_gds."""
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     cfg_path = out_gds.with_suffix(".layout.json")

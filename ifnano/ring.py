@@ -1,4 +1,5 @@
-"""Guard-ring check of the ptat_core layout (klayout.db), by connectivity.
+"""Guard-ring check of a layout (klayout.db), by connectivity: the cell it
+is handed (default: ptat_ref, the cell that is laid out).
 
     check(gds, cell) -> gate.Result  (name "ring")
 
@@ -16,7 +17,8 @@ be moved or dropped without changing a single wire.
    when it lies in NWell), its source and drain the diffusion pieces that
    touch it. A capacitor is a MIM polygon: its top net is the MIM's net,
    its bottom net the Metal5 under it.
-3. The switched node. The device table (ptat_core.devices) says which
+3. The switched node. The device table (of the parameters or the table
+   given, else of the cell's default design: designs.devices) says which
    terminals sit on vc: C1's top plate and one source/drain of each of
    the four switches M6..M9, no gate and no bottom plate. That gives vc's
    terminal count: MIM top plates, MIM bottom plates, NMOS and PMOS
@@ -62,7 +64,7 @@ import json
 from collections import Counter
 from pathlib import Path
 
-from . import gate, kit, ptat_core
+from . import designs, gate, kit
 
 NAME = "ring"
 SWITCHED_NET = "vc"          # the table's name of the switched node
@@ -85,11 +87,12 @@ NET_LAYERS = ("sd", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Meta
 SIG_KEYS = ("mim_top", "mim_bottom", "nmos_sd", "pmos_sd", "nmos_gate", "pmos_gate")
 
 
-def table_signatures(params: ptat_core.PtatCoreParams) -> dict[str, Counter]:
-    """Terminal count of every net of the device table (bulk terminals are
-    the substrate and wells, not drawn terminals, and are left out)."""
+def table_signatures(table) -> dict[str, Counter]:
+    """Terminal count of every net of a device table, (name, kind, nets,
+    vals) per device (bulk terminals are the substrate and wells, not drawn
+    terminals, and are left out)."""
     sigs: dict[str, Counter] = {}
-    for name, kind, nets, vals in ptat_core.devices(params):
+    for name, kind, nets, vals in table:
         if kind == kit.CMIM:
             m = int(vals["m"])
             sigs.setdefault(nets["p"], Counter())["mim_top"] += m
@@ -124,9 +127,11 @@ def _um(box, dbu) -> str:
     return f"({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f}) um"
 
 
-def check(gds: Path, cell: str = ptat_core.CELL,
-          params: ptat_core.PtatCoreParams | None = None) -> gate.Result:
-    """The guard-ring check of `cell` in `gds` (see the module text)."""
+def check(gds: Path, cell: str = designs.DEFAULT_CELL, params=None,
+          devices=None) -> gate.Result:
+    """The guard-ring check of `cell` in `gds` (see the module text), with
+    the device table `devices`, else that of `params`, else the default
+    design's of `cell` (designs.devices)."""
     import klayout.db as db
 
     path = Path(gds)
@@ -152,7 +157,7 @@ def check(gds: Path, cell: str = ptat_core.CELL,
     dbu = ly.dbu
     act_min, m1_min = (int(round(mins[r] / dbu)) for r in WIDTH_RULES)
 
-    sigs = table_signatures(params or ptat_core.PtatCoreParams())
+    sigs = table_signatures(devices if devices is not None else designs.devices(cell, params))
     want = sigs.get(SWITCHED_NET)
     if want is None or sum(1 for s in sigs.values() if +s == +want) != 1:
         return _undecided(f"the device table gives no terminal count unique to {SWITCHED_NET}")
@@ -332,7 +337,7 @@ def main(argv=None) -> int:
     import sys
     ap = argparse.ArgumentParser(prog="python -m ifnano.ring", description=__doc__.splitlines()[0])
     ap.add_argument("--gds", type=Path, required=True)
-    ap.add_argument("--cell", default=ptat_core.CELL)
+    ap.add_argument("--cell", default=designs.DEFAULT_CELL)
     a = ap.parse_args(argv)
     res = check(a.gds, a.cell)
     print(res)

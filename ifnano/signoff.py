@@ -1,10 +1,14 @@
 """Sign-off gates of a layout: DRC, LVS (+ port order and fingers), guard
 ring, ports.
 
-    python -m ifnano.signoff drc   --gds F [--cell ptat_core] [--netlist N] [--run-dir D]
-    python -m ifnano.signoff lvs   --gds F --netlist N [--cell ptat_core] [--run-dir D]
-    python -m ifnano.signoff ring  --gds F [--cell ptat_core] [--netlist N]
-    python -m ifnano.signoff ports --netlist N [--cell ptat_core]
+    python -m ifnano.signoff drc   --gds F [--cell ptat_ref] [--netlist N] [--run-dir D]
+    python -m ifnano.signoff lvs   --gds F --netlist N [--cell ptat_ref] [--run-dir D]
+    python -m ifnano.signoff ring  --gds F [--cell ptat_ref] [--netlist N]
+    python -m ifnano.signoff ports --netlist N [--cell ptat_ref]
+
+The cell defaults to the one that is laid out (ptat_ref); every gate takes
+the cell it is handed, with that cell's device table and ports
+(ifnano.designs: ptat_ref or ptat_core, or the parameters given).
 
 Each exits 0 only on a clean pass and non-zero on any miss, including a
 missing, empty, truncated or garbled report. Without --run-dir each run
@@ -21,8 +25,9 @@ hold exactly one top cell (term "second_top_cell" otherwise), that cell
 must be the one named (compared exactly as given: "top_cell"), and it must
 hold devices ("no_devices") in the numbers of the netlist's devices
 ("device_count": MOS gates counted as ng*m fingers per device type, MIM
-shapes as m per cap_cmim). Without a netlist (drc, ring) the default
-design's device table (ptat_core.devices) is the reference. A file that
+shapes as m per cap_cmim). Without a netlist (drc, ring) the device table of
+the given parameters, else the default design's of the cell
+(designs.devices: ptat_ref.devices for ptat_ref), is the reference. A file that
 fails the first three terms is refused without running the kit's deck: the
 deck looks at the named cell only, so its verdict would not be about the
 file; a file whose devices differ in number from the netlist's is refused
@@ -51,7 +56,8 @@ is "deck_mismatch"). What the kit deck does not check, `lvs` adds:
     "netlist_syntax", "netlist_unclosed"; a warning of KLayout's netlist
     reader in the run's output (it skips a line it cannot read and still
     says match) is "netlist_warning";
-  - the port order of the .subckt line against ptat_core.PORTS, names and
+  - the port order of the .subckt line against the cell's declared ports
+    (designs.ports: ptat_ref.PORTS for ptat_ref), names and
     cell compared case-insensitively as SPICE does: "ports_order";
   - the fingers, layout against netlist (the deck ignores ng): the multiset
     of (device type, finger width, L) of the layout's gates (GatPoly over
@@ -70,7 +76,6 @@ from __future__ import annotations
 import argparse
 import ast
 import fcntl
-import io
 import os
 import re
 import subprocess
@@ -83,7 +88,7 @@ from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, ptat_core
+from . import designs, kit
 from .gate import Result
 
 __all__ = ["Result", "run_drc", "run_lvs", "check_ring", "check_ports", "check_design",
@@ -370,13 +375,11 @@ def _device(tok: list[str], no: int, problems: list) -> Device | None:
     return Device(tok[0], nodes, model.lower(), params, no)
 
 
-def default_netlist_text(params: ptat_core.PtatCoreParams | None = None) -> str:
+def default_netlist_text(params=None, cell: str = designs.DEFAULT_CELL) -> str:
     """The LVS netlist (the device table) of the design with `params`
-    (default: the default design), as `python -m ifnano.ptat_core --lvs`
-    writes it."""
-    buf = io.StringIO()
-    ptat_core.write_lvs_netlist(params or ptat_core.PtatCoreParams(), buf)
-    return buf.getvalue()
+    (default: the default design of `cell`), as `python -m ifnano.<cell>
+    --lvs` writes it."""
+    return designs.lvs_text(cell, params)
 
 
 # ---------------------------------------------------------------- devices
@@ -494,9 +497,13 @@ def _reference(netlist: Path | None, cell: str, params=None) -> tuple[Subckt | N
     default design's), its source, or a failed Result when the netlist
     cannot give it."""
     if netlist is None:
-        text = default_netlist_text(params)
-        src = ("the device table (ptat_core.devices) of the "
+        mod = designs.module_of(cell, params)
+        text = default_netlist_text(params, mod.CELL)
+        src = (f"the device table ({mod.__name__.split('.')[-1]}.devices) of the "
                + ("default design" if params is None else f"parameters {params}"))
+        if mod.CELL != cell:
+            # the table of another cell name (a renamed copy): its subckt
+            text = text.replace(f".SUBCKT {mod.CELL} ", f".SUBCKT {cell} ", 1)
     else:
         path = Path(netlist)
         if not path.is_file() or path.stat().st_size == 0:
@@ -509,8 +516,8 @@ def _reference(netlist: Path | None, cell: str, params=None) -> tuple[Subckt | N
     return sub, src, None
 
 
-def check_design(gds: Path, cell: str = ptat_core.CELL, netlist: Path | None = None,
-                 params: ptat_core.PtatCoreParams | None = None) -> Result:
+def check_design(gds: Path, cell: str = designs.DEFAULT_CELL, netlist: Path | None = None,
+                 params=None) -> Result:
     """The file is the design: exactly one top cell, named `cell` (exact),
     holding the netlist's devices in number (see the module doc). Without a
     netlist, the device table of `params` (default: the default design)."""
@@ -552,7 +559,7 @@ def _fmt(c: Counter) -> str:
     return "{" + ", ".join(f"{k} x{v}" for k, v in sorted(c.items(), key=str)) + "}"
 
 
-def check_fingers(gds: Path, netlist: Path, cell: str = ptat_core.CELL) -> Result:
+def check_fingers(gds: Path, netlist: Path, cell: str = designs.DEFAULT_CELL) -> Result:
     """Fingers, layout against netlist (the kit's deck ignores ng)."""
     ly, why = _read_layout(gds)
     if ly is None:
@@ -711,9 +718,8 @@ def _run_runner(cmd: list[str], timeout: float) -> tuple[str, int | None]:
         return f"{out}{err}\n(time-out after {timeout} s)", None
 
 
-def run_drc(gds: Path, run_dir: Path, cell: str = ptat_core.CELL, timeout: float = 1800,
-            netlist: Path | None = None,
-            params: ptat_core.PtatCoreParams | None = None) -> Result:
+def run_drc(gds: Path, run_dir: Path, cell: str = designs.DEFAULT_CELL, timeout: float = 1800,
+            netlist: Path | None = None, params=None) -> Result:
     """The design check (against `netlist`, else the device table of
     `params`, else the default design's), then the kit's full DRC deck in
     run_dir (a folder that no other run holds)."""
@@ -759,10 +765,13 @@ def subckt_ports(text: str, cell: str) -> list[str] | None:
     return None
 
 
-def check_ports(netlist: Path, cell: str = ptat_core.CELL,
-                expected: tuple[str, ...] = ptat_core.PORTS) -> Result:
-    """The .subckt line of `cell` lists exactly `expected`, in order. SPICE
-    names are case-insensitive: so is this check (cell and port names)."""
+def check_ports(netlist: Path, cell: str = designs.DEFAULT_CELL,
+                expected: tuple[str, ...] | None = None) -> Result:
+    """The .subckt line of `cell` lists exactly `expected` (default: the
+    cell's declared ports, designs.ports), in order. SPICE names are
+    case-insensitive: so is this check (cell and port names)."""
+    if expected is None:
+        expected = designs.ports(cell)
     path = Path(netlist)
     if not path.is_file():
         return Result("ports", False, [f"netlist missing: {path}"], failed=["no_netlist"], complete=False)
@@ -854,15 +863,16 @@ def check_netlist(netlist: Path) -> Result:
     return Result("netlist", not failed, [r for _, r in read.problems], {}, failed)
 
 
-def run_lvs(gds: Path, netlist: Path, run_dir: Path, cell: str = ptat_core.CELL,
-            timeout: float = 1800) -> Result:
-    """The design check, the strict netlist reader, the port order, the
-    fingers and the kit's LVS deck in run_dir (a folder no other run holds)."""
+def run_lvs(gds: Path, netlist: Path, run_dir: Path, cell: str = designs.DEFAULT_CELL,
+            timeout: float = 1800, expected_ports: tuple[str, ...] | None = None) -> Result:
+    """The design check, the strict netlist reader, the port order (against
+    expected_ports, default: the cell's declared ports), the fingers and the
+    kit's LVS deck in run_dir (a folder no other run holds)."""
     base = {"deck_match": None, "ports_ok": None}
     nl = check_netlist(netlist)
     if not nl.complete:
         return Result("lvs", False, nl.reasons, base, nl.failed, complete=False)
-    ports = check_ports(netlist, cell)
+    ports = check_ports(netlist, cell, expected_ports)
     base["ports_ok"] = ports.ok
     design = check_design(gds, cell, netlist)
     fingers = check_fingers(gds, netlist, cell)
@@ -893,9 +903,8 @@ def _ring_geometry(gds: Path, cell: str, params=None) -> Result:
     return ring.check(Path(gds), cell) if params is None else ring.check(Path(gds), cell, params=params)
 
 
-def check_ring(gds: Path, cell: str = ptat_core.CELL,
-               netlist: Path | None = None,
-               params: ptat_core.PtatCoreParams | None = None) -> Result:
+def check_ring(gds: Path, cell: str = designs.DEFAULT_CELL,
+               netlist: Path | None = None, params=None) -> Result:
     """The design check (against `netlist`, else the device table of
     `params`, else the default design's), then the guard ring's geometry
     (ifnano.ring.check, given `params` when they are given)."""
@@ -912,22 +921,22 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     d = sub.add_parser("drc", help="the design check and the kit's full DRC deck")
     d.add_argument("--gds", type=Path, required=True)
-    d.add_argument("--cell", default=ptat_core.CELL)
+    d.add_argument("--cell", default=designs.DEFAULT_CELL)
     d.add_argument("--netlist", type=Path, default=None,
                    help="LVS netlist whose devices the layout must hold (default: the default design's)")
     d.add_argument("--run-dir", type=Path, default=None, help=f"default: a fresh folder under {CLI_RUNS}")
     v = sub.add_parser("lvs", help="the kit's LVS deck + netlist reader, port order and fingers")
     v.add_argument("--gds", type=Path, required=True)
     v.add_argument("--netlist", type=Path, required=True)
-    v.add_argument("--cell", default=ptat_core.CELL)
+    v.add_argument("--cell", default=designs.DEFAULT_CELL)
     v.add_argument("--run-dir", type=Path, default=None, help=f"default: a fresh folder under {CLI_RUNS}")
     r = sub.add_parser("ring", help="the design check and the guard-ring check")
     r.add_argument("--gds", type=Path, required=True)
-    r.add_argument("--cell", default=ptat_core.CELL)
+    r.add_argument("--cell", default=designs.DEFAULT_CELL)
     r.add_argument("--netlist", type=Path, default=None)
     p = sub.add_parser("ports", help="the port-order check alone")
     p.add_argument("--netlist", type=Path, required=True)
-    p.add_argument("--cell", default=ptat_core.CELL)
+    p.add_argument("--cell", default=designs.DEFAULT_CELL)
     a = ap.parse_args(argv)
     try:
         if a.cmd in ("drc", "lvs") and a.run_dir is None:

@@ -100,8 +100,8 @@ Capacitor PTAT Current Reference Circuit for Low Frequency Applications",
 section 2, equation 13). `python -m ifnano.sizing` rebuilds the paper's
 published point and sizes p = 8 and C1 for 5 nA at 27 °C.
 
-The layout generator (`ifnano/klayout_ptat_core.py`, run by
-`ifnano/layout_ptat_core.py`) places and routes from the geometry of the
+The layout generator of the cell ptat_ref (`ifnano/klayout_ptat_ref.py`, run by
+`ifnano/layout_ptat_ref.py`) places and routes from the geometry of the
 PCells it has placed and from the kit's rule values, not from the default
 sizes. `tests/test_layout_params.py` builds the cell at the default and at
 four other parameter sets (`tests/cases/params/`: the set of the gate-repairs

@@ -907,8 +907,9 @@ for net in NETS:
     ty = TRACK[net]
     x1, x2 = min(xs) - T_HW, max(xs) + T_HW
     rect("Metal3", x1, ty - T_HW, x2, ty + T_HW)
-    if net in CFG["ports"] or net in CFG["labelled_nets"]:
-        # only the ports and the nets to keep: kpex makes every label a port
+    if (net in CFG["ports"] or net in CFG["labelled_nets"]) and net not in LABELLED:
+        # one label per net, only the ports and the nets to keep (kpex
+        # makes every label a port)
         label("Metal3", net, sn((x1 + x2) / 2), ty)
 
 missing = [n for n in list(CFG["ports"]) + list(CFG["labelled_nets"]) if n not in LABELLED]

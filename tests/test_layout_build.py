@@ -1,4 +1,4 @@
-"""The layout-build check of ifnano.layout_ptat_core.build_layout (issue 5,
+"""The layout-build check of ifnano.layout_ptat_ref.build_layout (issue 5,
 item 12).
 
 build_layout judges KLayout's run by its exit code, "ERROR:" in stderr, the
@@ -22,8 +22,8 @@ import klayout.db as db
 import pytest
 
 from conftest import REPO
-from ifnano import kit, ptat_core
-from ifnano.layout_ptat_core import LayoutError, build_layout
+from ifnano import kit, ptat_ref
+from ifnano.layout_ptat_ref import LayoutError, build_layout
 
 OUT = REPO / "build" / "check" / "layout_build"
 
@@ -65,7 +65,7 @@ FAILING = {
 def params() -> Path:
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / "params.json"
-    subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--params-json", str(path)],
+    subprocess.run([sys.executable, "-m", "ifnano.ptat_ref", "--params-json", str(path)],
                    cwd=REPO, check=True, timeout=300)
     return path
 
@@ -83,7 +83,7 @@ def stand_in(mode: str, monkeypatch) -> Path:
 
 def test_stand_in_without_a_fault_passes(params, monkeypatch):
     stand_in("ok", monkeypatch)
-    gds = OUT / "ok" / "ptat_core.gds"
+    gds = OUT / "ok" / "ptat_ref.gds"
     assert build_layout(params, gds) == gds
     assert gds.stat().st_size > 0
 
@@ -92,14 +92,14 @@ def test_stand_in_without_a_fault_passes(params, monkeypatch):
 def test_each_failed_term_raises(params, monkeypatch, mode):
     stand_in(mode, monkeypatch)
     with pytest.raises(LayoutError) as err:
-        build_layout(params, OUT / mode / "ptat_core.gds")
+        build_layout(params, OUT / mode / "ptat_ref.gds")
     assert FAILING[mode] in str(err.value), str(err.value)
 
 
 def test_stale_gds_of_an_earlier_run_is_not_taken(params, monkeypatch):
     """A GDS left by an earlier run must not pass for this run's output."""
     stand_in("no_gds", monkeypatch)
-    gds = OUT / "stale" / "ptat_core.gds"
+    gds = OUT / "stale" / "ptat_ref.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     gds.write_bytes(b"an earlier run's layout")
     with pytest.raises(LayoutError) as err:
@@ -110,9 +110,9 @@ def test_stale_gds_of_an_earlier_run_is_not_taken(params, monkeypatch):
 def test_time_out_raises(params, monkeypatch):
     stand_in("hang", monkeypatch)
     with pytest.raises(LayoutError) as err:
-        build_layout(params, OUT / "hang" / "ptat_core.gds", timeout=3)
+        build_layout(params, OUT / "hang" / "ptat_ref.gds", timeout=3)
     assert "timed out" in str(err.value)
-    assert not (OUT / "hang" / "ptat_core.gds").exists()
+    assert not (OUT / "hang" / "ptat_ref.gds").exists()
 
 
 def test_klayout_missing_from_path_raises(params, monkeypatch):
@@ -120,13 +120,13 @@ def test_klayout_missing_from_path_raises(params, monkeypatch):
     empty.mkdir(parents=True, exist_ok=True)
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(LayoutError) as err:
-        build_layout(params, OUT / "missing" / "ptat_core.gds")
+        build_layout(params, OUT / "missing" / "ptat_ref.gds")
     assert "not on PATH" in str(err.value)
 
 
 def test_real_run_passes(params):
-    gds = build_layout(params, OUT / "real" / "ptat_core.gds")
+    gds = build_layout(params, OUT / "real" / "ptat_ref.gds")
     ly = db.Layout()
     ly.read(str(gds))
-    assert [c.name for c in ly.top_cells()] == [ptat_core.CELL]
+    assert [c.name for c in ly.top_cells()] == [ptat_ref.CELL]
     assert not ly.top_cell().dbbox().empty()

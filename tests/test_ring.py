@@ -1,4 +1,4 @@
-"""The guard-ring check (ifnano.ring) on the clean ptat_core layout and on
+"""The guard-ring check (ifnano.ring) on the clean ptat_ref layout and on
 damaged copies of it.
 
 The clean layout is built once (module fixture) into build/check/ring/.
@@ -20,8 +20,8 @@ import klayout.db as db
 import pytest
 
 from conftest import REPO
-from ifnano import kit, ptat_core, ring
-from ifnano.layout_ptat_core import build_layout
+from ifnano import cap_array, kit, ptat_core, ptat_ref, ring
+from ifnano.layout_ptat_ref import build_layout
 
 CASES = REPO / "tests" / "cases" / "ring"
 OUT = REPO / "build" / "check" / "ring"
@@ -43,9 +43,9 @@ import ringcase  # noqa: E402
 def clean() -> Path:
     OUT.mkdir(parents=True, exist_ok=True)
     params = OUT / "params.json"
-    subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--params-json", str(params)],
+    subprocess.run([sys.executable, "-m", "ifnano.ptat_ref", "--params-json", str(params)],
                    cwd=REPO, check=True)
-    return build_layout(params, OUT / "clean" / "ptat_core.gds")
+    return build_layout(params, OUT / "clean" / "ptat_ref.gds")
 
 
 @pytest.fixture(scope="module")
@@ -87,7 +87,7 @@ def test_clean_figures_match_an_independent_read(clean):
     assert res.details["c1_mim_um"] == ring.box_um(under[0].bbox(), dbu)
     # the switches: MOS PCell instances inside the ring, as many as the
     # table's devices with a source or drain on vc
-    table = [n for n, k, nets, _ in ptat_core.devices(ptat_core.PtatCoreParams())
+    table = [n for n, k, nets, _ in ptat_ref.devices(ptat_ref.PtatRefParams())
              if k in (kit.NMOS, kit.PMOS) and "vc" in (nets["d"], nets["s"])]
     assert len(ringcase.switch_insts(c)) == len(table) == res.details["gates_inside"] \
         == res.details["switches"]
@@ -208,8 +208,8 @@ def test_unreadable_input_is_undecided(tmp_path, clean):
     (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02garbage")
     cut = tmp_path / "cut.gds"
     cut.write_bytes(clean.read_bytes()[: clean.stat().st_size // 2])
-    for path, cell in ((tmp_path / "nope.gds", ptat_core.CELL), (tmp_path / "empty.gds", ptat_core.CELL),
-                       (tmp_path / "garbled.gds", ptat_core.CELL), (cut, ptat_core.CELL),
+    for path, cell in ((tmp_path / "nope.gds", ptat_ref.CELL), (tmp_path / "empty.gds", ptat_ref.CELL),
+                       (tmp_path / "garbled.gds", ptat_ref.CELL), (cut, ptat_ref.CELL),
                        (clean, "other_cell")):
         res = ring.check(path, cell)
         assert not res.ok and not res.complete, (path, str(res))
@@ -221,11 +221,11 @@ def test_design_without_devices_fails(tmp_path, clean):
     """An empty design cell, and the clean cell with every device instance
     removed (ring and wiring kept), are decided failures: no switched node."""
     ly = db.Layout()
-    ly.create_cell(ptat_core.CELL)
+    ly.create_cell(ptat_ref.CELL)
     ly.write(str(tmp_path / "empty_cell.gds"))
     ly = db.Layout()
     ly.read(str(clean))
-    top = ly.cell(ptat_core.CELL)
+    top = ly.cell(ptat_ref.CELL)
     for inst in list(top.each_inst()):
         inst.delete()
     ly.write(str(tmp_path / "no_devices.gds"))
@@ -235,10 +235,11 @@ def test_design_without_devices_fails(tmp_path, clean):
 
 
 # ---------------------------------------------------------------- table
-@pytest.mark.parametrize("kw", [{}, {"p": 2, "ca_units": 1}, {"p": 4, "c1_side": 30.0, "ca_side": 20.0,
-                                                               "ca_units": 3}])
-def test_switched_node_count_is_unique_in_the_table(kw):
-    sigs = ring.table_signatures(ptat_core.PtatCoreParams(**kw))
+@pytest.mark.parametrize("core, ca", [({}, {}), ({"p": 2}, {"units": 1}),
+                                      ({"p": 4, "c1_side": 30.0}, {"side": 20.0, "units": 3})])
+def test_switched_node_count_is_unique_in_the_table(core, ca):
+    prm = ptat_ref.PtatRefParams(core=ptat_core.PtatCoreParams(**core), ca=cap_array.CapArrayParams(**ca))
+    sigs = ring.table_signatures(ptat_ref.devices(prm))
     vc = sigs["vc"]
     assert +vc == {"mim_top": 1, "nmos_sd": 2, "pmos_sd": 2}
     assert [n for n, s in sigs.items() if +s == +vc] == ["vc"]

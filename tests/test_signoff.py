@@ -22,7 +22,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ifnano import gate, kit, ptat_core, signoff
+from ifnano import gate, kit, ptat_core, ptat_ref, signoff
 
 CASES = Path(__file__).parent / "cases" / "signoff"
 FIXTURES = Path(__file__).parent / "fixtures" / "signoff"
@@ -30,13 +30,18 @@ STUB = CASES / "stub_runner.py"
 REPO = Path(__file__).resolve().parent.parent
 GDS_DIR = REPO / "build" / "check" / "signoff_unit"     # GDS only under build/
 
-# The default design's devices, written out here from the statement of the
-# circuit (M1 4/4, M2 eight 4/4 fingers, M3-M5 5/10, M6/M8 0.5/0.5, M7/M9
-# 1/0.5, C1 and five CA units of 24.84 um), not from ptat_core.devices.
+# The default design's devices (the cell ptat_ref), written out here from the
+# statement of the circuit, not from ptat_ref.devices: core M1 4/4, M2 eight
+# 4/4 fingers, M3-M5 5/10, M6/M8 0.5/0.5, M7/M9 1/0.5, C1 and five CA units of
+# 24.84 um; error amplifier MT 1/4, MI1/MI2 2/4, ML1-ML4 1/8, MN1/MN2 1/8, CG
+# 25 um; ripple filter MR 0.3/50, CF 28 um; start-up M10 1/1, M11 4/4, CS 20 um.
 DESIGN_FINGERS = {
-    (kit.NMOS, 4.0, 4.0): 9, (kit.NMOS, 0.5, 0.5): 2,
-    (kit.PMOS, 5.0, 10.0): 3, (kit.PMOS, 1.0, 0.5): 2,
-    (kit.CMIM, 24.84, 24.84): 6,
+    (kit.NMOS, 4.0, 4.0): 10, (kit.NMOS, 0.5, 0.5): 2, (kit.NMOS, 1.0, 4.0): 1,
+    (kit.NMOS, 2.0, 4.0): 2, (kit.NMOS, 1.0, 8.0): 2, (kit.NMOS, 1.0, 1.0): 1,
+    (kit.PMOS, 5.0, 10.0): 3, (kit.PMOS, 1.0, 0.5): 2, (kit.PMOS, 1.0, 8.0): 4,
+    (kit.PMOS, 0.3, 50.0): 1,
+    (kit.CMIM, 24.84, 24.84): 6, (kit.CMIM, 25.0, 25.0): 1, (kit.CMIM, 28.0, 28.0): 1,
+    (kit.CMIM, 20.0, 20.0): 1,
 }
 
 
@@ -170,7 +175,7 @@ def test_judge_drc_parts_missing_or_disagreeing_are_undecided(out, report, rc):
 
 
 def test_judge_drc_stale_report_is_undecided(tmp_path):
-    report = tmp_path / "x_ptat_core_full.lyrdb"
+    report = tmp_path / "x_ptat_ref_full.lyrdb"
     shutil.copyfile(case("clean.lyrdb.xml"), report)
     old = time.time() - 60
     os.utime(report, (old, old))
@@ -189,13 +194,13 @@ def test_judge_drc_stale_report_is_undecided(tmp_path):
 
 def test_find_full_report(tmp_path):
     assert signoff.find_full_report(tmp_path) is None
-    (tmp_path / "x_ptat_core_main.lyrdb").write_text("")
+    (tmp_path / "x_ptat_ref_main.lyrdb").write_text("")
     assert signoff.find_full_report(tmp_path) is None      # the merged report only
-    (tmp_path / "x_ptat_core_full.lyrdb").write_text("")
-    assert signoff.find_full_report(tmp_path).name == "x_ptat_core_full.lyrdb"
-    assert signoff.find_full_report(tmp_path, Path("x.gds"), "ptat_core").name == "x_ptat_core_full.lyrdb"
-    assert signoff.find_full_report(tmp_path, Path("y.gds"), "ptat_core") is None   # another layout's
-    (tmp_path / "y_ptat_core_full.lyrdb").write_text("")
+    (tmp_path / "x_ptat_ref_full.lyrdb").write_text("")
+    assert signoff.find_full_report(tmp_path).name == "x_ptat_ref_full.lyrdb"
+    assert signoff.find_full_report(tmp_path, Path("x.gds"), "ptat_ref").name == "x_ptat_ref_full.lyrdb"
+    assert signoff.find_full_report(tmp_path, Path("y.gds"), "ptat_ref") is None   # another layout's
+    (tmp_path / "y_ptat_ref_full.lyrdb").write_text("")
     assert signoff.find_full_report(tmp_path) is None      # two: not knowing which
 
 
@@ -254,7 +259,7 @@ def test_lvs_reader_warning_in_kit_console_fails():
 
 
 def test_lvs_stale_log_is_undecided(tmp_path):
-    log = tmp_path / "ptat_core.log"
+    log = tmp_path / "ptat_ref.log"
     shutil.copyfile(fixture("lvs_mismatch.log.txt"), log)
     old = time.time() - 60
     os.utime(log, (old, old))
@@ -272,9 +277,9 @@ def generated() -> str:
 def test_reader_generated_netlist_is_clean():
     read = signoff.read_netlist(generated())
     assert read.problems == []
-    sub = read.cell(ptat_core.CELL)
-    assert sub.closed and [d.name for d in sub.devices] == [n for n, *_ in ptat_core.devices(
-        ptat_core.PtatCoreParams())]
+    sub = read.cell(ptat_ref.CELL)
+    assert sub.closed and [d.name for d in sub.devices] == [n for n, *_ in ptat_ref.devices(
+        ptat_ref.PtatRefParams())]
 
 
 @pytest.mark.parametrize("name, term", [("no_ends", "netlist_unclosed"),
@@ -305,7 +310,7 @@ def test_reader_upper_case_is_clean():
 GOOD = """* comment
 .GLOBAL vss
 .param wx=1u
-.subckt ptat_core a b
+.subckt ptat_ref a b
 + c
 M1 a b c c sg13_hv_nmos w=1u
 + l=0.5u ng=1 m=1
@@ -318,7 +323,7 @@ Q1 a b c npn13G2
 Q2 a b c d npn13G2 2
 X1 a b sub1 p=1
 
-.ends ptat_core
+.ends ptat_ref
 .subckt sub1 x y
 .ends
 .end
@@ -328,7 +333,7 @@ X1 a b sub1 p=1
 def test_reader_accepts_each_form():
     read = signoff.read_netlist(GOOD)
     assert read.problems == [], read.problems
-    assert [p.lower() for p in read.cell("PTAT_CORE").ports] == ["a", "b", "c"]
+    assert [p.lower() for p in read.cell("PTAT_REF").ports] == ["a", "b", "c"]
 
 
 BAD = {
@@ -353,7 +358,7 @@ BAD = {
 @pytest.mark.parametrize("name", sorted(BAD))
 def test_reader_refuses_bad_line(name):
     line, term = BAD[name]
-    body = f".subckt ptat_core a b c\nM0 a b c c sg13_hv_nmos w=1u l=1u\n{line}\n.ends\n"
+    body = f".subckt ptat_ref a b c\nM0 a b c c sg13_hv_nmos w=1u l=1u\n{line}\n.ends\n"
     read = signoff.read_netlist(body)
     assert term in [t for t, _ in read.problems], read.problems
 
@@ -391,12 +396,12 @@ def test_spice_numbers():
 # ---------------------------------------------------------------- ports
 @pytest.fixture
 def cdl(tmp_path) -> Path:
-    path = tmp_path / "ptat_core.cdl"
+    path = tmp_path / "ptat_ref.cdl"
     path.write_text(generated())
     return path
 
 
-def rewrite_subckt(path: Path, ports: list[str], cell: str = ptat_core.CELL) -> Path:
+def rewrite_subckt(path: Path, ports: list[str], cell: str = ptat_ref.CELL) -> Path:
     lines = path.read_text().splitlines()
     for i, line in enumerate(lines):
         if line.lower().startswith(".subckt"):
@@ -408,12 +413,12 @@ def rewrite_subckt(path: Path, ports: list[str], cell: str = ptat_core.CELL) -> 
 def test_ports_generated_netlist_passes(cdl):
     res = signoff.check_ports(cdl)
     assert res.ok, res.reasons
-    assert res.details["ports"] == list(ptat_core.PORTS)
+    assert res.details["ports"] == list(ptat_ref.PORTS)
 
 
 @pytest.mark.parametrize("pair", [(0, 1), (3, 4), (5, 6), (2, 6)])
 def test_ports_swapped_pair_fails(cdl, pair):
-    ports = list(ptat_core.PORTS)
+    ports = list(ptat_ref.PORTS)
     i, j = pair
     ports[i], ports[j] = ports[j], ports[i]
     res = signoff.check_ports(rewrite_subckt(cdl, ports))
@@ -429,19 +434,19 @@ def test_ports_case_insensitive():
 
 
 def test_ports_mixed_case_cell_and_ports(cdl):
-    mixed = [p.upper() if i % 2 else p for i, p in enumerate(ptat_core.PORTS)]
-    assert signoff.check_ports(rewrite_subckt(cdl, mixed, "Ptat_Core")).ok
+    mixed = [p.upper() if i % 2 else p for i, p in enumerate(ptat_ref.PORTS)]
+    assert signoff.check_ports(rewrite_subckt(cdl, mixed, "Ptat_Ref")).ok
 
 
 def test_ports_missing_or_extra_fails(cdl):
-    assert signoff.check_ports(rewrite_subckt(cdl, list(ptat_core.PORTS)[:-1])).caught_by("ports_order")
-    assert signoff.check_ports(rewrite_subckt(cdl, list(ptat_core.PORTS) + ["vc"])).caught_by("ports_order")
+    assert signoff.check_ports(rewrite_subckt(cdl, list(ptat_ref.PORTS)[:-1])).caught_by("ports_order")
+    assert signoff.check_ports(rewrite_subckt(cdl, list(ptat_ref.PORTS) + ["vc"])).caught_by("ports_order")
 
 
 def test_ports_continuation_line(cdl):
-    p = list(ptat_core.PORTS)
-    text_ = cdl.read_text().replace(f".SUBCKT {ptat_core.CELL} {' '.join(p)}",
-                                    f".SUBCKT {ptat_core.CELL} {' '.join(p[:3])}\n+ {' '.join(p[3:])}")
+    p = list(ptat_ref.PORTS)
+    text_ = cdl.read_text().replace(f".SUBCKT {ptat_ref.CELL} {' '.join(p)}",
+                                    f".SUBCKT {ptat_ref.CELL} {' '.join(p[:3])}\n+ {' '.join(p[3:])}")
     cdl.write_text(text_)
     assert signoff.check_ports(cdl).ok
 
@@ -459,13 +464,13 @@ def test_ports_bad_files(tmp_path):
 
 def test_ports_cli(cdl):
     assert signoff.main(["ports", "--netlist", str(cdl)]) == 0
-    ports = list(ptat_core.PORTS)
+    ports = list(ptat_ref.PORTS)
     ports[3], ports[4] = ports[4], ports[3]
     assert signoff.main(["ports", "--netlist", str(rewrite_subckt(cdl, ports))]) == 1
 
 
 # ---------------------------------------------------------------- design-like layout
-def design_like(path: Path, fingers: dict = DESIGN_FINGERS, cell: str = ptat_core.CELL,
+def design_like(path: Path, fingers: dict = DESIGN_FINGERS, cell: str = ptat_ref.CELL,
                 tgo: bool = True) -> Path:
     """A layout whose devices are `fingers` (device, w, l in um): for each
     finger an Activ strip crossed by GatPoly under ThickGateOx (pmos in NWell
@@ -506,11 +511,11 @@ def with_change(key, delta) -> dict:
 def test_layout_fingers_of_design_like(gds_dir):
     ly = db.Layout()
     ly.read(str(design_like(gds_dir / "d.gds")))
-    assert signoff.layout_fingers(ly, ly.cell(ptat_core.CELL)) == nm(DESIGN_FINGERS)
+    assert signoff.layout_fingers(ly, ly.cell(ptat_ref.CELL)) == nm(DESIGN_FINGERS)
 
 
 def test_netlist_fingers_of_generated():
-    got, problems = signoff.netlist_fingers(signoff.read_netlist(generated()).cell(ptat_core.CELL), 0.001)
+    got, problems = signoff.netlist_fingers(signoff.read_netlist(generated()).cell(ptat_ref.CELL), 0.001)
     assert problems == [] and got == nm(DESIGN_FINGERS)
 
 
@@ -520,12 +525,12 @@ def test_layout_fingers_kinds(gds_dir):
     ly = db.Layout()
     ly.read(str(design_like(gds_dir / "lv.gds", {(kit.NMOS, 4.0, 4.0): 1, (kit.PMOS, 5.0, 10.0): 1},
                             tgo=False)))
-    got = signoff.layout_fingers(ly, ly.cell(ptat_core.CELL))
+    got = signoff.layout_fingers(ly, ly.cell(ptat_ref.CELL))
     assert got == Counter({("nmos without ThickGateOx", 4000, 4000): 1,
                            ("pmos without ThickGateOx", 5000, 10000): 1})
     ly = db.Layout()
     ly.read(str(design_like(gds_dir / "r.gds", {(kit.PMOS, 5.0, 10.0): 1})))
-    top = ly.cell(ptat_core.CELL)
+    top = ly.cell(ptat_ref.CELL)
     top.transform(db.Trans(db.Trans.R90))
     assert signoff.layout_fingers(ly, top) == Counter({(kit.PMOS, 5000, 10000): 1})
     nw = ly.find_layer(*kit.DRAW_LAYERS["NWell"])
@@ -537,7 +542,7 @@ def test_layout_fingers_kinds(gds_dir):
 def test_design_check_design_like_passes(gds_dir):
     res = signoff.check_design(design_like(gds_dir / "d.gds"))
     assert res.ok, str(res)
-    assert res.details["top_cells"] == [ptat_core.CELL]
+    assert res.details["top_cells"] == [ptat_ref.CELL]
 
 
 @pytest.mark.parametrize("key, delta", [((kit.NMOS, 4.0, 4.0), +1), ((kit.NMOS, 4.0, 4.0), -1),
@@ -551,7 +556,7 @@ def test_design_check_one_device_more_or_less_fails(gds_dir, key, delta):
 def test_design_check_structure(gds_dir):
     good = design_like(gds_dir / "d.gds")
     # the cell name is compared exactly as given
-    assert signoff.check_design(good, cell="PTAT_CORE").caught_by("top_cell")
+    assert signoff.check_design(good, cell="PTAT_REF").caught_by("top_cell")
     # a second top cell, even an empty one
     ly = db.Layout()
     ly.read(str(good))
@@ -562,13 +567,13 @@ def test_design_check_structure(gds_dir):
     ly = db.Layout()
     ly.read(str(good))
     wrap = ly.create_cell("wrapper")
-    wrap.insert(db.CellInstArray(ly.cell(ptat_core.CELL).cell_index(), db.Trans()))
+    wrap.insert(db.CellInstArray(ly.cell(ptat_ref.CELL).cell_index(), db.Trans()))
     ly.write(str(gds_dir / "wrap.gds"))
     res = signoff.check_design(gds_dir / "wrap.gds")
     assert res.caught_by("top_cell") and res.failed == ["top_cell"], str(res)
     # no devices: a cell with shapes but no gate and no MIM
     ly = db.Layout()
-    top = ly.create_cell(ptat_core.CELL)
+    top = ly.create_cell(ptat_ref.CELL)
     top.shapes(ly.layer(*kit.DRAW_LAYERS["Metal1"])).insert(db.Box(0, 0, 1000, 1000))
     ly.write(str(gds_dir / "nodev.gds"))
     assert signoff.check_design(gds_dir / "nodev.gds").caught_by("no_devices")
@@ -599,7 +604,7 @@ def test_design_check_against_other_parameters(gds_dir):
     refused against the default design (p = 8)."""
     p4 = with_change((kit.NMOS, 4.0, 4.0), -4)
     gds = design_like(gds_dir / "p4.gds", p4)
-    assert signoff.check_design(gds, params=ptat_core.PtatCoreParams(p=4)).ok
+    assert signoff.check_design(gds, params=ptat_ref.PtatRefParams(core=ptat_core.PtatCoreParams(p=4))).ok
     assert signoff.check_design(gds).caught_by("device_count")
     assert signoff.check_ring(gds).caught_by("device_count")
 
@@ -635,11 +640,11 @@ def test_fingers_netlist_device_it_cannot_see(gds_dir, cdl):
 
 
 def test_fingers_netlist_device_without_w_fails(gds_dir):
-    """A tenth MOS in the netlist with no w=: the finger multiset cannot
+    """One more MOS in the netlist with no w=: the finger multiset cannot
     hold it, so the layout's fingers alone would match; the netlist's
     problem must still fail the check."""
     res = signoff.check_fingers(design_like(gds_dir / "d.gds"), case("netlist_extra_device_no_w.cdl"))
-    assert res.caught_by("fingers") and any("M10: no w=" in r for r in res.reasons), str(res)
+    assert res.caught_by("fingers") and any("MX: no w=" in r for r in res.reasons), str(res)
 
 
 def test_fingers_finger_count_not_whole_fails(gds_dir, cdl):
@@ -651,9 +656,9 @@ def test_fingers_finger_count_not_whole_fails(gds_dir, cdl):
 def test_netlist_fingers_round_to_the_grid():
     """0.35 um and 0.7 um are not exact in binary: a length is rounded to
     the database unit, not cut (0.35e-6 * 1e6 / 0.001 is 349.99...)."""
-    body = (".subckt ptat_core a b\nM1 a b a a sg13_hv_nmos w=0.7u l=0.35u ng=2\n"
+    body = (".subckt ptat_ref a b\nM1 a b a a sg13_hv_nmos w=0.7u l=0.35u ng=2\n"
             "C1 a b cap_cmim w=0.35u l=0.7u\n.ends\n")
-    got, problems = signoff.netlist_fingers(signoff.read_netlist(body).cell("ptat_core"), 0.001)
+    got, problems = signoff.netlist_fingers(signoff.read_netlist(body).cell("ptat_ref"), 0.001)
     assert problems == [] and got == Counter({(kit.NMOS, 350, 350): 2, (kit.CMIM, 350, 700): 1}), got
 
 
@@ -683,7 +688,7 @@ def one_gate(path: Path, nwell: str = "none", psd: str = "none", tgo: str = "ful
     "L" adds a MIM (a 24.84 um square, or an L of the same bounding box)."""
     ly = db.Layout()
     ly.dbu = 0.001
-    top = ly.create_cell(ptat_core.CELL)
+    top = ly.create_cell(ptat_ref.CELL)
     L = {k: ly.layer(*v) for k, v in kit.DRAW_LAYERS.items()}
 
     def box(layer, x1, y1, x2, y2):
@@ -704,7 +709,7 @@ def one_gate(path: Path, nwell: str = "none", psd: str = "none", tgo: str = "ful
     ly.write(str(path))
     ly = db.Layout()
     ly.read(str(path))
-    return signoff.layout_fingers(ly, ly.cell(ptat_core.CELL))
+    return signoff.layout_fingers(ly, ly.cell(ptat_ref.CELL))
 
 
 @pytest.mark.parametrize("nwell, psd, tgo, kind", [
@@ -747,7 +752,7 @@ def test_runners_need_python_exe(monkeypatch, gds_dir, cdl):
     monkeypatch.delenv(kit.PYTHON_EXE_ENV, raising=False)
     gds = design_like(gds_dir / "d.gds")
     with pytest.raises(RuntimeError):
-        signoff.drc_command(gds, ptat_core.CELL, gds_dir)
+        signoff.drc_command(gds, ptat_ref.CELL, gds_dir)
     assert signoff.main(["drc", "--gds", str(gds), "--run-dir", str(gds_dir / "d")]) == 1
     assert signoff.main(["lvs", "--gds", str(gds), "--netlist", str(cdl),
                          "--run-dir", str(gds_dir / "l")]) == 1
@@ -755,10 +760,10 @@ def test_runners_need_python_exe(monkeypatch, gds_dir, cdl):
 
 def test_drc_command_is_the_full_deck(tmp_path, monkeypatch):
     monkeypatch.setenv(kit.PYTHON_EXE_ENV, "/usr/bin/python3")
-    cmd = signoff.drc_command(tmp_path / "a.gds", "ptat_core", tmp_path)
+    cmd = signoff.drc_command(tmp_path / "a.gds", "ptat_ref", tmp_path)
     assert "--no_density" in cmd and "--disable_extra_rules" not in cmd
     assert cmd[0] == "/usr/bin/python3" and cmd[1].endswith("run_drc.py")
-    lcmd = signoff.lvs_command(tmp_path / "a.gds", tmp_path / "n.cdl", "ptat_core", tmp_path)
+    lcmd = signoff.lvs_command(tmp_path / "a.gds", tmp_path / "n.cdl", "ptat_ref", tmp_path)
     assert "--run_mode=deep" in lcmd and "--ignore_top_ports_mismatch" not in lcmd
 
 
@@ -780,7 +785,7 @@ def test_garbled_inputs_fail_every_gate(gds_dir, cdl):
                 signoff.check_ring(bad)):
         assert not res.ok and not res.complete and "no_layout" in res.failed, str(res)
     garbled = gds_dir / "garbled.cdl"
-    garbled.write_bytes(b"\x00\xff\xfe.SUB\x9cCKT ptat_core\n\x01\x02")
+    garbled.write_bytes(b"\x00\xff\xfe.SUB\x9cCKT ptat_ref\n\x01\x02")
     res = signoff.run_lvs(design_like(gds_dir / "ok.gds"), garbled, gds_dir / "l2")
     assert not res.ok and "netlist_syntax" in res.failed and "no_subckt" in res.failed, str(res)
     assert not (gds_dir / "l2").exists()          # refused before any deck
@@ -822,7 +827,7 @@ def test_stub_drc_old_report_is_cleared(stub, gds_dir):
     run that writes none is undecided, not a pass."""
     run = gds_dir / "run"
     run.mkdir()
-    shutil.copyfile(case("clean.lyrdb.xml"), run / "d_ptat_core_full.lyrdb")
+    shutil.copyfile(case("clean.lyrdb.xml"), run / "d_ptat_ref_full.lyrdb")
     stub.setenv("STUB_MODE", "no_report")
     res = signoff.run_drc(design_like(gds_dir / "d.gds"), run)
     assert not res.ok and not res.complete, str(res)
@@ -904,7 +909,7 @@ def test_stub_lvs_time_out(stub, gds_dir, cdl):
 def test_stub_lvs_old_log_is_cleared(stub, gds_dir, cdl):
     run = gds_dir / "run"
     run.mkdir()
-    shutil.copyfile(fixture("lvs_match.log.txt"), run / "ptat_core.log")
+    shutil.copyfile(fixture("lvs_match.log.txt"), run / "ptat_ref.log")
     stub.setenv("STUB_MODE", "no_log")
     res = signoff.run_lvs(design_like(gds_dir / "d.gds"), cdl, run)
     assert not res.ok and not res.complete, str(res)
@@ -961,7 +966,7 @@ def synthetic(path: Path, ring: str = "closed", vc_inside: bool = True,
     (GatPoly over Activ). ring: closed | broken | elsewhere | none."""
     ly = db.Layout()
     ly.dbu = 0.001
-    top = ly.create_cell(ptat_core.CELL)
+    top = ly.create_cell(ptat_ref.CELL)
     L = {k: ly.layer(*v) for k, v in kit.DRAW_LAYERS.items()}
 
     def box(layer, x1, y1, x2, y2):
@@ -1024,7 +1029,7 @@ def test_ring_gate_calls_the_ring_module_after_the_design_check(gds_dir, monkeyp
 
     monkeypatch.setattr(ring, "check", check)
     res = signoff.check_ring(design_like(gds_dir / "d.gds"))
-    assert calls == [(gds_dir / "d.gds", ptat_core.CELL)] and res.caught_by("ring_open"), str(res)
+    assert calls == [(gds_dir / "d.gds", ptat_ref.CELL)] and res.caught_by("ring_open"), str(res)
     calls.clear()
     assert signoff.check_ring(design_like(gds_dir / "o.gds", cell="other")).caught_by("top_cell")
     assert calls == []

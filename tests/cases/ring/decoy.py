@@ -2,12 +2,12 @@
 
 The decoy described in item 10 of the issue "Gate repairs". A new closed
 p+ tap ring (Activ, pSD, contacts, Metal1) is drawn around the CA array and
-the M1/M2 row: its left side is the old ring's right side carried up past
-the array, its bottom side the NMOS tap strip carried left to the old ring
-and right past the array. The old ring's top side is removed, leaving it
-open as a U beside the switches, and
-the vc label is moved onto a CA unit. A check that trusts the label finds a
-closed ring around 'vc', a MIM under it and more than four gates inside. By
+the further caps (CG, CF, CS): its left side is the old ring's right side
+carried up past the array, its bottom side the old ring's bottom side
+carried right past the cell (between the landings and the channel, where no
+Metal1 runs). The old ring's top side is removed, leaving it open as a U
+beside the switches, and the vc label is moved onto a CA unit. A check that
+trusts the label finds a closed ring around 'vc' and a MIM under it. By
 connectivity the switched node is still C1 and the switches, and no closed
 ring holds them: the check must fail on ring_open.
 """
@@ -26,20 +26,13 @@ def damage(src, dst):
     c = rc.open_clean(src)
     w, e = c.w, c.psd_e
 
-    def reg(name):
-        return db.Region(c.top.begin_shapes_rec(rc.layer(c.ly, name))).merged()
-
-    tap = ((reg("Activ") & reg("pSD")) - reg("NWell") - reg("GatPoly")).merged()
-    strips = [p.bbox() for p in tap.each() if p.holes() == 0 and p.bbox().left > c.ring.right]
-    strip = min(strips, key=lambda b: b.left)          # the NMOS tap strip
     cell = c.top.bbox()
     xr = cell.right + rc.um(1.0)                        # new right side
     yt = cell.top + rc.um(1.0)                          # new top side
     x0 = c.ring.right - w                               # old right side, carried up
-    rc.tap_band(c, db.Box(x0, strip.bottom, strip.left, strip.top))          # link to the strip
-    rc.tap_band(c, db.Box(x0, strip.bottom, c.ring.right, c.ring.bottom + w))
-    rc.tap_band(c, db.Box(strip.right, strip.bottom, xr + w, strip.top))      # strip, right
-    rc.tap_band(c, db.Box(xr, strip.bottom, xr + w, yt + w))                 # right side
+    yb = c.ring.bottom                                  # old bottom side, carried right
+    rc.tap_band(c, db.Box(c.ring.right, yb, xr + w, yb + w))                 # bottom side
+    rc.tap_band(c, db.Box(xr, yb, xr + w, yt + w))                           # right side
     rc.tap_band(c, db.Box(x0, yt, xr + w, yt + w))                           # top side
     rc.tap_band(c, db.Box(x0, c.ring.top - w, c.ring.right, yt))             # left side
     # open the old ring: its top side goes, up to the old right side

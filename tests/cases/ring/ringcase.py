@@ -1,7 +1,7 @@
 """Helpers for the deliberate damage cases of the guard-ring check test.
 
 The case scripts beside this file are test inputs, not product switches:
-each reads the clean ptat_core layout, damages a copy on purpose and writes
+each reads the clean ptat_ref layout, damages a copy on purpose and writes
 it, so that tests/test_ring.py can require the ring check's verdict on it.
 This module finds the drawn features in the clean layout by geometry
 (the tap ring, C1's cmim instance, the switch instances, a text) and edits
@@ -14,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ifnano import kit, ptat_core
+from ifnano import kit, ptat_ref
 
 CUT_LAYERS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "Vmim")
 RING_LAYERS = ("Activ", "pSD", "Cont", "Metal1")
@@ -40,7 +40,7 @@ def um(v: float) -> int:
     return int(round(v * 1000))
 
 
-def open_clean(src: Path, cell: str = ptat_core.CELL) -> Clean:
+def open_clean(src: Path, cell: str = ptat_ref.CELL) -> Clean:
     ly = db.Layout()
     ly.read(str(src))
     top = ly.cell(cell)
@@ -58,7 +58,7 @@ def open_clean(src: Path, cell: str = ptat_core.CELL) -> Clean:
     return Clean(ly, top, outer, hole, hole.left - outer.left, outer.left - psd.left, poly)
 
 
-def open_any(src: Path, cell: str = ptat_core.CELL) -> Clean:
+def open_any(src: Path, cell: str = ptat_ref.CELL) -> Clean:
     """A layout opened for editing without looking for its ring (for a
     second edit of an already damaged copy); only ly and top are set."""
     ly = db.Layout()

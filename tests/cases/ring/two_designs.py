@@ -19,7 +19,7 @@ EXPECT_FAILED = {"switched_node"}
 
 def damage(src, dst):
     c = rc.open_clean(src)
-    copy = c.ly.create_cell("ptat_core_copy")
+    copy = c.ly.create_cell("ptat_ref_copy")
     copy.copy_tree(c.top)
     c.top.insert(db.CellInstArray(copy.cell_index(), db.Trans(db.Vector(rc.um(200.0), 0))))
     return rc.write(c, dst)

@@ -1,6 +1,6 @@
 """Writes the damaged copies of the default design's LVS netlist kept in this
-folder (netlist_*.cdl), each from the netlist that `python -m ifnano.ptat_core
---lvs` writes. Each copy says in its first line whether it is a deliberate
+folder (netlist_*.cdl), each from the netlist that `python -m ifnano.ptat_ref
+--lvs` writes (the cell that is laid out). Each copy says in its first line whether it is a deliberate
 test bug (the gates must fail it) or a change they must pass.
 tests/test_layout_faults.py checks that every file here equals what this
 script writes today, so a change of the design shows up as a stale case.
@@ -16,14 +16,14 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
-from ifnano import ptat_core  # noqa: E402
+from ifnano import ptat_ref  # noqa: E402
 
-W0 = ptat_core.PtatCoreParams().wn          # M1's w in um
+W0 = ptat_ref.PtatRefParams().core.wn       # M1's w in um
 
 
 def clean() -> str:
     buf = io.StringIO()
-    ptat_core.write_lvs_netlist(ptat_core.PtatCoreParams(), buf)
+    ptat_ref.write_lvs_netlist(ptat_ref.PtatRefParams(), buf)
     return buf.getvalue()
 
 
@@ -84,17 +84,17 @@ CASES = {
         "M1's l=, ng= and m= on a '+' line after a comment line (the kit's LVS run read M1 "
         "with L = 100 um, its default: it does not join the line across the comment)",
         lambda t: _split_after(t, "M1", "w=", "* a comment line between a line and its continuation")),
-    "device_after_ends": ("a tenth MOS device written after .ENDS, outside the cell",
-                          lambda t: t + "M10 vdd vss vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n"),
+    "device_after_ends": ("one more MOS device (MX) written after .ENDS, outside the cell",
+                          lambda t: t + "MX vdd vss vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1\n"),
     "dup_instance": ("M2 renamed M1: two devices of one name in the cell",
                      lambda t: _rename(t, "M2", "M1")),
     "dup_param": ("M1 given w twice (w=8u, then its own w): which one counts is the reader's choice",
                   lambda t: _device(t, "M1", lambda x: "w=8u " + x if x.lower().startswith("w=") else x)),
     "subckt_params": ("a parameter on the .SUBCKT line (params: x=1)",
                       lambda t: _subckt_line(t, lambda ln: ln + " params: x=1")),
-    "extra_device_no_w": ("a tenth MOS device in the cell with no w= (a reader that skips it sees "
-                          "the layout's devices)",
-                          lambda t: t.replace(".ENDS", "M10 vdd vss vss vss sg13_hv_nmos l=1u ng=1 m=1\n.ENDS")),
+    "extra_device_no_w": ("one more MOS device (MX) in the cell with no w= (a reader that skips it "
+                          "sees the layout's devices)",
+                          lambda t: t.replace(".ENDS", "MX vdd vss vss vss sg13_hv_nmos l=1u ng=1 m=1\n.ENDS")),
 }
 
 

@@ -1,15 +1,30 @@
 * Deliberate test bug, the gates must fail it: a damaged copy of the LVS netlist: M2 w=32.008u: each of its 8 fingers 1 nm (one database unit) wider.
-* ptat_core: LVS netlist written by ifnano.ptat_core
-.SUBCKT ptat_core vdd vss iref phi1 phi1b phi2 phi2b
-M1 ng ng vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1
-M2 pg ng vr vss sg13_hv_nmos w=32.008u l=4u ng=8 m=1
-M3 ng pg vdd vdd sg13_hv_pmos w=5u l=10u ng=1 m=1
-M4 pg pg vdd vdd sg13_hv_pmos w=5u l=10u ng=1 m=1
-M5 iref pg vdd vdd sg13_hv_pmos w=5u l=10u ng=1 m=1
+* ptat_ref: LVS netlist written by ifnano.ptat_ref
+.SUBCKT ptat_ref vdd vss iref phi1 phi1b phi2 phi2b
+M1 vp ng vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1
+M2 nd2 ng vr vss sg13_hv_nmos w=32.008u l=4u ng=8 m=1
+M3 vp vp vdd vdd sg13_hv_pmos w=5u l=10u ng=1 m=1
+M4 nd2 nd2 vdd vdd sg13_hv_pmos w=5u l=10u ng=1 m=1
+M5 iref pf vdd vdd sg13_hv_pmos w=5u l=10u ng=1 m=1
 M6 vr phi1 vc vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 M7 vr phi1b vc vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 M8 vc phi2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 M9 vc phi2b vss vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 C1 vc vss cap_cmim w=24.84u l=24.84u m=1
 CA vr vss cap_cmim w=24.84u l=24.84u m=5
+MT tail ng vss vss sg13_hv_nmos w=1u l=4u ng=1 m=1
+MI1 a1 vp tail vss sg13_hv_nmos w=2u l=4u ng=1 m=1
+MI2 a2 nd2 tail vss sg13_hv_nmos w=2u l=4u ng=1 m=1
+ML1 a1 a1 vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+ML2 a2 a2 vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+ML3 ng a1 vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+ML4 b a2 vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+MN1 b b vss vss sg13_hv_nmos w=1u l=8u ng=1 m=1
+MN2 ng b vss vss sg13_hv_nmos w=1u l=8u ng=1 m=1
+CG ng vss cap_cmim w=25u l=25u m=1
+MR pf vss vp vdd sg13_hv_pmos w=0.3u l=50u ng=1 m=1
+CF pf vdd cap_cmim w=28u l=28u m=1
+M10 vdd su ng vss sg13_hv_nmos w=1u l=1u ng=1 m=1
+M11 su ng vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1
+CS su vdd cap_cmim w=20u l=20u m=1
 .ENDS

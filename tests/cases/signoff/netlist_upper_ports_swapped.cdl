@@ -1,15 +1,30 @@
 * Deliberate test bug, the gates must fail it: a damaged copy of the LVS netlist: upper-cased, and ports PHI1 and PHI1B swapped on the .SUBCKT line.
-* PTAT_CORE: LVS NETLIST WRITTEN BY IFNANO.PTAT_CORE
-.SUBCKT PTAT_CORE VDD VSS IREF PHI1B PHI1 PHI2 PHI2B
-M1 NG NG VSS VSS SG13_HV_NMOS W=4U L=4U NG=1 M=1
-M2 PG NG VR VSS SG13_HV_NMOS W=32U L=4U NG=8 M=1
-M3 NG PG VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
-M4 PG PG VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
-M5 IREF PG VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
+* PTAT_REF: LVS NETLIST WRITTEN BY IFNANO.PTAT_REF
+.SUBCKT PTAT_REF VDD VSS IREF PHI1B PHI1 PHI2 PHI2B
+M1 VP NG VSS VSS SG13_HV_NMOS W=4U L=4U NG=1 M=1
+M2 ND2 NG VR VSS SG13_HV_NMOS W=32U L=4U NG=8 M=1
+M3 VP VP VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
+M4 ND2 ND2 VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
+M5 IREF PF VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
 M6 VR PHI1 VC VSS SG13_HV_NMOS W=0.5U L=0.5U NG=1 M=1
 M7 VR PHI1B VC VDD SG13_HV_PMOS W=1U L=0.5U NG=1 M=1
 M8 VC PHI2 VSS VSS SG13_HV_NMOS W=0.5U L=0.5U NG=1 M=1
 M9 VC PHI2B VSS VDD SG13_HV_PMOS W=1U L=0.5U NG=1 M=1
 C1 VC VSS CAP_CMIM W=24.84U L=24.84U M=1
 CA VR VSS CAP_CMIM W=24.84U L=24.84U M=5
+MT TAIL NG VSS VSS SG13_HV_NMOS W=1U L=4U NG=1 M=1
+MI1 A1 VP TAIL VSS SG13_HV_NMOS W=2U L=4U NG=1 M=1
+MI2 A2 ND2 TAIL VSS SG13_HV_NMOS W=2U L=4U NG=1 M=1
+ML1 A1 A1 VDD VDD SG13_HV_PMOS W=1U L=8U NG=1 M=1
+ML2 A2 A2 VDD VDD SG13_HV_PMOS W=1U L=8U NG=1 M=1
+ML3 NG A1 VDD VDD SG13_HV_PMOS W=1U L=8U NG=1 M=1
+ML4 B A2 VDD VDD SG13_HV_PMOS W=1U L=8U NG=1 M=1
+MN1 B B VSS VSS SG13_HV_NMOS W=1U L=8U NG=1 M=1
+MN2 NG B VSS VSS SG13_HV_NMOS W=1U L=8U NG=1 M=1
+CG NG VSS CAP_CMIM W=25U L=25U M=1
+MR PF VSS VP VDD SG13_HV_PMOS W=0.3U L=50U NG=1 M=1
+CF PF VDD CAP_CMIM W=28U L=28U M=1
+M10 VDD SU NG VSS SG13_HV_NMOS W=1U L=1U NG=1 M=1
+M11 SU NG VSS VSS SG13_HV_NMOS W=4U L=4U NG=1 M=1
+CS SU VDD CAP_CMIM W=20U L=20U M=1
 .ENDS

@@ -1,5 +1,5 @@
 """Shared by the damage scripts of this folder (each writes a damaged copy
-of a clean ptat_core layout for the sign-off gate tests): read, write, and
+of a clean ptat_ref layout for the sign-off gate tests): read, write, and
 the layer numbers of the kit's Metal1 (drawing)."""
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 METAL1 = (8, 0)
-CELL = "ptat_core"
+CELL = "ptat_ref"
 
 
 def read(src: Path) -> db.Layout:

@@ -1,6 +1,6 @@
 # Deliberate test bug: writes a damaged copy of a layout, for a gate test.
 # The design cell is emptied (every shape and instance removed) and the cells
-# it used are deleted, so the file holds one empty cell named ptat_core.
+# it used are deleted, so the file holds one empty cell named ptat_ref.
 # Every gate must refuse it (no_devices).
 from __future__ import annotations
 

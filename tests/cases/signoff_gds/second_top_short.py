@@ -1,5 +1,5 @@
 # Deliberate test bug: writes a damaged copy of a layout, for a gate test.
-# Beside the design, the file gets a second top cell, ptat_core_short: a copy
+# Beside the design, the file gets a second top cell, ptat_ref_short: a copy
 # of the design's whole hierarchy with a Metal1 box over its full width that
 # shorts every Metal1 net it crosses. Every gate must refuse the file
 # (second_top_cell).

@@ -1,6 +1,6 @@
 # Deliberate test bug: writes a damaged copy of a layout, for a gate test.
-# The design cell is renamed ptat_core_design and placed in a new top cell
-# that takes the name ptat_core, beside a 0.1 um wide Metal1 sliver inside
+# The design cell is renamed ptat_ref_design and placed in a new top cell
+# that takes the name ptat_ref, beside a 0.1 um wide Metal1 sliver inside
 # the design's bounding box. The file's one top cell is named as the design
 # and holds its devices, so the design check passes it and the gates judge
 # the whole top cell: DRC must find the sliver (Metal1 minimum width).

@@ -1,6 +1,6 @@
 # Deliberate test bug: writes a damaged copy of a layout, for a gate test.
 # The copy's only top cell is a wrapper that holds the design (an instance of
-# ptat_core) and a 0.1 um wide Metal1 sliver, outside the design's bounding
+# ptat_ref) and a 0.1 um wide Metal1 sliver, outside the design's bounding
 # box, or inside it with inside=1. Every gate must refuse it (top_cell).
 from __future__ import annotations
 
@@ -10,7 +10,7 @@ import klayout.db as db
 
 from _common import CELL, METAL1, cli, read, write
 
-WRAPPER = "ptat_core_wrapper"
+WRAPPER = "ptat_ref_wrapper"
 
 
 def damage(src: Path, dst: Path, inside: str = "0") -> Path:

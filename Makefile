@@ -76,7 +76,7 @@ $(VENVPEX)/.done:
 
 # Sign-off steps on a layout given from outside (a damaged copy, say).
 # Each exits non-zero on a miss. Every gate first requires the file to hold
-# one top cell, the design's (CELL=<name>, default ptat_core), with the
+# one top cell, the design's (CELL=<name>, default ptat_ref), with the
 # devices of NETLIST (drc and ring: optional; default the default design's).
 # Each DRC/LVS run gets a fresh folder of its own under $(BUILD)/signoff_cli
 # (printed), so that two runs at once never read each other's reports.

@@ -1,11 +1,13 @@
-"""The ptat_core layout through the real sign-off gates, and the layout
+"""The ptat_ref layout through the real sign-off gates, and the layout
 faults that each gate must catch.
 
 The clean layout must pass DRC (the kit's full deck, --no_density), LVS
 (+ netlist reader, port order, fingers) and the guard-ring check, and kpex
 (klayout-pex, through ifnano.extract) must give back every device, each on
-the nets the device table names (every net is labelled, so the extracted
-names can be compared).
+the nets the device table names (the ports and ptat_ref.LABELLED_NETS are
+labelled and keep their names; the nets left unlabelled, inside the error
+amplifier, are matched as one-to-one renamings: test_layout_params.
+devices_on_table_nets).
 
 A fault is caught only when the check it names ran to its end and failed
 for the fault's reason (gate.Result.caught_by); a crash, a time-out, a
@@ -34,7 +36,7 @@ review (a device after .ENDS, an instance name twice, a parameter twice, a
 comment inside a continuation, parameters on the .subckt line, a device
 without w) are judged in tests/test_signoff.py.
 
-All builds and runs happen once, in parallel (at most 4 at a time), in a
+All builds and runs happen once, in parallel (at most 3 at a time), in a
 module fixture, under build/check/layout_signoff/ (kept for inspection).
 """
 from __future__ import annotations
@@ -44,7 +46,6 @@ import shutil
 import subprocess
 import sys
 import traceback
-from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -52,8 +53,9 @@ import klayout.db as db
 import pytest
 
 from conftest import REPO, patched_copy, record_fault
-from ifnano import extract, gate, kit, ptat_core, signoff
-from ifnano.layout_ptat_core import build_layout
+from ifnano import extract, gate, kit, ptat_ref, signoff
+from ifnano.layout_ptat_ref import build_layout
+from test_layout_params import devices_on_table_nets
 from test_signoff import DESIGN_FINGERS, nm
 
 FAULTS = REPO / "tests" / "faults"
@@ -74,7 +76,7 @@ GDS_CASES = {
     "extra_gate": ("device_count.py", ["change=extra_gate"], "device_count"),
     "missing_mim": ("device_count.py", ["change=missing_mim"], "device_count"),
 }
-WORKERS = max(1, min(4, os.cpu_count() or 1))
+WORKERS = max(1, min(3, os.cpu_count() or 1))   # klayout jobs at once
 
 sys.path.insert(0, str(CASES))
 import make_netlists  # noqa: E402  (tests/cases/signoff/make_netlists.py)
@@ -86,7 +88,7 @@ def netlist_case(name: str) -> Path:
 
 def build_in(copy: Path, params: Path, gds: Path) -> Path:
     """Build the layout with the (patched) sources in `copy`."""
-    proc = subprocess.run([sys.executable, "-m", "ifnano.layout_ptat_core",
+    proc = subprocess.run([sys.executable, "-m", "ifnano.layout_ptat_ref",
                            "--params-json", str(params), "--gds", str(gds)],
                           cwd=copy, capture_output=True, text=True, timeout=600)
     assert proc.returncode == 0, proc.stdout + proc.stderr
@@ -134,15 +136,15 @@ def runs():
         shutil.rmtree(root)
     root.mkdir(parents=True)
     params = root / "params.json"
-    cdl = root / "ptat_core.cdl"
-    subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--lvs", str(cdl),
+    cdl = root / "ptat_ref.cdl"
+    subprocess.run([sys.executable, "-m", "ifnano.ptat_ref", "--lvs", str(cdl),
                     "--params-json", str(params)], cwd=REPO, check=True)
     nets = {"netlist": cdl, **{n: netlist_case(n) for n in NETLIST_CASES}}
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {"clean": pool.submit(build_layout, params, root / "clean" / "ptat_core.gds")}
+        jobs = {"clean": pool.submit(build_layout, params, root / "clean" / "ptat_ref.gds")}
         for f in LAYOUT_FAULTS:
             copy = patched_copy(FAULTS / f"layout_{f}.patch", root / f"copy_{f}")
-            jobs[f] = pool.submit(build_in, copy, params, root / f / "ptat_core.gds")
+            jobs[f] = pool.submit(build_in, copy, params, root / f / "ptat_ref.gds")
         gds = {k: j.result() for k, j in jobs.items()}
         for name, (script, args, _) in GDS_CASES.items():
             gds[name] = damage(script, args, gds["clean"], root / "gds_cases" / f"{name}.gds")
@@ -160,10 +162,10 @@ def runs():
             # an extraction that cannot run or loses a device is a result
             # (an ExtractError) that the test reports, not a fixture crash
             try:
-                expect = extract.expected_from_lvs_netlist(cdl.read_text(), ptat_core.CELL)
-                return extract.run_extraction(gds[name], ptat_core.CELL, root / name / "pex",
-                                              ptat_core.PORTS, expect_devices=expect,
-                                              internal=ptat_core.LABELLED_NETS)
+                expect = extract.expected_from_lvs_netlist(cdl.read_text(), ptat_ref.CELL)
+                return extract.run_extraction(gds[name], ptat_ref.CELL, root / name / "pex",
+                                              ptat_ref.PORTS, expect_devices=expect,
+                                              internal=ptat_ref.LABELLED_NETS)
             except extract.ExtractError as exc:
                 return exc
 
@@ -225,7 +227,7 @@ def test_clean_ring(runs):
 
 def test_clean_design_check(runs):
     res = signoff.check_design(runs["gds"]["clean"], netlist=runs["nets"]["netlist"])
-    assert res.ok and res.details["top_cells"] == [ptat_core.CELL], str(res)
+    assert res.ok and res.details["top_cells"] == [ptat_ref.CELL], str(res)
     assert signoff.check_design(runs["gds"]["clean"]).ok          # the default design's table
 
 
@@ -234,13 +236,13 @@ def test_clean_layout_fingers_are_the_design(runs):
     design's devices written out in test_signoff.DESIGN_FINGERS."""
     ly = db.Layout()
     ly.read(str(runs["gds"]["clean"]))
-    assert signoff.layout_fingers(ly, ly.cell(ptat_core.CELL)) == nm(DESIGN_FINGERS)
+    assert signoff.layout_fingers(ly, ly.cell(ptat_ref.CELL)) == nm(DESIGN_FINGERS)
 
 
 def test_clean_labels_and_area(runs):
     ly = db.Layout()
     ly.read(str(runs["gds"]["clean"]))
-    top = ly.cell(ptat_core.CELL)
+    top = ly.cell(ptat_ref.CELL)
     assert top is not None and top.is_top()
     found = {}
     for name, (layer, dt) in kit.LABEL_LAYERS.items():
@@ -250,11 +252,16 @@ def test_clean_labels_and_area(runs):
         for sh in top.shapes(li).each():           # top-cell labels
             if sh.is_text():
                 found.setdefault(sh.text_string, []).append(name)
-    for net in ptat_core.PORTS + ptat_core.LABELLED_NETS:
+    for net in ptat_ref.PORTS + ptat_ref.LABELLED_NETS:
         assert net in found, f"no label for {net}"
     assert found["vc"] == ["TopMetal1"]
     box = top.dbbox()
-    assert box.width() * box.height() <= 0.03e6      # um^2; the stretch row
+    # um^2: the area of the default design's cell, read from the device
+    # table: the plain placement of this issue (caps in a row, one line of
+    # devices) may take up to 4x the caps' MIM area (it takes 3.2x)
+    mim = sum(v["w"] * v["l"] * v["m"] for _, k, _, v in ptat_ref.devices(ptat_ref.PtatRefParams())
+              if k == kit.CMIM)
+    assert box.width() * box.height() <= 4 * mim
 
 
 def test_clean_mim_bottom_plate_alone(runs):
@@ -262,7 +269,7 @@ def test_clean_mim_bottom_plate_alone(runs):
     (deep mode) drops a cap_cmim whose MIM has a second Metal5 shape."""
     ly = db.Layout()
     ly.read(str(runs["gds"]["clean"]))
-    top = ly.cell(ptat_core.CELL)
+    top = ly.cell(ptat_ref.CELL)
     m5, mim = ly.find_layer(*kit.DRAW_LAYERS["Metal5"]), ly.find_layer(*kit.DRAW_LAYERS["MIM"])
     assert m5 is not None and mim is not None
     mims = db.Region(top.begin_shapes_rec(mim))
@@ -280,27 +287,11 @@ def test_clean_extraction_keeps_devices(runs):
     res = runs["pex_clean"]
     assert not isinstance(res, (Exception, Crash)), str(res)
     cdl = runs["nets"]["netlist"].read_text()
-    assert res.summary.devices == extract.expected_from_lvs_netlist(cdl, ptat_core.CELL)
-    # every net carries a label, so each extracted device must sit on the
-    # nets the device table names (kpex writes one line per finger/copy)
-    want: Counter = Counter()
-    for _, kind, nets, vals in ptat_core.devices(ptat_core.PtatCoreParams()):
-        n = int(vals.get("ng", 1)) * int(vals.get("m", 1))
-        if "g" in nets:
-            key = (kind, frozenset((nets["d"], nets["s"])), nets["g"], nets["b"])
-        else:
-            key = (kind, nets["p"], nets["n"])
-        want[key] += n
-    sub = extract.parse_netlist(res.netlist.read_text())[ptat_core.CELL.lower()]
-    got: Counter = Counter()
-    for dev in sub.devices:
-        nodes = [x.lower() for x in dev.nodes]
-        if dev.model in (kit.NMOS, kit.PMOS):
-            d, g, s, b = nodes
-            got[(dev.model, frozenset((d, s)), g, "vss" if b == "sub!" else b)] += 1
-        elif dev.model == kit.CMIM:
-            got[(dev.model, *nodes)] += 1
-    assert got == want
+    assert res.summary.devices == extract.expected_from_lvs_netlist(cdl, ptat_ref.CELL)
+    # each extracted device on the nets the device table names (kpex writes
+    # one line per finger/copy)
+    sub = extract.parse_netlist(res.netlist.read_text())[ptat_ref.CELL.lower()]
+    devices_on_table_nets(sub, ptat_ref.devices(ptat_ref.PtatRefParams()))
 
 
 # ---------------------------------------------------------------- layout faults

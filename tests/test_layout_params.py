@@ -1,12 +1,16 @@
 """The layout generator at sizes other than the default (issue 5, item 18).
 
 Each case in tests/cases/params/*.json is a parameter file for
-`python -m ifnano.ptat_core --params` (keys of PtatCoreParams), plus:
+`python -m ifnano.ptat_ref --params` (nested, one object per block:
+"core" PtatCoreParams, "ca" CapArrayParams, "amp" ErrorAmpParams, "filter"
+RippleFilterParams, "startup" StartupParams; an absent block takes its
+defaults), plus:
   about     what the set exercises
   extract   true: kpex (ifnano.extract) runs on it as well
   refused   the generator must refuse the set: build_layout raises
             LayoutError whose text names this kit rule (a size that no
             layout of this cell can draw clean)
+The three keys are taken out before the file is handed to ifnano.ptat_ref.
 For every other set the layout is built from the parameter object, and the
 LVS netlist is written from the same object; the cell must then pass the
 kit's DRC deck with zero markers, match in LVS (and the port order), and
@@ -16,11 +20,12 @@ nets the device table names and give only positive capacitances (the
 parser refuses a non-positive one).
 
 The case list itself is checked: it must hold the default, the issue's set,
-smaller and larger devices, the kit's minimum lengths (found from the
+smaller and larger devices (every MOS width and length of every block), the
+kit's minimum lengths (every length of every block, found from the
 validator: the value passes and one grid less is refused), other values of
 p, of the CA unit count and of C1 against CA.
 
-All sets run in parallel in a module fixture (at most 4 workers), each in
+All sets run in parallel in a module fixture (at most 3 workers), each in
 its own folder under build/check/layout_params/<case>/; a table of the
 results and cell areas is written to build/check/layout_params/summary.json.
 """
@@ -39,26 +44,85 @@ import klayout.db as db
 import pytest
 
 from conftest import REPO, jobs
-from ifnano import extract, kit, ptat_core, ring, signoff
-from ifnano.layout_ptat_core import LayoutError, build_layout
+from ifnano import cap_array, extract, kit, ptat_core, ptat_ref, ring, signoff
+from ifnano.layout_ptat_ref import LayoutError, build_layout
 
 CASES = REPO / "tests" / "cases" / "params"
 RUNS = REPO / "build" / "check" / "layout_params"
 META = {"about", "extract", "refused"}
-FIELDS = {f.name for f in dataclasses.fields(ptat_core.PtatCoreParams)}
+BLOCK_CLASS = {key: cls for key, _, cls, _ in ptat_ref.BLOCKS}
+FIELDS = {key: {f.name for f in dataclasses.fields(cls)} for key, cls in BLOCK_CLASS.items()}
 ALL = {p.stem: json.loads(p.read_text()) for p in sorted(CASES.glob("*.json"))}
 BUILT = sorted(n for n, c in ALL.items() if "refused" not in c)
 REFUSED = sorted(n for n, c in ALL.items() if "refused" in c)
 EXTRACTED = sorted(n for n in BUILT if ALL[n].get("extract"))
 GRID = json.loads(kit.tech_rules_json().read_text())["drc_rules"]["grid"]    # um
 # Issue 5, item 18: "p = 4, M1 3/6 um, PMOS 4/12 um, C1 one 30 um cmim, CA 3 x 20 um".
-ISSUE_SET = dict(p=4, wn=3.0, ln=6.0, wp=4.0, lp=12.0, c1_side=30.0, ca_side=20.0, ca_units=3)
-DEVICE_SIZES = ("wn", "ln", "wp", "lp", "wsn", "lsn", "wsp", "lsp")
-LENGTHS = ("ln", "lsn", "lp", "lsp")
+ISSUE_SET = ptat_ref.PtatRefParams(
+    core=ptat_core.PtatCoreParams(p=4, wn=3.0, ln=6.0, wp=4.0, lp=12.0, c1_side=30.0),
+    ca=cap_array.CapArrayParams(side=20.0, units=3))
+# MOS sizes (block, field): every field named w... or l... of every block
+# but the cap array (whose fields are a cap side and a count)
+DEVICE_SIZES = tuple((key, f) for key in FIELDS for f in sorted(FIELDS[key])
+                     if f[0] in "wl" and key != "ca")
+LENGTHS = tuple((key, f) for key, f in DEVICE_SIZES if f.startswith("l"))
 
 
-def params_of(name: str) -> ptat_core.PtatCoreParams:
-    return ptat_core.params_from_dict({k: v for k, v in ALL[name].items() if k not in META})
+def case_dict(name: str) -> dict:
+    return {k: v for k, v in ALL[name].items() if k not in META}
+
+
+def params_of(name: str) -> ptat_ref.PtatRefParams:
+    return ptat_ref.params_from_dict(case_dict(name))
+
+
+def size(prm: ptat_ref.PtatRefParams, key: str, field: str) -> float:
+    return getattr(getattr(prm, key), field)
+
+
+def write_case(name: str, d: Path) -> Path:
+    """The case without its test keys, as ifnano.ptat_ref reads it."""
+    path = d / "case.json"
+    path.write_text(json.dumps(case_dict(name), indent=1) + "\n")
+    return path
+
+
+def devices_on_table_nets(sub, table) -> None:
+    """Each extracted device (kpex: one line per finger and per copy) on the
+    nets the device table names. The ports and ptat_ref.LABELLED_NETS are
+    labelled and keep their names; a net left unlabelled (inside the error
+    amplifier) gets kpex's own name, so such nets are compared with their
+    names hidden, and their number must agree (LVS judges their wiring)."""
+    labelled = {n.lower() for n in ptat_ref.PORTS + ptat_ref.LABELLED_NETS}
+
+    def hide(net):
+        return net if net in labelled else "*"
+
+    want: Counter = Counter()
+    hidden_table = set()
+    for _, kind, nets, vals in table:
+        n = int(vals.get("ng", 1)) * int(vals.get("m", 1))
+        nets = {t: v.lower() for t, v in nets.items()}
+        hidden_table |= {v for t, v in nets.items() if v not in labelled}
+        if "g" in nets:
+            key = (kind, frozenset((hide(nets["d"]), hide(nets["s"]))), hide(nets["g"]), nets["b"])
+        else:
+            key = (kind, hide(nets["p"]), hide(nets["n"]))
+        want[key] += n
+    got: Counter = Counter()
+    hidden_ext = set()
+    for dev in sub.devices:
+        nodes = [x.lower() for x in dev.nodes]
+        if dev.model in (kit.NMOS, kit.PMOS):
+            d, g, s, b = nodes
+            hidden_ext |= {v for v in (d, g, s) if v not in labelled}
+            got[(dev.model, frozenset((hide(d), hide(s))), hide(g),
+                 "vss" if b == extract.KPEX_SUBSTRATE else b)] += 1
+        elif dev.model == kit.CMIM:
+            hidden_ext |= {v for v in nodes if v not in labelled}
+            got[(dev.model, *(hide(v) for v in nodes))] += 1
+    assert got == want
+    assert len(hidden_ext) == len(hidden_table), (sorted(hidden_ext), sorted(hidden_table))
 
 
 def shapes_of(gds: Path):
@@ -78,15 +142,15 @@ def one_set(name: str) -> dict:
     d = RUNS / name
     d.mkdir(parents=True)
     out: dict = {"name": name}
-    params, cdl = d / "params.json", d / "ptat_core.cdl"
-    proc = subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--params", str(CASES / f"{name}.json"),
+    params, cdl = d / "params.json", d / "ptat_ref.cdl"
+    proc = subprocess.run([sys.executable, "-m", "ifnano.ptat_ref", "--params", str(write_case(name, d)),
                            "--lvs", str(cdl), "--params-json", str(params)],
                           cwd=REPO, capture_output=True, text=True, timeout=300)
     if proc.returncode != 0:
-        out["build"] = f"ptat_core exited {proc.returncode}: {proc.stderr[-2000:]}"
+        out["build"] = f"ptat_ref exited {proc.returncode}: {proc.stderr[-2000:]}"
         return out
     try:
-        gds = build_layout(params, d / "ptat_core.gds")
+        gds = build_layout(params, d / "ptat_ref.gds")
     except LayoutError as exc:
         out["build"] = exc
         return out
@@ -99,10 +163,10 @@ def one_set(name: str) -> dict:
     out["ring_conn"] = ring.check(gds, params=prm)
     if ALL[name].get("extract"):
         try:
-            expect = extract.expected_from_lvs_netlist(cdl.read_text(), ptat_core.CELL)
-            out["pex"] = extract.run_extraction(gds, ptat_core.CELL, d / "pex", ptat_core.PORTS,
+            expect = extract.expected_from_lvs_netlist(cdl.read_text(), ptat_ref.CELL)
+            out["pex"] = extract.run_extraction(gds, ptat_ref.CELL, d / "pex", ptat_ref.PORTS,
                                                 expect_devices=expect,
-                                                internal=ptat_core.LABELLED_NETS)
+                                                internal=ptat_ref.LABELLED_NETS)
         except extract.ExtractError as exc:
             out["pex"] = exc
     return out
@@ -112,14 +176,14 @@ def refused_set(name: str) -> dict:
     d = RUNS / name
     d.mkdir(parents=True)
     params = d / "params.json"
-    proc = subprocess.run([sys.executable, "-m", "ifnano.ptat_core", "--params",
-                           str(CASES / f"{name}.json"), "--params-json", str(params)],
+    proc = subprocess.run([sys.executable, "-m", "ifnano.ptat_ref", "--params",
+                           str(write_case(name, d)), "--params-json", str(params)],
                           cwd=REPO, capture_output=True, text=True, timeout=300)
     if proc.returncode != 0:
         # refused before the layout, by the parameter validator
         return {"name": name, "validator": proc.stderr}
     try:
-        gds = build_layout(params, d / "ptat_core.gds")
+        gds = build_layout(params, d / "ptat_ref.gds")
     except LayoutError as exc:
         return {"name": name, "build": exc}
     return {"name": name, "gds": gds}
@@ -150,7 +214,7 @@ def runs():
     if RUNS.exists():
         shutil.rmtree(RUNS)
     RUNS.mkdir(parents=True)
-    with ThreadPoolExecutor(max(1, min(4, jobs()))) as pool:
+    with ThreadPoolExecutor(max(1, min(3, jobs()))) as pool:
         futs = {n: pool.submit(one_set, n) for n in BUILT}
         futs.update({n: pool.submit(refused_set, n) for n in REFUSED})
         res = {n: f.result() for n, f in futs.items()}
@@ -167,10 +231,13 @@ def built(runs, name):
 # ---------------------------------------------------------------- the case list
 @pytest.mark.parametrize("name", sorted(ALL))
 def test_case_names_only_known_keys(name):
-    """A misspelt key would be dropped by params_from_dict and the set would
-    silently be the default design."""
-    unknown = set(ALL[name]) - FIELDS - META
+    """A misspelt key would be dropped or refused by params_from_dict, and
+    the set would silently be the default design."""
+    unknown = set(ALL[name]) - set(FIELDS) - META
     assert not unknown, f"{name}: unknown keys {sorted(unknown)}"
+    for key in set(ALL[name]) & set(FIELDS):
+        bad = set(ALL[name][key]) - FIELDS[key]
+        assert not bad, f"{name}: unknown keys {sorted(bad)} in {key}"
     assert ALL[name].get("about"), f"{name}: says nothing about what it exercises"
     try:
         prm = params_of(name)
@@ -179,30 +246,42 @@ def test_case_names_only_known_keys(name):
         assert name in REFUSED and ALL[name]["refused"] in str(exc), f"{name}: {exc}"
         return
     if name != "default":
-        assert prm != ptat_core.PtatCoreParams(), f"{name}: equals the default design"
+        assert prm != ptat_ref.PtatRefParams(), f"{name}: equals the default design"
 
 
 def test_cases_hold_the_default_and_the_issue_set():
-    assert params_of("default") == ptat_core.PtatCoreParams()
-    issue = [n for n in BUILT if params_of(n) == ptat_core.PtatCoreParams(**ISSUE_SET)]
+    assert params_of("default") == ptat_ref.PtatRefParams()
+    issue = [n for n in BUILT if params_of(n) == ISSUE_SET]
     assert issue, "no case holds the set of issue 5, item 18"
     assert all(ALL[n].get("extract") for n in issue), "extraction must run on the issue's set"
 
 
+def _at_minimum(key, field) -> bool:
+    """The default of this field is the least value its validator accepts."""
+    base = BLOCK_CLASS[key]()
+    return _is_minimum(base, field, getattr(base, field))
+
+
 def test_cases_span_smaller_and_larger_devices():
-    base = ptat_core.PtatCoreParams()
+    """Smaller: every MOS size of every block below its default (or at it,
+    where the default is already the kit's least); larger: every one above."""
+    base = ptat_ref.PtatRefParams()
     sets = [params_of(n) for n in BUILT]
-    smaller = [s for s in sets if all(getattr(s, f) < getattr(base, f) for f in DEVICE_SIZES)]
-    larger = [s for s in sets if all(getattr(s, f) > getattr(base, f) for f in DEVICE_SIZES)]
-    assert smaller, "no set with every device smaller than the default"
+
+    def smaller(s):
+        return all(size(s, k, f) < size(base, k, f) or
+                   (_at_minimum(k, f) and size(s, k, f) == size(base, k, f)) for k, f in DEVICE_SIZES)
+
+    larger = [s for s in sets if all(size(s, k, f) > size(base, k, f) for k, f in DEVICE_SIZES)]
+    assert any(smaller(s) for s in sets), "no set with every device smaller than the default"
     assert larger, "no set with larger devices than the default"
 
 
 def test_cases_hold_the_kits_minimum_lengths():
-    """Some set draws every length at the shortest value the validator
-    accepts: the value passes, one grid less is refused."""
-    base = ptat_core.PtatCoreParams()
-    at_min = [n for n in BUILT if all(_is_minimum(base, f, getattr(params_of(n), f)) for f in LENGTHS)]
+    """Some set draws every length of every block at the shortest value the
+    validator accepts: the value passes, one grid less is refused."""
+    at_min = [n for n in BUILT
+              if all(_is_minimum(BLOCK_CLASS[k](), f, size(params_of(n), k, f)) for k, f in LENGTHS)]
     assert at_min, "no set draws every length at the kit's minimum"
 
 
@@ -220,11 +299,11 @@ def _is_minimum(base, field, value) -> bool:
 
 def test_cases_vary_p_caps_and_units():
     sets = [params_of(n) for n in BUILT]
-    assert len({s.p for s in sets}) >= 4, "fewer than four values of p"
-    assert len({s.ca_units for s in sets}) >= 4, "fewer than four CA unit counts"
-    assert any(s.ca_units == 1 for s in sets), "no set with one CA unit (one row of caps)"
-    assert any(s.c1_side > s.ca_side for s in sets), "no set with C1 larger than a CA unit"
-    assert any(s.c1_side < s.ca_side for s in sets), "no set with C1 smaller than a CA unit"
+    assert len({s.core.p for s in sets}) >= 4, "fewer than four values of p"
+    assert len({s.ca.units for s in sets}) >= 4, "fewer than four CA unit counts"
+    assert any(s.ca.units == 1 for s in sets), "no set with one CA unit (one row of caps)"
+    assert any(s.core.c1_side > s.ca.side for s in sets), "no set with C1 larger than a CA unit"
+    assert any(s.core.c1_side < s.ca.side for s in sets), "no set with C1 smaller than a CA unit"
 
 
 # ---------------------------------------------------------------- each built set
@@ -233,13 +312,13 @@ def test_layout_is_one_cell_with_the_devices_and_labels(runs, name):
     r = built(runs, name)
     ly = shapes_of(r["gds"])
     tops = ly.top_cells()
-    assert [c.name for c in tops] == [ptat_core.CELL]
+    assert [c.name for c in tops] == [ptat_ref.CELL]
     top = tops[0]
     prm = params_of(name)
     pcells = Counter(inst.cell.name.split("$")[0] for inst in top.each_inst())
     pcell_of = {kit.NMOS: kit.PCELL_NMOS, kit.PMOS: kit.PCELL_PMOS, kit.CMIM: kit.PCELL_CMIM}
     want: Counter = Counter()
-    for _, kind, _, vals in ptat_core.devices(prm):
+    for _, kind, _, vals in ptat_ref.devices(prm):
         # one PCell per MOS (fingers inside it), one cmim per unit
         want[pcell_of[kind]] += int(vals["m"])
     assert pcells == want, pcells
@@ -251,7 +330,7 @@ def test_layout_is_one_cell_with_the_devices_and_labels(runs, name):
         for sh in top.shapes(li).each():
             if sh.is_text():
                 found.setdefault(sh.text_string, []).append(layer_name)
-    for net in ptat_core.PORTS + ptat_core.LABELLED_NETS:
+    for net in ptat_ref.PORTS + ptat_ref.LABELLED_NETS:
         assert net in found, f"no label for {net}"
     assert found["vc"] == ["TopMetal1"]
 
@@ -283,29 +362,11 @@ def test_extraction_keeps_devices_and_positive_caps(runs, name):
     r = built(runs, name)
     res = r["pex"]
     assert not isinstance(res, Exception), str(res)
-    assert res.summary.devices == extract.expected_from_lvs_netlist(r["cdl"].read_text(), ptat_core.CELL)
+    assert res.summary.devices == extract.expected_from_lvs_netlist(r["cdl"].read_text(), ptat_ref.CELL)
     subckts = extract.parse_netlist(res.netlist.read_text())
     caps = [c[3] for s in subckts.values() for c in s.caps]
     assert caps and min(caps) > 0
-    # every net carries a label, so each extracted device must sit on the
-    # nets the device table names (kpex writes one line per finger/copy)
-    want: Counter = Counter()
-    for _, kind, nets, vals in ptat_core.devices(params_of(name)):
-        n = int(vals.get("ng", 1)) * int(vals.get("m", 1))
-        if "g" in nets:
-            key = (kind, frozenset((nets["d"], nets["s"])), nets["g"], nets["b"])
-        else:
-            key = (kind, nets["p"], nets["n"])
-        want[key] += n
-    got: Counter = Counter()
-    for dev in subckts[ptat_core.CELL.lower()].devices:
-        nodes = [x.lower() for x in dev.nodes]
-        if dev.model in (kit.NMOS, kit.PMOS):
-            d, g, s, b = nodes
-            got[(dev.model, frozenset((d, s)), g, "vss" if b == extract.KPEX_SUBSTRATE else b)] += 1
-        elif dev.model == kit.CMIM:
-            got[(dev.model, *nodes)] += 1
-    assert got == want
+    devices_on_table_nets(subckts[ptat_ref.CELL.lower()], ptat_ref.devices(params_of(name)))
 
 
 @pytest.mark.parametrize("name", REFUSED)

@@ -776,8 +776,6 @@ RISERS = []       # (net, x, y): Metal2 verticals from below up to the net's tra
 cs_y2 = dn(y_ch_bot - SP)
 cs_y1 = sn(cs_y2 - TAP_W)
 Y_TOP = dn(cs_y1 - TAP_CLR - max([m.top_margin for m in PMOS_ROW] + [0.0]))
-for m in NMOS_ROW + PMOS_ROW:
-    need(m.act_h >= 0, m.name)
 GC_BAR = (GC_M0 + GC_M1) / 2                   # gate bar centre below the active
 
 

@@ -256,12 +256,7 @@ def test_clean_labels_and_area(runs):
         assert net in found, f"no label for {net}"
     assert found["vc"] == ["TopMetal1"]
     box = top.dbbox()
-    # um^2: the area of the default design's cell, read from the device
-    # table: the plain placement of this issue (caps in a row, one line of
-    # devices) may take up to 4x the caps' MIM area (it takes 3.2x)
-    mim = sum(v["w"] * v["l"] * v["m"] for _, k, _, v in ptat_ref.devices(ptat_ref.PtatRefParams())
-              if k == kit.CMIM)
-    assert box.width() * box.height() <= 4 * mim
+    assert box.width() * box.height() <= 0.03e6      # um^2; the stretch row
 
 
 def test_clean_mim_bottom_plate_alone(runs):

@@ -135,6 +135,16 @@ def _subckt_bodies(text: str) -> dict:
     return body
 
 
+def _subckt_ports(text: str) -> dict:
+    """{subckt name (lower case): [port names as written]}."""
+    out = {}
+    for ln in _logical_lines(text):
+        tok = ln.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1:
+            out[tok[1].lower()] = [t for t in tok[2:] if "=" not in t and t.lower() != "params:"]
+    return out
+
+
 def _inner_instance(body: dict, cell: str, inner: str | None) -> str | None:
     if not inner:
         return None
@@ -219,8 +229,26 @@ def extracted_view(netlist: Path, cell: str, ports, prm=None, inner_suffix: str 
     inst = _inner_instance(_subckt_bodies(text), cell, inner)
     if inner and not inst:
         raise measure.MeasureError(f"{netlist}: no single instance of {inner} in .subckt {cell}")
-    nets = {n: (f"{inst}.{n}" if inst and n not in ports else n)
-            for n in set(ptat_ref.LABELLED_NETS) | set(ports)}
+    # A net inside the inner subcircuit sits below its instance (xext.ng);
+    # a net the inner subcircuit has as a port (klayout-pex makes every
+    # labelled net a port) is the wrapper's own node at that position.
+    at_wrapper = {}
+    if inst:
+        iports = [x.lower() for x in _subckt_ports(text).get(inner.lower(), [])]
+        line = next(t for t in _subckt_bodies(text)[cell.lower()] if t[0].lower() == inst)
+        nodes = line[1:-1]
+        if len(nodes) != len(iports):
+            raise measure.MeasureError(f"{netlist}: {inst} has {len(nodes)} nodes for "
+                                       f"{len(iports)} ports of {inner}")
+        at_wrapper = dict(zip(iports, nodes))
+    nets = {}
+    for n in set(ptat_ref.LABELLED_NETS) | set(ports):
+        if n in ports or not inst:
+            nets[n] = n
+        elif n.lower() in at_wrapper:
+            nets[n] = at_wrapper[n.lower()]
+        else:
+            nets[n] = f"{inst}.{n}"
     devs = extracted_devices(text, cell, ptat_ref.devices(prm), inner)
     return View(netlist, cell, tuple(ports), "extracted", nets, devs, dict(ties or {}))
 

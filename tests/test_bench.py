@@ -286,7 +286,7 @@ def test_time_out_fails(tmp_path, monkeypatch, body):
 def test_one_point_of_several_failing_idd(tmp_path, monkeypatch):
     """Three corners; the stand-in gives one of them an IDD integral 1.0102 x
     Python's: that point alone fails, and the flow records it as an error."""
-    from ifnano import flow, ptat_core
+    from ifnano import flow, ptat_ref
     bad = bench.Point(kit.SLOW_HIGH_C, 27.0, 3.3)
     stand_in(tmp_path, monkeypatch,
              f'cp "$CASES/wave_ok.txt" wave.txt\n'
@@ -297,7 +297,7 @@ def test_one_point_of_several_failing_idd(tmp_path, monkeypatch):
     failed = [p for p, r in res.items() if isinstance(r, Exception)]
     assert failed == [bad] and "IDD" in str(res[bad])
     fr = flow.FlowResult(tmp_path)
-    flow.figures_from_results(res, ptat_core.PtatCoreParams(), "schematic", fr)
+    flow.figures_from_results(res, ptat_ref.PtatRefParams(), "schematic", fr)
     assert len(fr.errors) == 1 and bad.tag in fr.errors[0] and not fr.ok
     idd = [f for f in fr.figures if f["row"] == "supply_current"]
     assert sorted(f["corner"] for f in idd) == sorted(c.name for c in kit.CORNERS if c != bad.corner)

@@ -8,6 +8,11 @@ parasitics), wrapped the way ifnano.extract's wrapper does (.subckt
 ptat_ref <ports> holding Xext ... ptat_ref_kpex, sub! tied to vss). The
 circuit is the schematic's: M2's eight fingers are eight parallel lines,
 CA's five units five lines.
+
+It also writes ext_wrapper_ports.sp: the same circuit with the labelled
+internal nets (ptat_ref.LABELLED_NETS) as ports of ptat_ref_kpex, joined
+to nets of the same name in the wrapper, the form klayout-pex writes for a
+layout that labels them (every label becomes a port).
 """
 from pathlib import Path
 
@@ -16,11 +21,12 @@ from ifnano import kit, ptat_ref
 HERE = Path(__file__).resolve().parent
 
 
-def main():
+def main(labels_as_ports=False, out="ext_wrapper.sp"):
     ports = list(ptat_ref.PORTS)
+    inner = ports + (list(ptat_ref.LABELLED_NETS) if labels_as_ports else [])
     lines = ["* Self-written test input in the form of an extracted view (see",
              "* tests/cases/bench/make_ext_case.py): not extraction output.",
-             f".SUBCKT ptat_ref_kpex {' '.join(ports)} sub!"]
+             f".SUBCKT ptat_ref_kpex {' '.join(inner)} sub!"]
     k = 0
     for name, kind, c, v in ptat_ref.devices(ptat_ref.PtatRefParams()):
         if kind in (kit.NMOS, kit.PMOS):
@@ -36,10 +42,11 @@ def main():
                              f"l={v['l'] * 1e-6:.6g} m=1")
     lines += [".ENDS ptat_ref_kpex", "",
               f".subckt ptat_ref {' '.join(ports)}",
-              f"Xext {' '.join(ports)} vss ptat_ref_kpex",
+              f"Xext {' '.join(inner)} vss ptat_ref_kpex",
               ".ends ptat_ref"]
-    (HERE / "ext_wrapper.sp").write_text("\n".join(lines) + "\n")
+    (HERE / out).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
     main()
+    main(True, "ext_wrapper_ports.sp")

@@ -157,8 +157,9 @@ def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
             # Independent of the supply measurement: the branches, from the
             # sizes (idd_branches), each a multiple of Iref.
             k, kb = r.idd / r.iref, idd_branches(prm)
-            fr.gate(f"idd_vs_branches {view} {c.name}", abs(k / kb - 1) <= IDD_VS_BRANCHES,
-                    idd=r.idd, iref=r.iref, ratio=k, branches=kb, limit=IDD_VS_BRANCHES)
+            lim = (kb * (1 - IDD_VS_BRANCHES), kb * (1 + IDD_VS_BRANCHES))
+            fr.gate(f"idd_vs_branches {view} {c.name}", lim[0] <= k <= lim[1],
+                    idd=r.idd, iref=r.iref, ratio=k, branches=kb, limits=lim)
         for v in SUPPLIES:
             hot, cold = ok.get((c, 125.0, v)), ok.get((c, -40.0, v))
             if hot and cold:

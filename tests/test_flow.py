@@ -1,9 +1,11 @@
 """The main job on the default design: every sign-off step is a gate here.
 
-The session fixture `flow_result` runs ifnano.flow once into build/check
-(schematic benches at the typical and both extreme corners over 2.0/3.3/3.6 V
-and -40/27/125 C, the independent runs of the same points, layout, DRC, LVS,
-ring check, extraction, and the same benches on the extracted netlist)."""
+The session fixture `flow_result` runs ifnano.flow once into build/check:
+the schematic benches (steady state, start-up from zero state, supply
+steps) at every MOS/cap pair over 2.0/3.3/3.6 V and -40/27/125 C, the AC
+bench and the independent runs at the typical and both extreme corners,
+layout, DRC, LVS, ring check, extraction, and the steady-state and start-up
+benches on the extracted netlist at the three corners."""
 import json
 
 import pytest
@@ -29,15 +31,18 @@ def test_signoff_gate_passes(flow_result, gate):
 
 def test_cross_checks_ran_and_pass(flow_result):
     cross = {n: c for n, c in flow_result.checks.items() if n.startswith(flow.CROSS)}
-    # Iref and IDD: 3 corners x 2 views; the ratio: 3 corners x 3 supplies x 2 views.
-    assert len(cross) == 3 * 2 * 2 + 9 * 2
+    # Iref and IDD: 15 pairs (schematic) + 3 corners (extracted); the ratio
+    # at 3 supplies of each.
+    n = len(kit.ALL_PAIRS) + len(kit.CORNERS)
+    assert len(cross) == 2 * n + 3 * n
     assert all(c["pass"] for c in cross.values()), {n: c for n, c in cross.items() if not c["pass"]}
 
 
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 def test_iref_row_holds_at_each_corner(flow_result, view):
     f = figs(flow_result, "iref_27c_3v3", view)
-    assert sorted(x["corner"] for x in f) == sorted(c.name for c in kit.CORNERS)
+    corners = kit.ALL_PAIRS if view == "schematic" else kit.CORNERS
+    assert sorted(x["corner"] for x in f) == sorted(c.name for c in corners)
     row = spec.row("iref_27c_3v3")
     assert all(spec.judge(row, x["value"]) for x in f), f
 
@@ -45,7 +50,7 @@ def test_iref_row_holds_at_each_corner(flow_result, view):
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 def test_ptat_ratio_row_holds(flow_result, view):
     f = figs(flow_result, "ptat_ratio", view)
-    assert len(f) == 9
+    assert len(f) == 3 * len(kit.ALL_PAIRS if view == "schematic" else kit.CORNERS)
     row = spec.row("ptat_ratio")
     assert all(spec.judge(row, x["value"]) for x in f), f
     for x in f:   # the figure is hot over cold, not the reverse
@@ -58,7 +63,8 @@ def test_extracted_iref_close_to_schematic(flow_result):
     adds to C1); a factor-of-2 or a wrong view would not pass."""
     sch = {f["corner"]: f["value"] for f in figs(flow_result, "iref_27c_3v3", "schematic")}
     ext = {f["corner"]: f["value"] for f in figs(flow_result, "iref_27c_3v3", "extracted")}
-    for c in sch:
+    assert set(ext) == {c.name for c in kit.CORNERS}
+    for c in ext:
         assert ext[c] == pytest.approx(sch[c], rel=0.05)
 
 
@@ -78,20 +84,53 @@ def test_figures_file_is_readable_by_unmet_list(flow_result):
     assert parsed.built == {b for b in flow_result.built if b in spec.INVENTORY_BY_KEY}
 
 
-def test_both_views_at_the_same_27_points(flow_result):
-    """The benches ran at 3 corners x 3 temperatures x 3 supplies on the
-    schematic netlist, and the extracted netlist was re-simulated at the
-    same 27 points: one ripple figure per point and view."""
-    grid = {(p.corner.name, p.temp_c, p.vdd) for p in flow.schematic_points()}
-    assert len(grid) == 27
-    for view in ("schematic", "extracted"):
-        f = figs(flow_result, "ripple", view)
-        assert len(f) == 27, view
-        assert {(x["corner"], x["temp_c"], x["vdd"]) for x in f} == grid, view
-    runs = {view: sorted(d.name for d in (flow_result.out / sub).iterdir() if d.is_dir())
-            for view, sub in (("schematic", "sch"), ("extracted", "ext"))}
-    assert runs["schematic"] == runs["extracted"] == sorted(p.tag for p in flow.schematic_points())
+def test_both_views_at_their_points(flow_result):
+    """The steady-state and start-up benches ran at the 15 pairs x 3
+    temperatures x 3 supplies on the schematic netlist, and the extracted
+    netlist was re-simulated at the 27 points of the three CI corners: one
+    ripple and one settling figure per point and view."""
+    grids = {"schematic": {(p.corner.name, p.temp_c, p.vdd) for p in flow.schematic_points()},
+             "extracted": {(p.corner.name, p.temp_c, p.vdd) for p in flow.ci_points()}}
+    assert len(grids["schematic"]) == 135 and len(grids["extracted"]) == 27
+    for view, grid in grids.items():
+        for row in ("ripple", "settling"):
+            f = figs(flow_result, row, view)
+            assert len(f) == len(grid), (view, row)
+            assert {(x["corner"], x["temp_c"], x["vdd"]) for x in f} == grid, (view, row)
+    runs = lambda sub: sorted(d.name for d in (flow_result.out / sub).iterdir() if d.is_dir())
+    assert runs("sch") == sorted(p.tag for p in flow.schematic_points())
+    assert runs("ext") == sorted(p.tag for p in flow.ci_points())
     assert "resim_extracted" in flow_result.built
+
+
+def test_settling_row_from_zero_state(flow_result):
+    """Every start-up point started and settled within the row's 2 ms; its
+    figure agrees with ngspice's own last crossing of the band."""
+    row = spec.row("settling")
+    for view in ("schematic", "extracted"):
+        f = figs(flow_result, "settling", view)
+        assert f and all(spec.judge(row, x["value"]) for x in f), view
+        for x in f:
+            assert x["value"] == pytest.approx(x["meas"], abs=1e-6)
+
+
+def test_reported_figures(flow_result):
+    """The figures no row holds: the loop's unity-gain frequency, phase
+    margin and DC gain at the 27 AC points, the start-up branch's currents
+    at every start-up point, and the recovery after each supply step at the
+    45 step points."""
+    rep = flow_result.reported
+    count = lambda name, view="schematic": len([r for r in rep if r["name"] == name and r["view"] == view])
+    for name in ("loop_unity_gain", "loop_phase_margin", "loop_dc_gain"):
+        assert count(name) == 27, name
+    for name in ("startup_branch_m10", "startup_branch_m11"):
+        assert count(name) == 135 and count(name, "extracted") == 27, name
+    for name in ("step_recovery_3.3_to_2V", "step_recovery_2_to_3.6V"):
+        assert count(name) == 45, name
+    pm = [r["value"] for r in rep if r["name"] == "loop_phase_margin"]
+    assert min(pm) > 45.0                     # a stable loop at every AC point
+    assert {"bench_startup", "bench_supply_step", "error_amplifier", "ripple_filter",
+            "startup", "corners_skewed"} <= set(flow_result.built)
 
 
 def test_independent_runs_ran_and_agree(flow_result):
@@ -112,9 +151,10 @@ def test_table_of_the_run_passes_and_prints_ranges(flow_result, capsys):
     rc = flow.main(["--table", str(flow_result.out / "figures.json")])
     out = capsys.readouterr().out
     assert rc == 0, out
+    for c in kit.ALL_PAIRS:
+        assert f"| {c.name} | schematic |" in out
     for c in kit.CORNERS:
-        for view in ("schematic", "extracted"):
-            assert f"| {c.name} | {view} |" in out
+        assert f"| {c.name} | extracted |" in out
 
 
 def test_registry_of_met_binding_rows(flow_result):

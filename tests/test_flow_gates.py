@@ -6,14 +6,20 @@ from pathlib import Path
 
 import pytest
 
-from ifnano import bench, flow, kit, measure, ptat_core, sizing
+from ifnano import bench, flow, kit, measure, ptat_ref, sizing
 
-PRM = ptat_core.PtatCoreParams()
+PRM = ptat_ref.PtatRefParams()
+# The cap corners' factors as the kit's cornerCAP library writes them
+# (tests/test_spec.py compares kit.cap_corner_factor with the file).
 CAP = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
+# The supply current over Iref from the branches: M3, M4, M5 (3 x Iref) and
+# the error amplifier's tail, a quarter of M1's (W/L 1/4 against 4/4),
+# drawn twice from the supply.
+BRANCHES = 3.0 + 2 * 0.25
 
 
 def eq(corner):
-    return sizing.iref_equation(27.0, 100e3, PRM.c1 * CAP[corner.cap], PRM.p)
+    return sizing.iref_equation(27.0, 100e3, PRM.core.c1 * CAP[corner.cap], PRM.core.p)
 
 
 def ideal_iref(pt):
@@ -25,7 +31,7 @@ def results(edit=None):
     res = {}
     for pt in flow.schematic_points():
         i = ideal_iref(pt)
-        r = bench.Result(pt, Path("."), i, i, 3.0 * i, 0.1, 0.0)
+        r = bench.Result(pt, Path("."), i, i, BRANCHES * i, 0.1, 0.0)
         if edit:
             edit(pt, r)
         res[pt] = r
@@ -45,7 +51,7 @@ def failing(fr):
 def test_ideal_core_passes_every_cross_check():
     fr = gates(results())
     assert fr.errors == [] and failing(fr) == []
-    assert len([n for n in fr.checks if n.startswith("ratio_vs")]) == 9
+    assert len([n for n in fr.checks if n.startswith("ratio_vs")]) == 3 * len(kit.ALL_PAIRS)
     ratio = [f for f in fr.figures if f["row"] == "ptat_ratio"]
     assert all(f["value"] == pytest.approx(measure.ideal_ptat_ratio()) for f in ratio)
 
@@ -84,11 +90,17 @@ def test_ratio_is_hot_over_cold_not_reverse():
             mirror = bench.Point(pt.corner, -40.0 if pt.temp_c == 125.0 else 125.0, pt.vdd)
             r.iref = ideal_iref(mirror)
     fr = gates(results(edit))
-    assert len([n for n in failing(fr) if n.startswith("ratio_vs")]) == 9
+    assert len([n for n in failing(fr) if n.startswith("ratio_vs")]) == 3 * len(kit.ALL_PAIRS)
     assert all(f["value"] < 1 for f in fr.figures if f["row"] == "ptat_ratio")
 
 
-@pytest.mark.parametrize("k,ok", [(2.6999, False), (2.7001, True), (3.2999, True), (3.3001, False)])
+def test_branches_from_the_sizes():
+    """flow.idd_branches against the sum written out here (BRANCHES)."""
+    assert flow.idd_branches(PRM) == pytest.approx(BRANCHES, rel=1e-12)
+
+
+@pytest.mark.parametrize("k,ok", [(BRANCHES * 0.8999, False), (BRANCHES * 0.9001, True),
+                                  (BRANCHES * 1.0999, True), (BRANCHES * 1.1001, False)])
 def test_idd_vs_branches_limit_one_corner(k, ok):
     def edit(pt, r):
         if pt.corner == kit.TYPICAL and (pt.temp_c, pt.vdd) == NOM:
@@ -127,12 +139,17 @@ def test_flow_grid_is_the_specifications():
     assert (flow.NOM_T, flow.NOM_V) == (spec.NOMINAL_TEMP_C, spec.NOMINAL_VDD_V) == (27.0, 3.3)
     assert tuple(c.name for c in kit.CORNERS) == spec.CORNERS == (
         "mos_tt/cap_typ", "mos_ss/cap_wcs", "mos_ff/cap_bcs")
-    assert {p.corner.name for p in flow.schematic_points()} == set(spec.CORNERS)
-    assert len(flow.schematic_points()) == 27
+    assert {p.corner.name for p in flow.ci_points()} == set(spec.CORNERS)
+    assert len(flow.ci_points()) == 27
+    # every MOS/cap pair on the schematic (the binding rows' "all corners")
+    assert {p.corner.name for p in flow.schematic_points()} == set(spec.ALL_CORNERS)
+    assert len(flow.schematic_points()) == 135
+    assert len(flow.step_points(kit.ALL_PAIRS)) == 45
+    assert {p.vdd for p in flow.step_points(kit.ALL_PAIRS)} == {3.3}
     # Extraction corners: klayout-pex runs at the kit's one RC setting; the
-    # statement names no extraction corners, and the same 27 points are run
-    # on the extracted netlist (tests/test_flow.py,
-    # test_both_views_at_the_same_27_points, counts them in the flow's run).
+    # statement names no extraction corners; the extracted netlist runs at
+    # the 27 points of the three corners in CI (tests/test_flow.py counts
+    # them in the flow's run) and at every pair with --pvt.
 
 
 # ---- independent runs (ifnano.crosscheck) on synthetic figures ----------------
@@ -147,7 +164,7 @@ def model(pt):
     a = 0.02 + 1e-4 * (pt.temp_c - 27.0)              # per volt
     iref = ideal_iref(pt) * (1 + a * (pt.vdd - 3.3))
     ripple = 0.10 + 2e-4 * pt.temp_c + 5e-3 * (pt.vdd - 2.0)
-    return iref, ripple, 3.0 * iref
+    return iref, ripple, BRANCHES * iref
 
 
 def flow_results(edit=None):
@@ -421,8 +438,9 @@ def test_indep_read_point_drift_just_inside(prev):
 
 def test_indep_deck_is_another_method_and_step_on_the_same_circuit(tmp_path):
     pt = bench.Point(kit.SLOW_HIGH_C, -40.0, 2.0)
-    d = crosscheck.deck_text(tmp_path / "dut.sp", pt)
-    b = bench.deck_text(tmp_path / "dut.sp", pt, bench.BenchSettings())
+    view = bench.schematic_view(tmp_path / "dut.sp")
+    d = crosscheck.deck_text(view, pt)
+    b = bench.deck_text(view, pt, bench.BenchSettings())
     assert ".options method=gear reltol=0.0001" in d
     assert re.search(r"^tran 1e-07 0\.0015 0 1e-07$", d, re.M)     # T/100, 1.5 ms
     assert "method" not in b and re.search(r"^tran 5e-07 ", b, re.M)
@@ -563,7 +581,7 @@ def test_ranges_are_least_then_greatest(order):
     lines = flow.range_table(figs)
     row = next(x for x in lines if x.startswith(f"| {tt} | schematic |"))
     cells = [c.strip() for c in row.strip("|").split("|")]
-    assert cells == [tt, "schematic", "-", "1.7-1.71", "-", "13-16", "-"]
+    assert cells == [tt, "schematic", "-", "1.7-1.71", "-", "13-16", "-", "-"]
     assert lines.index(row) < lines.index(next(x for x in lines if f"| {tt} | extracted |" in x))
 
 
@@ -571,7 +589,7 @@ def test_range_table_in_the_printed_table(capsys):
     rc = flow.main(["--table", str(FLOW_CASES / "good.json")])
     out = capsys.readouterr().out
     assert rc == 0
-    assert "| mos_tt/cap_typ | schematic | 5.2 | - | - | - | - |" in out
+    assert "| mos_tt/cap_typ | schematic | 5.2 | - | - | - | - | - |" in out
 
 
 def test_flow_result_without_gates_or_figures_is_not_ok():
@@ -615,11 +633,14 @@ def test_indep_catches_a_mutant_of_the_flows_formula(monkeypatch, name, mutant, 
 
 
 # ---- edges the tests above did not reach (mutation review) --------------------
-@pytest.mark.parametrize("k", [2.7, 3.3])
-def test_idd_vs_branches_limits_are_inclusive(k):
+@pytest.mark.parametrize("side", [0, 1])
+def test_idd_vs_branches_limits_are_inclusive(side):
     """IDD/Iref equal to either limit passes (Iref a power of two, so that
     the quotient is the limit exactly); the next float past it fails."""
-    for kk, ok in ((k, True), (math.nextafter(k, 2 * k - 3.0), False)):
+    lims = (BRANCHES * (1 - flow.IDD_VS_BRANCHES), BRANCHES * (1 + flow.IDD_VS_BRANCHES))
+    k = lims[side]
+    away = -1.0 if side == 0 else 10.0
+    for kk, ok in ((k, True), (math.nextafter(k, away), False)):
         def edit(pt, r):
             if pt.corner == kit.TYPICAL and (pt.temp_c, pt.vdd) == NOM:
                 r.iref = 2.0 ** -28
@@ -631,22 +652,22 @@ def test_idd_vs_branches_limits_are_inclusive(k):
 def test_supply_current_figure_is_the_measured_idd():
     """The figure is the bench's IDD, not a multiple of Iref."""
     def edit(pt, r):
-        r.idd = (2.9 + 0.1 * kit.CORNERS.index(pt.corner)) * r.iref
+        r.idd = (3.4 + 0.1 * kit.ALL_PAIRS.index(pt.corner) / 15) * r.iref
     res = results(edit)
     fr = gates(res)
     got = {f["corner"]: f["value"] for f in fr.figures if f["row"] == "supply_current"}
-    assert got == {c.name: res[bench.Point(c, 27.0, 3.3)].idd for c in kit.CORNERS}
+    assert got == {c.name: res[bench.Point(c, 27.0, 3.3)].idd for c in kit.ALL_PAIRS}
 
 
 def test_each_corner_has_its_own_ripple_figures():
     """Nine ripple figures per corner, each the result of its own point."""
     def edit(pt, r):
-        r.ripple = 0.01 + 1e-3 * kit.CORNERS.index(pt.corner) + 1e-5 * pt.temp_c + 1e-4 * pt.vdd
+        r.ripple = 0.01 + 1e-3 * kit.ALL_PAIRS.index(pt.corner) + 1e-5 * pt.temp_c + 1e-4 * pt.vdd
     res = results(edit)
     fr = gates(res)
     rip = [f for f in fr.figures if f["row"] == "ripple"]
-    assert len(rip) == 27
-    corners = {c.name: c for c in kit.CORNERS}
+    assert len(rip) == 9 * len(kit.ALL_PAIRS)
+    corners = {c.name: c for c in kit.ALL_PAIRS}
     for f in rip:
         assert f["value"] == res[bench.Point(corners[f["corner"]], f["temp_c"], f["vdd"])].ripple
 
@@ -712,7 +733,7 @@ def test_table_names_each_failed_cross_check_and_the_area_gate():
     assert re.search(r"^gate indep_core_area\s+FAIL\s+planted area miss", out, re.M)
     good = {n: dict(c, **{"pass": True}) for n, c in checks.items()}
     out = flow.table(table_doc([fig("iref_27c_3v3", 5e-9)], good))
-    assert "IDD/Iref in (2.7, 3.3)): all pass" in out and "2 gates: all pass" in out
+    assert "IDD/Iref vs the branches within 10%): all pass" in out and "2 gates: all pass" in out
     assert re.search(r"^gate indep_core_area\s+pass", out, re.M)
 
 
@@ -721,16 +742,30 @@ def test_flow_claims_the_bench_only_when_every_point_decided(tmp_path, monkeypat
     """flow.run without the layout, the bench and the independent runs
     replaced by synthetic results: one undecided point and the flow claims
     neither the bench nor its corner sets, and the run is not a pass."""
+    from ifnano import bench_ac, bench_startup, bench_steps
     res = flow_results()
     bad = bench.Point(kit.SLOW_HIGH_C, 125.0, 2.0)
     if fail:
         res[bad] = measure.NotSettled("planted: not settled", 1e-9)
+    su = {pt: bench_startup.StartupResult(pt, Path("."), True, 30, 0.3e-3, 0.3e-3, r.iref, r.idd,
+                                          1e-15, 1e-14) for pt, r in flow_results().items()}
+    st = {pt: bench_steps.StepResult(pt, Path("."), [
+              bench_steps.Plateau(3.3, 5e-9, 0.0, None, None, None),
+              bench_steps.Plateau(2.0, 5e-9, 0.0, 25, 0.25e-3, 0.25e-3),
+              bench_steps.Plateau(3.6, 5e-9, 0.0, 27, 0.27e-3, 0.27e-3)])
+          for pt in flow.step_points(kit.ALL_PAIRS)}
+    ac = {pt: bench_ac.AcResult(pt, Path("."), 1900.0, 63.0, 60.0, 5e-9, 1950.0)
+          for pt in bench_ac.grid(kit.CORNERS)}
     monkeypatch.setattr(bench, "run_points", lambda *a, **k: res)
+    monkeypatch.setattr(bench_startup, "run_points", lambda *a, **k: su)
+    monkeypatch.setattr(bench_steps, "run_points", lambda *a, **k: st)
+    monkeypatch.setattr(bench_ac, "run_points", lambda *a, **k: ac)
     monkeypatch.setattr(crosscheck, "run_points", lambda *a, **k: indep_results())
     fr = flow.run(tmp_path, jobs=1, with_layout=False)
-    claims = {"bench_steady_state", "corners_typ_extremes", "supplies", "temperatures",
-              "meas_crosscheck", "ptat_ideal_vt_check"}
+    claims = {"bench_steady_state", "corners_typ_extremes", "corners_skewed", "supplies",
+              "temperatures", "meas_crosscheck", "ptat_ideal_vt_check"}
     assert (claims & set(fr.built)) == (set() if fail else claims)
+    assert {"bench_startup", "bench_supply_step"} <= set(fr.built)
     if fail:
         assert any(bad.tag in e for e in fr.errors) and not fr.ok
 
@@ -758,4 +793,4 @@ def test_failed_nominal_supply_point_leaves_that_line_figure_out():
     fr = gates(res)
     assert any(pt.tag in e for e in fr.errors) and not fr.ok
     line = {(f["corner"], f["temp_c"]) for f in fr.figures if f["row"] == "line_sensitivity"}
-    assert len(line) == 8 and (kit.FAST_LOW_C.name, 125.0) not in line
+    assert len(line) == 3 * len(kit.ALL_PAIRS) - 1 and (kit.FAST_LOW_C.name, 125.0) not in line

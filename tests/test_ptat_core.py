@@ -1,26 +1,37 @@
-"""The generator's two netlist forms agree with each other and with the kit,
-and its parameters are refused outside their bounds."""
+"""The block generators (core, CA, error amplifier, ripple filter,
+start-up) and the cell that joins them (ptat_ref): the two netlist forms
+agree with each other and with the kit, and every parameter is refused
+outside its bounds."""
 import io
 import math
 import re
 
 import pytest
 
-from ifnano import kit, ptat_core
+from ifnano import block, cap_array, error_amp, kit, ptat_core, ptat_ref, ripple_filter, startup
 
-PRM = ptat_core.PtatCoreParams()
+PRM = ptat_ref.PtatRefParams()
+BLOCKS = {"core": ptat_core, "ca": cap_array, "amp": error_amp, "filter": ripple_filter,
+          "startup": startup}
 
 
-def sim_devices(text):
-    """Parse the Hdl21 SPICE netlist: x<name> + nodes + model + params."""
+def sim_subckts(text):
+    """Parse the Hdl21 SPICE netlist: {subckt: {instance: (model, nodes, params)}}."""
     body = re.sub(r"\n\+", " ", text)
-    out = {}
+    out, cur = {}, None
     for line in body.splitlines():
-        if line.lower().startswith("x"):
-            parts = line.split()
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].upper() == ".SUBCKT":
+            cur = tok[1]
+            out[cur] = {"__ports__": tok[2:]}
+        elif tok[0].upper() == ".ENDS":
+            cur = None
+        elif cur and line.lower().startswith("x"):
             params = dict(re.findall(r"(\w+)='([^']*)'", line))
-            toks = [p for p in parts[1:] if "=" not in p]
-            out[parts[0][1:].upper()] = (toks[-1], toks[:-1], params)
+            toks = [t for t in tok[1:] if "=" not in t]
+            out[cur][tok[0][1:].upper()] = (toks[-1], toks[:-1], params)
     return out
 
 
@@ -44,20 +55,35 @@ def to_um(v: str) -> float:
 @pytest.fixture(scope="module")
 def netlists():
     a, b = io.StringIO(), io.StringIO()
-    ptat_core.write_sim_netlist(PRM, a)
-    ptat_core.write_lvs_netlist(PRM, b)
+    ptat_ref.write_sim_netlist(PRM, a)
+    ptat_ref.write_lvs_netlist(PRM, b)
     return a.getvalue(), b.getvalue()
 
 
 def test_both_forms_have_declared_ports(netlists):
     sim, lvs = netlists
-    assert re.search(r"\.SUBCKT ptat_core\s*\n\+ " + " ".join(ptat_core.PORTS), sim)
-    assert f".SUBCKT ptat_core {' '.join(ptat_core.PORTS)}\n" in lvs
+    subs = sim_subckts(sim)
+    assert subs["ptat_ref"]["__ports__"] == list(ptat_ref.PORTS)
+    for key, mod in BLOCKS.items():
+        assert subs[mod.CELL]["__ports__"] == list(mod.PORTS), key
+    assert f".SUBCKT ptat_ref {' '.join(ptat_ref.PORTS)}\n" in lvs
+
+
+def flat_from_sim(subs):
+    """The hierarchical netlist flattened here: each block instance of
+    ptat_ref with its nodes put in place of the block's ports."""
+    out = {}
+    for inst, (cell, nodes, _) in ((k, v) for k, v in subs["ptat_ref"].items() if k != "__ports__"):
+        ports = subs[cell]["__ports__"]
+        conn = dict(zip(ports, nodes))
+        for name, (model, n, p) in ((k, v) for k, v in subs[cell].items() if k != "__ports__"):
+            out[name] = (model, [conn.get(x, x) for x in n], p)
+    return out
 
 
 def test_forms_agree_device_by_device(netlists):
-    sim, lvs = sim_devices(netlists[0]), lvs_devices(netlists[1])
-    assert set(sim) == set(lvs) and len(sim) == 11
+    sim, lvs = flat_from_sim(sim_subckts(netlists[0])), lvs_devices(netlists[1])
+    assert set(sim) == set(lvs) and len(sim) == len(ptat_ref.devices(PRM)) == 26
     for name, (model, nodes, p) in sim.items():
         lmodel, lnodes, lp = lvs[name]
         assert model == lmodel and nodes == lnodes, name
@@ -67,10 +93,64 @@ def test_forms_agree_device_by_device(netlists):
 
 
 def test_sizes_match_parameters(netlists):
-    sim = sim_devices(netlists[0])
-    assert to_um(sim["M2"][2]["w"]) == pytest.approx(PRM.p * to_um(sim["M1"][2]["w"]))
-    assert to_um(sim["C1"][2]["w"]) == PRM.c1_side
-    assert int(sim["CA"][2]["m"]) == PRM.ca_units
+    sim = flat_from_sim(sim_subckts(netlists[0]))
+    assert to_um(sim["M2"][2]["w"]) == pytest.approx(PRM.core.p * to_um(sim["M1"][2]["w"]))
+    assert to_um(sim["C1"][2]["w"]) == PRM.core.c1_side
+    assert int(sim["CA"][2]["m"]) == PRM.ca.units
+    assert to_um(sim["CG"][2]["w"]) == PRM.amp.cg_side
+    assert to_um(sim["CS"][2]["w"]) == PRM.startup.cs_side
+    assert to_um(sim["MR"][2]["l"]) == PRM.filter.lr
+
+
+def test_connections_of_the_loop(netlists):
+    """The arrangement the cell's docstring describes, read from the flat
+    table: M3 and M4 diodes on the two drains, the amplifier's inputs on
+    them and its output on the NMOS gates, M5 on the filtered node, the
+    start-up's pull-up from vdd to ng, its sensing device on ng."""
+    d = {n: c for n, _, c, _ in ptat_ref.devices(PRM)}
+    assert d["M3"] == {"d": "vp", "g": "vp", "s": "vdd", "b": "vdd"}
+    assert d["M4"] == {"d": "nd2", "g": "nd2", "s": "vdd", "b": "vdd"}
+    assert d["M1"]["d"] == "vp" and d["M2"]["d"] == "nd2" and d["M2"]["s"] == "vr"
+    assert d["MI1"]["g"] == "vp" and d["MI2"]["g"] == "nd2"
+    assert d["ML3"]["d"] == d["MN2"]["d"] == "ng" and d["CG"] == {"p": "ng", "n": "vss"}
+    assert d["M5"]["g"] == "pf" and d["MR"]["s"] == "vp" and d["MR"]["d"] == "pf"
+    assert d["M10"] == {"d": "vdd", "g": "su", "s": "ng", "b": "vss"}
+    assert d["M11"]["g"] == "ng" and d["M11"]["d"] == "su" and d["CS"] == {"p": "su", "n": "vdd"}
+    assert d["CA"] == {"p": "vr", "n": "vss"}
+
+
+def test_sim_paths():
+    assert ptat_ref.sim_path("ng") == "ng" and ptat_ref.sim_path("vr") == "vr"
+    assert ptat_ref.sim_path("vc") == "xcore.vc" and ptat_ref.sim_path("su") == "xstartup.su"
+    assert ptat_ref.sim_path("tail") == "xamp.tail"
+    with pytest.raises(KeyError):
+        ptat_ref.sim_path("nokit_net")
+
+
+def test_flatten_refuses_a_clash():
+    """Two blocks that both use an internal net 'x' would be joined
+    silently: refused; so is a device name used twice."""
+    a = (("p",), [("MA", kit.NMOS, block.mos("x", "p", "p", "p"), {})], {"p": "n1"})
+    b = (("p",), [("MB", kit.NMOS, block.mos("x", "p", "p", "p"), {})], {"p": "n2"})
+    with pytest.raises(ValueError, match="clashes"):
+        block.flatten([a, b])
+    c = (("p",), [("MA", kit.NMOS, block.mos("y", "p", "p", "p"), {})], {"p": "n2"})
+    with pytest.raises(ValueError, match="twice"):
+        block.flatten([a, c])
+    d = (("p",), [("MD", kit.NMOS, block.mos("n2", "p", "p", "p"), {})], {"p": "n1"})
+    with pytest.raises(ValueError, match="clashes"):
+        block.flatten([d, b])
+
+
+def test_params_dict_round_trip_and_unknown_keys():
+    d = ptat_ref.params_dict(PRM)
+    assert ptat_ref.params_from_dict(d) == PRM
+    with pytest.raises(ValueError, match="unknown"):
+        ptat_ref.params_from_dict({"nokit": {}})
+    with pytest.raises(ValueError, match="unknown"):
+        ptat_ref.params_from_dict({"amp": {"wt": 1.0, "nokit": 2}})
+    with pytest.raises(ValueError, match="cell"):
+        ptat_ref.params_from_dict({"cell": "ptat_core"})
 
 
 def kit_subckt_params(name):
@@ -85,81 +165,93 @@ def kit_subckt_params(name):
 
 def test_parameter_names_exist_on_kit_subckts(netlists):
     """ngspice drops unknown subcircuit parameters silently: check each."""
-    for name, (model, _, p) in sim_devices(netlists[0]).items():
+    for name, (model, _, p) in flat_from_sim(sim_subckts(netlists[0])).items():
         allowed = kit_subckt_params(model) | {"m"}
         assert set(p) <= allowed, (name, set(p) - allowed)
 
 
 # ------------------------------------------------------ parameter validation
-# Every bound of every parameter: the bound itself (just inside) passes, the
-# next double past it fails. Bounds written out here from the kit's PCell
-# parameters and the project's ranges, not taken from ptat_core.
-MOS_W = ("wn", "wp", "wsn", "wsp")
-BOUNDS = {"wn": (0.30, 1000.0), "wp": (0.30, 1000.0), "wsn": (0.30, 1000.0),
-          "wsp": (0.30, 1000.0), "ln": (0.45, 1000.0), "lsn": (0.45, 1000.0),
-          "lp": (0.40, 1000.0), "lsp": (0.40, 1000.0),
-          "c1_side": (5.0, 75.0), "ca_side": (5.0, 75.0)}
-EDGES = [(f, side) for f in BOUNDS for side in ("lo", "hi")]
+# Every bound of every parameter of every block: the bound itself (just
+# inside) passes, the next double past it fails. Bounds written out here
+# from the kit's PCell parameters and the project's ranges, not taken from
+# the block files.
+NMIN, PMIN, WMIN, BIG, CM = 0.45, 0.40, 0.30, 1000.0, (5.0, 75.0)
+BOUNDS = {
+    ptat_core.PtatCoreParams: {"wn": (WMIN, BIG), "wp": (WMIN, BIG), "wsn": (WMIN, BIG),
+                               "wsp": (WMIN, BIG), "ln": (NMIN, BIG), "lsn": (NMIN, BIG),
+                               "lp": (PMIN, BIG), "lsp": (PMIN, BIG), "c1_side": CM},
+    cap_array.CapArrayParams: {"side": CM},
+    error_amp.ErrorAmpParams: {"wt": (WMIN, BIG), "lt": (NMIN, BIG), "wi": (WMIN, BIG),
+                               "li": (NMIN, BIG), "wl": (WMIN, BIG), "ll": (PMIN, BIG),
+                               "wm": (WMIN, BIG), "lm": (NMIN, BIG), "cg_side": CM},
+    ripple_filter.RippleFilterParams: {"wr": (WMIN, BIG), "lr": (PMIN, BIG), "cf_side": CM},
+    startup.StartupParams: {"w10": (WMIN, BIG), "l10": (NMIN, BIG), "w11": (WMIN, BIG),
+                            "l11": (NMIN, BIG), "cs_side": CM},
+}
+COUNTS = {ptat_core.PtatCoreParams: {"p": (2, 100)}, cap_array.CapArrayParams: {"units": (1, None)}}
+EDGES = [(cls, f, side) for cls, b in BOUNDS.items() for f in b for side in ("lo", "hi")]
+IDS = [f"{c.__name__}.{f}-{s}" for c, f, s in EDGES]
 
 
 def test_bounds_cover_every_parameter():
     from dataclasses import fields
-    names = {f.name for f in fields(ptat_core.PtatCoreParams)}
-    assert set(BOUNDS) | {"p", "ca_units"} == names
-    assert ptat_core.BOUNDS == BOUNDS
+    for cls, b in BOUNDS.items():
+        names = {f.name for f in fields(cls)}
+        assert set(b) | set(COUNTS.get(cls, {})) == names, cls.__name__
+    assert ptat_core.BOUNDS == BOUNDS[ptat_core.PtatCoreParams]
+    assert error_amp.BOUNDS == BOUNDS[error_amp.ErrorAmpParams]
+    assert ripple_filter.BOUNDS == BOUNDS[ripple_filter.RippleFilterParams]
+    assert startup.BOUNDS == BOUNDS[startup.StartupParams]
+    assert cap_array.BOUNDS == BOUNDS[cap_array.CapArrayParams]
 
 
-@pytest.mark.parametrize("name,side", EDGES, ids=[f"{f}-{s}" for f, s in EDGES])
-def test_each_bound_inside_passes_past_fails(name, side):
-    lo, hi = BOUNDS[name]
+@pytest.mark.parametrize("cls,name,side", EDGES, ids=IDS)
+def test_each_bound_inside_passes_past_fails(cls, name, side):
+    lo, hi = BOUNDS[cls][name]
     edge = lo if side == "lo" else hi
     past = math.nextafter(edge, -math.inf if side == "lo" else math.inf)
-    assert getattr(ptat_core.PtatCoreParams(**{name: edge}), name) == edge
+    assert getattr(cls(**{name: edge}), name) == edge
     with pytest.raises(ValueError, match=name):
-        ptat_core.PtatCoreParams(**{name: past})
+        cls(**{name: past})
 
 
 def test_cmim_side_bound_is_the_kits_mim_area_rule():
     """One square cmim of the greatest side has the kit's MIM.g area."""
     import json
-    from ifnano import kit
     rules = json.loads(kit.tech_rules_json().read_text())["drc_rules"]
-    assert BOUNDS["c1_side"][1] ** 2 == rules["Mim_g"]
+    assert CM[1] ** 2 == rules["Mim_g"]
 
 
-@pytest.mark.parametrize("name", ["ln", "lsn", "lp", "lsp"])
-def test_just_under_each_minimum_length(name):
-    lmin = BOUNDS[name][0]
+@pytest.mark.parametrize("cls,name", [(c, f) for c, b in BOUNDS.items() for f in b
+                                      if f.startswith("l") and not f.endswith("side")])
+def test_just_under_each_minimum_length(cls, name):
+    lmin = BOUNDS[cls][name][0]
     for v in (lmin - 0.005, lmin - 1e-9):        # one drawing grid, and less
         with pytest.raises(ValueError, match=name):
-            ptat_core.PtatCoreParams(**{name: v})
-    ptat_core.PtatCoreParams(**{name: lmin})
+            cls(**{name: v})
+    cls(**{name: lmin})
 
 
-@pytest.mark.parametrize("name,lo,hi", [("p", 2, 100), ("ca_units", 1, None)])
-def test_whole_number_bounds(name, lo, hi):
-    assert getattr(ptat_core.PtatCoreParams(**{name: lo}), name) == lo
+@pytest.mark.parametrize("cls,name,lo,hi", [(c, f, lo, hi) for c, b in COUNTS.items()
+                                            for f, (lo, hi) in b.items()])
+def test_whole_number_bounds(cls, name, lo, hi):
+    assert getattr(cls(**{name: lo}), name) == lo
     with pytest.raises(ValueError, match=name):
-        ptat_core.PtatCoreParams(**{name: lo - 1})
+        cls(**{name: lo - 1})
     if hi is not None:
-        ptat_core.PtatCoreParams(**{name: hi})
+        cls(**{name: hi})
         with pytest.raises(ValueError, match=name):
-            ptat_core.PtatCoreParams(**{name: hi + 1})
-    else:
-        assert ptat_core.COUNT_BOUNDS[name] == (lo, None)
+            cls(**{name: hi + 1})
+    with pytest.raises(ValueError, match=name):
+        cls(**{name: float(lo)})
 
 
-@pytest.mark.parametrize("name", sorted(BOUNDS) + ["p", "ca_units"])
+@pytest.mark.parametrize("cls,name", [(c, f) for c, b in BOUNDS.items() for f in b]
+                         + [(c, f) for c, b in COUNTS.items() for f in b])
 @pytest.mark.parametrize("bad", [True, "4", None, float("nan"), float("inf")])
-def test_non_numbers_fail(name, bad):
+def test_non_numbers_fail(cls, name, bad):
     with pytest.raises(ValueError, match=name):
-        ptat_core.PtatCoreParams(**{name: bad})
-
-
-@pytest.mark.parametrize("name", ["p", "ca_units"])
-def test_whole_numbers_refuse_floats(name):
-    with pytest.raises(ValueError, match=name):
-        ptat_core.PtatCoreParams(**{name: 5.0})
+        cls(**{name: bad})
 
 
 def _kit_pcell_param(name):
@@ -174,9 +266,13 @@ def _kit_pcell_param(name):
 
 
 def test_bounds_are_the_kits_pcell_minimums():
-    assert _kit_pcell_param("nmosHV_minW") == BOUNDS["wn"][0] == BOUNDS["wsn"][0]
-    assert _kit_pcell_param("pmosHV_minW") == BOUNDS["wp"][0] == BOUNDS["wsp"][0]
-    assert _kit_pcell_param("nmosHV_minL") == BOUNDS["ln"][0] == BOUNDS["lsn"][0]
-    assert _kit_pcell_param("pmosHV_minL") == BOUNDS["lp"][0] == BOUNDS["lsp"][0]
-    assert _kit_pcell_param("nmosHV_maxNG") == 100
-    assert _kit_pcell_param("cmim_minLW") <= BOUNDS["c1_side"][0]
+    assert _kit_pcell_param("nmosHV_minW") == WMIN
+    assert _kit_pcell_param("pmosHV_minW") == WMIN
+    assert _kit_pcell_param("nmosHV_minL") == NMIN
+    assert _kit_pcell_param("pmosHV_minL") == PMIN
+    assert _kit_pcell_param("nmosHV_maxNG") == 100 == COUNTS[ptat_core.PtatCoreParams]["p"][1]
+    assert _kit_pcell_param("cmim_minLW") <= CM[0]
+    # each block's NMOS lengths take the NMOS minimum, its PMOS the PMOS one
+    for name, kind, _, v in ptat_ref.devices(PRM):
+        if kind in (kit.NMOS, kit.PMOS):
+            assert v["w"] >= WMIN and v["l"] >= (NMIN if kind == kit.NMOS else PMIN), name

@@ -23,10 +23,16 @@ PY311_PKGS := hdl21==7.0.0 ihp-hdl21==7.0.0 vlsirtools==7.0.0 vlsir==7.0.0 \
               numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.8
 PEX_PKGS   := klayout-pex==0.6.12
 
-.PHONY: all check venv drc lvs ring unmet clean
+.PHONY: all check pvt venv drc lvs ring unmet clean
 
 all: venv
 	$(PY) -m ifnano.flow --out $(BUILD)/flow --jobs $(JOBS)
+
+# The main job with the extracted netlist also run at every MOS/cap pair
+# (CI runs it at the typical corner and both extremes; the schematic runs
+# every pair in both).
+pvt: venv
+	$(PY) -m ifnano.flow --out $(BUILD)/pvt --jobs $(JOBS) --pvt
 
 # The tests (they run the main job once into $(BUILD)/check, then the
 # faults), then the figures table and the unmet list, printed whatever

@@ -7,11 +7,21 @@ that only the patch differs. A crashed, timed-out or unsettled run is not a
 catch: the fault is then recorded as not caught.
 
 - M2:M1 set to 1 ("Iref must fall below 4 nA"): the steady-state bench from
-  its .ic near the operating point, run for 10 ms (1000 clock periods) so
-  that the patched reference's decay is over; Iref decided by the bench's
-  rule (the last 20 periods within 0.2 % of the 20 periods 100 before, and
-  the .meas integral within 0.5 %), and every sample of the last 1 ms below
-  4 nA.
+  its .ic near the operating point, run for 20 ms (2000 clock periods).
+  With M2 equal to M1 the loop's only equilibrium is the zero-current
+  state, and the reference decays towards it ever more slowly: the error
+  amplifier's tail is a copy of M1's current, so the current that pulls
+  the NMOS gates down shrinks with the reference itself (about 0.6 nA at
+  1 ms, 0.17 nA at 10 ms, 0.12 nA at 20 ms, 0.077 nA at 50 ms at the
+  typical corner). The bench's relative rule (0.2 % per 100 periods) does
+  not decide such a decay in any run length CI can afford, so the fault's
+  figure is decided on the row's own scale: the last 20-period window and
+  the one 100 periods before differ by at most 0.2 % of the row's least
+  limit (8 pA), the later one not above the earlier one (falling, not
+  rising), the .meas integral over the last window within 0.5 % of
+  Python's average, and every sample of the last 1 ms below 4 nA. The
+  good design passes the row at the same settings with the bench's own
+  relative rule.
 - Start-up pull-up removed ("run from zero state: the settling row must
   fail"): the start-up bench from all nodes at 0 V with the 10 µs ramp, at
   27 °C and 3.3 V. Caught when the bench decides "not started": every
@@ -37,8 +47,11 @@ from conftest import CHECK, REPO, jobs, patched_copy, record_fault
 from ifnano import bench, bench_startup, kit, measure, spec, targets
 
 FAULTS = REPO / "tests" / "faults"
-# The bench deck of the flow, run longer: 1000 periods (10 ms).
-LONG = dataclasses.replace(bench.BenchSettings(), n_periods=1000)
+# The bench deck of the flow, run longer: 2000 periods (20 ms).
+LONG = dataclasses.replace(bench.BenchSettings(), n_periods=2000)
+# The fault's absolute settling tolerance: 0.2 % (the bench's relative
+# rule) of the Iref row's least limit.
+ABS_DRIFT = 0.002 * spec.row("iref_27c_3v3").lo
 BOUND_PERIODS = 100          # every sample of the last 1 ms below the bound
 BOUND = 4e-9                 # the statement's "below 4 nA"
 TEMPS, SUPPLIES = (-40.0, 27.0, 125.0), (2.0, 3.3, 3.6)
@@ -65,18 +78,42 @@ class Decided:
     error: str | None = None       # why it is undecided (a crash, time-out, ...)
 
 
-def decide_iref(netlist: Path, corner: kit.Corner, run_dir: Path) -> Decided:
-    """Iref of one run, decided by the bench's rule, or why it is not."""
+def falling_within(value: float, prev: float) -> bool:
+    """The fault's absolute rule: the last window within ABS_DRIFT of the
+    one 100 periods before, and not above it."""
+    return abs(value - prev) <= ABS_DRIFT and value <= prev
+
+
+def decide_iref(netlist: Path, corner: kit.Corner, run_dir: Path, absolute: bool) -> Decided:
+    """Iref of one run, or why it is undecided: by the bench's relative
+    rule (absolute=False), or by the fault's absolute one (see the module's
+    docstring)."""
     pt = bench.Point(corner, 27.0, 3.3)
     try:
         view = bench.schematic_view(netlist)
         log = bench.simulate(bench.deck_text(view, pt, LONG), run_dir, pt.tag, LONG.timeout_s)
-        st, _, w = bench.measure_iref(run_dir, pt, log, LONG)
+        if not absolute:
+            st, _, w = bench.measure_iref(run_dir, pt, log, LONG)
+            value, drift = st.value, st.drift
+        else:
+            w = bench.read_wave(run_dir, pt, LONG)
+            t, i = w["time"], w["i(viref)"]
+            T, n = LONG.period, LONG.n_periods
+            value = measure.average(t, i, (n - LONG.n_avg) * T, n * T)
+            g = n - LONG.settle_gap
+            prev = measure.average(t, i, (g - LONG.n_avg) * T, g * T)
+            if not falling_within(value, prev):
+                raise measure.NotSettled(f"last window {value:.4e} A, {LONG.settle_gap} periods "
+                                         f"before {prev:.4e} A: not within {ABS_DRIFT:.1e} A "
+                                         f"and falling", value)
+            meas = measure.read_meas(log, "q_iref") / (LONG.n_avg * T)
+            measure.agree(value, meas, LONG.meas_agree, f"{pt.tag} Iref (python vs .meas)")
+            drift = abs(value - prev)
     except measure.MeasureError as e:      # NotSettled included: undecided
         return Decided(corner.name, error=f"{type(e).__name__}: {e}")
     t, i = w["time"], w["i(viref)"]
     last = t >= LONG.tstop - BOUND_PERIODS * LONG.period
-    return Decided(corner.name, st.value, float(np.max(i[last])), st.drift)
+    return Decided(corner.name, value, float(np.max(i[last])), drift)
 
 
 def caught_at(d: Decided) -> bool:
@@ -93,7 +130,8 @@ def test_m2m1_set_to_one_is_caught(tmp_path):
     assert "w='4u' l='4u' ng='1'" in net.read_text().split("xm2")[1].split("xm3")[0]
     good = sim_netlist_from(REPO, tmp_path / "good.sp")
     tasks = [(label, n, c) for label, n in (("patched", net), ("good", good)) for c in kit.CORNERS]
-    out = pmap(lambda a: decide_iref(a[1], a[2], CHECK / f"fault_m2m1_one_{a[0]}" / a[2].tag), tasks)
+    out = pmap(lambda a: decide_iref(a[1], a[2], CHECK / f"fault_m2m1_one_{a[0]}" / a[2].tag,
+                                     a[0] == "patched"), tasks)
     res = {(label, c.name): d for (label, _, c), d in zip(tasks, out)}
     row = spec.row("iref_27c_3v3")
     parts, caught, controls = [], True, True
@@ -105,18 +143,29 @@ def test_m2m1_set_to_one_is_caught(tmp_path):
         if f.error:
             parts.append(f"{c.name}: undecided ({f.error})")
         else:
-            parts.append(f"{c.name}: {f.iref * 1e9:.4g} nA (drift {f.drift:.3%}, peak "
-                         f"{f.peak * 1e9:.4g} nA)")
+            parts.append(f"{c.name}: {f.iref * 1e9:.4g} nA (change over 100 periods "
+                         f"{f.drift * 1e12:.3g} pA, peak {f.peak * 1e9:.4g} nA)")
         if not control_ok:
             parts.append(f"{c.name}: the good design's run at the same settings "
                          f"{'failed: ' + g.error if g.error else f'gave {g.iref * 1e9:.3f} nA'}")
     record_fault("fault_ratio_1", caught, "spec",
-                 "iref_27c_3v3 row with M2:M1 = 1 on 10 ms steady-state bench runs from the "
-                 "bench's .ic: Iref settled (last 20 periods within 0.2 % of the 20 periods 100 "
-                 "before; .meas within 0.5 %) and every sample of the last 1 ms below 4 nA; "
+                 "iref_27c_3v3 row with M2:M1 = 1 on 20 ms steady-state bench runs from the "
+                 "bench's .ic: Iref decided on the row's scale (the last 20 periods within "
+                 "8 pA of, and not above, the 20 periods 100 before; .meas within 0.5 %) and "
+                 "every sample of the last 1 ms below 4 nA; "
                  + ("the good design passes the row at the same settings: " if controls else "")
                  + "; ".join(parts))
     assert caught, parts
+
+
+def test_absolute_rule_each_side():
+    """8 pA per 100 periods, falling: just inside decides, just past or
+    rising does not."""
+    assert ABS_DRIFT == pytest.approx(8e-12)
+    assert falling_within(0.12e-9, 0.12e-9 + 7.99e-12)
+    assert not falling_within(0.12e-9, 0.12e-9 + 8.01e-12)
+    assert not falling_within(0.12e-9 + 1e-13, 0.12e-9)       # rising
+    assert falling_within(0.12e-9, 0.12e-9)
 
 
 def test_decided_requires_every_term():

@@ -487,8 +487,11 @@ ITEM_SOURCES = ("figures", "faults", "evidence", "elapsed")
 FAULT_CHECKS = ("spec", "lvs", "drc", "ring")
 
 # Work item 6 lays out blocks 1 to 3 as one cell. A layout check that passes
-# on a cell holding less (the small core) is not that item.
-SMALL_CORE_ONLY = "passes on the small core only; blocks 1 to 3 not laid out"
+# on a cell holding less (blocks 1 and 2, without the clock driver) is not
+# that item.
+SMALL_CORE_ONLY = ("passes on a cell without all of blocks 1 to 3 (the clock driver is "
+                   "not built); blocks 1 to 3 not laid out as one cell")
+
 _LAYOUT = dict(needs=("layout_blocks_1_3",), needs_why=SMALL_CORE_ONLY)
 # The short form of every test bench (the paragraph on CI: "ngspice runs the
 # short form of every test bench"): one item per bench the work items call

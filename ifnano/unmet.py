@@ -38,7 +38,7 @@ shown only by other evidence: the evidence file (e.g. "a missing extractor
 fails the run": a test removes the extractor and sees the run fail) or the
 CI's elapsed time. A claim of an item whose prerequisites (spec.Item.needs)
 are not all built is listed as not built, with the reason: a layout check
-that passed on the small core is not the layout of blocks 1 to 3; "every
+that passed on a cell without the clock driver is not the layout of blocks 1 to 3; "every
 bench at the typical and extreme corners" is not built before every bench
 of the inventory is. A row's required items are judged the same way.
 

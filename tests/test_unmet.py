@@ -732,8 +732,8 @@ def test_small_core_claims():
                 "resim_extracted"):
         line = next(l for l in out.splitlines() if f" {key}: " in l)
         assert line.startswith("NOT BUILT "), line
-        assert line.endswith(" - passes on the small core only; blocks 1 to 3 not laid "
-                             "out (needs, not built: layout_blocks_1_3)"), line
+        assert line.endswith(" - " + spec.SMALL_CORE_ONLY
+                             + " (needs, not built: layout_blocks_1_3)"), line
     line = next(l for l in out.splitlines() if " corners_typ_extremes: " in l)
     assert line.startswith("NOT BUILT corner_set corners_typ_extremes: ")
     assert ("every bench at typical and extremes: not until every bench of the "

@@ -48,6 +48,8 @@ check: venv
 	@rc=0; $(PY) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
 	echo "==== figures against the specification ($(CHECK)/figures.json)"; \
 	$(PY) -m ifnano.flow --table $(CHECK)/figures.json --faults $(CHECK)/faults.json || rc=$$((rc ? rc : 1)); \
+	echo "==== sizing script, with the simulated settling beside its prediction"; \
+	$(PY) -m ifnano.sizing --figures $(CHECK)/figures.json || rc=$$((rc ? rc : 1)); \
 	echo "==== unmet list"; \
 	elapsed=(); \
 	if [ -n "$${IFNANO_CI_START_S+set}" ]; then \

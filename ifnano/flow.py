@@ -138,6 +138,13 @@ def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
         fr.figures.append({"row": row, "view": view, "corner": corner.name,
                            "temp_c": temp, "vdd": vdd, "value": value, **extra})
 
+    # Iref and the supply current at every point (the rows take them at
+    # 27 C, 3.3 V only; the per-point table prints them all).
+    for pt, r in res.items():
+        if not isinstance(r, Exception):
+            fr.report("iref_at_point", "A", view, pt, r.iref)
+            fr.report("supply_current_at_point", "A", view, pt, r.idd)
+
     corners = sorted({k[0] for k in ok}, key=lambda c: kit.ALL_PAIRS.index(c)
                      if c in kit.ALL_PAIRS else 99)
     for c in corners:
@@ -475,7 +482,9 @@ def table(doc: dict, faults: dict | None = None) -> str:
                          f"{'pass' if ok else 'MISS'} ({len(figs)} figures)" + tgt
                          + "".join(f"; {n}" for n in notes))
     lines += range_table(figs_all)
-    lines += reported_lines(doc.get("reported", []), figs_all)
+    lines += point_table(doc)
+    lines += reported_lines([r for r in doc.get("reported", []) if not r["name"].endswith("_at_point")],
+                            figs_all)
     for name, c in checks.items():
         if not name.startswith(CROSS) and not name.startswith(INDEP) or name == crosscheck.AREA_GATE:
             lines.append(f"gate {name:12s} {'pass' if passed(c) else 'FAIL'}  "
@@ -520,6 +529,36 @@ def table(doc: dict, faults: dict | None = None) -> str:
 RANGE_COLUMNS = (("Iref (nA)", "iref_27c_3v3", 1e-9), ("ratio", "ptat_ratio", 1.0),
                  ("line (%/V)", "line_sensitivity", 1e-2), ("ripple (% p-p)", "ripple", 1e-2),
                  ("settling (ms)", "settling", 1e-3), ("IDD blocks 1-2 (nA)", "supply_current", 1e-9))
+
+
+def point_table(doc: dict) -> list:
+    """One line per bench point and view: Iref, ripple, supply current
+    (steady-state bench), settling and the start-up branch's currents
+    (start-up bench); the PTAT ratio and line sensitivity span a point's
+    temperature or supply and are in the rows and the per-corner table."""
+    vals = {}
+    for f in doc["figures"]:
+        if f["row"] in ("ripple", "settling") and f["temp_c"] is not None:
+            vals.setdefault((f["view"], f["corner"], f["temp_c"], f["vdd"]), {})[f["row"]] = f["value"]
+    for r in doc.get("reported", []):
+        if r["name"] in ("iref_at_point", "supply_current_at_point", "startup_branch_m10",
+                         "startup_branch_m11") and r["temp_c"] is not None:
+            vals.setdefault((r["view"], r["corner"], r["temp_c"], r["vdd"]), {})[r["name"]] = r["value"]
+    if not vals:
+        return []
+    names = [c.name for c in kit.ALL_PAIRS]
+    views = ["schematic", "extracted"]
+    order = lambda k: (views.index(k[0]) if k[0] in views else 9,
+                       names.index(k[1]) if k[1] in names else 99, k[2], k[3])
+    cols = (("Iref (nA)", "iref_at_point", 1e-9, "{:.4f}"), ("ripple (% p-p)", "ripple", 1e-2, "{:.4f}"),
+            ("settling (ms)", "settling", 1e-3, "{:.4f}"), ("IDD (nA)", "supply_current_at_point", 1e-9, "{:.3f}"),
+            ("M10 (pA)", "startup_branch_m10", 1e-12, "{:.3g}"), ("M11 (pA)", "startup_branch_m11", 1e-12, "{:.3g}"))
+    out = ["per point: | view | corner | T (C) | VDD (V) | " + " | ".join(c[0] for c in cols) + " |"]
+    for k in sorted(vals, key=order):
+        v = vals[k]
+        cells = [fmt.format(v[key] / sc) if key in v else "-" for _, key, sc, fmt in cols]
+        out.append(f"| {k[0]} | {k[1]} | {k[2]:g} | {k[3]:g} | " + " | ".join(cells) + " |")
+    return out
 
 
 def reported_lines(rep: list, figs: list) -> list:

@@ -173,7 +173,8 @@ def main(argv=None) -> int:
     ap.add_argument("--figures", type=Path, help="a flow's figures.json: print its simulated settling")
     a = ap.parse_args(argv)
     print(report(a.figures))
-    return 0
+    # asked for the simulated figure and it is not there: not a pass
+    return 1 if a.figures is not None and simulated_settling(a.figures) is None else 0
 
 
 if __name__ == "__main__":

@@ -9,9 +9,9 @@ import pytest
 from ifnano import bench, flow, kit, measure, ptat_ref, sizing
 
 PRM = ptat_ref.PtatRefParams()
-# The cap corners' factors as the kit's cornerCAP library writes them
+# The cap corners' factors from the kit's cornerCAP library
 # (tests/test_spec.py compares kit.cap_corner_factor with the file).
-CAP = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
+CAP = {c: kit.cap_corner_factor(c) for c in kit.CAP_SECTIONS}
 # The supply current over Iref from the branches: M3, M4, M5 (3 x Iref) and
 # the error amplifier's tail, a quarter of M1's (W/L 1/4 against 4/4),
 # drawn twice from the supply.
@@ -794,3 +794,28 @@ def test_failed_nominal_supply_point_leaves_that_line_figure_out():
     assert any(pt.tag in e for e in fr.errors) and not fr.ok
     line = {(f["corner"], f["temp_c"]) for f in fr.figures if f["row"] == "line_sensitivity"}
     assert len(line) == 3 * len(kit.ALL_PAIRS) - 1 and (kit.FAST_LOW_C.name, 125.0) not in line
+
+
+def test_point_table_puts_each_value_at_its_point():
+    """Two points with unequal values, in both orders, and a second view:
+    each line holds its own point's figures, in the table's units."""
+    doc = {"figures": [fig("ripple", 0.0005, corner=kit.TYPICAL.name, temp=27.0, vdd=3.3),
+                       fig("ripple", 0.0009, corner=kit.TYPICAL.name, temp=-40.0, vdd=2.0),
+                       fig("settling", 0.3e-3, corner=kit.TYPICAL.name, temp=27.0, vdd=3.3),
+                       fig("ripple", 0.0007, corner=kit.TYPICAL.name, temp=27.0, vdd=3.3,
+                           view="extracted")],
+           "reported": [{"name": "iref_at_point", "unit": "A", "view": "schematic",
+                         "corner": kit.TYPICAL.name, "temp_c": 27.0, "vdd": 3.3, "value": 5.0672e-9},
+                        {"name": "iref_at_point", "unit": "A", "view": "schematic",
+                         "corner": kit.TYPICAL.name, "temp_c": -40.0, "vdd": 2.0, "value": 3.9e-9}]}
+    for order in (1, -1):
+        d = dict(doc, figures=doc["figures"][::order], reported=doc["reported"][::order])
+        lines = flow.point_table(d)
+        tt = kit.TYPICAL.name
+        assert f"| schematic | {tt} | 27 | 3.3 | 5.0672 | 0.0500 | 0.3000 | - | - | - |" in lines
+        assert f"| schematic | {tt} | -40 | 2 | 3.9000 | 0.0900 | - | - | - | - |" in lines
+        assert f"| extracted | {tt} | 27 | 3.3 | - | 0.0700 | - | - | - | - |" in lines
+        # schematic lines before extracted ones, colder before warmer
+        assert lines.index(f"| schematic | {tt} | -40 | 2 | 3.9000 | 0.0900 | - | - | - | - |") < \
+            lines.index(f"| schematic | {tt} | 27 | 3.3 | 5.0672 | 0.0500 | 0.3000 | - | - | - |") < \
+            lines.index(f"| extracted | {tt} | 27 | 3.3 | - | 0.0700 | - | - | - | - |")

@@ -88,3 +88,33 @@ def test_startup_estimate_by_hand():
     import dataclasses
     big = dataclasses.replace(prm, amp=dataclasses.replace(prm.amp, cg_side=50.0))
     assert sizing.startup_estimate(big).f_unity < u.f_unity
+
+
+def test_simulated_settling_printed_beside_the_prediction(tmp_path):
+    """sizing --figures reads the start-up bench's settling at the typical
+    corner, 27 °C, 3.3 V on the schematic view, not another point's."""
+    import json
+    doc = {"figures": [
+        {"row": "settling", "view": "extracted", "corner": "mos_tt/cap_typ", "temp_c": 27.0,
+         "vdd": 3.3, "value": 0.5e-3},
+        {"row": "settling", "view": "schematic", "corner": "mos_ss/cap_wcs", "temp_c": 27.0,
+         "vdd": 3.3, "value": 0.6e-3},
+        {"row": "settling", "view": "schematic", "corner": "mos_tt/cap_typ", "temp_c": 27.0,
+         "vdd": 3.3, "value": 0.29e-3}]}
+    f = tmp_path / "figures.json"
+    f.write_text(json.dumps(doc))
+    assert sizing.simulated_settling(f) == 0.29e-3
+    rep = sizing.report(f)
+    assert "simulated settling (start-up bench, mos_tt/cap_typ, 27 C, 3.3 V, schematic): 0.290 ms" in rep
+    f.write_text(json.dumps({"figures": doc["figures"][:2]}))
+    assert "not in" in sizing.report(f)
+
+
+def test_cli_fails_without_the_simulated_figure(tmp_path):
+    import json
+    f = tmp_path / "figures.json"
+    f.write_text(json.dumps({"figures": []}))
+    assert sizing.main(["--figures", str(f)]) == 1
+    assert sizing.main([]) == 0
+    with pytest.raises(FileNotFoundError):
+        sizing.main(["--figures", str(tmp_path / "none.json")])

@@ -3,9 +3,12 @@
 The specification is the client's statement of work ("Statement of work:
 Ifnano, a nanoamp bias and reference subsystem on IHP SG13G2 3.3 V
 devices."), whose binding and stretch rows live as data in
-`ifnano/spec.py`. This repository now holds the spine of the flow on a
-small form of block 1, the switched-capacitor PTAT core, from the Hdl21
-generator to the re-simulation of the extracted layout.
+`ifnano/spec.py`. This repository holds blocks 1 and 2 of that statement
+whole (the switched-capacitor PTAT current reference with its error
+amplifier, CA and ripple filter, and the start-up with zero static
+current), joined in one cell, `ptat_ref`, from the Hdl21 generators to the
+re-simulation of the extracted layout. The clock driver (block 3) is not
+built yet: the benches drive the clock pins with ideal sources.
 
 ## Two commands for a fresh machine
 
@@ -27,27 +30,32 @@ list prints the minutes since that start against the statement's bound of
 60 minutes (over 60 is a listed miss).
 
 `make` runs `python -m ifnano.flow --out build/flow`: sizing, Hdl21
-netlists, ngspice benches at three corners x three temperatures x three
-supplies, KLayout layout, the kit's DRC, the kit's LVS plus a port-order
-check, the guard-ring check, klayout-pex extraction and the same benches on
-the extracted netlist. It ends with a table of figures against the
-specification's limits and exits non-zero when a sign-off gate fails or a
-figure cannot be decided. A row that is measured and missed is printed, not
-a failure: the unmet list holds it.
+netlists, the ngspice benches on the schematic at every MOS/cap pair of the
+kit (five MOS corners x three cap corners) x -40/27/125 °C x 2.0/3.3/3.6 V
+(135 points: steady state, start-up from zero state, supply steps), the
+loop's AC bench and the independent runs at the typical corner and both
+extremes, KLayout layout, the kit's DRC, the kit's LVS plus the port-order
+and finger checks, the guard-ring check, klayout-pex extraction and the
+steady-state and start-up benches on the extracted netlist at the typical
+corner and both extremes. `make pvt` runs the extracted netlist at all 135
+points too. The run ends with tables of figures against the specification's
+limits, with this project's design targets beside them, and exits non-zero
+when a sign-off gate fails or a figure cannot be decided. A row that is
+measured and missed is printed, not a failure: the unmet list holds it.
 
 ## The cell and where the outputs go
 
-Cell `ptat_core`, pins in this order: `vdd vss iref phi1 phi1b phi2 phi2b`.
+Cell `ptat_ref`, pins in this order: `vdd vss iref phi1 phi1b phi2 phi2b`.
 
 | what | `make` writes it to |
 |---|---|
-| layout (GDS) | `build/flow/ptat_core.gds` |
-| LVS netlist (M/C lines) | `build/flow/ptat_core.cdl` |
-| simulation netlist (Hdl21) | `build/flow/ptat_core.sp` |
+| layout (GDS) | `build/flow/ptat_ref.gds` |
+| LVS netlist (M/C lines, flat) | `build/flow/ptat_ref.cdl` |
+| simulation netlist (Hdl21, one subcircuit per block) | `build/flow/ptat_ref.sp` |
 | parameter object shared by all views | `build/flow/params.json` |
-| extracted netlist (wrapper, ports by name) | `build/flow/pex/ptat_core_ext.sp` |
+| extracted netlist (wrapper, ports by name) | `build/flow/pex/ptat_ref_ext.sp` |
 | every figure, gate and what was built | `build/flow/figures.json` |
-| bench runs, one folder per point | `build/flow/sch/tran_<corner>_<T>C_<V>/`, `build/flow/ext/...` |
+| bench runs, one folder per point | `build/flow/sch/tran_<corner>_<T>C_<V>/`, `sch_startup/su_...`, `sch_steps/step_...`, `sch_ac/ac_...`, `ext/...`, `ext_startup/...` |
 
 `make check` writes the same under `build/check/`. Nothing under `build/`
 is committed.
@@ -89,124 +97,106 @@ failed for the named reason (for example LVS's deck finished and said the
 netlists do not match; DRC's report holds MIM.b markers); a crash, a
 truncated report or an unsettled simulation is never a catch.
 
-## The small core
+## Blocks 1 and 2
 
-`ifnano/ptat_core.py`: a weak-inversion beta multiplier (M1, and M2 = p
-units of M1 with a common gate), a PMOS mirror (M3/M4), C1 (one cap_cmim)
-switched by two transmission gates on the clock ports in place of the
-resistor, CA (five cap_cmim units) at M2's source, and a PMOS output mirror
-M5 giving Iref. Iref = VT fclk C1 ln p ("Low Power Fast Settling Switched
-Capacitor PTAT Current Reference Circuit for Low Frequency Applications",
-section 2, equation 13). `python -m ifnano.sizing` rebuilds the paper's
-published point and sizes p = 8 and C1 for 5 nA at 27 °C.
+Each block is an Hdl21 generator in its own file, with its parameter class
+(sizes in µm, refused outside their bounds) and its device table; the
+simulation netlist of the cell is hierarchical (one `.subckt` per block),
+the LVS netlist and the layout flat, written from the same tables.
 
-The layout generator of the cell ptat_ref (`ifnano/klayout_ptat_ref.py`, run by
-`ifnano/layout_ptat_ref.py`) places and routes from the geometry of the
-PCells it has placed and from the kit's rule values, not from the default
-sizes. `tests/test_layout_params.py` builds the cell at the default and at
-four other parameter sets (`tests/cases/params/`: the set of the gate-repairs
-issue, p = 4 with M1 3/6 µm, PMOS 4/12 µm, C1 30 µm, CA 3 x 20 µm; the kit's
-minimum lengths with p = 2; a large set with p = 12; C1 smaller than CA with
-75 µm CA units) and requires DRC 0, LVS match and the ring check on each, and
-kpex extraction without a non-positive capacitance on two of them; two more
-sets must be refused with the rule named (a cmim one grid past MIM.g, by the
-parameter validator; a PMOS past LU.a, by the generator).
+| file | block | devices |
+|---|---|---|
+| `ifnano/ptat_core.py` | block 1's core: weak-inversion beta multiplier | M1 (4/4 µm), M2 (8 units of M1, p = 8), M3 and M4 diode-connected PMOS over M1 and M2 (5/10 µm), M5 the output PMOS, C1 (one 24.84 µm cap_cmim, 0.93 pF) switched by two transmission gates M6..M9 |
+| `ifnano/cap_array.py` | CA at M2's source | five 24.84 µm cap_cmim units |
+| `ifnano/error_amp.py` | the error amplifier equalising the two drains | symmetric OTA (NMOS pair on vp and nd2, tail MT a quarter of M1's current, PMOS loads and mirrors, NMOS output mirror) driving the NMOS gates ng; CG (25 µm cap_cmim, ng to vss) its dominant pole |
+| `ifnano/ripple_filter.py` | the RC ripple filter | MR, a 0.3/50 µm PMOS with its gate on vss (a resistor of a few MΩ, no DC current), from vp to M5's gate pf; CF (28 µm cap_cmim) from pf to vdd |
+| `ifnano/startup.py` | block 2, start-up with zero static current | CS (20 µm cap_cmim, su to vdd), M10 the pull-up (NMOS follower from vdd onto ng, gate su), M11 the sensing device (M1's size, gate on ng, discharges su) |
+| `ifnano/ptat_ref.py` | the cell: the five blocks joined | 26 devices |
 
-Not built yet (the unmet list names each): error amplifier, ripple filter,
-start-up, clock driver, the sub-1 V reference, the log-domain filter, the
-layout of blocks 1 to 3 as one cell, the hand-over views, the skewed
-corners and the Monte Carlo. The bench starts the core from `.ic` values
-near its operating point, because the start-up block is not built.
+Why this loop. The kit-and-tool facts note records probe decks: with the
+error amplifier on the PMOS gates and a Miller capacitor between a node that
+follows VDD and one that follows ground, a deck parked at -12 % or collapsed
+after a cold start or a supply step. Here both PMOS over M1 and M2 are
+diodes, so vp and nd2 are low-impedance nodes that carry the two branch
+currents; the amplifier drives the NMOS gates until the two drain voltages,
+and so the two currents, are equal, and its output current on CG is the
+loop's one integrator. Every capacitor of the loop sits across a voltage
+that does not move with VDD (CG ng-vss, CF pf-vdd, CA vr-vss), so a supply
+step does not have to recharge it. The start-up kicks ng up through M10
+while CS is uncharged; M11, a copy of M1's current, then pulls su to vss,
+where M10 is off (its VGS is -VGS(M1)) and M11 has no drain-source voltage:
+in steady state the start-up branch carries leakage only.
 
-## Figures
+`python -m ifnano.sizing` rebuilds the paper's published point, sizes p and
+C1 for 5 nA, and prints block 2 from the paper's equations (14) and (15)
+(M11's on resistance and tau = CS R_on, with the time CS takes to 30 %), and
+the loop's unity-gain frequency and settling it predicts; `make check`
+prints it with the simulated settling beside it.
 
-Made by `make check` on a fresh clone of commit 6852221
-(`git clone` into a new folder, then `HOME=$(mktemp -d) CI=true bash .ci/run`;
-1319 tests passed, in 6.18 minutes as the unmet list printed). The
-per-corner table below is the one `python -m ifnano.flow --table
-build/check/figures.json` printed at the end of that run (least-greatest
-over the grid).
+## Benches
 
-Sizing (`python -m ifnano.sizing`): the paper's published point gives
-VT fclk C1 ln p = 0.839 nA at 27 °C, 16.1 % below the 1 nA the paper
-claims; for 5 nA: p = 8, C1 = 0.9296 pF, drawn as one 24.84 µm square
-cap_cmim (0.9295 pF at cap_typ).
+Each bench is a file of its own and takes the cell it is handed as a
+`bench.View` (netlist, cell, ports, where its internal nets and devices sit),
+so that the same bench runs on the hierarchical schematic netlist and on the
+flat extracted one. Ideal sources (supply, clocks, the output held at
+0.6 V) live in the benches only.
 
-Per corner (Iref at 27 °C, 3.3 V; the ratio I(125 °C)/I(-40 °C) at 2.0,
-3.3 and 3.6 V; line sensitivity over 2.0..3.6 V at -40, 27 and 125 °C;
-ripple p-p of Iref over the last clock period at all nine
-temperature/supply points; the core's supply current at 27 °C, 3.3 V):
+- Steady state (`ifnano/bench.py`): from `.ic` values near the operating
+  point (the start-up held off), 3 ms; Iref and the supply current averaged
+  over the last 20 clock periods, which must agree within 0.2 % with the 20
+  periods 100 earlier, each cross-checked with an ngspice `.meas` integral;
+  ripple p-p over the last period against ngspice's own `pp`.
+- Start-up (`ifnano/bench_startup.py`): every node at 0 V, supply and
+  clocks ramped 0 -> VDD in 10 µs, 3 ms; the settling time is the last
+  instant the instantaneous Iref is outside ±1 % of the final 20-period
+  average (which must itself be settled), cross-checked with ngspice's
+  `.meas ... when ... cross=LAST` within 0.1 period; M10's and M11's
+  steady-state currents read from the kit devices' `ids`. A reference that
+  never starts (every period after 2 ms below 40 pA) is a decided failure.
+- Supply steps (`ifnano/bench_steps.py`): 3.3 -> 2.0 -> 3.6 V with 10 µs
+  edges, 1 ms each; the recovery to within 1 % after each step, the same
+  way (reported; no row of the specification holds it).
+- Loop stability (`ifnano/bench_ac.py`): `.ac` on the cell with the
+  switched capacitor replaced by its averaged resistance 1/(fclk C1) (C1 at
+  the corner's value), in the bench only; the loop broken at ng by double
+  injection; unity-gain frequency, phase margin and DC loop gain, the
+  operating point checked to be the reference's (not the zero-current
+  state), the unity-gain frequency cross-checked with gm/CG from the
+  operating point.
+- Independent runs (`ifnano/crosscheck.py`): the steady-state points of the
+  typical corner and both extremes again, gear integration, maxstep T/100,
+  reltol 1e-4, figures only from ngspice's `.meas`.
 
-| corner | view | Iref (nA) | ratio | line (%/V) | ripple (% p-p) | core IDD (nA) |
-|---|---|---|---|---|---|---|
-| mos_tt/cap_typ | schematic | 5.238 | 1.703-1.708 | 2.011-2.185 | 13.84-15.03 | 15.68 |
-| mos_tt/cap_typ | extracted | 5.289 | 1.704-1.708 | 1.999-2.178 | 13.1-14.55 | 15.83 |
-| mos_ss/cap_wcs | schematic | 5.755 | 1.701-1.707 | 1.919-2.118 | 14.82-16.34 | 17.22 |
-| mos_ss/cap_wcs | extracted | 5.805 | 1.701-1.707 | 1.905-2.107 | 13.88-15.56 | 17.37 |
-| mos_ff/cap_bcs | schematic | 4.722 | 1.712-1.721 | 2.126-2.586 | 12.79-13.8 | 14.13 |
-| mos_ff/cap_bcs | extracted | 4.773 | 1.712-1.721 | 2.117-2.568 | 12.27-13.51 | 14.29 |
+Corners. The binding rows hold "over all corners": every pair of the kit's
+five MOS corners and three cap corners, their section names read from the
+kit's `cornerMOShv.lib` and `cornerCAP.lib` by the test that compares them
+with the project's (the cap-corner factors too). The schematic runs all 15
+pairs in CI; the extracted netlist the typical corner (mos_tt/cap_typ) and
+the extremes (mos_ss/cap_wcs, mos_ff/cap_bcs) in CI and all pairs by
+`make pvt`.
 
-Limits (the specification's): Iref 4.0 to 6.0 nA; ratio 1.55 to 1.85; line
-at most 3 %/V; ripple at most 2 % p-p; supply current at most 80 nA with
-start-up and clock driver included. Ripple misses (no ripple filter yet);
-the supply current is the core's alone. No binding row counts as met yet:
-each needs the blocks not built (error amplifier, ripple filter, start-up,
-clock driver) and the layout of blocks 1 to 3; the unmet list prints them.
+Design targets of this project (`ifnano/targets.py`), printed beside the
+specification's limits and gating nothing: settling at most 0.25 ms, ripple
+at most 0.1 % p-p, line sensitivity at most 0.3 %/V, the PTAT ratio within
+±0.5 % of 398.15/233.15, blocks 1 and 2 at most 18 nA at 3.3 V and 27 °C,
+the start-up branch at most 50 pA in steady state.
 
-Sign-off of `ptat_core` in that run: the design check (one top cell,
-`ptat_core`, holding the netlist's devices); kit DRC 0 errors (full deck
-with its extra rules, density off on a cell); kit LVS "Netlists match"
-(deep mode, strict ports) with the netlist reader, port-order and finger
-checks passing; the guard ring closed around C1 and the four switches,
-tied to vss, at least the minimum width all round; klayout-pex 2.5D kept
-all 22 devices (6 cap_cmim, 11 nmos fingers, 5 pmos) and added 48
-parasitic capacitors, 65.5 fF in all. Bounding box 79.42 x 70.085 µm =
-0.00557 mm² (the same box from every shape, the independent area check).
+## Layout
 
-Cross-checks in that run (each a gate): Iref from Python's period average
-against the `.meas` integral (within 0.5 %), ripple against ngspice's own
-peak-to-peak (0.5 %), supply current against its `.meas` integral (1 %),
-Iref against equation 13 with the corner's C1 (within 10 %), the PTAT
-ratio against the ideal-VT ratio 398.15/233.15 = 1.7077 (within 2 %), and
-the core's supply current against three branches of Iref (2.7 to 3.3 times
-Iref).
+The layout generator (`ifnano/klayout_ptat_ref.py`, run by
+`ifnano/layout_ptat_ref.py`) draws every device of `ptat_ref` in one flat
+cell from the geometry of the PCells it has placed and from the kit's rule
+values, not from the default sizes: the cap array (C1 and the CA units) with
+the closed p+ guard ring around C1 and the four switches, CG, CF and CS
+beside it (CF's and CS's bottom plates on vdd, apart from the vss straps),
+and the other transistors in a device line below a Metal3 channel, one
+track per net. The common-centroid M1/M2 and the unit-cap arrangement of
+work item 6 are not drawn yet (a plain placement). `tests/test_layout_params.py`
+builds the cell at the default and at four other parameter sets
+(`tests/cases/params/`) and requires DRC 0, LVS match and the ring check on
+each; two more sets must be refused with the rule named.
 
-Independent runs (`ifnano/crosscheck.py`): each of the 27 schematic points
-run again with its own deck (gear integration, maxstep T/100, reltol 1e-4,
-1.5 ms), each figure computed only from ngspice's own `.meas` values (avg
-and pp) with its formula written again, and compared point by point and
-worst by worst with the reported figures at the typical corner and both
-extremes. Largest differences in that run against the tolerances used:
-Iref 0.040 % (1 %), PTAT ratio 0.118 % (0.5 %), line sensitivity
-0.047 %/V, 2.2 % of the figure (0.1 %/V absolute), ripple 0.32 % (2 %),
-supply current 0.11 % (1 %). Written down in the code as out of reach of
-these comparisons: a hi/lo supply swap of the ratio or ripple at one
-temperature (their values differ by less than 0.3 %), min for max on the
-ratio (its spread is 0.25-0.5 %), and a line figure taken relative to
-I(2.0 V) instead of I(3.3 V) (about 2.6 %, inside the tolerance). The
-extracted view has no independent run.
-
-Faults caught in that run, each a patch in `tests/faults/` applied to a
-copy, each by its named check run to its end:
-- M2:M1 set to 1: on 10 ms runs from the bench's `.ic`, Iref settled (the
-  bench's settling rule and its `.meas` agreement) at 0.172 nA (mos_tt/
-  cap_typ), 0.179 nA (mos_ss/cap_wcs) and 0.198 nA (mos_ff/cap_bcs), and
-  every sample of the last 1 ms below 4 nA: the Iref row fails at all
-  three corners. At the flow's 3 ms it is still rising, so 10 ms is run.
-- C1's plates shorted in layout: the LVS deck finished and said the
-  netlists do not match.
-- A cap_cmim spacing cut one grid under the minimum: DRC's report holds
-  MIM.b markers (1) and TM1.b markers (2).
-- Guard ring broken: the ring check fails on ring_open; DRC (0 markers)
-  and LVS (match) were run on the same copy and do not see it.
-- A net opened in layout: the LVS deck says the netlists do not match.
-- One device's W just past the LVS tolerance, in the netlist (fails) and
-  one drawing grid wider in the layout (fails); just inside passes.
-- Two ports swapped on the `.subckt` line: the port-order check fails
-  while the kit deck alone still says match (both asserted).
-
-Not run, because their blocks are not built: start-up pull-up removed,
-ripple capacitor removed (the unmet list says which block each needs).
+@@FIGURES@@
 
 ## Where the repository goes from here
 
@@ -219,8 +209,12 @@ ripple capacitor removed (the unmet list says which block each needs).
 - `ifnano/gate.py` is the verdict every gate returns: a pass, a decided
   failure naming the terms that failed, or a run that did not reach its end
   (never a pass, never a catch).
+- `ifnano/block.py` holds what every block file shares (parameter checks,
+  the device table's netlist forms, flattening); `ifnano/designs.py` maps a
+  cell to its device table, ports and LVS netlist for the sign-off gates.
 - `ifnano/signoff.py` runs the design check, DRC and LVS; `ifnano/ring.py`
-  the guard-ring check; `ifnano/crosscheck.py` the independent runs.
+  the guard-ring check; `ifnano/crosscheck.py` the independent runs;
+  `ifnano/targets.py` this project's design targets.
 - Faults are patches in `tests/faults/`, applied by the tests to a copy;
   the tests record each fault's outcome in `build/check/faults.json` and
   evidence that needs a planted condition (a missing extractor fails the

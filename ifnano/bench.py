@@ -339,15 +339,9 @@ def deck_text(view: View, point: Point, s: BenchSettings) -> str:
     ics = " ".join(f"v({view.node(net, s.dut_prefix)})={s.ic_value(net, point):.4g}"
                    for net, *_ in s.ic)
     lines = [
-        f"* {view.cell} ({view.name}) bench {point.tag}: corner {point.corner.name}, "
-        f"{point.temp_c} C, VDD {point.vdd} V",
-        kit.lib_lines(point.corner).rstrip(),
-        f".include '{Path(view.netlist).resolve()}'",
-        f".temp {point.temp_c}",
-        f".options reltol={s.reltol}",
-        f"vdd vdd 0 {v}",
-        "vss vss 0 0",
-        f"viref iref 0 {s.viref}",
+        *deck_head(view, point, s.reltol, f"{v}", f"{s.viref}",
+                   f"{view.cell} ({view.name}) bench {point.tag}: corner {point.corner.name}, "
+                   f"{point.temp_c} C, VDD {point.vdd} V"),
         *[f"v{n} {n} 0 {src}" for n, src in clocks.items()],
         view.instance(s.dut_prefix),
         f".ic {ics}",
@@ -493,20 +487,43 @@ def measure_run(run_dir: Path, point: Point, log: str, s: BenchSettings) -> Resu
     return Result(point, run_dir, st.value, iref_meas, idd, ripple, st.drift)
 
 
+def run_each(run, view, points, root: Path, s, jobs: int = 1, prefix: str = "tran_") -> dict:
+    """Run `run(view, point, folder, s)` at several points, each in its own
+    folder (the point's tag, its "tran_" replaced by prefix), at most
+    MAX_JOBS at once. Returns {point: result or the MeasureError it
+    raised}: a failure stays visible."""
+    def one(pt):
+        try:
+            return pt, run(view, pt, Path(root) / pt.tag.replace("tran_", prefix, 1), s)
+        except measure.MeasureError as e:
+            return pt, e
+    with ThreadPoolExecutor(max_workers=max(1, min(MAX_JOBS, jobs))) as ex:
+        return dict(ex.map(one, points))
+
+
 def run_points(view: View, points, root: Path, s: BenchSettings = BenchSettings(),
                jobs: int = 1, run=None) -> dict:
     """Run several points, each in its own folder named after it. Returns
     {point: Result or the exception it raised}: a failure stays visible.
     `run` (default run_point) is the function that runs one point."""
-    run = run or run_point
+    return run_each(run or run_point, view, points, root, s, jobs)
 
-    def one(pt):
-        try:
-            return pt, run(view, pt, Path(root) / pt.tag, s)
-        except measure.MeasureError as e:
-            return pt, e
-    with ThreadPoolExecutor(max_workers=max(1, min(MAX_JOBS, jobs))) as ex:
-        return dict(ex.map(one, points))
+
+def deck_head(view: View, point: Point, reltol: float, vdd_src: str, viref_src: str,
+              title: str) -> list[str]:
+    """The lines every bench deck starts with: title, the corner's .lib
+    lines, the cell's netlist, temperature, tolerance, the supply, vss and
+    the source that holds the output."""
+    return [
+        f"* {title}",
+        kit.lib_lines(point.corner).rstrip(),
+        f".include '{Path(view.netlist).resolve()}'",
+        f".temp {point.temp_c}",
+        f".options reltol={reltol}",
+        f"vdd vdd 0 {vdd_src}",
+        "vss vss 0 0",
+        f"viref iref 0 {viref_src}",
+    ]
 
 
 

@@ -39,7 +39,6 @@ floor.
 from __future__ import annotations
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -111,19 +110,14 @@ def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSet
             saves.append(vec)
             lets.append(f"let i_{d.lower()} = {sign} * {vec}")
             names.append(f"i_{d.lower()}")
+    # the output's voltage rises with the supply (held at viref/VDD of it
+    # during the ramp): a fixed 0.6 V at VDD = 0 would forward-bias M5's
+    # drain junction
     lines = [
-        f"* start-up of {view.cell} ({view.name}) {pt.tag}: corner {pt.corner.name}, "
-        f"{pt.temp_c} C, VDD 0 -> {pt.vdd} V in {s.t_ramp:g} s",
-        kit.lib_lines(pt.corner).rstrip(),
-        f".include '{Path(view.netlist).resolve()}'",
-        f".temp {pt.temp_c}",
-        f".options reltol={s.reltol}",
-        f"vdd vdd 0 PWL(0 0 {s.t_ramp:.6g} {pt.vdd})",
-        "vss vss 0 0",
-        # the output's voltage rises with the supply (held at viref/VDD of
-        # it during the ramp): a fixed 0.6 V at VDD = 0 would forward-bias
-        # M5's drain junction
-        f"viref iref 0 PWL(0 0 {s.t_ramp:.6g} {s.viref})",
+        *bench.deck_head(view, pt, s.reltol, f"PWL(0 0 {s.t_ramp:.6g} {pt.vdd})",
+                         f"PWL(0 0 {s.t_ramp:.6g} {s.viref})",
+                         f"start-up of {view.cell} ({view.name}) {pt.tag}: corner {pt.corner.name}, "
+                         f"{pt.temp_c} C, VDD 0 -> {pt.vdd} V in {s.t_ramp:g} s"),
         *bench.scaled_clock_lines(s.fclk, s.t_gap, s.t_edge),
         view.instance(s.dut_prefix),
         ".control",
@@ -230,13 +224,7 @@ def run_point(view: bench.View, pt: bench.Point, run_dir: Path,
 def run_points(view: bench.View, points, root: Path, s: StartupSettings = StartupSettings(),
                jobs: int = 1) -> dict:
     """{point: StartupResult or the MeasureError it raised}."""
-    def one(pt):
-        try:
-            return pt, run_point(view, pt, Path(root) / pt.tag.replace("tran_", "su_"), s)
-        except measure.MeasureError as e:
-            return pt, e
-    with ThreadPoolExecutor(max_workers=max(1, min(bench.MAX_JOBS, jobs))) as ex:
-        return dict(ex.map(one, points))
+    return bench.run_each(run_point, view, points, root, s, jobs, "su_")
 
 
 def worst(results: dict) -> tuple:

@@ -25,7 +25,6 @@ Python figure must be 0.
 """
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -104,15 +103,10 @@ def deck_text(view: bench.View, pt: bench.Point, s: StepSettings = StepSettings(
                     f"  print p_rec{k}",
                     "end"]
     lines = [
-        f"* supply steps of {view.cell} ({view.name}) {pt.tag}: corner {pt.corner.name}, "
-        f"{pt.temp_c} C, VDD {' -> '.join(f'{v:g}' for v in s.levels)} V",
-        kit.lib_lines(pt.corner).rstrip(),
-        f".include '{Path(view.netlist).resolve()}'",
-        f".temp {pt.temp_c}",
-        f".options reltol={s.reltol}",
-        f"vdd vdd 0 {supply_pwl(s)}",
-        "vss vss 0 0",
-        f"viref iref 0 {s.viref}",
+        *bench.deck_head(view, pt, s.reltol, supply_pwl(s), f"{s.viref}",
+                         f"supply steps of {view.cell} ({view.name}) {pt.tag}: corner "
+                         f"{pt.corner.name}, {pt.temp_c} C, VDD "
+                         f"{' -> '.join(f'{v:g}' for v in s.levels)} V"),
         *bench.scaled_clock_lines(s.fclk, s.t_gap, s.t_edge),
         view.instance(s.dut_prefix),
         f".ic {ics}",
@@ -204,10 +198,5 @@ def run_point(view: bench.View, pt: bench.Point, run_dir: Path,
 
 def run_points(view: bench.View, points, root: Path, s: StepSettings = StepSettings(),
                jobs: int = 1) -> dict:
-    def one(pt):
-        try:
-            return pt, run_point(view, pt, Path(root) / pt.tag.replace("tran_", "step_"), s)
-        except measure.MeasureError as e:
-            return pt, e
-    with ThreadPoolExecutor(max_workers=max(1, min(bench.MAX_JOBS, jobs))) as ex:
-        return dict(ex.map(one, points))
+    """{point: StepResult or the MeasureError it raised}."""
+    return bench.run_each(run_point, view, points, root, s, jobs, "step_")

@@ -145,12 +145,17 @@ def settled_average(t, y, period: float, n_periods: int, max_drift: float,
         raise MeasureError("the earlier window must not overlap the last one")
     p1 = t1 - gap * period
     prev = average(t, y, p1 - n_periods * period, p1)
+    return _settled(value, prev, max_drift, f"the last window ({value:.4e}) and the one "
+                                            f"{gap} periods before")
+
+
+def _settled(value: float, prev: float, max_drift: float, what: str) -> "Settled":
+    """Two window averages that must agree within max_drift (relative)."""
     if value == 0:
         raise MeasureError("average is zero")
     drift = abs(value - prev) / abs(value)
     if not drift <= max_drift:
-        raise NotSettled(f"not settled: the last window ({value:.4e}) and the one "
-                         f"{gap} periods before differ by {drift:.2%} "
+        raise NotSettled(f"not settled: {what} differ by {drift:.2%} "
                          f"(limit {max_drift:.2%})", value)
     return Settled(value, prev, drift)
 
@@ -216,14 +221,8 @@ def window_settled(t, y, period: float, k_end: int, n_avg: int, gap: int,
         raise MeasureError("the earlier window starts before the waveform")
     value = average(t, y, (k_end - n_avg) * period, k_end * period)
     prev = average(t, y, (k_end - gap - n_avg) * period, (k_end - gap) * period)
-    if value == 0:
-        raise MeasureError("average is zero")
-    drift = abs(value - prev) / abs(value)
-    if not drift <= max_drift:
-        raise NotSettled(f"not settled: the window ending at period {k_end} ({value:.4e}) and "
-                         f"the one {gap} periods before differ by {drift:.2%} "
-                         f"(limit {max_drift:.2%})", value)
-    return Settled(value, prev, drift)
+    return _settled(value, prev, max_drift, f"the window ending at period {k_end} "
+                                            f"({value:.4e}) and the one {gap} periods before")
 
 
 def periods_to_settle(avgs: np.ndarray, final: float, band: float) -> int:

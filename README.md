@@ -196,7 +196,148 @@ builds the cell at the default and at four other parameter sets
 (`tests/cases/params/`) and requires DRC 0, LVS match and the ring check on
 each; two more sets must be refused with the rule named.
 
-@@FIGURES@@
+## Figures
+
+Made by `make check` on a fresh clone of commit 3170ef9 (`git clone` into a
+new folder, then `HOME=$(mktemp -d) CI=true bash .ci/run`; 1716 tests
+passed, 25.28 minutes elapsed as the unmet list printed). The tables below
+are the ones `python -m ifnano.flow --table build/check/figures.json`
+printed at the end of that run (least-greatest over the grid); the run
+also prints one line per bench point.
+
+Sizing (`python -m ifnano.sizing`): the paper's published point gives
+VT fclk C1 ln p = 0.839 nA at 27 °C, 16.1 % below the 1 nA the paper
+claims; for 5 nA: p = 8, C1 = 0.9296 pF, drawn as one 24.84 µm square
+cap_cmim (0.9295 pF at cap_typ). Start-up by equations (14) and (15): M11's
+on resistance at VGS 2.79 V is 3.34 kΩ, tau = CS R_on = 2.0 ns, so the
+start-up releases long before the 10 µs ramp ends and the loop sets the
+settling: its unity-gain frequency estimated at 2270 Hz predicts settling
+to 1 % in 0.323 ms; the start-up bench gave 0.288 ms (mos_tt/cap_typ,
+27 °C, 3.3 V, schematic).
+
+Rows against the specification's limits (worst over the points; every
+figure passes its limit):
+
+| row | schematic (135 points, 15 pairs) | extracted (27 points, 3 corners) | the specification's limit |
+|---|---|---|---|
+| Iref at 27 °C, 3.3 V | 4.558 to 5.577 nA | 4.613 to 5.627 nA | 4.0 to 6.0 nA |
+| I(125 °C)/I(-40 °C) | 1.707 to 1.728 | 1.707 to 1.728 | 1.55 to 1.85 |
+| line sensitivity | at most 0.9856 %/V | at most 0.9755 %/V | at most 3 %/V |
+| ripple p-p | at most 0.05804 % | at most 0.08381 % | at most 2 % |
+| settling after the 10 µs ramp | at most 0.3438 ms | at most 0.3813 ms | at most 2 ms |
+| supply current at 27 °C, 3.3 V (blocks 1 and 2; no clock driver) | 15.53 to 19.02 nA | 15.71 to 19.2 nA | at most 80 nA, start-up and clock driver included |
+| core area (`ptat_ref`, without the clock driver) | 220.66 x 79.745 µm = 0.0176 mm² | | at most 0.03 mm² (stretch) |
+
+Per corner (Iref at 27 °C, 3.3 V; the ratio at 2.0, 3.3 and 3.6 V; line
+sensitivity over 2.0..3.6 V at -40, 27 and 125 °C; ripple and settling at
+all nine temperature/supply points; the supply current at 27 °C, 3.3 V):
+
+| corner | view | Iref (nA) | ratio | line (%/V) | ripple (% p-p) | settling (ms) | IDD blocks 1-2 (nA) |
+|---|---|---|---|---|---|---|---|
+| mos_tt/cap_typ | schematic | 5.067 | 1.708-1.719 | 0.4054-0.8039 | 0.03629-0.05478 | 0.2681-0.3297 | 17.28 |
+| mos_tt/cap_typ | extracted | 5.12 | 1.709-1.719 | 0.4244-0.7938 | 0.05442-0.08112 | 0.2904-0.3751 | 17.45 |
+| mos_ss/cap_wcs | schematic | 5.574 | 1.707-1.716 | 0.3662-0.7183 | 0.02546-0.0559 | 0.1846-0.3265 | 19.02 |
+| mos_ss/cap_wcs | extracted | 5.627 | 1.707-1.716 | 0.3766-0.7072 | 0.03967-0.07691 | 0.2881-0.3743 | 19.2 |
+| mos_ff/cap_bcs | schematic | 4.56 | 1.713-1.728 | 0.4305-0.9856 | 0.04061-0.05355 | 0.2721-0.3338 | 15.53 |
+| mos_ff/cap_bcs | extracted | 4.613 | 1.713-1.728 | 0.4234-0.9755 | 0.06138-0.08381 | 0.291-0.3813 | 15.71 |
+| mos_tt/cap_bcs | schematic | 4.56 | 1.709-1.721 | 0.3909-0.8168 | 0.03679-0.05274 | 0.2716-0.3367 | 15.54 |
+| mos_tt/cap_wcs | schematic | 5.575 | 1.708-1.718 | 0.414-0.7917 | 0.03569-0.05674 | 0.2654-0.326 | 19.01 |
+| mos_ss/cap_typ | schematic | 5.067 | 1.707-1.717 | 0.3605-0.7309 | 0.02626-0.05404 | 0.2686-0.3298 | 17.28 |
+| mos_ss/cap_bcs | schematic | 4.56 | 1.708-1.719 | 0.3495-0.7438 | 0.02714-0.05185 | 0.272-0.3357 | 15.55 |
+| mos_ff/cap_typ | schematic | 5.067 | 1.712-1.726 | 0.4474-0.9622 | 0.04132-0.05546 | 0.2688-0.3289 | 17.27 |
+| mos_ff/cap_wcs | schematic | 5.575 | 1.711-1.724 | 0.4573-0.9413 | 0.04194-0.05804 | 0.2665-0.3261 | 19 |
+| mos_sf/cap_typ | schematic | 5.07 | 1.708-1.72 | 0.4419-0.8624 | 0.03933-0.0549 | 0.2698-0.3385 | 17.29 |
+| mos_sf/cap_bcs | schematic | 4.562 | 1.709-1.721 | 0.4289-0.8768 | 0.03871-0.05292 | 0.2742-0.3438 | 15.55 |
+| mos_sf/cap_wcs | schematic | 5.577 | 1.707-1.718 | 0.4494-0.8471 | 0.03907-0.05704 | 0.2671-0.3335 | 19.02 |
+| mos_fs/cap_typ | schematic | 5.065 | 1.709-1.72 | 0.3693-0.764 | 0.03217-0.05474 | 0.267-0.3257 | 17.26 |
+| mos_fs/cap_bcs | schematic | 4.558 | 1.71-1.722 | 0.3548-0.7754 | 0.03292-0.05258 | 0.27-0.3299 | 15.53 |
+| mos_fs/cap_wcs | schematic | 5.572 | 1.709-1.719 | 0.3796-0.7528 | 0.03144-0.05646 | 0.2643-0.3335 | 19 |
+
+Figures no row holds (reported, least to greatest):
+- The loop (AC bench, typical corner and both extremes, 27 points):
+  unity-gain frequency 1574 to 2092 Hz, phase margin 60.56 to 67.48°, DC
+  loop gain 52.26 to 65.24 dB; each point's unity-gain frequency agreed
+  with gm/CG from its operating point within the bench's factor of 1.2.
+- The start-up branch in steady state: M10 (from vdd) at most 0.0139 pA
+  (schematic) and 0.0137 pA (extracted), M11 at most 0.0994 pA and
+  0.286 pA, against this project's target of 50 pA.
+- Recovery to within 1 % after the supply steps (schematic, 45 corner and
+  temperature points): 3.3 -> 2.0 V in 0.215 to 0.308 ms, 2.0 -> 3.6 V in
+  0.254 to 0.299 ms.
+
+This project's design targets in that run: ripple at most 0.1 % met at
+every point; the start-up branch within 50 pA met; settling at most
+0.25 ms missed at 134 of 135 schematic points (worst 0.344 ms); line
+sensitivity at most 0.3 %/V missed everywhere (least 0.35 %/V, greatest
+0.99 %/V, set by the output PMOS's drain voltage following the supply);
+the PTAT ratio within ±0.5 % of 1.7077 missed at 20 of 45 (up to 1.728);
+blocks 1 and 2 at most 18 nA missed at the high cap corner (19.02 nA, 19.2
+extracted).
+
+`make pvt` (the extracted netlist at all 135 points as well), run in the
+same fresh clone of commit 3170ef9 after `.ci/run` (13.1 minutes on 8
+cores; no error, every gate passed): extracted Iref at 27 °C, 3.3 V 4.611
+to 5.630 nA over the 15 pairs, ratio 1.707 to 1.728, line sensitivity 0.335
+to 0.976 %/V, ripple 0.040 to 0.084 % p-p, settling 0.283 to 0.385 ms, the
+supply current 15.71 to 19.20 nA; the schematic figures are those of the
+table above.
+
+Sign-off of `ptat_ref` in that run: the design check (one top cell,
+`ptat_ref`, holding the netlist's devices); kit DRC 0 errors (full deck
+with its extra rules, density off on a cell); kit LVS "Netlists match"
+(deep mode, strict ports) with the netlist reader, port-order and finger
+checks passing; the guard ring closed around C1 and the four switches, tied
+to vss; klayout-pex 2.5D kept all devices (9 cap_cmim, 18 nmos fingers,
+10 pmos) and added 115 parasitic capacitors, 232.4 fF in all. Extracted Iref
+at 27 °C, 3.3 V is 0.95 to 1.16 % above the schematic's (5.120/5.067 nA typical,
+5.627/5.574 slow, 4.613/4.560 fast).
+
+Cross-checks in that run (each a gate, all 90 passed): Iref from Python's
+period average against the `.meas` integral (0.5 %), ripple against
+ngspice's own peak-to-peak (0.5 %), supply current against its `.meas`
+integral (1 %), Iref against equation 13 with the corner's C1 (10 %), the
+PTAT ratio against the ideal-VT ratio 398.15/233.15 = 1.7077 (2 %), the
+supply current against the branches computed from the sizes (3.5 times
+Iref, 10 %); the settling and recovery times against ngspice's last band
+crossing (0.1 period). Independent runs of the 27 steady-state points of
+the three corners (gear, maxstep T/100, reltol 1e-4, figures only from
+`.meas`): largest differences Iref 0.068 % (tolerance 1 %), PTAT ratio
+0.116 % (0.5 %), line sensitivity 0.066 %/V absolute (0.1 %/V), ripple
+1.16 % (2 %), supply current 0.123 % (1 %). The extracted view has no
+independent run.
+
+Faults in that run, each a patch in `tests/faults/` applied to a copy:
+- M2:M1 set to 1: caught by the Iref row. The patched loop's only
+  equilibrium is zero current and it decays ever more slowly (its
+  amplifier's tail is a copy of M1's current), so the bench's relative
+  settling rule never decides it; on 20 ms runs its figure is decided on
+  the row's scale (the last 20 periods within 8 pA of, and not above, the
+  20 periods 100 before; `.meas` agreeing): 0.121 nA (mos_tt/cap_typ),
+  0.132 nA (mos_ss/cap_wcs), 0.110 nA (mos_ff/cap_bcs), every sample of the
+  last 1 ms below 4 nA; the good design passes the row at the same
+  settings.
+- Start-up pull-up M10 removed, from zero state: caught by the settling
+  row; at 27 °C, 3.3 V the reference did not start at any of the three
+  corners (0.201, 0.033 and 3.13 pA at 3 ms, ngspice's own average after
+  2 ms agreeing), while the good design settled in 0.285-0.292 ms.
+- Ripple capacitor CF removed: NOT caught. The greatest ripple over the 27
+  points of the three corners was 0.309 % p-p (mos_ss/cap_wcs, 27 °C,
+  3.3 V), under the specification's 2 %: the error amplifier's loop keeps
+  the ripple low without the filter capacitor, which is what holds it
+  under this project's 0.1 % target (0.056 % with it). The design is not
+  made weaker to show this fault; it stays a listed miss.
+- C1's plates shorted in layout, a net opened: the LVS deck said the
+  netlists do not match. A cap_cmim spacing cut: DRC's report holds MIM.b,
+  TM1.b and M5.b markers. Guard ring broken: the ring check fails
+  (ring_open). One device's W just past the LVS tolerance: fails, just
+  inside passes. Two ports swapped on the `.subckt` line: the port-order
+  check fails.
+
+Still unmet (the unmet list prints each): no binding row can count as met
+before the clock driver is built and blocks 1 to 3 are laid out as one cell
+(issues to come); the stretch rows other than the area are not measured;
+the sub-1 V reference, the log-domain filter, the Monte Carlo, the
+hand-over views and the next-release items are not built.
 
 ## Where the repository goes from here
 

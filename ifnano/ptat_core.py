@@ -61,10 +61,15 @@ class PtatCoreParams:
     ln: float = 4.0            # M1/M2 length
     wp: float = 5.0            # M3/M4/M5 width
     lp: float = 10.0           # M3/M4/M5 length
-    wsn: float = 0.5           # switch NMOS width
-    lsn: float = 0.5           # switch NMOS length
-    wsp: float = 1.0           # switch PMOS width
-    lsp: float = 0.5           # switch PMOS length
+    # Switches at the kit's least sizes: each fF of gate on a phase line
+    # costs the clock driver about 0.33 nA (C·VDD·fclk at 3.3 V, 100 kHz).
+    # An NMOS switch of 0.3/0.45 µm is below 10 kΩ at 2.0 V (τ with C1 of a
+    # few ns in a 5 µs phase); the PMOS halves do not conduct at VR of tens
+    # of mV but the statement of work asks for transmission gates.
+    wsn: float = 0.3           # switch NMOS width
+    lsn: float = 0.45          # switch NMOS length
+    wsp: float = 0.3           # switch PMOS width
+    lsp: float = 0.4           # switch PMOS length
     c1_side: float = 24.84     # C1: one square cap_cmim, side in µm
 
     def __post_init__(self):

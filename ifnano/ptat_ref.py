@@ -27,14 +27,14 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import block, cap_array, error_amp, ptat_core, ripple_filter, startup
+from . import block, cap_array, clock_driver, error_amp, ptat_core, ripple_filter, startup
 
 CELL = "ptat_ref"
-PORTS = ("vdd", "vss", "iref", "phi1", "phi1b", "phi2", "phi2b")
+PORTS = ("vdd", "vss", "iref", "clk")
 # Internal nets the layout labels too, so that the extracted netlist keeps
 # their names: vc (the switched node, found by the guard-ring check) and the
 # nets a bench's .ic or .nodeset names.
-LABELLED_NETS = ("vc", "ng", "vp", "nd2", "pf", "vr", "su")
+LABELLED_NETS = ("vc", "ng", "vp", "nd2", "pf", "vr", "su", "phi1", "phi1b", "phi2", "phi2b")
 
 # Each block: its module, its parameter class, its field in PtatRefParams,
 # and how its ports meet the top's nets.
@@ -47,6 +47,9 @@ BLOCKS = (
     ("filter", ripple_filter, ripple_filter.RippleFilterParams,
      {"vdd": "vdd", "vss": "vss", "inp": "vp", "out": "pf"}),
     ("startup", startup, startup.StartupParams, {"vdd": "vdd", "vss": "vss", "ng": "ng"}),
+    ("clock", clock_driver, clock_driver.ClockDriverParams,
+     {"vdd": "vdd", "vss": "vss", "clk": "clk", "bn": "ng", "bp": "vp",
+      "phi1": "phi1", "phi1b": "phi1b", "phi2": "phi2", "phi2b": "phi2b"}),
 )
 
 
@@ -57,6 +60,7 @@ class PtatRefParams:
     amp: error_amp.ErrorAmpParams = field(default_factory=error_amp.ErrorAmpParams)
     filter: ripple_filter.RippleFilterParams = field(default_factory=ripple_filter.RippleFilterParams)
     startup: startup.StartupParams = field(default_factory=startup.StartupParams)
+    clock: clock_driver.ClockDriverParams = field(default_factory=clock_driver.ClockDriverParams)
 
     def __post_init__(self):
         for key, _, cls, _ in BLOCKS:

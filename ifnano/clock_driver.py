@@ -2,32 +2,36 @@
 Statement of work, work item 3: on hv devices, fed by an external 100 kHz
 input (the port clk), driving the transmission gates of block 1.
 
+    ckb   = NOT(clk)
     phi1  = NOR(clk, phi2)      phase 1 (NMOS half of TG1): clk low, phi2 fallen
-    phi1b = NOT(phi1)           its PMOS half
-    phi2b = NAND(clk, phi1b)    phase 2's PMOS half: clk high, phi1b risen
-    phi2  = NOT(phi2b)          its NMOS half
+    phi2  = NOR(ckb, phi1)      phase 2 (NMOS half of TG2): clk high, phi1 fallen
+    phi1b = NOT(phi1), phi2b = NOT(phi2)   the PMOS halves
 
-Every edge that turns a switch ON is current-starved, every edge that turns
+Every edge that turns a switch ON is current-starved; every edge that turns
 one OFF is a plain minimum device:
-    phi1 rises through the NOR's series PMOS under a starved PMOS (gate on
-        the PMOS bias bp); it falls through the NOR's parallel NMOS;
-    phi1b falls through an NMOS over a starved NMOS (gate on the NMOS bias
-        bn); it rises through a plain PMOS;
-    phi2b falls through the NAND's series NMOS over a starved NMOS (bn); it
-        rises through the NAND's parallel PMOS;
-    phi2 rises through a PMOS under a starved PMOS (bp); it falls through a
-        plain NMOS.
+    phi1, phi2 rise through the NOR's series PMOS under a starved PMOS (gate
+        on the PMOS bias bp); they fall through the NOR's parallel NMOS;
+    phi1b, phi2b fall through an NMOS over a starved NMOS (gate on the NMOS
+        bias bn); they rise through a plain PMOS.
 So a phase is off within a few ns of its cause, while the other phase's
-turn-on edge takes tens to hundreds of ns to reach 10 % of VDD: that
-difference is the non-overlap. Phase 1 waits for phi2 (the last signal of
-phase 2 to turn off), phase 2 for phi1b (the last of phase 1).
+turn-on edge takes tens of ns or more to reach 10 % of VDD: that difference
+is the non-overlap. Each NOR waits for the other phase's NMOS line, the last
+of that phase to turn off (phiXb rises within a few ns of phiX falling,
+well before the starved phiY reaches 10 % of VDD).
+
+The input inverter's pull-up is starved too (bp): ckb rises slowly after clk
+falls, which only delays phase 2's turn-off, and phase 1 waits for it
+through the NOR. Each NOR holds an NMOS (MK1D, MK2D) that empties the node
+between its series PMOS while the other phase is on, so that node shares no
+charge with the phase line when the NOR turns on (a step on the line that
+would eat the non-overlap).
 
 Every path from vdd to vss through this block holds one starved device, so
-no path carries more than a few nA while an input edge is slow (the
-bench's 1 µs input edge). The block draws no static current: in each state
-every path holds an off device. Its average current is the charge of its
-switched nodes (about C·VDD·fclk, 0.33 nA per fF at 3.3 V) plus the starved
-shoot-through of the two inverters while their input rises or falls slowly.
+no path carries more than a few nA while an input edge is slow (the bench's
+1 µs input edge). The block draws no static current: in each state every
+path holds an off device. Its average current is the charge of its switched
+nodes (about C·VDD·fclk, 0.33 nA per fF at 3.3 V) plus the starved
+shoot-through of the gates whose input moves slowly.
 
 The biases come from block 1 (ptat_ref joins bn to ng, M1's gate, and bp to
 vp, M3's gate). When the reference is off (zero-current state) the starved
@@ -45,28 +49,28 @@ CELL = "clock_driver"
 PORTS = ("vdd", "vss", "clk", "bn", "bp", "phi1", "phi1b", "phi2", "phi2b")
 BOUNDS = {
     **block.nmos_wl("wn", "ln"), **block.pmos_wl("wp", "lp"),
-    **block.pmos_wl("w1s", "l1s"), **block.nmos_wl("w1bs", "l1bs"),
-    **block.nmos_wl("w2bs", "l2bs"), **block.pmos_wl("w2s", "l2s"),
+    **block.pmos_wl("wsp", "lsp"), **block.nmos_wl("wsn", "lsn"),
+    **block.pmos_wl("wsi", "lsi"),
 }
 
 
 @dataclass(frozen=True)
 class ClockDriverParams:
-    """Sizes in µm. Logic devices at the kit's least; the starved devices
-    set the turn-on edges' currents (bn is M1's gate, M1 4/4; bp is M3's
-    gate, M3 5/10)."""
+    """Sizes in µm. Logic devices at the kit's least. The starved devices
+    set the turn-on edges' currents: bp is M3's gate (M3 a 5/10 PMOS diode
+    at Iref), bn is M1's gate (M1 a 4/4 NMOS at Iref). Short-channel hv
+    PMOS conduct more than their W/L says, hv NMOS less (tt, 27 C, at the
+    reference's bias: PMOS 0.3/1 about 11 nA, NMOS 1/1 about 2 nA)."""
     wn: float = 0.3      # logic NMOS
     ln: float = 0.45
     wp: float = 0.3      # logic PMOS
     lp: float = 0.4
-    w1s: float = 0.5     # starved PMOS of the NOR (phi1 rising)
-    l1s: float = 1.0
-    w1bs: float = 2.0    # starved NMOS of the inverter to phi1b (phi1b falling)
-    l1bs: float = 2.0
-    w2bs: float = 4.0    # starved NMOS of the NAND (phi2b falling)
-    l2bs: float = 2.0
-    w2s: float = 0.5     # starved PMOS of the inverter to phi2 (phi2 rising)
-    l2s: float = 2.0
+    wsp: float = 0.3     # starved PMOS of each NOR (phi1, phi2 rising)
+    lsp: float = 1.0
+    wsn: float = 1.0     # starved NMOS of each inverter to phiXb (falling)
+    lsn: float = 1.0
+    wsi: float = 0.3     # starved PMOS of the input inverter (ckb rising)
+    lsi: float = 1.0
 
     def __post_init__(self):
         block.check_params(self, BOUNDS)
@@ -76,32 +80,39 @@ def devices(prm: ClockDriverParams) -> list:
     n, p, mos = kit.NMOS, kit.PMOS, block.mos
     ln_ = dict(w=prm.wn, l=prm.ln, ng=1, m=1)
     lp_ = dict(w=prm.wp, l=prm.lp, ng=1, m=1)
+    sp = dict(w=prm.wsp, l=prm.lsp, ng=1, m=1)
+    sn = dict(w=prm.wsn, l=prm.lsn, ng=1, m=1)
+    si = dict(w=prm.wsi, l=prm.lsi, ng=1, m=1)
 
-    def sz(w, l):
-        return dict(w=w, l=l, ng=1, m=1)
+    def nor(k, a, b, out):
+        # vdd - starved PMOS - PMOS(a) - kKb - PMOS(b) - out;
+        # NMOS(a) || NMOS(b) to vss; MKkD empties kKb while b is high.
+        return [
+            (f"MK{k}S", p, mos(f"k{k}a", "bp", "vdd", "vdd"), sp),
+            (f"MK{k}PA", p, mos(f"k{k}b", a, f"k{k}a", "vdd"), lp_),
+            (f"MK{k}PB", p, mos(out, b, f"k{k}b", "vdd"), lp_),
+            (f"MK{k}D", n, mos(f"k{k}b", b, "vss", "vss"), ln_),
+            (f"MK{k}NA", n, mos(out, a, "vss", "vss"), ln_),
+            (f"MK{k}NB", n, mos(out, b, "vss", "vss"), ln_),
+        ]
+
+    def inv_n(k, a, out):
+        # PMOS up; NMOS over a starved NMOS down
+        return [
+            (f"MK{k}P", p, mos(out, a, "vdd", "vdd"), lp_),
+            (f"MK{k}N", n, mos(out, a, f"k{k}a", "vss"), ln_),
+            (f"MK{k}S", n, mos(f"k{k}a", "bn", "vss", "vss"), sn),
+        ]
 
     return [
-        # phi1 = NOR(clk, phi2): vdd - starved PMOS - PMOS(clk) - PMOS(phi2) - phi1
-        ("MK1S", p, mos("k1a", "bp", "vdd", "vdd"), sz(prm.w1s, prm.l1s)),
-        ("MK1PA", p, mos("k1b", "clk", "k1a", "vdd"), lp_),
-        ("MK1PB", p, mos("phi1", "phi2", "k1b", "vdd"), lp_),
-        ("MK1NA", n, mos("phi1", "clk", "vss", "vss"), ln_),
-        ("MK1NB", n, mos("phi1", "phi2", "vss", "vss"), ln_),
-        # phi1b = NOT(phi1): PMOS up; NMOS over a starved NMOS down
-        ("MK3P", p, mos("phi1b", "phi1", "vdd", "vdd"), lp_),
-        ("MK3N", n, mos("phi1b", "phi1", "k3a", "vss"), ln_),
-        ("MK3S", n, mos("k3a", "bn", "vss", "vss"), sz(prm.w1bs, prm.l1bs)),
-        # phi2b = NAND(clk, phi1b): PMOS(clk) || PMOS(phi1b) up;
-        # NMOS(clk) - NMOS(phi1b) - starved NMOS down
-        ("MK2PA", p, mos("phi2b", "clk", "vdd", "vdd"), lp_),
-        ("MK2PB", p, mos("phi2b", "phi1b", "vdd", "vdd"), lp_),
-        ("MK2NA", n, mos("phi2b", "clk", "k2a", "vss"), ln_),
-        ("MK2NB", n, mos("k2a", "phi1b", "k2b", "vss"), ln_),
-        ("MK2S", n, mos("k2b", "bn", "vss", "vss"), sz(prm.w2bs, prm.l2bs)),
-        # phi2 = NOT(phi2b): starved PMOS - PMOS up; NMOS down
-        ("MK4S", p, mos("k4a", "bp", "vdd", "vdd"), sz(prm.w2s, prm.l2s)),
-        ("MK4P", p, mos("phi2", "phi2b", "k4a", "vdd"), lp_),
-        ("MK4N", n, mos("phi2", "phi2b", "vss", "vss"), ln_),
+        # ckb = NOT(clk): vdd - starved PMOS - PMOS(clk) - ckb; NMOS(clk) down
+        ("MK0S", p, mos("k0a", "bp", "vdd", "vdd"), si),
+        ("MK0P", p, mos("ckb", "clk", "k0a", "vdd"), lp_),
+        ("MK0N", n, mos("ckb", "clk", "vss", "vss"), ln_),
+        *nor(1, "clk", "phi2", "phi1"),
+        *nor(2, "ckb", "phi1", "phi2"),
+        *inv_n(3, "phi1", "phi1b"),
+        *inv_n(4, "phi2", "phi2b"),
     ]
 
 

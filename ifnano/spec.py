@@ -23,10 +23,11 @@ Each Row also keeps the unit the statement prints (doc_unit) and its scale
 Conditions. The statement's general condition for binding rows is "all
 corners, 2.0 to 3.6 V and -40 to 125 °C unless a row states otherwise".
 "All corners" is every MOS/cap pair of the kit's corner libraries (five MOS
-corners x three cap corners, kit.ALL_PAIRS) on the schematic view; the
-extracted view is judged in CI at the corners that the section "Proof"
-names, the typical corner and the two extremes (kit.CORNERS), and at every
-pair by `make pvt`. The operating grid
+corners x three cap corners, kit.ALL_PAIRS), on the schematic and on the
+extracted view. CI runs both views at the corners that the section "Proof"
+names, the typical corner and the two extremes (kit.CORNERS); `make pvt`
+runs both at every pair, and its figures count in CI only for the design
+it ran (ifnano.unmet --recorded: same design fingerprint). The operating grid
 is the two ends and the nominal point of each range: 2.0, 3.3 and 3.6 V,
 and -40, 27 and 125 °C. The stretch rows state no conditions; they are
 taken over the range the statement's opening paragraph gives for the whole
@@ -195,8 +196,9 @@ def _req(*keys):
 
 _GRID = dict(corners=CORNERS, temps_c=TEMPS_C, vdds_v=SUPPLIES_V,
              temp_range_c=TEMP_RANGE_C, vdd_range_v=SUPPLY_RANGE_V)
-# Binding rows: every pair on the schematic, the CI corners extracted.
-_BIND_CORNERS = dict(corners=ALL_CORNERS, view_corners={"extracted": CORNERS})
+# Binding rows: every pair on both views (CI runs the CI corners; make pvt
+# every pair).
+_BIND_CORNERS = dict(corners=ALL_CORNERS)
 _BIND_GRID = dict(_GRID, **_BIND_CORNERS)
 _BIND_VIEWS = ("schematic", "extracted")
 _BIND_REQ = BLOCKS_1_3 + LAYOUT_1_3
@@ -484,7 +486,7 @@ _NR = "Next release"
 ITEM_KINDS = ("script", "block", "bench", "layout", "check", "view",
               "corner_set", "monte_carlo", "fault", "next_release")
 ITEM_SOURCES = ("figures", "faults", "evidence", "elapsed")
-FAULT_CHECKS = ("spec", "lvs", "drc", "ring")
+FAULT_CHECKS = ("spec", "lvs", "drc", "ring", "overlap")
 
 # Work item 6 lays out blocks 1 to 3 as one cell. A layout check that passes
 # on a cell holding less (blocks 1 and 2, without the clock driver) is not
@@ -621,7 +623,7 @@ INVENTORY: tuple[Item, ...] = (
          "bench of the inventory is built"),
     Item("corners_skewed", "corner_set", "every other MOS/cap pair of 'all "
          "corners' (the skewed MOS corners and the other cap corners) on the "
-         "schematic view: " + ", ".join(SKEWED_CORNERS), _B,
+         "schematic and extracted views: " + ", ".join(SKEWED_CORNERS), _B,
          "They hold over all corners"),
     Item("supplies", "corner_set", "supplies 2.0, 3.3 and 3.6 V", _B,
          "2.0 to 3.6 V"),
@@ -676,6 +678,10 @@ INVENTORY: tuple[Item, ...] = (
          "line; LVS alone must fail", _CI,
          "two ports swapped in the subcircuit line", ("lvs",),
          source="faults"),
+    Item("fault_clock_overlap", "fault", "the two clock phases made to "
+         "overlap; the clock driver's overlap gate must fail", _W + ", item 3",
+         "Two-phase non-overlapping clock driver", ("overlap",),
+         source="faults", needs=("clock_driver",)),
 )
 
 INVENTORY_BY_KEY = {i.key: i for i in INVENTORY}

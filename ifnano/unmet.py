@@ -5,7 +5,7 @@ items (listed, gating nothing).
 
     python -m ifnano.unmet --figures build/check/figures.json \
         [--faults build/check/faults.json] [--evidence build/check/evidence.json] \
-        [--elapsed-s SECONDS] [--registry met_rows.json]
+        [--elapsed-s SECONDS] [--registry met_rows.json] [--recorded reports/pvt_figures.json]
 
 Exit status: 0 when it could judge (unmet rows, items not built, faults not
 caught and a CI over 60 minutes are listed misses: they do not fail CI;
@@ -61,6 +61,14 @@ the time was not measured, a listed miss as well.
 
 met_rows.json: a JSON list of binding row keys recorded as met. A row once
 met fails CI when missed (statement of work, the paragraph on CI).
+
+--recorded: the figures file of a recorded run (reports/pvt_figures.json,
+written from `make pvt`, which runs every MOS/cap pair on both views; CI
+runs the typical corner and both extremes). Its figures count at the points
+this run did not cover, view by view, only where both files carry the same
+design fingerprint of that view (run.fingerprint: {view: hash}, written by
+the flow from the netlists and the sources that make the figures): a
+recorded run of another design counts for nothing, and the list says so.
 """
 from __future__ import annotations
 
@@ -112,6 +120,8 @@ class Figures:
     source: str = ""
     errors: tuple = ()   # the flow's own error lines, printed as they are
     ignored: tuple = ()  # 'built' entries that count for nothing, and why
+    fingerprints: tuple = ()  # ((view, design fingerprint), ...) of the run
+    notes: tuple = ()    # lines about recorded figures merged in (merge_recorded)
 
 
 # Why a 'built' claim of an item shown by other evidence counts for nothing.
@@ -244,6 +254,10 @@ def parse_figures(obj, source: str = "") -> Figures:
     if not (isinstance(run, dict) and isinstance(run.get("command"), str)
             and isinstance(run.get("commit"), str)):
         raise InputError(f"{where}: 'run' needs string 'command' and 'commit'")
+    fps = run.get("fingerprint", {})
+    if not (isinstance(fps, dict) and all(v in spec.VIEWS and isinstance(h, str) and h
+                                          for v, h in fps.items())):
+        raise InputError(f"{where}: run.fingerprint must map views to non-empty strings")
     if not isinstance(obj["figures"], list):
         raise InputError(f"{where}: 'figures' is not a list")
     try:
@@ -263,11 +277,44 @@ def parse_figures(obj, source: str = "") -> Figures:
     known = frozenset(b for b in built if b in spec.INVENTORY_BY_KEY
                       and spec.INVENTORY_BY_KEY[b].source == "figures")
     return Figures(run["command"], run["commit"], figs, known, where,
-                   tuple(errors), tuple(ignored))
+                   tuple(errors), tuple(ignored), tuple(sorted(fps.items())))
 
 
 def load_figures(path) -> Figures:
     return parse_figures(_read_json(path), str(path))
+
+
+def merge_recorded(fresh: Figures, recorded: Figures) -> Figures:
+    """The fresh figures plus a recorded run's (make pvt: every corner pair)
+    at the points the fresh run did not cover, view by view, and only where
+    the recorded run's design fingerprint of that view equals the fresh
+    run's: a recorded figure of another design counts for nothing. A fresh
+    figure always wins over a recorded one at the same point. The 'built'
+    claims, errors and fingerprints stay the fresh run's. Every view's
+    outcome is a note line printed by render()."""
+    mine, theirs = dict(fresh.fingerprints), dict(recorded.fingerprints)
+    have = {(f.row, f.point) for f in fresh.figures}
+    added, notes = [], []
+    for view in sorted({f.view for f in recorded.figures}):
+        rec = [f for f in recorded.figures if f.view == view]
+        a, b = mine.get(view), theirs.get(view)
+        if not a or not b or a != b:
+            why = ("the fresh run has no fingerprint of it" if not a else
+                   "the recorded run has no fingerprint of it" if not b else
+                   f"recorded design {b[:12]} is not this design {a[:12]}")
+            notes.append(f"recorded {view} figures of {recorded.source} "
+                         f"(run {recorded.command!r} at commit {recorded.commit!r}) "
+                         f"not counted: {why}")
+            continue
+        new = [f for f in rec if (f.row, f.point) not in have]
+        added += new
+        notes.append(f"recorded {view} figures of {recorded.source} (run "
+                     f"{recorded.command!r} at commit {recorded.commit!r}, same "
+                     f"design {a[:12]}): {len(new)} counted at points this run "
+                     f"did not cover, {len(rec) - len(new)} superseded by this run's")
+    return Figures(fresh.command, fresh.commit, fresh.figures + tuple(added), fresh.built,
+                   fresh.source, fresh.errors, fresh.ignored, fresh.fingerprints,
+                   fresh.notes + tuple(notes))
 
 
 def parse_faults(obj, source: str = "faults") -> dict:
@@ -598,6 +645,8 @@ def render(figures: Figures, rows: list, items: list,
                f"nothing); items done {done} of {len(gating)}; next release: "
                f"{nxt} items listed, gating nothing")
     out.append(elapsed_line(elapsed_s))
+    for n in figures.notes:
+        out.append(n)
     for st in rows:
         if not st.met:
             out.extend(row_lines(st))
@@ -666,9 +715,13 @@ def main(argv=None) -> int:
     ap.add_argument("--evidence")
     ap.add_argument("--elapsed-s", help="seconds since the CI script started")
     ap.add_argument("--registry")
+    ap.add_argument("--recorded", help="figures of a recorded run (make pvt) counted "
+                    "where this run has none, for the same design only")
     a = ap.parse_args(argv)
     try:
         figures = load_figures(a.figures)
+        if a.recorded is not None:
+            figures = merge_recorded(figures, load_figures(a.recorded))
         faults = load_faults(a.faults) if a.faults is not None else None
         evidence = load_evidence(a.evidence) if a.evidence is not None else None
         elapsed = parse_elapsed(a.elapsed_s) if a.elapsed_s is not None else None

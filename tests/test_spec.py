@@ -473,7 +473,7 @@ def test_corners_match_kit():
             assert c.corners == ()
         elif r.kind == "binding":
             assert set(c.corners_of("schematic")) == pairs, r.key
-            assert c.corners_of("extracted") == names, r.key
+            assert set(c.corners_of("extracted")) == pairs, r.key
         else:
             assert c.corners == names, r.key
 

@@ -125,7 +125,7 @@ def test_example_output():
     assert ("fails (the specification's limit: 4.0 to 6.0 nA) at 2 of 3 "
             "figures: 6.4 nA at schematic mos_ff/cap_bcs 27 °C 3.3 V; 3.7 nA "
             "at schematic mos_ss/cap_wcs 27 °C 3.3 V") in out
-    assert "coverage missing: no extracted figures (3 points needed)" in out
+    assert "coverage missing: no extracted figures (15 points needed)" in out
     assert "coverage missing: 12 of 15 schematic points" in out   # every MOS/cap pair
     assert "requires, not built: indep_iref_27c_3v3, error_amplifier" in out
     assert "NOT BUILT block startup:" in out
@@ -189,7 +189,7 @@ def test_one_corner_fails_file():
     p = cli("--figures", CASES / "one_corner_fails.json")
     assert p.returncode == 0, p.stderr
     assert "UNMET binding iref_27c_3v3" in p.stdout
-    assert ("at 1 of 18 figures: 3.9 nA at extracted mos_ss/cap_wcs 27 °C "
+    assert ("at 1 of 30 figures: 3.9 nA at extracted mos_ss/cap_wcs 27 °C "
             "3.3 V") in p.stdout
     assert p.stdout.count("UNMET") == 1
 
@@ -229,7 +229,7 @@ def test_whole_view_missing():
         st = unmet.assess_row(r, figs)
         assert st.met == ("extracted" not in r.views), r.key
     st = unmet.assess_row(spec.row("ripple"), figs)
-    assert "coverage missing: no extracted figures (27 points needed)" in \
+    assert "coverage missing: no extracted figures (135 points needed)" in \
         "\n".join(unmet.row_lines(st))
 
 
@@ -1023,3 +1023,105 @@ def test_reported_section_garbled_is_refused(bad):
     o["reported"] = bad
     with pytest.raises(unmet.InputError):
         unmet.parse_figures(o)
+
+
+# ------------------------------------------- recorded figures (make pvt)
+CI_CORNERS = set(spec.CORNERS)
+FP = {"schematic": "a" * 64, "extracted": "b" * 64}
+
+
+def split_ci(obj):
+    """(fresh: the CI corners only, recorded: every point), both carrying
+    the same fingerprints."""
+    fresh, rec = copy.deepcopy(obj), copy.deepcopy(obj)
+    fresh["figures"] = [f for f in fresh["figures"]
+                        if f["corner"] is None or f["corner"] in CI_CORNERS]
+    fresh["run"]["fingerprint"] = dict(FP)
+    rec["run"] = {"command": "make pvt", "commit": "c0ffee", "fingerprint": dict(FP)}
+    return fresh, rec
+
+
+def merged(fresh, rec):
+    return unmet.merge_recorded(unmet.parse_figures(fresh, "fresh"),
+                                unmet.parse_figures(rec, "recorded"))
+
+
+def test_fresh_ci_corners_alone_leave_binding_rows_unmet():
+    fresh, _ = split_ci(ALL_MET)
+    figs = unmet.parse_figures(fresh)
+    for r in spec.BINDING:
+        st = unmet.assess_row(r, figs)
+        assert not st.met and st.missing and not st.failing, r.key
+
+
+def test_recorded_same_design_completes_coverage():
+    fresh, rec = split_ci(ALL_MET)
+    figs = merged(fresh, rec)
+    for r in spec.ROWS:
+        assert unmet.assess_row(r, figs).met, r.key
+    assert any("same design" in n and "counted" in n for n in figs.notes)
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_recorded_other_design_counts_for_nothing(view):
+    fresh, rec = split_ci(ALL_MET)
+    rec["run"]["fingerprint"][view] = "c" * 64
+    figs = merged(fresh, rec)
+    for r in spec.BINDING:
+        st = unmet.assess_row(r, figs)
+        assert not st.met, r.key
+        assert {p.view for p in st.missing} == {view}, r.key
+    assert any(f"recorded {view} figures" in n and "not counted" in n for n in figs.notes)
+
+
+@pytest.mark.parametrize("side", ["fresh", "recorded"])
+def test_recorded_without_fingerprint_counts_for_nothing(side):
+    fresh, rec = split_ci(ALL_MET)
+    (fresh if side == "fresh" else rec)["run"].pop("fingerprint")
+    figs = merged(fresh, rec)
+    assert all(not unmet.assess_row(r, figs).met for r in spec.BINDING)
+    assert sum("not counted" in n for n in figs.notes) == len({f["view"] for f in rec["figures"]})
+
+
+def test_fresh_figure_wins_over_recorded_both_ways():
+    key, where = "iref_27c_3v3", {"view": "extracted", "corner": "mos_ss/cap_wcs"}
+    r = spec.row(key)
+    past = math.nextafter(r.hi, math.inf)
+    # fresh fails, recorded passes at the same point: the row fails
+    fresh, rec = split_ci(ALL_MET)
+    fresh = set_value(fresh, key, past, where)
+    st = unmet.assess_row(r, merged(fresh, rec))
+    assert not st.met and len(st.failing) == 1 and st.failing[0].value == past
+    # fresh passes, recorded fails there: the fresh figure counts
+    fresh, rec = split_ci(ALL_MET)
+    rec = set_value(rec, key, past, where)
+    assert unmet.assess_row(r, merged(fresh, rec)).met
+
+
+def test_recorded_failing_skewed_corner_fails_the_row():
+    key = "ripple"
+    r = spec.row(key)
+    fresh, rec = split_ci(ALL_MET)
+    where = {"view": "schematic", "corner": "mos_sf/cap_typ", "temp_c": 125.0, "vdd": 2.0}
+    rec = set_value(rec, key, math.nextafter(r.hi, math.inf), where)
+    st = unmet.assess_row(r, merged(fresh, rec))
+    assert not st.met and len(st.failing) == 1 and st.failing[0].corner == "mos_sf/cap_typ"
+
+
+def test_recorded_cli_and_garbled(tmp_path):
+    fresh, rec = split_ci(ALL_MET)
+    (tmp_path / "f.json").write_text(json.dumps(fresh))
+    (tmp_path / "r.json").write_text(json.dumps(rec))
+    p = cli("--figures", tmp_path / "f.json", "--recorded", tmp_path / "r.json")
+    assert p.returncode == 0, p.stderr
+    assert "binding rows met 6 of 6" in p.stdout and "same design" in p.stdout
+    (tmp_path / "g.json").write_text(json.dumps(rec)[:-40])
+    p = cli("--figures", tmp_path / "f.json", "--recorded", tmp_path / "g.json")
+    assert p.returncode == unmet.EXIT_INPUT
+    p = cli("--figures", tmp_path / "f.json", "--recorded", tmp_path / "absent.json")
+    assert p.returncode == unmet.EXIT_INPUT
+    bad = copy.deepcopy(fresh)
+    bad["run"]["fingerprint"] = {"schematic": ""}
+    (tmp_path / "b.json").write_text(json.dumps(bad))
+    p = cli("--figures", tmp_path / "b.json")
+    assert p.returncode == unmet.EXIT_INPUT and "fingerprint" in p.stderr

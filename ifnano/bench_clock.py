@@ -1,0 +1,613 @@
+"""Stand-alone bench of block 3, the clock driver (ifnano/clock_driver.py):
+its two phases and its own supply current, one ngspice run per point and
+input-edge case.
+
+The bench (ideal sources live here only):
+  * the driver, netlisted by Hdl21 from clock_driver.generator(prm), on its
+    own supply source `vdd`, so that i(vdd) is the driver's current alone;
+  * its biases made the way the cell makes them: an ideal current IBIAS
+    into a diode-connected NMOS of M1's size (bn, as M1's gate ng in the
+    cell) and out of a diode-connected PMOS of M3's size (bp, as M3's gate
+    vp), both sizes from ptat_core.PtatCoreParams (wn/ln, wp/lp). IBIAS is
+    the reference's Iref at the point, taken as IREF_27 (5 nA) at 27 °C
+    scaled PTAT, times (T + 273.15)/300.15. The PMOS diode sits on its own
+    supply source (vddb), so its current is not read as the driver's;
+  * the loads of the cell's switches (ptat_core.devices, TG1 and TG2): an
+    NMOS of the core's switch size (wsn/lsn) on phi1 and one on phi2, with
+    source, drain and bulk at vss; a PMOS of its switch size (wsp/lsp) on
+    phi1b and one on phi2b, with source and drain on the node vsw held at
+    VSW = 50 mV by an ideal source (the reference's vr is tens of mV) and
+    bulk on its own supply source vddl at VDD. The driver charges their
+    gates; where a gate's charge returns (vss, vsw or vddl) does not change
+    what the driver draws from vdd. No wiring capacitance is added;
+  * the input: an ideal PULSE 0 -> VDD at 100 kHz on clk, rising at T/4
+    and falling at 3T/4 of every period, with 10 ns edges and, as a second
+    case, 1 µs edges. Phase 1 turns off after the rise, phase 2 after the
+    fall, so each whole period [kT, (k+1)T] holds both edge pairs.
+
+Settings (ClockBenchSettings): gear, reltol 1e-6, maxstep T/2000, 5 periods
+from the operating point with clk low (a defined logic state), the last 2
+measured. Chosen from a convergence run at mos_tt/cap_typ, 27 °C, 3.3 V
+(period averages of the driver current in periods 1-4): reltol 1e-4 with
+maxstep T/200 read 5.930-5.999 nA per period with 10 ns edges, reltol 1e-5
+with T/1000 5.995 +- 0.001 nA, reltol 1e-6 with T/2000 and T/5000 both
+6.002 nA (9.343 nA with 1 µs edges at both); a run took about 4 s. Every
+run must reach its stop time.
+
+Figures per point and edge case (run_point -> ClockResult):
+  * the driver current: the average of -i(vdd) over the last n_avg whole
+    periods, settled (the same-length window settle_gap periods earlier
+    agrees within max_drift), cross-checked with an ngspice .meas integral
+    over the same window;
+  * the non-overlap of every edge pair from ifnano.clocks over the same
+    window; the last period's non-overlap of each of the 8 signal pairs is
+    cross-checked against ngspice's own .meas TRIG/TARG value;
+  * the overlap verdict (clocks.overlap_gate) and the design target, ours
+    (clocks.target_met);
+  * the swing (greatest minus least voltage over the window) of each of
+    the driver's switched nodes, for the first-order estimate.
+
+first_order() is the independent estimate of the driver current (see its
+docstring): fclk * sum over the driver's switched nodes of C_node * swing,
+C_node from the kit model's own operating-point capacitances.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from . import bench, block, clock_driver, clocks, kit, measure, ptat_core
+
+LOAD_CELL = "clock_bench_load"
+LOAD_PORTS = ("vss", "vddb", "vddl", "vsw", "bn", "bp", "phi1", "phi1b", "phi2", "phi2b")
+IREF_27 = 5e-9          # A at 27 °C: the reference's design current
+T_REF_K = 300.15        # 27 °C in kelvin
+VSW = 0.05              # V, the PMOS switch loads' source/drain node
+EDGES = (10e-9, 1e-6)   # the input's rise/fall times: the two cases
+MAX_JOBS = 2            # ngspice processes at once (this bench's share)
+GRID_TEMPS = (-40.0, 27.0, 125.0)
+GRID_SUPPLIES = (2.0, 3.3, 3.6)
+# The first-order estimate and the simulated current (10 ns edges) agree
+# within this band (simulated / estimate): the estimate leaves out the
+# shoot-through of the stages whose input moves slowly. A band narrower
+# than a factor of 2 (1.3/0.7 = 1.86) catches a figure off by 2 either way.
+FIRST_ORDER_BAND = (0.7, 1.3)
+
+
+@dataclass(frozen=True)
+class ClockBenchSettings:
+    fclk: float = 100e3            # the statement of work's external 100 kHz input
+    t_edge: float = 10e-9          # the input's rise and fall time (one case per run)
+    n_periods: int = 5             # run length in clock periods
+    n_avg: int = 2                 # whole periods at the end that are measured
+    settle_gap: int = 2            # the earlier window ends this many periods before
+    max_drift: float = 2e-3        # settled: the two windows' currents agree within this
+    maxstep_per_period: int = 2000  # maxstep T/2000 (see the module's docstring)
+    reltol: float = 1e-6
+    method: str = "gear"
+    iref_27: float = IREF_27
+    vsw: float = VSW
+    meas_agree: float = 1e-2       # driver current: Python vs .meas integral
+    cross_agree_s: float = 2e-12   # last period's non-overlap: Python vs .meas TRIG/TARG
+    timeout_s: float = 900.0       # a hung simulator fails; no figure depends on it
+
+    @property
+    def period(self) -> float:
+        return 1.0 / self.fclk
+
+    @property
+    def tstop(self) -> float:
+        return self.n_periods * self.period
+
+    def clk_source(self, vdd: float) -> str:
+        """PULSE: low until T/4, rising over t_edge, high until 3T/4,
+        falling over t_edge."""
+        T, tr = self.period, self.t_edge
+        if not (0 < tr < T / 4):
+            raise measure.MeasureError(f"input edge {tr:g} s does not fit a quarter period")
+        return f"PULSE(0 {vdd:g} {T / 4:.9g} {tr:.9g} {tr:.9g} {T / 2 - tr:.9g} {T:.9g})"
+
+
+def bias_current(temp_c: float, s: ClockBenchSettings = ClockBenchSettings()) -> float:
+    """The bench's bias current: IREF_27 scaled PTAT, (T + 273.15)/300.15."""
+    return s.iref_27 * (temp_c + 273.15) / T_REF_K
+
+
+# ------------------------------------------------------------ netlist
+def load_devices(core: ptat_core.PtatCoreParams) -> list:
+    """The bench's bias diodes and switch loads (a device table as the
+    blocks'), sizes from the core's parameters: M1's and M3's sizes, and
+    the switch sizes of TG1/TG2."""
+    n, p, mos = kit.NMOS, kit.PMOS, block.mos
+    sz = lambda w, l: dict(w=w, l=l, ng=1, m=1)
+    return [
+        ("MBN", n, mos("bn", "bn", "vss", "vss"), sz(core.wn, core.ln)),          # as M1
+        ("MBP", p, mos("bp", "bp", "vddb", "vddb"), sz(core.wp, core.lp)),        # as M3
+        ("MS1N", n, mos("vss", "phi1", "vss", "vss"), sz(core.wsn, core.lsn)),    # as M6
+        ("MS1P", p, mos("vsw", "phi1b", "vsw", "vddl"), sz(core.wsp, core.lsp)),  # as M7
+        ("MS2N", n, mos("vss", "phi2", "vss", "vss"), sz(core.wsn, core.lsn)),    # as M8
+        ("MS2P", p, mos("vsw", "phi2b", "vsw", "vddl"), sz(core.wsp, core.lsp)),  # as M9
+    ]
+
+
+def write_netlist(path: Path, prm: clock_driver.ClockDriverParams,
+                  core: ptat_core.PtatCoreParams) -> Path:
+    """The driver's and the loads' subcircuits, netlisted by Hdl21."""
+    import hdl21 as h
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    drv = clock_driver.generator(prm)
+    load = block.module(LOAD_CELL, LOAD_PORTS, load_devices(core))
+    with open(path, "w") as f:
+        h.netlist([drv, load], f, fmt="spice")
+    return path
+
+
+def internal_nodes(prm: clock_driver.ClockDriverParams) -> list:
+    """The driver's nets that are not its ports (the stacks' middle nodes)."""
+    nodes = set()
+    for _, _, c, _ in clock_driver.devices(prm):
+        nodes |= set(c.values())
+    return sorted(nodes - set(clock_driver.PORTS))
+
+
+def switched_nodes(prm) -> list:
+    """The nodes of the first-order estimate: the four phase lines and the
+    driver's internal nodes."""
+    return list(clocks.SIGNALS) + internal_nodes(prm)
+
+
+def node_vector(node: str) -> str:
+    return f"v({node})" if node in clock_driver.PORTS else f"v(xdut.{node})"
+
+
+def wave_vectors(prm) -> list:
+    return ["v(clk)"] + [node_vector(n) for n in switched_nodes(prm)] + ["i(vdd)"]
+
+
+# ------------------------------------------------------------ deck
+def _head(netlist: Path, point: bench.Point, s: ClockBenchSettings, title: str) -> list[str]:
+    v = point.vdd
+    ib = bias_current(point.temp_c, s)
+    return [
+        f"* {title}",
+        kit.lib_lines(point.corner).rstrip(),
+        f".include '{Path(netlist).resolve()}'",
+        f".temp {point.temp_c}",
+        f".options reltol={s.reltol} method={s.method}",
+        f"vdd vdd 0 {v}",
+        f"vddb vddb 0 {v}",
+        f"vddl vddl 0 {v}",
+        f"vsw vsw 0 {s.vsw}",
+        "vss vss 0 0",
+        f"ibn 0 bn {ib:.6g}",
+        f"ibp bp 0 {ib:.6g}",
+        f"xdut {' '.join(clock_driver.PORTS)} {clock_driver.CELL}",
+        f"xload {' '.join(LOAD_PORTS)} {LOAD_CELL}",
+    ]
+
+
+def meas_name(pair: str, a: str, b: str) -> str:
+    return f"nov{pair.replace('>', '')}_{a}_{b}"
+
+
+def meas_nonoverlap(vdd: float, t_last: float) -> list[str]:
+    """ngspice's own non-overlap of every signal pair in the last period:
+    from the outgoing signal's first exit from its active region after
+    t_last (TRIG) to the incoming signal's first entry after t_last
+    (TARG). The input rises at T/4 and falls at 3T/4 of each period, so
+    both edge pairs come after the period's start."""
+    th = clocks.thresholds(vdd)
+    out = []
+    for pair, (x, y) in clocks.EDGE_PAIRS.items():
+        for a in clocks.PHASES[x]:
+            for b in clocks.PHASES[y]:
+                la, sa = th[a]
+                lb, sb = th[b]
+                leave = "fall" if sa > 0 else "rise"
+                enter = "rise" if sb > 0 else "fall"
+                out.append(f"meas tran {meas_name(pair, a, b)} trig v({a}) val={la:.9g} {leave}=1 "
+                           f"td={t_last:.9g} targ v({b}) val={lb:.9g} {enter}=1 td={t_last:.9g}")
+    return out
+
+
+def deck_text(netlist: Path, point: bench.Point, s: ClockBenchSettings,
+              prm: clock_driver.ClockDriverParams) -> str:
+    T = s.period
+    t1 = s.tstop
+    t0 = t1 - s.n_avg * T
+    step = T / s.maxstep_per_period
+    meas = meas_nonoverlap(point.vdd, t1 - T)
+    names = [m.split()[2] for m in meas]
+    lines = [
+        *_head(netlist, point, s, f"clock_driver bench {point.tag}: corner {point.corner.name}, "
+                                  f"{point.temp_c} C, VDD {point.vdd} V, input edges {s.t_edge:g} s"),
+        f"vclk clk 0 {s.clk_source(point.vdd)}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran {step:.6g} {t1:.9g} 0 {step:.6g}",
+        f"meas tran q_vdd integ i(vdd) from={t0:.9g} to={t1:.9g}",
+        *meas,
+        "print q_vdd " + " ".join(names),
+        "wrdata wave.txt " + " ".join(wave_vectors(prm)),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------ results
+@dataclass
+class ClockResult:
+    point: bench.Point
+    t_edge: float
+    run_dir: Path
+    idd: float              # A, the driver's average current (Python)
+    idd_meas: float         # A, from the .meas integral
+    drift: float            # the settled check's relative difference
+    phases: clocks.PhaseFigures
+    verdict: clocks.Verdict
+    target: bool            # the design target (ours) met
+    swings: dict            # node -> greatest minus least voltage over the window (V)
+    meas_nonoverlap: dict   # "<pair> <a>-><b>" -> ngspice's last-period value (s)
+    first_order: "FirstOrder | None" = None
+
+    def as_dict(self) -> dict:
+        d = {"tag": self.point.tag, "corner": self.point.corner.name,
+             "temp_c": self.point.temp_c, "vdd": self.point.vdd, "t_edge": self.t_edge,
+             "idd": self.idd, "idd_meas": self.idd_meas, "drift": self.drift,
+             "phases": clocks.summary(self.phases),
+             "overlap_gate": {"passed": self.verdict.passed, "reason": self.verdict.reason},
+             "target_met": self.target, "target_s": clocks.TARGET_NONOVERLAP_S,
+             "swings": self.swings, "meas_last_period_nonoverlap": self.meas_nonoverlap}
+        if self.first_order is not None:
+            d["first_order"] = self.first_order.as_dict()
+        return d
+
+
+def read_wave(run_dir: Path, s: ClockBenchSettings, prm, tag: str = "") -> dict:
+    """The run's waveforms; a run that stopped before its stop time raises."""
+    w = measure.read_wrdata(Path(run_dir) / "wave.txt", wave_vectors(prm))
+    if w["time"][-1] < s.tstop * (1 - 1e-9):
+        raise measure.MeasureError(f"{tag}: run stopped at {w['time'][-1]:.4e} s "
+                                   f"before {s.tstop:.4e} s")
+    return w
+
+
+def phases_of(w: dict, vdd: float, s: ClockBenchSettings) -> clocks.PhaseFigures:
+    waves = {sig: w[f"v({sig})"] for sig in clocks.SIGNALS}
+    return clocks.analyse_last(w["time"], waves, vdd, s.period, s.n_avg, end=s.tstop)
+
+
+def check_nonoverlap(fig: clocks.PhaseFigures, log: str, s: ClockBenchSettings,
+                     tag: str = "") -> dict:
+    """Python's non-overlap of every signal pair in the window's last
+    period (the edge of the incoming signal's first entry in it) against
+    ngspice's .meas TRIG/TARG value of the same pair. A disagreement
+    raises (undecided). Returns {"<pair> <a>-><b>": .meas value in s}."""
+    last = fig.n_periods - 1
+    out = {}
+    for pair, (x, y) in clocks.EDGE_PAIRS.items():
+        for a in clocks.PHASES[x]:
+            for b in clocks.PHASES[y]:
+                ng = measure.read_meas(log, meas_name(pair, a, b))
+                py = sorted((e for e in fig.edges if e.pair == pair and e.period == last
+                             and e.outgoing == a and e.incoming == b), key=lambda e: e.t_in)
+                if not py:
+                    raise clocks.ClockUndecided(f"{tag}: no {pair} edge {a}->{b} in the last period")
+                if abs(py[0].value - ng) > s.cross_agree_s:
+                    raise measure.MeasureError(
+                        f"{tag}: {pair} {a}->{b} in the last period: python {py[0].value:.6e} s, "
+                        f".meas {ng:.6e} s: they differ by more than {s.cross_agree_s:g} s")
+                out[f"{pair} {a}->{b}"] = ng
+    return out
+
+
+def swings_of(w: dict, s: ClockBenchSettings, prm) -> dict:
+    t0, t1 = measure.period_window(w["time"], s.period, s.n_avg, end=s.tstop)
+    m = (w["time"] >= t0) & (w["time"] <= t1)
+    out = {}
+    for n in switched_nodes(prm):
+        v = w[node_vector(n)][m]
+        out[n] = float(v.max() - v.min())
+    return out
+
+
+def measure_run(run_dir: Path, point: bench.Point, log: str, s: ClockBenchSettings,
+                prm: clock_driver.ClockDriverParams) -> ClockResult:
+    tag = f"{point.tag} edge {s.t_edge:g}"
+    w = read_wave(run_dir, s, prm, tag)
+    t = w["time"]
+    T = s.period
+    st = measure.settled_average(t, -w["i(vdd)"], T, s.n_avg, s.max_drift, s.settle_gap)
+    t0, t1 = measure.period_window(t, T, s.n_avg, end=s.tstop)
+    idd_meas = -measure.read_meas(log, "q_vdd") / (t1 - t0)
+    measure.agree(st.value, idd_meas, s.meas_agree, f"{tag} driver current (python vs .meas)")
+    fig = phases_of(w, point.vdd, s)
+    meas_nov = check_nonoverlap(fig, log, s, tag)
+    return ClockResult(point, s.t_edge, Path(run_dir), st.value, idd_meas, st.drift, fig,
+                       clocks.overlap_gate(fig), clocks.target_met(fig), swings_of(w, s, prm),
+                       meas_nov)
+
+
+def run_point(netlist: Path, point: bench.Point, run_dir: Path,
+              s: ClockBenchSettings = ClockBenchSettings(),
+              prm: clock_driver.ClockDriverParams | None = None) -> ClockResult:
+    """One transient at one point and edge case. Raises measure.MeasureError
+    (clocks.ClockUndecided among them) when it cannot decide."""
+    prm = prm or clock_driver.ClockDriverParams()
+    tag = f"{point.tag} edge {s.t_edge:g}"
+    log = bench.simulate(deck_text(netlist, point, s, prm), run_dir, tag, s.timeout_s)
+    return measure_run(Path(run_dir), point, log, s, prm)
+
+
+def run_tag(point: bench.Point, t_edge: float | None = None) -> str:
+    base = point.tag.replace("tran_", "clock_", 1)
+    return base + ("_op" if t_edge is None else f"_e{t_edge * 1e9:g}ns")
+
+
+def run_points(points, root: Path, s: ClockBenchSettings = ClockBenchSettings(),
+               prm: clock_driver.ClockDriverParams | None = None,
+               core: ptat_core.PtatCoreParams | None = None,
+               edges=EDGES, jobs: int = MAX_JOBS, first_order_edge: float | None = EDGES[0]) -> dict:
+    """Run every point at every input edge, each in its own folder under
+    root (at most MAX_JOBS at once). For the runs whose edge is
+    first_order_edge (None: none), the first-order estimate too. Returns
+    {(point, t_edge): ClockResult or the MeasureError it raised}: a failure
+    stays visible."""
+    root = Path(root)
+    prm = prm or clock_driver.ClockDriverParams()
+    core = core or ptat_core.PtatCoreParams()
+    netlist = write_netlist(root / "dut.sp", prm, core)
+    tasks = [(p, e) for p in points for e in edges]
+
+    def one(task):
+        p, e = task
+        try:
+            r = run_point(netlist, p, root / run_tag(p, e), replace(s, t_edge=e), prm)
+            if first_order_edge is not None and e == first_order_edge:
+                r.first_order = first_order(netlist, p, root / run_tag(p), r.swings, s, prm, core)
+            return task, r
+        except measure.MeasureError as err:
+            return task, err
+    with ThreadPoolExecutor(max_workers=max(1, min(MAX_JOBS, jobs))) as ex:
+        return dict(ex.map(one, tasks))
+
+
+def grid(corners=kit.CORNERS, temps=GRID_TEMPS, supplies=GRID_SUPPLIES) -> list:
+    return [bench.Point(c, t, v) for c in corners for t in temps for v in supplies]
+
+
+# ------------------------------------------------- first-order cross-check
+# PSP op capacitances read at each operating point (lp_cgbov: the model's
+# gate-bulk overlap capacitance of the instance, which has no op output).
+OP_QUANTITIES = ("cgg", "cgsol", "cgdol", "lp_cgbov", "cdd", "cjd", "css", "cjs")
+
+
+def _all_devices(prm, core) -> list:
+    """(instance path below the top, model, terminals) of the driver's and
+    the loads' devices; the loads' ports meet bench nets of the same names."""
+    out = [(f"xdut.x{name.lower()}", kind, conns)
+           for name, kind, conns, _ in clock_driver.devices(prm)]
+    out += [(f"xload.x{name.lower()}", kind, conns) for name, kind, conns, _ in load_devices(core)]
+    return out
+
+
+def _dev_vec(path: str, kind: str, q: str) -> str:
+    return f"@n.{path}.n{kind}[{q}]".lower()
+
+
+def op_deck_text(netlist: Path, point: bench.Point, s: ClockBenchSettings, prm, core) -> str:
+    """Two operating points, clk low then clk high, each printing every
+    device's capacitances."""
+    vecs = [_dev_vec(path, kind, q) for path, kind, _ in _all_devices(prm, core)
+            for q in OP_QUANTITIES]
+    lines = [*_head(netlist, point, s, f"clock_driver operating points {point.tag}"),
+             "vclk clk 0 0",
+             ".control", "set num_threads=1", "option numdgt=12"]
+    for state, v in (("lo", 0.0), ("hi", point.vdd)):
+        lines += [f"alter vclk dc={v:g}", "op", f"echo STATE {state}"]
+        lines += [f"print {x}" for x in vecs + ["i(vdd)"]]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_states(log: str) -> dict:
+    """{state: {vector name (lower case): value}} from the op deck's log:
+    the `name = value` lines after each `STATE <name>` line."""
+    out, cur = {}, None
+    for line in log.splitlines():
+        s = line.strip()
+        if s.startswith("STATE "):
+            cur = s.split()[1]
+            out[cur] = {}
+            continue
+        if cur is None or not s.startswith(("@", "i(")):
+            continue
+        k, eq, v = s.partition("=")
+        try:
+            if not eq:
+                raise ValueError
+            out[cur][k.strip().lower()] = float(v.split()[0])
+        except (ValueError, IndexError):
+            raise measure.MeasureError(f"op deck: unparsed line {line!r}") from None
+    return out
+
+
+def node_capacitances(vals: dict, prm, core) -> dict:
+    """{node: C (F)} at one operating point, from PSP's op capacitances of
+    every device: on its gate's node cgg + cgsol + cgdol + cgbov (intrinsic
+    and the three overlaps); on its drain's cdd + cgdol + cjd; on its
+    source's css + cgsol + cjs."""
+    C: dict = {}
+
+    def q(path, kind, name):
+        key = _dev_vec(path, kind, name)
+        if key not in vals:
+            raise measure.MeasureError(f"op deck: no value for {key}")
+        v = vals[key]
+        if not math.isfinite(v):
+            raise measure.MeasureError(f"op deck: {key} is not finite")
+        return v
+
+    for path, kind, c in _all_devices(prm, core):
+        gate = sum(q(path, kind, x) for x in ("cgg", "cgsol", "cgdol", "lp_cgbov"))
+        drain = sum(q(path, kind, x) for x in ("cdd", "cgdol", "cjd"))
+        source = sum(q(path, kind, x) for x in ("css", "cgsol", "cjs"))
+        for term, val in (("g", gate), ("d", drain), ("s", source)):
+            C[c[term]] = C.get(c[term], 0.0) + val
+    return C
+
+
+@dataclass
+class FirstOrder:
+    point: bench.Point
+    current: float          # A: fclk * sum of C_node * swing
+    nodes: dict             # node -> (C in F, swing in V)
+    fclk: float
+    dynamic: float          # A: the switched charge's part
+    static: float           # A: the leakage's part (the two operating points' mean)
+
+    def as_dict(self) -> dict:
+        return {"current": self.current, "dynamic": self.dynamic, "static": self.static,
+                "nodes": {n: list(v) for n, v in self.nodes.items()}}
+
+
+def first_order_from(c_lo: dict, c_hi: dict, swings: dict, fclk: float, point, prm,
+                     static: float) -> FirstOrder:
+    nodes = {}
+    for n in switched_nodes(prm):
+        if n not in c_lo or n not in c_hi or n not in swings:
+            raise measure.MeasureError(f"first-order estimate: node {n} has no capacitance or swing")
+        sw = swings[n]
+        if not (math.isfinite(sw) and sw >= 0):
+            raise measure.MeasureError(f"first-order estimate: swing of {n} is {sw!r}")
+        nodes[n] = (0.5 * (c_lo[n] + c_hi[n]), sw)
+    dyn = fclk * sum(c * dv for c, dv in nodes.values())
+    return FirstOrder(point, dyn + static, nodes, fclk, dyn, static)
+
+
+def first_order(netlist: Path, point: bench.Point, run_dir: Path, swings: dict,
+                s: ClockBenchSettings = ClockBenchSettings(), prm=None, core=None) -> FirstOrder:
+    """The independent first-order estimate of the driver current:
+
+        I = fclk * sum over the switched nodes of C_node * swing_node
+
+    over the four phase lines and the driver's internal stack nodes (each
+    is charged from vdd once a period and emptied to vss once). C_node is
+    the mean of its capacitance at the two logic states, from two operating
+    points (clk low, clk high) of the same netlist: the kit model's own op
+    capacitances (node_capacitances), not the transient. swing_node is the
+    node's greatest minus least voltage over the measured window of the
+    transient (the internal nodes swing by charge sharing, which no
+    operating point shows). Left out: the shoot-through of a stage while
+    its input moves slowly (the starved edges, and the input's own edge),
+    so the simulated current lies above the estimate; FIRST_ORDER_BAND
+    states how far."""
+    prm = prm or clock_driver.ClockDriverParams()
+    core = core or ptat_core.PtatCoreParams()
+    log = bench.simulate(op_deck_text(netlist, point, s, prm, core), run_dir,
+                         f"{point.tag} op", s.timeout_s)
+    st = parse_states(log)
+    if set(st) != {"lo", "hi"}:
+        raise measure.MeasureError(f"op deck: states {sorted(st)} in the log, not lo and hi")
+    c_lo, c_hi = (node_capacitances(st[k], prm, core) for k in ("lo", "hi"))
+    static = []
+    for k in ("lo", "hi"):
+        if "i(vdd)" not in st[k] or not math.isfinite(st[k]["i(vdd)"]):
+            raise measure.MeasureError(f"op deck: no supply current in state {k}")
+        static.append(-st[k]["i(vdd)"])
+    return first_order_from(c_lo, c_hi, swings, s.fclk, point, prm, sum(static) / 2)
+
+
+def first_order_agrees(idd: float, estimate: float, band=FIRST_ORDER_BAND) -> bool:
+    """The simulated driver current over the first-order estimate lies in
+    the band (both positive and finite)."""
+    if not (math.isfinite(idd) and math.isfinite(estimate) and idd > 0 and estimate > 0):
+        return False
+    return band[0] <= idd / estimate <= band[1]
+
+
+# ------------------------------------------------------------ summaries
+def current_range(results) -> tuple:
+    """(least, greatest) driver current over decided results, each as
+    (value, tag, t_edge). Raises when none is decided."""
+    ok = [r for r in results if isinstance(r, ClockResult)]
+    if not ok:
+        raise measure.MeasureError("no decided driver current")
+    lo = min(ok, key=lambda r: r.idd)
+    hi = max(ok, key=lambda r: r.idd)
+    return (lo.idd, lo.point.tag, lo.t_edge), (hi.idd, hi.point.tag, hi.t_edge)
+
+
+def least_nonoverlap(results, pair: str | None = None) -> tuple:
+    """(Edge, tag, t_edge) of the least non-overlap over decided results,
+    for one edge pair or (None) both."""
+    best = None
+    for r in results:
+        if not isinstance(r, ClockResult):
+            continue
+        e = r.phases.least if pair is None else r.phases.least_of(pair)
+        if best is None or e.value < best[0].value:
+            best = (e, r.point.tag, r.t_edge)
+    if best is None:
+        raise measure.MeasureError("no decided non-overlap")
+    return best
+
+
+# ------------------------------------------------------------ CLI
+def _parse_corner(text: str) -> kit.Corner:
+    mos, _, cap = text.partition("/")
+    return kit.Corner(mos, cap)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="stand-alone bench of the clock driver")
+    ap.add_argument("--root", required=True, help="run folder (one sub-folder per run)")
+    ap.add_argument("--corners", nargs="+", default=[c.name for c in kit.CORNERS])
+    ap.add_argument("--temps", nargs="+", type=float, default=list(GRID_TEMPS))
+    ap.add_argument("--vdds", nargs="+", type=float, default=list(GRID_SUPPLIES))
+    ap.add_argument("--edges", nargs="+", type=float, default=list(EDGES))
+    ap.add_argument("--jobs", type=int, default=MAX_JOBS)
+    ap.add_argument("--no-first-order", action="store_true",
+                    help="skip the first-order estimate (two operating points per point)")
+    ap.add_argument("--json", help="write the results here")
+    a = ap.parse_args(argv)
+    pts = grid([_parse_corner(c) for c in a.corners], a.temps, a.vdds)
+    res = run_points(pts, Path(a.root), edges=tuple(a.edges), jobs=a.jobs,
+                     first_order_edge=None if a.no_first_order else a.edges[0])
+    rows = []
+    for (p, e), r in res.items():
+        if isinstance(r, Exception):
+            rows.append({"tag": p.tag, "corner": p.corner.name, "temp_c": p.temp_c, "vdd": p.vdd,
+                         "t_edge": e, "error": f"{type(r).__name__}: {r}"})
+            print(f"{p.tag} edge {e:g}: UNDECIDED {type(r).__name__}: {r}")
+            continue
+        rows.append(r.as_dict())
+        lp = {k: r.phases.least_of(k) for k in clocks.EDGE_PAIRS}
+        fo = ""
+        if r.first_order is not None:
+            fo = (f"; first-order {r.first_order.current * 1e9:.3f} nA (ratio "
+                  f"{r.idd / r.first_order.current:.3f}, "
+                  f"{'agrees' if first_order_agrees(r.idd, r.first_order.current) else 'OUTSIDE'})")
+        print(f"{p.tag} edge {e:g}: idd {r.idd * 1e9:.3f} nA (.meas {r.idd_meas * 1e9:.3f}){fo}; "
+              + "; ".join(f"{k} {v.value * 1e9:.2f} ns ({v.outgoing}->{v.incoming})"
+                          for k, v in lp.items())
+              + f"; gate {'pass' if r.verdict.passed else 'FAIL'}; "
+                f"target {'met' if r.target else 'missed'}")
+    if a.json:
+        Path(a.json).write_text(json.dumps(rows, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,7 +40,8 @@ Figures per point and edge case (run_point -> ClockResult):
     agrees within max_drift), cross-checked with an ngspice .meas integral
     over the same window;
   * the non-overlap of every edge pair from ifnano.clocks over the same
-    window; the last period's non-overlap of each of the 8 signal pairs is
+    window; one edge of each of the 8 signal pairs (the first after the
+    input edge of the second-to-last period that causes it) is
     cross-checked against ngspice's own .meas TRIG/TARG value;
   * the overlap verdict (clocks.overlap_gate) and the design target, ours
     (clocks.target_met);
@@ -196,15 +197,25 @@ def meas_name(pair: str, a: str, b: str) -> str:
     return f"nov{pair.replace('>', '')}_{a}_{b}"
 
 
-def meas_nonoverlap(vdd: float, t_last: float) -> list[str]:
-    """ngspice's own non-overlap of every signal pair in the last period:
-    from the outgoing signal's first exit from its active region after
-    t_last (TRIG) to the incoming signal's first entry after t_last
-    (TARG). The input rises at T/4 and falls at 3T/4 of each period, so
-    both edge pairs come after the period's start."""
+def meas_starts(s: ClockBenchSettings) -> dict:
+    """{edge pair: the time from which ngspice's .meas looks for it}: the
+    start of the input edge that causes it (rise at T/4: 1>2, fall at
+    3T/4: 2>1) in the second-to-last period, so that an edge landing up
+    to a period and a quarter later is still inside the run and inside
+    the measured window (n_avg >= 2)."""
+    T, t1 = s.period, s.tstop
+    return {"1>2": t1 - 2 * T + T / 4, "2>1": t1 - 2 * T + 3 * T / 4}
+
+
+def meas_nonoverlap(vdd: float, starts: dict) -> list[str]:
+    """ngspice's own non-overlap of every signal pair of each edge pair:
+    from the outgoing signal's first exit from its active region after the
+    edge pair's start (TRIG) to the incoming signal's first entry after it
+    (TARG)."""
     th = clocks.thresholds(vdd)
     out = []
     for pair, (x, y) in clocks.EDGE_PAIRS.items():
+        td = starts[pair]
         for a in clocks.PHASES[x]:
             for b in clocks.PHASES[y]:
                 la, sa = th[a]
@@ -212,7 +223,7 @@ def meas_nonoverlap(vdd: float, t_last: float) -> list[str]:
                 leave = "fall" if sa > 0 else "rise"
                 enter = "rise" if sb > 0 else "fall"
                 out.append(f"meas tran {meas_name(pair, a, b)} trig v({a}) val={la:.9g} {leave}=1 "
-                           f"td={t_last:.9g} targ v({b}) val={lb:.9g} {enter}=1 td={t_last:.9g}")
+                           f"td={td:.9g} targ v({b}) val={lb:.9g} {enter}=1 td={td:.9g}")
     return out
 
 
@@ -222,7 +233,7 @@ def deck_text(netlist: Path, point: bench.Point, s: ClockBenchSettings,
     t1 = s.tstop
     t0 = t1 - s.n_avg * T
     step = T / s.maxstep_per_period
-    meas = meas_nonoverlap(point.vdd, t1 - T)
+    meas = meas_nonoverlap(point.vdd, meas_starts(s))
     names = [m.split()[2] for m in meas]
     lines = [
         *_head(netlist, point, s, f"clock_driver bench {point.tag}: corner {point.corner.name}, "
@@ -258,6 +269,7 @@ class ClockResult:
     verdict: clocks.Verdict
     target: bool            # the design target (ours) met
     swings: dict            # node -> greatest minus least voltage over the window (V)
+    dwell: dict             # phase line -> time per period between 10 % and 90 % of VDD (s)
     meas_nonoverlap: dict   # "<pair> <a>-><b>" -> ngspice's last-period value (s)
     first_order: "FirstOrder | None" = None
 
@@ -268,7 +280,8 @@ class ClockResult:
              "phases": clocks.summary(self.phases),
              "overlap_gate": {"passed": self.verdict.passed, "reason": self.verdict.reason},
              "target_met": self.target, "target_s": clocks.TARGET_NONOVERLAP_S,
-             "swings": self.swings, "meas_last_period_nonoverlap": self.meas_nonoverlap}
+             "swings": self.swings, "dwell": self.dwell,
+             "meas_last_period_nonoverlap": self.meas_nonoverlap}
         if self.first_order is not None:
             d["first_order"] = self.first_order.as_dict()
         return d
@@ -290,24 +303,28 @@ def phases_of(w: dict, vdd: float, s: ClockBenchSettings) -> clocks.PhaseFigures
 
 def check_nonoverlap(fig: clocks.PhaseFigures, log: str, s: ClockBenchSettings,
                      tag: str = "") -> dict:
-    """Python's non-overlap of every signal pair in the window's last
-    period (the edge of the incoming signal's first entry in it) against
-    ngspice's .meas TRIG/TARG value of the same pair. A disagreement
+    """Python's non-overlap of every signal pair of each edge pair against
+    ngspice's .meas TRIG/TARG value of the same pair (meas_nonoverlap): the
+    Python edge is the incoming signal's first entry after the edge pair's
+    start (meas_starts). A disagreement, or a value ngspice did not give,
     raises (undecided). Returns {"<pair> <a>-><b>": .meas value in s}."""
-    last = fig.n_periods - 1
+    if s.n_avg < 2:
+        raise measure.MeasureError("the .meas cross-check needs n_avg >= 2")
+    starts = meas_starts(s)
     out = {}
     for pair, (x, y) in clocks.EDGE_PAIRS.items():
         for a in clocks.PHASES[x]:
             for b in clocks.PHASES[y]:
                 ng = measure.read_meas(log, meas_name(pair, a, b))
-                py = sorted((e for e in fig.edges if e.pair == pair and e.period == last
+                py = sorted((e for e in fig.edges if e.pair == pair and e.t_in > starts[pair]
                              and e.outgoing == a and e.incoming == b), key=lambda e: e.t_in)
                 if not py:
-                    raise clocks.ClockUndecided(f"{tag}: no {pair} edge {a}->{b} in the last period")
+                    raise clocks.ClockUndecided(f"{tag}: no {pair} edge {a}->{b} after "
+                                                f"{starts[pair]:.6e} s")
                 if abs(py[0].value - ng) > s.cross_agree_s:
                     raise measure.MeasureError(
-                        f"{tag}: {pair} {a}->{b} in the last period: python {py[0].value:.6e} s, "
-                        f".meas {ng:.6e} s: they differ by more than {s.cross_agree_s:g} s")
+                        f"{tag}: {pair} {a}->{b}: python {py[0].value:.6e} s, .meas {ng:.6e} s: "
+                        f"they differ by more than {s.cross_agree_s:g} s")
                 out[f"{pair} {a}->{b}"] = ng
     return out
 
@@ -320,6 +337,35 @@ def swings_of(w: dict, s: ClockBenchSettings, prm) -> dict:
         v = w[node_vector(n)][m]
         out[n] = float(v.max() - v.min())
     return out
+
+
+def dwell_in_band(t, v, lo: float, hi: float, t0: float, t1: float) -> float:
+    """The time within [t0, t1] during which v (linear between samples)
+    lies strictly between lo and hi."""
+    import numpy as np
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    vv = np.interp(tt, t, v)
+    total = 0.0
+    for i in range(len(tt) - 1):
+        a, b, dt = vv[i], vv[i + 1], tt[i + 1] - tt[i]
+        if a == b:
+            total += dt if lo < a < hi else 0.0
+            continue
+        # the fraction of the segment (parameter u in [0, 1]) inside (lo, hi)
+        ua, ub = sorted(((lo - a) / (b - a), (hi - a) / (b - a)))
+        total += dt * max(0.0, min(1.0, ub) - max(0.0, ua))
+    return total
+
+
+def dwell_of(w: dict, vdd: float, s: ClockBenchSettings) -> dict:
+    """{phase line: time per period it spends between 10 % and 90 % of
+    VDD} over the measured window."""
+    t0, t1 = measure.period_window(w["time"], s.period, s.n_avg, end=s.tstop)
+    lo, hi = clocks.THRESHOLD * vdd, (1 - clocks.THRESHOLD) * vdd
+    return {sig: dwell_in_band(w["time"], w[f"v({sig})"], lo, hi, t0, t1) / s.n_avg
+            for sig in clocks.SIGNALS}
 
 
 def measure_run(run_dir: Path, point: bench.Point, log: str, s: ClockBenchSettings,
@@ -336,7 +382,7 @@ def measure_run(run_dir: Path, point: bench.Point, log: str, s: ClockBenchSettin
     meas_nov = check_nonoverlap(fig, log, s, tag)
     return ClockResult(point, s.t_edge, Path(run_dir), st.value, idd_meas, st.drift, fig,
                        clocks.overlap_gate(fig), clocks.target_met(fig), swings_of(w, s, prm),
-                       meas_nov)
+                       dwell_of(w, point.vdd, s), meas_nov)
 
 
 def run_point(netlist: Path, point: bench.Point, run_dir: Path,
@@ -375,7 +421,8 @@ def run_points(points, root: Path, s: ClockBenchSettings = ClockBenchSettings(),
         try:
             r = run_point(netlist, p, root / run_tag(p, e), replace(s, t_edge=e), prm)
             if first_order_edge is not None and e == first_order_edge:
-                r.first_order = first_order(netlist, p, root / run_tag(p), r.swings, s, prm, core)
+                r.first_order = first_order(netlist, p, root / run_tag(p), r.swings, r.dwell,
+                                            s, prm, core)
             return task, r
         except measure.MeasureError as err:
             return task, err
@@ -468,22 +515,86 @@ def node_capacitances(vals: dict, prm, core) -> dict:
     return C
 
 
+def _chains(devs, out: str, rail: str) -> list:
+    """Series chains of one or two devices from net `out` to `rail` (two
+    through one internal net that nothing else touches): [(name, ...)]."""
+    rails = {"vdd", "vss"}
+    ends = {name: {c["d"], c["s"]} for name, _, c, _ in devs}
+    uses: dict = {}
+    for name, _, c, _ in devs:
+        for n in c.values():
+            uses.setdefault(n, set()).add(name)
+    found = []
+    for a, ea in ends.items():
+        if ea == {out, rail}:
+            found.append((a,))
+        elif out in ea:
+            mid = (ea - {out}).pop() if len(ea) == 2 else None
+            if mid is None or mid in rails or mid in clock_driver.PORTS:
+                continue
+            for b, eb in ends.items():
+                if b != a and eb == {mid, rail} and uses[mid] == {a, b}:
+                    found.append((a, b))
+    return found
+
+
+def starved_inverters(prm: clock_driver.ClockDriverParams, core: ptat_core.PtatCoreParams,
+                      ibias: float) -> list:
+    """The driver's starved inverters, found in its device table: an output
+    net pulled to vdd by a chain of PMOS and to vss by a chain of NMOS,
+    each chain one logic device (the two gated by the same phase line, the
+    input) and at most one starved device (gate on bn or bp), one starved
+    device in all. While the input moves between the logic devices'
+    thresholds both chains conduct, and the starved device limits the
+    current from vdd to vss. Returns [(input, starved device, its
+    current)], the current being the bias current times its W/L over the
+    bias diode's (M1's size for bn, M3's for bp: a mirror in saturation)."""
+    devs = clock_driver.devices(prm)
+    info = {name: (kind, c, v) for name, kind, c, v in devs}
+    starved = lambda n: info[n][1]["g"] in ("bn", "bp")
+    outs = {c["d"] for _, _, c, _ in devs} | {c["s"] for _, _, c, _ in devs}
+    found = []
+    for o in sorted(outs - {"vdd", "vss"}):
+        for up in _chains(devs, o, "vdd"):
+            for dn in _chains(devs, o, "vss"):
+                if not (all(info[n][0] == kit.PMOS for n in up)
+                        and all(info[n][0] == kit.NMOS for n in dn)):
+                    continue
+                lu = [n for n in up if not starved(n)]
+                ld = [n for n in dn if not starved(n)]
+                st = [n for n in up + dn if starved(n)]
+                if len(lu) != 1 or len(ld) != 1 or len(st) != 1:
+                    continue
+                g = info[lu[0]][1]["g"]
+                if g != info[ld[0]][1]["g"] or g not in clocks.SIGNALS:
+                    continue
+                kind, c, v = info[st[0]]
+                ref = (core.wn / core.ln) if c["g"] == "bn" else (core.wp / core.lp)
+                found.append((g, st[0], ibias * (v["w"] / v["l"]) / ref))
+    return found
+
+
 @dataclass
 class FirstOrder:
     point: bench.Point
-    current: float          # A: fclk * sum of C_node * swing
+    current: float          # A: dynamic + static + shoot
     nodes: dict             # node -> (C in F, swing in V)
     fclk: float
-    dynamic: float          # A: the switched charge's part
-    static: float           # A: the leakage's part (the two operating points' mean)
+    dynamic: float          # A: fclk * sum of C_node * swing
+    static: float           # A: the leakage (the two operating points' mean)
+    shoot: float = 0.0      # A: the starved inverters' shoot-through
+    stages: tuple = ()      # (input, starved device, its current A, dwell s)
 
     def as_dict(self) -> dict:
         return {"current": self.current, "dynamic": self.dynamic, "static": self.static,
+                "shoot": self.shoot, "stages": [list(x) for x in self.stages],
                 "nodes": {n: list(v) for n, v in self.nodes.items()}}
 
 
 def first_order_from(c_lo: dict, c_hi: dict, swings: dict, fclk: float, point, prm,
-                     static: float) -> FirstOrder:
+                     static: float, stages=()) -> FirstOrder:
+    """The estimate from its parts; stages: (input, starved device, its
+    current, the input's dwell between 10 % and 90 % per period)."""
     nodes = {}
     for n in switched_nodes(prm):
         if n not in c_lo or n not in c_hi or n not in swings:
@@ -492,27 +603,41 @@ def first_order_from(c_lo: dict, c_hi: dict, swings: dict, fclk: float, point, p
         if not (math.isfinite(sw) and sw >= 0):
             raise measure.MeasureError(f"first-order estimate: swing of {n} is {sw!r}")
         nodes[n] = (0.5 * (c_lo[n] + c_hi[n]), sw)
+    for st in stages:
+        if not all(math.isfinite(x) and x >= 0 for x in st[2:]):
+            raise measure.MeasureError(f"first-order estimate: stage {st} has a bad current or dwell")
     dyn = fclk * sum(c * dv for c, dv in nodes.values())
-    return FirstOrder(point, dyn + static, nodes, fclk, dyn, static)
+    shoot = fclk * sum(i * dw for _, _, i, dw in stages)
+    return FirstOrder(point, dyn + static + shoot, nodes, fclk, dyn, static, shoot, tuple(stages))
 
 
-def first_order(netlist: Path, point: bench.Point, run_dir: Path, swings: dict,
+def first_order(netlist: Path, point: bench.Point, run_dir: Path, swings: dict, dwell: dict,
                 s: ClockBenchSettings = ClockBenchSettings(), prm=None, core=None) -> FirstOrder:
-    """The independent first-order estimate of the driver current:
+    """The independent first-order estimate of the driver current, from
+    three parts:
 
-        I = fclk * sum over the switched nodes of C_node * swing_node
+      dynamic  fclk * sum over the switched nodes of C_node * swing_node,
+               over the four phase lines and the driver's internal stack
+               nodes. C_node is the mean of its capacitance at the two
+               logic states, from two operating points (clk low, clk high)
+               of the same netlist: the kit model's own op capacitances
+               (node_capacitances), not the transient. swing_node is the
+               node's greatest minus least voltage over the measured window
+               of the transient (the internal nodes swing by charge
+               sharing, which no operating point shows);
+      static   the supply current at those two operating points (leakage),
+               their mean;
+      shoot    the shoot-through of the starved inverters
+               (starved_inverters): the starved device's mirror current
+               times the time per period its inverter's input spends
+               between 10 % and 90 % of VDD (from the transient), times
+               fclk.
 
-    over the four phase lines and the driver's internal stack nodes (each
-    is charged from vdd once a period and emptied to vss once). C_node is
-    the mean of its capacitance at the two logic states, from two operating
-    points (clk low, clk high) of the same netlist: the kit model's own op
-    capacitances (node_capacitances), not the transient. swing_node is the
-    node's greatest minus least voltage over the measured window of the
-    transient (the internal nodes swing by charge sharing, which no
-    operating point shows). Left out: the shoot-through of a stage while
-    its input moves slowly (the starved edges, and the input's own edge),
-    so the simulated current lies above the estimate; FIRST_ORDER_BAND
-    states how far."""
+    Left out: the shoot-through of the NOR and NAND while the input clk
+    moves (short with 10 ns edges: the estimate is compared with the
+    10 ns case only), and the charge an internal node passes on to an
+    output rather than to vss (counted twice). FIRST_ORDER_BAND states
+    how far the simulated current may lie from the estimate."""
     prm = prm or clock_driver.ClockDriverParams()
     core = core or ptat_core.PtatCoreParams()
     log = bench.simulate(op_deck_text(netlist, point, s, prm, core), run_dir,
@@ -526,7 +651,12 @@ def first_order(netlist: Path, point: bench.Point, run_dir: Path, swings: dict,
         if "i(vdd)" not in st[k] or not math.isfinite(st[k]["i(vdd)"]):
             raise measure.MeasureError(f"op deck: no supply current in state {k}")
         static.append(-st[k]["i(vdd)"])
-    return first_order_from(c_lo, c_hi, swings, s.fclk, point, prm, sum(static) / 2)
+    stages = []
+    for inp, name, cur in starved_inverters(prm, core, bias_current(point.temp_c, s)):
+        if inp not in dwell:
+            raise measure.MeasureError(f"first-order estimate: no dwell time of {inp}")
+        stages.append((inp, name, cur, dwell[inp]))
+    return first_order_from(c_lo, c_hi, swings, s.fclk, point, prm, sum(static) / 2, stages)
 
 
 def first_order_agrees(idd: float, estimate: float, band=FIRST_ORDER_BAND) -> bool:
@@ -562,6 +692,51 @@ def least_nonoverlap(results, pair: str | None = None) -> tuple:
     if best is None:
         raise measure.MeasureError("no decided non-overlap")
     return best
+
+
+def summary_lines(res: dict) -> list[str]:
+    """The figures over all points, per input edge: how many runs were
+    decided and passed the gate, the least non-overlap of each edge pair
+    and where, the driver current's range, the first-order ratio's range,
+    and the slow edge's increase of the current at each point."""
+    out = []
+    edges = sorted({e for _, e in res})
+    for e in edges:
+        rs = [r for (p, ee), r in res.items() if ee == e]
+        ok = [r for r in rs if isinstance(r, ClockResult)]
+        out.append(f"input edges {e:g} s: {len(ok)}/{len(rs)} runs decided, "
+                   f"{sum(r.verdict.passed for r in ok)} pass the overlap gate, "
+                   f"{sum(r.target for r in ok)} meet the target "
+                   f"(>= {clocks.TARGET_NONOVERLAP_S * 1e9:g} ns)")
+        if not ok:
+            continue
+        for pair in clocks.EDGE_PAIRS:
+            edge, tag, _ = least_nonoverlap(ok, pair)
+            out.append(f"  least {clocks.EDGE_TEXT[pair]}: {edge.value * 1e9:.3f} ns at {tag} "
+                       f"({edge.outgoing} off -> {edge.incoming} on)")
+        (lo, lo_tag, _), (hi, hi_tag, _) = current_range(ok)
+        out.append(f"  driver current {lo * 1e9:.3f} nA ({lo_tag}) .. {hi * 1e9:.3f} nA ({hi_tag})")
+        fo = [r for r in ok if r.first_order is not None]
+        if fo:
+            ratios = sorted((r.idd / r.first_order.current, r.point.tag) for r in fo)
+            bad = [t for x, t in ratios if not first_order_agrees(x, 1.0)]
+            out.append(f"  simulated/first-order {ratios[0][0]:.3f} ({ratios[0][1]}) .. "
+                       f"{ratios[-1][0]:.3f} ({ratios[-1][1]}), band {FIRST_ORDER_BAND}: "
+                       + (f"outside at {', '.join(bad)}" if bad else "all inside"))
+    if len(edges) == 2:
+        inc = []
+        for (p, e), r in res.items():
+            if e != edges[0] or not isinstance(r, ClockResult):
+                continue
+            r2 = res.get((p, edges[1]))
+            if isinstance(r2, ClockResult):
+                inc.append((r2.idd - r.idd, p.tag))
+        if inc:
+            inc.sort()
+            out.append(f"input edges {edges[1]:g} s instead of {edges[0]:g} s: driver current "
+                       f"+{inc[0][0] * 1e9:.3f} nA ({inc[0][1]}) .. +{inc[-1][0] * 1e9:.3f} nA "
+                       f"({inc[-1][1]})")
+    return out
 
 
 # ------------------------------------------------------------ CLI
@@ -604,6 +779,8 @@ def main(argv=None) -> int:
                           for k, v in lp.items())
               + f"; gate {'pass' if r.verdict.passed else 'FAIL'}; "
                 f"target {'met' if r.target else 'missed'}")
+    for line in summary_lines(res):
+        print(line)
     if a.json:
         Path(a.json).write_text(json.dumps(rows, indent=1) + "\n")
     return 0

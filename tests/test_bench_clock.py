@@ -71,10 +71,11 @@ def test_deck_settings(tmp_path):
         assert src in deck
     meas = [ln for ln in deck.splitlines() if ln.startswith("meas tran nov")]
     assert len(meas) == 8
-    assert any("trig v(phi1) val=0.33 fall=1" in m and "targ v(phi2b) val=2.97 fall=1" in m
-               for m in meas)
-    assert any("trig v(phi2b) val=2.97 rise=1" in m and "targ v(phi1) val=0.33 rise=1" in m
-               for m in meas)
+    # from the input's rise (T/4) and fall (3T/4) in the second-to-last period
+    assert any("trig v(phi1) val=0.33 fall=1 td=3.25e-05" in m
+               and "targ v(phi2b) val=2.97 fall=1 td=3.25e-05" in m for m in meas)
+    assert any("trig v(phi2b) val=2.97 rise=1 td=3.75e-05" in m
+               and "targ v(phi1) val=0.33 rise=1 td=3.75e-05" in m for m in meas)
     slow = bc.deck_text(net, TYP, dataclasses.replace(S, t_edge=1e-6), PRM)
     assert "PULSE(0 3.3 2.5e-06 1e-06 1e-06 4e-06 1e-05)" in slow
 
@@ -141,9 +142,9 @@ def test_garbled_or_removed_waveform_fails(tmp_path, how):
 
 
 def _meas_log(fig, shift: dict | None = None, drop: str | None = None) -> str:
-    """ngspice `print` lines of the 8 last-period non-overlaps, from the
-    figures themselves (shift: name -> seconds added)."""
-    last = fig.n_periods - 1
+    """ngspice `print` lines of the 8 non-overlaps the bench's .meas
+    reads, from the figures themselves (shift: name -> seconds added)."""
+    starts = bc.meas_starts(S)
     out = []
     for pair, (x, y) in clocks.EDGE_PAIRS.items():
         for a in clocks.PHASES[x]:
@@ -151,7 +152,7 @@ def _meas_log(fig, shift: dict | None = None, drop: str | None = None) -> str:
                 name = bc.meas_name(pair, a, b)
                 if name == drop:
                     continue
-                e = min((e for e in fig.edges if e.pair == pair and e.period == last
+                e = min((e for e in fig.edges if e.pair == pair and e.t_in > starts[pair]
                          and e.outgoing == a and e.incoming == b), key=lambda e: e.t_in)
                 out.append(f"{name} = {e.value + (shift or {}).get(name, 0.0):.12e}")
     return "\n".join(out) + "\n"
@@ -217,10 +218,43 @@ def _nodes(value):
 def test_first_order_sum():
     c = _nodes(2e-15)
     sw = _nodes(3.0)
-    fo = bc.first_order_from(c, _nodes(4e-15), sw, 100e3, TYP, PRM, 0.5e-9)
+    stages = [("phi1", "MK3S", 5e-9, 700e-9), ("phi2b", "MK4S", 2.5e-9, 1.5e-6)]
+    fo = bc.first_order_from(c, _nodes(4e-15), sw, 100e3, TYP, PRM, 0.5e-9, stages)
     n = len(bc.switched_nodes(PRM))
     assert fo.dynamic == pytest.approx(100e3 * n * 3e-15 * 3.0, rel=1e-12)
-    assert fo.current == pytest.approx(fo.dynamic + 0.5e-9, rel=1e-12)
+    assert fo.shoot == pytest.approx(100e3 * (5e-9 * 700e-9 + 2.5e-9 * 1.5e-6), rel=1e-12)
+    assert fo.current == pytest.approx(fo.dynamic + 0.5e-9 + fo.shoot, rel=1e-12)
+
+
+def test_first_order_refuses_a_bad_stage():
+    with pytest.raises(measure.MeasureError):
+        bc.first_order_from(_nodes(1e-15), _nodes(1e-15), _nodes(3.0), 100e3, TYP, PRM, 0.0,
+                            [("phi1", "MK3S", 5e-9, math.nan)])
+
+
+def test_starved_inverters_from_the_table():
+    """The two inverters of the driver (phi1 -> phi1b over MK3S, phi2b ->
+    phi2 under MK4S), their currents by the mirror ratio to M1 (bn) and
+    M3 (bp), following the parameters."""
+    got = bc.starved_inverters(PRM, CORE, 5e-9)
+    assert sorted(g[:2] for g in got) == [("phi1", "MK3S"), ("phi2b", "MK4S")]
+    cur = {g[1]: g[2] for g in got}
+    assert cur["MK3S"] == pytest.approx(5e-9 * (PRM.w1bs / PRM.l1bs) / (CORE.wn / CORE.ln))
+    assert cur["MK4S"] == pytest.approx(5e-9 * (PRM.w2s / PRM.l2s) / (CORE.wp / CORE.lp))
+    other = dataclasses.replace(PRM, w1bs=3.0, l1bs=1.5)
+    cur = {g[1]: g[2] for g in bc.starved_inverters(other, CORE, 5e-9)}
+    assert cur["MK3S"] == pytest.approx(5e-9 * 2.0)
+
+
+def test_dwell_in_band():
+    """A ramp 0 -> 1 V over 10 ns and back over 30 ns: 8 ns + 24 ns between
+    0.1 and 0.9 V; a constant in the band counts whole; the window clips."""
+    t = np.array([0.0, 10e-9, 50e-9, 80e-9, 100e-9])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert bc.dwell_in_band(t, v, 0.1, 0.9, 0.0, 100e-9) == pytest.approx(32e-9, rel=1e-9)
+    assert bc.dwell_in_band(t, v, 0.1, 0.9, 5e-9, 100e-9) == pytest.approx(4e-9 + 24e-9, rel=1e-9)
+    assert bc.dwell_in_band(t, 0.5 + 0 * v, 0.1, 0.9, 0.0, 100e-9) == pytest.approx(100e-9)
+    assert bc.dwell_in_band(t, v, 0.1, 0.9, 20e-9, 40e-9) == 0.0
 
 
 @pytest.mark.parametrize("bad", ["missing", "negative", "nan"])
@@ -262,7 +296,7 @@ def _result(tag_temp, idd, least12, least21, edge=10e-9):
              clocks.Edge("2>1", 0, "phi2b", "phi1", 0.0, least21))
     fig = clocks.PhaseFigures(3.3, 1e-5, 0.0, 1e-5, edges)
     return bc.ClockResult(pt, edge, Path("."), idd, idd, 0.0, fig, clocks.overlap_gate(fig),
-                          clocks.target_met(fig), {}, {})
+                          clocks.target_met(fig), {}, {}, {})
 
 
 @pytest.mark.parametrize("order", [0, 1])

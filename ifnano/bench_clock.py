@@ -453,17 +453,32 @@ def _dev_vec(path: str, kind: str, q: str) -> str:
     return f"@n.{path}.n{kind}[{q}]".lower()
 
 
-def op_deck_text(netlist: Path, point: bench.Point, s: ClockBenchSettings, prm, core) -> str:
-    """Two operating points, clk low then clk high, each printing every
-    device's capacitances."""
+# The logic state of the phase lines with clk low and clk high (phase 1
+# on with clk low, phase 2 with clk high): .nodeset values of the op decks.
+OP_STATES = {"lo": {"phi1": 1, "phi1b": 0, "phi2": 0, "phi2b": 1},
+             "hi": {"phi1": 0, "phi1b": 1, "phi2": 1, "phi2b": 0}}
+
+
+OP_RSHUNT = 1e15
+
+
+def op_deck_text(netlist: Path, point: bench.Point, s: ClockBenchSettings, prm, core,
+                 state: str) -> str:
+    """One operating point, clk low (state "lo") or high ("hi"), the phase
+    lines nodeset to that state's logic levels, printing every device's
+    capacitances and the supply current."""
     vecs = [_dev_vec(path, kind, q) for path, kind, _ in _all_devices(prm, core)
             for q in OP_QUANTITIES]
-    lines = [*_head(netlist, point, s, f"clock_driver operating points {point.tag}"),
-             "vclk clk 0 0",
-             ".control", "set num_threads=1", "option numdgt=12"]
-    for state, v in (("lo", 0.0), ("hi", point.vdd)):
-        lines += [f"alter vclk dc={v:g}", "op", f"echo STATE {state}"]
-        lines += [f"print {x}" for x in vecs + ["i(vdd)"]]
+    levels = OP_STATES[state]
+    lines = [*_head(netlist, point, s, f"clock_driver operating point {point.tag}, clk {state}"),
+             f"vclk clk 0 {point.vdd if state == 'hi' else 0.0:g}",
+             ".nodeset " + " ".join(f"v({n})={levels[n] * point.vdd:g}" for n in clocks.SIGNALS),
+             # a stack node between two off devices floats on leakage alone;
+             # 1e15 ohm from every node to ground (3 fA at 3 V) lets the
+             # operating point converge without gmin or source stepping
+             f".options rshunt={OP_RSHUNT:g}",
+             ".control", "set num_threads=1", "option numdgt=12", "op", f"echo STATE {state}"]
+    lines += [f"print {x}" for x in vecs + ["i(vdd)"]]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -640,9 +655,11 @@ def first_order(netlist: Path, point: bench.Point, run_dir: Path, swings: dict, 
     how far the simulated current may lie from the estimate."""
     prm = prm or clock_driver.ClockDriverParams()
     core = core or ptat_core.PtatCoreParams()
-    log = bench.simulate(op_deck_text(netlist, point, s, prm, core), run_dir,
-                         f"{point.tag} op", s.timeout_s)
-    st = parse_states(log)
+    st = {}
+    for state in OP_STATES:
+        log = bench.simulate(op_deck_text(netlist, point, s, prm, core, state),
+                             Path(run_dir) / state, f"{point.tag} op clk {state}", s.timeout_s)
+        st.update(parse_states(log))
     if set(st) != {"lo", "hi"}:
         raise measure.MeasureError(f"op deck: states {sorted(st)} in the log, not lo and hi")
     c_lo, c_hi = (node_capacitances(st[k], prm, core) for k in ("lo", "hi"))
@@ -755,10 +772,13 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=MAX_JOBS)
     ap.add_argument("--no-first-order", action="store_true",
                     help="skip the first-order estimate (two operating points per point)")
+    ap.add_argument("--driver-params", default="{}",
+                    help="ClockDriverParams fields as JSON (default: the class's defaults)")
     ap.add_argument("--json", help="write the results here")
     a = ap.parse_args(argv)
     pts = grid([_parse_corner(c) for c in a.corners], a.temps, a.vdds)
-    res = run_points(pts, Path(a.root), edges=tuple(a.edges), jobs=a.jobs,
+    prm = clock_driver.params_from_dict(json.loads(a.driver_params))
+    res = run_points(pts, Path(a.root), prm=prm, edges=tuple(a.edges), jobs=a.jobs,
                      first_order_edge=None if a.no_first_order else a.edges[0])
     rows = []
     for (p, e), r in res.items():

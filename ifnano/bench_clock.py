@@ -272,6 +272,7 @@ class ClockResult:
     dwell: dict             # phase line -> time per period between 10 % and 90 % of VDD (s)
     meas_nonoverlap: dict   # "<pair> <a>-><b>" -> ngspice's last-period value (s)
     first_order: "FirstOrder | None" = None
+    first_order_error: str | None = None   # why the estimate could not be made
 
     def as_dict(self) -> dict:
         d = {"tag": self.point.tag, "corner": self.point.corner.name,
@@ -284,6 +285,8 @@ class ClockResult:
              "meas_last_period_nonoverlap": self.meas_nonoverlap}
         if self.first_order is not None:
             d["first_order"] = self.first_order.as_dict()
+        if self.first_order_error is not None:
+            d["first_order_error"] = self.first_order_error
         return d
 
 
@@ -420,12 +423,15 @@ def run_points(points, root: Path, s: ClockBenchSettings = ClockBenchSettings(),
         p, e = task
         try:
             r = run_point(netlist, p, root / run_tag(p, e), replace(s, t_edge=e), prm)
-            if first_order_edge is not None and e == first_order_edge:
-                r.first_order = first_order(netlist, p, root / run_tag(p), r.swings, r.dwell,
-                                            s, prm, core)
-            return task, r
         except measure.MeasureError as err:
             return task, err
+        if first_order_edge is not None and e == first_order_edge:
+            try:
+                r.first_order = first_order(netlist, p, root / run_tag(p), r.swings, r.dwell,
+                                            s, prm, core)
+            except measure.MeasureError as err:      # the cross-check is undecided
+                r.first_order_error = f"{type(err).__name__}: {err}"
+        return task, r
     with ThreadPoolExecutor(max_workers=max(1, min(MAX_JOBS, jobs))) as ex:
         return dict(ex.map(one, tasks))
 
@@ -459,7 +465,11 @@ OP_STATES = {"lo": {"phi1": 1, "phi1b": 0, "phi2": 0, "phi2b": 1},
              "hi": {"phi1": 0, "phi1b": 1, "phi2": 1, "phi2b": 0}}
 
 
-OP_RSHUNT = 1e15
+# 1e13 ohm: 0.33 pA per node at 3.3 V, the models' internal nodes
+# included; the op's supply current read 14.2 pA with it against 142 pA
+# with 1e12 ohm (mos_ss/cap_wcs, -40 C, 3.3 V, stacks reordered as in the
+# report), where 1e15 and 1e14 ohm needed gmin stepping, which failed.
+OP_RSHUNT = 1e13
 
 
 def op_deck_text(netlist: Path, point: bench.Point, s: ClockBenchSettings, prm, core,
@@ -474,8 +484,8 @@ def op_deck_text(netlist: Path, point: bench.Point, s: ClockBenchSettings, prm, 
              f"vclk clk 0 {point.vdd if state == 'hi' else 0.0:g}",
              ".nodeset " + " ".join(f"v({n})={levels[n] * point.vdd:g}" for n in clocks.SIGNALS),
              # a stack node between two off devices floats on leakage alone;
-             # 1e15 ohm from every node to ground (3 fA at 3 V) lets the
-             # operating point converge without gmin or source stepping
+             # OP_RSHUNT from every node to ground lets the operating point
+             # converge without gmin or source stepping
              f".options rshunt={OP_RSHUNT:g}",
              ".control", "set num_threads=1", "option numdgt=12", "op", f"echo STATE {state}"]
     lines += [f"print {x}" for x in vecs + ["i(vdd)"]]
@@ -734,6 +744,9 @@ def summary_lines(res: dict) -> list[str]:
         (lo, lo_tag, _), (hi, hi_tag, _) = current_range(ok)
         out.append(f"  driver current {lo * 1e9:.3f} nA ({lo_tag}) .. {hi * 1e9:.3f} nA ({hi_tag})")
         fo = [r for r in ok if r.first_order is not None]
+        no_fo = [r.point.tag for r in ok if r.first_order is None and r.first_order_error]
+        if no_fo:
+            out.append(f"  first-order estimate UNDECIDED at {', '.join(no_fo)}")
         if fo:
             ratios = sorted((r.idd / r.first_order.current, r.point.tag) for r in fo)
             bad = [t for x, t in ratios if not first_order_agrees(x, 1.0)]
@@ -790,6 +803,8 @@ def main(argv=None) -> int:
         rows.append(r.as_dict())
         lp = {k: r.phases.least_of(k) for k in clocks.EDGE_PAIRS}
         fo = ""
+        if r.first_order_error:
+            fo = f"; first-order UNDECIDED ({r.first_order_error})"
         if r.first_order is not None:
             fo = (f"; first-order {r.first_order.current * 1e9:.3f} nA (ratio "
                   f"{r.idd / r.first_order.current:.3f}, "

@@ -350,3 +350,23 @@ def test_typical_point_both_edges(tmp_path):
     # the phase lines swing rail to rail (within the edges' overshoot)
     for n in clocks.SIGNALS:
         assert 3.3 * 0.98 < fast.swings[n] < 3.3 * 1.1
+
+
+def test_first_order_failure_keeps_the_run_and_is_reported(tmp_path, monkeypatch):
+    """An estimate that cannot be made leaves the transient's figures and
+    is reported as undecided (never as agreeing)."""
+    def fake_run(netlist, p, run_dir, s, prm):
+        return _result(27.0, 6e-9, 5e-9, 50e-9, s.t_edge)
+
+    def fake_first_order(*a, **k):
+        raise measure.MeasureError("op deck: no value")
+    monkeypatch.setattr(bc, "run_point", fake_run)
+    monkeypatch.setattr(bc, "first_order", fake_first_order)
+    res = bc.run_points([TYP], tmp_path, edges=bc.EDGES, jobs=1)
+    r = res[(TYP, 10e-9)]
+    assert isinstance(r, bc.ClockResult) and r.first_order is None
+    assert "no value" in r.first_order_error
+    assert res[(TYP, 1e-6)].first_order_error is None
+    lines = bc.summary_lines(res)
+    assert any("first-order estimate UNDECIDED" in ln for ln in lines)
+    assert not any("all inside" in ln for ln in lines)

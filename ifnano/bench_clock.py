@@ -46,11 +46,15 @@ Figures per point and edge case (run_point -> ClockResult):
   * the overlap verdict (clocks.overlap_gate) and the design target, ours
     (clocks.target_met);
   * the swing (greatest minus least voltage over the window) of each of
-    the driver's switched nodes, for the first-order estimate.
+    the driver's switched nodes, and the time per period each phase line
+    spends between 10 % and 90 % of VDD, for the first-order estimate.
 
 first_order() is the independent estimate of the driver current (see its
 docstring): fclk * sum over the driver's switched nodes of C_node * swing,
-C_node from the kit model's own operating-point capacitances.
+C_node from the kit model's own operating-point capacitances, plus the
+leakage at those operating points and the starved inverters'
+shoot-through; FIRST_ORDER_BAND is how far the simulated current may lie
+from it.
 """
 from __future__ import annotations
 
@@ -73,10 +77,12 @@ EDGES = (10e-9, 1e-6)   # the input's rise/fall times: the two cases
 MAX_JOBS = 2            # ngspice processes at once (this bench's share)
 GRID_TEMPS = (-40.0, 27.0, 125.0)
 GRID_SUPPLIES = (2.0, 3.3, 3.6)
-# The first-order estimate and the simulated current (10 ns edges) agree
-# within this band (simulated / estimate): the estimate leaves out the
-# shoot-through of the stages whose input moves slowly. A band narrower
-# than a factor of 2 (1.3/0.7 = 1.86) catches a figure off by 2 either way.
+# The simulated current (10 ns input edges) over the first-order estimate
+# must lie within this band (+-30 %): the estimate counts each internal
+# node's charge as going to vss, though some of it only passes to an
+# output (high), and leaves out the NOR's and NAND's shoot-through (low).
+# A band narrower than a factor of 2 (1.3/0.7 = 1.86) catches a figure
+# off by 2 either way.
 FIRST_ORDER_BAND = (0.7, 1.3)
 
 
@@ -94,7 +100,7 @@ class ClockBenchSettings:
     iref_27: float = IREF_27
     vsw: float = VSW
     meas_agree: float = 1e-2       # driver current: Python vs .meas integral
-    cross_agree_s: float = 2e-12   # last period's non-overlap: Python vs .meas TRIG/TARG
+    cross_agree_s: float = 2e-12   # non-overlap: Python vs .meas TRIG/TARG (7 digits printed)
     timeout_s: float = 900.0       # a hung simulator fails; no figure depends on it
 
     @property
@@ -639,7 +645,8 @@ def first_order_from(c_lo: dict, c_hi: dict, swings: dict, fclk: float, point, p
 def first_order(netlist: Path, point: bench.Point, run_dir: Path, swings: dict, dwell: dict,
                 s: ClockBenchSettings = ClockBenchSettings(), prm=None, core=None) -> FirstOrder:
     """The independent first-order estimate of the driver current, from
-    three parts:
+    three parts (two operating-point runs, clk low and clk high, in
+    run_dir/lo and run_dir/hi; see op_deck_text):
 
       dynamic  fclk * sum over the switched nodes of C_node * swing_node,
                over the four phase lines and the driver's internal stack

@@ -27,12 +27,14 @@ The bench (ideal sources live here only):
 
 Settings (ClockBenchSettings): gear, reltol 1e-6, maxstep T/2000, 5 periods
 from the operating point with clk low (a defined logic state), the last 2
-measured. Chosen from a convergence run at mos_tt/cap_typ, 27 °C, 3.3 V
-(period averages of the driver current in periods 1-4): reltol 1e-4 with
-maxstep T/200 read 5.930-5.999 nA per period with 10 ns edges, reltol 1e-5
-with T/1000 5.995 +- 0.001 nA, reltol 1e-6 with T/2000 and T/5000 both
-6.002 nA (9.343 nA with 1 µs edges at both); a run took about 4 s. Every
-run must reach its stop time.
+measured. Chosen from convergence runs at mos_tt/cap_typ, 27 °C, 3.3 V
+(period averages of the driver current in periods 1-4). On the driver of
+this commit, with 10 ns edges: reltol 1e-4 with maxstep T/200 7.517 nA,
+reltol 1e-5 with T/1000 7.575-7.576 nA, reltol 1e-6 with T/2000 7.5825 nA
+and with T/5000 7.5818 nA; with 1 µs edges 10.708, 10.715, 10.718 and
+10.716 nA; a run at T/2000 took 4-6 s. (On the driver's earlier version,
+reltol 1e-4 with T/200 read 5.930-5.999 nA from period to period against
+6.002 nA at T/2000 and T/5000.) Every run must reach its stop time.
 
 Figures per point and edge case (run_point -> ClockResult):
   * the driver current: the average of -i(vdd) over the last n_avg whole
@@ -472,9 +474,11 @@ OP_STATES = {"lo": {"phi1": 1, "phi1b": 0, "phi2": 0, "phi2b": 1},
 
 
 # 1e13 ohm: 0.33 pA per node at 3.3 V, the models' internal nodes
-# included; the op's supply current read 14.2 pA with it against 142 pA
-# with 1e12 ohm (mos_ss/cap_wcs, -40 C, 3.3 V, stacks reordered as in the
-# report), where 1e15 and 1e14 ohm needed gmin stepping, which failed.
+# included. On a variant of the driver's earlier version (its stacks with
+# the starved device next to the output; mos_ss/cap_wcs, -40 C, 3.3 V,
+# clk low) the op's supply current read 14.2 pA with 1e13 ohm and 142 pA
+# with 1e12 ohm; with 1e15 and 1e14 ohm ngspice reported a failed gmin
+# stepping.
 OP_RSHUNT = 1e13
 
 

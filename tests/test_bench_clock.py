@@ -233,17 +233,20 @@ def test_first_order_refuses_a_bad_stage():
 
 
 def test_starved_inverters_from_the_table():
-    """The two inverters of the driver (phi1 -> phi1b over MK3S, phi2b ->
-    phi2 under MK4S), their currents by the mirror ratio to M1 (bn) and
-    M3 (bp), following the parameters."""
+    """The driver's two starved inverters (phi1 -> phi1b over MK3S, phi2 ->
+    phi2b over MK4S, as clock_driver's docstring draws them), each starved
+    device's current by its W/L over the bias diode's (M1's size for bn,
+    M3's for bp), following the parameters."""
     got = bc.starved_inverters(PRM, CORE, 5e-9)
-    assert sorted(g[:2] for g in got) == [("phi1", "MK3S"), ("phi2b", "MK4S")]
-    cur = {g[1]: g[2] for g in got}
-    assert cur["MK3S"] == pytest.approx(5e-9 * (PRM.w1bs / PRM.l1bs) / (CORE.wn / CORE.ln))
-    assert cur["MK4S"] == pytest.approx(5e-9 * (PRM.w2s / PRM.l2s) / (CORE.wp / CORE.lp))
-    other = dataclasses.replace(PRM, w1bs=3.0, l1bs=1.5)
+    assert sorted(g[:2] for g in got) == [("phi1", "MK3S"), ("phi2", "MK4S")]
+    table = {name: (c, v) for name, _, c, v in clock_driver.devices(PRM)}
+    for _, name, cur in got:
+        c, v = table[name]
+        ref = CORE.wn / CORE.ln if c["g"] == "bn" else CORE.wp / CORE.lp
+        assert cur == pytest.approx(5e-9 * (v["w"] / v["l"]) / ref, rel=1e-12)
+    other = dataclasses.replace(PRM, wsn=3.0, lsn=1.5)
     cur = {g[1]: g[2] for g in bc.starved_inverters(other, CORE, 5e-9)}
-    assert cur["MK3S"] == pytest.approx(5e-9 * 2.0)
+    assert cur["MK3S"] == pytest.approx(5e-9 * 2.0 / (CORE.wn / CORE.ln))
 
 
 def test_dwell_in_band():

@@ -1,19 +1,23 @@
-"""Fault clock_overlap: tests/faults/clock_overlap.patch, applied to a copy
-of the sources, ties the gates of the clock driver's four starved devices
-to the rail that turns them fully on, so its turn-on edges are no longer
-current-starved. The stand-alone clock-driver bench (ifnano.bench_clock,
-run from the copy) at the typical corner, 27 °C and 3.3 V, with both input
-edges (10 ns and 1 µs), must then give decided figures whose overlap gate
-fails for the overlap reason (a non-overlap <= 0); a crashed or undecided
-run is not a catch. The unpatched design, run the same way at the same
-point, must pass the gate: only the patch differs.
+"""Fault fault_clock_overlap: tests/faults/clock_overlap.patch, applied to
+a copy of the sources, ties the second input of both NORs of the clock
+driver (the other phase's NMOS line) to vss, so neither phase waits for
+the other to turn off. The stand-alone clock-driver bench
+(ifnano.bench_clock, run from the copy) at the typical corner, 27 °C and
+3.3 V, with both input edges (10 ns and 1 µs), must then give decided
+figures whose overlap gate fails for the overlap reason (a non-overlap
+<= 0); a crashed or undecided run is not a catch. The unpatched design,
+run the same way at the same point, must pass the gate: only the patch
+differs.
 
-(A first candidate, phase 1's NOR no longer waiting for phi2 (its phi2
-inputs tied to vss), was simulated on this bench at the same point and
-gave no overlap: 4.69 ns and 50.41 ns least non-overlap with 10 ns edges,
-674.20 ns and 670.03 ns with 1 µs edges, against 4.69/50.56 and
-674.20/670.20 ns of the unpatched design: phase 1's starved rising edge
-alone keeps it behind phase 2. It is not used.)
+Other patches were simulated on this bench at the same point and not
+used: phase 1's NOR alone no longer waiting for phi2 gave no overlap
+(least non-overlap 144.51 ns for phase 1 off -> phase 2 on and 57.18 ns
+for phase 2 off -> phase 1 on with 10 ns input edges, 126.24 and 55.34 ns
+with 1 µs edges; the unpatched design 205.76/165.26 and 166.12/167.11 ns);
+every starved device's gate on the rail that turns it fully on gave
+-0.02/+0.16 ns and -0.66/-0.09 ns, an overlap of tens of ps with 10 ns
+edges. The patch used gave -128.56 ns (phase 2 off -> phase 1 on) with
+10 ns edges and -131.05 ns with 1 µs edges at this point.
 """
 import json
 import subprocess
@@ -24,7 +28,7 @@ from conftest import CHECK, REPO, patched_copy, record_fault
 from ifnano import spec
 
 FAULTS = REPO / "tests" / "faults"
-KEY, CHECK_NAME = "clock_overlap", "clock overlap gate"
+KEY, CHECK_NAME = "fault_clock_overlap", "overlap"     # spec's inventory key and check
 POINT = ["--corners", "mos_tt/cap_typ", "--temps", "27", "--vdds", "3.3"]
 EDGES = ["--edges", "1e-8", "1e-6"]
 
@@ -75,13 +79,13 @@ def describe(rows) -> str:
 def test_clock_overlap_is_caught(tmp_path):
     copy = patched_copy(FAULTS / "clock_overlap.patch", tmp_path / "copy")
     text = (copy / "ifnano" / "clock_driver.py").read_text()
-    assert '("MK2S", n, mos("k2b", "vdd", "vss", "vss")' in text
+    assert '*nor(1, "clk", "vss", "phi1"),' in text and '*nor(2, "ckb", "vss", "phi2"),' in text
     patched = run_bench(copy, CHECK / "fault_clock_overlap_patched")
     good = run_bench(REPO, CHECK / "fault_clock_overlap_good")
     caught = overlap_caught(patched)
     control = control_passes(good)
     detail = (f"stand-alone clock-driver bench at mos_tt/cap_typ, 27 C, 3.3 V, 10 ns and 1 us "
-              f"input edges, with the starved devices' gates on the rails: {describe(patched)}; "
+              f"input edges, with both NORs' second inputs tied to vss: {describe(patched)}; "
               f"unpatched design at the same point: {describe(good)}")
     if KEY in {i.key for i in spec.FAULTS}:
         record_fault(KEY, caught and control, CHECK_NAME, detail)

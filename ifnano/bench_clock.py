@@ -28,8 +28,8 @@ The bench (ideal sources live here only):
 Settings (ClockBenchSettings): gear, reltol 1e-6, maxstep T/2000, 5 periods
 from the operating point with clk low (a defined logic state), the last 2
 measured. Chosen from convergence runs at mos_tt/cap_typ, 27 °C, 3.3 V
-(period averages of the driver current in periods 1-4). On the driver of
-this commit, with 10 ns edges: reltol 1e-4 with maxstep T/200 7.517 nA,
+(period averages of the driver current in periods 1-4). On the driver
+with an input inverter and two NORs, with 10 ns edges: reltol 1e-4 with maxstep T/200 7.517 nA,
 reltol 1e-5 with T/1000 7.575-7.576 nA, reltol 1e-6 with T/2000 7.5825 nA
 and with T/5000 7.5818 nA; with 1 µs edges 10.708, 10.715, 10.718 and
 10.716 nA; a run at T/2000 took 4-6 s. (On the driver's earlier version,

@@ -54,6 +54,7 @@ class FlowResult:
     errors: list = field(default_factory=list)
     reported: list = field(default_factory=list)  # figures no row holds
     command: str = "python -m ifnano.flow"
+    fingerprint: dict = field(default_factory=dict)  # view -> design hash (ifnano.fingerprint)
 
     def report(self, name: str, unit: str, view: str, pt, value: float, **extra):
         self.reported.append({"name": name, "unit": unit, "view": view,
@@ -235,6 +236,41 @@ def ac_figures(res: dict, fr: FlowResult) -> None:
         fr.report("loop_unity_gain", "Hz", "schematic", pt, r.ugf, estimate=r.ugf_est)
         fr.report("loop_phase_margin", "deg", "schematic", pt, r.phase_margin)
         fr.report("loop_dc_gain", "dB", "schematic", pt, r.dc_gain_db)
+
+
+def clock_figures(res: dict, fr: FlowResult) -> bool:
+    """The stand-alone clock-driver bench (ifnano.bench_clock) at every
+    point and input edge: the overlap gate per run (a measured overlap
+    fails it; an undecided run is an error), the driver's current against
+    its first-order estimate (10 ns edges), and the reported figures: the
+    driver's current for each input edge and the least non-overlap of each
+    edge pair. Returns True when every run was decided and passed."""
+    from . import bench_clock
+    good = True
+    for (pt, edge), r in res.items():
+        tag = f"{pt.tag} edge {edge:g}s"
+        if isinstance(r, Exception):
+            fr.errors.append(f"clock driver {tag}: {r}")
+            good = False
+            continue
+        fr.gate(f"clock_overlap {tag}", r.verdict.passed, reason=r.verdict.reason,
+                least_s=r.phases.least.value)
+        good &= bool(r.verdict.passed)
+        name = "clock_driver_current_10ns_edge" if edge < 100e-9 else "clock_driver_current_1us_edge"
+        fr.report(name, "A", "schematic", pt, r.idd, meas=r.idd_meas, t_edge=edge)
+        for pair in ("1>2", "2>1"):
+            e = r.phases.least_of(pair)
+            fr.report(f"clock_nonoverlap_{pair.replace('>', '_to_')}", "s", "schematic", pt,
+                      e.value, t_edge=edge, signals=f"{e.outgoing}->{e.incoming}")
+        if r.first_order is not None or r.first_order_error is not None:
+            est = r.first_order.current if r.first_order is not None else float("nan")
+            ok = r.first_order is not None and bench_clock.first_order_agrees(r.idd, est)
+            fr.gate(f"clock_current_vs_first_order {tag}", ok, sim=r.idd, estimate=est,
+                    band=list(bench_clock.FIRST_ORDER_BAND), error=r.first_order_error)
+            good &= ok
+    for line in bench_clock.summary_lines(res):
+        print(f"clock driver: {line}", flush=True)
+    return good and bool(res)
 
 
 def indep_gates(ind: dict, view: str, fr: FlowResult) -> None:
@@ -439,11 +475,47 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
 
 def write_figures(fr: FlowResult) -> Path:
     path = fr.out / "figures.json"
-    doc = {"run": {"command": fr.command, "commit": git_commit()},
+    run = {"command": fr.command, "commit": git_commit()}
+    if fr.fingerprint:
+        run["fingerprint"] = dict(fr.fingerprint)
+    doc = {"run": run,
            "figures": fr.figures, "built": sorted(set(fr.built)),
            "checks": fr.checks, "errors": fr.errors, "reported": fr.reported}
     path.write_text(json.dumps(doc, indent=1) + "\n")
     return path
+
+
+def record(src: Path, dest: Path) -> int:
+    """Copy a make pvt run's figures file into the committed record that
+    ifnano.unmet --recorded reads: its run (command, commit, the design
+    fingerprint of each view), its figures, and its 'built' claims (the
+    unmet list reads them from the fresh run only). Refuses a file that is
+    not a --pvt run, one without a fingerprint of each view, one the unmet
+    list cannot read, or one taken from a tree with uncommitted changes."""
+    from . import unmet
+    doc = json.loads(Path(src).read_text())
+    figs = unmet.parse_figures(doc, str(src))          # raises on what it cannot read
+    run = doc["run"]
+    probs = []
+    if "--pvt" not in run["command"].split():
+        probs.append(f"{src}: not a make pvt run ({run['command']!r})")
+    if set(dict(figs.fingerprints)) != {"schematic", "extracted", "layout"}:
+        probs.append(f"{src}: no design fingerprint of every view")
+    if run["commit"].endswith("+changes") or run["commit"] == "unknown":
+        probs.append(f"{src}: run from a tree with uncommitted changes ({run['commit']})")
+    if probs:
+        for p in probs:
+            print(f"record: {p}", file=sys.stderr)
+        return 1
+    out = {"run": run, "figures": doc["figures"], "built": doc["built"]}
+    Path(dest).parent.mkdir(parents=True, exist_ok=True)
+    Path(dest).write_text("{\n" + ",\n".join(
+        f" {json.dumps(k)}: " + (json.dumps(v) if k != "figures" else
+                                  "[\n" + ",\n".join("  " + json.dumps(f) for f in v) + "\n ]")
+        for k, v in out.items()) + "\n}\n")
+    print(f"record: {len(doc['figures'])} figures of {run['command']!r} at {run['commit']} "
+          f"-> {dest}")
+    return 0
 
 
 def passed(check) -> bool:
@@ -670,8 +742,13 @@ def main(argv=None) -> int:
                     help="only print the table of an earlier run's figures.json")
     ap.add_argument("--faults", type=Path, help="with --table: the faults.json to show")
     ap.add_argument("--pvt", action="store_true",
-                    help="also run the extracted view at every MOS/cap pair (make pvt)")
+                    help="run both views at every MOS/cap pair (make pvt)")
+    ap.add_argument("--record", nargs=2, type=Path, metavar=("FIGURES_JSON", "RECORD_JSON"),
+                    help="write the figures of a make pvt run as the recorded run that "
+                         "ifnano.unmet --recorded counts for the same design")
     a = ap.parse_args(argv)
+    if a.record:
+        return record(*a.record)
     if a.table:
         doc = json.loads(a.table.read_text())     # a missing file fails loudly
         faults = json.loads(a.faults.read_text()) if a.faults else None

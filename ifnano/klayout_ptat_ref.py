@@ -31,19 +31,28 @@ One flat cell. Floorplan (y up):
   below C1, inside one closed p+ guard ring (vss) that runs in the MIM gaps
       around C1: the vc landing (TopMetal1 -> Metal1) and the four switches
       M8 M6 | M7 M9 with the NWell tie of M7/M9 right of M9; the vss strips
-      of M8 and M9 run down into the ring's bottom side; the phi lines leave
-      the ring downwards on Metal2;
+      of M8 and M9 run down into the ring's bottom side; the phase lines
+      leave the ring downwards on Metal2, straight to the clock driver;
+  below the ring, the clock driver (block "clock") as a group of its own:
+      an NMOS line under the ring (its p+ tie; past the ring's right side a
+      p+ strip of its own lets a tall NMOS rise under CA1), a channel of
+      Metal3 tracks, a PMOS line over an n+ strip; devices in series side
+      by side, the node between them a Metal1 bridge; the phase lines come
+      down through a window in both lines, and the switch block is moved
+      right within C1's slot to where the window suits the lines best;
   a landing band below the caps: each top plate that leaves the array
       (CA's, vr; every further cap's) goes TopMetal1 -> TopVia1 -> a Metal5
       island -> Via4 -> Metal4;
-  below the ring, a channel: one horizontal Metal3 track per net; each
+  below the clock group, a channel: one horizontal Metal3 track per net; each
       connection reaches its net's track on a vertical of its own with a
       via only there: Metal2 from a terminal below, Metal4 from a landing,
-      a tab or the ring above (vss from the ring's corner, vdd from the
-      switch NWell tie, brought left out of the ring on Metal3);
-  below the channel, one line of devices (every MOS but the switches): the
-      NMOS group (gates joined below each active to a Via1 beside it, a p+
-      tap strip on vss below), then the PMOS group in one NWell with n+ tap
+      a tab, the ring or the clock group above (vss from the ring's corner,
+      vdd from the switch NWell tie, brought left out of the ring on Metal3;
+      the clock group's nets that leave it, right of it);
+  below the channel, one line of devices (every MOS but the switches and
+      the clock driver): the NMOS group (gates joined below each active to
+      a Via1 beside it, a p+ tap strip on vss below), then the PMOS group in
+      one NWell with n+ tap
       strips below and above (vdd) and, beside a device that the strips
       leave too far away for the latch-up rule LU.a, n+ tie columns. Every
       source/drain strip has a Via1 at its top end and a Metal2 vertical up
@@ -58,6 +67,7 @@ area, LU.a tie distance, room for a landing, a riser or a gate contact), the
 script raises ValueError "layout cannot be drawn for these sizes: ..." and
 the wrapper reports a failed layout. The sign-off gates judge the rest.
 """
+import itertools
 import json
 import math
 
@@ -91,20 +101,37 @@ for _n, _p in (("C1", "vc"), ("CA", "vr")):
         raise ValueError(f"{_n}: cap connections differ from the drawn wiring")
 if int(DEV["C1"]["vals"]["m"]) != 1:
     raise ValueError("C1 is drawn as one cmim (m=1)")
-SWITCH_NETS = {"vc", "phi1", "phi1b", "phi2", "phi2b"}
+PHASES = [SWITCH_TOPOLOGY[n][1] for n in SWITCH_TOPOLOGY]
+SWITCH_NETS = {"vc", *PHASES}
+# The clock driver (block "clock") is drawn as a group of its own below the
+# switch block, so that the phase lines stay short; every other MOS but the
+# switches goes into the device line.
+if "clock" not in CFG.get("blocks", {}):
+    raise ValueError("the config names no clock block (blocks.clock)")
+CLOCK_DEVS = [n for n in CFG["blocks"]["clock"]]
+for _n in CLOCK_DEVS:
+    if _n not in DEV or DEV[_n]["kind"] not in (CFG["nmos"], CFG["pmos"]):
+        raise ValueError(f"{_n}: a clock driver device that is not a MOS of the table")
 ROW_DEVS = [d["name"] for d in CFG["devices"]
-            if d["kind"] in (CFG["nmos"], CFG["pmos"]) and d["name"] not in SWITCH_TOPOLOGY]
+            if d["kind"] in (CFG["nmos"], CFG["pmos"]) and d["name"] not in SWITCH_TOPOLOGY
+            and d["name"] not in CLOCK_DEVS]
 EXTRA_CAPS = [d["name"] for d in CFG["devices"]
               if d["kind"] == CFG["cmim"] and d["name"] not in ("C1", "CA")]
-for _n in ROW_DEVS:
+for _n in ROW_DEVS + CLOCK_DEVS:
     _d = DEV[_n]
     _bulk = "vss" if _d["kind"] == CFG["nmos"] else "vdd"
     if _d["nets"]["b"] != _bulk:
         raise ValueError(f"{_n}: bulk {_d['nets']['b']} (the layout ties {_d['kind']} bulks to {_bulk})")
     if int(_d["vals"]["m"]) != 1:
         raise ValueError(f"{_n}: the layout draws m=1 (fingers as ng)")
-    if SWITCH_NETS & {_d["nets"][t] for t in ("d", "g", "s")}:
+    _touch = {_d["nets"][t] for t in ("d", "g", "s")}
+    if _n in ROW_DEVS and SWITCH_NETS & _touch:
         raise ValueError(f"{_n}: touches a net of the switch block ({_d['nets']})")
+    if _n in CLOCK_DEVS and "vc" in _touch:
+        raise ValueError(f"{_n}: a clock driver device on the switched node vc ({_d['nets']})")
+for _p in PHASES:
+    if not any(_p in DEV[_n]["nets"].values() for _n in CLOCK_DEVS):
+        raise ValueError(f"phase {_p}: no device of the clock driver drives it")
 for _n in EXTRA_CAPS:
     _d = DEV[_n]
     if int(_d["vals"]["m"]) != 1 or _d["nets"]["n"] not in ("vss", "vdd") or _d["nets"]["p"] in SWITCH_NETS:
@@ -156,19 +183,19 @@ def label(layer_name, text, x, y):
     top.shapes(ly.layer(l, d)).insert(pya.DText(text, pya.DTrans(pya.DVector(sn(x), sn(y)))))
 
 
+def cut_spans(x1, x2, size, space):
+    """(left, right) of each cut of a row of size-wide cuts centred in [x1, x2]."""
+    pitch = size + space
+    n = max(1, int((x2 - x1 - size) / pitch + 1 + 1e-9))
+    o = sn(x1 + (x2 - x1 - (n * pitch - space)) / 2)
+    return [(o + i * pitch, o + i * pitch + size) for i in range(n)]
+
+
 def squares(name, x1, y1, x2, y2, size, space):
     """Fill the box with an array of size x size cuts, centred, on grid."""
-    pitch = size + space
-    nx = max(1, int((x2 - x1 - size) / pitch + 1 + 1e-9))
-    ny = max(1, int((y2 - y1 - size) / pitch + 1 + 1e-9))
-    ox = sn(x1 + (x2 - x1 - (nx * pitch - space)) / 2)
-    oy = sn(y1 + (y2 - y1 - (ny * pitch - space)) / 2)
-    boxes = []
-    for i in range(nx):
-        for j in range(ny):
-            boxes.append(rect(name, ox + i * pitch, oy + j * pitch,
-                              ox + i * pitch + size, oy + j * pitch + size))
-    return boxes
+    return [rect(name, a1, b1, a2, b2)
+            for a1, a2 in cut_spans(x1, x2, size, space)
+            for b1, b2 in cut_spans(y1, y2, size, space)]
 
 
 # Cut layers between metal levels: (cut, size, space, lower enclosure, upper
@@ -386,6 +413,18 @@ def gate_row(devs, side, keep_out=(), clear=SP):
                 rect("GatPoly", f1, d.poly_y[1] - R["Gat_c"] / 2, f2, p2)
     poly = rect("GatPoly", fingers[0][0], p1, fingers[-1][1], p2)
     cuts = []
+    for x1, x2 in gate_cut_ranges(fingers, keep_out, clear):
+        cuts += contacts(x1, c1, x2, c2)
+    need(cuts, f"no room for a gate contact on {[d.name for d in devs]}")
+    mx1 = min(c[0] for c in cuts) - R["M1_c1"]
+    mx2 = max(c[2] for c in cuts) + R["M1_c1"]
+    return rect("Metal1", mx1, m1, mx2, m2), poly
+
+
+def gate_cut_ranges(fingers, keep_out=(), clear=SP):
+    """x range of each finger's gate contacts (fingers without room left
+    out), keeping `clear` from the keep-out intervals of Metal1."""
+    out = []
     clear = clear + R["M1_c1"]
     for f1, f2 in fingers:
         x1, x2 = f1 + R["Cnt_d"], f2 - R["Cnt_d"]
@@ -400,11 +439,16 @@ def gate_row(devs, side, keep_out=(), clear=SP):
                     break
         if x1 is None or x2 - x1 < R["Cnt_a"] - 1e-9:
             continue
-        cuts += contacts(x1, c1, x2, c2)
-    need(cuts, f"no room for a gate contact on {[d.name for d in devs]}")
-    mx1 = min(c[0] for c in cuts) - R["M1_c1"]
-    mx2 = max(c[2] for c in cuts) + R["M1_c1"]
-    return rect("Metal1", mx1, m1, mx2, m2), poly
+        out.append((x1, x2))
+    return out
+
+
+def gate_metal_x(fingers, keep_out=(), clear=SP):
+    """x span of the Metal1 that gate_row draws over the contacts."""
+    spans = [c for x1, x2 in gate_cut_ranges(fingers, keep_out, clear)
+             for c in cut_spans(x1, x2, R["Cnt_a"], R["Cnt_b1"])]
+    need(spans, "no room for a gate contact")
+    return min(c[0] for c in spans) - R["M1_c1"], max(c[1] for c in spans) + R["M1_c1"]
 
 
 def tap_strip(x1, y1, x2, y2, p_type):
@@ -438,7 +482,7 @@ def cmim(spec, x, y):
             "tm": spec["tm"].moved(dx, dy)}
 
 # ---------------------------------------------------------------- make and measure
-MOS = {n: Mos(n) for n in list(SWITCH_TOPOLOGY) + ROW_DEVS}
+MOS = {n: Mos(n) for n in list(SWITCH_TOPOLOGY) + ROW_DEVS + CLOCK_DEVS}
 M6, M7, M8, M9 = (MOS[n] for n in ("M6", "M7", "M8", "M9"))
 c1v, cav = DEV["C1"]["vals"], DEV["CA"]["vals"]
 n_ca = int(cav["m"])
@@ -503,6 +547,314 @@ x_vc_min, x_vc_max = c1tm0.left + land_hw, c1tm0.right - land_hw
 need(x_vc_min <= x_vc_max, "C1's top plate narrower than the vc landing")
 sw_x0 = ring_in_l + RING_CLR
 sw_x0 = up(max(sw_x0, sw_x0 + (x_vc_min + VC_TO_VR) - vr_riser_x(sw_x0)))
+
+# ---------------------------------------------------------------- clock driver group: x plan
+# The clock driver is drawn below the ring (see "clock driver group" below).
+# Its x plan comes first, as it decides where the switch block sits: the
+# phase lines come straight down from the switch gates through a window in
+# the group's two lines, and the switch block moves right (within C1's
+# slot, which does not grow for it) so that the window falls where the
+# lines want it.
+M1_SP = max(R["M1_b"], R["M1_e"])
+VSS_STRIP = {"M8": 0, "M9": 1}                 # the switches' vss strips
+p2_hw = stack_half(1, 2, 1, 1)[0]               # Metal2/Metal3 pads of one Via2
+p4_hw = stack_half(2, 3, 1, 1)[0]               # Metal3/Metal4 pads of one Via3
+v4_hh = stack_half(0, 3, 1, 1)[1]               # pads of a Via1..Via3 stack
+x_rv = sn(ring_x1 + RING_W / 2)                  # vss drop at the ring's corner
+x_vdl = dn(x_rv - 2 * p4_hw - SP)               # vdd drop left of it
+x_line = sn(min(ring_x1, x_vdl - p4_hw))        # left edge of the lines below
+CK_N = [MOS[n] for n in CLOCK_DEVS if DEV[n]["kind"] == CFG["nmos"]]
+CK_P = [MOS[n] for n in CLOCK_DEVS if DEV[n]["kind"] == CFG["pmos"]]
+need(CK_N and CK_P, "the clock driver group is drawn as one NMOS and one PMOS line")
+RAIL = {CFG["nmos"]: "vss", CFG["pmos"]: "vdd"}   # S/D on this net: a strip to the tie
+for m in CK_N + CK_P:
+    pitch = min([m._m1[i + 1].left - m._m1[i].left for i in range(len(m._m1) - 1)] + [1e9])
+    need(pitch >= 2 * via_hw + R["Mn_b"], f"{m.name}: source/drain strips too close for their verticals")
+FLIP = {}         # device name -> True: its even strips are the drain (LVS takes either)
+
+
+def strip_net(name, i, flip=None):
+    """Net of S/D strip i of a device: even strips the source, odd the
+    drain, or the other way round for a flipped device."""
+    f = FLIP.get(name, False) if flip is None else flip.get(name, FLIP.get(name, False))
+    return DEV[name]["nets"]["s" if (i % 2 == 0) != f else "d"]
+
+
+def strip_off(m, i):
+    """x of S/D strip i's centre from the active's left edge."""
+    return (m._m1[i].left + m._m1[i].right) / 2 - m._act.left
+
+
+OUTSIDE = set()   # nets with a terminal outside the group (not a switch gate)
+TERMS = {}        # net -> its source/drain and gate terminals in the table
+for _d in CFG["devices"]:
+    for _t, _v in _d["nets"].items():
+        if _t != "b":
+            TERMS.setdefault(_v, []).append((_d["name"], _t))
+        if _t != "b" and _d["name"] not in CLOCK_DEVS and not (_d["name"] in SWITCH_TOPOLOGY and _t == "g"):
+            OUTSIDE.add(_v)
+
+# Blocks of a line: devices in series, set side by side so that the node
+# between two of them (a net of the group with just two terminals, both
+# sources/drains of the same line, not a phase line, port or labelled net)
+# lies on their facing end strips: a Metal1 bridge on the side away from
+# the channel joins them, and the net needs no track. A block is a list of
+# devices; turning it round mirrors each device (for a device with an even
+# number of strips, source and drain change places: FLIP).
+BRIDGED = set()
+BLOCKS = {CFG["nmos"]: [[m] for m in CK_N], CFG["pmos"]: [[m] for m in CK_P]}
+
+
+def variants(block):
+    """The block as it is and turned round: (devices, FLIP changes)."""
+    yield list(block), {}
+    yield list(reversed(block)), {m.name: not FLIP.get(m.name, False)
+                                  for m in block if len(m._m1) % 2 == 0}
+
+
+def end_net(m, side, flip):
+    return strip_net(m.name, 0 if side == 0 else len(m._m1) - 1, flip)
+
+
+for _net in sorted(TERMS):
+    _t = TERMS[_net]
+    if _net in OUTSIDE or _net in PHASES or _net in CFG["ports"] or _net in CFG["labelled_nets"] \
+            or _net in RAIL.values() or len(_t) != 2 or any(t == "g" for _, t in _t) \
+            or any(int(DEV[n]["vals"]["ng"]) != 1 for n, _ in _t):
+        continue
+    _a, _b = (MOS[n] for n, _ in _t)
+    if _a.kind != _b.kind:
+        continue
+    _bl = BLOCKS[_a.kind]
+    _A, _B = (next(b for b in _bl if m in b) for m in (_a, _b))
+    if _A is _B:
+        continue
+    _done = False
+    for (_X, _x), (_Y, _y) in (((_A, _a), (_B, _b)), ((_B, _b), (_A, _a))):
+        for _xl, _xo in variants(_X):
+            if _xl[-1] is not _x or end_net(_x, 1, _xo) != _net:
+                continue
+            for _yl, _yo in variants(_Y):
+                if _yl[0] is not _y or end_net(_y, 0, _yo) != _net:
+                    continue
+                FLIP.update(_xo)
+                FLIP.update(_yo)
+                _bl.remove(_X)
+                _bl.remove(_Y)
+                _bl.append(_xl + _yl)
+                BRIDGED.add(_net)
+                _done = True
+                break
+            if _done:
+                break
+        if _done:
+            break
+for _k in BLOCKS:                                # table order of their first devices
+    BLOCKS[_k].sort(key=lambda b: min(CLOCK_DEVS.index(m.name) for m in b))
+
+
+def line_xs(devs, x_start, flip):
+    """x plan of a line of devices, left to right from the metal edge
+    x_start, each with its gate column left of it: {name: (active left,
+    gate column x)} and the right metal edge."""
+    cur_m, prev_a, out = x_start, None, {}
+    for m in devs:
+        x_g = up(cur_m + SP + via_hw)
+        a = max(x_g + via_hw + SP, x_g + 2 * via_hw + SP - strip_off(m, 0))
+        if prev_a is not None:
+            a = max(a, prev_a + ACT_GAP)
+        a = up(a)
+        if m.kind == CFG["nmos"] and n_side(m, a) is None:
+            # past the ring's right side rather than across it
+            a = up(RING_X2 + TAP_CLR + m.left_margin)
+            x_g = max(x_g, dn(min(a - via_hw - SP, a - 2 * via_hw - SP + strip_off(m, 0))))
+        cur_m = max(a + strip_off(m, len(m._m1) - 1) + via_hw, a + m._m1[-1].right - m._act.left)
+        prev_a = a + m.act_w
+        out[m.name] = (a, x_g)
+    return out, cur_m
+
+
+def switch_gate_x(m, a):
+    """x of switch m's gate via, its active's left edge at a: the middle of
+    its gate contacts, moved clear of a vss strip that runs past them."""
+    ox = sn(a - m._act.left)
+    fingers = [(g.left + ox, g.right + ox) for g in m._gp]
+    strips = [(b.left + ox, b.right + ox) for b in m._m1]
+    keep = [strips[VSS_STRIP[m.name]]] if m.name in VSS_STRIP else []
+    x1, x2 = gate_metal_x(fingers, keep, M1_SP)
+    xc = (x1 + x2) / 2
+    if keep:
+        v1, v2 = keep[0]
+        xc = up(max(xc, v2 + M1_SP + via_hw)) if v2 < xc else dn(min(xc, v1 - M1_SP - via_hw))
+    return sn(xc)
+
+
+def sw_need(x0):
+    """C1's slot width that the switch block placed at x0 asks for."""
+    _, _, _, a9, (_, t2) = switch_xs(x0)
+    return max(a9 + M9.act_w + M9.right_margin, t2 + NW_TIE) + RING_CLR + RING_W / 2 - GAP_MIM / 2
+
+
+_a0 = dict(zip(("M8", "M6", "M7", "M9"), switch_xs(0.0)[:4]))
+G_OFF = {n: switch_gate_x(MOS[n], _a0[n]) for n in SWITCH_TOPOLOGY}   # gate x - x0
+sw_x0_min = sw_x0
+sw_x0_max = sw_x0_min + max(0.0, dn(up(max(c1v["w"], cav["w"], sw_need(sw_x0_min))) - sw_need(sw_x0_min)))
+WIN = "window"
+# The ring's right side and bottom, known before they are drawn (C1's slot
+# does not grow for the switch block's move; the ring's bottom depends on
+# the switches' heights only); checked against the drawn ring below.
+S_X_PLAN = up(max(c1v["w"], cav["w"], sw_need(sw_x0_min)))
+RING_X2 = sn(S_X_PLAN + GAP_MIM / 2 + RING_W / 2)
+_y0 = {m.name: y_top_sw - m.act_h for m in (M8, M6, M7, M9)}
+_y_gvia = sn(min(y - GC_M1 for y in _y0.values()) - via_hh)
+_tie_y1 = min(_y0["M9"], y_top_sw - 2 * TIE_W)
+_nw_b = min(_y0["M7"] - M7.bottom_margin, _y0["M9"] - M9.bottom_margin, _tie_y1 - NW_TIE)
+_tgo_b = min(min(_y0[m.name] - m.bottom_margin for m in (M8, M6, M7, M9)),
+             min(y - GC_P1 for y in _y0.values()) - R["TGO_c"])
+RING_Y1 = dn(min(_nw_b - NW_SP, _tgo_b - TAP_CLR, _y_gvia - via_hh - SP) - RING_W)
+# Right of the ring, under CA1, an NMOS may rise above the ring's bottom:
+# its p+ tie is then a strip of its own, kept below the landing band.
+Y_TIE_R2 = dn(y_land - low_hh - SP)              # top of that p+ strip
+Y_TIE_R1 = sn(Y_TIE_R2 - TAP_W)
+W_Y = 40.0        # the plan's cost of one um of height of the NMOS line (area, verticals)
+
+
+def n_side(m, a):
+    """Where NMOS m with its active's left edge at a may be tied: "ring"
+    (its strips over the ring's bottom side), "right" (its thick oxide
+    past the ring's right side), or None."""
+    if a + m._m1[-1].right - m._act.left <= RING_X2 - 1e-9:
+        return "ring"
+    if a - m.left_margin >= RING_X2 + TAP_CLR - 1e-9:
+        return "right"
+    return None
+
+
+def n_bottom(m, side):
+    """The highest bottom of NMOS m's active tied on this side."""
+    top = RING_Y1 if side == "ring" else Y_TIE_R1
+    return top - TAP_CLR - m.top_margin - m.act_h
+
+
+def weight(net):
+    """How much a net's stretch counts: a phase line in full, another net
+    of the group by half; a net that leaves the group, a port or a rail
+    not at all."""
+    if net in PHASES:
+        return 1.0
+    if net in OUTSIDE or net in CFG["ports"] or net in RAIL.values():
+        return 0.0
+    return 0.5
+
+
+def expand(seq):
+    """A line's sequence (blocks, each (devices, FLIP changes, turned), and
+    the window) as the devices left and right of the window and the FLIP
+    changes."""
+    left, right, flip = [], [], {}
+    side = left
+    for item in seq:
+        if item == WIN:
+            side = right
+            continue
+        side += item[0]
+        flip.update(item[1])
+    return left, right, flip
+
+
+def turned(item):
+    """The block turned round: each device mirrored (a device with an even
+    number of strips then has source and drain the other way round)."""
+    devs, _, was = item
+    fl = {} if was else {m.name: not FLIP.get(m.name, False) for m in devs if len(m._m1) % 2 == 0}
+    return list(reversed(devs)), fl, not was
+
+
+def plan(seqs):
+    """x plan of both lines (their sequences): (cost, switch block x0,
+    {name: (active left, x_g)}, right metal edge, FLIP changes), or None
+    when the switch block cannot move that far."""
+    parts = [expand(seqs[k]) for k in (CFG["nmos"], CFG["pmos"])]
+    flip = {**parts[0][2], **parts[1][2]}
+    xs, e_l = {}, None
+    for left, _, _ in parts:
+        if left:
+            x, e = line_xs(left, x_rv + p4_hw, flip)
+            xs.update(x)
+            e_l = e if e_l is None else max(e_l, e)
+    x0 = sw_x0_min if e_l is None else max(sw_x0_min, up(e_l + SP + p2_hw - min(G_OFF.values())))
+    if x0 > sw_x0_max + 1e-9:
+        return None
+    e_r = x0 + max(G_OFF.values()) + p2_hw
+    for _, right, _ in parts:
+        x, e = line_xs(right, x0 + max(G_OFF.values()) + p2_hw, flip)
+        xs.update(x)
+        e_r = max(e_r, e)
+    pts = {}
+    for n, off in G_OFF.items():
+        pts.setdefault(SWITCH_TOPOLOGY[n][1], []).append(x0 + off)
+    for name, (a, x_g) in xs.items():
+        m = MOS[name]
+        pts.setdefault(DEV[name]["nets"]["g"], []).append(x_g)
+        for i in range(len(m._m1)):
+            net = strip_net(name, i, flip)
+            if net != RAIL[m.kind] and net not in BRIDGED:
+                pts.setdefault(net, []).append(a + strip_off(m, i))
+    cost = sum(weight(n) * (max(v) - min(v)) for n, v in pts.items())
+    # the NMOS line's bottom: the lowest that one of its devices asks for
+    sides = {}
+    for m in CK_N:
+        sides[m.name] = n_side(m, xs[m.name][0])
+    devs = parts[0][0] + parts[0][1]
+    for ma, mb in zip(devs, devs[1:]):
+        if sides[ma.name] != sides[mb.name] and strip_net(ma.name, len(ma._m1) - 1, flip) in BRIDGED \
+                and strip_net(mb.name, 0, flip) == strip_net(ma.name, len(ma._m1) - 1, flip):
+            cost += 1e6                      # a bridge across the ring's right side: not drawn
+    ny0 = dn(min(n_bottom(m, sides[m.name]) for m in CK_N))
+    cost -= W_Y * ny0
+    return (round(cost, 6), round(e_r, 6), x0), x0, xs, e_r, flip, ny0, sides
+
+
+# The order of each line's blocks, which way round, and the window's place
+# in them: the shortest stretches (plan's cost), by a local search that
+# starts from the table's order with the window at each place of the NMOS
+# line (the PMOS line's window first), and moves one item (a block or the
+# window) of one line to another place, or turns a block round, while that
+# lowers the cost. Deterministic: moves are tried in a fixed order.
+def moves(seq):
+    """Every sequence one move away: an item to another place, a block
+    turned round."""
+    for i in range(len(seq)):
+        rest = seq[:i] + seq[i + 1:]
+        for j in range(len(seq)):
+            if j != i:
+                yield rest[:j] + [seq[i]] + rest[j:]
+        if seq[i] != WIN:
+            yield seq[:i] + [turned(seq[i])] + seq[i + 1:]
+
+
+_best = None
+_base = {k: [(b, {}, False) for b in BLOCKS[k]] for k in BLOCKS}
+for _w in range(len(_base[CFG["nmos"]]) + 1):
+    _seq = {CFG["nmos"]: _base[CFG["nmos"]][:_w] + [WIN] + _base[CFG["nmos"]][_w:],
+            CFG["pmos"]: [WIN] + _base[CFG["pmos"]]}
+    _cur = plan(_seq)
+    if _cur is None:
+        continue
+    _better = True
+    while _better:
+        _better = False
+        for _k in (CFG["nmos"], CFG["pmos"]):
+            for _mv in moves(_seq[_k]):
+                _r = plan({**_seq, _k: _mv})
+                if _r is not None and _r[0] < _cur[0]:
+                    _cur, _seq, _better = _r, {**_seq, _k: _mv}, True
+    if _best is None or _cur[0] < _best[0][0]:
+        _best = (_cur, _seq)
+need(_best is not None and _best[0][0][0] < 1e6, "no place for the clock group's lines")
+(_, sw_x0, CKX, ck_cols_right, _flip, NY0, N_SIDE), SEQ = _best
+FLIP.update(_flip)
+CK_LINE = {k: expand(SEQ[k])[0] + expand(SEQ[k])[1] for k in SEQ}   # each line left to right
 a8, a6, a7, a9, (tie_x1, tie_x2) = switch_xs(sw_x0)
 M8.place(a8, y_top_sw)
 M6.place(a6, y_top_sw)
@@ -635,8 +987,6 @@ stack(0, 2, x_tie, y_tie, 1, 1)
 
 # gates: contacts below each switch, a Metal1 column down to a Via1; on M8
 # and M9 both keep clear of the vss strip that runs down beside them
-M1_SP = max(R["M1_b"], R["M1_e"])
-VSS_STRIP = {"M8": 0, "M9": 1}
 grows = {m.name: gate_row([m], -1, keep_out=[m.strips[VSS_STRIP[m.name]]] if m.name in VSS_STRIP else (),
                           clear=M1_SP) for m in SWITCHES}
 gbars = {n: g[0] for n, g in grows.items()}
@@ -686,20 +1036,218 @@ for m, i in VSS_STRIP.items():
 # between C1's column and the next (the column strap is there)
 stack(0, 4, ring_x2 - RING_W / 2, S_Y / 2, 1, 2)
 
-# phi lines: Metal2 from the gate vias down out of the ring, labelled there
-y_lab = sn(ring_y1 - SP - BUS / 2)
-for m in SWITCHES:
-    xc = gate_x[m.name]
-    net = DEV[m.name]["nets"]["g"]
-    rect("Metal2", xc - BUS / 2, y_lab - BUS / 2, xc + BUS / 2, y_gvia)
-    label("Metal2", net, xc, y_lab)
+# ---------------------------------------------------------------- clock driver group
+# Below the ring and above the channel, so that the phase lines stay short:
+#   the NMOS line: actives' bottoms in a row, the tallest one a thick-oxide
+#       margin and TAP_CLR under the ring, whose bottom side is their p+ tie
+#       (vss strips run up into it; past the ring's right side, into a p+
+#       strip that continues it); gates joined below each active;
+#   the group's channel: Metal3 tracks, one per stretch of a net (nets whose
+#       stretches do not overlap share a track), narrow between the vias;
+#   the PMOS line: actives' tops in a row, gates joined above each active;
+#       an n+ strip (vdd) below it, into which the vdd strips run down.
+# Each line (x plan above) holds blocks of devices in series, side by side
+# with the node between two of them on their facing end strips, joined by
+# a Metal1 bridge on the side away from the channel. Verticals: from the
+# NMOS line Metal4 down, from the PMOS line Metal2 up, so that they never
+# meet. The phase lines come straight down on Metal2 from the switch gates
+# through the window in both lines. A net that leaves the group (a
+# terminal elsewhere in the table) goes down right of the group on a Metal4
+# drop to the channel below; vdd from the n+ strip too.
+RW = up(max(R["Mn_a"], R["V1_a"] + 2 * R["V1_c1"]))   # vertical width (Metal2)
+RW4 = up(max(R["Mn_a"], R["Vn_a"] + 2 * R["Vn_c1"]))  # vertical width (Metal4)
+T_HW = max(p2_hw, p4_hw, BUS / 2)               # track half width at a via
+T_PITCH = 2 * T_HW + SP
+TRK_HW = up(R["Mn_a"] / 2)                       # the group's tracks between vias
+GC_BAR = (GC_M0 + GC_M1) / 2                   # gate bar centre beyond the active
+LU_A = R["LU_a"] - 2 * NW_IN                   # latch-up distances, with a margin
+LU_B = R["LU_b"] - 2 * NW_IN
+y_lab = sn(ring_y1 - SP - BUS / 2)             # the phase labels, below the ring
+y_rv = sn(ring_y1 + RING_W / 2)
 
-# ---------------------------------------------------------------- right region
+# connection points: (net, kind, x, device, strip index or "g")
+#   n: Metal4 from an NMOS terminal down;  p: Metal2 from a PMOS terminal up;
+#   s: a switch line, Metal2 from its gate via down
+PTS = []
+for k, kind in ((CFG["nmos"], "n"), (CFG["pmos"], "p")):
+    for m in CK_LINE[k]:
+        a, x_g = CKX[m.name]
+        PTS.append((DEV[m.name]["nets"]["g"], kind, x_g, m, "g"))
+        for i in range(len(m._m1)):
+            net = strip_net(m.name, i)
+            if net != RAIL[m.kind] and net not in BRIDGED:
+                PTS.append((net, kind, a + strip_off(m, i), m, i))
+for m in SWITCHES:
+    PTS.append((DEV[m.name]["nets"]["g"], "s", gate_x[m.name], m, "g"))
+at = {}
+for net, kind, x, *_ in PTS:
+    at.setdefault(net, []).append(x)
+LEAVE = [n for n in at if n in OUTSIDE]
+x_drop = up(max([ck_cols_right] + [x for xs in at.values() for x in xs]) + SP + p4_hw)
+CK_DROPS = {}
+for net in LEAVE:
+    CK_DROPS[net] = x_drop
+    at[net].append(x_drop)
+    x_drop = sn(x_drop + 2 * p4_hw + SP)
+x_vdd_drop = x_drop                              # vdd from the n+ strip
+
+# tracks: nets with two or more points; left-edge packing of their stretches
+spans = sorted(((min(xs) - T_HW, max(xs) + T_HW, net) for net, xs in at.items()
+                if max(xs) - min(xs) > 1e-9), key=lambda t: (t[0], t[2]))
+ends, TRK_OF = [], {}
+for x1, x2, net in spans:
+    for k, e_ in enumerate(ends):
+        if e_ + SP <= x1 + 1e-9:
+            ends[k] = x2
+            TRK_OF[net] = k
+            break
+    else:
+        ends.append(x2)
+        TRK_OF[net] = len(ends) - 1
+for net, *_ in PTS:
+    need(net in TRK_OF, f"{net}: a point of the clock group with nowhere to go")
+
+# NMOS line
+need(abs(ring_y1 - RING_Y1) < 1e-6 and abs(ring_x2 - RING_X2) < 1e-6,
+     "the ring is not where the clock group's plan put it")
+Y_N, Y_P = {}, {}                 # (device name, strip index or "g") -> y of its via
+for m in CK_N:
+    a, x_g = CKX[m.name]
+    m.place(a, NY0 + m.act_h)
+    y_tied = ring_y1 if N_SIDE[m.name] == "ring" else Y_TIE_R1
+    need(y_tied - m.y0 <= LU_B, f"{m.name}: NMOS too far from its p+ tie (LU.b)")
+    gbox, _ = gate_row([m], -1)
+    yb = sn((gbox[1] + gbox[3]) / 2)
+    rect("Metal1", x_g - via_hw, gbox[1], gbox[2], gbox[3])
+    stack(0, 3, x_g, yb, 1, 1)
+    Y_N[(m.name, "g")] = yb
+    y_sd = sn(m.y0 + v4_hh) if m.act_h >= 2 * v4_hh else sn((m.y0 + m.y1) / 2)
+    for i in range(len(m.strips)):
+        if strip_net(m.name, i) == "vss":
+            m.strip_to(i, ring_y1 + RING_W / 2 if N_SIDE[m.name] == "ring" else (Y_TIE_R1 + Y_TIE_R2) / 2)
+        elif strip_net(m.name, i) not in BRIDGED:
+            stack(0, 3, m.sx(i), y_sd, 1, 1)
+            Y_N[(m.name, i)] = y_sd
+    m.low = min(m.y0 - GC_M1, yb - v4_hh, y_sd - v4_hh)     # its lowest metal
+n_low = min(m.low for m in CK_N)
+# right of the ring the vss strips run up into a p+ strip of their own,
+# joined on Metal1 to the ring's right side (Activ apart)
+RIGHT_N = [m for m in CK_N if N_SIDE[m.name] == "right"]
+if RIGHT_N:
+    xt1 = sn(ring_x2 + R["Act_b"])
+    tap_strip(xt1, Y_TIE_R1, up(max(max(m.strips[-1][1] for m in RIGHT_N), xt1 + TAP_W)), Y_TIE_R2, True)
+    rect("Metal1", ring_x2 - RING_W, Y_TIE_R1, xt1 + RING_W, Y_TIE_R2)
+
+yct = dn(n_low - SP)
+LTRACK = {net: sn(yct - T_HW - k * T_PITCH) for net, k in TRK_OF.items()}
+ycb = min(list(LTRACK.values()) + [yct + T_HW]) - T_HW
+
+# PMOS line: its highest metal SP under the last track
+p_top = max(max(GC_M1, GC_BAR + via_hh) for m in CK_P)
+PY1 = dn(ycb - SP - p_top)
+ns_y2 = dn(PY1 - max(m.act_h + m.bottom_margin for m in CK_P) - TAP_CLR)
+ns_y1 = sn(ns_y2 - TAP_W)
+ns_yc = sn((ns_y1 + ns_y2) / 2)
+for m in CK_P:
+    a, x_g = CKX[m.name]
+    m.place(a, PY1)
+    need(m.y1 - ns_y2 <= LU_A, f"{m.name}: PMOS too far from the n+ strip below it (LU.a)")
+    gbox, _ = gate_row([m], +1)
+    yb = sn((gbox[1] + gbox[3]) / 2)
+    rect("Metal1", x_g - via_hw, gbox[1], gbox[2], gbox[3])
+    stack(0, 1, x_g, yb, 1, 1)
+    Y_P[(m.name, "g")] = yb
+    y_sd = sn(m.y1 - via_hh) if m.act_h >= 2 * via_hh else sn((m.y0 + m.y1) / 2)
+    for i in range(len(m.strips)):
+        if strip_net(m.name, i) == "vdd":
+            m.strip_to(i, ns_yc)
+        elif strip_net(m.name, i) not in BRIDGED:
+            stack(0, 1, m.sx(i), y_sd, 1, 1)
+            Y_P[(m.name, i)] = y_sd
+need(min(m.y0 for m in CK_N) - max(m.bbox.top for m in CK_P) >= NW_SP - 1e-9,
+     "the clock group's NWell too close to its NMOS")
+# thick oxide over both lines and the channel between them; NWell over the
+# PMOS line and its n+ strip; the n+ strip out to the vdd drop
+# (one rectangle up to the NMOS line's bottom, and one over each side's
+# NMOS: under the ring up to their tallest, past it up to theirs)
+ck_all = CK_N + CK_P
+rect("ThickGateOx", min(m.bbox.left for m in ck_all), min(m.bbox.bottom for m in CK_P),
+     max(m.bbox.right for m in ck_all), NY0)
+for side in ("ring", "right"):
+    devs = [m for m in CK_N if N_SIDE[m.name] == side]
+    if devs:
+        rect("ThickGateOx", min(m.bbox.left for m in devs), NY0 - R["TGO_c"],
+             max(m.bbox.right for m in devs), max(m.bbox.top for m in devs))
+ns_x1 = sn(min(m.bbox.left for m in CK_P) + NW_IN - NW_TIE)
+tap_strip(ns_x1, ns_y1, x_vdd_drop + via_hw, ns_y2, False)
+rect("NWell", ns_x1 - NW_TIE, ns_y1 - NW_TIE, x_vdd_drop + via_hw + NW_TIE,
+     max(m.bbox.top for m in CK_P))
+stack(0, 3, x_vdd_drop, ns_yc, 1, 1)
+
+# verticals, tracks, drops; Metal2 and Metal4 verticals of different nets
+# are judged where their heights overlap (the landing band's drops join the
+# Metal4 check below)
+M2V, M4V = [], []                 # (net, x, y low, y high)
+for net, kind, x, m, i in PTS:
+    ty = LTRACK[net]
+    if kind == "n":
+        y = Y_N[(m.name, i)]
+        rect("Metal4", x - RW4 / 2, ty, x + RW4 / 2, y)
+        stack(2, 3, x, ty, 1, 1)
+        M4V.append((net, x, ty - p4_hw, y + v4_hh))
+    elif kind == "p":
+        y = Y_P[(m.name, i)]
+        rect("Metal2", x - RW / 2, y, x + RW / 2, ty)
+        stack(1, 2, x, ty, 1, 1)
+        M2V.append((net, x, y - via_hh, ty + p2_hw))
+    else:                                        # a switch line
+        rect("Metal2", x - RW / 2, ty, x + RW / 2, y_gvia)
+        stack(1, 2, x, ty, 1, 1)
+        M2V.append((net, x, ty - p2_hw, y_gvia + via_hh))
+# the bridges: Metal1 between facing end strips on the side away from the
+# channel (NMOS: above, under the ring; PMOS: below, over the n+ strip)
+BR = up(max(R["M1_a"], R["Cnt_a"] + 2 * R["M1_c1"]))
+for k in (CFG["nmos"], CFG["pmos"]):
+    line = CK_LINE[k]
+    for ma, mb in zip(line, line[1:]):
+        net = strip_net(ma.name, len(ma._m1) - 1)
+        if net not in BRIDGED or strip_net(mb.name, 0) != net:
+            continue
+        if k == CFG["nmos"]:
+            yb = up(max(ma.y1, mb.y1) + M1_SP + BR / 2)
+            y_tied = ring_y1 if N_SIDE[ma.name] == "ring" else Y_TIE_R1
+            need(N_SIDE[ma.name] == N_SIDE[mb.name] and yb + BR / 2 + M1_SP <= y_tied + 1e-9,
+                 f"{ma.name}, {mb.name}: no room for their bridge")
+        else:
+            yb = dn(min(ma.y0, mb.y0) - M1_SP - BR / 2)
+            need(yb - BR / 2 - M1_SP >= ns_y2 - 1e-9, f"{ma.name}, {mb.name}: no room for their bridge")
+        ma.strip_to(len(ma._m1) - 1, yb)
+        mb.strip_to(0, yb)
+        rect("Metal1", ma.strips[-1][0], yb - BR / 2, mb.strips[0][1], yb + BR / 2)
+for net, x in CK_DROPS.items():
+    stack(2, 3, x, LTRACK[net], 1, 1)
+for net, k in TRK_OF.items():
+    ty, xs = LTRACK[net], at[net]
+    x1, x2 = min(xs) - TRK_HW, max(xs) + TRK_HW
+    rect("Metal3", x1, ty - TRK_HW, x2, ty + TRK_HW)
+    if (net in CFG["ports"] or net in CFG["labelled_nets"]) and net not in LABELLED:
+        label("Metal3", net, sn((x1 + x2) / 2), ty)
+for m in SWITCHES:
+    label("Metal2", DEV[m.name]["nets"]["g"], gate_x[m.name], y_lab)
+for _i, (n1, x1, lo1, hi1) in enumerate(M2V):
+    for n2, x2, lo2, hi2 in M2V[_i + 1:]:
+        if n1 != n2 and lo1 < hi2 + SP and lo2 < hi1 + SP:
+            need(abs(x1 - x2) >= 2 * max(via_hw, p2_hw) + R["Mn_b"] - 1e-9,
+                 f"Metal2 verticals of {n1} and {n2} too close at x = {x1:.3f}, {x2:.3f}")
+ck_right = x_vdd_drop + max(via_hw, p4_hw)       # right edge of the group's metal
+ck_bottom = ns_y1                                # its lowest metal
+
 
 # ---------------------------------------------------------------- landing band
 DROPS = []        # (net, x, y, h): Metal4 verticals from above down to the net's track
                   # (h: half width of the Metal4 pad at the top)
-p4_hw = stack_half(2, 3, 1, 1)[0]               # Metal3/Metal4 pads of one Via3
+DROPS += [(net, x, LTRACK[net], p4_hw) for net, x in CK_DROPS.items()]
+DROPS.append(("vdd", x_vdd_drop, ns_yc, p4_hw))
 m4_land = stack_half(3, 4, 2, 2)[0]             # Metal4 pad of a landing or tab
 m5_hw = max(isl_half, _level_halves(3, 2, 2)[1][0], _level_halves(4, 2, 2)[0][0])
 
@@ -714,10 +1262,11 @@ def landing_m4(tm_box, x):
 
 # vr: the CA unit right of C1 lands on Metal1..Metal4; the switches' vr
 # riser joins it on Metal3 at y_land; a drop takes it to its track
+# (right of the clock group, whose Metal4 its drop must not meet)
 ca1 = caps[slot_of[(1, 0)]]
-x_vrl = sn(ca1["tm"].left + land_hw)
+x_vrl = up(max(ca1["tm"].left + land_hw, ck_right + SP + max(low_hw, m4_land)))
 need(x_vrl - low_hw >= ring_x2 + SP and x_vrl <= ca1["tm"].right - land_hw,
-     "no room for the vr landing under CA1")
+     "no room for the vr landing under CA1 right of the clock group")
 landing(ca1["tm"], x_vrl)
 label("TopMetal1", DEV["CA"]["nets"]["p"], ca1["tm"].center().x, ca1["tm"].center().y)
 rect("Metal3", x_vrc - BUS / 2, y_land - BUS / 2, x_vrl, y_land + BUS / 2)   # vr route
@@ -741,16 +1290,21 @@ for nm, c in xcaps.items():
 
 # vss from the ring's lower left corner; vdd from the switch NWell tie, on
 # Metal3 left out of the ring, then down left of the vss drop
-x_rv, y_rv = sn(ring_x1 + RING_W / 2), sn(ring_y1 + RING_W / 2)
 stack(0, 3, x_rv, y_rv, 1, 1)
 DROPS.append(("vss", x_rv, y_rv, p4_hw))
-x_vdl = dn(x_rv - 2 * p4_hw - SP)
 rect("Metal3", x_vdl - p4_hw, y_tie - BUS / 2, x_tie, y_tie + BUS / 2)
 stack(2, 3, x_vdl, y_tie, 1, 1)
 DROPS.append(("vdd", x_vdl, y_tie, p4_hw))
 _dx = sorted(DROPS, key=lambda t: t[1])
 for (n1, x1, _, h1), (n2, x2, _, h2) in zip(_dx, _dx[1:]):
     need(n1 == n2 or x2 - x1 >= h1 + h2 + SP - 1e-9, f"Metal4 drops of {n1} and {n2} too close")
+# every Metal4 vertical from above (the drops reach down into the channel)
+M4V += [(net, x, -1e9, y + h) for net, x, y, h in DROPS]
+for _i, (n1, x1, lo1, hi1) in enumerate(M4V):
+    for n2, x2, lo2, hi2 in M4V[_i + 1:]:
+        if n1 != n2 and lo1 < hi2 + SP and lo2 < hi1 + SP:
+            need(abs(x1 - x2) >= 2 * p4_hw + SP - 1e-9,
+                 f"Metal4 verticals of {n1} and {n2} too close at x = {x1:.3f}, {x2:.3f}")
 
 # ---------------------------------------------------------------- channel
 NMOS_ROW = [MOS[n] for n in ROW_DEVS if DEV[n]["kind"] == CFG["nmos"]]
@@ -761,11 +1315,7 @@ for _n in ROW_DEVS:
         NETS.append(DEV[_n]["nets"][_t])
 NETS += [d[0] for d in DROPS]
 NETS = list(dict.fromkeys(NETS))
-p2_hw = stack_half(1, 2, 1, 1)[0]               # Metal2/Metal3 pads of one Via2
-T_HW = max(p2_hw, p4_hw, BUS / 2)               # track half width
-T_PITCH = 2 * T_HW + SP
-RW = up(max(R["Mn_a"], R["V1_a"] + 2 * R["V1_c1"]))   # riser width (Metal2)
-y_ch_top = dn(min(y_lab - BUS / 2, ring_y1, y_rv - p4_hw) - SP)
+y_ch_top = dn(min(ck_bottom, y_rv - p4_hw) - SP)
 TRACK = {n: sn(y_ch_top - T_HW - k * T_PITCH) for k, n in enumerate(NETS)}
 y_ch_bot = min(TRACK.values()) - T_HW
 RISERS = []       # (net, x, y): Metal2 verticals from below up to the net's track
@@ -776,7 +1326,6 @@ RISERS = []       # (net, x, y): Metal2 verticals from below up to the net's tra
 cs_y2 = dn(y_ch_bot - SP)
 cs_y1 = sn(cs_y2 - TAP_W)
 Y_TOP = dn(cs_y1 - TAP_CLR - max([m.top_margin for m in PMOS_ROW] + [0.0]))
-GC_BAR = (GC_M0 + GC_M1) / 2                   # gate bar centre below the active
 
 
 def far_strip_top(devs):
@@ -790,8 +1339,6 @@ def far_strip_top(devs):
     return dn(min(lows))
 
 
-LU_A = R["LU_a"] - 2 * NW_IN                   # latch-up distances, with a margin
-LU_B = R["LU_b"] - 2 * NW_IN
 
 
 def lu_worst(y0, y1, lo, hi):
@@ -878,7 +1425,6 @@ def place_group(devs, x0, pmos):
     return x_r
 
 
-x_line = sn(min(ring_x1, x_vdl - p4_hw))
 x_n2 = place_group(NMOS_ROW, x_line, False) if NMOS_ROW else x_line
 x_p0 = up(x_n2 + R["pSD_c"] + NW_SP + NW_TIE) if NMOS_ROW else x_line
 x_p2 = place_group(PMOS_ROW, x_p0, True) if PMOS_ROW else x_p0

@@ -1,4 +1,4 @@
-"""Layout of the cell `ptat_ref` (blocks 1 and 2, one flat cell) in KLayout.
+"""Layout of the cell `ptat_ref` (blocks 1 to 3, one flat cell) in KLayout.
 
     build_layout(params_json, out_gds) -> out_gds
 
@@ -8,8 +8,9 @@ with its own Python, which cannot import this package, so this wrapper
 writes everything it needs into one JSON beside the GDS: the parameter object
 (params.json of ptat_ref, the one shared by all views), the flat device
 table that the LVS netlist is written from (ptat_ref.devices), the internal
-nets to label (ptat_ref.LABELLED_NETS), the kit's rule values, layer numbers
-and PCell names (from ifnano.kit).
+nets to label (ptat_ref.LABELLED_NETS), the device names of each block
+(ptat_ref.BLOCKS), the kit's rule values, layer numbers and PCell names
+(from ifnano.kit).
 
 CLI:  python -m ifnano.layout_ptat_ref --params-json P --gds OUT.gds
 """
@@ -46,6 +47,10 @@ def layout_config(params_json: Path, out_gds: Path) -> dict:
         "labelled_nets": list(ptat_ref.LABELLED_NETS),
         "params": params,
         "devices": devices,
+        # which block each device comes from (the clock driver is drawn as
+        # a group of its own, next to the switches it drives)
+        "blocks": {key: [d[0] for d in mod.devices(getattr(prm, key))]
+                   for key, mod, _, _ in ptat_ref.BLOCKS},
         "out_gds": str(Path(out_gds).resolve()),
         "tech": kit.LAYOUT_TECH,
         "pcell_lib": kit.PCELL_LIB,

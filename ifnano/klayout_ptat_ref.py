@@ -1173,11 +1173,16 @@ need(min(m.y0 for m in CK_N) - max(m.bbox.top for m in CK_P) >= NW_SP - 1e-9,
 ck_all = CK_N + CK_P
 rect("ThickGateOx", min(m.bbox.left for m in ck_all), min(m.bbox.bottom for m in CK_P),
      max(m.bbox.right for m in ck_all), NY0)
+_seg = {}
 for side in ("ring", "right"):
     devs = [m for m in CK_N if N_SIDE[m.name] == side]
     if devs:
-        rect("ThickGateOx", min(m.bbox.left for m in devs), NY0 - R["TGO_c"],
-             max(m.bbox.right for m in devs), max(m.bbox.top for m in devs))
+        _seg[side] = rect("ThickGateOx", min(m.bbox.left for m in devs), NY0 - R["TGO_c"],
+                          max(m.bbox.right for m in devs), max(m.bbox.top for m in devs))
+if len(_seg) == 2 and _seg["right"][0] - _seg["ring"][2] < R["TGO_e"]:
+    # closer than the thick oxide's space: one shape (up to the lower top)
+    rect("ThickGateOx", _seg["ring"][2], NY0 - R["TGO_c"], _seg["right"][0],
+         min(_seg["ring"][3], _seg["right"][3]))
 ns_x1 = sn(min(m.bbox.left for m in CK_P) + NW_IN - NW_TIE)
 tap_strip(ns_x1, ns_y1, x_vdd_drop + via_hw, ns_y2, False)
 rect("NWell", ns_x1 - NW_TIE, ns_y1 - NW_TIE, x_vdd_drop + via_hw + NW_TIE,
@@ -1230,6 +1235,10 @@ for net, k in TRK_OF.items():
     ty, xs = LTRACK[net], at[net]
     x1, x2 = min(xs) - TRK_HW, max(xs) + TRK_HW
     rect("Metal3", x1, ty - TRK_HW, x2, ty + TRK_HW)
+    _xs = sorted(xs)
+    for xa, xb in zip(_xs, _xs[1:]):             # no notch between two close vias
+        if xb - xa < 2 * T_HW + SP:
+            rect("Metal3", xa, ty - max(p2_hw, p4_hw), xb, ty + max(p2_hw, p4_hw))
     if (net in CFG["ports"] or net in CFG["labelled_nets"]) and net not in LABELLED:
         label("Metal3", net, sn((x1 + x2) / 2), ty)
 for m in SWITCHES:
@@ -1262,11 +1271,10 @@ def landing_m4(tm_box, x):
 
 # vr: the CA unit right of C1 lands on Metal1..Metal4; the switches' vr
 # riser joins it on Metal3 at y_land; a drop takes it to its track
-# (right of the clock group, whose Metal4 its drop must not meet)
 ca1 = caps[slot_of[(1, 0)]]
-x_vrl = up(max(ca1["tm"].left + land_hw, ck_right + SP + max(low_hw, m4_land)))
+x_vrl = sn(ca1["tm"].left + land_hw)
 need(x_vrl - low_hw >= ring_x2 + SP and x_vrl <= ca1["tm"].right - land_hw,
-     "no room for the vr landing under CA1 right of the clock group")
+     "no room for the vr landing under CA1")
 landing(ca1["tm"], x_vrl)
 label("TopMetal1", DEV["CA"]["nets"]["p"], ca1["tm"].center().x, ca1["tm"].center().y)
 rect("Metal3", x_vrc - BUS / 2, y_land - BUS / 2, x_vrl, y_land + BUS / 2)   # vr route
@@ -1287,6 +1295,35 @@ for nm, c in xcaps.items():
         stack(3, 4, xt, y_land, 2, 2)
         rect("Metal5", xt - m5_hw, y_land, xt + m5_hw, -e)
         DROPS.append((DEV[nm]["nets"]["n"], xt, y_land, m4_land))
+
+# The drops from the landing band that would come down through the clock
+# group (a cap over it) turn right on Metal4 above it and come down right
+# of it, in x order: the rightmost one turns highest, so that no turn
+# crosses another's drop; a drop right of the group that a turn would
+# cross turns too.
+ck_m4_left = min(x for _, x, _, _ in M4V) - p4_hw       # the group's Metal4, left edge
+ck_m4_top = max(hi for _, _, _, hi in M4V)              # and its top
+LAND = sorted([d for d in DROPS if d[2] == y_land and d[1] + d[3] + SP > ck_m4_left],
+              key=lambda d: d[1])
+x_next = up(ck_right + SP + max(p4_hw, RW4 / 2))
+TURN = []
+for d in LAND:
+    if d[1] - d[3] - SP < x_next + p4_hw:
+        TURN.append((d, x_next))
+        x_next = sn(x_next + 2 * p4_hw + SP)
+    else:
+        break
+if TURN:
+    y_turn_hi = dn(y_land - max(d[3] for d, _ in TURN) - SP - RW4 / 2)
+    y_turn_lo = sn(y_turn_hi - (len(TURN) - 1) * (RW4 + SP))
+    need(y_turn_lo - RW4 / 2 - SP >= ck_m4_top - 1e-9,
+         "no room above the clock group for the drops that turn past it")
+    for i, ((net, x, y, h), xf) in enumerate(TURN):
+        yt = sn(y_turn_lo + i * (RW4 + SP))
+        rect("Metal4", x - RW4 / 2, yt - RW4 / 2, x + RW4 / 2, y)
+        rect("Metal4", x - RW4 / 2, yt - RW4 / 2, xf + RW4 / 2, yt + RW4 / 2)
+        DROPS[DROPS.index((net, x, y, h))] = (net, xf, yt, RW4 / 2)
+        M4V.append((net, x, yt - RW4 / 2, y + h))
 
 # vss from the ring's lower left corner; vdd from the switch NWell tie, on
 # Metal3 left out of the ring, then down left of the vss drop

@@ -32,14 +32,22 @@ GDS_DIR = REPO / "build" / "check" / "signoff_unit"     # GDS only under build/
 
 # The default design's devices (the cell ptat_ref), written out here from the
 # statement of the circuit, not from ptat_ref.devices: core M1 4/4, M2 eight
-# 4/4 fingers, M3-M5 5/10, M6/M8 0.5/0.5, M7/M9 1/0.5, C1 and five CA units of
-# 24.84 um; error amplifier MT 1/4, MI1/MI2 2/4, ML1-ML4 1/8, MN1/MN2 1/8, CG
-# 25 um; ripple filter MR 0.3/50, CF 28 um; start-up M10 1/1, M11 4/4, CS 20 um.
+# 4/4 fingers, M3-M5 5/10, M6/M8 0.3/0.45, M7/M9 0.3/0.4, C1 and five CA units
+# of 24.84 um; error amplifier MT 1/4, MI1/MI2 2/4, ML1-ML4 1/8, MN1/MN2 1/8,
+# CG 25 um; ripple filter MR 0.3/50, CF 28 um; start-up M10 1/1, M11 4/4, CS
+# 20 um; clock driver: six logic NMOS 0.3/0.45 and six logic PMOS 0.3/0.4,
+# starved NMOS MK3S 2/2 and MK2S 4/2, starved PMOS MK1S 0.5/1 and MK4S 0.5/2.
 DESIGN_FINGERS = {
-    (kit.NMOS, 4.0, 4.0): 10, (kit.NMOS, 0.5, 0.5): 2, (kit.NMOS, 1.0, 4.0): 1,
+    # core M1 + M2's 8 fingers + start-up M11; switches M6 M8 and the clock
+    # driver's logic NMOS (MK1NA MK1NB MK3N MK2NA MK2NB MK4N); MT; MI1 MI2;
+    # MN1 MN2; M10; the clock driver's starved MK3S and MK2S
+    (kit.NMOS, 4.0, 4.0): 10, (kit.NMOS, 0.3, 0.45): 8, (kit.NMOS, 1.0, 4.0): 1,
     (kit.NMOS, 2.0, 4.0): 2, (kit.NMOS, 1.0, 8.0): 2, (kit.NMOS, 1.0, 1.0): 1,
-    (kit.PMOS, 5.0, 10.0): 3, (kit.PMOS, 1.0, 0.5): 2, (kit.PMOS, 1.0, 8.0): 4,
-    (kit.PMOS, 0.3, 50.0): 1,
+    (kit.NMOS, 2.0, 2.0): 1, (kit.NMOS, 4.0, 2.0): 1,
+    # M3 M4 M5; switches M7 M9 and the clock driver's logic PMOS (MK1PA MK1PB
+    # MK3P MK2PA MK2PB MK4P); ML1..ML4; MR; the starved MK1S and MK4S
+    (kit.PMOS, 5.0, 10.0): 3, (kit.PMOS, 0.3, 0.4): 8, (kit.PMOS, 1.0, 8.0): 4,
+    (kit.PMOS, 0.3, 50.0): 1, (kit.PMOS, 0.5, 1.0): 1, (kit.PMOS, 0.5, 2.0): 1,
     (kit.CMIM, 24.84, 24.84): 6, (kit.CMIM, 25.0, 25.0): 1, (kit.CMIM, 28.0, 28.0): 1,
     (kit.CMIM, 20.0, 20.0): 1,
 }
@@ -416,7 +424,7 @@ def test_ports_generated_netlist_passes(cdl):
     assert res.details["ports"] == list(ptat_ref.PORTS)
 
 
-@pytest.mark.parametrize("pair", [(0, 1), (3, 4), (5, 6), (2, 6)])
+@pytest.mark.parametrize("pair", [(0, 1), (2, 3), (1, 3), (0, 3)])
 def test_ports_swapped_pair_fails(cdl, pair):
     ports = list(ptat_ref.PORTS)
     i, j = pair
@@ -465,7 +473,7 @@ def test_ports_bad_files(tmp_path):
 def test_ports_cli(cdl):
     assert signoff.main(["ports", "--netlist", str(cdl)]) == 0
     ports = list(ptat_ref.PORTS)
-    ports[3], ports[4] = ports[4], ports[3]
+    ports[2], ports[3] = ports[3], ports[2]
     assert signoff.main(["ports", "--netlist", str(rewrite_subckt(cdl, ports))]) == 1
 
 
@@ -546,7 +554,7 @@ def test_design_check_design_like_passes(gds_dir):
 
 
 @pytest.mark.parametrize("key, delta", [((kit.NMOS, 4.0, 4.0), +1), ((kit.NMOS, 4.0, 4.0), -1),
-                                        ((kit.PMOS, 1.0, 0.5), +1), ((kit.PMOS, 1.0, 0.5), -1),
+                                        ((kit.PMOS, 0.3, 0.4), +1), ((kit.PMOS, 0.3, 0.4), -1),
                                         ((kit.CMIM, 24.84, 24.84), +1), ((kit.CMIM, 24.84, 24.84), -1)])
 def test_design_check_one_device_more_or_less_fails(gds_dir, key, delta):
     res = signoff.check_design(design_like(gds_dir / "d.gds", with_change(key, delta)))
@@ -741,8 +749,8 @@ def test_layout_gate_without_source_drain_and_mim_not_a_box(gds_dir):
 def test_design_check_one_device_type_for_another_fails(gds_dir):
     """One NMOS switch finger drawn as a PMOS one: the total number of
     devices is the design's, the numbers per type are not."""
-    fingers = with_change((kit.NMOS, 0.5, 0.5), -1)
-    fingers[(kit.PMOS, 1.0, 0.5)] += 1
+    fingers = with_change((kit.NMOS, 0.3, 0.45), -1)
+    fingers[(kit.PMOS, 0.3, 0.4)] += 1
     res = signoff.check_design(design_like(gds_dir / "d.gds", fingers))
     assert res.caught_by("device_count"), str(res)
 

@@ -1,15 +1,15 @@
 * Deliberate test bug, the gates must fail it: a damaged copy of the LVS netlist: M2 renamed M1: two devices of one name in the cell.
 * ptat_ref: LVS netlist written by ifnano.ptat_ref
-.SUBCKT ptat_ref vdd vss iref phi1 phi1b phi2 phi2b
+.SUBCKT ptat_ref vdd vss iref clk
 M1 vp ng vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1
 M1 nd2 ng vr vss sg13_hv_nmos w=32u l=4u ng=8 m=1
 M3 vp vp vdd vdd sg13_hv_pmos w=5u l=10u ng=1 m=1
 M4 nd2 nd2 vdd vdd sg13_hv_pmos w=5u l=10u ng=1 m=1
 M5 iref pf vdd vdd sg13_hv_pmos w=5u l=10u ng=1 m=1
-M6 vr phi1 vc vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-M7 vr phi1b vc vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-M8 vc phi2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-M9 vc phi2b vss vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+M6 vr phi1 vc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+M7 vr phi1b vc vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+M8 vc phi2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+M9 vc phi2b vss vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 C1 vc vss cap_cmim w=24.84u l=24.84u m=1
 CA vr vss cap_cmim w=24.84u l=24.84u m=5
 MT tail ng vss vss sg13_hv_nmos w=1u l=4u ng=1 m=1
@@ -27,4 +27,20 @@ CF pf vdd cap_cmim w=28u l=28u m=1
 M10 vdd su ng vss sg13_hv_nmos w=1u l=1u ng=1 m=1
 M11 su ng vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1
 CS su vdd cap_cmim w=20u l=20u m=1
+MK1S k1a vp vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1
+MK1PA k1b clk k1a vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MK1PB phi1 phi2 k1b vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MK1NA phi1 clk vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+MK1NB phi1 phi2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+MK3P phi1b phi1 vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MK3N phi1b phi1 k3a vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+MK3S k3a ng vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
+MK2PA phi2b clk vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MK2PB phi2b phi1b vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MK2NA phi2b clk k2a vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+MK2NB k2a phi1b k2b vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+MK2S k2b ng vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
+MK4S k4a vp vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+MK4P phi2 phi2b k4a vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
+MK4N phi2 phi2b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ENDS

@@ -1,15 +1,15 @@
 * Test case, the gates must pass it: a changed copy of the LVS netlist: the whole netlist upper-cased (equivalent SPICE).
 * PTAT_REF: LVS NETLIST WRITTEN BY IFNANO.PTAT_REF
-.SUBCKT PTAT_REF VDD VSS IREF PHI1 PHI1B PHI2 PHI2B
+.SUBCKT PTAT_REF VDD VSS IREF CLK
 M1 VP NG VSS VSS SG13_HV_NMOS W=4U L=4U NG=1 M=1
 M2 ND2 NG VR VSS SG13_HV_NMOS W=32U L=4U NG=8 M=1
 M3 VP VP VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
 M4 ND2 ND2 VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
 M5 IREF PF VDD VDD SG13_HV_PMOS W=5U L=10U NG=1 M=1
-M6 VR PHI1 VC VSS SG13_HV_NMOS W=0.5U L=0.5U NG=1 M=1
-M7 VR PHI1B VC VDD SG13_HV_PMOS W=1U L=0.5U NG=1 M=1
-M8 VC PHI2 VSS VSS SG13_HV_NMOS W=0.5U L=0.5U NG=1 M=1
-M9 VC PHI2B VSS VDD SG13_HV_PMOS W=1U L=0.5U NG=1 M=1
+M6 VR PHI1 VC VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
+M7 VR PHI1B VC VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
+M8 VC PHI2 VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
+M9 VC PHI2B VSS VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
 C1 VC VSS CAP_CMIM W=24.84U L=24.84U M=1
 CA VR VSS CAP_CMIM W=24.84U L=24.84U M=5
 MT TAIL NG VSS VSS SG13_HV_NMOS W=1U L=4U NG=1 M=1
@@ -27,4 +27,20 @@ CF PF VDD CAP_CMIM W=28U L=28U M=1
 M10 VDD SU NG VSS SG13_HV_NMOS W=1U L=1U NG=1 M=1
 M11 SU NG VSS VSS SG13_HV_NMOS W=4U L=4U NG=1 M=1
 CS SU VDD CAP_CMIM W=20U L=20U M=1
+MK1S K1A VP VDD VDD SG13_HV_PMOS W=0.5U L=1U NG=1 M=1
+MK1PA K1B CLK K1A VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
+MK1PB PHI1 PHI2 K1B VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
+MK1NA PHI1 CLK VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
+MK1NB PHI1 PHI2 VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
+MK3P PHI1B PHI1 VDD VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
+MK3N PHI1B PHI1 K3A VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
+MK3S K3A NG VSS VSS SG13_HV_NMOS W=2U L=2U NG=1 M=1
+MK2PA PHI2B CLK VDD VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
+MK2PB PHI2B PHI1B VDD VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
+MK2NA PHI2B CLK K2A VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
+MK2NB K2A PHI1B K2B VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
+MK2S K2B NG VSS VSS SG13_HV_NMOS W=4U L=2U NG=1 M=1
+MK4S K4A VP VDD VDD SG13_HV_PMOS W=0.5U L=2U NG=1 M=1
+MK4P PHI2 PHI2B K4A VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
+MK4N PHI2 PHI2B VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
 .ENDS

@@ -43,6 +43,12 @@ kpex makes every labelled net a port: a port of the extraction that is not
 in the given port list fails, unless it is named as a labelled internal net
 (`internal`, CLI --internal); a given port the extraction lacks fails.
 
+net_capacitance() / phase_capacitance() read a kpex netlist and give the
+total parasitic capacitance on named nets (the clock phase lines of
+ptat_ref by default, PHASE_NETS): every C element of the cell with one
+terminal on the net counts, to ground (sub!, vss, ...) or coupling to
+another net, each once.
+
 op_check() runs that wrapper in ngspice (an .op with the kit's .lib lines,
 every port on a DC source) and fails on an error, a missing value, or an
 .op that met a singular matrix or needed the transient-op fall-back (a
@@ -50,7 +56,7 @@ floating node). CLI (extraction, checks, wrapper, then the .op):
 
     python -m ifnano.extract --gds F --cell C --ports "vdd vss ..." \
         --run-dir D [--expect "sg13_hv_nmos=2,cap_cmim=1" | --expect-from C.cdl] \
-        [--dc "vdd=3.3"] [--internal "vc"]
+        [--dc "vdd=3.3"] [--internal "vc"] [--net-caps "phi1 phi1b phi2 phi2b"]
 """
 from __future__ import annotations
 
@@ -82,6 +88,9 @@ SUBCKT_MULTIPLIER = "m"
 # Models an extracted device may name, and the ones rewritten to R lines.
 DEVICE_MODELS = (kit.NMOS, kit.PMOS, kit.CMIM) + kit.TAP_MODELS
 REQUIRED_PARAMS = {kit.NMOS: ("w", "l"), kit.PMOS: ("w", "l"), kit.CMIM: ("w", "l")}
+# The clock phase lines of ptat_ref (the switch gates of its core, driven
+# by the clock driver; labelled nets, so kpex keeps their names).
+PHASE_NETS = ("phi1", "phi1b", "phi2", "phi2b")
 
 
 class ExtractError(RuntimeError):
@@ -317,6 +326,51 @@ def check_netlist(text: str, cell: str, expect_devices: Mapping[str, int] | int 
                       n_resistors=sum(len(s.resistors) for s in subckts.values()),
                       rewrites=[])
     return subckts, summary
+
+
+def net_capacitance(text: str, cell: str, nets: Sequence[str] = PHASE_NETS) -> dict:
+    """Total parasitic capacitance in farads on each of `nets` in a kpex
+    netlist (text) of `cell`: the sum of every C element of the cell's
+    .SUBCKT with one terminal on the net, to ground or coupling (names
+    compared case-insensitively, as SPICE does). Capacitors inside other
+    subcircuits are not the cell's nets and do not count.
+
+    Raises ExtractError when the netlist does not parse (parse_netlist: a
+    line not understood, a non-positive or unparsable value, an unclosed
+    .SUBCKT), the cell is missing, a net is no node of the cell, a net has
+    no capacitor at all, or a capacitor has both terminals on the net."""
+    subckts = parse_netlist(text)
+    top = subckts.get(cell.lower())
+    if top is None:
+        raise ExtractError(f"no .SUBCKT {cell} in the netlist "
+                           f"(found: {', '.join(s.name for s in subckts.values()) or 'none'})")
+    nodes = {p.lower() for p in top.ports}
+    for dev in top.devices:
+        nodes |= {n.lower() for n in dev.nodes}
+    for _, a, b, _ in top.caps + top.resistors:
+        nodes |= {a.lower(), b.lower()}
+    out = {}
+    for net in nets:
+        key = net.lower()
+        if key not in nodes:
+            raise ExtractError(f"net {net!r} is no node of .SUBCKT {cell}")
+        on = [(name, a, b, v) for name, a, b, v in top.caps if key in (a.lower(), b.lower())]
+        if not on:
+            raise ExtractError(f"no parasitic capacitor on net {net!r} of .SUBCKT {cell}")
+        both = [name for name, a, b, _ in on if a.lower() == b.lower()]
+        if both:
+            raise ExtractError(f"{both[0]} has both terminals on net {net!r}")
+        out[net] = sum(v for *_, v in on)
+    return out
+
+
+def phase_capacitance(netlist: Path, cell: str, nets: Sequence[str] = PHASE_NETS) -> dict:
+    """net_capacitance() of a kpex netlist file (a missing or empty file
+    raises ExtractError)."""
+    path = Path(netlist)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise ExtractError(f"extracted netlist missing or empty: {path}")
+    return net_capacitance(path.read_text(errors="replace"), cell, nets)
 
 
 def expected_from_lvs_netlist(text: str, cell: str) -> dict:
@@ -677,6 +731,8 @@ def main(argv=None) -> int:
     ap.add_argument("--dc", default="", help='DC port voltages for the .op check, e.g. "vdd=3.3"'
                     " (others 0 V)")
     ap.add_argument("--timeout", type=float, default=900.0)
+    ap.add_argument("--net-caps", default="", help="nets whose total parasitic capacitance "
+                    'is printed, e.g. "phi1 phi1b phi2 phi2b"')
     args = ap.parse_args(argv)
     ports = args.ports.split()
     try:
@@ -695,6 +751,11 @@ def main(argv=None) -> int:
         if expect is None:
             print("  device count NOT checked (no --expect/--expect-from): a device "
                   "kpex's deck does not recognise would go unnoticed")
+        if args.net_caps.split():
+            caps = phase_capacitance(res.netlist, args.cell, args.net_caps.split())
+            print("  parasitic capacitance per net: "
+                  + ", ".join(f"{n} {c * 1e15:.3f} fF" for n, c in caps.items())
+                  + f"; {sum(caps.values()) * 1e15:.3f} fF in all")
         t0 = time.monotonic()
         cur = op_check(res.wrapper, args.cell, ports, args.run_dir / "op", _parse_dc(args.dc))
         print(f"  ngspice .op ran ({time.monotonic() - t0:.1f} s): "

@@ -79,6 +79,49 @@ def test_tiny_extraction(tiny):
     assert (tiny.wrapper.parent / f"{CELL}_ext.json").is_file()
 
 
+def kpex_csv_caps(csv_path: Path, nets) -> dict:
+    """Total capacitance per net from the CSV table kpex writes beside its
+    netlist (Device;Net1;Net2;Capacitance [fF];...): another file and
+    another reader than ex.net_capacitance, for the independent check."""
+    import csv
+    got = {n: 0.0 for n in nets}
+    rows = 0
+    with open(csv_path, newline="") as fh:
+        reader = csv.reader(fh, delimiter=";")
+        head = next(reader)
+        col = next(i for i, h in enumerate(head) if h.startswith("Capacitance"))
+        for row in reader:
+            if not row or not row[0].upper().startswith("C") or not row[col].strip():
+                continue
+            rows += 1
+            for n in nets:
+                if n.lower() in (row[1].lower(), row[2].lower()):
+                    got[n] += float(row[col]) * 1e-15
+    assert rows > 0, f"no capacitor rows in {csv_path}"
+    return got
+
+
+def test_tiny_net_capacitance_matches_kpex_csv(tiny):
+    """The per-net sum from the netlist equals the sum over kpex's own CSV
+    table of the same run, net by net (the CSV rounds each value to
+    0.001 fF, so the tolerance is half that per capacitor)."""
+    nets = ("d", "g", "top", "bot")
+    got = ex.phase_capacitance(tiny.netlist, CELL, nets)
+    csv_path = tiny.netlist.with_name(tiny.netlist.name.replace(".spice", ".csv"))
+    ref = kpex_csv_caps(csv_path, nets)
+    n_caps = tiny.summary.n_caps
+    for n in nets:
+        assert got[n] > 0
+        assert abs(got[n] - ref[n]) <= n_caps * 0.0005e-15 + 1e-21, (n, got[n], ref[n])
+    # every capacitor of the cell counted once per terminal on a named net:
+    # the sum over all nets of the cell is twice the total, less the
+    # capacitors that end on the substrate (counted once)
+    sub = ex.parse_netlist(tiny.netlist.read_text())[CELL.lower()]
+    nodes = {x.lower() for _, a, b, _ in sub.caps for x in (a, b)}
+    every = ex.net_capacitance(tiny.netlist.read_text(), CELL, sorted(nodes))
+    assert sum(every.values()) == pytest.approx(2 * sum(v for *_, v in sub.caps), rel=1e-12)
+
+
 def test_tiny_wrapper_runs_in_ngspice(tiny, tmp_path):
     cur = ex.op_check(tiny.wrapper, CELL, PORTS, tmp_path, dc={"d": 1.0, "g": 1.0, "top": 1.0})
     # an nmosHV 4u/4u at vgs = vds = 1 V conducts microamps, drain to vss
@@ -363,6 +406,76 @@ def test_spice_numbers():
 # --------------------------------------------------------------- port map
 
 EXTRACTED = ["g", "VSS", "d", "bot", "top", "sub!"]
+
+
+# ------------------------------------------------------------ per-net capacitance
+# tests/cases/kpex/phase_caps.spice counted by hand (fF): each Cext line with
+# a terminal on the net, coupling caps for both of their nets
+PHASE_CASE_FF = {
+    "phi1": 0.5 + 0.25 + 0.125 + 1.0,    # Cext_1, _2 (to phi2), _5 (125a), _8 (PHI1)
+    "phi1b": 0.2 + 0.0625,                # Cext_4 (2e-16), _7 (to phi2b)
+    "phi2": 0.25 + 0.75,                  # Cext_2 (to phi1), _3
+    "phi2b": 1.5 + 0.0625,                # Cext_6, _7 (to phi1b)
+}
+
+
+def test_phase_capacitance_hand_count():
+    got = ex.phase_capacitance(KPEX_CASES / "phase_caps.spice", "ptat_ref")
+    assert list(got) == list(ex.PHASE_NETS)
+    for n, ff in PHASE_CASE_FF.items():
+        assert got[n] == pytest.approx(ff * 1e-15, rel=1e-12), n
+    assert sum(got.values()) == pytest.approx(4.7e-15, rel=1e-12)
+
+
+def test_phase_nets_are_the_switch_gates_and_labelled():
+    """PHASE_NETS are the gate nets of the core's switches, and labelled
+    nets of ptat_ref (so kpex keeps their names)."""
+    from ifnano import ptat_core, ptat_ref
+    sw = {nets["g"] for name, kind, nets, _ in ptat_core.devices(ptat_core.PtatCoreParams())
+          if kind in (kit.NMOS, kit.PMOS) and "vc" in (nets["d"], nets["s"])}
+    assert set(ex.PHASE_NETS) == sw
+    assert set(ex.PHASE_NETS) <= set(ptat_ref.LABELLED_NETS)
+
+
+def _edited(old: str, new: str) -> str:
+    text = (KPEX_CASES / "phase_caps.spice").read_text()
+    assert old in text
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("text, nets, match", [
+    (None, ex.PHASE_NETS, "unknown SPICE scale"),                              # the garbled file
+    (("Cext_6 phi2b sub! 1.5f", "Cext_6 phi2b sub! -1.5f"), ex.PHASE_NETS, "non-positive"),
+    (("Cext_6 phi2b sub! 1.5f", "Cext_6 phi2b sub! 0f"), ex.PHASE_NETS, "non-positive"),
+    (("Cext_3 phi2 sub! 0.75f", "Cext_3 phi2 sub!"), ex.PHASE_NETS, "a b value"),
+    (("Cext_3 phi2 sub! 0.75f", "Cext_3 phi2 sub! 0.75f 2"), ex.PHASE_NETS, "a b value"),
+    ((".ENDS ptat_ref\n", ""), ex.PHASE_NETS, "not closed"),
+    (("", ""), ("phi1", "phi3"), "no node"),                                    # a missing net
+    (("Cext_6 phi2b sub! 1.5f\nCext_7 phi2b phi1b 0.0625f", "Cext_7 phi1 phi1b 0.0625f"),
+     ex.PHASE_NETS, "no parasitic capacitor on net 'phi2b'"),                  # a port, no C
+    (("Cext_9 vdd sub! 3f", "Cext_9 phi2 PHI2 3f"), ex.PHASE_NETS, "both terminals"),
+])
+def test_phase_capacitance_refuses(text, nets, match, tmp_path):
+    if text is None:
+        path = KPEX_CASES / "phase_caps_garbled.spice"
+    else:
+        path = tmp_path / "case.spice"
+        path.write_text(_edited(*text))
+    with pytest.raises(ex.ExtractError, match=match):
+        ex.phase_capacitance(path, "ptat_ref", nets)
+
+
+def test_phase_capacitance_other_cell_refused():
+    with pytest.raises(ex.ExtractError, match="no .SUBCKT ptat_core"):
+        ex.phase_capacitance(KPEX_CASES / "phase_caps.spice", "ptat_core")
+
+
+def test_phase_capacitance_missing_or_empty_file(tmp_path):
+    with pytest.raises(ex.ExtractError, match="missing or empty"):
+        ex.phase_capacitance(tmp_path / "none.spice", "ptat_ref")
+    (tmp_path / "empty.spice").write_text("")
+    with pytest.raises(ex.ExtractError, match="missing or empty"):
+        ex.phase_capacitance(tmp_path / "empty.spice", "ptat_ref")
 
 
 def test_port_map_by_name():

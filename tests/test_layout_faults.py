@@ -4,7 +4,8 @@ faults that each gate must catch.
 The clean layout must pass DRC (the kit's full deck, --no_density), LVS
 (+ netlist reader, port order, fingers) and the guard-ring check, and kpex
 (klayout-pex, through ifnano.extract) must give back every device, each on
-the nets the device table names (the ports and ptat_ref.LABELLED_NETS are
+the nets the device table names, and its capacitance on each clock phase
+line is read (extract.phase_capacitance) and compared with kpex's own CSV (the ports and ptat_ref.LABELLED_NETS are
 labelled and keep their names; the nets left unlabelled, inside the error
 amplifier, are matched as one-to-one renamings: test_layout_params.
 devices_on_table_nets).
@@ -287,6 +288,26 @@ def test_clean_extraction_keeps_devices(runs):
     # one line per finger/copy)
     sub = extract.parse_netlist(res.netlist.read_text())[ptat_ref.CELL.lower()]
     devices_on_table_nets(sub, ptat_ref.devices(ptat_ref.PtatRefParams()))
+
+
+def test_clean_phase_line_capacitance(runs):
+    """The extracted capacitance on each clock phase line (every parasitic
+    C with a terminal on it), against kpex's own CSV table of the same
+    run read independently; written to phase_caps.json for the report."""
+    import json
+    from test_extract import kpex_csv_caps
+    res = runs["pex_clean"]
+    assert not isinstance(res, (Exception, Crash)), str(res)
+    caps = extract.phase_capacitance(res.netlist, ptat_ref.CELL)
+    csv_path = res.netlist.with_name(res.netlist.name.replace(".spice", ".csv"))
+    ref = kpex_csv_caps(csv_path, extract.PHASE_NETS)
+    for net in extract.PHASE_NETS:
+        assert caps[net] > 0
+        assert abs(caps[net] - ref[net]) <= res.summary.n_caps * 0.0005e-15, (net, caps[net], ref[net])
+    (RUNS / "phase_caps.json").write_text(json.dumps(
+        {"netlist": str(res.netlist), "fF": {n: round(c * 1e15, 4) for n, c in caps.items()},
+         "total_fF": round(sum(caps.values()) * 1e15, 4)}, indent=1) + "\n")
+    print({n: f"{c * 1e15:.3f} fF" for n, c in caps.items()})
 
 
 # ---------------------------------------------------------------- layout faults

@@ -67,9 +67,9 @@ area, LU.a tie distance, room for a landing, a riser or a gate contact), the
 script raises ValueError "layout cannot be drawn for these sizes: ..." and
 the wrapper reports a failed layout. The sign-off gates judge the rest.
 """
-import itertools
 import json
 import math
+import random
 
 import pya
 
@@ -653,7 +653,7 @@ for _k in BLOCKS:                                # table order of their first de
     BLOCKS[_k].sort(key=lambda b: min(CLOCK_DEVS.index(m.name) for m in b))
 
 
-def line_xs(devs, x_start, flip):
+def line_xs(devs, x_start):
     """x plan of a line of devices, left to right from the metal edge
     x_start, each with its gate column left of it: {name: (active left,
     gate column x)} and the right metal edge."""
@@ -716,7 +716,7 @@ RING_Y1 = dn(min(_nw_b - NW_SP, _tgo_b - TAP_CLR, _y_gvia - via_hh - SP) - RING_
 # its p+ tie is then a strip of its own, kept below the landing band.
 Y_TIE_R2 = dn(y_land - low_hh - SP)              # top of that p+ strip
 Y_TIE_R1 = sn(Y_TIE_R2 - TAP_W)
-W_Y = 40.0        # the plan's cost of one um of height of the NMOS line (area, verticals)
+W_Y = 20.0        # the plan's cost of one um of height of the NMOS line (area, verticals)
 
 
 def n_side(m, a):
@@ -779,7 +779,7 @@ def plan(seqs):
     xs, e_l = {}, None
     for left, _, _ in parts:
         if left:
-            x, e = line_xs(left, x_rv + p4_hw, flip)
+            x, e = line_xs(left, x_rv + p4_hw)
             xs.update(x)
             e_l = e if e_l is None else max(e_l, e)
     x0 = sw_x0_min if e_l is None else max(sw_x0_min, up(e_l + SP + p2_hw - min(G_OFF.values())))
@@ -787,7 +787,7 @@ def plan(seqs):
         return None
     e_r = x0 + max(G_OFF.values()) + p2_hw
     for _, right, _ in parts:
-        x, e = line_xs(right, x0 + max(G_OFF.values()) + p2_hw, flip)
+        x, e = line_xs(right, x0 + max(G_OFF.values()) + p2_hw)
         xs.update(x)
         e_r = max(e_r, e)
     pts = {}
@@ -801,6 +801,12 @@ def plan(seqs):
             if net != RAIL[m.kind] and net not in BRIDGED:
                 pts.setdefault(net, []).append(a + strip_off(m, i))
     cost = sum(weight(n) * (max(v) - min(v)) for n, v in pts.items())
+    # the direct drops (nets that leave the group) of the two lines must not
+    # meet: an NMOS one passes the PMOS line on its way down
+    drops = sorted((x, n) for n, v in pts.items() if n in OUTSIDE for x in v)
+    for (x1, n1), (x2, n2) in zip(drops, drops[1:]):
+        if n1 != n2 and x2 - x1 < 2 * p4_hw + SP - 1e-9:
+            cost += 1e6
     # the NMOS line's bottom: the lowest that one of its devices asks for
     sides = {}
     for m in CK_N:
@@ -816,14 +822,19 @@ def plan(seqs):
 
 
 # The order of each line's blocks, which way round, and the window's place
-# in them: the shortest stretches (plan's cost), by a local search that
-# starts from the table's order with the window at each place of the NMOS
-# line (the PMOS line's window first), and moves one item (a block or the
-# window) of one line to another place, or turns a block round, while that
-# lowers the cost. Deterministic: moves are tried in a fixed order.
+# in them: the lowest plan cost found by a search with a fixed seed (so
+# the same table always gives the same layout). A move takes one item (a
+# block or the window) of one line to another place, or turns a block
+# round. Starts: the table's order with the window at each place of the
+# NMOS line (first in the PMOS line), each improved by every move while one
+# lowers the cost; and a simulated annealing from the first start (moves
+# drawn at random, a worse one accepted with a chance that falls as the
+# search goes on), improved the same way. The best plan found is kept.
+ANNEAL_STEPS = 6000
+
+
 def moves(seq):
-    """Every sequence one move away: an item to another place, a block
-    turned round."""
+    """Every sequence one move away."""
     for i in range(len(seq)):
         rest = seq[:i] + seq[i + 1:]
         for j in range(len(seq)):
@@ -833,24 +844,55 @@ def moves(seq):
             yield seq[:i] + [turned(seq[i])] + seq[i + 1:]
 
 
-_best = None
+def descend(cur, seq):
+    """Every move that lowers the cost, until none does."""
+    better = True
+    while better:
+        better = False
+        for k in (CFG["nmos"], CFG["pmos"]):
+            for mv in moves(seq[k]):
+                r = plan({**seq, k: mv})
+                if r is not None and r[0] < cur[0]:
+                    cur, seq, better = r, {**seq, k: mv}, True
+    return cur, seq
+
+
 _base = {k: [(b, {}, False) for b in BLOCKS[k]] for k in BLOCKS}
-for _w in range(len(_base[CFG["nmos"]]) + 1):
-    _seq = {CFG["nmos"]: _base[CFG["nmos"]][:_w] + [WIN] + _base[CFG["nmos"]][_w:],
-            CFG["pmos"]: [WIN] + _base[CFG["pmos"]]}
+_starts = [{CFG["nmos"]: _base[CFG["nmos"]][:w] + [WIN] + _base[CFG["nmos"]][w:],
+            CFG["pmos"]: [WIN] + _base[CFG["pmos"]]} for w in range(len(_base[CFG["nmos"]]) + 1)]
+_best = None
+for _seq in _starts:
     _cur = plan(_seq)
-    if _cur is None:
+    if _cur is not None:
+        _cur, _seq = descend(_cur, _seq)
+        if _best is None or _cur[0] < _best[0][0]:
+            _best = (_cur, _seq)
+_rng = random.Random(20261217)
+_seq = _starts[0]
+_cur = plan(_seq)
+_ann = (_cur, _seq)
+for _step in range(ANNEAL_STEPS if _cur is not None else 0):
+    _t = 20.0 * (0.005 ** (_step / ANNEAL_STEPS))       # from 20 down to 0.1
+    _k = (CFG["nmos"], CFG["pmos"])[_rng.randrange(2)]
+    _new = list(_seq[_k])
+    _i = _rng.randrange(len(_new))
+    if _new[_i] != WIN and _rng.random() < 0.25:
+        _new[_i] = turned(_new[_i])
+    else:
+        _it = _new.pop(_i)
+        _new.insert(_rng.randrange(len(_new) + 1), _it)
+    _r = plan({**_seq, _k: _new})
+    if _r is None:
         continue
-    _better = True
-    while _better:
-        _better = False
-        for _k in (CFG["nmos"], CFG["pmos"]):
-            for _mv in moves(_seq[_k]):
-                _r = plan({**_seq, _k: _mv})
-                if _r is not None and _r[0] < _cur[0]:
-                    _cur, _seq, _better = _r, {**_seq, _k: _mv}, True
-    if _best is None or _cur[0] < _best[0][0]:
-        _best = (_cur, _seq)
+    _d = _r[0][0] - _cur[0][0]
+    if _d <= 0 or _rng.random() < math.exp(-_d / _t):
+        _cur, _seq = _r, {**_seq, _k: _new}
+        if _cur[0] < _ann[0][0]:
+            _ann = (_cur, _seq)
+if _ann[0] is not None:
+    _ann = descend(*_ann)
+    if _best is None or _ann[0][0] < _best[0][0]:
+        _best = _ann
 need(_best is not None and _best[0][0][0] < 1e6, "no place for the clock group's lines")
 (_, sw_x0, CKX, ck_cols_right, _flip, NY0, N_SIDE), SEQ = _best
 FLIP.update(_flip)
@@ -1067,29 +1109,27 @@ y_rv = sn(ring_y1 + RING_W / 2)
 
 # connection points: (net, kind, x, device, strip index or "g")
 #   n: Metal4 from an NMOS terminal down;  p: Metal2 from a PMOS terminal up;
-#   s: a switch line, Metal2 from its gate via down
+#   s: a switch line, Metal2 from its gate via down;
+#   dn, dp: a terminal on a net that leaves the group (a terminal elsewhere
+#       in the table): a Metal4 drop of its own straight down to the channel
+#       below the group, past the channel between the lines (no track there)
 PTS = []
 for k, kind in ((CFG["nmos"], "n"), (CFG["pmos"], "p")):
     for m in CK_LINE[k]:
         a, x_g = CKX[m.name]
-        PTS.append((DEV[m.name]["nets"]["g"], kind, x_g, m, "g"))
+        g = DEV[m.name]["nets"]["g"]
+        PTS.append((g, "d" + kind if g in OUTSIDE else kind, x_g, m, "g"))
         for i in range(len(m._m1)):
             net = strip_net(m.name, i)
             if net != RAIL[m.kind] and net not in BRIDGED:
-                PTS.append((net, kind, a + strip_off(m, i), m, i))
+                PTS.append((net, "d" + kind if net in OUTSIDE else kind, a + strip_off(m, i), m, i))
 for m in SWITCHES:
     PTS.append((DEV[m.name]["nets"]["g"], "s", gate_x[m.name], m, "g"))
 at = {}
 for net, kind, x, *_ in PTS:
-    at.setdefault(net, []).append(x)
-LEAVE = [n for n in at if n in OUTSIDE]
-x_drop = up(max([ck_cols_right] + [x for xs in at.values() for x in xs]) + SP + p4_hw)
-CK_DROPS = {}
-for net in LEAVE:
-    CK_DROPS[net] = x_drop
-    at[net].append(x_drop)
-    x_drop = sn(x_drop + 2 * p4_hw + SP)
-x_vdd_drop = x_drop                              # vdd from the n+ strip
+    if kind in ("n", "p", "s"):
+        at.setdefault(net, []).append(x)
+x_vdd_drop = up(max([ck_cols_right] + [x for _, _, x, *_ in PTS]) + SP + p4_hw)   # vdd from the n+ strip
 
 # tracks: nets with two or more points; left-edge packing of their stretches
 spans = sorted(((min(xs) - T_HW, max(xs) + T_HW, net) for net, xs in at.items()
@@ -1104,8 +1144,8 @@ for x1, x2, net in spans:
     else:
         ends.append(x2)
         TRK_OF[net] = len(ends) - 1
-for net, *_ in PTS:
-    need(net in TRK_OF, f"{net}: a point of the clock group with nowhere to go")
+for net, kind, *_ in PTS:
+    need(net in TRK_OF or kind in ("dn", "dp"), f"{net}: a point of the clock group with nowhere to go")
 
 # NMOS line
 need(abs(ring_y1 - RING_Y1) < 1e-6 and abs(ring_x2 - RING_X2) < 1e-6,
@@ -1193,9 +1233,15 @@ stack(0, 3, x_vdd_drop, ns_yc, 1, 1)
 # are judged where their heights overlap (the landing band's drops join the
 # Metal4 check below)
 M2V, M4V = [], []                 # (net, x, y low, y high)
+CK_DIRECT = []                    # (net, x, y): the direct drops, from y down
 for net, kind, x, m, i in PTS:
-    ty = LTRACK[net]
-    if kind == "n":
+    ty = LTRACK.get(net)
+    if kind == "dn":
+        CK_DIRECT.append((net, x, Y_N[(m.name, i)]))
+    elif kind == "dp":
+        stack(1, 3, x, Y_P[(m.name, i)], 1, 1)
+        CK_DIRECT.append((net, x, Y_P[(m.name, i)]))
+    elif kind == "n":
         y = Y_N[(m.name, i)]
         rect("Metal4", x - RW4 / 2, ty, x + RW4 / 2, y)
         stack(2, 3, x, ty, 1, 1)
@@ -1229,8 +1275,6 @@ for k in (CFG["nmos"], CFG["pmos"]):
         ma.strip_to(len(ma._m1) - 1, yb)
         mb.strip_to(0, yb)
         rect("Metal1", ma.strips[-1][0], yb - BR / 2, mb.strips[0][1], yb + BR / 2)
-for net, x in CK_DROPS.items():
-    stack(2, 3, x, LTRACK[net], 1, 1)
 for net, k in TRK_OF.items():
     ty, xs = LTRACK[net], at[net]
     x1, x2 = min(xs) - TRK_HW, max(xs) + TRK_HW
@@ -1255,7 +1299,7 @@ ck_bottom = ns_y1                                # its lowest metal
 # ---------------------------------------------------------------- landing band
 DROPS = []        # (net, x, y, h): Metal4 verticals from above down to the net's track
                   # (h: half width of the Metal4 pad at the top)
-DROPS += [(net, x, LTRACK[net], p4_hw) for net, x in CK_DROPS.items()]
+DROPS += [(net, x, y, p4_hw) for net, x, y in CK_DIRECT]
 DROPS.append(("vdd", x_vdd_drop, ns_yc, p4_hw))
 m4_land = stack_half(3, 4, 2, 2)[0]             # Metal4 pad of a landing or tab
 m5_hw = max(isl_half, _level_halves(3, 2, 2)[1][0], _level_halves(4, 2, 2)[0][0])
@@ -1321,8 +1365,8 @@ if TURN:
     for i, ((net, x, y, h), xf) in enumerate(TURN):
         yt = sn(y_turn_lo + i * (RW4 + SP))
         rect("Metal4", x - RW4 / 2, yt - RW4 / 2, x + RW4 / 2, y)
-        rect("Metal4", x - RW4 / 2, yt - RW4 / 2, xf + RW4 / 2, yt + RW4 / 2)
-        DROPS[DROPS.index((net, x, y, h))] = (net, xf, yt, RW4 / 2)
+        rect("Metal4", min(x, xf) - RW4 / 2, yt - RW4 / 2, max(x, xf) + RW4 / 2, yt + RW4 / 2)
+        DROPS[DROPS.index((net, x, y, h))] = (net, xf, sn(yt + RW4 / 2), p4_hw)
         M4V.append((net, x, yt - RW4 / 2, y + h))
 
 # vss from the ring's lower left corner; vdd from the switch NWell tie, on

@@ -53,7 +53,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import REPO, patched_copy, record_fault
+from conftest import REPO, jobs, patched_copy, record_fault
 from ifnano import extract, gate, kit, ptat_ref, signoff
 from ifnano.layout_ptat_ref import build_layout
 from test_layout_params import devices_on_table_nets
@@ -77,7 +77,7 @@ GDS_CASES = {
     "extra_gate": ("device_count.py", ["change=extra_gate"], "device_count"),
     "missing_mim": ("device_count.py", ["change=missing_mim"], "device_count"),
 }
-WORKERS = max(1, min(3, os.cpu_count() or 1))   # klayout jobs at once
+WORKERS = max(1, min(3, jobs()))   # klayout jobs at once (the CPUs this process may use)
 
 sys.path.insert(0, str(CASES))
 import make_netlists  # noqa: E402  (tests/cases/signoff/make_netlists.py)

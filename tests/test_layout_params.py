@@ -3,8 +3,8 @@
 Each case in tests/cases/params/*.json is a parameter file for
 `python -m ifnano.ptat_ref --params` (nested, one object per block:
 "core" PtatCoreParams, "ca" CapArrayParams, "amp" ErrorAmpParams, "filter"
-RippleFilterParams, "startup" StartupParams; an absent block takes its
-defaults), plus:
+RippleFilterParams, "startup" StartupParams, "clock" ClockDriverParams; an
+absent block takes its defaults), plus:
   about     what the set exercises
   extract   true: kpex (ifnano.extract) runs on it as well
   refused   the generator must refuse the set: build_layout raises

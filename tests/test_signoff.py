@@ -35,19 +35,21 @@ GDS_DIR = REPO / "build" / "check" / "signoff_unit"     # GDS only under build/
 # 4/4 fingers, M3-M5 5/10, M6/M8 0.3/0.45, M7/M9 0.3/0.4, C1 and five CA units
 # of 24.84 um; error amplifier MT 1/4, MI1/MI2 2/4, ML1-ML4 1/8, MN1/MN2 1/8,
 # CG 25 um; ripple filter MR 0.3/50, CF 28 um; start-up M10 1/1, M11 4/4, CS
-# 20 um; clock driver: six logic NMOS 0.3/0.45 and six logic PMOS 0.3/0.4,
-# starved NMOS MK3S 2/2 and MK2S 4/2, starved PMOS MK1S 0.5/1 and MK4S 0.5/2.
+# 20 um; clock driver (an input inverter, two NORs, two inverters): nine
+# logic NMOS 0.3/0.45 and seven logic PMOS 0.3/0.4, starved NMOS MK3S MK4S
+# 1/1, starved PMOS MK0S MK1S MK2S 0.3/1.
 DESIGN_FINGERS = {
     # core M1 + M2's 8 fingers + start-up M11; switches M6 M8 and the clock
-    # driver's logic NMOS (MK1NA MK1NB MK3N MK2NA MK2NB MK4N); MT; MI1 MI2;
-    # MN1 MN2; M10; the clock driver's starved MK3S and MK2S
-    (kit.NMOS, 4.0, 4.0): 10, (kit.NMOS, 0.3, 0.45): 8, (kit.NMOS, 1.0, 4.0): 1,
-    (kit.NMOS, 2.0, 4.0): 2, (kit.NMOS, 1.0, 8.0): 2, (kit.NMOS, 1.0, 1.0): 1,
-    (kit.NMOS, 2.0, 2.0): 1, (kit.NMOS, 4.0, 2.0): 1,
-    # M3 M4 M5; switches M7 M9 and the clock driver's logic PMOS (MK1PA MK1PB
-    # MK3P MK2PA MK2PB MK4P); ML1..ML4; MR; the starved MK1S and MK4S
-    (kit.PMOS, 5.0, 10.0): 3, (kit.PMOS, 0.3, 0.4): 8, (kit.PMOS, 1.0, 8.0): 4,
-    (kit.PMOS, 0.3, 50.0): 1, (kit.PMOS, 0.5, 1.0): 1, (kit.PMOS, 0.5, 2.0): 1,
+    # driver's logic NMOS (MK0N, MK1D MK1NA MK1NB, MK2D MK2NA MK2NB, MK3N,
+    # MK4N); MT; MI1 MI2; MN1 MN2; M10 and the clock driver's starved NMOS
+    # MK3S MK4S
+    (kit.NMOS, 4.0, 4.0): 10, (kit.NMOS, 0.3, 0.45): 11, (kit.NMOS, 1.0, 4.0): 1,
+    (kit.NMOS, 2.0, 4.0): 2, (kit.NMOS, 1.0, 8.0): 2, (kit.NMOS, 1.0, 1.0): 3,
+    # M3 M4 M5; switches M7 M9 and the clock driver's logic PMOS (MK0P, MK1PA
+    # MK1PB, MK2PA MK2PB, MK3P, MK4P); ML1..ML4; MR; the starved PMOS MK0S
+    # MK1S MK2S
+    (kit.PMOS, 5.0, 10.0): 3, (kit.PMOS, 0.3, 0.4): 9, (kit.PMOS, 1.0, 8.0): 4,
+    (kit.PMOS, 0.3, 50.0): 1, (kit.PMOS, 0.3, 1.0): 3,
     (kit.CMIM, 24.84, 24.84): 6, (kit.CMIM, 25.0, 25.0): 1, (kit.CMIM, 28.0, 28.0): 1,
     (kit.CMIM, 20.0, 20.0): 1,
 }

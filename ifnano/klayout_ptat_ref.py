@@ -1351,8 +1351,11 @@ LAND = sorted([d for d in DROPS if d[2] == y_land and d[1] + d[3] + SP > ck_m4_l
               key=lambda d: d[1])
 x_next = up(ck_right + SP + max(p4_hw, RW4 / 2))
 TURN = []
-for d in LAND:
+for k_, d in enumerate(LAND):
     if d[1] - d[3] - SP < x_next + p4_hw:
+        # (not under the start of a later landing's drop either)
+        while any(abs(x_next - e[1]) < e[3] + p4_hw + SP for e in LAND[k_ + 1:]):
+            x_next = sn(x_next + 2 * p4_hw + SP)
         TURN.append((d, x_next))
         x_next = sn(x_next + 2 * p4_hw + SP)
     else:

@@ -91,15 +91,20 @@ class McSettings:
     viref: float = bench.BenchSettings().viref
     # maxstep T/200 = 50 ns (gear, the clock driver). A run that ends in
     # 'timestep too small' is run again, the same length, at the next
-    # divisor. With the real clock driver such an end came 1 ns into a clk
-    # edge, ngspice's debug output saying node vp is nan, at any step down
-    # to 6e-20 s; where it comes moves with the step history: in probe runs
-    # of 50 periods at 27 C it ended 2 of 4 runs at T/200, 1 of 3 at
-    # T/1000, 1 to 2 of 8 runs of 500 µs at T/200 (also with 20 ns edges
-    # or a smooth tanh clock without breakpoints). Any other failure is
-    # final, and a run that still ends early at the last divisor fails its
-    # sample.
-    step_ladder: tuple = (200, 1000, 400)
+    # divisor; any other failure is final, and a run that still ends early
+    # at the last divisor fails its sample. What was seen (30-sample run of
+    # seeds 1..30, 3 temperatures): such ends came 1 or 2 ns into a clk
+    # edge with every node nan (ngspice's debug output names the first
+    # node it checks), at any step down to 6e-20 s, in 30 of 118 runs at
+    # T/200, 2 of 30 at T/1000 and 1 of 2 at T/400; seed 29 at -40 C ended
+    # so at T/200, T/1000 and T/400 and ran to its end at T/300 and T/700.
+    # They follow the mismatch's operating point: with the kit's delvto σ
+    # cut 1000-fold, or delvto left out, 0 of 6 such seeds ended early,
+    # with the clock driver's devices alone left without mismatch 2 of 6;
+    # no run without mismatch ended early. The figure does not depend on
+    # the divisor: seeds 1 and 3 at 27 C gave the same 10-period Iref at
+    # T/200 and T/1000 within 2e-6 and 9e-5.
+    step_ladder: tuple = (200, 1000, 300, 700, 400)
     reltol: float = 1e-4
     # ngspice's default abstol (1e-12 A) is 2e-4 of Iref and more than the
     # clock driver's currents between edges.
@@ -317,21 +322,42 @@ def read_draws(view: bench.View, seed: int, temp_c: float, run_dir: Path,
         raise McError(f"no draw {e.args[0]} in the log") from None
 
 
+def _old_log(run_dir: Path, what: str) -> str:
+    """The log a run left in its folder, judged as bench.simulate judges a
+    fresh one (its exit code is not kept: a log without ngspice's closing
+    line fails)."""
+    path = Path(run_dir) / "ngspice.log"
+    if not path.is_file():
+        raise McError(f"{what}: no ngspice.log in {run_dir}")
+    log = path.read_text()
+    bad = bench.failure_in(log)
+    if bad:
+        raise McError(f"{what}: ngspice reported '{bad}'")
+    if "ngspice-" not in log or " done" not in log:
+        raise McError(f"{what}: the log has no closing line")
+    return log
+
+
 def run_one(view: bench.View, seed: int | None, temp_c: float, root: Path, s: McSettings,
-            corner: kit.Corner) -> RunFigure:
+            corner: kit.Corner, rerun: bool = True) -> RunFigure:
     """One (seed, temperature): the ladder of run lengths (s.ladder), each
     first at maxstep T/s.step_ladder[0] and, when that run ends in
     'timestep too small', again at the next divisor; every run in its own
-    folder root/n<periods>_s<divisor>. Raises McError when no run decides."""
+    folder root/n<periods>_s<divisor>. Raises McError when no run decides.
+    rerun False: judge the folders an earlier call left, simulating nothing."""
     tries = []
     with_draws, with_op = seed is not None, seed is None
     for n in s.ladder:
         for k, div in enumerate(s.step_ladder):
-            run_dir = _write_circuit(Path(root) / f"n{n:03d}_s{div}", view, temp_c, corner, s)
-            deck = driver_text(view, seed, temp_c, n, s, with_draws, with_op, div)
+            run_dir = Path(root) / f"n{n:03d}_s{div}"
             what = f"seed {seed} {temp_c} C {n} periods T/{div}"
             try:
-                log = bench.simulate(deck, run_dir, what, s.timeout_s)
+                if rerun:
+                    _write_circuit(run_dir, view, temp_c, corner, s)
+                    deck = driver_text(view, seed, temp_c, n, s, with_draws, with_op, div)
+                    log = bench.simulate(deck, run_dir, what, s.timeout_s)
+                else:
+                    log = _old_log(run_dir, what)
             except measure.MeasureError as e:
                 if "timestep too small" in str(e) and k + 1 < len(s.step_ladder):
                     tries.append((n, div, str(e)))
@@ -382,10 +408,11 @@ class Sample:
 
 
 def simulate_samples(view: bench.View, seeds: Sequence[int | None], out_dir: Path,
-                     s: McSettings, jobs: int, temps=TEMPS) -> dict:
+                     s: McSettings, jobs: int, temps=TEMPS, rerun: bool = True) -> dict:
     """Run every (seed, temperature), at most `jobs` ngspice processes at
-    once. Returns {seed: Sample}; a run that raised is kept as the
-    sample's error."""
+    once (rerun False: judge the folders of an earlier run instead).
+    Returns {seed: Sample}; a run that raised is kept as the sample's
+    error."""
     samples = {sd: Sample(sd) for sd in seeds}
 
     def one(task):
@@ -394,7 +421,7 @@ def simulate_samples(view: bench.View, seeds: Sequence[int | None], out_dir: Pat
         root = Path(out_dir) / tag / f"t{t:g}C".replace("-", "m")
         corner = NOMINAL if sd is None else CORNER
         try:
-            return task, run_one(view, sd, t, root, s, corner)
+            return task, run_one(view, sd, t, root, s, corner, rerun)
         except measure.MeasureError as e:
             return task, e
 
@@ -622,30 +649,93 @@ def ratio_vt_factor(t_nom=T_NOM, t_hot=T_HOT, t_cold=T_COLD) -> float:
     return (t_nom + k) * (1 / (t_hot + k) - 1 / (t_cold + k))
 
 
-def estimate(prm: ptat_ref.PtatRefParams, c: MismatchCoeffs, g: Mapping[str, float]) -> Estimate:
+def estimate(prm: ptat_ref.PtatRefParams, c: MismatchCoeffs, g: Mapping[str, float],
+             g_hot: Mapping[str, float] | None = None,
+             g_cold: Mapping[str, float] | None = None) -> Estimate:
     """First-order σ/μ of Iref from the kit's coefficients, the devices'
-    sizes (ptat_ref.devices) and their gm/Id `g` (1/V) at 27 °C."""
+    sizes (ptat_ref.devices) and their gm/Id `g` (1/V) at 27 °C.
+
+    The PTAT ratio: δ ln(I_hot/I_cold) = Σ (a_X,hot·e_X,hot - a_X,cold·
+    e_X,cold) with the same draws, e_X,T = δ ln f_X - g_X,T·δVth_X. With
+    g_hot and g_cold (gm/Id at 125 and -40 °C) each device's Vth part
+    weighs a_hot·g_hot - a_cold·g_cold and its f part a_hot - a_cold;
+    without them g is scaled as 1/T (ratio_vt_factor) and a held, which
+    leaves the Vth parts alone."""
     table = {name: (kind, sz) for name, kind, _, sz in ptat_ref.devices(prm)}
     a = sensitivities(prm.core.p, g)
-    per = {}
+    if (g_hot is None) != (g_cold is None):
+        raise McError("the ratio needs gm/Id at both temperatures, or neither")
+    a_h = sensitivities(prm.core.p, g_hot) if g_hot else None
+    a_c = sensitivities(prm.core.p, g_cold) if g_cold else None
+    fr = abs(ratio_vt_factor())
+    per, rvar = {}, {}
     for X, aX in a.items():
         kind, sz = table[X]
         s_vt, s_f = device_sigmas(kind, sz["w"], sz["l"], sz["m"], c)
         per[X] = (aX, math.hypot(s_f, g[X] * s_vt), g[X] * s_vt)
+        if a_h:
+            b = a_h[X] * g_hot[X] - a_c[X] * g_cold[X]
+            rvar[X] = (b * s_vt) ** 2 + ((a_h[X] - a_c[X]) * s_f) ** 2
+        else:
+            rvar[X] = (aX * g[X] * s_vt * fr) ** 2
     kind, sz = table["C1"]
     if kind != kit.CMIM:
         raise McError("C1 is not a cap_cmim")
     s_c = c.cap / math.sqrt(sz["w"] * sz["l"])
     per["C1"] = (1.0, s_c, 0.0)
-    fr = abs(ratio_vt_factor())
+    rvar["C1"] = 0.0                  # the same factor at both temperatures
     terms = []
     for name, devs in GROUPS:
         s = math.sqrt(sum((per[d][0] * per[d][1]) ** 2 for d in devs))
-        sr = math.sqrt(sum((per[d][0] * per[d][2] * fr) ** 2 for d in devs))
+        sr = math.sqrt(sum(rvar[d] for d in devs))
         terms.append(Term(name, devs, s, sr))
     total = math.sqrt(sum(t.sigma ** 2 for t in terms))
     rtot = math.sqrt(sum(t.sigma_ratio ** 2 for t in terms))
     return Estimate(tuple(terms), total, rtot, per)
+
+
+@dataclass(frozen=True)
+class PlanRow:
+    name: str
+    devices: tuple
+    area_um2: float       # gate (or plate) area of the group now, W·L·m summed
+    sigma: float          # its term now
+    area_new_um2: float   # the least-total-area plan
+    sigma_new: float
+
+    @property
+    def scale(self) -> float:
+        return self.area_new_um2 / self.area_um2
+
+
+def group_area(prm: ptat_ref.PtatRefParams, devices) -> float:
+    table = {name: sz for name, _, _, sz in ptat_ref.devices(prm)}
+    return sum(table[d]["w"] * table[d]["l"] * table[d].get("m", 1) for d in devices)
+
+
+def area_plan(prm: ptat_ref.PtatRefParams, est: Estimate, target: float) -> list:
+    """The sizes (as areas per group) that bring the first-order σ/μ to
+    `target` with the least total area of the MOS groups, each group's W
+    and L scaled by one factor (W/L, and so gm/Id, kept): every term goes
+    as 1/area, σ_i² = c_i/A_i, and the least ΣA_i under Σ c_i/A_i = S²
+    (S² the target² less C1's term, which is held) is A_i = sqrt(c_i)·
+    Σ_j sqrt(c_j)/S². Raises when C1's term alone exceeds the target."""
+    rows = []
+    fixed = sum(t.sigma ** 2 for t in est.terms if t.devices == ("C1",))
+    s2 = target ** 2 - fixed
+    if not s2 > 0:
+        raise McError(f"C1's term alone is above {target:.2%}")
+    mos = [t for t in est.terms if t.devices != ("C1",)]
+    c = {t.name: t.sigma ** 2 * group_area(prm, t.devices) for t in mos}
+    root = sum(math.sqrt(v) for v in c.values())
+    for t in est.terms:
+        a = group_area(prm, t.devices)
+        if t.devices == ("C1",) or c[t.name] == 0:     # held (a term of zero: kept as it is)
+            rows.append(PlanRow(t.name, t.devices, a, t.sigma, a, t.sigma))
+            continue
+        a_new = math.sqrt(c[t.name]) * root / s2
+        rows.append(PlanRow(t.name, t.devices, a, t.sigma, a_new, math.sqrt(c[t.name] / a_new)))
+    return rows
 
 
 def predict(prm: ptat_ref.PtatRefParams, g: Mapping[str, float], draws: Mapping,
@@ -765,6 +855,7 @@ class McResult:
     wall_s: float
     histogram: Path | None
     coeffs: MismatchCoeffs | None = None
+    prm: ptat_ref.PtatRefParams = field(default_factory=ptat_ref.PtatRefParams)
 
     @property
     def ok(self) -> bool:
@@ -802,7 +893,12 @@ def crosscheck(prm, samples: Mapping, summary: Summary, c: MismatchCoeffs):
     missing = [d for d in SENS_DEVICES if not (g.get(d, math.nan) > 0)]
     if missing:
         raise McError(f"no gm/Id of {missing} from the nominal run")
-    est = estimate(prm, c, g)
+    g_hot, g_cold = samples[None].runs[T_HOT].op, samples[None].runs[T_COLD].op
+    for name, gg in (("125 C", g_hot), ("-40 C", g_cold)):
+        bad = [d for d in SENS_DEVICES if not (gg.get(d, math.nan) > 0)]
+        if bad:
+            raise McError(f"no gm/Id of {bad} at {name} from the nominal run")
+    est = estimate(prm, c, g, g_hot, g_cold)
     per = {}
     for sd in summary.seeds:
         smp = samples[sd]
@@ -828,7 +924,8 @@ def crosscheck(prm, samples: Mapping, summary: Summary, c: MismatchCoeffs):
 
 
 def run(design, n_samples: int, seeds: Sequence[int], out_dir: Path, jobs: int = 2,
-        prm: ptat_ref.PtatRefParams | None = None, s: McSettings = McSettings()) -> McResult:
+        prm: ptat_ref.PtatRefParams | None = None, s: McSettings = McSettings(),
+        rerun: bool = True) -> McResult:
     """The Monte Carlo: n_samples samples at the fixed `seeds` (one each),
     plus one run without mismatch, each at 27, 125 and -40 °C and 3.3 V.
     `design` is a PtatRefParams (its netlist is written to out_dir), a
@@ -840,8 +937,14 @@ def run(design, n_samples: int, seeds: Sequence[int], out_dir: Path, jobs: int =
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     t_start = time.monotonic()
-    view, prm = _as_view(design, prm, out_dir)
-    samples = simulate_samples(view, (None,) + seeds, out_dir, s, jobs)
+    if rerun or not isinstance(design, ptat_ref.PtatRefParams):
+        view, prm = _as_view(design, prm, out_dir)
+    else:                                  # the netlist the earlier run wrote
+        prm = design
+        view = bench.schematic_view(out_dir / "ptat_ref.sp", prm)
+        if not view.netlist.is_file():
+            raise McError(f"no netlist {view.netlist} to judge again")
+    samples = simulate_samples(view, (None,) + seeds, out_dir, s, jobs, rerun=rerun)
     summary = summarize(samples, seeds)
     est, per, checks, hist, coeffs = None, {}, {}, None, None
     if summary.decided:
@@ -852,7 +955,7 @@ def run(design, n_samples: int, seeds: Sequence[int], out_dir: Path, jobs: int =
             summary.decided = False
             summary.problems.append(f"estimate: {e}")
         hist = write_histogram([samples[sd].iref for sd in seeds], out_dir / "iref_hist.png")
-    res = McResult(out_dir, summary, est, per, checks, time.monotonic() - t_start, hist, coeffs)
+    res = McResult(out_dir, summary, est, per, checks, time.monotonic() - t_start, hist, coeffs, prm)
     write_json(res, samples)
     return res
 
@@ -918,6 +1021,20 @@ def report(res: McResult) -> str:
         for t in e.terms:
             out.append(f"  {t.name:<36s} {t.sigma:7.2%}   (ratio: {t.sigma_ratio:6.2%})")
         out.append(f"  {'total':<36s} {e.total:7.2%}   (ratio: {e.ratio_total:6.2%})")
+        for target, what in ((ROW.hi, "the stretch row"), (TARGET_SIGMA_REL, "our target")):
+            try:
+                plan = area_plan(res.prm, e, target)
+            except McError as err:
+                out.append(f"  sizes for {target:.1%} ({what}): {err}")
+                continue
+            now = sum(r.area_um2 for r in plan if r.devices != ("C1",))
+            new = sum(r.area_new_um2 for r in plan if r.devices != ("C1",))
+            out.append(f"  sizes for sigma/mu {target:.1%} ({what}), least total gate area "
+                       f"(W and L of each group scaled together): {now:.0f} -> {new:.0f} um2")
+            for r in plan:
+                if r.devices != ("C1",):
+                    out.append(f"    {r.name:<36s} {r.area_um2:7.0f} -> {r.area_new_um2:8.0f} um2 "
+                               f"(x{r.scale:6.1f}), term {r.sigma:6.2%} -> {r.sigma_new:6.2%}")
     for name, c in res.checks.items():
         vals = ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}"
                          for k, v in c.items() if k != "pass")
@@ -936,10 +1053,12 @@ def main(argv=None) -> int:
                     help="seeds are base+1..base+n (0: the fixed seeds; another base: a review check)")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     ap.add_argument("--params", type=Path, help="JSON parameter file (default design if absent)")
+    ap.add_argument("--rejudge", action="store_true",
+                    help="judge the run folders already in --out again, simulating nothing")
     a = ap.parse_args(argv)
     prm = (ptat_ref.params_from_dict(json.loads(a.params.read_text())) if a.params
            else ptat_ref.PtatRefParams())
-    res = run(prm, a.n, seeds_from(a.n, a.seed_base), a.out, a.jobs)
+    res = run(prm, a.n, seeds_from(a.n, a.seed_base), a.out, a.jobs, rerun=not a.rejudge)
     print(report(res))
     return 0 if res.ok else 1
 

@@ -56,8 +56,10 @@ G = {d: (1 / (1.35 * 0.025852) if d.startswith(("M1", "M2", "MI", "MN")) else 1 
 
 
 def nominal():
-    return mc.Sample(None, {27.0: fig(5e-9, op=dict(G), c1=1e-12), 125.0: fig(6.5e-9),
-                            -40.0: fig(3.8e-9)})
+    gh = {k: v * 300.15 / 398.15 for k, v in G.items()}
+    gc = {k: v * 300.15 / 233.15 for k, v in G.items()}
+    return mc.Sample(None, {27.0: fig(5e-9, op=dict(G), c1=1e-12), 125.0: fig(6.5e-9, op=gh),
+                            -40.0: fig(3.8e-9, op=gc)})
 
 
 def fabricate(seeds, rng_seed=0, scale=1.0):
@@ -500,3 +502,76 @@ def test_small_ngspice_run(sch_view, tmp_path):
     assert all(0.2 / 0.0259 < nom.op[d] < 1 / 0.0259 for d in mc.SENS_DEVICES)
     for x in (nom, a, b):
         assert (Path(x.run_dir) / "wave.txt").is_file() and x.periods == 30
+
+
+# ------------------------------------------------------------ area plan
+def _est(sig: dict) -> mc.Estimate:
+    terms = tuple(mc.Term(name, devs, sig.get(devs, 0.0), 0.0) for name, devs in mc.GROUPS)
+    return mc.Estimate(terms, math.sqrt(sum(v * v for v in sig.values())), 0.0, {})
+
+
+def test_area_plan_by_hand():
+    """Two terms: M1/M2 at 4 % on 144 µm² and M5 at 3 % on 50 µm², C1 at
+    0.04 %. c = σ²·A: 0.2304 and 0.045 (%²·µm² / 100²); the least area
+    for 1.5 % puts A_i = sqrt(c_i)·(sqrt(c_1) + sqrt(c_2))/S²."""
+    est = _est({("M1", "M2"): 0.04, ("M5",): 0.03, ("C1",): 0.0004})
+    plan = {r.devices: r for r in mc.area_plan(PRM, est, 0.015)}
+    c1, c2 = 0.04 ** 2 * 144, 0.03 ** 2 * 50
+    s2 = 0.015 ** 2 - 0.0004 ** 2
+    root = math.sqrt(c1) + math.sqrt(c2)
+    assert plan[("M1", "M2")].area_um2 == pytest.approx(144)
+    assert plan[("M1", "M2")].area_new_um2 == pytest.approx(math.sqrt(c1) * root / s2)
+    assert plan[("M5",)].area_new_um2 == pytest.approx(math.sqrt(c2) * root / s2)
+    assert plan[("C1",)].area_new_um2 == plan[("C1",)].area_um2      # held
+    tot = sum(r.sigma_new ** 2 for r in plan.values())
+    assert math.sqrt(tot) == pytest.approx(0.015, rel=1e-9)
+    # never more area than scaling both groups by one factor
+    uniform = (144 + 50) * (0.04 ** 2 + 0.03 ** 2) / s2
+    assert plan[("M1", "M2")].area_new_um2 + plan[("M5",)].area_new_um2 <= uniform
+    # a group without a term keeps its size
+    assert plan[("MI1", "MI2")].area_new_um2 == plan[("MI1", "MI2")].area_um2 == 16
+
+
+def test_area_plan_refuses_a_target_below_c1():
+    with pytest.raises(mc.McError):
+        mc.area_plan(PRM, _est({("M5",): 0.03, ("C1",): 0.02}), 0.015)
+
+
+def test_rejudge_reads_old_folders(tmp_path):
+    """rerun False judges a folder an earlier run left (here the hand-made
+    case): decided when it holds a good run, failing when it is missing or
+    its log reports a failure."""
+    s = mc.McSettings(ladder=(50,), step_ladder=(200,))
+    root = tmp_path / "t27C"
+    write_case(root / "n050_s200")
+    f = mc.run_one(VIEW, 3, 27.0, root, s, mc.CORNER, rerun=False)
+    assert f.iref == pytest.approx(5e-9)
+    (root / "n050_s200" / "ngspice.log").write_text(
+        (root / "n050_s200" / "ngspice.log").read_text() + "Timestep too small\n")
+    with pytest.raises(measure.MeasureError):
+        mc.run_one(VIEW, 3, 27.0, root, s, mc.CORNER, rerun=False)
+    with pytest.raises(measure.MeasureError):
+        mc.run_one(VIEW, 3, 27.0, tmp_path / "none", s, mc.CORNER, rerun=False)
+
+
+def test_ratio_estimate_with_gm_id_at_both_temperatures():
+    """With gm/Id exactly 1/T from 27 C (g·300.15/T) and no factuo, w, l
+    terms, the per-temperature form equals the 1/T form; with the kit's
+    factuo terms it adds the change of a_X between the two temperatures."""
+    c = mc.MismatchCoeffs({"nmos": 0.007, "pmos": 0.0045}, {"nmos": 0.0, "pmos": 0.0},
+                          {"nmos": 0.0, "pmos": 0.0}, {"nmos": 0.0, "pmos": 0.0}, 0.01)
+    gh = {k: v * 300.15 / 398.15 for k, v in G.items()}
+    gc = {k: v * 300.15 / 233.15 for k, v in G.items()}
+    a = mc.estimate(PRM, c, G)
+    b = mc.estimate(PRM, c, G, gh, gc)
+    assert b.ratio_total == pytest.approx(a.ratio_total, rel=1e-12)
+    assert b.total == a.total
+    # M5 (weight 1, in no other device's weight) 20 % higher in gm/Id at
+    # cold: its ratio term goes from g(1/T_hot - 1/T_cold)·300.15 to
+    # g·300.15·(1/398.15 - 1.2/233.15)
+    gc2 = dict(gc, M5=gc["M5"] * 1.2)
+    t5 = {t.devices: t.sigma_ratio for t in mc.estimate(PRM, c, G, gh, gc2).terms}[("M5",)]
+    s5 = 0.0045 / math.sqrt(50)
+    assert t5 == pytest.approx(G["M5"] * s5 * 300.15 * abs(1 / 398.15 - 1.2 / 233.15), rel=1e-12)
+    with pytest.raises(mc.McError):
+        mc.estimate(PRM, c, G, gh, None)

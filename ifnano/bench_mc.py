@@ -23,13 +23,16 @@ run's temperature). Simulating the real clock driver needs gear
 integration, reltol 1e-4 and maxstep T/200 (the kit-and-tool facts note);
 the raw i(viref) then holds numerical spikes at the clock edges, so only
 integrals over whole periods are used. Iref is the average over the last
-N_AVG periods; the run is settled when the window of N_AVG periods just
-before it agrees within MAX_DRIFT. A run is first N periods long, N from
-LADDER; an unsettled run is run again from the start with the next N (each
-in its own folder). A run that reports a simulator failure, ends before its
-stop time, disagrees with ngspice's own .meas integral, or is still
-unsettled at the last N fails its sample. A failed sample is listed with
-its reason and makes the Monte Carlo undecided: it is never dropped.
+McSettings.n_avg periods; the run is settled when the window of n_avg
+periods just before it agrees within McSettings.max_drift. A run is first
+McSettings.ladder[0] periods long; an unsettled run is run again from the
+start with the next length (each in its own folder). A run that ends in
+'timestep too small' is run again at the next maxstep of
+McSettings.step_ladder (see there). A run that reports any other simulator
+failure, ends before its stop time, disagrees with ngspice's own .meas
+integral, or is still unsettled at the last length fails its sample. A
+failed sample is listed with its reason and makes the Monte Carlo
+undecided: it is never dropped.
 
 Figures: mean, σ (n - 1), σ/μ of Iref at 27 °C, 3.3 V; mean and σ of
 I(125 °C)/I(-40 °C) at 3.3 V; min and max with the seeds that gave them.
@@ -79,6 +82,10 @@ TARGET_TEXT = "σ/μ at most 1.5 % (design target; the stretch row allows 3 %)"
 # way): a factor of 2 fails. 30 samples give σ within about ±26 % (95 %);
 # the estimate's weak-inversion referral adds some 10-20 %.
 EST_FACTOR = 1.5
+# Each sample's simulated δ ln Iref against its first-order prediction from
+# its own draws: a correlation below this fails (a term with its sense
+# swapped: the amplifier's input pair swapped brings it near 0.15).
+MIN_CORRELATION = 0.95
 # The devices whose draws each run prints and compares across temperatures:
 # every MOS of the cell (the schematic view maps all of them).
 DRAW_PARAMS = ("delvto", "factuo", "w", "l")
@@ -256,7 +263,7 @@ class RunFigure:
     op: dict               # {device: gm/Id in 1/V} (nominal runs)
     c1: float              # C1's capacitance as ngspice holds it (F)
     run_dir: str
-    tries: list = field(default_factory=list)   # (periods, what happened) of earlier lengths
+    tries: list = field(default_factory=list)   # (periods, divisor, why) of earlier runs
 
 
 def judge_run(run_dir: Path, log: str, view: bench.View, n_periods: int, s: McSettings,
@@ -906,7 +913,6 @@ def crosscheck(prm, samples: Mapping, summary: Summary, c: MismatchCoeffs):
         per[sd] = (sim, predict(prm, g, smp.runs[T_NOM].draws, smp.runs[T_NOM].c1, nom.c1))
     sim = np.array([v[0] for v in per.values()])
     pre = np.array([v[1] for v in per.values()])
-    corr = float(np.corrcoef(sim, pre)[0, 1]) if np.std(pre) > 0 and np.std(sim) > 0 else math.nan
     s_sim = summary.iref.rel
     checks = {
         "mc_sigma_vs_estimate": {
@@ -915,12 +921,24 @@ def crosscheck(prm, samples: Mapping, summary: Summary, c: MismatchCoeffs):
         "mc_ratio_sigma_vs_estimate": {
             "pass": agree_factor(summary.ratio.rel, est.ratio_total), "sim": summary.ratio.rel,
             "estimate": est.ratio_total, "factor": EST_FACTOR},
-        "mc_sigma_vs_per_sample_prediction": {
-            "pass": agree_factor(float(np.std(sim, ddof=1)), float(np.std(pre, ddof=1))),
-            "sim": float(np.std(sim, ddof=1)), "prediction": float(np.std(pre, ddof=1)),
-            "correlation": corr, "factor": EST_FACTOR},
+        "mc_per_sample_prediction": per_sample_check(sim, pre),
     }
     return est, per, checks
+
+
+def per_sample_check(sim, pre) -> dict:
+    """Simulated against predicted δ ln Iref, sample by sample: their σ
+    within EST_FACTOR and their correlation at least MIN_CORRELATION."""
+    sim, pre = np.asarray(sim, float), np.asarray(pre, float)
+    if len(sim) != len(pre) or len(sim) < 3 or not (np.all(np.isfinite(sim)) and np.all(np.isfinite(pre))):
+        return {"pass": False, "why": "fewer than three finite pairs"}
+    s_sim, s_pre = float(np.std(sim, ddof=1)), float(np.std(pre, ddof=1))
+    if not (s_sim > 0 and s_pre > 0):
+        return {"pass": False, "why": "no spread", "sim": s_sim, "prediction": s_pre}
+    corr = float(np.corrcoef(sim, pre)[0, 1])
+    ok = agree_factor(s_sim, s_pre) and corr >= MIN_CORRELATION
+    return {"pass": bool(ok), "sim": s_sim, "prediction": s_pre, "correlation": corr,
+            "factor": EST_FACTOR, "min_correlation": MIN_CORRELATION}
 
 
 def run(design, n_samples: int, seeds: Sequence[int], out_dir: Path, jobs: int = 2,

@@ -62,9 +62,10 @@ def nominal():
                             -40.0: fig(3.8e-9, op=gc)})
 
 
-def fabricate(seeds, rng_seed=0, scale=1.0):
+def fabricate(seeds, rng_seed=0, scale=1.0, flip=()):
     """Samples whose Iref follows the first-order model of their own draws
-    (delvto and factuo at the kit's σ times `scale`)."""
+    (delvto at the kit's σ times `scale`); the devices in `flip` act with
+    their delvto's sign reversed (a sense the model has the wrong way)."""
     rng = np.random.default_rng(rng_seed)
     table = {n: (k, sz) for n, k, _, sz in ptat_ref.devices(PRM)}
     c = mc.kit_coeffs()
@@ -77,7 +78,8 @@ def fabricate(seeds, rng_seed=0, scale=1.0):
             draws[d] = {"delvto": scale * s_vt * rng.standard_normal(), "factuo": 1.0,
                         "w": sz["w"] * 1e-6, "l": sz["l"] * 1e-6}
         c1 = 1e-12
-        dl = mc.predict(PRM, G, draws, c1, 1e-12)
+        acting = {d: dict(v, delvto=-v["delvto"]) if d in flip else v for d, v in draws.items()}
+        dl = mc.predict(PRM, G, acting, c1, 1e-12)
         f = mc.ratio_vt_factor()
         out[sd] = mc.Sample(sd, {27.0: fig(5e-9 * math.exp(dl), draws, c1=c1),
                                  125.0: fig(6.5e-9 * math.exp(dl * (1 + f / 2)), draws),
@@ -335,6 +337,33 @@ def test_estimate_agreement_undecided_fails(sim, est):
     assert mc.agree_factor(sim, est) is False
 
 
+def _pair(c: float, scale: float = 1.0):
+    """Two zero-mean series of equal norm with correlation exactly c; the
+    first times `scale`."""
+    p = np.array([1.0, -1.0, 0.0, 0.0])
+    o = np.array([0.0, 0.0, 1.0, -1.0])
+    return scale * (c * p + math.sqrt(1 - c * c) * o), p
+
+
+@pytest.mark.parametrize("c,ok", [(0.951, True), (0.949, False), (-0.999, False), (0.15, False)])
+def test_per_sample_correlation_limit(c, ok):
+    sim, pre = _pair(c)
+    got = mc.per_sample_check(sim, pre)
+    assert got["correlation"] == pytest.approx(c) and got["pass"] is ok
+
+
+@pytest.mark.parametrize("scale,ok", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
+def test_per_sample_sigma_limit(scale, ok):
+    sim, pre = _pair(1.0, scale)
+    assert mc.per_sample_check(sim, pre)["pass"] is ok
+
+
+@pytest.mark.parametrize("sim,pre", [([0.1, 0.2], [0.1, 0.2]), ([0.1, 0.2, math.nan], [0.1, 0.2, 0.3]),
+                                     ([0.1, 0.1, 0.1], [0.1, 0.2, 0.3]), ([0.1, 0.2, 0.3], [0.1, 0.2])])
+def test_per_sample_check_undecided(sim, pre):
+    assert mc.per_sample_check(sim, pre)["pass"] is False
+
+
 # ------------------------------------------------------------- run()
 def fake_run(monkeypatch, samples):
     monkeypatch.setattr(mc, "simulate_samples", lambda *a, **k: samples)
@@ -351,7 +380,7 @@ def test_run_end_to_end_on_fabricated_samples(tmp_path, monkeypatch, capsys):
     txt = mc.report(res)
     assert spec.row("iref_mismatch").text in txt and "design target" in txt
     assert "seed" in txt and f"{res.summary.iref.rel:.2%}" in txt
-    corr = res.checks["mc_sigma_vs_per_sample_prediction"]["correlation"]
+    corr = res.checks["mc_per_sample_prediction"]["correlation"]
     assert corr == pytest.approx(1.0, abs=1e-6)
 
 
@@ -362,6 +391,18 @@ def test_run_fails_when_the_estimate_disagrees_by_two(tmp_path, monkeypatch):
     res = mc.run(PRM, 30, seeds, tmp_path / "mc", jobs=1)
     assert res.summary.decided and not res.ok
     assert not res.checks["mc_sigma_vs_estimate"]["pass"]
+
+
+def test_run_fails_when_a_sense_is_swapped(tmp_path, monkeypatch):
+    """The amplifier's input pair acting the other way round: σ alone
+    cannot see it, the per-sample correlation must."""
+    seeds = tuple(range(1, 31))
+    fake_run(monkeypatch, fabricate(seeds, flip=("MI1", "MI2")))
+    res = mc.run(PRM, 30, seeds, tmp_path / "mc", jobs=1)
+    assert res.summary.decided and not res.ok
+    assert res.checks["mc_sigma_vs_estimate"]["pass"]
+    assert not res.checks["mc_per_sample_prediction"]["pass"]
+    assert res.checks["mc_per_sample_prediction"]["correlation"] < 0.5
 
 
 def test_run_undecided_on_a_failed_sample(tmp_path, monkeypatch):

@@ -65,7 +65,7 @@ from typing import Mapping, Sequence
 
 import numpy as np
 
-from . import bench, kit, measure, ptat_ref, spec
+from . import bench, kit, measure, ptat_ref, spec, targets
 
 CORNER = kit.Corner("mos_tt_mismatch", "cap_typ_mismatch")   # local mismatch at tt
 NOMINAL = kit.TYPICAL                                          # the same bench, no draws
@@ -76,7 +76,7 @@ CI_SEEDS = tuple(range(1, spec.MC_RUNS + 1))     # make check: seeds 1..30
 FULL_RUNS = 300                                  # make mc: seeds 1..300
 ROW = spec.row("iref_mismatch")                  # the stretch row (its limit)
 # This project's target, printed beside the row's limit, never in its place.
-TARGET_SIGMA_REL = 0.015
+TARGET_SIGMA_REL = targets.TARGETS_BY_KEY["iref_mismatch"].hi   # ours (ifnano/targets.py)
 TARGET_TEXT = "σ/μ at most 1.5 % (design target; the stretch row allows 3 %)"
 # Simulation and first-order estimate agree within this factor (either
 # way): a factor of 2 fails. 30 samples give σ within about ±26 % (95 %);

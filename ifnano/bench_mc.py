@@ -116,6 +116,11 @@ class McSettings:
     # ngspice's default abstol (1e-12 A) is 2e-4 of Iref and more than the
     # clock driver's currents between edges.
     abstol: float = 1e-14
+    # The least charge the step control resolves: ngspice's default 1e-14 C
+    # is more than a whole fF node of the clock driver holds at 3.3 V; with
+    # 1e-16 the benches' runs end without 'timestep too small' (the
+    # ladder below stays for a run that still does).
+    chgtol: float = 1e-16
     method: str = "gear"
     ladder: tuple = (50, 100, 200)   # run lengths in periods, tried in turn
     n_avg: int = 10                  # Iref: the last n_avg periods
@@ -154,7 +159,7 @@ def dut_text(view: bench.View, corner: kit.Corner, s: McSettings) -> str:
         kit.lib_lines(corner).rstrip(),
         f".include '{Path(view.netlist).resolve()}'",
         ".include 'point.sp'",
-        f".options method={s.method} reltol={s.reltol} abstol={s.abstol}",
+        f".options method={s.method} reltol={s.reltol} abstol={s.abstol} chgtol={s.chgtol}",
         f"vdd vdd 0 {VDD}",
         "vss vss 0 0",
         f"viref iref 0 {s.viref}",

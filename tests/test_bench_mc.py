@@ -442,7 +442,7 @@ def test_decks(tmp_path):
     assert re.search(r"^\.lib '.*cornerMOShv\.lib' mos_tt_mismatch$", dut, re.M)
     assert re.search(r"^\.lib '.*cornerCAP\.lib' cap_typ_mismatch$", dut, re.M)
     assert "xdut vdd vss iref clk ptat_ref" in dut and ".temp" not in dut
-    assert re.search(r"^\.options method=gear reltol=0\.0001 abstol=1e-14$", dut, re.M)
+    assert re.search(r"^\.options method=gear reltol=0\.0001 abstol=1e-14 chgtol=1e-16$", dut, re.M)
     assert "vclk clk 0 PULSE(0 3.3 0 1e-08 1e-08 4.99e-06 1e-05)" in dut
     # the same circuit text at every temperature; .temp and .ic in point.sp
     pts = {t: mc.point_text(view, t, mc.CORNER) for t in mc.TEMPS}

@@ -23,16 +23,24 @@ PY311_PKGS := hdl21==7.0.0 ihp-hdl21==7.0.0 vlsirtools==7.0.0 vlsir==7.0.0 \
               numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.8
 PEX_PKGS   := klayout-pex==0.6.12
 
-.PHONY: all check pvt venv drc lvs ring unmet clean
+.PHONY: all check pvt mc venv drc lvs ring unmet clean
 
 all: venv
 	$(PY) -m ifnano.flow --out $(BUILD)/flow --jobs $(JOBS)
 
-# The main job with the extracted netlist also run at every MOS/cap pair
-# (CI runs it at the typical corner and both extremes; the schematic runs
-# every pair in both).
+# The main job with both views at every MOS/cap pair (CI runs the typical
+# corner and both extremes), then its figures written as the recorded run
+# (reports/pvt_figures.json, committed) that the unmet list counts at the
+# other pairs for the same design only (ifnano.unmet --recorded). The
+# record refuses a run from a tree with uncommitted changes.
+PVT_RECORD := reports/pvt_figures.json
 pvt: venv
 	$(PY) -m ifnano.flow --out $(BUILD)/pvt --jobs $(JOBS) --pvt
+	$(PY) -m ifnano.flow --record $(BUILD)/pvt/figures.json $(PVT_RECORD)
+
+# The local-mismatch Monte Carlo at 300 fixed seeds (1..300); CI runs 30.
+mc: venv
+	$(PY) -m ifnano.bench_mc --out $(BUILD)/mc --n 300 --jobs $(JOBS)
 
 # The tests (they run the main job once into $(BUILD)/check, then the
 # faults), then the figures table and the unmet list, printed whatever
@@ -60,7 +68,7 @@ check: venv
 	fi; \
 	$(PY) -m ifnano.unmet --figures $(CHECK)/figures.json --faults $(CHECK)/faults.json \
 	    --evidence $(CHECK)/evidence.json "$${elapsed[@]}" \
-	    --registry met_rows.json || rc=$$((rc ? rc : 1)); \
+	    --registry met_rows.json --recorded $(PVT_RECORD) || rc=$$((rc ? rc : 1)); \
 	exit $$rc
 
 venv: $(VENV)/.done $(VENVPEX)/.done

@@ -1,14 +1,16 @@
 """The main job: the default design from sizing to extracted re-simulation.
 
-    sizing -> Hdl21 netlists of ptat_ref (blocks 1 and 2) ->
-    ngspice benches on the schematic at every MOS/cap pair x -40/27/125 C x
-    2.0/3.3/3.6 V: steady state, start-up from zero state, supply steps;
-    the loop's AC bench at the typical corner and both extremes ->
-    independent runs of the steady-state points at those three corners
-    (ifnano.crosscheck) ->
+    sizing -> Hdl21 netlists of ptat_ref (blocks 1 to 3: the reference,
+    its start-up and the clock driver, fed by one external 100 kHz input) ->
+    ngspice benches on the schematic at the typical corner and both
+    extremes (every MOS/cap pair with --pvt) x -40/27/125 C x 2.0/3.3/3.6 V:
+    steady state (with the phases' non-overlap inside the cell), start-up
+    from zero state, supply steps; the loop's AC bench; independent runs of
+    the steady-state points (ifnano.crosscheck); the stand-alone clock-driver
+    bench (10 ns and 1 µs input edges); the 30-run fixed-seed Monte Carlo ->
     KLayout layout -> kit DRC -> kit LVS + port order -> guard-ring check ->
-    klayout-pex extraction -> steady-state and start-up benches on the
-    extracted netlist at the three corners (every pair with --pvt)
+    klayout-pex extraction (phase-line capacitance) -> steady-state and
+    start-up benches on the extracted netlist at the same points
 
 It writes <out>/figures.json (every measured figure, what was built, the
 sign-off verdicts) and prints a short table of figures against the
@@ -117,11 +119,12 @@ def step_points(corners):
 
 
 def idd_branches(prm) -> float:
-    """The supply current over Iref from the branches, computed from the
-    sizes: M3, M4, M5 each carry Iref; the error amplifier's tail (MT, a
-    copy of M1 scaled by (Wt/Lt)/(Wn/Ln)) is drawn twice from the supply,
-    once through ML1/ML2 and once through the copies ML3/ML4; the start-up
-    draws leakage only."""
+    """Blocks 1 and 2's supply current over Iref from the branches,
+    computed from the sizes: M3, M4, M5 each carry Iref; the error
+    amplifier's tail (MT, a copy of M1 scaled by (Wt/Lt)/(Wn/Ln)) is drawn
+    twice from the supply, once through ML1/ML2 and once through the copies
+    ML3/ML4; the start-up draws leakage only. (The clock driver's current
+    is added from its own supply devices.)"""
     tail = (prm.amp.wt / prm.amp.lt) / (prm.core.wn / prm.core.ln)
     return 3.0 + 2.0 * tail
 
@@ -153,7 +156,8 @@ def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
         if r:
             fig("iref_27c_3v3", c, r.iref, NOM_T, NOM_V, meas=r.iref_meas)
             fig("supply_current", c, r.idd, NOM_T, NOM_V,
-                note="blocks 1 and 2 (start-up included); the clock driver is not built")
+                note="blocks 1 to 3: start-up and clock driver included",
+                clock_driver=r.extra.get("idd_clock"))
             # Independent computation: the paper's equation (13) with the
             # corner's C1 (the kit's cornerCAP factor of the cap corner).
             scale = kit.cap_corner_factor(c.cap.removesuffix("_mismatch"))
@@ -162,12 +166,16 @@ def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
             dev = r.iref / eq - 1
             fr.gate(f"iref_vs_equation {view} {c.name}", abs(dev) <= IREF_VS_EQUATION,
                     sim=r.iref, equation=eq, deviation=dev, limit=IREF_VS_EQUATION)
-            # Independent of the supply measurement: the branches, from the
-            # sizes (idd_branches), each a multiple of Iref.
-            k, kb = r.idd / r.iref, idd_branches(prm)
+            # Independent of the supply measurement: blocks 1 and 2's
+            # branches from the sizes (idd_branches), each a multiple of
+            # Iref, plus the clock driver's current read from its supply
+            # devices. A driver current that was not read fails the gate.
+            ic = r.extra.get("idd_clock")
+            kb = idd_branches(prm)
+            k = (r.idd - ic) / r.iref if ic is not None else float("nan")
             lim = (kb * (1 - IDD_VS_BRANCHES), kb * (1 + IDD_VS_BRANCHES))
             fr.gate(f"idd_vs_branches {view} {c.name}", lim[0] <= k <= lim[1],
-                    idd=r.idd, iref=r.iref, ratio=k, branches=kb, limits=lim)
+                    idd=r.idd, iref=r.iref, clock_driver=ic, ratio=k, branches=kb, limits=lim)
         for v in SUPPLIES:
             hot, cold = ok.get((c, 125.0, v)), ok.get((c, -40.0, v))
             if hot and cold:
@@ -342,8 +350,8 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
         area = (box[2] - box[0]) * (box[3] - box[1]) * 1e-12
         fr.figures.append({"row": "core_area", "view": "layout", "corner": None,
                            "temp_c": None, "vdd": None, "value": area, "box_um": list(box),
-                           "note": "ptat_ref: core, CA, error amplifier, ripple filter, start-up "
-                                   "(no clock driver)"})
+                           "note": "ptat_ref: blocks 1 to 3 (core, CA, error amplifier, ripple "
+                                   "filter, start-up, clock driver) in one cell"})
     except Exception as e:
         fr.errors.append(f"core area: {e}")
     else:
@@ -395,6 +403,14 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
         fr.gate("extraction", True, netlist=str(ext),
                 detail=f"klayout-pex 2.5D: {devs}; {sm['n_caps']} parasitic caps, "
                        f"{sm['c_total_F'] * 1e15:.1f} fF in all")
+        # The extracted capacitance of each phase line (every parasitic C
+        # with a terminal on it): each fF costs the clock driver about
+        # C·VDD·fclk. A line that cannot be read is an error, never a zero.
+        try:
+            for net, c in extract.phase_capacitance(ext, cell).items():
+                fr.report(f"phase_line_capacitance_{net}", "F", "extracted", None, c)
+        except Exception as e:
+            fr.errors.append(f"phase-line capacitance: {type(e).__name__}: {e}")
         # "extractor_missing_fails" is recorded by the test that removes the
         # extractor, not here: an extraction that ran says nothing of it.
         fr.built.append("extraction")
@@ -405,9 +421,12 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
 
 
 def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
-        command: str | None = None, pvt: bool = False) -> FlowResult:
-    """The main job. pvt=True also runs the extracted view at every MOS/cap
-    pair (make pvt); CI runs it at the typical corner and both extremes."""
+        command: str | None = None, pvt: bool = False, mc: bool = True) -> FlowResult:
+    """The main job. CI (pvt=False) runs the benches of both views at the
+    typical corner and both extremes; pvt=True (make pvt) runs them at every
+    MOS/cap pair. mc=False leaves the Monte Carlo out (make pvt: it is a
+    typical-corner figure)."""
+    from . import bench_clock, bench_mc, fingerprint
     out = Path(out)
     prm = prm or ptat_ref.PtatRefParams()
     fr = FlowResult(out, command=command or f"python -m ifnano.flow --out {out} --jobs {jobs}"
@@ -415,34 +434,51 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
     print(sizing.report(), flush=True)
     fr.built += ["sizing_script"]
     paths = write_views(prm, out)
-    # The blocks of work items 1 and 2, each a generator of its own file,
+    fr.fingerprint = fingerprint.fingerprints(paths["sim"], paths["lvs"])
+    # The blocks of work items 1 to 3, each a generator of its own file,
     # joined in ptat_ref; the benches below run them whole.
-    fr.built += ["ptat_core_small", "ca", "error_amplifier", "ripple_filter", "startup"]
+    fr.built += ["ptat_core_small", "ca", "error_amplifier", "ripple_filter", "startup",
+                 "clock_driver"]
     sch = bench.schematic_view(paths["sim"], prm)
+    corners = kit.ALL_PAIRS if pvt else kit.CORNERS
+    pts = grid(corners)
 
     sim_jobs = max(1, jobs - 1) if with_layout else jobs
 
     def schematic():
-        res = bench.run_points(sch, schematic_points(), out / "sch", bench.BenchSettings(), sim_jobs)
-        su = bench_startup.run_points(sch, schematic_points(), out / "sch_startup",
+        res = bench.run_points(sch, pts, out / "sch", bench.BenchSettings(), sim_jobs)
+        su = bench_startup.run_points(sch, pts, out / "sch_startup",
                                       bench_startup.default_settings(), sim_jobs)
-        st = bench_steps.run_points(sch, step_points(kit.ALL_PAIRS), out / "sch_steps",
+        st = bench_steps.run_points(sch, step_points(corners), out / "sch_steps",
                                     bench_steps.StepSettings(), sim_jobs)
         ac = bench_ac.run_points(prm, bench_ac.grid(kit.CORNERS), out / "sch_ac",
                                  bench_ac.AcSettings(), sim_jobs)
         ind = crosscheck.run_points(sch, ci_points(), out / "indep", crosscheck.Settings(), sim_jobs)
-        return res, su, st, ac, ind
+        clk = bench_clock.run_points(bench_clock.grid(corners), out / "clock",
+                                     prm=prm.clock, core=prm.core, jobs=sim_jobs)
+        mcr = None
+        if mc:
+            try:
+                mcr = bench_mc.run(prm, spec_mc_runs(), bench_mc.CI_SEEDS, out / "mc", jobs=sim_jobs,
+                                   prm=prm)
+            except Exception as e:       # an MC that cannot run is an error, never a skip
+                mcr = e
+        return res, su, st, ac, ind, clk, mcr
 
     with ThreadPoolExecutor(max_workers=2) as ex:
         f_sch = ex.submit(schematic)
         f_lay = ex.submit(layout_and_signoff, paths, out, fr, prm) if with_layout else None
-        res, su, st, ac, ind = f_sch.result()
+        res, su, st, ac, ind, clk, mcr = f_sch.result()
         ext = f_lay.result() if f_lay else None
     figures_from_results(res, prm, "schematic", fr)
+    cell_clock_figures(res, "schematic", fr)
     startup_figures(su, "schematic", fr)
     steps_figures(st, "schematic", fr)
     ac_figures(ac, fr)
     indep_gates(ind, "schematic", fr)
+    clock_ok = clock_figures(clk, fr)
+    if mc:
+        mc_figures(mcr, fr)
     ok = lambda d: d and not any(isinstance(r, Exception) for r in d.values())
     if ok(res):
         fr.built += ["bench_steady_state", "meas_crosscheck", "ptat_ideal_vt_check"]
@@ -450,10 +486,15 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
         fr.built.append("bench_startup")
     if ok(st):
         fr.built.append("bench_supply_step")
-    # Every bench that is built ran at every MOS/cap pair, both ends and the
-    # middle of the supply and temperature ranges.
+    if clock_ok:
+        fr.built.append("bench_clock_driver")
+    # Both ends and the middle of the supply and temperature ranges, at the
+    # typical corner and both extremes (every pair with pvt).
     if ok(res) and ok(su) and ok(st):
-        fr.built += ["corners_typ_extremes", "corners_skewed", "supplies", "temperatures"]
+        fr.built += ["supplies", "temperatures"]
+        fr.built.append("corners_typ_extremes")
+        if pvt:
+            fr.built.append("corners_skewed")
 
     if with_layout and ext is not None:
         try:
@@ -461,16 +502,85 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
         except measure.MeasureError as e:
             fr.errors.append(f"extracted view: {e}")
         else:
-            pts = schematic_points() if pvt else ci_points()
             res_x = bench.run_points(xv, pts, out / "ext", bench.BenchSettings(), jobs)
             su_x = bench_startup.run_points(xv, pts, out / "ext_startup",
                                             bench_startup.default_settings(), jobs)
             figures_from_results(res_x, prm, "extracted", fr)
+            cell_clock_figures(res_x, "extracted", fr)
             startup_figures(su_x, "extracted", fr)
             if ok(res_x) and ok(su_x):
                 fr.built.append("resim_extracted")
     write_figures(fr)
     return fr
+
+
+def spec_mc_runs() -> int:
+    from . import spec
+    return spec.MC_RUNS
+
+
+def cell_clock_figures(res: dict, view: str, fr: FlowResult) -> None:
+    """The phases inside the whole cell (the steady bench's waveforms of
+    phi1, phi1b, phi2, phi2b; on the extracted view with the wiring's
+    capacitance): the overlap gate at every point (ifnano.clocks; an
+    undecided analysis is an error, never a pass), the least non-overlap of
+    each edge pair, and the clock driver's own supply current read from its
+    supply devices (reported)."""
+    from . import clocks
+    s = bench.BenchSettings()
+    for pt, r in res.items():
+        if isinstance(r, Exception):
+            continue                      # already an error of the steady bench
+        try:
+            w = bench.phase_waves(r)
+            # Whole periods that end a quarter period before the run does:
+            # the input's edges (at k·T and k·T + T/2) then fall inside
+            # the window, never on its ends.
+            fig = clocks.analyse_last(w["time"], {k: w[k] for k in clocks.SIGNALS}, pt.vdd,
+                                      s.period, s.n_avg - 1, end=s.tstop - s.period / 4)
+        except measure.MeasureError as e:
+            fr.errors.append(f"{view} {pt.tag} phases: {e}")
+            continue
+        v = clocks.overlap_gate(fig)
+        fr.gate(f"cell_clock_overlap {view} {pt.tag}", v.passed, reason=v.reason,
+                least_s=fig.least.value)
+        for pair in ("1>2", "2>1"):
+            e = fig.least_of(pair)
+            fr.report(f"cell_nonoverlap_{pair.replace('>', '_to_')}", "s", view, pt, e.value,
+                      signals=f"{e.outgoing}->{e.incoming}")
+        ic = r.extra.get("idd_clock")
+        if ic is None:
+            fr.errors.append(f"{view} {pt.tag}: the clock driver's current was not read")
+        else:
+            fr.report("clock_driver_current_in_cell", "A", view, pt, ic)
+
+
+def mc_figures(mcr, fr: FlowResult) -> None:
+    """The 30-run fixed-seed Monte Carlo (ifnano.bench_mc): the stretch
+    row's figure (σ/μ of Iref at the typical corner, 27 °C, 3.3 V), its
+    cross-checks as gates, the ratio's spread reported. An MC that could not
+    decide is an error and builds nothing."""
+    if isinstance(mcr, Exception) or mcr is None:
+        fr.errors.append(f"Monte Carlo: {mcr}")
+        return
+    sm = mcr.summary
+    if not sm.decided or sm.iref is None:
+        fr.errors.append(f"Monte Carlo undecided: {'; '.join(map(str, sm.problems)) or 'no figure'}")
+        return
+    fr.figures.append({"row": "iref_mismatch", "view": "schematic", "corner": kit.TYPICAL.name,
+                       "temp_c": NOM_T, "vdd": NOM_V, "value": sm.iref.rel,
+                       "n": sm.iref.n, "mean": sm.iref.mean, "sigma": sm.iref.std,
+                       "lo": sm.iref.lo, "lo_seed": sm.iref.lo_seed,
+                       "hi": sm.iref.hi, "hi_seed": sm.iref.hi_seed,
+                       "estimate": mcr.estimate.total if mcr.estimate else None})
+    if sm.ratio is not None:
+        fr.report("mc_ratio_sigma_rel", "1", "schematic", None, sm.ratio.rel,
+                  mean=sm.ratio.mean, lo=sm.ratio.lo, hi=sm.ratio.hi)
+    fr.report("mc_iref_mean", "A", "schematic", None, sm.iref.mean)
+    for name, info in mcr.checks.items():
+        fr.gate(f"mc {name}", bool(info.get("pass")), **{k: v for k, v in info.items() if k != "pass"})
+    if mcr.ok:
+        fr.built += ["bench_monte_carlo", "mc_30"]
 
 
 def write_figures(fr: FlowResult) -> Path:
@@ -656,10 +766,24 @@ def reported_lines(rep: list, figs: list) -> list:
                    f"{worst['vdd']:g}V): {'met' if targets.meets(tg, abs(worst['value'])) else 'missed'}")
     idd = [f for f in figs if f["row"] == "supply_current"]
     if idd:
-        tg = targets.TARGETS_BY_KEY["supply_current_blocks_1_2"]
+        tg = targets.TARGETS_BY_KEY["supply_current_total"]
         w = max(idd, key=lambda f: f["value"])
         out.append(f"target {tg.text}: greatest {w['value'] * 1e9:.3f} nA ({w['view']} {w['corner']}): "
                    f"{'met' if targets.meets(tg, w['value']) else 'missed'}")
+    drv = [r for r in rep if r["name"] in ("clock_driver_current_10ns_edge", "clock_driver_current_in_cell")
+           and r["corner"] == kit.TYPICAL.name and r["temp_c"] == NOM_T and r["vdd"] == NOM_V]
+    if drv:
+        tg = targets.TARGETS_BY_KEY["clock_driver_current"]
+        for r in sorted(drv, key=lambda r: (r["name"], r["view"])):
+            out.append(f"target {tg.text}: {r['name']} {r['view']} {r['value'] * 1e9:.3f} nA: "
+                       f"{'met' if targets.meets(tg, r['value']) else 'missed'}")
+    gaps = [r for r in rep if r["name"].startswith(("clock_nonoverlap_", "cell_nonoverlap_"))]
+    if gaps:
+        tg = targets.TARGETS_BY_KEY["clock_nonoverlap"]
+        w = min(gaps, key=lambda r: r["value"])
+        out.append(f"target {tg.text}: least {w['value'] * 1e9:.2f} ns ({w['name']}, {w['view']} "
+                   f"{w['corner']} {w['temp_c']:g}C {w['vdd']:g}V): "
+                   f"{'met' if all(targets.meets(tg, r['value']) for r in gaps) else 'missed'}")
     return out
 
 
@@ -760,7 +884,7 @@ def main(argv=None) -> int:
         return 1 if probs else 0
     try:
         fr = run(a.out, a.jobs, command="python -m ifnano.flow " + " ".join(argv or sys.argv[1:]),
-                 pvt=a.pvt)
+                 pvt=a.pvt, mc=not a.pvt)
     except Exception:
         traceback.print_exc()
         return 1

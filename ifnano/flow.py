@@ -407,7 +407,7 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
         # with a terminal on it): each fF costs the clock driver about
         # C·VDD·fclk. A line that cannot be read is an error, never a zero.
         try:
-            for net, c in extract.phase_capacitance(ext, cell).items():
+            for net, c in extract.phase_capacitance(Path(sm["netlist"]), cell).items():
                 fr.report(f"phase_line_capacitance_{net}", "F", "extracted", None, c)
         except Exception as e:
             fr.errors.append(f"phase-line capacitance: {type(e).__name__}: {e}")
@@ -710,7 +710,7 @@ def table(doc: dict, faults: dict | None = None) -> str:
 # per view and corner (column title, row key, scale of the printed unit).
 RANGE_COLUMNS = (("Iref (nA)", "iref_27c_3v3", 1e-9), ("ratio", "ptat_ratio", 1.0),
                  ("line (%/V)", "line_sensitivity", 1e-2), ("ripple (% p-p)", "ripple", 1e-2),
-                 ("settling (ms)", "settling", 1e-3), ("IDD blocks 1-2 (nA)", "supply_current", 1e-9))
+                 ("settling (ms)", "settling", 1e-3), ("IDD blocks 1-3 (nA)", "supply_current", 1e-9))
 
 
 def point_table(doc: dict) -> list:

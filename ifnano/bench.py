@@ -1,23 +1,49 @@
 """Transient bench of the PTAT reference: one ngspice run per (corner, T, VDD).
 
-Ideal sources (supply, clocks, the output's voltage) live here only, never
-in a block. A bench runs the cell it is handed, as a View: the netlist
-file, the cell's name and ports, and where the cell's internal nets and
-devices sit below the bench's instance (the hierarchical Hdl21 schematic
-netlist puts a block's net at x<block>.<net>, a flat or extracted netlist
-at the top or below its wrapper's instance). schematic_view() and
-extracted_view() build the two; every bench (this one, bench_startup,
-bench_steps, bench_ac) and ifnano.crosscheck take a View.
+Ideal sources (supply, the input clock, the output's voltage) live here
+only, never in a block. A bench runs the cell it is handed, as a View: the
+netlist file, the cell's name and ports, and where the cell's internal nets
+and devices sit below the bench's instance (the hierarchical Hdl21
+schematic netlist puts a block's net at x<block>.<net>, a flat or
+extracted netlist at the top or below its wrapper's instance).
+schematic_view() and extracted_view() build the two; every bench (this
+one, bench_startup, bench_steps, bench_ac) and ifnano.crosscheck take a
+View.
+
+The cell holds its own clock driver (block 3): its ports are vdd vss iref
+clk, and the bench drives clk with one ideal 100 kHz square wave (50 %
+duty at half height, 0 to VDD, edge time BenchSettings.t_edge). A view
+whose ports have no clk, or still have phase ports, is refused
+(check_clock_ports). The phases phi1, phi1b, phi2, phi2b are the cell's
+internal nets; the bench writes them to its wave file.
 
 This bench is the steady state: it starts the reference near its operating
 point from .ic values on the internal nets (ng, vp, nd2, pf, vr, vc, su;
-su at 0 V holds the start-up off) and measures whole clock periods at the
-end of the run.
+su at 0 V holds the start-up off; the phases start where the initial
+operating point puts them) and measures whole clock periods at the end of
+the run. Integration: gear, reltol 1e-4, maxstep T/200 (BenchSettings;
+the trapezoidal rule read the clock driver's current 13 % low on this
+cell, and ends every run's i(viref) with ringing at the clock edges).
 
-Iref is the period average of the current the cell pushes into its iref
-port, held at VIREF by an ideal source: computed in Python from `wrdata`
-output and cross-checked with an ngspice `.meas ... integ` over the same
-whole-period window; a disagreement fails the run.
+Figures, each with its cross-check in the same run:
+  * Iref: the period average of the current the cell pushes into its iref
+    port (held at VIREF by an ideal source), from `wrdata` output in
+    Python, against an ngspice `.meas ... integ` over the same window.
+  * ripple: peak-to-peak over the last whole period of i(viref) after a
+    moving average over T/200 (50 ns), over Iref: gear leaves
+    single-sample spikes at the clock edges in the raw source current
+    (about 10 % p-p) that are not in the cell's output (M5's drain current
+    is smooth). Against ngspice's own `meas ... pp` of M5's drain current
+    (ids) over the same period, within RIPPLE_VS_M5.
+  * IDD: the period average of the supply current, Python against .meas;
+    and against the sum of the period-averaged channel currents (ids) of
+    every MOS with its drain or source on vdd (View.supply), within
+    IDD_VS_BRANCHES (see there for what the sum leaves out).
+  * the clock driver's own current (extra["idd_clock"]): the summed ids of
+    the driver's PMOS whose source is on vdd (View.clock_supply), beside
+    IDD less the other branches (extra["idd_clock_by_difference"]).
+Every run must reach its stop time: the wave file's last time and
+ngspice's own last time point (p_tend) are both checked.
 """
 from __future__ import annotations
 
@@ -47,7 +73,10 @@ class View:
     reading a device's current; a device absent from it cannot be read.
     `ties` connects a port to another bench net (an extracted netlist's
     substrate port to vss); every other port meets the bench net of its
-    own name."""
+    own name. `supply` names every MOS with its drain or source on vdd,
+    with the sign that turns its ids into the current it draws from vdd
+    (supply_paths); `clock_supply` the clock driver's PMOS whose source is
+    on vdd (clock_supply_devices)."""
     netlist: Path
     cell: str
     ports: tuple
@@ -55,6 +84,8 @@ class View:
     nets: Mapping | None = None
     devices: Mapping = field(default_factory=dict)
     ties: Mapping = field(default_factory=dict)
+    supply: Mapping = field(default_factory=dict)
+    clock_supply: tuple = ()
 
     def path(self, net: str) -> str:
         if self.nets is None:
@@ -89,6 +120,69 @@ class View:
                                        f"a name ngspice's control language cannot quote")
         return f"@n.{dut}.{inst}.n{model}[ids]".lower(), sign
 
+    def supply_current(self, name: str, dut: str = "xdut") -> str:
+        """An ngspice expression of the current device `name` draws from
+        vdd through its channel (a supply path): its ids times the
+        device's sign in the netlist times the path's orientation."""
+        if name not in self.supply:
+            raise measure.MeasureError(f"view {self.name}: {name} is not a supply path")
+        vec, sign = self.device_current(name, dut)
+        k = sign * self.supply[name]
+        return vec if k == 1 else f"-{vec}"
+
+
+PHASES = ("phi1", "phi1b", "phi2", "phi2b")
+CLOCK_PORT = "clk"
+CURRENT_SENSOR = "M5"          # the output device, whose ids is the ripple's cross-check
+
+
+def check_clock_ports(view: "View") -> None:
+    """A bench drives the cell's own clock driver through one port, clk:
+    a view without it, or with a phase among its ports (the cell before
+    block 3 joined it), cannot be run."""
+    ports = [p.lower() for p in view.ports]
+    old = [p for p in PHASES if p in ports]
+    if old:
+        raise measure.MeasureError(f"view {view.name}: ports {list(view.ports)} hold the clock "
+                                   f"phases {old}: the benches drive the cell's clock driver "
+                                   f"through one port {CLOCK_PORT!r} (ptat_ref with block 3)")
+    if CLOCK_PORT not in ports:
+        raise measure.MeasureError(f"view {view.name}: no port {CLOCK_PORT!r} among "
+                                   f"{list(view.ports)}: the bench has no clock input to drive")
+
+
+def supply_paths(table) -> dict:
+    """{name: orientation} of every MOS of a device table with its drain or
+    source on vdd: the current it draws from vdd is orientation * ids.
+    ngspice's PSP `ids` is the channel current from drain to source for an
+    NMOS and from source to drain for a PMOS (M5, a PMOS with its source on
+    vdd, reads +5 nA at the operating point), so an NMOS with its drain on
+    vdd or a PMOS with its source there gives +1, the other way round -1.
+    The bulk is not a path (junction leakage only); a device with both
+    drain and source on vdd carries no channel current from it and is
+    left out."""
+    out = {}
+    for name, kind, c, _ in table:
+        if kind not in (kit.NMOS, kit.PMOS):
+            continue
+        d, s_ = c["d"] == "vdd", c["s"] == "vdd"
+        if d == s_:
+            continue
+        if kind == kit.NMOS:
+            out[name] = 1 if d else -1
+        else:
+            out[name] = 1 if s_ else -1
+    return out
+
+
+def clock_supply_devices(prm) -> tuple:
+    """The clock driver's PMOS whose source is on vdd, from the clock
+    block's own device table (ptat_ref joins the block's vdd to the
+    cell's)."""
+    from . import clock_driver
+    return tuple(name for name, kind, c, _ in clock_driver.devices(prm.clock)
+                 if kind == kit.PMOS and c["s"] == "vdd")
+
 
 def schematic_view(netlist: Path, prm=None) -> View:
     """The hierarchical simulation netlist of ptat_ref (python -m
@@ -106,7 +200,8 @@ def schematic_view(netlist: Path, prm=None) -> View:
     for key, mod, _, _ in ptat_ref.BLOCKS:
         for name, kind, _, _ in mod.devices(getattr(prm, key)):
             devs[name] = (f"x{key}.x{name.lower()}", kind, 1)
-    return View(Path(netlist), ptat_ref.CELL, tuple(ptat_ref.PORTS), "schematic", nets, devs)
+    return View(Path(netlist), ptat_ref.CELL, tuple(ptat_ref.PORTS), "schematic", nets, devs,
+                supply=supply_paths(ptat_ref.devices(prm)), clock_supply=clock_supply_devices(prm))
 
 
 def _logical_lines(text: str) -> list[str]:
@@ -152,33 +247,92 @@ def _inner_instance(body: dict, cell: str, inner: str | None) -> str | None:
     return hits[0] if len(hits) == 1 else None
 
 
+def _line_size(tok) -> tuple[float | None, float | None]:
+    """(w, l) in µm from an X line's w= and l= (metres), None where absent
+    or unreadable."""
+    vals = {}
+    for t in tok:
+        if "=" in t:
+            k, v = t.split("=", 1)
+            try:
+                vals[k.lower()] = float(v.strip("'")) * 1e6
+            except ValueError:
+                pass
+    return vals.get("w"), vals.get("l")
+
+
 def extracted_devices(text: str, cell: str, table, inner: str | None = None) -> dict:
     """Map the cell's MOS devices (a device table such as ptat_ref.devices)
-    onto an extracted netlist's X lines by model and terminals (drain,
-    gate, source by net name: the layout labels the nets a bench reads).
-    A device that matches no line, or several (a device split into
-    fingers), is left out: its current is then not readable, and a bench
-    that needs it is undecided. Returns {name: (path, model)}."""
+    onto an extracted netlist's X lines by model, size and terminals
+    (drain, gate, source by net name). A net the layout labels keeps its
+    name in the extracted netlist and must match by name; a net it does
+    not label (a block's internal node, e.g. the amplifier's a1 or the
+    clock driver's k1a) gets an anonymous name ($8), and matches whatever
+    net the line has there, the same one on every terminal and every
+    device that names it (one table net, one extracted net). A line's w
+    (per finger: the table's w/ng) and l must agree with the table within
+    0.1 % where the line gives them. Devices are mapped one at a time,
+    each when exactly one line (and one orientation) fits; mapping one
+    binds its anonymous nets, which can single out the next. A device that
+    matches no line, or several (a device split into fingers, or two
+    devices told apart by nothing the table names), is left out: its
+    current is then not readable, and a bench that needs it is undecided.
+    Returns {name: (path, model, sign)}; sign -1 where the line names
+    drain and source the other way round."""
     body = _subckt_bodies(text)
     where = (inner or cell).lower()
     inst = _inner_instance(body, cell, inner)
     pre = f"{inst}." if inst else ""
-    out = {}
-    for name, kind, conns, _ in table:
-        if kind not in (kit.NMOS, kit.PMOS):
-            continue
-        want = [conns["d"].lower(), conns["g"].lower(), conns["s"].lower()]
-        hits = []
-        for t in body.get(where, []):
-            if len(t) < 6 or t[5].lower() != kind:
+    lines = [t for t in body.get(where, []) if len(t) >= 6]
+    nets = {p.lower() for p in _subckt_ports(text).get(where, [])}
+    for t in body.get(where, []):
+        k = 5 if len(t) >= 6 and t[5].lower() in (kit.NMOS, kit.PMOS) else 3
+        nets |= {x.lower() for x in t[1:k]}
+    mos = [(name, kind, c, v) for name, kind, c, v in table if kind in (kit.NMOS, kit.PMOS)]
+    # a table net the extraction names binds to itself; the others are open
+    bound = {n.lower(): n.lower() for _, _, c, _ in mos for n in c.values() if n.lower() in nets}
+    used, out = set(), {}
+
+    def fits(c, got):
+        """The bindings a line's (d, g, s) would add, or None if it does not fit."""
+        new = {}
+        for n, x in zip((c["d"], c["g"], c["s"]), got):
+            n = n.lower()
+            if n in bound or n in new:
+                if {**bound, **new}[n] != x:
+                    return None
+            elif x in bound.values() or x in new.values():
+                return None          # an open net takes a net no other table net has
+            else:
+                new[n] = x
+        return new
+
+    progress = True
+    while progress:
+        progress = False
+        for name, kind, c, v in mos:
+            if name in out:
                 continue
-            got = [x.lower() for x in t[1:4]]
-            if got == want:
-                hits.append((t[0], 1))
-            elif got == want[::-1]:          # drain and source read the other way
-                hits.append((t[0], -1))
-        if len(hits) == 1:
-            out[name] = (pre + hits[0][0].lower(), kind, hits[0][1])
+            hits = []
+            for i, t in enumerate(lines):
+                if i in used or t[5].lower() != kind:
+                    continue
+                w, l = _line_size(t[6:])
+                if w is not None and abs(w - v["w"] / v["ng"]) > 1e-3 * v["w"] / v["ng"]:
+                    continue
+                if l is not None and abs(l - v["l"]) > 1e-3 * v["l"]:
+                    continue
+                got = [x.lower() for x in t[1:4]]
+                for sign, order in ((1, got), (-1, got[::-1])):
+                    new = fits(c, order)
+                    if new is not None:
+                        hits.append((i, sign, new))
+            if len(hits) == 1:
+                i, sign, new = hits[0]
+                used.add(i)
+                bound.update(new)
+                out[name] = (pre + lines[i][0].lower(), kind, sign)
+                progress = True
     return out
 
 
@@ -249,15 +403,20 @@ def extracted_view(netlist: Path, cell: str, ports, prm=None, inner_suffix: str 
             nets[n] = at_wrapper[n.lower()]
         else:
             nets[n] = f"{inst}.{n}"
-    devs = extracted_devices(text, cell, ptat_ref.devices(prm), inner)
-    return View(netlist, cell, tuple(ports), "extracted", nets, devs, dict(ties or {}))
+    table = ptat_ref.devices(prm)
+    devs = extracted_devices(text, cell, table, inner)
+    return View(netlist, cell, tuple(ports), "extracted", nets, devs, dict(ties or {}),
+                supply_paths(table), clock_supply_devices(prm))
 
 
 def flat_view(netlist: Path, cell: str, ports, devices: Mapping | None = None,
-              name: str = "flat", ties: Mapping | None = None) -> View:
+              name: str = "flat", ties: Mapping | None = None,
+              supply: Mapping | None = None, clock_supply=()) -> View:
     """A flat netlist whose nets are named at the top of .subckt <cell>
-    (identity map); devices by name -> (instance, model)."""
-    return View(Path(netlist), cell, tuple(ports), name, None, dict(devices or {}), dict(ties or {}))
+    (identity map); devices by name -> (instance, model, sign); supply and
+    clock_supply as View has them."""
+    return View(Path(netlist), cell, tuple(ports), name, None, dict(devices or {}), dict(ties or {}),
+                dict(supply or {}), tuple(clock_supply))
 
 
 @dataclass(frozen=True)
@@ -276,18 +435,31 @@ class Point:
 @dataclass(frozen=True)
 class BenchSettings:
     fclk: float = 100e3          # the statement of work's 100 kHz input clock
-    t_edge: float = 10e-9        # clock rise/fall time
-    t_gap: float = 100e-9        # non-overlap between phi1 and phi2
-    n_periods: int = 300         # run length in clock periods (3 ms)
-    n_avg: int = 20              # periods averaged at the end
+    t_edge: float = 10e-9        # the input clock's rise and fall time (the
+                                 # issue's second case: 1e-6)
+    n_periods: int = 40          # run length in clock periods (0.4 ms)
+    n_avg: int = 10              # periods averaged at the end
     max_drift: float = 2e-3      # settled: the last window agrees within this
-    settle_gap: int = 100        # with the window this many periods earlier
-    meas_agree: float = 5e-3     # Python vs .meas integral agreement (Iref)
+    settle_gap: int = 10         # with the window this many periods earlier
+    meas_agree: float = 5e-3     # Python vs .meas agreement (Iref)
     meas_agree_idd: float = 1e-2  # the same for IDD, whose clock-edge spikes
                                   # the two integrators sample differently
     viref: float = 0.6           # output held near an nA NMOS diode's VGS
-    maxstep_per_period: int = 20  # maxstep T/20 (kit-and-tool facts, ngspice)
-    reltol: float = 1e-3
+    # Integration (measured on this cell at mos_tt/cap_typ/27 C/3.3 V from
+    # the .ic: gear at reltol 1e-4 with maxstep T/200 gave Iref within
+    # 0.02 % and the clock driver's current within 0.1 % of maxstep
+    # T/1000; the trapezoidal rule read the driver's current 13 % low).
+    method: str = "gear"
+    reltol: float = 1e-4
+    # abstol 1e-14 A and gmin 1e-15 S (ngspice's defaults 1e-12 A, 0.02 %
+    # of the 5 nA output, and 1e-12 S, up to 3.6 pA across every junction,
+    # are coarse for a nA cell): with the defaults 4 of the 27 CI points
+    # (mos_tt and mos_ff at -40 C) ended on "timestep too small" at a clock
+    # edge, with abstol alone 3 (mos_ff at -40 C); see the branch's report.
+    abstol: float = 1e-14
+    gmin: float = 1e-15
+    maxstep_per_period: int = 200
+    ripple_avg_per_period: int = 200   # ripple: moving average over T/200
     timeout_s: float = 900.0     # a hung simulator fails; no figure depends on it
     # Start near the operating point: internal net, its .ic at 27 C, the
     # temperature slope (V/K) and whether it is VDD-relative. Values from
@@ -295,7 +467,8 @@ class BenchSettings:
     # 3.3 V) at -40/27/125 C, a straight line through them. su at 0 V holds
     # the start-up off (M10's gate at vss). vc (C1's top plate) starts
     # empty: with both switches open at t = 0 it would float, and the
-    # initial operating point does not converge.
+    # initial operating point does not converge. The clock driver's nets
+    # (the phases) are left to the initial operating point, with clk low.
     # (op at -40/27/125 C: ng 0.523/0.442/0.302 V, vp = nd2 = pf VDD -
     # 0.672/0.584/0.432 V, vr 42.2/54.3/72.0 mV.)
     ic: tuple = (("ng", 0.442, -1.34e-3, False), ("vp", -0.584, 1.45e-3, True),
@@ -312,6 +485,10 @@ class BenchSettings:
     def tstop(self) -> float:
         return self.n_periods * self.period
 
+    @property
+    def maxstep(self) -> float:
+        return self.period / self.maxstep_per_period
+
     def ic_value(self, net: str, point: "Point") -> float:
         """The starting value of one internal net at the point's
         temperature and supply."""
@@ -321,41 +498,92 @@ class BenchSettings:
         raise KeyError(net)
 
 
+# Tolerances of the steady bench's cross-checks (measured at the 27 CI
+# points, see the report of the branch that set them):
+#   RIPPLE_VS_M5: the ripple (i(viref) after the T/200 moving average)
+#   over M5's drain-current p-p (ngspice's meas pp), both over the last
+#   period and the Python mean: within this relative difference. The two
+#   differ because the average still holds the output node's capacitive
+#   currents at the clock edges and M5's ids does not. A factor of 2, or a
+#   p-p over two periods against one, is far outside.
+RIPPLE_VS_M5 = 0.25
+#   IDD_VS_BRANCHES: IDD against the sum of the channel currents (ids) of
+#   every MOS with its drain or source on vdd, each period-averaged: the
+#   sum leaves out the junction (bulk) currents of every device with a
+#   terminal or its n-well on vdd, the cap_cmim currents from vdd (CF, CS:
+#   zero on average in steady state) and gate currents, and it holds the
+#   clock driver's ids, which read above the driver's terminal currents at
+#   the clock edges (a probe copy of the netlist with 0 V sources in the
+#   drivers' source leads: 0.4 nA for MK3P at mos_tt/27 C/3.3 V, the same
+#   at maxstep 0.2 ns, reltol 1e-6 or backward Euler). Relative to IDD.
+IDD_VS_BRANCHES = 0.06
+#   CLOCK_VS_DIFFERENCE: the driver's current from its ids against IDD
+#   less the other supply branches (the driver's share of IDD by terminal
+#   current, with the leakage the sum leaves out): relative to the latter.
+CLOCK_VS_DIFFERENCE = 0.25
+
+
+def clock_source(s: BenchSettings, vdd: float) -> str:
+    """The ideal input clock: 0 to VDD, 50 % duty at half height (flat top
+    T/2 - t_edge, edges t_edge), rising at t = 0."""
+    T = s.period
+    return (f"vclk {CLOCK_PORT} 0 PULSE(0 {vdd} 0 {s.t_edge:.6g} {s.t_edge:.6g} "
+            f"{T / 2 - s.t_edge:.9g} {T:.9g})")
+
+
+def supply_names(view: View) -> list[str]:
+    """The wave-file names of the supply paths' currents, in the view's order."""
+    return [f"is_{d.lower()}" for d in view.supply]
+
+
 def deck_text(view: View, point: Point, s: BenchSettings) -> str:
     if not isinstance(view, View):
         raise TypeError("a bench takes a bench.View (schematic_view(), extracted_view()), "
                         f"not {type(view).__name__}")
+    check_clock_ports(view)
     T = s.period
-    pw = T / 2 - s.t_gap - s.t_edge   # each phase's flat top
+    if not (0 < s.t_edge < T / 4):
+        raise ValueError(f"clock edge {s.t_edge:g} s does not fit a {T:g} s period")
     v = point.vdd
-    clocks = {
-        "phi1": f"PULSE(0 {v} {s.t_gap} {s.t_edge} {s.t_edge} {pw} {T})",
-        "phi1b": f"PULSE({v} 0 {s.t_gap} {s.t_edge} {s.t_edge} {pw} {T})",
-        "phi2": f"PULSE(0 {v} {T / 2 + s.t_gap} {s.t_edge} {s.t_edge} {pw} {T})",
-        "phi2b": f"PULSE({v} 0 {T / 2 + s.t_gap} {s.t_edge} {s.t_edge} {pw} {T})",
-    }
     t1 = s.tstop
     t0 = t1 - s.n_avg * T
-    ics = " ".join(f"v({view.node(net, s.dut_prefix)})={s.ic_value(net, point):.4g}"
+    pre = s.dut_prefix
+    ics = " ".join(f"v({view.node(net, pre)})={s.ic_value(net, point):.4g}"
                    for net, *_ in s.ic)
+    sensor, _ = view.device_current(CURRENT_SENSOR, pre)
+    phases = [f"v({view.node(ph, pre)})" for ph in PHASES]
+    sup = [(n, view.supply_current(d, pre)) for n, d in zip(supply_names(view), view.supply)]
+    missing = [d for d in view.clock_supply if d not in view.supply]
+    if not view.clock_supply or missing:
+        raise measure.MeasureError(f"view {view.name}: the clock driver's supply devices "
+                                   f"{list(view.clock_supply)} are not all supply paths "
+                                   f"(missing {missing})")
+    saves = ["i(viref)", "i(vdd)", *phases, sensor, *sorted({e.lstrip("-") for _, e in sup})]
     lines = [
         *deck_head(view, point, s.reltol, f"{v}", f"{s.viref}",
                    f"{view.cell} ({view.name}) bench {point.tag}: corner {point.corner.name}, "
-                   f"{point.temp_c} C, VDD {point.vdd} V"),
-        *[f"v{n} {n} 0 {src}" for n, src in clocks.items()],
-        view.instance(s.dut_prefix),
+                   f"{point.temp_c} C, VDD {point.vdd} V", s.method, s.abstol, s.gmin),
+        clock_source(s, v),
+        view.instance(pre),
         f".ic {ics}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran {T / s.maxstep_per_period:.6g} {s.tstop:.9g} 0 {T / s.maxstep_per_period:.6g}",
+        "save " + " ".join(dict.fromkeys(saves)),
+        f"tran {s.maxstep:.6g} {s.tstop:.9g} 0 {s.maxstep:.6g}",
+        "let p_tend = time[length(time) - 1]",
+        f"let i_sense = {sensor}",
+        *[f"let v_{ph} = {e}" for ph, e in zip(PHASES, phases)],
+        *[f"let {n} = {e}" for n, e in sup],
         f"meas tran q_iref integ i(viref) from={t0:.9g} to={t1:.9g}",
         f"meas tran q_vdd integ i(vdd) from={t0:.9g} to={t1:.9g}",
-        f"meas tran i_pp pp i(viref) from={t1 - T:.9g} to={t1:.9g}",
-        "print q_iref q_vdd i_pp",
-        "wrdata wave.txt i(viref) i(vdd)",
+        f"meas tran m_sense_pp pp i_sense from={t1 - T:.9g} to={t1:.9g}",
+        "let p_sense_pp = m_sense_pp",
+        "print q_iref q_vdd p_sense_pp p_tend",
+        "wrdata wave.txt i(viref) i(vdd) " + " ".join(f"v_{ph}" for ph in PHASES)
+        + " " + " ".join(n for n, _ in sup),
         "quit",
         ".endc",
         ".end",
@@ -369,10 +597,15 @@ class Result:
     run_dir: Path
     iref: float          # A, period average (Python)
     iref_meas: float     # A, from the .meas integral
-    idd: float           # A, average supply current of the core
-    ripple: float        # fraction p-p over the last period
+    idd: float           # A, average supply current of the cell (clock driver included)
+    ripple: float        # fraction p-p over the last period, i(viref) after the T/200 average
     drift: float         # relative change between the last two windows
     extra: dict = field(default_factory=dict)
+    # extra: ripple_sense (M5's ids p-p by ngspice over Iref), ripple_raw
+    # (i(viref) p-p without the average), idd_branches (the supply paths'
+    # ids summed), branches ({device: A}), idd_clock (the clock driver's
+    # supply PMOS summed), idd_clock_by_difference, wave (the wave file:
+    # phase_waves() reads the phases from it), t_end.
 
 
 # What ngspice 45 prints for a run that gave no usable result (matched
@@ -436,11 +669,22 @@ def simulate(deck: str, run_dir: Path, what: str, timeout_s: float) -> str:
     return log
 
 
+def check_stop(t_wave: float, log: str, tstop: float, what: str, name: str = "p_tend") -> float:
+    """Every run must reach its stop time: the wave file's last time and
+    ngspice's own last time point (printed as `name`) both at tstop (to
+    1e-9 relative). Returns ngspice's."""
+    t_end = measure.read_meas(log, name)
+    if not (t_wave >= tstop * (1 - 1e-9) and t_end >= tstop * (1 - 1e-9)):
+        raise measure.MeasureError(f"{what}: run stopped at {min(t_wave, t_end):.4e} s "
+                                   f"before {tstop:.4e} s")
+    return t_end
+
+
 def run_point(view: View, point: Point, run_dir: Path,
               s: BenchSettings = BenchSettings()) -> Result:
     """Run one transient and measure it. Raises on any undecided result."""
     log = simulate(deck_text(view, point, s), run_dir, point.tag, s.timeout_s)
-    return measure_run(Path(run_dir), point, log, s)
+    return measure_run(Path(run_dir), point, log, s, view)
 
 
 def run_iref(view: View, point: Point, run_dir: Path,
@@ -451,8 +695,11 @@ def run_iref(view: View, point: Point, run_dir: Path,
     return measure_iref(Path(run_dir), point, log, s)[0]
 
 
-def read_wave(run_dir: Path, point: Point, s: BenchSettings):
-    w = measure.read_wrdata(run_dir / "wave.txt", ["i(viref)", "i(vdd)"])
+def read_wave(run_dir: Path, point: Point, s: BenchSettings, names=()):
+    """The wave file: time, i(viref), i(vdd) and `names` at least (any
+    other column the deck wrote is read too). Raises when the run stopped
+    before its stop time."""
+    w = measure.read_wrdata_columns(Path(run_dir) / "wave.txt", ["i(viref)", "i(vdd)", *names])
     if w["time"][-1] < s.tstop * (1 - 1e-9):
         raise measure.MeasureError(
             f"{point.tag}: run stopped at {w['time'][-1]:.4e} s before {s.tstop:.4e} s")
@@ -464,6 +711,7 @@ def measure_iref(run_dir: Path, point: Point, log: str, s: BenchSettings):
     with the .meas integral over the same window. Returns (Settled, the
     .meas value, the waveform)."""
     w = read_wave(run_dir, point, s)
+    check_stop(w["time"][-1], log, s.tstop, point.tag)
     t, iref = w["time"], w["i(viref)"]
     st = measure.settled_average(t, iref, s.period, s.n_avg, s.max_drift, s.settle_gap)
     t0, t1 = measure.period_window(t, s.period, s.n_avg, end=s.tstop)
@@ -472,19 +720,48 @@ def measure_iref(run_dir: Path, point: Point, log: str, s: BenchSettings):
     return st, iref_meas, w
 
 
-def measure_run(run_dir: Path, point: Point, log: str, s: BenchSettings) -> Result:
+def measure_run(run_dir: Path, point: Point, log: str, s: BenchSettings, view: View) -> Result:
+    """Every figure of one steady-state run (see the module's docstring)."""
     st, iref_meas, w = measure_iref(run_dir, point, log, s)
+    names = supply_names(view)
+    need = [f"v_{ph}" for ph in PHASES] + names
+    lost = [n for n in need if n not in w]
+    if lost:
+        raise measure.MeasureError(f"{point.tag}: the wave file has no {lost}")
     t, iref = w["time"], w["i(viref)"]
     T = s.period
     t0, t1 = measure.period_window(t, T, s.n_avg, end=s.tstop)
     idd = -measure.average(t, w["i(vdd)"], t0, t1)
     idd_meas = -measure.read_meas(log, "q_vdd") / (t1 - t0)
     measure.agree(idd, idd_meas, s.meas_agree_idd, f"{point.tag} IDD (python vs .meas)")
-    ripple = measure.ripple_pp(t, iref, t1 - T, t1)
-    # ngspice's own peak-to-peak over the same period, over the Python mean.
-    ripple_meas = measure.read_meas(log, "i_pp") / st.value
-    measure.agree(ripple, ripple_meas, s.meas_agree, f"{point.tag} ripple (python vs .meas)")
-    return Result(point, run_dir, st.value, iref_meas, idd, ripple, st.drift)
+    # ripple: the moving average over T/200, against M5's ids by ngspice
+    ripple = measure.ripple_smoothed(t, iref, t1 - T, t1, T / s.ripple_avg_per_period)
+    ripple_sense = measure.read_meas(log, "p_sense_pp") / st.value
+    measure.agree(ripple, ripple_sense, RIPPLE_VS_M5,
+                  f"{point.tag} ripple (i(viref) averaged over T/{s.ripple_avg_per_period} vs "
+                  f"{CURRENT_SENSOR}'s drain current p-p)")
+    # IDD against the supply paths' channel currents
+    branches = {d: measure.average(t, w[n], t0, t1) for d, n in zip(view.supply, names)}
+    total = sum(branches.values())
+    measure.agree(idd, total, IDD_VS_BRANCHES, f"{point.tag} IDD vs the supply paths' ids")
+    clock = sum(branches[d] for d in view.clock_supply)
+    by_difference = idd - sum(v for d, v in branches.items() if d not in view.clock_supply)
+    measure.agree(clock, by_difference, CLOCK_VS_DIFFERENCE,
+                  f"{point.tag} clock driver's current (its ids vs IDD less the other paths)")
+    extra = {"ripple_sense": ripple_sense,
+             "ripple_raw": measure.ripple_pp(t, iref, t1 - T, t1),
+             "idd_branches": total, "branches": branches, "idd_clock": clock,
+             "idd_clock_by_difference": by_difference,
+             "wave": Path(run_dir) / "wave.txt", "t_end": float(t[-1])}
+    return Result(point, run_dir, st.value, iref_meas, idd, ripple, st.drift, extra)
+
+
+def phase_waves(result: Result) -> dict:
+    """{"time", "phi1", "phi1b", "phi2", "phi2b": arrays} of a steady-state
+    run, read from its wave file (the cell's own phases, as the clock
+    driver made them)."""
+    w = measure.read_wrdata_columns(result.extra["wave"], [f"v_{ph}" for ph in PHASES])
+    return {"time": w["time"], **{ph: w[f"v_{ph}"] for ph in PHASES}}
 
 
 def run_each(run, view, points, root: Path, s, jobs: int = 1, prefix: str = "tran_") -> dict:
@@ -510,35 +787,35 @@ def run_points(view: View, points, root: Path, s: BenchSettings = BenchSettings(
 
 
 def deck_head(view: View, point: Point, reltol: float, vdd_src: str, viref_src: str,
-              title: str) -> list[str]:
+              title: str, method: str | None = None, abstol: float | None = None,
+              gmin: float | None = None) -> list[str]:
     """The lines every bench deck starts with: title, the corner's .lib
-    lines, the cell's netlist, temperature, tolerance, the supply, vss and
-    the source that holds the output."""
+    lines, the cell's netlist, temperature, integration method and
+    tolerances, the supply, vss and the source that holds the output."""
+    opts = ((f"method={method} " if method else "") + f"reltol={reltol}"
+            + (f" abstol={abstol:g}" if abstol is not None else "")
+            + (f" gmin={gmin:g}" if gmin is not None else ""))
     return [
         f"* {title}",
         kit.lib_lines(point.corner).rstrip(),
         f".include '{Path(view.netlist).resolve()}'",
         f".temp {point.temp_c}",
-        f".options reltol={reltol}",
+        f".options {opts}",
         f"vdd vdd 0 {vdd_src}",
         "vss vss 0 0",
         f"viref iref 0 {viref_src}",
     ]
 
 
-
-def scaled_clock_lines(fclk: float, t_gap: float, t_edge: float) -> list[str]:
-    """Clocks that follow the supply (the start-up and supply-step benches):
-    unit pulses scaled by v(vdd) in B sources, ideal sources of the bench
-    only. phi1 and phi2 never overlap (t_gap each side); phi1b, phi2b are
-    their complements to VDD."""
+def scaled_clock_lines(fclk: float, t_edge: float) -> list[str]:
+    """The input clock following the supply (the start-up and supply-step
+    benches): a unit pulse (50 % duty at half height, edges t_edge, rising
+    at t = 0) scaled by v(vdd) in a B source; ideal sources of the bench
+    only."""
     T = 1.0 / fclk
-    pw = T / 2 - t_gap - t_edge
+    if not (0 < t_edge < T / 4):
+        raise ValueError(f"clock edge {t_edge:g} s does not fit a {T:g} s period")
     return [
-        f"vphi1u phi1u 0 PULSE(0 1 {t_gap:.6g} {t_edge:.6g} {t_edge:.6g} {pw:.6g} {T:.6g})",
-        f"vphi2u phi2u 0 PULSE(0 1 {T / 2 + t_gap:.6g} {t_edge:.6g} {t_edge:.6g} {pw:.6g} {T:.6g})",
-        "bphi1 phi1 0 v=v(vdd)*v(phi1u)",
-        "bphi1b phi1b 0 v=v(vdd)*(1-v(phi1u))",
-        "bphi2 phi2 0 v=v(vdd)*v(phi2u)",
-        "bphi2b phi2b 0 v=v(vdd)*(1-v(phi2u))",
+        f"vclku clku 0 PULSE(0 1 0 {t_edge:.6g} {t_edge:.6g} {T / 2 - t_edge:.9g} {T:.9g})",
+        f"bclk {CLOCK_PORT} 0 v=v(vdd)*v(clku)",
     ]

@@ -10,6 +10,15 @@ scales both terms of cap_cmim by cap_cpara (0.9 at cap_bcs, 1.1 at
 cap_wcs), read from the library by cap_corner_factor(). The resistor is an
 ideal element of this bench only; no block holds it.
 
+The clock driver (block 3) is static here: the bench holds the cell's
+clk port at 0 V (an ideal source of this bench). With clk low the driver's
+logic has one state only (phi2b = NAND(0, .) = 1, phi2 = 0, phi1 =
+NOR(0, 0) = 1, phi1b = 0), so the op cannot land on a latched state of
+it, and the phases it drives go nowhere: the switches M6..M9 are dropped
+with C1. What stays of the driver is what the averaged loop sees of it:
+the gates of its starved devices on ng (MK3S, MK2S) and vp (MK1S, MK4S),
+which load the loop and count in the estimate below, and its leakage.
+
 The loop is broken at ng, between the error amplifier's output (ML3 and
 MN2's drains and CG, node ngo in the variant) and the core's gates (M1, M2,
 MT, M11 and M10's source, node ng), by Middlebrook's double injection as
@@ -52,7 +61,8 @@ import numpy as np
 from . import bench, kit, measure
 
 CELL_AC = "ptat_ref_ac"
-PORTS_AC = ("vdd", "vss", "iref", "ng", "ngo")
+PORTS_AC = ("vdd", "vss", "iref", "clk", "ng", "ngo")
+CLK_LEVEL = 0.0                  # V on clk: the driver static, in its only clk-low state
 DROPPED = ("M6", "M7", "M8", "M9", "C1")
 OP_BAND = (1e-9, 20e-9)          # Iref at the op: below 1 nA is the zero-current state
 # ... and within this ratio of the paper's equation 13, VT*fclk*C1*ln p at
@@ -65,11 +75,22 @@ MEAS_AGREE_DEG = 0.5
 MEAS_AGREE_DB = 0.1
 FLAT_DB = 0.1                    # DC gain: |T| at the two lowest decades within 0.1 dB
 
-# Devices whose gate is on ng (the core's side of the break) and the
-# amplifier's output devices (its side), by name in ptat_ref's table.
+# The amplifier's output devices (its side of the break), by name in
+# ptat_ref's table; the devices whose op the estimate reads; every MOS
+# whose gate is on ng (the core's side: M1, M2, MT, M11 and the clock
+# driver's MK3S, MK2S) adds its cgg to the estimate's capacitance
+# (gates_on_ng, from the table).
 AMP_OUT = ("ML3", "MN2", "CG")
 OP_DEVICES = ("M1", "M2", "M3", "M4", "MI1", "MI2", "MT", "M11", "M10")
 OP_NETS = ("ng", "vp", "nd2", "pf", "vr", "su")
+
+
+def gates_on_ng(prm=None) -> tuple:
+    """The MOS of the variant whose gate is on ng (the switches dropped)."""
+    from . import ptat_ref
+    prm = prm or ptat_ref.PtatRefParams()
+    return tuple(name for name, kind, c, _ in ptat_ref.devices(prm)
+                 if kind in (kit.NMOS, kit.PMOS) and c["g"] == "ng" and name not in DROPPED)
 
 
 def cap_corner_factor(section: str) -> float:
@@ -127,6 +148,8 @@ def netlist_text(prm, corner: kit.Corner, s: AcSettings = AcSettings()) -> str:
                 raise ValueError(f"{name}: expected its {key} on ng, found {c[key]}")
             c[key] = "ngo"
         lines.append(_x_line(name, kind, c, v))
+    if "clk" not in {n for name, _, c, _ in table if name not in DROPPED for n in c.values()}:
+        raise ValueError("ptat_ref has no device on clk: the clock driver is not in the cell")
     lines.append(f"Req vr vss {r_eq(prm, corner, s.fclk):.9g}")
     lines.append(f".ends {CELL_AC}")
     return "\n".join(lines) + "\n"
@@ -153,10 +176,10 @@ def nodesets(view: bench.View, pt: bench.Point, b: bench.BenchSettings = bench.B
     return ".nodeset " + " ".join(vals)
 
 
-def op_vectors(view: bench.View) -> list[tuple[str, str, str]]:
+def op_vectors(view: bench.View, prm=None) -> list[tuple[str, str, str]]:
     """(key, ngspice expression, what) of the op quantities printed."""
     out = []
-    for d in OP_DEVICES:
+    for d in dict.fromkeys(OP_DEVICES + gates_on_ng(prm)):
         vec, _ = view.device_current(d)
         base = vec[:-len("[ids]")]
         for p in ("ids", "gm", "gmb", "gds", "cgg"):
@@ -190,7 +213,7 @@ def tian_lines(s: AcSettings, node: str, vsrc: str, isrc: str) -> list[str]:
 
 
 def deck_text(view: bench.View, prm, pt: bench.Point, s: AcSettings = AcSettings()) -> str:
-    ops = op_vectors(view)
+    ops = op_vectors(view, prm)
     lines = [
         f"* loop gain of ptat_ref {pt.tag}: corner {pt.corner.name}, {pt.temp_c} C, VDD {pt.vdd} V",
         kit.lib_lines(pt.corner).rstrip(),
@@ -200,6 +223,7 @@ def deck_text(view: bench.View, prm, pt: bench.Point, s: AcSettings = AcSettings
         f"vdd vdd 0 {pt.vdd}",
         "vss vss 0 0",
         f"viref iref 0 {s.viref}",
+        f"vclk clk 0 {CLK_LEVEL:g}",
         view.instance(),
         # the break: vi from ngo (-) to ng (+), ii into ngo
         "vi ng ngo dc 0 ac 1",
@@ -310,9 +334,9 @@ def loop_figures(f: np.ndarray, T: np.ndarray, flat_db: float = FLAT_DB) -> Loop
     return Loop(float(ugf), float(180.0 + phase), float(db[0]))
 
 
-def read_op(log: str, view: bench.View) -> dict:
+def read_op(log: str, view: bench.View, prm=None) -> dict:
     vals = {"iref": measure.read_meas(log, "op_iref")}
-    for k, _, _ in op_vectors(view):
+    for k, _, _ in op_vectors(view, prm):
         vals[k] = measure.read_meas(log, f"op_{k}")
     return vals
 
@@ -337,7 +361,8 @@ def ideal_iref(prm, pt: bench.Point, fclk: float) -> float:
     return measure.vt(pt.temp_c) * fclk * c1_at(prm, pt.corner) * math.log(prm.core.p)
 
 
-def estimate_ugf(op: dict, r_eq_ohm: float, c_a: float, c_g: float) -> float:
+def estimate_ugf(op: dict, r_eq_ohm: float, c_a: float, c_g: float,
+                 gates=("m1", "m2", "mt", "m11")) -> float:
     """Independent unity-gain frequency: a single-pole model at ng written
     from the op's small-signal parameters (not from the .ac):
 
@@ -345,14 +370,14 @@ def estimate_ugf(op: dict, r_eq_ohm: float, c_a: float, c_g: float) -> float:
       vp = -i1 / (gm3 + gds3),  nd2 = -i2 / (gm4 + gds4)   (diode loads)
       i_out = gmi (vp - nd2)   (gmi the input pair's mean gm)
       |T| = |i_out / v| / (2 pi f C),  C = CG + the gates on ng (cgg of
-      M1, M2, MT, M11)
+      `gates`: measure_point passes every gate on ng, gates_on_ng)
 
     solved for |T| = 1 by bisection in log f."""
     gm1, gm2, gmb2 = op["m1_gm"], op["m2_gm"], op["m2_gmb"]
     g3 = op["m3_gm"] + op["m3_gds"]
     g4 = op["m4_gm"] + op["m4_gds"]
     gmi = 0.5 * (op["mi1_gm"] + op["mi2_gm"])
-    c = c_g + sum(abs(op[f"{d}_cgg"]) for d in ("m1", "m2", "mt", "m11"))
+    c = c_g + sum(abs(op[f"{d.lower()}_cgg"]) for d in gates)
     if min(gm1, gm2, g3, g4, gmi) <= 0 or c <= 0:
         raise measure.MeasureError("op small-signal parameters are not positive")
 
@@ -382,7 +407,7 @@ def check_estimate(ugf: float, est: float, factor: float = EST_FACTOR, what: str
 
 def measure_point(run_dir: Path, view: bench.View, prm, pt: bench.Point, log: str,
                   s: AcSettings = AcSettings()) -> AcResult:
-    op = read_op(log, view)
+    op = read_op(log, view, prm)
     check_op(op["iref"], ideal_iref(prm, pt, s.fclk))
     f, T = read_loop(Path(run_dir) / "loop.txt")
     lp = loop_figures(f, T)
@@ -395,7 +420,8 @@ def measure_point(run_dir: Path, view: bench.View, prm, pt: bench.Point, log: st
         raise measure.MeasureError(f"{pt.tag} DC gain: python {lp.dc_gain_db:.3f} vs "
                                    f".meas {m_dcg:.3f} dB")
     f_cap = cap_corner_factor(pt.corner.cap.removesuffix("_mismatch"))
-    est = estimate_ugf(op, r_eq(prm, pt.corner, s.fclk), prm.ca.c * f_cap, prm.amp.cg * f_cap)
+    est = estimate_ugf(op, r_eq(prm, pt.corner, s.fclk), prm.ca.c * f_cap, prm.amp.cg * f_cap,
+                       gates_on_ng(prm))
     check_estimate(lp.ugf, est, what=pt.tag)
     return AcResult(pt, Path(run_dir), lp.ugf, lp.phase_margin, lp.dc_gain_db, op["iref"], est,
                     {"op": op, "r_eq": r_eq(prm, pt.corner, s.fclk)})

@@ -1,10 +1,14 @@
 """Start-up bench of the PTAT reference: from all-zero state, a 10 µs
-supply ramp, 3 ms of clocks (one ngspice run per corner, temperature and
-supply).
+supply ramp, then the input clock for n_periods (one ngspice run per
+corner, temperature and supply).
 
 Every node starts at 0 V (`uic`, no .ic: with the supply at 0 V at t = 0
 that is a consistent zero state), the supply rises 0 -> VDD in t_ramp and
-the clocks rise with it (bench.scaled_clock_lines). Figures:
+the input clock on clk rises with it (bench.scaled_clock_lines: a unit
+square wave times v(vdd)); the cell's own clock driver makes the phases.
+Integration as the steady-state bench's (gear, reltol 1e-4, maxstep
+T/200). The run must reach its stop time (the wave file's last time and
+ngspice's own last time point). Figures:
 
   * settling: the time from the start of the ramp after which the
     instantaneous Iref stays within 1 % of the settled value
@@ -57,8 +61,7 @@ def _spec_limits():
 @dataclass(frozen=True)
 class StartupSettings:
     fclk: float = 100e3
-    t_edge: float = 10e-9
-    t_gap: float = 100e-9
+    t_edge: float = 10e-9          # the input clock's edges
     t_ramp: float = 10e-6          # the row's 10 µs supply ramp
     n_periods: int = 300           # 3 ms
     n_avg: int = 20                # final window
@@ -68,8 +71,11 @@ class StartupSettings:
     limit_periods: int = 200       # the row's 2 ms at 100 kHz, in periods
     floor: float = 40e-12          # 1 % of the least Iref limit (4.0 nA)
     viref: float = 0.6
-    maxstep_per_period: int = 20
-    reltol: float = 1e-3
+    method: str = "gear"
+    reltol: float = 1e-4
+    abstol: float = 1e-14             # as bench.BenchSettings.abstol
+    gmin: float = 1e-15               # as bench.BenchSettings.gmin
+    maxstep_per_period: int = 200
     meas_agree: float = 5e-3
     branch_currents: bool = True
     timeout_s: float = 900.0
@@ -97,6 +103,9 @@ def default_settings() -> StartupSettings:
 
 
 def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSettings()) -> str:
+    if not isinstance(view, bench.View):
+        raise TypeError(f"a bench takes a bench.View, not {type(view).__name__}")
+    bench.check_clock_ports(view)
     T = s.period
     t1 = s.tstop
     t0 = t1 - s.n_avg * T
@@ -117,8 +126,8 @@ def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSet
         *bench.deck_head(view, pt, s.reltol, f"PWL(0 0 {s.t_ramp:.6g} {pt.vdd})",
                          f"PWL(0 0 {s.t_ramp:.6g} {s.viref})",
                          f"start-up of {view.cell} ({view.name}) {pt.tag}: corner {pt.corner.name}, "
-                         f"{pt.temp_c} C, VDD 0 -> {pt.vdd} V in {s.t_ramp:g} s"),
-        *bench.scaled_clock_lines(s.fclk, s.t_gap, s.t_edge),
+                         f"{pt.temp_c} C, VDD 0 -> {pt.vdd} V in {s.t_ramp:g} s", s.method, s.abstol, s.gmin),
+        *bench.scaled_clock_lines(s.fclk, s.t_edge),
         view.instance(s.dut_prefix),
         ".control",
         "set num_threads=1",
@@ -173,10 +182,7 @@ def measure_run(run_dir: Path, pt: bench.Point, log: str,
                 s: StartupSettings = StartupSettings()) -> StartupResult:
     names = [f"i_{d.lower()}" for d in BRANCH] if s.branch_currents else []
     w = measure.read_wrdata(Path(run_dir) / "wave.txt", ["i(viref)", "i(vdd)", *names])
-    t_end = measure.read_meas(log, "p_tend")
-    if w["time"][-1] < s.tstop * (1 - 1e-9) or t_end < s.tstop * (1 - 1e-9):
-        raise measure.MeasureError(f"{pt.tag}: run stopped at {min(w['time'][-1], t_end):.4e} s "
-                                   f"before {s.tstop:.4e} s")
+    bench.check_stop(w["time"][-1], log, s.tstop, pt.tag)
     T = s.period
     t, iref = w["time"], w["i(viref)"]
     fig = measure.startup_settling(t, iref, T, s.n_periods, s.n_avg, s.settle_gap, s.max_drift,

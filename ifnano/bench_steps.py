@@ -4,8 +4,10 @@ of the specification (the statement's settling row is the start-up's).
 
 The run starts from the steady-state bench's .ic values at the first
 level (bench.BenchSettings.ic: su at 0 V, the start-up off) and holds each
-level for `plateau` clock periods (1 ms); the clocks follow the supply
-(bench.scaled_clock_lines). For each plateau the settled value is the
+level for `plateau` clock periods; the input clock on clk follows the
+supply (bench.scaled_clock_lines), the cell's clock driver makes the
+phases. Integration as the steady-state bench's (gear, reltol 1e-4,
+maxstep T/200); the run must reach its stop time. For each plateau the settled value is the
 average over its final n_avg periods, which must be settled (the window
 settle_gap periods earlier agrees within max_drift, else undecided); after
 each step the figure is the time from the start of the step's edge after
@@ -36,8 +38,7 @@ CROSS_TOL_PERIODS = 0.1
 @dataclass(frozen=True)
 class StepSettings:
     fclk: float = 100e3
-    t_edge: float = 10e-9
-    t_gap: float = 100e-9
+    t_edge: float = 10e-9             # the input clock's edges
     levels: tuple = (3.3, 2.0, 3.6)   # V: the first is the starting level
     t_step: float = 10e-6             # each supply edge
     plateau: int = 100                # periods per level (1 ms)
@@ -46,8 +47,11 @@ class StepSettings:
     max_drift: float = 2e-3
     band: float = 0.01
     viref: float = 0.6
-    maxstep_per_period: int = 20
-    reltol: float = 1e-3
+    method: str = "gear"
+    reltol: float = 1e-4
+    abstol: float = 1e-14             # as bench.BenchSettings.abstol
+    gmin: float = 1e-15               # as bench.BenchSettings.gmin
+    maxstep_per_period: int = 200
     meas_agree: float = 5e-3
     timeout_s: float = 900.0
     dut_prefix: str = "xdut"
@@ -77,6 +81,9 @@ def supply_pwl(s: StepSettings) -> str:
 
 def deck_text(view: bench.View, pt: bench.Point, s: StepSettings = StepSettings(),
               b: bench.BenchSettings = bench.BenchSettings()) -> str:
+    if not isinstance(view, bench.View):
+        raise TypeError(f"a bench takes a bench.View, not {type(view).__name__}")
+    bench.check_clock_ports(view)
     if abs(pt.vdd - s.levels[0]) > 1e-12:
         raise ValueError(f"the point's VDD {pt.vdd} is not the first level {s.levels[0]}")
     T = s.period
@@ -106,8 +113,8 @@ def deck_text(view: bench.View, pt: bench.Point, s: StepSettings = StepSettings(
         *bench.deck_head(view, pt, s.reltol, supply_pwl(s), f"{s.viref}",
                          f"supply steps of {view.cell} ({view.name}) {pt.tag}: corner "
                          f"{pt.corner.name}, {pt.temp_c} C, VDD "
-                         f"{' -> '.join(f'{v:g}' for v in s.levels)} V"),
-        *bench.scaled_clock_lines(s.fclk, s.t_gap, s.t_edge),
+                         f"{' -> '.join(f'{v:g}' for v in s.levels)} V", s.method, s.abstol, s.gmin),
+        *bench.scaled_clock_lines(s.fclk, s.t_edge),
         view.instance(s.dut_prefix),
         f".ic {ics}",
         ".control",
@@ -152,10 +159,7 @@ class StepResult:
 
 def measure_run(run_dir: Path, pt: bench.Point, log: str, s: StepSettings = StepSettings()) -> StepResult:
     w = measure.read_wrdata(Path(run_dir) / "wave.txt", ["i(viref)", "i(vdd)"])
-    t_end = measure.read_meas(log, "p_tend")
-    if w["time"][-1] < s.tstop * (1 - 1e-9) or t_end < s.tstop * (1 - 1e-9):
-        raise measure.MeasureError(f"{pt.tag}: run stopped at {min(w['time'][-1], t_end):.4e} s "
-                                   f"before {s.tstop:.4e} s")
+    bench.check_stop(w["time"][-1], log, s.tstop, pt.tag)
     T = s.period
     t, y = w["time"], w["i(viref)"]
     out = []

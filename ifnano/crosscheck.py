@@ -5,15 +5,19 @@ be compared with an independent simulation tightly enough to catch a factor
 of 2, a swapped edge or sense, and min for max. Here each needed point is
 run a second time:
 
-  * another integration method and step: gear, maxstep T/100, reltol 1e-4
-    (the bench in ifnano.bench uses ngspice's default trapezoidal rule,
-    maxstep T/20, reltol 1e-3);
+  * another time step: maxstep T/1000 (10 ns) against the bench's T/200
+    (ifnano.bench: gear, reltol 1e-4, abstol 1e-14; the same here, the
+    method the bench needs: the trapezoidal rule reads the clock driver's
+    current 13 % low on this cell);
   * a deck written here, not by ifnano.bench (only the kit's .lib lines,
-    the cell's View (netlist, cell, ports, where its internal nets sit)
-    and the bench's starting state, its .ic values, are shared: the same
-    circuit is started from the same state);
-  * figures from ngspice's own .meas (avg and pp of i(viref), avg of
-    i(vdd)), with no waveform read in Python;
+    the cell's View (netlist, cell, ports, where its internal nets and
+    devices sit) and the bench's starting state, its .ic values, are
+    shared: the same circuit, driven by the same input clock on clk, is
+    started from the same state);
+  * figures from ngspice's own .meas (avg of i(viref) and i(vdd); for the
+    ripple, pp of M5's drain current: the bench's own figure is i(viref)
+    after a moving average, which .meas cannot take), with no waveform
+    read in Python;
   * the row formulas (the PTAT ratio, line sensitivity, ripple) written
     again here, not taken from ifnano.measure.
 
@@ -101,16 +105,15 @@ LIMITS = {   # the specification's limits of each row, for the worst figure
 @dataclass(frozen=True)
 class Settings:
     method: str = "gear"
-    steps_per_period: int = 100     # maxstep T/100
+    steps_per_period: int = 1000    # maxstep T/1000 (10 ns)
     reltol: float = 1e-4
-    # 1.5 ms: from the bench's starting state the core's period average is
-    # within 0.05 % of its final value after 0.5 ms at all 27 points (the
-    # bench's own 3 ms runs), and the settling check below decides it.
-    n_periods: int = 150            # run length in clock periods (1.5 ms)
-    n_avg: int = 20                 # periods averaged at the end
-    settle_gap: int = 50            # earlier window for the settling check
+    abstol: float = 1e-14
+    gmin: float = 1e-15
+    n_periods: int = 40             # run length in clock periods (0.4 ms)
+    n_avg: int = 10                 # periods averaged at the end
+    settle_gap: int = 10            # earlier window for the settling check
     max_drift: float = 2e-3         # the two windows agree within this
-    timeout_s: float = 900.0
+    timeout_s: float = 1800.0
 
 
 @dataclass
@@ -118,7 +121,7 @@ class PointResult:
     point: bench.Point
     iref: float        # A, .meas avg of i(viref) over the last n_avg periods
     iref_prev: float   # A, the same over the window settle_gap periods earlier
-    pp: float          # A, .meas pp of i(viref) over the last period
+    pp: float          # A, .meas pp of M5's drain current (ids) over the last period
     idd: float         # A, -(.meas avg of i(vdd)) over the last n_avg periods
     t_end: float       # s, the last time point ngspice reached
 
@@ -126,24 +129,25 @@ class PointResult:
 def deck_text(view: bench.View, pt: bench.Point, s: Settings = Settings(),
               b: bench.BenchSettings = bench.BenchSettings()) -> str:
     """A bench deck written independently of bench.deck_text: the same
-    circuit, clocks and starting state, another integrator and step, and
+    circuit, input clock and starting state, another time step, and
     figures from .meas only."""
+    if not isinstance(view, bench.View):
+        raise TypeError(f"crosscheck takes a bench.View, not {type(view).__name__}")
+    if "clk" not in view.ports or any(p in view.ports for p in ("phi1", "phi1b", "phi2", "phi2b")):
+        raise measure.MeasureError(f"crosscheck: view {view.name} has ports {list(view.ports)}, "
+                                   f"not the cell's clock input clk alone")
     per = 1.0 / b.fclk
     vdd = pt.vdd
-    high = per / 2 - b.t_gap - b.t_edge
     tstop = s.n_periods * per
     end0 = tstop - s.n_avg * per
     prev1 = tstop - s.settle_gap * per
     prev0 = prev1 - s.n_avg * per
     step = per / s.steps_per_period
-
-    def clk(name, delay, inverted):
-        lo, hi = (vdd, 0) if inverted else (0, vdd)
-        return (f"v{name} {name} 0 PULSE({lo} {hi} {delay:.6g} {b.t_edge:.6g} "
-                f"{b.t_edge:.6g} {high:.6g} {per:.6g})")
-
-    if not isinstance(view, bench.View):
-        raise TypeError(f"crosscheck takes a bench.View, not {type(view).__name__}")
+    # the input clock: 0 -> VDD at t = 0 in t_edge, high until half height
+    # falls at T/2 (a flat top of T/2 - t_edge), down again in t_edge
+    clock = (f"vclk clk 0 PULSE(0 {vdd:g} 0 {b.t_edge:.6g} {b.t_edge:.6g} "
+             f"{per / 2 - b.t_edge:.9g} {per:.9g})")
+    m5, _ = view.device_current("M5", b.dut_prefix)
     ic = []
     for net, v27, slope, vdd_rel in b.ic:
         v = v27 + slope * (pt.temp_c - 27.0) + (vdd if vdd_rel else 0.0)
@@ -153,23 +157,22 @@ def deck_text(view: bench.View, pt: bench.Point, s: Settings = Settings(),
         kit.lib_lines(pt.corner).rstrip(),
         f".include '{Path(view.netlist).resolve()}'",
         f".temp {pt.temp_c:g}",
-        f".options method={s.method} reltol={s.reltol:g}",
+        f".options method={s.method} reltol={s.reltol:g} abstol={s.abstol:g} gmin={s.gmin:g}",
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
         f"viref iref 0 {b.viref:g}",
-        clk("phi1", b.t_gap, False),
-        clk("phi1b", b.t_gap, True),
-        clk("phi2", per / 2 + b.t_gap, False),
-        clk("phi2b", per / 2 + b.t_gap, True),
+        clock,
         view.instance(b.dut_prefix),
         ".ic " + " ".join(ic),
         ".control",
         "set num_threads=1",
         "option numdgt=12",
+        f"save i(viref) i(vdd) {m5}",
         f"tran {step:.6g} {tstop:.9g} 0 {step:.6g}",
+        f"let x_m5 = {m5}",
         f"meas tran x_iref avg i(viref) from={end0:.9g} to={tstop:.9g}",
         f"meas tran x_prev avg i(viref) from={prev0:.9g} to={prev1:.9g}",
-        f"meas tran x_pp pp i(viref) from={tstop - per:.9g} to={tstop:.9g}",
+        f"meas tran x_pp pp x_m5 from={tstop - per:.9g} to={tstop:.9g}",
         f"meas tran x_vdd avg i(vdd) from={end0:.9g} to={tstop:.9g}",
         "let x_tend = time[length(time) - 1]",
         "print x_iref x_prev x_pp x_vdd x_tend",

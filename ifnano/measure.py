@@ -65,6 +65,25 @@ def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
     return out
 
 
+def read_wrdata_columns(path: Path, names: list[str]) -> dict[str, np.ndarray]:
+    """Like read_wrdata, for a file whose columns are named in its header
+    (time first): every column is read, and each of `names` must be among
+    them (a name twice is an error too)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as f:
+        header = f.readline().split()
+    low = [h.lower() for h in header]
+    if not low or low[0] != "time" or len(set(low)) != len(low):
+        raise MeasureError(f"{path}: header {header} does not start with time or repeats a name")
+    missing = [n for n in names if n.lower() not in low]
+    if missing:
+        raise MeasureError(f"{path}: header {header} has no {missing}")
+    w = read_wrdata(path, header[1:])
+    return {("time" if k == "time" else k): v for k, v in w.items()}
+
+
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -123,6 +142,45 @@ def ripple_pp(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
         raise MeasureError("zero mean: ripple undefined")
     seg = y[inside]
     return float((seg.max() - seg.min()) / abs(mean))
+
+
+def moving_average(t: np.ndarray, y: np.ndarray, window: float, at: np.ndarray) -> np.ndarray:
+    """The average of y over [a - window, a] for each time a in `at`
+    (trapezoid rule on the samples, the window's ends interpolated: the
+    exact average of the piecewise-linear waveform)."""
+    t, y, at = np.asarray(t, float), np.asarray(y, float), np.asarray(at, float)
+    if not window > 0:
+        raise MeasureError("the moving average needs a positive window")
+    if at.min() - window < t[0] - 1e-15 or at.max() > t[-1] + 1e-15:
+        raise MeasureError("the moving average's window runs outside the waveform")
+    c = np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
+
+    def integral(x):
+        k = np.clip(np.searchsorted(t, x, side="right") - 1, 0, len(t) - 2)
+        h = x - t[k]
+        slope = (y[k + 1] - y[k]) / (t[k + 1] - t[k])
+        return c[k] + h * (y[k] + 0.5 * slope * h)
+
+    return (integral(at) - integral(at - window)) / window
+
+
+def ripple_smoothed(t: np.ndarray, y: np.ndarray, t0: float, t1: float, window: float,
+                    per_window: int = 50) -> float:
+    """Peak-to-peak over [t0, t1] of y after a moving average over
+    `window` (moving_average, evaluated every window/per_window and at
+    every sample inside the span), divided by y's mean over [t0, t1]."""
+    inside = (t >= t0) & (t <= t1)
+    if inside.sum() < 8:
+        raise MeasureError("too few samples for ripple")
+    if not (window > 0 and window < (t1 - t0)):
+        raise MeasureError(f"averaging window {window:g} s does not fit the span")
+    n = int(math.ceil((t1 - t0) / window * per_window))
+    at = np.union1d(np.linspace(t0, t1, n + 1), t[inside])
+    ma = moving_average(t, y, window, at)
+    mean = average(t, y, t0, t1)
+    if mean == 0:
+        raise MeasureError("zero mean: ripple undefined")
+    return float((ma.max() - ma.min()) / abs(mean))
 
 
 @dataclass(frozen=True)

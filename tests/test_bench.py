@@ -1,5 +1,6 @@
-"""The bench deck and the run judge: clocks that never overlap, the kit's
-.lib sections, and runs that cannot give a decided figure failing."""
+"""The bench deck and the run judge: the input clock on clk, the kit's .lib
+sections and integration settings, the views (schematic, flat, extracted),
+and runs that cannot give a decided figure failing."""
 import dataclasses
 import os
 import re
@@ -11,16 +12,24 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ifnano import bench, kit, measure
+from ifnano import bench, kit, measure, ptat_ref
 
 PT = bench.Point(kit.TYPICAL, 27.0, 3.3)
 S = bench.BenchSettings()
+PORTS4 = ("vdd", "vss", "iref", "clk")
 PORTS7 = ("vdd", "vss", "iref", "phi1", "phi1b", "phi2", "phi2b")
+# The stand-ins of tests/cases/bench: two kit PMOS, "M5" (the output) and
+# "MK3P" (a clock-driver device), each carrying a current an ideal source
+# forces from vdd.
+STANDIN_DEVICES = {"M5": ("xm5", kit.PMOS, 1), "MK3P": ("xmk3p", kit.PMOS, 1)}
 
 
-def standin(netlist) -> bench.View:
-    """The stand-in cores of tests/cases/bench (.subckt ptat_core, flat)."""
-    return bench.flat_view(Path(netlist), "ptat_core", PORTS7, name="stand-in")
+def standin(netlist, **kw) -> bench.View:
+    """The stand-in cells of tests/cases/bench (.subckt ptat_ref, flat)."""
+    return bench.flat_view(Path(netlist), "ptat_ref", kw.pop("ports", PORTS4),
+                           kw.pop("devices", STANDIN_DEVICES), name="stand-in",
+                           supply=kw.pop("supply", {"M5": 1, "MK3P": 1}),
+                           clock_supply=kw.pop("clock_supply", ("MK3P",)))
 
 
 def sch(path) -> bench.View:
@@ -41,21 +50,61 @@ def pulse(spec: str, t: np.ndarray) -> np.ndarray:
     return y
 
 
-def clocks(deck: str) -> dict:
-    return {m.group(1): m.group(2) for m in re.finditer(r"^v(phi\w+) \w+ 0 PULSE\((.*)\)$", deck, re.M)}
+def clock_of(deck: str) -> str:
+    got = re.findall(r"^vclk clk 0 PULSE\((.*)\)$", deck, re.M)
+    assert len(got) == 1, "one input clock on clk"
+    return got[0]
 
 
-def test_deck_uses_kit_sections_and_declared_ports(tmp_path):
+def test_deck_uses_kit_sections_declared_ports_and_integration(tmp_path):
     d = bench.deck_text(sch(tmp_path / "dut.sp"), PT, S)
     assert re.search(r"^\.lib '.*cornerMOShv\.lib' mos_tt$", d, re.M)
     assert re.search(r"^\.lib '.*cornerCAP\.lib' cap_typ$", d, re.M)
-    assert "xdut vdd vss iref phi1 phi1b phi2 phi2b ptat_ref" in d
+    assert "xdut vdd vss iref clk ptat_ref" in d
     assert ".temp 27.0" in d and "vdd vdd 0 3.3" in d
+    opts = re.search(r"^\.options (.*)$", d, re.M).group(1).split()
+    assert {"method=gear", "reltol=0.0001", "abstol=1e-14", "gmin=1e-15"} <= set(opts)
+    # maxstep T/200 = 50 ns, to the stop time
+    assert re.search(rf"^tran 5e-08 {S.tstop:.9g} 0 5e-08$", d, re.M)
+    # no phase is driven by the bench: they are the cell's own nets
+    assert not re.search(r"^v\w* phi", d, re.M)
+
+
+@pytest.mark.parametrize("vdd,edge", [(2.0, 10e-9), (3.6, 10e-9), (3.3, 1e-6)])
+def test_input_clock_is_a_square_wave_on_clk(tmp_path, vdd, edge):
+    """0 to VDD, the set edge time, 50 % duty at half height, 100 kHz."""
+    s = dataclasses.replace(S, t_edge=edge)
+    spec = clock_of(bench.deck_text(sch(tmp_path / "dut.sp"), bench.Point(kit.TYPICAL, 27.0, vdd), s))
+    v1, v2, td, tr, tf, pw, per = (float(x) for x in spec.split())
+    assert (v1, v2, tr, tf, per) == (0.0, vdd, pytest.approx(edge), pytest.approx(edge),
+                                     pytest.approx(1e-5))
+    t = np.linspace(0, 3 * per, 3_000_001)
+    y = pulse(spec, t)
+    assert (y > vdd / 2).mean() == pytest.approx(0.5, abs=1e-5)
+    # the edge: 10 % to 90 % in 0.8 of the edge time
+    k = np.nonzero((y >= 0.1 * vdd) & (y <= 0.9 * vdd) & (t < per / 4))[0]
+    assert (t[k[-1]] - t[k[0]]) == pytest.approx(0.8 * edge, abs=2 * (t[1] - t[0]))
+
+
+def test_edge_that_does_not_fit_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="edge"):
+        bench.deck_text(sch(tmp_path / "dut.sp"), PT, dataclasses.replace(S, t_edge=3e-6))
+    with pytest.raises(ValueError, match="edge"):
+        bench.scaled_clock_lines(S.fclk, 0.0)
+
+
+@pytest.mark.parametrize("ports,msg", [(PORTS7, "phases"), (("vdd", "vss", "iref"), "no port 'clk'"),
+                                       (("vdd", "vss", "iref", "clk", "phi2"), "phases")])
+def test_view_without_clk_or_with_phase_ports_is_refused(tmp_path, ports, msg):
+    v = standin(tmp_path / "x.sp", ports=ports)
+    with pytest.raises(measure.MeasureError, match=msg):
+        bench.deck_text(v, PT, S)
 
 
 def test_deck_ic_on_the_schematic_paths(tmp_path):
     """.ic on every internal net at its place in the hierarchy; su at 0 V
-    (start-up off), vc empty, VDD-relative nets below VDD."""
+    (start-up off), vc empty, VDD-relative nets below VDD; no phase (the
+    initial operating point sets them, clk low)."""
     d = bench.deck_text(sch(tmp_path / "dut.sp"), PT, S)
     ic = dict(re.findall(r"v\(([\w.]+)\)=([-\d.e]+)", re.search(r"^\.ic (.*)$", d, re.M).group(1)))
     assert set(ic) == {"xdut.ng", "xdut.vp", "xdut.nd2", "xdut.pf", "xdut.vr",
@@ -63,28 +112,55 @@ def test_deck_ic_on_the_schematic_paths(tmp_path):
     assert float(ic["xdut.xstartup.su"]) == 0 and float(ic["xdut.xcore.vc"]) == 0
     assert 2.6 < float(ic["xdut.vp"]) < 2.8 and float(ic["xdut.vp"]) == float(ic["xdut.nd2"])
     # a flat view names the same nets at the top of the cell
-    f = bench.deck_text(bench.flat_view(tmp_path / "x.sp", "ptat_ref", PORTS7), PT, S)
+    f = bench.deck_text(standin(tmp_path / "x.sp"), PT, S)
     assert "v(xdut.su)=0" in f and "v(xdut.vc)=0" in f and "xdut.xstartup" not in f
 
 
-def test_bench_refuses_a_bare_netlist_path(tmp_path):
-    with pytest.raises(TypeError, match="View"):
-        bench.deck_text(tmp_path / "dut.sp", PT, S)
+def test_deck_writes_phases_supply_paths_and_the_sensor(tmp_path):
+    """The phases at the top of ptat_ref, every supply path's ids (current
+    from vdd), M5's ids for the ripple's cross-check, ngspice's last time."""
+    d = bench.deck_text(sch(tmp_path / "dut.sp"), PT, S)
+    for ph in ("phi1", "phi1b", "phi2", "phi2b"):
+        assert f"let v_{ph} = v(xdut.{ph})" in d
+    assert "let i_sense = @n.xdut.xcore.xm5.nsg13_hv_pmos[ids]" in d
+    assert "let is_mk1s = @n.xdut.xclock.xmk1s.nsg13_hv_pmos[ids]" in d
+    assert "let is_m10 = @n.xdut.xstartup.xm10.nsg13_hv_nmos[ids]" in d
+    assert "let is_ml3 = @n.xdut.xamp.xml3.nsg13_hv_pmos[ids]" in d
+    t1 = S.tstop
+    assert f"meas tran m_sense_pp pp i_sense from={t1 - S.period:.9g} to={t1:.9g}" in d
+    assert "let p_tend = time[length(time) - 1]" in d
+    wr = re.search(r"^wrdata wave.txt (.*)$", d, re.M).group(1).split()
+    assert wr[:6] == ["i(viref)", "i(vdd)", "v_phi1", "v_phi1b", "v_phi2", "v_phi2b"]
+    assert set(wr[6:]) == {f"is_{n.lower()}" for n in bench.supply_paths(ptat_ref.devices(
+        ptat_ref.PtatRefParams()))}
+    # the saved vectors hold every one the lets read
+    saved = set(re.search(r"^save (.*)$", d, re.M).group(1).split())
+    for vec in re.findall(r"(@n\.[\w.]+\[ids\])", d):
+        assert vec in saved
 
 
-@pytest.mark.parametrize("vdd", [2.0, 3.6])
-def test_clock_phases_never_overlap_and_are_complementary(tmp_path, vdd):
-    d = bench.deck_text(sch(tmp_path / "dut.sp"), bench.Point(kit.TYPICAL, 27.0, vdd), S)
-    c = clocks(d)
-    assert set(c) == {"phi1", "phi1b", "phi2", "phi2b"}
-    t = np.linspace(0, 3 * S.period, 300001)
-    p1, p2 = pulse(c["phi1"], t), pulse(c["phi2"], t)
-    half = vdd / 2
-    assert not np.any((p1 > 0.1 * vdd) & (p2 > 0.1 * vdd)), "phases overlap"
-    # Each phase is high for a good part of every period.
-    assert (p1 > half).mean() > 0.45 and (p2 > half).mean() > 0.45
-    assert np.allclose(pulse(c["phi1b"], t), vdd - p1)
-    assert np.allclose(pulse(c["phi2b"], t), vdd - p2)
+def test_supply_paths_and_their_signs():
+    """Drain or source on vdd (not the bulk); +1 where ids is the current
+    from vdd (an NMOS drain, a PMOS source there), -1 the other way."""
+    sp = bench.supply_paths(ptat_ref.devices(ptat_ref.PtatRefParams()))
+    assert set(sp) == {"M3", "M4", "M5", "ML1", "ML2", "ML3", "ML4", "M10",
+                       "MK1S", "MK3P", "MK2PA", "MK2PB", "MK4S"}
+    assert all(v == 1 for v in sp.values())
+    table = [("A", kit.NMOS, {"d": "x", "g": "g", "s": "vdd", "b": "vss"}, {}),
+             ("B", kit.PMOS, {"d": "vdd", "g": "g", "s": "x", "b": "vdd"}, {}),
+             ("C", kit.PMOS, {"d": "vdd", "g": "g", "s": "vdd", "b": "vdd"}, {}),
+             ("D", kit.PMOS, {"d": "x", "g": "vdd", "s": "y", "b": "vdd"}, {}),
+             ("E", kit.CMIM, {"p": "vdd", "n": "x"}, {})]
+    assert bench.supply_paths(table) == {"A": -1, "B": -1}
+
+
+def test_clock_supply_devices_from_the_block_table():
+    from ifnano import clock_driver
+    prm = ptat_ref.PtatRefParams()
+    got = bench.clock_supply_devices(prm)
+    assert got == ("MK1S", "MK3P", "MK2PA", "MK2PB", "MK4S")
+    for name, kind, c, _ in clock_driver.devices(prm.clock):
+        assert (name in got) == (kind == kit.PMOS and c["s"] == "vdd")
 
 
 def test_initial_conditions_track_temperature(tmp_path):
@@ -94,65 +170,211 @@ def test_initial_conditions_track_temperature(tmp_path):
     assert ng(cold) > ng(hot)
 
 
+def test_bench_refuses_a_bare_netlist_path(tmp_path):
+    with pytest.raises(TypeError, match="View"):
+        bench.deck_text(tmp_path / "dut.sp", PT, S)
+
+
 # ---- the run judge on synthetic output ----------------------------------------
-def fake_run(tmp_path, iref=5e-9, stop=None, meas_scale=1.0, drift=0.0, pp_scale=1.0):
-    t = np.linspace(0, S.tstop if stop is None else stop, 30001)
-    # a 1 % p-p ripple at the clock frequency on top of the average
-    i = iref * (1 + drift * t / S.tstop) * (1 + 0.005 * np.sin(2 * np.pi * t / S.period))
-    lines = [" time i(viref) i(vdd)"] + [f" {a:.12e} {b:.12e} {-3 * b:.12e}" for a, b in zip(t, i)]
+SYN = dataclasses.replace(S, n_periods=12, n_avg=4, settle_gap=4)
+SPP = 2000                      # samples per period of the synthetic waves
+
+
+def fake_run(tmp_path, iref=5e-9, stop=None, tend=None, meas_scale=1.0, drift=0.0,
+             sense_scale=1.0, idd_scale=1.0, clock=10e-9, spike=0.0, drop=()):
+    """A wave file and log as the deck writes them for standin(): Iref with
+    a 1 % p-p sine at the clock frequency, a spike of `spike` x Iref on
+    one sample at each clock edge (gear's numerical spikes: the average over
+    T/200 takes them out), M5's ids the smooth output, MK3P `clock`, and
+    i(vdd) = -(Iref + clock) x idd_scale."""
+    s = SYN
+    stop = s.tstop if stop is None else stop
+    t = np.linspace(0, stop, int(round(stop / s.period)) * SPP + 1)
+    # one sample 0.1 ns after each clock edge holds the spike, the next
+    # one 0.1 ns later is back on the smooth current (as gear's steps there)
+    edges = np.arange(0.0, stop - s.period / 4, s.period / 2)
+    t = np.union1d(t, np.concatenate((edges + 1e-10, edges + 2e-10)))
+    smooth = iref * (1 + drift * t / s.tstop) * (1 + 0.005 * np.sin(2 * np.pi * t / s.period))
+    i = smooth.copy()
+    i[np.isin(t, edges + 1e-10)] += spike * iref
+    cols = {"i(viref)": i, "i(vdd)": -(smooth + clock) * idd_scale,
+            "v_phi1": np.zeros_like(t), "v_phi1b": np.zeros_like(t), "v_phi2": np.zeros_like(t),
+            "v_phi2b": np.zeros_like(t), "is_m5": smooth, "is_mk3p": np.full_like(t, clock)}
+    for k in drop:
+        cols.pop(k)
+    lines = [" time " + " ".join(cols)] + [
+        " ".join(f"{x:.12e}" for x in row) for row in zip(t, *cols.values())]
     (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
-    win = S.n_avg * S.period
-    q = measure.average(t, i, S.tstop - win, S.tstop) * win if stop is None else 0
-    last = t >= S.tstop - S.period
-    pp = (i[last].max() - i[last].min()) if stop is None else 0
-    log = f"q_iref = {q * meas_scale:.9e}\nq_vdd = {-3 * q:.9e}\ni_pp = {pp * pp_scale:.9e}\n"
-    return log
+    win = s.n_avg * s.period
+    q = measure.average(t, i, s.tstop - win, s.tstop) * win if stop >= s.tstop else 0
+    qv = measure.average(t, cols.get("i(vdd)", i), s.tstop - win, s.tstop) * win if stop >= s.tstop else 0
+    last = t >= stop - s.period
+    pp = smooth[last].max() - smooth[last].min()
+    return (f"q_iref = {q * meas_scale:.12e}\nq_vdd = {qv:.12e}\n"
+            f"p_sense_pp = {pp * sense_scale:.12e}\np_tend = {stop if tend is None else tend:.12e}\n")
+
+
+def judge(tmp_path, log, view=None):
+    return bench.measure_run(tmp_path, PT, log, SYN, view or standin(tmp_path / "x.sp"))
 
 
 def test_measure_run_good(tmp_path):
-    r = bench.measure_run(tmp_path, PT, fake_run(tmp_path), S)
-    assert r.iref == pytest.approx(5e-9) and r.idd == pytest.approx(15e-9)
+    r = judge(tmp_path, fake_run(tmp_path, spike=0.2))
+    assert r.iref == pytest.approx(5e-9, rel=1e-9) and r.idd == pytest.approx(15e-9, rel=1e-9)
+    # the one-sample spikes at the edges are not in the figure: the sine's 1 %
+    assert r.ripple == pytest.approx(0.01, rel=1e-3)
+    assert r.extra["ripple_raw"] > 0.19 and r.extra["ripple_sense"] == pytest.approx(0.01, rel=1e-4)
+    assert r.extra["idd_clock"] == pytest.approx(10e-9) and r.extra["idd_branches"] == pytest.approx(15e-9)
+    assert r.extra["idd_clock_by_difference"] == pytest.approx(10e-9, rel=1e-9)
+    ph = bench.phase_waves(r)
+    assert set(ph) == {"time", "phi1", "phi1b", "phi2", "phi2b"} and len(ph["time"]) == 12 * SPP + 1 + 2 * 24
 
 
-@pytest.mark.parametrize("frac", [0.9, 0.999])
+@pytest.mark.parametrize("frac", [0.9, 0.999, 1 - 2e-9])
 def test_run_stopped_early_fails(tmp_path, frac):
-    """Refused by the stop-time check itself, for that reason (the window
-    check behind it would also refuse a run stopped a period short)."""
-    log = fake_run(tmp_path, stop=S.tstop * frac)
+    """Refused by the stop-time check itself, for that reason, just past its
+    limit too (1e-9 relative): the wave file ends early, or ngspice's own
+    last time point does."""
+    log = fake_run(tmp_path, stop=SYN.tstop * frac)
     with pytest.raises(measure.MeasureError, match="run stopped at"):
-        bench.measure_run(tmp_path, PT, log, S)
+        judge(tmp_path, log)
+    log = fake_run(tmp_path, tend=SYN.tstop * frac)
+    with pytest.raises(measure.MeasureError, match="run stopped at"):
+        judge(tmp_path, log)
+
+
+def test_run_reaching_its_stop_time_within_the_limit_passes(tmp_path):
+    judge(tmp_path, fake_run(tmp_path, tend=SYN.tstop * (1 - 0.5e-9)))
 
 
 @pytest.mark.parametrize("scale,ok", [(1.004, True), (1.006, False), (0.994, False), (0.996, True), (2.0, False)])
 def test_meas_cross_check(tmp_path, scale, ok):
     log = fake_run(tmp_path, meas_scale=scale)
     if ok:
-        bench.measure_run(tmp_path, PT, log, S)
+        judge(tmp_path, log)
     else:
         with pytest.raises(measure.MeasureError, match="disagree"):
-            bench.measure_run(tmp_path, PT, log, S)
+            judge(tmp_path, log)
 
 
-@pytest.mark.parametrize("scale,ok", [(1.004, True), (0.996, True), (1.006, False), (0.994, False)])
-def test_ripple_cross_check(tmp_path, scale, ok):
-    log = fake_run(tmp_path, pp_scale=scale)
+@pytest.mark.parametrize("scale,ok", [(1.33, True), (1.34, False), (0.751, True), (0.749, False),
+                                      (2.0, False), (0.5, False)])
+def test_ripple_vs_m5_each_side(tmp_path, scale, ok):
+    """The ripple (1 %) against M5's p-p from ngspice (1 % x scale): apart
+    by at most 25 % of the larger (M5 at 1.333 x or 0.75 x); a factor of 2
+    either way fails."""
+    assert bench.RIPPLE_VS_M5 == 0.25
+    log = fake_run(tmp_path, sense_scale=scale)
     if ok:
-        r = bench.measure_run(tmp_path, PT, log, S)
-        assert r.ripple == pytest.approx(0.01, rel=2e-3)
+        assert judge(tmp_path, log).ripple == pytest.approx(0.01, rel=1e-3)
     else:
         with pytest.raises(measure.MeasureError, match="ripple"):
-            bench.measure_run(tmp_path, PT, log, S)
+            judge(tmp_path, log)
+
+
+def test_ripple_takes_the_last_period_only(tmp_path):
+    """A 50 % pulse on the samples of the period before the last one is not
+    in the figure (a p-p over two periods would hold it, and then disagree
+    with M5's one-period p-p by far more than the tolerance)."""
+    log = fake_run(tmp_path)
+    w = (tmp_path / "wave.txt").read_text().splitlines()
+    t_pulse = SYN.tstop - 1.5 * SYN.period
+    out = [w[0]]
+    hit = 0
+    for ln in w[1:]:
+        x = ln.split()
+        if abs(float(x[0]) - t_pulse) < 1e-12:
+            x[1] = f"{float(x[1]) * 1.5:.12e}"
+            hit += 1
+        out.append(" ".join(x))
+    assert hit == 1
+    (tmp_path / "wave.txt").write_text("\n".join(out) + "\n")
+    r = judge(tmp_path, log)           # the pulse is in the period before the last one
+    assert r.ripple == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("scale,ok", [(1.0635, True), (1.0640, False), (0.9405, True), (0.9395, False)])
+def test_idd_vs_branches_each_side(tmp_path, scale, ok, monkeypatch):
+    """IDD (15 nA planted x scale) against the supply paths' ids summed
+    (15 nA): apart by at most IDD_VS_BRANCHES (6 %) of the larger (IDD at
+    1/0.94 = 1.0638 x or 0.94 x). .meas follows IDD; the clock check is
+    widened here, it is tested on its own below."""
+    assert bench.IDD_VS_BRANCHES == 0.06
+    monkeypatch.setattr(bench, "CLOCK_VS_DIFFERENCE", 10.0)
+    log = fake_run(tmp_path, idd_scale=scale)
+    if ok:
+        judge(tmp_path, log)
+    else:
+        with pytest.raises(measure.MeasureError, match="supply paths"):
+            judge(tmp_path, log)
+
+
+@pytest.mark.parametrize("scale,ok", [(1.02, True), (0.98, True)])
+def test_clock_vs_difference_inside(tmp_path, scale, ok):
+    """IDD 2 % off moves the by-difference driver current by 0.3 nA (3 %):
+    inside."""
+    r = judge(tmp_path, fake_run(tmp_path, idd_scale=scale))
+    assert r.extra["idd_clock_by_difference"] == pytest.approx(15e-9 * scale - 5e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("factor,good", [(1.33, True), (1.34, False), (0.751, True), (0.749, False)])
+def test_clock_vs_difference_each_side(tmp_path, factor, good, monkeypatch):
+    """The driver's ids (10 nA) against IDD less M5 (10 nA): 25 % of the
+    larger. Planted on one item of the sum, MK3P's column (IDD keeps
+    15 nA); the IDD check is widened here, it is tested on its own above."""
+    assert bench.CLOCK_VS_DIFFERENCE == 0.25
+    monkeypatch.setattr(bench, "IDD_VS_BRANCHES", 10.0)
+    if True:
+        log = fake_run(tmp_path)
+        w = (tmp_path / "wave.txt").read_text().splitlines()
+        out = [w[0]] + [" ".join(x.split()[:-1] + [f"{float(x.split()[-1]) * factor:.12e}"])
+                        for x in w[1:]]
+        (tmp_path / "wave.txt").write_text("\n".join(out) + "\n")
+        if good:
+            judge(tmp_path, log)
+        else:
+            with pytest.raises(measure.MeasureError, match="clock driver"):
+                judge(tmp_path, log)
 
 
 def test_unsettled_run_fails(tmp_path):
     with pytest.raises(measure.NotSettled):
-        bench.measure_run(tmp_path, PT, fake_run(tmp_path, drift=0.05), S)
+        judge(tmp_path, fake_run(tmp_path, drift=0.05))
 
 
-def test_missing_meas_fails(tmp_path):
-    fake_run(tmp_path)
+@pytest.mark.parametrize("garble", ["no_meas", "no_tend", "no_sense", "no_phase", "no_branch",
+                                    "header", "unparsed", "missing"])
+def test_missing_or_garbled_input_fails(tmp_path, garble):
+    drop = {"no_phase": ("v_phi2",), "no_branch": ("is_mk3p",)}.get(garble, ())
+    log = fake_run(tmp_path, drop=drop)
+    w = tmp_path / "wave.txt"
+    if garble == "no_meas":
+        log = re.sub(r"^q_iref = .*\n", "", log, flags=re.M)
+    elif garble == "no_tend":
+        log = re.sub(r"^p_tend = .*\n", "", log, flags=re.M)
+    elif garble == "no_sense":
+        log = re.sub(r"^p_sense_pp = .*\n", "", log, flags=re.M)
+    elif garble == "header":
+        lines = w.read_text().splitlines()
+        w.write_text("\n".join([lines[0].replace("i(viref)", "i(vref)")] + lines[1:]) + "\n")
+    elif garble == "unparsed":
+        lines = w.read_text().splitlines()
+        lines[500] = lines[500].replace("e-09", "e-0q", 1)
+        w.write_text("\n".join(lines) + "\n")
+    elif garble == "missing":
+        w.unlink()
     with pytest.raises(measure.MeasureError):
-        bench.measure_run(tmp_path, PT, "no measures here\n", S)
+        judge(tmp_path, log)
+
+
+def test_view_whose_clock_devices_are_not_paths_is_refused(tmp_path):
+    with pytest.raises(measure.MeasureError, match="clock driver"):
+        bench.deck_text(standin(tmp_path / "x.sp", clock_supply=()), PT, S)
+    with pytest.raises(measure.MeasureError, match="clock driver"):
+        bench.deck_text(standin(tmp_path / "x.sp", clock_supply=("MK9",)), PT, S)
+    with pytest.raises(measure.MeasureError, match="M5"):
+        bench.deck_text(standin(tmp_path / "x.sp", devices={"MK3P": ("xmk3p", kit.PMOS, 1)},
+                                supply={"MK3P": 1}), PT, S)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
@@ -164,7 +386,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_ngspice_error_fails(tmp_path):
     """A netlist ngspice cannot read gives no figure."""
     bad = tmp_path / "dut.sp"
-    bad.write_text(".subckt ptat_core vdd vss iref phi1 phi1b phi2 phi2b\nR1 vdd\n.ends\n")
+    bad.write_text(".subckt ptat_ref vdd vss iref clk\nR1 vdd\n.ends\n")
     with pytest.raises(measure.MeasureError):
         bench.run_point(standin(bad), PT, tmp_path / "run", dataclasses.replace(S, n_periods=5, n_avg=1, settle_gap=2))
 
@@ -195,14 +417,18 @@ def case_run(tmp_path, log_name):
     d = tmp_path / "run"
     d.mkdir(exist_ok=True)
     shutil.copyfile(CASES / "wave_ok.txt", d / "wave.txt")
-    return bench.measure_run(d, PT, (CASES / log_name).read_text(), CASE_S)
+    return bench.measure_run(d, PT, (CASES / log_name).read_text(), CASE_S,
+                             standin(tmp_path / "dut.sp"))
 
 
 def test_case_good_figures(tmp_path):
+    """The triangle's corners sit on the samples 2.5 us apart: the average
+    over 50 ns shaves 0.5 % off each peak, a 0.995 % ripple."""
     r = case_run(tmp_path, "log_ok.txt")
     assert r.iref == pytest.approx(5e-9, rel=1e-12)
     assert r.idd == pytest.approx(15e-9, rel=1e-12)
-    assert r.ripple == pytest.approx(0.01, rel=1e-9)
+    assert r.ripple == pytest.approx(0.01 * (1 - 0.005), rel=1e-6)
+    assert r.extra["idd_clock"] == pytest.approx(10e-9, rel=1e-12)
 
 
 @pytest.mark.parametrize("log,ok", [
@@ -314,19 +540,28 @@ def test_simulator_ended_by_a_signal_fails(tmp_path, monkeypatch):
 # ---- ngspice on a stand-in core whose figures are known in closed form ---------
 def test_real_run_on_a_known_stand_in(tmp_path):
     """ngspice runs the bench's own deck on tests/cases/bench/dut_doublet.sp
-    (ideal sources: 5 nA into iref with a 0.1 nA p-p sine at the clock
-    frequency, a zero-area pulse pair in every even period, 15 nA from the
-    supply), 10 periods, the last 2 averaged. Known figures: Iref 5 nA by
-    Python and by .meas, IDD 15 nA, ripple 2 % over the last period (an odd
-    one, without the pulses). A .meas window off by one period, or a
-    peak-to-peak over two periods on either path, makes the two paths
-    disagree and the run fail."""
+    (5 nA with a 0.1 nA p-p sine at the clock frequency forced from vdd
+    through a kit PMOS "M5" into iref, a zero-area pulse pair straight into
+    iref in every even period, 10 nA from vdd through a second PMOS "MK3P"),
+    10 periods, the last 2 averaged. Known figures: Iref 5 nA by Python and
+    by .meas, IDD 15 nA, the supply paths 15 nA (MK3P 10 nA, the clock
+    driver's figure), ripple 2 % over the last period (an odd one, without
+    the pulses) by the moving average and by M5's ids. A .meas window off
+    by one period, or a peak-to-peak over two periods on either path, makes
+    the two paths disagree and the run fail. The phases follow clk."""
     r = bench.run_point(standin(CASES / "dut_doublet.sp"), PT, tmp_path / "run", CASE_S)
     assert r.iref == pytest.approx(5e-9, rel=1e-4)
     assert r.iref_meas == pytest.approx(5e-9, rel=1e-4)
-    assert r.idd == pytest.approx(15e-9, rel=1e-6)
+    assert r.idd == pytest.approx(15e-9, rel=1e-4)
     assert r.ripple == pytest.approx(0.02, rel=5e-3)
+    assert r.extra["ripple_sense"] == pytest.approx(0.02, rel=5e-2)
+    assert r.extra["idd_clock"] == pytest.approx(10e-9, rel=1e-3)
+    assert r.extra["idd_branches"] == pytest.approx(15e-9, rel=1e-3)
     assert r.drift < 1e-4
+    ph = bench.phase_waves(r)
+    t = ph["time"]
+    mid = (t % CASE_S.period > 0.1 * CASE_S.period) & (t % CASE_S.period < 0.4 * CASE_S.period)
+    assert np.allclose(ph["phi1"][mid], 3.3) and np.allclose(ph["phi1b"][mid], 0.0, atol=1e-9)
 
 
 def test_garbled_meas_number_fails_that_point_only(tmp_path, monkeypatch):
@@ -385,7 +620,10 @@ def test_stale_waveform_is_not_read(tmp_path, monkeypatch):
 # ---- views: where a cell's nets and devices sit below the bench's instance ---
 def test_schematic_view_paths(tmp_path):
     v = sch(tmp_path / "ref.sp")
-    assert (v.cell, v.ports) == ("ptat_ref", PORTS7)
+    assert (v.cell, v.ports) == ("ptat_ref", PORTS4)
+    assert v.node("phi1") == "xdut.phi1" and v.node("phi2b") == "xdut.phi2b"
+    assert v.node("k1a") == "xdut.xclock.k1a"
+    assert v.device_current("MK1S") == ("@n.xdut.xclock.xmk1s.nsg13_hv_pmos[ids]", 1)
     assert v.node("ng") == "xdut.ng" and v.node("vc") == "xdut.xcore.vc"
     assert v.node("su") == "xdut.xstartup.su" and v.node("tail") == "xdut.xamp.tail"
     assert v.node("vdd") == "vdd"           # a port is the bench's own net
@@ -399,9 +637,9 @@ def test_schematic_view_paths(tmp_path):
 
 
 def test_flat_view_is_the_identity(tmp_path):
-    v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", PORTS7 + ("sub!",), ties={"sub!": "vss"})
+    v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", PORTS4 + ("sub!",), ties={"sub!": "vss"})
     assert v.node("vc") == "xdut.vc" and v.node("ng") == "xdut.ng"
-    assert v.instance() == "xdut vdd vss iref phi1 phi1b phi2 phi2b vss ptat_ref"
+    assert v.instance() == "xdut vdd vss iref clk vss ptat_ref"
     with pytest.raises(measure.MeasureError, match="not mapped"):
         v.device_current("M10")
 
@@ -456,13 +694,15 @@ def test_view_refuses_a_device_path_ngspice_cannot_name(tmp_path):
         v.device_current("M10")
 
 
-def test_scaled_clocks_follow_the_supply_and_never_overlap():
-    lines = bench.scaled_clock_lines(S.fclk, S.t_gap, S.t_edge)
-    src = {ln.split()[0][1:]: re.search(r"PULSE\((.*)\)", ln).group(1) for ln in lines if "PULSE" in ln}
-    t = np.linspace(0, 3 * S.period, 300001)
-    p1, p2 = pulse(src["phi1u"], t), pulse(src["phi2u"], t)
-    assert not np.any((p1 > 0.1) & (p2 > 0.1))
-    assert (p1 > 0.5).mean() > 0.45 and (p2 > 0.5).mean() > 0.45
-    assert "bphi1 phi1 0 v=v(vdd)*v(phi1u)" in lines
-    assert "bphi1b phi1b 0 v=v(vdd)*(1-v(phi1u))" in lines
-    assert "bphi2b phi2b 0 v=v(vdd)*(1-v(phi2u))" in lines
+def test_scaled_clock_follows_the_supply():
+    """The start-up and supply-step benches' input clock: a unit square
+    wave (50 % duty at half height, the set edges) times v(vdd) on clk."""
+    lines = bench.scaled_clock_lines(S.fclk, S.t_edge)
+    assert lines[1] == "bclk clk 0 v=v(vdd)*v(clku)"
+    spec = re.fullmatch(r"vclku clku 0 PULSE\((.*)\)", lines[0]).group(1)
+    v1, v2, td, tr, tf, pw, per = (float(x) for x in spec.split())
+    assert (v1, v2, tr, tf, per) == (0.0, 1.0, pytest.approx(1e-8), pytest.approx(1e-8),
+                                     pytest.approx(1e-5))
+    t = np.linspace(0, 3 * per, 3_000_001)
+    assert (pulse(spec, t) > 0.5).mean() == pytest.approx(0.5, abs=1e-5)
+    assert "1e-06" in bench.scaled_clock_lines(S.fclk, 1e-6)[0]

@@ -35,20 +35,41 @@ def log(name="good", **repl):
 def test_defaults_come_from_the_specification():
     s = bench_startup.default_settings()
     assert s.limit_periods == 200 and s.floor == pytest.approx(40e-12)
-    assert s.n_periods == 300 and s.tstop == pytest.approx(3e-3)
+    # past the row's limit by the final window and the earlier one: the
+    # not-started rule reads every period from the limit to the end
+    assert s.n_periods == S_PERIODS and s.n_periods >= s.limit_periods + s.n_avg
+    assert s.tstop == pytest.approx(S_PERIODS * 1e-5)
+
+
+S_PERIODS = bench_startup.StartupSettings().n_periods
 
 
 def test_deck_starts_from_zero_with_a_ramp(tmp_path):
+    s = bench_startup.StartupSettings()
     d = bench_startup.deck_text(bench.schematic_view(tmp_path / "ref.sp"), PT)
-    assert ".ic" not in d and re.search(r"^tran .* uic$", d, re.M)
+    assert ".ic" not in d and re.search(r"^tran 5e-08 [\d.e-]+ 0 5e-08 uic$", d, re.M)
     assert "vdd vdd 0 PWL(0 0 1e-05 3.3)" in d and "viref iref 0 PWL(0 0 1e-05 0.6)" in d
-    assert "bphi1 phi1 0 v=v(vdd)*v(phi1u)" in d
+    # the input clock follows the supply ramp: a unit square wave times v(vdd)
+    assert "bclk clk 0 v=v(vdd)*v(clku)" in d
+    assert re.search(r"^vclku clku 0 PULSE\(0 1 0 1e-08 1e-08 4\.99e-06 1e-05\)$", d, re.M)
+    assert "xdut vdd vss iref clk ptat_ref" in d
+    opts = re.search(r"^\.options (.*)$", d, re.M).group(1).split()
+    assert {"method=gear", "reltol=0.0001", "abstol=1e-14", "gmin=1e-15"} <= set(opts)
     assert "@n.xdut.xstartup.xm10.nsg13_hv_nmos[ids]" in d
     assert "meas tran m_tset when dev=0.01 cross=LAST" in d
-    # the final window is the last 20 periods, the earlier one 50 before
-    assert "m_fin avg i(viref) from=0.0028 to=0.003" in d
-    assert "m_prev avg i(viref) from=0.0023 to=0.0025" in d
-    assert "m_late avg i(viref) from=0.002 to=0.003" in d
+    T, n = s.period, s.n_periods
+    g = lambda x: f"{x:.9g}"
+    assert f"m_fin avg i(viref) from={g((n - s.n_avg) * T)} to={g(n * T)}" in d
+    p1 = (n - s.settle_gap) * T
+    assert f"m_prev avg i(viref) from={g(p1 - s.n_avg * T)} to={g(p1)}" in d
+    assert f"m_late avg i(viref) from=0.002 to={g(n * T)}" in d
+
+
+@pytest.mark.parametrize("ports", [("vdd", "vss", "iref"), ("vdd", "vss", "iref", "phi1", "phi1b", "phi2", "phi2b")])
+def test_deck_refuses_a_view_without_the_clock_input(tmp_path, ports):
+    v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", ports)
+    with pytest.raises(measure.MeasureError, match="clk|phases"):
+        bench_startup.deck_text(v, PT, dataclasses.replace(CASE_S, branch_currents=False))
 
 
 def test_deck_without_the_device_map_is_refused(tmp_path):

@@ -32,21 +32,33 @@ def log(**repl):
 
 
 def test_supply_pwl_levels_and_edges():
-    s = bench_steps.StepSettings()
+    s = dataclasses.replace(bench_steps.StepSettings(), plateau=100)
     assert bench_steps.supply_pwl(s) == ("PWL(0 3.3 0.001 3.3 0.00101 2 0.002 2 0.00201 3.6 "
                                          "0.003 3.6)")
     assert s.n_periods == 300
+    d = bench_steps.StepSettings()
+    assert d.n_periods == 3 * d.plateau
 
 
 def test_deck(tmp_path):
+    s = bench_steps.StepSettings()
+    g = lambda x: f"{x:.9g}"
+    T, P = s.period, s.plateau
     d = bench_steps.deck_text(bench.schematic_view(tmp_path / "ref.sp"), PT)
     assert "v(xdut.xstartup.su)=0" in d and "v(xdut.xcore.vc)=0" in d
-    assert "uic" not in d and "bphi2 phi2 0 v=v(vdd)*v(phi2u)" in d
-    assert "meas tran m_rec1 when dev1=0.01 cross=LAST from=0.001 to=0.002" in d
-    assert "meas tran m_fin2 avg i(viref) from=0.0028 to=0.003" in d
+    assert "uic" not in d and "bclk clk 0 v=v(vdd)*v(clku)" in d
+    assert "xdut vdd vss iref clk ptat_ref" in d
+    opts = re.search(r"^\.options (.*)$", d, re.M).group(1).split()
+    assert {"method=gear", "reltol=0.0001", "abstol=1e-14", "gmin=1e-15"} <= set(opts)
+    assert re.search(rf"^tran 5e-08 {g(3 * P * T)} 0 5e-08$", d, re.M)
+    assert (f"meas tran m_rec1 when dev1=0.01 cross=LAST from={g(P * T)} to={g(2 * P * T)}") in d
+    assert f"meas tran m_fin2 avg i(viref) from={g((3 * P - s.n_avg) * T)} to={g(3 * P * T)}" in d
     with pytest.raises(ValueError):
         bench_steps.deck_text(bench.schematic_view(tmp_path / "ref.sp"),
                               bench.Point(kit.TYPICAL, 27.0, 2.0))
+    with pytest.raises(measure.MeasureError, match="clk|phases"):
+        bench_steps.deck_text(bench.flat_view(tmp_path / "x.sp", "ptat_ref",
+                                              ("vdd", "vss", "iref", "phi1", "phi1b", "phi2", "phi2b")), PT)
 
 
 def test_good_case(tmp_path):

@@ -4,32 +4,38 @@ tolerance test that the synthetic figures of tests/test_flow_gates.py do
 not reach."""
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from ifnano import bench, crosscheck, kit, measure
+from ifnano import bench, crosscheck, kit, measure, ptat_ref
 
 CASES = Path(__file__).resolve().parent / "cases" / "bench"
 PT = bench.Point(kit.TYPICAL, 27.0, 3.3)
-PORTS7 = ("vdd", "vss", "iref", "phi1", "phi1b", "phi2", "phi2b")
+PORTS4 = ("vdd", "vss", "iref", "clk")
 
 
 def standin(name) -> bench.View:
-    return bench.flat_view(CASES / name, "ptat_core", PORTS7, name="stand-in")
+    """The stand-ins of tests/cases/bench: M5 a kit PMOS whose current an
+    ideal source forces."""
+    return bench.flat_view(CASES / name, "ptat_ref", PORTS4, {"M5": ("xm5", kit.PMOS, 1)},
+                           name="stand-in")
+
+
 B = bench.BenchSettings()
 SHORT = dataclasses.replace(crosscheck.Settings(), n_periods=10, n_avg=2, settle_gap=2)
 
 
 def test_real_run_on_a_known_stand_in(tmp_path):
     """ngspice runs crosscheck's own deck on tests/cases/bench/dut_pulse.sp:
-    5 nA with a 0.1 nA p-p sine at the clock frequency, a 0.5 nA pulse
-    2.2 us wide (at half height) in every even period, 15 nA from the
-    supply; 10 periods, the last 2 averaged. Known figures: Iref 5.055 nA
-    over the last two periods (one even, one odd), the same over the two
-    before, 0.1 nA p-p over the last period (odd: no pulse), IDD 15 nA. A
-    window off by one period gives 5.037 nA (three periods, one pulse) or
-    a peak-to-peak near 0.6 nA (the pulse inside)."""
+    5 nA with a 0.1 nA p-p sine at the clock frequency through the PMOS
+    "M5", a 0.5 nA pulse 2.2 us wide (at half height) straight into iref in
+    every even period, 15 nA from the supply; 10 periods, the last 2
+    averaged. Known figures: Iref 5.055 nA over the last two periods (one
+    even, one odd), the same over the two before, M5's 0.1 nA p-p over the
+    last period, IDD 15 nA. A window off by one period gives 5.037 nA
+    (three periods, one pulse)."""
     r = crosscheck.run_point(standin("dut_pulse.sp"), PT, tmp_path / "run", SHORT, B)
     assert r.iref == pytest.approx(5.055e-9, rel=1e-4)
     assert r.iref_prev == pytest.approx(5.055e-9, rel=1e-4)
@@ -76,19 +82,21 @@ def test_read_point_garbled_number_is_undecided():
 
 
 def test_real_run_windows_at_the_default_settings(tmp_path):
-    """crosscheck's default run (150 periods, the last 20 averaged, the
-    settling window 50 periods earlier) on tests/cases/bench/dut_ramp.sp,
-    whose current ramps 0.02 nA over 1.5 ms: each window has its own
-    average, so the last window (1.3-1.5 ms, middle 1.4 ms) and the earlier
-    one (0.8-1.0 ms, middle 0.9 ms) are told apart from a window off by a
-    period or one with the averaged length and the gap swapped. The two
-    windows differ by 0.13 %, inside the settling limit (0.2 %)."""
+    """crosscheck's default run (40 periods, the last 10 averaged, the
+    settling window 10 periods earlier, maxstep T/1000) on
+    tests/cases/bench/dut_ramp.sp, whose current ramps 0.02 nA over 0.4 ms:
+    each window has its own average, so the last window (0.3-0.4 ms, middle
+    0.35 ms) and the earlier one (0.2-0.3 ms, middle 0.25 ms) are told
+    apart from a window off by a period. The two windows differ by 0.1 %,
+    inside the settling limit (0.2 %)."""
     s = crosscheck.Settings()
-    assert (s.n_periods, s.n_avg, s.settle_gap, s.max_drift) == (150, 20, 50, 2e-3)
+    assert (s.n_periods, s.n_avg, s.settle_gap, s.max_drift) == (40, 10, 10, 2e-3)
+    assert s.steps_per_period == 1000
     r = crosscheck.run_point(standin("dut_ramp.sp"), PT, tmp_path / "run", s, B)
-    assert r.iref == pytest.approx(5e-9 + 0.02e-9 * 1.4 / 1.5, rel=1e-6)
-    assert r.iref_prev == pytest.approx(5e-9 + 0.02e-9 * 0.9 / 1.5, rel=1e-6)
-    assert r.idd == pytest.approx(15e-9, rel=1e-6)
+    assert r.iref == pytest.approx(5e-9 + 0.02e-9 * 0.35 / 0.4, rel=1e-6)
+    assert r.iref_prev == pytest.approx(5e-9 + 0.02e-9 * 0.25 / 0.4, rel=1e-6)
+    # the ramp's share of IDD is 0.02 nA x 0.35/0.4 over the last window
+    assert r.idd == pytest.approx(14.98e-9 + 0.02e-9 * 0.35 / 0.4, rel=1e-6)
 
 
 def test_deck_takes_the_view_it_is_handed(tmp_path):
@@ -97,7 +105,41 @@ def test_deck_takes_the_view_it_is_handed(tmp_path):
     refused."""
     v = bench.schematic_view(tmp_path / "ref.sp")
     d = crosscheck.deck_text(v, PT)
-    assert "xdut vdd vss iref phi1 phi1b phi2 phi2b ptat_ref" in d
+    assert "xdut vdd vss iref clk ptat_ref" in d
+    assert "vclk clk 0 PULSE(0 3.3 0 1e-08 1e-08 4.99e-06 1e-05)" in d
+    assert "meas tran x_pp pp x_m5 from=0.00039 to=0.0004" in d
+    assert "let x_m5 = @n.xdut.xcore.xm5.nsg13_hv_pmos[ids]" in d
+    assert re.search(r"^tran 1e-08 0\.0004 0 1e-08$", d, re.M)
     assert "v(xdut.xstartup.su)=0" in d and "v(xdut.xcore.vc)=0" in d and "v(xdut.ng)=" in d
     with pytest.raises(TypeError):
         crosscheck.deck_text(tmp_path / "ref.sp", PT)
+
+
+def test_deck_refuses_a_view_with_phase_ports(tmp_path):
+    v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", ("vdd", "vss", "iref", "phi1", "phi1b",
+                                                         "phi2", "phi2b"), {"M5": ("xm5", kit.PMOS, 1)})
+    with pytest.raises(measure.MeasureError, match="clk"):
+        crosscheck.deck_text(v, PT)
+
+
+# The step check the issue asks for, at one point: the bench's default
+# (maxstep T/200 = 50 ns) against T/1000 (10 ns), both gear, reltol 1e-4,
+# from the same .ic, 40 periods. Measured (mos_tt/cap_typ/27 C/3.3 V):
+# see the branch's report; tolerances: Iref 0.1 %, IDD 0.5 %, the clock
+# driver's current 2 %.
+STEP_TOL = {"iref": 1e-3, "idd": 5e-3, "idd_clock": 2e-2}
+
+
+def test_maxstep_t1000_agrees_with_the_bench_default(tmp_path):
+    net = tmp_path / "ptat_ref.sp"
+    with open(net, "w") as f:
+        ptat_ref.write_sim_netlist(ptat_ref.PtatRefParams(), f)
+    v = bench.schematic_view(net)
+    fine = dataclasses.replace(B, maxstep_per_period=1000)
+    a = bench.run_point(v, PT, tmp_path / "t200", B)
+    b = bench.run_point(v, PT, tmp_path / "t1000", fine)
+    assert "tran 1e-08 " in (tmp_path / "t1000" / "deck.sp").read_text()
+    got = {"iref": (a.iref, b.iref), "idd": (a.idd, b.idd),
+           "idd_clock": (a.extra["idd_clock"], b.extra["idd_clock"])}
+    for k, (x, y) in got.items():
+        assert abs(x / y - 1) <= STEP_TOL[k], (k, x, y)

@@ -438,3 +438,86 @@ def test_last_band_exit_edges():
     # the span's end is excluded: a step edge at t_to is not on this plateau
     assert measure.last_band_exit(t, np.array([0.9, 1.0, 1.5]), 1.0, 0.01, 0.0, 20e-6) == \
         pytest.approx(9e-6, rel=1e-9)
+
+
+# ---------------------------------------------------------------- smoothing
+def test_moving_average_exact_on_a_ramp_and_a_step():
+    """The average of the piecewise-linear waveform over [a - w, a]: exact
+    for a ramp (its value at a - w/2) and for a step between samples."""
+    t = np.linspace(0, 1e-5, 1001)
+    a = np.array([2e-6, 5.55e-6, 9.99e-6])
+    assert measure.moving_average(t, t, 5e-8, a) == pytest.approx(a - 2.5e-8, rel=1e-12)
+    y = np.where(t < 5e-6, 1.0, 2.0)           # the step spans 4.99..5.00 us linearly
+    got = measure.moving_average(t, y, 1e-7, np.array([5.05e-6]))
+    assert got[0] == pytest.approx((0.04 * 1 + 0.01 * 1.5 + 0.05 * 2) / 0.1, rel=1e-12)
+
+
+def test_moving_average_outside_the_waveform_fails():
+    t = np.linspace(0, 1e-5, 101)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.moving_average(t, t, 1e-7, np.array([5e-8]))
+    with pytest.raises(MeasureError, match="positive"):
+        measure.moving_average(t, t, 0.0, np.array([5e-6]))
+
+
+def spiky(n=3, spike=0.3, order=1):
+    """5 nA with a 1 % p-p sine over each period and one-sample spikes
+    (+spike x, then -spike x for order 1; the other way for -1) at the two
+    clock edges of every period: gear's numerical spikes."""
+    t = np.linspace(0, n * T, n * 4000 + 1)
+    y = 5e-9 * (1 + 0.005 * np.sin(2 * np.pi * t / T))
+    for k in range(n):
+        i0, i1 = k * 4000 + 1, k * 4000 + 2001
+        y[i0] += order * spike * 5e-9
+        y[i1] -= order * spike * 5e-9
+    return t, y
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_smoothed_takes_out_one_sample_spikes_in_either_order(order):
+    """The raw p-p holds the spikes (60 %); after the T/200 average the
+    figure is the sine's 1 % within the spikes' own area (0.3 x 5 nA over
+    one sample of 2.5 ns, spread over 50 ns: 1.5 % each way at most)."""
+    t, y = spiky(order=order)
+    raw = measure.ripple_pp(t, y, 2 * T, 3 * T)
+    sm = measure.ripple_smoothed(t, y, 2 * T, 3 * T, T / 200)
+    assert raw == pytest.approx(0.61, abs=0.02)
+    assert 0.009 < sm < 0.01 + 2 * 0.3 * 2.5e-9 / 5e-8 + 1e-4
+    clean = measure.ripple_smoothed(*spiky(spike=0.0), 2 * T, 3 * T, T / 200)
+    assert clean == pytest.approx(0.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("first", ["high", "low"])
+def test_ripple_smoothed_is_max_minus_min_in_either_order(first):
+    """A waveform that has its high part before its low one, or after:
+    the same p-p, positive (max and min not swapped)."""
+    t = np.linspace(0, 2 * T, 8001)
+    hi_first = np.where((t % T) < T / 2, 6e-9, 4e-9)
+    y = hi_first if first == "high" else 10e-9 - hi_first
+    r = measure.ripple_smoothed(t, y, T, 2 * T, T / 200)
+    assert r == pytest.approx(0.4, rel=1e-3)
+
+
+def test_ripple_smoothed_refuses_a_window_that_does_not_fit():
+    t, y = spiky()
+    with pytest.raises(MeasureError):
+        measure.ripple_smoothed(t, y, 2 * T, 3 * T, 2 * T)
+    with pytest.raises(MeasureError):
+        measure.ripple_smoothed(t, y, 0.0, T, T / 200)    # the first average runs before t = 0
+
+
+def test_read_wrdata_columns(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" time a b c\n" + "".join(f" {k}e-6 {k} {2 * k} {3 * k}\n" for k in range(5)))
+    w = measure.read_wrdata_columns(p, ["c", "a"])
+    assert list(w) == ["time", "a", "b", "c"] and w["c"][4] == 12.0
+    with pytest.raises(MeasureError, match="no"):
+        measure.read_wrdata_columns(p, ["d"])
+    p.write_text(" time a a\n" + "".join(f" {k}e-6 {k} {k}\n" for k in range(5)))
+    with pytest.raises(MeasureError, match="repeats"):
+        measure.read_wrdata_columns(p, ["a"])
+    p.write_text(" a time\n" + "".join(f" {k} {k}e-6\n" for k in range(5)))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata_columns(p, ["a"])
+    with pytest.raises(MeasureError, match="no waveform"):
+        measure.read_wrdata_columns(tmp_path / "none.txt", [])

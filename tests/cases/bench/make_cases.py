@@ -5,12 +5,16 @@ for ifnano.bench.measure_run and the stand-in ngspice of tests/test_bench.py.
 The bench settings they fit: BenchSettings(n_periods=10, n_avg=2,
 settle_gap=2), i.e. a 100 us run at 100 kHz, the last 2 periods averaged.
 
-wave_ok.txt: wrdata output, 20 samples per period. i(viref) is a triangle
-of 1 % peak-to-peak around 5 nA, its corners on the samples, so that the
-trapezoid rule gives exactly 5 nA over whole periods; i(vdd) is -15 nA.
-The logs print what ngspice's .meas would give over the last 2 periods
-(20 us): q_iref = 5 nA * 20 us = 1e-13 C, q_vdd = -15 nA * 20 us = -3e-13 C
-times a factor, i_pp = 0.05 nA.
+wave_ok.txt: wrdata output, 20 samples per period, in the columns the
+steady-state bench writes for a view whose supply paths are M5 and MK3P
+(tests/test_bench.py STANDIN): i(viref) is a triangle of 1 % peak-to-peak
+around 5 nA, its corners on the samples, so that the trapezoid rule gives
+exactly 5 nA over whole periods; i(vdd) is -15 nA; the phases are square
+waves (phi1 = phi2b high in the first half of each period, phi1b = phi2 in
+the second); is_m5 is the output current, is_mk3p 10 nA. The logs print
+what ngspice's .meas would give over the last 2 periods (20 us): q_iref =
+5 nA * 20 us = 1e-13 C, q_vdd = -15 nA * 20 us = -3e-13 C times a factor,
+p_sense_pp = 0.05 nA (M5's p-p: 1 %), p_tend = 1e-4 s (the stop time).
 """
 from pathlib import Path
 
@@ -24,17 +28,21 @@ def tri(k):                      # 0 at k = 0, +1 at 5, 0 at 10, -1 at 15
 
 
 def main():
-    lines = [" time                    i(viref)                i(vdd)"]
+    lines = [" time i(viref) i(vdd) v_phi1 v_phi1b v_phi2 v_phi2b is_m5 is_mk3p"]
     for k in range(N * SPP + 1):
         t = k * PER / SPP
-        lines.append(f" {t:.12e} {5e-9 + 2.5e-11 * tri(k):.12e} {-15e-9:.12e}")
+        i = 5e-9 + 2.5e-11 * tri(k)
+        hi = 3.3 if (k % SPP) < SPP // 2 else 0.0
+        lines.append(f" {t:.12e} {i:.12e} {-15e-9:.12e} {hi:.12e} {3.3 - hi:.12e} "
+                     f"{3.3 - hi:.12e} {hi:.12e} {i:.12e} {10e-9:.12e}")
     (HERE / "wave_ok.txt").write_text("\n".join(lines) + "\n")
 
     def log(q_vdd_factor=1.0, extra="", q_iref="1.000000000000e-13"):
         return (f"Circuit: * stand-in\n{extra}"
                 f"q_iref = {q_iref}\n"
                 f"q_vdd = {-3e-13 * q_vdd_factor:.12e}\n"
-                f"i_pp = 5.000000000000e-11\n")
+                f"p_sense_pp = 5.000000000000e-11\n"
+                f"p_tend = 1.000000000000e-04\n")
 
     # IDD: the two integrals agree within 1 % of the larger one.
     cases = {

@@ -7,7 +7,10 @@ cap_cmim multiplier copy, the NMOS bulk on the substrate port sub!, no
 parasitics), wrapped the way ifnano.extract's wrapper does (.subckt
 ptat_ref <ports> holding Xext ... ptat_ref_kpex, sub! tied to vss). The
 circuit is the schematic's: M2's eight fingers are eight parallel lines,
-CA's five units five lines.
+CA's five units five lines. A net the layout does not label (neither a
+port nor one of ptat_ref.LABELLED_NETS: the amplifier's a1, a2, b, tail,
+the clock driver's k1a, k1b, k2a, k2b, k3a, k4a) gets an anonymous name
+as klayout-pex writes it (\$<n>).
 
 It also writes ext_wrapper_ports.sp: the same circuit with the labelled
 internal nets (ptat_ref.LABELLED_NETS) as ports of ptat_ref_kpex, joined
@@ -28,7 +31,16 @@ def main(labels_as_ports=False, out="ext_wrapper.sp"):
              "* tests/cases/bench/make_ext_case.py): not extraction output.",
              f".SUBCKT ptat_ref_kpex {' '.join(inner)} sub!"]
     k = 0
-    for name, kind, c, v in ptat_ref.devices(ptat_ref.PtatRefParams()):
+    anon = {}
+    named = set(ptat_ref.PORTS) | set(ptat_ref.LABELLED_NETS)
+
+    def net(n):
+        if n in named:
+            return n
+        return anon.setdefault(n, f"\\${100 + len(anon)}")
+
+    for name, kind, c0, v in ptat_ref.devices(ptat_ref.PtatRefParams()):
+        c = {t: net(n) for t, n in c0.items()}
         if kind in (kit.NMOS, kit.PMOS):
             b = "sub!" if kind == kit.NMOS else c["b"]
             for _ in range(v["ng"]):

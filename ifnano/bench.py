@@ -56,6 +56,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Mapping
 
+import numpy as np
+
 from . import kit, measure
 
 MAX_JOBS = 8      # ngspice processes at once, one thread each (callers pass their share)
@@ -432,6 +434,16 @@ class Point:
         return f"tran_{self.corner.tag}_{t}C_{v}"
 
 
+IC_TEMPS = (-40.0, 27.0, 125.0)
+
+
+def _extrapolate(temp_c: float, vals) -> float:
+    """The straight line through the two nearest of IC_TEMPS, beyond them."""
+    i = (0, 1) if temp_c < IC_TEMPS[0] else (1, 2)
+    (t0, t1), (v0, v1) = (IC_TEMPS[i[0]], IC_TEMPS[i[1]]), (vals[i[0]], vals[i[1]])
+    return v0 + (v1 - v0) * (temp_c - t0) / (t1 - t0)
+
+
 @dataclass(frozen=True)
 class BenchSettings:
     fclk: float = 100e3          # the statement of work's 100 kHz input clock
@@ -453,28 +465,44 @@ class BenchSettings:
     reltol: float = 1e-4
     # abstol 1e-14 A and gmin 1e-15 S (ngspice's defaults 1e-12 A, 0.02 %
     # of the 5 nA output, and 1e-12 S, up to 3.6 pA across every junction,
-    # are coarse for a nA cell): with the defaults 4 of the 27 CI points
-    # (mos_tt and mos_ff at -40 C) ended on "timestep too small" at a clock
-    # edge, with abstol alone 3 (mos_ff at -40 C); see the branch's report.
+    # are coarse for a nA cell) and trtol 1 (default 7: the time step follows
+    # the truncation error more closely at the clock edges). Runs of 1 ms
+    # from the .ic at the 27 CI points: with ngspice's defaults 4 ended on
+    # "timestep too small" at a clock edge (node vp), with abstol alone 3,
+    # with abstol and gmin 4 (other ones); with all three none (chgtol
+    # 1e-16 instead of trtol 1: none either, 40 % slower).
     abstol: float = 1e-14
     gmin: float = 1e-15
+    trtol: float = 1.0
     maxstep_per_period: int = 200
     ripple_avg_per_period: int = 200   # ripple: moving average over T/200
     timeout_s: float = 900.0     # a hung simulator fails; no figure depends on it
-    # Start near the operating point: internal net, its .ic at 27 C, the
-    # temperature slope (V/K) and whether it is VDD-relative. Values from
-    # the averaged circuit's op (ifnano.bench_ac's variant, mos_tt/cap_typ,
-    # 3.3 V) at -40/27/125 C, a straight line through them. su at 0 V holds
-    # the start-up off (M10's gate at vss). vc (C1's top plate) starts
-    # empty: with both switches open at t = 0 it would float, and the
-    # initial operating point does not converge. The clock driver's nets
-    # (the phases) are left to the initial operating point, with clk low.
-    # (op at -40/27/125 C: ng 0.523/0.442/0.302 V, vp = nd2 = pf VDD -
-    # 0.672/0.584/0.432 V, vr 42.2/54.3/72.0 mV.)
-    ic: tuple = (("ng", 0.442, -1.34e-3, False), ("vp", -0.584, 1.45e-3, True),
-                 ("nd2", -0.584, 1.45e-3, True), ("pf", -0.584, 1.45e-3, True),
-                 ("vr", 0.0543, 0.0543 / 300.15, False), ("su", 0.0, 0.0, False),
-                 ("vc", 0.0, 0.0, False))
+    # Start near the operating point: per internal net, whether its value
+    # is VDD-relative, and its value at -40, 27 and 125 C (IC_TEMPS; in
+    # between and beyond, the straight lines through them), for each MOS
+    # corner where it depends on one. Values from the op of the averaged
+    # circuit (ifnano.bench_ac's variant, C1 as 1/(fclk C1), clk held low)
+    # at 3.3 V and cap_typ (its Iref there 3.94-3.95, 5.08 and 6.76-6.79 nA
+    # at the three temperatures on every MOS corner). The supply moves them
+    # by at most 2.5 mV over 2.0-3.6 V, the cap corners by 4 mV. su at 0 V
+    # holds the start-up off (M10's gate at vss). vc (C1's top plate)
+    # starts empty: with both switches open at t = 0 it would float, and
+    # the initial operating point does not converge. The clock driver's
+    # nets (the phases) are left to the initial operating point, with clk
+    # low. (A single line from mos_tt started mos_ss at 1.1-3.6 nA and
+    # mos_ff at 16-25 nA; at mos_ss/cap_wcs, 3.3 and 3.6 V, -40 and 27 C,
+    # the reference never recovered from there: see the branch's report.)
+    ic: tuple = (
+        ("ng", False, {"mos_tt": (0.5225, 0.4419, 0.3017), "mos_ss": (0.5669, 0.4855, 0.3444),
+                       "mos_ff": (0.4759, 0.3959, 0.2565), "mos_sf": (0.5446, 0.4636, 0.3229),
+                       "mos_fs": (0.4992, 0.4189, 0.2791)}),
+        *((n, True, {"mos_tt": (-0.6716, -0.5840, -0.4321), "mos_ss": (-0.7220, -0.6333, -0.4796),
+                     "mos_ff": (-0.6213, -0.5348, -0.3847), "mos_sf": (-0.6464, -0.5593, -0.4083),
+                     "mos_fs": (-0.6967, -0.6086, -0.4558)}) for n in ("vp", "nd2", "pf")),
+        ("vr", False, (0.04222, 0.05429, 0.07197)),
+        ("su", False, (0.0, 0.0, 0.0)),
+        ("vc", False, (0.0, 0.0, 0.0)),
+    )
     dut_prefix: str = "xdut"
 
     @property
@@ -489,12 +517,23 @@ class BenchSettings:
     def maxstep(self) -> float:
         return self.period / self.maxstep_per_period
 
+    @property
+    def ic_nets(self) -> tuple:
+        return tuple(n for n, *_ in self.ic)
+
     def ic_value(self, net: str, point: "Point") -> float:
-        """The starting value of one internal net at the point's
-        temperature and supply."""
-        for n, val, slope, rel in self.ic:
+        """The starting value of one internal net at the point's MOS
+        corner, temperature and supply."""
+        for n, rel, vals in self.ic:
             if n == net:
-                return (point.vdd if rel else 0.0) + val + slope * (point.temp_c - 27.0)
+                if isinstance(vals, Mapping):
+                    mos = point.corner.mos.removesuffix("_mismatch")
+                    if mos not in vals:
+                        raise KeyError(f"{net}: no starting value for {mos}")
+                    vals = vals[mos]
+                x = float(np.interp(point.temp_c, IC_TEMPS, vals)) if IC_TEMPS[0] <= point.temp_c <= IC_TEMPS[-1] \
+                    else _extrapolate(point.temp_c, vals)
+                return (point.vdd if rel else 0.0) + x
         raise KeyError(net)
 
 
@@ -549,7 +588,7 @@ def deck_text(view: View, point: Point, s: BenchSettings) -> str:
     t0 = t1 - s.n_avg * T
     pre = s.dut_prefix
     ics = " ".join(f"v({view.node(net, pre)})={s.ic_value(net, point):.4g}"
-                   for net, *_ in s.ic)
+                   for net in s.ic_nets)
     sensor, _ = view.device_current(CURRENT_SENSOR, pre)
     phases = [f"v({view.node(ph, pre)})" for ph in PHASES]
     sup = [(n, view.supply_current(d, pre)) for n, d in zip(supply_names(view), view.supply)]
@@ -562,7 +601,7 @@ def deck_text(view: View, point: Point, s: BenchSettings) -> str:
     lines = [
         *deck_head(view, point, s.reltol, f"{v}", f"{s.viref}",
                    f"{view.cell} ({view.name}) bench {point.tag}: corner {point.corner.name}, "
-                   f"{point.temp_c} C, VDD {point.vdd} V", s.method, s.abstol, s.gmin),
+                   f"{point.temp_c} C, VDD {point.vdd} V", s.method, s.abstol, s.gmin, s.trtol),
         clock_source(s, v),
         view.instance(pre),
         f".ic {ics}",
@@ -788,13 +827,14 @@ def run_points(view: View, points, root: Path, s: BenchSettings = BenchSettings(
 
 def deck_head(view: View, point: Point, reltol: float, vdd_src: str, viref_src: str,
               title: str, method: str | None = None, abstol: float | None = None,
-              gmin: float | None = None) -> list[str]:
+              gmin: float | None = None, trtol: float | None = None) -> list[str]:
     """The lines every bench deck starts with: title, the corner's .lib
     lines, the cell's netlist, temperature, integration method and
     tolerances, the supply, vss and the source that holds the output."""
     opts = ((f"method={method} " if method else "") + f"reltol={reltol}"
             + (f" abstol={abstol:g}" if abstol is not None else "")
-            + (f" gmin={gmin:g}" if gmin is not None else ""))
+            + (f" gmin={gmin:g}" if gmin is not None else "")
+            + (f" trtol={trtol:g}" if trtol is not None else ""))
     return [
         f"* {title}",
         kit.lib_lines(point.corner).rstrip(),

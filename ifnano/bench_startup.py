@@ -75,6 +75,7 @@ class StartupSettings:
     reltol: float = 1e-4
     abstol: float = 1e-14             # as bench.BenchSettings.abstol
     gmin: float = 1e-15               # as bench.BenchSettings.gmin
+    trtol: float = 1.0                # as bench.BenchSettings.trtol
     maxstep_per_period: int = 200
     meas_agree: float = 5e-3
     branch_currents: bool = True
@@ -126,7 +127,7 @@ def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSet
         *bench.deck_head(view, pt, s.reltol, f"PWL(0 0 {s.t_ramp:.6g} {pt.vdd})",
                          f"PWL(0 0 {s.t_ramp:.6g} {s.viref})",
                          f"start-up of {view.cell} ({view.name}) {pt.tag}: corner {pt.corner.name}, "
-                         f"{pt.temp_c} C, VDD 0 -> {pt.vdd} V in {s.t_ramp:g} s", s.method, s.abstol, s.gmin),
+                         f"{pt.temp_c} C, VDD 0 -> {pt.vdd} V in {s.t_ramp:g} s", s.method, s.abstol, s.gmin, s.trtol),
         *bench.scaled_clock_lines(s.fclk, s.t_edge),
         view.instance(s.dut_prefix),
         ".control",

@@ -51,6 +51,7 @@ class StepSettings:
     reltol: float = 1e-4
     abstol: float = 1e-14             # as bench.BenchSettings.abstol
     gmin: float = 1e-15               # as bench.BenchSettings.gmin
+    trtol: float = 1.0                # as bench.BenchSettings.trtol
     maxstep_per_period: int = 200
     meas_agree: float = 5e-3
     timeout_s: float = 900.0
@@ -88,7 +89,7 @@ def deck_text(view: bench.View, pt: bench.Point, s: StepSettings = StepSettings(
         raise ValueError(f"the point's VDD {pt.vdd} is not the first level {s.levels[0]}")
     T = s.period
     step = T / s.maxstep_per_period
-    ics = " ".join(f"v({view.node(n, s.dut_prefix)})={b.ic_value(n, pt):.4g}" for n, *_ in b.ic)
+    ics = " ".join(f"v({view.node(n, s.dut_prefix)})={b.ic_value(n, pt):.4g}" for n in b.ic_nets)
     ctl = []
     for k in range(len(s.levels)):
         k_end = (k + 1) * s.plateau
@@ -113,7 +114,7 @@ def deck_text(view: bench.View, pt: bench.Point, s: StepSettings = StepSettings(
         *bench.deck_head(view, pt, s.reltol, supply_pwl(s), f"{s.viref}",
                          f"supply steps of {view.cell} ({view.name}) {pt.tag}: corner "
                          f"{pt.corner.name}, {pt.temp_c} C, VDD "
-                         f"{' -> '.join(f'{v:g}' for v in s.levels)} V", s.method, s.abstol, s.gmin),
+                         f"{' -> '.join(f'{v:g}' for v in s.levels)} V", s.method, s.abstol, s.gmin, s.trtol),
         *bench.scaled_clock_lines(s.fclk, s.t_edge),
         view.instance(s.dut_prefix),
         f".ic {ics}",

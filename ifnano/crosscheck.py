@@ -109,6 +109,7 @@ class Settings:
     reltol: float = 1e-4
     abstol: float = 1e-14
     gmin: float = 1e-15
+    trtol: float = 1.0
     n_periods: int = 40             # run length in clock periods (0.4 ms)
     n_avg: int = 10                 # periods averaged at the end
     settle_gap: int = 10            # earlier window for the settling check
@@ -148,16 +149,14 @@ def deck_text(view: bench.View, pt: bench.Point, s: Settings = Settings(),
     clock = (f"vclk clk 0 PULSE(0 {vdd:g} 0 {b.t_edge:.6g} {b.t_edge:.6g} "
              f"{per / 2 - b.t_edge:.9g} {per:.9g})")
     m5, _ = view.device_current("M5", b.dut_prefix)
-    ic = []
-    for net, v27, slope, vdd_rel in b.ic:
-        v = v27 + slope * (pt.temp_c - 27.0) + (vdd if vdd_rel else 0.0)
-        ic.append(f"v({view.node(net, b.dut_prefix)})={v:.4g}")
+    ic = [f"v({view.node(net, b.dut_prefix)})={b.ic_value(net, pt):.4g}" for net in b.ic_nets]
     return "\n".join([
         f"* independent check of {view.cell} ({view.name}): {pt.corner.name} {pt.temp_c:g} C {vdd:g} V",
         kit.lib_lines(pt.corner).rstrip(),
         f".include '{Path(view.netlist).resolve()}'",
         f".temp {pt.temp_c:g}",
-        f".options method={s.method} reltol={s.reltol:g} abstol={s.abstol:g} gmin={s.gmin:g}",
+        f".options method={s.method} reltol={s.reltol:g} abstol={s.abstol:g} gmin={s.gmin:g} "
+        f"trtol={s.trtol:g}",
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
         f"viref iref 0 {b.viref:g}",

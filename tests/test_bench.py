@@ -706,3 +706,32 @@ def test_scaled_clock_follows_the_supply():
     t = np.linspace(0, 3 * per, 3_000_001)
     assert (pulse(spec, t) > 0.5).mean() == pytest.approx(0.5, abs=1e-5)
     assert "1e-06" in bench.scaled_clock_lines(S.fclk, 1e-6)[0]
+
+
+@pytest.mark.parametrize("mos,ng", [("mos_tt", (0.5225, 0.4419, 0.3017)), ("mos_ss", (0.5669, 0.4855, 0.3444)),
+                                    ("mos_ff", (0.4759, 0.3959, 0.2565))])
+def test_ic_per_mos_corner_and_temperature(mos, ng):
+    """The table's values at -40, 27, 125 C; straight lines between and
+    beyond; VDD-relative nets below VDD; the cap corner and a _mismatch
+    section take the MOS corner's values."""
+    for cap in ("cap_typ", "cap_wcs"):
+        for t, want in zip((-40.0, 27.0, 125.0), ng):
+            assert S.ic_value("ng", bench.Point(kit.Corner(mos, cap), t, 3.3)) == pytest.approx(want)
+    mid = S.ic_value("ng", bench.Point(kit.Corner(mos, "cap_typ"), 76.0, 2.0))
+    assert mid == pytest.approx(ng[1] + (ng[2] - ng[1]) * 49 / 98)
+    hot = S.ic_value("ng", bench.Point(kit.Corner(mos + "_mismatch", "cap_typ"), 150.0, 2.0))
+    assert hot == pytest.approx(ng[2] + (ng[2] - ng[1]) * 25 / 98)
+    vp = S.ic_value("vp", bench.Point(kit.Corner(mos, "cap_typ"), 27.0, 2.0))
+    assert 1.3 < vp < 1.5 and vp == S.ic_value("pf", bench.Point(kit.Corner(mos, "cap_typ"), 27.0, 2.0))
+    with pytest.raises(KeyError):
+        S.ic_value("nosuchnet", PT)
+
+
+def test_ic_ss_is_above_ff():
+    """A slow corner needs a higher NMOS gate than a fast one (min and max
+    not swapped in the table), at every temperature."""
+    for t in (-40.0, 27.0, 125.0):
+        ss = S.ic_value("ng", bench.Point(kit.SLOW_HIGH_C, t, 3.3))
+        ff = S.ic_value("ng", bench.Point(kit.FAST_LOW_C, t, 3.3))
+        tt = S.ic_value("ng", bench.Point(kit.TYPICAL, t, 3.3))
+        assert ss > tt > ff

@@ -46,16 +46,25 @@ def test_variant_netlist(corner, f):
     assert lines["XM11"][2] == "ng" and lines["XM10"][3] == "ng"
     assert "ngo" not in " ".join(v for k, v in ((k, " ".join(l)) for k, l in lines.items())
                                  if k not in ("XML3", "XMN2", "XCG"))
-    assert ".subckt ptat_ref_ac vdd vss iref ng ngo" in text
+    assert ".subckt ptat_ref_ac vdd vss iref clk ng ngo" in text
+    # the clock driver stays, its starved gates on ng and vp; its phases
+    # drive nothing (the switches are gone)
+    assert lines["XMK3S"][2] == "ng" and lines["XMK2S"][2] == "ng" and lines["XMK1S"][2] == "vp"
+    for ph in ("phi1", "phi1b", "phi2", "phi2b"):
+        users = [k for k, l in lines.items() if ph in l[1:5]]
+        assert users and all(k.startswith("XMK") for k in users), (ph, users)
 
 
 def test_deck_nodesets_and_break(tmp_path):
     v = bench_ac.view_for(tmp_path / "x.sp")
     d = bench_ac.deck_text(v, PRM, PT)
     ns = re.search(r"^\.nodeset (.*)$", d, re.M).group(1)
-    assert "v(ng)=0.442" in ns and "v(ngo)=0.442" in ns and "v(xdut.vp)=2.716" in ns
+    assert "v(ng)=0.4419" in ns and "v(ngo)=0.4419" in ns and "v(xdut.vp)=2.716" in ns
+    assert "v(xdut.phi1)=3.3" in ns and "v(xdut.phi2)=0 " in ns and "v(xdut.k4a)=3.3" in ns
     assert "v(xdut.su)=0" in ns and "vc" not in ns
     assert "vi ng ngo dc 0 ac 1" in d and "ii 0 ngo dc 0 ac 0" in d
+    assert "vclk clk 0 0" in d and "xdut vdd vss iref clk ng ngo ptat_ref_ac" in d
+    assert "let op_mk3s_cgg = @n.xdut.xmk3s.nsg13_hv_nmos[cgg]" in d
     assert "let op_m1_gm = @n.xdut.xm1.nsg13_hv_nmos[gm]" in d
 
 
@@ -155,6 +164,13 @@ def test_estimate_reduces_to_gm_over_c():
     assert est == pytest.approx(2e-8 / (2 * math.pi * 1e-12), rel=1e-6)
     op["m2_cgg"] = 1e-12          # the gates on ng count: twice the capacitance
     assert bench_ac.estimate_ugf(op, 1e15, 1e-30, 1e-12) == pytest.approx(est / 2, rel=1e-6)
+    op["mk3s_cgg"] = 1e-12        # the clock driver's starved gate too, when named
+    assert bench_ac.estimate_ugf(op, 1e15, 1e-30, 1e-12, ("m1", "m2", "mt", "m11", "mk3s")) \
+        == pytest.approx(est / 3, rel=1e-6)
+
+
+def test_gates_on_ng_from_the_table():
+    assert bench_ac.gates_on_ng(PRM) == ("M1", "M2", "MT", "M11", "MK3S", "MK2S")
 
 
 def fake_point(tmp_path, **repl):

@@ -52,7 +52,7 @@ import re
 import signal
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Mapping
 
@@ -449,10 +449,17 @@ class BenchSettings:
     fclk: float = 100e3          # the statement of work's 100 kHz input clock
     t_edge: float = 10e-9        # the input clock's rise and fall time (the
                                  # issue's second case: 1e-6)
+    # Run length: from the .ic below, at the 27 CI points (3 corners x -40,
+    # 27, 125 C x 2.0, 3.3, 3.6 V; 1 ms runs), every period average lay
+    # within 0.2 % of the 0.9-1.0 ms average after 18-28 periods; over
+    # periods 35-40 against 30-35 the averages differed by at most 0.070 %
+    # (a third of max_drift), and the 35-40 average lay within 0.044 % of
+    # the 0.9-1.0 ms one. (With windows of 10 periods, 10 apart, 40
+    # periods did not decide: 0.35 %.)
     n_periods: int = 40          # run length in clock periods (0.4 ms)
-    n_avg: int = 10              # periods averaged at the end
+    n_avg: int = 5               # periods averaged at the end
     max_drift: float = 2e-3      # settled: the last window agrees within this
-    settle_gap: int = 10         # with the window this many periods earlier
+    settle_gap: int = 5          # with the window this many periods earlier
     meas_agree: float = 5e-3     # Python vs .meas agreement (Iref)
     meas_agree_idd: float = 1e-2  # the same for IDD, whose clock-edge spikes
                                   # the two integrators sample differently
@@ -474,6 +481,10 @@ class BenchSettings:
     abstol: float = 1e-14
     gmin: float = 1e-15
     trtol: float = 1.0
+    # Where ngspice cannot finish a run at reltol (FALLBACK_ON), the run is
+    # made again at this tighter reltol (see run_with_fallback); None: no
+    # second run.
+    fallback_reltol: float | None = 1e-5
     maxstep_per_period: int = 200
     ripple_avg_per_period: int = 200   # ripple: moving average over T/200
     timeout_s: float = 900.0     # a hung simulator fails; no figure depends on it
@@ -537,29 +548,39 @@ class BenchSettings:
         raise KeyError(net)
 
 
-# Tolerances of the steady bench's cross-checks (measured at the 27 CI
-# points, see the report of the branch that set them):
+# Tolerances of the steady bench's cross-checks, each on measure.agree's
+# scale (the difference over the larger of the two). Measured at the 27 CI
+# points (1 ms runs, the last 10 periods) on the cell of 58d58d0:
 #   RIPPLE_VS_M5: the ripple (i(viref) after the T/200 moving average)
-#   over M5's drain-current p-p (ngspice's meas pp), both over the last
-#   period and the Python mean: within this relative difference. The two
-#   differ because the average still holds the output node's capacitive
-#   currents at the clock edges and M5's ids does not. A factor of 2, or a
-#   p-p over two periods against one, is far outside.
+#   against M5's drain-current p-p (ngspice's meas pp) over the same
+#   period, both over the Python mean: 4.8-13.0 % apart, the average
+#   always the larger (it still holds the output node's capacitive
+#   currents at the clock edges; M5's ids does not). 25 %, twice the most;
+#   a factor of 2 is 50 %.
 RIPPLE_VS_M5 = 0.25
-#   IDD_VS_BRANCHES: IDD against the sum of the channel currents (ids) of
-#   every MOS with its drain or source on vdd, each period-averaged: the
-#   sum leaves out the junction (bulk) currents of every device with a
-#   terminal or its n-well on vdd, the cap_cmim currents from vdd (CF, CS:
-#   zero on average in steady state) and gate currents, and it holds the
-#   clock driver's ids, which read above the driver's terminal currents at
-#   the clock edges (a probe copy of the netlist with 0 V sources in the
-#   drivers' source leads: 0.4 nA for MK3P at mos_tt/27 C/3.3 V, the same
-#   at maxstep 0.2 ns, reltol 1e-6 or backward Euler). Relative to IDD.
-IDD_VS_BRANCHES = 0.06
+#   IDD_VS_BRANCHES: IDD against the sum of the period-averaged channel
+#   currents (ids) of every MOS with its drain or source on vdd: -0.4 to
+#   +1.5 %. The sum leaves out the junction (n-well, bulk) currents of the
+#   devices on vdd, the cap_cmim currents from vdd (CF, CS) and gate
+#   currents, and it holds the clock driver's ids, which read above the
+#   driver's source-lead currents at the clock edges. Split with a probe
+#   copy of the netlist holding a 0 V source in every vdd lead (0.4 ms
+#   runs): at mos_tt/27 C/3.3 V, IDD 24.514 nA, the sum 0.171 nA above it:
+#   the driver's ids 0.174 nA above its leads, the bulk leads 0.002 nA, CF
+#   0.0003 nA, every other device's ids equal to its lead within 0.1 pA; at
+#   mos_ff/125 C/3.6 V, IDD 31.151 nA, the sum 0.107 nA below it: bulk
+#   leads 0.168 nA (M5's n-well 0.060 nA), the driver's ids 0.062 nA above
+#   its leads. 4 %, 2.6 times the most; a missing block (the clock driver
+#   is a third of IDD, M5 a fifth) is far outside, one amplifier branch
+#   (2 %) is not.
+IDD_VS_BRANCHES = 0.04
 #   CLOCK_VS_DIFFERENCE: the driver's current from its ids against IDD
-#   less the other supply branches (the driver's share of IDD by terminal
-#   current, with the leakage the sum leaves out): relative to the latter.
-CLOCK_VS_DIFFERENCE = 0.25
+#   less the other supply paths (its share by the supply's own current,
+#   with the leakage the sum leaves out): -1.2 to +7.7 %. At mos_tt/27 C/
+#   3.3 V the by-difference figure (7.504 nA) equals the driver's summed
+#   source leads of the probe (7.502 nA); its ids read 7.675 nA. 15 %,
+#   twice the most.
+CLOCK_VS_DIFFERENCE = 0.15
 
 
 def clock_source(s: BenchSettings, vdd: float) -> str:
@@ -719,19 +740,54 @@ def check_stop(t_wave: float, log: str, tstop: float, what: str, name: str = "p_
     return t_end
 
 
+# ngspice's numerical failures after which a run is made once more at the
+# settings' fallback_reltol. On the cell with the clock driver of 58d58d0,
+# gear at reltol 1e-4 (abstol 1e-14, gmin 1e-15, trtol 1, maxstep T/200)
+# ended on "timestep too small" at a clock edge (node vp) at some of the 27
+# CI points (mostly -40 C and 27 C), whichever of abstol, gmin, trtol,
+# chgtol, rshunt or backward Euler was tried; at reltol 1e-5 the points
+# that failed ran to their stop time (see the branch's report).
+FALLBACK_ON = ("timestep too small", "stepping failed")
+
+
+def run_with_fallback(deck_of, s, run_dir: Path, what: str) -> tuple[str, object]:
+    """Write the deck of settings s (deck_of(s) -> text) and run it; if
+    ngspice ends on one of FALLBACK_ON and s.fallback_reltol is set, run
+    it again with reltol = s.fallback_reltol (the first log kept as
+    ngspice_first.log). Returns (log, the settings of the run that gave
+    it). Any other failure, or a failure of the second run, raises."""
+    run_dir = Path(run_dir)
+    try:
+        return simulate(deck_of(s), run_dir, what, s.timeout_s), s
+    except measure.MeasureError as e:
+        retry = getattr(s, "fallback_reltol", None)
+        if retry is None or not any(f"'{f}'" in str(e) for f in FALLBACK_ON):
+            raise
+        first = run_dir / "ngspice.log"
+        if first.is_file():
+            first.replace(run_dir / "ngspice_first.log")
+        s2 = replace(s, reltol=retry, fallback_reltol=None)
+        try:
+            return simulate(deck_of(s2), run_dir, what, s2.timeout_s), s2
+        except measure.MeasureError as e2:
+            raise measure.MeasureError(f"{e2} (after {e} at reltol {s.reltol:g})") from None
+
+
 def run_point(view: View, point: Point, run_dir: Path,
               s: BenchSettings = BenchSettings()) -> Result:
     """Run one transient and measure it. Raises on any undecided result."""
-    log = simulate(deck_text(view, point, s), run_dir, point.tag, s.timeout_s)
-    return measure_run(Path(run_dir), point, log, s, view)
+    log, used = run_with_fallback(lambda x: deck_text(view, point, x), s, run_dir, point.tag)
+    r = measure_run(Path(run_dir), point, log, used, view)
+    r.extra["reltol"] = used.reltol
+    return r
 
 
 def run_iref(view: View, point: Point, run_dir: Path,
              s: BenchSettings = BenchSettings()) -> measure.Settled:
     """Run one transient and decide its Iref alone (settled, and agreeing
     with the .meas integral); the other figures are not measured."""
-    log = simulate(deck_text(view, point, s), run_dir, point.tag, s.timeout_s)
-    return measure_iref(Path(run_dir), point, log, s)[0]
+    log, used = run_with_fallback(lambda x: deck_text(view, point, x), s, run_dir, point.tag)
+    return measure_iref(Path(run_dir), point, log, used)[0]
 
 
 def read_wave(run_dir: Path, point: Point, s: BenchSettings, names=()):

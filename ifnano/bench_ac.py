@@ -65,12 +65,15 @@ PORTS_AC = ("vdd", "vss", "iref", "clk", "ng", "ngo")
 CLK_LEVEL = 0.0                  # V on clk: the driver static, in its only clk-low state
 # The driver's nets in that state, as a fraction of VDD, given to the op as
 # .nodeset (without them ngspice's dynamic gmin stepping failed at 26 of 57
-# points before true gmin stepping found the op): phi2b = NAND(0, .) high
-# through MK2PA, phi2 low, phi1 = NOR(0, 0) high through MK1S-MK1PA-MK1PB
-# (k1a, k1b with it), phi1b low through MK3N-MK3S (k3a with it), k4a high
-# through MK4S, k2b low through MK2S, k2a between two off NMOS (low).
-CLK_LOW_STATE = {"phi1": 1.0, "phi1b": 0.0, "phi2": 0.0, "phi2b": 1.0, "k1a": 1.0, "k1b": 1.0,
-                 "k3a": 0.0, "k2a": 0.0, "k2b": 0.0, "k4a": 1.0}
+# points on the first form of the driver before true gmin stepping found
+# the op): ckb = NOT(0) high through MK0S-MK0P (k0a with it); phi2 =
+# NOR(ckb, .) low; phi1 = NOR(0, 0) high through MK1S-MK1PA-MK1PB (k1a,
+# k1b with it); k2a high through MK2S, k2b emptied by MK2D (gate phi1);
+# phi1b = NOT(phi1) low through MK3N-MK3S (k3a with it); phi2b = NOT(phi2)
+# high through MK4P, k4a low through MK4S. A net here that the cell does
+# not have is an error (the table is stale).
+CLK_LOW_STATE = {"ckb": 1.0, "k0a": 1.0, "phi1": 1.0, "k1a": 1.0, "k1b": 1.0, "phi2": 0.0,
+                 "k2a": 1.0, "k2b": 0.0, "phi1b": 0.0, "k3a": 0.0, "phi2b": 1.0, "k4a": 0.0}
 DROPPED = ("M6", "M7", "M8", "M9", "C1")
 OP_BAND = (1e-9, 20e-9)          # Iref at the op: below 1 nA is the zero-current state
 # ... and within this ratio of the paper's equation 13, VT*fclk*C1*ln p at
@@ -176,6 +179,11 @@ def nodesets(view: bench.View, pt: bench.Point, b: bench.BenchSettings = bench.B
     variant)."""
     vals = [f"v({view.node(net)})={b.ic_value(net, pt):.4g}" for net in b.ic_nets if net != "vc"]
     vals.append(f"v({view.node('ngo')})={b.ic_value('ng', pt):.4g}")
+    from . import ptat_ref
+    have = {n for _, _, c, _ in ptat_ref.devices(ptat_ref.PtatRefParams()) for n in c.values()}
+    stale = sorted(set(CLK_LOW_STATE) - have)
+    if stale:
+        raise ValueError(f"CLK_LOW_STATE names nets the cell does not have: {stale}")
     for net, frac in CLK_LOW_STATE.items():
         vals.append(f"v({view.node(net)})={frac * pt.vdd:.4g}")
     return ".nodeset " + " ".join(vals)

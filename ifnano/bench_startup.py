@@ -63,9 +63,9 @@ class StartupSettings:
     fclk: float = 100e3
     t_edge: float = 10e-9          # the input clock's edges
     t_ramp: float = 10e-6          # the row's 10 µs supply ramp
-    n_periods: int = 300           # 3 ms
-    n_avg: int = 20                # final window
-    settle_gap: int = 50           # the earlier window for the settled check
+    n_periods: int = 205           # 2.05 ms: the row's limit and the final window
+    n_avg: int = 5                 # final window
+    settle_gap: int = 5            # the earlier window for the settled check
     max_drift: float = 2e-3
     band: float = 0.01             # the row's 1 %
     limit_periods: int = 200       # the row's 2 ms at 100 kHz, in periods
@@ -76,6 +76,7 @@ class StartupSettings:
     abstol: float = 1e-14             # as bench.BenchSettings.abstol
     gmin: float = 1e-15               # as bench.BenchSettings.gmin
     trtol: float = 1.0                # as bench.BenchSettings.trtol
+    fallback_reltol: float | None = 1e-5   # as bench.BenchSettings.fallback_reltol
     maxstep_per_period: int = 200
     meas_agree: float = 5e-3
     branch_currents: bool = True
@@ -224,8 +225,11 @@ def measure_run(run_dir: Path, pt: bench.Point, log: str,
 
 def run_point(view: bench.View, pt: bench.Point, run_dir: Path,
               s: StartupSettings = StartupSettings()) -> StartupResult:
-    log = bench.simulate(deck_text(view, pt, s), Path(run_dir), f"{pt.tag} start-up", s.timeout_s)
-    return measure_run(Path(run_dir), pt, log, s)
+    log, used = bench.run_with_fallback(lambda x: deck_text(view, pt, x), s, Path(run_dir),
+                                        f"{pt.tag} start-up")
+    r = measure_run(Path(run_dir), pt, log, used)
+    r.extra["reltol"] = used.reltol
+    return r
 
 
 def run_points(view: bench.View, points, root: Path, s: StartupSettings = StartupSettings(),

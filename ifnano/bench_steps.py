@@ -52,6 +52,7 @@ class StepSettings:
     abstol: float = 1e-14             # as bench.BenchSettings.abstol
     gmin: float = 1e-15               # as bench.BenchSettings.gmin
     trtol: float = 1.0                # as bench.BenchSettings.trtol
+    fallback_reltol: float | None = 1e-5   # as bench.BenchSettings.fallback_reltol
     maxstep_per_period: int = 200
     meas_agree: float = 5e-3
     timeout_s: float = 900.0
@@ -197,8 +198,11 @@ def measure_run(run_dir: Path, pt: bench.Point, log: str, s: StepSettings = Step
 
 def run_point(view: bench.View, pt: bench.Point, run_dir: Path,
               s: StepSettings = StepSettings()) -> StepResult:
-    log = bench.simulate(deck_text(view, pt, s), Path(run_dir), f"{pt.tag} steps", s.timeout_s)
-    return measure_run(Path(run_dir), pt, log, s)
+    log, used = bench.run_with_fallback(lambda x: deck_text(view, pt, x), s, Path(run_dir),
+                                        f"{pt.tag} steps")
+    r = measure_run(Path(run_dir), pt, log, used)
+    r.extra["reltol"] = used.reltol
+    return r
 
 
 def run_points(view: bench.View, points, root: Path, s: StepSettings = StepSettings(),

@@ -110,6 +110,7 @@ class Settings:
     abstol: float = 1e-14
     gmin: float = 1e-15
     trtol: float = 1.0
+    fallback_reltol: float | None = 1e-5   # as bench.BenchSettings.fallback_reltol
     n_periods: int = 40             # run length in clock periods (0.4 ms)
     n_avg: int = 10                 # periods averaged at the end
     settle_gap: int = 10            # earlier window for the settling check
@@ -125,6 +126,7 @@ class PointResult:
     pp: float          # A, .meas pp of M5's drain current (ids) over the last period
     idd: float         # A, -(.meas avg of i(vdd)) over the last n_avg periods
     t_end: float       # s, the last time point ngspice reached
+    reltol: float = 1e-4   # the run's reltol (its fallback where the first run failed)
 
 
 def deck_text(view: bench.View, pt: bench.Point, s: Settings = Settings(),
@@ -205,9 +207,11 @@ def read_point(pt: bench.Point, log: str, s: Settings = Settings(),
 
 def run_point(view: bench.View, pt: bench.Point, run_dir: Path, s: Settings = Settings(),
               b: bench.BenchSettings = bench.BenchSettings()) -> PointResult:
-    log = bench.simulate(deck_text(view, pt, s, b), Path(run_dir),
-                         f"{pt.tag} (independent)", s.timeout_s)
-    return read_point(pt, log, s, b)
+    log, used = bench.run_with_fallback(lambda x: deck_text(view, pt, x, b), s, Path(run_dir),
+                                        f"{pt.tag} (independent)")
+    r = read_point(pt, log, used, b)
+    r.reltol = used.reltol
+    return r
 
 
 def run_points(view: bench.View, points, root: Path, s: Settings = Settings(),

@@ -144,7 +144,7 @@ def test_supply_paths_and_their_signs():
     from vdd (an NMOS drain, a PMOS source there), -1 the other way."""
     sp = bench.supply_paths(ptat_ref.devices(ptat_ref.PtatRefParams()))
     assert set(sp) == {"M3", "M4", "M5", "ML1", "ML2", "ML3", "ML4", "M10",
-                       "MK1S", "MK3P", "MK2PA", "MK2PB", "MK4S"}
+                       "MK0S", "MK1S", "MK2S", "MK3P", "MK4P"}
     assert all(v == 1 for v in sp.values())
     table = [("A", kit.NMOS, {"d": "x", "g": "g", "s": "vdd", "b": "vss"}, {}),
              ("B", kit.PMOS, {"d": "vdd", "g": "g", "s": "x", "b": "vdd"}, {}),
@@ -158,7 +158,7 @@ def test_clock_supply_devices_from_the_block_table():
     from ifnano import clock_driver
     prm = ptat_ref.PtatRefParams()
     got = bench.clock_supply_devices(prm)
-    assert got == ("MK1S", "MK3P", "MK2PA", "MK2PB", "MK4S")
+    assert got == ("MK0S", "MK1S", "MK2S", "MK3P", "MK4P")
     for name, kind, c, _ in clock_driver.devices(prm.clock):
         assert (name in got) == (kind == kit.PMOS and c["s"] == "vdd")
 
@@ -293,13 +293,14 @@ def test_ripple_takes_the_last_period_only(tmp_path):
     assert r.ripple == pytest.approx(0.01, rel=1e-3)
 
 
-@pytest.mark.parametrize("scale,ok", [(1.0635, True), (1.0640, False), (0.9405, True), (0.9395, False)])
+@pytest.mark.parametrize("scale,ok", [(1.0415, True), (1.0420, False), (0.9605, True), (0.9595, False),
+                                      (2.0, False), (0.5, False)])
 def test_idd_vs_branches_each_side(tmp_path, scale, ok, monkeypatch):
     """IDD (15 nA planted x scale) against the supply paths' ids summed
-    (15 nA): apart by at most IDD_VS_BRANCHES (6 %) of the larger (IDD at
-    1/0.94 = 1.0638 x or 0.94 x). .meas follows IDD; the clock check is
+    (15 nA): apart by at most IDD_VS_BRANCHES (4 %) of the larger (IDD at
+    1/0.96 = 1.0417 x or 0.96 x). .meas follows IDD; the clock check is
     widened here, it is tested on its own below."""
-    assert bench.IDD_VS_BRANCHES == 0.06
+    assert bench.IDD_VS_BRANCHES == 0.04
     monkeypatch.setattr(bench, "CLOCK_VS_DIFFERENCE", 10.0)
     log = fake_run(tmp_path, idd_scale=scale)
     if ok:
@@ -312,17 +313,19 @@ def test_idd_vs_branches_each_side(tmp_path, scale, ok, monkeypatch):
 @pytest.mark.parametrize("scale,ok", [(1.02, True), (0.98, True)])
 def test_clock_vs_difference_inside(tmp_path, scale, ok):
     """IDD 2 % off moves the by-difference driver current by 0.3 nA (3 %):
-    inside."""
+    inside both tolerances."""
     r = judge(tmp_path, fake_run(tmp_path, idd_scale=scale))
     assert r.extra["idd_clock_by_difference"] == pytest.approx(15e-9 * scale - 5e-9, rel=1e-9)
 
 
-@pytest.mark.parametrize("factor,good", [(1.33, True), (1.34, False), (0.751, True), (0.749, False)])
+@pytest.mark.parametrize("factor,good", [(1.176, True), (1.177, False), (0.851, True), (0.849, False),
+                                         (2.0, False), (0.5, False)])
 def test_clock_vs_difference_each_side(tmp_path, factor, good, monkeypatch):
-    """The driver's ids (10 nA) against IDD less M5 (10 nA): 25 % of the
-    larger. Planted on one item of the sum, MK3P's column (IDD keeps
-    15 nA); the IDD check is widened here, it is tested on its own above."""
-    assert bench.CLOCK_VS_DIFFERENCE == 0.25
+    """The driver's ids (10 nA) against IDD less M5 (10 nA): 15 % of the
+    larger (1/0.85 = 1.1765 x or 0.85 x). Planted on one item of the sum,
+    MK3P's column (IDD keeps 15 nA); the IDD check is widened here, it is
+    tested on its own above."""
+    assert bench.CLOCK_VS_DIFFERENCE == 0.15
     monkeypatch.setattr(bench, "IDD_VS_BRANCHES", 10.0)
     if True:
         log = fake_run(tmp_path)
@@ -735,3 +738,47 @@ def test_ic_ss_is_above_ff():
         ff = S.ic_value("ng", bench.Point(kit.FAST_LOW_C, t, 3.3))
         tt = S.ic_value("ng", bench.Point(kit.TYPICAL, t, 3.3))
         assert ss > tt > ff
+
+
+# ---- the fallback run at a tighter reltol --------------------------------------
+def counting_stand_in(tmp_path, monkeypatch, first_log: str, second_log: str):
+    """A stand-in ngspice whose first call in a folder prints first_log and
+    whose second prints second_log (both copy the good wave file)."""
+    stand_in(tmp_path, monkeypatch,
+             'cp "$CASES/wave_ok.txt" wave.txt\n'
+             'if [ -f called ]; then cat "$CASES/' + second_log + '"; '
+             'else touch called; cat "$CASES/' + first_log + '"; fi')
+
+
+def test_fallback_after_timestep_too_small(tmp_path, monkeypatch):
+    """ngspice ends on 'timestep too small': the run is made again at the
+    fallback reltol, whose deck says so; the first log is kept."""
+    counting_stand_in(tmp_path, monkeypatch, "log_timestep.txt", "log_ok.txt")
+    r = bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
+    assert r.extra["reltol"] == 1e-5 and r.iref == pytest.approx(5e-9, rel=1e-12)
+    assert "reltol=1e-05" in (tmp_path / "run" / "deck.sp").read_text()
+    assert "timestep too small" in (tmp_path / "run" / "ngspice_first.log").read_text().lower()
+
+
+def test_no_fallback_on_a_good_run(tmp_path, monkeypatch):
+    counting_stand_in(tmp_path, monkeypatch, "log_ok.txt", "log_timestep.txt")
+    r = bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
+    assert r.extra["reltol"] == 1e-4 and not (tmp_path / "run" / "ngspice_first.log").exists()
+
+
+@pytest.mark.parametrize("first,second,match", [
+    ("log_timestep.txt", "log_timestep.txt", "timestep too small.*after"),   # both fail: undecided
+    ("log_singular.txt", "log_ok.txt", "singular matrix"),                  # not a fallback case
+    ("log_error.txt", "log_ok.txt", "'error'"),
+])
+def test_fallback_fails_or_is_not_taken(tmp_path, monkeypatch, first, second, match):
+    counting_stand_in(tmp_path, monkeypatch, first, second)
+    with pytest.raises(measure.MeasureError, match=match):
+        bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
+
+
+def test_no_fallback_when_switched_off(tmp_path, monkeypatch):
+    counting_stand_in(tmp_path, monkeypatch, "log_timestep.txt", "log_ok.txt")
+    with pytest.raises(measure.MeasureError, match="timestep too small"):
+        bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run",
+                        dataclasses.replace(CASE_S, fallback_reltol=None))

@@ -49,7 +49,7 @@ def test_variant_netlist(corner, f):
     assert ".subckt ptat_ref_ac vdd vss iref clk ng ngo" in text
     # the clock driver stays, its starved gates on ng and vp; its phases
     # drive nothing (the switches are gone)
-    assert lines["XMK3S"][2] == "ng" and lines["XMK2S"][2] == "ng" and lines["XMK1S"][2] == "vp"
+    assert lines["XMK3S"][2] == "ng" and lines["XMK4S"][2] == "ng" and lines["XMK1S"][2] == "vp"
     for ph in ("phi1", "phi1b", "phi2", "phi2b"):
         users = [k for k, l in lines.items() if ph in l[1:5]]
         assert users and all(k.startswith("XMK") for k in users), (ph, users)
@@ -60,7 +60,7 @@ def test_deck_nodesets_and_break(tmp_path):
     d = bench_ac.deck_text(v, PRM, PT)
     ns = re.search(r"^\.nodeset (.*)$", d, re.M).group(1)
     assert "v(ng)=0.4419" in ns and "v(ngo)=0.4419" in ns and "v(xdut.vp)=2.716" in ns
-    assert "v(xdut.phi1)=3.3" in ns and "v(xdut.phi2)=0 " in ns and "v(xdut.k4a)=3.3" in ns
+    assert "v(xdut.phi1)=3.3" in ns and "v(xdut.phi2)=0 " in ns and "v(xdut.ckb)=3.3" in ns
     assert "v(xdut.su)=0" in ns and "vc" not in ns
     assert "vi ng ngo dc 0 ac 1" in d and "ii 0 ngo dc 0 ac 0" in d
     assert "vclk clk 0 0" in d and "xdut vdd vss iref clk ng ngo ptat_ref_ac" in d
@@ -170,7 +170,7 @@ def test_estimate_reduces_to_gm_over_c():
 
 
 def test_gates_on_ng_from_the_table():
-    assert bench_ac.gates_on_ng(PRM) == ("M1", "M2", "MT", "M11", "MK3S", "MK2S")
+    assert bench_ac.gates_on_ng(PRM) == ("M1", "M2", "MT", "M11", "MK3S", "MK4S")
 
 
 def fake_point(tmp_path, **repl):

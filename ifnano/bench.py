@@ -21,9 +21,10 @@ This bench is the steady state: it starts the reference near its operating
 point from .ic values on the internal nets (ng, vp, nd2, pf, vr, vc, su;
 su at 0 V holds the start-up off; the phases start where the initial
 operating point puts them) and measures whole clock periods at the end of
-the run. Integration: gear, reltol 1e-4, maxstep T/200 (BenchSettings;
-the trapezoidal rule read the clock driver's current 13 % low on this
-cell, and ends every run's i(viref) with ringing at the clock edges).
+the run. Integration (BenchSettings): gear, reltol 1e-4, abstol 1e-14,
+gmin 1e-15, trtol 1, maxstep T/200, and a second run at reltol 1e-5 where
+ngspice cannot finish the first (run_with_fallback). The trapezoidal rule
+read the clock driver's current 13 % low on this cell.
 
 Figures, each with its cross-check in the same run:
   * Iref: the period average of the current the cell pushes into its iref
@@ -481,10 +482,11 @@ class BenchSettings:
     abstol: float = 1e-14
     gmin: float = 1e-15
     trtol: float = 1.0
-    # Where ngspice cannot finish a run at reltol (FALLBACK_ON), the run is
-    # made again at this tighter reltol (see run_with_fallback); None: no
-    # second run.
-    fallback_reltol: float | None = 1e-5
+    maxord: int | None = None    # gear's order (ngspice's default 2); 1 is backward Euler
+    # Where ngspice cannot finish a run (FALLBACK_ON), it is made again with
+    # each of these changes in turn (run_with_fallback): reltol 1e-5, then
+    # backward Euler (maxord 1) at reltol 1e-4. () for none.
+    fallbacks: tuple = ((("reltol", 1e-5),), (("maxord", 1),))
     maxstep_per_period: int = 200
     ripple_avg_per_period: int = 200   # ripple: moving average over T/200
     timeout_s: float = 900.0     # a hung simulator fails; no figure depends on it
@@ -622,7 +624,7 @@ def deck_text(view: View, point: Point, s: BenchSettings) -> str:
     lines = [
         *deck_head(view, point, s.reltol, f"{v}", f"{s.viref}",
                    f"{view.cell} ({view.name}) bench {point.tag}: corner {point.corner.name}, "
-                   f"{point.temp_c} C, VDD {point.vdd} V", s.method, s.abstol, s.gmin, s.trtol),
+                   f"{point.temp_c} C, VDD {point.vdd} V", s.method, s.abstol, s.gmin, s.trtol, s.maxord),
         clock_source(s, v),
         view.instance(pre),
         f".ic {ics}",
@@ -740,37 +742,48 @@ def check_stop(t_wave: float, log: str, tstop: float, what: str, name: str = "p_
     return t_end
 
 
-# ngspice's numerical failures after which a run is made once more at the
-# settings' fallback_reltol. On the cell with the clock driver of 58d58d0,
-# gear at reltol 1e-4 (abstol 1e-14, gmin 1e-15, trtol 1, maxstep T/200)
-# ended on "timestep too small" at a clock edge (node vp) at some of the 27
-# CI points (mostly -40 C and 27 C), whichever of abstol, gmin, trtol,
-# chgtol, rshunt or backward Euler was tried; at reltol 1e-5 the points
-# that failed ran to their stop time (see the branch's report).
+# ngspice's numerical failures after which a run is made again with the
+# settings' fallbacks. On the cell with the clock driver of 58d58d0, gear
+# at reltol 1e-4 (abstol 1e-14, gmin 1e-15, trtol 1, maxstep T/200) ended
+# on "timestep too small" at a clock edge (node vp) at 5 of the 27 CI
+# points in 1 ms steady-state runs (mostly at -40 C and 27 C), whichever
+# of abstol, gmin, trtol, chgtol or rshunt was tried; at reltol 1e-5 those
+# 5 ran to their stop time. A start-up run (mos_tt, -40 C, 3.3 V) failed
+# at 1e-4 and at 1e-5 and finished with backward Euler (gear of order 1)
+# at 1e-4 (2.5 times as many steps). See the branch's report.
 FALLBACK_ON = ("timestep too small", "stepping failed")
 
 
+def with_changes(s, changes):
+    """The settings s with the (name, value) pairs of changes."""
+    return replace(s, **dict(changes))
+
+
 def run_with_fallback(deck_of, s, run_dir: Path, what: str) -> tuple[str, object]:
-    """Write the deck of settings s (deck_of(s) -> text) and run it; if
-    ngspice ends on one of FALLBACK_ON and s.fallback_reltol is set, run
-    it again with reltol = s.fallback_reltol (the first log kept as
-    ngspice_first.log). Returns (log, the settings of the run that gave
-    it). Any other failure, or a failure of the second run, raises."""
+    """Write the deck of settings s (deck_of(s) -> text) and run it; while
+    ngspice ends on one of FALLBACK_ON, run it again with the next of
+    s.fallbacks (each earlier log kept as ngspice_try<k>.log). Returns
+    (log, the settings of the run that gave it). Any other failure, or the
+    failure of the last fallback, raises."""
     run_dir = Path(run_dir)
-    try:
-        return simulate(deck_of(s), run_dir, what, s.timeout_s), s
-    except measure.MeasureError as e:
-        retry = getattr(s, "fallback_reltol", None)
-        if retry is None or not any(f"'{f}'" in str(e) for f in FALLBACK_ON):
-            raise
-        first = run_dir / "ngspice.log"
-        if first.is_file():
-            first.replace(run_dir / "ngspice_first.log")
-        s2 = replace(s, reltol=retry, fallback_reltol=None)
+    tries = [s] + [with_changes(s, c) for c in getattr(s, "fallbacks", ())]
+    errors = []
+    for k, sk in enumerate(tries):
         try:
-            return simulate(deck_of(s2), run_dir, what, s2.timeout_s), s2
-        except measure.MeasureError as e2:
-            raise measure.MeasureError(f"{e2} (after {e} at reltol {s.reltol:g})") from None
+            return simulate(deck_of(sk), run_dir, what, sk.timeout_s), sk
+        except measure.MeasureError as e:
+            if not any(f"'{f}'" in str(e) for f in FALLBACK_ON):
+                raise
+            errors.append(str(e))
+            log = run_dir / "ngspice.log"
+            if log.is_file():
+                log.replace(run_dir / f"ngspice_try{k}.log")
+    raise measure.MeasureError(f"{errors[-1]} (every fallback failed: {len(tries)} runs)")
+
+
+def integration(s) -> dict:
+    """The integration settings of a run, for its result."""
+    return {k: getattr(s, k) for k in ("method", "reltol", "maxord", "trtol")}
 
 
 def run_point(view: View, point: Point, run_dir: Path,
@@ -778,7 +791,7 @@ def run_point(view: View, point: Point, run_dir: Path,
     """Run one transient and measure it. Raises on any undecided result."""
     log, used = run_with_fallback(lambda x: deck_text(view, point, x), s, run_dir, point.tag)
     r = measure_run(Path(run_dir), point, log, used, view)
-    r.extra["reltol"] = used.reltol
+    r.extra["integration"] = integration(used)
     return r
 
 
@@ -883,14 +896,16 @@ def run_points(view: View, points, root: Path, s: BenchSettings = BenchSettings(
 
 def deck_head(view: View, point: Point, reltol: float, vdd_src: str, viref_src: str,
               title: str, method: str | None = None, abstol: float | None = None,
-              gmin: float | None = None, trtol: float | None = None) -> list[str]:
+              gmin: float | None = None, trtol: float | None = None,
+              maxord: int | None = None) -> list[str]:
     """The lines every bench deck starts with: title, the corner's .lib
     lines, the cell's netlist, temperature, integration method and
     tolerances, the supply, vss and the source that holds the output."""
     opts = ((f"method={method} " if method else "") + f"reltol={reltol}"
             + (f" abstol={abstol:g}" if abstol is not None else "")
             + (f" gmin={gmin:g}" if gmin is not None else "")
-            + (f" trtol={trtol:g}" if trtol is not None else ""))
+            + (f" trtol={trtol:g}" if trtol is not None else "")
+            + (f" maxord={maxord}" if maxord is not None else ""))
     return [
         f"* {title}",
         kit.lib_lines(point.corner).rstrip(),

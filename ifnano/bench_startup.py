@@ -6,9 +6,13 @@ Every node starts at 0 V (`uic`, no .ic: with the supply at 0 V at t = 0
 that is a consistent zero state), the supply rises 0 -> VDD in t_ramp and
 the input clock on clk rises with it (bench.scaled_clock_lines: a unit
 square wave times v(vdd)); the cell's own clock driver makes the phases.
-Integration as the steady-state bench's (gear, reltol 1e-4, maxstep
-T/200). The run must reach its stop time (the wave file's last time and
-ngspice's own last time point). Figures:
+Integration as the steady-state bench's (gear, reltol 1e-4 or its
+fallback 1e-5, maxstep T/200). The run must reach its stop time (the wave
+file's last time and ngspice's own last time point). The run lasts 205
+periods: past the row's 2 ms limit (200 periods) by the final window (5
+periods), the least that decides both the not-started rule (every period
+from the limit to the end) and the settled final value (its window and
+the one 5 periods before). Figures:
 
   * settling: the time from the start of the ramp after which the
     instantaneous Iref stays within 1 % of the settled value
@@ -29,16 +33,22 @@ ngspice's own last time point). Figures:
     devices are found by terminals (bench.extracted_devices); where they
     are not found the bench is undecided unless branch_currents=False.
 
+The instantaneous Iref is i(viref) after a moving average over T/200
+(50 ns, measure.smoothed), as the steady-state bench's ripple: gear leaves
+one-sample spikes at every clock edge in the raw source current (about
+10 % p-p) that would put the last band exit at the run's last clock edge.
+
 Cross-checks in the same run, by ngspice's own .meas in .control: the
-final-window average (meas avg), and the last time the instantaneous Iref
-leaves the ±1 % band around it (`meas tran ... when dev=band cross=LAST`
-on dev = |i(viref)/final - 1|), which must agree with the Python figure
-within CROSS_TOL_PERIODS = 0.1 clock period (1 µs, two of the run's
-largest time steps): both interpolate the same samples to the band edge,
-one in Python and one in ngspice; a swapped band edge, a window off by a
-period or a settling taken from the wrong end differ by far more. For
-"not started", ngspice's average over [limit, end] must lie below the same
-floor.
+final-window average (meas avg), and the last time M5's drain current (its
+ids, smooth: the output device) leaves the ±1 % band around its own
+final-window average (`meas tran ... when dev=band cross=LAST` on dev =
+|ids/final - 1|), which must agree with the Python figure within
+CROSS_TOL_PERIODS = 0.1 clock period (1 µs, twenty of the run's largest
+time steps): a swapped band edge, a window off by a period or a settling
+taken from the wrong end differ by far more. M5 must be mapped in the view
+(on an extracted view, by bench.extracted_devices), else the run is
+undecided. For "not started", ngspice's average over [limit, end] must lie
+below the same floor.
 """
 from __future__ import annotations
 
@@ -76,8 +86,10 @@ class StartupSettings:
     abstol: float = 1e-14             # as bench.BenchSettings.abstol
     gmin: float = 1e-15               # as bench.BenchSettings.gmin
     trtol: float = 1.0                # as bench.BenchSettings.trtol
-    fallback_reltol: float | None = 1e-5   # as bench.BenchSettings.fallback_reltol
+    maxord: int | None = None         # as bench.BenchSettings.maxord
+    fallbacks: tuple = bench.BenchSettings().fallbacks
     maxstep_per_period: int = 200
+    smooth_per_period: int = 200   # the instantaneous Iref: averaged over T/200
     meas_agree: float = 5e-3
     branch_currents: bool = True
     timeout_s: float = 900.0
@@ -113,8 +125,9 @@ def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSet
     t0 = t1 - s.n_avg * T
     p1 = t1 - s.settle_gap * T
     step = T / s.maxstep_per_period
-    saves = ["i(viref)", "i(vdd)"]
-    lets, names = [], []
+    sensor, ssign = view.device_current(bench.CURRENT_SENSOR, s.dut_prefix)
+    saves = ["i(viref)", "i(vdd)", sensor]
+    lets, names = [f"let i_sense = {ssign} * {sensor}"], []
     if s.branch_currents:
         for d in BRANCH:
             vec, sign = view.device_current(d, s.dut_prefix)
@@ -128,7 +141,7 @@ def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSet
         *bench.deck_head(view, pt, s.reltol, f"PWL(0 0 {s.t_ramp:.6g} {pt.vdd})",
                          f"PWL(0 0 {s.t_ramp:.6g} {s.viref})",
                          f"start-up of {view.cell} ({view.name}) {pt.tag}: corner {pt.corner.name}, "
-                         f"{pt.temp_c} C, VDD 0 -> {pt.vdd} V in {s.t_ramp:g} s", s.method, s.abstol, s.gmin, s.trtol),
+                         f"{pt.temp_c} C, VDD 0 -> {pt.vdd} V in {s.t_ramp:g} s", s.method, s.abstol, s.gmin, s.trtol, s.maxord),
         *bench.scaled_clock_lines(s.fclk, s.t_edge),
         view.instance(s.dut_prefix),
         ".control",
@@ -140,6 +153,7 @@ def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSet
         f"tran {step:.6g} {t1:.9g} 0 {step:.6g} uic",
         *lets,
         f"meas tran m_fin avg i(viref) from={t0:.9g} to={t1:.9g}",
+        f"meas tran m_fin_s avg i_sense from={t0:.9g} to={t1:.9g}",
         f"meas tran m_prev avg i(viref) from={p1 - s.n_avg * T:.9g} to={p1:.9g}",
         f"meas tran m_late avg i(viref) from={s.limit_periods * T:.9g} to={t1:.9g}",
         f"meas tran m_vdd avg i(vdd) from={t0:.9g} to={t1:.9g}",
@@ -151,8 +165,8 @@ def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSet
         *[f"let p_{n} = m_{n}" for n in names],
         "let p_tend = time[length(time) - 1]",
         "print p_fin p_prev p_late p_vdd p_tend " + " ".join(f"p_{n}" for n in names),
-        f"if abs(m_fin) > {s.floor:g}",
-        "  let dev = abs(i(viref) / m_fin - 1)",
+        f"if abs(m_fin_s) > {s.floor:g}",
+        "  let dev = abs(i_sense / m_fin_s - 1)",
         f"  meas tran m_tset when dev={s.band:g} cross=LAST",
         "  let p_tset = m_tset",
         "  print p_tset",
@@ -207,7 +221,8 @@ def measure_run(run_dir: Path, pt: bench.Point, log: str,
                                  f"{abs(m_fin - m_prev) / abs(m_fin):.2%}", m_fin)
     measure.agree(idd, -measure.read_meas(log, "p_vdd"), 1e-2, f"{pt.tag} IDD (python vs .meas)")
     t_meas = measure.read_meas(log, "p_tset")
-    t_py = measure.last_band_exit(t, iref, fig.final, s.band)
+    ts, ys = measure.smoothed(t, iref, T / s.smooth_per_period)
+    t_py = measure.last_band_exit(ts, ys, fig.final, s.band)
     if not abs(t_meas - t_py) <= CROSS_TOL_PERIODS * T * (1 + 1e-9):
         raise measure.MeasureError(f"{pt.tag}: settling {t_py:.4e} s (Python, period averages) vs "
                                    f"{t_meas:.4e} s (ngspice, last band crossing): more than "
@@ -228,7 +243,7 @@ def run_point(view: bench.View, pt: bench.Point, run_dir: Path,
     log, used = bench.run_with_fallback(lambda x: deck_text(view, pt, x), s, Path(run_dir),
                                         f"{pt.tag} start-up")
     r = measure_run(Path(run_dir), pt, log, used)
-    r.extra["reltol"] = used.reltol
+    r.extra["integration"] = bench.integration(used)
     return r
 
 

@@ -16,14 +16,19 @@ plateau's settled value (measure.last_band_exit); the number of whole
 periods until every later period average lies in the band is kept beside
 it (measure.periods_to_settle).
 
+The instantaneous Iref is i(viref) after a moving average over T/200, as
+in ifnano.bench_startup (gear's one-sample spikes at the clock edges are
+not the output).
+
 Cross-check in the same run (ngspice .meas in .control): each plateau's
-final-window average, and, where the deviation dev = |i(viref)/final - 1|
+final-window average, and, where the deviation of M5's drain current (its
+ids, smooth), dev = |ids/final - 1| against its own final-window average,
 leaves the band after the step, the last band crossing on the plateau
 (`meas tran ... when dev=band cross=LAST from= to=`), within
 CROSS_TOL_PERIODS = 0.1 period of the Python figure (the reasoning of
-ifnano.bench_startup: the same samples interpolated to the band edge twice).
-Where ngspice's max of dev on the plateau stays inside the band the
-Python figure must be 0.
+ifnano.bench_startup). Where ngspice's max of dev on the plateau stays
+inside the band the Python figure must be 0. M5 must be mapped in the
+view, else the run is undecided.
 """
 from __future__ import annotations
 
@@ -52,8 +57,10 @@ class StepSettings:
     abstol: float = 1e-14             # as bench.BenchSettings.abstol
     gmin: float = 1e-15               # as bench.BenchSettings.gmin
     trtol: float = 1.0                # as bench.BenchSettings.trtol
-    fallback_reltol: float | None = 1e-5   # as bench.BenchSettings.fallback_reltol
+    maxord: int | None = None         # as bench.BenchSettings.maxord
+    fallbacks: tuple = bench.BenchSettings().fallbacks
     maxstep_per_period: int = 200
+    smooth_per_period: int = 200      # the instantaneous Iref: averaged over T/200
     meas_agree: float = 5e-3
     timeout_s: float = 900.0
     dut_prefix: str = "xdut"
@@ -91,18 +98,20 @@ def deck_text(view: bench.View, pt: bench.Point, s: StepSettings = StepSettings(
     T = s.period
     step = T / s.maxstep_per_period
     ics = " ".join(f"v({view.node(n, s.dut_prefix)})={b.ic_value(n, pt):.4g}" for n in b.ic_nets)
-    ctl = []
+    sensor, ssign = view.device_current(bench.CURRENT_SENSOR, s.dut_prefix)
+    ctl = [f"let i_sense = {ssign} * {sensor}"]
     for k in range(len(s.levels)):
         k_end = (k + 1) * s.plateau
         t1, t0 = k_end * T, (k_end - s.n_avg) * T
         p1 = (k_end - s.settle_gap) * T
         ctl += [f"meas tran m_fin{k} avg i(viref) from={t0:.9g} to={t1:.9g}",
+                f"meas tran m_fins{k} avg i_sense from={t0:.9g} to={t1:.9g}",
                 f"meas tran m_prev{k} avg i(viref) from={p1 - s.n_avg * T:.9g} to={p1:.9g}",
                 f"let p_fin{k} = m_fin{k}", f"let p_prev{k} = m_prev{k}",
                 f"print p_fin{k} p_prev{k}"]
         if k > 0:
             ts = k * s.plateau * T
-            ctl += [f"let dev{k} = abs(i(viref) / m_fin{k} - 1)",
+            ctl += [f"let dev{k} = abs(i_sense / m_fins{k} - 1)",
                     f"meas tran m_max{k} max dev{k} from={ts:.9g} to={t1:.9g}",
                     f"let p_max{k} = m_max{k}",
                     f"print p_max{k}",
@@ -115,7 +124,7 @@ def deck_text(view: bench.View, pt: bench.Point, s: StepSettings = StepSettings(
         *bench.deck_head(view, pt, s.reltol, supply_pwl(s), f"{s.viref}",
                          f"supply steps of {view.cell} ({view.name}) {pt.tag}: corner "
                          f"{pt.corner.name}, {pt.temp_c} C, VDD "
-                         f"{' -> '.join(f'{v:g}' for v in s.levels)} V", s.method, s.abstol, s.gmin, s.trtol),
+                         f"{' -> '.join(f'{v:g}' for v in s.levels)} V", s.method, s.abstol, s.gmin, s.trtol, s.maxord),
         *bench.scaled_clock_lines(s.fclk, s.t_edge),
         view.instance(s.dut_prefix),
         f".ic {ics}",
@@ -124,7 +133,7 @@ def deck_text(view: bench.View, pt: bench.Point, s: StepSettings = StepSettings(
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "save i(viref) i(vdd)",
+        f"save i(viref) i(vdd) {sensor}",
         f"tran {step:.6g} {s.tstop:.9g} 0 {step:.6g}",
         "let p_tend = time[length(time) - 1]",
         "print p_tend",
@@ -164,6 +173,7 @@ def measure_run(run_dir: Path, pt: bench.Point, log: str, s: StepSettings = Step
     bench.check_stop(w["time"][-1], log, s.tstop, pt.tag)
     T = s.period
     t, y = w["time"], w["i(viref)"]
+    ts, ys = measure.smoothed(t, y, T / s.smooth_per_period)
     out = []
     for k, v in enumerate(s.levels):
         k0, k_end = k * s.plateau, (k + 1) * s.plateau
@@ -179,7 +189,7 @@ def measure_run(run_dir: Path, pt: bench.Point, log: str, s: StepSettings = Step
             continue
         avgs = measure.period_averages(t, y, T, k0, k_end)
         n = measure.periods_to_settle(avgs, st.value, s.band)
-        t_py = measure.last_band_exit(t, y, st.value, s.band, k0 * T, k_end * T) - k0 * T
+        t_py = measure.last_band_exit(ts, ys, st.value, s.band, k0 * T, k_end * T) - k0 * T
         m_max = measure.read_meas(log, f"p_max{k}")
         if m_max > s.band:
             t_meas = measure.read_meas(log, f"p_rec{k}") - k0 * T
@@ -201,7 +211,7 @@ def run_point(view: bench.View, pt: bench.Point, run_dir: Path,
     log, used = bench.run_with_fallback(lambda x: deck_text(view, pt, x), s, Path(run_dir),
                                         f"{pt.tag} steps")
     r = measure_run(Path(run_dir), pt, log, used)
-    r.extra["reltol"] = used.reltol
+    r.extra["integration"] = bench.integration(used)
     return r
 
 

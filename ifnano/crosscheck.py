@@ -110,7 +110,8 @@ class Settings:
     abstol: float = 1e-14
     gmin: float = 1e-15
     trtol: float = 1.0
-    fallback_reltol: float | None = 1e-5   # as bench.BenchSettings.fallback_reltol
+    maxord: int | None = None
+    fallbacks: tuple = bench.BenchSettings().fallbacks   # as the bench's
     n_periods: int = 40             # run length in clock periods (0.4 ms)
     n_avg: int = 10                 # periods averaged at the end
     settle_gap: int = 10            # earlier window for the settling check
@@ -126,7 +127,7 @@ class PointResult:
     pp: float          # A, .meas pp of M5's drain current (ids) over the last period
     idd: float         # A, -(.meas avg of i(vdd)) over the last n_avg periods
     t_end: float       # s, the last time point ngspice reached
-    reltol: float = 1e-4   # the run's reltol (its fallback where the first run failed)
+    integration: dict = None   # the settings of the run that gave the figures (bench.integration)
 
 
 def deck_text(view: bench.View, pt: bench.Point, s: Settings = Settings(),
@@ -158,7 +159,7 @@ def deck_text(view: bench.View, pt: bench.Point, s: Settings = Settings(),
         f".include '{Path(view.netlist).resolve()}'",
         f".temp {pt.temp_c:g}",
         f".options method={s.method} reltol={s.reltol:g} abstol={s.abstol:g} gmin={s.gmin:g} "
-        f"trtol={s.trtol:g}",
+        f"trtol={s.trtol:g}" + (f" maxord={s.maxord}" if s.maxord is not None else ""),
         f"vdd vdd 0 {vdd:g}",
         "vss vss 0 0",
         f"viref iref 0 {b.viref:g}",
@@ -210,7 +211,7 @@ def run_point(view: bench.View, pt: bench.Point, run_dir: Path, s: Settings = Se
     log, used = bench.run_with_fallback(lambda x: deck_text(view, pt, x, b), s, Path(run_dir),
                                         f"{pt.tag} (independent)")
     r = read_point(pt, log, used, b)
-    r.reltol = used.reltol
+    r.integration = bench.integration(used)
     return r
 
 

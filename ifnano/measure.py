@@ -183,6 +183,21 @@ def ripple_smoothed(t: np.ndarray, y: np.ndarray, t0: float, t1: float, window: 
     return float((ma.max() - ma.min()) / abs(mean))
 
 
+def smoothed(t: np.ndarray, y: np.ndarray, window: float) -> tuple[np.ndarray, np.ndarray]:
+    """(times, values): y's moving average over `window`, from t[0] +
+    window on, at every sample time and every sample time + window (where
+    the average of the piecewise-linear waveform changes its form: between
+    two of them it is a quadratic, read as a straight line). The events
+    benches read their band exits on it: gear's one-sample spikes at the
+    clock edges are not the output."""
+    t = np.asarray(t, float)
+    at = np.union1d(t, t + window)
+    at = at[(at >= t[0] + window) & (at <= t[-1])]
+    if len(at) < 2:
+        raise MeasureError("the waveform is shorter than the averaging window")
+    return at, moving_average(t, y, window, at)
+
+
 @dataclass(frozen=True)
 class Settled:
     value: float        # average over the last window

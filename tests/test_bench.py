@@ -743,11 +743,25 @@ def test_ic_ss_is_above_ff():
 # ---- the fallback run at a tighter reltol --------------------------------------
 def counting_stand_in(tmp_path, monkeypatch, first_log: str, second_log: str):
     """A stand-in ngspice whose first call in a folder prints first_log and
-    whose second prints second_log (both copy the good wave file)."""
+    whose later ones print second_log (all copy the good wave file)."""
     stand_in(tmp_path, monkeypatch,
              'cp "$CASES/wave_ok.txt" wave.txt\n'
              'if [ -f called ]; then cat "$CASES/' + second_log + '"; '
              'else touch called; cat "$CASES/' + first_log + '"; fi')
+
+
+def test_fallback_chain_to_backward_euler(tmp_path, monkeypatch):
+    """Two failures: the third run is backward Euler (maxord 1) at the
+    first reltol; both earlier logs kept."""
+    stand_in(tmp_path, monkeypatch,
+             'cp "$CASES/wave_ok.txt" wave.txt\n'
+             'n=$(cat n 2>/dev/null || echo 0); echo $((n + 1)) > n\n'
+             'if [ "$n" -ge 2 ]; then cat "$CASES/log_ok.txt"; else cat "$CASES/log_timestep.txt"; fi')
+    r = bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
+    assert r.extra["integration"] == {"method": "gear", "reltol": 1e-4, "maxord": 1, "trtol": 1.0}
+    opts = re.search(r"^\.options (.*)$", (tmp_path / "run" / "deck.sp").read_text(), re.M).group(1)
+    assert "maxord=1" in opts and "reltol=0.0001" in opts
+    assert (tmp_path / "run" / "ngspice_try0.log").is_file() and (tmp_path / "run" / "ngspice_try1.log").is_file()
 
 
 def test_fallback_after_timestep_too_small(tmp_path, monkeypatch):
@@ -755,19 +769,19 @@ def test_fallback_after_timestep_too_small(tmp_path, monkeypatch):
     fallback reltol, whose deck says so; the first log is kept."""
     counting_stand_in(tmp_path, monkeypatch, "log_timestep.txt", "log_ok.txt")
     r = bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
-    assert r.extra["reltol"] == 1e-5 and r.iref == pytest.approx(5e-9, rel=1e-12)
+    assert r.extra["integration"]["reltol"] == 1e-5 and r.iref == pytest.approx(5e-9, rel=1e-12)
     assert "reltol=1e-05" in (tmp_path / "run" / "deck.sp").read_text()
-    assert "timestep too small" in (tmp_path / "run" / "ngspice_first.log").read_text().lower()
+    assert "timestep too small" in (tmp_path / "run" / "ngspice_try0.log").read_text().lower()
 
 
 def test_no_fallback_on_a_good_run(tmp_path, monkeypatch):
     counting_stand_in(tmp_path, monkeypatch, "log_ok.txt", "log_timestep.txt")
     r = bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
-    assert r.extra["reltol"] == 1e-4 and not (tmp_path / "run" / "ngspice_first.log").exists()
+    assert r.extra["integration"]["reltol"] == 1e-4 and not (tmp_path / "run" / "ngspice_try0.log").exists()
 
 
 @pytest.mark.parametrize("first,second,match", [
-    ("log_timestep.txt", "log_timestep.txt", "timestep too small.*after"),   # both fail: undecided
+    ("log_timestep.txt", "log_timestep.txt", "timestep too small.*every fallback failed"),
     ("log_singular.txt", "log_ok.txt", "singular matrix"),                  # not a fallback case
     ("log_error.txt", "log_ok.txt", "'error'"),
 ])
@@ -781,4 +795,4 @@ def test_no_fallback_when_switched_off(tmp_path, monkeypatch):
     counting_stand_in(tmp_path, monkeypatch, "log_timestep.txt", "log_ok.txt")
     with pytest.raises(measure.MeasureError, match="timestep too small"):
         bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run",
-                        dataclasses.replace(CASE_S, fallback_reltol=None))
+                        dataclasses.replace(CASE_S, fallbacks=()))

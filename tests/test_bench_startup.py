@@ -73,30 +73,41 @@ def test_deck_refuses_a_view_without_the_clock_input(tmp_path, ports):
 
 
 def test_deck_without_the_device_map_is_refused(tmp_path):
+    """M5 (the cross-check's smooth output current) must be mapped; M10
+    and M11 too unless branch_currents is off."""
     v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", ptat_ref.PORTS)
+    with pytest.raises(measure.MeasureError, match="M5"):
+        bench_startup.deck_text(v, PT)
+    m5 = {"M5": ("xm5", "sg13_hv_pmos", 1)}
+    v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", ptat_ref.PORTS, m5)
     with pytest.raises(measure.MeasureError, match="M10"):
         bench_startup.deck_text(v, PT)
     d = bench_startup.deck_text(v, PT, dataclasses.replace(CASE_S, branch_currents=False))
-    assert "[ids]" not in d
+    assert "[ids]" in d and "xm10" not in d and "let i_sense = 1 * @n.xdut.xm5.nsg13_hv_pmos[ids]" in d
+    assert "let dev = abs(i_sense / m_fin_s - 1)" in d
 
 
 def test_good_case(tmp_path):
     r = bench_startup.measure_run(run_dir(tmp_path), PT, log(), CASE_S)
-    assert r.started and r.periods == 6 and r.settling_s == pytest.approx(6 * T)
+    assert r.started and r.periods == 6
     assert r.settling_s == pytest.approx(T_PY, abs=1e-15)
     assert r.iref == pytest.approx(5e-9, rel=1e-5) and r.idd == pytest.approx(17e-9, rel=1e-5)
     assert r.i_m10 == pytest.approx(5e-22) and r.i_m11 == pytest.approx(6.5e-14)
 
 
-T_PY = 6 * T - 1e-6 * T / 3     # the case's last exit (make_event_cases.py)
+# The case's last exit (make_event_cases.py: the period averages jump from
+# 0.985 F to F across 6 T in 1e-6 T): i(viref) averaged over T/200 rises
+# linearly from 0.985 F to F in the 50 ns after 6 T, through the band edge
+# 0.99 F a third of the way.
+T_PY = 6 * T + (T / 200) / 3
 
 
 @pytest.mark.parametrize("t_meas,ok", [(T_PY - 0.999e-6, True), (T_PY - 1.001e-6, False),
                                        (T_PY + 0.999e-6, True), (T_PY + 1.001e-6, False)])
 def test_meas_crossing_within_a_tenth_of_a_period_each_side(tmp_path, t_meas, ok):
-    """Python: the instantaneous last exit from the band at 60 us (6
-    periods, less d/3 on the jump); ngspice's crossing must lie within 0.1
-    period (1 us) of it: just inside passes, just past fails, each side."""
+    """Python: the last exit of the averaged Iref from the band at 60 us +
+    50 ns / 3; ngspice's crossing (M5's ids) must lie within 0.1 period
+    (1 us) of it: just inside passes, just past fails, each side."""
     lg = log(p_tset=t_meas)
     if ok:
         bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)

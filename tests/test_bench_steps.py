@@ -67,7 +67,7 @@ def test_good_case(tmp_path):
     assert [p.vdd for p in r.plateaus] == [3.3, 2.0, 3.6]
     assert p0.periods is None and p1.periods == 4 and p2.periods == 3
     assert p1.iref == pytest.approx(4.95e-9, rel=1e-5) and p2.iref == pytest.approx(5.1e-9, rel=1e-5)
-    assert r.worst_recovery_s == pytest.approx(4 * T)
+    assert r.worst_recovery_s == pytest.approx(R_PY - 20 * T, abs=1e-12)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -79,15 +79,18 @@ def test_worst_recovery_is_the_longer_in_either_order(order):
     assert bench_steps.StepResult(PT, Path("."), pl).worst_recovery_s == 7e-5
 
 
-R_PY = 24 * T - 1e-6 * T / 3     # the case's last exit after step 1 (make_event_cases.py)
+# The case's last exit after step 1 (make_event_cases.py): as in the
+# start-up case, a third of the 50 ns averaging window after 24 T.
+R_PY = 24 * T + (T / 200) / 3
 
 
 @pytest.mark.parametrize("rec,ok", [(R_PY - 0.999e-6, True), (R_PY - 1.001e-6, False),
                                     (R_PY + 0.999e-6, True), (R_PY + 1.001e-6, False)])
 def test_meas_recovery_within_a_tenth_of_a_period_each_side(tmp_path, rec, ok):
-    """Step 1 at 200 us; Python's instantaneous last exit from the band at
-    240 us (4 periods after the step): ngspice's crossing within 0.1 period
-    (1 us) agrees, just past either end it does not."""
+    """Step 1 at 200 us; Python's last exit of the averaged Iref from the
+    band at 240 us + 50 ns / 3 (4 periods after the step): ngspice's
+    crossing within 0.1 period (1 us) agrees, just past either end it does
+    not."""
     if ok:
         bench_steps.measure_run(run_dir(tmp_path), PT, log(p_rec1=rec), CASE_S)
     else:

@@ -112,9 +112,11 @@ class Settings:
     trtol: float = 1.0
     maxord: int | None = None
     fallbacks: tuple = bench.BenchSettings().fallbacks   # as the bench's
+    # the bench's run length and windows (see bench.BenchSettings): from the
+    # same .ic the same settling
     n_periods: int = 40             # run length in clock periods (0.4 ms)
-    n_avg: int = 10                 # periods averaged at the end
-    settle_gap: int = 10            # earlier window for the settling check
+    n_avg: int = 5                  # periods averaged at the end
+    settle_gap: int = 5             # earlier window for the settling check
     max_drift: float = 2e-3         # the two windows agree within this
     timeout_s: float = 1800.0
 

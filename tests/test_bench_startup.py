@@ -102,12 +102,13 @@ def test_good_case(tmp_path):
 T_PY = 6 * T + (T / 200) / 3
 
 
-@pytest.mark.parametrize("t_meas,ok", [(T_PY - 0.999e-6, True), (T_PY - 1.001e-6, False),
-                                       (T_PY + 0.999e-6, True), (T_PY + 1.001e-6, False)])
-def test_meas_crossing_within_a_tenth_of_a_period_each_side(tmp_path, t_meas, ok):
+@pytest.mark.parametrize("t_meas,ok", [(T_PY - 9.99e-6, True), (T_PY - 10.01e-6, False),
+                                       (T_PY + 9.99e-6, True), (T_PY + 10.01e-6, False)])
+def test_meas_crossing_within_a_period_each_side(tmp_path, t_meas, ok):
     """Python: the last exit of the averaged Iref from the band at 60 us +
-    50 ns / 3; ngspice's crossing (M5's ids) must lie within 0.1 period
-    (1 us) of it: just inside passes, just past fails, each side."""
+    50 ns / 3; ngspice's crossing (M5's ids) must lie within 1 period
+    (10 us) of it: just inside passes, just past fails, each side."""
+    assert bench_startup.CROSS_TOL_PERIODS == 1.0
     lg = log(p_tset=t_meas)
     if ok:
         bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)

@@ -82,21 +82,21 @@ def test_read_point_garbled_number_is_undecided():
 
 
 def test_real_run_windows_at_the_default_settings(tmp_path):
-    """crosscheck's default run (40 periods, the last 10 averaged, the
-    settling window 10 periods earlier, maxstep T/1000) on
+    """crosscheck's default run (40 periods, the last 5 averaged, the
+    settling window 5 periods earlier, maxstep T/1000) on
     tests/cases/bench/dut_ramp.sp, whose current ramps 0.02 nA over 0.4 ms:
-    each window has its own average, so the last window (0.3-0.4 ms, middle
-    0.35 ms) and the earlier one (0.2-0.3 ms, middle 0.25 ms) are told
-    apart from a window off by a period. The two windows differ by 0.1 %,
-    inside the settling limit (0.2 %)."""
+    each window has its own average, so the last window (0.35-0.4 ms,
+    middle 0.375 ms) and the earlier one (0.30-0.35 ms, middle 0.325 ms)
+    are told apart from a window off by a period (0.005 nA x 0.1 apart).
+    The two windows differ by 0.05 %, inside the settling limit (0.2 %)."""
     s = crosscheck.Settings()
-    assert (s.n_periods, s.n_avg, s.settle_gap, s.max_drift) == (40, 10, 10, 2e-3)
+    assert (s.n_periods, s.n_avg, s.settle_gap, s.max_drift) == (40, 5, 5, 2e-3)
     assert s.steps_per_period == 1000
     r = crosscheck.run_point(standin("dut_ramp.sp"), PT, tmp_path / "run", s, B)
-    assert r.iref == pytest.approx(5e-9 + 0.02e-9 * 0.35 / 0.4, rel=1e-6)
-    assert r.iref_prev == pytest.approx(5e-9 + 0.02e-9 * 0.25 / 0.4, rel=1e-6)
-    # the ramp's share of IDD is 0.02 nA x 0.35/0.4 over the last window
-    assert r.idd == pytest.approx(14.98e-9 + 0.02e-9 * 0.35 / 0.4, rel=1e-6)
+    assert r.iref == pytest.approx(5e-9 + 0.02e-9 * 0.375 / 0.4, rel=1e-6)
+    assert r.iref_prev == pytest.approx(5e-9 + 0.02e-9 * 0.325 / 0.4, rel=1e-6)
+    # the ramp's share of IDD is 0.02 nA x 0.375/0.4 over the last window
+    assert r.idd == pytest.approx(14.98e-9 + 0.02e-9 * 0.375 / 0.4, rel=1e-6)
 
 
 def test_deck_takes_the_view_it_is_handed(tmp_path):

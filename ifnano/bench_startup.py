@@ -43,12 +43,13 @@ final-window average (meas avg), and the last time M5's drain current (its
 ids, smooth: the output device) leaves the ±1 % band around its own
 final-window average (`meas tran ... when dev=band cross=LAST` on dev =
 |ids/final - 1|), which must agree with the Python figure within
-CROSS_TOL_PERIODS = 1 clock period (10 µs). The two read different
+CROSS_TOL_PERIODS = 2 clock periods (20 µs). The two read different
 signals: the averaged i(viref) still carries a current transient at each
 clock edge that M5's ids does not, so where the ripple is a good part of
 the band the last exit can fall on another edge: at the 27 CI points the
-two lay 0.000-0.504 period apart (0.18-0.36 ms settling). A swapped band
-edge or a settling taken from the wrong end differs by tens of periods. M5 must be mapped in the view
+two lay 0.000-0.504 period apart here (0.18-0.36 ms settling), up to
+1.003 periods in the supply-step bench. A swapped band edge or a settling
+taken from the wrong end differs by tens of periods. M5 must be mapped in the view
 (on an extracted view, by bench.extracted_devices), else the run is
 undecided. For "not started", ngspice's average over [limit, end] must lie
 below the same floor.
@@ -61,7 +62,7 @@ from pathlib import Path
 
 from . import bench, kit, measure
 
-CROSS_TOL_PERIODS = 1.0
+CROSS_TOL_PERIODS = 2.0
 BRANCH = ("M10", "M11")
 
 

@@ -102,13 +102,13 @@ def test_good_case(tmp_path):
 T_PY = 6 * T + (T / 200) / 3
 
 
-@pytest.mark.parametrize("t_meas,ok", [(T_PY - 9.99e-6, True), (T_PY - 10.01e-6, False),
-                                       (T_PY + 9.99e-6, True), (T_PY + 10.01e-6, False)])
-def test_meas_crossing_within_a_period_each_side(tmp_path, t_meas, ok):
+@pytest.mark.parametrize("t_meas,ok", [(T_PY - 19.99e-6, True), (T_PY - 20.01e-6, False),
+                                       (T_PY + 19.99e-6, True), (T_PY + 20.01e-6, False)])
+def test_meas_crossing_within_two_periods_each_side(tmp_path, t_meas, ok):
     """Python: the last exit of the averaged Iref from the band at 60 us +
-    50 ns / 3; ngspice's crossing (M5's ids) must lie within 1 period
-    (10 us) of it: just inside passes, just past fails, each side."""
-    assert bench_startup.CROSS_TOL_PERIODS == 1.0
+    50 ns / 3; ngspice's crossing (M5's ids) must lie within 2 periods
+    (20 us) of it: just inside passes, just past fails, each side."""
+    assert bench_startup.CROSS_TOL_PERIODS == 2.0
     lg = log(p_tset=t_meas)
     if ok:
         bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
@@ -207,37 +207,40 @@ def test_worst_is_the_longest_in_either_order(order):
 
 
 def test_real_start_up_of_the_schematic(tmp_path):
-    """One real run (about 6 s): ptat_ref's schematic netlist from all-zero
-    state at mos_tt/cap_typ/27 C/3.3 V. Figures as the bench measured them
-    in December 2026: settles in 29 periods (0.29 ms), Iref 5.067 nA, IDD
-    17.28 nA, M10 off (below 1 fA), M11 about 65 fA. Checked against the
-    equation of the paper: VT*fclk*C1*ln p is 4.5 % below the simulated
-    Iref on the probe deck; here within 10 %."""
+    """One real run (80-400 s: 205 periods, with the fallbacks where
+    ngspice needs them): ptat_ref's schematic netlist from all-zero state at
+    mos_tt/cap_typ/27 C/3.3 V. Figures as the bench measured them on the
+    cell of 58d58d0 (December 2026): settles in 0.305 ms (30 periods),
+    Iref 4.984 nA, IDD 24.52 nA (the clock driver included), M10 off
+    (below 1 fA), M11 about 0.2 pA. Checked against the equation of the
+    paper: VT*fclk*C1*ln p is 5.00 nA; here within 10 %."""
     net = tmp_path / "ptat_ref.sp"
     with open(net, "w") as f:
         ptat_ref.write_sim_netlist(ptat_ref.PtatRefParams(), f)
     r = bench_startup.run_point(bench.schematic_view(net), PT, tmp_path / "run")
-    assert r.started and 20 <= r.periods <= 40
-    assert r.iref == pytest.approx(5.067e-9, rel=5e-3)
+    assert r.started and 20 <= r.periods <= 40 and 0.2e-3 < r.settling_s < 0.4e-3
+    assert abs(r.settling_s - r.settling_meas_s) <= bench_startup.CROSS_TOL_PERIODS * T
+    assert r.iref == pytest.approx(4.984e-9, rel=5e-3)
     ideal = measure.vt(27.0) * 100e3 * ptat_ref.PtatRefParams().core.c1 * math.log(8)
-    assert 1.0 < r.iref / ideal < 1.1
+    assert 0.9 < r.iref / ideal < 1.1
     assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12
-    assert r.idd == pytest.approx(17.28e-9, rel=2e-2)
+    assert r.idd == pytest.approx(24.52e-9, rel=2e-2)
 
 
 def test_real_start_up_of_an_extracted_form_view(tmp_path):
     """The same run on tests/cases/bench/ext_wrapper.sp (self-written in
     klayout-pex's form, the schematic's circuit: X$<n> devices, M2 as eight
-    finger lines, nets below the wrapper's Xext): the view finds M10 and
-    M11 by terminals and reads their currents through its renamed copy.
-    The figures match the schematic's (same circuit; the finger lines' own
-    junction areas move M11's leakage: 78 vs 65 fA)."""
+    finger lines, the nets the layout does not label as $<n>, nets below
+    the wrapper's Xext): the view finds M5, M10, M11 and the clock driver's
+    devices by terminals (through the anonymous nets) and reads their
+    currents through its renamed copy. The figures match the schematic's
+    (same circuit; the finger lines' own junction areas move the leakages)."""
     src = tmp_path / "ptat_ref_ext.sp"
     shutil.copyfile(Path(__file__).resolve().parent / "cases" / "bench" / "ext_wrapper.sp", src)
     v = bench.extracted_view(src, "ptat_ref", ptat_ref.PORTS)
     r = bench_startup.run_point(v, PT, tmp_path / "run")
     assert r.started and 20 <= r.periods <= 40
-    assert r.iref == pytest.approx(5.067e-9, rel=5e-3)
+    assert r.iref == pytest.approx(4.984e-9, rel=5e-3)
     assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12
 
 

@@ -84,14 +84,14 @@ def test_worst_recovery_is_the_longer_in_either_order(order):
 R_PY = 24 * T + (T / 200) / 3
 
 
-@pytest.mark.parametrize("rec,ok", [(R_PY - 9.99e-6, True), (R_PY - 10.01e-6, False),
-                                    (R_PY + 9.99e-6, True), (R_PY + 10.01e-6, False)])
-def test_meas_recovery_within_a_period_each_side(tmp_path, rec, ok):
+@pytest.mark.parametrize("rec,ok", [(R_PY - 19.99e-6, True), (R_PY - 20.01e-6, False),
+                                    (R_PY + 19.99e-6, True), (R_PY + 20.01e-6, False)])
+def test_meas_recovery_within_two_periods_each_side(tmp_path, rec, ok):
     """Step 1 at 200 us; Python's last exit of the averaged Iref from the
     band at 240 us + 50 ns / 3 (4 periods after the step): ngspice's
-    crossing within 1 period (10 us) agrees, just past either end it does
+    crossing within 2 periods (20 us) agrees, just past either end it does
     not."""
-    assert bench_steps.CROSS_TOL_PERIODS == 1.0
+    assert bench_steps.CROSS_TOL_PERIODS == 2.0
     if ok:
         bench_steps.measure_run(run_dir(tmp_path), PT, log(p_rec1=rec), CASE_S)
     else:

@@ -484,9 +484,11 @@ class BenchSettings:
     trtol: float = 1.0
     maxord: int | None = None    # gear's order (ngspice's default 2); 1 is backward Euler
     # Where ngspice cannot finish a run (FALLBACK_ON), it is made again with
-    # each of these changes in turn (run_with_fallback): reltol 1e-5, then
-    # backward Euler (maxord 1) at reltol 1e-4. () for none.
-    fallbacks: tuple = ((("reltol", 1e-5),), (("maxord", 1),))
+    # each of these changes in turn (run_with_fallback): maxstep T/1000,
+    # then T/1000 at reltol 1e-5, then backward Euler (maxord 1). () for none.
+    fallbacks: tuple = ((("maxstep_per_period", 1000),),
+                        (("maxstep_per_period", 1000), ("reltol", 1e-5)),
+                        (("maxord", 1),))
     maxstep_per_period: int = 200
     ripple_avg_per_period: int = 200   # ripple: moving average over T/200
     timeout_s: float = 900.0     # a hung simulator fails; no figure depends on it
@@ -746,11 +748,13 @@ def check_stop(t_wave: float, log: str, tstop: float, what: str, name: str = "p_
 # settings' fallbacks. On the cell with the clock driver of 58d58d0, gear
 # at reltol 1e-4 (abstol 1e-14, gmin 1e-15, trtol 1, maxstep T/200) ended
 # on "timestep too small" at a clock edge (node vp) at 5 of the 27 CI
-# points in 1 ms steady-state runs (mostly at -40 C and 27 C), whichever
-# of abstol, gmin, trtol, chgtol or rshunt was tried; at reltol 1e-5 those
-# 5 ran to their stop time. A start-up run (mos_tt, -40 C, 3.3 V) failed
-# at 1e-4 and at 1e-5 and finished with backward Euler (gear of order 1)
-# at 1e-4 (2.5 times as many steps). See the branch's report.
+# points in 1 ms steady-state runs and at 11 of 27 in the start-up runs
+# (2.05 ms), whichever of abstol, gmin, trtol, chgtol or rshunt was tried.
+# With maxstep T/1000 all 27 independent runs (0.4 ms, ifnano.crosscheck)
+# and the three hardest start-up runs finished; reltol 1e-5 at T/200 saved
+# the steady-state ones but not two start-up runs, which backward Euler
+# (gear of order 1) at reltol 1e-4 finished (2.5 times the steps). See the
+# branch's report.
 FALLBACK_ON = ("timestep too small", "stepping failed")
 
 
@@ -782,8 +786,11 @@ def run_with_fallback(deck_of, s, run_dir: Path, what: str) -> tuple[str, object
 
 
 def integration(s) -> dict:
-    """The integration settings of a run, for its result."""
-    return {k: getattr(s, k) for k in ("method", "reltol", "maxord", "trtol")}
+    """The integration settings of a run, for its result (maxstep in s)."""
+    out = {k: getattr(s, k) for k in ("method", "reltol", "maxord", "trtol")}
+    per = getattr(s, "maxstep_per_period", None) or getattr(s, "steps_per_period", None)
+    out["maxstep"] = 1.0 / s.fclk / per if hasattr(s, "fclk") else None
+    return out
 
 
 def run_point(view: View, point: Point, run_dir: Path,

@@ -6,9 +6,11 @@ of 2, a swapped edge or sense, and min for max. Here each needed point is
 run a second time:
 
   * another time step: maxstep T/1000 (10 ns) against the bench's T/200
-    (ifnano.bench: gear, reltol 1e-4, abstol 1e-14; the same here, the
-    method the bench needs: the trapezoidal rule reads the clock driver's
-    current 13 % low on this cell);
+    (ifnano.bench: gear, reltol 1e-4, abstol 1e-14, gmin 1e-15, trtol 1,
+    and its fallbacks where ngspice cannot finish; the same here: the
+    trapezoidal rule reads the clock driver's current 13 % low on this
+    cell). This is also the step check of the issue: the bench's default
+    and T/1000 must agree on Iref and on IDD within TOL;
   * a deck written here, not by ifnano.bench (only the kit's .lib lines,
     the cell's View (netlist, cell, ports, where its internal nets and
     devices sit) and the bench's starting state, its .ic values, are
@@ -111,7 +113,9 @@ class Settings:
     gmin: float = 1e-15
     trtol: float = 1.0
     maxord: int | None = None
-    fallbacks: tuple = bench.BenchSettings().fallbacks   # as the bench's
+    # as the bench's, less the step it already has: reltol 1e-5, then
+    # backward Euler
+    fallbacks: tuple = ((("reltol", 1e-5),), (("maxord", 1),))
     # the bench's run length and windows (see bench.BenchSettings): from the
     # same .ic the same settling
     n_periods: int = 40             # run length in clock periods (0.4 ms)
@@ -213,7 +217,7 @@ def run_point(view: bench.View, pt: bench.Point, run_dir: Path, s: Settings = Se
     log, used = bench.run_with_fallback(lambda x: deck_text(view, pt, x, b), s, Path(run_dir),
                                         f"{pt.tag} (independent)")
     r = read_point(pt, log, used, b)
-    r.integration = bench.integration(used)
+    r.integration = {**bench.integration(used), "maxstep": 1.0 / (b.fclk * used.steps_per_period)}
     return r
 
 

@@ -750,27 +750,35 @@ def counting_stand_in(tmp_path, monkeypatch, first_log: str, second_log: str):
              'else touch called; cat "$CASES/' + first_log + '"; fi')
 
 
-def test_fallback_chain_to_backward_euler(tmp_path, monkeypatch):
-    """Two failures: the third run is backward Euler (maxord 1) at the
-    first reltol; both earlier logs kept."""
+@pytest.mark.parametrize("fails,want", [
+    (2, {"reltol": 1e-5, "maxord": None, "maxstep": 1e-8}),
+    (3, {"reltol": 1e-4, "maxord": 1, "maxstep": 5e-8}),
+])
+def test_fallback_chain(tmp_path, monkeypatch, fails, want):
+    """Two failures: the third run is T/1000 at reltol 1e-5; three: the
+    fourth is backward Euler (maxord 1) at the bench's reltol and step;
+    every earlier log kept."""
     stand_in(tmp_path, monkeypatch,
              'cp "$CASES/wave_ok.txt" wave.txt\n'
              'n=$(cat n 2>/dev/null || echo 0); echo $((n + 1)) > n\n'
-             'if [ "$n" -ge 2 ]; then cat "$CASES/log_ok.txt"; else cat "$CASES/log_timestep.txt"; fi')
+             f'if [ "$n" -ge {fails} ]; then cat "$CASES/log_ok.txt"; else cat "$CASES/log_timestep.txt"; fi')
     r = bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
-    assert r.extra["integration"] == {"method": "gear", "reltol": 1e-4, "maxord": 1, "trtol": 1.0}
+    got = r.extra["integration"]
+    assert {k: got[k] for k in want} == pytest.approx(want)
     opts = re.search(r"^\.options (.*)$", (tmp_path / "run" / "deck.sp").read_text(), re.M).group(1)
-    assert "maxord=1" in opts and "reltol=0.0001" in opts
-    assert (tmp_path / "run" / "ngspice_try0.log").is_file() and (tmp_path / "run" / "ngspice_try1.log").is_file()
+    assert (f"maxord={want['maxord']}" in opts) == (want["maxord"] is not None)
+    assert all((tmp_path / "run" / f"ngspice_try{k}.log").is_file() for k in range(fails))
 
 
 def test_fallback_after_timestep_too_small(tmp_path, monkeypatch):
-    """ngspice ends on 'timestep too small': the run is made again at the
-    fallback reltol, whose deck says so; the first log is kept."""
+    """ngspice ends on 'timestep too small': the run is made again at
+    maxstep T/1000, whose deck says so; the first log is kept."""
     counting_stand_in(tmp_path, monkeypatch, "log_timestep.txt", "log_ok.txt")
     r = bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
-    assert r.extra["integration"]["reltol"] == 1e-5 and r.iref == pytest.approx(5e-9, rel=1e-12)
-    assert "reltol=1e-05" in (tmp_path / "run" / "deck.sp").read_text()
+    assert r.extra["integration"] == {"method": "gear", "reltol": 1e-4, "maxord": None, "trtol": 1.0,
+                                      "maxstep": 1e-8}
+    assert r.iref == pytest.approx(5e-9, rel=1e-12)
+    assert re.search(r"^tran 1e-08 0\.0001 0 1e-08$", (tmp_path / "run" / "deck.sp").read_text(), re.M)
     assert "timestep too small" in (tmp_path / "run" / "ngspice_try0.log").read_text().lower()
 
 

@@ -658,7 +658,7 @@ def test_extracted_view_maps_nets_and_devices_by_terminals(tmp_path):
     nets sit below the wrapper's Xext; M10 and M11 are found by model and
     terminals; M2, eight finger lines, is left out (not one device); the
     X$<n> names are renamed in a copy ngspice's control language can name."""
-    v = bench.extracted_view(ext_copy(tmp_path), "ptat_ref", PORTS7)
+    v = bench.extracted_view(ext_copy(tmp_path), "ptat_ref", PORTS4)
     assert v.netlist.name == "ptat_ref_ext_bench.sp" and "X$" not in v.netlist.read_text()
     assert v.node("ng") == "xdut.xext.ng" and v.node("su") == "xdut.xext.su"
     assert v.node("iref") == "iref"
@@ -676,7 +676,7 @@ def test_extracted_view_drain_source_swapped_gives_sign(tmp_path):
     text = p.read_text()
     m10 = next(ln for ln in text.splitlines() if " vdd su ng " in ln)
     p.write_text(text.replace(m10, m10.replace(" vdd su ng ", " ng su vdd ")))
-    v = bench.extracted_view(p, "ptat_ref", PORTS7)
+    v = bench.extracted_view(p, "ptat_ref", PORTS4)
     assert v.device_current("M10")[1] == -1
 
 
@@ -688,7 +688,46 @@ def test_extracted_view_bad_input_fails(tmp_path, garble):
     else:
         p.write_text(p.read_text().replace("ptat_ref_kpex\n.ends ptat_ref", "other\n.ends ptat_ref"))
     with pytest.raises(measure.MeasureError):
-        bench.extracted_view(p, "ptat_ref", PORTS7)
+        bench.extracted_view(p, "ptat_ref", PORTS4)
+
+
+def test_extracted_view_maps_devices_through_unlabelled_nets(tmp_path):
+    """The amplifier's and the clock driver's devices sit on nets the
+    layout does not label ($1xx in the case): each is found by its model,
+    size and labelled terminals, binding the anonymous nets one device at a
+    time. Every MOS but M2 (eight finger lines) is mapped, each on the
+    line with its own size; the supply paths all read."""
+    v = bench.extracted_view(ext_copy(tmp_path), "ptat_ref", PORTS4)
+    table = ptat_ref.devices(ptat_ref.PtatRefParams())
+    mos = [d for d in table if d[1] in (kit.NMOS, kit.PMOS)]
+    assert sorted(n for n, *_ in mos if n not in v.devices) == ["M2"]
+    text = v.netlist.read_text()
+    for name, kind, c, vals in mos:
+        if name == "M2":
+            continue
+        inst = v.devices[name][0].split(".")[-1]
+        line = next(ln for ln in text.splitlines() if ln.lower().startswith(inst + " ")).split()
+        assert line[5] == kind and float(line[6].split("=")[1]) == pytest.approx(vals["w"] * 1e-6)
+        assert float(line[7].split("=")[1]) == pytest.approx(vals["l"] * 1e-6)
+        for term, pos in (("g", 2),):
+            want = c[term]
+            assert line[pos] == want or line[pos].startswith("\\$")
+    for d in v.supply:
+        v.supply_current(d)
+
+
+def test_extracted_devices_left_out_when_two_lines_fit_alike():
+    """Two devices that nothing the table names tells apart (same model,
+    size and labelled nets, both ends on anonymous nets) are both left
+    out; a size that differs from the table's leaves a device out too."""
+    table = [("A", kit.PMOS, {"d": "x1", "g": "vp", "s": "vdd", "b": "vdd"}, dict(w=1, l=1, ng=1, m=1)),
+             ("B", kit.PMOS, {"d": "x2", "g": "vp", "s": "vdd", "b": "vdd"}, dict(w=1, l=1, ng=1, m=1)),
+             ("C", kit.PMOS, {"d": "y", "g": "vp", "s": "vdd", "b": "vdd"}, dict(w=2, l=1, ng=1, m=1))]
+    text = (".subckt c vdd vp\nX1 $5 vp vdd vdd sg13_hv_pmos w=1e-6 l=1e-6\n"
+            "X2 $6 vp vdd vdd sg13_hv_pmos w=1e-6 l=1e-6\nX3 $7 vp vdd vdd sg13_hv_pmos w=2.5e-6 l=1e-6\n.ends\n")
+    assert bench.extracted_devices(text, "c", table) == {}
+    one = text.replace("X2 $6 vp vdd vdd sg13_hv_pmos w=1e-6", "X2 $6 vp vdd vdd sg13_hv_pmos w=3e-6")
+    assert bench.extracted_devices(one, "c", table) == {"A": ("x1", kit.PMOS, 1)}
 
 
 def test_view_refuses_a_device_path_ngspice_cannot_name(tmp_path):

@@ -16,10 +16,12 @@ run a second time:
     devices sit) and the bench's starting state, its .ic values, are
     shared: the same circuit, driven by the same input clock on clk, is
     started from the same state);
-  * figures from ngspice's own .meas (avg of i(viref) and i(vdd); for the
-    ripple, pp of M5's drain current: the bench's own figure is i(viref)
-    after a moving average, which .meas cannot take), with no waveform
-    read in Python;
+  * figures from ngspice's own .meas (avg of i(viref) and i(vdd)) and
+    its control language (the ripple: i(viref) interpolated on a 1 ns grid
+    by `linearize`, integrated by `integ`, the moving average over T/200
+    as a difference of that integral 50 samples apart, and its p-p over
+    the last period by vecmax - vecmin), with no waveform read in Python.
+    M5's own p-p (meas pp of its ids) is kept beside it (pp_m5);
   * the row formulas (the PTAT ratio, line sensitivity, ripple) written
     again here, not taken from ifnano.measure.
 
@@ -123,6 +125,8 @@ class Settings:
     # the bench's run length and windows (see bench.BenchSettings): from the
     # same .ic the same settling
     n_periods: int = 40             # run length in clock periods (0.4 ms)
+    grid_per_period: int = 10000    # the ripple's linearize grid: 1 ns
+    avg_per_period: int = 200       # the ripple's moving average: T/200
     n_avg: int = 5                  # periods averaged at the end
     settle_gap: int = 5             # earlier window for the settling check
     max_drift: float = 2e-3         # the two windows agree within this
@@ -134,10 +138,11 @@ class PointResult:
     point: bench.Point
     iref: float        # A, .meas avg of i(viref) over the last n_avg periods
     iref_prev: float   # A, the same over the window settle_gap periods earlier
-    pp: float          # A, .meas pp of M5's drain current (ids) over the last period
+    pp: float          # A, p-p over the last period of i(viref) averaged over T/200 (ngspice)
     idd: float         # A, -(.meas avg of i(vdd)) over the last n_avg periods
     t_end: float       # s, the last time point ngspice reached
     integration: dict = None   # the settings of the run that gave the figures (bench.integration)
+    pp_m5: float = math.nan    # A, .meas pp of M5's drain current (ids) over the last period
 
 
 def deck_text(view: bench.View, pt: bench.Point, s: Settings = Settings(),
@@ -163,6 +168,14 @@ def deck_text(view: bench.View, pt: bench.Point, s: Settings = Settings(),
              f"{per / 2 - b.t_edge:.9g} {per:.9g})")
     m5, _ = view.device_current("M5", b.dut_prefix)
     ic = [f"v({view.node(net, b.dut_prefix)})={b.ic_value(net, pt):.4g}" for net in b.ic_nets]
+    # only the windows are kept (tran's tstart): from one period before the
+    # earlier settling window on
+    t_keep = prev0 - per
+    dt = per / s.grid_per_period
+    k = s.grid_per_period // s.avg_per_period          # samples per averaging window
+    m = s.grid_per_period                              # samples per period
+    if k < 2 or s.grid_per_period % s.avg_per_period:
+        raise ValueError("the averaging window must be a whole number (>= 2) of grid steps")
     return "\n".join([
         f"* independent check of {view.cell} ({view.name}): {pt.corner.name} {pt.temp_c:g} C {vdd:g} V",
         kit.lib_lines(pt.corner).rstrip(),
@@ -180,14 +193,26 @@ def deck_text(view: bench.View, pt: bench.Point, s: Settings = Settings(),
         "set num_threads=1",
         "option numdgt=12",
         f"save i(viref) i(vdd) {m5}",
-        f"tran {step:.6g} {tstop:.9g} 0 {step:.6g}",
+        f"tran {dt:.6g} {tstop:.9g} {t_keep:.9g} {step:.6g}",
         f"let x_m5 = {m5}",
         f"meas tran x_iref avg i(viref) from={end0:.9g} to={tstop:.9g}",
         f"meas tran x_prev avg i(viref) from={prev0:.9g} to={prev1:.9g}",
-        f"meas tran x_pp pp x_m5 from={tstop - per:.9g} to={tstop:.9g}",
+        f"meas tran x_ppm5 pp x_m5 from={tstop - per:.9g} to={tstop:.9g}",
         f"meas tran x_vdd avg i(vdd) from={end0:.9g} to={tstop:.9g}",
         "let x_tend = time[length(time) - 1]",
-        "print x_iref x_prev x_pp x_vdd x_tend",
+        "print x_iref x_prev x_ppm5 x_vdd x_tend",
+        # the ripple: i(viref) on a uniform grid, its running integral, the
+        # average over k samples as a difference, p-p over the windows
+        # ending in the last period (the last m + 1 of them)
+        "linearize i(viref)",
+        "let xq = integ(i(viref))",
+        "let xn = length(xq)",
+        f"let xma = (xq[{k}, xn - 1] - xq[0, xn - 1 - {k}]) / {k * dt:.9g}",
+        "let xl = length(xma)",
+        f"let xseg = xma[xl - 1 - {m}, xl - 1]",
+        "let x_pp = vecmax(xseg) - vecmin(xseg)",
+        "let x_lin = xn",
+        "print x_pp x_lin",
         "quit",
         ".endc",
         ".end",
@@ -200,7 +225,12 @@ def read_point(pt: bench.Point, log: str, s: Settings = Settings(),
     did not reach its stop time or has not settled."""
     get = lambda n: measure.read_meas(log, n)
     r = PointResult(pt, get("x_iref"), get("x_prev"), get("x_pp"), -get("x_vdd"),
-                    get("x_tend"))
+                    get("x_tend"), pp_m5=get("x_ppm5"))
+    # the ripple's grid must cover the kept span: one point per grid step
+    kept = (s.settle_gap + s.n_avg + 1) * s.grid_per_period + 1
+    if abs(get("x_lin") - kept) > 1:
+        raise measure.MeasureError(f"{pt.tag} (independent): the ripple's grid holds "
+                                   f"{get('x_lin'):g} points, not {kept}")
     tstop = s.n_periods / b.fclk
     # .meas clips a window to the data it has: a short run must fail here.
     if not r.t_end >= tstop * (1 - 1e-9):

@@ -39,14 +39,29 @@ def test_real_run_on_a_known_stand_in(tmp_path):
     r = crosscheck.run_point(standin("dut_pulse.sp"), PT, tmp_path / "run", SHORT, B)
     assert r.iref == pytest.approx(5.055e-9, rel=1e-4)
     assert r.iref_prev == pytest.approx(5.055e-9, rel=1e-4)
-    assert r.pp == pytest.approx(0.1e-9, rel=5e-3)
+    assert r.pp == pytest.approx(0.1e-9, rel=5e-3)          # the averaged i(viref)
+    assert r.pp_m5 == pytest.approx(0.1e-9, rel=5e-2)       # M5's ids
     assert r.idd == pytest.approx(15e-9, rel=1e-6)
     assert r.t_end == pytest.approx(10 / B.fclk, rel=1e-9)
 
 
-def log(iref, prev):
-    return (f"x_iref = {iref!r}\nx_prev = {prev!r}\nx_pp = {0.1 * iref!r}\n"
-            f"x_vdd = -1.5e-08\nx_tend = {SHORT.n_periods / B.fclk!r}\n")
+def log(iref, prev, lin=None):
+    lin = (SHORT.settle_gap + SHORT.n_avg + 1) * SHORT.grid_per_period + 1 if lin is None else lin
+    return (f"x_iref = {iref!r}\nx_prev = {prev!r}\nx_pp = {0.1 * iref!r}\nx_ppm5 = {0.09 * iref!r}\n"
+            f"x_vdd = -1.5e-08\nx_tend = {SHORT.n_periods / B.fclk!r}\nx_lin = {lin!r}\n")
+
+
+@pytest.mark.parametrize("lin,ok", [(50001, True), (50002, True), (50003, False), (50000, True),
+                                    (49999, False), (1, False)])
+def test_read_point_ripple_grid_each_side(lin, ok):
+    """The ripple's grid must hold one point per 1 ns over the kept 5
+    periods (50001), within one point: a grid off by two or more (a step
+    or a span not the one meant) fails."""
+    if ok:
+        crosscheck.read_point(PT, log(2.0 ** -28, 2.0 ** -28, float(lin)), SHORT, B)
+    else:
+        with pytest.raises(measure.MeasureError, match="grid"):
+            crosscheck.read_point(PT, log(2.0 ** -28, 2.0 ** -28, float(lin)), SHORT, B)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -107,9 +122,11 @@ def test_deck_takes_the_view_it_is_handed(tmp_path):
     d = crosscheck.deck_text(v, PT)
     assert "xdut vdd vss iref clk ptat_ref" in d
     assert "vclk clk 0 PULSE(0 3.3 0 1e-08 1e-08 4.99e-06 1e-05)" in d
-    assert "meas tran x_pp pp x_m5 from=0.00039 to=0.0004" in d
+    assert "meas tran x_ppm5 pp x_m5 from=0.00039 to=0.0004" in d
+    assert "linearize i(viref)" in d and "let xma = (xq[50, xn - 1] - xq[0, xn - 1 - 50]) / 5e-08" in d
+    assert "let xseg = xma[xl - 1 - 10000, xl - 1]" in d
     assert "let x_m5 = @n.xdut.xcore.xm5.nsg13_hv_pmos[ids]" in d
-    assert re.search(r"^tran 1e-08 0\.0004 0 1e-08$", d, re.M)
+    assert re.search(r"^tran 1e-09 0\.0004 0\.00029 1e-08$", d, re.M)
     assert "v(xdut.xstartup.su)=0" in d and "v(xdut.xcore.vc)=0" in d and "v(xdut.ng)=" in d
     with pytest.raises(TypeError):
         crosscheck.deck_text(tmp_path / "ref.sp", PT)
@@ -124,10 +141,13 @@ def test_deck_refuses_a_view_with_phase_ports(tmp_path):
 
 # The step check the issue asks for, at one point: the bench's default
 # (maxstep T/200 = 50 ns) against T/1000 (10 ns), both gear, reltol 1e-4,
-# from the same .ic, 40 periods. Measured (mos_tt/cap_typ/27 C/3.3 V):
-# see the branch's report; tolerances: Iref 0.1 %, IDD 0.5 %, the clock
-# driver's current 2 %.
-STEP_TOL = {"iref": 1e-3, "idd": 5e-3, "idd_clock": 2e-2}
+# from the same .ic, 40 periods. Measured at mos_tt/cap_typ/27 C/3.3 V on
+# the cell of 58d58d0: Iref 4.98307 vs 4.98363 nA (-0.011 %), IDD 24.5174
+# vs 24.5139 nA (+0.015 %), the clock driver's current (its ids) 7.6773 vs
+# 7.6723 nA (+0.065 %); over the 27 CI points (ifnano.crosscheck's runs)
+# Iref within 0.020 %, IDD within 0.033 %. Tolerances: Iref 0.1 %, IDD
+# 0.2 %, the driver's current 0.5 %.
+STEP_TOL = {"iref": 1e-3, "idd": 2e-3, "idd_clock": 5e-3}
 
 
 def test_maxstep_t1000_agrees_with_the_bench_default(tmp_path):

@@ -465,10 +465,12 @@ class BenchSettings:
     meas_agree_idd: float = 1e-2  # the same for IDD, whose clock-edge spikes
                                   # the two integrators sample differently
     viref: float = 0.6           # output held near an nA NMOS diode's VGS
-    # Integration (measured on this cell at mos_tt/cap_typ/27 C/3.3 V from
-    # the .ic: gear at reltol 1e-4 with maxstep T/200 gave Iref within
-    # 0.02 % and the clock driver's current within 0.1 % of maxstep
-    # T/1000; the trapezoidal rule read the driver's current 13 % low).
+    # Integration: gear at reltol 1e-4, maxstep T/200 (on the cell of
+    # 58d58d0 at mos_tt/cap_typ/27 C/3.3 V from the .ic, 40 periods: Iref
+    # -0.011 %, IDD +0.015 %, the clock driver's current +0.065 % from
+    # maxstep T/1000; over the 27 CI points Iref within 0.020 %, IDD within
+    # 0.033 % of T/1000 (ifnano.crosscheck's runs). The trapezoidal rule
+    # read the driver's current 13 % low on the cell of 8b58f00.
     method: str = "gear"
     reltol: float = 1e-4
     # abstol 1e-14 A and gmin 1e-15 S (ngspice's defaults 1e-12 A, 0.02 %

@@ -163,3 +163,16 @@ def test_maxstep_t1000_agrees_with_the_bench_default(tmp_path):
            "idd_clock": (a.extra["idd_clock"], b.extra["idd_clock"])}
     for k, (x, y) in got.items():
         assert abs(x / y - 1) <= STEP_TOL[k], (k, x, y)
+
+
+@pytest.mark.parametrize("frac,ok", [(1.0, True), (1 - 0.5e-9, True), (1 - 2e-9, False), (0.5, False)])
+def test_read_point_run_stopped_early_fails(frac, ok):
+    """.meas clips its window to the data it has: a run that stopped
+    before its stop time (ngspice's last time point, x_tend) fails."""
+    t = SHORT.n_periods / B.fclk * frac
+    text = log(2.0 ** -28, 2.0 ** -28).replace(f"x_tend = {SHORT.n_periods / B.fclk!r}", f"x_tend = {t!r}")
+    if ok:
+        crosscheck.read_point(PT, text, SHORT, B)
+    else:
+        with pytest.raises(measure.MeasureError, match="run stopped"):
+            crosscheck.read_point(PT, text, SHORT, B)

@@ -35,47 +35,80 @@ def log(name="good", **repl):
 def test_defaults_come_from_the_specification():
     s = bench_startup.default_settings()
     assert s.limit_periods == 200 and s.floor == pytest.approx(40e-12)
-    assert s.n_periods == 300 and s.tstop == pytest.approx(3e-3)
+    # past the row's limit by the final window and the earlier one: the
+    # not-started rule reads every period from the limit to the end
+    assert s.n_periods == S_PERIODS and s.n_periods >= s.limit_periods + s.n_avg
+    assert s.tstop == pytest.approx(S_PERIODS * 1e-5)
+
+
+S_PERIODS = bench_startup.StartupSettings().n_periods
 
 
 def test_deck_starts_from_zero_with_a_ramp(tmp_path):
+    s = bench_startup.StartupSettings()
     d = bench_startup.deck_text(bench.schematic_view(tmp_path / "ref.sp"), PT)
-    assert ".ic" not in d and re.search(r"^tran .* uic$", d, re.M)
+    assert ".ic" not in d and re.search(r"^tran 5e-08 [\d.e-]+ 0 5e-08 uic$", d, re.M)
     assert "vdd vdd 0 PWL(0 0 1e-05 3.3)" in d and "viref iref 0 PWL(0 0 1e-05 0.6)" in d
-    assert "bphi1 phi1 0 v=v(vdd)*v(phi1u)" in d
+    # the input clock follows the supply ramp: a unit square wave times v(vdd)
+    assert "bclk clk 0 v=v(vdd)*v(clku)" in d
+    assert re.search(r"^vclku clku 0 PULSE\(0 1 0 1e-08 1e-08 4\.99e-06 1e-05\)$", d, re.M)
+    assert "xdut vdd vss iref clk ptat_ref" in d
+    opts = re.search(r"^\.options (.*)$", d, re.M).group(1).split()
+    assert {"method=gear", "reltol=0.0001", "abstol=1e-14", "gmin=1e-15"} <= set(opts)
     assert "@n.xdut.xstartup.xm10.nsg13_hv_nmos[ids]" in d
     assert "meas tran m_tset when dev=0.01 cross=LAST" in d
-    # the final window is the last 20 periods, the earlier one 50 before
-    assert "m_fin avg i(viref) from=0.0028 to=0.003" in d
-    assert "m_prev avg i(viref) from=0.0023 to=0.0025" in d
-    assert "m_late avg i(viref) from=0.002 to=0.003" in d
+    T, n = s.period, s.n_periods
+    g = lambda x: f"{x:.9g}"
+    assert f"m_fin avg i(viref) from={g((n - s.n_avg) * T)} to={g(n * T)}" in d
+    p1 = (n - s.settle_gap) * T
+    assert f"m_prev avg i(viref) from={g(p1 - s.n_avg * T)} to={g(p1)}" in d
+    assert f"m_late avg i(viref) from=0.002 to={g(n * T)}" in d
+
+
+@pytest.mark.parametrize("ports", [("vdd", "vss", "iref"), ("vdd", "vss", "iref", "phi1", "phi1b", "phi2", "phi2b")])
+def test_deck_refuses_a_view_without_the_clock_input(tmp_path, ports):
+    v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", ports)
+    with pytest.raises(measure.MeasureError, match="clk|phases"):
+        bench_startup.deck_text(v, PT, dataclasses.replace(CASE_S, branch_currents=False))
 
 
 def test_deck_without_the_device_map_is_refused(tmp_path):
+    """M5 (the cross-check's smooth output current) must be mapped; M10
+    and M11 too unless branch_currents is off."""
     v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", ptat_ref.PORTS)
+    with pytest.raises(measure.MeasureError, match="M5"):
+        bench_startup.deck_text(v, PT)
+    m5 = {"M5": ("xm5", "sg13_hv_pmos", 1)}
+    v = bench.flat_view(tmp_path / "x.sp", "ptat_ref", ptat_ref.PORTS, m5)
     with pytest.raises(measure.MeasureError, match="M10"):
         bench_startup.deck_text(v, PT)
     d = bench_startup.deck_text(v, PT, dataclasses.replace(CASE_S, branch_currents=False))
-    assert "[ids]" not in d
+    assert "[ids]" in d and "xm10" not in d and "let i_sense = 1 * @n.xdut.xm5.nsg13_hv_pmos[ids]" in d
+    assert "let dev = abs(i_sense / m_fin_s - 1)" in d
 
 
 def test_good_case(tmp_path):
     r = bench_startup.measure_run(run_dir(tmp_path), PT, log(), CASE_S)
-    assert r.started and r.periods == 6 and r.settling_s == pytest.approx(6 * T)
+    assert r.started and r.periods == 6
     assert r.settling_s == pytest.approx(T_PY, abs=1e-15)
     assert r.iref == pytest.approx(5e-9, rel=1e-5) and r.idd == pytest.approx(17e-9, rel=1e-5)
     assert r.i_m10 == pytest.approx(5e-22) and r.i_m11 == pytest.approx(6.5e-14)
 
 
-T_PY = 6 * T - 1e-6 * T / 3     # the case's last exit (make_event_cases.py)
+# The case's last exit (make_event_cases.py: the period averages jump from
+# 0.985 F to F across 6 T in 1e-6 T): i(viref) averaged over T/200 rises
+# linearly from 0.985 F to F in the 50 ns after 6 T, through the band edge
+# 0.99 F a third of the way.
+T_PY = 6 * T + (T / 200) / 3
 
 
-@pytest.mark.parametrize("t_meas,ok", [(T_PY - 0.999e-6, True), (T_PY - 1.001e-6, False),
-                                       (T_PY + 0.999e-6, True), (T_PY + 1.001e-6, False)])
-def test_meas_crossing_within_a_tenth_of_a_period_each_side(tmp_path, t_meas, ok):
-    """Python: the instantaneous last exit from the band at 60 us (6
-    periods, less d/3 on the jump); ngspice's crossing must lie within 0.1
-    period (1 us) of it: just inside passes, just past fails, each side."""
+@pytest.mark.parametrize("t_meas,ok", [(T_PY - 19.99e-6, True), (T_PY - 20.01e-6, False),
+                                       (T_PY + 19.99e-6, True), (T_PY + 20.01e-6, False)])
+def test_meas_crossing_within_two_periods_each_side(tmp_path, t_meas, ok):
+    """Python: the last exit of the averaged Iref from the band at 60 us +
+    50 ns / 3; ngspice's crossing (M5's ids) must lie within 2 periods
+    (20 us) of it: just inside passes, just past fails, each side."""
+    assert bench_startup.CROSS_TOL_PERIODS == 2.0
     lg = log(p_tset=t_meas)
     if ok:
         bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
@@ -174,37 +207,40 @@ def test_worst_is_the_longest_in_either_order(order):
 
 
 def test_real_start_up_of_the_schematic(tmp_path):
-    """One real run (about 6 s): ptat_ref's schematic netlist from all-zero
-    state at mos_tt/cap_typ/27 C/3.3 V. Figures as the bench measured them
-    in December 2026: settles in 29 periods (0.29 ms), Iref 5.067 nA, IDD
-    17.28 nA, M10 off (below 1 fA), M11 about 65 fA. Checked against the
-    equation of the paper: VT*fclk*C1*ln p is 4.5 % below the simulated
-    Iref on the probe deck; here within 10 %."""
+    """One real run (80-400 s: 205 periods, with the fallbacks where
+    ngspice needs them): ptat_ref's schematic netlist from all-zero state at
+    mos_tt/cap_typ/27 C/3.3 V. Figures as the bench measured them on the
+    cell of 58d58d0 (December 2026): settles in 0.305 ms (30 periods),
+    Iref 4.984 nA, IDD 24.52 nA (the clock driver included), M10 off
+    (below 1 fA), M11 about 0.2 pA. Checked against the equation of the
+    paper: VT*fclk*C1*ln p is 5.00 nA; here within 10 %."""
     net = tmp_path / "ptat_ref.sp"
     with open(net, "w") as f:
         ptat_ref.write_sim_netlist(ptat_ref.PtatRefParams(), f)
     r = bench_startup.run_point(bench.schematic_view(net), PT, tmp_path / "run")
-    assert r.started and 20 <= r.periods <= 40
-    assert r.iref == pytest.approx(5.067e-9, rel=5e-3)
+    assert r.started and 20 <= r.periods <= 40 and 0.2e-3 < r.settling_s < 0.4e-3
+    assert abs(r.settling_s - r.settling_meas_s) <= bench_startup.CROSS_TOL_PERIODS * T
+    assert r.iref == pytest.approx(4.984e-9, rel=5e-3)
     ideal = measure.vt(27.0) * 100e3 * ptat_ref.PtatRefParams().core.c1 * math.log(8)
-    assert 1.0 < r.iref / ideal < 1.1
+    assert 0.9 < r.iref / ideal < 1.1
     assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12
-    assert r.idd == pytest.approx(17.28e-9, rel=2e-2)
+    assert r.idd == pytest.approx(24.52e-9, rel=2e-2)
 
 
 def test_real_start_up_of_an_extracted_form_view(tmp_path):
     """The same run on tests/cases/bench/ext_wrapper.sp (self-written in
     klayout-pex's form, the schematic's circuit: X$<n> devices, M2 as eight
-    finger lines, nets below the wrapper's Xext): the view finds M10 and
-    M11 by terminals and reads their currents through its renamed copy.
-    The figures match the schematic's (same circuit; the finger lines' own
-    junction areas move M11's leakage: 78 vs 65 fA)."""
+    finger lines, the nets the layout does not label as $<n>, nets below
+    the wrapper's Xext): the view finds M5, M10, M11 and the clock driver's
+    devices by terminals (through the anonymous nets) and reads their
+    currents through its renamed copy. The figures match the schematic's
+    (same circuit; the finger lines' own junction areas move the leakages)."""
     src = tmp_path / "ptat_ref_ext.sp"
     shutil.copyfile(Path(__file__).resolve().parent / "cases" / "bench" / "ext_wrapper.sp", src)
     v = bench.extracted_view(src, "ptat_ref", ptat_ref.PORTS)
     r = bench_startup.run_point(v, PT, tmp_path / "run")
     assert r.started and 20 <= r.periods <= 40
-    assert r.iref == pytest.approx(5.067e-9, rel=5e-3)
+    assert r.iref == pytest.approx(4.984e-9, rel=5e-3)
     assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12
 
 

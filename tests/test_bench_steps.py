@@ -32,21 +32,33 @@ def log(**repl):
 
 
 def test_supply_pwl_levels_and_edges():
-    s = bench_steps.StepSettings()
+    s = dataclasses.replace(bench_steps.StepSettings(), plateau=100)
     assert bench_steps.supply_pwl(s) == ("PWL(0 3.3 0.001 3.3 0.00101 2 0.002 2 0.00201 3.6 "
                                          "0.003 3.6)")
     assert s.n_periods == 300
+    d = bench_steps.StepSettings()
+    assert d.n_periods == 3 * d.plateau
 
 
 def test_deck(tmp_path):
+    s = bench_steps.StepSettings()
+    g = lambda x: f"{x:.9g}"
+    T, P = s.period, s.plateau
     d = bench_steps.deck_text(bench.schematic_view(tmp_path / "ref.sp"), PT)
     assert "v(xdut.xstartup.su)=0" in d and "v(xdut.xcore.vc)=0" in d
-    assert "uic" not in d and "bphi2 phi2 0 v=v(vdd)*v(phi2u)" in d
-    assert "meas tran m_rec1 when dev1=0.01 cross=LAST from=0.001 to=0.002" in d
-    assert "meas tran m_fin2 avg i(viref) from=0.0028 to=0.003" in d
+    assert "uic" not in d and "bclk clk 0 v=v(vdd)*v(clku)" in d
+    assert "xdut vdd vss iref clk ptat_ref" in d
+    opts = re.search(r"^\.options (.*)$", d, re.M).group(1).split()
+    assert {"method=gear", "reltol=0.0001", "abstol=1e-14", "gmin=1e-15"} <= set(opts)
+    assert re.search(rf"^tran 5e-08 {g(3 * P * T)} 0 5e-08$", d, re.M)
+    assert (f"meas tran m_rec1 when dev1=0.01 cross=LAST from={g(P * T)} to={g(2 * P * T)}") in d
+    assert f"meas tran m_fin2 avg i(viref) from={g((3 * P - s.n_avg) * T)} to={g(3 * P * T)}" in d
     with pytest.raises(ValueError):
         bench_steps.deck_text(bench.schematic_view(tmp_path / "ref.sp"),
                               bench.Point(kit.TYPICAL, 27.0, 2.0))
+    with pytest.raises(measure.MeasureError, match="clk|phases"):
+        bench_steps.deck_text(bench.flat_view(tmp_path / "x.sp", "ptat_ref",
+                                              ("vdd", "vss", "iref", "phi1", "phi1b", "phi2", "phi2b")), PT)
 
 
 def test_good_case(tmp_path):
@@ -55,7 +67,7 @@ def test_good_case(tmp_path):
     assert [p.vdd for p in r.plateaus] == [3.3, 2.0, 3.6]
     assert p0.periods is None and p1.periods == 4 and p2.periods == 3
     assert p1.iref == pytest.approx(4.95e-9, rel=1e-5) and p2.iref == pytest.approx(5.1e-9, rel=1e-5)
-    assert r.worst_recovery_s == pytest.approx(4 * T)
+    assert r.worst_recovery_s == pytest.approx(R_PY - 20 * T, abs=1e-12)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -67,15 +79,19 @@ def test_worst_recovery_is_the_longer_in_either_order(order):
     assert bench_steps.StepResult(PT, Path("."), pl).worst_recovery_s == 7e-5
 
 
-R_PY = 24 * T - 1e-6 * T / 3     # the case's last exit after step 1 (make_event_cases.py)
+# The case's last exit after step 1 (make_event_cases.py): as in the
+# start-up case, a third of the 50 ns averaging window after 24 T.
+R_PY = 24 * T + (T / 200) / 3
 
 
-@pytest.mark.parametrize("rec,ok", [(R_PY - 0.999e-6, True), (R_PY - 1.001e-6, False),
-                                    (R_PY + 0.999e-6, True), (R_PY + 1.001e-6, False)])
-def test_meas_recovery_within_a_tenth_of_a_period_each_side(tmp_path, rec, ok):
-    """Step 1 at 200 us; Python's instantaneous last exit from the band at
-    240 us (4 periods after the step): ngspice's crossing within 0.1 period
-    (1 us) agrees, just past either end it does not."""
+@pytest.mark.parametrize("rec,ok", [(R_PY - 19.99e-6, True), (R_PY - 20.01e-6, False),
+                                    (R_PY + 19.99e-6, True), (R_PY + 20.01e-6, False)])
+def test_meas_recovery_within_two_periods_each_side(tmp_path, rec, ok):
+    """Step 1 at 200 us; Python's last exit of the averaged Iref from the
+    band at 240 us + 50 ns / 3 (4 periods after the step): ngspice's
+    crossing within 2 periods (20 us) agrees, just past either end it does
+    not."""
+    assert bench_steps.CROSS_TOL_PERIODS == 2.0
     if ok:
         bench_steps.measure_run(run_dir(tmp_path), PT, log(p_rec1=rec), CASE_S)
     else:

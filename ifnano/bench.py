@@ -109,11 +109,13 @@ class View:
         return f"{dut} {' '.join(self.ties.get(p, p) for p in self.ports)} {self.cell}"
 
     def device_current(self, name: str, dut: str = "xdut") -> tuple[str, int]:
-        """(vector, sign): the ngspice vector of a kit MOS's drain current
-        (the PSP model's `ids`, drain to source as the device table names
-        them once multiplied by sign) inside the kit's subcircuit, which
-        holds one OSDI instance named N<model>: M10 of the schematic is
-        @n.xdut.xstartup.xm10.nsg13_hv_nmos[ids] (tried in ngspice 45)."""
+        """(vector, sign): the ngspice vector of a kit MOS's channel current
+        (the PSP model's `ids`) inside the kit's subcircuit, which holds one
+        OSDI instance named N<model>: M10 of the schematic is
+        @n.xdut.xstartup.xm10.nsg13_hv_nmos[ids] (tried in ngspice 45).
+        PSP reports ids in the conducting direction whatever the netlist's
+        drain/source order (see supply_current); sign only says whether the
+        netlist names them the table's way (+1) or the other way (-1)."""
         if name not in self.devices:
             raise measure.MeasureError(f"view {self.name}: device {name} is not mapped "
                                        f"(its current cannot be read)")
@@ -125,13 +127,18 @@ class View:
 
     def supply_current(self, name: str, dut: str = "xdut") -> str:
         """An ngspice expression of the current device `name` draws from
-        vdd through its channel (a supply path): its ids times the
-        device's sign in the netlist times the path's orientation."""
+        vdd through its channel (a supply path): its ids as it is. The kit's
+        PSP model reports ids in the channel's conducting direction,
+        whichever terminal the netlist names drain (tried in ngspice 45,
+        tests/test_bench.py::test_psp_ids_ignores_drain_source_order: a
+        PMOS and an NMOS read the same ids with drain and source swapped),
+        so neither the netlist's drain/source order (an extracted netlist
+        names them either way) nor the table's orientation changes it; the
+        channel of a supply path conducts from vdd."""
         if name not in self.supply:
             raise measure.MeasureError(f"view {self.name}: {name} is not a supply path")
-        vec, sign = self.device_current(name, dut)
-        k = sign * self.supply[name]
-        return vec if k == 1 else f"-{vec}"
+        vec, _sign = self.device_current(name, dut)
+        return vec
 
 
 PHASES = ("phi1", "phi1b", "phi2", "phi2b")

@@ -129,14 +129,14 @@ def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSet
     t0 = t1 - s.n_avg * T
     p1 = t1 - s.settle_gap * T
     step = T / s.maxstep_per_period
-    sensor, ssign = view.device_current(bench.CURRENT_SENSOR, s.dut_prefix)
+    sensor, _ = view.device_current(bench.CURRENT_SENSOR, s.dut_prefix)   # ids: sign-free (bench.View.supply_current)
     saves = ["i(viref)", "i(vdd)", sensor]
-    lets, names = [f"let i_sense = {ssign} * {sensor}"], []
+    lets, names = [f"let i_sense = {sensor}"], []
     if s.branch_currents:
         for d in BRANCH:
-            vec, sign = view.device_current(d, s.dut_prefix)
+            vec, _ = view.device_current(d, s.dut_prefix)
             saves.append(vec)
-            lets.append(f"let i_{d.lower()} = {sign} * {vec}")
+            lets.append(f"let i_{d.lower()} = {vec}")
             names.append(f"i_{d.lower()}")
     # the output's voltage rises with the supply (held at viref/VDD of it
     # during the ramp): a fixed 0.6 V at VDD = 0 would forward-bias M5's

@@ -102,8 +102,8 @@ def deck_text(view: bench.View, pt: bench.Point, s: StepSettings = StepSettings(
     T = s.period
     step = T / s.maxstep_per_period
     ics = " ".join(f"v({view.node(n, s.dut_prefix)})={b.ic_value(n, pt):.4g}" for n in b.ic_nets)
-    sensor, ssign = view.device_current(bench.CURRENT_SENSOR, s.dut_prefix)
-    ctl = [f"let i_sense = {ssign} * {sensor}"]
+    sensor, _ = view.device_current(bench.CURRENT_SENSOR, s.dut_prefix)   # ids: sign-free (bench.View.supply_current)
+    ctl = [f"let i_sense = {sensor}"]
     for k in range(len(s.levels)):
         k_end = (k + 1) * s.plateau
         t1, t0 = k_end * T, (k_end - s.n_avg) * T

@@ -843,3 +843,29 @@ def test_no_fallback_when_switched_off(tmp_path, monkeypatch):
     with pytest.raises(measure.MeasureError, match="timestep too small"):
         bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run",
                         dataclasses.replace(CASE_S, fallbacks=()))
+
+
+def test_psp_ids_ignores_drain_source_order(tmp_path):
+    """The kit's PSP `ids` reads the same with drain and source swapped in
+    the netlist (an extracted netlist names them either way), for a PMOS
+    and an NMOS: bench.View.supply_current relies on it."""
+    from ifnano import kit
+    deck = "\n".join([
+        "* ids with drain and source swapped", kit.lib_lines(kit.TYPICAL).rstrip(), ".temp 27",
+        "vdd vdd 0 3.3", "vd d 0 1.0", "vg g 0 2.5", "vgn gn 0 0.8",
+        "xa d g vdd vdd sg13_hv_pmos w=1u l=1u ng=1 m=1",
+        "xb vdd g d vdd sg13_hv_pmos w=1u l=1u ng=1 m=1",
+        "xc vdd gn 0 0 sg13_hv_nmos w=1u l=1u ng=1 m=1",
+        "xe 0 gn vdd 0 sg13_hv_nmos w=1u l=1u ng=1 m=1",
+        ".control", "op",
+        "print @n.xa.nsg13_hv_pmos[ids] @n.xb.nsg13_hv_pmos[ids] "
+        "@n.xc.nsg13_hv_nmos[ids] @n.xe.nsg13_hv_nmos[ids]",
+        "quit", ".endc", ".end"]) + "\n"
+    log = bench.simulate(deck, tmp_path / "ids", "ids order", 120)
+    import re
+    v = {m.group(1): float(m.group(2)) for m in
+         re.finditer(r"@n\.(x\w)\.nsg13_hv_\wmos\[ids\]\s*=\s*(\S+)", log)}
+    assert set(v) == {"xa", "xb", "xc", "xe"}, log
+    assert v["xa"] > 1e-8 and v["xc"] > 1e-8
+    assert v["xa"] == pytest.approx(v["xb"], rel=1e-9)
+    assert v["xc"] == pytest.approx(v["xe"], rel=1e-9)

@@ -83,7 +83,7 @@ def test_deck_without_the_device_map_is_refused(tmp_path):
     with pytest.raises(measure.MeasureError, match="M10"):
         bench_startup.deck_text(v, PT)
     d = bench_startup.deck_text(v, PT, dataclasses.replace(CASE_S, branch_currents=False))
-    assert "[ids]" in d and "xm10" not in d and "let i_sense = 1 * @n.xdut.xm5.nsg13_hv_pmos[ids]" in d
+    assert "[ids]" in d and "xm10" not in d and "let i_sense = @n.xdut.xm5.nsg13_hv_pmos[ids]" in d
     assert "let dev = abs(i_sense / m_fin_s - 1)" in d
 
 

@@ -597,22 +597,44 @@ def write_figures(fr: FlowResult) -> Path:
 
 def record(src: Path, dest: Path) -> int:
     """Copy a make pvt run's figures file into the committed record that
-    ifnano.unmet --recorded reads: its run (command, commit, the design
-    fingerprint of each view), its figures, and its 'built' claims (the
-    unmet list reads them from the fresh run only). Refuses a file that is
-    not a --pvt run, one without a fingerprint of each view, one the unmet
-    list cannot read, or one taken from a tree with uncommitted changes."""
-    from . import unmet
-    doc = json.loads(Path(src).read_text())
-    figs = unmet.parse_figures(doc, str(src))          # raises on what it cannot read
-    run = doc["run"]
+    ifnano.unmet --recorded reads: its run (command, commit), its figures,
+    its 'built' claims (the unmet list reads those from the fresh run only),
+    and the design fingerprint of each view, computed here by
+    ifnano.fingerprint from the run's own netlists (ptat_ref.sp and
+    ptat_ref.cdl beside the figures file) and the sources as they were at
+    the run's commit (git show), so that the record names the code that
+    made its figures. Refuses a file that is not a --pvt run, one the unmet
+    list cannot read, one taken from a tree with uncommitted changes, or a
+    run whose netlists or commit cannot be read."""
+    from . import fingerprint, unmet
+    src = Path(src)
+    doc = json.loads(src.read_text())
+    unmet.parse_figures(doc, str(src))                 # raises on what it cannot read
+    run = dict(doc["run"])
     probs = []
     if "--pvt" not in run["command"].split():
         probs.append(f"{src}: not a make pvt run ({run['command']!r})")
-    if set(dict(figs.fingerprints)) != {"schematic", "extracted", "layout"}:
-        probs.append(f"{src}: no design fingerprint of every view")
-    if run["commit"].endswith("+changes") or run["commit"] == "unknown":
-        probs.append(f"{src}: run from a tree with uncommitted changes ({run['commit']})")
+    commit = run["commit"]
+    if commit.endswith("+changes") or commit == "unknown":
+        probs.append(f"{src}: run from a tree with uncommitted changes ({commit})")
+    nets = [src.parent / f"{ptat_ref.CELL}.sp", src.parent / f"{ptat_ref.CELL}.cdl"]
+    for n in nets:
+        if not n.is_file() or n.stat().st_size == 0:
+            probs.append(f"{src}: the run's netlist {n} is missing")
+    if not probs:
+        def at_commit(name: str) -> str:
+            r = subprocess.run(["git", "show", f"{commit}:ifnano/{name}"], cwd=REPO,
+                               capture_output=True, text=True)
+            if r.returncode != 0:
+                raise fingerprint.FingerprintError(f"git show {commit}:ifnano/{name}: "
+                                                   f"{r.stderr.strip()}")
+            return r.stdout
+        try:
+            run["fingerprint"] = fingerprint.fingerprints(*nets, source=at_commit)
+            run["fingerprint_method"] = (f"{fingerprint.METHOD}, computed when recorded from "
+                                         f"the run's netlists and the sources at {commit}")
+        except (fingerprint.FingerprintError, OSError) as e:
+            probs.append(str(e))
     if probs:
         for p in probs:
             print(f"record: {p}", file=sys.stderr)
@@ -623,8 +645,8 @@ def record(src: Path, dest: Path) -> int:
         f" {json.dumps(k)}: " + (json.dumps(v) if k != "figures" else
                                   "[\n" + ",\n".join("  " + json.dumps(f) for f in v) + "\n ]")
         for k, v in out.items()) + "\n}\n")
-    print(f"record: {len(doc['figures'])} figures of {run['command']!r} at {run['commit']} "
-          f"-> {dest}")
+    unmet.load_figures(dest)                           # the record reads back
+    print(f"record: {len(doc['figures'])} figures of {run['command']!r} at {commit} -> {dest}")
     return 0
 
 

@@ -70,9 +70,11 @@ AREA_KEY = "indep_core_area"
 # the same .ic, December 2026; the bench at T/200 with its fallback to
 # T/1000 at 4 points, the independent runs at T/1000): Iref 0.020 %, PTAT
 # ratio 0.007 %, line sensitivity 0.010 %/V, supply current 0.033 %; the
-# ripple 15.1 % (the bench's figure is i(viref) averaged over T/200, the
-# independent one M5's ids: the average keeps the output node's currents
-# at the clock edges; M5's p-p itself moved 0.35 % between the two steps).
+# ripple (i(viref) averaged over T/200 both ways, in Python and in
+# ngspice) 1.2 % at 26 points, and 0.019 % of Iref (0.075 against 0.094 %
+# p-p, 21 %) at mos_ss/cap_wcs/-40 C/2.0 V, where the ripple is smallest
+# and the average keeps what the step leaves of gear's edge spikes (M5's
+# own p-p agreed there: 0.0690 and 0.0689 %).
 # Each tolerance sits above that and far below a factor of 2. Where one
 # row's figures at one corner spread more than the tolerance over the grid
 # (line sensitivity 0.002-0.70 %/V), a min taken for a max fails too;
@@ -94,9 +96,11 @@ TOL = {
     # tolerance is absolute: 0.1 %/V (1e-3 per volt), ten times the largest
     # difference measured.
     "line_sensitivity": (0.0, 1e-3),
-    # Two readings of the output's p-p (see above): 30 %, twice the largest
-    # difference measured; a factor of 2 is 50 % or 100 %.
-    "ripple": (0.30, 0.0),
+    # 2 % of the figure plus 0.04 % of Iref (4e-4 as a fraction): the
+    # relative term 1.7 times, the absolute term twice the largest
+    # differences measured (see above); a factor of 2 on the least ripple
+    # of the grid (0.075 %) is 0.075 % apart.
+    "ripple": (0.02, 4e-4),
     # The supply current's clock-edge spikes are sampled differently by the
     # two steps: 1 %, 30 times the difference measured.
     "supply_current": (0.01, 0.0),

@@ -514,8 +514,10 @@ class BenchSettings:
     # the initial operating point does not converge. The clock driver's
     # nets (the phases) are left to the initial operating point, with clk
     # low. (A single line from mos_tt started mos_ss at 1.1-3.6 nA and
-    # mos_ff at 16-25 nA; at mos_ss/cap_wcs, 3.3 and 3.6 V, -40 and 27 C,
-    # the reference never recovered from there: see the branch's report.)
+    # mos_ff at 16-25 nA: 53-71 periods to settle within 0.1 %; with the
+    # clock driver of 8b58f00 the reference never recovered from there at
+    # mos_ss/cap_wcs, 3.3 and 3.6 V, -40 and 27 C; with that of 58d58d0 it
+    # recovers from 1.56 nA at mos_ss/cap_wcs/27 C/3.3 V in 40 periods.)
     ic: tuple = (
         ("ng", False, {"mos_tt": (0.5225, 0.4419, 0.3017), "mos_ss": (0.5669, 0.4855, 0.3444),
                        "mos_ff": (0.4759, 0.3959, 0.2565), "mos_sf": (0.5446, 0.4636, 0.3229),

@@ -163,14 +163,14 @@ def check_clock_ports(view: "View") -> None:
 
 def supply_paths(table) -> dict:
     """{name: orientation} of every MOS of a device table with its drain or
-    source on vdd: the current it draws from vdd is orientation * ids.
-    ngspice's PSP `ids` is the channel current from drain to source for an
-    NMOS and from source to drain for a PMOS (M5, a PMOS with its source on
-    vdd, reads +5 nA at the operating point), so an NMOS with its drain on
-    vdd or a PMOS with its source there gives +1, the other way round -1.
-    The bulk is not a path (junction leakage only); a device with both
-    drain and source on vdd carries no channel current from it and is
-    left out."""
+    source on vdd: +1 where the table puts the vdd end of the channel at an
+    NMOS's drain or a PMOS's source, -1 the other way round. The current a
+    path draws from vdd is its ids as ngspice reports it: PSP's ids reads
+    in the channel's conducting direction whatever the netlist's
+    drain/source order (View.supply_current), so the orientation is kept
+    for the record only. The bulk is not a path (junction leakage only); a
+    device with both drain and source on vdd carries no channel current
+    from it and is left out."""
     out = {}
     for name, kind, c, _ in table:
         if kind not in (kit.NMOS, kit.PMOS):

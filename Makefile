@@ -29,10 +29,11 @@ all: venv
 	$(PY) -m ifnano.flow --out $(BUILD)/flow --jobs $(JOBS)
 
 # The main job with both views at every MOS/cap pair (CI runs the typical
-# corner and both extremes), then its figures written as the recorded run
-# (reports/pvt_figures.json, committed) that the unmet list counts at the
-# other pairs for the same design only (ifnano.unmet --recorded). The
-# record refuses a run from a tree with uncommitted changes.
+# corner and both extremes), then its figures written as a recorded run
+# (reports/pvt_figures.json) that `python -m ifnano.unmet --recorded` counts
+# at the other pairs for the same design only. make check does not pass
+# --recorded yet: no record is committed (see README). The record refuses
+# a run from a tree with uncommitted changes.
 PVT_RECORD := reports/pvt_figures.json
 pvt: venv
 	$(PY) -m ifnano.flow --out $(BUILD)/pvt --jobs $(JOBS) --pvt
@@ -68,7 +69,7 @@ check: venv
 	fi; \
 	$(PY) -m ifnano.unmet --figures $(CHECK)/figures.json --faults $(CHECK)/faults.json \
 	    --evidence $(CHECK)/evidence.json "$${elapsed[@]}" \
-	    --registry met_rows.json --recorded $(PVT_RECORD) || rc=$$((rc ? rc : 1)); \
+	    --registry met_rows.json || rc=$$((rc ? rc : 1)); \
 	exit $$rc
 
 venv: $(VENV)/.done $(VENVPEX)/.done

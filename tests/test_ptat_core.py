@@ -8,7 +8,8 @@ import re
 
 import pytest
 
-from ifnano import block, cap_array, error_amp, kit, ptat_core, ptat_ref, ripple_filter, startup
+from ifnano import (block, cap_array, clock_driver, error_amp, kit, ptat_core, ptat_ref, ripple_filter,
+                    startup)
 
 PRM = ptat_ref.PtatRefParams()
 BLOCKS = {"core": ptat_core, "ca": cap_array, "amp": error_amp, "filter": ripple_filter,
@@ -83,7 +84,8 @@ def flat_from_sim(subs):
 
 def test_forms_agree_device_by_device(netlists):
     sim, lvs = flat_from_sim(sim_subckts(netlists[0])), lvs_devices(netlists[1])
-    assert set(sim) == set(lvs) and len(sim) == len(ptat_ref.devices(PRM)) == 26
+    # 10 core + 1 CA + 10 amplifier + 2 filter + 3 start-up + 21 clock driver
+    assert set(sim) == set(lvs) and len(sim) == len(ptat_ref.devices(PRM)) == 47
     for name, (model, nodes, p) in sim.items():
         lmodel, lnodes, lp = lvs[name]
         assert model == lmodel and nodes == lnodes, name
@@ -187,6 +189,10 @@ BOUNDS = {
     ripple_filter.RippleFilterParams: {"wr": (WMIN, BIG), "lr": (PMIN, BIG), "cf_side": CM},
     startup.StartupParams: {"w10": (WMIN, BIG), "l10": (NMIN, BIG), "w11": (WMIN, BIG),
                             "l11": (NMIN, BIG), "cs_side": CM},
+    clock_driver.ClockDriverParams: {"wn": (WMIN, BIG), "ln": (NMIN, BIG), "wp": (WMIN, BIG),
+                                     "lp": (PMIN, BIG), "wsp": (WMIN, BIG), "lsp": (PMIN, BIG),
+                                     "wsn": (WMIN, BIG), "lsn": (NMIN, BIG), "wsi": (WMIN, BIG),
+                                     "lsi": (PMIN, BIG)},
 }
 COUNTS = {ptat_core.PtatCoreParams: {"p": (2, 100)}, cap_array.CapArrayParams: {"units": (1, None)}}
 EDGES = [(cls, f, side) for cls, b in BOUNDS.items() for f in b for side in ("lo", "hi")]
@@ -203,6 +209,7 @@ def test_bounds_cover_every_parameter():
     assert ripple_filter.BOUNDS == BOUNDS[ripple_filter.RippleFilterParams]
     assert startup.BOUNDS == BOUNDS[startup.StartupParams]
     assert cap_array.BOUNDS == BOUNDS[cap_array.CapArrayParams]
+    assert clock_driver.BOUNDS == BOUNDS[clock_driver.ClockDriverParams]
 
 
 @pytest.mark.parametrize("cls,name,side", EDGES, ids=IDS)

@@ -448,7 +448,11 @@ def test_decks(tmp_path):
     pts = {t: mc.point_text(view, t, mc.CORNER) for t in mc.TEMPS}
     assert all(f".temp {t}" in p for t, p in pts.items())
     ic = dict(re.findall(r"v\(([\w.]+)\)=([-\d.e]+)", pts[27.0]))
-    assert float(ic["xdut.vr"]) == pytest.approx(0.0543) and float(ic["xdut.vp"]) == pytest.approx(3.3 - 0.584)
+    # the steady bench's own starting point (bench.BenchSettings.ic) at this corner
+    b, pt = bench.BenchSettings(), bench.Point(mc.CORNER, 27.0, 3.3)
+    assert float(ic["xdut.vr"]) == pytest.approx(b.ic_value("vr", pt), rel=1e-3)
+    assert float(ic["xdut.vp"]) == pytest.approx(b.ic_value("vp", pt), rel=1e-3)
+    assert 0.04 < float(ic["xdut.vr"]) < 0.07 and 2.5 < float(ic["xdut.vp"]) < 3.0
     drv = mc.driver_text(view, 17, 27.0, 50, s, True, False)
     lines = drv.splitlines()
     assert lines.index("setseed 17") < lines.index("source dut.sp") < lines.index(

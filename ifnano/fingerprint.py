@@ -96,8 +96,26 @@ def _flow_funcs(flow_text: str) -> list[bytes]:
 
 
 def _kit_libs() -> list[bytes]:
+    """The kit's corner libraries the benches read and every file they
+    include (the model parameters), followed through .include/.lib lines."""
+    import re
     models = kit.ngspice_models()
-    return [(models / lib).read_bytes() for lib in (kit.MOS_LIB, kit.CAP_LIB)]
+    todo, seen, out = [models / kit.MOS_LIB, models / kit.CAP_LIB], set(), []
+    while todo:
+        p = todo.pop(0).resolve()
+        if p in seen:
+            continue
+        seen.add(p)
+        if not p.is_file():
+            raise FingerprintError(f"fingerprint: the kit's library {p} is missing")
+        text = p.read_bytes()
+        out.append(p.name.encode() + b"\0" + text)
+        for m in re.finditer(rb"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)['\"]?\s*\S*\s*$",
+                             text, re.M | re.I):
+            name = m.group(1).decode(errors="replace")
+            if name.lower().endswith((".lib", ".inc", ".sp", ".spice", ".mod")):
+                todo.append((p.parent / name))
+    return out
 
 
 def fingerprints(sim_netlist: Path, lvs_netlist: Path,

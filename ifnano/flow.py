@@ -270,11 +270,14 @@ def clock_figures(res: dict, fr: FlowResult) -> bool:
             e = r.phases.least_of(pair)
             fr.report(f"clock_nonoverlap_{pair.replace('>', '_to_')}", "s", "schematic", pt,
                       e.value, t_edge=edge, signals=f"{e.outgoing}->{e.incoming}")
-        if r.first_order is not None or r.first_order_error is not None:
+        # The first-order estimate is made for the 10 ns runs: one that has
+        # neither an estimate nor an error is a failed gate too.
+        if edge == bench_clock.EDGES[0] or r.first_order is not None or r.first_order_error is not None:
             est = r.first_order.current if r.first_order is not None else float("nan")
             ok = r.first_order is not None and bench_clock.first_order_agrees(r.idd, est)
             fr.gate(f"clock_current_vs_first_order {tag}", ok, sim=r.idd, estimate=est,
-                    band=list(bench_clock.FIRST_ORDER_BAND), error=r.first_order_error)
+                    band=list(bench_clock.FIRST_ORDER_BAND),
+                    error=r.first_order_error or ("no estimate made" if r.first_order is None else None))
             good &= ok
     for line in bench_clock.summary_lines(res):
         print(f"clock driver: {line}", flush=True)
@@ -536,8 +539,9 @@ def cell_clock_figures(res: dict, view: str, fr: FlowResult) -> None:
             # Whole periods that end a quarter period before the run does:
             # the input's edges (at k·T and k·T + T/2) then fall inside
             # the window, never on its ends.
-            fig = clocks.analyse_last(w["time"], {k: w[k] for k in clocks.SIGNALS}, pt.vdd,
-                                      s.period, s.n_avg - 1, end=s.tstop - s.period / 4)
+            t1 = s.tstop - s.period / 4
+            fig = clocks.analyse(w["time"], {k: w[k] for k in clocks.SIGNALS}, pt.vdd,
+                                 s.period, t1 - (s.n_avg - 1) * s.period, t1)
         except measure.MeasureError as e:
             fr.errors.append(f"{view} {pt.tag} phases: {e}")
             continue

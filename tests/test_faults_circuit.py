@@ -3,38 +3,49 @@ applied to a copy of the sources (tests/faults/*.patch), each run from the
 state its row names, at the typical corner and both extremes, and judged on
 decided figures. The good design runs with the same settings at the same
 points as the control: it must give decided figures that pass the row, so
-that only the patch differs. A crashed, timed-out or unsettled run is not a
-catch: the fault is then recorded as not caught.
+that only the patch differs. A crashed, early-stopped, timed-out or
+undecided run is not a catch: the fault is then recorded as not caught.
 
-- M2:M1 set to 1 ("Iref must fall below 4 nA"): the steady-state bench from
-  its .ic near the operating point, run for 20 ms (2000 clock periods).
-  With M2 equal to M1 the loop's only equilibrium is the zero-current
-  state, and the reference decays towards it ever more slowly: the error
-  amplifier's tail is a copy of M1's current, so the current that pulls
-  the NMOS gates down shrinks with the reference itself (about 0.6 nA at
-  1 ms, 0.17 nA at 10 ms, 0.12 nA at 20 ms, 0.077 nA at 50 ms at the
-  typical corner). The bench's relative rule (0.2 % per 100 periods) does
-  not decide such a decay in any run length CI can afford, so the fault's
-  figure is decided on the row's own scale: the last 20-period window and
-  the one 100 periods before differ by at most 0.2 % of the row's least
-  limit (8 pA), the later one not above the earlier one (falling, not
-  rising), the .meas integral over the last window within 0.5 % of
-  Python's average, and every sample of the last 1 ms below 4 nA. The
-  good design passes the row at the same settings with the bench's own
-  relative rule.
+The benches are the product's (ifnano.bench, ifnano.bench_startup: the cell
+ptat_ref with its own clock driver, one external clock on clk, gear at
+reltol 1e-4 with the benches' fallbacks); only the netlist comes from the
+patched copy. At most IFNANO_FAULT_JOBS ngspice runs at once (default:
+conftest.jobs()).
+
+- M2:M1 set to 1 ("Iref must fall below 4 nA"): the steady-state bench
+  from its .ic near the operating point, run for 300 clock periods (3 ms),
+  at 27 °C and 3.3 V. With M2 equal to M1 the loop has no PTAT voltage and
+  its only equilibrium is the zero-current state, towards which the
+  reference decays ever more slowly: the bench's relative settling rule
+  cannot decide such a decay in any run length CI can afford (a 3 ms run
+  takes some 165 s of one core). The fault's figure (the last 10-period
+  window's average) is decided on the row's own scale by decide_decay: the
+  run reached its stop time; each of the last five 10-period window
+  averages is not above the one before it (the reference still falls
+  towards zero, it does not rise back towards an operating point); the
+  .meas integral over the last window agrees with Python's average within
+  the bench's meas_agree; and every sample of the last 1 ms (100 periods)
+  is below 4 nA. Caught when decided (the figure is then below 4 nA and
+  fails the Iref row). The good design at the same settings must pass the
+  row with the bench's own relative rule (its last 10-period window within
+  0.2 % of the one 10 periods before).
 - Start-up pull-up removed ("run from zero state: the settling row must
-  fail"): the start-up bench from all nodes at 0 V with the 10 µs ramp, at
-  27 °C and 3.3 V. Caught when the bench decides "not started": every
-  period average from the row's 2 ms to the end of the 3 ms run below 1 % of
-  the Iref row's least limit (40 pA), ngspice's own average over the same
-  span agreeing. (At 125 °C the patched reference creeps up on junction
-  leakage and its figure is undecided at 3 ms; the row's state names no
-  temperature, so the fault is run at the nominal 27 °C.)
+  fail"): the start-up bench from all nodes at 0 V with the 10 µs ramp
+  (205 periods, 2.05 ms), at 27 °C and 3.3 V. Caught when the bench decides
+  "not started": every period average from the row's 2 ms to the end of
+  the run below 1 % of the Iref row's least limit (40 pA), ngspice's own
+  average over the same span agreeing. (A probe deck of this loop without
+  M10 started on junction leakage alone at 125 °C on some corners; the
+  row's state names no temperature, so the fault is run at the nominal
+  27 °C.)
 - Ripple capacitor removed ("ripple must exceed 2 %"): the steady-state
   bench at every temperature and supply of the three corners; caught when a
-  decided ripple figure exceeds 2 %.
+  decided ripple figure exceeds 2 %. A design whose loop holds the ripple
+  under 2 % without CF leaves this fault as a listed miss (recorded as not
+  caught), never a weaker design.
 """
 import dataclasses
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -44,17 +55,24 @@ import numpy as np
 import pytest
 
 from conftest import CHECK, REPO, jobs, patched_copy, record_fault
-from ifnano import bench, bench_startup, kit, measure, spec, targets
+from ifnano import bench, bench_startup, kit, measure, ptat_ref, spec, targets
 
 FAULTS = REPO / "tests" / "faults"
-# The bench deck of the flow, run longer: 2000 periods (20 ms).
-LONG = dataclasses.replace(bench.BenchSettings(), n_periods=2000)
-# The fault's absolute settling tolerance: 0.2 % (the bench's relative
-# rule) of the Iref row's least limit.
-ABS_DRIFT = 0.002 * spec.row("iref_27c_3v3").lo
-BOUND_PERIODS = 100          # every sample of the last 1 ms below the bound
-BOUND = 4e-9                 # the statement's "below 4 nA"
+PRM = ptat_ref.PtatRefParams()
+NOM_T, NOM_V = 27.0, 3.3
 TEMPS, SUPPLIES = (-40.0, 27.0, 125.0), (2.0, 3.3, 3.6)
+
+
+def fault_jobs() -> int:
+    """ngspice runs at once: IFNANO_FAULT_JOBS (a whole number >= 1), else
+    conftest.jobs(). A value that is not one fails the test loudly."""
+    v = os.environ.get("IFNANO_FAULT_JOBS")
+    if v is None or v == "":
+        return jobs()
+    n = int(v)
+    if n < 1:
+        raise ValueError(f"IFNANO_FAULT_JOBS={v!r}: at least 1")
+    return n
 
 
 def sim_netlist_from(copy: Path, out: Path) -> Path:
@@ -64,125 +82,337 @@ def sim_netlist_from(copy: Path, out: Path) -> Path:
 
 
 def pmap(fn, tasks):
-    with ThreadPoolExecutor(max_workers=max(1, min(len(tasks), jobs()))) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(tasks), fault_jobs()))) as ex:
         return list(ex.map(fn, tasks))
 
 
+def instance_params(text: str, name: str) -> str:
+    """The parameter line of one X instance of the Hdl21 netlist (its
+    name alone on a line, then '+' lines: nodes, model, parameters)."""
+    lines = text.splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.strip().lower() == name.lower())
+    return lines[i + 3].lstrip("+").strip()
+
+
 # ------------------------------------------------------------ M2:M1 = 1
+WINDOW = 10                  # periods per window
+N_FALLING = 5                # the last five windows, each against the one before
+BOUND = 4e-9                 # the statement's "below 4 nA"
+BOUND_PERIODS = 100          # every sample of the last 1 ms below the bound
+# The steady-state bench's deck, run for 300 periods from its .ic; its
+# .meas integral (q_iref) and the control's settling rule use 10-period
+# windows, the control's earlier window 10 periods before the last.
+M2M1 = dataclasses.replace(bench.BenchSettings(), n_periods=300, n_avg=WINDOW, settle_gap=WINDOW)
+
+
 @dataclasses.dataclass
-class Decided:
-    corner: str
-    iref: float | None = None      # settled average, A
-    peak: float | None = None      # greatest sample over the bound window, A
-    drift: float | None = None
-    error: str | None = None       # why it is undecided (a crash, time-out, ...)
+class Decay:
+    iref: float          # A, the last window's average (Python)
+    iref_meas: float     # A, the same from ngspice's .meas integral
+    peak: float          # A, the greatest sample of the last BOUND_PERIODS periods
+    windows: tuple       # A, the last N_FALLING + 1 window averages, oldest first
 
 
-def falling_within(value: float, prev: float) -> bool:
-    """The fault's absolute rule: the last window within ABS_DRIFT of the
-    one 100 periods before, and not above it."""
-    return abs(value - prev) <= ABS_DRIFT and value <= prev
+def window_rises(windows) -> list:
+    """[(k, earlier, later)] for each window average above (or not
+    comparable with: NaN) the one before it; equal is not above."""
+    return [(k, a, b) for k, (a, b) in enumerate(zip(windows, windows[1:])) if not b <= a]
 
 
-def decide_iref(netlist: Path, corner: kit.Corner, run_dir: Path, absolute: bool) -> Decided:
-    """Iref of one run, or why it is undecided: by the bench's relative
-    rule (absolute=False), or by the fault's absolute one (see the module's
-    docstring)."""
-    pt = bench.Point(corner, 27.0, 3.3)
+def decide_decay(t, i, q_last: float, t_end: float, s=M2M1) -> Decay:
+    """The M2:M1 = 1 fault's figure, decided on the row's scale (see the
+    module's docstring), or MeasureError (NotSettled for a window that
+    rises) when it cannot be decided. t, i: the run's time axis and
+    i(viref); q_last: ngspice's integral of i(viref) over the last window;
+    t_end: ngspice's own last time point."""
+    t, i = np.asarray(t, dtype=float), np.asarray(i, dtype=float)
+    T, tstop = s.period, s.tstop
+    if t.ndim != 1 or len(t) < 2 or t.shape != i.shape:
+        raise measure.MeasureError("the wave has no usable time axis or current")
+    if not (t[-1] >= tstop * (1 - 1e-9) and t_end >= tstop * (1 - 1e-9)):
+        raise measure.MeasureError(f"run stopped at {min(t[-1], t_end):.4e} s before "
+                                   f"{tstop:.4e} s")
+    ends = [tstop - k * WINDOW * T for k in range(N_FALLING, -1, -1)]
+    windows = [measure.average(t, i, e - WINDOW * T, e) for e in ends]
+    rises = window_rises(windows)
+    if rises:
+        k, a, b = rises[0]
+        raise measure.NotSettled(f"the window ending at {ends[k + 1]:.4e} s ({b:.6e} A) is "
+                                 f"above the one before ({a:.6e} A): not falling", windows[-1])
+    meas = q_last / (WINDOW * T)
+    measure.agree(windows[-1], meas, s.meas_agree, "last window's Iref (python vs .meas)")
+    last = t >= tstop - BOUND_PERIODS * T
+    if not np.any(last):
+        raise measure.MeasureError(f"no sample in the last {BOUND_PERIODS} periods")
+    peak = float(np.max(i[last]))
+    if not peak < BOUND:
+        raise measure.MeasureError(f"a sample of the last {BOUND_PERIODS} periods at "
+                                   f"{peak:.6e} A, not below {BOUND:g} A")
+    return Decay(windows[-1], meas, peak, tuple(windows))
+
+
+def m2m1_caught(d) -> bool:
+    """A decided figure below 4 nA (every sample of the last 1 ms too) that
+    fails the Iref row; an undecided run is never a catch."""
+    return (isinstance(d, Decay) and d.iref < BOUND and d.peak < BOUND
+            and not spec.judge(spec.row("iref_27c_3v3"), d.iref))
+
+
+def m2m1_control_ok(g) -> bool:
+    """The good design: settled by the bench's relative rule, passing the row."""
+    return isinstance(g, measure.Settled) and spec.judge(spec.row("iref_27c_3v3"), g.value)
+
+
+def m2m1_run(netlist: Path, corner: kit.Corner, run_dir: Path, patched: bool):
+    """Decay (patched) or measure.Settled (the good design, the bench's own
+    rule), or the MeasureError that made the run undecided."""
+    pt = bench.Point(corner, NOM_T, NOM_V)
     try:
         view = bench.schematic_view(netlist)
-        log = bench.simulate(bench.deck_text(view, pt, LONG), run_dir, pt.tag, LONG.timeout_s)
-        if not absolute:
-            st, _, w = bench.measure_iref(run_dir, pt, log, LONG)
-            value, drift = st.value, st.drift
-        else:
-            w = bench.read_wave(run_dir, pt, LONG)
-            t, i = w["time"], w["i(viref)"]
-            T, n = LONG.period, LONG.n_periods
-            value = measure.average(t, i, (n - LONG.n_avg) * T, n * T)
-            g = n - LONG.settle_gap
-            prev = measure.average(t, i, (g - LONG.n_avg) * T, g * T)
-            if not falling_within(value, prev):
-                raise measure.NotSettled(f"last window {value:.4e} A, {LONG.settle_gap} periods "
-                                         f"before {prev:.4e} A: not within {ABS_DRIFT:.1e} A "
-                                         f"and falling", value)
-            meas = measure.read_meas(log, "q_iref") / (LONG.n_avg * T)
-            measure.agree(value, meas, LONG.meas_agree, f"{pt.tag} Iref (python vs .meas)")
-            drift = abs(value - prev)
+        if not patched:
+            return bench.run_iref(view, pt, run_dir, M2M1)
+        log, used = bench.run_with_fallback(lambda x: bench.deck_text(view, pt, x), M2M1,
+                                            Path(run_dir), pt.tag)
+        w = bench.read_wave(run_dir, pt, used)
+        return decide_decay(w["time"], w["i(viref)"], measure.read_meas(log, "q_iref"),
+                            measure.read_meas(log, "p_tend"), used)
     except measure.MeasureError as e:      # NotSettled included: undecided
-        return Decided(corner.name, error=f"{type(e).__name__}: {e}")
-    t, i = w["time"], w["i(viref)"]
-    last = t >= LONG.tstop - BOUND_PERIODS * LONG.period
-    return Decided(corner.name, value, float(np.max(i[last])), drift)
-
-
-def caught_at(d: Decided) -> bool:
-    """The Iref row fails on a decided figure below 4 nA, whose every
-    sample over the last 1 ms is below 4 nA too."""
-    row = spec.row("iref_27c_3v3")
-    return (d.error is None and d.iref < BOUND and d.peak < BOUND
-            and not spec.judge(row, d.iref))
+        return e
 
 
 def test_m2m1_set_to_one_is_caught(tmp_path):
     copy = patched_copy(FAULTS / "m2m1_one.patch", tmp_path / "copy")
     net = sim_netlist_from(copy, tmp_path / "dut.sp")
-    assert "w='4u' l='4u' ng='1'" in net.read_text().split("xm2")[1].split("xm3")[0]
     good = sim_netlist_from(REPO, tmp_path / "good.sp")
+    # the patch made M2 one unit of M1, and only in the patched netlist
+    assert instance_params(net.read_text(), "xm2") == instance_params(net.read_text(), "xm1")
+    assert f"ng='{PRM.core.p}'" in instance_params(good.read_text(), "xm2")
     tasks = [(label, n, c) for label, n in (("patched", net), ("good", good)) for c in kit.CORNERS]
-    out = pmap(lambda a: decide_iref(a[1], a[2], CHECK / f"fault_m2m1_one_{a[0]}" / a[2].tag,
-                                     a[0] == "patched"), tasks)
+    out = pmap(lambda a: m2m1_run(a[1], a[2], CHECK / f"fault_m2m1_one_{a[0]}" / a[2].tag,
+                                  a[0] == "patched"), tasks)
     res = {(label, c.name): d for (label, _, c), d in zip(tasks, out)}
-    row = spec.row("iref_27c_3v3")
     parts, caught, controls = [], True, True
     for c in kit.CORNERS:
         f, g = res[("patched", c.name)], res[("good", c.name)]
-        control_ok = g.error is None and spec.judge(row, g.iref)
-        caught &= caught_at(f) and control_ok
+        control_ok = m2m1_control_ok(g)
+        caught &= m2m1_caught(f) and control_ok
         controls &= control_ok
-        if f.error:
-            parts.append(f"{c.name}: undecided ({f.error})")
+        if isinstance(f, Decay):
+            steps = np.diff(f.windows)
+            parts.append(f"{c.name}: {f.iref * 1e9:.4g} nA (.meas {f.iref_meas * 1e9:.4g} nA; "
+                         f"last five 10-period windows each falling, by "
+                         f"{-steps.max() * 1e12:.3g}-{-steps.min() * 1e12:.3g} pA; "
+                         f"peak of the last 1 ms {f.peak * 1e9:.4g} nA)")
         else:
-            parts.append(f"{c.name}: {f.iref * 1e9:.4g} nA (change over 100 periods "
-                         f"{f.drift * 1e12:.3g} pA, peak {f.peak * 1e9:.4g} nA)")
-        if not control_ok:
-            parts.append(f"{c.name}: the good design's run at the same settings "
-                         f"{'failed: ' + g.error if g.error else f'gave {g.iref * 1e9:.3f} nA'}")
+            parts.append(f"{c.name}: undecided ({type(f).__name__}: {f})")
+        parts.append(f"good design {c.name}: " + (
+            f"{g.value * 1e9:.4f} nA (drift {g.drift:.3%})" if isinstance(g, measure.Settled)
+            else f"{type(g).__name__}: {g}"))
     record_fault("fault_ratio_1", caught, "spec",
-                 "iref_27c_3v3 row with M2:M1 = 1 on 20 ms steady-state bench runs from the "
-                 "bench's .ic: Iref decided on the row's scale (the last 20 periods within "
-                 "8 pA of, and not above, the 20 periods 100 before; .meas within 0.5 %) and "
-                 "every sample of the last 1 ms below 4 nA; "
-                 + ("the good design passes the row at the same settings: " if controls else "")
+                 "iref_27c_3v3 row with M2:M1 = 1, steady-state bench from its .ic for 300 "
+                 "periods (3 ms) at 27 C, 3.3 V: decided when each of the last five 10-period "
+                 "window averages is not above the one before, the .meas integral of the last "
+                 "window agrees within 0.5 %, and every sample of the last 1 ms is below 4 nA; "
+                 + ("the good design passes the row at the same settings (bench's 0.2 % rule); "
+                    if controls else "")
                  + "; ".join(parts))
     assert caught, parts
 
 
-def test_absolute_rule_each_side():
-    """8 pA per 100 periods, falling: just inside decides, just past or
-    rising does not."""
-    assert ABS_DRIFT == pytest.approx(8e-12)
-    assert falling_within(0.12e-9, 0.12e-9 + 7.99e-12)
-    assert not falling_within(0.12e-9, 0.12e-9 + 8.01e-12)
-    assert not falling_within(0.12e-9 + 1e-13, 0.12e-9)       # rising
-    assert falling_within(0.12e-9, 0.12e-9)
+# Synthetic series for decide_decay: the bench's time axis (samples every
+# T/50), a current decaying as 1 nA * exp(-t/2 ms) with a clock ripple.
+SYN_PER_PERIOD = 50
 
 
-def test_decided_requires_every_term():
-    """caught_at on synthetic outcomes: a decided Iref below 4 nA whose
-    window stays below 4 nA is a catch; an undecided run, or a peak or an
-    average at or above 4 nA, is not."""
-    assert caught_at(Decided("x", 0.172e-9, 0.173e-9, 1e-4))
-    assert not caught_at(Decided("x", error="NotSettled: not settled"))
-    assert not caught_at(Decided("x", error="MeasureError: ngspice timed out"))
-    assert not caught_at(Decided("x", 0.172e-9, 4.0e-9, 1e-4))     # one sample at 4 nA
-    assert caught_at(Decided("x", 3.99e-9, 3.999e-9, 1e-4))        # just inside
-    assert not caught_at(Decided("x", 4.0e-9, 4.0e-9, 1e-4))       # the row's 4.0 passes
+def syn_series(i0=1e-9, tau=2e-3, ripple=0.05, s=M2M1):
+    T = s.period
+    t = np.linspace(0.0, s.tstop, s.n_periods * SYN_PER_PERIOD + 1)
+    i = i0 * np.exp(-t / tau) * (1 + ripple * np.sin(2 * np.pi * t / T))
+    return t, i
+
+
+def q_of(t, i, s=M2M1):
+    """ngspice's integral over the last window, as Python computes it."""
+    T = s.period
+    return measure.average(t, i, s.tstop - WINDOW * T, s.tstop) * WINDOW * T
+
+
+def window_avgs(t, i, s=M2M1):
+    T = s.period
+    ends = [s.tstop - k * WINDOW * T for k in range(N_FALLING, -1, -1)]
+    return [measure.average(t, i, e - WINDOW * T, e) for e in ends]
+
+
+def lift_window(t, i, k, target, s=M2M1):
+    """i with a triangular bump (zero at both ends) inside window k of the
+    last N_FALLING + 1 (0 = oldest) so that its average is `target`."""
+    T = s.period
+    e = s.tstop - (N_FALLING - k) * WINDOW * T
+    a, b = e - WINDOW * T, e
+    tri = np.clip(1 - np.abs(2 * (t - a) / (b - a) - 1), 0.0, None)
+    tri[(t <= a) | (t >= b)] = 0.0
+    base = measure.average(t, i, a, b)
+    unit = measure.average(t, tri, a, b)
+    return i + tri * (target - base) / unit
+
+
+def test_decay_rule_decides_a_falling_reference():
+    t, i = syn_series()
+    d = decide_decay(t, i, q_of(t, i), M2M1.tstop)
+    assert d.iref == pytest.approx(window_avgs(t, i)[-1], rel=1e-12)
+    assert d.peak < BOUND and d.iref < BOUND and m2m1_caught(d)
+    assert len(d.windows) == N_FALLING + 1
+    assert all(b < a for a, b in zip(d.windows, d.windows[1:]))
+
+
+def test_window_rises_equal_is_not_above():
+    assert window_rises([3e-10, 3e-10, 2e-10, 2e-10]) == []
+    assert window_rises([3e-10, 3e-10 + 1e-15, 2e-10]) == [(0, 3e-10, 3e-10 + 1e-15)]
+    assert window_rises([3e-10, 2e-10, 2e-10 + 1e-15]) == [(1, 2e-10, 2e-10 + 1e-15)]
+    assert len(window_rises([3e-10, float("nan"), 2e-10])) == 2
+
+
+@pytest.mark.parametrize("k", range(1, N_FALLING + 1))
+@pytest.mark.parametrize("delta,ok", [(1e-15, False), (-1e-15, True)])
+def test_decay_rule_one_window_1fA_above_the_one_before(k, delta, ok):
+    """Each of the last five windows planted 1 fA above the window before
+    it (undecided), or 1 fA below it (decided); the others fall."""
+    t, i = syn_series()
+    w = window_avgs(t, i)
+    j = lift_window(t, i, k, w[k - 1] + delta)
+    got = window_avgs(t, j)
+    assert got[k] - got[k - 1] == pytest.approx(delta, rel=1e-3)
+    if ok:
+        assert m2m1_caught(decide_decay(t, j, q_of(t, j), M2M1.tstop))
+    else:
+        with pytest.raises(measure.NotSettled, match="not falling"):
+            decide_decay(t, j, q_of(t, j), M2M1.tstop)
+
+
+def test_decay_rule_a_rise_before_the_five_windows_is_not_judged():
+    """A window that rises before the last five comparisons (the oldest of
+    the six compared is the first judged against nothing)."""
+    t, i = syn_series()
+    w = window_avgs(t, i)
+    j = lift_window(t, i, 0, w[0] * 1.5)        # the oldest: above its predecessor, not judged
+    assert m2m1_caught(decide_decay(t, j, q_of(t, j), M2M1.tstop))
+    j = lift_window(t, i, 1, w[0] * 1.5)        # the second: above the oldest
+    with pytest.raises(measure.NotSettled):
+        decide_decay(t, j, q_of(t, j), M2M1.tstop)
+
+
+def steep(s=M2M1):
+    """A current falling 1 nA per ms, 3.9 nA at the start of the last 1 ms
+    (above 4 nA before 1.9 ms): its windows fall by 100 pA each, far more
+    than one planted sample (1/500 of a window) can lift them."""
+    t = np.linspace(0.0, s.tstop, s.n_periods * SYN_PER_PERIOD + 1)
+    return t, 3.9e-9 - 1e-6 * (t - (s.tstop - BOUND_PERIODS * s.period))
+
+
+def test_decay_rule_bound_looks_at_the_last_1ms_only():
+    """Samples over 4 nA before the last 1 ms do not count."""
+    t, i = steep()
+    assert i[0] > BOUND and np.max(i[t >= M2M1.tstop - 1e-3]) < BOUND
+    assert m2m1_caught(decide_decay(t, i, q_of(t, i), M2M1.tstop))
+
+
+@pytest.mark.parametrize("at_periods", [200.3, 250.5, 299.7])
+@pytest.mark.parametrize("value,ok", [(BOUND, False), (np.nextafter(BOUND, 0.0), True),
+                                      (5e-9, False)])
+def test_decay_rule_one_sample_at_the_bound(at_periods, value, ok):
+    """One sample of the last 1 ms exactly 4 nA (or above) is not below
+    4 nA: undecided; the next float below decides."""
+    t, i = steep()
+    j = i.copy()
+    j[int(round(at_periods * SYN_PER_PERIOD))] = value
+    if ok:
+        d = decide_decay(t, j, q_of(t, j), M2M1.tstop)
+        assert m2m1_caught(d) and d.peak == value
+    else:
+        with pytest.raises(measure.MeasureError, match="not below"):
+            decide_decay(t, j, q_of(t, j), M2M1.tstop)
+
+
+@pytest.mark.parametrize("factor,ok", [(1.0049, True), (0.9951, True), (1.0051, False),
+                                       (0.9949, False)])
+def test_decay_rule_meas_must_agree(factor, ok):
+    """ngspice's integral of the last window within 0.5 % of Python's
+    average, each side."""
+    assert M2M1.meas_agree == 5e-3
+    t, i = syn_series()
+    q = q_of(t, i) * factor
+    if ok:
+        assert m2m1_caught(decide_decay(t, i, q, M2M1.tstop))
+    else:
+        with pytest.raises(measure.MeasureError, match="disagree"):
+            decide_decay(t, i, q, M2M1.tstop)
+
+
+@pytest.mark.parametrize("cut_wave,cut_ngspice", [(True, False), (False, True)])
+def test_decay_rule_early_stop_is_undecided(cut_wave, cut_ngspice):
+    t, i = syn_series()
+    n = len(t) - (SYN_PER_PERIOD // 5 if cut_wave else 0)
+    t_end = M2M1.tstop * (0.999 if cut_ngspice else 1.0)
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        decide_decay(t[:n], i[:n], q_of(t, i), t_end)
+
+
+def test_decay_rule_garbled_inputs_are_undecided():
+    t, i = syn_series()
+    j = i.copy()
+    j[-3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        decide_decay(t, j, q_of(t, i), M2M1.tstop)
+    with pytest.raises(measure.MeasureError):
+        decide_decay(t, i[:-1], q_of(t, i), M2M1.tstop)
+    with pytest.raises(measure.MeasureError):
+        decide_decay(t, i, float("nan"), M2M1.tstop)
+
+
+def test_m2m1_verdict_terms():
+    """m2m1_caught and m2m1_control_ok on synthetic outcomes: an undecided
+    run is never a catch; the control must be settled and pass the row."""
+    d = Decay(0.3e-9, 0.3e-9, 0.31e-9, (0.4e-9, 0.3e-9))
+    assert m2m1_caught(d)
+    assert not m2m1_caught(measure.NotSettled("rising", 0.3e-9))
+    assert not m2m1_caught(measure.MeasureError("ngspice timed out"))
+    assert not m2m1_caught(Decay(0.3e-9, 0.3e-9, BOUND, (0.4e-9, 0.3e-9)))
+    assert not m2m1_caught(Decay(BOUND, BOUND, 3.9e-9, (4.1e-9, BOUND)))
+    assert m2m1_control_ok(measure.Settled(5.0e-9, 5.0e-9, 0.0))
+    assert not m2m1_control_ok(measure.Settled(3.99e-9, 3.99e-9, 0.0))
+    assert not m2m1_control_ok(measure.NotSettled("not settled", 5e-9))
+
+
+def test_m2m1_settings_are_the_bench_run_longer():
+    """Only the run length and the windows differ from the flow's bench."""
+    b = bench.BenchSettings()
+    assert (M2M1.n_periods, M2M1.n_avg, M2M1.settle_gap) == (300, 10, 10)
+    assert M2M1.tstop == pytest.approx(3e-3)
+    assert dataclasses.replace(M2M1, n_periods=b.n_periods, n_avg=b.n_avg,
+                               settle_gap=b.settle_gap) == b
+    assert BOUND_PERIODS * M2M1.period == pytest.approx(1e-3)
+    assert N_FALLING * WINDOW + WINDOW <= BOUND_PERIODS
+
+
+@pytest.mark.parametrize("v,n", [(None, None), ("", None), ("2", 2), ("1", 1)])
+def test_fault_jobs(monkeypatch, v, n):
+    if v is None:
+        monkeypatch.delenv("IFNANO_FAULT_JOBS", raising=False)
+    else:
+        monkeypatch.setenv("IFNANO_FAULT_JOBS", v)
+    assert fault_jobs() == (jobs() if n is None else n)
+
+
+@pytest.mark.parametrize("v", ["0", "two", "-1"])
+def test_fault_jobs_garbled_fails(monkeypatch, v):
+    monkeypatch.setenv("IFNANO_FAULT_JOBS", v)
+    with pytest.raises(ValueError):
+        fault_jobs()
 
 
 # ------------------------------------------------------ pull-up removed
 def startup_outcome(netlist: Path, corner: kit.Corner, run_dir: Path, branch: bool):
-    pt = bench.Point(corner, 27.0, 3.3)
+    pt = bench.Point(corner, NOM_T, NOM_V)
     s = dataclasses.replace(bench_startup.default_settings(), branch_currents=branch)
     try:
         return bench_startup.run_point(bench.schematic_view(netlist), pt, run_dir, s)
@@ -204,7 +434,9 @@ def test_startup_pullup_removed_is_caught(tmp_path):
     net = sim_netlist_from(copy, tmp_path / "dut.sp")
     assert "xm10" not in net.read_text().lower()
     good = sim_netlist_from(REPO, tmp_path / "good.sp")
+    assert "xm10" in good.read_text().lower()
     tasks = [(label, n, c) for label, n in (("patched", net), ("good", good)) for c in kit.CORNERS]
+    # the patched cell has no M10: its branch currents are not read
     out = pmap(lambda a: startup_outcome(a[1], a[2], CHECK / f"fault_no_pullup_{a[0]}" / a[2].tag,
                                          a[0] == "good"), tasks)
     res = {(label, c.name): r for (label, _, c), r in zip(tasks, out)}
@@ -216,15 +448,17 @@ def test_startup_pullup_removed_is_caught(tmp_path):
         if isinstance(f, Exception):
             parts.append(f"{c.name}: undecided ({type(f).__name__}: {f})")
         elif not f.started:
-            parts.append(f"{c.name}: not started (Iref {f.iref * 1e12:.3g} pA at 3 ms; ngspice's "
-                         f"average after 2 ms {f.extra['late_avg_meas'] * 1e12:.3g} pA)")
+            parts.append(f"{c.name}: not started (Iref {f.iref * 1e12:.3g} pA at the end; "
+                         f"ngspice's average after 2 ms {f.extra['late_avg_meas'] * 1e12:.3g} pA)")
         else:
             parts.append(f"{c.name}: settled in {f.settling_s * 1e3:.3f} ms")
         parts.append(f"good design {c.name}: " + (f"{type(g).__name__}: {g}" if isinstance(g, Exception)
-                     else f"settled in {g.settling_s * 1e3:.3f} ms at {g.iref * 1e9:.4g} nA"))
+                     else f"settled in {g.settling_s * 1e3:.3f} ms at {g.iref * 1e9:.4g} nA"
+                     if g.started else "not started"))
+    s = bench_startup.default_settings()
     record_fault("fault_no_pullup", caught, "spec",
-                 "settling row, start-up bench from zero state (10 us ramp, 3 ms, 27 C, 3.3 V) "
-                 "with M10 removed: " + "; ".join(parts))
+                 f"settling row, start-up bench from zero state ({s.t_ramp * 1e6:g} us ramp, "
+                 f"{s.tstop * 1e3:g} ms, 27 C, 3.3 V) with M10 removed: " + "; ".join(parts))
     assert caught, parts
 
 
@@ -266,6 +500,7 @@ def test_ripple_cap_removed(tmp_path):
     net = sim_netlist_from(copy, tmp_path / "dut.sp")
     assert "xcf" not in net.read_text().lower()
     good = sim_netlist_from(REPO, tmp_path / "good.sp")
+    assert "xcf" in good.read_text().lower()
     pts = [bench.Point(c, t, v) for c in kit.CORNERS for t in TEMPS for v in SUPPLIES]
     tasks = [(label, n, p) for label, n in (("patched", net), ("good", good)) for p in pts]
     out = pmap(lambda a: ripple_outcome(a[1], a[2], CHECK / f"fault_no_ripple_cap_{a[0]}" / a[2].tag),
@@ -273,22 +508,29 @@ def test_ripple_cap_removed(tmp_path):
     res = {(label, p): r for (label, _, p), r in zip(tasks, out)}
     patched = [res[("patched", p)] for p in pts]
     goods = [res[("good", p)] for p in pts]
-    undecided = [f"{p.tag}: {r}" for p, r in zip(pts, patched + goods) if isinstance(r, Exception)]
+    undecided = [f"{lab} {p.tag}: {r}" for lab, rs in (("patched", patched), ("good", goods))
+                 for p, r in zip(pts, rs) if isinstance(r, Exception)]
+    caught = ripple_row_fails(patched) and not ripple_row_fails(goods) and not undecided
+    dec = [(p, r) for p, r in zip(pts, patched) if not isinstance(r, Exception)]
+    gdec = [(p, r) for p, r in zip(pts, goods) if not isinstance(r, Exception)]
+    w = max(dec, key=lambda pr: pr[1].ripple) if dec else None
+    g = max(gdec, key=lambda pr: pr[1].ripple) if gdec else None
+    tg = targets.TARGETS_BY_KEY["ripple"]
+    over = [p.tag for p, r in dec if not spec.judge(spec.row("ripple"), r.ripple)]
+    record_fault("fault_no_ripple_cap", caught, "spec",
+                 "ripple row, steady-state bench at the 27 points of the three corners with CF "
+                 "removed: "
+                 + (f"greatest ripple {w[1].ripple:.3%} p-p at {w[0].tag}" if w else "no decided figure")
+                 + (f" (good design: greatest {g[1].ripple:.3%} at {g[0].tag})" if g else "")
+                 + ("; " + ("over 2 % at " + ", ".join(over) + ": caught" if caught else
+                            f"undecided runs: {'; '.join(undecided)[:600]}" if undecided else
+                            "every point under the specification's 2 %: not caught; the error "
+                            "amplifier's loop holds the ripple below 2 % without the filter "
+                            "capacitor"))
+                 + (f"; the filter capacitor is what keeps the ripple within this project's "
+                    f"{tg.text} target" if w and g and g[1].ripple <= tg.hi < w[1].ripple else ""))
     assert not undecided, undecided
     assert not ripple_row_fails(goods)
-    caught = ripple_row_fails(patched)
-    w = max(zip(pts, patched), key=lambda pr: pr[1].ripple)
-    g = max(zip(pts, goods), key=lambda pr: pr[1].ripple)
-    tg = targets.TARGETS_BY_KEY["ripple"]
-    record_fault("fault_no_ripple_cap", caught, "spec",
-                 f"ripple row, steady-state bench at the 27 points of the three corners with CF "
-                 f"removed: greatest ripple {w[1].ripple:.3%} p-p at {w[0].tag} "
-                 f"(good design: greatest {g[1].ripple:.3%} at {g[0].tag}); "
-                 + ("over 2 %: caught" if caught else
-                    "every point under the specification's 2 %: not caught; the error amplifier's "
-                    "loop holds the ripple below 2 % without the filter capacitor")
-                 + (f"; the filter capacitor is what keeps the ripple within this project's "
-                    f"{tg.text} target" if g[1].ripple <= tg.hi < w[1].ripple else ""))
 
 
 def test_ripple_verdict_terms():

@@ -1,9 +1,15 @@
 """The flow's cross-check gates on synthetic bench results: each side of each
-limit, just inside and just past, with one corner failing among passing ones."""
+limit, just inside and just past, with one corner failing among passing ones;
+and the flow's other figure makers (the stand-alone clock bench, the phases
+inside the cell, the Monte Carlo, the recorded make-pvt run, the printed
+targets) on synthetic inputs, with no simulator run."""
+import json
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from ifnano import bench, flow, kit, measure, ptat_ref, sizing
@@ -12,10 +18,24 @@ PRM = ptat_ref.PtatRefParams()
 # The cap corners' factors from the kit's cornerCAP library
 # (tests/test_spec.py compares kit.cap_corner_factor with the file).
 CAP = {c: kit.cap_corner_factor(c) for c in kit.CAP_SECTIONS}
-# The supply current over Iref from the branches: M3, M4, M5 (3 x Iref) and
-# the error amplifier's tail, a quarter of M1's (W/L 1/4 against 4/4),
-# drawn twice from the supply.
-BRANCHES = 3.0 + 2 * 0.25
+
+
+def _wl(name):
+    v = next(v for n, _, _, v in ptat_ref.devices(PRM) if n == name)
+    return v["w"] / v["l"]
+
+
+# Blocks 1 and 2's supply current over Iref, from the cell's device table
+# (not from flow.idd_branches' own formula): M3, M4 and M5 each carry Iref;
+# the error amplifier's tail MT, a copy of M1 scaled by their W/L, is drawn
+# twice from the supply (ML1/ML2 and their copies ML3/ML4).
+BRANCHES = 3.0 + 2.0 * _wl("MT") / _wl("M1")
+
+
+def idd_clock(pt):
+    """A synthetic clock-driver current, unequal at every point (about
+    7.5 nA: the driver's share of IDD at the typical corner)."""
+    return 7.5e-9 * (1 + 0.01 * kit.ALL_PAIRS.index(pt.corner) + 1e-4 * pt.temp_c + 0.02 * pt.vdd)
 
 
 def eq(corner):
@@ -27,11 +47,15 @@ def ideal_iref(pt):
     return eq(pt.corner) * (pt.temp_c + 273.15) / 300.15
 
 
-def results(edit=None):
+def results(edit=None, points=None):
+    """Steady-state results of an ideal core at every point (default every
+    MOS/cap pair, as --pvt runs): IDD = BRANCHES x Iref + the clock
+    driver's current, which the bench reads from its supply devices."""
     res = {}
-    for pt in flow.schematic_points():
+    for pt in (points or flow.schematic_points()):
         i = ideal_iref(pt)
-        r = bench.Result(pt, Path("."), i, i, BRANCHES * i, 0.1, 0.0)
+        ic = idd_clock(pt)
+        r = bench.Result(pt, Path("."), i, i, BRANCHES * i + ic, 0.1, 0.0, {"idd_clock": ic})
         if edit:
             edit(pt, r)
         res[pt] = r
@@ -99,15 +123,50 @@ def test_branches_from_the_sizes():
     assert flow.idd_branches(PRM) == pytest.approx(BRANCHES, rel=1e-12)
 
 
+@pytest.mark.parametrize("corner", kit.CORNERS, ids=lambda c: c.name)
 @pytest.mark.parametrize("k,ok", [(BRANCHES * 0.8999, False), (BRANCHES * 0.9001, True),
                                   (BRANCHES * 1.0999, True), (BRANCHES * 1.1001, False)])
-def test_idd_vs_branches_limit_one_corner(k, ok):
+def test_idd_vs_branches_limit_one_corner(k, ok, corner):
+    """(IDD - the clock driver's current)/Iref at one corner just inside or
+    just past 10 % of the branches, each side; the other corners pass."""
     def edit(pt, r):
-        if pt.corner == kit.TYPICAL and (pt.temp_c, pt.vdd) == NOM:
-            r.idd = k * r.iref
-    fr = gates(results(edit))
+        if pt.corner == corner and (pt.temp_c, pt.vdd) == NOM:
+            r.idd = k * r.iref + r.extra["idd_clock"]
+    fr = gates(results(edit, flow.ci_points()))
     bad = [n for n in failing(fr) if n.startswith("idd_vs")]
-    assert bad == ([] if ok else ["idd_vs_branches schematic mos_tt/cap_typ"])
+    assert bad == ([] if ok else [f"idd_vs_branches schematic {corner.name}"])
+    c = fr.checks[f"idd_vs_branches schematic {corner.name}"]
+    assert c["ratio"] == pytest.approx(k, rel=1e-12)
+    assert c["clock_driver"] == idd_clock(bench.Point(corner, *NOM))
+
+
+@pytest.mark.parametrize("factor,ok", [(1.0, True), (0.0, False), (2.0, False), (-1.0, False)])
+def test_idd_vs_branches_takes_the_clock_driver_out_once(factor, ok):
+    """The driver's current (a third of IDD) taken out once: read as zero
+    (left in), as twice itself (taken out twice) or with its sign turned
+    (added), the gate fails at every corner."""
+    def edit(pt, r):
+        r.extra["idd_clock"] = idd_clock(pt) * factor
+    fr = gates(results(edit, flow.ci_points()))
+    bad = [n for n in failing(fr) if n.startswith("idd_vs")]
+    assert bad == ([] if ok else sorted(f"idd_vs_branches schematic {c.name}" for c in kit.CORNERS))
+
+
+@pytest.mark.parametrize("how", ["missing", "none"])
+def test_idd_vs_branches_without_the_clock_current_fails(how):
+    """A driver current that was not read fails the gate at that corner
+    only (never a pass on IDD alone)."""
+    def edit(pt, r):
+        if pt.corner == kit.SLOW_HIGH_C and (pt.temp_c, pt.vdd) == NOM:
+            if how == "missing":
+                del r.extra["idd_clock"]
+            else:
+                r.extra["idd_clock"] = None
+    fr = gates(results(edit, flow.ci_points()))
+    assert [n for n in failing(fr) if n.startswith("idd_vs")] == \
+        [f"idd_vs_branches schematic {kit.SLOW_HIGH_C.name}"]
+    c = fr.checks[f"idd_vs_branches schematic {kit.SLOW_HIGH_C.name}"]
+    assert c["clock_driver"] is None and math.isnan(c["ratio"])
 
 
 def test_failed_point_is_an_error_not_a_skip():
@@ -158,31 +217,37 @@ from ifnano import crosscheck, spec  # noqa: E402
 CORNER_NAMES = [c.name for c in kit.CORNERS]
 
 
-def model(pt):
-    """A synthetic core whose figures spread over the grid: Iref PTAT with a
-    temperature-dependent supply slope, ripple moving with T and VDD."""
-    a = 0.02 + 1e-4 * (pt.temp_c - 27.0)              # per volt
+def model(pt, mild=False):
+    """A synthetic cell whose figures spread over the grid: Iref PTAT with a
+    temperature-dependent supply slope, ripple moving with T and VDD (by
+    80 % from 2.0 to 3.6 V, past the ripple's 30 % tolerance), IDD the
+    branches plus the clock driver. The slope spreads the PTAT ratio over
+    the supplies by 2.7 %, more than its 0.5 % tolerance (and 2.2 % from
+    the ideal ratio at 2.0 V); mild=True halves it, for a run whose ratio
+    gates (2 % from the ideal) must pass."""
+    a = (0.02 + 1e-4 * (pt.temp_c - 27.0)) * (0.5 if mild else 1.0)     # per volt
     iref = ideal_iref(pt) * (1 + a * (pt.vdd - 3.3))
-    ripple = 0.10 + 2e-4 * pt.temp_c + 5e-3 * (pt.vdd - 2.0)
-    return iref, ripple, BRANCHES * iref
+    ripple = 2e-3 * (1 + 1e-3 * (pt.temp_c + 40.0) + 0.5 * (pt.vdd - 2.0))
+    return iref, ripple, BRANCHES * iref + idd_clock(pt)
 
 
-def flow_results(edit=None):
+def flow_results(edit=None, points=None, mild=False):
     res = {}
-    for pt in flow.schematic_points():
-        i, rp, idd = model(pt)
-        r = bench.Result(pt, Path("."), i, i, idd, rp, 0.0)
+    for pt in (points or flow.schematic_points()):
+        i, rp, idd = model(pt, mild)
+        r = bench.Result(pt, Path("."), i, i, idd, rp, 0.0, {"idd_clock": idd_clock(pt)})
         if edit:
             edit(pt, r)
         res[pt] = r
     return res
 
 
-def indep_results(edit=None):
+def indep_results(edit=None, mild=False):
     res = {}
-    for pt in flow.schematic_points():
-        i, rp, idd = model(pt)
-        r = crosscheck.PointResult(pt, i, i, rp * i, idd, 1.5e-3)
+    t_end = crosscheck.Settings().n_periods / 100e3
+    for pt in flow.ci_points():
+        i, rp, idd = model(pt, mild)
+        r = crosscheck.PointResult(pt, i, i, rp * i, idd, t_end)
         if edit:
             edit(pt, r)
         res[pt] = r
@@ -277,11 +342,19 @@ def test_indep_tolerance_each_side_one_corner(row, side, past, corner):
 
 
 def test_indep_tolerances_catch_a_factor_of_two_with_room():
+    """Every tolerance well inside a factor of 2 either way (the ripple's
+    30 %, two readings of the output's p-p, the widest: a half is 50 %)."""
     for row, (rel, ab) in crosscheck.TOL.items():
-        assert rel <= 0.05, row
+        assert rel <= 0.30, row
+        assert rel <= 0.05 or row == "ripple", row
         # the absolute term is a small part of the row's limit
         lo, hi = crosscheck.LIMITS[row]
         assert ab <= 0.05 * hi, row
+        # a figure twice or half the independent one fails, at a tenth of
+        # the row's limit as well as at the limit
+        for x in (0.1 * hi, hi):
+            for k in (2.0, 0.5):
+                assert abs(k * x - x) > rel * x + ab, (row, x, k)
 
 
 def test_indep_ratio_hot_cold_swapped_fails():
@@ -404,26 +477,31 @@ def test_indep_gates_build_keys_only_when_every_corner_passes():
 IS = crosscheck.Settings()
 
 
-def indep_log(iref=5e-9, prev=None, pp=0.7e-9, vdd=-15e-9, t_end=None):
+def indep_log(iref=5e-9, prev=None, pp=0.7e-9, vdd=-15e-9, t_end=None, lin=None):
     t_end = IS.n_periods * 1e-5 if t_end is None else t_end
+    lin = (IS.settle_gap + IS.n_avg + 1) * IS.grid_per_period + 1 if lin is None else lin
     return (f"x_iref = {iref:.9e}\nx_prev = {iref if prev is None else prev:.9e}\n"
-            f"x_pp = {pp:.9e}\nx_vdd = {vdd:.9e}\nx_tend = {t_end:.9e}\n")
+            f"x_ppm5 = {0.6 * pp:.9e}\nx_vdd = {vdd:.9e}\nx_tend = {t_end:.9e}\n"
+            f"x_pp = {pp:.9e}\nx_lin = {lin:.9e}\n")
 
 
 def test_indep_read_point_good():
     r = crosscheck.read_point(PT_NOM, indep_log())
-    assert (r.iref, r.pp, r.idd) == (5e-9, 0.7e-9, 15e-9)
+    assert (r.iref, r.pp, r.idd, r.pp_m5) == (5e-9, 0.7e-9, 15e-9, 0.42e-9)
 
 
 PT_NOM = bench.Point(kit.TYPICAL, 27.0, 3.3)
 
 
 @pytest.mark.parametrize("log,exc", [
-    (indep_log(t_end=1.4e-3), "stopped"),               # .meas clips a short run
+    (indep_log(t_end=IS.n_periods * 1e-5 * 0.999), "stopped"),   # .meas clips a short run
+    (indep_log(lin=(IS.settle_gap + IS.n_avg + 1) * IS.grid_per_period + 3), "grid"),
+    (indep_log(lin=(IS.settle_gap + IS.n_avg) * IS.grid_per_period + 1), "grid"),
     (indep_log(prev=5e-9 * (1 + 2.01e-3)), "differ"),   # just past the drift, rising
     (indep_log(prev=5e-9 * (1 - 2.01e-3)), "differ"),   # falling
     (indep_log(iref=-5e-9), "not positive"),
-    (indep_log().replace("x_pp", "x_qq"), "x_pp"),
+    (indep_log().replace("x_pp ", "x_qq "), "x_pp"),
+    (indep_log().replace("x_ppm5", "x_qqm5"), "x_ppm5"),
     ("", "x_iref"),
 ])
 def test_indep_read_point_undecided_fails(log, exc):
@@ -436,27 +514,44 @@ def test_indep_read_point_drift_just_inside(prev):
     crosscheck.read_point(PT_NOM, indep_log(prev=prev))
 
 
-def test_indep_deck_is_another_method_and_step_on_the_same_circuit(tmp_path):
+def test_indep_deck_is_another_step_on_the_same_circuit(tmp_path):
+    """The independent deck runs the same cell, from the same .ic, driven by
+    the same single input clock on clk (no phase sources: the cell makes
+    its phases), with gear at maxstep T/1000 against the bench's T/200,
+    and reads its figures by .meas and the control language only."""
     pt = bench.Point(kit.SLOW_HIGH_C, -40.0, 2.0)
     view = bench.schematic_view(tmp_path / "dut.sp")
+    cs, bs = crosscheck.Settings(), bench.BenchSettings()
     d = crosscheck.deck_text(view, pt)
-    b = bench.deck_text(view, pt, bench.BenchSettings())
-    assert ".options method=gear reltol=0.0001" in d
-    assert re.search(r"^tran 1e-07 0\.0015 0 1e-07$", d, re.M)     # T/100, 1.5 ms
-    assert "method" not in b and re.search(r"^tran 5e-07 ", b, re.M)
+    b = bench.deck_text(view, pt, bs)
+    T = bs.period
+    num = lambda text, pat: [float(x) for x in re.search(pat, text, re.M).groups()]
+    # the step: T/1000 (tran's step and maxstep) against the bench's T/200
+    step_d, stop_d, keep_d, max_d = num(d, r"^tran (\S+) (\S+) (\S+) (\S+)$")
+    step_b, stop_b, keep_b, max_b = num(b, r"^tran (\S+) (\S+) (\S+) (\S+)$")
+    assert max_d == pytest.approx(T / cs.steps_per_period) and cs.steps_per_period == 1000
+    assert max_b == pytest.approx(T / bs.maxstep_per_period) and bs.maxstep_per_period == 200
+    assert stop_d == pytest.approx(stop_b) == pytest.approx(cs.n_periods * T)
+    assert keep_b == 0 and 0 < keep_d < stop_d - (cs.n_avg + cs.settle_gap) * T
+    # the same integration method and tolerances
+    opts = lambda text: re.search(r"^\.options (.*)$", text, re.M).group(1).split()
+    assert "method=gear" in opts(d) and sorted(opts(d)) == sorted(opts(b))
     assert ".temp -40" in d and "vdd vdd 0 2" in d
     assert re.search(r"^\.lib '.*cornerMOShv\.lib' mos_ss$", d, re.M)
     assert re.search(r"^\.lib '.*cornerCAP\.lib' cap_wcs$", d, re.M)
-    # the same starting state and the same clocks as the bench
+    # the same starting state and the same input clock on clk, no phases
     ic = lambda text: sorted(re.search(r"^\.ic (.*)$", text, re.M).group(1).split())
     assert ic(d) == ic(b)
-    pulses = lambda text: {m.group(1): [float(x) for x in m.group(2).split()] for m in
-                           re.finditer(r"^v(phi\w+) \w+ 0 PULSE\((.*)\)$", text, re.M)}
-    pd, pb = pulses(d), pulses(b)
-    assert set(pd) == set(pb) == {"phi1", "phi1b", "phi2", "phi2b"}
-    for k in pd:
-        assert pd[k] == pytest.approx(pb[k], rel=1e-6)
-    for m in ("avg i(viref)", "pp i(viref)", "avg i(vdd)"):
+    clocks_of = lambda text: [(m.group(1), [float(x) for x in m.group(2).split()]) for m in
+                              re.finditer(r"^(v\w+) clk 0 PULSE\((.*)\)$", text, re.M)]
+    (nd, pd), = clocks_of(d)
+    (nb, pb), = clocks_of(b)
+    assert pd == pytest.approx(pb, rel=1e-6)
+    assert pd == pytest.approx([0.0, 2.0, 0.0, bs.t_edge, bs.t_edge, T / 2 - bs.t_edge, T], rel=1e-6)
+    for text in (d, b):
+        assert not re.search(r"^v\w*\s+phi", text, re.M | re.I)
+        assert re.search(r"^xdut vdd vss iref clk ptat_ref$", text, re.M)
+    for m in ("avg i(viref)", "avg i(vdd)", "pp x_m5", "linearize i(viref)", "integ(i(viref))"):
         assert m in d
     assert "wrdata" not in d
 
@@ -635,28 +730,39 @@ def test_indep_catches_a_mutant_of_the_flows_formula(monkeypatch, name, mutant, 
 # ---- edges the tests above did not reach (mutation review) --------------------
 @pytest.mark.parametrize("side", [0, 1])
 def test_idd_vs_branches_limits_are_inclusive(side):
-    """IDD/Iref equal to either limit passes (Iref a power of two, so that
-    the quotient is the limit exactly); the next float past it fails."""
+    """(IDD - the driver's current)/Iref equal to either limit passes (the
+    currents chosen so that the quotient is the limit exactly); the next
+    float past it fails."""
     lims = (BRANCHES * (1 - flow.IDD_VS_BRANCHES), BRANCHES * (1 + flow.IDD_VS_BRANCHES))
     k = lims[side]
     away = -1.0 if side == 0 else 10.0
     for kk, ok in ((k, True), (math.nextafter(k, away), False)):
         def edit(pt, r):
             if pt.corner == kit.TYPICAL and (pt.temp_c, pt.vdd) == NOM:
+                # Iref and the driver's current powers of two, IDD in the
+                # binade of k x Iref: the sum and the difference are exact
                 r.iref = 2.0 ** -28
-                r.idd = kk * r.iref
-        c = gates(results(edit)).checks["idd_vs_branches schematic mos_tt/cap_typ"]
+                r.extra["idd_clock"] = 2.0 ** -31
+                r.idd = kk * r.iref + r.extra["idd_clock"]
+        c = gates(results(edit, flow.ci_points())).checks["idd_vs_branches schematic mos_tt/cap_typ"]
         assert c["ratio"] == kk and c["pass"] == ok
 
 
 def test_supply_current_figure_is_the_measured_idd():
-    """The figure is the bench's IDD, not a multiple of Iref."""
+    """The figure is the bench's IDD (blocks 1 to 3, the clock driver
+    included), not a multiple of Iref nor IDD less the driver; the
+    driver's current stands beside it."""
     def edit(pt, r):
-        r.idd = (3.4 + 0.1 * kit.ALL_PAIRS.index(pt.corner) / 15) * r.iref
+        r.idd = (3.4 + 0.1 * kit.ALL_PAIRS.index(pt.corner) / 15) * r.iref + r.extra["idd_clock"]
     res = results(edit)
     fr = gates(res)
     got = {f["corner"]: f["value"] for f in fr.figures if f["row"] == "supply_current"}
     assert got == {c.name: res[bench.Point(c, 27.0, 3.3)].idd for c in kit.ALL_PAIRS}
+    for f in fr.figures:
+        if f["row"] == "supply_current":
+            r = res[bench.Point(next(c for c in kit.ALL_PAIRS if c.name == f["corner"]), 27.0, 3.3)]
+            assert f["clock_driver"] == r.extra["idd_clock"]
+            assert "blocks 1 to 3" in f["note"] and "clock driver" in f["note"]
 
 
 def test_each_corner_has_its_own_ripple_figures():
@@ -737,37 +843,111 @@ def test_table_names_each_failed_cross_check_and_the_area_gate():
     assert re.search(r"^gate indep_core_area\s+pass", out, re.M)
 
 
-@pytest.mark.parametrize("fail", [False, True])
-def test_flow_claims_the_bench_only_when_every_point_decided(tmp_path, monkeypatch, fail):
-    """flow.run without the layout, the bench and the independent runs
-    replaced by synthetic results: one undecided point and the flow claims
-    neither the bench nor its corner sets, and the run is not a pass."""
-    from ifnano import bench_ac, bench_startup, bench_steps
-    res = flow_results()
-    bad = bench.Point(kit.SLOW_HIGH_C, 125.0, 2.0)
-    if fail:
-        res[bad] = measure.NotSettled("planted: not settled", 1e-9)
+def synthetic_run(tmp_path, monkeypatch, pvt=False, edit=None, clock_edit=None, mcr=None):
+    """flow.run without the layout, every bench replaced by synthetic
+    results (no simulator runs): the steady, start-up and step benches at
+    the run's grid, the AC and independent runs at the CI corners, the
+    stand-alone clock bench at both input edges, the Monte Carlo, and the
+    phases inside the cell from synthetic waveforms."""
+    from ifnano import bench_ac, bench_clock, bench_mc, bench_startup, bench_steps
+    corners = kit.ALL_PAIRS if pvt else kit.CORNERS
+    pts = flow.grid(corners)
+    res = flow_results(points=pts, mild=True)
+    if edit:
+        edit(res)
     su = {pt: bench_startup.StartupResult(pt, Path("."), True, 30, 0.3e-3, 0.3e-3, r.iref, r.idd,
-                                          1e-15, 1e-14) for pt, r in flow_results().items()}
+                                          1e-15, 1e-14) for pt, r in res.items()
+          if isinstance(r, bench.Result)} | {pt: bench_startup.StartupResult(
+              pt, Path("."), True, 30, 0.3e-3, 0.3e-3, 5e-9, 17e-9, 1e-15, 1e-14)
+              for pt in pts if not isinstance(res[pt], bench.Result)}
     st = {pt: bench_steps.StepResult(pt, Path("."), [
               bench_steps.Plateau(3.3, 5e-9, 0.0, None, None, None),
               bench_steps.Plateau(2.0, 5e-9, 0.0, 25, 0.25e-3, 0.25e-3),
               bench_steps.Plateau(3.6, 5e-9, 0.0, 27, 0.27e-3, 0.27e-3)])
-          for pt in flow.step_points(kit.ALL_PAIRS)}
+          for pt in flow.step_points(corners)}
     ac = {pt: bench_ac.AcResult(pt, Path("."), 1900.0, 63.0, 60.0, 5e-9, 1950.0)
           for pt in bench_ac.grid(kit.CORNERS)}
-    monkeypatch.setattr(bench, "run_points", lambda *a, **k: res)
-    monkeypatch.setattr(bench_startup, "run_points", lambda *a, **k: su)
-    monkeypatch.setattr(bench_steps, "run_points", lambda *a, **k: st)
-    monkeypatch.setattr(bench_ac, "run_points", lambda *a, **k: ac)
-    monkeypatch.setattr(crosscheck, "run_points", lambda *a, **k: indep_results())
-    fr = flow.run(tmp_path, jobs=1, with_layout=False)
-    claims = {"bench_steady_state", "corners_typ_extremes", "corners_skewed", "supplies",
-              "temperatures", "meas_crosscheck", "ptat_ideal_vt_check"}
-    assert (claims & set(fr.built)) == (set() if fail else claims)
-    assert {"bench_startup", "bench_supply_step"} <= set(fr.built)
+    clk = clock_results(bench_clock.grid(corners))
+    if clock_edit:
+        clock_edit(clk)
+    waves = {v: phase_wave_arrays(v) for v in flow.SUPPLIES}
+    seen = {}
+
+    def record(name, value):
+        def f(*a, **k):
+            seen[name] = (a, k)
+            return value
+        return f
+    monkeypatch.setattr(bench, "run_points", record("steady", res))
+    monkeypatch.setattr(bench_startup, "run_points", record("startup", su))
+    monkeypatch.setattr(bench_steps, "run_points", record("steps", st))
+    monkeypatch.setattr(bench_ac, "run_points", record("ac", ac))
+    monkeypatch.setattr(crosscheck, "run_points", record("indep", indep_results(mild=True)))
+    monkeypatch.setattr(bench_clock, "run_points", record("clock", clk))
+    monkeypatch.setattr(bench_mc, "run", record("mc", mc_result() if mcr is None else mcr))
+    monkeypatch.setattr(bench, "phase_waves", lambda r: waves[r.point.vdd])
+    fr = flow.run(tmp_path, jobs=1, with_layout=False, pvt=pvt, mc=not pvt)
+    return fr, seen
+
+
+CLAIMS = {"bench_steady_state", "corners_typ_extremes", "supplies", "temperatures",
+          "meas_crosscheck", "ptat_ideal_vt_check"}
+
+
+@pytest.mark.parametrize("fail", [False, True])
+def test_flow_claims_the_bench_only_when_every_point_decided(tmp_path, monkeypatch, fail):
+    """CI's run (the three corners): one undecided point and the flow claims
+    neither the bench nor its corner sets, and the run is not a pass;
+    "corners_skewed" (the other MOS/cap pairs) is never claimed in CI."""
+    bad = bench.Point(kit.SLOW_HIGH_C, 125.0, 2.0)
+
+    def edit(res):
+        if fail:
+            res[bad] = measure.NotSettled("planted: not settled", 1e-9)
+    fr, seen = synthetic_run(tmp_path, monkeypatch, edit=edit)
+    assert (CLAIMS & set(fr.built)) == (set() if fail else CLAIMS)
+    assert "corners_skewed" not in fr.built
+    assert {"bench_startup", "bench_supply_step", "bench_clock_driver", "bench_monte_carlo",
+            "mc_30", "clock_driver"} <= set(fr.built)
     if fail:
         assert any(bad.tag in e for e in fr.errors) and not fr.ok
+    else:
+        assert fr.errors == [] and fr.ok, (fr.errors, [n for n, c in fr.checks.items() if not c["pass"]])
+    # both views' benches at the 27 CI points (the schematic here; the
+    # extracted view needs the layout), the steps at 3 corners x 3 temps
+    ci = sorted(p.tag for p in flow.ci_points())
+    assert sorted(p.tag for p in seen["steady"][0][1]) == ci
+    assert sorted(p.tag for p in seen["startup"][0][1]) == ci
+    assert len(seen["steps"][0][1]) == 9
+    assert sorted(p.tag for p in seen["indep"][0][1]) == ci
+    assert sorted(p.tag for p in seen["clock"][0][0]) == ci
+    doc = json.loads((tmp_path / "figures.json").read_text())
+    assert set(doc["run"]["fingerprint"]) == {"schematic", "extracted", "layout"}
+    assert doc["run"]["fingerprint"] == fr.fingerprint
+    assert [f for f in doc["figures"] if f["row"] == "iref_mismatch"]
+
+
+def test_flow_pvt_claims_the_skewed_corners(tmp_path, monkeypatch):
+    """--pvt: every MOS/cap pair, "corners_skewed" claimed, no Monte Carlo
+    (a typical-corner figure of CI)."""
+    fr, seen = synthetic_run(tmp_path, monkeypatch, pvt=True)
+    assert CLAIMS | {"corners_skewed"} <= set(fr.built)
+    assert "mc" not in seen and "bench_monte_carlo" not in fr.built
+    assert sorted(p.tag for p in seen["steady"][0][1]) == sorted(p.tag for p in flow.schematic_points())
+    assert len(seen["steps"][0][1]) == 45
+    assert "--pvt" in fr.command.split()
+
+
+def test_flow_failed_clock_bench_is_not_claimed(tmp_path, monkeypatch):
+    """One stand-alone clock run undecided: an error, no bench_clock_driver."""
+    from ifnano import bench_clock
+    pt = bench.Point(kit.FAST_LOW_C, 125.0, 3.6)
+
+    def clock_edit(clk):
+        clk[(pt, bench_clock.EDGES[1])] = measure.MeasureError("planted: ngspice timed out")
+    fr, _ = synthetic_run(tmp_path, monkeypatch, clock_edit=clock_edit)
+    assert "bench_clock_driver" not in fr.built and not fr.ok
+    assert any(pt.tag in e and "clock driver" in e for e in fr.errors)
 
 
 def test_gate_verdict_is_a_plain_bool():
@@ -819,3 +999,550 @@ def test_point_table_puts_each_value_at_its_point():
         assert lines.index(f"| schematic | {tt} | -40 | 2 | 3.9000 | 0.0900 | - | - | - | - |") < \
             lines.index(f"| schematic | {tt} | 27 | 3.3 | 5.0672 | 0.0500 | 0.3000 | - | - | - |") < \
             lines.index(f"| extracted | {tt} | 27 | 3.3 | - | 0.0700 | - | - | - | - |")
+
+
+# ---- the stand-alone clock bench (flow.clock_figures) on synthetic runs ---------
+from ifnano import bench_clock, bench_mc, clocks, targets, unmet  # noqa: E402
+
+GAP12, GAP21 = 150e-9, 120e-9        # least non-overlap of each edge pair (synthetic)
+
+
+def phase_figs(vdd, gap12=GAP12, gap21=GAP21):
+    """Two periods of edges of both pairs; the least of each pair is the
+    given gap (phi1b off -> phi2 on, phi2b off -> phi1 on), the others
+    10 ns more."""
+    T = 1e-5
+    edges = []
+    for k in range(2):
+        t = k * T
+        edges += [clocks.Edge("1>2", k, "phi1b", "phi2", t + 30e-9, t + 30e-9 + gap12 + 10e-9 * k),
+                  clocks.Edge("1>2", k, "phi1", "phi2b", t + 25e-9, t + 25e-9 + gap12 + 10e-9),
+                  clocks.Edge("2>1", k, "phi2b", "phi1", t + T / 2 + 30e-9,
+                              t + T / 2 + 30e-9 + gap21 + 10e-9 * (1 - k)),
+                  clocks.Edge("2>1", k, "phi2", "phi1b", t + T / 2 + 25e-9,
+                              t + T / 2 + 25e-9 + gap21 + 10e-9)]
+    return clocks.PhaseFigures(vdd, T, 0.0, 2 * T, tuple(edges))
+
+
+def clock_result(pt, edge, gap12=GAP12, gap21=GAP21, idd=None, ratio=1.0, fo_error=None):
+    """A decided run; with the first-order estimate (idd/ratio) on the
+    10 ns edge, none on the 1 µs edge (the flow compares the 10 ns case)."""
+    idd = (2.5e-9 * (1 + 0.01 * kit.ALL_PAIRS.index(pt.corner)) * (1 + 1e-3 * pt.temp_c)
+           * (2.0 if edge > 100e-9 else 1.0)) if idd is None else idd
+    fig = phase_figs(pt.vdd, gap12, gap21)
+    fo = None
+    if edge == bench_clock.EDGES[0] and fo_error is None:
+        est = idd / ratio
+        fo = bench_clock.FirstOrder(pt, est, {}, 100e3, est, 0.0)
+    return bench_clock.ClockResult(pt, edge, Path("."), idd, idd * (1 + 1e-4), 1e-4, fig,
+                                   clocks.overlap_gate(fig), clocks.target_met(fig), {}, {}, {},
+                                   fo, fo_error)
+
+
+def clock_results(points=None, edges=bench_clock.EDGES):
+    return {(p, e): clock_result(p, e) for p in (points or bench_clock.grid(kit.CORNERS))
+            for e in edges}
+
+
+def clock_gates(res):
+    fr = flow.FlowResult(Path("."))
+    good = flow.clock_figures(res, fr)
+    return fr, good
+
+
+PT_CLK = bench.Point(kit.SLOW_HIGH_C, -40.0, 2.0)
+
+
+def test_clock_figures_good_runs():
+    res = clock_results()
+    fr, good = clock_gates(res)
+    assert good and fr.errors == [] and failing(fr) == []
+    n = len(bench_clock.grid(kit.CORNERS))
+    assert n == 27
+    assert len([g for g in fr.checks if g.startswith("clock_overlap ")]) == 2 * n
+    assert len([g for g in fr.checks if g.startswith("clock_current_vs_first_order ")]) == n
+    count = lambda name: len([r for r in fr.reported if r["name"] == name])
+    assert count("clock_driver_current_10ns_edge") == count("clock_driver_current_1us_edge") == n
+    assert count("clock_nonoverlap_1_to_2") == count("clock_nonoverlap_2_to_1") == 2 * n
+    # each figure is its own run's: the current, the edge, the least of the pair
+    for r in fr.reported:
+        if r["name"].startswith("clock_driver_current"):
+            pt = bench.Point(next(c for c in kit.CORNERS if c.name == r["corner"]), r["temp_c"], r["vdd"])
+            run = res[(pt, r["t_edge"])]
+            assert r["value"] == run.idd and r["meas"] == run.idd_meas
+            assert (r["t_edge"] < 100e-9) == r["name"].endswith("10ns_edge")
+        if r["name"] == "clock_nonoverlap_1_to_2":
+            assert r["value"] == pytest.approx(GAP12) and r["signals"] == "phi1b->phi2"
+        if r["name"] == "clock_nonoverlap_2_to_1":
+            assert r["value"] == pytest.approx(GAP21) and r["signals"] == "phi2b->phi1"
+
+
+@pytest.mark.parametrize("edge", bench_clock.EDGES)
+@pytest.mark.parametrize("pair,gap,ok", [("1>2", 0.0, False), ("1>2", -1e-12, False),
+                                         ("1>2", 1e-12, True), ("2>1", 0.0, False),
+                                         ("2>1", -5e-9, False), ("2>1", 1e-12, True)])
+def test_clock_figures_one_run_overlaps(edge, pair, gap, ok):
+    """One run's least non-overlap of one edge pair at, below or just above
+    zero: that run's gate alone fails (a zero overlap fails)."""
+    res = clock_results()
+    res[(PT_CLK, edge)] = clock_result(PT_CLK, edge, **({"gap12": gap} if pair == "1>2" else {"gap21": gap}))
+    fr, good = clock_gates(res)
+    tag = f"clock_overlap {PT_CLK.tag} edge {edge:g}s"
+    assert failing(fr) == ([] if ok else [tag]) and good == ok
+    assert fr.checks[tag]["least_s"] == pytest.approx(gap)
+
+
+def test_clock_figures_undecided_run_is_an_error():
+    res = clock_results()
+    res[(PT_CLK, bench_clock.EDGES[0])] = clocks.ClockUndecided("phi2 does not enter its active region")
+    fr, good = clock_gates(res)
+    assert not good and any(PT_CLK.tag in e and "phi2" in e for e in fr.errors)
+    assert f"clock_overlap {PT_CLK.tag} edge {bench_clock.EDGES[0]:g}s" not in fr.checks
+    assert failing(fr) == [] and not fr.ok
+
+
+def test_clock_figures_nothing_run_is_not_good():
+    fr, good = clock_gates({})
+    assert not good and not fr.checks
+
+
+LO, HI = bench_clock.FIRST_ORDER_BAND
+
+
+@pytest.mark.parametrize("ratio,ok", [(LO * (1 - 1e-6), False), (LO * (1 + 1e-6), True),
+                                      (HI * (1 - 1e-6), True), (HI * (1 + 1e-6), False),
+                                      (2.0, False), (0.5, False)])
+def test_clock_current_vs_first_order_band_each_side(ratio, ok):
+    """The simulated current over the first-order estimate just inside and
+    just past each end of the band, at one point; the others pass."""
+    e = bench_clock.EDGES[0]
+    res = clock_results()
+    res[(PT_CLK, e)] = clock_result(PT_CLK, e, ratio=ratio)
+    fr, good = clock_gates(res)
+    tag = f"clock_current_vs_first_order {PT_CLK.tag} edge {e:g}s"
+    assert failing(fr) == ([] if ok else [tag]) and good == ok
+    c = fr.checks[tag]
+    assert c["sim"] / c["estimate"] == pytest.approx(ratio, rel=1e-12)
+    assert c["band"] == [LO, HI]
+
+
+def test_clock_current_vs_first_order_missing_estimate_fails():
+    """An estimate that could not be made (its error kept) fails the gate
+    at that run only, and the bench is not good."""
+    e = bench_clock.EDGES[0]
+    res = clock_results()
+    res[(PT_CLK, e)] = clock_result(PT_CLK, e, fo_error="MeasureError: op deck: no supply current")
+    fr, good = clock_gates(res)
+    tag = f"clock_current_vs_first_order {PT_CLK.tag} edge {e:g}s"
+    assert failing(fr) == [tag] and not good
+    assert math.isnan(fr.checks[tag]["estimate"]) and "op deck" in fr.checks[tag]["error"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: flow.clock_figures makes no first-order "
+                   "gate for a 10 ns run that holds neither an estimate nor the error why it "
+                   "is missing, and calls the bench good")
+def test_clock_current_vs_first_order_silently_missing_estimate_fails():
+    e = bench_clock.EDGES[0]
+    res = clock_results()
+    r = clock_result(PT_CLK, e)
+    r.first_order = None
+    res[(PT_CLK, e)] = r
+    fr, good = clock_gates(res)
+    assert not good
+
+
+# ---- the phases inside the cell (flow.cell_clock_figures) -----------------------
+BS = bench.BenchSettings()
+TE = 2e-9          # the synthetic phases' edge time
+DLY = 20e-9        # clk edge -> the outgoing phase's first signal at its threshold
+LAG = 5e-9         # a phase's second signal lags its first
+
+
+def phase_wave_arrays(vdd, gap12=GAP12, gap21=GAP21, plant=None, s=BS):
+    """Piecewise-linear phases of the cell over the steady bench's run, each
+    crossing its threshold (10 % of VDD on its conducting side) at a stated
+    time: after clk rises at k·T, phi1 leaves active at k·T + DLY, phi1b
+    LAG later, phi2 enters active gap12 after phi1b left, phi2b LAG after
+    phi2; after clk falls, the same with the phases swapped (gap21). The
+    least non-overlap of each pair is gap12 (phi1b -> phi2) and gap21
+    (phi2b -> phi1). plant: {period: (gap12, gap21)} for single periods."""
+    T, n = s.period, s.n_periods
+    th = clocks.THRESHOLD
+    # a signal's edge from its level to the other: it crosses the threshold
+    # a fraction of TE into the edge, by side and direction
+    frac = {("n", "fall"): 1 - th, ("n", "rise"): th, ("p", "rise"): 1 - th, ("p", "fall"): th}
+    side = {"phi1": "n", "phi2": "n", "phi1b": "p", "phi2b": "p"}
+    pts = {"phi1": [(0.0, vdd)], "phi1b": [(0.0, 0.0)], "phi2": [(0.0, 0.0)], "phi2b": [(0.0, vdd)]}
+
+    def edge(sig, t_cross, to):
+        lvl = pts[sig][-1][1]
+        d = "rise" if to > lvl else "fall"
+        t0 = t_cross - frac[(side[sig], d)] * TE
+        assert t0 > pts[sig][-1][0]
+        pts[sig] += [(t0, lvl), (t0 + TE, to)]
+
+    for k in range(n):
+        g12, g21 = (plant or {}).get(k, (gap12, gap21))
+        for base, out, outb, inc, incb, g in ((k * T, "phi1", "phi1b", "phi2", "phi2b", g12),
+                                              (k * T + T / 2, "phi2", "phi2b", "phi1", "phi1b", g21)):
+            a = base + DLY
+            edge(out, a, 0.0)
+            edge(outb, a + LAG, vdd)
+            edge(inc, a + LAG + g, vdd)
+            edge(incb, a + 2 * LAG + g, 0.0)
+    grid = sorted({t for v in pts.values() for t, _ in v} | {s.tstop})
+    t = np.array(grid)
+    return {"time": t, **{k: np.interp(t, *map(np.array, zip(*v))) for k, v in pts.items()}}
+
+
+def write_wave(path, w, drop=()):
+    cols = ["time"] + [f"v_{k}" for k in clocks.SIGNALS if k not in drop]
+    data = np.column_stack([w["time"]] + [w[k] for k in clocks.SIGNALS if k not in drop])
+    path.write_text(" ".join(cols) + "\n" + "\n".join(" ".join(f"{x:.15e}" for x in row)
+                                                      for row in data) + "\n")
+    return path
+
+
+def cell_results(tmp_path, edit=None, points=None):
+    """Steady-state results whose wave files hold synthetic phases."""
+    res = results(points=points or flow.ci_points())
+    files = {}
+    for pt, r in res.items():
+        if pt.vdd not in files:
+            files[pt.vdd] = write_wave(tmp_path / f"wave_{pt.vdd:g}.txt", phase_wave_arrays(pt.vdd))
+        r.extra["wave"] = files[pt.vdd]
+    if edit:
+        edit(res)
+    return res
+
+
+def cell_gates(res, view="schematic"):
+    fr = flow.FlowResult(Path("."))
+    flow.cell_clock_figures(res, view, fr)
+    return fr
+
+
+def test_cell_clock_figures_good(tmp_path):
+    """The window the flow judges, its figures against the construction:
+    the least of each edge pair, its signals, and the driver's current."""
+    res = cell_results(tmp_path)
+    for view in ("schematic", "extracted"):
+        fr = cell_gates(res, view)
+        assert fr.errors == [] and failing(fr) == []
+        assert len(fr.checks) == 27 and all(n.startswith(f"cell_clock_overlap {view} ") for n in fr.checks)
+        rep = lambda name: [r for r in fr.reported if r["name"] == name]
+        assert len(rep("cell_nonoverlap_1_to_2")) == len(rep("cell_nonoverlap_2_to_1")) == 27
+        for r in rep("cell_nonoverlap_1_to_2"):
+            assert r["value"] == pytest.approx(GAP12, abs=1e-13) and r["signals"] == "phi1b->phi2"
+            assert r["view"] == view
+        for r in rep("cell_nonoverlap_2_to_1"):
+            assert r["value"] == pytest.approx(GAP21, abs=1e-13) and r["signals"] == "phi2b->phi1"
+        cur = rep("clock_driver_current_in_cell")
+        assert len(cur) == 27
+        for r in cur:
+            pt = bench.Point(next(c for c in kit.CORNERS if c.name == r["corner"]), r["temp_c"], r["vdd"])
+            assert r["value"] == res[pt].extra["idd_clock"]
+
+
+def plant_point(tmp_path, pt, plant=None, drop=(), waves=None):
+    def edit(res):
+        w = waves if waves is not None else phase_wave_arrays(pt.vdd, plant=plant)
+        res[pt].extra["wave"] = write_wave(tmp_path / f"planted_{pt.tag}.txt", w, drop)
+    return edit
+
+
+# the periods the flow judges: the bench's n_avg - 1 whole periods ending a
+# quarter period before the run ends
+WINDOW_PERIODS = range(BS.n_periods - BS.n_avg, BS.n_periods - 1)
+
+
+@pytest.mark.parametrize("pair", ["1>2", "2>1"])
+@pytest.mark.parametrize("gap,ok", [(-20e-9, False), (-LAG, False), (-1e-12, False), (1e-12, True)])
+def test_cell_clock_one_edge_overlap_at_one_point(tmp_path, pair, gap, ok):
+    """One edge of one period inside the window made to overlap (or touch,
+    or just not) at one point: that point's gate alone fails."""
+    pt = bench.Point(kit.FAST_LOW_C, 125.0, 3.6)
+    k = WINDOW_PERIODS[1]
+    plant = {k: (gap, GAP21) if pair == "1>2" else (GAP12, gap)}
+    fr = cell_gates(cell_results(tmp_path, plant_point(tmp_path, pt, plant)))
+    tag = f"cell_clock_overlap schematic {pt.tag}"
+    assert fr.errors == [] and failing(fr) == ([] if ok else [tag])
+    assert fr.checks[tag]["least_s"] == pytest.approx(gap, abs=1e-13)
+    name = f"cell_nonoverlap_{pair.replace('>', '_to_')}"
+    got = [r["value"] for r in fr.reported if r["name"] == name and r["vdd"] == pt.vdd
+           and r["corner"] == pt.corner.name and r["temp_c"] == pt.temp_c]
+    assert got == [pytest.approx(gap, abs=1e-13)]
+
+
+def test_cell_clock_overlap_outside_the_window_is_not_judged(tmp_path):
+    pt = bench.Point(kit.TYPICAL, 27.0, 3.3)
+    for k in (WINDOW_PERIODS[0] - 1, BS.n_periods - 1):
+        fr = cell_gates(cell_results(tmp_path, plant_point(tmp_path, pt, {k: (-20e-9, GAP21)})))
+        assert fr.errors == [] and failing(fr) == []
+
+
+def test_cell_clock_missing_idd_clock_is_an_error(tmp_path):
+    pt = bench.Point(kit.TYPICAL, -40.0, 2.0)
+
+    def edit(res):
+        del res[pt].extra["idd_clock"]
+    fr = cell_gates(cell_results(tmp_path, edit))
+    assert [e for e in fr.errors] == [f"schematic {pt.tag}: the clock driver's current was not read"]
+    assert not fr.ok
+    assert len([r for r in fr.reported if r["name"] == "clock_driver_current_in_cell"]) == 26
+
+
+@pytest.mark.parametrize("how", ["stuck_phase", "no_column", "nan", "short_run"])
+def test_cell_clock_undecided_phases_are_an_error(tmp_path, how):
+    """Phases the analysis cannot decide (a signal that never switches, a
+    column missing from the wave file, a NaN, a run that ends early): an
+    error at that point, no gate and no figure made of it."""
+    pt = bench.Point(kit.SLOW_HIGH_C, 125.0, 2.0)
+    w = phase_wave_arrays(pt.vdd)
+    drop = ()
+    if how == "stuck_phase":
+        w["phi2b"] = np.full_like(w["phi2b"], pt.vdd)
+    elif how == "no_column":
+        drop = ("phi2b",)
+    elif how == "nan":
+        w["phi1"][len(w["time"]) - 40] = np.nan
+    else:
+        keep = w["time"] <= BS.tstop - 3 * BS.period
+        w = {k: v[keep] for k, v in w.items()}
+    fr = cell_gates(cell_results(tmp_path, plant_point(tmp_path, pt, drop=drop, waves=w)))
+    assert len(fr.errors) == 1 and pt.tag in fr.errors[0] and "phases" in fr.errors[0]
+    assert f"cell_clock_overlap schematic {pt.tag}" not in fr.checks and len(fr.checks) == 26
+    assert not [r for r in fr.reported if r["name"].startswith("cell_nonoverlap")
+                and (r["corner"], r["temp_c"], r["vdd"]) == (pt.corner.name, pt.temp_c, pt.vdd)]
+    assert not fr.ok
+
+
+def test_cell_clock_failed_bench_point_is_left_to_the_bench(tmp_path):
+    """A point the steady bench could not run is its error already: no
+    second error, no gate."""
+    pt = bench.Point(kit.TYPICAL, 27.0, 2.0)
+
+    def edit(res):
+        res[pt] = measure.MeasureError("planted: timed out")
+    fr = cell_gates(cell_results(tmp_path, edit))
+    assert fr.errors == [] and len(fr.checks) == 26
+
+
+# ---- the Monte Carlo (flow.mc_figures) ------------------------------------------
+def mc_result(decided=True, failed_check=None, rel=0.0123):
+    seeds = tuple(range(1, 31))
+    ir = bench_mc.Stats(30, 5.0e-9, rel * 5.0e-9, rel, 4.85e-9, 7, 5.16e-9, 12)
+    ra = bench_mc.Stats(30, 1.70, 0.0051, 0.003, 1.69, 3, 1.71, 9)
+    sm = bench_mc.Summary(seeds, decided, [] if decided else [(4, "not settled")],
+                          ir if decided else None, ra if decided else None,
+                          5.0e-9, 1.70, [] if decided else ["1 of 30 samples failed"])
+    checks = {name: {"pass": name != failed_check, "sim": rel, "estimate": 0.011}
+              for name in ("mc_sigma_vs_estimate", "mc_ratio_sigma_vs_estimate",
+                           "mc_per_sample_prediction")} if decided else {}
+    est = SimpleNamespace(total=0.011, ratio_total=0.0031) if decided else None
+    return bench_mc.McResult(Path("."), sm, est, {}, checks, 1.0, None)
+
+
+def mc_gates(mcr):
+    fr = flow.FlowResult(Path("."))
+    flow.mc_figures(mcr, fr)
+    return fr
+
+
+def test_mc_figures_decided():
+    """The stretch row's figure is σ/μ of Iref (not σ, not the ratio's) at
+    mos_tt/cap_typ, 27 °C, 3.3 V on the schematic, read back by the unmet
+    list's reader; the cross-checks are gates; the MC is claimed."""
+    mcr = mc_result()
+    fr = mc_gates(mcr)
+    f, = [x for x in fr.figures if x["row"] == "iref_mismatch"]
+    assert f["value"] == mcr.summary.iref.rel == 0.0123
+    assert (f["view"], f["corner"], f["temp_c"], f["vdd"]) == ("schematic", kit.TYPICAL.name, 27.0, 3.3)
+    assert f["n"] == 30 and f["sigma"] == mcr.summary.iref.std and f["estimate"] == 0.011
+    assert f["lo_seed"] == 7 and f["hi_seed"] == 12
+    assert sorted(fr.checks) == ["mc mc_per_sample_prediction", "mc mc_ratio_sigma_vs_estimate",
+                                 "mc mc_sigma_vs_estimate"] and failing(fr) == []
+    assert {"bench_monte_carlo", "mc_30"} <= set(fr.built) and fr.errors == []
+    got = unmet.parse_figures({"run": {"command": "x", "commit": "y"}, "figures": fr.figures,
+                               "built": []}).figures
+    assert [(g.row, g.value) for g in got] == [("iref_mismatch", 0.0123)]
+    rep = {r["name"]: r["value"] for r in fr.reported}
+    assert rep["mc_ratio_sigma_rel"] == mcr.summary.ratio.rel and rep["mc_iref_mean"] == 5.0e-9
+
+
+@pytest.mark.parametrize("check", ["mc_sigma_vs_estimate", "mc_ratio_sigma_vs_estimate",
+                                   "mc_per_sample_prediction"])
+def test_mc_figures_failed_cross_check(check):
+    """One cross-check failed: that gate fails, the MC is not claimed (the
+    figure is still printed)."""
+    fr = mc_gates(mc_result(failed_check=check))
+    assert failing(fr) == [f"mc {check}"]
+    assert "bench_monte_carlo" not in fr.built and "mc_30" not in fr.built
+    assert not fr.ok
+
+
+@pytest.mark.parametrize("mcr", [mc_result(decided=False), None,
+                                 bench_mc.McError("planted: ngspice not found")],
+                         ids=["undecided", "none", "exception"])
+def test_mc_figures_undecided_is_an_error_and_builds_nothing(mcr):
+    fr = mc_gates(mcr)
+    assert len(fr.errors) == 1 and "Monte Carlo" in fr.errors[0]
+    assert not fr.figures and not fr.built and not fr.checks
+
+
+def test_mc_figures_decided_without_iref_figure_is_an_error():
+    mcr = mc_result()
+    mcr.summary.iref = None
+    fr = mc_gates(mcr)
+    assert fr.errors and not fr.figures and not fr.built
+
+
+# ---- the recorded make-pvt run (flow.record) ------------------------------------
+FP = {"schematic": "a" * 64, "extracted": "b" * 64, "layout": "c" * 64}
+
+
+def pvt_doc(command="python -m ifnano.flow --out build/pvt --jobs 8 --pvt", commit="79a36f4",
+            fingerprint=None):
+    fr = gates(results())
+    run = {"command": command, "commit": commit}
+    if fingerprint is not False:
+        run["fingerprint"] = dict(FP if fingerprint is None else fingerprint)
+    return {"run": run, "figures": fr.figures, "built": ["bench_steady_state", "corners_skewed"],
+            "checks": fr.checks, "errors": [], "reported": fr.reported}
+
+
+def write_doc(tmp_path, doc):
+    p = tmp_path / "figures.json"
+    p.write_text(json.dumps(doc))
+    return p
+
+
+def test_record_writes_what_the_unmet_list_reads_back(tmp_path):
+    src = write_doc(tmp_path, pvt_doc())
+    dest = tmp_path / "reports" / "pvt_figures.json"
+    assert flow.record(src, dest) == 0
+    a = unmet.parse_figures(json.loads(src.read_text()), "src")
+    b = unmet.load_figures(dest)
+    assert (b.command, b.commit, b.figures, b.built, b.fingerprints) == \
+        (a.command, a.commit, a.figures, a.built, a.fingerprints)
+    assert dict(b.fingerprints) == FP and len(b.figures) == len(pvt_doc()["figures"])
+    assert set(json.loads(dest.read_text())) == {"run", "figures", "built"}
+
+
+@pytest.mark.parametrize("doc,why", [
+    (pvt_doc(command="python -m ifnano.flow --out build/flow --jobs 8"), "not a make pvt run"),
+    (pvt_doc(command="python -m ifnano.flow --out build/pvt"), "not a make pvt run"),
+    (pvt_doc(command="python -m ifnano.flow --out x --pvtx"), "not a make pvt run"),
+    (pvt_doc(fingerprint={"schematic": "a" * 64, "extracted": "b" * 64}), "fingerprint"),
+    (pvt_doc(fingerprint=False), "fingerprint"),
+    (pvt_doc(commit="79a36f4+changes"), "uncommitted"),
+    (pvt_doc(commit="unknown"), "uncommitted"),
+], ids=["ci_run", "pvt_in_a_path", "pvtx", "no_layout_fp", "no_fp", "dirty", "unknown"])
+def test_record_refuses(tmp_path, capsys, doc, why):
+    src = write_doc(tmp_path, doc)
+    dest = tmp_path / "pvt_figures.json"
+    assert flow.record(src, dest) == 1
+    assert why in capsys.readouterr().err and not dest.exists()
+
+
+@pytest.mark.parametrize("garble", ["no_run", "empty_fp", "bad_row", "nan"])
+def test_record_garbled_file_raises(tmp_path, garble):
+    doc = pvt_doc()
+    if garble == "no_run":
+        del doc["run"]
+    elif garble == "empty_fp":
+        doc["run"]["fingerprint"]["layout"] = ""
+    elif garble == "bad_row":
+        doc["figures"][0]["row"] = "nokit_row"
+    src = write_doc(tmp_path, doc)
+    if garble == "nan":
+        src.write_text(src.read_text().replace('"value": ', '"value": NaN, "x": ', 1))
+    dest = tmp_path / "pvt_figures.json"
+    with pytest.raises(Exception):
+        flow.record(src, dest)
+    assert not dest.exists()
+
+
+def test_record_by_the_command_line(tmp_path):
+    src = write_doc(tmp_path, pvt_doc())
+    dest = tmp_path / "rec.json"
+    assert flow.main(["--record", str(src), str(dest)]) == 0 and dest.is_file()
+    src2 = write_doc(tmp_path, pvt_doc(commit="abc+changes"))
+    assert flow.main(["--record", str(src2), str(tmp_path / "rec2.json")]) == 1
+
+
+# ---- the printed targets (flow.reported_lines) ----------------------------------
+def rep(name, value, corner=kit.TYPICAL.name, view="schematic", temp=27.0, vdd=3.3, unit="A"):
+    return {"name": name, "unit": unit, "view": view, "corner": corner, "temp_c": temp,
+            "vdd": vdd, "value": value}
+
+
+def target_line(lines, key):
+    tg = targets.TARGETS_BY_KEY[key]
+    got = [x for x in lines if x.startswith(f"target {tg.text}")]
+    assert len(got) >= 1, lines
+    return got
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_target_nonoverlap_is_the_least_in_both_orders(order):
+    gaps = [rep("clock_nonoverlap_1_to_2", 80e-9, unit="s"),
+            rep("cell_nonoverlap_2_to_1", 61e-9, corner=kit.SLOW_HIGH_C.name, temp=-40.0,
+                vdd=2.0, view="extracted", unit="s"),
+            rep("clock_nonoverlap_2_to_1", 95e-9, unit="s")][::order]
+    line, = target_line(flow.reported_lines(gaps, []), "clock_nonoverlap")
+    assert "least 61.00 ns (cell_nonoverlap_2_to_1, extracted mos_ss/cap_wcs -40C 2V): met" in line
+    # the general lines too: least first, greatest second
+    gen = [x for x in flow.reported_lines(gaps, []) if x.startswith("reported clock_nonoverlap_1_to_2")]
+    assert gen and "least 8e-08 s" in gen[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("least,ok", [(50e-9, True), (49.99e-9, False)])
+def test_target_nonoverlap_each_side(order, least, ok):
+    gaps = [rep("cell_nonoverlap_1_to_2", 120e-9, unit="s"),
+            rep("cell_nonoverlap_1_to_2", least, temp=125.0, unit="s")][::order]
+    line, = target_line(flow.reported_lines(gaps, []), "clock_nonoverlap")
+    assert line.endswith(": met" if ok else ": missed")
+    assert f"least {least * 1e9:.2f} ns" in line and "125C" in line
+
+
+def sfig(value, corner=kit.TYPICAL.name, view="schematic"):
+    return {"row": "supply_current", "view": view, "corner": corner, "temp_c": 27.0,
+            "vdd": 3.3, "value": value}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("hi,ok", [(20e-9, True), (20.001e-9, False)])
+def test_target_supply_is_the_greatest_in_both_orders(order, hi, ok):
+    figs = [sfig(15e-9), sfig(hi, corner=kit.FAST_LOW_C.name, view="extracted"),
+            sfig(17e-9, corner=kit.SLOW_HIGH_C.name)][::order]
+    line, = target_line(flow.reported_lines([], figs), "supply_current_total")
+    assert f"greatest {hi * 1e9:.3f} nA (extracted mos_ff/cap_bcs)" in line
+    assert line.endswith(": met" if ok else ": missed")
+
+
+@pytest.mark.parametrize("value,ok", [(3e-9, True), (3.0001e-9, False)])
+def test_target_clock_driver_current_each_side(value, ok):
+    """At the typical corner, 27 °C, 3.3 V only, for the stand-alone bench's
+    10 ns edge and the driver inside the cell, each view."""
+    rp = [rep("clock_driver_current_10ns_edge", value),
+          rep("clock_driver_current_in_cell", 2.5e-9, view="extracted"),
+          rep("clock_driver_current_in_cell", 9e-9, temp=125.0),          # another point
+          rep("clock_driver_current_1us_edge", 9e-9)]                     # another edge
+    lines = target_line(flow.reported_lines(rp, []), "clock_driver_current")
+    assert len(lines) == 2
+    mine = next(x for x in lines if "clock_driver_current_10ns_edge schematic" in x)
+    assert f"{value * 1e9:.3f} nA" in mine and mine.endswith(": met" if ok else ": missed")
+    assert next(x for x in lines if "in_cell extracted" in x).endswith("2.500 nA: met")
+
+
+def test_targets_are_the_statements_text():
+    """The targets the lines print (ours; the specification's limits stay
+    in ifnano.spec)."""
+    T = targets.TARGETS_BY_KEY
+    assert (T["clock_driver_current"].lo, T["clock_driver_current"].hi) == (None, 3e-9)
+    assert (T["clock_nonoverlap"].lo, T["clock_nonoverlap"].hi) == (50e-9, None)
+    assert (T["supply_current_total"].lo, T["supply_current_total"].hi) == (None, 20e-9)
+    assert (T["iref_mismatch"].lo, T["iref_mismatch"].hi) == (None, 1.5e-2)
+    assert "supply_current_blocks_1_2" not in T

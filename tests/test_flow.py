@@ -1,17 +1,23 @@
 """The main job on the default design: every sign-off step is a gate here.
 
-The session fixture `flow_result` runs ifnano.flow once into build/check:
-the schematic benches (steady state, start-up from zero state, supply
-steps) at every MOS/cap pair over 2.0/3.3/3.6 V and -40/27/125 C, the AC
-bench and the independent runs at the typical and both extreme corners,
-layout, DRC, LVS, ring check, extraction, and the steady-state and start-up
-benches on the extracted netlist at the three corners."""
+The session fixture `flow_result` runs ifnano.flow once into build/check
+(CI: the typical corner and both extremes; make pvt runs every MOS/cap
+pair): the steady-state and start-up benches on both views (the schematic
+netlist and the extracted one) at the 27 CI points (3 corners x
+-40/27/125 C x 2.0/3.3/3.6 V), the phases inside the cell from the steady
+bench's waves, the supply steps at 3 corners x 3 temperatures, the AC
+bench and the independent runs at the 27 points, the stand-alone clock
+driver bench at both input edges, the 30-run Monte Carlo, layout, DRC,
+LVS, ring check and extraction (with each phase line's capacitance)."""
 import json
 
 import pytest
 
 from conftest import REPO
-from ifnano import crosscheck, flow, kit, measure, spec, unmet
+from ifnano import crosscheck, extract, flow, kit, measure, spec, unmet
+
+VIEWS = ("schematic", "extracted")
+N_CI = 27          # 3 corners x 3 temperatures x 3 supplies
 
 
 def figs(fr, row, view):
@@ -31,18 +37,20 @@ def test_signoff_gate_passes(flow_result, gate):
 
 def test_cross_checks_ran_and_pass(flow_result):
     cross = {n: c for n, c in flow_result.checks.items() if n.startswith(flow.CROSS)}
-    # Iref and IDD: 15 pairs (schematic) + 3 corners (extracted); the ratio
-    # at 3 supplies of each.
-    n = len(kit.ALL_PAIRS) + len(kit.CORNERS)
-    assert len(cross) == 2 * n + 3 * n
+    # Iref and IDD: the 3 corners of each view; the ratio at 3 supplies of each.
+    n = len(VIEWS) * len(kit.CORNERS)
+    assert len(cross) == 2 * n + 3 * n == 30
+    for view in VIEWS:
+        for c in kit.CORNERS:
+            g = cross[f"idd_vs_branches {view} {c.name}"]
+            assert g["clock_driver"] is not None and g["clock_driver"] > 0
     assert all(c["pass"] for c in cross.values()), {n: c for n, c in cross.items() if not c["pass"]}
 
 
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 def test_iref_row_holds_at_each_corner(flow_result, view):
     f = figs(flow_result, "iref_27c_3v3", view)
-    corners = kit.ALL_PAIRS if view == "schematic" else kit.CORNERS
-    assert sorted(x["corner"] for x in f) == sorted(c.name for c in corners)
+    assert sorted(x["corner"] for x in f) == sorted(c.name for c in kit.CORNERS)
     row = spec.row("iref_27c_3v3")
     assert all(spec.judge(row, x["value"]) for x in f), f
 
@@ -50,7 +58,7 @@ def test_iref_row_holds_at_each_corner(flow_result, view):
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 def test_ptat_ratio_row_holds(flow_result, view):
     f = figs(flow_result, "ptat_ratio", view)
-    assert len(f) == 3 * len(kit.ALL_PAIRS if view == "schematic" else kit.CORNERS)
+    assert len(f) == 3 * len(kit.CORNERS)
     row = spec.row("ptat_ratio")
     assert all(spec.judge(row, x["value"]) for x in f), f
     for x in f:   # the figure is hot over cold, not the reverse
@@ -85,22 +93,21 @@ def test_figures_file_is_readable_by_unmet_list(flow_result):
 
 
 def test_both_views_at_their_points(flow_result):
-    """The steady-state and start-up benches ran at the 15 pairs x 3
-    temperatures x 3 supplies on the schematic netlist, and the extracted
-    netlist was re-simulated at the 27 points of the three CI corners: one
-    ripple and one settling figure per point and view."""
-    grids = {"schematic": {(p.corner.name, p.temp_c, p.vdd) for p in flow.schematic_points()},
-             "extracted": {(p.corner.name, p.temp_c, p.vdd) for p in flow.ci_points()}}
-    assert len(grids["schematic"]) == 135 and len(grids["extracted"]) == 27
-    for view, grid in grids.items():
+    """The steady-state and start-up benches ran on both views at the 27
+    points of the three CI corners: one ripple and one settling figure per
+    point and view (the other MOS/cap pairs are make pvt's)."""
+    grid = {(p.corner.name, p.temp_c, p.vdd) for p in flow.ci_points()}
+    assert len(grid) == N_CI
+    for view in VIEWS:
         for row in ("ripple", "settling"):
             f = figs(flow_result, row, view)
             assert len(f) == len(grid), (view, row)
             assert {(x["corner"], x["temp_c"], x["vdd"]) for x in f} == grid, (view, row)
     runs = lambda sub: sorted(d.name for d in (flow_result.out / sub).iterdir() if d.is_dir())
-    assert runs("sch") == sorted(p.tag for p in flow.schematic_points())
-    assert runs("ext") == sorted(p.tag for p in flow.ci_points())
+    assert runs("sch") == runs("ext") == sorted(p.tag for p in flow.ci_points())
     assert "resim_extracted" in flow_result.built
+    assert "corners_typ_extremes" in flow_result.built
+    assert "corners_skewed" not in flow_result.built      # built only by --pvt
 
 
 def test_settling_row_from_zero_state(flow_result):
@@ -117,20 +124,73 @@ def test_settling_row_from_zero_state(flow_result):
 def test_reported_figures(flow_result):
     """The figures no row holds: the loop's unity-gain frequency, phase
     margin and DC gain at the 27 AC points, the start-up branch's currents
-    at every start-up point, and the recovery after each supply step at the
-    45 step points."""
+    at every start-up point of each view, the recovery after each supply
+    step at the 9 step points (3 corners x 3 temperatures), the stand-alone
+    clock driver's current at both input edges, the phases' least
+    non-overlap and the driver's current inside the cell at every steady
+    point of each view, and each phase line's extracted capacitance."""
     rep = flow_result.reported
     count = lambda name, view="schematic": len([r for r in rep if r["name"] == name and r["view"] == view])
     for name in ("loop_unity_gain", "loop_phase_margin", "loop_dc_gain"):
-        assert count(name) == 27, name
-    for name in ("startup_branch_m10", "startup_branch_m11"):
-        assert count(name) == 135 and count(name, "extracted") == 27, name
+        assert count(name) == N_CI, name
+    for view in VIEWS:
+        for name in ("startup_branch_m10", "startup_branch_m11", "cell_nonoverlap_1_to_2",
+                     "cell_nonoverlap_2_to_1", "clock_driver_current_in_cell"):
+            assert count(name, view) == N_CI, (name, view)
     for name in ("step_recovery_3.3_to_2V", "step_recovery_2_to_3.6V"):
-        assert count(name) == 45, name
+        assert count(name) == 9, name
+    for name in ("clock_driver_current_10ns_edge", "clock_driver_current_1us_edge"):
+        assert count(name) == N_CI, name
+    for name in ("clock_nonoverlap_1_to_2", "clock_nonoverlap_2_to_1"):
+        assert count(name) == 2 * N_CI, name                # both input edges
+    for net in extract.PHASE_NETS:
+        caps = [r for r in rep if r["name"] == f"phase_line_capacitance_{net}"]
+        assert len(caps) == 1 and caps[0]["view"] == "extracted" and caps[0]["value"] > 0, net
     pm = [r["value"] for r in rep if r["name"] == "loop_phase_margin"]
     assert min(pm) > 45.0                     # a stable loop at every AC point
+    gaps = [r["value"] for r in rep if r["name"].startswith(("clock_nonoverlap_", "cell_nonoverlap_"))]
+    assert min(gaps) > 0                      # no overlap anywhere
     assert {"bench_startup", "bench_supply_step", "error_amplifier", "ripple_filter",
-            "startup", "corners_skewed"} <= set(flow_result.built)
+            "startup", "clock_driver", "bench_clock_driver"} <= set(flow_result.built)
+    assert "corners_skewed" not in flow_result.built
+
+
+def test_clock_gates_ran_and_pass(flow_result):
+    """The overlap gate of every stand-alone clock run (27 points x 2 input
+    edges) and of the phases inside the cell (27 points x 2 views), the
+    driver current against its first-order estimate (10 ns edges)."""
+    ch = flow_result.checks
+    pick = lambda prefix: {n: c for n, c in ch.items() if n.startswith(prefix)}
+    assert len(pick("clock_overlap ")) == 2 * N_CI
+    assert len(pick("clock_current_vs_first_order ")) == N_CI
+    for view in VIEWS:
+        assert len(pick(f"cell_clock_overlap {view} ")) == N_CI
+    for prefix in ("clock_overlap ", "clock_current_vs_first_order ", "cell_clock_overlap "):
+        bad = {n: c for n, c in pick(prefix).items() if not c["pass"]}
+        assert not bad, bad
+
+
+def test_monte_carlo_figure(flow_result):
+    """The stretch row's figure from the 30-run Monte Carlo: σ/μ of Iref at
+    the typical corner, 27 °C, 3.3 V, with its cross-checks passing."""
+    f = figs(flow_result, "iref_mismatch", "schematic")
+    assert len(f) == 1
+    f = f[0]
+    assert (f["corner"], f["temp_c"], f["vdd"]) == (kit.TYPICAL.name, 27.0, 3.3)
+    assert f["n"] == spec.MC_RUNS and 0 < f["value"] < 0.5
+    assert f["value"] == pytest.approx(f["sigma"] / f["mean"], rel=1e-9)
+    mc = {n: c for n, c in flow_result.checks.items() if n.startswith("mc ")}
+    assert mc and all(c["pass"] for c in mc.values()), mc
+    assert {"bench_monte_carlo", "mc_30"} <= set(flow_result.built)
+
+
+def test_figures_file_holds_the_fingerprint_of_each_view(flow_result):
+    doc = json.loads((flow_result.out / "figures.json").read_text())
+    fp = doc["run"]["fingerprint"]
+    assert set(fp) == {"schematic", "extracted", "layout"} and fp == flow_result.fingerprint
+    assert all(isinstance(h, str) and len(h) == 64 for h in fp.values())
+    parsed = unmet.parse_figures(doc, "figures.json")
+    assert dict(parsed.fingerprints) == fp
 
 
 def test_independent_runs_ran_and_agree(flow_result):
@@ -151,10 +211,12 @@ def test_table_of_the_run_passes_and_prints_ranges(flow_result, capsys):
     rc = flow.main(["--table", str(flow_result.out / "figures.json")])
     out = capsys.readouterr().out
     assert rc == 0, out
-    for c in kit.ALL_PAIRS:
-        assert f"| {c.name} | schematic |" in out
     for c in kit.CORNERS:
-        assert f"| {c.name} | extracted |" in out
+        for view in VIEWS:
+            assert f"| {c.name} | {view} |" in out
+    for c in kit.ALL_PAIRS:
+        if c not in kit.CORNERS:
+            assert f"| {c.name} |" not in out
 
 
 def test_registry_of_met_binding_rows(flow_result):

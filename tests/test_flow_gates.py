@@ -72,10 +72,15 @@ def failing(fr):
     return sorted(n for n, c in fr.checks.items() if not c["pass"])
 
 
-def test_ideal_core_passes_every_cross_check():
-    fr = gates(results())
+@pytest.mark.parametrize("grid", ["ci", "pvt"])
+def test_ideal_core_passes_every_cross_check(grid):
+    """CI's 27 points (the three corners) and make pvt's 135 (every pair)."""
+    corners = kit.CORNERS if grid == "ci" else kit.ALL_PAIRS
+    fr = gates(results(points=flow.ci_points() if grid == "ci" else flow.schematic_points()))
     assert fr.errors == [] and failing(fr) == []
-    assert len([n for n in fr.checks if n.startswith("ratio_vs")]) == 3 * len(kit.ALL_PAIRS)
+    for prefix, n in (("ratio_vs", 3), ("iref_vs", 1), ("idd_vs", 1)):
+        assert len([c for c in fr.checks if c.startswith(prefix)]) == n * len(corners), prefix
+    assert {f["corner"] for f in fr.figures} == {c.name for c in corners}
     ratio = [f for f in fr.figures if f["row"] == "ptat_ratio"]
     assert all(f["value"] == pytest.approx(measure.ideal_ptat_ratio()) for f in ratio)
 
@@ -204,11 +209,12 @@ def test_flow_grid_is_the_specifications():
     assert {p.corner.name for p in flow.schematic_points()} == set(spec.ALL_CORNERS)
     assert len(flow.schematic_points()) == 135
     assert len(flow.step_points(kit.ALL_PAIRS)) == 45
+    assert len(flow.step_points(kit.CORNERS)) == 9       # CI: 3 corners x 3 temperatures
     assert {p.vdd for p in flow.step_points(kit.ALL_PAIRS)} == {3.3}
     # Extraction corners: klayout-pex runs at the kit's one RC setting; the
-    # statement names no extraction corners; the extracted netlist runs at
-    # the 27 points of the three corners in CI (tests/test_flow.py counts
-    # them in the flow's run) and at every pair with --pvt.
+    # statement names no extraction corners. CI runs both views at the 27
+    # points of the three corners (tests/test_flow.py counts them in the
+    # flow's run); --pvt runs both at every pair.
 
 
 # ---- independent runs (ifnano.crosscheck) on synthetic figures ----------------

@@ -160,3 +160,36 @@ def test_hash_parts_are_delimited():
     length is hashed before it)."""
     assert fingerprint._h(b"ab", b"c") != fingerprint._h(b"a", b"bc")
     assert fingerprint._h(b"abc") != fingerprint._h(b"ab", b"c")
+
+
+@pytest.fixture
+def models(tmp_path, monkeypatch):
+    """A copy of the kit's model files the benches read, which fingerprint
+    is pointed at (kit.ngspice_models)."""
+    from ifnano import kit
+    src = kit.ngspice_models()
+    dst = tmp_path / "models"
+    dst.mkdir()
+    for f in src.iterdir():
+        if f.is_file() and f.suffix == ".lib":
+            shutil.copy(f, dst / f.name)
+    monkeypatch.setattr(kit, "ngspice_models", lambda: dst)
+    return dst
+
+
+@pytest.mark.parametrize("lib", ["cornerMOShv.lib", "cornerCAP.lib"])
+def test_kit_corner_library_changes_schematic_and_extracted(netlists, models, lib):
+    fp = fingerprint.fingerprints(*netlists)
+    edited(models / lib, "\n* one more comment\n")
+    assert changed(fp, fingerprint.fingerprints(*netlists)) == {"schematic", "extracted"}
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: fingerprint hashes the kit's corner "
+                   "libraries (cornerMOShv.lib, cornerCAP.lib) but not the model files they "
+                   ".include (sg13g2_moshv_mod.lib, capacitors_mod.lib), which hold the "
+                   "models' parameters")
+@pytest.mark.parametrize("lib", ["sg13g2_moshv_mod.lib", "capacitors_mod.lib"])
+def test_kit_model_file_changes_schematic_and_extracted(netlists, models, lib):
+    fp = fingerprint.fingerprints(*netlists)
+    edited(models / lib, "\n* one more comment\n")
+    assert changed(fp, fingerprint.fingerprints(*netlists)) == {"schematic", "extracted"}

@@ -163,14 +163,14 @@ def check_clock_ports(view: "View") -> None:
 
 def supply_paths(table) -> dict:
     """{name: orientation} of every MOS of a device table with its drain or
-    source on vdd: the current it draws from vdd is orientation * ids.
-    ngspice's PSP `ids` is the channel current from drain to source for an
-    NMOS and from source to drain for a PMOS (M5, a PMOS with its source on
-    vdd, reads +5 nA at the operating point), so an NMOS with its drain on
-    vdd or a PMOS with its source there gives +1, the other way round -1.
-    The bulk is not a path (junction leakage only); a device with both
-    drain and source on vdd carries no channel current from it and is
-    left out."""
+    source on vdd: +1 where the table puts the vdd end of the channel at an
+    NMOS's drain or a PMOS's source, -1 the other way round. The current a
+    path draws from vdd is its ids as ngspice reports it: PSP's ids reads
+    in the channel's conducting direction whatever the netlist's
+    drain/source order (View.supply_current), so the orientation is kept
+    for the record only. The bulk is not a path (junction leakage only); a
+    device with both drain and source on vdd carries no channel current
+    from it and is left out."""
     out = {}
     for name, kind, c, _ in table:
         if kind not in (kit.NMOS, kit.PMOS):
@@ -514,8 +514,10 @@ class BenchSettings:
     # the initial operating point does not converge. The clock driver's
     # nets (the phases) are left to the initial operating point, with clk
     # low. (A single line from mos_tt started mos_ss at 1.1-3.6 nA and
-    # mos_ff at 16-25 nA; at mos_ss/cap_wcs, 3.3 and 3.6 V, -40 and 27 C,
-    # the reference never recovered from there: see the branch's report.)
+    # mos_ff at 16-25 nA: 53-71 periods to settle within 0.1 %; with the
+    # clock driver of 8b58f00 the reference never recovered from there at
+    # mos_ss/cap_wcs, 3.3 and 3.6 V, -40 and 27 C; with that of 58d58d0 it
+    # recovers from 1.56 nA at mos_ss/cap_wcs/27 C/3.3 V in 40 periods.)
     ic: tuple = (
         ("ng", False, {"mos_tt": (0.5225, 0.4419, 0.3017), "mos_ss": (0.5669, 0.4855, 0.3444),
                        "mos_ff": (0.4759, 0.3959, 0.2565), "mos_sf": (0.5446, 0.4636, 0.3229),

@@ -6,6 +6,7 @@ targets) on synthetic inputs, with no simulator run."""
 import json
 import math
 import re
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -1404,77 +1405,137 @@ def test_mc_figures_decided_without_iref_figure_is_an_error():
 
 
 # ---- the recorded make-pvt run (flow.record) ------------------------------------
-FP = {"schematic": "a" * 64, "extracted": "b" * 64, "layout": "c" * 64}
+import subprocess  # noqa: E402
+
+from ifnano import fingerprint  # noqa: E402
 
 
-def pvt_doc(command="python -m ifnano.flow --out build/pvt --jobs 8 --pvt", commit="79a36f4",
-            fingerprint=None):
+
+def head() -> str:
+    """The repository's commit (a record test without git fails, never skips)."""
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=flow.REPO,
+                          capture_output=True, text=True, check=True).stdout.strip()
+
+
+def at_commit(commit):
+    """A module's text at a commit, read by git here (not by flow.record)."""
+    def read(name):
+        return subprocess.run(["git", "show", f"{commit}:ifnano/{name}"], cwd=flow.REPO,
+                              capture_output=True, text=True, check=True).stdout
+    return read
+
+
+def pvt_doc(command="python -m ifnano.flow --out build/pvt --jobs 8 --pvt", commit=None):
+    commit = head() if commit is None else commit
     fr = gates(results())
-    run = {"command": command, "commit": commit}
-    if fingerprint is not False:
-        run["fingerprint"] = dict(FP if fingerprint is None else fingerprint)
-    return {"run": run, "figures": fr.figures, "built": ["bench_steady_state", "corners_skewed"],
-            "checks": fr.checks, "errors": [], "reported": fr.reported}
+    return {"run": {"command": command, "commit": commit}, "figures": fr.figures,
+            "built": ["bench_steady_state", "corners_skewed"], "checks": fr.checks,
+            "errors": [], "reported": fr.reported}
 
 
-def write_doc(tmp_path, doc):
-    p = tmp_path / "figures.json"
-    p.write_text(json.dumps(doc))
-    return p
+@pytest.fixture(scope="module")
+def run_views(tmp_path_factory):
+    """The two netlists a make pvt run writes beside its figures file."""
+    d = tmp_path_factory.mktemp("views")
+    return flow.write_views(PRM, d)
 
 
-def test_record_writes_what_the_unmet_list_reads_back(tmp_path):
-    src = write_doc(tmp_path, pvt_doc())
+def run_folder(tmp_path, run_views, doc, drop=(), empty=()):
+    d = tmp_path / "pvt"
+    d.mkdir()
+    for k in ("sim", "lvs"):
+        p = d / run_views[k].name
+        if k not in drop:
+            p.write_text("" if k in empty else run_views[k].read_text())
+    (d / "figures.json").write_text(json.dumps(doc))
+    return d / "figures.json"
+
+
+def test_record_writes_what_the_unmet_list_reads_back(tmp_path, run_views):
+    """The record holds the run's command, commit, figures and claims as
+    the unmet list reads them, and a fingerprint of each view computed
+    from the run's netlists and the sources at the run's commit."""
+    src = run_folder(tmp_path, run_views, pvt_doc())
     dest = tmp_path / "reports" / "pvt_figures.json"
     assert flow.record(src, dest) == 0
     a = unmet.parse_figures(json.loads(src.read_text()), "src")
     b = unmet.load_figures(dest)
-    assert (b.command, b.commit, b.figures, b.built, b.fingerprints) == \
-        (a.command, a.commit, a.figures, a.built, a.fingerprints)
-    assert dict(b.fingerprints) == FP and len(b.figures) == len(pvt_doc()["figures"])
+    assert (b.command, b.commit, b.figures, b.built) == (a.command, a.commit, a.figures, a.built)
+    assert len(b.figures) == len(pvt_doc()["figures"]) > 0
+    want = fingerprint.fingerprints(run_views["sim"], run_views["lvs"], source=at_commit(head()))
+    assert dict(b.fingerprints) == want and set(want) == {"schematic", "extracted", "layout"}
     assert set(json.loads(dest.read_text())) == {"run", "figures", "built"}
 
 
-@pytest.mark.parametrize("doc,why", [
-    (pvt_doc(command="python -m ifnano.flow --out build/flow --jobs 8"), "not a make pvt run"),
-    (pvt_doc(command="python -m ifnano.flow --out build/pvt"), "not a make pvt run"),
-    (pvt_doc(command="python -m ifnano.flow --out x --pvtx"), "not a make pvt run"),
-    (pvt_doc(fingerprint={"schematic": "a" * 64, "extracted": "b" * 64}), "fingerprint"),
-    (pvt_doc(fingerprint=False), "fingerprint"),
-    (pvt_doc(commit="79a36f4+changes"), "uncommitted"),
-    (pvt_doc(commit="unknown"), "uncommitted"),
-], ids=["ci_run", "pvt_in_a_path", "pvtx", "no_layout_fp", "no_fp", "dirty", "unknown"])
-def test_record_refuses(tmp_path, capsys, doc, why):
-    src = write_doc(tmp_path, doc)
+def test_record_names_the_commits_code_not_the_working_trees(tmp_path, run_views, monkeypatch):
+    """A bench module edited in the working tree after the run: the record
+    still carries the fingerprint of the run's commit; the same edit read
+    as the run's code moves the schematic's and extracted view's hashes."""
+    src = run_folder(tmp_path, run_views, pvt_doc())
+    copy = tmp_path / "pkg"
+    shutil.copytree(fingerprint.PKG, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "bench.py").write_text((copy / "bench.py").read_text() + "\n_EDITED = 1\n")
+    monkeypatch.setattr(fingerprint, "PKG", copy)
+    assert flow.record(src, tmp_path / "rec.json") == 0
+    got = dict(unmet.load_figures(tmp_path / "rec.json").fingerprints)
+    fp = fingerprint.fingerprints(run_views["sim"], run_views["lvs"], source=at_commit(head()))
+    assert got == fp
+    edited = lambda n: at_commit(head())(n) + ("\n_EDITED = 1\n" if n == "bench.py" else "")
+    moved = fingerprint.fingerprints(run_views["sim"], run_views["lvs"], source=edited)
+    assert {v for v in fp if fp[v] != moved[v]} == {"schematic", "extracted"}
+
+
+@pytest.mark.parametrize("kw,drop,empty,why", [
+    ({"command": "python -m ifnano.flow --out build/flow --jobs 8"}, (), (), "not a make pvt run"),
+    ({"command": "python -m ifnano.flow --out build/pvt"}, (), (), "not a make pvt run"),
+    ({"command": "python -m ifnano.flow --out x --pvtx"}, (), (), "not a make pvt run"),
+    ({"commit": "+changes"}, (), (), "uncommitted"),
+    ({"commit": "unknown"}, (), (), "uncommitted"),
+    ({"commit": "0000000"}, (), (), "git show"),
+    ({}, ("sim",), (), "netlist"),
+    ({}, ("lvs",), (), "netlist"),
+    ({}, (), ("sim",), "netlist"),
+], ids=["ci_run", "pvt_in_a_path", "pvtx", "dirty", "unknown", "no_such_commit", "no_sim",
+        "no_lvs", "empty_sim"])
+def test_record_refuses(tmp_path, capsys, run_views, kw, drop, empty, why):
+    """A run that is not make pvt's, from a dirty or unknown tree, whose
+    commit git cannot show, or without its netlists: no record, and no
+    fingerprint of a view made up."""
+    if kw.get("commit") == "+changes":
+        kw = {"commit": head() + "+changes"}
+    src = run_folder(tmp_path, run_views, pvt_doc(**kw), drop, empty)
     dest = tmp_path / "pvt_figures.json"
     assert flow.record(src, dest) == 1
     assert why in capsys.readouterr().err and not dest.exists()
 
 
-@pytest.mark.parametrize("garble", ["no_run", "empty_fp", "bad_row", "nan"])
-def test_record_garbled_file_raises(tmp_path, garble):
+@pytest.mark.parametrize("garble", ["no_run", "bad_fp", "bad_row", "nan"])
+def test_record_garbled_file_raises(tmp_path, run_views, garble):
     doc = pvt_doc()
     if garble == "no_run":
         del doc["run"]
-    elif garble == "empty_fp":
-        doc["run"]["fingerprint"]["layout"] = ""
+    elif garble == "bad_fp":
+        doc["run"]["fingerprint"] = {"schematic": ""}
     elif garble == "bad_row":
         doc["figures"][0]["row"] = "nokit_row"
-    src = write_doc(tmp_path, doc)
+    src = run_folder(tmp_path, run_views, doc)
     if garble == "nan":
         src.write_text(src.read_text().replace('"value": ', '"value": NaN, "x": ', 1))
     dest = tmp_path / "pvt_figures.json"
-    with pytest.raises(Exception):
+    with pytest.raises((unmet.InputError, ValueError, KeyError)):
         flow.record(src, dest)
     assert not dest.exists()
 
 
-def test_record_by_the_command_line(tmp_path):
-    src = write_doc(tmp_path, pvt_doc())
+def test_record_by_the_command_line(tmp_path, run_views):
+    src = run_folder(tmp_path, run_views, pvt_doc())
     dest = tmp_path / "rec.json"
     assert flow.main(["--record", str(src), str(dest)]) == 0 and dest.is_file()
-    src2 = write_doc(tmp_path, pvt_doc(commit="abc+changes"))
+    d2 = tmp_path / "second"
+    d2.mkdir()
+    src2 = run_folder(d2, run_views, pvt_doc(commit=head() + "+changes"))
     assert flow.main(["--record", str(src2), str(tmp_path / "rec2.json")]) == 1
+    assert not (tmp_path / "rec2.json").exists()
 
 
 # ---- the printed targets (flow.reported_lines) ----------------------------------

@@ -18,7 +18,10 @@ conftest.jobs()).
   its only equilibrium is the zero-current state, towards which the
   reference decays ever more slowly: the bench's relative settling rule
   cannot decide such a decay in any run length CI can afford (a 3 ms run
-  takes some 165 s of one core). The fault's figure (the last 10-period
+  took 100-140 s of one core here where ngspice finished at its first
+  try; the patched cell at mos_tt and mos_ff ended on "timestep too small"
+  at the first two tries of the bench's fallbacks and finished at the
+  third, some 520 s in all). The fault's figure (the last 10-period
   window's average) is decided on the row's own scale by decide_decay: the
   run reached its stop time; each of the last five 10-period window
   averages is not above the one before it (the reference still falls

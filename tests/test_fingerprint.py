@@ -187,10 +187,6 @@ def test_kit_corner_library_changes_schematic_and_extracted(netlists, models, li
     assert changed(fp, fingerprint.fingerprints(*netlists)) == {"schematic", "extracted"}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: fingerprint hashes the kit's corner "
-                   "libraries (cornerMOShv.lib, cornerCAP.lib) but not the model files they "
-                   ".include (sg13g2_moshv_mod.lib, capacitors_mod.lib), which hold the "
-                   "models' parameters")
 @pytest.mark.parametrize("lib", ["sg13g2_moshv_mod.lib", "capacitors_mod.lib"])
 def test_kit_model_file_changes_schematic_and_extracted(netlists, models, lib):
     fp = fingerprint.fingerprints(*netlists)

@@ -1145,10 +1145,9 @@ def test_clock_current_vs_first_order_missing_estimate_fails():
     assert math.isnan(fr.checks[tag]["estimate"]) and "op deck" in fr.checks[tag]["error"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: flow.clock_figures makes no first-order "
-                   "gate for a 10 ns run that holds neither an estimate nor the error why it "
-                   "is missing, and calls the bench good")
 def test_clock_current_vs_first_order_silently_missing_estimate_fails():
+    """A 10 ns run with neither an estimate nor the error why it is missing
+    fails its first-order gate (found as a listed miss, then fixed)."""
     e = bench_clock.EDGES[0]
     res = clock_results()
     r = clock_result(PT_CLK, e)
@@ -1258,9 +1257,10 @@ def plant_point(tmp_path, pt, plant=None, drop=(), waves=None):
     return edit
 
 
-# the periods the flow judges: the bench's n_avg - 1 whole periods ending a
-# quarter period before the run ends
-WINDOW_PERIODS = range(BS.n_periods - BS.n_avg, BS.n_periods - 1)
+# the periods whose edges the flow judges: the window is n_avg - 1 whole
+# periods ending a quarter period before the run ends, so it holds the edge
+# pairs that follow the clk edges of the last n_avg - 1 periods
+WINDOW_PERIODS = range(BS.n_periods - BS.n_avg + 1, BS.n_periods)
 
 
 @pytest.mark.parametrize("pair", ["1>2", "2>1"])
@@ -1283,7 +1283,7 @@ def test_cell_clock_one_edge_overlap_at_one_point(tmp_path, pair, gap, ok):
 
 def test_cell_clock_overlap_outside_the_window_is_not_judged(tmp_path):
     pt = bench.Point(kit.TYPICAL, 27.0, 3.3)
-    for k in (WINDOW_PERIODS[0] - 1, BS.n_periods - 1):
+    for k in (WINDOW_PERIODS[0] - 1,):
         fr = cell_gates(cell_results(tmp_path, plant_point(tmp_path, pt, {k: (-20e-9, GAP21)})))
         assert fr.errors == [] and failing(fr) == []
 

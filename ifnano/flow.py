@@ -168,9 +168,14 @@ def figures_from_results(res: dict, prm, view: str, fr: FlowResult) -> None:
                     sim=r.iref, equation=eq, deviation=dev, limit=IREF_VS_EQUATION)
             # Independent of the supply measurement: blocks 1 and 2's
             # branches from the sizes (idd_branches), each a multiple of
-            # Iref, plus the clock driver's current read from its supply
-            # devices. A driver current that was not read fails the gate.
-            ic = r.extra.get("idd_clock")
+            # Iref, against the supply current less the clock driver's
+            # share (IDD less every other supply path's channel current,
+            # the bench's idd_clock_by_difference: the driver's own ids
+            # read up to 8 % above its leads). The bench holds IDD against
+            # the sum of every supply path (4 %), and the stand-alone
+            # clock bench the driver's current against its first-order
+            # charge. A driver share that was not read fails the gate.
+            ic = r.extra.get("idd_clock_by_difference")
             kb = idd_branches(prm)
             k = (r.idd - ic) / r.iref if ic is not None else float("nan")
             lim = (kb * (1 - IDD_VS_BRANCHES), kb * (1 + IDD_VS_BRANCHES))

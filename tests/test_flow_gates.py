@@ -56,7 +56,8 @@ def results(edit=None, points=None):
     for pt in (points or flow.schematic_points()):
         i = ideal_iref(pt)
         ic = idd_clock(pt)
-        r = bench.Result(pt, Path("."), i, i, BRANCHES * i + ic, 0.1, 0.0, {"idd_clock": ic})
+        r = bench.Result(pt, Path("."), i, i, BRANCHES * i + ic, 0.1, 0.0,
+                         {"idd_clock": ic, "idd_clock_by_difference": ic})
         if edit:
             edit(pt, r)
         res[pt] = r
@@ -137,7 +138,7 @@ def test_idd_vs_branches_limit_one_corner(k, ok, corner):
     just past 10 % of the branches, each side; the other corners pass."""
     def edit(pt, r):
         if pt.corner == corner and (pt.temp_c, pt.vdd) == NOM:
-            r.idd = k * r.iref + r.extra["idd_clock"]
+            r.idd = k * r.iref + r.extra["idd_clock_by_difference"]
     fr = gates(results(edit, flow.ci_points()))
     bad = [n for n in failing(fr) if n.startswith("idd_vs")]
     assert bad == ([] if ok else [f"idd_vs_branches schematic {corner.name}"])
@@ -152,7 +153,7 @@ def test_idd_vs_branches_takes_the_clock_driver_out_once(factor, ok):
     (left in), as twice itself (taken out twice) or with its sign turned
     (added), the gate fails at every corner."""
     def edit(pt, r):
-        r.extra["idd_clock"] = idd_clock(pt) * factor
+        r.extra["idd_clock_by_difference"] = idd_clock(pt) * factor
     fr = gates(results(edit, flow.ci_points()))
     bad = [n for n in failing(fr) if n.startswith("idd_vs")]
     assert bad == ([] if ok else sorted(f"idd_vs_branches schematic {c.name}" for c in kit.CORNERS))
@@ -160,14 +161,14 @@ def test_idd_vs_branches_takes_the_clock_driver_out_once(factor, ok):
 
 @pytest.mark.parametrize("how", ["missing", "none"])
 def test_idd_vs_branches_without_the_clock_current_fails(how):
-    """A driver current that was not read fails the gate at that corner
-    only (never a pass on IDD alone)."""
+    """A driver share (IDD less the other supply paths) that was not read
+    fails the gate at that corner only (never a pass on IDD alone)."""
     def edit(pt, r):
         if pt.corner == kit.SLOW_HIGH_C and (pt.temp_c, pt.vdd) == NOM:
             if how == "missing":
-                del r.extra["idd_clock"]
+                del r.extra["idd_clock_by_difference"]
             else:
-                r.extra["idd_clock"] = None
+                r.extra["idd_clock_by_difference"] = None
     fr = gates(results(edit, flow.ci_points()))
     assert [n for n in failing(fr) if n.startswith("idd_vs")] == \
         [f"idd_vs_branches schematic {kit.SLOW_HIGH_C.name}"]
@@ -242,7 +243,8 @@ def flow_results(edit=None, points=None, mild=False):
     res = {}
     for pt in (points or flow.schematic_points()):
         i, rp, idd = model(pt, mild)
-        r = bench.Result(pt, Path("."), i, i, idd, rp, 0.0, {"idd_clock": idd_clock(pt)})
+        r = bench.Result(pt, Path("."), i, i, idd, rp, 0.0,
+                         {"idd_clock": idd_clock(pt), "idd_clock_by_difference": idd_clock(pt)})
         if edit:
             edit(pt, r)
         res[pt] = r
@@ -749,8 +751,8 @@ def test_idd_vs_branches_limits_are_inclusive(side):
                 # Iref and the driver's current powers of two, IDD in the
                 # binade of k x Iref: the sum and the difference are exact
                 r.iref = 2.0 ** -28
-                r.extra["idd_clock"] = 2.0 ** -31
-                r.idd = kk * r.iref + r.extra["idd_clock"]
+                r.extra["idd_clock_by_difference"] = 2.0 ** -31
+                r.idd = kk * r.iref + r.extra["idd_clock_by_difference"]
         c = gates(results(edit, flow.ci_points())).checks["idd_vs_branches schematic mos_tt/cap_typ"]
         assert c["ratio"] == kk and c["pass"] == ok
 

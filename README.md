@@ -3,12 +3,14 @@
 The specification is the client's statement of work ("Statement of work:
 Ifnano, a nanoamp bias and reference subsystem on IHP SG13G2 3.3 V
 devices."), whose binding and stretch rows live as data in
-`ifnano/spec.py`. This repository holds blocks 1 and 2 of that statement
-whole (the switched-capacitor PTAT current reference with its error
-amplifier, CA and ripple filter, and the start-up with zero static
-current), joined in one cell, `ptat_ref`, from the Hdl21 generators to the
-re-simulation of the extracted layout. The clock driver (block 3) is not
-built yet: the benches drive the clock pins with ideal sources.
+`ifnano/spec.py`. This repository holds blocks 1 to 3 of that statement
+whole: the switched-capacitor PTAT current reference with its error
+amplifier, CA and ripple filter, the start-up with zero static current, and
+the two-phase non-overlapping clock driver fed by one external 100 kHz
+input, joined in one cell, `ptat_ref`, from the Hdl21 generators to the
+re-simulation of the extracted layout. Every bench drives the cell's own
+clock driver; the only ideal sources are the benches' supply, input clock
+and output load.
 
 ## Two commands for a fresh machine
 
@@ -30,22 +32,37 @@ list prints the minutes since that start against the statement's bound of
 60 minutes (over 60 is a listed miss).
 
 `make` runs `python -m ifnano.flow --out build/flow`: sizing, Hdl21
-netlists, the ngspice benches on the schematic at every MOS/cap pair of the
-kit (five MOS corners x three cap corners) x -40/27/125 °C x 2.0/3.3/3.6 V
-(135 points: steady state, start-up from zero state, supply steps), the
-loop's AC bench and the independent runs at the typical corner and both
-extremes, KLayout layout, the kit's DRC, the kit's LVS plus the port-order
-and finger checks, the guard-ring check, klayout-pex extraction and the
-steady-state and start-up benches on the extracted netlist at the typical
-corner and both extremes. `make pvt` runs the extracted netlist at all 135
-points too. The run ends with tables of figures against the specification's
+netlists, the ngspice benches on the schematic at the typical corner and
+both extremes (mos_tt/cap_typ, mos_ss/cap_wcs, mos_ff/cap_bcs) x
+-40/27/125 °C x 2.0/3.3/3.6 V (27 points: steady state with the phases'
+non-overlap inside the cell, start-up from zero state, supply steps at
+3.3 V), the loop's AC bench and the independent runs at the same 27 points,
+the stand-alone clock-driver bench (27 points, 10 ns and 1 µs input edges),
+the 30-run fixed-seed Monte Carlo, KLayout layout, the kit's DRC, the kit's
+LVS plus the port-order and finger checks, the guard-ring check,
+klayout-pex extraction (with the phase lines' capacitance) and the
+steady-state and start-up benches on the extracted netlist at the same 27
+points. The run ends with tables of figures against the specification's
 limits, with this project's design targets beside them, and exits non-zero
 when a sign-off gate fails or a figure cannot be decided. A row that is
 measured and missed is printed, not a failure: the unmet list holds it.
 
+Two more commands:
+
+    make pvt      # both views at every MOS/cap pair (135 points each), then the record
+    make mc       # the Monte Carlo at 300 fixed seeds (CI runs 30)
+
+`make pvt` ends by writing its figures as a recorded run,
+`reports/pvt_figures.json`, carrying a fingerprint of each view (a hash of
+the netlists, the kit's model files and the syntax tree of the code that
+makes the figures, `ifnano/fingerprint.py`); `python -m ifnano.unmet
+--recorded` counts a recorded run's figures at the points a fresh run did
+not cover, view by view, only for the same design. No record is committed
+yet and `make check` does not pass `--recorded` (see "Still unmet" below).
+
 ## The cell and where the outputs go
 
-Cell `ptat_ref`, pins in this order: `vdd vss iref phi1 phi1b phi2 phi2b`.
+Cell `ptat_ref`, pins in this order: `vdd vss iref clk`.
 
 | what | `make` writes it to |
 |---|---|
@@ -55,7 +72,8 @@ Cell `ptat_ref`, pins in this order: `vdd vss iref phi1 phi1b phi2 phi2b`.
 | parameter object shared by all views | `build/flow/params.json` |
 | extracted netlist (wrapper, ports by name) | `build/flow/pex/ptat_ref_ext.sp` |
 | every figure, gate and what was built | `build/flow/figures.json` |
-| bench runs, one folder per point | `build/flow/sch/tran_<corner>_<T>C_<V>/`, `sch_startup/su_...`, `sch_steps/step_...`, `sch_ac/ac_...`, `ext/...`, `ext_startup/...` |
+| bench runs, one folder per point | `build/flow/sch/tran_<corner>_<T>C_<V>/`, `sch_startup/`, `sch_steps/`, `sch_ac/`, `indep/`, `clock/`, `ext/`, `ext_startup/` |
+| Monte Carlo (one folder per seed and temperature, `mc.json`, `iref_hist.png`) | `build/flow/mc/` |
 
 `make check` writes the same under `build/check/`. Nothing under `build/`
 is committed.
@@ -94,10 +112,11 @@ What each gate judges (`ifnano/signoff.py`, `ifnano/ring.py`):
 
 A fault counts as caught only when its named check ran to its end and
 failed for the named reason (for example LVS's deck finished and said the
-netlists do not match; DRC's report holds MIM.b markers); a crash, a
-truncated report or an unsettled simulation is never a catch.
+netlists do not match; DRC's report holds MIM.b markers; the overlap gate
+measured both phases active at once); a crash, a truncated report or an
+unsettled simulation is never a catch.
 
-## Blocks 1 and 2
+## Blocks 1 to 3
 
 Each block is an Hdl21 generator in its own file, with its parameter class
 (sizes in µm, refused outside their bounds) and its device table; the
@@ -106,12 +125,13 @@ the LVS netlist and the layout flat, written from the same tables.
 
 | file | block | devices |
 |---|---|---|
-| `ifnano/ptat_core.py` | block 1's core: weak-inversion beta multiplier | M1 (4/4 µm), M2 (8 units of M1, p = 8), M3 and M4 diode-connected PMOS over M1 and M2 (5/10 µm), M5 the output PMOS, C1 (one 24.84 µm cap_cmim, 0.93 pF) switched by two transmission gates M6..M9 |
+| `ifnano/ptat_core.py` | block 1's core: weak-inversion beta multiplier | M1 (4/4 µm), M2 (8 units of M1, p = 8), M3 and M4 diode-connected PMOS over M1 and M2 (5/10 µm), M5 the output PMOS, C1 (one 24.84 µm cap_cmim, 0.93 pF) switched by two transmission gates M6..M9 at the kit's least sizes (NMOS 0.3/0.45 µm, PMOS 0.3/0.4 µm) |
 | `ifnano/cap_array.py` | CA at M2's source | five 24.84 µm cap_cmim units |
 | `ifnano/error_amp.py` | the error amplifier equalising the two drains | symmetric OTA (NMOS pair on vp and nd2, tail MT a quarter of M1's current, PMOS loads and mirrors, NMOS output mirror) driving the NMOS gates ng; CG (25 µm cap_cmim, ng to vss) its dominant pole |
 | `ifnano/ripple_filter.py` | the RC ripple filter | MR, a 0.3/50 µm PMOS with its gate on vss (a resistor of a few MΩ, no DC current), from vp to M5's gate pf; CF (28 µm cap_cmim) from pf to vdd |
 | `ifnano/startup.py` | block 2, start-up with zero static current | CS (20 µm cap_cmim, su to vdd), M10 the pull-up (NMOS follower from vdd onto ng, gate su), M11 the sensing device (M1's size, gate on ng, discharges su) |
-| `ifnano/ptat_ref.py` | the cell: the five blocks joined | 26 devices |
+| `ifnano/clock_driver.py` | block 3, the two-phase non-overlapping clock driver | an input inverter (ckb), phi1 = NOR(clk, phi2), phi2 = NOR(ckb, phi1), phi1b and phi2b their complements: 21 hv devices |
+| `ifnano/ptat_ref.py` | the cell: the six blocks joined | 47 devices |
 
 Why this loop. The kit-and-tool facts note records probe decks: with the
 error amplifier on the PMOS gates and a Miller capacitor between a node that
@@ -127,6 +147,26 @@ while CS is uncharged; M11, a copy of M1's current, then pulls su to vss,
 where M10 is off (its VGS is -VGS(M1)) and M11 has no drain-source voltage:
 in steady state the start-up branch carries leakage only.
 
+The clock driver. Every edge that turns a switch on is current-starved and
+every edge that turns one off is a plain minimum device: phi1 and phi2 rise
+through their NOR's series PMOS under a PMOS whose gate is on vp (a copy of
+M3's current) and fall through its parallel NMOS; phi1b and phi2b fall
+through an NMOS over an NMOS whose gate is on ng (a copy of M1's) and rise
+through a plain PMOS; the input inverter's pull-up is starved too. A phase
+is therefore off within a few ns of its cause while the other phase's
+turn-on edge takes tens to hundreds of ns to reach 10 % of VDD: that
+difference is the non-overlap, and each NOR waits for the other phase's
+NMOS line, the last of that phase to turn off. Each NOR holds an NMOS that
+empties the node inside its series PMOS while the other phase is on, so
+that node shares no charge with the phase line when the NOR turns on.
+Every path from vdd to vss through the block holds one starved device
+(`tests/test_clock_driver.py` walks every channel path of the device table
+and fails when one starved device is bypassed), so no path carries more
+than a few nA while an input edge is slow; in each logic state every path
+holds an off device, so the block draws no static current. While the
+reference is in its zero-current state the starved edges cannot happen:
+the start-up lifts ng and the clock starts with the reference.
+
 `python -m ifnano.sizing` rebuilds the paper's published point, sizes p and
 C1 for 5 nA, and prints block 2 from the paper's equations (14) and (15)
 (M11's on resistance and tau = CS R_on, with the time CS takes to 30 %), and
@@ -138,48 +178,92 @@ prints it with the simulated settling beside it.
 Each bench is a file of its own and takes the cell it is handed as a
 `bench.View` (netlist, cell, ports, where its internal nets and devices sit),
 so that the same bench runs on the hierarchical schematic netlist and on the
-flat extracted one. Ideal sources (supply, clocks, the output held at
-0.6 V) live in the benches only.
+flat extracted one. Ideal sources (supply, the input clock on `clk`, the
+output held at 0.6 V) live in the benches only.
+
+Integration. The clock driver's fF nodes and nA currents need gear
+integration, reltol 1e-4, abstol 1e-14, maxstep T/200 (50 ns); at some
+points ngspice still stops on "timestep too small" at a clock edge (always
+at node vp), and the bench then runs again at maxstep T/1000, then at
+reltol 1e-5, then with backward Euler, recording which run gave the figure.
+Every run must reach its stop time (the wave file's last sample and
+ngspice's own last time point). T/200 against T/1000 at the 27 CI points:
+Iref within 0.020 %, the supply current within 0.033 % (a test runs it).
 
 - Steady state (`ifnano/bench.py`): from `.ic` values near the operating
-  point (the start-up held off), 3 ms; Iref and the supply current averaged
-  over the last 20 clock periods, which must agree within 0.2 % with the 20
-  periods 100 earlier, each cross-checked with an ngspice `.meas` integral;
-  ripple p-p over the last period against ngspice's own `pp`.
-- Start-up (`ifnano/bench_startup.py`): every node at 0 V, supply and
-  clocks ramped 0 -> VDD in 10 µs, 3 ms; the settling time is the last
-  instant the instantaneous Iref is outside ±1 % of the final 20-period
+  point (a table per MOS corner from the averaged circuit's operating
+  point; the start-up held off), 40 periods; Iref and the supply current
+  averaged over the last 5 periods, which must agree within 0.2 % with the
+  5 periods before, each cross-checked with an ngspice `.meas` integral.
+  Ripple: the peak-to-peak over the last period of i(viref) after a moving
+  average over T/200 (gear leaves single-sample spikes at the clock edges
+  in the raw current), cross-checked with the peak-to-peak of M5's own
+  channel current (25 %). The supply current against the sum of the
+  channel currents of every device with a terminal on vdd (4 %); the clock
+  driver's own current is the sum over its supply devices. The phases of
+  the cell are written to the wave file and judged by the overlap gate
+  (`ifnano/clocks.py`, below) at every point of both views.
+- Start-up (`ifnano/bench_startup.py`): every node at 0 V, supply and the
+  input clock ramped 0 -> VDD in 10 µs, 205 periods; the settling time is
+  the last instant the T/200-averaged Iref is outside ±1 % of the final
   average (which must itself be settled), cross-checked with ngspice's
-  `.meas ... when ... cross=LAST` within 0.1 period; M10's and M11's
+  crossing of M5's channel current within 2 periods; M10's and M11's
   steady-state currents read from the kit devices' `ids`. A reference that
   never starts (every period after 2 ms below 40 pA) is a decided failure.
 - Supply steps (`ifnano/bench_steps.py`): 3.3 -> 2.0 -> 3.6 V with 10 µs
-  edges, 1 ms each; the recovery to within 1 % after each step, the same
-  way (reported; no row of the specification holds it).
+  edges, 50 periods each; the recovery to within 1 % after each step
+  (reported; no row of the specification holds it).
 - Loop stability (`ifnano/bench_ac.py`): `.ac` on the cell with the
   switched capacitor replaced by its averaged resistance 1/(fclk C1) (C1 at
-  the corner's value), in the bench only; the loop broken at ng by double
+  the corner's value) and the input clock held low (the driver then sits
+  in one logic state), in the bench only; the loop broken at ng by double
   injection; unity-gain frequency, phase margin and DC loop gain, the
   operating point checked to be the reference's (not the zero-current
   state), the unity-gain frequency cross-checked with gm/CG from the
   operating point.
-- Independent runs (`ifnano/crosscheck.py`): the steady-state points of the
-  typical corner and both extremes again, gear integration, maxstep T/100,
-  reltol 1e-4, figures only from ngspice's `.meas`.
+- Independent runs (`ifnano/crosscheck.py`): the steady-state points again
+  at maxstep T/1000 with the figures from ngspice's own `.meas` (the ripple
+  from ngspice's own moving average).
+- Clock driver alone (`ifnano/bench_clock.py`): the block with its own
+  supply source, its biases made as in the cell (an ideal current into
+  diodes of M1's and M3's sizes, in the bench), the four switches' gates as
+  its load, 10 ns and 1 µs input edges; the driver's current (against the
+  `.meas` integral and against a first-order sum of its nodes' charge,
+  leakage and shoot-through, within 0.7 to 1.3) and the non-overlap of
+  every edge pair.
+- The overlap gate (`ifnano/clocks.py`): a phase is active while its NMOS
+  line is above 10 % of VDD or its PMOS line below 90 % of VDD (each
+  switch's conducting side); for both edge pairs (phase 1 off -> phase 2
+  on, and back), every period of the window and every pair of signals, the
+  non-overlap is the incoming signal's first entry less the outgoing
+  signal's last exit. Any value at or below zero fails the gate naming the
+  edge; a signal that never switches, a missing crossing, NaN or a window
+  that is not whole periods is undecided, never a pass.
+- Monte Carlo (`ifnano/bench_mc.py`): `mos_tt_mismatch` and
+  `cap_typ_mismatch`, one ngspice process per sample and temperature (a
+  driver deck runs `setseed N` then `source dut.sp`, so the draws differ by
+  seed and are equal across the three temperatures, which each run prints
+  and the bench compares); Iref at 27 °C, 3.3 V and the PTAT ratio; σ
+  against a first-order estimate from the kit's coefficients and the
+  devices' areas (a factor of 1.5 either way) and each sample against its
+  own predicted shift (correlation at least 0.95); a histogram
+  (`iref_hist.png`). A random draw is a score, not a gate: the fixed seeds
+  1..30 decide; `--seed-base` runs another set at review.
 
 Corners. The binding rows hold "over all corners": every pair of the kit's
 five MOS corners and three cap corners, their section names read from the
 kit's `cornerMOShv.lib` and `cornerCAP.lib` by the test that compares them
-with the project's (the cap-corner factors too). The schematic runs all 15
-pairs in CI; the extracted netlist the typical corner (mos_tt/cap_typ) and
-the extremes (mos_ss/cap_wcs, mos_ff/cap_bcs) in CI and all pairs by
-`make pvt`.
+with the project's (the cap-corner factors too), on the schematic and on
+the extracted view. CI runs both views at the typical corner and the two
+extremes; `make pvt` runs both at all 15 pairs.
 
 Design targets of this project (`ifnano/targets.py`), printed beside the
 specification's limits and gating nothing: settling at most 0.25 ms, ripple
 at most 0.1 % p-p, line sensitivity at most 0.3 %/V, the PTAT ratio within
-±0.5 % of 398.15/233.15, blocks 1 and 2 at most 18 nA at 3.3 V and 27 °C,
-the start-up branch at most 50 pA in steady state.
+±0.5 % of 398.15/233.15, blocks 1 to 3 at most 20 nA at 3.3 V and 27 °C,
+the clock driver at most 3 nA at the typical corner, 27 °C, 3.3 V, the
+non-overlap at least 50 ns at every point, σ/μ of Iref at most 1.5 %, the
+start-up branch at most 50 pA in steady state.
 
 ## Layout
 
@@ -188,13 +272,16 @@ The layout generator (`ifnano/klayout_ptat_ref.py`, run by
 cell from the geometry of the PCells it has placed and from the kit's rule
 values, not from the default sizes: the cap array (C1 and the CA units) with
 the closed p+ guard ring around C1 and the four switches, CG, CF and CS
-beside it (CF's and CS's bottom plates on vdd, apart from the vss straps),
-and the other transistors in a device line below a Metal3 channel, one
-track per net. The common-centroid M1/M2 and the unit-cap arrangement of
-work item 6 are not drawn yet (a plain placement). `tests/test_layout_params.py`
-builds the cell at the default and at four other parameter sets
-(`tests/cases/params/`) and requires DRC 0, LVS match and the ring check on
-each; two more sets must be refused with the rule named.
+beside it (CF's and CS's bottom plates on vdd, apart from the vss straps);
+the clock driver as a group of its own just below the ring (its NMOS line
+tied to the ring, a channel of Metal3 tracks, its PMOS line over an n+
+strip), so that the phase lines come straight down on Metal2 from the
+switch gates; and the other transistors in a device line below a Metal3
+channel, one track per net. The common-centroid M1/M2 and the unit-cap
+arrangement of work item 6 are not drawn yet (a plain placement).
+`tests/test_layout_params.py` builds the cell at the default and at other
+parameter sets (`tests/cases/params/`) and requires DRC 0, LVS match and
+the ring check on each; others must be refused with the rule named.
 
 ## Figures
 

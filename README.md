@@ -285,146 +285,88 @@ the ring check on each; others must be refused with the rule named.
 
 ## Figures
 
-Made by `make check` on a fresh clone of commit 3170ef9 (`git clone` into a
-new folder, then `HOME=$(mktemp -d) CI=true bash .ci/run`; 1716 tests
-passed, 25.28 minutes elapsed as the unmet list printed). The tables below
-are the ones `python -m ifnano.flow --table build/check/figures.json`
-printed at the end of that run (least-greatest over the grid); the run
-also prints one line per bench point.
+The figures below come from the runs named with each. The clean-clone CI
+run of this issue's final code (commit 144637f) prints the same tables
+(`python -m ifnano.flow --table build/check/figures.json`) and the unmet
+list; its outcome is in the closing note of the issue.
 
-Sizing (`python -m ifnano.sizing`): the paper's published point gives
-VT fclk C1 ln p = 0.839 nA at 27 °C, 16.1 % below the 1 nA the paper
-claims; for 5 nA: p = 8, C1 = 0.9296 pF, drawn as one 24.84 µm square
-cap_cmim (0.9295 pF at cap_typ). Start-up by equations (14) and (15): M11's
-on resistance at VGS 2.79 V is 3.34 kΩ, tau = CS R_on = 2.0 ns, so the
-start-up releases long before the 10 µs ramp ends and the loop sets the
-settling: its unity-gain frequency estimated at 2270 Hz predicts settling
-to 1 % in 0.323 ms; the start-up bench gave 0.288 ms (mos_tt/cap_typ,
-27 °C, 3.3 V, schematic).
+Steady state with the real clock driver, schematic, the 27 points of the
+three CI corners (`python -m pytest tests/test_bench.py` and the benches
+branch's own runs of `bench.run_points` at commit 1d9b1a5, gear, reltol
+1e-4, maxstep T/200 with the fallbacks): Iref at 27 °C, 3.3 V 4.486
+(mos_ff/cap_bcs), 4.983 (mos_tt/cap_typ), 5.477 nA (mos_ss/cap_wcs)
+against 4.0 to 6.0 nA; ripple (T/200 average) 0.075 to 0.830 % p-p against
+2 %, M5's own p-p 5 to 13 % below it; supply current at 27 °C, 3.3 V
+(blocks 1 to 3) 23.05 to 26.00 nA against 80 nA; the clock driver's share
+at those points 7.3 to 7.7 nA; the supply current against the sum of the
+supply paths' channel currents within -0.35 to +1.55 %. The start-up bench
+settled in 0.18 to 0.36 ms at the 27 points (2 ms). A 1 µs input edge at
+mos_tt/cap_typ, 27 °C, 3.3 V: Iref 4.947 nA, supply 27.45 nA, the driver
+10.56 nA (7.51 nA with 10 ns edges).
 
-Rows against the specification's limits (worst over the points; every
-figure passes its limit):
+The clock driver alone (`python -m ifnano.bench_clock --root build/gridZ
+--json build/gridZ.json` at commit 483fd14, 27 points x 2 input edges, every
+run decided): the overlap gate passes everywhere; least non-overlap
+75.36 ns (phase 2 -> phase 1) and 90.95 ns (phase 1 -> phase 2) with 10 ns
+edges, 73.01 ns with 1 µs edges, all at mos_ff/cap_bcs, -40 °C, 2.0 V
+(this project's target 50 ns: met); its current 3.56 to 10.54 nA (10 ns
+edges), 4.96 to 14.26 nA (1 µs edges), 7.58 nA at mos_tt/cap_typ, 27 °C,
+3.3 V against the target of 3 nA (missed); simulated over first-order
+estimate 0.850 to 1.145 (band 0.7 to 1.3).
 
-| row | schematic (135 points, 15 pairs) | extracted (27 points, 3 corners) | the specification's limit |
-|---|---|---|---|
-| Iref at 27 °C, 3.3 V | 4.558 to 5.577 nA | 4.613 to 5.627 nA | 4.0 to 6.0 nA |
-| I(125 °C)/I(-40 °C) | 1.707 to 1.728 | 1.707 to 1.728 | 1.55 to 1.85 |
-| line sensitivity | at most 0.9856 %/V | at most 0.9755 %/V | at most 3 %/V |
-| ripple p-p | at most 0.05804 % | at most 0.08381 % | at most 2 % |
-| settling after the 10 µs ramp | at most 0.3438 ms | at most 0.3813 ms | at most 2 ms |
-| supply current at 27 °C, 3.3 V (blocks 1 and 2; no clock driver) | 15.53 to 19.02 nA | 15.71 to 19.2 nA | at most 80 nA, start-up and clock driver included |
-| core area (`ptat_ref`, without the clock driver) | 220.66 x 79.745 µm = 0.0176 mm² | | at most 0.03 mm² (stretch) |
+Layout (the layout branch at commit 650fb28: `python -m ifnano.layout_ptat_ref`,
+the kit's DRC and LVS, the ring check, klayout-pex): 220.66 x 89.005 µm =
+0.0196 mm² (stretch row 0.03 mm²; target 0.02); DRC 0 on the full deck
+(density off on a cell), LVS match, ring passing; klayout-pex kept 9
+cap_cmim, 29 NMOS fingers, 20 PMOS. Extracted phase-line capacitance:
+phi1 7.62 fF, phi1b 2.36 fF, phi2 7.39 fF, phi2b 2.45 fF (19.8 fF in all).
+At mos_tt/cap_typ, 27 °C, 3.3 V the extracted cell drew 33.5 nA, the clock
+driver's supply devices 17.7 nA of it (7.7 nA on the schematic): the
+wiring roughly doubles the driver's current.
 
-Per corner (Iref at 27 °C, 3.3 V; the ratio at 2.0, 3.3 and 3.6 V; line
-sensitivity over 2.0..3.6 V at -40, 27 and 125 °C; ripple and settling at
-all nine temperature/supply points; the supply current at 27 °C, 3.3 V):
+Monte Carlo (`python -m ifnano.bench_mc --out build/mc30b --n 30 --jobs 2`,
+the mc branch at commit ead7b82; seeds 1..30, mos_tt_mismatch and
+cap_typ_mismatch, 3.3 V): Iref at 27 °C mean 5.004 nA, σ 1.026 nA, σ/μ
+20.50 % (the stretch row allows 3 %; our target 1.5 %: both missed), least
+3.322 nA (seed 19), greatest 7.212 nA (seed 3); PTAT ratio mean 1.777, σ/μ
+13.8 %. First-order estimate from the kit's coefficients 18.58 %, within
+the bench's factor of 1.5; each sample against its own predicted shift:
+correlation 0.9997. The terms: the error amplifier's input pair 12.1 %,
+its NMOS mirror 10.6 %, its PMOS loads 8.4 %, M1/M2 2.5 %, M3/M4 2.3 %, M5
+1.5 %, C1 0.04 %. The amplifier holds vp - nd2 at its offset, the PMOS
+diodes turn that into a current ratio at g_p (about 24 /V), which enters
+Iref with a factor 1 + 1/ln p: about 3.6 % of Iref per mV of offset.
 
-| corner | view | Iref (nA) | ratio | line (%/V) | ripple (% p-p) | settling (ms) | IDD blocks 1-2 (nA) |
-|---|---|---|---|---|---|---|---|
-| mos_tt/cap_typ | schematic | 5.067 | 1.708-1.719 | 0.4054-0.8039 | 0.03629-0.05478 | 0.2681-0.3297 | 17.28 |
-| mos_tt/cap_typ | extracted | 5.12 | 1.709-1.719 | 0.4244-0.7938 | 0.05442-0.08112 | 0.2904-0.3751 | 17.45 |
-| mos_ss/cap_wcs | schematic | 5.574 | 1.707-1.716 | 0.3662-0.7183 | 0.02546-0.0559 | 0.1846-0.3265 | 19.02 |
-| mos_ss/cap_wcs | extracted | 5.627 | 1.707-1.716 | 0.3766-0.7072 | 0.03967-0.07691 | 0.2881-0.3743 | 19.2 |
-| mos_ff/cap_bcs | schematic | 4.56 | 1.713-1.728 | 0.4305-0.9856 | 0.04061-0.05355 | 0.2721-0.3338 | 15.53 |
-| mos_ff/cap_bcs | extracted | 4.613 | 1.713-1.728 | 0.4234-0.9755 | 0.06138-0.08381 | 0.291-0.3813 | 15.71 |
-| mos_tt/cap_bcs | schematic | 4.56 | 1.709-1.721 | 0.3909-0.8168 | 0.03679-0.05274 | 0.2716-0.3367 | 15.54 |
-| mos_tt/cap_wcs | schematic | 5.575 | 1.708-1.718 | 0.414-0.7917 | 0.03569-0.05674 | 0.2654-0.326 | 19.01 |
-| mos_ss/cap_typ | schematic | 5.067 | 1.707-1.717 | 0.3605-0.7309 | 0.02626-0.05404 | 0.2686-0.3298 | 17.28 |
-| mos_ss/cap_bcs | schematic | 4.56 | 1.708-1.719 | 0.3495-0.7438 | 0.02714-0.05185 | 0.272-0.3357 | 15.55 |
-| mos_ff/cap_typ | schematic | 5.067 | 1.712-1.726 | 0.4474-0.9622 | 0.04132-0.05546 | 0.2688-0.3289 | 17.27 |
-| mos_ff/cap_wcs | schematic | 5.575 | 1.711-1.724 | 0.4573-0.9413 | 0.04194-0.05804 | 0.2665-0.3261 | 19 |
-| mos_sf/cap_typ | schematic | 5.07 | 1.708-1.72 | 0.4419-0.8624 | 0.03933-0.0549 | 0.2698-0.3385 | 17.29 |
-| mos_sf/cap_bcs | schematic | 4.562 | 1.709-1.721 | 0.4289-0.8768 | 0.03871-0.05292 | 0.2742-0.3438 | 15.55 |
-| mos_sf/cap_wcs | schematic | 5.577 | 1.707-1.718 | 0.4494-0.8471 | 0.03907-0.05704 | 0.2671-0.3335 | 19.02 |
-| mos_fs/cap_typ | schematic | 5.065 | 1.709-1.72 | 0.3693-0.764 | 0.03217-0.05474 | 0.267-0.3257 | 17.26 |
-| mos_fs/cap_bcs | schematic | 4.558 | 1.71-1.722 | 0.3548-0.7754 | 0.03292-0.05258 | 0.27-0.3299 | 15.53 |
-| mos_fs/cap_wcs | schematic | 5.572 | 1.709-1.719 | 0.3796-0.7528 | 0.03144-0.05646 | 0.2643-0.3335 | 19 |
+Faults (tests/test_faults_circuit.py, run once by the flow-tests branch at
+2 jobs; tests/test_faults_clock.py by the clocks branch): M2:M1 set to 1:
+caught (Iref 0.29 to 0.32 nA at 3 ms, still falling, every sample of the
+last 1 ms below 4 nA; the good design 4.487 to 5.478 nA). Start-up pull-up
+removed: caught (the reference did not start at the three corners). Ripple
+capacitor removed: caught (18 of the 27 points over 2 %, worst 5.84 % p-p
+at mos_ff/cap_bcs, -40 °C, 3.6 V). The two phases made to overlap: caught
+by the overlap gate at every point (-128.6 ns at mos_tt/cap_typ, 27 °C,
+3.3 V). The layout and LVS faults: caught as before (C1 short, net open,
+spacing cut, ring broken, W past the tolerance, ports swapped).
 
-Figures no row holds (reported, least to greatest):
-- The loop (AC bench, typical corner and both extremes, 27 points):
-  unity-gain frequency 1574 to 2092 Hz, phase margin 60.56 to 67.48°, DC
-  loop gain 52.26 to 65.24 dB; each point's unity-gain frequency agreed
-  with gm/CG from its operating point within the bench's factor of 1.2.
-- The start-up branch in steady state: M10 (from vdd) at most 0.0139 pA
-  (schematic) and 0.0137 pA (extracted), M11 at most 0.0994 pA and
-  0.286 pA, against this project's target of 50 pA.
-- Recovery to within 1 % after the supply steps (schematic, 45 corner and
-  temperature points): 3.3 -> 2.0 V in 0.215 to 0.308 ms, 2.0 -> 3.6 V in
-  0.254 to 0.299 ms.
-
-This project's design targets in that run: ripple at most 0.1 % met at
-every point; the start-up branch within 50 pA met; settling at most
-0.25 ms missed at 134 of 135 schematic points (worst 0.344 ms); line
-sensitivity at most 0.3 %/V missed everywhere (least 0.35 %/V, greatest
-0.99 %/V, set by the output PMOS's drain voltage following the supply);
-the PTAT ratio within ±0.5 % of 1.7077 missed at 20 of 45 (up to 1.728);
-blocks 1 and 2 at most 18 nA missed at the high cap corner (19.02 nA, 19.2
-extracted).
-
-`make pvt` (the extracted netlist at all 135 points as well), run in the
-same fresh clone of commit 3170ef9 after `.ci/run` (13.1 minutes on 8
-cores; no error, every gate passed): extracted Iref at 27 °C, 3.3 V 4.611
-to 5.630 nA over the 15 pairs, ratio 1.707 to 1.728, line sensitivity 0.335
-to 0.976 %/V, ripple 0.040 to 0.084 % p-p, settling 0.283 to 0.385 ms, the
-supply current 15.71 to 19.20 nA; the schematic figures are those of the
-table above.
-
-Sign-off of `ptat_ref` in that run: the design check (one top cell,
-`ptat_ref`, holding the netlist's devices); kit DRC 0 errors (full deck
-with its extra rules, density off on a cell); kit LVS "Netlists match"
-(deep mode, strict ports) with the netlist reader, port-order and finger
-checks passing; the guard ring closed around C1 and the four switches, tied
-to vss; klayout-pex 2.5D kept all devices (9 cap_cmim, 18 nmos fingers,
-10 pmos) and added 115 parasitic capacitors, 232.4 fF in all. Extracted Iref
-at 27 °C, 3.3 V is 0.95 to 1.16 % above the schematic's (5.120/5.067 nA typical,
-5.627/5.574 slow, 4.613/4.560 fast).
-
-Cross-checks in that run (each a gate, all 90 passed): Iref from Python's
-period average against the `.meas` integral (0.5 %), ripple against
-ngspice's own peak-to-peak (0.5 %), supply current against its `.meas`
-integral (1 %), Iref against equation 13 with the corner's C1 (10 %), the
-PTAT ratio against the ideal-VT ratio 398.15/233.15 = 1.7077 (2 %), the
-supply current against the branches computed from the sizes (3.5 times
-Iref, 10 %); the settling and recovery times against ngspice's last band
-crossing (0.1 period). Independent runs of the 27 steady-state points of
-the three corners (gear, maxstep T/100, reltol 1e-4, figures only from
-`.meas`): largest differences Iref 0.068 % (tolerance 1 %), PTAT ratio
-0.116 % (0.5 %), line sensitivity 0.066 %/V absolute (0.1 %/V), ripple
-1.16 % (2 %), supply current 0.123 % (1 %). The extracted view has no
-independent run.
-
-Faults in that run, each a patch in `tests/faults/` applied to a copy:
-- M2:M1 set to 1: caught by the Iref row. The patched loop's only
-  equilibrium is zero current and it decays ever more slowly (its
-  amplifier's tail is a copy of M1's current), so the bench's relative
-  settling rule never decides it; on 20 ms runs its figure is decided on
-  the row's scale (the last 20 periods within 8 pA of, and not above, the
-  20 periods 100 before; `.meas` agreeing): 0.121 nA (mos_tt/cap_typ),
-  0.132 nA (mos_ss/cap_wcs), 0.110 nA (mos_ff/cap_bcs), every sample of the
-  last 1 ms below 4 nA; the good design passes the row at the same
-  settings.
-- Start-up pull-up M10 removed, from zero state: caught by the settling
-  row; at 27 °C, 3.3 V the reference did not start at any of the three
-  corners (0.201, 0.033 and 3.13 pA at 3 ms, ngspice's own average after
-  2 ms agreeing), while the good design settled in 0.285-0.292 ms.
-- Ripple capacitor CF removed: NOT caught. The greatest ripple over the 27
-  points of the three corners was 0.309 % p-p (mos_ss/cap_wcs, 27 °C,
-  3.3 V), under the specification's 2 %: the error amplifier's loop keeps
-  the ripple low without the filter capacitor, which is what holds it
-  under this project's 0.1 % target (0.056 % with it). The design is not
-  made weaker to show this fault; it stays a listed miss.
-- C1's plates shorted in layout, a net opened: the LVS deck said the
-  netlists do not match. A cap_cmim spacing cut: DRC's report holds MIM.b,
-  TM1.b and M5.b markers. Guard ring broken: the ring check fails
-  (ring_open). One device's W just past the LVS tolerance: fails, just
-  inside passes. Two ports swapped on the `.subckt` line: the port-order
-  check fails.
-
-Still unmet (the unmet list prints each): no binding row can count as met
-before the clock driver is built and blocks 1 to 3 are laid out as one cell
-(issues to come); the stretch rows other than the area are not measured;
-the sub-1 V reference, the log-domain filter, the Monte Carlo, the
-hand-over views and the next-release items are not built.
+Still unmet, and why (the unmet list prints each):
+- No binding row is met yet: each must hold at every MOS/cap pair on both
+  views, CI runs the three CI corners, and no make pvt record is committed
+  (`make pvt` was started at commit 79a36f4 in this issue; it had not
+  finished its extracted view when the issue closed). `met_rows.json`
+  stays empty.
+- Iref mismatch (stretch): 20.5 % against 3 %. Two attempts are recorded
+  in the issue's closing note (strong-inversion M3/M4/M5: the loop became
+  unstable; M5 copying M2's branch: ripple 2.77 %); the least-area plan for
+  3 % needs about 4,600 µm² of gate area, mostly in the amplifier, whose
+  internal poles then move toward the loop's unity gain.
+- Design targets missed: the clock driver (7.6 nA schematic, 17.7 nA
+  extracted, against 3 nA), blocks 1 to 3 (24.5 nA schematic, 33.5 nA
+  extracted, against 20 nA), ripple (up to 0.83 % against 0.1 %: the
+  starved PMOS gates' charge on vp; an ideal bias gives 0.055 %), settling
+  (up to 0.36 ms against 0.25 ms), σ/μ.
+- Not built: the sub-1 V reference, the log-domain filter, the hand-over
+  views, the common-centroid and unit-cap layout, the next-release items
+  (`make mc` exists but its 300 samples were not run in this issue).
 
 ## Where the repository goes from here
 

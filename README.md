@@ -291,9 +291,9 @@ run of this issue's final code (commit 144637f) prints the same tables
 list; its outcome is in the closing note of the issue.
 
 Steady state with the real clock driver, schematic, the 27 points of the
-three CI corners (`python -m pytest tests/test_bench.py` and the benches
-branch's own runs of `bench.run_points` at commit 1d9b1a5, gear, reltol
-1e-4, maxstep T/200 with the fallbacks): Iref at 27 °C, 3.3 V 4.486
+three CI corners (runs of `bench.run_points` and `bench_startup.run_points`
+on the benches branch at commit 1d9b1a5, gear, reltol 1e-4, maxstep T/200
+with the fallbacks): Iref at 27 °C, 3.3 V 4.486
 (mos_ff/cap_bcs), 4.983 (mos_tt/cap_typ), 5.477 nA (mos_ss/cap_wcs)
 against 4.0 to 6.0 nA; ripple (T/200 average) 0.075 to 0.830 % p-p against
 2 %, M5's own p-p 5 to 13 % below it; supply current at 27 °C, 3.3 V

@@ -351,9 +351,9 @@ spacing cut, ring broken, W past the tolerance, ports swapped).
 Still unmet, and why (the unmet list prints each):
 - No binding row is met yet: each must hold at every MOS/cap pair on both
   views, CI runs the three CI corners, and no make pvt record is committed
-  (`make pvt` was started at commit 79a36f4 in this issue; it had not
-  finished its extracted view when the issue closed). `met_rows.json`
-  stays empty.
+  (`make pvt` was started at commit 79a36f4 in this issue and stopped
+  during its extracted start-up runs, to free the cores for the CI run;
+  it wrote no figures). `met_rows.json` stays empty.
 - Iref mismatch (stretch): 20.5 % against 3 %. Two attempts are recorded
   in the issue's closing note (strong-inversion M3/M4/M5: the loop became
   unstable; M5 copying M2's branch: ripple 2.77 %); the least-area plan for

@@ -544,7 +544,11 @@ def cell_clock_figures(res: dict, view: str, fr: FlowResult) -> None:
             # Whole periods that end a quarter period before the run does:
             # the input's edges (at k·T and k·T + T/2) then fall inside
             # the window, never on its ends.
-            t1 = s.tstop - s.period / 4
+            # Period boundaries an eighth of a period before each rising
+            # input edge: phase 1 is fully on there (its slowest line, phi1b
+            # on the extracted view, enters within about 0.3 T of the
+            # falling edge) and phase 2 fully off.
+            t1 = s.tstop - s.period / 8
             fig = clocks.analyse(w["time"], {k: w[k] for k in clocks.SIGNALS}, pt.vdd,
                                  s.period, t1 - (s.n_avg - 1) * s.period, t1)
         except measure.MeasureError as e:

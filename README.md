@@ -286,9 +286,11 @@ the ring check on each; others must be refused with the rule named.
 ## Figures
 
 The figures below come from the runs named with each. The clean-clone CI
-run of this issue's final code (commit 144637f) prints the same tables
-(`python -m ifnano.flow --table build/check/figures.json`) and the unmet
-list; its outcome is in the closing note of the issue.
+run of commit 144637f failed: the flow's gate on the phases inside the cell
+could not decide 11 extracted points (its window's period boundaries sat
+where phi1b of the extracted cell had not yet entered its active region)
+and one extracted start-up point disagreed with ngspice's own crossing;
+commit cb0f64c moves the window and has not been run through CI.
 
 Steady state with the real clock driver, schematic, the 27 points of the
 three CI corners (runs of `bench.run_points` and `bench_startup.run_points`

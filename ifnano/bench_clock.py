@@ -5,13 +5,13 @@ input-edge case.
 The bench (ideal sources live here only):
   * the driver, netlisted by Hdl21 from clock_driver.generator(prm), on its
     own supply source `vdd`, so that i(vdd) is the driver's current alone;
-  * its biases made the way the cell makes them: an ideal current IBIAS
+  * its bias made the way the cell makes it: an ideal current IBIAS
     into a diode-connected NMOS of M1's size (bn, as M1's gate ng in the
-    cell) and out of a diode-connected PMOS of M3's size (bp, as M3's gate
-    vp), both sizes from ptat_core.PtatCoreParams (wn/ln, wp/lp). IBIAS is
-    the reference's Iref at the point, taken as IREF_27 (5 nA) at 27 °C
-    scaled PTAT, times (T + 273.15)/300.15. The PMOS diode sits on its own
-    supply source (vddb), so its current is not read as the driver's;
+    cell), the size from ptat_core.PtatCoreParams (wn/ln). IBIAS is the
+    reference's Iref at the point, taken as IREF_27 (5 nA) at 27 °C scaled
+    PTAT, times (T + 273.15)/300.15. The driver makes its PMOS bias kbp
+    itself (its local branch MKBN-MKBP on the driver's own vdd: that
+    branch's current is the driver's);
   * the loads of the cell's switches (ptat_core.devices, TG1 and TG2): an
     NMOS of the core's switch size (wsn/lsn) on phi1 and one on phi2, with
     source, drain and bulk at vss; a PMOS of its switch size (wsp/lsp) on
@@ -71,7 +71,7 @@ from pathlib import Path
 from . import bench, block, clock_driver, clocks, kit, measure, ptat_core
 
 LOAD_CELL = "clock_bench_load"
-LOAD_PORTS = ("vss", "vddb", "vddl", "vsw", "bn", "bp", "phi1", "phi1b", "phi2", "phi2b")
+LOAD_PORTS = ("vss", "vddl", "vsw", "bn", "phi1", "phi1b", "phi2", "phi2b")
 IREF_27 = 5e-9          # A at 27 °C: the reference's design current
 T_REF_K = 300.15        # 27 °C in kelvin
 VSW = 0.05              # V, the PMOS switch loads' source/drain node
@@ -136,7 +136,6 @@ def load_devices(core: ptat_core.PtatCoreParams) -> list:
     sz = lambda w, l: dict(w=w, l=l, ng=1, m=1)
     return [
         ("MBN", n, mos("bn", "bn", "vss", "vss"), sz(core.wn, core.ln)),          # as M1
-        ("MBP", p, mos("bp", "bp", "vddb", "vddb"), sz(core.wp, core.lp)),        # as M3
         ("MS1N", n, mos("vss", "phi1", "vss", "vss"), sz(core.wsn, core.lsn)),    # as M6
         ("MS1P", p, mos("vsw", "phi1b", "vsw", "vddl"), sz(core.wsp, core.lsp)),  # as M7
         ("MS2N", n, mos("vss", "phi2", "vss", "vss"), sz(core.wsn, core.lsn)),    # as M8
@@ -190,12 +189,10 @@ def _head(netlist: Path, point: bench.Point, s: ClockBenchSettings, title: str) 
         f".temp {point.temp_c}",
         f".options reltol={s.reltol} method={s.method}",
         f"vdd vdd 0 {v}",
-        f"vddb vddb 0 {v}",
         f"vddl vddl 0 {v}",
         f"vsw vsw 0 {s.vsw}",
         "vss vss 0 0",
         f"ibn 0 bn {ib:.6g}",
-        f"ibp bp 0 {ib:.6g}",
         f"xdut {' '.join(clock_driver.PORTS)} {clock_driver.CELL}",
         f"xload {' '.join(LOAD_PORTS)} {LOAD_CELL}",
     ]
@@ -578,15 +575,17 @@ def starved_inverters(prm: clock_driver.ClockDriverParams, core: ptat_core.PtatC
     """The driver's starved inverters, found in its device table: an output
     net pulled to vdd by a chain of PMOS and to vss by a chain of NMOS,
     each chain one logic device (the two gated by the same phase line, the
-    input) and at most one starved device (gate on bn or bp), one starved
-    device in all. While the input moves between the logic devices'
-    thresholds both chains conduct, and the starved device limits the
-    current from vdd to vss. Returns [(input, starved device, its
-    current)], the current being the bias current times its W/L over the
-    bias diode's (M1's size for bn, M3's for bp: a mirror in saturation)."""
+    input) and at most one starved device (gate on bn or on the driver's
+    local PMOS bias kbp), one starved device in all. While the input moves
+    between the logic devices' thresholds both chains conduct, and the
+    starved device limits the current from vdd to vss. Returns [(input,
+    starved device, its current)], the current being the bias current
+    times its W/L over the bias diode's (a mirror in saturation): for bn
+    M1's size; for kbp the local branch's current (the bias current times
+    MKBN's W/L over M1's) times its W/L over the diode MKBP's."""
     devs = clock_driver.devices(prm)
     info = {name: (kind, c, v) for name, kind, c, v in devs}
-    starved = lambda n: info[n][1]["g"] in ("bn", "bp")
+    starved = lambda n: info[n][1]["g"] in ("bn", clock_driver.LOCAL_PBIAS)
     outs = {c["d"] for _, _, c, _ in devs} | {c["s"] for _, _, c, _ in devs}
     found = []
     for o in sorted(outs - {"vdd", "vss"}):
@@ -604,8 +603,12 @@ def starved_inverters(prm: clock_driver.ClockDriverParams, core: ptat_core.PtatC
                 if g != info[ld[0]][1]["g"] or g not in clocks.SIGNALS:
                     continue
                 kind, c, v = info[st[0]]
-                ref = (core.wn / core.ln) if c["g"] == "bn" else (core.wp / core.lp)
-                found.append((g, st[0], ibias * (v["w"] / v["l"]) / ref))
+                if c["g"] == "bn":
+                    cur = ibias * (v["w"] / v["l"]) / (core.wn / core.ln)
+                else:
+                    branch = ibias * (prm.wbn / prm.lbn) / (core.wn / core.ln)
+                    cur = branch * (v["w"] / v["l"]) / (prm.wbp / prm.lbp)
+                found.append((g, st[0], cur))
     return found
 
 

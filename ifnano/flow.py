@@ -541,14 +541,16 @@ def cell_clock_figures(res: dict, view: str, fr: FlowResult) -> None:
             continue                      # already an error of the steady bench
         try:
             w = bench.phase_waves(r)
-            # Whole periods that end a quarter period before the run does:
-            # the input's edges (at k·T and k·T + T/2) then fall inside
-            # the window, never on its ends.
-            # Period boundaries an eighth of a period before each rising
-            # input edge: phase 1 is fully on there (its slowest line, phi1b
-            # on the extracted view, enters within about 0.3 T of the
-            # falling edge) and phase 2 fully off.
-            t1 = s.tstop - s.period / 8
+            # Whole periods whose boundaries are the starts of the input's
+            # rising edges (at k·T; the run ends on one): everything a
+            # rising edge causes (phase 1 off, then phase 2 on) comes after
+            # its boundary, and everything the falling edge at k·T + T/2
+            # causes (phase 2 off, then phase 1 on) before the next one,
+            # however slowly a phase line moves within its half period. A
+            # boundary inside a half period (the earlier T/4 and T/8 before
+            # the run's end) can fall on a slow line's crossing. The window:
+            # the last n_avg - 1 periods.
+            t1 = s.tstop
             fig = clocks.analyse(w["time"], {k: w[k] for k in clocks.SIGNALS}, pt.vdd,
                                  s.period, t1 - (s.n_avg - 1) * s.period, t1)
         except measure.MeasureError as e:

@@ -48,7 +48,7 @@ BLOCKS = (
      {"vdd": "vdd", "vss": "vss", "inp": "vp", "out": "pf"}),
     ("startup", startup, startup.StartupParams, {"vdd": "vdd", "vss": "vss", "ng": "ng"}),
     ("clock", clock_driver, clock_driver.ClockDriverParams,
-     {"vdd": "vdd", "vss": "vss", "clk": "clk", "bn": "ng", "bp": "vp",
+     {"vdd": "vdd", "vss": "vss", "clk": "clk", "bn": "ng",
       "phi1": "phi1", "phi1b": "phi1b", "phi2": "phi2", "phi2b": "phi2b"}),
 )
 

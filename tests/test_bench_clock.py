@@ -37,9 +37,7 @@ def test_loads_and_biases_take_the_core_sizes():
     d = {name: (kind, conns, vals) for name, kind, conns, vals in bc.load_devices(core)}
     assert d["MBN"][0] == kit.NMOS and d["MBN"][1] == {"d": "bn", "g": "bn", "s": "vss", "b": "vss"}
     assert (d["MBN"][2]["w"], d["MBN"][2]["l"]) == (3.0, 5.0)
-    assert d["MBP"][0] == kit.PMOS and d["MBP"][1]["g"] == d["MBP"][1]["d"] == "bp"
-    assert d["MBP"][1]["s"] == "vddb"                 # not the driver's supply
-    assert (d["MBP"][2]["w"], d["MBP"][2]["l"]) == (6.0, 11.0)
+    assert "MBP" not in d          # the driver makes its PMOS bias itself (kbp)
     for n, gate in (("MS1N", "phi1"), ("MS2N", "phi2")):
         assert d[n][0] == kit.NMOS and d[n][1]["g"] == gate
         assert (d[n][2]["w"], d[n][2]["l"]) == (0.5, 0.6)
@@ -53,7 +51,6 @@ def test_netlist_holds_both_subcircuits_in_micrometres(tmp_path):
     low = text.lower()
     assert ".subckt clock_driver" in low and f".subckt {bc.LOAD_CELL}" in low
     assert "w='4u' l='4u'" in text           # MBN, M1's size
-    assert "w='5u' l='10u'" in text          # MBP, M3's size
     for name, *_ in clock_driver.devices(PRM):
         assert f"x{name.lower()}" in low
 
@@ -66,8 +63,8 @@ def test_deck_settings(tmp_path):
     step = T / 2000
     assert f"tran {step:.6g} {5 * T:.9g} 0 {step:.6g}" in deck
     assert "vclk clk 0 PULSE(0 3.3 2.5e-06 1e-08 1e-08 4.99e-06 1e-05)" in deck
-    assert "ibn 0 bn 5e-09" in deck and "ibp bp 0 5e-09" in deck
-    for src in ("vdd vdd 0 3.3", "vddb vddb 0 3.3", "vddl vddl 0 3.3", "vsw vsw 0 0.05"):
+    assert "ibn 0 bn 5e-09" in deck and "ibp" not in deck and "vddb" not in deck
+    for src in ("vdd vdd 0 3.3", "vddl vddl 0 3.3", "vsw vsw 0 0.05"):
         assert src in deck
     meas = [ln for ln in deck.splitlines() if ln.startswith("meas tran nov")]
     assert len(meas) == 8
@@ -235,18 +232,36 @@ def test_first_order_refuses_a_bad_stage():
 def test_starved_inverters_from_the_table():
     """The driver's two starved inverters (phi1 -> phi1b over MK3S, phi2 ->
     phi2b over MK4S, as clock_driver's docstring draws them), each starved
-    device's current by its W/L over the bias diode's (M1's size for bn,
-    M3's for bp), following the parameters."""
+    device's current by its W/L over the bias diode's (M1's size for bn;
+    for kbp the local branch's current, MKBN's W/L over M1's, times its
+    W/L over MKBP's), following the parameters."""
     got = bc.starved_inverters(PRM, CORE, 5e-9)
     assert sorted(g[:2] for g in got) == [("phi1", "MK3S"), ("phi2", "MK4S")]
     table = {name: (c, v) for name, _, c, v in clock_driver.devices(PRM)}
     for _, name, cur in got:
         c, v = table[name]
-        ref = CORE.wn / CORE.ln if c["g"] == "bn" else CORE.wp / CORE.lp
-        assert cur == pytest.approx(5e-9 * (v["w"] / v["l"]) / ref, rel=1e-12)
+        assert c["g"] == "bn"
+        assert cur == pytest.approx(5e-9 * (v["w"] / v["l"]) / (CORE.wn / CORE.ln), rel=1e-12)
     other = dataclasses.replace(PRM, wsn=3.0, lsn=1.5)
     cur = {g[1]: g[2] for g in bc.starved_inverters(other, CORE, 5e-9)}
     assert cur["MK3S"] == pytest.approx(5e-9 * 2.0 / (CORE.wn / CORE.ln))
+
+
+def test_starved_inverter_on_the_local_pmos_bias(monkeypatch):
+    """A planted table in which the phi1b inverter's pull-up is starved from
+    kbp: its current is Ibias x (MKBN's W/L over M1's) x (its W/L over
+    MKBP's); with MKBN at twice M1's W/L and the starved PMOS at 8 times
+    MKBP's, 16 x Ibias."""
+    prm = dataclasses.replace(PRM, wbn=2.0 * CORE.wn / CORE.ln, lbn=1.0, wbp=0.3, lbp=2.4)
+    table = [d for d in clock_driver.devices(prm) if d[0] not in ("MK3P", "MK3N", "MK3S")]
+    n, p, mos = kit.NMOS, kit.PMOS, clock_driver.block.mos
+    table += [("MK3Q", p, mos("k3q", clock_driver.LOCAL_PBIAS, "vdd", "vdd"),
+               dict(w=1.0, l=1.0, ng=1, m=1)),
+              ("MK3P", p, mos("phi1b", "phi1", "k3q", "vdd"), dict(w=0.3, l=0.4, ng=1, m=1)),
+              ("MK3N", n, mos("phi1b", "phi1", "vss", "vss"), dict(w=0.3, l=0.45, ng=1, m=1))]
+    monkeypatch.setattr(clock_driver, "devices", lambda _p: table)
+    got = {g[1]: g[2] for g in bc.starved_inverters(prm, CORE, 5e-9)}
+    assert got["MK3Q"] == pytest.approx(5e-9 * 2.0 * 8.0, rel=1e-12)
 
 
 def test_dwell_in_band():

@@ -13,11 +13,14 @@ import pytest
 from ifnano import clock_driver, kit, ptat_ref
 
 PRM = clock_driver.ClockDriverParams()
-BIAS_NETS = ("bn", "bp")     # bn is a port (M1's gate); bp is vp in the cell
+# bn is a port (M1's gate ng in the cell); kbp the block's own PMOS bias
+BIAS_NETS = ("bn", clock_driver.LOCAL_PBIAS)
 
 
 def starved(dev) -> bool:
-    return dev[2]["g"] in BIAS_NETS
+    """A device gated by a bias net that is not that net's diode (MKBP, the
+    diode of kbp, is limited by MKBN under it)."""
+    return dev[2]["g"] in BIAS_NETS and dev[2]["d"] != dev[2]["g"]
 
 
 def vdd_vss_paths(table):
@@ -77,7 +80,7 @@ def test_hv_devices_only():
 def test_ports_as_the_cell_joins_them():
     conn = next(c for k, _, _, c in ptat_ref.BLOCKS if k == "clock")
     assert set(conn) == set(clock_driver.PORTS)
-    assert conn["clk"] == "clk" and conn["bn"] == "ng" and conn["bp"] == "vp"
+    assert conn["clk"] == "clk" and conn["bn"] == "ng"
     assert all(conn[p] == p for p in ("phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"))
     assert "clk" in ptat_ref.PORTS
     assert not set(ptat_ref.PORTS) & {"phi1", "phi1b", "phi2", "phi2b"}
@@ -101,6 +104,19 @@ def test_starved_devices_are_the_turn_on_edges():
         assert by_out[out] & sp, out
     for out in ("phi1b", "phi2b"):
         assert by_out[out] & sn, out
+
+
+def test_local_pmos_bias_branch():
+    """kbp is made in the block: MKBN (gate bn) under the diode MKBP, on no
+    port; every starved PMOS is gated by kbp and no device by vp."""
+    t = {d[0]: d for d in clock_driver.devices(PRM)}
+    assert t["MKBN"][1] == kit.NMOS and t["MKBN"][2]["g"] == "bn"
+    assert t["MKBN"][2]["d"] == clock_driver.LOCAL_PBIAS
+    assert t["MKBP"][1] == kit.PMOS
+    assert t["MKBP"][2]["g"] == t["MKBP"][2]["d"] == clock_driver.LOCAL_PBIAS
+    assert clock_driver.LOCAL_PBIAS not in clock_driver.PORTS
+    sp = [d for d in t.values() if starved(d) and d[1] == kit.PMOS]
+    assert len(sp) == 3 and all(d[2]["g"] == clock_driver.LOCAL_PBIAS for d in sp)
 
 
 def test_sizes_come_from_the_parameters():

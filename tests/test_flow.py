@@ -14,7 +14,7 @@ import json
 import pytest
 
 from conftest import REPO
-from ifnano import crosscheck, extract, flow, kit, measure, spec, unmet
+from ifnano import bench_startup, crosscheck, extract, flow, kit, measure, spec, unmet
 
 VIEWS = ("schematic", "extracted")
 N_CI = 27          # 3 corners x 3 temperatures x 3 supplies
@@ -112,13 +112,18 @@ def test_both_views_at_their_points(flow_result):
 
 def test_settling_row_from_zero_state(flow_result):
     """Every start-up point started and settled within the row's 2 ms; its
-    figure agrees with ngspice's own last crossing of the band."""
+    figure agrees with ngspice's own last crossing of the band within the
+    bench's cross-check tolerance (bench_startup.CROSS_TOL_PERIODS clock
+    periods: the two read different signals, see that module), which is
+    well inside a factor of 2 of the 0.18-0.36 ms figures."""
     row = spec.row("settling")
+    tol = bench_startup.CROSS_TOL_PERIODS * bench_startup.StartupSettings().period
     for view in ("schematic", "extracted"):
         f = figs(flow_result, "settling", view)
         assert f and all(spec.judge(row, x["value"]) for x in f), view
         for x in f:
-            assert x["value"] == pytest.approx(x["meas"], abs=1e-6)
+            assert x["value"] == pytest.approx(x["meas"], abs=tol * (1 + 1e-9))
+            assert tol < 0.25 * x["value"]
 
 
 def test_reported_figures(flow_result):

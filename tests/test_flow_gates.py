@@ -1260,8 +1260,8 @@ def plant_point(tmp_path, pt, plant=None, drop=(), waves=None):
 
 
 # the periods whose edges the flow judges: the window is n_avg - 1 whole
-# periods ending a quarter period before the run ends, so it holds the edge
-# pairs that follow the clk edges of the last n_avg - 1 periods
+# periods [kT, (k+1)T] ending where the run ends, so it holds the edge pairs
+# that follow the clk edges of the last n_avg - 1 periods
 WINDOW_PERIODS = range(BS.n_periods - BS.n_avg + 1, BS.n_periods)
 
 
@@ -1281,6 +1281,25 @@ def test_cell_clock_one_edge_overlap_at_one_point(tmp_path, pair, gap, ok):
     got = [r["value"] for r in fr.reported if r["name"] == name and r["vdd"] == pt.vdd
            and r["corner"] == pt.corner.name and r["temp_c"] == pt.temp_c]
     assert got == [pytest.approx(gap, abs=1e-13)]
+
+
+def test_cell_clock_slow_phase_entering_just_before_the_rising_edge(tmp_path):
+    """Phase 1's lines entering their active region late in their half
+    period, phi1b 100 ns before the next rising input edge (an extracted
+    view's slow line): every period still holds each signal's entry and
+    exit, the gate passes and the 2>1 figure is the planted gap. (With the
+    window's boundaries an eighth of a period before the rising edges, as
+    before, the flow could not decide this.)"""
+    pt = bench.Point(kit.TYPICAL, 27.0, 3.3)
+    T = BS.period
+    g = T / 2 - DLY - 2 * LAG - 100e-9
+    plant = {k: (GAP12, g) for k in range(BS.n_periods)}
+    fr = cell_gates(cell_results(tmp_path, plant_point(tmp_path, pt, plant)))
+    tag = f"cell_clock_overlap schematic {pt.tag}"
+    assert fr.errors == [] and failing(fr) == [] and fr.checks[tag]["pass"]
+    got = [r["value"] for r in fr.reported if r["name"] == "cell_nonoverlap_2_to_1"
+           and r["vdd"] == pt.vdd and r["corner"] == pt.corner.name and r["temp_c"] == pt.temp_c]
+    assert got == [pytest.approx(g, abs=1e-12)]
 
 
 def test_cell_clock_overlap_outside_the_window_is_not_judged(tmp_path):

@@ -130,8 +130,8 @@ the LVS netlist and the layout flat, written from the same tables.
 | `ifnano/error_amp.py` | the error amplifier equalising the two drains | symmetric OTA (NMOS pair on vp and nd2, tail MT a quarter of M1's current, PMOS loads and mirrors, NMOS output mirror) driving the NMOS gates ng; CG (25 µm cap_cmim, ng to vss) its dominant pole |
 | `ifnano/ripple_filter.py` | the RC ripple filter | MR, a 0.3/50 µm PMOS with its gate on vss (a resistor of a few MΩ, no DC current), from vp to M5's gate pf; CF (28 µm cap_cmim) from pf to vdd |
 | `ifnano/startup.py` | block 2, start-up with zero static current | CS (20 µm cap_cmim, su to vdd), M10 the pull-up (NMOS follower from vdd onto ng, gate su), M11 the sensing device (M1's size, gate on ng, discharges su) |
-| `ifnano/clock_driver.py` | block 3, the two-phase non-overlapping clock driver | an input inverter (ckb), phi1 = NOR(clk, phi2), phi2 = NOR(ckb, phi1), phi1b and phi2b their complements: 21 hv devices |
-| `ifnano/ptat_ref.py` | the cell: the six blocks joined | 47 devices |
+| `ifnano/clock_driver.py` | block 3, the two-phase non-overlapping clock driver | an input inverter (ckb), phi1 = NOR(clk, phi2), phi2 = NOR(ckb, phi1), phi1b and phi2b their complements, and its own PMOS bias kbp (MKBN, a mirror of M1, under the diode MKBP): 23 hv devices |
+| `ifnano/ptat_ref.py` | the cell: the six blocks joined | 49 devices |
 
 Why this loop. The kit-and-tool facts note records probe decks: with the
 error amplifier on the PMOS gates and a Miller capacitor between a node that
@@ -149,8 +149,8 @@ in steady state the start-up branch carries leakage only.
 
 The clock driver. Every edge that turns a switch on is current-starved and
 every edge that turns one off is a plain minimum device: phi1 and phi2 rise
-through their NOR's series PMOS under a PMOS whose gate is on vp (a copy of
-M3's current) and fall through its parallel NMOS; phi1b and phi2b fall
+through their NOR's series PMOS under a PMOS whose gate is on kbp, the
+block's own PMOS bias, and fall through its parallel NMOS; phi1b and phi2b fall
 through an NMOS over an NMOS whose gate is on ng (a copy of M1's) and rise
 through a plain PMOS; the input inverter's pull-up is starved too. A phase
 is therefore off within a few ns of its cause while the other phase's
@@ -163,9 +163,22 @@ Every path from vdd to vss through the block holds one starved device
 (`tests/test_clock_driver.py` walks every channel path of the device table
 and fails when one starved device is bypassed), so no path carries more
 than a few nA while an input edge is slow; in each logic state every path
-holds an off device, so the block draws no static current. While the
-reference is in its zero-current state the starved edges cannot happen:
-the start-up lifts ng and the clock starts with the reference.
+holds an off device, so apart from its bias branch (MKBN, gate on ng, a
+mirror of M1, pulling a few nA out of the diode-connected PMOS MKBP, whose
+gate kbp the starved PMOS mirror) the block draws no static current. The
+starved PMOS used to sit on vp, M3's gate and the error amplifier's input:
+their gate-drain capacitance kicked vp at every edge, and that showed as
+output ripple, worse as the starved PMOS were made larger to speed up the
+phase lines' rise on the extracted view, whose wiring the old sizes could
+not charge within a half period (phi1b never left its high level at
+mos_tt/cap_typ, 27 °C, 3.3 V on the extracted view). On kbp the kicks
+return through MKBP. Probe runs of this issue (both views, 6 of the CI
+points) read ripple 0.075-0.83 % with the starved PMOS on vp at 0.3/1 µm,
+1.3-2.7 % with them on vp at 1.2/0.5 or 1.5/1 µm, and 0.04-0.30 % with
+kbp (starved PMOS 0.3/1 µm, MKBN 1/1 µm, MKBP 0.3/4 µm, the phiXb
+pull-downs' starved NMOS 2/1 µm). While the reference is in its
+zero-current state the starved edges cannot happen: the start-up lifts ng
+and the clock starts with the reference.
 
 `python -m ifnano.sizing` rebuilds the paper's published point, sizes p and
 C1 for 5 nA, and prints block 2 from the paper's equations (14) and (15)

@@ -38,27 +38,29 @@ X$34 pf vdd cap_cmim w=2.8e-05 l=2.8e-05 m=1
 X$35 vdd su ng sub! sg13_hv_nmos w=1e-06 l=1e-06
 X$36 su ng vss sub! sg13_hv_nmos w=4e-06 l=4e-06
 X$37 su vdd cap_cmim w=2e-05 l=2e-05 m=1
-X$38 \$104 vp vdd vdd sg13_hv_pmos w=3e-07 l=1e-06
-X$39 \$105 clk \$104 vdd sg13_hv_pmos w=3e-07 l=4e-07
-X$40 \$105 clk vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
-X$41 \$106 vp vdd vdd sg13_hv_pmos w=3e-07 l=1e-06
-X$42 \$107 clk \$106 vdd sg13_hv_pmos w=3e-07 l=4e-07
-X$43 phi1 phi2 \$107 vdd sg13_hv_pmos w=3e-07 l=4e-07
-X$44 \$107 phi2 vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
-X$45 phi1 clk vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
-X$46 phi1 phi2 vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
-X$47 \$108 vp vdd vdd sg13_hv_pmos w=3e-07 l=1e-06
-X$48 \$109 \$105 \$108 vdd sg13_hv_pmos w=3e-07 l=4e-07
-X$49 phi2 phi1 \$109 vdd sg13_hv_pmos w=3e-07 l=4e-07
-X$50 \$109 phi1 vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
-X$51 phi2 \$105 vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
-X$52 phi2 phi1 vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
-X$53 phi1b phi1 vdd vdd sg13_hv_pmos w=3e-07 l=4e-07
-X$54 phi1b phi1 \$110 sub! sg13_hv_nmos w=3e-07 l=4.5e-07
-X$55 \$110 ng vss sub! sg13_hv_nmos w=1e-06 l=1e-06
-X$56 phi2b phi2 vdd vdd sg13_hv_pmos w=3e-07 l=4e-07
-X$57 phi2b phi2 \$111 sub! sg13_hv_nmos w=3e-07 l=4.5e-07
-X$58 \$111 ng vss sub! sg13_hv_nmos w=1e-06 l=1e-06
+X$38 \$104 ng vss sub! sg13_hv_nmos w=1e-06 l=1e-06
+X$39 \$104 \$104 vdd vdd sg13_hv_pmos w=3e-07 l=4e-06
+X$40 \$105 \$104 vdd vdd sg13_hv_pmos w=3e-07 l=1e-06
+X$41 \$106 clk \$105 vdd sg13_hv_pmos w=3e-07 l=4e-07
+X$42 \$106 clk vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
+X$43 \$107 \$104 vdd vdd sg13_hv_pmos w=3e-07 l=1e-06
+X$44 \$108 clk \$107 vdd sg13_hv_pmos w=3e-07 l=4e-07
+X$45 phi1 phi2 \$108 vdd sg13_hv_pmos w=3e-07 l=4e-07
+X$46 \$108 phi2 vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
+X$47 phi1 clk vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
+X$48 phi1 phi2 vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
+X$49 \$109 \$104 vdd vdd sg13_hv_pmos w=3e-07 l=1e-06
+X$50 \$110 \$106 \$109 vdd sg13_hv_pmos w=3e-07 l=4e-07
+X$51 phi2 phi1 \$110 vdd sg13_hv_pmos w=3e-07 l=4e-07
+X$52 \$110 phi1 vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
+X$53 phi2 \$106 vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
+X$54 phi2 phi1 vss sub! sg13_hv_nmos w=3e-07 l=4.5e-07
+X$55 phi1b phi1 vdd vdd sg13_hv_pmos w=3e-07 l=4e-07
+X$56 phi1b phi1 \$111 sub! sg13_hv_nmos w=3e-07 l=4.5e-07
+X$57 \$111 ng vss sub! sg13_hv_nmos w=2e-06 l=1e-06
+X$58 phi2b phi2 vdd vdd sg13_hv_pmos w=3e-07 l=4e-07
+X$59 phi2b phi2 \$112 sub! sg13_hv_nmos w=3e-07 l=4.5e-07
+X$60 \$112 ng vss sub! sg13_hv_nmos w=2e-06 l=1e-06
 .ENDS ptat_ref_kpex
 
 .subckt ptat_ref vdd vss iref clk

@@ -210,21 +210,23 @@ def test_real_start_up_of_the_schematic(tmp_path):
     """One real run (80-400 s: 205 periods, with the fallbacks where
     ngspice needs them): ptat_ref's schematic netlist from all-zero state at
     mos_tt/cap_typ/27 C/3.3 V. Figures as the bench measured them on the
-    cell of 58d58d0 (December 2026): settles in 0.305 ms (30 periods),
-    Iref 4.984 nA, IDD 24.52 nA (the clock driver included), M10 off
-    (below 1 fA), M11 about 0.2 pA. Checked against the equation of the
-    paper: VT*fclk*C1*ln p is 5.00 nA; here within 10 %."""
+    cell of ed3ba27 (the clock driver with its own PMOS bias branch): settles
+    in 0.302 ms (30 periods), Iref 5.014 nA, IDD 27.71 nA (the clock driver
+    included), M10 off (below 1 fA), M11 about 0.4 pA. (The cell of 58d58d0,
+    the driver's starved PMOS on vp: 0.305 ms, 4.984 nA, 24.52 nA.) Checked
+    against the equation of the paper: VT*fclk*C1*ln p is 5.00 nA; here
+    within 10 %."""
     net = tmp_path / "ptat_ref.sp"
     with open(net, "w") as f:
         ptat_ref.write_sim_netlist(ptat_ref.PtatRefParams(), f)
     r = bench_startup.run_point(bench.schematic_view(net), PT, tmp_path / "run")
     assert r.started and 20 <= r.periods <= 40 and 0.2e-3 < r.settling_s < 0.4e-3
     assert abs(r.settling_s - r.settling_meas_s) <= bench_startup.CROSS_TOL_PERIODS * T
-    assert r.iref == pytest.approx(4.984e-9, rel=5e-3)
+    assert r.iref == pytest.approx(5.014e-9, rel=5e-3)
     ideal = measure.vt(27.0) * 100e3 * ptat_ref.PtatRefParams().core.c1 * math.log(8)
     assert 0.9 < r.iref / ideal < 1.1
     assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12
-    assert r.idd == pytest.approx(24.52e-9, rel=2e-2)
+    assert r.idd == pytest.approx(27.71e-9, rel=2e-2)
 
 
 def test_real_start_up_of_an_extracted_form_view(tmp_path):
@@ -240,7 +242,7 @@ def test_real_start_up_of_an_extracted_form_view(tmp_path):
     v = bench.extracted_view(src, "ptat_ref", ptat_ref.PORTS)
     r = bench_startup.run_point(v, PT, tmp_path / "run")
     assert r.started and 20 <= r.periods <= 40
-    assert r.iref == pytest.approx(4.984e-9, rel=5e-3)
+    assert r.iref == pytest.approx(5.014e-9, rel=5e-3)
     assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12
 
 

@@ -84,8 +84,8 @@ def flat_from_sim(subs):
 
 def test_forms_agree_device_by_device(netlists):
     sim, lvs = flat_from_sim(sim_subckts(netlists[0])), lvs_devices(netlists[1])
-    # 10 core + 1 CA + 10 amplifier + 2 filter + 3 start-up + 21 clock driver
-    assert set(sim) == set(lvs) and len(sim) == len(ptat_ref.devices(PRM)) == 47
+    # 10 core + 1 CA + 10 amplifier + 2 filter + 3 start-up + 23 clock driver
+    assert set(sim) == set(lvs) and len(sim) == len(ptat_ref.devices(PRM)) == 49
     for name, (model, nodes, p) in sim.items():
         lmodel, lnodes, lp = lvs[name]
         assert model == lmodel and nodes == lnodes, name

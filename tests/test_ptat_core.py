@@ -192,7 +192,8 @@ BOUNDS = {
     clock_driver.ClockDriverParams: {"wn": (WMIN, BIG), "ln": (NMIN, BIG), "wp": (WMIN, BIG),
                                      "lp": (PMIN, BIG), "wsp": (WMIN, BIG), "lsp": (PMIN, BIG),
                                      "wsn": (WMIN, BIG), "lsn": (NMIN, BIG), "wsi": (WMIN, BIG),
-                                     "lsi": (PMIN, BIG)},
+                                     "lsi": (PMIN, BIG), "wbn": (WMIN, BIG), "lbn": (NMIN, BIG),
+                                     "wbp": (WMIN, BIG), "lbp": (PMIN, BIG)},
 }
 COUNTS = {ptat_core.PtatCoreParams: {"p": (2, 100)}, cap_array.CapArrayParams: {"units": (1, None)}}
 EDGES = [(cls, f, side) for cls, b in BOUNDS.items() for f in b for side in ("lo", "hi")]

@@ -41,15 +41,16 @@ GDS_DIR = REPO / "build" / "check" / "signoff_unit"     # GDS only under build/
 DESIGN_FINGERS = {
     # core M1 + M2's 8 fingers + start-up M11; switches M6 M8 and the clock
     # driver's logic NMOS (MK0N, MK1D MK1NA MK1NB, MK2D MK2NA MK2NB, MK3N,
-    # MK4N); MT; MI1 MI2; MN1 MN2; M10 and the clock driver's starved NMOS
-    # MK3S MK4S
+    # MK4N); MT; MI1 MI2; MN1 MN2; M10 and the clock driver's bias mirror
+    # MKBN; its starved NMOS MK3S MK4S
     (kit.NMOS, 4.0, 4.0): 10, (kit.NMOS, 0.3, 0.45): 11, (kit.NMOS, 1.0, 4.0): 1,
-    (kit.NMOS, 2.0, 4.0): 2, (kit.NMOS, 1.0, 8.0): 2, (kit.NMOS, 1.0, 1.0): 3,
+    (kit.NMOS, 2.0, 4.0): 2, (kit.NMOS, 1.0, 8.0): 2, (kit.NMOS, 1.0, 1.0): 2,
+    (kit.NMOS, 2.0, 1.0): 2,
     # M3 M4 M5; switches M7 M9 and the clock driver's logic PMOS (MK0P, MK1PA
     # MK1PB, MK2PA MK2PB, MK3P, MK4P); ML1..ML4; MR; the starved PMOS MK0S
-    # MK1S MK2S
+    # MK1S MK2S; the clock driver's bias diode MKBP
     (kit.PMOS, 5.0, 10.0): 3, (kit.PMOS, 0.3, 0.4): 9, (kit.PMOS, 1.0, 8.0): 4,
-    (kit.PMOS, 0.3, 50.0): 1, (kit.PMOS, 0.3, 1.0): 3,
+    (kit.PMOS, 0.3, 50.0): 1, (kit.PMOS, 0.3, 1.0): 3, (kit.PMOS, 0.3, 4.0): 1,
     (kit.CMIM, 24.84, 24.84): 6, (kit.CMIM, 25.0, 25.0): 1, (kit.CMIM, 28.0, 28.0): 1,
     (kit.CMIM, 20.0, 20.0): 1,
 }

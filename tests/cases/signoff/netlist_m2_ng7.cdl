@@ -27,16 +27,18 @@ CF pf vdd cap_cmim w=28u l=28u m=1
 M10 vdd su ng vss sg13_hv_nmos w=1u l=1u ng=1 m=1
 M11 su ng vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1
 CS su vdd cap_cmim w=20u l=20u m=1
-MK0S k0a vp vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+MKBN kbp ng vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1
+MKBP kbp kbp vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 m=1
+MK0S k0a kbp vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 m=1
 MK0P ckb clk k0a vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 MK0N ckb clk vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-MK1S k1a vp vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+MK1S k1a kbp vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 m=1
 MK1PA k1b clk k1a vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 MK1PB phi1 phi2 k1b vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 MK1D k1b phi2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MK1NA phi1 clk vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MK1NB phi1 phi2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-MK2S k2a vp vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+MK2S k2a kbp vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 m=1
 MK2PA k2b ckb k2a vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 MK2PB phi2 phi1 k2b vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 MK2D k2b phi1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
@@ -44,8 +46,8 @@ MK2NA phi2 ckb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MK2NB phi2 phi1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 MK3P phi1b phi1 vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 MK3N phi1b phi1 k3a vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-MK3S k3a ng vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1
+MK3S k3a ng vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
 MK4P phi2b phi2 vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1
 MK4N phi2b phi2 k4a vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-MK4S k4a ng vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1
+MK4S k4a ng vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
 .ENDS

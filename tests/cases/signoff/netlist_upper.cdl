@@ -27,16 +27,18 @@ CF PF VDD CAP_CMIM W=28U L=28U M=1
 M10 VDD SU NG VSS SG13_HV_NMOS W=1U L=1U NG=1 M=1
 M11 SU NG VSS VSS SG13_HV_NMOS W=4U L=4U NG=1 M=1
 CS SU VDD CAP_CMIM W=20U L=20U M=1
-MK0S K0A VP VDD VDD SG13_HV_PMOS W=0.3U L=1U NG=1 M=1
+MKBN KBP NG VSS VSS SG13_HV_NMOS W=1U L=1U NG=1 M=1
+MKBP KBP KBP VDD VDD SG13_HV_PMOS W=0.3U L=4U NG=1 M=1
+MK0S K0A KBP VDD VDD SG13_HV_PMOS W=0.3U L=1U NG=1 M=1
 MK0P CKB CLK K0A VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
 MK0N CKB CLK VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
-MK1S K1A VP VDD VDD SG13_HV_PMOS W=0.3U L=1U NG=1 M=1
+MK1S K1A KBP VDD VDD SG13_HV_PMOS W=0.3U L=1U NG=1 M=1
 MK1PA K1B CLK K1A VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
 MK1PB PHI1 PHI2 K1B VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
 MK1D K1B PHI2 VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
 MK1NA PHI1 CLK VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
 MK1NB PHI1 PHI2 VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
-MK2S K2A VP VDD VDD SG13_HV_PMOS W=0.3U L=1U NG=1 M=1
+MK2S K2A KBP VDD VDD SG13_HV_PMOS W=0.3U L=1U NG=1 M=1
 MK2PA K2B CKB K2A VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
 MK2PB PHI2 PHI1 K2B VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
 MK2D K2B PHI1 VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
@@ -44,8 +46,8 @@ MK2NA PHI2 CKB VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
 MK2NB PHI2 PHI1 VSS VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
 MK3P PHI1B PHI1 VDD VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
 MK3N PHI1B PHI1 K3A VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
-MK3S K3A NG VSS VSS SG13_HV_NMOS W=1U L=1U NG=1 M=1
+MK3S K3A NG VSS VSS SG13_HV_NMOS W=2U L=1U NG=1 M=1
 MK4P PHI2B PHI2 VDD VDD SG13_HV_PMOS W=0.3U L=0.4U NG=1 M=1
 MK4N PHI2B PHI2 K4A VSS SG13_HV_NMOS W=0.3U L=0.45U NG=1 M=1
-MK4S K4A NG VSS VSS SG13_HV_NMOS W=1U L=1U NG=1 M=1
+MK4S K4A NG VSS VSS SG13_HV_NMOS W=2U L=1U NG=1 M=1
 .ENDS

@@ -144,7 +144,7 @@ def test_supply_paths_and_their_signs():
     from vdd (an NMOS drain, a PMOS source there), -1 the other way."""
     sp = bench.supply_paths(ptat_ref.devices(ptat_ref.PtatRefParams()))
     assert set(sp) == {"M3", "M4", "M5", "ML1", "ML2", "ML3", "ML4", "M10",
-                       "MK0S", "MK1S", "MK2S", "MK3P", "MK4P"}
+                       "MKBP", "MK0S", "MK1S", "MK2S", "MK3P", "MK4P"}
     assert all(v == 1 for v in sp.values())
     table = [("A", kit.NMOS, {"d": "x", "g": "g", "s": "vdd", "b": "vss"}, {}),
              ("B", kit.PMOS, {"d": "vdd", "g": "g", "s": "x", "b": "vdd"}, {}),
@@ -158,7 +158,7 @@ def test_clock_supply_devices_from_the_block_table():
     from ifnano import clock_driver
     prm = ptat_ref.PtatRefParams()
     got = bench.clock_supply_devices(prm)
-    assert got == ("MK0S", "MK1S", "MK2S", "MK3P", "MK4P")
+    assert got == ("MKBP", "MK0S", "MK1S", "MK2S", "MK3P", "MK4P")
     for name, kind, c, _ in clock_driver.devices(prm.clock):
         assert (name in got) == (kind == kit.PMOS and c["s"] == "vdd")
 

@@ -47,9 +47,10 @@ def test_variant_netlist(corner, f):
     assert "ngo" not in " ".join(v for k, v in ((k, " ".join(l)) for k, l in lines.items())
                                  if k not in ("XML3", "XMN2", "XCG"))
     assert ".subckt ptat_ref_ac vdd vss iref clk ng ngo" in text
-    # the clock driver stays, its starved gates on ng and vp; its phases
-    # drive nothing (the switches are gone)
-    assert lines["XMK3S"][2] == "ng" and lines["XMK4S"][2] == "ng" and lines["XMK1S"][2] == "vp"
+    # the clock driver stays, its starved gates on ng and on its own bias
+    # kbp (MKBN's gate on ng); its phases drive nothing (the switches are gone)
+    assert lines["XMK3S"][2] == "ng" and lines["XMK4S"][2] == "ng" and lines["XMK1S"][2] == "kbp"
+    assert lines["XMKBN"][2] == "ng" and lines["XMKBP"][1:3] == ["kbp", "kbp"]
     for ph in ("phi1", "phi1b", "phi2", "phi2b"):
         users = [k for k, l in lines.items() if ph in l[1:5]]
         assert users and all(k.startswith("XMK") for k in users), (ph, users)
@@ -170,7 +171,7 @@ def test_estimate_reduces_to_gm_over_c():
 
 
 def test_gates_on_ng_from_the_table():
-    assert bench_ac.gates_on_ng(PRM) == ("M1", "M2", "MT", "M11", "MK3S", "MK4S")
+    assert bench_ac.gates_on_ng(PRM) == ("M1", "M2", "MT", "M11", "MKBN", "MK3S", "MK4S")
 
 
 def fake_point(tmp_path, **repl):

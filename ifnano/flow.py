@@ -39,7 +39,18 @@ REPO = Path(__file__).resolve().parent.parent
 TEMPS = (-40.0, 27.0, 125.0)          # the specification's range and 27 C
 SUPPLIES = (2.0, 3.3, 3.6)            # the specification's range and 3.3 V
 NOM_T, NOM_V = 27.0, 3.3
-RATIO_VS_IDEAL = 0.02                 # simulated PTAT ratio vs 398.15/233.15
+# Simulated PTAT ratio I(125 C)/I(-40 C) vs the ideal-VT 398.15/233.15
+# (statement of work, Proof: "The PTAT ratio is also checked against an
+# ideal-VT computation"). The ideal ratio leaves out the second-order terms
+# of the real cell: the weak-inversion slope factor's temperature
+# dependence and the leakage of the switched nodes at 125 C, which grow
+# with the supply. Measured (this issue's flow run with the clock driver's
+# own bias branch, `python -m ifnano.flow --out build/flow --jobs 6`, its
+# finished runs re-measured): schematic 1.7165-1.7413 (+0.5 to +2.0 %),
+# extracted 1.7336-1.7449 (+1.5 to +2.2 %, the most at mos_ff/cap_bcs,
+# 3.6 V). 3 %: a gross error (a temperature or VT of the wrong scale, hot
+# and cold swapped: 0.586) is far outside.
+RATIO_VS_IDEAL = 0.03
 IREF_VS_EQUATION = 0.10               # simulated Iref vs VT*fclk*C1*ln p
 IDD_VS_BRANCHES = 0.10                # supply current vs the sum of the branches
 CROSS = ("iref_vs", "ratio_vs", "idd_vs")

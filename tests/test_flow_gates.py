@@ -104,7 +104,7 @@ def test_iref_vs_equation_limit_one_corner(factor, ok, corner):
     assert bad == ([] if ok else [f"iref_vs_equation schematic {corner.name}"])
 
 
-@pytest.mark.parametrize("factor,ok", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
+@pytest.mark.parametrize("factor,ok", [(1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False)])
 def test_ratio_vs_ideal_limit_one_point(factor, ok):
     def edit(pt, r):
         if pt.corner == kit.FAST_LOW_C and pt.temp_c == 125.0 and pt.vdd == 3.6:

@@ -298,90 +298,105 @@ the ring check on each; others must be refused with the rule named.
 
 ## Figures
 
-The figures below come from the runs named with each. The clean-clone CI
-run of commit 144637f failed: the flow's gate on the phases inside the cell
-could not decide 11 extracted points (its window's period boundaries sat
-where phi1b of the extracted cell had not yet entered its active region)
-and one extracted start-up point disagreed with ngspice's own crossing;
-commit cb0f64c moves the window and has not been run through CI.
+The figures below come from the runs named with each. Unless said
+otherwise they are from the clean-clone CI run of commit 7ef81bf
+(`git clone`, then `HOME=$(mktemp -d) CI=true bash .ci/run`, which runs
+`make check`; the flow of that run is `flow.run` into build/check at the 27
+points of the three CI corners, both views). The design is the one of
+this issue's last change: the clock driver with its own PMOS bias branch
+(see "The clock driver" above).
 
-Steady state with the real clock driver, schematic, the 27 points of the
-three CI corners (runs of `bench.run_points` and `bench_startup.run_points`
-on the benches branch at commit 1d9b1a5, gear, reltol 1e-4, maxstep T/200
-with the fallbacks): Iref at 27 °C, 3.3 V 4.486
-(mos_ff/cap_bcs), 4.983 (mos_tt/cap_typ), 5.477 nA (mos_ss/cap_wcs)
-against 4.0 to 6.0 nA; ripple (T/200 average) 0.075 to 0.830 % p-p against
-2 %, M5's own p-p 5 to 13 % below it; supply current at 27 °C, 3.3 V
-(blocks 1 to 3) 23.05 to 26.00 nA against 80 nA; the clock driver's share
-at those points 7.3 to 7.7 nA; the supply current against the sum of the
-supply paths' channel currents within -0.35 to +1.55 %. The start-up bench
-settled in 0.18 to 0.36 ms at the 27 points (2 ms). A 1 µs input edge at
-mos_tt/cap_typ, 27 °C, 3.3 V: Iref 4.947 nA, supply 27.45 nA, the driver
-10.56 nA (7.51 nA with 10 ns edges).
+Binding rows, schematic and extracted view, 27 CI points each (the table
+`make check` prints; limits are the specification's):
 
-The clock driver alone (`python -m ifnano.bench_clock --root build/gridZ
---json build/gridZ.json` at commit 483fd14, 27 points x 2 input edges, every
-run decided): the overlap gate passes everywhere; least non-overlap
-75.36 ns (phase 2 -> phase 1) and 90.95 ns (phase 1 -> phase 2) with 10 ns
-edges, 73.01 ns with 1 µs edges, all at mos_ff/cap_bcs, -40 °C, 2.0 V
-(this project's target 50 ns: met); its current 3.56 to 10.54 nA (10 ns
-edges), 4.96 to 14.26 nA (1 µs edges), 7.58 nA at mos_tt/cap_typ, 27 °C,
-3.3 V against the target of 3 nA (missed); simulated over first-order
-estimate 0.850 to 1.145 (band 0.7 to 1.3).
+| row | schematic | extracted | limit |
+|---|---|---|---|
+| Iref at 27 °C, 3.3 V | 4.514 (ff) / 5.013 (tt) / 5.510 (ss) nA | 4.542 / 5.024 / 5.493 nA | 4.0 to 6.0 nA |
+| I(125 °C)/I(-40 °C) | 1.716 to 1.741 | 1.734 to 1.745 | 1.55 to 1.85 |
+| line sensitivity | 0.30 to 0.95 %/V | 0.73 to 1.15 %/V | at most 3 %/V |
+| ripple (T/200 average) | 0.044 to 0.374 % p-p | 0.084 to 0.504 % p-p | at most 2 % |
+| settling from zero state | 0.191 to 0.361 ms | 0.300 to 0.385 ms | at most 2 ms |
+| supply current, 27 °C, 3.3 V | 26.11 / 27.71 / 29.29 nA | 37.27 / 38.90 / 40.25 nA | at most 80 nA |
 
-Layout (the layout branch at commit 650fb28: `python -m ifnano.layout_ptat_ref`,
-the kit's DRC and LVS, the ring check, klayout-pex): 220.66 x 89.005 µm =
-0.0196 mm² (stretch row 0.03 mm²; target 0.02); DRC 0 on the full deck
-(density off on a cell), LVS match, ring passing; klayout-pex kept 9
-cap_cmim, 29 NMOS fingers, 20 PMOS. Extracted phase-line capacitance:
-phi1 7.62 fF, phi1b 2.36 fF, phi2 7.39 fF, phi2b 2.45 fF (19.8 fF in all).
-At mos_tt/cap_typ, 27 °C, 3.3 V the extracted cell drew 33.5 nA, the clock
-driver's supply devices 17.7 nA of it (7.7 nA on the schematic): the
-wiring roughly doubles the driver's current.
+Every gate of that run passed: the cross-checks (.meas integrals, IDD
+against the supply paths' channel currents, Iref against the paper's
+equation within 10 %, the PTAT ratio against 398.15/233.15 within 3 %),
+the phases inside the cell at every point of both views, the stand-alone
+clock bench, the Monte Carlo's cross-checks, layout, DRC 0, LVS match,
+ring, extraction.
 
-Monte Carlo (`python -m ifnano.bench_mc --out build/mc30b --n 30 --jobs 2`,
-the mc branch at commit ead7b82; seeds 1..30, mos_tt_mismatch and
-cap_typ_mismatch, 3.3 V): Iref at 27 °C mean 5.004 nA, σ 1.026 nA, σ/μ
-20.50 % (the stretch row allows 3 %; our target 1.5 %: both missed), least
-3.322 nA (seed 19), greatest 7.212 nA (seed 3); PTAT ratio mean 1.777, σ/μ
-13.8 %. First-order estimate from the kit's coefficients 18.58 %, within
-the bench's factor of 1.5; each sample against its own predicted shift:
-correlation 0.9997. The terms: the error amplifier's input pair 12.1 %,
-its NMOS mirror 10.6 %, its PMOS loads 8.4 %, M1/M2 2.5 %, M3/M4 2.3 %, M5
-1.5 %, C1 0.04 %. The amplifier holds vp - nd2 at its offset, the PMOS
-diodes turn that into a current ratio at g_p (about 24 /V), which enters
-Iref with a factor 1 + 1/ln p: about 3.6 % of Iref per mV of offset.
+The clock driver. Inside the cell (steady bench): its current 5.92 to
+14.08 nA on the schematic, 13.48 to 27.19 nA extracted (22.8 nA at
+mos_tt/cap_typ, 27 °C, 3.3 V; this project's target 3 nA: missed); least
+non-overlap 57.7 ns (schematic) and 7.9 ns (extracted, phase 1 off ->
+phase 2 on at mos_ff/cap_bcs, -40 °C, 3.6 V; target 50 ns: missed; the
+overlap gate passes at every point). Alone (`ifnano/bench_clock.py`, 27
+points x 2 input edges): every run decided and passing the overlap gate;
+least non-overlap 35.2 ns (10 ns edges) and 28.6 ns (1 µs edges), both at
+mos_ff/cap_bcs, -40 °C, 3.6 V; its current 5.53 to 14.66 nA (10 ns edges),
+6.93 to 24.61 nA (1 µs edges), 10.78 nA at mos_tt/cap_typ, 27 °C, 3.3 V;
+simulated over first-order estimate 0.833 to 1.102 (band 0.7 to 1.3).
+Extracted phase-line capacitance: phi1 8.48 fF, phi1b 3.36 fF, phi2 7.13
+fF, phi2b 2.88 fF. Before this issue's change (the starved PMOS on vp;
+the benches branch's runs at commit 1d9b1a5, schematic, 27 CI points):
+ripple 0.075-0.830 % p-p, 0.044-0.374 % now; the driver's current in the
+cell 7.3-7.7 nA at 27 °C, 3.3 V, now 10.8 nA at the typical corner (its
+bias branch and the faster phase edges).
 
-Faults (tests/test_faults_circuit.py, run once by the flow-tests branch at
-2 jobs; tests/test_faults_clock.py by the clocks branch): M2:M1 set to 1:
-caught (Iref 0.29 to 0.32 nA at 3 ms, still falling, every sample of the
-last 1 ms below 4 nA; the good design 4.487 to 5.478 nA). Start-up pull-up
-removed: caught (the reference did not start at the three corners). Ripple
-capacitor removed: caught (18 of the 27 points over 2 %, worst 5.84 % p-p
-at mos_ff/cap_bcs, -40 °C, 3.6 V). The two phases made to overlap: caught
-by the overlap gate at every point (-128.6 ns at mos_tt/cap_typ, 27 °C,
-3.3 V). The layout and LVS faults: caught as before (C1 short, net open,
-spacing cut, ring broken, W past the tolerance, ports swapped).
+Monte Carlo (30 fixed seeds in the same run; mos_tt_mismatch and
+cap_typ_mismatch, 3.3 V): Iref at 27 °C mean 4.953 nA, σ 1.020 nA, σ/μ
+20.59 % (the stretch row allows 3 %; our target 1.5 %: both missed), least
+3.290 nA (seed 19), greatest 7.147 nA (seed 3); PTAT ratio σ/μ 13.5 %;
+first-order estimate from the kit's coefficients 18.59 %, inside the
+bench's factor of 1.5. The amplifier's offset dominates (the 30-seed run
+of the mc branch at commit ead7b82 split the estimate: the error
+amplifier's input pair 12.1 %, its NMOS mirror 10.6 %, its PMOS loads
+8.4 %, M1/M2 2.5 %, M3/M4 2.3 %, M5 1.5 %, C1 0.04 %): the amplifier holds
+vp - nd2 at its offset, the PMOS diodes turn that into a current ratio,
+about 3.6 % of Iref per mV.
+
+Layout (same run): 220.66 x 89.125 µm = 0.0197 mm² (stretch row
+0.03 mm²; target 0.02); klayout-pex kept 9 cap_cmim, 30 NMOS fingers, 21
+PMOS; 212 parasitic capacitors, 272.8 fF in all.
+
+Faults (same run, `tests/test_faults_circuit.py`,
+`tests/test_faults_clock.py`, `tests/test_layout_faults.py`): M2:M1 set to
+1: caught (Iref about 0.32 nA at 3 ms at the typical corner and still
+falling, every sample of the last 1 ms below 4 nA). Start-up pull-up
+removed: caught (the reference did not start at the three corners; the
+good design settled in 0.30 ms). The two phases made to overlap: caught by
+the overlap gate (-48.2 ns with 10 ns edges at mos_tt/cap_typ, 27 °C,
+3.3 V). The layout and LVS faults: caught (C1 short, net open, spacing
+cut, ring broken, W past the tolerance, ports swapped). Ripple capacitor
+removed: NOT caught: the greatest ripple without CF is 1.900 % p-p at
+mos_ff/cap_bcs, -40 °C, 3.6 V (the good design 0.374 % there), under the
+specification's 2 % at all 27 points. With the starved PMOS on vp (before
+this issue's change) it was caught (5.84 %): the kicks on vp that CF
+filtered are gone, and what is left of the switching ripple without CF
+stays under 2 %. A probe of the extracted cell without CF at mos_ff/cap_bcs,
+27 °C, 3.6 V read 1.20 %. The design is not made worse to show the fault;
+the unmet list prints it as not caught.
 
 Still unmet, and why (the unmet list prints each):
-- No binding row is met yet: each must hold at every MOS/cap pair on both
-  views, CI runs the three CI corners, and no make pvt record is committed
-  (`make pvt` was started at commit 79a36f4 in this issue and stopped
-  during its extracted start-up runs, to free the cores for the CI run;
-  it wrote no figures). `met_rows.json` stays empty.
-- Iref mismatch (stretch): 20.5 % against 3 %. Two attempts are recorded
-  in the issue's closing note (strong-inversion M3/M4/M5: the loop became
-  unstable; M5 copying M2's branch: ripple 2.77 %); the least-area plan for
-  3 % needs about 4,600 µm² of gate area, mostly in the amplifier, whose
-  internal poles then move toward the loop's unity gain.
-- Design targets missed: the clock driver (7.6 nA schematic, 17.7 nA
-  extracted, against 3 nA), blocks 1 to 3 (24.5 nA schematic, 33.5 nA
-  extracted, against 20 nA), ripple (up to 0.83 % against 0.1 %: the
-  starved PMOS gates' charge on vp; an ideal bias gives 0.055 %), settling
-  (up to 0.36 ms against 0.25 ms), σ/μ.
+- No binding row is registered as met: each must hold at every MOS/cap
+  pair on both views, CI runs the three CI corners, and no `make pvt`
+  record is committed. `make pvt` was started on this cell (a clone of
+  commit 692b29d, `make pvt JOBS=4`) and stopped during its schematic
+  start-up runs (133 of 135 done): sharing the 8 cores with this issue's
+  CI runs it could not end within the session. `met_rows.json` stays
+  empty.
+- Iref mismatch (stretch): 20.6 % against 3 %. Two attempts are recorded
+  (strong-inversion M3/M4/M5: the loop became unstable; M5 copying M2's
+  branch: ripple 2.77 %); the least-area plan for 3 % needs about
+  4,600 µm² of gate area, mostly in the amplifier.
+- The ripple-capacitor fault is not caught (above).
+- Design targets missed: the clock driver (10.8 nA schematic, 22.8 nA
+  extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.9 nA
+  extracted, against 20 nA), non-overlap (7.9 ns extracted against 50 ns),
+  ripple (up to 0.50 % against 0.1 %), settling (up to 0.385 ms against
+  0.25 ms), line sensitivity, the PTAT ratio within ±0.5 %, σ/μ.
 - Not built: the sub-1 V reference, the log-domain filter, the hand-over
-  views, the common-centroid and unit-cap layout, the next-release items
-  (`make mc` exists but its 300 samples were not run in this issue).
+  views, the common-centroid and unit-cap layout, the next-release items.
 
 ## Where the repository goes from here
 

@@ -390,6 +390,16 @@ Still unmet, and why (the unmet list prints each):
   branch: ripple 2.77 %); the least-area plan for 3 % needs about
   4,600 µm² of gate area, mostly in the amplifier.
 - The ripple-capacitor fault is not caught (above).
+- The unmet list still prints "layout of blocks 1 to 3 as one cell" as not
+  built, and with it DRC, LVS, the ring, extraction and the re-simulation,
+  saying the clock driver is not built: the cell now holds blocks 1 to 3
+  and those gates pass, but `flow.run` never adds the item
+  `layout_blocks_1_3` to what it built. Until it does, the binding rows
+  cannot count as met even with a `make pvt` record. Found after the CI run
+  above; not changed in this issue.
+- CI elapsed time: the clean-clone run above took 120.65 min on this
+  machine (over the statement's 60 minutes, a listed miss); a 300-seed
+  `make mc` shared the 8 cores with it from its 20th minute.
 - Design targets missed: the clock driver (10.8 nA schematic, 22.8 nA
   extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.9 nA
   extracted, against 20 nA), non-overlap (7.9 ns extracted against 50 ns),

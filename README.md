@@ -398,8 +398,10 @@ Still unmet, and why (the unmet list prints each):
   cannot count as met even with a `make pvt` record. Found after the CI run
   above; not changed in this issue.
 - CI elapsed time: the clean-clone run above took 120.65 min on this
-  machine (over the statement's 60 minutes, a listed miss); a 300-seed
-  `make mc` shared the 8 cores with it from its 20th minute.
+  machine (over the statement's 60 minutes, a listed miss); the 8 cores
+  were shared with a `make pvt` (at lower priority, stopped in the CI
+  run's 82nd minute) and, from its 21st minute, a 300-seed `make mc` (at
+  the lowest priority).
 - Design targets missed: the clock driver (10.8 nA schematic, 22.8 nA
   extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.9 nA
   extracted, against 20 nA), non-overlap (7.9 ns extracted against 50 ns),

@@ -355,6 +355,17 @@ amplifier's input pair 12.1 %, its NMOS mirror 10.6 %, its PMOS loads
 vp - nd2 at its offset, the PMOS diodes turn that into a current ratio,
 about 3.6 % of Iref per mV.
 
+`make mc` (300 fixed seeds, 1..300; run in a clean clone of commit
+7ef81bf as `make mc JOBS=8`, at the lowest priority beside the CI run
+above, 7371 s): Iref at 27 °C mean 5.132 nA (5.014 nA without mismatch),
+σ 0.983 nA, σ/μ 19.16 % (stretch row 3 %: missed), least 2.931 nA (seed
+222), greatest 8.386 nA (seed 170); PTAT ratio mean 1.737, σ/μ 12.04 %;
+first-order estimate 18.59 % (ratio 11.49 %), each sample against its
+predicted shift with correlation 0.9993; its three cross-checks pass. The
+same run's sizing plan for 3 %: 358 -> 4571 µm² of gate area, the
+amplifier's three groups scaled 34 to 68 times. The histogram is written to
+build/mc/iref_hist.png (not committed).
+
 Layout (same run): 220.66 x 89.125 µm = 0.0197 mm² (stretch row
 0.03 mm²; target 0.02); klayout-pex kept 9 cap_cmim, 30 NMOS fingers, 21
 PMOS; 212 parasitic capacitors, 272.8 fF in all.

@@ -356,7 +356,7 @@ vp - nd2 at its offset, the PMOS diodes turn that into a current ratio,
 about 3.6 % of Iref per mV.
 
 `make mc` (300 fixed seeds, 1..300; run in a clean clone of commit
-7ef81bf as `make mc JOBS=8`, at the lowest priority beside the CI run
+7ef81bf as `make mc JOBS=8`, started at the lowest priority beside the CI run
 above, 7371 s): Iref at 27 °C mean 5.132 nA (5.014 nA without mismatch),
 σ 0.983 nA, σ/μ 19.16 % (stretch row 3 %: missed), least 2.931 nA (seed
 222), greatest 8.386 nA (seed 170); PTAT ratio mean 1.737, σ/μ 12.04 %;

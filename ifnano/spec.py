@@ -466,6 +466,12 @@ class Item:
               a claim whose needs are not all built is listed as not built,
               with `needs_why`
     needs_why why such a claim does not count (default: a generic line)
+    gates     for a "figures" item: the sign-off gates of the figures file
+              (section "checks", each {"pass": bool, ...}) that show it.
+              The item is built when claimed or when every one of these
+              gates is recorded passing (its needs built in both cases);
+              one of them recorded failing or undecided leaves it unbuilt,
+              whatever the 'built' list claims.
     """
     key: str
     kind: str
@@ -476,6 +482,7 @@ class Item:
     source: str = "figures"
     needs: tuple = ()
     needs_why: str = ""
+    gates: tuple = ()
 
 
 _W = "Work, in build order"
@@ -488,13 +495,18 @@ ITEM_KINDS = ("script", "block", "bench", "layout", "check", "view",
 ITEM_SOURCES = ("figures", "faults", "evidence", "elapsed")
 FAULT_CHECKS = ("spec", "lvs", "drc", "ring", "overlap")
 
-# Work item 6 lays out blocks 1 to 3 as one cell. A layout check that passes
-# on a cell holding less (blocks 1 and 2, without the clock driver) is not
-# that item.
-SMALL_CORE_ONLY = ("passes on a cell without all of blocks 1 to 3 (the clock driver is "
-                   "not built); blocks 1 to 3 not laid out as one cell")
+# Work item 6 lays out blocks 1 to 3 as one cell. A layout item or sign-off
+# check of work item 6 counts only once that cell is built (the item
+# layout_blocks_1_3, whose own line says why it is not): a check that passed
+# on a cell holding less is not that item.
+NOT_ONE_CELL = "blocks 1 to 3 are not laid out as one cell"
+# The sign-off gates of the flow (figures.json, section "checks") that show
+# the cell of blocks 1 to 3: drawn ("layout") and matching the netlist of
+# every block of 1 to 3 in LVS ("lvs"; the LVS netlist is written from the
+# device tables of all of them).
+CELL_GATES = ("layout", "lvs")
 
-_LAYOUT = dict(needs=("layout_blocks_1_3",), needs_why=SMALL_CORE_ONLY)
+_LAYOUT = dict(needs=("layout_blocks_1_3",), needs_why=NOT_ONE_CELL)
 # The short form of every test bench (the paragraph on CI: "ngspice runs the
 # short form of every test bench"): one item per bench the work items call
 # for. The top-level bench of work item 5 is the last of them.
@@ -572,21 +584,24 @@ INVENTORY: tuple[Item, ...] = (
     # work item 6
     Item("layout_blocks_1_3", "layout", "layout of blocks 1 to 3 as one cell",
          _W + ", item 6", "Layout of blocks 1 to 3 as one cell",
-         needs=BLOCKS_1_3, needs_why="blocks 1 to 3 are not all built"),
+         needs=BLOCKS_1_3, needs_why="blocks 1 to 3 are not all built",
+         gates=CELL_GATES),
     Item("layout_common_centroid", "layout", "common-centroid M1/M2 with "
          "dummies", _W + ", item 6", "common-centroid M1/M2 with dummies",
          **_LAYOUT),
     Item("layout_unit_caps", "layout", "unit cap_cmim arrays for C1 and CA",
          _W + ", item 6", "unit cap_cmim arrays for C1 and CA", **_LAYOUT),
     Item("layout_guard_ring", "layout", "guard ring around the switched node",
-         _W + ", item 6", "a guard ring around the switched node", **_LAYOUT),
+         _W + ", item 6", "a guard ring around the switched node", **_LAYOUT,
+         gates=("ring",)),
     Item("drc_clean", "check", "zero errors on the kit's full DRC deck",
-         _CI, "zero errors on the kit's full DRC deck", **_LAYOUT),
+         _CI, "zero errors on the kit's full DRC deck", **_LAYOUT, gates=("drc",)),
     Item("lvs_clean", "check", "LVS match with pins and device sizes", _CI,
-         "matches its schematic in LVS with pins and device sizes", **_LAYOUT),
+         "matches its schematic in LVS with pins and device sizes", **_LAYOUT,
+         gates=("lvs",)),
     Item("extraction", "check", "R/C extraction (klayout-pex, else Magic)",
          _W + ", item 6", "R/C extraction (klayout-pex if it installs, else "
-         "Magic on the kit's tech file)", **_LAYOUT),
+         "Magic on the kit's tech file)", **_LAYOUT, gates=("extraction",)),
     Item("resim_extracted", "check", "re-simulation of the extracted netlist",
          _W + ", item 6", "and re-simulation", **_LAYOUT),
     Item("extractor_missing_fails", "check", "a missing extractor fails the "
@@ -643,8 +658,10 @@ INVENTORY: tuple[Item, ...] = (
          "an on-chip relaxation clock biased from the reference"),
     Item("variant_1v2", "next_release", "a 1.2 V sg13_lv variant", _NR,
          "a 1.2 V sg13_lv variant"),
-    Item("make_mc", "next_release", "300-run Monte Carlo by make mc", _NR,
-         "300-run Monte Carlo by make mc"),
+    Item("make_mc", "next_release", "300-run Monte Carlo by make mc: shown only by a "
+         "test that reads the target's recipe (make -n mc) and the seeds it asks for "
+         "(the evidence file); the 300 runs themselves take hours and are not run in CI",
+         _NR, "300-run Monte Carlo by make mc", source="evidence"),
     # faults (section "Proof"), each must be caught
     Item("fault_ratio_1", "fault", "M2:M1 set to 1; Iref must fall below "
          "4 nA", _P, "M2:M1 set to 1: Iref must fall below 4 nA.", ("spec",),
@@ -689,6 +706,8 @@ FAULTS = tuple(i for i in INVENTORY if i.kind == "fault")
 BUILDABLE = tuple(i for i in INVENTORY if i.kind != "fault")
 NEXT_RELEASE = tuple(i for i in INVENTORY if i.kind == "next_release")
 EVIDENCE_ITEMS = tuple(i for i in INVENTORY if i.source == "evidence")
+# Every gate of the figures file that an item is shown by (Item.gates).
+ITEM_GATES = tuple(dict.fromkeys(g for i in INVENTORY for g in i.gates))
 ELAPSED_ITEMS = tuple(i for i in INVENTORY if i.source == "elapsed")
 
 
@@ -721,6 +740,7 @@ def _self_check() -> None:
         for n in i.needs:
             assert n in INVENTORY_BY_KEY and n != i.key, (i.key, n)
             assert INVENTORY_BY_KEY[n].source == "figures", (i.key, n)
+        assert not i.gates or i.source == "figures", i.key
     # needs form no cycle
     state: dict = {}
 

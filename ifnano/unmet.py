@@ -29,18 +29,27 @@ temp_c null; the core area has all three null). A temp_c or vdd outside the
 row's conditions is malformed. Further keys of an entry (a cross-check
 value, a note) are read past. Two further top-level sections may be
 present: "errors" (a list of strings, printed in the list as FLOW ERROR
-lines) and "checks" (an object, not read here).
+lines) and "checks" (an object: the gate records; only those of
+spec.ITEM_GATES are read, see below).
 
 What counts as built. A 'built' entry is the flow's claim. It counts for
 nothing, and is printed as IGNORED, when it is not an inventory item, when
 it is a fault (faults count only from the faults file), or when the item is
 shown only by other evidence: the evidence file (e.g. "a missing extractor
 fails the run": a test removes the extractor and sees the run fail) or the
-CI's elapsed time. A claim of an item whose prerequisites (spec.Item.needs)
-are not all built is listed as not built, with the reason: a layout check
-that passed on a cell without the clock driver is not the layout of blocks 1 to 3; "every
-bench at the typical and extreme corners" is not built before every bench
-of the inventory is. A row's required items are judged the same way.
+CI's elapsed time. Some items are also shown by the run's own sign-off
+gates (section "checks", spec.Item.gates): the layout of blocks 1 to 3 as
+one cell by the gates "layout" and "lvs" passing on the cell, DRC, LVS, the
+guard ring and the extraction by theirs. Such an item is built when claimed
+or when all its gates are recorded passing; one of its gates recorded
+failing or undecided leaves it unbuilt whatever is claimed; a gate record
+that is not {"pass": true|false, ...} cannot be judged. An item whose
+prerequisites (spec.Item.needs) are not all built is listed as not built,
+with the reason: a layout check counts only once blocks 1 to 3 are laid out
+as one cell (the item layout_blocks_1_3, which itself needs every block of
+1 to 3 built); "every bench at the typical and extreme corners" is not
+built before every bench of the inventory is. A row's required items are
+judged the same way.
 
 faults.json:
     {"<fault key>": {"caught": true|false, "check": "spec"|"lvs"|"drc"|"ring",
@@ -73,6 +82,7 @@ recorded run of another design counts for nothing, and the list says so.
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import math
 import sys
@@ -122,6 +132,14 @@ class Figures:
     ignored: tuple = ()  # 'built' entries that count for nothing, and why
     fingerprints: tuple = ()  # ((view, design fingerprint), ...) of the run
     notes: tuple = ()    # lines about recorded figures merged in (merge_recorded)
+    gates: tuple = ()    # ((gate, True | False), ...): the run's recorded
+                         # verdict of each gate in spec.ITEM_GATES it holds
+                         # (False: failed or undecided); see gate_state
+
+    def gate_state(self, name: str):
+        """True (recorded passing), False (recorded failing or undecided)
+        or None (no record of that gate in the figures file)."""
+        return dict(self.gates).get(name)
 
 
 # Why a 'built' claim of an item shown by other evidence counts for nothing.
@@ -239,8 +257,20 @@ def parse_figures(obj, source: str = "") -> Figures:
     errors = obj.get("errors", [])
     if not isinstance(errors, list) or not all(isinstance(x, str) for x in errors):
         raise InputError(f"{where}: 'errors' is not a list of strings")
-    if not isinstance(obj.get("checks", {}), dict):
+    checks = obj.get("checks", {})
+    if not isinstance(checks, dict):
         raise InputError(f"{where}: 'checks' is not an object")
+    gates = []
+    for name in spec.ITEM_GATES:
+        if name not in checks:
+            continue
+        g = checks[name]
+        if not (isinstance(g, dict) and isinstance(g.get("pass"), bool)
+                and isinstance(g.get("complete", True), bool)):
+            raise InputError(f"{where}: checks.{name} is not a gate record "
+                             "(an object with a true/false 'pass', and a "
+                             "true/false 'complete' where given)")
+        gates.append((name, g["pass"] and g.get("complete", True)))
     rep = obj.get("reported", [])
     if not isinstance(rep, list):
         raise InputError(f"{where}: 'reported' is not a list")
@@ -277,7 +307,8 @@ def parse_figures(obj, source: str = "") -> Figures:
     known = frozenset(b for b in built if b in spec.INVENTORY_BY_KEY
                       and spec.INVENTORY_BY_KEY[b].source == "figures")
     return Figures(run["command"], run["commit"], figs, known, where,
-                   tuple(errors), tuple(ignored), tuple(sorted(fps.items())))
+                   tuple(errors), tuple(ignored), tuple(sorted(fps.items())),
+                   gates=tuple(gates))
 
 
 def load_figures(path) -> Figures:
@@ -312,9 +343,8 @@ def merge_recorded(fresh: Figures, recorded: Figures) -> Figures:
                      f"{recorded.command!r} at commit {recorded.commit!r}, same "
                      f"design {a[:12]}): {len(new)} counted at points this run "
                      f"did not cover, {len(rec) - len(new)} superseded by this run's")
-    return Figures(fresh.command, fresh.commit, fresh.figures + tuple(added), fresh.built,
-                   fresh.source, fresh.errors, fresh.ignored, fresh.fingerprints,
-                   fresh.notes + tuple(notes))
+    return dataclasses.replace(fresh, figures=fresh.figures + tuple(added),
+                               notes=fresh.notes + tuple(notes))
 
 
 def parse_faults(obj, source: str = "faults") -> dict:
@@ -492,19 +522,39 @@ def assess_items(figures: Figures, faults: dict | None, evidence: dict | None = 
                                f"over the statement's {spec.CI_BOUND_MIN} minutes")
             else:
                 r = ItemStatus(item, True, "")
-        elif item.key not in figures.built:
-            r = ItemStatus(item, False, "not built (next release; gates nothing)"
-                           if item.kind == "next_release" else "not built")
-        elif missing:
-            why = item.needs_why or "claimed built, but what it needs is not built"
-            r = ItemStatus(item, False, f"{why} (needs, not built: "
-                           f"{', '.join(missing)})")
         else:
-            r = ItemStatus(item, True, "")
+            r = _figures_status(item, figures, missing)
         st[item.key] = r
         return r
 
     return [one(i) for i in spec.INVENTORY]
+
+
+def _figures_status(item, figures: Figures, missing) -> ItemStatus:
+    """An item the figures file shows: claimed in 'built', or shown by its
+    gates (spec.Item.gates) all recorded passing; a gate of it recorded
+    failing or undecided outweighs a claim; its needs must be built."""
+    claimed = item.key in figures.built
+    state = {g: figures.gate_state(g) for g in item.gates}
+    failed = [g for g, v in state.items() if v is False]
+    shown = bool(state) and all(v is True for v in state.values())
+    if failed:
+        return ItemStatus(item, False, f"{'claimed built, but ' if claimed else ''}the "
+                          f"run's gate{'s' if len(failed) > 1 else ''} "
+                          f"{', '.join(failed)} failed or did not reach a verdict")
+    if not (claimed or shown):
+        if item.kind == "next_release":
+            return ItemStatus(item, False, "not built (next release; gates nothing)")
+        recorded = [g for g, v in state.items() if v]
+        if recorded:
+            return ItemStatus(item, False, "not built: not claimed, and of the gates "
+                              f"that show it ({', '.join(state)}) only "
+                              f"{', '.join(recorded)} recorded passing")
+        return ItemStatus(item, False, "not built")
+    if missing:
+        why = item.needs_why or "claimed built, but what it needs is not built"
+        return ItemStatus(item, False, f"{why} (needs, not built: {', '.join(missing)})")
+    return ItemStatus(item, True, "")
 
 
 def _fault_status(item, faults, missing) -> ItemStatus:
@@ -697,7 +747,9 @@ def registry_check(figures, registry) -> list:
         st = assess_row(row, figures)
         if not st.met:
             why = "; ".join(x.strip() for x in row_lines(st)[1:])
-            state = "not measured" if not st.figures else "missed"
+            state = ("missed" if st.failing else "not measured" if not st.figures else
+                     "not measured at every point of its coverage" if st.missing else
+                     "not shown: an item it requires is not built")
             problems.append(f"registry: {key} was met and is now {state}: {why}")
     for row in spec.BINDING:
         if row.key not in seen and assess_row(row, figures).met:

@@ -38,21 +38,29 @@ The instantaneous Iref is i(viref) after a moving average over T/200
 one-sample spikes at every clock edge in the raw source current (about
 10 % p-p) that would put the last band exit at the run's last clock edge.
 
-Cross-checks in the same run, by ngspice's own .meas in .control: the
-final-window average (meas avg), and the last time M5's drain current (its
-ids, smooth: the output device) leaves the ±1 % band around its own
-final-window average (`meas tran ... when dev=band cross=LAST` on dev =
-|ids/final - 1|), which must agree with the Python figure within
-CROSS_TOL_PERIODS = 2 clock periods (20 µs). The two read different
-signals: the averaged i(viref) still carries a current transient at each
-clock edge that M5's ids does not, so where the ripple is a good part of
-the band the last exit can fall on another edge: at the 27 CI points the
-two lay 0.000-0.504 period apart here (0.18-0.36 ms settling), up to
-1.003 periods in the supply-step bench. A swapped band edge or a settling
-taken from the wrong end differs by tens of periods. M5 must be mapped in the view
-(on an extracted view, by bench.extracted_devices), else the run is
-undecided. For "not started", ngspice's average over [limit, end] must lie
-below the same floor.
+Cross-checks in the same run, by ngspice's own .meas and control language:
+the final-window average (meas avg), and the settling figure again from
+i(viref) itself: its running integral by `integ`, read T/200 apart by
+`interpolate` (the average over the window ending at each time point and
+at each time point + T/200), the end of the last window whose average lies
+outside the ±1 % band around the final-window
+average (p_tset_ma), which must agree with the Python figure within
+CROSS_TOL_PERIODS = 2 clock periods (20 µs): ngspice reads its running
+integral between time points by linear interpolation, and where a current
+pulse at a clock edge brings the average near the band's edge the last
+exit can fall on another edge. A swapped band edge or a settling taken from the wrong end differs by
+tens of periods. At mos_tt/cap_typ, 27 C, 3.3 V both read 0.3020 ms on the
+schematic and 0.4200 ms on the R/C-extracted cell, at mos_ff/cap_bcs,
+-40 C, 3.6 V 0.3607 and 0.4001 ms (a probe run of the flow's steps). (Until the R/C extraction the cross-check was the
+last time M5's channel current (its ids) left the band: on the
+R/C-extracted cell i(viref) carries displacement currents at the clock
+edges that M5's ids does not: at mos_tt/cap_typ, 27 C, 3.3 V M5's crossing
+read 0.3200 ms, 10 periods before the averaged output's last exit, and at
+mos_ff/cap_bcs, -40 C, 3.6 V 2.04 ms, the end of the run. That crossing is still read and
+reported, extra["settling_m5_s"].) M5 must be mapped in the view (on an
+extracted view, by bench.extracted_devices), else the run is undecided.
+For "not started", ngspice's average over [limit, end] must lie below the
+same floor.
 """
 from __future__ import annotations
 
@@ -96,7 +104,11 @@ class StartupSettings:
     smooth_per_period: int = 200   # the instantaneous Iref: averaged over T/200
     meas_agree: float = 5e-3
     branch_currents: bool = True
-    timeout_s: float = 900.0
+    # A hung simulator fails; no figure depends on it. On the R/C-extracted
+    # cell one start-up run took 382 s alone (mos_tt/cap_typ, 27 C, 3.3 V;
+    # its C-only extraction 112 s), its maxstep T/1000 fallback five times
+    # the steps: 5400 s leaves room for eight runs at once.
+    timeout_s: float = 5400.0
     dut_prefix: str = "xdut"
 
     @property
@@ -176,11 +188,39 @@ def deck_text(view: bench.View, pt: bench.Point, s: StartupSettings = StartupSet
         "  print p_tset",
         "end",
         "wrdata wave.txt i(viref) i(vdd) " + " ".join(names),
+        *ngspice_settling_lines(s),
         "quit",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def ngspice_settling_lines(s: StartupSettings) -> list[str]:
+    """ngspice's own settling figure, the cross-check of the Python one:
+    its own moving average of i(viref) over T/200 on the run's time points
+    (bench.ngspice_moving_average_lines: the window ending at each time
+    point and at each time point + T/200), and the end of the last window
+    whose average lies outside the band around the final-window average
+    (p_tset_ma, s), with the number of window ends (p_ma_n). Runs after
+    every other figure is printed or written (it leaves a new plot
+    current); the final average is carried into that plot as a variable.
+    Not run when the reference did not start (the final average below the
+    floor)."""
+    T = s.period
+    w = T / s.smooth_per_period
+    return [
+        f"if abs(m_fin) > {s.floor:g}",
+        "  set xfin = $&m_fin",
+        *("  " + ln for ln in bench.ngspice_moving_average_lines(w, w, s.tstop)),
+        f"  let xo1 = (abs(xma1 / $xfin - 1) gt {s.band:g}) * xin1 * xt1",
+        f"  let xo2 = (abs(xma2 / $xfin - 1) gt {s.band:g}) * xin2 * xsa",
+        "  let xe1 = vecmax(xo1)",
+        "  let xe2 = vecmax(xo2)",
+        "  let p_tset_ma = (xe1 gt xe2) * xe1 + (xe1 le xe2) * xe2",
+        "  print p_tset_ma p_ma_n",
+        "end",
+    ]
 
 
 @dataclass
@@ -190,7 +230,8 @@ class StartupResult:
     started: bool
     periods: int | None        # settling, in clock periods from the start of the ramp
     settling_s: float          # periods x T; infinity when not started
-    settling_meas_s: float     # ngspice's last band crossing (nan when not started)
+    settling_meas_s: float     # ngspice's own: the last T/200 window of i(viref) outside
+                               # the band (nan when not started)
     iref: float                # A, final window
     idd: float                 # A, final window
     i_m10: float | None        # A, M10's drain current from vdd, final window
@@ -224,12 +265,19 @@ def measure_run(run_dir: Path, pt: bench.Point, log: str,
         raise measure.NotSettled(f"{pt.tag}: ngspice's final and earlier windows differ by "
                                  f"{abs(m_fin - m_prev) / abs(m_fin):.2%}", m_fin)
     measure.agree(idd, -measure.read_meas(log, "p_vdd"), 1e-2, f"{pt.tag} IDD (python vs .meas)")
-    t_meas = measure.read_meas(log, "p_tset")
+    t_m5 = measure.read_meas(log, "p_tset")
+    n_ends = measure.read_meas(log, "p_ma_n")
+    if not n_ends >= 2 * s.n_periods * s.maxstep_per_period * (1 - 1e-3):
+        raise measure.MeasureError(f"{pt.tag}: ngspice's moving average has {n_ends:g} window "
+                                   f"ends, fewer than 2 x {s.n_periods} x {s.maxstep_per_period} "
+                                   "(one per time point and per time point + window)")
+    t_meas = measure.read_meas(log, "p_tset_ma")
     ts, ys = measure.smoothed(t, iref, T / s.smooth_per_period)
     t_py = measure.last_band_exit(ts, ys, fig.final, s.band)
     if not abs(t_meas - t_py) <= CROSS_TOL_PERIODS * T * (1 + 1e-9):
-        raise measure.MeasureError(f"{pt.tag}: settling {t_py:.4e} s (Python, period averages) vs "
-                                   f"{t_meas:.4e} s (ngspice, last band crossing): more than "
+        raise measure.MeasureError(f"{pt.tag}: settling {t_py:.4e} s (Python, T/{s.smooth_per_period} "
+                                   f"average of i(viref)) vs {t_meas:.4e} s (ngspice's own average, "
+                                   f"last window outside the band): more than "
                                    f"{CROSS_TOL_PERIODS} periods apart")
     branch = {}
     for n in names:
@@ -239,7 +287,7 @@ def measure_run(run_dir: Path, pt: bench.Point, log: str,
         branch[n] = v
     return StartupResult(pt, Path(run_dir), True, fig.periods, t_py, t_meas, fig.final, idd,
                          branch.get("i_m10"), branch.get("i_m11"),
-                         {"drift": fig.drift, "late_avg_meas": m_late})
+                         {"drift": fig.drift, "late_avg_meas": m_late, "settling_m5_s": t_m5})
 
 
 def run_point(view: bench.View, pt: bench.Point, run_dir: Path,

@@ -2,8 +2,12 @@
 
 What is run:
 
-    kpex extract --pdk ihp-sg13g2 --gds X.gds --cell T --2.5D \
-        --blackbox true --threads 2 --out-dir <run_dir>/kpex
+    kpex extract --pdk ihp-sg13g2 --gds X.gds --cell T --2.5D --mode RC \
+        --reduce ticer --reduce-tau 0.1p --blackbox true --threads 2 \
+        --out-dir <run_dir>/kpex
+
+an R/C extraction: kpex's own default mode (CC) writes capacitors only, and
+a netlist without parasitic resistors is refused here.
 
 kpex (klayout-pex 0.6.12) lives in its own Python 3.12 venv, which `make
 venv` builds: it is taken only from build/venv-pex/bin/kpex beside this
@@ -14,10 +18,15 @@ or missing extractor patch KPEX_DEFAULT in their own process, or run a copy
 of the package that has no build/venv-pex.
 
 kpex's 2.5D engine writes <run_dir>/kpex/<gds stem>__<cell>/
-<cell>_k25d_pex_netlist.spice: one `.SUBCKT <cell> <ports> sub!` holding
-the devices as X lines with the kit's model names (MOS: w l as ad ps pd;
-cap_cmim: w l m; tie cells: `X$n tie sub ptap1`) and the parasitic
-capacitors as `Cext_<n> a b <value>f` lines. Unlabelled nets are named
+<cell>_k25d_pex_netlist.spice (and, reduced by TICER,
+<cell>_k25d_pex_netlist_reduced.spice, which the wrapper holds): one
+`.SUBCKT <cell> <ports> sub!` holding the devices as X lines with the kit's
+model names (MOS: w l as ad ps pd; cap_cmim: w l m; tie cells: `X$n tie
+sub ptap1`), the wiring resistors as `Rext_<n> a b <ohms>` lines and the
+parasitic capacitors as `Cext_<n> a b <value>f` lines. In R/C mode a net
+is a resistor network: its nodes are named <net>.P<k>.<layer> (a device
+terminal) and <net>.$<k>.<layer> (the wiring), the net's own name is the
+node its label sits on (node_net maps a node to its net). Unlabelled nets are named
 `\\$I<n>`, the substrate is the port `sub!` (absent when a tap drawn
 without the ptap1 PCell joins the substrate to a labelled net). Each gate
 finger and each multiplier copy is its own X line (an ng=8 MOS is 8 lines
@@ -46,8 +55,8 @@ in the given port list fails, unless it is named as a labelled internal net
 net_capacitance() / phase_capacitance() read a kpex netlist and give the
 total parasitic capacitance on named nets (the clock phase lines of
 ptat_ref by default, PHASE_NETS): every C element of the cell with one
-terminal on the net counts, to ground (sub!, vss, ...) or coupling to
-another net, each once.
+terminal on the net (any node of its resistor network) and the other on
+another net counts, to ground (sub!, vss, ...) or coupling, each once.
 
 op_check() runs that wrapper in ngspice (an .op with the kit's .lib lines,
 every port on a DC source) and fails on an error, a missing value, or an
@@ -81,6 +90,30 @@ KPEX_DEFAULT = REPO / "build" / "venv-pex" / "bin" / "kpex"
 KPEX_THREADS = 2
 KPEX_SUBSTRATE = "sub!"          # kpex's substrate port on the .SUBCKT line
 KPEX_NETLIST_SUFFIX = "_k25d_pex_netlist.spice"
+KPEX_REDUCED_SUFFIX = "_k25d_pex_netlist_reduced.spice"
+# R/C extraction (work item 6: "R/C extraction"): kpex's 2.5D engine in
+# --mode RC writes every net as a network of wiring resistors with the
+# capacitances on its nodes (kpex's default mode, CC, writes capacitors
+# only). The network is reduced by kpex's TICER pass, which eliminates only
+# the nodes whose time constant is at most KPEX_REDUCE_TAU (0.1 ps, kpex's
+# default; the cell's fastest edges take ns) and keeps every device
+# terminal: on ptat_ref 3,525 resistors, 8,104 capacitors and 2,506 nodes
+# became 336, 4,676 and 193. The benches run the reduced netlist;
+# tests/test_bench.py holds it against the unreduced one at one point.
+KPEX_MODE = "RC"
+KPEX_REDUCE = "ticer"
+KPEX_REDUCE_TAU = "0.1p"
+# The wrapper leaves out the parasitic capacitors below CAP_THRESHOLD (1 aF,
+# a tenth of Magic's ext2spice default cthresh of 10 aF). TICER's
+# eliminations join the kept nodes pairwise by many tiny capacitors: on
+# ptat_ref 1,942 of the reduced netlist's 4,676 lie below 1 aF and add up
+# to 0.42 fF (0.15 % of the 272.8 fF between nets), while they make the
+# circuit matrix dense: the start-up bench's first 20 µs took 6.3 s with
+# them and 3.8 s without (ngspice 45, one thread; the C-only extraction
+# 1.8 s). The count and total left out are written to <cell>_ext.json and
+# the wrapper's head; tests/test_flow.py holds the wrapper's figures
+# against kpex's unreduced R/C netlist with every capacitor.
+CAP_THRESHOLD = 1e-18
 INNER_SUFFIX = "_kpex"           # the extracted body's name in the wrapper
 # ngspice's own subcircuit multiplier: accepted on every X line (not on the
 # kit's .subckt cap_cmim line; m=2 was seen to double a cap_cmim).
@@ -168,17 +201,37 @@ class Summary:
     c_max: float
     n_resistors: int
     rewrites: list
+    c_same_net: float = 0.0   # of c_total: capacitors between two nodes of one
+                              # net's resistor network (R/C extraction only)
+    r_total: float = 0.0      # sum of the parasitic resistors' values
+    n_dropped: int = 0        # capacitors the wrapper leaves out (CAP_THRESHOLD)
+    c_dropped: float = 0.0    # their total
 
     def text(self) -> str:
         devs = ", ".join(f"{n} x{c}" for n, c in sorted(self.devices.items()))
         lines = [f"cell {self.cell}: ports {' '.join(self.ports)}",
                  f"  devices: {devs or 'none'}",
-                 f"  parasitic caps: {self.n_caps}, total {self.c_total * 1e15:.3f} fF,"
+                 f"  parasitic caps: {self.n_caps}, total {self.c_total * 1e15:.3f} fF"
+                 f" ({(self.c_total - self.c_same_net) * 1e15:.3f} fF between nets),"
                  f" largest {self.c_max * 1e15:.3f} fF",
                  f"  parasitic resistors: {self.n_resistors}"]
         if self.rewrites:
             lines.append("  rewritten: " + "; ".join(self.rewrites))
         return "\n".join(lines)
+
+
+# A node of a net's resistor network in an R/C extraction is named
+# <net>.P<k>.<layer> (a device terminal) or <net>.$<k>.<layer> (a node of the
+# wiring); in a C-only extraction every node is a net.
+_SUBNODE = re.compile(r"^(.+?)\.(?:p\d+|\$\d+)\.[a-z0-9_]+$", re.I)
+
+
+def node_net(node: str) -> str:
+    """The net an extracted node belongs to: the name without kpex's
+    resistor-network suffix (vdd.P2.pSD -> vdd, \\$8.$3.Metal1 -> \\$8),
+    the name itself otherwise."""
+    m = _SUBNODE.match(node)
+    return m.group(1) if m else node
 
 
 def parse_netlist(text: str) -> dict:
@@ -264,9 +317,11 @@ def _device_counts(sub: Subckt, subckts: dict, path: tuple = ()) -> Counter:
     return counts
 
 
-def check_netlist(text: str, cell: str, expect_devices: Mapping[str, int] | int | None = None
-                  ) -> tuple[dict, Summary]:
-    """Check a kpex netlist; returns (subckts, summary) or raises ExtractError."""
+def check_netlist(text: str, cell: str, expect_devices: Mapping[str, int] | int | None = None,
+                  resistors: bool = False) -> tuple[dict, Summary]:
+    """Check a kpex netlist; returns (subckts, summary) or raises
+    ExtractError. resistors=True: an R/C extraction, which must hold
+    parasitic resistors (a C-only netlist is refused)."""
     if not text.strip():
         raise ExtractError("extracted netlist is empty")
     subckts = parse_netlist(text)
@@ -320,25 +375,35 @@ def check_netlist(text: str, cell: str, expect_devices: Mapping[str, int] | int 
             got = {k.lower(): v for k, v in counts.items()}
             if want != got:
                 raise ExtractError(f"expected devices {want}, extracted {got}")
+    res = [r for s in subckts.values() for r in s.resistors]
+    if resistors and not res:
+        raise ExtractError(f".SUBCKT {cell} holds no parasitic resistors: not an R/C "
+                           "extraction (capacitance only)")
     summary = Summary(cell=top.name, ports=list(top.ports), devices=dict(counts),
                       n_caps=len(caps), c_total=sum(c[3] for c in caps),
                       c_max=max(c[3] for c in caps),
-                      n_resistors=sum(len(s.resistors) for s in subckts.values()),
-                      rewrites=[])
+                      n_resistors=len(res), rewrites=[],
+                      c_same_net=sum(c[3] for c in caps
+                                     if node_net(c[1]).lower() == node_net(c[2]).lower()),
+                      r_total=sum(r[3] for r in res))
     return subckts, summary
 
 
 def net_capacitance(text: str, cell: str, nets: Sequence[str] = PHASE_NETS) -> dict:
     """Total parasitic capacitance in farads on each of `nets` in a kpex
     netlist (text) of `cell`: the sum of every C element of the cell's
-    .SUBCKT with one terminal on the net, to ground or coupling (names
-    compared case-insensitively, as SPICE does). Capacitors inside other
-    subcircuits are not the cell's nets and do not count.
+    .SUBCKT with one terminal on the net and the other on another net, to
+    ground or coupling (names compared case-insensitively, as SPICE does; a
+    node of an R/C extraction's resistor network counts as its net,
+    node_net). A capacitor between two nodes of the net's own resistor
+    network does not load the net and does not count. Capacitors inside
+    other subcircuits are not the cell's nets and do not count.
 
     Raises ExtractError when the netlist does not parse (parse_netlist: a
     line not understood, a non-positive or unparsable value, an unclosed
     .SUBCKT), the cell is missing, a net is no node of the cell, a net has
-    no capacitor at all, or a capacitor has both terminals on the net."""
+    no capacitor to another net, or a capacitor has one node on both
+    terminals."""
     subckts = parse_netlist(text)
     top = subckts.get(cell.lower())
     if top is None:
@@ -349,17 +414,20 @@ def net_capacitance(text: str, cell: str, nets: Sequence[str] = PHASE_NETS) -> d
         nodes |= {n.lower() for n in dev.nodes}
     for _, a, b, _ in top.caps + top.resistors:
         nodes |= {a.lower(), b.lower()}
+    nets_of = {node_net(n) for n in nodes}
     out = {}
     for net in nets:
         key = net.lower()
-        if key not in nodes:
+        if key not in nets_of:
             raise ExtractError(f"net {net!r} is no node of .SUBCKT {cell}")
-        on = [(name, a, b, v) for name, a, b, v in top.caps if key in (a.lower(), b.lower())]
-        if not on:
-            raise ExtractError(f"no parasitic capacitor on net {net!r} of .SUBCKT {cell}")
+        on = [(name, a, b, v) for name, a, b, v in top.caps
+              if key in (node_net(a).lower(), node_net(b).lower())]
         both = [name for name, a, b, _ in on if a.lower() == b.lower()]
         if both:
-            raise ExtractError(f"{both[0]} has both terminals on net {net!r}")
+            raise ExtractError(f"{both[0]} has both terminals on node {net!r}")
+        on = [c for c in on if node_net(c[1]).lower() != node_net(c[2]).lower()]
+        if not on:
+            raise ExtractError(f"no parasitic capacitor on net {net!r} of .SUBCKT {cell}")
         out[net] = sum(v for *_, v in on)
     return out
 
@@ -479,9 +547,11 @@ def _format_device(dev: Device, nodes: Sequence[str] | None = None) -> str:
 
 
 def write_wrapper(subckts: dict, cell: str, ports: Sequence[str] | None, out: Path,
-                  source: Path, substrate_to: str = "vss", internal: Sequence[str] = ()
-                  ) -> list[str]:
-    """Write the self-contained <cell>_ext.sp; returns the rewrites made."""
+                  source: Path, substrate_to: str = "vss", internal: Sequence[str] = (),
+                  cap_threshold: float = 0.0) -> list[str]:
+    """Write the self-contained <cell>_ext.sp; returns the rewrites made
+    (the tap cells). The parasitic capacitors below cap_threshold are left
+    out; the wrapper's head says how many and their total."""
     top = subckts[cell.lower()]
     if ports is None:
         ports = [p for p in top.ports if p.lower() != KPEX_SUBSTRATE]
@@ -491,6 +561,7 @@ def write_wrapper(subckts: dict, cell: str, ports: Sequence[str] | None, out: Pa
         raise ExtractError(f"name clash: the netlist already defines {inner}")
     rewrites: list[str] = []
     body: list[str] = []
+    dropped: list[float] = []
     tap_r = {m: kit.model_subckt(m).params.get("r") for m in kit.TAP_MODELS}
     for name, sub in subckts.items():
         sname = inner if sub is top else sub.name
@@ -508,6 +579,9 @@ def write_wrapper(subckts: dict, cell: str, ports: Sequence[str] | None, out: Pa
             else:
                 body.append(_format_device(dev))
         for cname, a, b, value in sub.caps:
+            if value < cap_threshold:
+                dropped.append(value)
+                continue
             body.append(f"{cname} {a} {b} {value:.6g}")
         for rname, a, b, value in sub.resistors:
             body.append(f"{rname} {a} {b} {value:.6g}")
@@ -515,13 +589,16 @@ def write_wrapper(subckts: dict, cell: str, ports: Sequence[str] | None, out: Pa
     tied = [p for p, m in zip(top.ports, mapped) if p.lower() == KPEX_SUBSTRATE]
     head = [f"* {cell}: parasitic-extracted netlist for ngspice",
             f"* from {source}",
-            f"* (kpex --2.5D --blackbox true; ifnano.extract wrapper)",
+            f"* (kpex --2.5D --mode {KPEX_MODE} --reduce {KPEX_REDUCE} --reduce-tau "
+            f"{KPEX_REDUCE_TAU} --blackbox true; ifnano.extract wrapper)",
             f"* ports by name from .SUBCKT {top.name} {' '.join(top.ports)}"]
     if tied:
         head.append(f"* substrate {KPEX_SUBSTRATE} tied to {mapped[top.ports.index(tied[0])]}")
     if internal:
         head.append(f"* labelled internal nets kept local: {' '.join(internal)}")
     head += [f"* rewritten: {r}" for r in rewrites] or ["* rewritten: nothing"]
+    head.append(f"* left out: {len(dropped)} parasitic capacitors below {cap_threshold:g} F, "
+                f"{sum(dropped) * 1e15:.4g} fF in all")
     wrapper = [f".subckt {cell} {' '.join(ports)}",
                f"Xext {' '.join(mapped)} {inner}",
                f".ends {cell}"]
@@ -546,9 +623,11 @@ def find_kpex() -> Path:
 @dataclass
 class Result:
     wrapper: Path
-    netlist: Path
+    netlist: Path            # the reduced R/C netlist the wrapper holds
     summary: Summary
     seconds: float
+    unreduced: Path | None = None          # kpex's R/C netlist before TICER
+    unreduced_summary: Summary | None = None
 
 
 def run_extraction(gds: Path, cell: str, run_dir: Path, ports: Sequence[str] | None = None,
@@ -566,8 +645,9 @@ def run_extraction(gds: Path, cell: str, run_dir: Path, ports: Sequence[str] | N
     for stale in (run_dir / f"{cell}_ext.sp", run_dir / f"{cell}_ext.json"):
         stale.unlink(missing_ok=True)
     cmd = [str(kpex), "extract", "--pdk", kit.KIT_NAME, "--gds", str(gds), "--cell", cell,
-           "--2.5D", "--blackbox", "true", "--threads", str(KPEX_THREADS),
-           "--out-dir", str(out_dir)]
+           "--2.5D", "--mode", KPEX_MODE, "--reduce", KPEX_REDUCE,
+           "--reduce-tau", KPEX_REDUCE_TAU, "--blackbox", "true",
+           "--threads", str(KPEX_THREADS), "--out-dir", str(out_dir)]
     log = run_dir / "kpex.out"
     env = dict(os.environ, OMP_NUM_THREADS=str(KPEX_THREADS))
     t0 = time.monotonic()
@@ -585,23 +665,43 @@ def run_extraction(gds: Path, cell: str, run_dir: Path, ports: Sequence[str] | N
     if proc.returncode != 0:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
         raise ExtractError(f"kpex exited {proc.returncode} (log {log}):\n{tail}")
-    found = sorted(out_dir.glob(f"*/{cell}{KPEX_NETLIST_SUFFIX}"))
-    if len(found) != 1:
-        raise ExtractError(f"expected one {cell}{KPEX_NETLIST_SUFFIX} under {out_dir}, "
-                           f"found {len(found)} (log {log})")
-    netlist = found[0]
-    subckts, summary = check_netlist(netlist.read_text(errors="replace"), cell, expect_devices)
+    found = {}
+    for suffix in (KPEX_NETLIST_SUFFIX, KPEX_REDUCED_SUFFIX):
+        hits = sorted(out_dir.glob(f"*/{cell}{suffix}"))
+        if len(hits) != 1:
+            raise ExtractError(f"expected one {cell}{suffix} under {out_dir}, "
+                               f"found {len(hits)} (log {log})")
+        found[suffix] = hits[0]
+    # The unreduced R/C netlist and the reduced one the benches run: both
+    # hold every device and resistors (a C-only netlist is refused).
+    full = found[KPEX_NETLIST_SUFFIX]
+    _, full_summary = check_netlist(full.read_text(errors="replace"), cell, expect_devices,
+                                    resistors=True)
+    netlist = found[KPEX_REDUCED_SUFFIX]
+    subckts, summary = check_netlist(netlist.read_text(errors="replace"), cell, expect_devices,
+                                     resistors=True)
     wrapper = run_dir / f"{cell}_ext.sp"
     summary.rewrites = write_wrapper(subckts, cell, ports, wrapper, netlist, substrate_to,
-                                     internal)
+                                     internal, CAP_THRESHOLD)
+    caps = [c[3] for sub in subckts.values() for c in sub.caps]
+    summary.n_dropped = sum(1 for v in caps if v < CAP_THRESHOLD)
+    summary.c_dropped = sum(v for v in caps if v < CAP_THRESHOLD)
     summary.ports = list(ports) if ports is not None else \
         [p for p in summary.ports if p.lower() != KPEX_SUBSTRATE]
     (run_dir / f"{cell}_ext.json").write_text(json.dumps(
         {"wrapper": str(wrapper), "netlist": str(netlist), "kpex_seconds": round(seconds, 2),
+         "mode": KPEX_MODE, "reduce": f"{KPEX_REDUCE} tau {KPEX_REDUCE_TAU}",
          "ports": summary.ports, "devices": summary.devices, "n_caps": summary.n_caps,
-         "c_total_F": summary.c_total, "c_max_F": summary.c_max,
-         "n_resistors": summary.n_resistors, "rewrites": summary.rewrites}, indent=1))
-    return Result(wrapper, netlist, summary, seconds)
+         "c_total_F": summary.c_total, "c_same_net_F": summary.c_same_net,
+         "c_max_F": summary.c_max, "n_resistors": summary.n_resistors,
+         "r_total_ohm": summary.r_total, "rewrites": summary.rewrites,
+         "cap_threshold_F": CAP_THRESHOLD, "n_caps_left_out": summary.n_dropped,
+         "c_left_out_F": summary.c_dropped,
+         "unreduced": {"netlist": str(full), "n_caps": full_summary.n_caps,
+                       "c_total_F": full_summary.c_total,
+                       "c_same_net_F": full_summary.c_same_net,
+                       "n_resistors": full_summary.n_resistors}}, indent=1))
+    return Result(wrapper, netlist, summary, seconds, full, full_summary)
 
 
 def extract(gds: Path, cell: str, run_dir: Path, ports: Sequence[str] | None = None,

@@ -9,8 +9,9 @@
     the steady-state points (ifnano.crosscheck); the stand-alone clock-driver
     bench (10 ns and 1 µs input edges); the 30-run fixed-seed Monte Carlo ->
     KLayout layout -> kit DRC -> kit LVS + port order -> guard-ring check ->
-    klayout-pex extraction (phase-line capacitance) -> steady-state and
-    start-up benches on the extracted netlist at the same points
+    klayout-pex R/C extraction (--mode RC, reduced by TICER; phase-line
+    capacitance) -> steady-state and start-up benches on the extracted
+    netlist at the same points
 
 It writes <out>/figures.json (every measured figure, what was built, the
 sign-off verdicts) and prints a short table of figures against the
@@ -408,9 +409,15 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
                                                                     params=prm))
         f_drc.result(), f_lvs.result(), f_ring.result()
     # Inventory items this cell's layout gives, only where its gate passed.
+    # The cell holds every device of blocks 1 to 3 (the LVS netlist is
+    # written from the device tables of all six blocks of ptat_ref): drawn
+    # and matching that netlist, it is the layout of blocks 1 to 3 as one
+    # cell (work item 6; spec.CELL_GATES).
     for gate, item in (("drc", "drc_clean"), ("lvs", "lvs_clean"), ("ring", "layout_guard_ring")):
         if fr.checks.get(gate, {}).get("pass"):
             fr.built.append(item)
+    if all(fr.checks.get(g, {}).get("pass") for g in ("layout", "lvs")):
+        fr.built.append("layout_blocks_1_3")
     try:
         # Every device of the LVS netlist must come back (kpex can drop a
         # cmim and still exit 0); labelled internal nets stay local nodes.
@@ -419,9 +426,14 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
                               expect_devices=expect, internal=ptat_ref.LABELLED_NETS)
         sm = json.loads((out / "pex" / f"{cell}_ext.json").read_text())
         devs = ", ".join(f"{k} x{v}" for k, v in sorted(sm["devices"].items()))
-        fr.gate("extraction", True, netlist=str(ext),
-                detail=f"klayout-pex 2.5D: {devs}; {sm['n_caps']} parasitic caps, "
-                       f"{sm['c_total_F'] * 1e15:.1f} fF in all")
+        un = sm["unreduced"]
+        fr.gate("extraction", True, netlist=str(ext), mode=sm["mode"],
+                n_resistors=sm["n_resistors"], n_caps=sm["n_caps"],
+                detail=f"klayout-pex 2.5D, R/C (--mode {sm['mode']}, {sm['reduce']}): {devs}; "
+                       f"{sm['n_resistors']} parasitic resistors, {sm['n_caps']} caps "
+                       f"({(sm['c_total_F'] - sm['c_same_net_F']) * 1e15:.1f} fF between "
+                       f"nets); before the reduction {un['n_resistors']} resistors, "
+                       f"{un['n_caps']} caps")
         # The extracted capacitance of each phase line (every parasitic C
         # with a terminal on it): each fF costs the clock driver about
         # C·VDD·fclk. A line that cannot be read is an error, never a zero.

@@ -167,15 +167,24 @@ def moving_average(t: np.ndarray, y: np.ndarray, window: float, at: np.ndarray) 
 def ripple_smoothed(t: np.ndarray, y: np.ndarray, t0: float, t1: float, window: float,
                     per_window: int = 50) -> float:
     """Peak-to-peak over [t0, t1] of y after a moving average over
-    `window` (moving_average, evaluated every window/per_window and at
-    every sample inside the span), divided by y's mean over [t0, t1]."""
+    `window` (moving_average, evaluated every window/per_window, at every
+    sample inside the span and at every sample time + window inside it),
+    divided by y's mean over [t0, t1]. The average of the piecewise-linear
+    waveform is a quadratic between those times (smoothed()): its
+    extremes lie on them, where the window's leading or trailing end
+    passes a sample. Without the sample times + window, a current pulse
+    shorter than window/per_window (a few ns at the clock edges) was read
+    low: at mos_tt/cap_typ, 27 C, 3.3 V on the R/C-extracted cell 0.95 %
+    p-p instead of 1.16 %."""
     inside = (t >= t0) & (t <= t1)
     if inside.sum() < 8:
         raise MeasureError("too few samples for ripple")
     if not (window > 0 and window < (t1 - t0)):
         raise MeasureError(f"averaging window {window:g} s does not fit the span")
     n = int(math.ceil((t1 - t0) / window * per_window))
-    at = np.union1d(np.linspace(t0, t1, n + 1), t[inside])
+    shifted = t + window
+    at = np.union1d(np.union1d(np.linspace(t0, t1, n + 1), t[inside]),
+                    shifted[(shifted >= t0) & (shifted <= t1)])
     ma = moving_average(t, y, window, at)
     mean = average(t, y, t0, t1)
     if mean == 0:

@@ -128,6 +128,16 @@ def test_deck_writes_phases_supply_paths_and_the_sensor(tmp_path):
     assert "let is_ml3 = @n.xdut.xamp.xml3.nsg13_hv_pmos[ids]" in d
     t1 = S.tstop
     assert f"meas tran m_sense_pp pp i_sense from={t1 - S.period:.9g} to={t1:.9g}" in d
+    # ngspice's own T/200 average runs after the wave file is written, on
+    # the run's own time points, over the windows ending in the last period
+    assert re.search(r"^tran 5e-08 0\.0004 0 5e-08$", d, re.M)
+    tail = d[d.index("wrdata wave.txt"):]
+    for line in ("let xq = integ(i(viref))", "let xsb = {$xtp}.xt - 5e-08",
+                 "let xqb = interpolate({$xtp}.xq)", "let xsa = {$xtp}.xt + 5e-08",
+                 "let xma1 = ({$xtp}.xq - xqb) / 5e-08", "let xma2 = (xqa - {$xtp}.xq) / 5e-08",
+                 "let xin1 = (xt1 ge 0.00039) and (xt1 ge 5e-08) and (xt1 le 0.0004)",
+                 "let xin2 = (xsa ge 0.00039) and (xsa le 0.0004)", "print p_ma_pp p_ma_n"):
+        assert line in tail, line
     assert "let p_tend = time[length(time) - 1]" in d
     wr = re.search(r"^wrdata wave.txt (.*)$", d, re.M).group(1).split()
     assert wr[:6] == ["i(viref)", "i(vdd)", "v_phi1", "v_phi1b", "v_phi2", "v_phi2b"]
@@ -181,12 +191,15 @@ SPP = 2000                      # samples per period of the synthetic waves
 
 
 def fake_run(tmp_path, iref=5e-9, stop=None, tend=None, meas_scale=1.0, drift=0.0,
-             sense_scale=1.0, idd_scale=1.0, clock=10e-9, spike=0.0, drop=()):
+             sense_scale=1.0, idd_scale=1.0, clock=10e-9, spike=0.0, drop=(), ma_scale=1.0,
+             ends=None):
     """A wave file and log as the deck writes them for standin(): Iref with
     a 1 % p-p sine at the clock frequency, a spike of `spike` x Iref on
     one sample at each clock edge (gear's numerical spikes: the average over
     T/200 takes them out), M5's ids the smooth output, MK3P `clock`, and
-    i(vdd) = -(Iref + clock) x idd_scale."""
+    i(vdd) = -(Iref + clock) x idd_scale; ngspice's own averaged ripple the
+    sine's p-p x ma_scale, over `ends` window ends (default: two per time
+    point of the last period)."""
     s = SYN
     stop = s.tstop if stop is None else stop
     t = np.linspace(0, stop, int(round(stop / s.period)) * SPP + 1)
@@ -210,8 +223,10 @@ def fake_run(tmp_path, iref=5e-9, stop=None, tend=None, meas_scale=1.0, drift=0.
     qv = measure.average(t, cols.get("i(vdd)", i), s.tstop - win, s.tstop) * win if stop >= s.tstop else 0
     last = t >= stop - s.period
     pp = smooth[last].max() - smooth[last].min()
+    n = 2 * (SPP + 1) if ends is None else ends
     return (f"q_iref = {q * meas_scale:.12e}\nq_vdd = {qv:.12e}\n"
-            f"p_sense_pp = {pp * sense_scale:.12e}\np_tend = {stop if tend is None else tend:.12e}\n")
+            f"p_sense_pp = {pp * sense_scale:.12e}\np_tend = {stop if tend is None else tend:.12e}\n"
+            f"p_ma_pp = {pp * ma_scale:.12e}\np_ma_n = {n:.12e}\n")
 
 
 def judge(tmp_path, log, view=None):
@@ -259,16 +274,40 @@ def test_meas_cross_check(tmp_path, scale, ok):
 
 @pytest.mark.parametrize("scale,ok", [(1.33, True), (1.34, False), (0.751, True), (0.749, False),
                                       (2.0, False), (0.5, False)])
-def test_ripple_vs_m5_each_side(tmp_path, scale, ok):
-    """The ripple (1 %) against M5's p-p from ngspice (1 % x scale): apart
-    by at most 25 % of the larger (M5 at 1.333 x or 0.75 x); a factor of 2
-    either way fails."""
-    assert bench.RIPPLE_VS_M5 == 0.25
-    log = fake_run(tmp_path, sense_scale=scale)
+def test_ripple_vs_ngspice_each_side(tmp_path, scale, ok):
+    """The ripple (1 %) against ngspice's own T/200 average (1 % x scale):
+    apart by at most 25 % of the larger (ngspice at 1.333 x or 0.75 x); a
+    factor of 2 either way fails."""
+    assert bench.RIPPLE_VS_NGSPICE == 0.25
+    log = fake_run(tmp_path, ma_scale=scale)
     if ok:
-        assert judge(tmp_path, log).ripple == pytest.approx(0.01, rel=1e-3)
+        r = judge(tmp_path, log)
+        assert r.ripple == pytest.approx(0.01, rel=1e-3)
+        assert r.extra["ripple_ngspice"] == pytest.approx(0.01 * scale, rel=1e-3)
     else:
         with pytest.raises(measure.MeasureError, match="ripple"):
+            judge(tmp_path, log)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_m5_ripple_is_reported_not_judged(tmp_path, scale):
+    """M5's channel-current p-p is read and reported (ripple_sense); it no
+    longer gates the ripple (see bench.RIPPLE_VS_NGSPICE)."""
+    r = judge(tmp_path, fake_run(tmp_path, sense_scale=scale))
+    assert r.extra["ripple_sense"] == pytest.approx(0.01 * scale, rel=1e-3)
+
+
+@pytest.mark.parametrize("ends,ok", [(2 * SYN.maxstep_per_period, True),
+                                     (2 * SYN.maxstep_per_period - 1, False), (0, False)])
+def test_ngspice_moving_average_needs_its_window_ends(tmp_path, ends, ok):
+    """ngspice's average must have been read at two window ends per time
+    point of the last period (at least 2 x 200 at maxstep T/200): fewer,
+    and its figure is not a cross-check."""
+    log = fake_run(tmp_path, ends=ends)
+    if ok:
+        judge(tmp_path, log)
+    else:
+        with pytest.raises(measure.MeasureError, match="window ends"):
             judge(tmp_path, log)
 
 
@@ -346,7 +385,7 @@ def test_unsettled_run_fails(tmp_path):
 
 
 @pytest.mark.parametrize("garble", ["no_meas", "no_tend", "no_sense", "no_phase", "no_branch",
-                                    "header", "unparsed", "missing"])
+                                    "header", "unparsed", "missing", "no_ma", "no_grid"])
 def test_missing_or_garbled_input_fails(tmp_path, garble):
     drop = {"no_phase": ("v_phi2",), "no_branch": ("is_mk3p",)}.get(garble, ())
     log = fake_run(tmp_path, drop=drop)
@@ -357,6 +396,10 @@ def test_missing_or_garbled_input_fails(tmp_path, garble):
         log = re.sub(r"^p_tend = .*\n", "", log, flags=re.M)
     elif garble == "no_sense":
         log = re.sub(r"^p_sense_pp = .*\n", "", log, flags=re.M)
+    elif garble == "no_ma":
+        log = re.sub(r"^p_ma_pp = .*\n", "", log, flags=re.M)
+    elif garble == "no_grid":
+        log = re.sub(r"^p_ma_n = .*\n", "", log, flags=re.M)
     elif garble == "header":
         lines = w.read_text().splitlines()
         w.write_text("\n".join([lines[0].replace("i(viref)", "i(vref)")] + lines[1:]) + "\n")
@@ -557,6 +600,7 @@ def test_real_run_on_a_known_stand_in(tmp_path):
     assert r.iref_meas == pytest.approx(5e-9, rel=1e-4)
     assert r.idd == pytest.approx(15e-9, rel=1e-4)
     assert r.ripple == pytest.approx(0.02, rel=5e-3)
+    assert r.extra["ripple_ngspice"] == pytest.approx(0.02, rel=5e-3)
     assert r.extra["ripple_sense"] == pytest.approx(0.02, rel=5e-2)
     assert r.extra["idd_clock"] == pytest.approx(10e-9, rel=1e-3)
     assert r.extra["idd_branches"] == pytest.approx(15e-9, rel=1e-3)

@@ -57,6 +57,17 @@ def test_deck_starts_from_zero_with_a_ramp(tmp_path):
     assert {"method=gear", "reltol=0.0001", "abstol=1e-14", "gmin=1e-15"} <= set(opts)
     assert "@n.xdut.xstartup.xm10.nsg13_hv_nmos[ids]" in d
     assert "meas tran m_tset when dev=0.01 cross=LAST" in d
+    # ngspice's own T/200 average of i(viref) on the run's time points, the
+    # cross-check of the settling figure, after the wave file is written
+    tail = d[d.index("wrdata wave.txt"):]
+    for line in ("  set xfin = $&m_fin", "  let xq = integ(i(viref))",
+                 "  let xma1 = ({$xtp}.xq - xqb) / 5e-08",
+                 "  let xma2 = (xqa - {$xtp}.xq) / 5e-08",
+                 "  let xin2 = (xsa ge 5e-08) and (xsa le 0.00205)",
+                 "  let xo1 = (abs(xma1 / $xfin - 1) gt 0.01) * xin1 * xt1",
+                 "  let xo2 = (abs(xma2 / $xfin - 1) gt 0.01) * xin2 * xsa",
+                 "  print p_tset_ma p_ma_n"):
+        assert line in tail, line
     T, n = s.period, s.n_periods
     g = lambda x: f"{x:.9g}"
     assert f"m_fin avg i(viref) from={g((n - s.n_avg) * T)} to={g(n * T)}" in d
@@ -93,6 +104,8 @@ def test_good_case(tmp_path):
     assert r.settling_s == pytest.approx(T_PY, abs=1e-15)
     assert r.iref == pytest.approx(5e-9, rel=1e-5) and r.idd == pytest.approx(17e-9, rel=1e-5)
     assert r.i_m10 == pytest.approx(5e-22) and r.i_m11 == pytest.approx(6.5e-14)
+    assert r.settling_meas_s == pytest.approx(T_PY, abs=1e-15)
+    assert r.extra["settling_m5_s"] == pytest.approx(6 * T - 1e-6 * T / 3, abs=1e-15)
 
 
 # The case's last exit (make_event_cases.py: the period averages jump from
@@ -106,10 +119,11 @@ T_PY = 6 * T + (T / 200) / 3
                                        (T_PY + 19.99e-6, True), (T_PY + 20.01e-6, False)])
 def test_meas_crossing_within_two_periods_each_side(tmp_path, t_meas, ok):
     """Python: the last exit of the averaged Iref from the band at 60 us +
-    50 ns / 3; ngspice's crossing (M5's ids) must lie within 2 periods
-    (20 us) of it: just inside passes, just past fails, each side."""
+    50 ns / 3; ngspice's own (its T/200 average of i(viref) on its grid)
+    must lie within 2 periods (20 us) of it: just inside passes, just past
+    fails, each side. M5's crossing is reported and gates nothing."""
     assert bench_startup.CROSS_TOL_PERIODS == 2.0
-    lg = log(p_tset=t_meas)
+    lg = log(p_tset_ma=t_meas, p_tset=T_PY + 30 * T)
     if ok:
         bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
     else:
@@ -162,7 +176,7 @@ def test_still_moving_is_undecided(tmp_path):
 
 
 @pytest.mark.parametrize("garble", ["missing", "truncated", "unparsed", "header", "stopped", "tend",
-                                    "no_tset", "no_fin"])
+                                    "no_tset", "no_fin", "no_tset_ma", "no_grid", "short_grid"])
 def test_missing_or_garbled_input_fails(tmp_path, garble):
     d = run_dir(tmp_path)
     w = d / "wave.txt"
@@ -185,6 +199,12 @@ def test_missing_or_garbled_input_fails(tmp_path, garble):
         lg = re.sub(r"^p_tset = .*\n", "", lg, flags=re.M)
     elif garble == "no_fin":
         lg = re.sub(r"^p_fin = .*\n", "", lg, flags=re.M)
+    elif garble == "no_tset_ma":
+        lg = re.sub(r"^p_tset_ma = .*\n", "", lg, flags=re.M)
+    elif garble == "no_grid":
+        lg = re.sub(r"^p_ma_n = .*\n", "", lg, flags=re.M)
+    elif garble == "short_grid":                 # one window end short of 2 x 30 x 200
+        lg = log(p_ma_n=2 * 30 * 200 * (1 - 1e-3) - 1)
     with pytest.raises(measure.MeasureError):
         bench_startup.measure_run(d, PT, lg, CASE_S)
 

@@ -62,6 +62,16 @@ def test_tiny_extraction(tiny):
     s = tiny.summary
     assert s.devices == TINY_DEVICES
     assert s.n_caps > 0 and s.c_total > 0
+    # an R/C extraction: wiring resistors in the reduced netlist the wrapper
+    # holds, more of them before the reduction
+    assert s.n_resistors > 0 and s.r_total > 0
+    assert tiny.unreduced_summary.n_resistors >= s.n_resistors
+    assert tiny.unreduced_summary.devices == TINY_DEVICES
+    head = tiny.wrapper.read_text().splitlines()[:4]
+    assert any(f"--mode {ex.KPEX_MODE}" in l for l in head), head
+    rl = [l for l in tiny.wrapper.read_text().splitlines()
+          if l[:1].upper() == "R" and len(l.split()) == 4]
+    assert len(rl) == s.n_resistors, rl
     # the MIM plates couple by a fraction of a fF, the plate to substrate by fF
     assert 1e-15 < s.c_total < 100e-15
     assert s.rewrites == []
@@ -82,8 +92,18 @@ def test_tiny_extraction(tiny):
 def kpex_csv_caps(csv_path: Path, nets) -> dict:
     """Total capacitance per net from the CSV table kpex writes beside its
     netlist (Device;Net1;Net2;Capacitance [fF];...): another file and
-    another reader than ex.net_capacitance, for the independent check."""
+    another reader than ex.net_capacitance, for the independent check. A
+    node of an R/C extraction's resistor network (<net>.P<k>.<layer>,
+    <net>.$<k>.<layer>) is its net, split here by its own rule (the part
+    before the first '.P<digits>.' or '.$<digits>.'); a capacitor between
+    two nodes of one net does not count."""
     import csv
+    import re as _re
+
+    def net_of(node):
+        m = _re.match(r"(.+?)\.(?:[Pp]\d+|\$\d+)\.", node)
+        return (m.group(1) if m else node).lower()
+
     got = {n: 0.0 for n in nets}
     rows = 0
     with open(csv_path, newline="") as fh:
@@ -94,8 +114,11 @@ def kpex_csv_caps(csv_path: Path, nets) -> dict:
             if not row or not row[0].upper().startswith("C") or not row[col].strip():
                 continue
             rows += 1
+            a, b = net_of(row[1]), net_of(row[2])
+            if a == b:
+                continue
             for n in nets:
-                if n.lower() in (row[1].lower(), row[2].lower()):
+                if n.lower() in (a, b):
                     got[n] += float(row[col]) * 1e-15
     assert rows > 0, f"no capacitor rows in {csv_path}"
     return got
@@ -106,20 +129,25 @@ def test_tiny_net_capacitance_matches_kpex_csv(tiny):
     table of the same run, net by net (the CSV rounds each value to
     0.001 fF, so the tolerance is half that per capacitor)."""
     nets = ("d", "g", "top", "bot")
-    got = ex.phase_capacitance(tiny.netlist, CELL, nets)
-    csv_path = tiny.netlist.with_name(tiny.netlist.name.replace(".spice", ".csv"))
+    # the CSV is kpex's table of its unreduced R/C netlist
+    got = ex.phase_capacitance(tiny.unreduced, CELL, nets)
+    csv_path = tiny.unreduced.with_name(tiny.unreduced.name.replace(".spice", ".csv"))
     ref = kpex_csv_caps(csv_path, nets)
-    n_caps = tiny.summary.n_caps
+    n_caps = tiny.unreduced_summary.n_caps
+    red = ex.phase_capacitance(tiny.netlist, CELL, nets)
     for n in nets:
         assert got[n] > 0
         assert abs(got[n] - ref[n]) <= n_caps * 0.0005e-15 + 1e-21, (n, got[n], ref[n])
-    # every capacitor of the cell counted once per terminal on a named net:
-    # the sum over all nets of the cell is twice the total, less the
-    # capacitors that end on the substrate (counted once)
-    sub = ex.parse_netlist(tiny.netlist.read_text())[CELL.lower()]
-    nodes = {x.lower() for _, a, b, _ in sub.caps for x in (a, b)}
-    every = ex.net_capacitance(tiny.netlist.read_text(), CELL, sorted(nodes))
-    assert sum(every.values()) == pytest.approx(2 * sum(v for *_, v in sub.caps), rel=1e-12)
+        # the reduction keeps each net's capacitance to the other nets
+        assert red[n] == pytest.approx(got[n], rel=1e-3), (n, red[n], got[n])
+    # every capacitor between two nets counted once per net: the sum over
+    # all nets of the cell is twice the capacitance between nets
+    for path, summ in ((tiny.unreduced, tiny.unreduced_summary), (tiny.netlist, tiny.summary)):
+        sub = ex.parse_netlist(path.read_text())[CELL.lower()]
+        nodes = {ex.node_net(x).lower() for _, a, b, _ in sub.caps for x in (a, b)}
+        every = ex.net_capacitance(path.read_text(), CELL, sorted(nodes))
+        assert sum(every.values()) == pytest.approx(2 * (summ.c_total - summ.c_same_net),
+                                                    rel=1e-12)
 
 
 def test_tiny_wrapper_runs_in_ngspice(tiny, tmp_path):
@@ -247,7 +275,7 @@ def test_kpex_on_path_is_not_used(tmp_path, monkeypatch):
     first on PATH (here one that would write a good netlist) is not taken."""
     bindir = tmp_path / "bin"
     bindir.mkdir()
-    _stand_in_kpex(bindir, STAND_IN_COPY.format(src=str(KPEX_CASES / "good.spice")))
+    _stand_in_kpex(bindir, stand_in_copy(KPEX_CASES / "good_rc.spice"))
     monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
     assert shutil.which("kpex") == str(bindir / "kpex")
     monkeypatch.setattr(ex, "KPEX_DEFAULT", tmp_path / "no" / "kpex")
@@ -319,27 +347,99 @@ from pathlib import Path
 a = sys.argv
 out = Path(a[a.index("--out-dir") + 1]); cell = a[a.index("--cell") + 1]
 d = out / ("x__" + cell); d.mkdir(parents=True)
+(out.parent / "kpex_argv.txt").write_text(" ".join(a[1:]))
 shutil.copyfile({src!r}, d / (cell + "_k25d_pex_netlist.spice"))
+if {red!r}:
+    shutil.copyfile({red!r}, d / (cell + "_k25d_pex_netlist_reduced.spice"))
 """
+
+
+def stand_in_copy(src: Path, red: Path | None | str = "same") -> str:
+    """A stand-in kpex that writes `src` as its R/C netlist and `red` as the
+    reduced one (the same file by default; None: no reduced netlist)."""
+    red = src if red == "same" else red
+    return STAND_IN_COPY.format(src=str(src), red=str(red) if red else "")
 
 
 @pytest.mark.parametrize("case", ["empty", "truncated", "garbled"])
 def test_broken_kpex_output_fails(tmp_path, monkeypatch, case):
     src = KPEX_CASES / f"{case}.spice"
-    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(tmp_path, STAND_IN_COPY.format(src=str(src))))
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(tmp_path, stand_in_copy(src)))
     gds = _stand_in_gds(tmp_path)
     with pytest.raises(ex.ExtractError):
         ex.extract(gds, CELL, tmp_path / "run", PORTS)
     assert not (tmp_path / "run" / f"{CELL}_ext.sp").exists()
 
 
+@pytest.mark.parametrize("case", ["empty", "truncated", "garbled"])
+def test_broken_reduced_netlist_fails(tmp_path, monkeypatch, case):
+    """An intact R/C netlist and a broken reduced one: refused."""
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(
+        tmp_path, stand_in_copy(KPEX_CASES / "good_rc.spice", KPEX_CASES / f"{case}.spice")))
+    with pytest.raises(ex.ExtractError):
+        ex.extract(_stand_in_gds(tmp_path), CELL, tmp_path / "run", PORTS)
+    assert not (tmp_path / "run" / f"{CELL}_ext.sp").exists()
+
+
 def test_stand_in_kpex_good_output_passes(tmp_path, monkeypatch):
-    """Control for the test above: the same route with an intact netlist."""
-    src = KPEX_CASES / "good.spice"
-    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(tmp_path, STAND_IN_COPY.format(src=str(src))))
+    """Control for the tests around it: the same route with an intact R/C
+    netlist; kpex is asked for R/C extraction with the TICER reduction."""
+    src = KPEX_CASES / "good_rc.spice"
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(tmp_path, stand_in_copy(src)))
     gds = _stand_in_gds(tmp_path)
     out = ex.extract(gds, CELL, tmp_path / "run", PORTS)
     assert out.is_file()
+    argv = (tmp_path / "run" / "kpex_argv.txt").read_text().split()
+    assert argv[argv.index("--mode") + 1] == "RC"
+    assert argv[argv.index("--reduce") + 1] == "ticer"
+    assert argv[argv.index("--reduce-tau") + 1] == "0.1p"
+    assert argv[argv.index("--blackbox") + 1] == "true" and "--2.5D" in argv
+    text = out.read_text()
+    assert "Rext_3 g.$1.Metal1 g.P0.GatPoly 41" in text
+
+
+def test_capacitance_only_extraction_is_refused(tmp_path, monkeypatch):
+    """A kpex that writes a C-only netlist (its default mode, CC): not the
+    statement's R/C extraction, refused, and no wrapper is written."""
+    src = KPEX_CASES / "good.spice"          # devices and Cext lines, no Rext
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(tmp_path, stand_in_copy(src)))
+    with pytest.raises(ex.ExtractError, match="no parasitic resistors: not an R/C extraction"):
+        ex.extract(_stand_in_gds(tmp_path), CELL, tmp_path / "run", PORTS)
+    assert not (tmp_path / "run" / f"{CELL}_ext.sp").exists()
+    # the R/C netlist with a C-only reduced one: refused the same way
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(
+        tmp_path, stand_in_copy(KPEX_CASES / "good_rc.spice", src)))
+    with pytest.raises(ex.ExtractError, match="not an R/C extraction"):
+        ex.extract(_stand_in_gds(tmp_path), CELL, tmp_path / "run2", PORTS)
+
+
+def test_reduced_netlist_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ex, "KPEX_DEFAULT", _stand_in_kpex(
+        tmp_path, stand_in_copy(KPEX_CASES / "good_rc.spice", None)))
+    with pytest.raises(ex.ExtractError, match="_reduced.spice.*found 0"):
+        ex.extract(_stand_in_gds(tmp_path), CELL, tmp_path / "run", PORTS)
+
+
+def test_rc_netlist_nodes_and_nets():
+    """The R/C form: every terminal on a node of its net's network; the
+    counts, the capacitance between two nodes of one net (Cext_8, g) kept
+    apart, and each net's capacitance to the other nets by net."""
+    text = (KPEX_CASES / "good_rc.spice").read_text()
+    _, s = ex.check_netlist(text, CELL, {kit.NMOS: 1, kit.CMIM: 1, kit.PCELL_PTAP: 1},
+                            resistors=True)
+    assert s.n_resistors == 6 and s.r_total == pytest.approx(65.85)
+    assert s.n_caps == 8 and s.c_total == pytest.approx(3.93e-15)
+    assert s.c_same_net == pytest.approx(0.05e-15)
+    assert ex.node_net("g.P0.GatPoly") == "g" and ex.node_net("vdd.$76.Metal1") == "vdd"
+    assert ex.node_net("\\$8.P0.nSD") == "\\$8" and ex.node_net("sub!") == "sub!"
+    assert ex.node_net("phi1") == "phi1"
+    # by hand (fF): g: Cext_3 0.18, _5 0.68, _6 0.01; d: _1 0.03, _3 0.18;
+    # bot: _1 0.03, _2 0.9, _4 2.06; top: _2 0.9
+    got = ex.net_capacitance(text, CELL, ("g", "d", "bot", "top"))
+    for n, ff in {"g": 0.87, "d": 0.21, "bot": 2.99, "top": 0.9}.items():
+        assert got[n] == pytest.approx(ff * 1e-15, rel=1e-12), n
+    with pytest.raises(ex.ExtractError, match="no parasitic resistors"):
+        ex.check_netlist((KPEX_CASES / "good.spice").read_text(), CELL, resistors=True)
 
 
 def test_kpex_without_output_fails(tmp_path, monkeypatch):
@@ -603,7 +703,8 @@ def test_dropped_mim_is_caught(tmp_path):
     # the MIM comes out as a plain parasitic capacitor between its plates
     # (no cap_cmim model: no cap corners, mismatch or temperature terms)
     sub = ex.parse_netlist(text)[CELL]
-    c = sum(v for _, a, b, v in sub.caps if {a, b} == {"top", "bot"})
+    c = sum(v for _, a, b, v in sub.caps
+            if {ex.node_net(a), ex.node_net(b)} == {"top", "bot"})
     assert c == pytest.approx(kit.cmim_capacitance(10, 10), rel=0.05)
 
 

@@ -299,11 +299,16 @@ def test_clean_phase_line_capacitance(runs):
     res = runs["pex_clean"]
     assert not isinstance(res, (Exception, Crash)), str(res)
     caps = extract.phase_capacitance(res.netlist, ptat_ref.CELL)
-    csv_path = res.netlist.with_name(res.netlist.name.replace(".spice", ".csv"))
+    # kpex's CSV table is written beside its unreduced R/C netlist: the
+    # reduction (TICER) keeps each net's capacitance to the other nets
+    csv_path = res.unreduced.with_name(res.unreduced.name.replace(".spice", ".csv"))
     ref = kpex_csv_caps(csv_path, extract.PHASE_NETS)
+    full = extract.phase_capacitance(res.unreduced, ptat_ref.CELL)
     for net in extract.PHASE_NETS:
         assert caps[net] > 0
-        assert abs(caps[net] - ref[net]) <= res.summary.n_caps * 0.0005e-15, (net, caps[net], ref[net])
+        n = res.unreduced_summary.n_caps
+        assert abs(full[net] - ref[net]) <= n * 0.0005e-15, (net, full[net], ref[net])
+        assert caps[net] == pytest.approx(full[net], rel=1e-3), (net, caps[net], full[net])
     (RUNS / "phase_caps.json").write_text(json.dumps(
         {"netlist": str(res.netlist), "fF": {n: round(c * 1e15, 4) for n, c in caps.items()},
          "total_fF": round(sum(caps.values()) * 1e15, 4)}, indent=1) + "\n")

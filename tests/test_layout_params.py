@@ -112,7 +112,9 @@ def devices_on_table_nets(sub, table) -> None:
     got: Counter = Counter()
     hidden_ext = set()
     for dev in sub.devices:
-        nodes = [x.lower() for x in dev.nodes]
+        # an R/C extraction puts a terminal on a node of its net's resistor
+        # network: the net is what the table names
+        nodes = [extract.node_net(x).lower() for x in dev.nodes]
         if dev.model in (kit.NMOS, kit.PMOS):
             d, g, s, b = nodes
             hidden_ext |= {v for v in (d, g, s) if v not in labelled}

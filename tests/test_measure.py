@@ -498,6 +498,29 @@ def test_ripple_smoothed_is_max_minus_min_in_either_order(first):
     assert r == pytest.approx(0.4, rel=1e-3)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ripple_smoothed_finds_a_short_bipolar_pulse(sign):
+    """A flat 5 nA with a charge-neutral kick between two points of the
+    evaluation grid (every window/50 = 1 ns): +2 nA for 0.25 ns, then
+    -2 nA for 0.25 ns (0.5 fC each way), as the displacement currents at a
+    clock edge. The average over T/200 (50 ns) is +0.5 fC / 50 ns = 10 pA
+    once the window's leading end has passed the first lobe only, and
+    -10 pA once its trailing end has left the first lobe behind: 0.4 %
+    p-p of 5 nA. The second extreme is reached only where the trailing end
+    passes a sample (a sample time + window), not on the grid; without
+    those times the figure read half of it."""
+    base = 1.5 * T + 0.3e-9
+    knots = [base, base + 0.01e-9, base + 0.24e-9, base + 0.25e-9, base + 0.26e-9,
+             base + 0.49e-9, base + 0.5e-9]
+    t = np.sort(np.concatenate([np.linspace(0, 2 * T, 20001), knots]))
+    y = np.full_like(t, 5e-9)
+    y[np.isin(t, knots[1:3])] += sign * 2e-9
+    y[np.isin(t, knots[4:6])] -= sign * 2e-9
+    r = measure.ripple_smoothed(t, y, T, 2 * T, T / 200)
+    q = 2e-9 * (0.23e-9 + 0.01e-9)        # one lobe: plateau plus its two ramps
+    assert r == pytest.approx(2 * q / (T / 200) / 5e-9, rel=1e-3)
+
+
 def test_ripple_smoothed_refuses_a_window_that_does_not_fit():
     t, y = spiky()
     with pytest.raises(MeasureError):

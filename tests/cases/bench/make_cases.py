@@ -14,7 +14,11 @@ waves (phi1 = phi2b high in the first half of each period, phi1b = phi2 in
 the second); is_m5 is the output current, is_mk3p 10 nA. The logs print
 what ngspice's .meas would give over the last 2 periods (20 us): q_iref =
 5 nA * 20 us = 1e-13 C, q_vdd = -15 nA * 20 us = -3e-13 C times a factor,
-p_sense_pp = 0.05 nA (M5's p-p: 1 %), p_tend = 1e-4 s (the stop time).
+p_sense_pp = 0.05 nA (M5's p-p: 1 %), p_tend = 1e-4 s (the stop time),
+p_ma_pp = 0.04975 nA (ngspice's own T/200 average of i(viref): the
+triangle's corners shaved by 0.5 % each, a 0.995 % ripple) and p_ma_n =
+2002, the window ends ngspice reads in the last period of a run at maxstep
+T/1000 (two per time point; these synthetic files hold fewer samples).
 """
 from pathlib import Path
 
@@ -42,6 +46,8 @@ def main():
                 f"q_iref = {q_iref}\n"
                 f"q_vdd = {-3e-13 * q_vdd_factor:.12e}\n"
                 f"p_sense_pp = 5.000000000000e-11\n"
+                f"p_ma_pp = 4.975000000000e-11\n"
+                f"p_ma_n = 2.002000000000e+03\n"
                 f"p_tend = 1.000000000000e-04\n")
 
     # IDD: the two integrals agree within 1 % of the larger one.

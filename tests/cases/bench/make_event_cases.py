@@ -57,12 +57,19 @@ def startup():
     # planted, and the last band crossing where linear interpolation puts
     # it: on the jump from 0.985 F to F at the end of period 5, whose
     # samples are 0.985 F at 6 periods - d and 0.9925 F at 6 periods, so
-    # the band edge (deviation 0.01) is crossed at 6 periods - d/3.
+    # the band edge (deviation 0.01) is crossed at 6 periods - d/3 (M5's
+    # crossing, reported). ngspice's own T/200 average of i(viref) leaves
+    # the band for the last time where the Python one does: the average
+    # rises linearly from 0.985 F to F in the 50 ns after 6 periods, through
+    # 0.99 F a third of the way (p_tset_ma); it reads the average at two
+    # window ends per time point, at least 2 x 30 x 200 at maxstep T/200
+    # (p_ma_n).
     log = ("Note: a self-written log\n"
            "p_fin = 5.000000000000e-09\np_prev = 5.000000000000e-09\n"
            "p_late = 5.000000000000e-09\np_vdd = -1.700000000000e-08\n"
            "p_tend = 3.000000000000e-04\np_i_m10 = 5.000000000000e-22\n"
-           f"p_i_m11 = 6.500000000000e-14\np_tset = {6 * PER - 1e-6 * PER / 3:.12e}\n")
+           f"p_i_m11 = 6.500000000000e-14\np_tset = {6 * PER - 1e-6 * PER / 3:.12e}\n"
+           f"p_tset_ma = {6 * PER + PER / 200 / 3:.12e}\np_ma_n = 1.200200000000e+04\n")
     (HERE / "startup" / "log_good.txt").write_text(log)
     (HERE / "startup" / "log_nostart.txt").write_text(
         "p_fin = 1.000000000000e-13\np_prev = 1.000000000000e-13\n"

@@ -10,6 +10,7 @@ bench and the independent runs at the 27 points, the stand-alone clock
 driver bench at both input edges, the 30-run Monte Carlo, layout, DRC,
 LVS, ring check and extraction (with each phase line's capacitance)."""
 import json
+from pathlib import Path
 
 import pytest
 
@@ -64,6 +65,52 @@ def test_ptat_ratio_row_holds(flow_result, view):
     for x in f:   # the figure is hot over cold, not the reverse
         assert x["value"] == pytest.approx(measure.ratio(x["hot"], x["cold"]))
         assert x["hot"] > x["cold"]
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+@pytest.mark.parametrize("key,n", [("line_sensitivity", 3), ("ripple", 9), ("supply_current", 1)])
+def test_binding_row_holds_at_every_ci_point(flow_result, view, key, n):
+    """The rows the tests above do not hold (line sensitivity, ripple, the
+    supply current): each within the specification's limit at every CI
+    point of each view, n figures per corner (spec.judge: the limit as the
+    statement words it)."""
+    f = figs(flow_result, key, view)
+    assert sorted(x["corner"] for x in f) == sorted([c.name for c in kit.CORNERS] * n)
+    row = spec.row(key)
+    bad = [x for x in f if not spec.judge(row, x["value"])]
+    assert not bad, bad
+
+
+def test_extracted_view_against_the_unreduced_rc_netlist(flow_result, tmp_path):
+    """The extracted view runs kpex's R/C netlist reduced by TICER, less its
+    capacitors below extract.CAP_THRESHOLD (1 aF). At mos_tt/cap_typ,
+    27 C, 3.3 V the steady bench again on kpex's unreduced R/C netlist with
+    every capacitor (2,500 nodes, 3,500 resistors, 8,100 capacitors on the
+    cell of this issue): Iref and IDD within 0.2 %, the ripple within 10 %;
+    a lost resistor network, a dropped block of capacitance or a run that
+    stopped early is far outside."""
+    from ifnano import bench, ptat_ref
+    pex = flow_result.out / "pex"
+    sm = json.loads((pex / f"{ptat_ref.CELL}_ext.json").read_text())
+    assert sm["mode"] == "RC" and sm["n_resistors"] > 0
+    assert sm["unreduced"]["n_resistors"] > sm["n_resistors"]
+    # what the threshold leaves out is a small part of the capacitance
+    between = sm["c_total_F"] - sm["c_same_net_F"]
+    assert 0 <= sm["c_left_out_F"] < 5e-3 * between, sm
+    full = Path(sm["unreduced"]["netlist"])
+    subckts, _ = extract.check_netlist(full.read_text(), ptat_ref.CELL, resistors=True)
+    wr = tmp_path / f"{ptat_ref.CELL}_ext.sp"
+    extract.write_wrapper(subckts, ptat_ref.CELL, ptat_ref.PORTS, wr, full,
+                          internal=ptat_ref.LABELLED_NETS)
+    assert "* left out: 0 parasitic capacitors" in wr.read_text()
+    pt = bench.Point(kit.TYPICAL, 27.0, 3.3)
+    r = bench.run_point(bench.extracted_view(wr, ptat_ref.CELL, ptat_ref.PORTS), pt,
+                        tmp_path / "run")
+    at = lambda key: next(x["value"] for x in figs(flow_result, key, "extracted")
+                          if (x["corner"], x["temp_c"], x["vdd"]) == (kit.TYPICAL.name, 27.0, 3.3))
+    assert r.iref == pytest.approx(at("iref_27c_3v3"), rel=2e-3)
+    assert r.idd == pytest.approx(at("supply_current"), rel=2e-3)
+    assert r.ripple == pytest.approx(at("ripple"), rel=0.10)
 
 
 def test_extracted_iref_close_to_schematic(flow_result):

@@ -85,11 +85,34 @@ def test_all_met_cli_prints_no_row(tmp_path):
     assert f"items done {len(GATING)} of {len(GATING)}; next release: 4 items" in p.stdout
     assert "CI elapsed: 60.00 min (3600.0 s)" in p.stdout
     assert "met: " + ", ".join(r.key for r in spec.ROWS) in p.stdout
-    # the next-release items are listed, not built, and gate nothing
-    for key in ("trim_4bit_c1", "relaxation_clock", "variant_1v2", "make_mc"):
+    # the next-release items are listed, not built, and gate nothing; make
+    # mc is shown by the evidence file (the test that reads its recipe)
+    for key in ("trim_4bit_c1", "relaxation_clock", "variant_1v2"):
         assert (f"NEXT RELEASE next_release {key}: " in p.stdout
                 and "not built (next release; gates nothing)" in p.stdout), key
-    assert p.stdout.count("NEXT RELEASE") == 4
+    assert "NEXT RELEASE next_release make_mc" not in p.stdout
+    assert p.stdout.count("NEXT RELEASE") == 3
+
+
+@pytest.mark.parametrize("evidence,why", [
+    (None, "not shown: no evidence file given"),
+    ("evidence_none_recorded.json", "not in the evidence file"),
+    ("evidence_not_done.json", "not in the evidence file")])
+def test_make_mc_is_shown_only_by_evidence(evidence, why):
+    """make mc is a next-release item shown only by the evidence file (the
+    test that reads the target's recipe): a 'built' claim of it is ignored,
+    and without that evidence it is listed, gating nothing."""
+    o = copy.deepcopy(ALL_MET)
+    o["built"].append("make_mc")
+    ev = unmet.load_evidence(CASES / evidence) if evidence else None
+    figs = unmet.parse_figures(o)
+    assert "make_mc" not in figs.built
+    assert any(x.startswith("make_mc: shown only by the evidence file") for x in figs.ignored)
+    it = {i.item.key: i for i in unmet.assess_items(figs, None, ev)}["make_mc"]
+    assert not it.done and it.why.startswith(why), it.why
+    assert unmet.item_tag(it.item) == "NEXT RELEASE"
+    done = unmet.parse_evidence({"make_mc": {"done": True, "detail": "x"}})
+    assert {i.item.key: i for i in unmet.assess_items(figs, None, done)}["make_mc"].done
 
 
 def test_without_faults_file_every_fault_is_listed():
@@ -521,6 +544,54 @@ def test_registry_met_but_not_recorded():
     assert p.stdout.count("record it") == len(BINDING) - 1
 
 
+FIXTURE_ROWS_GATE = ROOT / "tests" / "fixtures" / "c-rows-gate"
+# The two figures the case changed (its README), and the rows they miss.
+ROWS_GATE_MISSES = {
+    "supply_current": "90 nA at extracted mos_tt/cap_typ 27 °C 3.3 V",
+    "line_sensitivity": "3.5 %/V at schematic mos_tt/cap_typ 27 °C over 2..3.6 V",
+}
+
+
+@pytest.mark.parametrize("recorded", [False, True])
+def test_case_c_rows_gate_fails_on_the_registry(recorded):
+    """The issue's case c-rows-gate (kept in tests/fixtures): the records of
+    the clean-clone CI run of 37a9d26 with the supply current at
+    mos_tt/cap_typ, 27 °C, 3.3 V (extracted) set to 90 nA and the line
+    sensitivity at mos_tt/cap_typ, 27 °C (schematic) set to 3.5 %/V, both
+    past the specification's limits. Both rows are in the committed
+    registry, so the unmet list, as make check runs it (with the recorded
+    make pvt run, and without it, as the case's README runs it), must end
+    in the registry's failure (exit 1) naming each missed figure; not in
+    'cannot judge' (exit 2), which would not be a catch."""
+    reg = unmet.load_registry(ROOT / "met_rows.json")
+    assert set(ROWS_GATE_MISSES) <= set(reg), reg
+    f = FIXTURE_ROWS_GATE
+    args = ["--figures", f / "figures.json", "--faults", f / "faults.json",
+            "--evidence", f / "evidence.json", "--registry", ROOT / "met_rows.json"]
+    if recorded:
+        args += ["--recorded", ROOT / "reports" / "pvt_figures.json"]
+    p = cli(*args)
+    assert p.returncode == 1, (p.returncode, p.stderr, p.stdout[-3000:])
+    for key, fig in ROWS_GATE_MISSES.items():
+        line = next((l for l in p.stdout.splitlines()
+                     if l.startswith(f"registry: {key} was met and is now missed")), None)
+        assert line is not None, (key, p.stdout[-3000:])
+        assert fig in line, (key, line)
+    # the same figures with the two values as the run measured them: no
+    # row of the registry is missed at a point the file holds
+    doc = json.loads((f / "figures.json").read_text())
+    fixed = copy.deepcopy(doc)
+    for e in fixed["figures"]:
+        if (e["row"], e["view"], e["corner"], e["temp_c"], e["vdd"]) == \
+                ("supply_current", "extracted", "mos_tt/cap_typ", 27.0, 3.3):
+            e["value"] = 3.8894626098485095e-08
+        if (e["row"], e["view"], e["corner"], e["temp_c"], e["vdd"]) == \
+                ("line_sensitivity", "schematic", "mos_tt/cap_typ", 27.0, None):
+            e["value"] = 0.004298315501964133
+    st = {r.key: unmet.assess_row(r, unmet.parse_figures(fixed)) for r in spec.BINDING}
+    assert all(not s.failing for s in st.values()), {k: s.failing for k, s in st.items()}
+
+
 @pytest.mark.parametrize("key,side", [(k, s) for k, s in SIDES
                                       if spec.row(k).kind == "binding"])
 def test_registered_row_now_missed(key, side):
@@ -732,8 +803,9 @@ def test_small_core_claims():
                 "resim_extracted"):
         line = next(l for l in out.splitlines() if f" {key}: " in l)
         assert line.startswith("NOT BUILT "), line
-        assert line.endswith(" - " + spec.SMALL_CORE_ONLY
+        assert line.endswith(" - " + spec.NOT_ONE_CELL
                              + " (needs, not built: layout_blocks_1_3)"), line
+        assert "clock driver" not in line, line
     line = next(l for l in out.splitlines() if " corners_typ_extremes: " in l)
     assert line.startswith("NOT BUILT corner_set corners_typ_extremes: ")
     assert ("every bench at typical and extremes: not until every bench of the "
@@ -787,7 +859,7 @@ def test_layout_claims_without_blocks_1_3_layout():
     for key in ("layout_common_centroid", "layout_unit_caps", "layout_guard_ring",
                 "drc_clean", "lvs_clean", "extraction", "resim_extracted"):
         assert not st[key].done, key
-        assert st[key].why.startswith(spec.SMALL_CORE_ONLY), key
+        assert st[key].why.startswith(spec.NOT_ONE_CELL), key
     # a binding row is not met on layout checks of the small core
     rs = unmet.assess_row(spec.row("iref_27c_3v3"), figs)
     assert not rs.met
@@ -802,6 +874,152 @@ def test_layout_of_blocks_needs_every_block():
         assert not st["layout_blocks_1_3"].done, block
         assert st["layout_blocks_1_3"].why == ("blocks 1 to 3 are not all built "
                                                f"(needs, not built: {block})"), block
+
+
+# ------------------------- the cell of blocks 1 to 3 shown by the run's own gates
+CELL_ITEMS = ("layout_guard_ring", "drc_clean", "lvs_clean", "extraction", "resim_extracted")
+
+
+def _gates(obj, **verdicts):
+    """Copy of obj with gate records in 'checks' ({"pass": v} or the given
+    record as it is)."""
+    o = copy.deepcopy(obj)
+    o.setdefault("checks", {})
+    for name, v in verdicts.items():
+        o["checks"][name] = v if isinstance(v, dict) else {"pass": v}
+    return o
+
+
+def _states(o):
+    return {i.item.key: i for i in unmet.assess_items(unmet.parse_figures(o), None)}
+
+
+def test_cell_of_blocks_1_3_shown_by_its_gates_without_a_claim():
+    """The flow of 37a9d26 never claimed layout_blocks_1_3; its gates layout
+    and lvs passed on the cell: the cell counts, and so does every layout
+    item that needs it."""
+    o = copy.deepcopy(ALL_MET)
+    o["built"].remove("layout_blocks_1_3")
+    assert not _states(o)["layout_blocks_1_3"].done           # control: no gate records
+    st = _states(_gates(o, layout=True, lvs=True))
+    assert st["layout_blocks_1_3"].done
+    for key in CELL_ITEMS:
+        assert st[key].done, (key, st[key].why)
+    rs = unmet.assess_row(spec.row("iref_27c_3v3"),
+                          unmet.parse_figures(_gates(o, layout=True, lvs=True)))
+    assert rs.met and not rs.not_built
+
+
+@pytest.mark.parametrize("gate", spec.CELL_GATES)
+@pytest.mark.parametrize("claimed", [True, False])
+def test_cell_of_blocks_1_3_one_gate_failed(gate, claimed):
+    """One of the two gates failed, the other passed: not built, whatever
+    'built' claims, and the reason names the failed gate."""
+    o = copy.deepcopy(ALL_MET)
+    if not claimed:
+        o["built"].remove("layout_blocks_1_3")
+    verdicts = {g: g != gate for g in spec.CELL_GATES}
+    st = _states(_gates(o, **verdicts))
+    it = st["layout_blocks_1_3"]
+    assert not it.done
+    assert f"gate {gate} failed" in it.why and "clock driver" not in it.why, it.why
+    assert it.why.startswith("claimed built, but ") == claimed
+    for key in ("drc_clean", "extraction", "resim_extracted"):
+        assert not st[key].done and st[key].why == (spec.NOT_ONE_CELL + " (needs, not "
+                                                    "built: layout_blocks_1_3)"), key
+
+
+@pytest.mark.parametrize("gate", spec.CELL_GATES)
+def test_cell_of_blocks_1_3_undecided_gate(gate):
+    """A gate that did not reach its verdict (complete false) shows nothing."""
+    o = copy.deepcopy(ALL_MET)
+    o["built"].remove("layout_blocks_1_3")
+    rec = {g: {"pass": True, "complete": True} for g in spec.CELL_GATES}
+    rec[gate] = {"pass": True, "complete": False}
+    it = _states(_gates(o, **rec))["layout_blocks_1_3"]
+    assert not it.done and f"gate {gate} failed or did not reach a verdict" in it.why
+
+
+@pytest.mark.parametrize("gate", spec.CELL_GATES)
+def test_cell_of_blocks_1_3_one_gate_missing(gate):
+    """Not claimed, one gate recorded passing and the other absent: not
+    built, and the reason says which one was recorded."""
+    o = copy.deepcopy(ALL_MET)
+    o["built"].remove("layout_blocks_1_3")
+    other = next(g for g in spec.CELL_GATES if g != gate)
+    it = _states(_gates(o, **{other: True}))["layout_blocks_1_3"]
+    assert not it.done
+    assert it.why == ("not built: not claimed, and of the gates that show it "
+                      f"({', '.join(spec.CELL_GATES)}) only {other} recorded passing")
+
+
+@pytest.mark.parametrize("block", spec.BLOCKS_1_3)
+def test_cell_gates_do_not_stand_for_a_missing_block(block):
+    """Gates passing on a cell of a run that did not build every block of
+    1 to 3 (the small core): not the layout of blocks 1 to 3."""
+    o = copy.deepcopy(ALL_MET)
+    o["built"].remove("layout_blocks_1_3")
+    o["built"].remove(block)
+    st = _states(_gates(o, layout=True, lvs=True))
+    assert not st["layout_blocks_1_3"].done
+    assert st["layout_blocks_1_3"].why.endswith(f"(needs, not built: {block})")
+
+
+@pytest.mark.parametrize("gate,item", [("drc", "drc_clean"), ("lvs", "lvs_clean"),
+                                       ("ring", "layout_guard_ring"),
+                                       ("extraction", "extraction")])
+def test_claimed_item_with_its_gate_failed_is_not_built(gate, item):
+    st = _states(_gates(ALL_MET, **{gate: False}))
+    assert not st[item].done
+    assert st[item].why.startswith(f"claimed built, but the run's gate {gate} failed")
+    # the others stand (lvs also shows the cell, so the cell's items fall with it)
+    if gate != "lvs":
+        assert st["layout_blocks_1_3"].done
+
+
+@pytest.mark.parametrize("record", [True, "yes", {"pass": "true"}, {"detail": "x"},
+                                    {"pass": True, "complete": "yes"}, ["pass"]])
+@pytest.mark.parametrize("gate", spec.ITEM_GATES)
+def test_garbled_gate_record_cannot_be_judged(tmp_path, gate, record):
+    o = copy.deepcopy(ALL_MET)
+    o["checks"] = {gate: record}
+    f = tmp_path / "figures.json"
+    f.write_text(json.dumps(o))
+    p = cli("--figures", f)
+    assert p.returncode == 2, p.stdout
+    assert f"checks.{gate} is not a gate record" in p.stderr
+
+
+def test_other_checks_are_read_past():
+    """Gates no item is shown by (the cross-checks, say) are not read."""
+    o = _gates(ALL_MET, **{"iref_vs_equation schematic mos_tt/cap_typ": "anything"})
+    assert unmet.parse_figures(o).gates == ()
+
+
+FIXTURE_UNMET_BUILT = ROOT / "tests" / "fixtures" / "c-unmet-built"
+
+
+def test_case_c_unmet_built():
+    """The records of the clean-clone CI run of 37a9d26 (its figures,
+    faults and evidence files; the issue's case c-unmet-built, kept in
+    tests/fixtures): the cell of blocks 1 to 3 passed layout, DRC, LVS,
+    ring and extraction, and its 'built' list holds every block of 1 to 3,
+    but not layout_blocks_1_3. None of the lines the issue names may be
+    printed."""
+    f = FIXTURE_UNMET_BUILT
+    p = cli("--figures", f / "figures.json", "--faults", f / "faults.json",
+            "--evidence", f / "evidence.json", "--registry", ROOT / "met_rows.json")
+    assert p.returncode in (0, 1), p.stderr          # judged (1: registry problems)
+    out = p.stdout
+    assert "Unmet list:" in out and "\nmet: " in out
+    assert "NOT BUILT layout layout_blocks_1_3" not in out
+    assert "(the clock driver is not built)" not in out and "clock driver is not" not in out
+    for key in CELL_ITEMS:
+        assert f"NOT BUILT check {key}:" not in out and f"NOT BUILT layout {key}:" not in out, key
+    assert "requires, not built: layout_blocks_1_3" not in out
+    figs = unmet.load_figures(f / "figures.json")
+    assert "layout_blocks_1_3" not in figs.built                 # shown by the gates alone
+    assert {"layout_blocks_1_3", *CELL_ITEMS} <= unmet.built_items(figs)
 
 
 # ------------------------------------------------ independent checks, next release
@@ -874,6 +1092,8 @@ def test_make_check_passes_elapsed_evidence(tmp_path):
     tok = calls[0]
     assert tok[tok.index("--evidence") + 1] == "build/check/evidence.json"
     assert tok[tok.index("--faults") + 1] == "build/check/faults.json"
+    assert tok[tok.index("--recorded") + 1] == "reports/pvt_figures.json"
+    assert tok[tok.index("--registry") + 1] == "met_rows.json"
     el = int(tok[tok.index("--elapsed-s") + 1])
     assert 125 <= el < 125 + 60, el
 

@@ -315,14 +315,22 @@ def load_figures(path) -> Figures:
     return parse_figures(_read_json(path), str(path))
 
 
+# The item a recorded make pvt run builds for the fresh run it is merged into.
+RECORDED_ITEM = "corners_skewed"
+RECORDED_VIEWS = ("schematic", "extracted")
+
+
 def merge_recorded(fresh: Figures, recorded: Figures) -> Figures:
     """The fresh figures plus a recorded run's (make pvt: every corner pair)
     at the points the fresh run did not cover, view by view, and only where
     the recorded run's design fingerprint of that view equals the fresh
     run's: a recorded figure of another design counts for nothing. A fresh
-    figure always wins over a recorded one at the same point. The 'built'
-    claims, errors and fingerprints stay the fresh run's. Every view's
-    outcome is a note line printed by render()."""
+    figure always wins over a recorded one at the same point. The errors,
+    fingerprints and other 'built' claims stay the fresh run's. Every view's
+    outcome is a note line printed by render(). Of the recorded run's
+    'built' claims only the corner set of every other MOS/cap pair
+    (corners_skewed) counts, and only when its schematic and extracted
+    views are of this design."""
     mine, theirs = dict(fresh.fingerprints), dict(recorded.fingerprints)
     have = {(f.row, f.point) for f in fresh.figures}
     added, notes = [], []
@@ -343,7 +351,16 @@ def merge_recorded(fresh: Figures, recorded: Figures) -> Figures:
                      f"{recorded.command!r} at commit {recorded.commit!r}, same "
                      f"design {a[:12]}): {len(new)} counted at points this run "
                      f"did not cover, {len(rec) - len(new)} superseded by this run's")
-    return dataclasses.replace(fresh, figures=fresh.figures + tuple(added),
+    # The corner set the recorded run covers beyond CI's (every other
+    # MOS/cap pair, on the schematic and extracted views) counts when the
+    # record is of this design on both views and claims it.
+    built = fresh.built
+    same = all(mine.get(v) and mine.get(v) == theirs.get(v) for v in RECORDED_VIEWS)
+    if same and RECORDED_ITEM in recorded.built:
+        built = built | {RECORDED_ITEM}
+        notes.append(f"{RECORDED_ITEM} built by the recorded run (same design on the "
+                     f"{' and '.join(RECORDED_VIEWS)} views)")
+    return dataclasses.replace(fresh, figures=fresh.figures + tuple(added), built=built,
                                notes=fresh.notes + tuple(notes))
 
 

@@ -1345,3 +1345,20 @@ def test_recorded_cli_and_garbled(tmp_path):
     (tmp_path / "b.json").write_text(json.dumps(bad))
     p = cli("--figures", tmp_path / "b.json")
     assert p.returncode == unmet.EXIT_INPUT and "fingerprint" in p.stderr
+
+
+@pytest.mark.parametrize("view", [None, "schematic", "extracted"])
+def test_recorded_run_builds_the_skewed_corner_set_only_for_the_same_design(view):
+    """The recorded make pvt run claims corners_skewed: it counts for the
+    fresh run only when the record's schematic and extracted views are of
+    this design; its other claims never count."""
+    fresh, rec = split_ci(ALL_MET)
+    fresh["built"] = [b for b in fresh["built"] if b != "corners_skewed"]
+    rec["built"] = ["corners_skewed", "vref"]
+    if view:
+        rec["run"]["fingerprint"][view] = "c" * 64
+    figs = merged(fresh, rec)
+    assert ("corners_skewed" in figs.built) is (view is None)
+    assert "vref" in figs.built          # the fresh run's own claim, unchanged
+    fresh["built"].remove("vref")
+    assert "vref" not in merged(fresh, rec).built

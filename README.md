@@ -40,7 +40,8 @@ non-overlap inside the cell, start-up from zero state, supply steps at
 the stand-alone clock-driver bench (27 points, 10 ns and 1 µs input edges),
 the 30-run fixed-seed Monte Carlo, KLayout layout, the kit's DRC, the kit's
 LVS plus the port-order and finger checks, the guard-ring check,
-klayout-pex extraction (with the phase lines' capacitance) and the
+klayout-pex R/C extraction (wiring resistors and capacitors, see
+"Extraction" below; with the phase lines' capacitance) and the
 steady-state and start-up benches on the extracted netlist at the same 27
 points. The run ends with tables of figures against the specification's
 limits, with this project's design targets beside them, and exits non-zero
@@ -57,8 +58,11 @@ Two more commands:
 the netlists, the kit's model files and the syntax tree of the code that
 makes the figures, `ifnano/fingerprint.py`); `python -m ifnano.unmet
 --recorded` counts a recorded run's figures at the points a fresh run did
-not cover, view by view, only for the same design. No record is committed
-yet and `make check` does not pass `--recorded` (see "Still unmet" below).
+not cover, view by view, only for the same design. `make check` passes the
+committed record. A change to the design or to the code that makes the
+figures makes the record count for nothing: the registered binding rows
+are then not measured at the other MOS/cap pairs and CI fails until
+`make pvt` runs again and its record is committed.
 
 ## The cell and where the outputs go
 
@@ -210,8 +214,14 @@ Iref within 0.020 %, the supply current within 0.033 % (a test runs it).
   5 periods before, each cross-checked with an ngspice `.meas` integral.
   Ripple: the peak-to-peak over the last period of i(viref) after a moving
   average over T/200 (gear leaves single-sample spikes at the clock edges
-  in the raw current), cross-checked with the peak-to-peak of M5's own
-  channel current (25 %). The supply current against the sum of the
+  in the raw current), evaluated at every time point and every time point
+  + T/200 (where the average of the piecewise-linear current can turn),
+  cross-checked with ngspice's own moving average of i(viref) in the same
+  run (its `integ`, read T/200 apart by its `interpolate`; 25 %). M5's
+  channel-current peak-to-peak is reported beside it: on the R/C-extracted
+  cell the output current carries displacement currents at the clock edges
+  that M5's channel current does not (they lay 30 to 40 % apart at 10 of
+  the 27 CI points), so it no longer serves as the cross-check. The supply current against the sum of the
   channel currents of every device with a terminal on vdd (4 %); the clock
   driver's own current is the sum over its supply devices. The phases of
   the cell are written to the wave file and judged by the overlap gate
@@ -219,8 +229,11 @@ Iref within 0.020 %, the supply current within 0.033 % (a test runs it).
 - Start-up (`ifnano/bench_startup.py`): every node at 0 V, supply and the
   input clock ramped 0 -> VDD in 10 µs, 205 periods; the settling time is
   the last instant the T/200-averaged Iref is outside ±1 % of the final
-  average (which must itself be settled), cross-checked with ngspice's
-  crossing of M5's channel current within 2 periods; M10's and M11's
+  average (which must itself be settled), cross-checked within 2 periods
+  with the same figure from ngspice's own moving average of i(viref) (M5's
+  channel-current crossing, the earlier cross-check, is reported: on the
+  R/C-extracted cell it read 0.32 ms against 0.42 ms at mos_tt/cap_typ,
+  27 °C, 3.3 V in a probe run); M10's and M11's
   steady-state currents read from the kit devices' `ids`. A reference that
   never starts (every period after 2 ms below 40 pA) is a decided failure.
 - Supply steps (`ifnano/bench_steps.py`): 3.3 -> 2.0 -> 3.6 V with 10 µs
@@ -295,6 +308,53 @@ arrangement of work item 6 are not drawn yet (a plain placement).
 `tests/test_layout_params.py` builds the cell at the default and at other
 parameter sets (`tests/cases/params/`) and requires DRC 0, LVS match and
 the ring check on each; others must be refused with the rule named.
+
+## Extraction
+
+Work item 6 asks for R/C extraction. `ifnano/extract.py` runs klayout-pex
+0.6.12 (`kpex extract --2.5D --mode RC --reduce ticer --reduce-tau 0.1p
+--blackbox true`): every net becomes a network of wiring resistors with the
+capacitances on its nodes, and the MIMs stay kit devices. kpex's own
+default mode (CC) writes capacitors only: until this issue the flow ran it
+so, and the extracted view was capacitance-only although the inventory
+counted it as R/C extraction. A netlist without parasitic resistors is now
+refused (a test plants one). Two steps keep the view simulable, each
+stated with what it leaves out:
+
+- TICER (kpex's own reduction) eliminates the nodes whose time constant
+  is at most 0.1 ps and keeps every device terminal: on ptat_ref 3,525
+  resistors, 8,104 capacitors and 2,506 nodes become 336, 4,676 and 193,
+  with each net's capacitance to the other nets unchanged (the phase lines
+  8.477/3.363/7.132/2.884 fF either way).
+- The wrapper leaves out the capacitors below 1 aF (a tenth of Magic's
+  default `cthresh`): 1,942 of them, 0.42 fF in all (0.15 % of the
+  272.8 fF between nets). The elimination joins the kept nodes pairwise by
+  many such capacitors, which make the circuit matrix dense: with them the
+  start-up bench's first 20 µs took 6.3 s, without them 3.8 s, the
+  C-only extraction 1.8 s.
+
+The benches find the extracted devices through their nets' resistor
+networks (a terminal on `vdd.P2.pSD` is on `vdd`). `tests/test_flow.py`
+runs the steady bench once more on kpex's unreduced netlist with every
+capacitor at mos_tt/cap_typ, 27 °C, 3.3 V and holds the flow's figures to
+it. Each run of the R/C view costs more than the C-only one did: alone on
+one core, 80 s against 16 s for the steady bench, 382 s against 112 s for
+the start-up bench (probe runs at mos_tt/cap_typ, 27 °C, 3.3 V). ngspice's
+KLU solver ran the steady bench in 47 s but did not finish the start-up
+bench's first 20 µs in 10 minutes; the benches keep ngspice's default
+solver.
+
+What the wiring resistance changes (probe runs of this issue at
+mos_tt/cap_typ, 27 °C, 3.3 V on the same GDS, C-only against R/C before
+the 1 aF threshold): Iref 5.0240 and 5.0234 nA, the supply current 38.895
+and 38.884 nA, but the ripple 0.27 % and 1.16 % p-p: at each clock edge the
+output current carries a charge-neutral pulse of about ±2.5 nA for a few
+ns, which the T/200 average turns into a step of up to 60 pA. It is the
+same with ngspice's KLU solver, at maxstep T/1000 and at reltol 1e-5. The
+largest wiring resistances in the reduced netlist lie on poly: 64 kΩ
+along the switch gates of phi1, 21 kΩ along the gates of M1/M2. The
+settling figure moves with the ripple (0.31 to 0.42 ms at that point),
+since the start-up bench reads the same averaged output current.
 
 ## Figures
 
@@ -431,7 +491,12 @@ Still unmet, and why (the unmet list prints each):
 - `ifnano/spec.py` holds the rows; `tests/test_spec.py` reads the statement
   of work and fails when a limit, range or row differs.
 - `ifnano/unmet.py` prints the unmet list; `met_rows.json` is the registry
-  of binding rows once met (a registered row that is missed fails CI).
+  of binding rows once met (a registered row that is missed fails CI). The
+  layout of blocks 1 to 3 as one cell, DRC, LVS, the ring and the
+  extraction are also shown by the run's own gate records (`checks` of
+  figures.json, `spec.Item.gates`): a gate recorded failing outweighs a
+  `built` claim, and an item that is not built says why (its missing
+  needs, or its failed gate), not a fixed sentence.
 - `ifnano/gate.py` is the verdict every gate returns: a pass, a decided
   failure naming the terms that failed, or a run that did not reach its end
   (never a pass, never a catch).
@@ -448,4 +513,8 @@ Still unmet, and why (the unmet list prints each):
 - Damaged inputs are kept as cases: `tests/cases/signoff_gds/` and
   `tests/cases/ring/` (scripts that write a damaged copy of the clean GDS),
   `tests/cases/signoff/` (netlists), `tests/cases/params/` (parameter
-  sets); files the kit's tools wrote are in `tests/fixtures/`.
+  sets); files the kit's tools wrote are in `tests/fixtures/`, and so are
+  the issues' cases (`tests/fixtures/c-unmet-built/`,
+  `tests/fixtures/c-rows-gate/`: the records of the CI run of 37a9d26, the
+  second with two figures changed), which `tests/test_unmet.py` runs
+  through the unmet list as `make check` does.

@@ -359,39 +359,47 @@ since the start-up bench reads the same averaged output current.
 ## Figures
 
 The figures below come from the runs named with each. Unless said
-otherwise they are from the clean-clone CI run of commit 7ef81bf
+otherwise they are from the clean-clone CI run of commit c3c0a76
 (`git clone`, then `HOME=$(mktemp -d) CI=true bash .ci/run`, which runs
 `make check`; the flow of that run is `flow.run` into build/check at the 27
-points of the three CI corners, both views). The design is the one of
-this issue's last change: the clock driver with its own PMOS bias branch
-(see "The clock driver" above).
+points of the three CI corners, both views), the first with the R/C
+extraction. That run ended red for one reason only: no `make pvt` record
+was committed yet, so the unmet list could not judge (`--recorded` file
+missing) and the two tests of the case c-rows-gate failed (the registry
+was empty); 2398 tests passed. Its code that makes the figures is that of
+the record below (the fingerprinted modules did not change after commit
+102531d).
 
 Binding rows, schematic and extracted view, 27 CI points each (the table
 `make check` prints; limits are the specification's):
 
-| row | schematic | extracted | limit |
+| row | schematic | extracted (R/C) | limit |
 |---|---|---|---|
-| Iref at 27 °C, 3.3 V | 4.514 (ff) / 5.013 (tt) / 5.510 (ss) nA | 4.542 / 5.024 / 5.493 nA | 4.0 to 6.0 nA |
+| Iref at 27 °C, 3.3 V | 4.514 (ff) / 5.013 (tt) / 5.510 (ss) nA | 4.543 / 5.025 / 5.494 nA | 4.0 to 6.0 nA |
 | I(125 °C)/I(-40 °C) | 1.716 to 1.741 | 1.734 to 1.745 | 1.55 to 1.85 |
 | line sensitivity | 0.30 to 0.95 %/V | 0.73 to 1.15 %/V | at most 3 %/V |
-| ripple (T/200 average) | 0.044 to 0.374 % p-p | 0.084 to 0.504 % p-p | at most 2 % |
-| settling from zero state | 0.191 to 0.361 ms | 0.300 to 0.385 ms | at most 2 ms |
-| supply current, 27 °C, 3.3 V | 26.11 / 27.71 / 29.29 nA | 37.27 / 38.90 / 40.25 nA | at most 80 nA |
+| ripple (T/200 average) | 0.044 to 0.374 % p-p | 0.72 to 1.68 % p-p | at most 2 % |
+| settling from zero state | 0.191 to 0.361 ms | 0.30 to 0.42 ms | at most 2 ms |
+| supply current, 27 °C, 3.3 V | 26.11 / 27.71 / 29.29 nA | 37.19 / 38.82 / 40.19 nA | at most 80 nA |
 
-Every gate of that run passed: the cross-checks (.meas integrals, IDD
-against the supply paths' channel currents, Iref against the paper's
-equation within 10 %, the PTAT ratio against 398.15/233.15 within 3 %:
-widened in this issue from 2 %, since this cell reads up to +2.2 % on the
-extracted view at mos_ff/cap_bcs, 3.6 V and +2.0 % on the schematic; the
-ratio row's own limits are 1.55 to 1.85),
-the phases inside the cell at every point of both views, the stand-alone
-clock bench, the Monte Carlo's cross-checks, layout, DRC 0, LVS match,
-ring, extraction.
+On the C-only extraction of commit 7ef81bf the extracted ripple was 0.084
+to 0.504 % and the settling 0.300 to 0.385 ms; the wiring resistance adds
+the pulses at the clock edges described under "Extraction" above. The
+schematic figures are those of 7ef81bf.
+
+Every gate of that run passed: the cross-checks (.meas integrals, the
+ripple and the settling against ngspice's own moving average, IDD against
+the supply paths' channel currents, Iref against the paper's equation
+within 10 %, the PTAT ratio against 398.15/233.15 within 3 %; the ratio
+row's own limits are 1.55 to 1.85), the phases inside the cell at every
+point of both views, the stand-alone clock bench, the Monte Carlo's
+cross-checks, layout, DRC 0, LVS match, ring, R/C extraction, and the
+steady bench on kpex's unreduced R/C netlist against the flow's figures.
 
 The clock driver. Inside the cell (steady bench): its current 5.92 to
-14.08 nA on the schematic, 13.48 to 27.19 nA extracted (22.8 nA at
+14.08 nA on the schematic, 13.44 to 27.11 nA extracted (22.7 nA at
 mos_tt/cap_typ, 27 °C, 3.3 V; this project's target 3 nA: missed); least
-non-overlap 57.7 ns (schematic) and 7.9 ns (extracted, phase 1 off ->
+non-overlap 57.7 ns (schematic) and 7.8 ns (extracted, phase 1 off ->
 phase 2 on at mos_ff/cap_bcs, -40 °C, 3.6 V; target 50 ns: missed; the
 overlap gate passes at every point). Alone (`ifnano/bench_clock.py`, 27
 points x 2 input edges): every run decided and passing the overlap gate;
@@ -400,7 +408,8 @@ mos_ff/cap_bcs, -40 °C, 3.6 V; its current 5.53 to 14.66 nA (10 ns edges),
 6.93 to 24.61 nA (1 µs edges), 10.78 nA at mos_tt/cap_typ, 27 °C, 3.3 V;
 simulated over first-order estimate 0.833 to 1.102 (band 0.7 to 1.3).
 Extracted phase-line capacitance: phi1 8.48 fF, phi1b 3.36 fF, phi2 7.13
-fF, phi2b 2.88 fF. Before this issue's change (the starved PMOS on vp;
+fF, phi2b 2.88 fF (the same from the C-only and the R/C extraction).
+Before the previous issue's change (the starved PMOS on vp;
 the benches branch's runs at commit 1d9b1a5, schematic, 27 CI points):
 ripple 0.075-0.830 % p-p, 0.044-0.374 % now; the driver's current in the
 cell 7.3-7.7 nA at 27 °C, 3.3 V, now 10.8 nA at the typical corner (its
@@ -430,8 +439,9 @@ amplifier's three groups scaled 34 to 68 times. The histogram is written to
 build/mc/iref_hist.png (not committed).
 
 Layout (same run): 220.66 x 89.125 µm = 0.0197 mm² (stretch row
-0.03 mm²; target 0.02); klayout-pex kept 9 cap_cmim, 30 NMOS fingers, 21
-PMOS; 212 parasitic capacitors, 272.8 fF in all.
+0.03 mm²; target 0.02); klayout-pex (R/C) kept 9 cap_cmim, 30 NMOS
+fingers, 21 PMOS; 3,525 wiring resistors and 8,104 capacitors before the
+TICER reduction, 336 and 4,676 after it, 272.8 fF between nets.
 
 Faults (same run, `tests/test_faults_circuit.py`,
 `tests/test_faults_clock.py`, `tests/test_layout_faults.py`): M2:M1 set to

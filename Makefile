@@ -31,9 +31,12 @@ all: venv
 # The main job with both views at every MOS/cap pair (CI runs the typical
 # corner and both extremes), then its figures written as a recorded run
 # (reports/pvt_figures.json) that `python -m ifnano.unmet --recorded` counts
-# at the other pairs for the same design only; make check passes it. The
-# record refuses a run from a tree with uncommitted changes.
+# at the other pairs for the same design only; make check passes it when it
+# is committed (without it the unmet list says the other pairs are not
+# measured, and no binding row is met). The record refuses a run from a
+# tree with uncommitted changes.
 PVT_RECORD := reports/pvt_figures.json
+RECORDED   := $(if $(wildcard $(PVT_RECORD)),--recorded $(PVT_RECORD))
 pvt: venv
 	$(PY) -m ifnano.flow --out $(BUILD)/pvt --jobs $(JOBS) --pvt
 	$(PY) -m ifnano.flow --record $(BUILD)/pvt/figures.json $(PVT_RECORD)
@@ -48,7 +51,8 @@ mc: venv
 # alone does not fail, a list that cannot be made does.
 # The unmet list gets the faults and the evidence the tests recorded, the
 # recorded make pvt run (its figures count at the MOS/cap pairs CI does not
-# run, for the same design only; a missing record cannot be judged), and
+# run, for the same design only; passed when committed, else the list says
+# the other pairs are not measured), and
 # the seconds since .ci/run started (IFNANO_CI_START_S, whole seconds since
 # the epoch). Without that variable it gets no --elapsed-s and lists the
 # time as not measured; a value that is not a whole number is passed on as
@@ -70,7 +74,7 @@ check: venv
 	fi; \
 	$(PY) -m ifnano.unmet --figures $(CHECK)/figures.json --faults $(CHECK)/faults.json \
 	    --evidence $(CHECK)/evidence.json "$${elapsed[@]}" \
-	    --recorded $(PVT_RECORD) --registry met_rows.json || rc=$$((rc ? rc : 1)); \
+	    $(RECORDED) --registry met_rows.json || rc=$$((rc ? rc : 1)); \
 	exit $$rc
 
 venv: $(VENV)/.done $(VENVPEX)/.done

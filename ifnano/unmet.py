@@ -68,8 +68,15 @@ to this list; make check passes it. Up to 60 minutes (3600 s) is within the
 statement's bound, anything more is a listed miss; without it the list says
 the time was not measured, a listed miss as well.
 
-met_rows.json: a JSON list of binding row keys recorded as met. A row once
-met fails CI when missed (statement of work, the paragraph on CI).
+met_rows.json: a JSON list of binding row keys recorded as met at every
+point CI runs (the typical corner and the two extremes, both views, the
+whole grid: the points the statement's section "Proof" and its paragraph on
+CI name). A row once met fails CI when missed (statement of work, the
+paragraph on CI): a registered row missed at any point the figures hold, or
+not measured at a CI point, fails; a binding row met at every CI point and
+not registered fails too (record it). The unmet list itself holds a binding
+row unmet until it is met at every MOS/cap pair (a recorded make pvt run of
+the same design covers the other twelve); see registry_check.
 
 --recorded: the figures file of a recorded run (reports/pvt_figures.json,
 written from `make pvt`, which runs every MOS/cap pair on both views; CI
@@ -78,6 +85,9 @@ this run did not cover, view by view, only where both files carry the same
 design fingerprint of that view (run.fingerprint: {view: hash}, written by
 the flow from the netlists and the sources that make the figures): a
 recorded run of another design counts for nothing, and the list says so.
+Without --recorded the list says that no recorded run was given: the other
+MOS/cap pairs are then not measured and every binding row stays unmet (the
+registry, judged at the CI points, gates all the same).
 """
 from __future__ import annotations
 
@@ -450,6 +460,7 @@ class RowStatus:
     not_built: tuple     # required inventory keys not built
     worst: Figure | None
     best: Figure | None
+    coverage: tuple = ()  # the points judged: the row's coverage, or its CI points
 
     @property
     def met(self) -> bool:
@@ -484,17 +495,28 @@ def built_items(figures: Figures) -> frozenset:
     return frozenset(s.item.key for s in assess_items(figures, None) if s.done)
 
 
-def assess_row(row: spec.Row, figures: Figures, built=None) -> RowStatus:
+def ci_coverage(row: spec.Row) -> tuple:
+    """The points of a row's coverage that CI runs: the typical corner and
+    the two extremes (spec.CORNERS), both views, the whole grid; a point
+    without a corner (the core area) as it is."""
+    return tuple(p for p in row.coverage if p.corner is None or p.corner in spec.CORNERS)
+
+
+def assess_row(row: spec.Row, figures: Figures, built=None, ci_only: bool = False) -> RowStatus:
     """A row against the figures. `built` is the set of items that count as
-    built (default: built_items(figures))."""
+    built (default: built_items(figures)). ci_only: judged as the registry
+    judges it, on the points CI runs (ci_coverage): only those must be
+    covered, and every figure the file holds counts (one past the limit at
+    another MOS/cap pair, from a recorded run, is a miss all the same)."""
     built = built_items(figures) if built is None else built
     figs = tuple(f for f in figures.figures if f.row == row.key)
     have = {f.point for f in figs}
-    missing = tuple(p for p in row.coverage if p not in have)
+    cov = ci_coverage(row) if ci_only else row.coverage
+    missing = tuple(p for p in cov if p not in have)
     failing = tuple(f for f in figs if not spec.judge(row, f.value))
     not_built = tuple(k for k in row.requires if k not in built)
     return RowStatus(row, figs, failing, missing, not_built,
-                     worst_figure(row, figs), best_figure(row, figs))
+                     worst_figure(row, figs), best_figure(row, figs), cov)
 
 
 def fmt_minutes(seconds: float) -> str:
@@ -656,7 +678,7 @@ def row_lines(st: RowStatus) -> list:
                          for f in fails))
     if st.missing and st.figures:
         for view in r.views:
-            need = [p for p in r.coverage if p.view == view]
+            need = [p for p in (st.coverage or r.coverage) if p.view == view]
             miss = [p for p in st.missing if p.view == view]
             if not miss:
                 continue
@@ -735,10 +757,18 @@ def render(figures: Figures, rows: list, items: list,
 def registry_check(figures, registry) -> list:
     """Problems between the registry of met binding rows and the figures.
 
-    A registered row that is now missed or not measured is a problem (CI
-    fails). A binding row met now but not registered is also a problem:
-    record it. Unknown, stretch or repeated keys in the registry are
-    problems too.
+    The registry's scope is the points CI runs (ci_coverage: the typical
+    corner and the two extremes, both views, the whole grid; the statement's
+    section "Proof" and its paragraph on CI). A binding row is registrable
+    once it is met there: a figure at every CI point, none past the limit
+    among all the figures the file holds (a recorded make pvt run's at the
+    other pairs included), every item it requires built. It stays on the
+    unmet list until it is also met at the other MOS/cap pairs (assess_row).
+
+    A registered row that is now missed (at any point the file holds) or not
+    measured at a CI point is a problem (CI fails). A binding row met at
+    every CI point but not registered is also a problem: record it. Unknown,
+    stretch or repeated keys in the registry are problems too.
     """
     if not isinstance(figures, Figures):
         figures = parse_figures(figures)
@@ -761,17 +791,17 @@ def registry_check(figures, registry) -> list:
             problems.append(f"registry: {key} is a stretch row; the registry "
                             "holds binding rows only")
             continue
-        st = assess_row(row, figures)
+        st = assess_row(row, figures, ci_only=True)
         if not st.met:
             why = "; ".join(x.strip() for x in row_lines(st)[1:])
             state = ("missed" if st.failing else "not measured" if not st.figures else
-                     "not measured at every point of its coverage" if st.missing else
+                     "not measured at every CI point" if st.missing else
                      "not shown: an item it requires is not built")
             problems.append(f"registry: {key} was met and is now {state}: {why}")
     for row in spec.BINDING:
-        if row.key not in seen and assess_row(row, figures).met:
-            problems.append(f"registry: {row.key} is met now but not in the "
-                            "registry: record it")
+        if row.key not in seen and assess_row(row, figures, ci_only=True).met:
+            problems.append(f"registry: {row.key} is met now at every CI point but "
+                            "not in the registry: record it")
     return problems
 
 
@@ -791,6 +821,11 @@ def main(argv=None) -> int:
         figures = load_figures(a.figures)
         if a.recorded is not None:
             figures = merge_recorded(figures, load_figures(a.recorded))
+        else:
+            figures = dataclasses.replace(figures, notes=figures.notes + (
+                "no recorded make pvt run given (--recorded): the "
+                f"{len(spec.SKEWED_CORNERS)} other MOS/cap pairs are not measured, so no "
+                "binding row can be met; the registry is judged at the CI points",))
         faults = load_faults(a.faults) if a.faults is not None else None
         evidence = load_evidence(a.evidence) if a.evidence is not None else None
         elapsed = parse_elapsed(a.elapsed_s) if a.elapsed_s is not None else None

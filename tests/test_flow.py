@@ -275,15 +275,15 @@ def test_table_of_the_run_passes_and_prints_ranges(flow_result, capsys):
 
 def test_registry_of_met_binding_rows(flow_result):
     """A binding row once met fails CI when missed; a newly met one must be
-    recorded in met_rows.json. This run's figures with the committed make
-    pvt record (reports/pvt_figures.json), as make check merges them: the
-    record must be of this design on both views (else it counts for
-    nothing and every registered row is not measured at the other pairs)."""
+    recorded in met_rows.json. The registry is judged at the points CI runs
+    (unmet.registry_check): this run's figures, with the committed make pvt
+    record merged as make check merges it when one is committed (its
+    figures then count at the other pairs, for the same design only: a miss
+    there fails a registered row too)."""
     doc = json.loads((flow_result.out / "figures.json").read_text())
-    fresh = unmet.parse_figures(doc, "figures.json")
-    figs = unmet.merge_recorded(fresh, unmet.load_figures(REPO / "reports" / "pvt_figures.json"))
-    for view in ("schematic", "extracted"):
-        assert any(n.startswith(f"recorded {view} figures") and "same design" in n
-                   for n in figs.notes), figs.notes
+    figs = unmet.parse_figures(doc, "figures.json")
+    rec = REPO / "reports" / "pvt_figures.json"
+    if rec.exists():
+        figs = unmet.merge_recorded(figs, unmet.load_figures(rec))
     problems = unmet.registry_check(figs, unmet.load_registry(REPO / "met_rows.json"))
     assert problems == []

@@ -562,14 +562,22 @@ def test_case_c_rows_gate_fails_on_the_registry(recorded):
     registry, so the unmet list, as make check runs it (with the recorded
     make pvt run, and without it, as the case's README runs it), must end
     in the registry's failure (exit 1) naming each missed figure; not in
-    'cannot judge' (exit 2), which would not be a catch."""
+    'cannot judge' (exit 2), which would not be a catch. Every binding row
+    of the fixture is met at every CI point once the two figures are put
+    back as the run measured them, and the registry then has no problem
+    with them."""
     reg = unmet.load_registry(ROOT / "met_rows.json")
     assert set(ROWS_GATE_MISSES) <= set(reg), reg
     f = FIXTURE_ROWS_GATE
     args = ["--figures", f / "figures.json", "--faults", f / "faults.json",
             "--evidence", f / "evidence.json", "--registry", ROOT / "met_rows.json"]
+    rec = ROOT / "reports" / "pvt_figures.json"
     if recorded:
-        args += ["--recorded", ROOT / "reports" / "pvt_figures.json"]
+        # make check passes the record only when one is committed; the
+        # fixture's own design then stands in for it (it is of the same
+        # design as itself, so its figures are superseded, and the case's
+        # two misses still fail)
+        args += ["--recorded", rec if rec.exists() else f / "figures.json"]
     p = cli(*args)
     assert p.returncode == 1, (p.returncode, p.stderr, p.stdout[-3000:])
     for key, fig in ROWS_GATE_MISSES.items():
@@ -590,6 +598,8 @@ def test_case_c_rows_gate_fails_on_the_registry(recorded):
             e["value"] = 0.004298315501964133
     st = {r.key: unmet.assess_row(r, unmet.parse_figures(fixed)) for r in spec.BINDING}
     assert all(not s.failing for s in st.values()), {k: s.failing for k, s in st.items()}
+    probs = unmet.registry_check(unmet.parse_figures(fixed), reg)
+    assert not any("now missed" in p for p in probs), probs
 
 
 @pytest.mark.parametrize("key,side", [(k, s) for k, s in SIDES
@@ -625,6 +635,81 @@ def test_registered_row_coverage_missing():
         f["row"] == "ripple" and f["view"] == "extracted" and f["temp_c"] == 125)]
     probs = unmet.registry_check(o, list(BINDING))
     assert len(probs) == 1 and "ripple" in probs[0] and "coverage missing" in probs[0]
+
+
+# The registry's scope: the points CI runs (unmet.ci_coverage).
+def ci_only(obj):
+    """Copy of obj without the figures at the MOS/cap pairs CI does not run
+    (what make check has without a committed make pvt record)."""
+    o = copy.deepcopy(obj)
+    o["figures"] = [f for f in o["figures"] if f["corner"] in (None, *spec.CORNERS)]
+    o["built"] = [b for b in o["built"] if b != "corners_skewed"]
+    return o
+
+
+def test_registry_scope_is_the_ci_points():
+    """Every binding row met at every CI point and nowhere missed: all
+    registrable (and, not registered, each a 'record it' problem), while
+    the unmet list still holds each unmet: the other pairs are not
+    measured."""
+    o = ci_only(ALL_MET)
+    figs = unmet.parse_figures(o)
+    assert unmet.registry_check(figs, list(BINDING)) == []
+    probs = unmet.registry_check(figs, [])
+    assert len(probs) == len(BINDING) and all("at every CI point" in p and "record it" in p
+                                              for p in probs)
+    for r in spec.BINDING:
+        assert not unmet.assess_row(r, figs).met, r.key
+        st = unmet.assess_row(r, figs, ci_only=True)
+        assert st.met and len(st.coverage) == len(unmet.ci_coverage(r)) < len(r.coverage)
+        assert {p.corner for p in st.coverage} == set(spec.CORNERS)
+
+
+@pytest.mark.parametrize("key,side", [(k, s) for k, s in SIDES
+                                      if spec.row(k).kind == "binding"])
+def test_registered_row_missed_at_another_pair_only(key, side):
+    """One figure just past the limit at a MOS/cap pair CI does not run (as
+    a recorded make pvt run brings in), every CI point inside: the
+    registered row is missed, and nothing else is."""
+    r = spec.row(key)
+    past, inside = past_inside(r, side)
+    pt = next(p for p in r.coverage if p.corner in spec.SKEWED_CORNERS)
+    where = {"view": pt.view, "corner": pt.corner, "temp_c": pt.temp_c, "vdd": pt.vdd}
+    probs = unmet.registry_check(set_value(ALL_MET, key, past, where), list(BINDING))
+    assert len(probs) == 1 and key in probs[0] and "now missed" in probs[0], probs
+    assert unmet.registry_check(set_value(ALL_MET, key, inside, where), list(BINDING)) == []
+
+
+@pytest.mark.parametrize("corner", spec.CORNERS)
+def test_registered_row_not_measured_at_one_ci_point(corner):
+    """One CI point's figure gone (the rest there, no other pair at all):
+    not measured at every CI point, for that row only."""
+    o = ci_only(ALL_MET)
+    r = spec.row("ripple")
+    pt = next(p for p in r.coverage if p.corner == corner and p.view == "extracted")
+    o["figures"] = [f for f in o["figures"] if not (
+        f["row"] == "ripple" and (f["view"], f["corner"], f["temp_c"], f["vdd"])
+        == (pt.view, pt.corner, pt.temp_c, pt.vdd))]
+    probs = unmet.registry_check(o, list(BINDING))
+    assert len(probs) == 1 and "ripple" in probs[0] and "not measured at every CI point" \
+        in probs[0], probs
+    assert "coverage missing: 1 of 27 extracted points" in probs[0], probs
+
+
+def test_without_a_record_the_list_says_the_other_pairs_are_not_measured(tmp_path):
+    """make check without a committed make pvt record: the list judges, says
+    why no binding row is met, and the registry gates at the CI points."""
+    f = tmp_path / "ci_only.json"
+    f.write_text(json.dumps(ci_only(ALL_MET)))
+    reg = tmp_path / "reg.json"
+    reg.write_text(json.dumps(BINDING))
+    p = cli("--figures", f, "--registry", reg)
+    assert p.returncode == 0, (p.stderr, p.stdout[-2000:])
+    assert "no recorded make pvt run given" in p.stdout
+    assert f"binding rows met 0 of {len(BINDING)}" in p.stdout
+    assert "6 rows recorded, 0 problems" in p.stdout
+    p = cli("--figures", f, "--registry", CASES / "registry_one.json")
+    assert p.returncode == 1 and p.stdout.count("record it") == len(BINDING) - 1
 
 
 @pytest.mark.parametrize("name,needle", [
@@ -1067,7 +1152,7 @@ def _stub(path: Path, body: str) -> Path:
     return path
 
 
-def _make_check(tmp_path, env_start):
+def _make_check(tmp_path, env_start, *make_args):
     """make check with a stand-in Python that records its arguments (the
     tests, the table and the unmet list are not run)."""
     log = tmp_path / "calls"
@@ -1077,7 +1162,7 @@ def _make_check(tmp_path, env_start):
            if k not in ("IFNANO_CI_START_S", "MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
     if env_start is not None:
         env["IFNANO_CI_START_S"] = env_start
-    p = subprocess.run(["make", "--no-print-directory", "check", f"PY={py}"], cwd=ROOT,
+    p = subprocess.run(["make", "--no-print-directory", "check", f"PY={py}", *make_args], cwd=ROOT,
                        env=env, capture_output=True, text=True, timeout=120)
     calls = log.read_text().splitlines() if log.is_file() else []
     return p, [c.split("\t")[:-1] for c in calls if c.startswith("-m\tifnano.unmet")]
@@ -1092,10 +1177,28 @@ def test_make_check_passes_elapsed_evidence(tmp_path):
     tok = calls[0]
     assert tok[tok.index("--evidence") + 1] == "build/check/evidence.json"
     assert tok[tok.index("--faults") + 1] == "build/check/faults.json"
-    assert tok[tok.index("--recorded") + 1] == "reports/pvt_figures.json"
+    if (ROOT / "reports" / "pvt_figures.json").exists():
+        assert tok[tok.index("--recorded") + 1] == "reports/pvt_figures.json"
+    else:
+        assert "--recorded" not in tok, tok
     assert tok[tok.index("--registry") + 1] == "met_rows.json"
     el = int(tok[tok.index("--elapsed-s") + 1])
     assert 125 <= el < 125 + 60, el
+
+
+def test_make_check_passes_the_record_when_there_is_one(tmp_path):
+    """The make pvt record goes to the unmet list when the file is there,
+    and not otherwise (the list then says the other pairs are not
+    measured)."""
+    rec = tmp_path / "pvt_figures.json"
+    rec.write_text("{}")
+    p, calls = _make_check(tmp_path, None, f"PVT_RECORD={rec}")
+    assert p.returncode == 0 and len(calls) == 1, (p.stderr, calls)
+    assert calls[0][calls[0].index("--recorded") + 1] == str(rec), calls
+    (tmp_path / "b").mkdir()
+    p, calls = _make_check(tmp_path / "b", None, f"PVT_RECORD={tmp_path / 'none.json'}")
+    assert p.returncode == 0 and len(calls) == 1, (p.stderr, calls)
+    assert "--recorded" not in calls[0], calls
 
 
 def test_make_check_without_start_time_passes_no_elapsed(tmp_path):

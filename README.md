@@ -59,10 +59,24 @@ the netlists, the kit's model files and the syntax tree of the code that
 makes the figures, `ifnano/fingerprint.py`); `python -m ifnano.unmet
 --recorded` counts a recorded run's figures at the points a fresh run did
 not cover, view by view, only for the same design. `make check` passes the
-committed record. A change to the design or to the code that makes the
-figures makes the record count for nothing: the registered binding rows
-are then not measured at the other MOS/cap pairs and CI fails until
-`make pvt` runs again and its record is committed.
+record when one is committed; without it the unmet list says that the
+other twelve MOS/cap pairs are not measured, and no binding row is met. A
+change to the design or to the code that makes the figures makes a record
+count for nothing (the list says so) until `make pvt` runs again and its
+record is committed.
+
+The registry of met rows, `met_rows.json`, is judged at the points CI runs
+(the typical corner and both extremes, both views, the whole grid: the
+corners the statement's section "Proof" and its paragraph on CI name). A
+binding row enters it once it is met at every CI point with no figure past
+its limit anywhere (a recorded run's figures at the other pairs count
+too); from then on a figure past the limit, or a CI point without a
+figure, fails `make check` (the unmet list exits 1), and a binding row met
+at every CI point but not registered fails it too (record it). All six
+binding rows are registered: the CI run named under "Figures" met each at
+every CI point. A row leaves the unmet list only when it is also met at
+the other twelve pairs, which only a `make pvt` record shows; no record
+is committed (see "Still unmet").
 
 ## The cell and where the outputs go
 
@@ -462,37 +476,47 @@ stays under 2 %. A probe of the extracted cell without CF at mos_ff/cap_bcs,
 the unmet list prints it as not caught.
 
 Still unmet, and why (the unmet list prints each):
-- No binding row is registered as met: each must hold at every MOS/cap
-  pair on both views, CI runs the three CI corners, and no `make pvt`
-  record is committed. `make pvt` was started on this cell (a clone of
-  commit 692b29d, `make pvt JOBS=4`) and stopped during its schematic
-  start-up runs (133 of 135 done): sharing the 8 cores with this issue's
-  CI runs it could not end within the session. `met_rows.json` stays
-  empty.
+- No binding row is met: each must hold at every MOS/cap pair on both
+  views, CI runs the three CI corners, and no `make pvt` record is
+  committed. `make pvt` cannot end within one working session on this
+  machine: a clean clone of commit 3c2b621, `nice -n 10 make pvt JOBS=8`
+  (8 cores), took 20 minutes for the schematic steady-state runs (135) and
+  2 to 8 minutes per schematic start-up run (29 of 135 done after 25
+  minutes); the R/C-extracted runs are slower still (a run of commit
+  102531d in an earlier session had 46 of its 135 extracted start-up runs
+  done after several hours). It was stopped so that CI could run. The
+  registry is judged at the CI points instead (above), so the six binding
+  rows gate CI all the same; they stay on the unmet list, each "coverage
+  missing" at the twelve other pairs, until a record is committed.
+- Ripple, extracted (R/C) view, at a pair CI does not run: 2.005 % p-p at
+  mos_ff/cap_wcs, -40 °C, 3.6 V, past the statement's 2 % (1.923 % at
+  3.3 V; 1.842 % at mos_ff/cap_typ, -40 °C, 3.6 V). Run: the extracted
+  steady-state bench as `flow.run` calls it (`bench.run_points` on
+  `bench.extracted_view` of the R/C netlist the flow wrote, default
+  `BenchSettings`) at those three points only, code of commit 3c2b621,
+  on the netlist of the stopped `make pvt` run above; ngspice's own T/200
+  moving average read the same to 0.02 %. The same point read 2.005 % in
+  the earlier session's run of commit 102531d.
+  So the ripple row would be missed once the other pairs are measured, and
+  a committed `make pvt` record of this design would fail CI on it (the
+  row is registered on its CI points). The CI points read at most 1.67 %.
+  Not mended in these issues: the wiring resistance of the R/C extraction
+  adds current pulses at the clock edges (see "Extraction"), and the
+  design has not been changed since.
 - Iref mismatch (stretch): 20.6 % against 3 %. Two attempts are recorded
   (strong-inversion M3/M4/M5: the loop became unstable; M5 copying M2's
   branch: ripple 2.77 %); the least-area plan for 3 % needs about
   4,600 µm² of gate area, mostly in the amplifier.
 - The ripple-capacitor fault is not caught (above).
-- The unmet list still prints "layout of blocks 1 to 3 as one cell" as not
-  built, and with it DRC, LVS, the ring, extraction and the re-simulation,
-  saying the clock driver is not built: the cell now holds blocks 1 to 3
-  and those gates pass, but `flow.run` never adds the item
-  `layout_blocks_1_3` to what it built. Until it does, the binding rows
-  cannot count as met even with a `make pvt` record. Found after the CI run
-  above; not changed in this issue.
-- CI elapsed time: the clean-clone run above took 120.65 min on this
-  machine (over the statement's 60 minutes, a listed miss); the 8 cores
-  were shared with a `make pvt` (at lower priority, stopped in the CI
-  run's 82nd minute) and, from its 21st minute, a 300-seed `make mc` (at
-  the lowest priority).
-- Design targets missed: the clock driver (10.8 nA schematic, 22.8 nA
-  extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.9 nA
-  extracted, against 20 nA), non-overlap (7.9 ns extracted against 50 ns),
-  ripple (up to 0.50 % against 0.1 %), settling (up to 0.385 ms against
-  0.25 ms), line sensitivity, the PTAT ratio within ±0.5 %, σ/μ.
+- CI elapsed time: CIELAPSED_PLACEHOLDER
+- Design targets missed: the clock driver (10.8 nA schematic, 22.7 nA
+  extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.8 nA
+  extracted, against 20 nA), non-overlap (7.8 ns extracted against 50 ns),
+  ripple (up to 1.67 % extracted against 0.1 %), settling (up to 0.42 ms
+  against 0.25 ms), line sensitivity, the PTAT ratio within ±0.5 %, σ/μ.
 - Not built: the sub-1 V reference, the log-domain filter, the hand-over
-  views, the common-centroid and unit-cap layout, the next-release items.
+  views, the common-centroid and unit-cap layout, the every-other-pair
+  corner set (no record), the next-release items.
 
 ## Where the repository goes from here
 
@@ -501,7 +525,9 @@ Still unmet, and why (the unmet list prints each):
 - `ifnano/spec.py` holds the rows; `tests/test_spec.py` reads the statement
   of work and fails when a limit, range or row differs.
 - `ifnano/unmet.py` prints the unmet list; `met_rows.json` is the registry
-  of binding rows once met (a registered row that is missed fails CI). The
+  of binding rows once met at every CI point (a registered row that is
+  missed at any point the figures hold, or not measured at a CI point,
+  fails CI; see "Two commands for a fresh machine"). The
   layout of blocks 1 to 3 as one cell, DRC, LVS, the ring and the
   extraction are also shown by the run's own gate records (`checks` of
   figures.json, `spec.Item.gates`): a gate recorded failing outweighs a

@@ -380,9 +380,9 @@ points of the three CI corners, both views), the first with the R/C
 extraction. That run ended red for one reason only: no `make pvt` record
 was committed yet, so the unmet list could not judge (`--recorded` file
 missing) and the two tests of the case c-rows-gate failed (the registry
-was empty); 2398 tests passed. Its code that makes the figures is that of
-the record below (the fingerprinted modules did not change after commit
-102531d).
+was empty); 2398 tests passed. The project's CI run of commit 4b06e13
+(the same code that makes the figures) printed the same table but for the
+extracted ripple's greatest value, 1.665 % (c3c0a76: 1.68 %).
 
 Binding rows, schematic and extracted view, 27 CI points each (the table
 `make check` prints; limits are the specification's):
@@ -482,9 +482,11 @@ Still unmet, and why (the unmet list prints each):
   machine: a clean clone of commit 3c2b621, `nice -n 10 make pvt JOBS=8`
   (8 cores), took 20 minutes for the schematic steady-state runs (135) and
   2 to 8 minutes per schematic start-up run (29 of 135 done after 25
-  minutes); the R/C-extracted runs are slower still (a run of commit
-  102531d in an earlier session had 46 of its 135 extracted start-up runs
-  done after several hours). It was stopped so that CI could run. The
+  minutes); it runs the R/C-extracted benches only after all the
+  schematic ones, and those are slower (about 5 minutes per steady-state
+  point alone on a core; an earlier session's run of commit 102531d,
+  sharing the cores with a CI run, had 46 of its 135 extracted start-up
+  runs done when that session ended). It was stopped so that CI could run. The
   registry is judged at the CI points instead (above), so the six binding
   rows gate CI all the same; they stay on the unmet list, each "coverage
   missing" at the twelve other pairs, until a record is committed.
@@ -508,7 +510,11 @@ Still unmet, and why (the unmet list prints each):
   branch: ripple 2.77 %); the least-area plan for 3 % needs about
   4,600 µm² of gate area, mostly in the amplifier.
 - The ripple-capacitor fault is not caught (above).
-- CI elapsed time: CIELAPSED_PLACEHOLDER
+- CI elapsed time: over the statement's 60 minutes, a listed miss. The
+  project's CI run of commit 4b06e13 took 5504 s (91.7 min, its pytest
+  91.0 min); the flow alone (both views at 27 points, the faults' own
+  runs, the Monte Carlo) takes most of it, and the R/C-extracted start-up
+  runs are the slowest part.
 - Design targets missed: the clock driver (10.8 nA schematic, 22.7 nA
   extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.8 nA
   extracted, against 20 nA), non-overlap (7.8 ns extracted against 50 ns),

@@ -380,9 +380,15 @@ points of the three CI corners, both views), the first with the R/C
 extraction. That run ended red for one reason only: no `make pvt` record
 was committed yet, so the unmet list could not judge (`--recorded` file
 missing) and the two tests of the case c-rows-gate failed (the registry
-was empty); 2398 tests passed. The project's CI run of commit 4b06e13
-(the same code that makes the figures) printed the same table but for the
-extracted ripple's greatest value, 1.665 % (c3c0a76: 1.68 %).
+was empty); 2398 tests passed. Two later runs of the same code that makes
+the figures printed the same table but for the extracted view's last
+digits: the project's CI run of commit 4b06e13 (ripple at most 1.665 %,
+line sensitivity at most 1.143 %/V) and a clean-clone run of commit
+a8da446 (`HOME=$(mktemp -d) CI=true bash .ci/run`; its flow's figures:
+ripple at most 1.681 %, line sensitivity at most 1.145 %/V, the rest as
+in the table; the registry of six rows had no problem with them). The
+R/C-extracted figures thus move by up to 1 % between runs of the same
+code on this kind of machine; the schematic figures did not move.
 
 Binding rows, schematic and extracted view, 27 CI points each (the table
 `make check` prints; limits are the specification's):

@@ -520,8 +520,8 @@ Still unmet, and why (the unmet list prints each):
   project's CI run of commit 4b06e13 took 5504 s (91.7 min, its pytest
   91.0 min); the clean-clone run of commit a8da446 on this machine took
   189.48 min (exit 0, 2417 passed, registry: 6 rows recorded, 0
-  problems), alone on the 8 cores after a one-core bench run of 5
-  minutes; the flow alone (both views at 27 points, the faults' own
+  problems), on the 8 cores, which it shared only with a few short unit
+  test runs (under 5 minutes in all); the flow alone (both views at 27 points, the faults' own
   runs, the Monte Carlo) takes most of it, and the R/C-extracted start-up
   runs are the slowest part.
 - Design targets missed: the clock driver (10.8 nA schematic, 22.7 nA

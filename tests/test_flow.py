@@ -279,11 +279,18 @@ def test_registry_of_met_binding_rows(flow_result):
     (unmet.registry_check): this run's figures, with the committed make pvt
     record merged as make check merges it when one is committed (its
     figures then count at the other pairs, for the same design only: a miss
-    there fails a registered row too)."""
+    there fails a registered row too; a committed record of another design
+    fails this test)."""
     doc = json.loads((flow_result.out / "figures.json").read_text())
     figs = unmet.parse_figures(doc, "figures.json")
     rec = REPO / "reports" / "pvt_figures.json"
     if rec.exists():
         figs = unmet.merge_recorded(figs, unmet.load_figures(rec))
+        # a committed record must be of this design on both views: a stale
+        # one is run again (make pvt) or removed, never left to count for
+        # nothing
+        for view in ("schematic", "extracted"):
+            assert any(n.startswith(f"recorded {view} figures") and "same design" in n
+                       for n in figs.notes), figs.notes
     problems = unmet.registry_check(figs, unmet.load_registry(REPO / "met_rows.json"))
     assert problems == []

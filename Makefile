@@ -28,8 +28,9 @@ PEX_PKGS   := klayout-pex==0.6.12
 all: venv
 	$(PY) -m ifnano.flow --out $(BUILD)/flow --jobs $(JOBS)
 
-# The main job with both views at every MOS/cap pair (CI runs the typical
-# corner and both extremes), then its figures written as a recorded run
+# The main job with every bench in full on both views at every MOS/cap pair
+# and point (CI runs the short form at the typical corner and both
+# extremes), then its figures written as a recorded run
 # (reports/pvt_figures.json) that `python -m ifnano.unmet --recorded` counts
 # at the other pairs for the same design only; make check passes it when it
 # is committed (without it the unmet list says the other pairs are not
@@ -41,7 +42,8 @@ pvt: venv
 	$(PY) -m ifnano.flow --out $(BUILD)/pvt --jobs $(JOBS) --pvt
 	$(PY) -m ifnano.flow --record $(BUILD)/pvt/figures.json $(PVT_RECORD)
 
-# The local-mismatch Monte Carlo at 300 fixed seeds (1..300); CI runs 30.
+# The local-mismatch Monte Carlo at 300 fixed seeds (1..300) at 27, 125 and
+# -40 C; CI runs 30 at 27 C.
 mc: venv
 	$(PY) -m ifnano.bench_mc --out $(BUILD)/mc --n 300 --jobs $(JOBS)
 

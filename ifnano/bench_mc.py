@@ -71,6 +71,12 @@ CORNER = kit.Corner("mos_tt_mismatch", "cap_typ_mismatch")   # local mismatch at
 NOMINAL = kit.TYPICAL                                          # the same bench, no draws
 T_NOM, T_HOT, T_COLD = 27.0, 125.0, -40.0
 TEMPS = (T_NOM, T_HOT, T_COLD)
+# make check's Monte Carlo (the paragraph on CI: "a short fixed-seed Monte
+# Carlo where matching matters"): the 30 samples at 27 °C only, the
+# temperature of the stretch row's figure. The PTAT ratio's spread and its
+# cross-check need the samples at 125 and -40 °C too: make mc (300 samples,
+# TEMPS) gives them; CI leaves them out to stay within its time.
+CI_TEMPS = (T_NOM,)
 VDD = 3.3
 CI_SEEDS = tuple(range(1, spec.MC_RUNS + 1))     # make check: seeds 1..30
 FULL_RUNS = 300                                  # make mc: seeds 1..300
@@ -491,16 +497,25 @@ class Summary:
     problems: list                # why undecided
 
 
-def summarize(samples: Mapping, seeds: Sequence[int]) -> Summary:
-    """The figures over the fixed seeds. Undecided (decided False, no
-    figures) when a seed has no sample, a sample failed, or the nominal
-    run (seed None) failed."""
+def with_ratio(temps) -> bool:
+    """Whether runs at these temperatures give the PTAT ratio (125 and
+    -40 °C both there)."""
+    return T_HOT in temps and T_COLD in temps
+
+
+def summarize(samples: Mapping, seeds: Sequence[int], temps=TEMPS) -> Summary:
+    """The figures over the fixed seeds, from runs at `temps` (27 °C must be
+    one; the ratio's figures only when 125 and -40 °C are there too).
+    Undecided (decided False, no figures) when a seed has no sample, a
+    sample failed, or the nominal run (seed None) failed."""
+    if T_NOM not in temps:
+        raise McError(f"the Monte Carlo needs {T_NOM:g} C among its temperatures {temps}")
     problems, failed = [], []
     if len(set(seeds)) != len(seeds):
         problems.append("a seed is listed twice")
     for sd in seeds:
         smp = samples.get(sd)
-        why = "no sample" if smp is None else smp.problem()
+        why = "no sample" if smp is None else smp.problem(temps)
         if why:
             failed.append((sd, why))
     extra = sorted(k for k in samples if k is not None and k not in seeds)
@@ -509,17 +524,18 @@ def summarize(samples: Mapping, seeds: Sequence[int]) -> Summary:
     if failed:
         problems.append(f"{len(failed)} of {len(seeds)} samples failed")
     nom = samples.get(None)
-    nom_why = "no nominal run" if nom is None else nom.problem()
+    nom_why = "no nominal run" if nom is None else nom.problem(temps)
     if nom_why:
         problems.append(f"nominal run: {nom_why}")
     if problems:
         return Summary(tuple(seeds), False, failed, None, None, None, None, problems)
     try:
         ir = stats({sd: samples[sd].iref for sd in seeds})
-        ra = stats({sd: samples[sd].ratio for sd in seeds})
+        ra = stats({sd: samples[sd].ratio for sd in seeds}) if with_ratio(temps) else None
     except measure.MeasureError as e:
         return Summary(tuple(seeds), False, failed, None, None, None, None, [str(e)])
-    return Summary(tuple(seeds), True, failed, ir, ra, nom.iref, nom.ratio, [])
+    return Summary(tuple(seeds), True, failed, ir, ra, nom.iref,
+                   nom.ratio if with_ratio(temps) else None, [])
 
 
 # --------------------------------------------------- first-order estimate
@@ -868,6 +884,7 @@ class McResult:
     histogram: Path | None
     coeffs: MismatchCoeffs | None = None
     prm: ptat_ref.PtatRefParams = field(default_factory=ptat_ref.PtatRefParams)
+    temps: tuple = TEMPS          # the temperatures every sample ran at
 
     @property
     def ok(self) -> bool:
@@ -905,11 +922,13 @@ def crosscheck(prm, samples: Mapping, summary: Summary, c: MismatchCoeffs):
     missing = [d for d in SENS_DEVICES if not (g.get(d, math.nan) > 0)]
     if missing:
         raise McError(f"no gm/Id of {missing} from the nominal run")
-    g_hot, g_cold = samples[None].runs[T_HOT].op, samples[None].runs[T_COLD].op
-    for name, gg in (("125 C", g_hot), ("-40 C", g_cold)):
-        bad = [d for d in SENS_DEVICES if not (gg.get(d, math.nan) > 0)]
-        if bad:
-            raise McError(f"no gm/Id of {bad} at {name} from the nominal run")
+    g_hot = g_cold = None
+    if summary.ratio is not None:
+        g_hot, g_cold = samples[None].runs[T_HOT].op, samples[None].runs[T_COLD].op
+        for name, gg in (("125 C", g_hot), ("-40 C", g_cold)):
+            bad = [d for d in SENS_DEVICES if not (gg.get(d, math.nan) > 0)]
+            if bad:
+                raise McError(f"no gm/Id of {bad} at {name} from the nominal run")
     est = estimate(prm, c, g, g_hot, g_cold)
     per = {}
     for sd in summary.seeds:
@@ -923,11 +942,13 @@ def crosscheck(prm, samples: Mapping, summary: Summary, c: MismatchCoeffs):
         "mc_sigma_vs_estimate": {
             "pass": agree_factor(s_sim, est.total), "sim": s_sim, "estimate": est.total,
             "factor": EST_FACTOR},
-        "mc_ratio_sigma_vs_estimate": {
-            "pass": agree_factor(summary.ratio.rel, est.ratio_total), "sim": summary.ratio.rel,
-            "estimate": est.ratio_total, "factor": EST_FACTOR},
         "mc_per_sample_prediction": per_sample_check(sim, pre),
     }
+    # the ratio's spread, where the samples ran at 125 and -40 C (make mc)
+    if summary.ratio is not None:
+        checks["mc_ratio_sigma_vs_estimate"] = {
+            "pass": agree_factor(summary.ratio.rel, est.ratio_total), "sim": summary.ratio.rel,
+            "estimate": est.ratio_total, "factor": EST_FACTOR}
     return est, per, checks
 
 
@@ -948,9 +969,10 @@ def per_sample_check(sim, pre) -> dict:
 
 def run(design, n_samples: int, seeds: Sequence[int], out_dir: Path, jobs: int = 2,
         prm: ptat_ref.PtatRefParams | None = None, s: McSettings = McSettings(),
-        rerun: bool = True) -> McResult:
+        rerun: bool = True, temps=TEMPS) -> McResult:
     """The Monte Carlo: n_samples samples at the fixed `seeds` (one each),
-    plus one run without mismatch, each at 27, 125 and -40 °C and 3.3 V.
+    plus one run without mismatch, each at `temps` (default 27, 125 and
+    -40 °C; make check: CI_TEMPS) and 3.3 V.
     `design` is a PtatRefParams (its netlist is written to out_dir), a
     bench.View or the path of a schematic netlist (prm its parameters).
     Writes out_dir/mc.json and out_dir/iref_hist.png."""
@@ -967,8 +989,9 @@ def run(design, n_samples: int, seeds: Sequence[int], out_dir: Path, jobs: int =
         view = bench.schematic_view(out_dir / "ptat_ref.sp", prm)
         if not view.netlist.is_file():
             raise McError(f"no netlist {view.netlist} to judge again")
-    samples = simulate_samples(view, (None,) + seeds, out_dir, s, jobs, rerun=rerun)
-    summary = summarize(samples, seeds)
+    temps = tuple(float(t) for t in temps)
+    samples = simulate_samples(view, (None,) + seeds, out_dir, s, jobs, temps=temps, rerun=rerun)
+    summary = summarize(samples, seeds, temps)
     est, per, checks, hist, coeffs = None, {}, {}, None, None
     if summary.decided:
         try:
@@ -978,7 +1001,8 @@ def run(design, n_samples: int, seeds: Sequence[int], out_dir: Path, jobs: int =
             summary.decided = False
             summary.problems.append(f"estimate: {e}")
         hist = write_histogram([samples[sd].iref for sd in seeds], out_dir / "iref_hist.png")
-    res = McResult(out_dir, summary, est, per, checks, time.monotonic() - t_start, hist, coeffs, prm)
+    res = McResult(out_dir, summary, est, per, checks, time.monotonic() - t_start, hist, coeffs, prm,
+                   temps)
     write_json(res, samples)
     return res
 
@@ -986,7 +1010,8 @@ def run(design, n_samples: int, seeds: Sequence[int], out_dir: Path, jobs: int =
 def write_json(res: McResult, samples: Mapping) -> Path:
     sm = res.summary
     d = {
-        "seeds": list(sm.seeds), "decided": sm.decided, "problems": sm.problems,
+        "seeds": list(sm.seeds), "temps_c": list(res.temps), "decided": sm.decided,
+        "problems": sm.problems,
         "failed": [[sd, why] for sd, why in sm.failed],
         "iref": asdict(sm.iref) if sm.iref else None,
         "ratio": asdict(sm.ratio) if sm.ratio else None,
@@ -1019,7 +1044,8 @@ def write_json(res: McResult, samples: Mapping) -> Path:
 def report(res: McResult) -> str:
     sm = res.summary
     out = [f"Monte Carlo of local mismatch ({CORNER.name}), {len(sm.seeds)} samples, "
-           f"seeds {sm.seeds[0]}..{sm.seeds[-1]}, 27/125/-40 C at {VDD} V"]
+           f"seeds {sm.seeds[0]}..{sm.seeds[-1]}, {'/'.join(f'{t:g}' for t in res.temps)} C "
+           f"at {VDD} V"]
     if not sm.decided:
         out.append("UNDECIDED: " + "; ".join(sm.problems))
         for sd, why in sm.failed:
@@ -1033,9 +1059,11 @@ def report(res: McResult) -> str:
         f"{'met' if spec.judge(ROW, ir.rel) else 'NOT met'}   |   our target {TARGET_TEXT}: "
         f"{'met' if ir.rel <= TARGET_SIGMA_REL else 'not met'}",
         f"  min {ir.lo * 1e9:.4f} nA (seed {ir.lo_seed}), max {ir.hi * 1e9:.4f} nA (seed {ir.hi_seed})",
-        f"I(125 C)/I(-40 C): mean {ra.mean:.4f} (no mismatch: {sm.nominal_ratio:.4f}), "
-        f"sigma {ra.std:.4f} ({ra.rel:.2%}), min {ra.lo:.4f} (seed {ra.lo_seed}), "
-        f"max {ra.hi:.4f} (seed {ra.hi_seed})",
+        (f"I(125 C)/I(-40 C): mean {ra.mean:.4f} (no mismatch: {sm.nominal_ratio:.4f}), "
+         f"sigma {ra.std:.4f} ({ra.rel:.2%}), min {ra.lo:.4f} (seed {ra.lo_seed}), "
+         f"max {ra.hi:.4f} (seed {ra.hi_seed})") if ra is not None else
+        "I(125 C)/I(-40 C): not measured (the samples ran at 27 C only; make mc runs "
+        "125 and -40 C too)",
     ]
     if res.estimate:
         e = res.estimate

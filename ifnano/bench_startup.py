@@ -296,13 +296,76 @@ def run_point(view: bench.View, pt: bench.Point, run_dir: Path,
                                         f"{pt.tag} start-up")
     r = measure_run(Path(run_dir), pt, log, used)
     r.extra["integration"] = bench.integration(used)
+    r.extra["n_periods"] = used.n_periods
     return r
 
 
+# The short form CI runs (the paragraph on CI: "ngspice runs the short form
+# of every test bench"): the same deck, stopped after SHORT_PERIODS periods
+# (0.8 ms) instead of 205. Its figure stands only when it decides the row
+# as the full run would: the reference started (the final window above
+# the floor), the final window settled (the same 5-period windows and 0.2 %
+# rule), ngspice's own figures agree (measure_run), and the last band exit
+# lies at least SHORT_MARGIN periods (0.2 ms) before the end of the run,
+# so that the band held over the last 20 periods as well as the settled
+# windows. Any other outcome (not started within 0.8 ms, unsettled, a
+# late exit, a figure ngspice disagrees with) runs the full 205-period
+# bench at that point, whose figure then stands: "not started" is decided
+# only there (its rule looks at every period from the row's 2 ms limit).
+# Seen on the cell of this issue (runs of the full bench): settling at most
+# 0.42 ms (42 periods) over the CI points of both views.
+SHORT_PERIODS = 80
+SHORT_MARGIN = 20
+
+
+def short_settings(s: StartupSettings | None = None) -> StartupSettings:
+    """The short form of settings s (default: default_settings()). The
+    not-started rule's window moves inside the shorter run; a short run
+    never decides "not started" (run_point_short)."""
+    import dataclasses
+    s = s or default_settings()
+    return dataclasses.replace(s, n_periods=SHORT_PERIODS,
+                               limit_periods=SHORT_PERIODS - s.n_avg)
+
+
+def short_decides(r: StartupResult, s: StartupSettings) -> bool:
+    """A short run's figure stands: started, and its last band exit at
+    least SHORT_MARGIN periods before the end of the run."""
+    return (isinstance(r, StartupResult) and r.started and math.isfinite(r.settling_s)
+            and r.settling_s <= (s.n_periods - SHORT_MARGIN) * s.period * (1 + 1e-9))
+
+
+def run_point_short(view: bench.View, pt: bench.Point, run_dir: Path,
+                    s: StartupSettings = StartupSettings()) -> StartupResult:
+    """The short form at one point (s: the full settings; the short run in
+    run_dir/short); where it does not decide, the full run in run_dir/full.
+    The result's extra["form"] says which run gave the figure, and, after
+    a full run, extra["short_outcome"] what the short run gave."""
+    run_dir = Path(run_dir)
+    ss = short_settings(s)
+    try:
+        r = run_point(view, pt, run_dir / "short", ss)
+    except measure.MeasureError as e:
+        r = e
+    if short_decides(r, ss):
+        r.extra["form"] = f"short ({ss.n_periods} periods)"
+        return r
+    why = (f"{type(r).__name__}: {r}" if isinstance(r, Exception) else
+           "not started within the short run" if not r.started else
+           f"last band exit at {r.settling_s * 1e3:.3f} ms, within {SHORT_MARGIN} periods "
+           f"of the end")
+    full = run_point(view, pt, run_dir / "full", s)
+    full.extra["form"] = f"full ({s.n_periods} periods)"
+    full.extra["short_outcome"] = why[:300]
+    return full
+
+
 def run_points(view: bench.View, points, root: Path, s: StartupSettings = StartupSettings(),
-               jobs: int = 1) -> dict:
-    """{point: StartupResult or the MeasureError it raised}."""
-    return bench.run_each(run_point, view, points, root, s, jobs, "su_")
+               jobs: int = 1, short: bool = False) -> dict:
+    """{point: StartupResult or the MeasureError it raised}. short=True: the
+    short form at each point (run_point_short; s the full settings)."""
+    return bench.run_each(run_point_short if short else run_point, view, points, root, s,
+                          jobs, "su_")
 
 
 def worst(results: dict) -> tuple:

@@ -5,13 +5,15 @@
     ngspice benches on the schematic at the typical corner and both
     extremes (every MOS/cap pair with --pvt) x -40/27/125 C x 2.0/3.3/3.6 V:
     steady state (with the phases' non-overlap inside the cell), start-up
-    from zero state, supply steps; the loop's AC bench; independent runs of
-    the steady-state points (ifnano.crosscheck); the stand-alone clock-driver
-    bench (10 ns and 1 µs input edges); the 30-run fixed-seed Monte Carlo ->
-    KLayout layout -> kit DRC -> kit LVS + port order -> guard-ring check ->
-    klayout-pex R/C extraction (--mode RC, reduced by TICER; phase-line
-    capacitance) -> steady-state and start-up benches on the extracted
-    netlist at the same points
+    from zero state (CI: its short form at the 9 points of startup_points;
+    --pvt: in full at every point), supply steps; the loop's AC bench;
+    independent runs of the steady-state points (ifnano.crosscheck); the
+    stand-alone clock-driver bench (10 ns and 1 µs input edges); the 30-run
+    fixed-seed Monte Carlo at 27 C (bench_mc.CI_TEMPS) -> KLayout layout ->
+    kit DRC -> kit LVS + port order -> guard-ring check -> klayout-pex R/C
+    extraction (--mode RC, reduced by TICER; phase-line capacitance) ->
+    steady-state bench on the extracted netlist (CI: extracted_points) and
+    the start-up bench at the same points as on the schematic
 
 It writes <out>/figures.json (every measured figure, what was built, the
 sign-off verdicts) and prints a short table of figures against the
@@ -124,6 +126,25 @@ def ci_points():
     return grid(kit.CORNERS)
 
 
+def startup_points(corners, pvt: bool = False):
+    """Where the start-up bench runs. make pvt: the whole grid. CI (its
+    short form): at each corner the nominal point and the two opposite
+    extremes of temperature and supply (spec.CI_EXTREME_TV)."""
+    from . import spec
+    if pvt:
+        return grid(corners)
+    return [bench.Point(c, t, v) for c in corners for t, v in spec.CI_EXTREME_TV]
+
+
+def extracted_points(corners, pvt: bool = False):
+    """Where the steady-state bench runs on the extracted view. make pvt:
+    the whole grid. CI: spec.CI_EXTRACTED_TV at each corner."""
+    from . import spec
+    if pvt:
+        return grid(corners)
+    return [bench.Point(c, t, v) for c in corners for t, v in spec.CI_EXTRACTED_TV]
+
+
 def step_points(corners):
     """The supply-step bench runs 3.3 -> 2.0 -> 3.6 V at each corner and
     temperature: its point carries the starting supply."""
@@ -229,7 +250,11 @@ def startup_figures(res: dict, view: str, fr: FlowResult) -> None:
             continue
         fr.figures.append({"row": "settling", "view": view, "corner": pt.corner.name,
                            "temp_c": pt.temp_c, "vdd": pt.vdd, "value": r.settling_s,
-                           "meas": r.settling_meas_s, "periods": r.periods})
+                           "meas": r.settling_meas_s, "periods": r.periods,
+                           # which run gave it: the short form's, or the full one
+                           "form": r.extra.get("form", f"full ({r.extra.get('n_periods', '?')} periods)"),
+                           **({"short_outcome": r.extra["short_outcome"]}
+                              if "short_outcome" in r.extra else {})})
         for name, v in (("startup_branch_m10", r.i_m10), ("startup_branch_m11", r.i_m11)):
             if v is None:
                 fr.errors.append(f"{view} start-up {pt.tag}: {name} not measured")
@@ -474,12 +499,15 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
     corners = kit.ALL_PAIRS if pvt else kit.CORNERS
     pts = grid(corners)
 
-    sim_jobs = max(1, jobs - 1) if with_layout else jobs
+    # Every simulation process the job allows: the layout step beside them
+    # is short (about a minute of the run's hour on two cores).
+    sim_jobs = jobs
+    su_pts = startup_points(corners, pvt)
 
     def schematic():
         res = bench.run_points(sch, pts, out / "sch", bench.BenchSettings(), sim_jobs)
-        su = bench_startup.run_points(sch, pts, out / "sch_startup",
-                                      bench_startup.default_settings(), sim_jobs)
+        su = bench_startup.run_points(sch, su_pts, out / "sch_startup",
+                                      bench_startup.default_settings(), sim_jobs, short=not pvt)
         st = bench_steps.run_points(sch, step_points(corners), out / "sch_steps",
                                     bench_steps.StepSettings(), sim_jobs)
         ac = bench_ac.run_points(prm, bench_ac.grid(kit.CORNERS), out / "sch_ac",
@@ -491,7 +519,7 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
         if mc:
             try:
                 mcr = bench_mc.run(prm, spec_mc_runs(), bench_mc.CI_SEEDS, out / "mc", jobs=sim_jobs,
-                                   prm=prm)
+                                   prm=prm, temps=bench_mc.CI_TEMPS)
             except Exception as e:       # an MC that cannot run is an error, never a skip
                 mcr = e
         return res, su, st, ac, ind, clk, mcr
@@ -533,9 +561,11 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
         except measure.MeasureError as e:
             fr.errors.append(f"extracted view: {e}")
         else:
-            res_x = bench.run_points(xv, pts, out / "ext", bench.BenchSettings(), jobs)
-            su_x = bench_startup.run_points(xv, pts, out / "ext_startup",
-                                            bench_startup.default_settings(), jobs)
+            res_x = bench.run_points(xv, extracted_points(corners, pvt), out / "ext",
+                                     bench.BenchSettings(), jobs)
+            su_x = bench_startup.run_points(xv, su_pts, out / "ext_startup",
+                                            bench_startup.default_settings(), jobs,
+                                            short=not pvt)
             figures_from_results(res_x, prm, "extracted", fr)
             cell_clock_figures(res_x, "extracted", fr)
             startup_figures(su_x, "extracted", fr)
@@ -631,6 +661,17 @@ def write_figures(fr: FlowResult) -> Path:
            "checks": fr.checks, "errors": fr.errors, "reported": fr.reported}
     path.write_text(json.dumps(doc, indent=1) + "\n")
     return path
+
+
+def load_result(out: Path) -> FlowResult:
+    """The FlowResult of a run, read back from the figures file it wrote
+    (<out>/figures.json): what write_figures wrote, section by section."""
+    out = Path(out)
+    doc = json.loads((out / "figures.json").read_text())
+    run = doc["run"]
+    return FlowResult(out, figures=doc["figures"], checks=doc["checks"], built=list(doc["built"]),
+                      errors=doc["errors"], reported=doc["reported"], command=run["command"],
+                      fingerprint=dict(run.get("fingerprint", {})))
 
 
 def record(src: Path, dest: Path) -> int:

@@ -77,6 +77,39 @@ TYPICAL = kit.TYPICAL.name
 # The pairs of "all corners" beyond the typical corner and the two extremes:
 # the skewed MOS corners (mos_sf, mos_fs) and the other cap corners.
 SKEWED_CORNERS = tuple(c for c in ALL_CORNERS if c not in CORNERS)
+# CI's short form (the paragraph on CI: "ngspice runs the short form of
+# every test bench and a script holds each measured figure against the
+# specification table at typical and at least two extreme corners"). At
+# each of CORNERS: on the schematic the steady-state bench, the AC bench,
+# the independent runs and the stand-alone clock-driver bench run the whole
+# grid (TEMPS_C x SUPPLIES_V) and the supply-step bench each temperature;
+# on the extracted view the steady-state bench runs CI_EXTRACTED_TV; on
+# both views the start-up bench, the longest run of all, runs its short
+# form (ifnano.bench_startup.run_point_short) at the nominal point and the
+# two opposite extremes of temperature and supply, CI_EXTREME_TV. make pvt
+# runs every bench in full at every point of the grid at every pair.
+CI_EXTREME_TV = ((NOMINAL_TEMP_C, NOMINAL_VDD_V), (TEMP_RANGE_C[0], SUPPLY_RANGE_V[1]),
+                 (TEMP_RANGE_C[1], SUPPLY_RANGE_V[0]))
+# The extracted view's steady-state points: CI_EXTREME_TV, 27 °C at the two
+# ends of the supply (the line sensitivity at 27 °C) and 125 °C/3.6 V (the
+# PTAT ratio at 3.6 V, with -40 °C/3.6 V); 6 of the 9 per corner.
+CI_EXTRACTED_TV = CI_EXTREME_TV + ((NOMINAL_TEMP_C, SUPPLY_RANGE_V[0]),
+                                   (NOMINAL_TEMP_C, SUPPLY_RANGE_V[1]),
+                                   (TEMP_RANGE_C[1], SUPPLY_RANGE_V[1]))
+
+
+def ci_steady_tv(view: str) -> tuple:
+    """The (temperature, supply) points of the steady-state bench in CI."""
+    if view == "extracted":
+        return CI_EXTRACTED_TV
+    return tuple(product(TEMPS_C, SUPPLIES_V))
+
+
+def ci_tv(row_key: str, view: str) -> tuple:
+    """The (temperature, supply) points CI simulates for a row's figures on
+    a view: the start-up bench's for the settling row, else the steady-state
+    bench's."""
+    return CI_EXTREME_TV if row_key == "settling" else ci_steady_tv(view)
 
 # Monte Carlo of section "Proof": "a 30-run fixed-seed Monte Carlo".
 MC_RUNS = 30

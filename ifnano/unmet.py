@@ -496,10 +496,25 @@ def built_items(figures: Figures) -> frozenset:
 
 
 def ci_coverage(row: spec.Row) -> tuple:
-    """The points of a row's coverage that CI runs: the typical corner and
-    the two extremes (spec.CORNERS), both views, the whole grid; a point
-    without a corner (the core area) as it is."""
-    return tuple(p for p in row.coverage if p.corner is None or p.corner in spec.CORNERS)
+    """The points of a row's coverage that CI runs: at the typical corner
+    and the two extremes (spec.CORNERS), on each view, the points whose
+    figure CI's simulations give (spec.ci_tv: the whole grid on the
+    schematic, fewer on the extracted view and for the start-up bench): a
+    figure at one temperature and supply needs that point simulated; one
+    that spans temperature (the PTAT ratio) needs both ends of the range at
+    its supply; one that spans the supply (the line sensitivity) needs the
+    three supplies at its temperature. A point without a corner (the core
+    area) as it is."""
+    def in_ci(p) -> bool:
+        if p.corner is None:
+            return True
+        if p.corner not in spec.CORNERS:
+            return False
+        tv = set(spec.ci_tv(row.key, p.view))
+        temps = (p.temp_c,) if p.temp_c is not None else spec.TEMP_RANGE_C
+        vdds = (p.vdd,) if p.vdd is not None else spec.SUPPLIES_V
+        return all((t, v) in tv for t in temps for v in vdds)
+    return tuple(p for p in row.coverage if in_ci(p))
 
 
 def assess_row(row: spec.Row, figures: Figures, built=None, ci_only: bool = False) -> RowStatus:

@@ -1,11 +1,18 @@
 """Shared fixtures: one run of the main flow into build/check, copies of
 the repository for fault patches, and the records the unmet list reads
-(build/check/faults.json, build/check/evidence.json)."""
+(build/check/faults.json, build/check/evidence.json).
+
+The main flow runs in a process of its own (python -m ifnano.flow --out
+build/check), started as soon as collection shows that a test uses it, so
+that the other tests run beside its simulations; the fixture `flow_result`
+waits for it and reads the figures file it wrote. The run's output is in
+build/check/flow.out."""
 from __future__ import annotations
 
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -26,11 +33,74 @@ def pytest_sessionstart(session):
     CHECK.mkdir(parents=True)
 
 
+# The main job's process, once started: {"proc": Popen, "cmd": [...]}.
+_FLOW: dict = {}
+FLOW_OUT = CHECK / "flow.out"
+
+
+def start_flow() -> None:
+    if "proc" in _FLOW:
+        return
+    cmd = [sys.executable, "-m", "ifnano.flow", "--out", str(CHECK), "--jobs", str(jobs())]
+    with open(FLOW_OUT, "w") as fh:
+        _FLOW["proc"] = subprocess.Popen(cmd, cwd=REPO, stdout=fh, stderr=subprocess.STDOUT)
+    _FLOW["cmd"] = cmd
+
+
+def _flow_use(it) -> int:
+    """0: the test does not read the main job; 1: it reads it at its end
+    only (request.getfixturevalue("flow_result"); its module names it in a
+    module-level FLOW_AT_END list); 2: it reads it from its start (the
+    fixture)."""
+    if "flow_result" in getattr(it, "fixturenames", ()):
+        return 2
+    late = getattr(getattr(it, "module", None), "FLOW_AT_END", ())
+    return 1 if getattr(it, "originalname", it.name) in late else 0
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The tests that read the main job run last (each group in its order:
+    those that read it at their end first, their own runs beside the job's
+    last ones), so that every other test runs while it simulates."""
+    items.sort(key=_flow_use)
+
+
+def pytest_collection_finish(session):
+    """Start the main job now when a collected test reads it (not for a
+    run that only lists the tests)."""
+    if session.config.option.collectonly:
+        return
+    if any(_flow_use(it) for it in session.items):
+        start_flow()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """A main job still running when the session ends (its tests were not
+    reached) is stopped: nothing of it is read."""
+    p = _FLOW.get("proc")
+    if p is not None and p.poll() is None:
+        p.terminate()
+        try:
+            p.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            p.kill()
+
+
 @pytest.fixture(scope="session")
 def flow_result():
-    """The main job on the default design, run once for the whole session."""
+    """The main job on the default design, run once for the whole session
+    (in its own process, see above): its FlowResult, read back from the
+    figures file it wrote. A run that wrote none fails here, with the end
+    of its output."""
     from ifnano import flow
-    return flow.run(CHECK, jobs=jobs(), command="make check (tests/conftest.py: flow.run into build/check)")
+    start_flow()
+    rc = _FLOW["proc"].wait()
+    fig = CHECK / "figures.json"
+    if not fig.is_file():
+        tail = "\n".join(FLOW_OUT.read_text(errors="replace").splitlines()[-30:])
+        pytest.fail(f"the main job ({' '.join(_FLOW['cmd'])}) exited {rc} without writing "
+                    f"{fig}; the end of its output:\n{tail}")
+    return flow.load_result(CHECK)
 
 
 def patched_copy(patch: Path, dest: Path) -> Path:

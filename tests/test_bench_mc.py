@@ -680,3 +680,32 @@ def test_make_mc_verdict_refuses_another_recipe(tmp_path, old, new):
     (tmp_path / "Makefile").write_text(mk.replace(old, new))
     ok, detail = make_mc_verdict(tmp_path)
     assert not ok, detail
+
+
+def test_run_at_27c_only_as_make_check_runs_it(tmp_path, monkeypatch):
+    """make check's Monte Carlo (CI_TEMPS: 27 C only): decided on Iref
+    alone; no ratio figure and no ratio check (never a ratio made of
+    something else), the Iref checks as at three temperatures."""
+    seeds = tuple(range(1, 31))
+    smp = fabricate(seeds)
+    for sm in smp.values():          # what runs at 27 C only leave
+        for t in (125.0, -40.0):
+            sm.runs.pop(t, None)
+    fake_run(monkeypatch, smp)
+    res = mc.run(PRM, 30, seeds, tmp_path / "mc", jobs=1, temps=mc.CI_TEMPS)
+    assert mc.CI_TEMPS == (27.0,)
+    assert res.summary.decided and res.ok, res.checks
+    assert res.summary.ratio is None and res.summary.nominal_ratio is None
+    assert set(res.checks) == {"mc_sigma_vs_estimate", "mc_per_sample_prediction"}
+    d = json.loads((tmp_path / "mc" / "mc.json").read_text())
+    assert d["temps_c"] == [27.0] and d["ratio"] is None
+    assert "not measured" in mc.report(res)
+    # the same samples judged as three-temperature ones are undecided
+    fake_run(monkeypatch, smp)
+    res3 = mc.run(PRM, 30, seeds, tmp_path / "mc3", jobs=1)
+    assert not res3.summary.decided and "no run at 125 C" in mc.report(res3)
+
+
+def test_summary_needs_27c():
+    with pytest.raises(mc.McError):
+        mc.summarize(fabricate((1, 2)), (1, 2), temps=(125.0, -40.0))

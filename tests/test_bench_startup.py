@@ -247,10 +247,18 @@ def test_real_start_up_of_the_schematic(tmp_path):
     assert 0.9 < r.iref / ideal < 1.1
     assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12
     assert r.idd == pytest.approx(27.71e-9, rel=2e-2)
+    # The short form CI runs (80 periods) at the same point: its figure
+    # stands, and it is the full run's within the bench's cross-check
+    # tolerance (2 periods), the settled Iref and IDD within 0.2 %.
+    q = bench_startup.run_point_short(bench.schematic_view(net), PT, tmp_path / "short",
+                                      bench_startup.default_settings())
+    assert q.extra["form"] == "short (80 periods)" and not (tmp_path / "short" / "full").exists()
+    assert abs(q.settling_s - r.settling_s) <= bench_startup.CROSS_TOL_PERIODS * T
+    assert q.iref == pytest.approx(r.iref, rel=2e-3) and q.idd == pytest.approx(r.idd, rel=2e-3)
 
 
 def test_real_start_up_of_an_extracted_form_view(tmp_path):
-    """The same run on tests/cases/bench/ext_wrapper.sp (self-written in
+    """The same run (its short form) on tests/cases/bench/ext_wrapper.sp (self-written in
     klayout-pex's form, the schematic's circuit: X$<n> devices, M2 as eight
     finger lines, the nets the layout does not label as $<n>, nets below
     the wrapper's Xext): the view finds M5, M10, M11 and the clock driver's
@@ -260,7 +268,9 @@ def test_real_start_up_of_an_extracted_form_view(tmp_path):
     src = tmp_path / "ptat_ref_ext.sp"
     shutil.copyfile(Path(__file__).resolve().parent / "cases" / "bench" / "ext_wrapper.sp", src)
     v = bench.extracted_view(src, "ptat_ref", ptat_ref.PORTS)
-    r = bench_startup.run_point(v, PT, tmp_path / "run")
+    # the short form, as CI runs the extracted view
+    r = bench_startup.run_point_short(v, PT, tmp_path / "run", bench_startup.default_settings())
+    assert r.extra["form"] == "short (80 periods)"
     assert r.started and 20 <= r.periods <= 40
     assert r.iref == pytest.approx(5.014e-9, rel=5e-3)
     assert abs(r.i_m10) < 1e-15 and 1e-15 < r.i_m11 < 1e-12
@@ -276,3 +286,79 @@ def test_idd_python_vs_meas_each_side(tmp_path, vdd_meas, ok):
     else:
         with pytest.raises(measure.MeasureError, match="IDD"):
             bench_startup.measure_run(run_dir(tmp_path), PT, lg, CASE_S)
+
+
+# ------------------------------------------------------------ short form
+def test_short_settings_are_the_bench_stopped_earlier():
+    s = bench_startup.default_settings()
+    ss = bench_startup.short_settings()
+    assert ss.n_periods == bench_startup.SHORT_PERIODS == 80
+    # the not-started window moves inside the run, nothing else changes
+    assert ss.limit_periods == ss.n_periods - s.n_avg
+    assert dataclasses.replace(ss, n_periods=s.n_periods, limit_periods=s.limit_periods) == s
+    assert bench_startup.SHORT_MARGIN + s.n_avg + s.settle_gap <= ss.n_periods
+
+
+def _su(started=True, settling=0.3e-3, pt=PT):
+    return bench_startup.StartupResult(pt, Path("."), started, 30 if started else None,
+                                       settling if started else math.inf, settling,
+                                       5e-9, 27e-9, 0.0, 4e-13, {})
+
+
+@pytest.mark.parametrize("settling,ok", [(0.3e-3, True), (0.6e-3, True), (0.6e-3 * (1 + 1e-6), False),
+                                         (0.79e-3, False)])
+def test_short_decides_each_side_of_the_margin(settling, ok):
+    """The short run (80 periods) decides when the last band exit lies at
+    least 20 periods (0.2 ms) before its end: 0.6 ms passes, just past it
+    does not."""
+    ss = bench_startup.short_settings()
+    assert bench_startup.short_decides(_su(settling=settling), ss) is ok
+
+
+def test_short_never_decides_not_started():
+    ss = bench_startup.short_settings()
+    assert not bench_startup.short_decides(_su(started=False), ss)
+    assert not bench_startup.short_decides(measure.NotSettled("x", 1e-9), ss)
+
+
+@pytest.mark.parametrize("short,full_runs", [
+    ("good", 0), ("late", 1), ("not_started", 1), ("unsettled", 1), ("error", 1)])
+def test_run_point_short_runs_the_full_bench_where_the_short_one_does_not_decide(
+        tmp_path, monkeypatch, short, full_runs):
+    """run_point_short: the short run's figure stands only when it
+    decides; else the full 205-period run gives it (its folder 'full'),
+    and the figure says which run gave it."""
+    calls = []
+
+    def fake(view, pt, run_dir, s):
+        calls.append((Path(run_dir).name, s.n_periods))
+        if s.n_periods == bench_startup.SHORT_PERIODS:
+            if short == "good":
+                return _su(settling=0.31e-3)
+            if short == "late":
+                return _su(settling=0.65e-3)
+            if short == "not_started":
+                return _su(started=False)
+            if short == "unsettled":
+                raise measure.NotSettled("planted: final window creeping", 5e-9)
+            raise measure.MeasureError("planted: ngspice timed out")
+        return _su(settling=0.64e-3)
+    monkeypatch.setattr(bench_startup, "run_point", fake)
+    r = bench_startup.run_point_short(None, PT, tmp_path / "su", bench_startup.default_settings())
+    assert calls[0] == ("short", 80)
+    assert len(calls) == 1 + full_runs
+    if full_runs:
+        assert calls[1] == ("full", 205)
+        assert r.settling_s == 0.64e-3 and r.extra["form"] == "full (205 periods)"
+        assert r.extra["short_outcome"]
+    else:
+        assert r.settling_s == 0.31e-3 and r.extra["form"] == "short (80 periods)"
+
+
+def test_run_point_short_full_run_failure_is_not_hidden(tmp_path, monkeypatch):
+    """Where neither run decides, the full run's error is the outcome."""
+    def fake(view, pt, run_dir, s):
+        raise measure.NotSettled(f"planted: {s.n_periods} periods not settled", 5e-9)
+    monkeypatch.setattr(bench_startup, "run_point", fake)
+    with pytest.raises(measure.NotSettled, match="205 periods"):
+        bench_startup.run_point_short(None, PT, tmp_path / "su", bench_startup.default_settings())

@@ -1,9 +1,13 @@
 """Circuit faults from the statement of work's Proof list, as patches
 applied to a copy of the sources (tests/faults/*.patch), each run from the
-state its row names, at the typical corner and both extremes, and judged on
-decided figures. The good design runs with the same settings at the same
-points as the control: it must give decided figures that pass the row, so
-that only the patch differs. A crashed, early-stopped, timed-out or
+state its row names and judged on decided figures: M2:M1 = 1 and the
+start-up pull-up at the typical corner (FAULT_CORNERS; the statement names
+no corner for them, and the patched M2:M1 run alone takes minutes of a
+core, see below), the ripple capacitor at 9 points of the three corners
+(RIPPLE_POINTS). The good design runs with the same settings at the same points as
+the control: it must give decided figures that pass the row, so that only
+the patch differs (for the ripple capacitor these are the main job's own
+steady-state runs of the schematic, the same bench and settings). A crashed, early-stopped, timed-out or
 undecided run is not a catch: the fault is then recorded as not caught.
 
 The benches are the product's (ifnano.bench, ifnano.bench_startup: the cell
@@ -13,15 +17,20 @@ patched copy. At most IFNANO_FAULT_JOBS ngspice runs at once (default:
 conftest.jobs()).
 
 - M2:M1 set to 1 ("Iref must fall below 4 nA"): the steady-state bench
-  from its .ic near the operating point, run for 300 clock periods (3 ms),
-  at 27 °C and 3.3 V. With M2 equal to M1 the loop has no PTAT voltage and
-  its only equilibrium is the zero-current state, towards which the
-  reference decays ever more slowly: the bench's relative settling rule
-  cannot decide such a decay in any run length CI can afford (a 3 ms run
-  took 100-140 s of one core here where ngspice finished at its first
+  from its .ic near the operating point, run for 120 clock periods
+  (1.2 ms), at 27 °C and 3.3 V. With M2 equal to M1 the loop has no PTAT
+  voltage and its only equilibrium is the zero-current state, towards which
+  the reference decays ever more slowly: the bench's relative settling
+  rule cannot decide such a decay in any run length CI can afford (a 3 ms
+  run took 100-140 s of one core here where ngspice finished at its first
   try; the patched cell at mos_tt and mos_ff ended on "timestep too small"
   at the first two tries of the bench's fallbacks and finished at the
-  third, some 520 s in all). The fault's figure (the last 10-period
+  third, some 520 s in all). In the 3 ms run of the patched cell at the
+  typical corner (a CI run of this test before its run was cut to
+  1.2 ms) the period average was 5.08 nA in the first period, 2.13 nA at
+  0.1 ms, 1.41 nA at 0.2 ms, 0.57 nA at 1 ms and 0.32 nA at 3 ms: below
+  4 nA within a few periods, so the last 1 ms of a 1.2 ms run decides
+  it. The fault's figure (the last 10-period
   window's average) is decided on the row's own scale by decide_decay: the
   run reached its stop time; each of the last five 10-period window
   averages is not above the one before it (the reference still falls
@@ -42,7 +51,8 @@ conftest.jobs()).
   row's state names no temperature, so the fault is run at the nominal
   27 °C.)
 - Ripple capacitor removed ("ripple must exceed 2 %"): the steady-state
-  bench at every temperature and supply of the three corners; caught when a
+  bench at RIPPLE_POINTS (the three corners at 27 °C/3.3 V and the two
+  opposite extremes of temperature and supply); caught when a
   decided ripple figure exceeds 2 %. A design whose loop holds the ripple
   under 2 % without CF leaves this fault as a listed miss (recorded as not
   caught), never a weaker design.
@@ -64,6 +74,18 @@ FAULTS = REPO / "tests" / "faults"
 PRM = ptat_ref.PtatRefParams()
 NOM_T, NOM_V = 27.0, 3.3
 TEMPS, SUPPLIES = (-40.0, 27.0, 125.0), (2.0, 3.3, 3.6)
+# Where the M2:M1 and pull-up faults run (patched and good design).
+FAULT_CORNERS = (kit.TYPICAL,)
+# Where the ripple-capacitor fault runs: the typical corner and both
+# extremes, each at 27 C/3.3 V and the two opposite extremes of
+# temperature and supply (spec.CI_EXTREME_TV, the start-up bench's CI
+# points). The greatest ripple without CF over all 27 points of the three
+# corners (the CI run of commit c3c0a76) lay at one of them:
+# mos_ff/cap_bcs, -40 C, 3.6 V.
+RIPPLE_POINTS = tuple(bench.Point(c, t, v) for c in kit.CORNERS for t, v in spec.CI_EXTREME_TV)
+# Tests that read the main job's figures by request.getfixturevalue (the
+# session starts the job for them too; tests/conftest.py).
+FLOW_AT_END = ("test_ripple_cap_removed",)
 
 
 def fault_jobs() -> int:
@@ -102,10 +124,10 @@ WINDOW = 10                  # periods per window
 N_FALLING = 5                # the last five windows, each against the one before
 BOUND = 4e-9                 # the statement's "below 4 nA"
 BOUND_PERIODS = 100          # every sample of the last 1 ms below the bound
-# The steady-state bench's deck, run for 300 periods from its .ic; its
+# The steady-state bench's deck, run for 120 periods from its .ic; its
 # .meas integral (q_iref) and the control's settling rule use 10-period
 # windows, the control's earlier window 10 periods before the last.
-M2M1 = dataclasses.replace(bench.BenchSettings(), n_periods=300, n_avg=WINDOW, settle_gap=WINDOW)
+M2M1 = dataclasses.replace(bench.BenchSettings(), n_periods=120, n_avg=WINDOW, settle_gap=WINDOW)
 
 
 @dataclasses.dataclass
@@ -190,12 +212,12 @@ def test_m2m1_set_to_one_is_caught(tmp_path):
     # the patch made M2 one unit of M1, and only in the patched netlist
     assert instance_params(net.read_text(), "xm2") == instance_params(net.read_text(), "xm1")
     assert f"ng='{PRM.core.p}'" in instance_params(good.read_text(), "xm2")
-    tasks = [(label, n, c) for label, n in (("patched", net), ("good", good)) for c in kit.CORNERS]
+    tasks = [(label, n, c) for label, n in (("patched", net), ("good", good)) for c in FAULT_CORNERS]
     out = pmap(lambda a: m2m1_run(a[1], a[2], CHECK / f"fault_m2m1_one_{a[0]}" / a[2].tag,
                                   a[0] == "patched"), tasks)
     res = {(label, c.name): d for (label, _, c), d in zip(tasks, out)}
     parts, caught, controls = [], True, True
-    for c in kit.CORNERS:
+    for c in FAULT_CORNERS:
         f, g = res[("patched", c.name)], res[("good", c.name)]
         control_ok = m2m1_control_ok(g)
         caught &= m2m1_caught(f) and control_ok
@@ -212,8 +234,9 @@ def test_m2m1_set_to_one_is_caught(tmp_path):
             f"{g.value * 1e9:.4f} nA (drift {g.drift:.3%})" if isinstance(g, measure.Settled)
             else f"{type(g).__name__}: {g}"))
     record_fault("fault_ratio_1", caught, "spec",
-                 "iref_27c_3v3 row with M2:M1 = 1, steady-state bench from its .ic for 300 "
-                 "periods (3 ms) at 27 C, 3.3 V: decided when each of the last five 10-period "
+                 f"iref_27c_3v3 row with M2:M1 = 1, steady-state bench from its .ic for "
+                 f"{M2M1.n_periods} periods ({M2M1.tstop * 1e3:g} ms) at the typical corner, 27 C, "
+                 "3.3 V: decided when each of the last five 10-period "
                  "window averages is not above the one before, the .meas integral of the last "
                  "window agrees within 0.5 %, and every sample of the last 1 ms is below 4 nA; "
                  + ("the good design passes the row at the same settings (bench's 0.2 % rule); "
@@ -319,14 +342,16 @@ def test_decay_rule_bound_looks_at_the_last_1ms_only():
     assert m2m1_caught(decide_decay(t, i, q_of(t, i), M2M1.tstop))
 
 
-@pytest.mark.parametrize("at_periods", [200.3, 250.5, 299.7])
+@pytest.mark.parametrize("into_last_ms", [0.3, 50.5, 99.7])
 @pytest.mark.parametrize("value,ok", [(BOUND, False), (np.nextafter(BOUND, 0.0), True),
                                       (5e-9, False)])
-def test_decay_rule_one_sample_at_the_bound(at_periods, value, ok):
-    """One sample of the last 1 ms exactly 4 nA (or above) is not below
-    4 nA: undecided; the next float below decides."""
+def test_decay_rule_one_sample_at_the_bound(into_last_ms, value, ok):
+    """One sample of the last 1 ms (at its start, middle or end: periods
+    into it) exactly 4 nA (or above) is not below 4 nA: undecided; the
+    next float below decides."""
     t, i = steep()
     j = i.copy()
+    at_periods = M2M1.n_periods - BOUND_PERIODS + into_last_ms
     j[int(round(at_periods * SYN_PER_PERIOD))] = value
     if ok:
         d = decide_decay(t, j, q_of(t, j), M2M1.tstop)
@@ -389,8 +414,10 @@ def test_m2m1_verdict_terms():
 def test_m2m1_settings_are_the_bench_run_longer():
     """Only the run length and the windows differ from the flow's bench."""
     b = bench.BenchSettings()
-    assert (M2M1.n_periods, M2M1.n_avg, M2M1.settle_gap) == (300, 10, 10)
-    assert M2M1.tstop == pytest.approx(3e-3)
+    assert (M2M1.n_periods, M2M1.n_avg, M2M1.settle_gap) == (120, 10, 10)
+    assert M2M1.tstop == pytest.approx(1.2e-3)
+    # the last 1 ms and the five falling windows before the last lie inside the run
+    assert BOUND_PERIODS + WINDOW <= M2M1.n_periods
     assert dataclasses.replace(M2M1, n_periods=b.n_periods, n_avg=b.n_avg,
                                settle_gap=b.settle_gap) == b
     assert BOUND_PERIODS * M2M1.period == pytest.approx(1e-3)
@@ -438,13 +465,13 @@ def test_startup_pullup_removed_is_caught(tmp_path):
     assert "xm10" not in net.read_text().lower()
     good = sim_netlist_from(REPO, tmp_path / "good.sp")
     assert "xm10" in good.read_text().lower()
-    tasks = [(label, n, c) for label, n in (("patched", net), ("good", good)) for c in kit.CORNERS]
+    tasks = [(label, n, c) for label, n in (("patched", net), ("good", good)) for c in FAULT_CORNERS]
     # the patched cell has no M10: its branch currents are not read
     out = pmap(lambda a: startup_outcome(a[1], a[2], CHECK / f"fault_no_pullup_{a[0]}" / a[2].tag,
                                          a[0] == "good"), tasks)
     res = {(label, c.name): r for (label, _, c), r in zip(tasks, out)}
     parts, caught = [], True
-    for c in kit.CORNERS:
+    for c in FAULT_CORNERS:
         f, g = res[("patched", c.name)], res[("good", c.name)]
         control_ok = not isinstance(g, Exception) and g.started and not settling_row_fails(g)
         caught &= settling_row_fails(f) and control_ok
@@ -461,7 +488,7 @@ def test_startup_pullup_removed_is_caught(tmp_path):
     s = bench_startup.default_settings()
     record_fault("fault_no_pullup", caught, "spec",
                  f"settling row, start-up bench from zero state ({s.t_ramp * 1e6:g} us ramp, "
-                 f"{s.tstop * 1e3:g} ms, 27 C, 3.3 V) with M10 removed: " + "; ".join(parts))
+                 f"{s.tstop * 1e3:g} ms, the typical corner, 27 C, 3.3 V) with M10 removed: " + "; ".join(parts))
     assert caught, parts
 
 
@@ -493,24 +520,51 @@ def ripple_row_fails(results) -> bool:
     return any(not isinstance(r, Exception) and not spec.judge(row, r.ripple) for r in results)
 
 
-def test_ripple_cap_removed(tmp_path):
+@dataclasses.dataclass
+class GoodRipple:
+    """The good design's ripple at one point, from the main job's figures."""
+    ripple: float
+
+
+def good_ripple_outcomes(flow_result, pts) -> list:
+    """The good design's steady-state outcome at each point, read from the
+    main job's schematic ripple figures (the same bench and settings as
+    ripple_outcome); a point without a figure is undecided (the job's own
+    error line for it, when there is one)."""
+    have = {(f["corner"], f["temp_c"], f["vdd"]): f["value"] for f in flow_result.figures
+            if f["row"] == "ripple" and f["view"] == "schematic"}
+    out = []
+    for p in pts:
+        v = have.get((p.corner.name, p.temp_c, p.vdd))
+        if v is None:
+            why = [e for e in flow_result.errors if e.startswith(f"schematic {p.tag}")]
+            out.append(measure.MeasureError(why[0] if why else f"{p.tag}: no ripple figure "
+                                            "in the main job's figures"))
+        else:
+            out.append(GoodRipple(v))
+    return out
+
+
+def test_ripple_cap_removed(tmp_path, request):
     """Recorded as caught only when a decided ripple exceeds 2 %. The test
     itself requires only that every run gave a decided figure and that the
-    good design passes the row at the same points: a fault this design does
-    not show (its loop already holds the ripple low) is a listed miss in
-    the unmet list, not a CI failure."""
+    good design passes the row at the same points (the main job's own runs
+    of the same netlist, the same bench and settings): a fault this design
+    does not show (its loop already holds the ripple low) is a listed miss
+    in the unmet list, not a CI failure."""
     copy = patched_copy(FAULTS / "no_ripple_cap.patch", tmp_path / "copy")
     net = sim_netlist_from(copy, tmp_path / "dut.sp")
     assert "xcf" not in net.read_text().lower()
     good = sim_netlist_from(REPO, tmp_path / "good.sp")
     assert "xcf" in good.read_text().lower()
-    pts = [bench.Point(c, t, v) for c in kit.CORNERS for t in TEMPS for v in SUPPLIES]
-    tasks = [(label, n, p) for label, n in (("patched", net), ("good", good)) for p in pts]
-    out = pmap(lambda a: ripple_outcome(a[1], a[2], CHECK / f"fault_no_ripple_cap_{a[0]}" / a[2].tag),
-               tasks)
-    res = {(label, p): r for (label, _, p), r in zip(tasks, out)}
-    patched = [res[("patched", p)] for p in pts]
-    goods = [res[("good", p)] for p in pts]
+    pts = RIPPLE_POINTS
+    patched = pmap(lambda p: ripple_outcome(net, p, CHECK / "fault_no_ripple_cap_patched" / p.tag),
+                   pts)
+    # the good design: the main job's runs (waited for only now, after the
+    # patched runs), which simulated this very netlist
+    flow_result = request.getfixturevalue("flow_result")
+    assert (flow_result.out / f"{ptat_ref.CELL}.sp").read_text() == good.read_text()
+    goods = good_ripple_outcomes(flow_result, pts)
     undecided = [f"{lab} {p.tag}: {r}" for lab, rs in (("patched", patched), ("good", goods))
                  for p, r in zip(pts, rs) if isinstance(r, Exception)]
     caught = ripple_row_fails(patched) and not ripple_row_fails(goods) and not undecided
@@ -521,8 +575,8 @@ def test_ripple_cap_removed(tmp_path):
     tg = targets.TARGETS_BY_KEY["ripple"]
     over = [p.tag for p, r in dec if not spec.judge(spec.row("ripple"), r.ripple)]
     record_fault("fault_no_ripple_cap", caught, "spec",
-                 "ripple row, steady-state bench at the 27 points of the three corners with CF "
-                 "removed: "
+                 f"ripple row, steady-state bench at {len(RIPPLE_POINTS)} points (the three "
+                 "corners at 27 C/3.3 V, -40 C/3.6 V, 125 C/2.0 V) with CF removed: "
                  + (f"greatest ripple {w[1].ripple:.3%} p-p at {w[0].tag}" if w else "no decided figure")
                  + (f" (good design: greatest {g[1].ripple:.3%} at {g[0].tag})" if g else "")
                  + ("; " + ("over 2 % at " + ", ".join(over) + ": caught" if caught else

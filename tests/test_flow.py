@@ -3,8 +3,11 @@
 The session fixture `flow_result` runs ifnano.flow once into build/check
 (CI: the typical corner and both extremes; make pvt runs every MOS/cap
 pair): the steady-state and start-up benches on both views (the schematic
-netlist and the extracted one) at the 27 CI points (3 corners x
--40/27/125 C x 2.0/3.3/3.6 V), the phases inside the cell from the steady
+netlist and the extracted one), the steady-state one at the 27 CI points
+(3 corners x -40/27/125 C x 2.0/3.3/3.6 V; 18 of them on the extracted
+view, spec.CI_EXTRACTED_TV), the start-up one in its short form at 9
+(3 corners x 27 C/3.3 V, -40 C/3.6 V, 125 C/2.0 V), the phases inside the
+cell from the steady
 bench's waves, the supply steps at 3 corners x 3 temperatures, the AC
 bench and the independent runs at the 27 points, the stand-alone clock
 driver bench at both input edges, the 30-run Monte Carlo, layout, DRC,
@@ -19,6 +22,8 @@ from ifnano import bench_startup, crosscheck, extract, flow, kit, measure, spec,
 
 VIEWS = ("schematic", "extracted")
 N_CI = 27          # 3 corners x 3 temperatures x 3 supplies
+N_SU = 9           # the start-up bench: 3 corners x spec.CI_EXTREME_TV
+N_STEADY = {"schematic": N_CI, "extracted": 18}   # 3 corners x spec.CI_EXTRACTED_TV
 
 
 def figs(fr, row, view):
@@ -38,9 +43,10 @@ def test_signoff_gate_passes(flow_result, gate):
 
 def test_cross_checks_ran_and_pass(flow_result):
     cross = {n: c for n, c in flow_result.checks.items() if n.startswith(flow.CROSS)}
-    # Iref and IDD: the 3 corners of each view; the ratio at 3 supplies of each.
+    # Iref and IDD: the 3 corners of each view; the ratio at the 3 supplies
+    # of the schematic and at 3.6 V on the extracted view.
     n = len(VIEWS) * len(kit.CORNERS)
-    assert len(cross) == 2 * n + 3 * n == 30
+    assert len(cross) == 2 * n + 3 * len(kit.CORNERS) + len(kit.CORNERS) == 24
     for view in VIEWS:
         for c in kit.CORNERS:
             g = cross[f"idd_vs_branches {view} {c.name}"]
@@ -59,7 +65,7 @@ def test_iref_row_holds_at_each_corner(flow_result, view):
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 def test_ptat_ratio_row_holds(flow_result, view):
     f = figs(flow_result, "ptat_ratio", view)
-    assert len(f) == 3 * len(kit.CORNERS)
+    assert len(f) == (3 if view == "schematic" else 1) * len(kit.CORNERS)
     row = spec.row("ptat_ratio")
     assert all(spec.judge(row, x["value"]) for x in f), f
     for x in f:   # the figure is hot over cold, not the reverse
@@ -67,13 +73,16 @@ def test_ptat_ratio_row_holds(flow_result, view):
         assert x["hot"] > x["cold"]
 
 
-@pytest.mark.parametrize("view", ["schematic", "extracted"])
-@pytest.mark.parametrize("key,n", [("line_sensitivity", 3), ("ripple", 9), ("supply_current", 1)])
+@pytest.mark.parametrize("view,key,n", [
+    ("schematic", "line_sensitivity", 3), ("schematic", "ripple", 9),
+    ("schematic", "supply_current", 1), ("extracted", "line_sensitivity", 1),
+    ("extracted", "ripple", 6), ("extracted", "supply_current", 1)])
 def test_binding_row_holds_at_every_ci_point(flow_result, view, key, n):
     """The rows the tests above do not hold (line sensitivity, ripple, the
     supply current): each within the specification's limit at every CI
     point of each view, n figures per corner (spec.judge: the limit as the
-    statement words it)."""
+    statement words it; the extracted view's 6 steady points per corner
+    give the line sensitivity at 27 C only)."""
     f = figs(flow_result, key, view)
     assert sorted(x["corner"] for x in f) == sorted([c.name for c in kit.CORNERS] * n)
     row = spec.row(key)
@@ -142,18 +151,32 @@ def test_figures_file_is_readable_by_unmet_list(flow_result):
 
 
 def test_both_views_at_their_points(flow_result):
-    """The steady-state and start-up benches ran on both views at the 27
-    points of the three CI corners: one ripple and one settling figure per
-    point and view (the other MOS/cap pairs are make pvt's)."""
+    """The steady-state bench ran at the 27 points of the three CI corners
+    on the schematic and at 18 of them on the extracted view
+    (spec.CI_EXTRACTED_TV), the start-up bench at its 9 (the nominal point and
+    the two opposite extremes of temperature and supply at each corner):
+    one ripple and one settling figure per point and view (the other
+    MOS/cap pairs, and the start-up bench at the rest of the grid, are
+    make pvt's)."""
     grid = {(p.corner.name, p.temp_c, p.vdd) for p in flow.ci_points()}
-    assert len(grid) == N_CI
+    ext = {(p.corner.name, p.temp_c, p.vdd) for p in flow.extracted_points(kit.CORNERS)}
+    su = {(p.corner.name, p.temp_c, p.vdd) for p in flow.startup_points(kit.CORNERS)}
+    assert len(grid) == N_CI and len(su) == N_SU and su < ext < grid
+    assert len(ext) == N_STEADY["extracted"]
+    assert {(t, v) for _, t, v in su} == {(27.0, 3.3), (-40.0, 3.6), (125.0, 2.0)}
+    assert {(t, v) for _, t, v in ext} - {(t, v) for _, t, v in su} == {
+        (27.0, 2.0), (27.0, 3.6), (125.0, 3.6)}
+    steady = {"schematic": grid, "extracted": ext}
     for view in VIEWS:
-        for row in ("ripple", "settling"):
+        for row, where in (("ripple", steady[view]), ("settling", su)):
             f = figs(flow_result, row, view)
-            assert len(f) == len(grid), (view, row)
-            assert {(x["corner"], x["temp_c"], x["vdd"]) for x in f} == grid, (view, row)
+            assert len(f) == len(where), (view, row)
+            assert {(x["corner"], x["temp_c"], x["vdd"]) for x in f} == where, (view, row)
     runs = lambda sub: sorted(d.name for d in (flow_result.out / sub).iterdir() if d.is_dir())
-    assert runs("sch") == runs("ext") == sorted(p.tag for p in flow.ci_points())
+    assert runs("sch") == sorted(p.tag for p in flow.ci_points())
+    assert runs("ext") == sorted(p.tag for p in flow.extracted_points(kit.CORNERS))
+    tags = sorted(p.tag.replace("tran_", "su_", 1) for p in flow.startup_points(kit.CORNERS))
+    assert runs("sch_startup") == runs("ext_startup") == tags
     assert "resim_extracted" in flow_result.built
     assert "corners_typ_extremes" in flow_result.built
     assert "corners_skewed" not in flow_result.built      # built only by --pvt
@@ -188,9 +211,11 @@ def test_reported_figures(flow_result):
     for name in ("loop_unity_gain", "loop_phase_margin", "loop_dc_gain"):
         assert count(name) == N_CI, name
     for view in VIEWS:
-        for name in ("startup_branch_m10", "startup_branch_m11", "cell_nonoverlap_1_to_2",
-                     "cell_nonoverlap_2_to_1", "clock_driver_current_in_cell"):
-            assert count(name, view) == N_CI, (name, view)
+        for name in ("startup_branch_m10", "startup_branch_m11"):
+            assert count(name, view) == N_SU, (name, view)
+        for name in ("cell_nonoverlap_1_to_2", "cell_nonoverlap_2_to_1",
+                     "clock_driver_current_in_cell"):
+            assert count(name, view) == N_STEADY[view], (name, view)
     for name in ("step_recovery_3.3_to_2V", "step_recovery_2_to_3.6V"):
         assert count(name) == 9, name
     for name in ("clock_driver_current_10ns_edge", "clock_driver_current_1us_edge"):
@@ -211,14 +236,14 @@ def test_reported_figures(flow_result):
 
 def test_clock_gates_ran_and_pass(flow_result):
     """The overlap gate of every stand-alone clock run (27 points x 2 input
-    edges) and of the phases inside the cell (27 points x 2 views), the
+    edges) and of the phases inside the cell (27 points on the schematic, 18 extracted), the
     driver current against its first-order estimate (10 ns edges)."""
     ch = flow_result.checks
     pick = lambda prefix: {n: c for n, c in ch.items() if n.startswith(prefix)}
     assert len(pick("clock_overlap ")) == 2 * N_CI
     assert len(pick("clock_current_vs_first_order ")) == N_CI
     for view in VIEWS:
-        assert len(pick(f"cell_clock_overlap {view} ")) == N_CI
+        assert len(pick(f"cell_clock_overlap {view} ")) == N_STEADY[view]
     for prefix in ("clock_overlap ", "clock_current_vs_first_order ", "cell_clock_overlap "):
         bad = {n: c for n, c in pick(prefix).items() if not c["pass"]}
         assert not bad, bad

@@ -888,7 +888,10 @@ def synthetic_run(tmp_path, monkeypatch, pvt=False, edit=None, clock_edit=None, 
             return value
         return f
     monkeypatch.setattr(bench, "run_points", record("steady", res))
-    monkeypatch.setattr(bench_startup, "run_points", record("startup", su))
+    def startup_at(view, points, *a, **k):     # the asked points only
+        seen["startup"] = ((view, points, *a), k)
+        return {pt: su[pt] for pt in points}
+    monkeypatch.setattr(bench_startup, "run_points", startup_at)
     monkeypatch.setattr(bench_steps, "run_points", record("steps", st))
     monkeypatch.setattr(bench_ac, "run_points", record("ac", ac))
     monkeypatch.setattr(crosscheck, "run_points", record("indep", indep_results(mild=True)))
@@ -897,6 +900,10 @@ def synthetic_run(tmp_path, monkeypatch, pvt=False, edit=None, clock_edit=None, 
     monkeypatch.setattr(bench, "phase_waves", lambda r: waves[r.point.vdd])
     fr = flow.run(tmp_path, jobs=1, with_layout=False, pvt=pvt, mc=not pvt)
     return fr, seen
+
+
+def doc_figs(out):
+    return json.loads((Path(out) / "figures.json").read_text())["figures"]
 
 
 CLAIMS = {"bench_steady_state", "corners_typ_extremes", "supplies", "temperatures",
@@ -923,10 +930,15 @@ def test_flow_claims_the_bench_only_when_every_point_decided(tmp_path, monkeypat
     else:
         assert fr.errors == [] and fr.ok, (fr.errors, [n for n, c in fr.checks.items() if not c["pass"]])
     # both views' benches at the 27 CI points (the schematic here; the
-    # extracted view needs the layout), the steps at 3 corners x 3 temps
+    # extracted view needs the layout), the start-up bench's short form at
+    # its 9, the steps at 3 corners x 3 temps
     ci = sorted(p.tag for p in flow.ci_points())
     assert sorted(p.tag for p in seen["steady"][0][1]) == ci
-    assert sorted(p.tag for p in seen["startup"][0][1]) == ci
+    su_ci = sorted(p.tag for p in flow.startup_points(kit.CORNERS))
+    assert len(su_ci) == 9 and set(su_ci) < set(ci)
+    assert sorted(p.tag for p in seen["startup"][0][1]) == su_ci
+    assert seen["startup"][1].get("short") is True
+    assert len([f for f in doc_figs(tmp_path) if f["row"] == "settling"]) == 9
     assert len(seen["steps"][0][1]) == 9
     assert sorted(p.tag for p in seen["indep"][0][1]) == ci
     assert sorted(p.tag for p in seen["clock"][0][0]) == ci
@@ -943,6 +955,9 @@ def test_flow_pvt_claims_the_skewed_corners(tmp_path, monkeypatch):
     assert CLAIMS | {"corners_skewed"} <= set(fr.built)
     assert "mc" not in seen and "bench_monte_carlo" not in fr.built
     assert sorted(p.tag for p in seen["steady"][0][1]) == sorted(p.tag for p in flow.schematic_points())
+    # the start-up bench in full at every point of every pair
+    assert sorted(p.tag for p in seen["startup"][0][1]) == sorted(p.tag for p in flow.schematic_points())
+    assert seen["startup"][1].get("short") is False
     assert len(seen["steps"][0][1]) == 45
     assert "--pvt" in fr.command.split()
 

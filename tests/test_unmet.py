@@ -18,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from ifnano import spec, unmet
+from ifnano import kit, spec, unmet
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "unmet"
@@ -686,14 +686,17 @@ def test_registered_row_not_measured_at_one_ci_point(corner):
     not measured at every CI point, for that row only."""
     o = ci_only(ALL_MET)
     r = spec.row("ripple")
-    pt = next(p for p in r.coverage if p.corner == corner and p.view == "extracted")
+    ci = unmet.ci_coverage(r)
+    pt = next(p for p in ci if p.corner == corner and p.view == "extracted")
     o["figures"] = [f for f in o["figures"] if not (
         f["row"] == "ripple" and (f["view"], f["corner"], f["temp_c"], f["vdd"])
         == (pt.view, pt.corner, pt.temp_c, pt.vdd))]
     probs = unmet.registry_check(o, list(BINDING))
     assert len(probs) == 1 and "ripple" in probs[0] and "not measured at every CI point" \
         in probs[0], probs
-    assert "coverage missing: 1 of 27 extracted points" in probs[0], probs
+    n_ext = len([p for p in ci if p.view == "extracted"])
+    assert n_ext == 18      # 3 corners x spec.CI_EXTRACTED_TV
+    assert f"coverage missing: 1 of {n_ext} extracted points" in probs[0], probs
 
 
 def test_without_a_record_the_list_says_the_other_pairs_are_not_measured(tmp_path):
@@ -1465,3 +1468,39 @@ def test_recorded_run_builds_the_skewed_corner_set_only_for_the_same_design(view
     assert "vref" in figs.built          # the fresh run's own claim, unchanged
     fresh["built"].remove("vref")
     assert "vref" not in merged(fresh, rec).built
+
+
+def test_ci_coverage_is_what_the_ci_benches_simulate():
+    """CI's points of each binding row on each view, from the points the
+    flow simulates (flow.ci_points on the schematic, flow.extracted_points
+    on the extracted view, flow.startup_points for the settling row): a
+    figure at a point needs that point, the ratio both temperature ends at
+    its supply, the line sensitivity the three supplies at its
+    temperature."""
+    from ifnano import flow
+    sim = {"schematic": flow.ci_points(), "extracted": flow.extracted_points(kit.CORNERS)}
+    su = flow.startup_points(kit.CORNERS)
+    for row in spec.ROWS:
+        if row.kind != "binding":
+            continue
+        for view in ("schematic", "extracted"):
+            pts = su if row.key == "settling" else sim[view]
+            have = {(p.corner.name, p.temp_c, p.vdd) for p in pts}
+            got = {(p.corner, p.temp_c, p.vdd) for p in unmet.ci_coverage(row) if p.view == view}
+            want = set()
+            for p in row.coverage:
+                if p.view != view or p.corner not in spec.CORNERS:
+                    continue
+                ts = (p.temp_c,) if p.temp_c is not None else (-40.0, 125.0)
+                vs = (p.vdd,) if p.vdd is not None else (2.0, 3.3, 3.6)
+                if all((p.corner, t, v) in have for t in ts for v in vs):
+                    want.add((p.corner, p.temp_c, p.vdd))
+            assert got == want and got, (row.key, view)
+    n = lambda key, view: len([p for p in unmet.ci_coverage(spec.row(key)) if p.view == view])
+    assert (n("ptat_ratio", "schematic"), n("ptat_ratio", "extracted")) == (9, 3)
+    assert (n("line_sensitivity", "schematic"), n("line_sensitivity", "extracted")) == (9, 3)
+    assert (n("ripple", "schematic"), n("ripple", "extracted")) == (27, 18)
+    assert (n("settling", "schematic"), n("settling", "extracted")) == (9, 9)
+    assert {p.vdd for p in unmet.ci_coverage(spec.row("ptat_ratio")) if p.view == "extracted"} == {3.6}
+    assert {p.temp_c for p in unmet.ci_coverage(spec.row("line_sensitivity"))
+            if p.view == "extracted"} == {27.0}

@@ -31,27 +31,34 @@ with a message that names what is missing; it installs `make`, `patch` and
 list prints the minutes since that start against the statement's bound of
 60 minutes (over 60 is a listed miss).
 
-`make` runs `python -m ifnano.flow --out build/flow`: sizing, Hdl21
-netlists, the ngspice benches on the schematic at the typical corner and
-both extremes (mos_tt/cap_typ, mos_ss/cap_wcs, mos_ff/cap_bcs) x
--40/27/125 °C x 2.0/3.3/3.6 V (27 points: steady state with the phases'
-non-overlap inside the cell, start-up from zero state, supply steps at
-3.3 V), the loop's AC bench and the independent runs at the same 27 points,
-the stand-alone clock-driver bench (27 points, 10 ns and 1 µs input edges),
-the 30-run fixed-seed Monte Carlo, KLayout layout, the kit's DRC, the kit's
-LVS plus the port-order and finger checks, the guard-ring check,
-klayout-pex R/C extraction (wiring resistors and capacitors, see
-"Extraction" below; with the phase lines' capacitance) and the
-steady-state and start-up benches on the extracted netlist at the same 27
-points. The run ends with tables of figures against the specification's
+`make` runs `python -m ifnano.flow --out build/flow`, the short form of
+every bench that CI runs (the statement's paragraph on CI: "ngspice runs
+the short form of every test bench ... at typical and at least two extreme
+corners"): sizing, Hdl21 netlists, the ngspice benches on the schematic at
+the typical corner and both extremes (mos_tt/cap_typ, mos_ss/cap_wcs,
+mos_ff/cap_bcs) x -40/27/125 °C x 2.0/3.3/3.6 V (27 points: steady state
+with the phases' non-overlap inside the cell; supply steps at the 9
+corner/temperature pairs), the start-up bench from zero state in its short
+form at 9 points (each corner at 27 °C/3.3 V, -40 °C/3.6 V and
+125 °C/2.0 V, see "Benches"), the loop's AC bench and the independent runs
+at the 27 points, the stand-alone clock-driver bench (27 points, 10 ns and
+1 µs input edges), the 30-run fixed-seed Monte Carlo at 27 °C, KLayout
+layout, the kit's DRC, the kit's LVS plus the port-order and finger
+checks, the guard-ring check, klayout-pex R/C extraction (wiring resistors
+and capacitors, see "Extraction" below; with the phase lines'
+capacitance), and on the extracted netlist the steady-state bench at 18 of
+the 27 points (each corner at 27 °C at the three supplies, -40 °C/3.6 V
+and 125 °C at 3.6 and 2.0 V: every binding row's figure, the PTAT ratio at
+3.6 V and the line sensitivity at 27 °C) and the start-up bench's short
+form at its 9. The run ends with tables of figures against the specification's
 limits, with this project's design targets beside them, and exits non-zero
 when a sign-off gate fails or a figure cannot be decided. A row that is
 measured and missed is printed, not a failure: the unmet list holds it.
 
 Two more commands:
 
-    make pvt      # both views at every MOS/cap pair (135 points each), then the record
-    make mc       # the Monte Carlo at 300 fixed seeds (CI runs 30)
+    make pvt      # every bench in full, both views at every MOS/cap pair (135 points each), then the record
+    make mc       # the Monte Carlo at 300 fixed seeds at 27, 125 and -40 °C (CI runs 30 at 27 °C)
 
 `make pvt` ends by writing its figures as a recorded run,
 `reports/pvt_figures.json`, carrying a fingerprint of each view (a hash of
@@ -66,8 +73,10 @@ count for nothing (the list says so) until `make pvt` runs again and its
 record is committed.
 
 The registry of met rows, `met_rows.json`, is judged at the points CI runs
-(the typical corner and both extremes, both views, the whole grid: the
-corners the statement's section "Proof" and its paragraph on CI name). A
+(the typical corner and both extremes, both views: the whole grid on the
+schematic, the 18 points on the extracted view, the start-up bench's 9 for
+the settling row; the corners the statement's section "Proof" and its
+paragraph on CI name; `unmet.ci_coverage`). A
 binding row enters it once it is met at every CI point with no figure past
 its limit anywhere (a recorded run's figures at the other pairs count
 too); from then on a figure past the limit, or a CI point without a
@@ -239,9 +248,10 @@ Iref within 0.020 %, the supply current within 0.033 % (a test runs it).
   channel currents of every device with a terminal on vdd (4 %); the clock
   driver's own current is the sum over its supply devices. The phases of
   the cell are written to the wave file and judged by the overlap gate
-  (`ifnano/clocks.py`, below) at every point of both views.
+  (`ifnano/clocks.py`, below) at every steady-state point of both views.
 - Start-up (`ifnano/bench_startup.py`): every node at 0 V, supply and the
-  input clock ramped 0 -> VDD in 10 µs, 205 periods; the settling time is
+  input clock ramped 0 -> VDD in 10 µs, 205 periods (`make pvt`; CI runs
+  the short form below); the settling time is
   the last instant the T/200-averaged Iref is outside ±1 % of the final
   average (which must itself be settled), cross-checked within 2 periods
   with the same figure from ngspice's own moving average of i(viref) (M5's
@@ -250,6 +260,18 @@ Iref within 0.020 %, the supply current within 0.033 % (a test runs it).
   27 °C, 3.3 V in a probe run); M10's and M11's
   steady-state currents read from the kit devices' `ids`. A reference that
   never starts (every period after 2 ms below 40 pA) is a decided failure.
+  The short form (CI and `make`): the same deck stopped after 80 periods
+  (0.8 ms); its figure stands only when the reference started, the final
+  window settled and the last band exit lies at least 20 periods before
+  the end; anything else (not started within 0.8 ms, unsettled, a late
+  exit, a cross-check that fails) runs the full 205-period bench at that
+  point, whose figure then stands, and the figure says which run gave it
+  (`form` in figures.json). A test runs both at mos_tt/cap_typ, 27 °C,
+  3.3 V and holds the short form's settling within 2 periods and its Iref
+  and supply current within 0.2 % of the full run's. The start-up runs
+  are the longest of all (205 periods from zero state: about 80 s of a
+  core on the schematic, 330 s on the R/C-extracted cell), which is why CI
+  runs them at 9 points and in this form.
 - Supply steps (`ifnano/bench_steps.py`): 3.3 -> 2.0 -> 3.6 V with 10 µs
   edges, 50 periods each; the recovery to within 1 % after each step
   (reported; no row of the specification holds it).
@@ -282,12 +304,15 @@ Iref within 0.020 %, the supply current within 0.033 % (a test runs it).
 - Monte Carlo (`ifnano/bench_mc.py`): `mos_tt_mismatch` and
   `cap_typ_mismatch`, one ngspice process per sample and temperature (a
   driver deck runs `setseed N` then `source dut.sp`, so the draws differ by
-  seed and are equal across the three temperatures, which each run prints
-  and the bench compares); Iref at 27 °C, 3.3 V and the PTAT ratio; σ
-  against a first-order estimate from the kit's coefficients and the
-  devices' areas (a factor of 1.5 either way) and each sample against its
-  own predicted shift (correlation at least 0.95); a histogram
-  (`iref_hist.png`). A random draw is a score, not a gate: the fixed seeds
+  seed and are equal across the temperatures, which each run prints and
+  the bench compares); Iref at 27 °C, 3.3 V and, where the samples also
+  ran at 125 and -40 °C (`make mc`), the PTAT ratio; σ against a
+  first-order estimate from the kit's coefficients and the devices' areas
+  (a factor of 1.5 either way; the ratio's σ too where it is measured) and
+  each sample against its own predicted shift (correlation at least
+  0.95); a histogram (`iref_hist.png`). CI's 30 samples run at 27 °C only
+  (the stretch row's temperature): the ratio's spread under mismatch is
+  `make mc`'s figure, not CI's. A random draw is a score, not a gate: the fixed seeds
   1..30 decide; `--seed-base` runs another set at review.
 
 Corners. The binding rows hold "over all corners": every pair of the kit's
@@ -295,7 +320,9 @@ five MOS corners and three cap corners, their section names read from the
 kit's `cornerMOShv.lib` and `cornerCAP.lib` by the test that compares them
 with the project's (the cap-corner factors too), on the schematic and on
 the extracted view. CI runs both views at the typical corner and the two
-extremes; `make pvt` runs both at all 15 pairs.
+extremes (the extracted view's steady-state bench at 18 of their 27
+points, the start-up bench at 9, in its short form); `make pvt` runs every
+bench in full on both views at all 15 pairs.
 
 Design targets of this project (`ifnano/targets.py`), printed beside the
 specification's limits and gating nothing: settling at most 0.25 ms, ripple

@@ -98,8 +98,9 @@ KPEX_REDUCED_SUFFIX = "_k25d_pex_netlist_reduced.spice"
 # the nodes whose time constant is at most KPEX_REDUCE_TAU (0.1 ps, kpex's
 # default; the cell's fastest edges take ns) and keeps every device
 # terminal: on ptat_ref 3,525 resistors, 8,104 capacitors and 2,506 nodes
-# became 336, 4,676 and 193. The benches run the reduced netlist;
-# tests/test_bench.py holds it against the unreduced one at one point.
+# became 336, 4,676 and 193. The benches run the reduced netlist; the flow
+# runs the steady bench on the unreduced one at one point
+# (flow.unreduced_run) and tests/test_flow.py holds the two together.
 KPEX_MODE = "RC"
 KPEX_REDUCE = "ticer"
 KPEX_REDUCE_TAU = "0.1p"
@@ -112,7 +113,8 @@ KPEX_REDUCE_TAU = "0.1p"
 # them and 3.8 s without (ngspice 45, one thread; the C-only extraction
 # 1.8 s). The count and total left out are written to <cell>_ext.json and
 # the wrapper's head; tests/test_flow.py holds the wrapper's figures
-# against kpex's unreduced R/C netlist with every capacitor.
+# against kpex's unreduced R/C netlist with every capacitor (the flow's
+# run of it, flow.unreduced_run).
 CAP_THRESHOLD = 1e-18
 INNER_SUFFIX = "_kpex"           # the extracted body's name in the wrapper
 # ngspice's own subcircuit multiplier: accepted on every X line (not on the

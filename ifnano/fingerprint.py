@@ -42,7 +42,7 @@ BENCH_MODULES = ("bench.py", "bench_startup.py", "bench_steps.py", "measure.py",
 LAYOUT_MODULES = ("klayout_ptat_ref.py", "layout_ptat_ref.py", "signoff.py", "ring.py",
                   "extract.py", "gate.py")
 FLOW_FUNCS = ("figures_from_results", "startup_figures", "grid", "ci_points",
-              "schematic_points")
+              "schematic_points", "startup_points", "extracted_points")
 
 
 class FingerprintError(ValueError):

@@ -561,11 +561,18 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
         except measure.MeasureError as e:
             fr.errors.append(f"extracted view: {e}")
         else:
-            res_x = bench.run_points(xv, extracted_points(corners, pvt), out / "ext",
-                                     bench.BenchSettings(), jobs)
-            su_x = bench_startup.run_points(xv, su_pts, out / "ext_startup",
-                                            bench_startup.default_settings(), jobs,
-                                            short=not pvt)
+            # The extracted view's benches side by side (each with the
+            # job's share of processes), and in CI the steady bench once on
+            # kpex's unreduced R/C netlist (unreduced_run).
+            with ThreadPoolExecutor(max_workers=3) as ex:
+                f_res = ex.submit(bench.run_points, xv, extracted_points(corners, pvt),
+                                  out / "ext", bench.BenchSettings(), jobs)
+                f_su = ex.submit(bench_startup.run_points, xv, su_pts, out / "ext_startup",
+                                 bench_startup.default_settings(), jobs, short=not pvt)
+                f_un = None if pvt else ex.submit(unreduced_run, out, prm)
+                res_x, su_x = f_res.result(), f_su.result()
+                if f_un is not None:
+                    unreduced_figures(f_un, fr)
             figures_from_results(res_x, prm, "extracted", fr)
             cell_clock_figures(res_x, "extracted", fr)
             startup_figures(su_x, "extracted", fr)
@@ -573,6 +580,39 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
                 fr.built.append("resim_extracted")
     write_figures(fr)
     return fr
+
+
+def unreduced_run(out: Path, prm):
+    """The steady-state bench at the typical corner, 27 °C, 3.3 V on kpex's
+    R/C netlist before the TICER reduction, with every capacitor (the
+    wrapper leaves none out): what the reduction and the 1 aF threshold of
+    the benches' netlist change (tests/test_flow.py holds it against the
+    extracted view's figures at that point). Returns (wrapper, Result)."""
+    from . import extract
+    cell = ptat_ref.CELL
+    sm = json.loads((out / "pex" / f"{cell}_ext.json").read_text())
+    full = Path(sm["unreduced"]["netlist"])
+    subckts, _ = extract.check_netlist(full.read_text(), cell, resistors=True)
+    wr = out / "pex_unreduced" / f"{cell}_ext.sp"
+    wr.parent.mkdir(parents=True, exist_ok=True)
+    extract.write_wrapper(subckts, cell, ptat_ref.PORTS, wr, full, internal=ptat_ref.LABELLED_NETS,
+                          cap_threshold=0.0)
+    pt = bench.Point(kit.TYPICAL, NOM_T, NOM_V)
+    view = bench.extracted_view(wr, cell, ptat_ref.PORTS, prm)
+    return wr, bench.run_point(view, pt, out / "ext_unreduced" / pt.tag, bench.BenchSettings())
+
+
+def unreduced_figures(fut, fr: FlowResult) -> None:
+    """The unreduced run's Iref, supply current and ripple, reported (no
+    row holds them); a run that gave none is an error."""
+    try:
+        wr, r = fut.result()
+    except Exception as e:
+        fr.errors.append(f"extracted, unreduced R/C netlist: {type(e).__name__}: {e}")
+        return
+    for name, unit, v in (("unreduced_rc_iref", "A", r.iref), ("unreduced_rc_supply_current", "A", r.idd),
+                          ("unreduced_rc_ripple", "1", r.ripple)):
+        fr.report(name, unit, "extracted", r.point, v, wrapper=str(wr))
 
 
 def spec_mc_runs() -> int:

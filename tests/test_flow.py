@@ -90,17 +90,19 @@ def test_binding_row_holds_at_every_ci_point(flow_result, view, key, n):
     assert not bad, bad
 
 
-def test_extracted_view_against_the_unreduced_rc_netlist(flow_result, tmp_path):
+def test_extracted_view_against_the_unreduced_rc_netlist(flow_result):
     """The extracted view runs kpex's R/C netlist reduced by TICER, less its
-    capacitors below extract.CAP_THRESHOLD (1 aF). At mos_tt/cap_typ,
-    27 C, 3.3 V the steady bench again on kpex's unreduced R/C netlist with
-    every capacitor (2,500 nodes, 3,500 resistors, 8,100 capacitors on the
-    cell of this issue): Iref and IDD within 0.5 %, the ripple within 10 %
-    (probe runs at that point: Iref 5.0247 nA here, 5.0332 nA on the
-    unreduced netlist with every capacitor, 0.17 % apart);
-    a lost resistor network, a dropped block of capacitance or a run that
-    stopped early is far outside."""
-    from ifnano import bench, ptat_ref
+    capacitors below extract.CAP_THRESHOLD (1 aF). The flow also runs the
+    steady bench at mos_tt/cap_typ, 27 C, 3.3 V on kpex's unreduced R/C
+    netlist with every capacitor (flow.unreduced_run: 2,500 nodes, 3,500
+    resistors, 8,100 capacitors on the cell of this issue), beside the
+    other extracted runs. Here: that wrapper holds every capacitor and
+    every device, and its Iref and IDD lie within 0.5 % of the extracted
+    view's figures at that point, the ripple within 10 % (probe runs at
+    that point: Iref 5.0247 nA reduced, 5.0332 nA unreduced, 0.17 %
+    apart); a lost resistor network, a dropped block of capacitance or a
+    run that stopped early is far outside."""
+    from ifnano import ptat_ref
     pex = flow_result.out / "pex"
     sm = json.loads((pex / f"{ptat_ref.CELL}_ext.json").read_text())
     assert sm["mode"] == "RC" and sm["n_resistors"] > 0
@@ -108,20 +110,22 @@ def test_extracted_view_against_the_unreduced_rc_netlist(flow_result, tmp_path):
     # what the threshold leaves out is a small part of the capacitance
     between = sm["c_total_F"] - sm["c_same_net_F"]
     assert 0 <= sm["c_left_out_F"] < 5e-3 * between, sm
+    rep = {r["name"]: r for r in flow_result.reported if r["name"].startswith("unreduced_rc_")}
+    assert set(rep) == {"unreduced_rc_iref", "unreduced_rc_supply_current", "unreduced_rc_ripple"}
+    where = {(r["corner"], r["temp_c"], r["vdd"]) for r in rep.values()}
+    assert where == {(kit.TYPICAL.name, 27.0, 3.3)} and {r["view"] for r in rep.values()} == {"extracted"}
+    wr = Path(rep["unreduced_rc_iref"]["wrapper"])
+    text = wr.read_text()
+    assert "* left out: 0 parasitic capacitors" in text
+    assert sm["unreduced"]["netlist"] in text          # the wrapper of the unreduced netlist
     full = Path(sm["unreduced"]["netlist"])
-    subckts, _ = extract.check_netlist(full.read_text(), ptat_ref.CELL, resistors=True)
-    wr = tmp_path / f"{ptat_ref.CELL}_ext.sp"
-    extract.write_wrapper(subckts, ptat_ref.CELL, ptat_ref.PORTS, wr, full,
-                          internal=ptat_ref.LABELLED_NETS)
-    assert "* left out: 0 parasitic capacitors" in wr.read_text()
-    pt = bench.Point(kit.TYPICAL, 27.0, 3.3)
-    r = bench.run_point(bench.extracted_view(wr, ptat_ref.CELL, ptat_ref.PORTS), pt,
-                        tmp_path / "run")
+    _, full_sm = extract.check_netlist(full.read_text(), ptat_ref.CELL, resistors=True)
+    assert full_sm.n_resistors == sm["unreduced"]["n_resistors"] and full_sm.n_caps == sm["unreduced"]["n_caps"]
     at = lambda key: next(x["value"] for x in figs(flow_result, key, "extracted")
                           if (x["corner"], x["temp_c"], x["vdd"]) == (kit.TYPICAL.name, 27.0, 3.3))
-    assert r.iref == pytest.approx(at("iref_27c_3v3"), rel=5e-3)
-    assert r.idd == pytest.approx(at("supply_current"), rel=5e-3)
-    assert r.ripple == pytest.approx(at("ripple"), rel=0.10)
+    assert rep["unreduced_rc_iref"]["value"] == pytest.approx(at("iref_27c_3v3"), rel=5e-3)
+    assert rep["unreduced_rc_supply_current"]["value"] == pytest.approx(at("supply_current"), rel=5e-3)
+    assert rep["unreduced_rc_ripple"]["value"] == pytest.approx(at("ripple"), rel=0.10)
 
 
 def test_extracted_iref_close_to_schematic(flow_result):

@@ -1649,3 +1649,15 @@ def test_targets_are_the_statements_text():
     assert (T["supply_current_total"].lo, T["supply_current_total"].hi) == (None, 20e-9)
     assert (T["iref_mismatch"].lo, T["iref_mismatch"].hi) == (None, 1.5e-2)
     assert "supply_current_blocks_1_2" not in T
+
+
+def test_unreduced_run_that_fails_is_an_error(tmp_path):
+    """The steady run on the unreduced R/C netlist (flow.unreduced_run)
+    that raised: an error line, nothing reported, the run not a pass."""
+    from concurrent.futures import Future
+    fut = Future()
+    fut.set_exception(measure.MeasureError("planted: the run stopped at 0.2 ms"))
+    fr = flow.FlowResult(tmp_path)
+    flow.unreduced_figures(fut, fr)
+    assert len(fr.errors) == 1 and "unreduced R/C netlist" in fr.errors[0]
+    assert "planted" in fr.errors[0] and fr.reported == [] and not fr.ok

@@ -375,10 +375,11 @@ stated with what it leaves out:
   C-only extraction 1.8 s.
 
 The benches find the extracted devices through their nets' resistor
-networks (a terminal on `vdd.P2.pSD` is on `vdd`). `tests/test_flow.py`
+networks (a terminal on `vdd.P2.pSD` is on `vdd`). The flow (in CI)
 runs the steady bench once more on kpex's unreduced netlist with every
-capacitor at mos_tt/cap_typ, 27 °C, 3.3 V and holds the flow's figures to
-it. Each run of the R/C view costs more than the C-only one did: alone on
+capacitor at mos_tt/cap_typ, 27 °C, 3.3 V, beside the other extracted runs
+(`flow.unreduced_run`, its figures reported as `unreduced_rc_*`), and
+`tests/test_flow.py` holds the extracted view's figures to it. Each run of the R/C view costs more than the C-only one did: alone on
 one core, 80 s against 16 s for the steady bench, 382 s against 112 s for
 the start-up bench (probe runs at mos_tt/cap_typ, 27 °C, 3.3 V). ngspice's
 KLU solver ran the steady bench in 47 s but did not finish the start-up

@@ -128,10 +128,18 @@ class McSettings:
     # ladder below stays for a run that still does).
     chgtol: float = 1e-16
     method: str = "gear"
-    ladder: tuple = (50, 100, 200)   # run lengths in periods, tried in turn
-    n_avg: int = 10                  # Iref: the last n_avg periods
-    gap: int = 10                    # compared with the window n_avg earlier
-    max_drift: float = 1e-3          # settled: the two windows within 0.1 %
+    # Run lengths and the settled test: the steady bench's (ifnano.bench.
+    # BenchSettings: 40 periods, the last 5 against the 5 before within
+    # 0.2 %). On the 30 samples of the 2-core CI run of 675ed44 (then
+    # 50/100/200 periods, windows of 10 periods 10 apart within 0.1 %; 7
+    # samples needed the 100-period run), the last 5 of the first 40
+    # periods agreed with the 5 before within 0.17 % in 29 of 30 samples
+    # and lay within 0.12 % of the 10-period average ending their longest
+    # run; the 30th (seed 6, 0.60 %) runs again at 100 periods.
+    ladder: tuple = (40, 100, 200)   # run lengths in periods, tried in turn
+    n_avg: int = 5                   # Iref: the last n_avg periods
+    gap: int = 5                     # compared with the window n_avg earlier
+    max_drift: float = 2e-3          # settled: the two windows within 0.2 %
     meas_agree: float = 5e-3         # Python vs ngspice .meas integral
     timeout_s: float = 3600.0        # a hung simulator fails; no figure depends on it
 

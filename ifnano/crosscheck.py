@@ -331,15 +331,44 @@ class Verdict:
     info: dict
 
 
+def planned_keys(points) -> dict:
+    """{row: set of (corner name, temp_c, vdd) keys} that independent runs
+    at `points` give, by the rules of figures(): Iref and the supply
+    current at 27 C/3.3 V, the PTAT ratio at each supply run at both -40
+    and 125 C, the line sensitivity at each temperature run at all three
+    supplies, the ripple at every point."""
+    have = {(p.corner.name, p.temp_c, p.vdd) for p in points}
+    out = {row: set() for row in ROWS}
+    for c in sorted({k[0] for k in have}):
+        if (c, T_NOM, V_NOM) in have:
+            out["iref_27c_3v3"].add((c, T_NOM, V_NOM))
+            out["supply_current"].add((c, T_NOM, V_NOM))
+        for v in SUPPLIES:
+            if (c, T_HOT, v) in have and (c, T_COLD, v) in have:
+                out["ptat_ratio"].add((c, None, v))
+        for t in TEMPS:
+            if all((c, t, v) in have for v in SUPPLIES):
+                out["line_sensitivity"].add((c, t, None))
+    out["ripple"] = set(have)
+    return out
+
+
 def compare(flow_figures: list, indep: dict, view: str = "schematic",
-            corners=tuple(c.name for c in kit.CORNERS), worst_of=None) -> list[Verdict]:
+            corners=tuple(c.name for c in kit.CORNERS), worst_of=None,
+            points=None) -> list[Verdict]:
     """One verdict per row and corner: every point of the flow's figures
     agrees with the independent one within TOL, the same points are there
     in both, and the worst figure of the row at that corner agrees too.
-    `worst_of(row, values)` is the flow's worst (default: ifnano.spec's)."""
+    `worst_of(row, values)` is the flow's worst (default: ifnano.spec's).
+    `points`: where the independent runs were planned (CI runs them at a
+    subset of the flow's grid, flow.indep_points); the flow's figures are
+    then compared at the keys those points give (planned_keys), each of
+    which must be there on both sides, and the worst is taken over them.
+    A flow figure at another key is not compared (None: every key)."""
     if worst_of is None:
         from . import spec
         worst_of = lambda row, vals: spec.worst(spec.row(row), vals)
+    plan = planned_keys(points) if points is not None else None
     out = []
     for row in ROWS:
         rel, ab = TOL[row]
@@ -348,9 +377,15 @@ def compare(flow_figures: list, indep: dict, view: str = "schematic",
             theirs = {(f["corner"], f["temp_c"], f["vdd"]): f["value"]
                       for f in flow_figures if f["row"] == row and f["view"] == view
                       and f["corner"] == c}
+            problems = []
+            if plan is not None:
+                want = {k for k in plan[row] if k[0] == c}
+                theirs = {k: v for k, v in theirs.items() if k in want}
+                mine = {k: v for k, v in mine.items() if k in want}
+                problems += [f"{k}: neither the flow nor the independent runs have a figure"
+                             for k in sorted(want - set(mine) - set(theirs), key=str)]
             name = f"{GATE_NAMES[row]} {view} {c}"
             info = {"tolerance_rel": rel, "tolerance_abs": ab, "points": len(theirs)}
-            problems = []
             if not theirs:
                 problems.append("no figure of the flow")
             if not mine:

@@ -6,8 +6,9 @@
     extremes (every MOS/cap pair with --pvt) x -40/27/125 C x 2.0/3.3/3.6 V:
     steady state (with the phases' non-overlap inside the cell), start-up
     from zero state (CI: its short form at the 9 points of startup_points;
-    --pvt: in full at every point), supply steps; the loop's AC bench;
-    independent runs of the steady-state points (ifnano.crosscheck); the
+    --pvt: in full at every point), supply steps (CI: 27 C); the loop's AC
+    bench; independent runs of the steady-state points (ifnano.crosscheck;
+    CI: indep_points); the
     stand-alone clock-driver bench (10 ns and 1 µs input edges); the 30-run
     fixed-seed Monte Carlo at 27 C (bench_mc.CI_TEMPS) -> KLayout layout ->
     kit DRC -> kit LVS + port order -> guard-ring check -> klayout-pex R/C
@@ -126,14 +127,26 @@ def ci_points():
     return grid(kit.CORNERS)
 
 
-def startup_points(corners, pvt: bool = False):
+def indep_points():
+    """Where the independent runs (ifnano.crosscheck, maxstep T/1000) go
+    in CI: the extracted view's steady-state points (spec.CI_EXTRACTED_TV)
+    at the typical corner and both extremes, 18 of the 27; they give every
+    row at each corner (the PTAT ratio at 3.6 V, the line sensitivity at
+    27 °C, Iref and the supply current at 27 °C/3.3 V, the ripple at each
+    point). At five times the bench's steps, all 27 took more of the 2-core
+    CI run of 675ed44 than the schematic bench itself."""
+    return extracted_points(kit.CORNERS)
+
+
+def startup_points(corners, pvt: bool = False, view: str = "schematic"):
     """Where the start-up bench runs. make pvt: the whole grid. CI (its
-    short form): at each corner the nominal point and the two opposite
-    extremes of temperature and supply (spec.CI_EXTREME_TV)."""
+    short form): at each corner spec.CI_STARTUP_TV of the view (the
+    schematic: the nominal point and the two opposite extremes of
+    temperature and supply; the extracted view: the nominal point)."""
     from . import spec
     if pvt:
         return grid(corners)
-    return [bench.Point(c, t, v) for c in corners for t, v in spec.CI_EXTREME_TV]
+    return [bench.Point(c, t, v) for c in corners for t, v in spec.CI_STARTUP_TV[view]]
 
 
 def extracted_points(corners, pvt: bool = False):
@@ -145,10 +158,15 @@ def extracted_points(corners, pvt: bool = False):
     return [bench.Point(c, t, v) for c in corners for t, v in spec.CI_EXTRACTED_TV]
 
 
-def step_points(corners):
-    """The supply-step bench runs 3.3 -> 2.0 -> 3.6 V at each corner and
-    temperature: its point carries the starting supply."""
-    return [bench.Point(c, t, NOM_V) for c in corners for t in TEMPS]
+def step_points(corners, pvt: bool = False):
+    """The supply-step bench runs 3.3 -> 2.0 -> 3.6 V; its point carries the
+    starting supply. make pvt: at each corner and temperature. CI (its short
+    form): at each corner at 27 °C. No row of the specification holds its
+    figure (the recovery is reported), and at 150 periods a run it costs
+    more than any other schematic bench: in the 2-core CI run of 675ed44
+    its 9 runs took about a sixth of the flow's simulation time."""
+    temps = TEMPS if pvt else (NOM_T,)
+    return [bench.Point(c, t, NOM_V) for c in corners for t in temps]
 
 
 def idd_branches(prm) -> float:
@@ -326,14 +344,16 @@ def clock_figures(res: dict, fr: FlowResult) -> bool:
     return good and bool(res)
 
 
-def indep_gates(ind: dict, view: str, fr: FlowResult) -> None:
+def indep_gates(ind: dict, view: str, fr: FlowResult, points=None) -> None:
     """Hold the view's figures against the independent runs
-    (ifnano.crosscheck): one gate per row and corner. A row's inventory key
-    is built only when its gates ran and passed at every corner."""
+    (ifnano.crosscheck) at the points they were planned at (indep_points;
+    None: every point of the flow's figures): one gate per row and corner.
+    A row's inventory key is built only when its gates ran and passed at
+    every corner."""
     for pt, r in ind.items():
         if isinstance(r, Exception):
             fr.errors.append(f"{view} {pt.tag} (independent run): {r}")
-    verdicts = crosscheck.compare(fr.figures, crosscheck.figures(ind), view)
+    verdicts = crosscheck.compare(fr.figures, crosscheck.figures(ind), view, points=points)
     for v in verdicts:
         fr.gate(v.name, v.ok, **v.info)
     for row, key in crosscheck.BUILT_KEYS.items():
@@ -508,11 +528,12 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
         res = bench.run_points(sch, pts, out / "sch", bench.BenchSettings(), sim_jobs)
         su = bench_startup.run_points(sch, su_pts, out / "sch_startup",
                                       bench_startup.default_settings(), sim_jobs, short=not pvt)
-        st = bench_steps.run_points(sch, step_points(corners), out / "sch_steps",
+        st = bench_steps.run_points(sch, step_points(corners, pvt), out / "sch_steps",
                                     bench_steps.StepSettings(), sim_jobs)
         ac = bench_ac.run_points(prm, bench_ac.grid(kit.CORNERS), out / "sch_ac",
                                  bench_ac.AcSettings(), sim_jobs)
-        ind = crosscheck.run_points(sch, ci_points(), out / "indep", crosscheck.Settings(), sim_jobs)
+        ind = crosscheck.run_points(sch, indep_points(), out / "indep", crosscheck.Settings(),
+                                    sim_jobs)
         clk = bench_clock.run_points(bench_clock.grid(corners), out / "clock",
                                      prm=prm.clock, core=prm.core, jobs=sim_jobs)
         mcr = None
@@ -534,7 +555,7 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
     startup_figures(su, "schematic", fr)
     steps_figures(st, "schematic", fr)
     ac_figures(ac, fr)
-    indep_gates(ind, "schematic", fr)
+    indep_gates(ind, "schematic", fr, indep_points())
     clock_ok = clock_figures(clk, fr)
     if mc:
         mc_figures(mcr, fr)
@@ -567,7 +588,8 @@ def run(out: Path, jobs: int = 4, prm=None, with_layout: bool = True,
             with ThreadPoolExecutor(max_workers=3) as ex:
                 f_res = ex.submit(bench.run_points, xv, extracted_points(corners, pvt),
                                   out / "ext", bench.BenchSettings(), jobs)
-                f_su = ex.submit(bench_startup.run_points, xv, su_pts, out / "ext_startup",
+                f_su = ex.submit(bench_startup.run_points, xv,
+                                 startup_points(corners, pvt, "extracted"), out / "ext_startup",
                                  bench_startup.default_settings(), jobs, short=not pvt)
                 f_un = None if pvt else ex.submit(unreduced_run, out, prm)
                 res_x, su_x = f_res.result(), f_su.result()

@@ -83,11 +83,14 @@ SKEWED_CORNERS = tuple(c for c in ALL_CORNERS if c not in CORNERS)
 # each of CORNERS: on the schematic the steady-state bench, the AC bench,
 # the independent runs and the stand-alone clock-driver bench run the whole
 # grid (TEMPS_C x SUPPLIES_V) and the supply-step bench each temperature;
-# on the extracted view the steady-state bench runs CI_EXTRACTED_TV; on
-# both views the start-up bench, the longest run of all, runs its short
-# form (ifnano.bench_startup.run_point_short) at the nominal point and the
-# two opposite extremes of temperature and supply, CI_EXTREME_TV. make pvt
-# runs every bench in full at every point of the grid at every pair.
+# on the extracted view the steady-state bench runs CI_EXTRACTED_TV; the
+# start-up bench, the longest run of all, runs its short form
+# (ifnano.bench_startup.run_point_short) at CI_STARTUP_TV: on the
+# schematic at the nominal point and the two opposite extremes of
+# temperature and supply (CI_EXTREME_TV), on the R/C-extracted view at the
+# nominal point (where its settling was greatest at each corner in the CI
+# runs of c3c0a76 and 675ed44). make pvt runs every bench in full at every
+# point of the grid at every pair.
 CI_EXTREME_TV = ((NOMINAL_TEMP_C, NOMINAL_VDD_V), (TEMP_RANGE_C[0], SUPPLY_RANGE_V[1]),
                  (TEMP_RANGE_C[1], SUPPLY_RANGE_V[0]))
 # The extracted view's steady-state points: CI_EXTREME_TV, 27 °C at the two
@@ -105,11 +108,15 @@ def ci_steady_tv(view: str) -> tuple:
     return tuple(product(TEMPS_C, SUPPLIES_V))
 
 
+CI_STARTUP_TV = {"schematic": CI_EXTREME_TV,
+                 "extracted": ((NOMINAL_TEMP_C, NOMINAL_VDD_V),)}
+
+
 def ci_tv(row_key: str, view: str) -> tuple:
     """The (temperature, supply) points CI simulates for a row's figures on
     a view: the start-up bench's for the settling row, else the steady-state
     bench's."""
-    return CI_EXTREME_TV if row_key == "settling" else ci_steady_tv(view)
+    return CI_STARTUP_TV[view] if row_key == "settling" else ci_steady_tv(view)
 
 # Monte Carlo of section "Proof": "a 30-run fixed-seed Monte Carlo".
 MC_RUNS = 30

@@ -184,8 +184,14 @@ def test_run_case_is_decided(tmp_path):
     assert f.draws["M3"]["delvto"] == -2e-4 and f.c1 == pytest.approx(9.3e-13)
 
 
-@pytest.mark.parametrize("drift,ok", [(0.99e-3, True), (1.01e-3, False), (-0.99e-3, True),
-                                      (-1.01e-3, False)])
+def test_settled_test_is_the_steady_benchs():
+    s, b = mc.McSettings(), bench.BenchSettings()
+    assert (s.ladder[0], s.n_avg, s.gap, s.max_drift) == (b.n_periods, b.n_avg, b.settle_gap,
+                                                         b.max_drift) == (40, 5, 5, 2e-3)
+
+
+@pytest.mark.parametrize("drift,ok", [(1.99e-3, True), (2.01e-3, False), (-1.99e-3, True),
+                                      (-2.01e-3, False)])
 def test_settled_limit_both_sides(tmp_path, drift, ok):
     args = write_case(tmp_path, drift=drift)
     if ok:
@@ -457,7 +463,7 @@ def test_decks(tmp_path):
     lines = drv.splitlines()
     assert lines.index("setseed 17") < lines.index("source dut.sp") < lines.index(
         "tran 5e-08 0.0005 0 5e-08")
-    assert "meas tran q_iref integ i(viref) from=0.0004 to=0.0005" in drv
+    assert "meas tran q_iref integ i(viref) from=0.00045 to=0.0005" in drv   # the last n_avg = 5 periods
     assert "print @n.xdut.xcore.xm1.nsg13_hv_nmos[delvto]" in drv
     assert "print @n.xdut.xamp.xmi2.nsg13_hv_nmos[factuo]" in drv
     assert "[gm]" not in drv

@@ -3,8 +3,8 @@ applied to a copy of the sources (tests/faults/*.patch), each run from the
 state its row names and judged on decided figures: M2:M1 = 1 and the
 start-up pull-up at the typical corner (FAULT_CORNERS; the statement names
 no corner for them, and the patched M2:M1 run alone takes minutes of a
-core, see below), the ripple capacitor at 9 points of the three corners
-(RIPPLE_POINTS). The good design runs with the same settings at the same points as
+core, see below), the ripple capacitor at -40 °C/3.6 V at each of the
+three corners (RIPPLE_POINTS). The good design runs with the same settings at the same points as
 the control: it must give decided figures that pass the row, so that only
 the patch differs (for the ripple capacitor these are the main job's own
 steady-state runs of the schematic, the same bench and settings). A crashed, early-stopped, timed-out or
@@ -51,8 +51,7 @@ conftest.jobs()).
   row's state names no temperature, so the fault is run at the nominal
   27 °C.)
 - Ripple capacitor removed ("ripple must exceed 2 %"): the steady-state
-  bench at RIPPLE_POINTS (the three corners at 27 °C/3.3 V and the two
-  opposite extremes of temperature and supply); caught when a
+  bench at RIPPLE_POINTS (the three corners at -40 °C/3.6 V); caught when a
   decided ripple figure exceeds 2 %. A design whose loop holds the ripple
   under 2 % without CF leaves this fault as a listed miss (recorded as not
   caught), never a weaker design.
@@ -77,12 +76,14 @@ TEMPS, SUPPLIES = (-40.0, 27.0, 125.0), (2.0, 3.3, 3.6)
 # Where the M2:M1 and pull-up faults run (patched and good design).
 FAULT_CORNERS = (kit.TYPICAL,)
 # Where the ripple-capacitor fault runs: the typical corner and both
-# extremes, each at 27 C/3.3 V and the two opposite extremes of
-# temperature and supply (spec.CI_EXTREME_TV, the start-up bench's CI
-# points). The greatest ripple without CF over all 27 points of the three
-# corners (the CI run of commit c3c0a76) lay at one of them:
-# mos_ff/cap_bcs, -40 C, 3.6 V.
-RIPPLE_POINTS = tuple(bench.Point(c, t, v) for c in kit.CORNERS for t, v in spec.CI_EXTREME_TV)
+# extremes at -40 C/3.6 V. The greatest ripple without CF over all 27
+# points of the three corners (the CI run of commit c3c0a76) lay at
+# mos_ff/cap_bcs, -40 C, 3.6 V, and so did the greatest of the 9 points
+# (each corner at 27 C/3.3 V, -40 C/3.6 V and 125 C/2.0 V) where the CI
+# run of 675ed44 ran it: 1.900 % p-p, not past 2 %. The cold
+# end at the highest supply is also where the good design's ripple is
+# greatest (0.374 %, the same point).
+RIPPLE_POINTS = tuple(bench.Point(c, -40.0, 3.6) for c in kit.CORNERS)
 # Tests that read the main job's figures by request.getfixturevalue (the
 # session starts the job for them too; tests/conftest.py).
 FLOW_AT_END = ("test_ripple_cap_removed",)
@@ -576,7 +577,7 @@ def test_ripple_cap_removed(tmp_path, request):
     over = [p.tag for p, r in dec if not spec.judge(spec.row("ripple"), r.ripple)]
     record_fault("fault_no_ripple_cap", caught, "spec",
                  f"ripple row, steady-state bench at {len(RIPPLE_POINTS)} points (the three "
-                 "corners at 27 C/3.3 V, -40 C/3.6 V, 125 C/2.0 V) with CF removed: "
+                 "corners at -40 C/3.6 V) with CF removed: "
                  + (f"greatest ripple {w[1].ripple:.3%} p-p at {w[0].tag}" if w else "no decided figure")
                  + (f" (good design: greatest {g[1].ripple:.3%} at {g[0].tag})" if g else "")
                  + ("; " + ("over 2 % at " + ", ".join(over) + ": caught" if caught else

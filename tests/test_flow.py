@@ -5,11 +5,12 @@ The session fixture `flow_result` runs ifnano.flow once into build/check
 pair): the steady-state and start-up benches on both views (the schematic
 netlist and the extracted one), the steady-state one at the 27 CI points
 (3 corners x -40/27/125 C x 2.0/3.3/3.6 V; 18 of them on the extracted
-view, spec.CI_EXTRACTED_TV), the start-up one in its short form at 9
-(3 corners x 27 C/3.3 V, -40 C/3.6 V, 125 C/2.0 V), the phases inside the
-cell from the steady
-bench's waves, the supply steps at 3 corners x 3 temperatures, the AC
-bench and the independent runs at the 27 points, the stand-alone clock
+view, spec.CI_EXTRACTED_TV), the start-up one in its short form at 9 on
+the schematic (3 corners x 27 C/3.3 V, -40 C/3.6 V, 125 C/2.0 V) and at 3
+on the extracted view (27 C/3.3 V), the phases inside the cell from the
+steady bench's waves, the supply steps at the 3 corners at 27 C, the AC
+bench at the 27 points, the independent runs at the extracted view's 18
+(flow.indep_points), the stand-alone clock
 driver bench at both input edges, the 30-run Monte Carlo, layout, DRC,
 LVS, ring check and extraction (with each phase line's capacitance)."""
 import json
@@ -22,7 +23,8 @@ from ifnano import bench_startup, crosscheck, extract, flow, kit, measure, spec,
 
 VIEWS = ("schematic", "extracted")
 N_CI = 27          # 3 corners x 3 temperatures x 3 supplies
-N_SU = 9           # the start-up bench: 3 corners x spec.CI_EXTREME_TV
+N_SU = {"schematic": 9,   # the start-up bench: 3 corners x spec.CI_STARTUP_TV of the view
+        "extracted": 3}
 N_STEADY = {"schematic": N_CI, "extracted": 18}   # 3 corners x spec.CI_EXTRACTED_TV
 
 
@@ -165,22 +167,28 @@ def test_both_views_at_their_points(flow_result):
     grid = {(p.corner.name, p.temp_c, p.vdd) for p in flow.ci_points()}
     ext = {(p.corner.name, p.temp_c, p.vdd) for p in flow.extracted_points(kit.CORNERS)}
     su = {(p.corner.name, p.temp_c, p.vdd) for p in flow.startup_points(kit.CORNERS)}
-    assert len(grid) == N_CI and len(su) == N_SU and su < ext < grid
+    su_x = {(p.corner.name, p.temp_c, p.vdd)
+            for p in flow.startup_points(kit.CORNERS, view="extracted")}
+    assert len(grid) == N_CI and len(su) == N_SU["schematic"] and su < ext < grid
+    assert len(su_x) == N_SU["extracted"] and su_x < su
+    assert {(t, v) for _, t, v in su_x} == {(27.0, 3.3)}
     assert len(ext) == N_STEADY["extracted"]
     assert {(t, v) for _, t, v in su} == {(27.0, 3.3), (-40.0, 3.6), (125.0, 2.0)}
     assert {(t, v) for _, t, v in ext} - {(t, v) for _, t, v in su} == {
         (27.0, 2.0), (27.0, 3.6), (125.0, 3.6)}
     steady = {"schematic": grid, "extracted": ext}
+    start = {"schematic": su, "extracted": su_x}
     for view in VIEWS:
-        for row, where in (("ripple", steady[view]), ("settling", su)):
+        for row, where in (("ripple", steady[view]), ("settling", start[view])):
             f = figs(flow_result, row, view)
             assert len(f) == len(where), (view, row)
             assert {(x["corner"], x["temp_c"], x["vdd"]) for x in f} == where, (view, row)
     runs = lambda sub: sorted(d.name for d in (flow_result.out / sub).iterdir() if d.is_dir())
     assert runs("sch") == sorted(p.tag for p in flow.ci_points())
     assert runs("ext") == sorted(p.tag for p in flow.extracted_points(kit.CORNERS))
-    tags = sorted(p.tag.replace("tran_", "su_", 1) for p in flow.startup_points(kit.CORNERS))
-    assert runs("sch_startup") == runs("ext_startup") == tags
+    tags = lambda view: sorted(p.tag.replace("tran_", "su_", 1)
+                               for p in flow.startup_points(kit.CORNERS, view=view))
+    assert runs("sch_startup") == tags("schematic") and runs("ext_startup") == tags("extracted")
     assert "resim_extracted" in flow_result.built
     assert "corners_typ_extremes" in flow_result.built
     assert "corners_skewed" not in flow_result.built      # built only by --pvt
@@ -216,12 +224,12 @@ def test_reported_figures(flow_result):
         assert count(name) == N_CI, name
     for view in VIEWS:
         for name in ("startup_branch_m10", "startup_branch_m11"):
-            assert count(name, view) == N_SU, (name, view)
+            assert count(name, view) == N_SU[view], (name, view)
         for name in ("cell_nonoverlap_1_to_2", "cell_nonoverlap_2_to_1",
                      "clock_driver_current_in_cell"):
             assert count(name, view) == N_STEADY[view], (name, view)
     for name in ("step_recovery_3.3_to_2V", "step_recovery_2_to_3.6V"):
-        assert count(name) == 9, name
+        assert count(name) == len(kit.CORNERS), name     # CI: each corner at 27 C
     for name in ("clock_driver_current_10ns_edge", "clock_driver_current_1us_edge"):
         assert count(name) == N_CI, name
     for name in ("clock_nonoverlap_1_to_2", "clock_nonoverlap_2_to_1"):
@@ -286,7 +294,12 @@ def test_independent_runs_ran_and_agree(flow_result):
     assert set(indep) == names
     assert all(c["pass"] for c in indep.values()), {n: c for n, c in indep.items() if not c["pass"]}
     assert set(crosscheck.BUILT_KEYS.values()) | {crosscheck.AREA_KEY} <= set(flow_result.built)
-    assert len(list((flow_result.out / "indep").iterdir())) == 27
+    assert sorted(d.name for d in (flow_result.out / "indep").iterdir()) == sorted(
+        p.tag for p in flow.indep_points())                     # 18 of the 27 points
+    counts = {r: {c["points"] for n, c in indep.items() if n.startswith(crosscheck.GATE_NAMES[r] + " ")}
+              for r in crosscheck.ROWS}
+    assert counts == {"iref_27c_3v3": {1}, "ptat_ratio": {1}, "line_sensitivity": {1},
+                      "ripple": {6}, "supply_current": {1}}
     assert "extractor_missing_fails" not in flow_result.built
 
 

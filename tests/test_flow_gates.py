@@ -210,9 +210,11 @@ def test_flow_grid_is_the_specifications():
     # every MOS/cap pair on the schematic (the binding rows' "all corners")
     assert {p.corner.name for p in flow.schematic_points()} == set(spec.ALL_CORNERS)
     assert len(flow.schematic_points()) == 135
-    assert len(flow.step_points(kit.ALL_PAIRS)) == 45
-    assert len(flow.step_points(kit.CORNERS)) == 9       # CI: 3 corners x 3 temperatures
-    assert {p.vdd for p in flow.step_points(kit.ALL_PAIRS)} == {3.3}
+    assert len(flow.step_points(kit.ALL_PAIRS, pvt=True)) == 45
+    assert len(flow.step_points(kit.CORNERS)) == 3       # CI: 3 corners at 27 C
+    assert {p.temp_c for p in flow.step_points(kit.CORNERS)} == {27.0}
+    assert {p.corner.name for p in flow.step_points(kit.CORNERS)} == set(spec.CORNERS)
+    assert {p.vdd for p in flow.step_points(kit.ALL_PAIRS, pvt=True)} == {3.3}
     # Extraction corners: klayout-pex runs at the kit's one RC setting; the
     # statement names no extraction corners. CI runs both views at the 27
     # points of the three corners (tests/test_flow.py counts them in the
@@ -425,6 +427,93 @@ def test_indep_min_for_max_fails():
     assert bad == {(r, c) for r in ("ptat_ratio", "line_sensitivity", "ripple")
                    for c in CORNER_NAMES}
     assert all("worst" in v.info["detail"] for v in vs if not v.ok)
+
+
+# ---- the independent runs at their planned points (CI: flow.indep_points) -----
+PLANNED_POINT = {   # one planned figure of each row
+    "iref_27c_3v3": (27.0, 3.3), "ptat_ratio": (None, 3.6),
+    "line_sensitivity": (27.0, None), "ripple": (125.0, 3.6), "supply_current": (27.0, 3.3),
+}
+
+
+def planned_verdicts(fig_edit=None, worst_of=None, drop=()):
+    """The flow's figures at the 27 points against independent runs at
+    flow.indep_points() only (less `drop`), compared at the planned keys."""
+    fr = gates(flow_results())
+    if fig_edit:
+        for f in fr.figures:
+            fig_edit(f)
+    plan = flow.indep_points()
+    ires = {pt: r for pt, r in indep_results().items() if pt in set(plan) and pt not in drop}
+    return crosscheck.compare(fr.figures, crosscheck.figures(ires), "schematic",
+                              worst_of=worst_of, points=plan)
+
+
+def planned_scale(row, corner, factor):
+    t, v = PLANNED_POINT[row]
+
+    def edit(f):
+        if (f["row"], f["corner"], f["temp_c"], f["vdd"]) == (row, corner, t, v):
+            f["value"] *= factor
+    return edit
+
+
+def test_indep_planned_points_pass_and_count():
+    vs = planned_verdicts()
+    assert len(vs) == len(crosscheck.ROWS) * 3 and failing_v(vs) == []
+    points = {v.row: v.info["points"] for v in vs if v.corner == kit.TYPICAL.name}
+    assert points == {"iref_27c_3v3": 1, "ptat_ratio": 1, "line_sensitivity": 1,
+                      "ripple": 6, "supply_current": 1}
+    keys = crosscheck.planned_keys(flow.indep_points())
+    tt = kit.TYPICAL.name
+    assert {k for k in keys["ptat_ratio"] if k[0] == tt} == {(tt, None, 3.6)}
+    assert {k for k in keys["line_sensitivity"] if k[0] == tt} == {(tt, 27.0, None)}
+
+
+@pytest.mark.parametrize("row", crosscheck.ROWS)
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_indep_planned_factor_of_two_fails_at_that_corner_only(row, factor):
+    ff = kit.FAST_LOW_C.name
+    assert failing_v(planned_verdicts(fig_edit=planned_scale(row, ff, factor))) == [gate_name(row, ff)]
+
+
+def test_indep_planned_point_missing_fails():
+    """A planned independent point that gave nothing fails every row it
+    feeds at its corner (125 C/3.6 V: the PTAT ratio and the ripple)."""
+    tt = kit.TYPICAL.name
+    vs = planned_verdicts(drop=(bench.Point(kit.TYPICAL, 125.0, 3.6),))
+    assert failing_v(vs) == sorted([gate_name("ptat_ratio", tt), gate_name("ripple", tt)])
+
+
+def test_indep_planned_key_missing_both_ways_fails():
+    """A planned key with no figure on either side (the flow's figure gone
+    and the independent point dropped) is named, never passed over."""
+    tt = kit.TYPICAL.name
+
+    def gone(f):
+        if (f["row"], f["corner"], f["temp_c"], f["vdd"]) == ("ripple", tt, 125.0, 3.6):
+            f["row"] = "dropped"
+    vs = planned_verdicts(fig_edit=gone, drop=(bench.Point(kit.TYPICAL, 125.0, 3.6),))
+    v = [v for v in vs if v.name == gate_name("ripple", tt)][0]
+    assert not v.ok and "neither" in v.info["detail"]
+
+
+def test_indep_planned_min_for_max_fails():
+    """At the planned points the ripple has six figures per corner: its
+    worst taken as the best fails at every corner. (The PTAT ratio and the
+    line sensitivity have one planned figure per corner there; their worst
+    over the grid is held by test_indep_min_for_max_fails and
+    test_indep_worst_both_orders.)"""
+    vs = planned_verdicts(worst_of=least_margin_mutant)
+    assert {(v.row, v.corner) for v in vs if not v.ok} == {("ripple", c) for c in CORNER_NAMES}
+
+
+def test_indep_planned_scope_is_the_planned_keys():
+    """What the planned comparison does not hold (stated in README): a flow
+    figure at a point the independent runs leave out (ripple at -40 C,
+    2.0 V) is not compared."""
+    tt = kit.TYPICAL.name
+    assert failing_v(planned_verdicts(fig_edit=scale_one("ripple", tt, 2.0))) == []
 
 
 @pytest.mark.parametrize("row,vals,expect", [
@@ -873,7 +962,7 @@ def synthetic_run(tmp_path, monkeypatch, pvt=False, edit=None, clock_edit=None, 
               bench_steps.Plateau(3.3, 5e-9, 0.0, None, None, None),
               bench_steps.Plateau(2.0, 5e-9, 0.0, 25, 0.25e-3, 0.25e-3),
               bench_steps.Plateau(3.6, 5e-9, 0.0, 27, 0.27e-3, 0.27e-3)])
-          for pt in flow.step_points(corners)}
+          for pt in flow.step_points(corners, pvt)}
     ac = {pt: bench_ac.AcResult(pt, Path("."), 1900.0, 63.0, 60.0, 5e-9, 1950.0)
           for pt in bench_ac.grid(kit.CORNERS)}
     clk = clock_results(bench_clock.grid(corners))
@@ -894,7 +983,11 @@ def synthetic_run(tmp_path, monkeypatch, pvt=False, edit=None, clock_edit=None, 
     monkeypatch.setattr(bench_startup, "run_points", startup_at)
     monkeypatch.setattr(bench_steps, "run_points", record("steps", st))
     monkeypatch.setattr(bench_ac, "run_points", record("ac", ac))
-    monkeypatch.setattr(crosscheck, "run_points", record("indep", indep_results(mild=True)))
+    ind = indep_results(mild=True)
+    def indep_at(view, points, *a, **k):      # the asked points only
+        seen["indep"] = ((view, points, *a), k)
+        return {pt: ind[pt] for pt in points}
+    monkeypatch.setattr(crosscheck, "run_points", indep_at)
     monkeypatch.setattr(bench_clock, "run_points", record("clock", clk))
     monkeypatch.setattr(bench_mc, "run", record("mc", mc_result() if mcr is None else mcr))
     monkeypatch.setattr(bench, "phase_waves", lambda r: waves[r.point.vdd])
@@ -931,7 +1024,7 @@ def test_flow_claims_the_bench_only_when_every_point_decided(tmp_path, monkeypat
         assert fr.errors == [] and fr.ok, (fr.errors, [n for n, c in fr.checks.items() if not c["pass"]])
     # both views' benches at the 27 CI points (the schematic here; the
     # extracted view needs the layout), the start-up bench's short form at
-    # its 9, the steps at 3 corners x 3 temps
+    # its 9, the steps at the 3 corners at 27 C, the independent runs at 18
     ci = sorted(p.tag for p in flow.ci_points())
     assert sorted(p.tag for p in seen["steady"][0][1]) == ci
     su_ci = sorted(p.tag for p in flow.startup_points(kit.CORNERS))
@@ -939,8 +1032,9 @@ def test_flow_claims_the_bench_only_when_every_point_decided(tmp_path, monkeypat
     assert sorted(p.tag for p in seen["startup"][0][1]) == su_ci
     assert seen["startup"][1].get("short") is True
     assert len([f for f in doc_figs(tmp_path) if f["row"] == "settling"]) == 9
-    assert len(seen["steps"][0][1]) == 9
-    assert sorted(p.tag for p in seen["indep"][0][1]) == ci
+    assert len(seen["steps"][0][1]) == 3
+    ind = sorted(p.tag for p in seen["indep"][0][1])
+    assert ind == sorted(p.tag for p in flow.indep_points()) and len(ind) == 18 and set(ind) < set(ci)
     assert sorted(p.tag for p in seen["clock"][0][0]) == ci
     doc = json.loads((tmp_path / "figures.json").read_text())
     assert set(doc["run"]["fingerprint"]) == {"schematic", "extracted", "layout"}

@@ -1479,12 +1479,12 @@ def test_ci_coverage_is_what_the_ci_benches_simulate():
     temperature."""
     from ifnano import flow
     sim = {"schematic": flow.ci_points(), "extracted": flow.extracted_points(kit.CORNERS)}
-    su = flow.startup_points(kit.CORNERS)
+    su = {v: flow.startup_points(kit.CORNERS, view=v) for v in ("schematic", "extracted")}
     for row in spec.ROWS:
         if row.kind != "binding":
             continue
         for view in ("schematic", "extracted"):
-            pts = su if row.key == "settling" else sim[view]
+            pts = su[view] if row.key == "settling" else sim[view]
             have = {(p.corner.name, p.temp_c, p.vdd) for p in pts}
             got = {(p.corner, p.temp_c, p.vdd) for p in unmet.ci_coverage(row) if p.view == view}
             want = set()
@@ -1500,7 +1500,7 @@ def test_ci_coverage_is_what_the_ci_benches_simulate():
     assert (n("ptat_ratio", "schematic"), n("ptat_ratio", "extracted")) == (9, 3)
     assert (n("line_sensitivity", "schematic"), n("line_sensitivity", "extracted")) == (9, 3)
     assert (n("ripple", "schematic"), n("ripple", "extracted")) == (27, 18)
-    assert (n("settling", "schematic"), n("settling", "extracted")) == (9, 9)
+    assert (n("settling", "schematic"), n("settling", "extracted")) == (9, 3)
     assert {p.vdd for p in unmet.ci_coverage(spec.row("ptat_ratio")) if p.view == "extracted"} == {3.6}
     assert {p.temp_c for p in unmet.ci_coverage(spec.row("line_sensitivity"))
             if p.view == "extracted"} == {27.0}

@@ -129,13 +129,14 @@ def ci_points():
 
 def indep_points():
     """Where the independent runs (ifnano.crosscheck, maxstep T/1000) go
-    in CI: the extracted view's steady-state points (spec.CI_EXTRACTED_TV)
-    at the typical corner and both extremes, 18 of the 27; they give every
+    in CI: spec.CI_INDEP_TV at the typical corner and both extremes, 18 of
+    the 27; they give every
     row at each corner (the PTAT ratio at 3.6 V, the line sensitivity at
     27 °C, Iref and the supply current at 27 °C/3.3 V, the ripple at each
     point). At five times the bench's steps, all 27 took more of the 2-core
     CI run of 675ed44 than the schematic bench itself."""
-    return extracted_points(kit.CORNERS)
+    from . import spec
+    return [bench.Point(c, t, v) for c in kit.CORNERS for t, v in spec.CI_INDEP_TV]
 
 
 def startup_points(corners, pvt: bool = False, view: str = "schematic"):

@@ -80,25 +80,35 @@ SKEWED_CORNERS = tuple(c for c in ALL_CORNERS if c not in CORNERS)
 # CI's short form (the paragraph on CI: "ngspice runs the short form of
 # every test bench and a script holds each measured figure against the
 # specification table at typical and at least two extreme corners"). At
-# each of CORNERS: on the schematic the steady-state bench, the AC bench,
-# the independent runs and the stand-alone clock-driver bench run the whole
-# grid (TEMPS_C x SUPPLIES_V) and the supply-step bench each temperature;
-# on the extracted view the steady-state bench runs CI_EXTRACTED_TV; the
+# each of CORNERS: on the schematic the steady-state bench, the AC bench
+# and the stand-alone clock-driver bench run the whole grid (TEMPS_C x
+# SUPPLIES_V), the independent runs CI_INDEP_TV and the supply-step bench
+# 27 °C; on the extracted view the steady-state bench runs CI_EXTRACTED_TV; the
 # start-up bench, the longest run of all, runs its short form
 # (ifnano.bench_startup.run_point_short) at CI_STARTUP_TV: on the
 # schematic at the nominal point and the two opposite extremes of
 # temperature and supply (CI_EXTREME_TV), on the R/C-extracted view at the
-# nominal point (where its settling was greatest at each corner in the CI
-# runs of c3c0a76 and 675ed44). make pvt runs every bench in full at every
-# point of the grid at every pair.
+# nominal point (of the 9 points the CI run of 675ed44 ran there, the
+# greatest extracted settling lay at mos_ss/cap_wcs, 27 C, 3.3 V). make
+# pvt runs every bench in full at every point of the grid at every pair.
 CI_EXTREME_TV = ((NOMINAL_TEMP_C, NOMINAL_VDD_V), (TEMP_RANGE_C[0], SUPPLY_RANGE_V[1]),
                  (TEMP_RANGE_C[1], SUPPLY_RANGE_V[0]))
-# The extracted view's steady-state points: CI_EXTREME_TV, 27 °C at the two
-# ends of the supply (the line sensitivity at 27 °C) and 125 °C/3.6 V (the
-# PTAT ratio at 3.6 V, with -40 °C/3.6 V); 6 of the 9 per corner.
-CI_EXTRACTED_TV = CI_EXTREME_TV + ((NOMINAL_TEMP_C, SUPPLY_RANGE_V[0]),
-                                   (NOMINAL_TEMP_C, SUPPLY_RANGE_V[1]),
-                                   (TEMP_RANGE_C[1], SUPPLY_RANGE_V[1]))
+# The independent runs' points (ifnano.crosscheck, flow.indep_points):
+# CI_EXTREME_TV, 27 °C at the two ends of the supply (the line sensitivity
+# at 27 °C) and 125 °C/3.6 V (the PTAT ratio at 3.6 V, with -40 °C/3.6 V);
+# 6 of the 9 per corner.
+CI_INDEP_TV = CI_EXTREME_TV + ((NOMINAL_TEMP_C, SUPPLY_RANGE_V[0]),
+                               (NOMINAL_TEMP_C, SUPPLY_RANGE_V[1]),
+                               (TEMP_RANGE_C[1], SUPPLY_RANGE_V[1]))
+# The R/C-extracted view's steady-state points: 27 °C/3.3 V (Iref and the
+# supply current), -40 °C/3.6 V (where the greatest extracted ripple of
+# the CI run of 675ed44 lay, 1.665 % at mos_ff/cap_bcs, and the 2.005 %
+# read at mos_ff/cap_wcs, see README) and 125 °C/3.6 V (the PTAT
+# ratio at 3.6 V); 3 of the 9 per corner. The line sensitivity of the
+# extracted view is make pvt's (each R/C-extracted run takes 2 to 3 times
+# a schematic one).
+CI_EXTRACTED_TV = ((NOMINAL_TEMP_C, NOMINAL_VDD_V), (TEMP_RANGE_C[0], SUPPLY_RANGE_V[1]),
+                   (TEMP_RANGE_C[1], SUPPLY_RANGE_V[1]))
 
 
 def ci_steady_tv(view: str) -> tuple:

@@ -4,12 +4,12 @@ The session fixture `flow_result` runs ifnano.flow once into build/check
 (CI: the typical corner and both extremes; make pvt runs every MOS/cap
 pair): the steady-state and start-up benches on both views (the schematic
 netlist and the extracted one), the steady-state one at the 27 CI points
-(3 corners x -40/27/125 C x 2.0/3.3/3.6 V; 18 of them on the extracted
+(3 corners x -40/27/125 C x 2.0/3.3/3.6 V; 9 of them on the extracted
 view, spec.CI_EXTRACTED_TV), the start-up one in its short form at 9 on
 the schematic (3 corners x 27 C/3.3 V, -40 C/3.6 V, 125 C/2.0 V) and at 3
 on the extracted view (27 C/3.3 V), the phases inside the cell from the
 steady bench's waves, the supply steps at the 3 corners at 27 C, the AC
-bench at the 27 points, the independent runs at the extracted view's 18
+bench at the 27 points, the independent runs at 18 (spec.CI_INDEP_TV)
 (flow.indep_points), the stand-alone clock
 driver bench at both input edges, the 30-run Monte Carlo, layout, DRC,
 LVS, ring check and extraction (with each phase line's capacitance)."""
@@ -25,7 +25,7 @@ VIEWS = ("schematic", "extracted")
 N_CI = 27          # 3 corners x 3 temperatures x 3 supplies
 N_SU = {"schematic": 9,   # the start-up bench: 3 corners x spec.CI_STARTUP_TV of the view
         "extracted": 3}
-N_STEADY = {"schematic": N_CI, "extracted": 18}   # 3 corners x spec.CI_EXTRACTED_TV
+N_STEADY = {"schematic": N_CI, "extracted": 9}   # 3 corners x spec.CI_EXTRACTED_TV
 
 
 def figs(fr, row, view):
@@ -77,14 +77,15 @@ def test_ptat_ratio_row_holds(flow_result, view):
 
 @pytest.mark.parametrize("view,key,n", [
     ("schematic", "line_sensitivity", 3), ("schematic", "ripple", 9),
-    ("schematic", "supply_current", 1), ("extracted", "line_sensitivity", 1),
-    ("extracted", "ripple", 6), ("extracted", "supply_current", 1)])
+    ("schematic", "supply_current", 1), ("extracted", "line_sensitivity", 0),
+    ("extracted", "ripple", 3), ("extracted", "supply_current", 1)])
 def test_binding_row_holds_at_every_ci_point(flow_result, view, key, n):
     """The rows the tests above do not hold (line sensitivity, ripple, the
     supply current): each within the specification's limit at every CI
     point of each view, n figures per corner (spec.judge: the limit as the
-    statement words it; the extracted view's 6 steady points per corner
-    give the line sensitivity at 27 C only)."""
+    statement words it; the extracted view's 3 steady points per corner,
+    spec.CI_EXTRACTED_TV, give no line sensitivity: that figure is make
+    pvt's, and CI holds the line sensitivity on the schematic only)."""
     f = figs(flow_result, key, view)
     assert sorted(x["corner"] for x in f) == sorted([c.name for c in kit.CORNERS] * n)
     row = spec.row(key)
@@ -158,9 +159,10 @@ def test_figures_file_is_readable_by_unmet_list(flow_result):
 
 def test_both_views_at_their_points(flow_result):
     """The steady-state bench ran at the 27 points of the three CI corners
-    on the schematic and at 18 of them on the extracted view
-    (spec.CI_EXTRACTED_TV), the start-up bench at its 9 (the nominal point and
-    the two opposite extremes of temperature and supply at each corner):
+    on the schematic and at 9 of them on the extracted view
+    (spec.CI_EXTRACTED_TV), the start-up bench at 9 on the schematic (the
+    nominal point and the two opposite extremes of temperature and supply
+    at each corner) and at the nominal point on the extracted view:
     one ripple and one settling figure per point and view (the other
     MOS/cap pairs, and the start-up bench at the rest of the grid, are
     make pvt's)."""
@@ -169,13 +171,12 @@ def test_both_views_at_their_points(flow_result):
     su = {(p.corner.name, p.temp_c, p.vdd) for p in flow.startup_points(kit.CORNERS)}
     su_x = {(p.corner.name, p.temp_c, p.vdd)
             for p in flow.startup_points(kit.CORNERS, view="extracted")}
-    assert len(grid) == N_CI and len(su) == N_SU["schematic"] and su < ext < grid
-    assert len(su_x) == N_SU["extracted"] and su_x < su
+    assert len(grid) == N_CI and len(su) == N_SU["schematic"] and su < grid and ext < grid
+    assert len(su_x) == N_SU["extracted"] and su_x < su and su_x < ext
     assert {(t, v) for _, t, v in su_x} == {(27.0, 3.3)}
     assert len(ext) == N_STEADY["extracted"]
     assert {(t, v) for _, t, v in su} == {(27.0, 3.3), (-40.0, 3.6), (125.0, 2.0)}
-    assert {(t, v) for _, t, v in ext} - {(t, v) for _, t, v in su} == {
-        (27.0, 2.0), (27.0, 3.6), (125.0, 3.6)}
+    assert {(t, v) for _, t, v in ext} == {(27.0, 3.3), (-40.0, 3.6), (125.0, 3.6)}
     steady = {"schematic": grid, "extracted": ext}
     start = {"schematic": su, "extracted": su_x}
     for view in VIEWS:

@@ -37,12 +37,13 @@ the short form of every test bench ... at typical and at least two extreme
 corners"): sizing, Hdl21 netlists, the ngspice benches on the schematic at
 the typical corner and both extremes (mos_tt/cap_typ, mos_ss/cap_wcs,
 mos_ff/cap_bcs) x -40/27/125 °C x 2.0/3.3/3.6 V (27 points: steady state
-with the phases' non-overlap inside the cell; supply steps at the 9
-corner/temperature pairs), the start-up bench from zero state in its short
-form at 9 points (each corner at 27 °C/3.3 V, -40 °C/3.6 V and
-125 °C/2.0 V, see "Benches"), the loop's AC bench and the independent runs
-at the 27 points, the stand-alone clock-driver bench (27 points, 10 ns and
-1 µs input edges), the 30-run fixed-seed Monte Carlo at 27 °C, KLayout
+with the phases' non-overlap inside the cell; supply steps at 27 °C at
+each corner), the start-up bench from zero state in its short form at 9
+points (each corner at 27 °C/3.3 V, -40 °C/3.6 V and 125 °C/2.0 V, see
+"Benches"), the loop's AC bench at the 27 points, the independent runs at
+18 of them (`flow.indep_points`, see "Benches"), the stand-alone
+clock-driver bench (27 points, 10 ns and 1 µs input edges), the 30-run
+fixed-seed Monte Carlo at 27 °C, KLayout
 layout, the kit's DRC, the kit's LVS plus the port-order and finger
 checks, the guard-ring check, klayout-pex R/C extraction (wiring resistors
 and capacitors, see "Extraction" below; with the phase lines'
@@ -50,7 +51,7 @@ capacitance), and on the extracted netlist the steady-state bench at 18 of
 the 27 points (each corner at 27 °C at the three supplies, -40 °C/3.6 V
 and 125 °C at 3.6 and 2.0 V: every binding row's figure, the PTAT ratio at
 3.6 V and the line sensitivity at 27 °C) and the start-up bench's short
-form at its 9. The run ends with tables of figures against the specification's
+form at 27 °C/3.3 V at each corner. The run ends with tables of figures against the specification's
 limits, with this project's design targets beside them, and exits non-zero
 when a sign-off gate fails or a figure cannot be decided. A row that is
 measured and missed is printed, not a failure: the unmet list holds it.
@@ -74,8 +75,8 @@ record is committed.
 
 The registry of met rows, `met_rows.json`, is judged at the points CI runs
 (the typical corner and both extremes, both views: the whole grid on the
-schematic, the 18 points on the extracted view, the start-up bench's 9 for
-the settling row; the corners the statement's section "Proof" and its
+schematic, the 18 points on the extracted view, for the settling row the
+start-up bench's 9 on the schematic and 3 on the extracted view; the corners the statement's section "Proof" and its
 paragraph on CI name; `unmet.ci_coverage`). A
 binding row enters it once it is met at every CI point with no figure past
 its limit anywhere (a recorded run's figures at the other pairs count
@@ -227,8 +228,10 @@ points ngspice still stops on "timestep too small" at a clock edge (always
 at node vp), and the bench then runs again at maxstep T/1000, then at
 reltol 1e-5, then with backward Euler, recording which run gave the figure.
 Every run must reach its stop time (the wave file's last sample and
-ngspice's own last time point). T/200 against T/1000 at the 27 CI points:
-Iref within 0.020 %, the supply current within 0.033 % (a test runs it).
+ngspice's own last time point). T/200 against T/1000 at the 27 CI points
+(the cell of 58d58d0): Iref within 0.020 %, the supply current within
+0.033 %; a test runs both at mos_tt/cap_typ, 27 °C, 3.3 V, and in CI the
+independent runs (below) hold it at their 18 points.
 
 - Steady state (`ifnano/bench.py`): from `.ic` values near the operating
   point (a table per MOS corner from the averaged circuit's operating
@@ -270,11 +273,18 @@ Iref within 0.020 %, the supply current within 0.033 % (a test runs it).
   3.3 V and holds the short form's settling within 2 periods and its Iref
   and supply current within 0.2 % of the full run's. The start-up runs
   are the longest of all (205 periods from zero state: about 80 s of a
-  core on the schematic, 330 s on the R/C-extracted cell), which is why CI
-  runs them at 9 points and in this form.
+  core on the schematic, 330 s on the R/C-extracted cell, each alone on a
+  core), which is why CI runs them in this form, at 9 points on the
+  schematic and on the R/C-extracted view at 27 °C/3.3 V at each corner
+  (`spec.CI_STARTUP_TV`; of the 9 points the CI run of 675ed44 ran there,
+  the greatest extracted settling, 0.42 ms, lay at mos_ss/cap_wcs,
+  27 °C, 3.3 V).
 - Supply steps (`ifnano/bench_steps.py`): 3.3 -> 2.0 -> 3.6 V with 10 µs
   edges, 50 periods each; the recovery to within 1 % after each step
-  (reported; no row of the specification holds it).
+  (reported; no row of the specification holds it). CI runs it at 27 °C
+  at each corner (150 periods a run: its 9 runs at the three temperatures
+  took more of a 2-core CI run than the schematic steady bench's 27);
+  `make pvt` at every temperature.
 - Loop stability (`ifnano/bench_ac.py`): `.ac` on the cell with the
   switched capacitor replaced by its averaged resistance 1/(fclk C1) (C1 at
   the corner's value) and the input clock held low (the driver then sits
@@ -285,7 +295,17 @@ Iref within 0.020 %, the supply current within 0.033 % (a test runs it).
   operating point.
 - Independent runs (`ifnano/crosscheck.py`): the steady-state points again
   at maxstep T/1000 with the figures from ngspice's own `.meas` (the ripple
-  from ngspice's own moving average).
+  from ngspice's own moving average). CI runs them at the extracted view's
+  18 points (`flow.indep_points`: each corner at 27 °C at the three
+  supplies, -40 °C/3.6 V, 125 °C/3.6 V and 125 °C/2.0 V), which give
+  every row at each corner (the PTAT ratio at 3.6 V, the line sensitivity
+  at 27 °C); the flow's figures are compared at the keys those points
+  give, each of which must be there on both sides, and the worst per row
+  and corner is taken over them. A schematic figure at one of the other 9
+  points (the ratio at 2.0 and 3.3 V, the line sensitivity at -40 and
+  125 °C, the ripple there) is not compared with an independent run in CI
+  (a test shows that scope); at five times the bench's steps, the 27 runs
+  took more of a 2-core CI run than the schematic bench itself.
 - Clock driver alone (`ifnano/bench_clock.py`): the block with its own
   supply source, its biases made as in the cell (an ideal current into
   diodes of M1's and M3's sizes, in the bench), the four switches' gates as
@@ -305,7 +325,13 @@ Iref within 0.020 %, the supply current within 0.033 % (a test runs it).
   `cap_typ_mismatch`, one ngspice process per sample and temperature (a
   driver deck runs `setseed N` then `source dut.sp`, so the draws differ by
   seed and are equal across the temperatures, which each run prints and
-  the bench compares); Iref at 27 °C, 3.3 V and, where the samples also
+  the bench compares); each sample from the steady bench's .ic for 40
+  periods, settled when the last 5 periods agree with the 5 before within
+  0.2 % (the steady bench's test), else run again at 100, then 200
+  periods (on the 30 samples of the CI run of 675ed44, then judged on
+  windows of 10 periods within 0.1 %, the last 5 of the first 40 periods
+  settled so in 29 and lay within 0.12 % of the longest run's final
+  average); Iref at 27 °C, 3.3 V and, where the samples also
   ran at 125 and -40 °C (`make mc`), the PTAT ratio; σ against a
   first-order estimate from the kit's coefficients and the devices' areas
   (a factor of 1.5 either way; the ratio's σ too where it is measured) and
@@ -321,7 +347,8 @@ kit's `cornerMOShv.lib` and `cornerCAP.lib` by the test that compares them
 with the project's (the cap-corner factors too), on the schematic and on
 the extracted view. CI runs both views at the typical corner and the two
 extremes (the extracted view's steady-state bench at 18 of their 27
-points, the start-up bench at 9, in its short form); `make pvt` runs every
+points; the start-up bench in its short form at 9 on the schematic and 3
+on the extracted view); `make pvt` runs every
 bench in full on both views at all 15 pairs.
 
 Design targets of this project (`ifnano/targets.py`), printed beside the

@@ -47,12 +47,12 @@ fixed-seed Monte Carlo at 27 °C, KLayout
 layout, the kit's DRC, the kit's LVS plus the port-order and finger
 checks, the guard-ring check, klayout-pex R/C extraction (wiring resistors
 and capacitors, see "Extraction" below; with the phase lines'
-capacitance), and on the extracted netlist the steady-state bench at 18 of
-the 27 points (each corner at 27 °C at the three supplies, -40 °C/3.6 V
-and 125 °C at 3.6 and 2.0 V: every binding row's figure, the PTAT ratio at
-3.6 V and the line sensitivity at 27 °C) and the start-up bench's short
-form at 27 °C/3.3 V at each corner. The run ends with tables of figures against the specification's
-limits, with this project's design targets beside them, and exits non-zero
+capacitance), and on the extracted netlist the steady-state bench at 9 of
+the 27 points (each corner at 27 °C/3.3 V, -40 °C/3.6 V and 125 °C/3.6 V:
+Iref, the supply current, the PTAT ratio at 3.6 V and the ripple; the
+extracted view's line sensitivity is `make pvt`'s) and the start-up
+bench's short form at 27 °C/3.3 V at each corner. The run ends with
+tables of figures against the specification's limits, with this project's design targets beside them, and exits non-zero
 when a sign-off gate fails or a figure cannot be decided. A row that is
 measured and missed is printed, not a failure: the unmet list holds it.
 
@@ -75,9 +75,11 @@ record is committed.
 
 The registry of met rows, `met_rows.json`, is judged at the points CI runs
 (the typical corner and both extremes, both views: the whole grid on the
-schematic, the 18 points on the extracted view, for the settling row the
-start-up bench's 9 on the schematic and 3 on the extracted view; the corners the statement's section "Proof" and its
-paragraph on CI name; `unmet.ci_coverage`). A
+schematic, the 9 points on the extracted view, for the settling row the
+start-up bench's 9 on the schematic and 3 on the extracted view; the
+corners the statement's section "Proof" and its paragraph on CI name;
+`unmet.ci_coverage`; the extracted view's line sensitivity has no CI
+point and is held by the registry on the schematic only). A
 binding row enters it once it is met at every CI point with no figure past
 its limit anywhere (a recorded run's figures at the other pairs count
 too); from then on a figure past the limit, or a CI point without a
@@ -295,8 +297,8 @@ independent runs (below) hold it at their 18 points.
   operating point.
 - Independent runs (`ifnano/crosscheck.py`): the steady-state points again
   at maxstep T/1000 with the figures from ngspice's own `.meas` (the ripple
-  from ngspice's own moving average). CI runs them at the extracted view's
-  18 points (`flow.indep_points`: each corner at 27 °C at the three
+  from ngspice's own moving average). CI runs them at 18 points
+  (`flow.indep_points`, `spec.CI_INDEP_TV`: each corner at 27 °C at the three
   supplies, -40 °C/3.6 V, 125 °C/3.6 V and 125 °C/2.0 V), which give
   every row at each corner (the PTAT ratio at 3.6 V, the line sensitivity
   at 27 °C); the flow's figures are compared at the keys those points
@@ -346,7 +348,7 @@ five MOS corners and three cap corners, their section names read from the
 kit's `cornerMOShv.lib` and `cornerCAP.lib` by the test that compares them
 with the project's (the cap-corner factors too), on the schematic and on
 the extracted view. CI runs both views at the typical corner and the two
-extremes (the extracted view's steady-state bench at 18 of their 27
+extremes (the extracted view's steady-state bench at 9 of their 27
 points; the start-up bench in its short form at 9 on the schematic and 3
 on the extracted view); `make pvt` runs every
 bench in full on both views at all 15 pairs.
@@ -427,114 +429,86 @@ since the start-up bench reads the same averaged output current.
 
 ## Figures
 
-The figures below come from the runs named with each. Unless said
-otherwise they are from the clean-clone CI run of commit c3c0a76
-(`git clone`, then `HOME=$(mktemp -d) CI=true bash .ci/run`, which runs
-`make check`; the flow of that run is `flow.run` into build/check at the 27
-points of the three CI corners, both views), the first with the R/C
-extraction. That run ended red for one reason only: no `make pvt` record
-was committed yet, so the unmet list could not judge (`--recorded` file
-missing) and the two tests of the case c-rows-gate failed (the registry
-was empty); 2398 tests passed. Two later runs of the same code that makes
-the figures printed the same table but for the extracted view's last
-digits: the project's CI run of commit 4b06e13 (ripple at most 1.665 %,
-line sensitivity at most 1.143 %/V) and a clean-clone run of commit
-a8da446 (`HOME=$(mktemp -d) CI=true bash .ci/run`; its flow's figures:
-ripple at most 1.681 %, line sensitivity at most 1.145 %/V, the rest as
-in the table; the registry of six rows had no problem with them). The
-R/C-extracted figures thus move by up to 1 % between runs of the same
-code on this kind of machine; the schematic figures did not move.
+The figures below come from the clean-clone CI run of commit 72421eb on
+two cores of this machine (`git clone`, then
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, which runs
+`make check`; its flow is `python -m ifnano.flow --out build/check --jobs 2`
+at the points of "Two commands for a fresh machine"), with nothing else
+running on the machine: exit 2, red: 3 failed, 2448 passed (pytest 6752 s); the unmet list printed "CI elapsed: 114.30 min (6858.0 s)". The three failures have one cause: the steady bench on kpex's unreduced R/C netlist (`flow.unreduced_run`, one run of 2,500 nodes) hit the bench's 1800 s wall-clock time-out while it shared the two cores with four other extracted runs (15.8 min of a core when last read), so the flow recorded an error and `tests/test_flow.py` failed on it; every other gate passed. Limits are the specification's.
 
-Binding rows, schematic and extracted view, 27 CI points each (the table
-`make check` prints; limits are the specification's):
+Binding rows (the table `make check` prints; schematic: 27 steady points,
+9 start-up points; R/C-extracted: 9 steady points, 3 start-up points):
 
 | row | schematic | extracted (R/C) | limit |
 |---|---|---|---|
 | Iref at 27 °C, 3.3 V | 4.514 (ff) / 5.013 (tt) / 5.510 (ss) nA | 4.543 / 5.025 / 5.494 nA | 4.0 to 6.0 nA |
-| I(125 °C)/I(-40 °C) | 1.716 to 1.741 | 1.734 to 1.745 | 1.55 to 1.85 |
-| line sensitivity | 0.30 to 0.95 %/V | 0.73 to 1.15 %/V | at most 3 %/V |
-| ripple (T/200 average) | 0.044 to 0.374 % p-p | 0.72 to 1.68 % p-p | at most 2 % |
-| settling from zero state | 0.191 to 0.361 ms | 0.30 to 0.42 ms | at most 2 ms |
+| I(125 °C)/I(-40 °C) | 1.716 to 1.741 | 1.736 to 1.745 (3.6 V) | 1.55 to 1.85 |
+| line sensitivity | 0.300 to 0.951 %/V | not in CI | at most 3 %/V |
+| ripple (T/200 average) | 0.044 to 0.374 % p-p | 0.914 to 1.681 % p-p | at most 2 % |
+| settling from zero state | 0.287 to 0.361 ms | 0.41 to 0.42 ms | at most 2 ms |
 | supply current, 27 °C, 3.3 V | 26.11 / 27.71 / 29.29 nA | 37.19 / 38.82 / 40.19 nA | at most 80 nA |
 
-On the C-only extraction of commit 7ef81bf the extracted ripple was 0.084
-to 0.504 % and the settling 0.300 to 0.385 ms; the wiring resistance adds
-the pulses at the clock edges described under "Extraction" above. The
-schematic figures are those of 7ef81bf.
+The extracted view's line sensitivity is not simulated in CI any more
+(see "Two commands"); the last CI run that had it, the clean-clone run of
+675ed44 on six cores, read 0.755 to 0.949 %/V at 27 °C.
 
 Every gate of that run passed: the cross-checks (.meas integrals, the
 ripple and the settling against ngspice's own moving average, IDD against
 the supply paths' channel currents, Iref against the paper's equation
-within 10 %, the PTAT ratio against 398.15/233.15 within 3 %; the ratio
-row's own limits are 1.55 to 1.85), the phases inside the cell at every
+within 10 %, the PTAT ratio against 398.15/233.15 within 3 %), the
+independent runs at their 18 points, the phases inside the cell at every
 point of both views, the stand-alone clock bench, the Monte Carlo's
 cross-checks, layout, DRC 0, LVS match, ring, R/C extraction, and the
-steady bench on kpex's unreduced R/C netlist against the flow's figures.
+steady bench on kpex's unreduced R/C netlist against the flow's figures
+(in this run that comparison did not run to its end (above); in the six-core run of 675ed44 the unreduced netlist read Iref 5.033 nA, IDD 38.92 nA and ripple 1.155 % against the reduced view's 5.025 nA, 38.82 nA and 1.142 %).
 
-The clock driver. Inside the cell (steady bench): its current 5.92 to
-14.08 nA on the schematic, 13.44 to 27.11 nA extracted (22.7 nA at
-mos_tt/cap_typ, 27 °C, 3.3 V; this project's target 3 nA: missed); least
-non-overlap 57.7 ns (schematic) and 7.8 ns (extracted, phase 1 off ->
-phase 2 on at mos_ff/cap_bcs, -40 °C, 3.6 V; target 50 ns: missed; the
-overlap gate passes at every point). Alone (`ifnano/bench_clock.py`, 27
-points x 2 input edges): every run decided and passing the overlap gate;
-least non-overlap 35.2 ns (10 ns edges) and 28.6 ns (1 µs edges), both at
-mos_ff/cap_bcs, -40 °C, 3.6 V; its current 5.53 to 14.66 nA (10 ns edges),
-6.93 to 24.61 nA (1 µs edges), 10.78 nA at mos_tt/cap_typ, 27 °C, 3.3 V;
-simulated over first-order estimate 0.833 to 1.102 (band 0.7 to 1.3).
-Extracted phase-line capacitance: phi1 8.48 fF, phi1b 3.36 fF, phi2 7.13
-fF, phi2b 2.88 fF (the same from the C-only and the R/C extraction).
-Before the previous issue's change (the starved PMOS on vp;
-the benches branch's runs at commit 1d9b1a5, schematic, 27 CI points):
-ripple 0.075-0.830 % p-p, 0.044-0.374 % now; the driver's current in the
-cell 7.3-7.7 nA at 27 °C, 3.3 V, now 10.8 nA at the typical corner (its
-bias branch and the faster phase edges).
+The clock driver alone (`ifnano/bench_clock.py`, 27 points x 2 input
+edges): every run decided and passing the overlap gate; least
+non-overlap 35.2 ns (10 ns edges, phase 2 off -> phase 1 on) and 28.6 ns
+(1 µs edges, phase 1 off -> phase 2 on), both at mos_ff/cap_bcs, -40 °C,
+3.6 V (this project's target 50 ns: missed); its current 5.53 to 14.66 nA
+(10 ns edges), 6.93 to 24.62 nA (1 µs edges); simulated over first-order
+estimate 0.833 to 1.102 (band 0.7 to 1.3). Inside the cell: the driver's current 5.92 to 14.08 nA on the schematic and 22.34 to 27.11 nA extracted (22.7 nA at mos_tt/cap_typ, 27 °C, 3.3 V in the run of 675ed44; target 3 nA: missed); least non-overlap 57.7 ns on the schematic (phase 2 off -> phase 1 on at mos_ff/cap_bcs, 125 °C, 2.0 V) and 7.83 ns extracted (phase 1 off -> phase 2 on at mos_ff/cap_bcs, -40 °C, 3.6 V; target 50 ns: missed); the overlap gate passes at every point of both views.
 
-Monte Carlo (30 fixed seeds in the same run; mos_tt_mismatch and
-cap_typ_mismatch, 3.3 V): Iref at 27 °C mean 4.953 nA, σ 1.020 nA, σ/μ
-20.59 % (the stretch row allows 3 %; our target 1.5 %: both missed), least
-3.290 nA (seed 19), greatest 7.147 nA (seed 3); PTAT ratio σ/μ 13.5 %;
-first-order estimate from the kit's coefficients 18.59 %, inside the
-bench's factor of 1.5. The amplifier's offset dominates (the 30-seed run
-of the mc branch at commit ead7b82 split the estimate: the error
-amplifier's input pair 12.1 %, its NMOS mirror 10.6 %, its PMOS loads
-8.4 %, M1/M2 2.5 %, M3/M4 2.3 %, M5 1.5 %, C1 0.04 %): the amplifier holds
-vp - nd2 at its offset, the PMOS diodes turn that into a current ratio,
-about 3.6 % of Iref per mV.
-
-`make mc` (300 fixed seeds, 1..300; run in a clean clone of commit
-7ef81bf as `make mc JOBS=8`, started at the lowest priority beside the CI run
-above, 7371 s): Iref at 27 °C mean 5.132 nA (5.014 nA without mismatch),
-σ 0.983 nA, σ/μ 19.16 % (stretch row 3 %: missed), least 2.931 nA (seed
-222), greatest 8.386 nA (seed 170); PTAT ratio mean 1.737, σ/μ 12.04 %;
-first-order estimate 18.59 % (ratio 11.49 %), each sample against its
-predicted shift with correlation 0.9993; its three cross-checks pass. The
-same run's sizing plan for 3 %: 358 -> 4571 µm² of gate area, the
-amplifier's three groups scaled 34 to 68 times. The histogram is written to
-build/mc/iref_hist.png (not committed).
+Monte Carlo (30 fixed seeds, mos_tt_mismatch and cap_typ_mismatch,
+27 °C, 3.3 V, each sample 40 periods): Iref mean 4.953 nA (5.013 nA
+without mismatch), σ 1.020 nA, σ/μ 20.59 % (the stretch row allows 3 %;
+our target 1.5 %: both missed), least 3.291 nA (seed 19), greatest
+7.147 nA (seed 3); first-order estimate from the kit's coefficients
+18.59 %, inside the bench's factor of 1.5; each sample against its
+predicted shift, correlation 0.9997. The same figures to four digits as
+the CI run of 675ed44, whose samples ran 50 periods and more. The
+amplifier's offset dominates (the 30-seed run of the mc branch at commit
+ead7b82 split the estimate: the error amplifier's input pair 12.1 %, its
+NMOS mirror 10.6 %, its PMOS loads 8.4 %, M1/M2 2.5 %, M3/M4 2.3 %, M5
+1.5 %, C1 0.04 %). The PTAT ratio's spread under mismatch is not measured
+in CI: `make mc` (300 fixed seeds at 27, 125 and -40 °C; a clean clone of
+commit 7ef81bf, `make mc JOBS=8`, 7371 s) read Iref σ/μ 19.16 % (mean
+5.132 nA, least 2.931 nA at seed 222, greatest 8.386 nA at seed 170) and
+the ratio's σ/μ 12.04 % (mean 1.737), estimate 18.59 % (ratio 11.49 %),
+correlation 0.9993; its sizing plan for 3 %: 358 -> 4571 µm² of gate
+area, the amplifier's three groups scaled 34 to 68 times.
 
 Layout (same run): 220.66 x 89.125 µm = 0.0197 mm² (stretch row
 0.03 mm²; target 0.02); klayout-pex (R/C) kept 9 cap_cmim, 30 NMOS
-fingers, 21 PMOS; 3,525 wiring resistors and 8,104 capacitors before the
-TICER reduction, 336 and 4,676 after it, 272.8 fF between nets.
+fingers, 21 PMOS; 336 wiring resistors and 4,676 capacitors after the
+TICER reduction (3,525 and 8,104 before it), 272.8 fF between nets;
+phase-line capacitance phi1 8.48 fF, phi1b 3.36 fF, phi2 7.13 fF, phi2b
+2.88 fF.
 
 Faults (same run, `tests/test_faults_circuit.py`,
 `tests/test_faults_clock.py`, `tests/test_layout_faults.py`): M2:M1 set to
-1: caught (Iref about 0.32 nA at 3 ms at the typical corner and still
-falling, every sample of the last 1 ms below 4 nA). Start-up pull-up
-removed: caught (the reference did not start at the three corners; the
-good design settled in 0.30 ms). The two phases made to overlap: caught by
-the overlap gate (-48.2 ns with 10 ns edges at mos_tt/cap_typ, 27 °C,
-3.3 V). The layout and LVS faults: caught (C1 short, net open, spacing
-cut, ring broken, W past the tolerance, ports swapped). Ripple capacitor
-removed: NOT caught: the greatest ripple without CF is 1.900 % p-p at
-mos_ff/cap_bcs, -40 °C, 3.6 V (the good design 0.374 % there), under the
-specification's 2 % at all 27 points. With the starved PMOS on vp (before
-this issue's change) it was caught (5.84 %): the kicks on vp that CF
-filtered are gone, and what is left of the switching ripple without CF
-stays under 2 %. A probe of the extracted cell without CF at mos_ff/cap_bcs,
-27 °C, 3.6 V read 1.20 %. The design is not made worse to show the fault;
-the unmet list prints it as not caught.
+1: caught (0.5312 nA after 1.2 ms at mos_tt/cap_typ, 27 °C, 3.3 V, the
+last five 10-period windows each falling, the peak of the last 1 ms
+1.426 nA; the good design 5.0137 nA). Start-up pull-up removed: caught
+(not started: 0.202 pA at 2.05 ms at the typical corner; the good design
+settled in 0.302 ms). The two phases made to overlap: caught by the
+overlap gate (-48.2 ns with 10 ns edges, -66.5 ns with 1 µs edges). C1
+short and net open: caught by LVS; the cap_cmim spacing cut: caught by
+DRC (MIM.b, M5.b, TM1.b); ring broken: caught by the ring check; W just
+past the LVS tolerance and two ports swapped: caught by LVS alone.
+Ripple capacitor removed: NOT caught: at the three corners at -40 °C/3.6 V the greatest ripple without CF is 1.900 % p-p at mos_ff/cap_bcs (the good design 0.374 % there), under the specification's 2 %. The design is not made worse to
+show the fault; the unmet list prints it as not caught.
 
 Still unmet, and why (the unmet list prints each):
 - No binding row is met: each must hold at every MOS/cap pair on both
@@ -562,7 +536,8 @@ Still unmet, and why (the unmet list prints each):
   the earlier session's run of commit 102531d.
   So the ripple row would be missed once the other pairs are measured, and
   a committed `make pvt` record of this design would fail CI on it (the
-  row is registered on its CI points). The CI points read at most 1.67 %.
+  row is registered on its CI points). The CI points read at most
+  1.681 % (mos_ff/cap_bcs, -40 °C, 3.6 V).
   Not mended in these issues: the wiring resistance of the R/C extraction
   adds current pulses at the clock edges (see "Extraction"), and the
   design has not been changed since.
@@ -571,19 +546,23 @@ Still unmet, and why (the unmet list prints each):
   branch: ripple 2.77 %); the least-area plan for 3 % needs about
   4,600 µm² of gate area, mostly in the amplifier.
 - The ripple-capacitor fault is not caught (above).
-- CI elapsed time: over the statement's 60 minutes, a listed miss. The
-  project's CI run of commit 4b06e13 took 5504 s (91.7 min, its pytest
-  91.0 min); the clean-clone run of commit a8da446 on this machine took
-  189.48 min (exit 0, 2417 passed, registry: 6 rows recorded, 0
-  problems), on the 8 cores, which it shared only with a few short unit
-  test runs (under 5 minutes in all); the flow alone (both views at 27 points, the faults' own
-  runs, the Monte Carlo) takes most of it, and the R/C-extracted start-up
-  runs are the slowest part.
-- Design targets missed: the clock driver (10.8 nA schematic, 22.7 nA
-  extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.8 nA
-  extracted, against 20 nA), non-overlap (7.8 ns extracted against 50 ns),
-  ripple (up to 1.67 % extracted against 0.1 %), settling (up to 0.42 ms
-  against 0.25 ms), line sensitivity, the PTAT ratio within ±0.5 %, σ/μ.
+- CI elapsed time: over the statement's 60 minutes, a listed miss, and
+  not shown to end within the project's 7200 s. The project's CI did not
+  finish commit 98794f4 within 7200 s (two cores). This issue cut what CI
+  simulates (the start-up bench's short form, the supply-step bench at
+  27 °C, the independent runs at 18 points, the Monte Carlo at 40
+  periods a sample, the R/C-extracted view at 9 steady and 3 start-up
+  points, the ripple-cap fault at 3 points). Measured here on two cores
+  (`taskset -c 0,1`, nothing else running): commit 675ed44 was past
+  125 minutes when stopped; commit 72421eb reached its unmet list after
+  114.30 minutes (6858 s) and failed (the unreduced R/C run's time-out, under
+  "Figures"). A clean clone of 675ed44 on six cores took 23.70 minutes
+  (exit 0). The unreduced R/C run costs more than any other single run
+  (over 15 minutes of a core); in a probe run alone on one core, ngspice's
+  KLU solver ran it in 274 s with Iref, IDD and ripple within 0.06 %,
+  0.15 % and 2.4 % of the reduced view's; that change is not made.
+- Design targets missed: the clock driver (10.8 nA schematic, 22.7 nA extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.8 nA extracted, against 20 nA), non-overlap (7.83 ns extracted against 50 ns), ripple (up to 1.681 % extracted against 0.1 %), settling (up to 0.42 ms against 0.25 ms), line sensitivity, the PTAT ratio
+  within ±0.5 %, σ/μ.
 - Not built: the sub-1 V reference, the log-domain filter, the hand-over
   views, the common-centroid and unit-cap layout, the every-other-pair
   corner set (no record), the next-release items.

@@ -265,13 +265,13 @@ def indep_results(edit=None, mild=False):
     return res
 
 
-def verdicts(fres=None, ires=None, fig_edit=None, worst_of=None):
+def verdicts(fres=None, ires=None, fig_edit=None, worst_of=None, points=None):
     fr = gates(fres or flow_results())
     if fig_edit:
         for f in fr.figures:
             fig_edit(f)
     return crosscheck.compare(fr.figures, crosscheck.figures(ires or indep_results()),
-                              "schematic", worst_of=worst_of)
+                              "schematic", worst_of=worst_of, points=points)
 
 
 def failing_v(vs):
@@ -439,14 +439,9 @@ PLANNED_POINT = {   # one planned figure of each row
 def planned_verdicts(fig_edit=None, worst_of=None, drop=()):
     """The flow's figures at the 27 points against independent runs at
     flow.indep_points() only (less `drop`), compared at the planned keys."""
-    fr = gates(flow_results())
-    if fig_edit:
-        for f in fr.figures:
-            fig_edit(f)
     plan = flow.indep_points()
     ires = {pt: r for pt, r in indep_results().items() if pt in set(plan) and pt not in drop}
-    return crosscheck.compare(fr.figures, crosscheck.figures(ires), "schematic",
-                              worst_of=worst_of, points=plan)
+    return verdicts(ires=ires, fig_edit=fig_edit, worst_of=worst_of, points=plan)
 
 
 def planned_scale(row, corner, factor):

@@ -496,6 +496,14 @@ class BenchSettings:
     gmin: float = 1e-15
     trtol: float = 1.0
     maxord: int | None = None    # gear's order (ngspice's default 2); 1 is backward Euler
+    # The sparse-matrix solver: "sparse" (ngspice's default, every bench)
+    # or "klu" (`.options klu`), which only flow.unreduced_run uses: on
+    # kpex's unreduced R/C netlist (2,500 nodes) the steady bench took 274 s
+    # of one core with KLU against over 15 minutes with the default solver;
+    # its Iref, IDD and ripple lay within 0.06 %, 0.15 % and 2.4 % of the
+    # reduced view's (probe runs at mos_tt/cap_typ, 27 C, 3.3 V). On the
+    # start-up bench KLU did not finish 20 us in 10 minutes.
+    solver: str = "sparse"
     # Where ngspice cannot finish a run (FALLBACK_ON), it is made again with
     # each of these changes in turn (run_with_fallback): maxstep T/1000,
     # then T/1000 at reltol 1e-5, then backward Euler (maxord 1). () for none.
@@ -652,7 +660,8 @@ def deck_text(view: View, point: Point, s: BenchSettings) -> str:
     lines = [
         *deck_head(view, point, s.reltol, f"{v}", f"{s.viref}",
                    f"{view.cell} ({view.name}) bench {point.tag}: corner {point.corner.name}, "
-                   f"{point.temp_c} C, VDD {point.vdd} V", s.method, s.abstol, s.gmin, s.trtol, s.maxord),
+                   f"{point.temp_c} C, VDD {point.vdd} V", s.method, s.abstol, s.gmin, s.trtol, s.maxord,
+                   s.solver),
         clock_source(s, v),
         view.instance(pre),
         f".ic {ics}",
@@ -861,6 +870,7 @@ def run_with_fallback(deck_of, s, run_dir: Path, what: str) -> tuple[str, object
 def integration(s) -> dict:
     """The integration settings of a run, for its result (maxstep in s)."""
     out = {k: getattr(s, k) for k in ("method", "reltol", "maxord", "trtol")}
+    out["solver"] = getattr(s, "solver", "sparse")
     per = getattr(s, "maxstep_per_period", None) or getattr(s, "steps_per_period", None)
     out["maxstep"] = 1.0 / s.fclk / per if hasattr(s, "fclk") else None
     return out
@@ -983,10 +993,13 @@ def run_points(view: View, points, root: Path, s: BenchSettings = BenchSettings(
 def deck_head(view: View, point: Point, reltol: float, vdd_src: str, viref_src: str,
               title: str, method: str | None = None, abstol: float | None = None,
               gmin: float | None = None, trtol: float | None = None,
-              maxord: int | None = None) -> list[str]:
+              maxord: int | None = None, solver: str = "sparse") -> list[str]:
     """The lines every bench deck starts with: title, the corner's .lib
     lines, the cell's netlist, temperature, integration method and
-    tolerances, the supply, vss and the source that holds the output."""
+    tolerances (and `.options klu` for solver "klu"), the supply, vss and
+    the source that holds the output."""
+    if solver not in ("sparse", "klu"):
+        raise ValueError(f"solver {solver!r}: 'sparse' (ngspice's default) or 'klu'")
     opts = ((f"method={method} " if method else "") + f"reltol={reltol}"
             + (f" abstol={abstol:g}" if abstol is not None else "")
             + (f" gmin={gmin:g}" if gmin is not None else "")
@@ -998,6 +1011,7 @@ def deck_head(view: View, point: Point, reltol: float, vdd_src: str, viref_src: 
         f".include '{Path(view.netlist).resolve()}'",
         f".temp {point.temp_c}",
         f".options {opts}",
+        *([".options klu"] if solver == "klu" else []),
         f"vdd vdd 0 {vdd_src}",
         "vss vss 0 0",
         f"viref iref 0 {viref_src}",

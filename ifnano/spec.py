@@ -100,14 +100,16 @@ CI_EXTREME_TV = ((NOMINAL_TEMP_C, NOMINAL_VDD_V), (TEMP_RANGE_C[0], SUPPLY_RANGE
 CI_INDEP_TV = CI_EXTREME_TV + ((NOMINAL_TEMP_C, SUPPLY_RANGE_V[0]),
                                (NOMINAL_TEMP_C, SUPPLY_RANGE_V[1]),
                                (TEMP_RANGE_C[1], SUPPLY_RANGE_V[1]))
-# The R/C-extracted view's steady-state points: 27 °C/3.3 V (Iref and the
-# supply current), -40 °C/3.6 V (where the greatest extracted ripple of
-# the CI run of 675ed44 lay, 1.665 % at mos_ff/cap_bcs, and the 2.005 %
-# read at mos_ff/cap_wcs, see README) and 125 °C/3.6 V (the PTAT
-# ratio at 3.6 V); 3 of the 9 per corner. The line sensitivity of the
-# extracted view is make pvt's (each R/C-extracted run takes 2 to 3 times
-# a schematic one).
-CI_EXTRACTED_TV = ((NOMINAL_TEMP_C, NOMINAL_VDD_V), (TEMP_RANGE_C[0], SUPPLY_RANGE_V[1]),
+# The R/C-extracted view's steady-state points: 27 °C at the three
+# supplies (Iref and the supply current at 3.3 V, the line sensitivity at
+# 27 °C), -40 °C/3.6 V (where the greatest extracted ripple of the CI run
+# of 675ed44 lay, 1.665 % at mos_ff/cap_bcs, and the 2.005 % read at
+# mos_ff/cap_wcs, see README) and 125 °C/3.6 V (the PTAT ratio at 3.6 V);
+# 5 of the 9 per corner, so that every binding row is re-simulated on the
+# extracted view in CI (each R/C-extracted run takes 2 to 5 times a
+# schematic one; make pvt runs the whole grid).
+CI_EXTRACTED_TV = ((NOMINAL_TEMP_C, NOMINAL_VDD_V), (NOMINAL_TEMP_C, SUPPLY_RANGE_V[0]),
+                   (NOMINAL_TEMP_C, SUPPLY_RANGE_V[1]), (TEMP_RANGE_C[0], SUPPLY_RANGE_V[1]),
                    (TEMP_RANGE_C[1], SUPPLY_RANGE_V[1]))
 
 

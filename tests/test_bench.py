@@ -70,6 +70,18 @@ def test_deck_uses_kit_sections_declared_ports_and_integration(tmp_path):
     assert not re.search(r"^v\w* phi", d, re.M)
 
 
+def test_solver_klu_only_when_asked(tmp_path):
+    """ngspice's default solver unless the settings name KLU (the flow's
+    unreduced R/C run only); any other name is refused."""
+    d = bench.deck_text(sch(tmp_path / "dut.sp"), PT, S)
+    assert S.solver == "sparse" and not re.search(r"^\.options .*\bklu\b", d, re.M | re.I)
+    k = bench.deck_text(sch(tmp_path / "dut.sp"), PT, dataclasses.replace(S, solver="klu"))
+    assert re.findall(r"^\.options klu$", k, re.M) == [".options klu"]
+    assert k.replace(".options klu\n", "") == d
+    with pytest.raises(ValueError, match="solver"):
+        bench.deck_text(sch(tmp_path / "dut.sp"), PT, dataclasses.replace(S, solver="nokit"))
+
+
 @pytest.mark.parametrize("vdd,edge", [(2.0, 10e-9), (3.6, 10e-9), (3.3, 1e-6)])
 def test_input_clock_is_a_square_wave_on_clk(tmp_path, vdd, edge):
     """0 to VDD, the set edge time, 50 % duty at half height, 100 kHz."""
@@ -859,7 +871,7 @@ def test_fallback_after_timestep_too_small(tmp_path, monkeypatch):
     counting_stand_in(tmp_path, monkeypatch, "log_timestep.txt", "log_ok.txt")
     r = bench.run_point(standin(tmp_path / "dut.sp"), PT, tmp_path / "run", CASE_S)
     assert r.extra["integration"] == {"method": "gear", "reltol": 1e-4, "maxord": None, "trtol": 1.0,
-                                      "maxstep": 1e-8}
+                                      "maxstep": 1e-8, "solver": "sparse"}
     assert r.iref == pytest.approx(5e-9, rel=1e-12)
     assert re.search(r"^tran 1e-08 0\.0001 0 1e-08$", (tmp_path / "run" / "deck.sp").read_text(), re.M)
     assert "timestep too small" in (tmp_path / "run" / "ngspice_try0.log").read_text().lower()

@@ -4,7 +4,7 @@ The session fixture `flow_result` runs ifnano.flow once into build/check
 (CI: the typical corner and both extremes; make pvt runs every MOS/cap
 pair): the steady-state and start-up benches on both views (the schematic
 netlist and the extracted one), the steady-state one at the 27 CI points
-(3 corners x -40/27/125 C x 2.0/3.3/3.6 V; 9 of them on the extracted
+(3 corners x -40/27/125 C x 2.0/3.3/3.6 V; 15 of them on the extracted
 view, spec.CI_EXTRACTED_TV), the start-up one in its short form at 9 on
 the schematic (3 corners x 27 C/3.3 V, -40 C/3.6 V, 125 C/2.0 V) and at 3
 on the extracted view (27 C/3.3 V), the phases inside the cell from the
@@ -19,13 +19,13 @@ from pathlib import Path
 import pytest
 
 from conftest import REPO
-from ifnano import bench_startup, crosscheck, extract, flow, kit, measure, spec, unmet
+from ifnano import bench, bench_startup, crosscheck, extract, flow, kit, measure, spec, unmet
 
 VIEWS = ("schematic", "extracted")
 N_CI = 27          # 3 corners x 3 temperatures x 3 supplies
 N_SU = {"schematic": 9,   # the start-up bench: 3 corners x spec.CI_STARTUP_TV of the view
         "extracted": 3}
-N_STEADY = {"schematic": N_CI, "extracted": 9}   # 3 corners x spec.CI_EXTRACTED_TV
+N_STEADY = {"schematic": N_CI, "extracted": 15}   # 3 corners x spec.CI_EXTRACTED_TV
 
 
 def figs(fr, row, view):
@@ -77,15 +77,14 @@ def test_ptat_ratio_row_holds(flow_result, view):
 
 @pytest.mark.parametrize("view,key,n", [
     ("schematic", "line_sensitivity", 3), ("schematic", "ripple", 9),
-    ("schematic", "supply_current", 1), ("extracted", "line_sensitivity", 0),
-    ("extracted", "ripple", 3), ("extracted", "supply_current", 1)])
+    ("schematic", "supply_current", 1), ("extracted", "line_sensitivity", 1),
+    ("extracted", "ripple", 5), ("extracted", "supply_current", 1)])
 def test_binding_row_holds_at_every_ci_point(flow_result, view, key, n):
     """The rows the tests above do not hold (line sensitivity, ripple, the
     supply current): each within the specification's limit at every CI
     point of each view, n figures per corner (spec.judge: the limit as the
-    statement words it; the extracted view's 3 steady points per corner,
-    spec.CI_EXTRACTED_TV, give no line sensitivity: that figure is make
-    pvt's, and CI holds the line sensitivity on the schematic only)."""
+    statement words it; the extracted view's 5 steady points per corner,
+    spec.CI_EXTRACTED_TV, give the line sensitivity at 27 C only)."""
     f = figs(flow_result, key, view)
     assert sorted(x["corner"] for x in f) == sorted([c.name for c in kit.CORNERS] * n)
     row = spec.row(key)
@@ -102,9 +101,10 @@ def test_extracted_view_against_the_unreduced_rc_netlist(flow_result):
     other extracted runs. Here: that wrapper holds every capacitor and
     every device, and its Iref and IDD lie within 0.5 % of the extracted
     view's figures at that point, the ripple within 10 % (probe runs at
-    that point: Iref 5.0247 nA reduced, 5.0332 nA unreduced, 0.17 %
-    apart); a lost resistor network, a dropped block of capacitance or a
-    run that stopped early is far outside."""
+    that point: Iref 5.0247 nA reduced, 5.0332 nA unreduced with ngspice's
+    default solver, 0.17 % apart; 5.0222 nA with KLU, which the run uses:
+    bench.BenchSettings.solver); a lost resistor network, a dropped block of
+    capacitance or a run that stopped early is far outside."""
     from ifnano import ptat_ref
     pex = flow_result.out / "pex"
     sm = json.loads((pex / f"{ptat_ref.CELL}_ext.json").read_text())
@@ -121,6 +121,9 @@ def test_extracted_view_against_the_unreduced_rc_netlist(flow_result):
     text = wr.read_text()
     assert "* left out: 0 parasitic capacitors" in text
     assert sm["unreduced"]["netlist"] in text          # the wrapper of the unreduced netlist
+    # the run's deck: that wrapper, with KLU
+    deck = (flow_result.out / "ext_unreduced" / bench.Point(kit.TYPICAL, 27.0, 3.3).tag / "deck.sp").read_text()
+    assert f".include '{wr.resolve()}'" in deck and ".options klu" in deck.splitlines()
     full = Path(sm["unreduced"]["netlist"])
     _, full_sm = extract.check_netlist(full.read_text(), ptat_ref.CELL, resistors=True)
     assert full_sm.n_resistors == sm["unreduced"]["n_resistors"] and full_sm.n_caps == sm["unreduced"]["n_caps"]
@@ -159,7 +162,7 @@ def test_figures_file_is_readable_by_unmet_list(flow_result):
 
 def test_both_views_at_their_points(flow_result):
     """The steady-state bench ran at the 27 points of the three CI corners
-    on the schematic and at 9 of them on the extracted view
+    on the schematic and at 15 of them on the extracted view
     (spec.CI_EXTRACTED_TV), the start-up bench at 9 on the schematic (the
     nominal point and the two opposite extremes of temperature and supply
     at each corner) and at the nominal point on the extracted view:
@@ -176,7 +179,8 @@ def test_both_views_at_their_points(flow_result):
     assert {(t, v) for _, t, v in su_x} == {(27.0, 3.3)}
     assert len(ext) == N_STEADY["extracted"]
     assert {(t, v) for _, t, v in su} == {(27.0, 3.3), (-40.0, 3.6), (125.0, 2.0)}
-    assert {(t, v) for _, t, v in ext} == {(27.0, 3.3), (-40.0, 3.6), (125.0, 3.6)}
+    assert {(t, v) for _, t, v in ext} == {(27.0, 3.3), (27.0, 2.0), (27.0, 3.6), (-40.0, 3.6),
+                                           (125.0, 3.6)}
     steady = {"schematic": grid, "extracted": ext}
     start = {"schematic": su, "extracted": su_x}
     for view in VIEWS:

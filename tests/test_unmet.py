@@ -695,7 +695,7 @@ def test_registered_row_not_measured_at_one_ci_point(corner):
     assert len(probs) == 1 and "ripple" in probs[0] and "not measured at every CI point" \
         in probs[0], probs
     n_ext = len([p for p in ci if p.view == "extracted"])
-    assert n_ext == 9       # 3 corners x spec.CI_EXTRACTED_TV
+    assert n_ext == 15      # 3 corners x spec.CI_EXTRACTED_TV
     assert f"coverage missing: 1 of {n_ext} extracted points" in probs[0], probs
 
 
@@ -1496,14 +1496,15 @@ def test_ci_coverage_is_what_the_ci_benches_simulate():
                 if all((p.corner, t, v) in have for t in ts for v in vs):
                     want.add((p.corner, p.temp_c, p.vdd))
             assert got == want, (row.key, view)
-            # every row has CI points on each view, but the extracted line
-            # sensitivity (make pvt's)
-            assert got or (row.key, view) == ("line_sensitivity", "extracted"), (row.key, view)
+            # every row has CI points on each view
+            assert got, (row.key, view)
     n = lambda key, view: len([p for p in unmet.ci_coverage(spec.row(key)) if p.view == view])
     assert (n("ptat_ratio", "schematic"), n("ptat_ratio", "extracted")) == (9, 3)
-    # the extracted view's line sensitivity is make pvt's (spec.CI_EXTRACTED_TV)
-    assert (n("line_sensitivity", "schematic"), n("line_sensitivity", "extracted")) == (9, 0)
-    assert (n("ripple", "schematic"), n("ripple", "extracted")) == (27, 9)
+    # the extracted view's line sensitivity at 27 C only (spec.CI_EXTRACTED_TV)
+    assert (n("line_sensitivity", "schematic"), n("line_sensitivity", "extracted")) == (9, 3)
+    assert {p.temp_c for p in unmet.ci_coverage(spec.row("line_sensitivity"))
+            if p.view == "extracted"} == {27.0}
+    assert (n("ripple", "schematic"), n("ripple", "extracted")) == (27, 15)
     assert (n("settling", "schematic"), n("settling", "extracted")) == (9, 3)
     assert {p.vdd for p in unmet.ci_coverage(spec.row("ptat_ratio")) if p.view == "extracted"} == {3.6}
     assert {p.temp_c for p in unmet.ci_coverage(spec.row("line_sensitivity"))

@@ -408,12 +408,22 @@ networks (a terminal on `vdd.P2.pSD` is on `vdd`). The flow (in CI)
 runs the steady bench once more on kpex's unreduced netlist with every
 capacitor at mos_tt/cap_typ, 27 °C, 3.3 V, beside the other extracted runs
 (`flow.unreduced_run`, its figures reported as `unreduced_rc_*`), and
-`tests/test_flow.py` holds the extracted view's figures to it. Each run of the R/C view costs more than the C-only one did: alone on
-one core, 80 s against 16 s for the steady bench, 382 s against 112 s for
-the start-up bench (probe runs at mos_tt/cap_typ, 27 °C, 3.3 V). ngspice's
-KLU solver ran the steady bench in 47 s but did not finish the start-up
-bench's first 20 µs in 10 minutes; the benches keep ngspice's default
-solver.
+`tests/test_flow.py` holds the extracted view's figures to it (Iref and
+IDD within 0.5 %, the ripple within 10 %). Each run of the R/C view costs
+more than the C-only one did: alone on one core, 80 s against 16 s for the
+steady bench, 382 s against 112 s for the start-up bench (probe runs at
+mos_tt/cap_typ, 27 °C, 3.3 V). ngspice's KLU solver ran the steady bench
+in 47 s but did not finish the start-up bench's first 20 µs in 10
+minutes, so the benches keep ngspice's default solver, with one exception:
+the unreduced run uses KLU (`bench.BenchSettings.solver`, `.options klu`
+in its deck; a test checks the deck). With the default solver that one
+run took over 15 minutes of a core and, on two cores shared with four
+other extracted runs, hit the bench's 1800 s time-out (the two-core run
+of 72421eb, "Still unmet"); with KLU, alone on one core, 274 s, and its
+Iref, IDD and ripple (5.022 nA, 38.88 nA, 1.169 %) lay within 0.06 %,
+0.15 % and 2.4 % of the reduced view's (5.025 nA, 38.82 nA, 1.142 %;
+the default solver on the unreduced netlist read 5.033 nA, 38.92 nA,
+1.155 % in the six-core CI run of 675ed44).
 
 What the wiring resistance changes (probe runs of this issue at
 mos_tt/cap_typ, 27 °C, 3.3 V on the same GDS, C-only against R/C before

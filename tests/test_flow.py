@@ -121,9 +121,12 @@ def test_extracted_view_against_the_unreduced_rc_netlist(flow_result):
     text = wr.read_text()
     assert "* left out: 0 parasitic capacitors" in text
     assert sm["unreduced"]["netlist"] in text          # the wrapper of the unreduced netlist
-    # the run's deck: that wrapper, with KLU
+    # the run's deck: the bench netlist written beside that wrapper (not
+    # the reduced view's), with KLU
     deck = (flow_result.out / "ext_unreduced" / bench.Point(kit.TYPICAL, 27.0, 3.3).tag / "deck.sp").read_text()
-    assert f".include '{wr.resolve()}'" in deck and ".options klu" in deck.splitlines()
+    inc = [ln for ln in deck.splitlines() if ln.startswith(".include ")]
+    assert len(inc) == 1 and Path(inc[0].split("'")[1]).parent == wr.parent.resolve(), inc
+    assert ".options klu" in deck.splitlines()
     full = Path(sm["unreduced"]["netlist"])
     _, full_sm = extract.check_netlist(full.read_text(), ptat_ref.CELL, resistors=True)
     assert full_sm.n_resistors == sm["unreduced"]["n_resistors"] and full_sm.n_caps == sm["unreduced"]["n_caps"]

@@ -47,11 +47,11 @@ fixed-seed Monte Carlo at 27 °C, KLayout
 layout, the kit's DRC, the kit's LVS plus the port-order and finger
 checks, the guard-ring check, klayout-pex R/C extraction (wiring resistors
 and capacitors, see "Extraction" below; with the phase lines'
-capacitance), and on the extracted netlist the steady-state bench at 9 of
-the 27 points (each corner at 27 °C/3.3 V, -40 °C/3.6 V and 125 °C/3.6 V:
-Iref, the supply current, the PTAT ratio at 3.6 V and the ripple; the
-extracted view's line sensitivity is `make pvt`'s) and the start-up
-bench's short form at 27 °C/3.3 V at each corner. The run ends with
+capacitance), and on the extracted netlist the steady-state bench at 15
+of the 27 points (each corner at 27 °C at 2.0, 3.3 and 3.6 V, -40 °C/3.6 V
+and 125 °C/3.6 V: Iref, the supply current, the PTAT ratio at 3.6 V, the
+line sensitivity at 27 °C and the ripple; `spec.CI_EXTRACTED_TV`) and the
+start-up bench's short form at 27 °C/3.3 V at each corner. The run ends with
 tables of figures against the specification's limits, with this project's design targets beside them, and exits non-zero
 when a sign-off gate fails or a figure cannot be decided. A row that is
 measured and missed is printed, not a failure: the unmet list holds it.
@@ -75,11 +75,11 @@ record is committed.
 
 The registry of met rows, `met_rows.json`, is judged at the points CI runs
 (the typical corner and both extremes, both views: the whole grid on the
-schematic, the 9 points on the extracted view, for the settling row the
+schematic, the 15 points on the extracted view, for the settling row the
 start-up bench's 9 on the schematic and 3 on the extracted view; the
 corners the statement's section "Proof" and its paragraph on CI name;
-`unmet.ci_coverage`; the extracted view's line sensitivity has no CI
-point and is held by the registry on the schematic only). A
+`unmet.ci_coverage`; on the extracted view the line sensitivity at 27 °C
+and the PTAT ratio at 3.6 V only). A
 binding row enters it once it is met at every CI point with no figure past
 its limit anywhere (a recorded run's figures at the other pairs count
 too); from then on a figure past the limit, or a CI point without a
@@ -348,7 +348,7 @@ five MOS corners and three cap corners, their section names read from the
 kit's `cornerMOShv.lib` and `cornerCAP.lib` by the test that compares them
 with the project's (the cap-corner factors too), on the schematic and on
 the extracted view. CI runs both views at the typical corner and the two
-extremes (the extracted view's steady-state bench at 9 of their 27
+extremes (the extracted view's steady-state bench at 15 of their 27
 points; the start-up bench in its short form at 9 on the schematic and 3
 on the extracted view); `make pvt` runs every
 bench in full on both views at all 15 pairs.

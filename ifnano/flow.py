@@ -852,7 +852,9 @@ def table(doc: dict, faults: dict | None = None) -> str:
                  f"{'all pass' if cross and not bad else 'FAIL ' + ', '.join(bad) if bad else 'NONE RUN'}")
     indep = {n: c for n, c in checks.items() if n.startswith(INDEP) and n != crosscheck.AREA_GATE}
     bad = [n for n, c in indep.items() if not passed(c)]
-    lines.append(f"independent runs (gear, maxstep T/100, reltol 1e-4, figures by .meas): "
+    xs = crosscheck.Settings()      # the settings flow.run gives the independent runs
+    lines.append(f"independent runs ({xs.method}, maxstep T/{xs.steps_per_period}, "
+                 f"reltol {xs.reltol:g}, figures by .meas): "
                  f"{len(indep)} gates: "
                  f"{'all pass' if indep and not bad else 'FAIL ' + ', '.join(bad) if bad else 'NONE RUN'}")
     for n, c in indep.items():

@@ -934,6 +934,11 @@ def test_table_names_each_failed_cross_check_and_the_area_gate():
     out = flow.table(table_doc([fig("iref_27c_3v3", 5e-9)], good))
     assert "IDD/Iref vs the branches within 10%): all pass" in out and "2 gates: all pass" in out
     assert re.search(r"^gate indep_core_area\s+pass", out, re.M)
+    # the independent runs' step as the flow gives it (crosscheck.Settings:
+    # T/1000, five times finer than the bench's T/200)
+    xs = crosscheck.Settings()
+    assert xs.steps_per_period == 1000 and bench.BenchSettings().maxstep_per_period == 200
+    assert "independent runs (gear, maxstep T/1000, reltol 0.0001, figures by .meas)" in out
 
 
 def synthetic_run(tmp_path, monkeypatch, pvt=False, edit=None, clock_edit=None, mcr=None):

@@ -419,11 +419,30 @@ the unreduced run uses KLU (`bench.BenchSettings.solver`, `.options klu`
 in its deck; a test checks the deck). With the default solver that one
 run took over 15 minutes of a core and, on two cores shared with four
 other extracted runs, hit the bench's 1800 s time-out (the two-core run
-of 72421eb, "Still unmet"); with KLU, alone on one core, 274 s, and its
-Iref, IDD and ripple (5.022 nA, 38.88 nA, 1.169 %) lay within 0.06 %,
-0.15 % and 2.4 % of the reduced view's (5.025 nA, 38.82 nA, 1.142 %;
-the default solver on the unreduced netlist read 5.033 nA, 38.92 nA,
-1.155 % in the six-core CI run of 675ed44).
+of 72421eb, under "Figures"); with KLU, alone on one core, 192 s and
+274 s in two probe runs. In the CI run under "Figures" its Iref, IDD and
+ripple (5.022 nA, 38.88 nA, 1.169 %) lay within 0.05 %, 0.15 % and 1.9 %
+of the reduced view's (5.025 nA, 38.82 nA, 1.148 %); the default solver
+on the unreduced netlist read 5.033 nA, 38.92 nA and 1.155 % in the
+six-core CI run of 675ed44.
+
+The extracted netlist is not the same text from run to run. On the same
+GDS (the same shapes: the files differ only in their time stamps), kpex
+numbers the devices and the unnamed nets in one of two orders: seven
+runs of `kpex extract` as `ifnano/extract.py` calls it on the GDS of the
+run of 58c9380, with `--threads 1` or `2` and with PYTHONHASHSEED fixed
+or not, gave two texts, each more than once; the counts and sums of the
+resistors and capacitors are the same. ngspice's results move with that
+order: between the two CI runs under "Figures" (the same design, one of
+each order) the extracted ripple differed by up to 2.3 % of its value
+(1.047 % against 1.071 % at mos_ss/cap_wcs, 27 °C, 3.3 V; the greatest,
+1.681 % against 1.665 %), the non-overlap inside the cell by up to
+0.8 %, the line sensitivity by 0.06 %, Iref, the supply current and the
+PTAT ratio by at most 0.015 %, the unreduced run's ripple by 1.3 %. Not
+mended: the order comes from kpex, and no renaming was written that
+makes the two texts equal (the device numbers differ too). The extracted
+figures are quoted to that precision; no gate lies within it of its
+limit (the greatest extracted ripple against the statement's 2 %).
 
 What the wiring resistance changes (probe runs of this issue at
 mos_tt/cap_typ, 27 °C, 3.3 V on the same GDS, C-only against R/C before
@@ -439,60 +458,67 @@ since the start-up bench reads the same averaged output current.
 
 ## Figures
 
-The figures below come from the clean-clone CI run of commit 72421eb on
-two cores of this machine (`git clone`, then
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, which runs
-`make check`; its flow is `python -m ifnano.flow --out build/check --jobs 2`
-at the points of "Two commands for a fresh machine"), with nothing else
-running on the machine: exit 2, red: 3 failed, 2448 passed (pytest 6752 s); the unmet list printed "CI elapsed: 114.30 min (6858.0 s)". The three failures have one cause: the steady bench on kpex's unreduced R/C netlist (`flow.unreduced_run`, one run of 2,500 nodes) hit the bench's 1800 s wall-clock time-out while it shared the two cores with four other extracted runs (15.8 min of a core when last read), so the flow recorded an error and `tests/test_flow.py` failed on it; every other gate passed. Limits are the specification's.
+The figures below come from the clean-clone CI run of commit 58c9380 on
+six of this machine's eight cores (`git clone`, then
+`HOME=$(mktemp -d) CI=true taskset -c 2-7 bash .ci/run`, which runs
+`make check`; its flow is `python -m ifnano.flow --out build/check --jobs 6`
+at the points of "Two commands for a fresh machine"), while a two-core
+run (below) used the other two cores: exit 0, 2452 passed
+(pytest 2569 s); the unmet list printed "CI elapsed: 44.28 min (2657.0 s)". Every
+figure below is the same to the digits shown as in the run of 5f83953 on
+the same cores (whose one failure was a test that read the wrong
+`.include` line of the unreduced run's deck; mended in 27e22c3). Limits
+are the specification's.
 
 Binding rows (the table `make check` prints; schematic: 27 steady points,
-9 start-up points; R/C-extracted: 9 steady points, 3 start-up points):
+9 start-up points; R/C-extracted: 15 steady points, 3 start-up points):
 
 | row | schematic | extracted (R/C) | limit |
 |---|---|---|---|
 | Iref at 27 °C, 3.3 V | 4.514 (ff) / 5.013 (tt) / 5.510 (ss) nA | 4.543 / 5.025 / 5.494 nA | 4.0 to 6.0 nA |
 | I(125 °C)/I(-40 °C) | 1.716 to 1.741 | 1.736 to 1.745 (3.6 V) | 1.55 to 1.85 |
-| line sensitivity | 0.300 to 0.951 %/V | not in CI | at most 3 %/V |
+| line sensitivity | 0.300 to 0.951 %/V | 0.755 to 0.949 %/V (27 °C) | at most 3 %/V |
 | ripple (T/200 average) | 0.044 to 0.374 % p-p | 0.914 to 1.681 % p-p | at most 2 % |
 | settling from zero state | 0.287 to 0.361 ms | 0.41 to 0.42 ms | at most 2 ms |
 | supply current, 27 °C, 3.3 V | 26.11 / 27.71 / 29.29 nA | 37.19 / 38.82 / 40.19 nA | at most 80 nA |
-
-The extracted view's line sensitivity is not simulated in CI any more
-(see "Two commands"); the last CI run that had it, the clean-clone run of
-675ed44 on six cores, read 0.755 to 0.949 %/V at 27 °C.
 
 Every gate of that run passed: the cross-checks (.meas integrals, the
 ripple and the settling against ngspice's own moving average, IDD against
 the supply paths' channel currents, Iref against the paper's equation
 within 10 %, the PTAT ratio against 398.15/233.15 within 3 %), the
-independent runs at their 18 points, the phases inside the cell at every
-point of both views, the stand-alone clock bench, the Monte Carlo's
-cross-checks, layout, DRC 0, LVS match, ring, R/C extraction, and the
-steady bench on kpex's unreduced R/C netlist against the flow's figures
-(in this run that comparison did not run to its end (above); in the six-core run of 675ed44 the unreduced netlist read Iref 5.033 nA, IDD 38.92 nA and ripple 1.155 % against the reduced view's 5.025 nA, 38.82 nA and 1.142 %).
+independent runs at their 18 points (largest differences: Iref 0.032 %,
+IDD 0.045 %, the PTAT ratio 0.002 %, the ripple 0.34 %, the line
+sensitivity 3.2 %), the phases inside the cell at every point of both
+views, the stand-alone clock bench, the Monte Carlo's cross-checks,
+layout, DRC 0, LVS match, ring, R/C extraction, and the steady bench on
+kpex's unreduced R/C netlist (with KLU) against the reduced view: Iref
+5.022 nA, IDD 38.88 nA, ripple 1.169 % against 5.025 nA, 38.82 nA and
+1.148 %.
 
 The clock driver alone (`ifnano/bench_clock.py`, 27 points x 2 input
 edges): every run decided and passing the overlap gate; least
 non-overlap 35.2 ns (10 ns edges, phase 2 off -> phase 1 on) and 28.6 ns
 (1 µs edges, phase 1 off -> phase 2 on), both at mos_ff/cap_bcs, -40 °C,
 3.6 V (this project's target 50 ns: missed); its current 5.53 to 14.66 nA
-(10 ns edges), 6.93 to 24.62 nA (1 µs edges); simulated over first-order
-estimate 0.833 to 1.102 (band 0.7 to 1.3). Inside the cell: the driver's current 5.92 to 14.08 nA on the schematic and 22.34 to 27.11 nA extracted (22.7 nA at mos_tt/cap_typ, 27 °C, 3.3 V in the run of 675ed44; target 3 nA: missed); least non-overlap 57.7 ns on the schematic (phase 2 off -> phase 1 on at mos_ff/cap_bcs, 125 °C, 2.0 V) and 7.83 ns extracted (phase 1 off -> phase 2 on at mos_ff/cap_bcs, -40 °C, 3.6 V; target 50 ns: missed); the overlap gate passes at every point of both views.
+(10 ns edges), 6.93 to 24.61 nA (1 µs edges). Inside the cell: the
+driver's current 5.92 to 14.08 nA on the schematic and 14.40 to 27.11 nA
+extracted (22.74 nA at mos_tt/cap_typ, 27 °C, 3.3 V; target 3 nA:
+missed); least non-overlap 57.7 ns on the schematic (phase 2 off ->
+phase 1 on at mos_ff/cap_bcs, 125 °C, 2.0 V) and 7.83 ns extracted
+(phase 1 off -> phase 2 on at mos_ff/cap_bcs, -40 °C, 3.6 V; target
+50 ns: missed); the overlap gate passes at every point of both views.
 
 Monte Carlo (30 fixed seeds, mos_tt_mismatch and cap_typ_mismatch,
 27 °C, 3.3 V, each sample 40 periods): Iref mean 4.953 nA (5.013 nA
 without mismatch), σ 1.020 nA, σ/μ 20.59 % (the stretch row allows 3 %;
 our target 1.5 %: both missed), least 3.291 nA (seed 19), greatest
 7.147 nA (seed 3); first-order estimate from the kit's coefficients
-18.59 %, inside the bench's factor of 1.5; each sample against its
-predicted shift, correlation 0.9997. The same figures to four digits as
-the CI run of 675ed44, whose samples ran 50 periods and more. The
-amplifier's offset dominates (the 30-seed run of the mc branch at commit
-ead7b82 split the estimate: the error amplifier's input pair 12.1 %, its
-NMOS mirror 10.6 %, its PMOS loads 8.4 %, M1/M2 2.5 %, M3/M4 2.3 %, M5
-1.5 %, C1 0.04 %). The PTAT ratio's spread under mismatch is not measured
-in CI: `make mc` (300 fixed seeds at 27, 125 and -40 °C; a clean clone of
+18.59 %, inside the bench's factor of 1.5. The amplifier's offset
+dominates (the 30-seed run of the mc branch at commit ead7b82 split the
+estimate: the error amplifier's input pair 12.1 %, its NMOS mirror
+10.6 %, its PMOS loads 8.4 %, M1/M2 2.5 %, M3/M4 2.3 %, M5 1.5 %, C1
+0.04 %). The PTAT ratio's spread under mismatch is not measured in CI:
+`make mc` (300 fixed seeds at 27, 125 and -40 °C; a clean clone of
 commit 7ef81bf, `make mc JOBS=8`, 7371 s) read Iref σ/μ 19.16 % (mean
 5.132 nA, least 2.931 nA at seed 222, greatest 8.386 nA at seed 170) and
 the ratio's σ/μ 12.04 % (mean 1.737), estimate 18.59 % (ratio 11.49 %),
@@ -508,17 +534,31 @@ phase-line capacitance phi1 8.48 fF, phi1b 3.36 fF, phi2 7.13 fF, phi2b
 
 Faults (same run, `tests/test_faults_circuit.py`,
 `tests/test_faults_clock.py`, `tests/test_layout_faults.py`): M2:M1 set to
-1: caught (0.5312 nA after 1.2 ms at mos_tt/cap_typ, 27 °C, 3.3 V, the
-last five 10-period windows each falling, the peak of the last 1 ms
-1.426 nA; the good design 5.0137 nA). Start-up pull-up removed: caught
-(not started: 0.202 pA at 2.05 ms at the typical corner; the good design
-settled in 0.302 ms). The two phases made to overlap: caught by the
-overlap gate (-48.2 ns with 10 ns edges, -66.5 ns with 1 µs edges). C1
+1: caught (at 1.2 ms at mos_tt/cap_typ, 27 °C, 3.3 V the last five
+10-period windows each falling). Start-up pull-up removed: caught (not
+started: 0.202 pA at 2.05 ms at the typical corner). The two phases made
+to overlap: caught by the overlap gate (-48.2 ns with 10 ns edges). C1
 short and net open: caught by LVS; the cap_cmim spacing cut: caught by
 DRC (MIM.b, M5.b, TM1.b); ring broken: caught by the ring check; W just
 past the LVS tolerance and two ports swapped: caught by LVS alone.
-Ripple capacitor removed: NOT caught: at the three corners at -40 °C/3.6 V the greatest ripple without CF is 1.900 % p-p at mos_ff/cap_bcs (the good design 0.374 % there), under the specification's 2 %. The design is not made worse to
-show the fault; the unmet list prints it as not caught.
+Ripple capacitor removed: NOT caught: at the three corners at
+-40 °C/3.6 V the greatest ripple without CF is 1.900 % p-p at
+mos_ff/cap_bcs (the good design 0.374 % there), under the
+specification's 2 %. The design is not made worse to show the fault; the
+unmet list prints it as not caught.
+
+CI time. The project's CI (two cores) passed the tree of commit 7c944f9
+in 2110 s (35.2 minutes; stop 16 of the project's record; its output is
+not kept, so its figures are not quoted here). That tree's flow was the
+one of 72421eb: the extracted steady bench at 9 points and the unreduced
+R/C run with ngspice's default solver. On this machine the same work is
+slower: the clean-clone two-core run of 72421eb (`taskset -c 0,1`,
+nothing else running) reached its unmet list after 114.30 minutes and
+failed on the unreduced run's time-out (see "Extraction"). Since then the
+extracted view runs 15 steady points (6 more runs, about 80 s of a core
+each alone) and the unreduced run uses KLU (192 s of a core alone,
+against over 15 minutes). The two-core clean-clone run of 27e22c3 (the code of 58c9380 but the table's line on the independent runs and its test) on this
+machine (`taskset -c 0,1`, beside the six-core run above): exit 0, 2452 passed (pytest 5602 s); its unmet list printed "CI elapsed: 94.77 min (5686.0 s)", over the statement's 60 minutes, a listed miss; the six-core run shared the machine with it for its first 45 minutes. Its schematic figures are the same as the six-core run's to the digits shown; its extracted ones differ as "Extraction" says (kpex's net and device numbering): the extracted ripple up to 1.665 % (at mos_ff/cap_bcs, -40 °C, 3.6 V) and 0.919 to 1.665 % in all, the extracted line sensitivity 0.755 to 0.949 %/V.
 
 Still unmet, and why (the unmet list prints each):
 - No binding row is met: each must hold at every MOS/cap pair on both
@@ -556,23 +596,20 @@ Still unmet, and why (the unmet list prints each):
   branch: ripple 2.77 %); the least-area plan for 3 % needs about
   4,600 µm² of gate area, mostly in the amplifier.
 - The ripple-capacitor fault is not caught (above).
-- CI elapsed time: over the statement's 60 minutes, a listed miss, and
-  not shown to end within the project's 7200 s. The project's CI did not
-  finish commit 98794f4 within 7200 s (two cores). This issue cut what CI
-  simulates (the start-up bench's short form, the supply-step bench at
-  27 °C, the independent runs at 18 points, the Monte Carlo at 40
-  periods a sample, the R/C-extracted view at 9 steady and 3 start-up
-  points, the ripple-cap fault at 3 points). Measured here on two cores
-  (`taskset -c 0,1`, nothing else running): commit 675ed44 was past
-  125 minutes when stopped; commit 72421eb reached its unmet list after
-  114.30 minutes (6858 s) and failed (the unreduced R/C run's time-out, under
-  "Figures"). A clean clone of 675ed44 on six cores took 23.70 minutes
-  (exit 0). The unreduced R/C run costs more than any other single run
-  (over 15 minutes of a core); in a probe run alone on one core, ngspice's
-  KLU solver ran it in 274 s with Iref, IDD and ripple within 0.06 %,
-  0.15 % and 2.4 % of the reduced view's; that change is not made.
-- Design targets missed: the clock driver (10.8 nA schematic, 22.7 nA extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.8 nA extracted, against 20 nA), non-overlap (7.83 ns extracted against 50 ns), ripple (up to 1.681 % extracted against 0.1 %), settling (up to 0.42 ms against 0.25 ms), line sensitivity, the PTAT ratio
-  within ±0.5 %, σ/μ.
+- CI elapsed time on this machine's two cores: 94.77 minutes in the two-core
+  clean-clone run of 27e22c3 here (above), over the statement's 60
+  minutes; 44.28 minutes in the six-core run of 58c9380. The project's CI
+  (two cores, faster than two of this machine's) passed the tree of
+  7c944f9 in 2110 s, 35.2 minutes, with more work than this commit's
+  (the unreduced run with the default solver); whether this commit ends
+  within 60 minutes there is known only when it has run there.
+- Design targets missed: the clock driver (10.8 nA schematic, 22.7 nA
+  extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.8 nA
+  extracted at the typical corner, up to 40.2 nA, against 20 nA),
+  non-overlap (7.83 ns extracted against 50 ns), ripple (up to 1.681 %
+  extracted against 0.1 %), settling (up to 0.42 ms against 0.25 ms),
+  line sensitivity (0.30 to 0.95 %/V against 0.3 %/V), the PTAT ratio
+  within ±0.5 % of 398.15/233.15, σ/μ.
 - Not built: the sub-1 V reference, the log-domain filter, the hand-over
   views, the common-centroid and unit-cap layout, the every-other-pair
   corner set (no record), the next-release items.

@@ -106,8 +106,7 @@ CI_INDEP_TV = CI_EXTREME_TV + ((NOMINAL_TEMP_C, SUPPLY_RANGE_V[0]),
 # of 675ed44 lay, 1.665 % at mos_ff/cap_bcs, and the 2.005 % read at
 # mos_ff/cap_wcs, see README) and 125 °C/3.6 V (the PTAT ratio at 3.6 V);
 # 5 of the 9 per corner, so that every binding row is re-simulated on the
-# extracted view in CI (each R/C-extracted run takes 2 to 5 times a
-# schematic one; make pvt runs the whole grid).
+# extracted view in CI (make pvt runs the whole grid).
 CI_EXTRACTED_TV = ((NOMINAL_TEMP_C, NOMINAL_VDD_V), (NOMINAL_TEMP_C, SUPPLY_RANGE_V[0]),
                    (NOMINAL_TEMP_C, SUPPLY_RANGE_V[1]), (TEMP_RANGE_C[0], SUPPLY_RANGE_V[1]),
                    (TEMP_RANGE_C[1], SUPPLY_RANGE_V[1]))

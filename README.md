@@ -558,7 +558,12 @@ failed on the unreduced run's time-out (see "Extraction"). Since then the
 extracted view runs 15 steady points (6 more runs, about 80 s of a core
 each alone) and the unreduced run uses KLU (192 s of a core alone,
 against over 15 minutes). The two-core clean-clone run of 27e22c3 (the code of 58c9380 but the table's line on the independent runs and its test) on this
-machine (`taskset -c 0,1`, beside the six-core run above): exit 0, 2452 passed (pytest 5602 s); its unmet list printed "CI elapsed: 94.77 min (5686.0 s)", over the statement's 60 minutes, a listed miss; the six-core run shared the machine with it for its first 45 minutes. Its schematic figures are the same as the six-core run's to the digits shown; its extracted ones differ as "Extraction" says (kpex's net and device numbering): the extracted ripple up to 1.665 % (at mos_ff/cap_bcs, -40 °C, 3.6 V) and 0.919 to 1.665 % in all, the extracted line sensitivity 0.755 to 0.949 %/V.
+machine (`taskset -c 0,1`, beside the six-core run above): exit 0, 2452 passed (pytest 5602 s); its unmet list printed "CI elapsed: 94.77 min (5686.0 s)", over the statement's 60 minutes, a listed miss; the six-core run shared the machine with it for its first 45 minutes. Its schematic figures are the same as the six-core run's to the digits shown; its extracted ones differ as "Extraction" says (kpex's net and device numbering): the extracted ripple up to 1.665 % (at mos_ff/cap_bcs, -40 °C, 3.6 V) and 0.919 to 1.665 % in all, the extracted line sensitivity 0.755 to 0.949 %/V. A clean clone of
+a81f826 (a comment changed since 58c9380) on all eight cores, nothing
+else running (`HOME=$(mktemp -d) CI=true bash .ci/run`, flow `--jobs 8`):
+exit 0, 2452 passed (pytest 1881 s), "CI elapsed: 32.58 min (1955.0 s)";
+its kpex order was the two-core run's, and so were its extracted figures
+(the greatest extracted ripple 1.665 %).
 
 Still unmet, and why (the unmet list prints each):
 - No binding row is met: each must hold at every MOS/cap pair on both

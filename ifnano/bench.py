@@ -498,11 +498,11 @@ class BenchSettings:
     maxord: int | None = None    # gear's order (ngspice's default 2); 1 is backward Euler
     # The sparse-matrix solver: "sparse" (ngspice's default, every bench)
     # or "klu" (`.options klu`), which only flow.unreduced_run uses: on
-    # kpex's unreduced R/C netlist (2,500 nodes) the steady bench took 274 s
-    # of one core with KLU against over 15 minutes with the default solver;
-    # its Iref, IDD and ripple lay within 0.06 %, 0.15 % and 2.4 % of the
-    # reduced view's (probe runs at mos_tt/cap_typ, 27 C, 3.3 V). On the
-    # start-up bench KLU did not finish 20 us in 10 minutes.
+    # kpex's unreduced R/C netlist (2,500 nodes) the steady bench took 192 s
+    # and 274 s of one core with KLU in two probe runs, against over 15
+    # minutes with the default solver (README, "Extraction", has the
+    # figures against the reduced view's). On the start-up bench KLU did
+    # not finish 20 us in 10 minutes.
     solver: str = "sparse"
     # Where ngspice cannot finish a run (FALLBACK_ON), it is made again with
     # each of these changes in turn (run_with_fallback): maxstep T/1000,

@@ -622,8 +622,8 @@ def unreduced_run(out: Path, prm):
                           cap_threshold=0.0)
     pt = bench.Point(kit.TYPICAL, NOM_T, NOM_V)
     view = bench.extracted_view(wr, cell, ptat_ref.PORTS, prm)
-    # ngspice's KLU solver (bench.BenchSettings.solver): the default one
-    # took over 15 minutes of a core on this netlist, KLU 274 s.
+    # ngspice's KLU solver (bench.BenchSettings.solver, where the run
+    # times are).
     return wr, bench.run_point(view, pt, out / "ext_unreduced" / pt.tag, bench.BenchSettings(solver="klu"))
 
 

@@ -922,6 +922,42 @@ def seeds_from(n_samples: int, seed_base: int = 0) -> tuple:
     return tuple(range(seed_base + 1, seed_base + n_samples + 1))
 
 
+def make_mc_recipe(root: Path, timeout_s: float = 120.0) -> tuple:
+    """(shown, what was read) of the statement's next-release item "300-run
+    Monte Carlo by make mc", read from the Makefile in the folder root:
+    make's recipe of the target `mc` as a dry run (make -n: nothing is run)
+    must hold exactly one ifnano.bench_mc command, with --n 300 and no other
+    seed base, so that its seeds are 1..300, the fixed seeds whose first 30
+    are CI's. Anything else (no make, no Makefile, no such target, a
+    time-out, another number of runs or other seeds, a number that does not
+    parse) is not shown, with the reason. The 300 runs themselves are not
+    run here."""
+    import os
+    import subprocess
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    try:
+        p = subprocess.run(["make", "-n", "--no-print-directory", "mc"], cwd=root, env=env,
+                           capture_output=True, text=True, timeout=timeout_s)
+    except (OSError, subprocess.SubprocessError) as e:
+        return False, f"make -n mc in {root} could not run: {type(e).__name__}: {e}"
+    lines = [ln.split() for ln in p.stdout.splitlines() if "-m ifnano.bench_mc" in ln]
+    detail = f"make -n mc: exit {p.returncode}, {len(lines)} bench_mc command(s)"
+    if p.returncode != 0 or len(lines) != 1:
+        return False, detail + f" ({p.stderr.strip()[-200:]})"
+    tok = lines[0]
+    try:
+        n = int(tok[tok.index("--n") + 1])
+        base = int(tok[tok.index("--seed-base") + 1]) if "--seed-base" in tok else 0
+        seeds = seeds_from(n, base)
+    except (ValueError, IndexError):
+        return False, detail + f": {' '.join(tok)} (no number of runs read)"
+    ok = n == FULL_RUNS and seeds == tuple(range(1, FULL_RUNS + 1)) \
+        and seeds[:spec.MC_RUNS] == CI_SEEDS
+    return ok, (detail + f": {' '.join(tok[tok.index('-m'):])}; seeds {seeds[0]}..{seeds[-1]} "
+                f"({len(seeds)}), CI's {len(CI_SEEDS)} fixed seeds "
+                f"{'the first of them' if seeds[:spec.MC_RUNS] == CI_SEEDS else 'not among them'}")
+
+
 def crosscheck(prm, samples: Mapping, summary: Summary, c: MismatchCoeffs):
     """The estimate, the per-sample predictions and the gates comparing
     them with the simulation. Returns (Estimate, per_sample, checks)."""

@@ -513,6 +513,8 @@ class Item:
                          shows it (a 'built' claim in the figures file is
                          ignored)
               "elapsed"  only the CI's elapsed time (--elapsed-s)
+              "recipe"   only the project's own Makefile, whose recipe the
+                         unmet list reads itself (make -n; nothing run)
     needs     items that must be built before a claim of this one counts:
               a claim whose needs are not all built is listed as not built,
               with `needs_why`
@@ -543,7 +545,7 @@ _CI = "the paragraph on CI"
 _NR = "Next release"
 ITEM_KINDS = ("script", "block", "bench", "layout", "check", "view",
               "corner_set", "monte_carlo", "fault", "next_release")
-ITEM_SOURCES = ("figures", "faults", "evidence", "elapsed")
+ITEM_SOURCES = ("figures", "faults", "evidence", "elapsed", "recipe")
 FAULT_CHECKS = ("spec", "lvs", "drc", "ring", "overlap")
 
 # Work item 6 lays out blocks 1 to 3 as one cell. A layout item or sign-off
@@ -709,10 +711,11 @@ INVENTORY: tuple[Item, ...] = (
          "an on-chip relaxation clock biased from the reference"),
     Item("variant_1v2", "next_release", "a 1.2 V sg13_lv variant", _NR,
          "a 1.2 V sg13_lv variant"),
-    Item("make_mc", "next_release", "300-run Monte Carlo by make mc: shown only by a "
-         "test that reads the target's recipe (make -n mc) and the seeds it asks for "
-         "(the evidence file); the 300 runs themselves take hours and are not run in CI",
-         _NR, "300-run Monte Carlo by make mc", source="evidence"),
+    Item("make_mc", "next_release", "300-run Monte Carlo by make mc: shown by the "
+         "Makefile's recipe, which the unmet list reads itself (make -n mc: one "
+         "ifnano.bench_mc command asking for the fixed seeds 1..300); the 300 runs "
+         "themselves take hours and are not run in CI",
+         _NR, "300-run Monte Carlo by make mc", source="recipe"),
     # faults (section "Proof"), each must be caught
     Item("fault_ratio_1", "fault", "M2:M1 set to 1; Iref must fall below "
          "4 nA", _P, "M2:M1 set to 1: Iref must fall below 4 nA.", ("spec",),
@@ -760,6 +763,7 @@ EVIDENCE_ITEMS = tuple(i for i in INVENTORY if i.source == "evidence")
 # Every gate of the figures file that an item is shown by (Item.gates).
 ITEM_GATES = tuple(dict.fromkeys(g for i in INVENTORY for g in i.gates))
 ELAPSED_ITEMS = tuple(i for i in INVENTORY if i.source == "elapsed")
+RECIPE_ITEMS = tuple(i for i in INVENTORY if i.source == "recipe")
 
 
 def _self_check() -> None:

@@ -36,20 +36,20 @@ What counts as built. A 'built' entry is the flow's claim. It counts for
 nothing, and is printed as IGNORED, when it is not an inventory item, when
 it is a fault (faults count only from the faults file), or when the item is
 shown only by other evidence: the evidence file (e.g. "a missing extractor
-fails the run": a test removes the extractor and sees the run fail) or the
-CI's elapsed time. Some items are also shown by the run's own sign-off
-gates (section "checks", spec.Item.gates): the layout of blocks 1 to 3 as
-one cell by the gates "layout" and "lvs" passing on the cell, DRC, LVS, the
-guard ring and the extraction by theirs. Such an item is built when claimed
-or when all its gates are recorded passing; one of its gates recorded
-failing or undecided leaves it unbuilt whatever is claimed; a gate record
-that is not {"pass": true|false, ...} cannot be judged. An item whose
-prerequisites (spec.Item.needs) are not all built is listed as not built,
-with the reason: a layout check counts only once blocks 1 to 3 are laid out
-as one cell (the item layout_blocks_1_3, which itself needs every block of
-1 to 3 built); "every bench at the typical and extreme corners" is not
-built before every bench of the inventory is. A row's required items are
-judged the same way.
+fails the run": a test removes the extractor and sees the run fail), the
+CI's elapsed time or the project's Makefile (make mc). Some items are also
+shown by the run's own sign-off gates (section "checks", spec.Item.gates):
+the layout of blocks 1 to 3 as one cell by the gates "layout" and "lvs"
+passing on the cell, DRC, LVS, the guard ring and the extraction by theirs.
+Such an item is built when claimed or when all its gates are recorded
+passing; one of its gates recorded failing or undecided leaves it unbuilt
+whatever is claimed; a gate record that is not {"pass": true|false, ...}
+cannot be judged. An item whose prerequisites (spec.Item.needs) are not all
+built is listed as not built, with the reason: a layout check counts only
+once blocks 1 to 3 are laid out as one cell (the item layout_blocks_1_3,
+which itself needs every block of 1 to 3 built); "every bench at the
+typical and extreme corners" is not built before every bench of the
+inventory is. A row's required items are judged the same way.
 
 faults.json:
     {"<fault key>": {"caught": true|false, "check": "spec"|"lvs"|"drc"|"ring",
@@ -60,8 +60,16 @@ as not run.
 
 evidence.json (written by tests through tests/conftest.py record_evidence):
     {"<evidence item key>": {"done": true|false, "detail": str}, ...}
-Only the items whose source is "evidence" may appear. Without --evidence
-each such item is listed as not shown.
+Only the items whose source is "evidence" may appear (and, as evidence
+files of earlier runs hold it, make_mc, which is read past: see below).
+Without --evidence each such item is listed as not shown.
+
+The next-release item "300-run Monte Carlo by make mc" is shown by the
+project's own Makefile, not by a run's records: this list reads the
+target's recipe itself (make -n mc in the project's root: one
+ifnano.bench_mc command asking for the fixed seeds 1..300;
+bench_mc.make_mc_recipe). Nothing is run; a recipe that cannot be read
+leaves the item listed, with the reason.
 
 --elapsed-s: seconds from the start of the CI script (.ci/run records it)
 to this list; make check passes it. Up to 60 minutes (3600 s) is within the
@@ -110,6 +118,7 @@ REPORTED_KEYS = ("name", "unit", "view", "corner", "temp_c", "vdd", "value")
 FAULT_KEYS = ("caught", "check", "detail")
 EVIDENCE_KEYS = ("done", "detail")
 EXIT_OK, EXIT_REGISTRY, EXIT_INPUT = 0, 1, 2
+REPO = Path(__file__).resolve().parents[1]     # the project's root, its Makefile
 
 
 class InputError(ValueError):
@@ -159,6 +168,8 @@ IGNORED_WHY = {
                 "condition and sees the run fail), never by the figures file",
     "elapsed": "shown only by the CI's elapsed time (--elapsed-s), never by "
                "the figures file",
+    "recipe": "shown only by the project's Makefile, whose recipe this list "
+              "reads itself, never by the figures file",
 }
 
 
@@ -405,7 +416,12 @@ def parse_evidence(obj, source: str = "evidence") -> dict:
     out = {}
     for key, e in obj.items():
         item = spec.INVENTORY_BY_KEY.get(key)
-        if item is None or item.source != "evidence":
+        if item is not None and item.source == "recipe":
+            # Evidence files of earlier runs recorded it; the list now reads
+            # the recipe itself (assess_items). Checked for form, then read
+            # past (main prints a line saying so).
+            pass
+        elif item is None or item.source != "evidence":
             raise InputError(f"{source}: {key!r} is not an item shown by "
                              "evidence (" + ", ".join(
                                  i.key for i in spec.EVIDENCE_ITEMS) + ")")
@@ -492,7 +508,8 @@ def best_figure(row: spec.Row, figures):
 def built_items(figures: Figures) -> frozenset:
     """The items that count as built from the figures file alone: claimed,
     and every prerequisite built (spec.Item.needs, followed through)."""
-    return frozenset(s.item.key for s in assess_items(figures, None) if s.done)
+    return frozenset(s.item.key for s in assess_items(figures, None)
+                     if s.done and s.item.source == "figures")
 
 
 def ci_coverage(row: spec.Row) -> tuple:
@@ -540,12 +557,21 @@ def fmt_minutes(seconds: float) -> str:
     return f"{seconds / 60:.2f} min ({seconds!r} s)"
 
 
+def read_recipe(item: spec.Item, root: Path) -> tuple:
+    """(shown, what was read) of an item the project's Makefile shows."""
+    if item.key == "make_mc":
+        from .bench_mc import make_mc_recipe    # numpy: only when asked
+        return make_mc_recipe(root)
+    raise InputError(f"no reading of the Makefile for item {item.key}")
+
+
 def assess_items(figures: Figures, faults: dict | None, evidence: dict | None = None,
-                 elapsed_s: float | None = None) -> list:
+                 elapsed_s: float | None = None, root: Path = REPO) -> list:
     """Every inventory item's state, in inventory order.
 
     faults / evidence None: the file was not given (each such item is
-    listed as not run / not shown); elapsed_s None: not measured.
+    listed as not run / not shown); elapsed_s None: not measured. root: the
+    folder whose Makefile shows the "recipe" items (read_recipe).
     """
     st: dict = {}
 
@@ -566,6 +592,9 @@ def assess_items(figures: Figures, faults: dict | None, evidence: dict | None = 
                                + evidence[item.key]["detail"])
             else:
                 r = ItemStatus(item, True, "")
+        elif item.source == "recipe":
+            ok, detail = read_recipe(item, root)
+            r = ItemStatus(item, ok, "" if ok else "not shown by the Makefile: " + detail)
         elif item.source == "elapsed":
             if elapsed_s is None:
                 r = ItemStatus(item, False, "not measured: the elapsed time was "
@@ -738,7 +767,8 @@ def render(figures: Figures, rows: list, items: list,
     s_met = sum(s.met for s in rows if s.row.kind == "stretch")
     gating = [i for i in items if i.item.kind != "next_release"]
     done = sum(i.done for i in gating)
-    nxt = len(items) - len(gating)
+    nxt = [i for i in items if i.item.kind == "next_release"]
+    nxt_done = sum(i.done for i in nxt)
     out.append(f"Unmet list: the rows of {spec.SOW_TITLE!r} (sections "
                "'Binding rows for blocks 1 to 3' and 'Stretch rows'), then "
                "the items it names that are not built or not caught")
@@ -747,7 +777,8 @@ def render(figures: Figures, rows: list, items: list,
     out.append(f"binding rows met {b_met} of {len(spec.BINDING)}; stretch "
                f"rows met {s_met} of {len(spec.STRETCH)} (stretch gates "
                f"nothing); items done {done} of {len(gating)}; next release: "
-               f"{nxt} items listed, gating nothing")
+               f"{nxt_done} of {len(nxt)} items done, the others listed, gating "
+               "nothing")
     out.append(elapsed_line(elapsed_s))
     for n in figures.notes:
         out.append(n)
@@ -843,6 +874,11 @@ def main(argv=None) -> int:
                 "binding row can be met; the registry is judged at the CI points",))
         faults = load_faults(a.faults) if a.faults is not None else None
         evidence = load_evidence(a.evidence) if a.evidence is not None else None
+        past = [i.key for i in spec.RECIPE_ITEMS if evidence and i.key in evidence]
+        if past:
+            figures = dataclasses.replace(figures, notes=figures.notes + tuple(
+                f"evidence entry {k} read past: the Makefile shows it, and this list "
+                "reads the Makefile's recipe itself" for k in past))
         elapsed = parse_elapsed(a.elapsed_s) if a.elapsed_s is not None else None
         registry = load_registry(a.registry) if a.registry is not None else None
         built = built_items(figures)

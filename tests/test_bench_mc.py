@@ -630,50 +630,30 @@ def test_ratio_estimate_with_gm_id_at_both_temperatures():
 
 # ------------------------------------------------------- make mc (next release)
 def make_mc_verdict(cwd: Path) -> tuple:
-    """(shown, what was read) of `make mc` in the folder cwd: make's recipe
-    of the target as a dry run (make -n: nothing is run) holds one
-    ifnano.bench_mc command, with --n 300 and no other seed base, whose
-    seeds are then 1..300, the fixed seeds of which CI's 30 are the first."""
-    import os
-    import subprocess
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
-    p = subprocess.run(["make", "-n", "--no-print-directory", "mc"], cwd=cwd, env=env,
-                       capture_output=True, text=True, timeout=120)
-    lines = [ln.split() for ln in p.stdout.splitlines() if "-m ifnano.bench_mc" in ln]
-    detail = f"make -n mc: exit {p.returncode}, {len(lines)} bench_mc command(s)"
-    if p.returncode != 0 or len(lines) != 1:
-        return False, detail + f" ({p.stderr.strip()[-200:]})"
-    tok = lines[0]
-    try:
-        n = int(tok[tok.index("--n") + 1])
-        base = int(tok[tok.index("--seed-base") + 1]) if "--seed-base" in tok else 0
-    except (ValueError, IndexError):
-        return False, detail + f": {' '.join(tok)} (no number of runs read)"
-    seeds = mc.seeds_from(n, base)
-    ok = n == 300 and seeds == tuple(range(1, 301)) and seeds[:spec.MC_RUNS] == mc.CI_SEEDS
-    return ok, (detail + f": {' '.join(tok[tok.index('-m'):])}; seeds {seeds[0]}..{seeds[-1]} "
-                f"({len(seeds)}), CI's {len(mc.CI_SEEDS)} fixed seeds "
-                f"{'the first of them' if seeds[:spec.MC_RUNS] == mc.CI_SEEDS else 'not among them'}")
+    """The product's reading of make mc's recipe (bench_mc.make_mc_recipe),
+    which the unmet list calls."""
+    return mc.make_mc_recipe(cwd)
 
 
 def test_make_mc_runs_300_fixed_seeds():
     """The statement's next release names a 300-run Monte Carlo by make mc:
-    its recipe read (make_mc_verdict). The 300 runs themselves are not run
-    here (hours on this machine). Recorded for the unmet list (evidence:
-    make_mc)."""
-    from conftest import REPO, record_evidence
+    its recipe read (make_mc_verdict), as the unmet list reads it. The 300
+    runs themselves are not run here (hours on this machine)."""
+    from conftest import REPO
     ok, detail = make_mc_verdict(REPO)
-    record_evidence("make_mc", ok, detail + "; the 300 runs are not run by this test")
     assert ok, detail
+    assert "--n 300" in detail and "seeds 1..300 (300)" in detail, detail
 
 
 @pytest.mark.parametrize("old,new", [("--n 300", "--n 30"), ("--n 300", "--n 299"),
                                      ("--n 300", "--n 300 --seed-base 1000"),
-                                     ("--n 300", "--n x")])
+                                     ("--n 300", "--n x"), ("--n 300", "--n 1"),
+                                     ("mc: venv", "mc_renamed: venv")])
 def test_make_mc_verdict_refuses_another_recipe(tmp_path, old, new):
     """The same reading on a copy of the Makefile whose recipe asks for
-    fewer runs, one short of 300, other seeds, or no number: not shown.
-    The unchanged copy is the control."""
+    fewer runs, one short of 300, other seeds, no number, one run (no
+    Monte Carlo), or no target mc at all: not shown. The unchanged copy is
+    the control."""
     import shutil
     from conftest import REPO
     mk = (REPO / "Makefile").read_text()

@@ -82,11 +82,12 @@ def test_all_met_cli_prints_no_row(tmp_path):
     for tag in ("UNMET", "NOT BUILT", "NOT CAUGHT", "NOT MET", "IGNORED", "FLOW ERROR"):
         assert tag not in p.stdout, tag
     assert "binding rows met 6 of 6" in p.stdout
-    assert f"items done {len(GATING)} of {len(GATING)}; next release: 4 items" in p.stdout
+    assert (f"items done {len(GATING)} of {len(GATING)}; next release: 1 of 4 items "
+            "done, the others listed, gating nothing") in p.stdout
     assert "CI elapsed: 60.00 min (3600.0 s)" in p.stdout
     assert "met: " + ", ".join(r.key for r in spec.ROWS) in p.stdout
     # the next-release items are listed, not built, and gate nothing; make
-    # mc is shown by the evidence file (the test that reads its recipe)
+    # mc is shown by the project's Makefile, whose recipe the list reads
     for key in ("trim_4bit_c1", "relaxation_clock", "variant_1v2"):
         assert (f"NEXT RELEASE next_release {key}: " in p.stdout
                 and "not built (next release; gates nothing)" in p.stdout), key
@@ -94,25 +95,64 @@ def test_all_met_cli_prints_no_row(tmp_path):
     assert p.stdout.count("NEXT RELEASE") == 3
 
 
-@pytest.mark.parametrize("evidence,why", [
-    (None, "not shown: no evidence file given"),
-    ("evidence_none_recorded.json", "not in the evidence file"),
-    ("evidence_not_done.json", "not in the evidence file")])
-def test_make_mc_is_shown_only_by_evidence(evidence, why):
-    """make mc is a next-release item shown only by the evidence file (the
-    test that reads the target's recipe): a 'built' claim of it is ignored,
-    and without that evidence it is listed, gating nothing."""
+MAKEFILE_MC = "mc: venv\n\t$(PY) -m ifnano.bench_mc --out $(BUILD)/mc --n {n} --jobs $(JOBS)\n"
+
+
+@pytest.mark.parametrize("evidence", [None, "evidence_none_recorded.json",
+                                      "evidence_not_done.json", "evidence_done.json"])
+def test_make_mc_is_shown_by_the_makefile_alone(tmp_path, evidence):
+    """make mc is a next-release item shown by the project's Makefile, whose
+    recipe the list reads itself (bench_mc.make_mc_recipe): whatever the
+    evidence file holds (none, none recorded, recorded failing, recorded
+    done by an earlier run), and whatever the figures file claims, the
+    recipe alone decides: this project's Makefile shows it, a Makefile
+    asking for 30 runs, one without the target and no Makefile at all do
+    not."""
     o = copy.deepcopy(ALL_MET)
     o["built"].append("make_mc")
     ev = unmet.load_evidence(CASES / evidence) if evidence else None
     figs = unmet.parse_figures(o)
     assert "make_mc" not in figs.built
-    assert any(x.startswith("make_mc: shown only by the evidence file") for x in figs.ignored)
-    it = {i.item.key: i for i in unmet.assess_items(figs, None, ev)}["make_mc"]
-    assert not it.done and it.why.startswith(why), it.why
-    assert unmet.item_tag(it.item) == "NEXT RELEASE"
-    done = unmet.parse_evidence({"make_mc": {"done": True, "detail": "x"}})
-    assert {i.item.key: i for i in unmet.assess_items(figs, None, done)}["make_mc"].done
+    assert any(x.startswith("make_mc: shown only by the project's Makefile")
+               for x in figs.ignored)
+
+    def state(root):
+        it = {i.item.key: i for i in unmet.assess_items(figs, None, ev, root=root)}["make_mc"]
+        assert unmet.item_tag(it.item) == "NEXT RELEASE"
+        return it
+
+    assert state(ROOT).done
+    assert {i.item.key: i for i in unmet.assess_items(figs, None, ev)}["make_mc"].done
+    for name, text in (("thirty", MAKEFILE_MC.format(n=30)),
+                       ("three_hundred", MAKEFILE_MC.format(n=300)),
+                       ("no_target", MAKEFILE_MC.format(n=300).replace("mc:", "mcx:")),
+                       ("none", None)):
+        d = tmp_path / name
+        (d / "build" / "venv").mkdir(parents=True)
+        (d / "build" / "venv" / ".done").touch()
+        if text is not None:
+            (d / "Makefile").write_text("PY = python3\nvenv:\n\ttrue\n" + text)
+        it = state(d)
+        assert it.done == (name == "three_hundred"), (name, it.why)
+        if not it.done:
+            assert it.why.startswith("not shown by the Makefile: make -n mc"), it.why
+
+
+def test_evidence_of_make_mc_from_an_earlier_run_is_read_past():
+    """Evidence files of earlier runs recorded make_mc (a test then read the
+    recipe); such an entry is still checked for form, then read past, and
+    the list says so: it never decides the item."""
+    for case in ("evidence_make_mc_not_done.json", "evidence_done.json"):
+        assert "make_mc" in json.loads((CASES / case).read_text())
+        p = cli("--figures", CASES / "all_met.json", "--evidence", CASES / case)
+        assert p.returncode == 0, p.stderr
+        assert "NEXT RELEASE next_release make_mc" not in p.stdout, case
+        assert "evidence entry make_mc read past" in p.stdout, case
+    p = cli("--figures", CASES / "all_met.json", "--evidence", CASES / "evidence_not_done.json")
+    assert p.returncode == 0, p.stderr
+    assert "read past" not in p.stdout
+    with pytest.raises(unmet.InputError):
+        unmet.parse_evidence({"make_mc": {"done": "yes", "detail": "x"}})
 
 
 def test_without_faults_file_every_fault_is_listed():
@@ -132,7 +172,8 @@ def test_nothing_measured_lists_everything():
     for i in spec.BUILDABLE:
         tag = {"next_release": "NEXT RELEASE", "elapsed": "NOT MET"}.get(
             i.kind if i.kind == "next_release" else i.source, "NOT BUILT")
-        assert f"{tag} {i.kind} {i.key}:" in p.stdout, i.key
+        # make mc: shown by the project's Makefile, whatever the run measured
+        assert (f"{tag} {i.kind} {i.key}:" in p.stdout) == (i.source != "recipe"), i.key
     assert "CI elapsed: not measured" in p.stdout
     assert "extractor_missing_fails: " in p.stdout and \
         "not shown: no evidence file given" in p.stdout
@@ -1105,6 +1146,10 @@ def test_case_c_unmet_built():
     for key in CELL_ITEMS:
         assert f"NOT BUILT check {key}:" not in out and f"NOT BUILT layout {key}:" not in out, key
     assert "requires, not built: layout_blocks_1_3" not in out
+    # make mc: the Makefile has the target with its 300 fixed seeds (the
+    # evidence file of that run does not name it; the list reads the recipe)
+    assert "NEXT RELEASE next_release make_mc" not in out
+    assert "make_mc" not in json.loads((f / "evidence.json").read_text())
     figs = unmet.load_figures(f / "figures.json")
     assert "layout_blocks_1_3" not in figs.built                 # shown by the gates alone
     assert {"layout_blocks_1_3", *CELL_ITEMS} <= unmet.built_items(figs)
@@ -1144,8 +1189,10 @@ def test_next_release_items_gate_nothing():
     p = cli("--figures", CASES / "next_release_built.json")
     assert p.returncode == 0, p.stderr
     assert "NEXT RELEASE next_release trim_4bit_c1" not in p.stdout   # claimed: built
-    assert p.stdout.count("NEXT RELEASE next_release ") == 3
+    assert "NEXT RELEASE next_release make_mc" not in p.stdout   # the Makefile shows it
+    assert p.stdout.count("NEXT RELEASE next_release ") == 2
     assert "items done 0 of" in p.stdout     # next release is not counted
+    assert "next release: 2 of 4 items done, the others listed" in p.stdout
 
 
 # ------------------------------------ make check and .ci/run: elapsed time

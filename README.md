@@ -617,7 +617,8 @@ Still unmet, and why (the unmet list prints each):
   within ±0.5 % of 398.15/233.15, σ/μ.
 - Not built: the sub-1 V reference, the log-domain filter, the hand-over
   views, the common-centroid and unit-cap layout, the every-other-pair
-  corner set (no record), the next-release items.
+  corner set (no record), the next-release items but `make mc` (a
+  4-bit trim on C1, a relaxation clock, a 1.2 V variant).
 
 ## Where the repository goes from here
 
@@ -633,7 +634,14 @@ Still unmet, and why (the unmet list prints each):
   extraction are also shown by the run's own gate records (`checks` of
   figures.json, `spec.Item.gates`): a gate recorded failing outweighs a
   `built` claim, and an item that is not built says why (its missing
-  needs, or its failed gate), not a fixed sentence.
+  needs, or its failed gate), not a fixed sentence. The next-release item
+  "300-run Monte Carlo by make mc" is shown by the Makefile itself: the
+  list reads the target's recipe (`make -n mc`, nothing run: one
+  `ifnano.bench_mc` command asking for the fixed seeds 1..300;
+  `bench_mc.make_mc_recipe`), so a run's records, whatever they hold,
+  neither show it nor hide it (until this change it took it from the
+  evidence file alone, and the records of a run whose tests did not
+  record it listed it as not built).
 - `ifnano/gate.py` is the verdict every gate returns: a pass, a decided
   failure naming the terms that failed, or a run that did not reach its end
   (never a pass, never a catch).

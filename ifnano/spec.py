@@ -652,7 +652,8 @@ INVENTORY: tuple[Item, ...] = (
     Item("lvs_clean", "check", "LVS match with pins and device sizes", _CI,
          "matches its schematic in LVS with pins and device sizes", **_LAYOUT,
          gates=("lvs",)),
-    Item("extraction", "check", "R/C extraction (klayout-pex, else Magic)",
+    Item("extraction", "check", "R/C extraction by klayout-pex (--mode RC; the "
+         "statement's fallback, Magic, is not written: klayout-pex installs)",
          _W + ", item 6", "R/C extraction (klayout-pex if it installs, else "
          "Magic on the kit's tech file)", **_LAYOUT, gates=("extraction",)),
     Item("resim_extracted", "check", "re-simulation of the extracted netlist",

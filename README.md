@@ -381,7 +381,12 @@ the ring check on each; others must be refused with the rule named.
 
 ## Extraction
 
-Work item 6 asks for R/C extraction. `ifnano/extract.py` runs klayout-pex
+Work item 6 asks for R/C extraction, "klayout-pex if it installs, else
+Magic on the kit's tech file". klayout-pex installs here (`make` puts it in
+`build/venv-pex`), so the Magic path is not written: on a machine where
+klayout-pex does not install, `make` and `make check` fail at that step,
+and a missing extractor fails the flow's run (a test removes it).
+`ifnano/extract.py` runs klayout-pex
 0.6.12 (`kpex extract --2.5D --mode RC --reduce ticer --reduce-tau 0.1p
 --blackbox true`): every net becomes a network of wiring resistors with the
 capacitances on its nodes, and the MIMs stay kit devices. kpex's own

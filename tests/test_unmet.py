@@ -554,10 +554,20 @@ def test_span_rows_need_null_axis_and_range():
 BINDING = [r.key for r in spec.BINDING]
 
 
+# The binding rows met at every CI point and registered so far. A row once
+# met stays in the registry (statement of work, the paragraph on CI: a row
+# once met fails CI when missed): a registry that loses one would lift its
+# gate together with the figures that miss it, which the registry check
+# alone cannot see. It only grows.
+REGISTERED = ("iref_27c_3v3", "ptat_ratio", "line_sensitivity", "ripple", "settling",
+              "supply_current")
+
+
 def test_committed_registry_is_a_list_of_binding_rows():
     reg = unmet.load_registry(ROOT / "met_rows.json")
     assert isinstance(reg, list)
     assert set(reg) <= set(BINDING) and len(reg) == len(set(reg))
+    assert set(REGISTERED) <= set(reg), sorted(set(REGISTERED) - set(reg))
 
 
 def test_registry_empty_nothing_met():

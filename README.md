@@ -86,7 +86,9 @@ too); from then on a figure past the limit, or a CI point without a
 figure, fails `make check` (the unmet list exits 1), and a binding row met
 at every CI point but not registered fails it too (record it). All six
 binding rows are registered: the CI run named under "Figures" met each at
-every CI point. A row leaves the unmet list only when it is also met at
+every CI point. The registry only grows: `tests/test_unmet.py` fails when
+a registered row leaves `met_rows.json` (a row dropped from it together
+with the figures that miss it would pass the registry check alone). A row leaves the unmet list only when it is also met at
 the other twelve pairs, which only a `make pvt` record shows; no record
 is committed (see "Still unmet").
 

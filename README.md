@@ -570,7 +570,12 @@ a81f826 (a comment changed since 58c9380) on all eight cores, nothing
 else running (`HOME=$(mktemp -d) CI=true bash .ci/run`, flow `--jobs 8`):
 exit 0, 2452 passed (pytest 1881 s), "CI elapsed: 32.58 min (1955.0 s)";
 its kpex order was the two-core run's, and so were its extracted figures
-(the greatest extracted ripple 1.665 %).
+(the greatest extracted ripple 1.665 %). A clean clone of cd102e2 (the
+unmet list reads make mc's recipe itself; no change to the design or the
+benches) the same way on all eight cores: exit 0, 2456 passed (pytest
+1643 s), "CI elapsed: 28.50 min (1710.0 s)"; its kpex order was the
+six-core run's, and every figure of the table above was the same to the
+digits shown (the unreduced run: 5.022 nA, 38.88 nA, 1.169 %).
 
 Still unmet, and why (the unmet list prints each):
 - No binding row is met: each must hold at every MOS/cap pair on both

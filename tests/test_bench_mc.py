@@ -629,18 +629,12 @@ def test_ratio_estimate_with_gm_id_at_both_temperatures():
 
 
 # ------------------------------------------------------- make mc (next release)
-def make_mc_verdict(cwd: Path) -> tuple:
-    """The product's reading of make mc's recipe (bench_mc.make_mc_recipe),
-    which the unmet list calls."""
-    return mc.make_mc_recipe(cwd)
-
-
 def test_make_mc_runs_300_fixed_seeds():
     """The statement's next release names a 300-run Monte Carlo by make mc:
-    its recipe read (make_mc_verdict), as the unmet list reads it. The 300
+    its recipe read (bench_mc.make_mc_recipe), as the unmet list reads it. The 300
     runs themselves are not run here (hours on this machine)."""
     from conftest import REPO
-    ok, detail = make_mc_verdict(REPO)
+    ok, detail = mc.make_mc_recipe(REPO)
     assert ok, detail
     assert "--n 300" in detail and "seeds 1..300 (300)" in detail, detail
 
@@ -649,7 +643,7 @@ def test_make_mc_runs_300_fixed_seeds():
                                      ("--n 300", "--n 300 --seed-base 1000"),
                                      ("--n 300", "--n x"), ("--n 300", "--n 1"),
                                      ("mc: venv", "mc_renamed: venv")])
-def test_make_mc_verdict_refuses_another_recipe(tmp_path, old, new):
+def test_make_mc_recipe_refuses_another_recipe(tmp_path, old, new):
     """The same reading on a copy of the Makefile whose recipe asks for
     fewer runs, one short of 300, other seeds, no number, one run (no
     Monte Carlo), or no target mc at all: not shown. The unchanged copy is
@@ -662,9 +656,9 @@ def test_make_mc_verdict_refuses_another_recipe(tmp_path, old, new):
         (tmp_path / "build" / d).mkdir(parents=True)
         (tmp_path / "build" / d / ".done").touch()
     shutil.copyfile(REPO / "Makefile", tmp_path / "Makefile")
-    assert make_mc_verdict(tmp_path)[0]
+    assert mc.make_mc_recipe(tmp_path)[0]
     (tmp_path / "Makefile").write_text(mk.replace(old, new))
-    ok, detail = make_mc_verdict(tmp_path)
+    ok, detail = mc.make_mc_recipe(tmp_path)
     assert not ok, detail
 
 

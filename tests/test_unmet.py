@@ -99,7 +99,7 @@ MAKEFILE_MC = "mc: venv\n\t$(PY) -m ifnano.bench_mc --out $(BUILD)/mc --n {n} --
 
 
 @pytest.mark.parametrize("evidence", [None, "evidence_none_recorded.json",
-                                      "evidence_not_done.json", "evidence_done.json"])
+                                      "evidence_make_mc_not_done.json", "evidence_done.json"])
 def test_make_mc_is_shown_by_the_makefile_alone(tmp_path, evidence):
     """make mc is a next-release item shown by the project's Makefile, whose
     recipe the list reads itself (bench_mc.make_mc_recipe): whatever the

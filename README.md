@@ -556,7 +556,8 @@ unmet list prints it as not caught.
 
 CI time. The project's CI (two cores) passed the tree of commit 7c944f9
 in 2110 s (35.2 minutes; stop 16 of the project's record; its output is
-not kept, so its figures are not quoted here). That tree's flow was the
+not kept, so its figures are not quoted here), and the tree of d6be04d
+in 1843 s (30.7 minutes; stop 18, its output not kept either). That tree's flow was the
 one of 72421eb: the extracted steady bench at 9 points and the unreduced
 R/C run with ngspice's default solver. On this machine the same work is
 slower: the clean-clone two-core run of 72421eb (`taskset -c 0,1`,
@@ -618,8 +619,11 @@ Still unmet, and why (the unmet list prints each):
   minutes; 44.28 minutes in the six-core run of 58c9380. The project's CI
   (two cores, faster than two of this machine's) passed the tree of
   7c944f9 in 2110 s, 35.2 minutes, with more work than this commit's
-  (the unreduced run with the default solver); whether this commit ends
-  within 60 minutes there is known only when it has run there.
+  (the unreduced run with the default solver), and the tree of d6be04d
+  (this flow: 15 extracted points, the unreduced run on KLU) in 1843 s,
+  30.7 minutes (stop 18 of the project's record; its output is not
+  kept). The 60-minute bound is met there and missed on two of this
+  machine's cores.
 - Design targets missed: the clock driver (10.8 nA schematic, 22.7 nA
   extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.8 nA
   extracted at the typical corner, up to 40.2 nA, against 20 nA),

@@ -557,8 +557,8 @@ unmet list prints it as not caught.
 CI time. The project's CI (two cores) passed the tree of commit 7c944f9
 in 2110 s (35.2 minutes; stop 16 of the project's record; its output is
 not kept, so its figures are not quoted here), and the tree of d6be04d
-in 1843 s (30.7 minutes; stop 18, its output not kept either). That tree's flow was the
-one of 72421eb: the extracted steady bench at 9 points and the unreduced
+in 1843 s (30.7 minutes; stop 18, its output not kept either). The flow
+of 7c944f9 was the one of 72421eb: the extracted steady bench at 9 points and the unreduced
 R/C run with ngspice's default solver. On this machine the same work is
 slower: the clean-clone two-core run of 72421eb (`taskset -c 0,1`,
 nothing else running) reached its unmet list after 114.30 minutes and

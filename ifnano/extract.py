@@ -391,6 +391,106 @@ def check_netlist(text: str, cell: str, expect_devices: Mapping[str, int] | int 
     return subckts, summary
 
 
+# --------------------------------------------------------------------------
+# Ports at their pins. klayout-pex 0.6.12 puts a port's node of the R/C
+# network where the port's label lies on a pin shape of the same layer;
+# without a pin it joins the port to the net's own node, and the bench's
+# source then drives the net from there (for vdd: the n-well taps' diffusion
+# behind their contacts, through which the whole supply current, the clock
+# driver's included, then flowed). The layout draws a pin under each port's
+# label (ifnano/klayout_ptat_ref.py, label()); these two functions show that
+# the extraction put each port there.
+
+def node_layer(node: str) -> str | None:
+    """The layer of a node of a net's resistor network (vdd.$106.Metal3 ->
+    Metal3); None for a node without kpex's suffix (a net's own node)."""
+    m = _SUBNODE.match(node)
+    return node.rsplit(".", 1)[1] if m else None
+
+
+def pin_layers(gds: Path, cell: str, ports: Sequence[str]) -> dict:
+    """{port: layer} for each port whose label (text on a datatype-25 label
+    layer, kit.LABEL_LAYERS) lies in a pin shape of the same layer
+    (kit.PIN_LAYERS) in cell `cell` of the GDS. A port of several such
+    labels on different layers raises; a port without one is left out."""
+    import klayout.db as kdb
+    gds = Path(gds)
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise ExtractError(f"GDS missing or empty: {gds}")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(cell):
+        raise ExtractError(f"no cell {cell} in {gds}")
+    top = ly.cell(cell)
+    want = {p.lower(): p for p in ports}
+    out: dict[str, str] = {}
+    for name, (ln, dt) in kit.LABEL_LAYERS.items():
+        li = ly.find_layer(ln, dt)
+        pi = ly.find_layer(*kit.PIN_LAYERS[name])
+        if li is None or pi is None:
+            continue
+        pins = list(kdb.Region(top.begin_shapes_rec(pi)).each())
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                t = sh.text.transformed(it.trans())
+                port = want.get(t.string.lower())
+                at = kdb.Point(t.trans.disp.x, t.trans.disp.y)
+                if port and any(poly.inside(at) for poly in pins):
+                    if out.get(port, name) != name:
+                        raise ExtractError(f"port {port} has pins on {out[port]} and {name}")
+                    out[port] = name
+            it.next()
+    return out
+
+
+# The metal stack, bottom up: a pin's junction joins its own metal and,
+# where a via lies under the pin, the metal next to it (iref's pin on
+# Metal3 sits on a via to Metal2). A port's node on a contact to poly or
+# diffusion is not at a metal pin.
+METAL_STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+
+def pin_neighbour_layers(layer: str) -> set:
+    """The layers a port's node at a pin on `layer` may join."""
+    i = METAL_STACK.index(layer)
+    return set(METAL_STACK[max(0, i - 1):i + 2])
+
+
+def port_pin_problems(gds: Path, cell: str, ports: Sequence[str], netlist: Path) -> list:
+    """Why the R/C netlist (kpex's unreduced one) does not drive a port at
+    its pin: a port without a pin under its label in the GDS, a port that is
+    not a node of the netlist's .SUBCKT, a port whose node joins no resistor,
+    or one whose node joins a resistor on a layer other than its pin's metal
+    and the metals next to it (pin_neighbour_layers). An empty list: every
+    port is at its pin."""
+    layers = pin_layers(gds, cell, ports)
+    subckts = parse_netlist(Path(netlist).read_text(errors="replace"))
+    top = subckts.get(cell.lower())
+    if top is None:
+        raise ExtractError(f"no .SUBCKT {cell} in {netlist}")
+    sub_ports = {p.lower() for p in top.ports}
+    neigh: dict[str, set] = {}
+    for _, a, b, _ in top.resistors:
+        for x, y in ((a, b), (b, a)):
+            neigh.setdefault(x.lower(), set()).add(y)
+    probs = []
+    for p in ports:
+        if p not in layers:
+            probs.append(f"{p}: no pin shape under its label in {Path(gds).name}")
+            continue
+        if p.lower() not in sub_ports:
+            probs.append(f"{p}: not a port of .SUBCKT {cell} in the netlist")
+            continue
+        got = sorted({node_layer(n) or "its net's own node" for n in neigh.get(p.lower(), ())})
+        if not got:
+            probs.append(f"{p}: no parasitic resistor on its node (pin on {layers[p]})")
+        elif not set(got) <= pin_neighbour_layers(layers[p]):
+            probs.append(f"{p}: its node joins {', '.join(got)}, its pin is on {layers[p]}")
+    return probs
+
+
 def net_capacitance(text: str, cell: str, nets: Sequence[str] = PHASE_NETS) -> dict:
     """Total parasitic capacitance in farads on each of `nets` in a kpex
     netlist (text) of `cell`: the sum of every C element of the cell's

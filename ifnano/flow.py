@@ -473,13 +473,20 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
         sm = json.loads((out / "pex" / f"{cell}_ext.json").read_text())
         devs = ", ".join(f"{k} x{v}" for k, v in sorted(sm["devices"].items()))
         un = sm["unreduced"]
+        # Each port of the R/C network at its pin (where the bench's sources
+        # connect); a port left at its net's own node fails the extraction.
+        probs = extract.port_pin_problems(gds, cell, ptat_ref.PORTS, Path(un["netlist"]))
+        if probs:
+            raise extract.ExtractError("ports not at their pins: " + "; ".join(probs))
+        pins = extract.pin_layers(gds, cell, ptat_ref.PORTS)
         fr.gate("extraction", True, netlist=str(ext), mode=sm["mode"],
                 n_resistors=sm["n_resistors"], n_caps=sm["n_caps"],
                 detail=f"klayout-pex 2.5D, R/C (--mode {sm['mode']}, {sm['reduce']}): {devs}; "
                        f"{sm['n_resistors']} parasitic resistors, {sm['n_caps']} caps "
                        f"({(sm['c_total_F'] - sm['c_same_net_F']) * 1e15:.1f} fF between "
                        f"nets); before the reduction {un['n_resistors']} resistors, "
-                       f"{un['n_caps']} caps")
+                       f"{un['n_caps']} caps; ports at their pins ("
+                       + ", ".join(f"{p} {pins[p]}" for p in ptat_ref.PORTS) + ")")
         # The extracted capacitance of each phase line (every parasitic C
         # with a terminal on it): each fF costs the clock driver about
         # C·VDD·fclk. A line that cannot be read is an error, never a zero.

@@ -194,6 +194,16 @@ LABEL_LAYERS = {
     "Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25),
     "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25),
 }
+# The kit's pin datatype (2) of each metal: a pin shape under a port's
+# label. klayout-pex 0.6.12 puts a port's node of the R/C network at a label
+# that lies on a pin shape of its layer (its lvsdb_extractor takes the labels
+# that touch pins); without one it joins the port to the net's own node,
+# which for vdd is the n-well taps' diffusion behind their contacts, so that
+# the bench's supply entered the cell there and not at its pin.
+PIN_LAYERS = {
+    "Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2),
+    "Metal4": (50, 2), "Metal5": (67, 2), "TopMetal1": (126, 2),
+}
 
 
 # ngspice model files and their .subckt definitions. An extracted netlist

@@ -77,6 +77,7 @@ CFG = json.load(open(globals()["cfg"]))
 R = CFG["rules"]
 LAYERS = CFG["layers"]
 LABELS = CFG["label_layers"]
+PINS = CFG["pin_layers"]
 PCELLS = CFG["pcells"]
 DEV = {d["name"]: d for d in CFG["devices"]}
 GRID = R["grid"]
@@ -175,12 +176,23 @@ def rect(name, x1, y1, x2, y2, cell=None):
 LABELLED = set()
 
 
+PIN_HALF = 0.05     # half side of a port's pin square (um), inside the
+                    # narrowest metal a label sits on (Metal1, 0.16 um)
+
+
 def label(layer_name, text, x, y):
     """Net name text on the layer's datatype-25 label layer, placed on
-    metal of that net (the only text the kit's LVS deck and kpex read)."""
+    metal of that net (the only text the kit's LVS deck and kpex read).
+    A port's label also gets a pin square of the same layer (datatype 2)
+    around it: kpex puts the port's node of the R/C network there, so the
+    extracted cell is driven at its pins."""
     LABELLED.add(text)
     l, d = LABELS[layer_name]
     top.shapes(ly.layer(l, d)).insert(pya.DText(text, pya.DTrans(pya.DVector(sn(x), sn(y)))))
+    if text in CFG["ports"]:
+        pl, pd = PINS[layer_name]
+        top.shapes(ly.layer(pl, pd)).insert(pya.DBox(sn(x) - PIN_HALF, sn(y) - PIN_HALF,
+                                                     sn(x) + PIN_HALF, sn(y) + PIN_HALF))
 
 
 def cut_spans(x1, x2, size, space):

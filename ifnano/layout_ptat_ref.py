@@ -60,6 +60,7 @@ def layout_config(params_json: Path, out_gds: Path) -> dict:
         "nmos": kit.NMOS, "pmos": kit.PMOS, "cmim": kit.CMIM,
         "layers": {k: list(v) for k, v in kit.DRAW_LAYERS.items()},
         "label_layers": {k: list(v) for k, v in kit.LABEL_LAYERS.items()},
+        "pin_layers": {k: list(v) for k, v in kit.PIN_LAYERS.items()},
         "rules": rules,
     }
 

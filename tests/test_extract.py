@@ -731,3 +731,142 @@ def test_m5plate_layout_matches_in_kit_lvs(tmp_path):
     assert rc == 0 and ok, (rc, reasons, log[-2000:])
     rc, ok, reasons, log = _kit_lvs(gds, KPEX_CASES / "pex_tiny_c9.cdl", tmp_path / "lvs_c9")
     assert not ok and any("don't match" in r for r in reasons), (rc, reasons, log[-2000:])
+
+
+# ------------------------------------------------ ports at their pins (R/C view)
+# A synthetic GDS (labels and pin squares only, written here with
+# klayout.db) and synthetic R/C netlists in kpex's node naming: the port
+# check (extract.port_pin_problems) must pass each port whose node joins its
+# pin's metal (or, through a via, the metal next to it) and name each other.
+PIN_PORTS = ("vdd", "vss", "out")
+# label layer of each port; a pin square under it unless told otherwise
+PIN_AT = {"vdd": "Metal3", "vss": "Metal1", "out": "Metal3"}
+
+
+def pin_gds(path: Path, cell: str = "pins", no_pin=(), pin_elsewhere=(), pin_on_other=(),
+            extra_cell: bool = False) -> Path:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cell)
+    for i, port in enumerate(PIN_PORTS):
+        name = PIN_AT[port]
+        x, y = 10_000 * (i + 1), 5_000
+        top.shapes(ly.layer(*kit.LABEL_LAYERS[name])).insert(kdb.Text(port, kdb.Trans(x, y)))
+        if port in no_pin:
+            continue
+        pin_layer = "Metal2" if port in pin_on_other else name
+        dx = 3_000 if port in pin_elsewhere else 0
+        top.shapes(ly.layer(*kit.PIN_LAYERS[pin_layer])).insert(
+            kdb.Box(x + dx - 50, y - 50, x + dx + 50, y + 50))
+    if extra_cell:
+        ly.create_cell("other")
+    ly.write(str(path))
+    return path
+
+
+def pin_netlist(path: Path, joins: dict, drop_port=(), no_r=()) -> Path:
+    """One .SUBCKT pins whose port p joins the nodes p.$<k>.<layer> of
+    joins[p] (a list of layers) through Rext lines."""
+    ports = [p for p in PIN_PORTS if p not in drop_port]
+    lines = [f".SUBCKT pins {' '.join(ports)} sub!",
+             "X$1 out.P0.nSD vdd.P0.GatPoly vss.P0.nSD sub! sg13_hv_nmos w=4e-06 l=4e-06"]
+    k = 0
+    for p in PIN_PORTS:
+        for layer in ([] if p in no_r else joins.get(p, [PIN_AT[p]])):
+            k += 1
+            lines.append(f"Rext_{k} {p} {p}.${k}.{layer} 2.5")
+        k += 1
+        lines.append(f"Rext_{k} {p}.$0.Metal1 {p}.P0.{'GatPoly' if p == 'vdd' else 'nSD'} 17")
+    lines += ["Cext_1 out vss 0.1f", ".ENDS pins"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ports_at_their_pins_pass(tmp_path):
+    gds = pin_gds(tmp_path / "p.gds")
+    assert ex.pin_layers(gds, "pins", PIN_PORTS) == PIN_AT
+    net = pin_netlist(tmp_path / "p.sp", {})
+    assert ex.port_pin_problems(gds, "pins", PIN_PORTS, net) == []
+
+
+@pytest.mark.parametrize("port", PIN_PORTS)
+@pytest.mark.parametrize("layer,ok", [
+    ("Metal2", True),        # one via from a Metal1 or Metal3 pin: at the pin
+    ("GatPoly", False),      # a contact to poly
+    ("nSD", False),          # a contact to diffusion
+    ("TopMetal1", False),    # far from every pin here
+])
+def test_one_port_off_its_pin_is_named_alone(tmp_path, port, layer, ok):
+    """One port's node also joins another layer while the other ports stay
+    at their pins: only that port is named, and only when the layer is not
+    its pin's metal or the one next to it."""
+    gds = pin_gds(tmp_path / "p.gds")
+    net = pin_netlist(tmp_path / "p.sp", {port: [PIN_AT[port], layer]})
+    probs = ex.port_pin_problems(gds, "pins", PIN_PORTS, net)
+    if ok:
+        assert probs == [], probs
+    else:
+        assert len(probs) == 1 and probs[0].startswith(f"{port}: its node joins"), probs
+        assert layer in probs[0]
+
+
+@pytest.mark.parametrize("pin,joined,ok", [
+    ("Metal3", "Metal2", True), ("Metal3", "Metal4", True),     # next to it
+    ("Metal3", "Metal1", False), ("Metal3", "Metal5", False),   # two away
+    ("Metal1", "Metal2", True), ("Metal1", "Metal3", False),
+])
+def test_pin_neighbour_layers_each_side(pin, joined, ok):
+    assert (joined in ex.pin_neighbour_layers(pin)) is ok
+
+
+def test_a_port_joined_only_through_a_contact_is_named(tmp_path):
+    """The extraction of a layout without pins: vdd's node joins poly only."""
+    gds = pin_gds(tmp_path / "p.gds")
+    net = pin_netlist(tmp_path / "p.sp", {"vdd": ["GatPoly"]})
+    probs = ex.port_pin_problems(gds, "pins", PIN_PORTS, net)
+    assert probs == ["vdd: its node joins GatPoly, its pin is on Metal3"]
+
+
+@pytest.mark.parametrize("kw,expect", [
+    ({"no_pin": ("vss",)}, "vss: no pin shape under its label"),
+    ({"pin_elsewhere": ("out",)}, "out: no pin shape under its label"),
+    ({"pin_on_other": ("vdd",)}, "vdd: no pin shape under its label"),
+])
+def test_a_label_without_its_pin_is_named_alone(tmp_path, kw, expect):
+    gds = pin_gds(tmp_path / "p.gds", **kw)
+    net = pin_netlist(tmp_path / "p.sp", {})
+    probs = ex.port_pin_problems(gds, "pins", PIN_PORTS, net)
+    assert len(probs) == 1 and probs[0].startswith(expect), probs
+
+
+def test_a_port_missing_from_the_netlist_or_without_resistor_is_named(tmp_path):
+    gds = pin_gds(tmp_path / "p.gds")
+    probs = ex.port_pin_problems(gds, "pins", PIN_PORTS,
+                                 pin_netlist(tmp_path / "a.sp", {}, drop_port=("out",)))
+    assert len(probs) == 1 and probs[0].startswith("out: not a port of .SUBCKT pins"), probs
+    probs = ex.port_pin_problems(gds, "pins", PIN_PORTS,
+                                 pin_netlist(tmp_path / "b.sp", {}, no_r=("vss",)))
+    assert len(probs) == 1 and probs[0].startswith("vss: no parasitic resistor"), probs
+
+
+def test_port_check_inputs_that_cannot_be_read_raise(tmp_path):
+    gds = pin_gds(tmp_path / "p.gds")
+    net = pin_netlist(tmp_path / "p.sp", {})
+    with pytest.raises(ex.ExtractError, match="GDS missing or empty"):
+        ex.port_pin_problems(tmp_path / "none.gds", "pins", PIN_PORTS, net)
+    (tmp_path / "empty.gds").write_bytes(b"")
+    with pytest.raises(ex.ExtractError, match="GDS missing or empty"):
+        ex.port_pin_problems(tmp_path / "empty.gds", "pins", PIN_PORTS, net)
+    with pytest.raises(ex.ExtractError, match="no cell another_cell"):
+        ex.port_pin_problems(gds, "another_cell", PIN_PORTS, net)
+    with pytest.raises(FileNotFoundError):
+        ex.port_pin_problems(gds, "pins", PIN_PORTS, tmp_path / "none.sp")
+    garbled = tmp_path / "g.sp"
+    garbled.write_text(net.read_text().replace(".ENDS pins", ""))
+    with pytest.raises(ex.ExtractError, match="not closed"):
+        ex.port_pin_problems(gds, "pins", PIN_PORTS, garbled)
+    other = tmp_path / "o.sp"
+    other.write_text(net.read_text().replace("pins", "another"))
+    with pytest.raises(ex.ExtractError, match="no .SUBCKT pins"):
+        ex.port_pin_problems(gds, "pins", PIN_PORTS, other)

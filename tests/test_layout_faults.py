@@ -151,6 +151,7 @@ def runs():
             gds[name] = damage(script, args, gds["clean"], root / "gds_cases" / f"{name}.gds")
         gds["wrapper_named_design"] = damage("wrapper_named_design.py", [], gds["clean"],
                                              root / "gds_cases" / "wrapper_named_design.gds")
+        gds["no_pins"] = damage("no_pins.py", [], gds["clean"], root / "gds_cases" / "no_pins.gds")
 
         def drc(name):
             return guarded(signoff.run_drc, gds[name], root / name / "drc")
@@ -178,6 +179,7 @@ def runs():
                      for n in ("clean", "c1_short", "w_one_grid", "net_open", "ring_broken")})
         futs.update({f"lvs_{n}": pool.submit(lvs, "clean", n) for n in NETLIST_CASES})
         futs["pex_clean"] = pool.submit(pex, "clean")
+        futs["pex_no_pins"] = pool.submit(pex, "no_pins")
         # the refused copies: no deck runs, so these are quick
         for name in GDS_CASES:
             futs[f"drc_{name}"] = pool.submit(drc, name)
@@ -288,6 +290,33 @@ def test_clean_extraction_keeps_devices(runs):
     # one line per finger/copy)
     sub = extract.parse_netlist(res.netlist.read_text())[ptat_ref.CELL.lower()]
     devices_on_table_nets(sub, ptat_ref.devices(ptat_ref.PtatRefParams()))
+
+
+def test_clean_extraction_drives_each_port_at_its_pin(runs):
+    """The clean layout's ports have pins under their labels, and kpex's
+    unreduced R/C netlist joins each port's node to that pin's metal."""
+    res = runs["pex_clean"]
+    assert not isinstance(res, (Exception, Crash)), str(res)
+    gds = runs["gds"]["clean"]
+    assert set(extract.pin_layers(gds, ptat_ref.CELL, ptat_ref.PORTS)) == set(ptat_ref.PORTS)
+    assert extract.port_pin_problems(gds, ptat_ref.CELL, ptat_ref.PORTS, res.unreduced) == []
+
+
+def test_layout_without_pins_is_refused_by_the_port_check(runs):
+    """The clean layout with its pin shapes deleted (tests/cases/signoff_gds/
+    no_pins.py) extracts (kpex keeps every device) but its ports sit at
+    their nets' own nodes: the port check names each port twice over, on
+    the GDS (no pin) and, with the clean GDS's pins, on the netlist (the
+    node joins a contact or another metal)."""
+    res = runs["pex_no_pins"]
+    assert not isinstance(res, (Exception, Crash)), str(res)
+    gds = runs["gds"]
+    probs = extract.port_pin_problems(gds["no_pins"], ptat_ref.CELL, ptat_ref.PORTS, res.unreduced)
+    assert sorted(p.split(":")[0] for p in probs) == sorted(ptat_ref.PORTS), probs
+    assert all("no pin shape" in p for p in probs), probs
+    probs = extract.port_pin_problems(gds["clean"], ptat_ref.CELL, ptat_ref.PORTS, res.unreduced)
+    assert probs and all("its node joins" in p for p in probs), probs
+    assert "vdd" in {p.split(":")[0] for p in probs}, probs
 
 
 def test_clean_phase_line_capacitance(runs):

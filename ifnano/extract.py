@@ -391,6 +391,50 @@ def check_netlist(text: str, cell: str, expect_devices: Mapping[str, int] | int 
     return subckts, summary
 
 
+def resistance_between(text: str, cell: str, a: str, b: str) -> float:
+    """The resistance (ohm) between nodes a and b of .SUBCKT `cell` of an
+    R/C netlist: the network of every R line joined to a, solved by
+    Kirchhoff's laws (a at 0 V, 1 A into b). Not any one element's value:
+    TICER's fill-in resistors lie in parallel with the rest of the net.
+    Raises when a node is missing or no resistor path joins the two."""
+    import numpy as np
+    subckts = parse_netlist(text)
+    top = subckts.get(cell.lower())
+    if top is None:
+        raise ExtractError(f"no .SUBCKT {cell} in the netlist")
+    key = lambda n: n.lstrip("\\").lower()
+    adj: dict[str, list] = {}
+    for _, x, y, r in top.resistors:
+        adj.setdefault(key(x), []).append((key(y), r))
+        adj.setdefault(key(y), []).append((key(x), r))
+    a, b = key(a), key(b)
+    for n in (a, b):
+        if n not in adj:
+            raise ExtractError(f"node {n} is on no resistor of .SUBCKT {cell}")
+    if a == b:
+        return 0.0
+    comp, todo = {a}, [a]
+    while todo:
+        for m, _ in adj[todo.pop()]:
+            if m not in comp:
+                comp.add(m)
+                todo.append(m)
+    if b not in comp:
+        raise ExtractError(f"no resistor path joins {a} and {b}")
+    nodes = sorted(comp - {a})
+    ix = {n: i for i, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for n in comp:
+        for m, r in adj[n]:
+            if n != a:
+                g[ix[n], ix[n]] += 1.0 / r
+                if m != a:
+                    g[ix[n], ix[m]] -= 1.0 / r
+    rhs = np.zeros(len(nodes))
+    rhs[ix[b]] = 1.0
+    return float(np.linalg.solve(g, rhs)[ix[b]])
+
+
 # --------------------------------------------------------------------------
 # Ports at their pins. klayout-pex 0.6.12 puts a port's node of the R/C
 # network where the port's label lies on a pin shape of the same layer;

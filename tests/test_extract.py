@@ -870,3 +870,45 @@ def test_port_check_inputs_that_cannot_be_read_raise(tmp_path):
     other.write_text(net.read_text().replace("pins", "another"))
     with pytest.raises(ex.ExtractError, match="no .SUBCKT pins"):
         ex.port_pin_problems(gds, "pins", PIN_PORTS, other)
+
+
+# ------------------------------------------ resistance of a net's wiring network
+def rnet_text(edges) -> str:
+    """A .SUBCKT n holding only the resistors `edges` [(a, b, ohm)]."""
+    lines = [".SUBCKT n a sub!"] + [f"R{i} {a} {b} {r}" for i, (a, b, r) in enumerate(edges)]
+    return "\n".join(lines + [".ENDS n"]) + "\n"
+
+
+# Each network's resistance between a and b worked out by hand (series,
+# parallel, the star-mesh transform, a Wheatstone bridge's formula).
+STAR = [("a", "c", 1.0), ("b", "c", 2.0), ("d", "c", 3.0)]
+# the same star eliminated at c (TICER's step): each pair joined by
+# Ri*Rj*(sum of 1/Rk)
+MESH = [("a", "b", 1 * 2 * (1 + 1 / 2 + 1 / 3)), ("b", "d", 2 * 3 * (1 + 1 / 2 + 1 / 3)),
+        ("a", "d", 1 * 3 * (1 + 1 / 2 + 1 / 3))]
+
+
+@pytest.mark.parametrize("edges,a,b,ohm", [
+    ([("a", "m", 1.0), ("m", "b", 2.0)], "a", "b", 3.0),                  # series
+    ([("a", "b", 2.0), ("a", "b", 2.0)], "a", "b", 1.0),                  # parallel
+    (STAR, "a", "b", 3.0), (MESH, "a", "b", 3.0),                          # star = mesh
+    (MESH, "b", "d", 5.0),                                                 # not the 11 ohm element
+    # bridge a-x 1, a-y 2, x-b 3, y-b 4, x-y 5: by the delta-star formula
+    ([("a", "x", 1.0), ("a", "y", 2.0), ("x", "b", 3.0), ("y", "b", 4.0), ("x", "y", 5.0)],
+     "a", "b", 1 * 2 / 8 + (1 * 5 / 8 + 3) * (2 * 5 / 8 + 4) / ((1 * 5 / 8 + 3) + (2 * 5 / 8 + 4))),
+])
+def test_resistance_between_by_hand(edges, a, b, ohm):
+    text = rnet_text(edges)
+    assert ex.resistance_between(text, "n", a, b) == pytest.approx(ohm, rel=1e-9)
+    assert ex.resistance_between(text, "n", b, a) == pytest.approx(ohm, rel=1e-9)
+
+
+def test_resistance_between_refuses_what_it_cannot_solve():
+    text = rnet_text([("a", "m", 1.0), ("p", "q", 2.0)])
+    with pytest.raises(ex.ExtractError, match="no resistor path"):
+        ex.resistance_between(text, "n", "a", "q")
+    with pytest.raises(ex.ExtractError, match="on no resistor"):
+        ex.resistance_between(text, "n", "a", "z")
+    with pytest.raises(ex.ExtractError, match="no .SUBCKT other"):
+        ex.resistance_between(text, "other", "a", "m")
+    assert ex.resistance_between(text, "n", "a", "a") == 0.0

@@ -481,12 +481,13 @@ def layout_and_signoff(paths: dict, out: Path, fr: FlowResult, prm=None) -> Path
         pins = extract.pin_layers(gds, cell, ptat_ref.PORTS)
         fr.gate("extraction", True, netlist=str(ext), mode=sm["mode"],
                 n_resistors=sm["n_resistors"], n_caps=sm["n_caps"],
-                detail=f"klayout-pex 2.5D, R/C (--mode {sm['mode']}, {sm['reduce']}): {devs}; "
+                detail=f"klayout-pex 2.5D, R/C (--mode {sm['mode']}, {sm['reduce']}); ports at "
+                       "their pins (" + ", ".join(f"{p} {pins[p]}" for p in ptat_ref.PORTS)
+                       + f"); {devs}; "
                        f"{sm['n_resistors']} parasitic resistors, {sm['n_caps']} caps "
                        f"({(sm['c_total_F'] - sm['c_same_net_F']) * 1e15:.1f} fF between "
                        f"nets); before the reduction {un['n_resistors']} resistors, "
-                       f"{un['n_caps']} caps; ports at their pins ("
-                       + ", ".join(f"{p} {pins[p]}" for p in ptat_ref.PORTS) + ")")
+                       f"{un['n_caps']} caps")
         # The extracted capacitance of each phase line (every parasitic C
         # with a terminal on it): each fF costs the clock driver about
         # C·VDD·fclk. A line that cannot be read is an error, never a zero.

@@ -43,6 +43,14 @@ def test_signoff_gate_passes(flow_result, gate):
     assert c["pass"], f"{gate}: {c}"
 
 
+def test_extraction_put_each_port_at_its_pin(flow_result):
+    """The extraction gate passed only with every port of the R/C network at
+    its pin (extract.port_pin_problems); its detail names each port's pin
+    layer, read from the GDS."""
+    d = flow_result.checks["extraction"]["detail"]
+    assert "ports at their pins (vdd Metal3, vss Metal1, iref Metal3, clk Metal3)" in d, d
+
+
 def test_cross_checks_ran_and_pass(flow_result):
     cross = {n: c for n, c in flow_result.checks.items() if n.startswith(flow.CROSS)}
     # Iref and IDD: the 3 corners of each view; the ratio at the 3 supplies

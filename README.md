@@ -249,9 +249,11 @@ independent runs (below) hold it at their 18 points.
   cross-checked with ngspice's own moving average of i(viref) in the same
   run (its `integ`, read T/200 apart by its `interpolate`; 25 %). M5's
   channel-current peak-to-peak is reported beside it: on the R/C-extracted
-  cell the output current carries displacement currents at the clock edges
-  that M5's channel current does not (they lay 30 to 40 % apart at 10 of
-  the 27 CI points), so it no longer serves as the cross-check. The supply current against the sum of the
+  cell of the layout before its pins the output current carried
+  displacement currents at the clock edges that M5's channel current did
+  not (they lay 30 to 40 % apart at 10 of the 27 CI points; see
+  "Extraction" for their cause), so it no longer serves as the
+  cross-check. The supply current against the sum of the
   channel currents of every device with a terminal on vdd (4 %); the clock
   driver's own current is the sum over its supply devices. The phases of
   the cell are written to the wave file and judged by the overlap gate
@@ -263,8 +265,8 @@ independent runs (below) hold it at their 18 points.
   average (which must itself be settled), cross-checked within 2 periods
   with the same figure from ngspice's own moving average of i(viref) (M5's
   channel-current crossing, the earlier cross-check, is reported: on the
-  R/C-extracted cell it read 0.32 ms against 0.42 ms at mos_tt/cap_typ,
-  27 °C, 3.3 V in a probe run); M10's and M11's
+  R/C-extracted cell of the layout before its pins it read 0.32 ms
+  against 0.42 ms at mos_tt/cap_typ, 27 °C, 3.3 V in a probe run); M10's and M11's
   steady-state currents read from the kit devices' `ids`. A reference that
   never starts (every period after 2 ms below 40 pA) is a decided failure.
   The short form (CI and `make`): the same deck stopped after 80 periods
@@ -281,8 +283,8 @@ independent runs (below) hold it at their 18 points.
   core), which is why CI runs them in this form, at 9 points on the
   schematic and on the R/C-extracted view at 27 °C/3.3 V at each corner
   (`spec.CI_STARTUP_TV`; of the 9 points the CI run of 675ed44 ran there,
-  the greatest extracted settling, 0.42 ms, lay at mos_ss/cap_wcs,
-  27 °C, 3.3 V).
+  on the layout before its pins, the greatest extracted settling, 0.42 ms,
+  lay at mos_ss/cap_wcs, 27 °C, 3.3 V).
 - Supply steps (`ifnano/bench_steps.py`): 3.3 -> 2.0 -> 3.6 V with 10 µs
   edges, 50 periods each; the recovery to within 1 % after each step
   (reported; no row of the specification holds it). CI runs it at 27 °C
@@ -375,7 +377,10 @@ the clock driver as a group of its own just below the ring (its NMOS line
 tied to the ring, a channel of Metal3 tracks, its PMOS line over an n+
 strip), so that the phase lines come straight down on Metal2 from the
 switch gates; and the other transistors in a device line below a Metal3
-channel, one track per net. The common-centroid M1/M2 and the unit-cap
+channel, one track per net. Each port's label (vdd, iref and clk on
+Metal3, vss on the ring's Metal1) lies on a pin square of the same metal
+(the kit's datatype 2), where kpex puts the port of the R/C view (see
+"Extraction"). The common-centroid M1/M2 and the unit-cap
 arrangement of work item 6 are not drawn yet (a plain placement).
 `tests/test_layout_params.py` builds the cell at the default and at other
 parameter sets (`tests/cases/params/`) and requires DRC 0, LVS match and
@@ -399,16 +404,18 @@ refused (a test plants one). Two steps keep the view simulable, each
 stated with what it leaves out:
 
 - TICER (kpex's own reduction) eliminates the nodes whose time constant
-  is at most 0.1 ps and keeps every device terminal: on ptat_ref 3,525
-  resistors, 8,104 capacitors and 2,506 nodes become 336, 4,676 and 193,
-  with each net's capacitance to the other nets unchanged (the phase lines
+  is at most 0.1 ps and keeps every device terminal: on ptat_ref (the
+  extraction gate's line in the CI run of 68c8b11 under "Figures") 3,528
+  resistors and 8,120 capacitors become 342 and 4,582, with each net's
+  capacitance to the other nets unchanged (the phase lines
   8.477/3.363/7.132/2.884 fF either way).
 - The wrapper leaves out the capacitors below 1 aF (a tenth of Magic's
-  default `cthresh`): 1,942 of them, 0.42 fF in all (0.15 % of the
-  272.8 fF between nets). The elimination joins the kept nodes pairwise by
-  many such capacitors, which make the circuit matrix dense: with them the
-  start-up bench's first 20 µs took 6.3 s, without them 3.8 s, the
-  C-only extraction 1.8 s.
+  default `cthresh`): 1,900 of them in that run, 0.42 fF in all (0.15 % of
+  the 272.8 fF between nets). The elimination joins the kept nodes
+  pairwise by many such capacitors, which make the circuit matrix dense:
+  with them the start-up bench's first 20 µs took 6.3 s, without them
+  3.8 s, the C-only extraction 1.8 s (probe runs on the layout before its
+  pins).
 
 The benches find the extracted devices through their nets' resistor
 networks (a terminal on `vdd.P2.pSD` is on `vdd`). The flow (in CI)
@@ -428,10 +435,10 @@ run took over 15 minutes of a core and, on two cores shared with four
 other extracted runs, hit the bench's 1800 s time-out (the two-core run
 of 72421eb, under "Figures"); with KLU, alone on one core, 192 s and
 274 s in two probe runs. In the CI run under "Figures" its Iref, IDD and
-ripple (5.022 nA, 38.88 nA, 1.169 %) lay within 0.05 %, 0.15 % and 1.9 %
-of the reduced view's (5.025 nA, 38.82 nA, 1.148 %); the default solver
-on the unreduced netlist read 5.033 nA, 38.92 nA and 1.155 % in the
-six-core CI run of 675ed44.
+ripple (5.023 nA, 38.88 nA, 0.2661 %) lay within 0.05 %, 0.16 % and 1.3 %
+of the reduced view's (5.025 nA, 38.82 nA, 0.2629 %). Before the layout
+had pins, the default solver on the unreduced netlist read 5.033 nA,
+38.92 nA and 1.155 % in the six-core CI run of 675ed44.
 
 The extracted netlist is not the same text from run to run. On the same
 GDS (the same shapes: the files differ only in their time stamps), kpex
@@ -440,42 +447,89 @@ runs of `kpex extract` as `ifnano/extract.py` calls it on the GDS of the
 run of 58c9380, with `--threads 1` or `2` and with PYTHONHASHSEED fixed
 or not, gave two texts, each more than once; the counts and sums of the
 resistors and capacitors are the same. ngspice's results move with that
-order: between the two CI runs under "Figures" (the same design, one of
-each order) the extracted ripple differed by up to 2.3 % of its value
-(1.047 % against 1.071 % at mos_ss/cap_wcs, 27 °C, 3.3 V; the greatest,
-1.681 % against 1.665 %), the non-overlap inside the cell by up to
-0.8 %, the line sensitivity by 0.06 %, Iref, the supply current and the
-PTAT ratio by at most 0.015 %, the unreduced run's ripple by 1.3 %. Not
+order: between two CI runs of the layout before its pins (58c9380 and
+27e22c3, the same design, one of each order) the extracted ripple
+differed by up to 2.3 % of its value (1.047 % against 1.071 % at
+mos_ss/cap_wcs, 27 °C, 3.3 V; the greatest, 1.681 % against 1.665 %),
+the non-overlap inside the cell by up to 0.8 %, the line sensitivity by
+0.06 %, Iref, the supply current and the PTAT ratio by at most 0.015 %,
+the unreduced run's ripple by 1.3 %. On the layout with pins this
+spread has not been measured (one CI run is quoted under "Figures"). Not
 mended: the order comes from kpex, and no renaming was written that
-makes the two texts equal (the device numbers differ too). The extracted
-figures are quoted to that precision; no gate lies within it of its
-limit (the greatest extracted ripple against the statement's 2 %).
+makes the two texts equal (the device numbers differ too). No gate lies
+within such a spread of its limit (the greatest extracted ripple,
+0.498 %, against the statement's 2 %).
 
-What the wiring resistance changes (probe runs of this issue at
-mos_tt/cap_typ, 27 °C, 3.3 V on the same GDS, C-only against R/C before
-the 1 aF threshold): Iref 5.0240 and 5.0234 nA, the supply current 38.895
-and 38.884 nA, but the ripple 0.27 % and 1.16 % p-p: at each clock edge the
-output current carries a charge-neutral pulse of about ±2.5 nA for a few
-ns, which the T/200 average turns into a step of up to 60 pA. It is the
-same with ngspice's KLU solver, at maxstep T/1000 and at reltol 1e-5. The
-largest wiring resistances in the reduced netlist lie on poly: 64 kΩ
-along the switch gates of phi1, 21 kΩ along the gates of M1/M2. The
-settling figure moves with the ripple (0.31 to 0.42 ms at that point),
-since the start-up bench reads the same averaged output current.
+Ports at their pins (issues 21 and 23). kpex puts a port's node of the
+R/C network where the port's label lies on a pin shape of the same layer;
+without one it joins the port to the net's own node. Before commit
+68c8b11 the layout had labels and no pins, so the bench's sources drove each port
+there: vdd at the n-well taps' diffusion, behind their contacts. The whole
+supply current, the clock driver's with it (i(vdd) peaks at about 15 µA
+at a phase edge), then flowed through wiring that the output branch
+shared. On the reduced netlist of a clean-clone CI run of 1cbb81c
+(`extract.resistance_between`, which solves the net's resistor network):
+53.2 Ω from the vdd port to the output PMOS's source, 102.2 Ω to a phase
+buffer's source, 95.8 Ω between the two, so 29.8 Ω shared
+((53.2 + 102.2 - 95.8)/2). At each phase edge the output current i(viref)
+carried a pulse of about +2.5 and -3.3 nA within about 1 ns, while the
+output PMOS's channel current moved by less than 0.04 nA, and the T/200
+average turned it into a step of up to 60 pA. Probe runs of the steady
+bench (`bench.run_point` on `bench.extracted_view`, default settings;
+scripts not kept in the repository) on copies of that run's netlist at
+mos_tt/cap_typ, 27 °C, 3.3 V, ripple p-p: as extracted 1.147 %; every
+parasitic resistor divided by 1000: 0.263 %; those of vdd alone divided by
+1000: 0.263 %; those of vss alone: 1.143 %; those of every net but vdd and
+vss: 1.141 %; the capacitors between the phase lines and the analog nets
+left out: 1.150 %. So the vdd wiring shared with the clock driver, seen
+from a port at the taps, made the pulses. The layout now draws a pin
+square under each port's label (`ifnano/klayout_ptat_ref.py`, `label()`),
+and the extraction fails unless each port's node joins only its pin's
+metal or, through a via, the metal next to it
+(`extract.port_pin_problems` on kpex's unreduced netlist;
+`tests/test_extract.py` plants one port off its pin at a time, and
+`tests/test_layout_faults.py` extracts the clean layout with its pins
+deleted and requires every port to be named). The vdd pin lies where the
+driver's and the analog branch's wiring part: on the reduced netlist of
+the CI run of 68c8b11 (under "Figures"), 31.6 Ω from the vdd port to the
+output PMOS's source, 64.2 Ω to the same phase buffer's source, 95.8 Ω
+between the two, so none shared; that run's extracted ripple is 0.091 to
+0.498 % p-p (0.263 % at mos_tt/cap_typ, 27 °C, 3.3 V). A probe
+extraction of the GDS of the 1cbb81c run with a pin under every label
+read, in the steady bench, 0.264 % at mos_tt/cap_typ, 27 °C, 3.3 V,
+0.378 % at mos_ff/cap_wcs, -40 °C, 3.6 V (2.005 % without pins) and
+0.499 % at mos_ff/cap_bcs, -40 °C, 3.6 V (1.681 % in that CI run of
+1cbb81c). A cell's pin is where its supply reaches it, so the pinned view is
+the one the benches now run; the view without pins drove the cell from a
+node that no strap from outside reaches.
+
+Until this change the paragraph here gave "64 kΩ along the switch gates
+of phi1, 21 kΩ along the gates of M1/M2" as the largest wiring
+resistances and as the setting of those pulses. Each was one fill-in
+element of the reduced netlist (TICER's elimination of a node joins each
+pair of its neighbours by a new resistor, in parallel with the rest of the
+net): on the netlists of the same 1cbb81c run, `extract.resistance_between`
+gives 102.6 Ω between the two phi1 nodes of that 63.8 kΩ element, on the
+reduced and on the unreduced netlist alike, and 14.0 Ω between the two ng
+nodes of the 21.5 kΩ one. Neither set the pulses: with the capacitances of
+these nets, such resistances give time constants of a fraction of a
+picosecond, and dividing every resistor but those of vdd and vss by 1000
+left the ripple where it was (above).
 
 ## Figures
 
-The figures below come from the clean-clone CI run of commit 58c9380 on
-six of this machine's eight cores (`git clone`, then
-`HOME=$(mktemp -d) CI=true taskset -c 2-7 bash .ci/run`, which runs
-`make check`; its flow is `python -m ifnano.flow --out build/check --jobs 6`
-at the points of "Two commands for a fresh machine"), while a two-core
-run (below) used the other two cores: exit 0, 2452 passed
-(pytest 2569 s); the unmet list printed "CI elapsed: 44.28 min (2657.0 s)". Every
-figure below is the same to the digits shown as in the run of 5f83953 on
-the same cores (whose one failure was a test that read the wrong
-`.include` line of the unreduced run's deck; mended in 27e22c3). Limits
-are the specification's.
+The figures below come from the clean-clone CI run of commit 68c8b11 on
+all eight of this machine's cores, nothing else running but one probe
+run of the start-up bench (`git clone`, then
+`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `make check`; its
+flow is `python -m ifnano.flow --out build/check --jobs 8` at the points
+of "Two commands for a fresh machine"): exit 0, 2671 passed (pytest
+1462 s); the unmet list printed "CI elapsed: 25.57 min (1534.0 s)". It is
+the first run with a pin under each port's label (see "Extraction"): the
+schematic figures are the same to the digits shown as before it, the
+extracted ones changed where the old view's supply current pulses
+reached them (the ripple, the settling, the start-up branch's current,
+the non-overlap inside the cell). Limits are the specification's.
 
 Binding rows (the table `make check` prints; schematic: 27 steady points,
 9 start-up points; R/C-extracted: 15 steady points, 3 start-up points):
@@ -484,10 +538,16 @@ Binding rows (the table `make check` prints; schematic: 27 steady points,
 |---|---|---|---|
 | Iref at 27 °C, 3.3 V | 4.514 (ff) / 5.013 (tt) / 5.510 (ss) nA | 4.543 / 5.025 / 5.494 nA | 4.0 to 6.0 nA |
 | I(125 °C)/I(-40 °C) | 1.716 to 1.741 | 1.736 to 1.745 (3.6 V) | 1.55 to 1.85 |
-| line sensitivity | 0.300 to 0.951 %/V | 0.755 to 0.949 %/V (27 °C) | at most 3 %/V |
-| ripple (T/200 average) | 0.044 to 0.374 % p-p | 0.914 to 1.681 % p-p | at most 2 % |
-| settling from zero state | 0.287 to 0.361 ms | 0.41 to 0.42 ms | at most 2 ms |
+| line sensitivity | 0.300 to 0.951 %/V | 0.756 to 0.950 %/V (27 °C) | at most 3 %/V |
+| ripple (T/200 average) | 0.044 to 0.374 % p-p | 0.091 to 0.498 % p-p | at most 2 % |
+| settling from zero state | 0.287 to 0.361 ms | 0.309 to 0.319 ms | at most 2 ms |
 | supply current, 27 °C, 3.3 V | 26.11 / 27.71 / 29.29 nA | 37.19 / 38.82 / 40.19 nA | at most 80 nA |
+
+Before the pins (a clean clone of 1cbb81c run the same way on all eight
+cores on 2026-12-20: exit 0, 2456 passed, "CI elapsed: 23.65 min
+(1419.0 s)") the extracted ripple read 0.914 to 1.681 % p-p and the
+extracted settling 0.41 to 0.42 ms; the line sensitivity 0.755 to
+0.949 %/V; the other rows were the same to the digits shown.
 
 Every gate of that run passed: the cross-checks (.meas integrals, the
 ripple and the settling against ngspice's own moving average, IDD against
@@ -497,10 +557,10 @@ independent runs at their 18 points (largest differences: Iref 0.032 %,
 IDD 0.045 %, the PTAT ratio 0.002 %, the ripple 0.34 %, the line
 sensitivity 3.2 %), the phases inside the cell at every point of both
 views, the stand-alone clock bench, the Monte Carlo's cross-checks,
-layout, DRC 0, LVS match, ring, R/C extraction, and the steady bench on
-kpex's unreduced R/C netlist (with KLU) against the reduced view: Iref
-5.022 nA, IDD 38.88 nA, ripple 1.169 % against 5.025 nA, 38.82 nA and
-1.148 %.
+layout, DRC 0, LVS match, ring, R/C extraction with every port at its
+pin, and the steady bench on kpex's unreduced R/C netlist (with KLU)
+against the reduced view: Iref 5.023 nA, IDD 38.88 nA, ripple 0.266 %
+against 5.025 nA, 38.82 nA and 0.263 %.
 
 The clock driver alone (`ifnano/bench_clock.py`, 27 points x 2 input
 edges): every run decided and passing the overlap gate; least
@@ -508,10 +568,10 @@ non-overlap 35.2 ns (10 ns edges, phase 2 off -> phase 1 on) and 28.6 ns
 (1 µs edges, phase 1 off -> phase 2 on), both at mos_ff/cap_bcs, -40 °C,
 3.6 V (this project's target 50 ns: missed); its current 5.53 to 14.66 nA
 (10 ns edges), 6.93 to 24.61 nA (1 µs edges). Inside the cell: the
-driver's current 5.92 to 14.08 nA on the schematic and 14.40 to 27.11 nA
-extracted (22.74 nA at mos_tt/cap_typ, 27 °C, 3.3 V; target 3 nA:
+driver's current 5.92 to 14.08 nA on the schematic and 14.42 to 27.11 nA
+extracted (22.75 nA at mos_tt/cap_typ, 27 °C, 3.3 V; target 3 nA:
 missed); least non-overlap 57.7 ns on the schematic (phase 2 off ->
-phase 1 on at mos_ff/cap_bcs, 125 °C, 2.0 V) and 7.83 ns extracted
+phase 1 on at mos_ff/cap_bcs, 125 °C, 2.0 V) and 7.86 ns extracted
 (phase 1 off -> phase 2 on at mos_ff/cap_bcs, -40 °C, 3.6 V; target
 50 ns: missed); the overlap gate passes at every point of both views.
 
@@ -534,8 +594,9 @@ area, the amplifier's three groups scaled 34 to 68 times.
 
 Layout (same run): 220.66 x 89.125 µm = 0.0197 mm² (stretch row
 0.03 mm²; target 0.02); klayout-pex (R/C) kept 9 cap_cmim, 30 NMOS
-fingers, 21 PMOS; 336 wiring resistors and 4,676 capacitors after the
-TICER reduction (3,525 and 8,104 before it), 272.8 fF between nets;
+fingers, 21 PMOS, each port at its pin (vdd, iref and clk on Metal3, vss
+on Metal1); 342 wiring resistors and 4,582 capacitors after the
+TICER reduction (3,528 and 8,120 before it), 272.8 fF between nets;
 phase-line capacitance phi1 8.48 fF, phi1b 3.36 fF, phi2 7.13 fF, phi2b
 2.88 fF.
 
@@ -556,8 +617,9 @@ unmet list prints it as not caught.
 
 CI time. The project's CI (two cores) passed the tree of commit 7c944f9
 in 2110 s (35.2 minutes; stop 16 of the project's record; its output is
-not kept, so its figures are not quoted here), and the tree of d6be04d
-in 1843 s (30.7 minutes; stop 18, its output not kept either). The flow
+not kept, so its figures are not quoted here), the tree of d6be04d
+in 1843 s (30.7 minutes; stop 18, its output not kept either) and the
+tree of 1cbb81c in 1380 s (23.0 minutes; stop 19, the same). The flow
 of 7c944f9 was the one of 72421eb: the extracted steady bench at 9 points and the unreduced
 R/C run with ngspice's default solver. On this machine the same work is
 slower: the clean-clone two-core run of 72421eb (`taskset -c 0,1`,
@@ -565,18 +627,22 @@ nothing else running) reached its unmet list after 114.30 minutes and
 failed on the unreduced run's time-out (see "Extraction"). Since then the
 extracted view runs 15 steady points (6 more runs, about 80 s of a core
 each alone) and the unreduced run uses KLU (192 s of a core alone,
-against over 15 minutes). The two-core clean-clone run of 27e22c3 (the code of 58c9380 but the table's line on the independent runs and its test) on this
-machine (`taskset -c 0,1`, beside the six-core run above): exit 0, 2452 passed (pytest 5602 s); its unmet list printed "CI elapsed: 94.77 min (5686.0 s)", over the statement's 60 minutes, a listed miss; the six-core run shared the machine with it for its first 45 minutes. Its schematic figures are the same as the six-core run's to the digits shown; its extracted ones differ as "Extraction" says (kpex's net and device numbering): the extracted ripple up to 1.665 % (at mos_ff/cap_bcs, -40 °C, 3.6 V) and 0.919 to 1.665 % in all, the extracted line sensitivity 0.755 to 0.949 %/V. A clean clone of
-a81f826 (a comment changed since 58c9380) on all eight cores, nothing
-else running (`HOME=$(mktemp -d) CI=true bash .ci/run`, flow `--jobs 8`):
-exit 0, 2452 passed (pytest 1881 s), "CI elapsed: 32.58 min (1955.0 s)";
-its kpex order was the two-core run's, and so were its extracted figures
-(the greatest extracted ripple 1.665 %). A clean clone of cd102e2 (the
-unmet list reads make mc's recipe itself; no change to the design or the
-benches) the same way on all eight cores: exit 0, 2456 passed (pytest
-1643 s), "CI elapsed: 28.50 min (1710.0 s)"; its kpex order was the
-six-core run's, and every figure of the table above was the same to the
-digits shown (the unreduced run: 5.022 nA, 38.88 nA, 1.169 %).
+against over 15 minutes). Runs of the layout before its pins, each a
+clean clone with `HOME=$(mktemp -d) CI=true bash .ci/run`: 58c9380 on six
+cores (`taskset -c 2-7`), exit 0, 2452 passed (pytest 2569 s), "CI
+elapsed: 44.28 min (2657.0 s)", beside the two-core run of 27e22c3 (the
+code of 58c9380 but the table's line on the independent runs and its
+test; `taskset -c 0,1`) for its first 45 minutes: exit 0, 2452 passed
+(pytest 5602 s), "CI elapsed: 94.77 min (5686.0 s)", over the
+statement's 60 minutes, a listed miss; the two read different kpex
+numberings (see "Extraction"): the extracted ripple up to 1.681 % and
+1.665 %. a81f826 (a comment changed since 58c9380) on all eight cores,
+nothing else running: exit 0, 2452 passed (pytest 1881 s), "CI elapsed:
+32.58 min (1955.0 s)". cd102e2 (the unmet list reads make mc's recipe
+itself) the same way: exit 0, 2456 passed (pytest 1643 s), "CI elapsed:
+28.50 min (1710.0 s)" (the unreduced run: 5.022 nA, 38.88 nA,
+1.169 %). 1cbb81c the same way on 2026-12-20: 23.65 minutes (above).
+The pinned layout's run of 68c8b11 (above): 25.57 minutes.
 
 Still unmet, and why (the unmet list prints each):
 - No binding row is met: each must hold at every MOS/cap pair on both
@@ -593,22 +659,30 @@ Still unmet, and why (the unmet list prints each):
   registry is judged at the CI points instead (above), so the six binding
   rows gate CI all the same; they stay on the unmet list, each "coverage
   missing" at the twelve other pairs, until a record is committed.
-- Ripple, extracted (R/C) view, at a pair CI does not run: 2.005 % p-p at
-  mos_ff/cap_wcs, -40 °C, 3.6 V, past the statement's 2 % (1.923 % at
-  3.3 V; 1.842 % at mos_ff/cap_typ, -40 °C, 3.6 V). Run: the extracted
-  steady-state bench as `flow.run` calls it (`bench.run_points` on
-  `bench.extracted_view` of the R/C netlist the flow wrote, default
-  `BenchSettings`) at those three points only, code of commit 3c2b621,
-  on the netlist of the stopped `make pvt` run above; ngspice's own T/200
-  moving average read the same to 0.02 %. The same point read 2.005 % in
-  the earlier session's run of commit 102531d.
-  So the ripple row would be missed once the other pairs are measured, and
-  a committed `make pvt` record of this design would fail CI on it (the
-  row is registered on its CI points). The CI points read at most
-  1.681 % (mos_ff/cap_bcs, -40 °C, 3.6 V).
-  Not mended in these issues: the wiring resistance of the R/C extraction
-  adds current pulses at the clock edges (see "Extraction"), and the
-  design has not been changed since.
+- Known misses at a pair CI does not run, and what became of them. Before
+  the layout had pins, the R/C view missed two binding rows at
+  mos_ff/cap_wcs, -40 °C, 3.6 V: the ripple, 2.005 % p-p against the
+  statement's 2 % (1.923 % at 3.3 V; 1.842 % at mos_ff/cap_typ, -40 °C,
+  3.6 V; run: the extracted steady-state bench as `flow.run` calls it,
+  code of commit 3c2b621, on the netlist of a stopped `make pvt` run; the
+  same point read 2.005 % in a run of commit 102531d, and 2.005 % again in
+  a probe run on the netlist of that clean-clone CI run of 1cbb81c), and the settling, 2.04 ms against 2 ms (issue 21's run of
+  1cbb81c, `bench_startup.run_point` at that point: the T/200-averaged
+  output swung more than 2 % p-p in every period and so never stayed
+  inside the ±1 % band; the last exit from it was the end of the run).
+  Earlier text here named the ripple alone. The cause was the port
+  placement of the R/C view (see "Extraction"), mended in 68c8b11. Probe
+  runs on the pinned view (`bench.run_point` and
+  `bench_startup.run_point` with default settings on the R/C netlist of
+  the CI run of 68c8b11; scripts not kept in the repository), at
+  -40 °C, 3.6 V (the point of the greatest extracted ripple in CI) at
+  each of the twelve pairs CI does not run: the ripple 0.288 to 0.429 %
+  p-p (0.377 % at mos_ff/cap_wcs; greatest at mos_ff/cap_typ), the
+  settling 0.340 to 0.361 ms (0.349 ms at mos_ff/cap_wcs; greatest at
+  mos_sf/cap_bcs), every run started, ngspice's own moving average within
+  0.1 % of each figure. No binding row is known to be missed at any point
+  measured; the rest of the twelve pairs is not measured (no `make pvt`
+  record).
 - Iref mismatch (stretch): 20.6 % against 3 %. Two attempts are recorded
   (strong-inversion M3/M4/M5: the loop became unstable; M5 copying M2's
   branch: ripple 2.77 %); the least-area plan for 3 % needs about
@@ -622,13 +696,14 @@ Still unmet, and why (the unmet list prints each):
   (the unreduced run with the default solver), and the tree of d6be04d
   (this flow: 15 extracted points, the unreduced run on KLU) in 1843 s,
   30.7 minutes (stop 18 of the project's record; its output is not
-  kept). The 60-minute bound is met there and missed on two of this
-  machine's cores.
-- Design targets missed: the clock driver (10.8 nA schematic, 22.7 nA
+  kept), and the tree of 1cbb81c in 1380 s, 23.0 minutes (stop 19). The
+  60-minute bound is met there and missed on two of this machine's cores;
+  on all eight, 25.57 minutes (68c8b11, above).
+- Design targets missed: the clock driver (10.8 nA schematic, 22.8 nA
   extracted, against 3 nA), blocks 1 to 3 (27.7 nA schematic, 38.8 nA
   extracted at the typical corner, up to 40.2 nA, against 20 nA),
-  non-overlap (7.83 ns extracted against 50 ns), ripple (up to 1.681 %
-  extracted against 0.1 %), settling (up to 0.42 ms against 0.25 ms),
+  non-overlap (7.86 ns extracted against 50 ns), ripple (up to 0.498 %
+  extracted against 0.1 %), settling (up to 0.361 ms against 0.25 ms),
   line sensitivity (0.30 to 0.95 %/V against 0.3 %/V), the PTAT ratio
   within ±0.5 % of 398.15/233.15, σ/μ.
 - Not built: the sub-1 V reference, the log-domain filter, the hand-over
@@ -678,4 +753,12 @@ Still unmet, and why (the unmet list prints each):
   the issues' cases (`tests/fixtures/c-unmet-built/`,
   `tests/fixtures/c-rows-gate/`: the records of the CI run of 37a9d26, the
   second with two figures changed), which `tests/test_unmet.py` runs
-  through the unmet list as `make check` does.
+  through the unmet list as `make check` does, and
+  `tests/fixtures/c-reported-minmax/` (the figures of a CI run of 1cbb81c,
+  as run and with its reported list reversed), which
+  `tests/test_reported_minmax.py` prints with `python -m ifnano.flow
+  --table` and holds line by line to the least and greatest worked out
+  from the file's values. The same module gives every reported name three
+  unequal values at three points in all six orders, and the start-up
+  branch target values whose greatest magnitude, greatest value and least
+  magnitude differ: a least and a greatest that change places fail it.

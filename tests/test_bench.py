@@ -247,7 +247,10 @@ def judge(tmp_path, log, view=None):
 
 def test_measure_run_good(tmp_path):
     r = judge(tmp_path, fake_run(tmp_path, spike=0.2))
-    assert r.iref == pytest.approx(5e-9, rel=1e-9) and r.idd == pytest.approx(15e-9, rel=1e-9)
+    # the two spikes a period each add a triangle 0.2 ns wide, 0.2 x Iref
+    # high, to the period's charge (4 ppm of Iref)
+    spikes = 2 * 0.5 * 0.2e-9 * 0.2 * 5e-9 / SYN.period
+    assert r.iref == pytest.approx(5e-9 + spikes, rel=1e-9) and r.idd == pytest.approx(15e-9, rel=1e-9)
     # the one-sample spikes at the edges are not in the figure: the sine's 1 %
     assert r.ripple == pytest.approx(0.01, rel=1e-3)
     assert r.extra["ripple_raw"] > 0.19 and r.extra["ripple_sense"] == pytest.approx(0.01, rel=1e-4)
@@ -925,3 +928,38 @@ def test_psp_ids_ignores_drain_source_order(tmp_path):
     assert v["xa"] > 1e-8 and v["xc"] > 1e-8
     assert v["xa"] == pytest.approx(v["xb"], rel=1e-9)
     assert v["xc"] == pytest.approx(v["xe"], rel=1e-9)
+
+
+# ---- ngspice's own extremes in the decks, read back in Python ----------------
+def ngspice_lets(deck: str, names, ns: dict) -> dict:
+    """The deck's `let` lines that make `names` (each made once), in the
+    deck's order, evaluated in Python on the vectors of ns: vecmax and
+    vecmin as the greatest and least element, abs element by element,
+    gt/ge/lt/le as 0/1 comparisons and $var as the variable var. Returns
+    ns with the vectors made."""
+    env = dict(ns, vecmax=np.max, vecmin=np.min, abs=np.abs)
+    lets = [ln.strip()[4:].split("=", 1) for ln in deck.splitlines() if ln.strip().startswith("let ")]
+    made = [(n.strip(), e.strip()) for n, e in lets if n.strip() in names]
+    assert sorted(n for n, _ in made) == sorted(names), (made, names)
+    for name, expr in made:
+        for ng, py in (("gt", ">"), ("ge", ">="), ("lt", "<"), ("le", "<=")):
+            expr = re.sub(rf"\b{ng}\b", py, expr)
+        env[name] = eval(re.sub(r"\$(\w+)", r"\1", expr), {"__builtins__": {}}, env)
+    return env
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_deck_ma_pp_is_greatest_less_least_in_either_order(tmp_path, order):
+    """ngspice's own p-p of the T/200 average (p_ma_pp), the ripple's
+    cross-check: the deck's lines read back on unequal averages, the
+    greatest inside the last period in one of xma1 (windows ending at the
+    time points) and xma2 (ending a window later), the least in the other,
+    in both orders; a greater and a smaller average outside it (xin 0) do
+    not count."""
+    d = bench.deck_text(sch(tmp_path / "dut.sp"), PT, S)
+    top = (np.array([9e-9, 5.3e-9, 4.9e-9, 5.0e-9]), np.array([0.0, 1.0, 1.0, 1.0]))
+    low = (np.array([5.1e-9, 4.6e-9, 5.0e-9, 1e-9]), np.array([1.0, 1.0, 1.0, 0.0]))
+    (xma1, xin1), (xma2, xin2) = (top, low) if order == 0 else (low, top)
+    got = ngspice_lets(d, ("xh1", "xh2", "xl1", "xl2", "p_ma_pp"),
+                       dict(xma1=xma1, xin1=xin1, xma2=xma2, xin2=xin2))
+    assert got["p_ma_pp"] == pytest.approx(5.3e-9 - 4.6e-9, abs=1e-18)

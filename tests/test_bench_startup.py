@@ -7,6 +7,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ifnano import bench, bench_startup, kit, measure, ptat_ref
@@ -362,3 +363,27 @@ def test_run_point_short_full_run_failure_is_not_hidden(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_startup, "run_point", fake)
     with pytest.raises(measure.NotSettled, match="205 periods"):
         bench_startup.run_point_short(None, PT, tmp_path / "su", bench_startup.default_settings())
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_deck_ngspice_settling_is_the_later_exit_in_either_order(tmp_path, order):
+    """ngspice's own settling figure (p_tset_ma), the cross-check of the
+    Python one: the deck's lines read back on unequal averages, the later
+    last exit from the band in one of xma1 (windows ending at the time
+    points xt1) and xma2 (ending a window later, at xsa), the earlier in
+    the other, in both orders; an average out of the band past the run's
+    end (xin 0) does not count."""
+    from test_bench import ngspice_lets
+    s = bench_startup.StartupSettings()
+    d = bench_startup.deck_text(bench.schematic_view(tmp_path / "ref.sp"), PT)
+    w = s.period / s.smooth_per_period
+    t = np.array([1e-5, 2e-5, 3e-5, 4e-5, 5e-5])
+    fin = 5e-9
+    late = np.array([0.0, 5.2e-9, 5.2e-9, 5.0e-9, 0.0])     # last out of the band at 3e-5
+    early = np.array([0.0, 4.8e-9, 5.0e-9, 5.0e-9, 0.0])    # at 2e-5
+    xin = np.array([1.0, 1.0, 1.0, 1.0, 0.0])
+    xma1, xma2 = (late, early) if order == 0 else (early, late)
+    got = ngspice_lets(d, ("xo1", "xo2", "xe1", "xe2", "p_tset_ma"),
+                       dict(xma1=xma1, xma2=xma2, xin1=xin, xin2=xin, xt1=t, xsa=t + w, xfin=fin))
+    want = 3e-5 if order == 0 else 3e-5 + w
+    assert got["p_tset_ma"] == pytest.approx(want, abs=1e-15)

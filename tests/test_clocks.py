@@ -178,6 +178,22 @@ def test_least_over_edge_pairs_either_order(g12, g21):
     assert fig.least_of("2>1").value == pytest.approx(g21, abs=1e-15)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_overlap_gate_names_the_worst_failing_edge_in_either_order(order):
+    """Two failing edges of unequal overlap (3 ns at a 1>2 edge in the
+    window's first period, 40 ns at a 2>1 edge in its second) and a
+    passing one, in both orders: the verdict names the 40 ns one, and its
+    reason says so."""
+    shallow = clocks.Edge("1>2", 0, "phi1b", "phi2b", 0.5 * T, 0.5 * T - 3e-9)
+    deep = clocks.Edge("2>1", 1, "phi2b", "phi1", 2 * T, 2 * T - 40e-9)
+    good = clocks.Edge("1>2", 1, "phi1b", "phi2b", 1.5 * T, 1.5 * T + 60e-9)
+    edges = (shallow, deep, good) if order == 0 else (good, deep, shallow)
+    v = clocks.overlap_gate(clocks.PhaseFigures(VDD, T, 0.0, 2 * T, edges))
+    assert not v.passed
+    assert v.worst == deep and v.worst.value == pytest.approx(-40e-9, abs=1e-15)
+    assert v.reason.startswith("overlap: 2 edge(s)") and v.reason.endswith(deep.describe())
+
+
 def test_summary_names_the_least():
     s = clocks.summary(figures())
     assert s["least"]["pair"] == "2>1" and s["least"]["incoming"] == "phi1"

@@ -7,6 +7,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ifnano import bench, crosscheck, kit, measure, ptat_ref
@@ -176,3 +177,32 @@ def test_read_point_run_stopped_early_fails(frac, ok):
     else:
         with pytest.raises(measure.MeasureError, match="run stopped"):
             crosscheck.read_point(PT, text, SHORT, B)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_deck_pp_is_greatest_less_least_in_either_order(tmp_path, order):
+    """The independent ripple's p-p (x_pp), read back from the deck's line
+    on unequal averages: the greatest before the least and after it."""
+    from test_bench import ngspice_lets
+    d = crosscheck.deck_text(bench.schematic_view(tmp_path / "ref.sp"), PT)
+    xseg = np.array([5.0e-9, 5.3e-9, 4.8e-9, 5.1e-9])
+    xseg = xseg if order == 0 else xseg[::-1]
+    assert ngspice_lets(d, ("x_pp",), dict(xseg=xseg))["x_pp"] == pytest.approx(0.5e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_compare_reports_the_largest_differences_in_either_order(order):
+    """Two ripple points, each within the tolerance, in both orders: the
+    larger relative difference is at one (1.48 % at -40 C), the larger
+    absolute difference at the other (1e-4 at 27 C); the verdict's
+    report holds each one's greatest."""
+    c = kit.TYPICAL.name
+    pts = [((c, 27.0, 3.3), 1.00e-2, 1.01e-2), ((c, -40.0, 3.3), 0.200e-2, 0.203e-2)]
+    pts = pts if order == 0 else pts[::-1]
+    figs = [{"row": "ripple", "view": "schematic", "corner": k[0], "temp_c": k[1], "vdd": k[2],
+             "value": f} for k, f, _ in pts]
+    v, = [v for v in crosscheck.compare(figs, {"ripple": {k: i for k, _, i in pts}}, corners=(c,))
+          if v.row == "ripple"]
+    assert v.ok, v.info
+    assert v.info["max_rel_difference"] == pytest.approx(1 - 0.200 / 0.203, abs=1e-12)
+    assert v.info["max_abs_difference"] == pytest.approx(1e-4, abs=1e-15)

@@ -473,6 +473,20 @@ def test_good_case_passes():
     assert s.ports == ["g", "vss", "d", "bot", "top", "sub!"]
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_capacitor_in_either_order(order):
+    """The summary's largest parasitic capacitor (in its text and the
+    run's JSON): Cext_4, 2.06 fF, of seven unequal ones, with the Cext
+    lines as written and reversed."""
+    lines = (KPEX_CASES / "good.spice").read_text().splitlines()
+    if order == 1:
+        rev = iter([ln for ln in lines if ln.startswith("Cext_")][::-1])
+        lines = [next(rev) if ln.startswith("Cext_") else ln for ln in lines]
+    _, s = ex.check_netlist("\n".join(lines) + "\n", CELL, {kit.NMOS: 1, kit.CMIM: 1, kit.PCELL_PTAP: 1})
+    assert s.n_caps == 7 and s.c_max == pytest.approx(2.06e-15, abs=1e-21)
+    assert "largest 2.060 fF" in s.text()
+
+
 @pytest.mark.parametrize("case, match", [
     ("empty", "empty"),
     ("truncated", "not closed"),

@@ -16,6 +16,15 @@ import sys
 from pathlib import Path
 
 import pytest
+from _pytest.approx import ApproxScalar
+
+# pytest.approx adds an absolute tolerance of 1e-12 to every comparison in
+# which none is given (with or without rel=): for this project's values (A
+# at nA and pA, F at fF, s at ns) that passes a comparison whatever the
+# value is (3.88e-15 "equals" 0), or lets it drift by 0.02 % of a nA. Here
+# a comparison without abs= is relative only; a test that needs an
+# absolute tolerance gives its own.
+ApproxScalar.DEFAULT_ABSOLUTE_TOLERANCE = 0.0
 
 REPO = Path(__file__).resolve().parent.parent
 CHECK = REPO / "build" / "check"

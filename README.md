@@ -453,8 +453,15 @@ differed by up to 2.3 % of its value (1.047 % against 1.071 % at
 mos_ss/cap_wcs, 27 °C, 3.3 V; the greatest, 1.681 % against 1.665 %),
 the non-overlap inside the cell by up to 0.8 %, the line sensitivity by
 0.06 %, Iref, the supply current and the PTAT ratio by at most 0.015 %,
-the unreduced run's ripple by 1.3 %. On the layout with pins this
-spread has not been measured (one CI run is quoted under "Figures"). Not
+the unreduced run's ripple by 1.3 %. On the layout with pins the spread
+is smaller: between the eight-core clean-clone CI runs of 68c8b11 (under
+"Figures") and 22884ac (the same design; exit 0, 2679 passed, "CI
+elapsed: 24.37 min (1462.0 s)"), whose extracted figures differ, the
+extracted ripple differed by at most 0.19 % of its value, the
+non-overlap inside the cell by 0.31 %, the line sensitivity by 0.10 %,
+Iref, the supply current, the PTAT ratio and the settling by at most
+0.007 %, the unreduced run's ripple by 1.2 % (0.2661 % against
+0.2629 %). Not
 mended: the order comes from kpex, and no renaming was written that
 makes the two texts equal (the device numbers differ too). No gate lies
 within such a spread of its limit (the greatest extracted ripple,

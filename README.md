@@ -740,6 +740,22 @@ Still unmet, and why (the unmet list prints each):
   neither show it nor hide it (until this change it took it from the
   evidence file alone, and the records of a run whose tests did not
   record it listed it as not built).
+- Each least, greatest or worst that the code takes was swapped, one at
+  a time, in a copy of the sources on 2026-12-20, with the tests that do
+  not simulate run on each copy: 7 swaps in the table's code
+  (`flow.reported_lines`, `flow.ranges`), of which 4 failed none of the
+  tests run on them, and 31 elsewhere, from the decks' `vecmax`/`vecmin`
+  lines to the unmet list, of which 12 failed none of the tests run on
+  them (every test file that does not simulate and imports the module).
+  Each of those 16 now fails a test on
+  unequal inputs in both orders (`tests/test_reported_minmax.py`, and
+  `either_order` in the name elsewhere). The ngspice lines
+  are read back in Python by `ngspice_lets` in `tests/test_bench.py`. One
+  swap, the Monte Carlo histogram's range (a plot), is caught only by a
+  crash; it judges nothing.
+- `tests/conftest.py` makes `pytest.approx` compare relatively unless a
+  test gives `abs=`: pytest's default absolute tolerance of 1e-12 passed a
+  fF or pA value whatever it was.
 - `ifnano/gate.py` is the verdict every gate returns: a pass, a decided
   failure naming the terms that failed, or a run that did not reach its end
   (never a pass, never a catch).

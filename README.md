@@ -479,7 +479,7 @@ shared. On the reduced netlist of a clean-clone CI run of 1cbb81c
 53.2 Ω from the vdd port to the output PMOS's source, 102.2 Ω to a phase
 buffer's source, 95.8 Ω between the two, so 29.8 Ω shared
 ((53.2 + 102.2 - 95.8)/2). At each phase edge the output current i(viref)
-carried a pulse of about +2.5 and -3.3 nA within about 1 ns, while the
+carried a pulse of about +2.5 and -3.3 nA within about 3 ns, while the
 output PMOS's channel current moved by less than 0.04 nA, and the T/200
 average turned it into a step of up to 60 pA. Probe runs of the steady
 bench (`bench.run_point` on `bench.extracted_view`, default settings;

@@ -673,8 +673,10 @@ Still unmet, and why (the unmet list prints each):
   3.6 V; run: the extracted steady-state bench as `flow.run` calls it,
   code of commit 3c2b621, on the netlist of a stopped `make pvt` run; the
   same point read 2.005 % in a run of commit 102531d, and 2.005 % again in
-  a probe run on the netlist of that clean-clone CI run of 1cbb81c), and the settling, 2.04 ms against 2 ms (issue 21's run of
-  1cbb81c, `bench_startup.run_point` at that point: the T/200-averaged
+  a probe run on the netlist of the clean-clone CI run of 1cbb81c of
+  2026-12-20, under "Figures"), and the settling, 2.04 ms against 2 ms
+  (issue 21's run of 1cbb81c, `bench_startup.run_point` at that point: the
+  T/200-averaged
   output swung more than 2 % p-p in every period and so never stayed
   inside the ±1 % band; the last exit from it was the end of the run).
   Earlier text here named the ripple alone. The cause was the port

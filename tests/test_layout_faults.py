@@ -25,7 +25,10 @@ sources, whose layout is then built and checked:
 Damaged copies of the clean layout, written by the scripts in
 tests/cases/signoff_gds/, must be refused by all three gates (drc, lvs,
 ring) with the term named in GDS_CASES; a wrapper top cell that takes the
-design's name passes the design check, and DRC finds its sliver.
+design's name passes the design check, and DRC finds its sliver. One more
+script of that folder, no_pins.py, deletes the pin shapes: the three gates
+do not read pins, and the extraction's port check
+(extract.port_pin_problems) must name every port.
 Damaged copies of the LVS netlist (tests/cases/signoff/netlist_*.cdl): one
 device's w just past KLayout's default relative tolerance (1e-6) fails,
 just inside passes; two ports swapped fails on the port order while the
